@@ -61,6 +61,9 @@ class Corner:
             self.header = self.dir / "header.spice"
             self.header.write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
                                    ".temp 27\n.param vdd=1.8\n")
+            # What signoff's start-up file sets for this kit: HSPICE-compatible
+            # parameters, one thread.
+            (self.dir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n")
             self.netlist = self.dir / "cells.spice"
             cells = sorted(ROOT.glob("analog/zarin_*.spice"))
             self.netlist.write_text("".join(p.read_text() for p in cells if p.name not in
@@ -109,7 +112,7 @@ def ngspice(corner, deck, name):
         code = subprocess.call(["ngspice", "-b", path.name], cwd=corner.dir, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!|Unable to open", line)]
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!|Unable to open|non-increasing PWL", line)]
     if code or bad:
         raise BenchError(f"ngspice failed on {path.name} (exit {code}): {bad[0] if bad else 'see ' + str(log)}")
     return text
@@ -171,6 +174,8 @@ rload_cmp vdd ib_cmp 10k
 riu vdd iu 100k
 xvco vdd 0 en vctr ib_v2i idac ib_d2s b0 b1 b2 b3 b4 ck zarin_vco
 cck ck 0 20f
+* The ring's operating point is a symmetric balance: a kick starts it.
+.ic v(xvco.op)=0.8 v(xvco.on)=0
 .tran 20p 60n
 .control
 set num_threads=1
@@ -224,15 +229,34 @@ def ref_pwl(v, t_stop, t_step, step, rise=50e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
+def lock_voltage(corner, band, f_vm, target):
+    """Vctr at which the band runs at the target, from the band's frequency at
+    VL, VM and VH (a parabola through the three points), and those frequencies."""
+    taps = np.array([VL, VM, VH]) * corner.vdd
+    f = np.array([osc_frequency(corner, band, VL, f"b{band}_vl"), f_vm, osc_frequency(corner, band, VH, f"b{band}_vh")])
+    if not f[0] <= target <= f[2]:
+        return None, f
+    fine = np.linspace(taps[0], taps[2], 2001)
+    curve = np.polyval(np.polyfit(taps, f, 2), fine)
+    return float(fine[np.argmin(np.abs(curve - target))]), f
+
+
 def loop(corner, args):
     v = corner.vdd
     target = F_REF * N_LOOP
     if args.band is None:
-        band, f_pick = pick_band(corner, target)
-        print(f"band = {band}")
-        print(f"band_f_vm_mhz = {f_pick / 1e6:.3f}")
+        band, f_vm = pick_band(corner, target)
     else:
-        band = args.band
+        band, f_vm = args.band, osc_frequency(corner, args.band, VM, f"b{args.band}_vm")
+    v_start, f_taps = lock_voltage(corner, band, f_vm, target)
+    print(f"band = {band}")
+    for tap, f in zip(("vl", "vm", "vh"), f_taps):
+        print(f"band_f_{tap}_mhz = {f / 1e6:.3f}")
+    if v_start is None:
+        # The band's window does not hold the target: the loop starts at VM,
+        # as a sequencer would close it, and the figures say what follows.
+        v_start = VM * v
+    print(f"v_start = {v_start:.4f}")
     t_close, t_step, t_stop = args.close * 1e-6, args.step * 1e-6, args.stop * 1e-6
     # The closing instant follows a reference rising edge by 0.3 ns, as the
     # logic's flops would (reference edges at 5 ns + k / 25 MHz).
@@ -259,7 +283,8 @@ vparkb parkb 0 pwl(0 0 {t_close:.6e} 0 {rise:.6e} {v})
 xtop vdd 0 bias_en ref clk_out fb up_late dn_late lo hi b0 b1 b2 b3 b4 p0 p1 p2 p3
 + n0 n1 n2 n3 n4 mmd_rst cp_en park parkb vctr vc zarin_top
 cload clk_out 0 {C_LOAD}
-.ic v(vctr)={VM * v} v(vc)={VM * v}
+* The ring's operating point is a symmetric balance: a kick starts it.
+.ic v(vctr)={v_start:.4f} v(vc)={v_start:.4f} {"" if "vco" in corner.behavioural else "v(xtop.xvco.op)=0.8 v(xtop.xvco.on)=0"}
 .tran {1 / (target * 50):.4e} {t_stop:.6e} 0 {1 / (target * 50):.4e}
 .control
 set num_threads=1
@@ -329,10 +354,10 @@ def main():
     parser.add_argument("--out", help="run folder with --standalone (default build/zarin_bench)")
     parser.add_argument("--behavioural", help="blocks to swap for their stand-ins: a list such as pfd,cp, or all")
     parser.add_argument("--band", type=int, help="skip the band search and close at this band (0..31)")
-    parser.add_argument("--close", type=float, default=0.2, help="loop closing time, us")
-    parser.add_argument("--step", type=float, default=8.0, help="time of the reference phase step, us")
+    parser.add_argument("--close", type=float, default=0.05, help="loop closing time, us")
+    parser.add_argument("--step", type=float, default=3.5, help="time of the reference phase step, us")
     parser.add_argument("--phase-step", type=float, default=2.0, help="reference phase step, ns")
-    parser.add_argument("--stop", type=float, default=12.0, help="end of the transient, us")
+    parser.add_argument("--stop", type=float, default=5.0, help="end of the transient, us")
     args = parser.parse_args()
     if args.band is not None and not 0 <= args.band <= 31:
         parser.error(f"--band {args.band} is outside 0..31")

@@ -1,0 +1,156 @@
+* zarin_cp: current-steering charge pump, N x Iu, dummy branch held at vctr by
+* a replica (unity-gain) amplifier.
+*   en     : 1 = on. 0 = every source, sink, cascode and the amplifier off, no
+*            current into vctr (switch states do not matter).
+*   up/upb : up = 1 (upb = 0) steers the source current into vctr, else into dum
+*   dn/dnb : dn = 1 (dnb = 0) takes the sink current out of vctr, else out of dum
+*   n4..n0 : binary weight 16 8 4 2 1 of the pump current, Icp = N x Iu
+*   iu     : 3 uA sunk by the bias from the PMOS diode MP0 here (unit Iu)
+*   ib_amp : 10 uA sunk by the bias from the PMOS diode MA0 here (amplifier)
+*   vctr   : pump output (the loop filter)
+* Every source and sink leg is built of unit devices (m = weight), the same
+* instance as its reference, so the kit's width-dependent terms cancel.
+* Both mirrors are cascoded; the NMOS reference is a low-voltage cascode fed by a
+* cascoded PMOS unit, so Iup = Idn = N x I(MP1c). At tt the source's main device
+* sits at Vsd ~0.23 V, the sink's at Vds ~0.11 V; the two currents stay within
+* 1 % of each other for vctr from ~0.35 V to ~vdd - 0.45 V.
+* Diffusion rule (per unit device): finger width wf = w/nf, drain strips
+* ceil(nf/2), source strips floor(nf/2)+1; ad, as = 0.29 um x wf per strip;
+* pd, ps = 2 (wf + 0.29) per strip.
+.subckt zarin_cp vdd vss en up upb dn dnb n0 n1 n2 n3 n4 iu ib_amp vctr
+* enable
+XMe1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ enb for the pull-downs
+XMe1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMe2p eni enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMe2n eni enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* unit reference: Iu = 3 uA sunk by the bias from the iu diode (gate iu)
+XMP0 iu iu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ unit source 8/2: long L for output resistance; Vsg ~ 1.15 V at 3 uA
+XMP1 p1 iu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ unit copy that sets the NMOS side
+XMP1c vbn vpc p1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ cascoded like every output leg, so the copy sees their Vsd
+XMNr nr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ NMOS unit reference: gate from the cascode drain (low-voltage cascode)
+XMNrc vbn vnc nr1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ holds nr1 at the drain voltage of every NMOS output leg
+* cascode gate voltages: diodes of low W/L at Iu leave the main devices just saturated
+XMP2 vnc iu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ Iu into the vnc diode
+XMNbc vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vnc = Vgs at W/L 1/2 against the cascode's 6: Vds(sink) ~ 0.11 V at tt
+XMN2 nr2 vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ Iu out of the vpc diode
+XMN2c vpc vnc nr2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPbc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ vpc = vdd - Vsg at W/L 1 against the cascode's 16: Vsd(source) ~ 0.23 V at tt
+* off state: every mirror and cascode gate to its off rail
+XMNoff1 vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ en low: NMOS sinks off
+XMNoff2 vnc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ en low: NMOS cascodes off
+XMPoff1 vpc eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ en low: PMOS cascodes off
+* binary legs: bit k of weight 2^k switches the gates of its source and sink
+XMb0pa onb0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bit 0 on = n0 and en
+XMb0pb onb0 eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb0na onb0 n0 b0_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb0nb b0_x eni vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb0ip on0 onb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb0in on0 onb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgp0n iu on0 gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on: source gate to the iu diode
+XMgp0p iu onb0 gp0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPu0 gp0 on0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ off: source gate to vdd
+XMgn0n vbn on0 gn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on: sink gate to vbn
+XMgn0p vbn onb0 gn0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNd0 gn0 onb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off: sink gate to vss
+XMPs0 ps0 gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 1 x unit source
+XMPc0 pc vpc ps0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 1 x unit cascode
+XMNs0 ns0 gn0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1 x unit sink
+XMNc0 nc vnc ns0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1 x unit cascode
+XMb1pa onb1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bit 1 on = n1 and en
+XMb1pb onb1 eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb1na onb1 n1 b1_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb1nb b1_x eni vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb1ip on1 onb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb1in on1 onb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgp1n iu on1 gp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on: source gate to the iu diode
+XMgp1p iu onb1 gp1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPu1 gp1 on1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ off: source gate to vdd
+XMgn1n vbn on1 gn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on: sink gate to vbn
+XMgn1p vbn onb1 gn1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNd1 gn1 onb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off: sink gate to vss
+XMPs1 ps1 gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=2  $ 2 x unit source
+XMPc1 pc vpc ps1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=2  $ 2 x unit cascode
+XMNs1 ns1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2  $ 2 x unit sink
+XMNc1 nc vnc ns1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2  $ 2 x unit cascode
+XMb2pa onb2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bit 2 on = n2 and en
+XMb2pb onb2 eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb2na onb2 n2 b2_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb2nb b2_x eni vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb2ip on2 onb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb2in on2 onb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgp2n iu on2 gp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on: source gate to the iu diode
+XMgp2p iu onb2 gp2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPu2 gp2 on2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ off: source gate to vdd
+XMgn2n vbn on2 gn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on: sink gate to vbn
+XMgn2p vbn onb2 gn2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNd2 gn2 onb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off: sink gate to vss
+XMPs2 ps2 gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=4  $ 4 x unit source
+XMPc2 pc vpc ps2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=4  $ 4 x unit cascode
+XMNs2 ns2 gn2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4  $ 4 x unit sink
+XMNc2 nc vnc ns2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4  $ 4 x unit cascode
+XMb3pa onb3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bit 3 on = n3 and en
+XMb3pb onb3 eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb3na onb3 n3 b3_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb3nb b3_x eni vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb3ip on3 onb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb3in on3 onb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgp3n iu on3 gp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on: source gate to the iu diode
+XMgp3p iu onb3 gp3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPu3 gp3 on3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ off: source gate to vdd
+XMgn3n vbn on3 gn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on: sink gate to vbn
+XMgn3p vbn onb3 gn3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNd3 gn3 onb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off: sink gate to vss
+XMPs3 ps3 gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=8  $ 8 x unit source
+XMPc3 pc vpc ps3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=8  $ 8 x unit cascode
+XMNs3 ns3 gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8  $ 8 x unit sink
+XMNc3 nc vnc ns3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8  $ 8 x unit cascode
+XMb4pa onb4 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bit 4 on = n4 and en
+XMb4pb onb4 eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb4na onb4 n4 b4_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb4nb b4_x eni vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb4ip on4 onb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb4in on4 onb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgp4n iu on4 gp4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on: source gate to the iu diode
+XMgp4p iu onb4 gp4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPu4 gp4 on4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ off: source gate to vdd
+XMgn4n vbn on4 gn4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on: sink gate to vbn
+XMgn4p vbn onb4 gn4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNd4 gn4 onb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off: sink gate to vss
+XMPs4 ps4 gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=16  $ 16 x unit source
+XMPc4 pc vpc ps4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=16  $ 16 x unit cascode
+XMNs4 ns4 gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16  $ 16 x unit sink
+XMNc4 nc vnc ns4 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16  $ 16 x unit cascode
+* current steering: UP sends the source current to vctr, else to the dummy node;
+* DN takes the sink current from vctr, else from the dummy node
+XMSu vctr upb pc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ on while up is high; W = 4: pc sits ~0.3 V above vctr at 90 uA
+XMSud dum up pc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ on while up is low
+XMSd vctr dn nc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ on while dn is high; W = 1 (W = 2 gave -2.6 fC a cycle at lock, W = 1 -1.6 fC): nc ~0.3 V below vctr
+XMSdd dum dnb nc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ on while dn is low
+* replica amplifier: unity-gain follower, dum follows vctr over the window. Two
+* input pairs share one output node o1: an NMOS pair (works for vctr above ~0.6 V)
+* and a PMOS pair (below ~0.8 V; pfet |Vt| ~ 0.85 V leaves no tail headroom above),
+* each pair's body at its source. Output: PMOS common source against a 140 uA
+* sink, so it sources or sinks N x Iu (one steering switch on, its partner off)
+XMA0 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA sunk by the bias
+XMgan ib_amp eni vga vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ en: amplifier bias on
+XMgap ib_amp enb vga vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMAoff vga eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ en low: amplifier bias to vdd
+XMAc vgn vga vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA copy into the NMOS bias diode
+XMAd vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ NMOS bias diode, W/L 8: small Vdsat for the tail
+XMAoff3 vgn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ en low: tail and sink off
+XMAt tail vgn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail 10 uA
+XMAi1 o1d dum tail tail sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ inverting input (feedback); body at source
+XMAi2 o1 vctr tail tail sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ non-inverting input
+XMAl1 o1d o1d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load, 5 uA
+XMAl2 o1 o1d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAtp ptail vga vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS pair tail 10 uA
+XMAj1 o1pd dum ptail ptail sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ PMOS pair: inverting input (feedback)
+XMAj2 o1 vctr ptail ptail sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ PMOS pair: non-inverting input
+XMAm1 o1pd o1pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS pair mirror load, 5 uA
+XMAm2 o1 o1pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAo dum o1 vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7  $ 28 x load: same current density as the load at 140 uA, no systematic offset
+XMAn dum vgn vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64  $ 14 x tail: 140 uA sink, above the largest N x Iu = 93 uA
+XMAoff2 o1 eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ en low: output stage off
+XCc o1 cz sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ Miller cap ~0.58 pF: GBW ~ gm1/Cc
+XRz cz dum vss sky130_fd_pr__res_high_po w=0.35 l=1.0  $ nulling resistor, ~1.7 kohm
+.ends zarin_cp

@@ -1,0 +1,256 @@
+ZARIN VCO tuning curves: every band at Vctr = VL, VM, VH, and band 0 at Vctr = 0
+* zarin_vco with ideal bias currents (idac 20u, ib_v2i 20u, ib_d2s 40u), 15 fF on ck.
+* Window as in the architecture (Loop plan): VL = 0.35, VM = 0.48, VH = 0.62 x vdd.
+* Each point: 6 ns of start-up, then the period of ck over the next two cycles (19 ns run).
+* A point that did not oscillate is counted in failed_points and left out of every summary.
+* Figures: f_bK_{vl,vm,vh}_mhz, f_b0_v0_mhz, kvco_min/max_mhz_per_v, overlap_min_pct
+* (specification, section Figures, osc), step_max_pct (largest band step over VL, VM, VH
+* as % of the lower band's f; step_over_5pct_last_band: the highest k whose step to k+1
+* exceeds 5 %, -1 if none), power_mw (vdd power of V2I + ring + D2S at VM in the band
+* whose f at VM is nearest 775 MHz), band_775 (that band), failed_points.
+* V2I alone (second instance xv2t on its own supply vddv; vbp_vi loaded by four copies of
+* a ring tail's V2I device on supply vddl; the output current read by a replica of XPD
+* whose drain is held at vbp_vi): v2i_gm_min_us, v2i_gm_max_us and v2i_gm_dev_pct (half the spread about
+* the middle) over Vctr in [VL-0.1, VH+0.1]; v2i_iout_vl_ua, v2i_iout_vh_ua; v2i_power_mw at
+* VM; v2i_t90_ns, the time from a 20 mV Vctr step at VM to 90 % of the V2I output
+* current's change, into the four tail gates (the ring's own response is not included).
+.include analog/zarin_vco.spice
+.options method=trap
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vctr vctr 0 0.8
+iv2i ib_v2i 0 20u
+idac idac 0 20u
+id2s ib_d2s 0 40u
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vb4 b4 0 0
+xvco vdd 0 en vctr ib_v2i idac ib_d2s b0 b1 b2 b3 b4 ck zarin_vco
+cck ck 0 15f
+* V2I alone
+vdv vddv 0 {vdd}
+vent ent 0 {vdd}
+vctt vctt 0 pwl(0 0.8 10n 0.8 10.01n 0.82)
+iv2t ibt 0 20u
+xv2t vddv 0 ent vctt ibt vbpt zarin_v2i
+XTL1 tl vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=2.9 ps=7.48
+XTL2 tl vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=2.9 ps=7.48
+XTL3 tl vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=2.9 ps=7.48
+XTL4 tl vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=2.9 ps=7.48
+vtl tl 0 1.3
+vdl vddl 0 {vdd}
+XRP vrd vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=8 l=0.3 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
+vrp vrd vrd0 0
+erp vrd0 0 vbpt 0 1
+.ic v(xvco.op)=0.8 v(xvco.on)=0
+.control
+set num_threads=1
+save ck vdd vdd#branch vrp#branch vdv#branch
+setplot const
+let vd = 0
+let vlw = 0
+let vmw = 0
+let vhw = 0
+let g1 = 0
+let g2 = 0
+let va = 0
+let vb = 0
+op
+let const.vd = v(vdd)
+setplot const
+let vw = vector(3)
+let vw[0] = 0.35*vd
+let vw[1] = 0.48*vd
+let vw[2] = 0.62*vd
+let vlw = vw[0]
+let vmw = vw[1]
+let vhw = vw[2]
+let fr = vector(96)
+let pw = vector(96)
+let nfail = 0
+let kk = 0
+while kk < 32
+  let bit = kk
+  let jj = 0
+  while jj < 5
+    let bv = vd*(floor(bit/2) ne bit/2)
+    let bit = floor(bit/2)
+    if jj = 0
+      alter vb0 dc = $&bv
+    end
+    if jj = 1
+      alter vb1 dc = $&bv
+    end
+    if jj = 2
+      alter vb2 dc = $&bv
+    end
+    if jj = 3
+      alter vb3 dc = $&bv
+    end
+    if jj = 4
+      alter vb4 dc = $&bv
+    end
+    let jj = jj + 1
+  end
+  let ii = 0
+  while ii < 3
+    let vc = vw[ii]
+    alter vctr dc = $&vc
+    tran 15p 19n 0 15p
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(ck)=0.9 rise=1 td=6n > /dev/null
+    meas tran tb when v(ck)=0.9 rise=3 td=6n > /dev/null
+    meas tran ia avg i(vdd) from=6n to=19n > /dev/null
+    let idx = 3*kk + ii
+    if ta > 0 and tb > ta
+      let fr[idx] = 2/(tb - ta)/1e6
+      let pw[idx] = -ia*vd*1e3
+    else
+      let fr[idx] = 0
+      let nfail = nfail + 1
+    end
+    destroy all
+    let ii = ii + 1
+  end
+  let kk = kk + 1
+end
+* band 0 at Vctr = 0 (the floor, review R9)
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = 0
+alter vb3 dc = 0
+alter vb4 dc = 0
+alter vctr dc = 0
+tran 15p 19n 0 15p
+let ta = -1
+let tb = -1
+meas tran ta when v(ck)=0.9 rise=1 td=6n > /dev/null
+meas tran tb when v(ck)=0.9 rise=3 td=6n > /dev/null
+let f0v0 = 0
+if ta > 0 and tb > ta
+  let f0v0 = 2/(tb - ta)/1e6
+  echo "f_b0_v0_mhz = $&f0v0"
+else
+  let nfail = nfail + 1
+end
+* per band figures
+let kk = 0
+let kmin = 1e9
+let kmax = 0
+let ovmin = 1e9
+let stmax = 0
+let s5last = -1
+let best = 0
+let bestd = 1e9
+while kk < 32
+  let fl = fr[3*kk]
+  let fm = fr[3*kk+1]
+  let fh = fr[3*kk+2]
+  set kn = "$&kk"
+  if fl > 0
+    echo "f_b{$kn}_vl_mhz = $&fl"
+  end
+  if fm > 0
+    echo "f_b{$kn}_vm_mhz = $&fm"
+  end
+  if fh > 0
+    echo "f_b{$kn}_vh_mhz = $&fh"
+  end
+  if fl > 0 and fh > 0
+    let kv = (fh - fl)/(vw[2] - vw[0])
+    if kv < kmin
+      let kmin = kv
+    end
+    if kv > kmax
+      let kmax = kv
+    end
+  end
+  if abs(fm - 775) < bestd
+    let bestd = abs(fm - 775)
+    let best = kk
+  end
+  if kk < 31
+    let fl1 = fr[3*kk+3]
+    let fh1 = fr[3*kk+5]
+    let sp0 = fh - fl
+    let sp1 = fh1 - fl1
+    let spm = sp0
+    if sp1 > sp0
+      let spm = sp1
+    end
+    if fl > 0 and fh > 0 and fl1 > 0 and fh1 > 0
+      let ov = 100*(fh - fl1)/spm
+      if fl1 <= fl or fh1 <= fh
+        let ov = -100
+      end
+      if ov < ovmin
+        let ovmin = ov
+      end
+    end
+    let ii = 0
+    while ii < 3
+      let st = 0
+      if fr[3*kk+ii] > 0 and fr[3*kk+3+ii] > 0
+        let st = 100*(fr[3*kk+3+ii] - fr[3*kk+ii])/fr[3*kk+ii]
+      end
+      if st > stmax
+        let stmax = st
+      end
+      if st > 5
+        let s5last = kk
+      end
+      let ii = ii + 1
+    end
+  end
+  let kk = kk + 1
+end
+let pbest = pw[3*best+1]
+let fbest = fr[3*best+1]
+echo "kvco_min_mhz_per_v = $&kmin"
+echo "kvco_max_mhz_per_v = $&kmax"
+echo "overlap_min_pct = $&ovmin"
+echo "step_max_pct = $&stmax"
+echo "step_over_5pct_last_band = $&s5last"
+echo "band_775 = $&best"
+echo "f_band_775_vm_mhz = $&fbest"
+echo "power_mw = $&pbest"
+echo "failed_points = $&nfail"
+* ---- V2I alone: Gm over [VL-0.1, VH+0.1], power, off state, step response
+let g1 = vlw - 0.1
+let g2 = vhw + 0.1
+alter vctt dc = 0
+option reltol=1e-6 abstol=1e-14
+dc vctt 0 $&vd 0.01
+let gm = deriv(i(vrp))*1e6
+let io = i(vrp)*1e6
+let pv = -i(vdv)*vd*1e3
+meas dc gmx max gm from=$&g1 to=$&g2 > /dev/null
+meas dc gmn min gm from=$&g1 to=$&g2 > /dev/null
+meas dc iol find io at=$&vlw > /dev/null
+meas dc ioh find io at=$&vhw > /dev/null
+meas dc pvm find pv at=$&vmw > /dev/null
+let gdev = 100*(gmx - gmn)/(gmx + gmn)
+echo "v2i_gm_min_us = $&gmn"
+echo "v2i_gm_max_us = $&gmx"
+echo "v2i_gm_dev_pct = $&gdev"
+echo "v2i_iout_vl_ua = $&iol"
+echo "v2i_iout_vh_ua = $&ioh"
+echo "v2i_power_mw = $&pvm"
+let va = vmw
+let vb = vmw + 0.02
+alter @vctt[pwl] = [ 0 $&va 10n $&va 10.01n $&vb ]
+tran 10p 40n 0 10p
+meas tran ia0 find i(vrp) at=9.9n > /dev/null
+meas tran ia1 find i(vrp) at=40n > /dev/null
+let i90 = ia0 + 0.9*(ia1 - ia0)
+let t90 = -1
+meas tran t90 when i(vrp)=$&i90 td=10n > /dev/null
+if t90 > 10n
+  let t90ns = (t90 - 10.01n)*1e9
+  echo "v2i_t90_ns = $&t90ns"
+end
+.endc
+.end
