@@ -36,7 +36,7 @@ test: tools
 tuning: tools
 	mkdir -p build
 	signoff sim $(CONFIG) tuning --corner tt | tee build/tuning_tt.txt
-	$(PYTHON) docs/plots/plot_tuning.py build/tuning_tt.txt docs/plots/tuning_tt.png
+	$(PYTHON) docs/plots/plot_tuning.py $(SIM).tuning/spec/tuning/tt/run.log docs/plots/tuning_tt.png
 
 benches: tools
 	mkdir -p build

@@ -1,7 +1,7 @@
 * zarin_cp: current-steering charge pump, N x Iu, dummy branch held at vctr by
 * a replica (unity-gain) amplifier.
-*   en     : 1 = on. 0 = every source, sink, cascode and the amplifier off, no
-*            current into vctr (switch states do not matter).
+*   en     : 1 = on. 0 = every cascode and the amplifier off, no current into
+*            vctr (switch states do not matter); the mirrors stay biased.
 *   up/upb : up = 1 (upb = 0) steers the source current into vctr, else into dum
 *   dn/dnb : dn = 1 (dnb = 0) takes the sink current out of vctr, else out of dum
 *   n4..n0 : binary weight 16 8 4 2 1 of the pump current, Icp = N x Iu
@@ -30,20 +30,24 @@ XMP1c vbn vpc p1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8
 XMNr nr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ NMOS unit reference: gate from the cascode drain (low-voltage cascode)
 XMNrc vbn vnc nr1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ holds nr1 at the drain voltage of every NMOS output leg
 * cascode gate voltages: diodes of low W/L at Iu leave the main devices just saturated
-XMP2 vnc iu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ Iu into the vnc diode
-XMNbc vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ vnc = Vgs at W/L 1/2 against the cascode's 6: Vds(sink) ~ 0.11 V at tt
-XMN2 nr2 vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ Iu out of the vpc diode
-XMN2c vpc vnc nr2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPbc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ vpc = vdd - Vsg at W/L 1 against the cascode's 16: Vsd(source) ~ 0.23 V at tt
-* off state: every mirror and cascode gate to its off rail
-XMNoff1 vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ en low: NMOS sinks off
+* Both cascode diodes run at 4 Iu (m = 4 of the unit ratios), so that vnc and vpc
+* return within about 50 ns when en rises, and the vpc branch takes its current
+* from its own NMOS diode vbd, not from vbn: fed from vbn, the vbn and vpc
+* branches held each other off after en rose (no current in either).
+XMP2 vnc iu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=4  $ 4 Iu into the vnc diode
+XMNbc vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4  $ vnc = Vgs at W/L 1/2 against the cascode's 6: Vds(sink) ~ 0.11 V at tt
+XMP3 vbd iu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ Iu into the vbd diode
+XMNd vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ the unit sink as a diode: vbd = vbn at Iu
+XMN2 nr2 vbd vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4  $ 4 Iu out of the vpc diode
+XMN2c vpc vnc nr2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4
+XMPbc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ vpc = vdd - Vsg at W/L 1 against the cascode's 16: Vsd(source) ~ 0.23 V at tt
+* off state: the cascode gates to their off rails (the mirror gates keep their
+* bias, so that no charge is shared onto iu or vbn when en rises)
 XMNoff2 vnc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ en low: NMOS cascodes off
 XMPoff1 vpc eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ en low: PMOS cascodes off
 * binary legs: bit k of weight 2^k switches the gates of its source and sink
-XMb0pa onb0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bit 0 on = n0 and en
-XMb0pb onb0 eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMb0na onb0 n0 b0_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMb0nb b0_x eni vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb0pa onb0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bit 0 on = n0 (en acts on the cascodes and the amplifier)
+XMb0na onb0 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMb0ip on0 onb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMb0in on0 onb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMgp0n iu on0 gp0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on: source gate to the iu diode
@@ -56,10 +60,8 @@ XMPs0 ps0 gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.
 XMPc0 pc vpc ps0 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ 1 x unit cascode
 XMNs0 ns0 gn0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1 x unit sink
 XMNc0 nc vnc ns0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1 x unit cascode
-XMb1pa onb1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bit 1 on = n1 and en
-XMb1pb onb1 eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMb1na onb1 n1 b1_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMb1nb b1_x eni vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb1pa onb1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bit 1 on = n1 (en acts on the cascodes and the amplifier)
+XMb1na onb1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMb1ip on1 onb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMb1in on1 onb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMgp1n iu on1 gp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on: source gate to the iu diode
@@ -72,10 +74,8 @@ XMPs1 ps1 gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.
 XMPc1 pc vpc ps1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=2  $ 2 x unit cascode
 XMNs1 ns1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2  $ 2 x unit sink
 XMNc1 nc vnc ns1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2  $ 2 x unit cascode
-XMb2pa onb2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bit 2 on = n2 and en
-XMb2pb onb2 eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMb2na onb2 n2 b2_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMb2nb b2_x eni vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb2pa onb2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bit 2 on = n2 (en acts on the cascodes and the amplifier)
+XMb2na onb2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMb2ip on2 onb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMb2in on2 onb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMgp2n iu on2 gp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on: source gate to the iu diode
@@ -88,10 +88,8 @@ XMPs2 ps2 gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.
 XMPc2 pc vpc ps2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=4  $ 4 x unit cascode
 XMNs2 ns2 gn2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4  $ 4 x unit sink
 XMNc2 nc vnc ns2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4  $ 4 x unit cascode
-XMb3pa onb3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bit 3 on = n3 and en
-XMb3pb onb3 eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMb3na onb3 n3 b3_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMb3nb b3_x eni vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb3pa onb3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bit 3 on = n3 (en acts on the cascodes and the amplifier)
+XMb3na onb3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMb3ip on3 onb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMb3in on3 onb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMgp3n iu on3 gp3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on: source gate to the iu diode
@@ -104,10 +102,8 @@ XMPs3 ps3 gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.
 XMPc3 pc vpc ps3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=8  $ 8 x unit cascode
 XMNs3 ns3 gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8  $ 8 x unit sink
 XMNc3 nc vnc ns3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8  $ 8 x unit cascode
-XMb4pa onb4 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bit 4 on = n4 and en
-XMb4pb onb4 eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMb4na onb4 n4 b4_x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMb4nb b4_x eni vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb4pa onb4 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bit 4 on = n4 (en acts on the cascodes and the amplifier)
+XMb4na onb4 n4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMb4ip on4 onb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMb4in on4 onb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMgp4n iu on4 gp4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on: source gate to the iu diode

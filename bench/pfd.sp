@@ -11,6 +11,7 @@ ZARIN phase-frequency detector bench (zarin_pfd)
 *   window_up_ns : least REF lead at which up_late reads 1; window_dn_ns: least FB
 *     lead at which dn_late reads 1. The lead grows by 30 ps a cycle from 1.3 ns
 *     (one input 30 ps a period slower), so each is known to within 30 ps.
+* Intermediate measures go to /dev/null, so that only figures print.
 * The short tests get six input cycles (PWL) and then rest, so that the long
 * window ramps run alone. The zero-error instance drives a pump at N = 31 (its
 * real load); the dead-zone instances drive 20 fF.
@@ -51,12 +52,12 @@ tran 20p 3.1u 0 1n
 let vs = v(vdd)[0]
 let vh = vs/2
 * zero error, fourth REF edge
-meas tran tur when v(up)=$&vh rise=4
-meas tran tuf when v(up)=$&vh fall=4
-meas tran tdr when v(dn)=$&vh rise=4
-meas tran tdf when v(dn)=$&vh fall=4
-meas tran tubf when v(upb)=$&vh fall=4
-meas tran tdbf when v(dnb)=$&vh fall=4
+meas tran tur when v(up)=$&vh rise=4 > /dev/null
+meas tran tuf when v(up)=$&vh fall=4 > /dev/null
+meas tran tdr when v(dn)=$&vh rise=4 > /dev/null
+meas tran tdf when v(dn)=$&vh fall=4 > /dev/null
+meas tran tubf when v(upb)=$&vh fall=4 > /dev/null
+meas tran tdbf when v(dnb)=$&vh fall=4 > /dev/null
 let rst = (tuf - tur)*1e12
 let rstd = (tdf - tdr)*1e12
 let sk = (tdr - tur)*1e12
@@ -69,40 +70,40 @@ echo "skew_ps = $&sk"
 echo "skew_b_ps = $&skb"
 echo "up_upb_ps = $&uub"
 echo "dn_dnb_ps = $&ddb"
-meas tran ip avg i(vmp) from=82n to=162n
+meas tran ip avg i(vmp) from=82n to=162n > /dev/null
 let pw = ip*vs*1e3
 echo "pfd_power_mw = $&pw"
-meas tran qc integ i(vcp) from=81n to=201n
+meas tran qc integ i(vcp) from=81n to=201n > /dev/null
 let qn = qc/3*1e15
 echo "q_net_fc = $&qn"
 let de = abs(v(xc.dum) - v(vcp))
-meas tran dem max de from=81n to=121n
+meas tran dem max de from=81n to=121n > /dev/null
 let dmv = dem*1e3
 echo "dum_err_mv = $&dmv"
 * dead zone: UP minus DN width, fourth cycle
-meas tran a1 when v(u10)=$&vh rise=4
-meas tran a2 when v(u10)=$&vh fall=4
-meas tran a3 when v(d10)=$&vh rise=4
-meas tran a4 when v(d10)=$&vh fall=4
+meas tran a1 when v(u10)=$&vh rise=4 > /dev/null
+meas tran a2 when v(u10)=$&vh fall=4 > /dev/null
+meas tran a3 when v(d10)=$&vh rise=4 > /dev/null
+meas tran a4 when v(d10)=$&vh fall=4 > /dev/null
 let n10 = ((a2 - a1) - (a4 - a3))*1e12
 echo "net_e10_ps = $&n10"
-meas tran b1 when v(u30)=$&vh rise=4
-meas tran b2 when v(u30)=$&vh fall=4
-meas tran b3 when v(d30)=$&vh rise=4
-meas tran b4 when v(d30)=$&vh fall=4
+meas tran b1 when v(u30)=$&vh rise=4 > /dev/null
+meas tran b2 when v(u30)=$&vh fall=4 > /dev/null
+meas tran b3 when v(d30)=$&vh rise=4 > /dev/null
+meas tran b4 when v(d30)=$&vh fall=4 > /dev/null
 let n30 = ((b2 - b1) - (b4 - b3))*1e12
 echo "net_e30_ps = $&n30"
-meas tran c1 when v(u100)=$&vh rise=4
-meas tran c2 when v(u100)=$&vh fall=4
-meas tran c3 when v(d100)=$&vh rise=4
-meas tran c4 when v(d100)=$&vh fall=4
+meas tran c1 when v(u100)=$&vh rise=4 > /dev/null
+meas tran c2 when v(u100)=$&vh fall=4 > /dev/null
+meas tran c3 when v(d100)=$&vh rise=4 > /dev/null
+meas tran c4 when v(d100)=$&vh fall=4 > /dev/null
 let n100 = ((c2 - c1) - (c4 - c3))*1e12
 echo "net_e100_ps = $&n100"
 * windows: the last rise of each sampler output is the first cycle past the window
 let twu = -1
 let twd = -1
-meas tran twu when v(ula)=$&vh rise=last
-meas tran twd when v(dlb)=$&vh rise=last
+meas tran twu when v(ula)=$&vh rise=last > /dev/null
+meas tran twd when v(dlb)=$&vh rise=last > /dev/null
 if twu > 0
   let ku = floor((twu - 2n)/40n)
   let wu = 1.3 + ku*0.03

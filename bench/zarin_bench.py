@@ -176,13 +176,14 @@ xvco vdd 0 en vctr ib_v2i idac ib_d2s b0 b1 b2 b3 b4 ck zarin_vco
 cck ck 0 20f
 * The ring's operating point is a symmetric balance: a kick starts it.
 .ic v(xvco.op)=0.8 v(xvco.on)=0
-.tran 20p 60n
+* Ten cycles after five of start-up: 80 ns holds them down to about 210 MHz.
+.tran 20p 80n
 .control
 set num_threads=1
 run
-meas tran ta when v(ck)={v / 2} rise=20
-meas tran tb when v(ck)={v / 2} rise=40
-let fosc = 20 / (tb - ta)
+meas tran ta when v(ck)={v / 2} rise=6
+meas tran tb when v(ck)={v / 2} rise=16
+let fosc = 10 / (tb - ta)
 print fosc
 .endc
 .end
@@ -268,7 +269,8 @@ def loop(corner, args):
     rise = t_close + 50e-12
     deck = f"""* ZARIN loop deck: N = {N_LOOP}, band {band}, corner {corner.name}
 {corner.includes()}
-.options method=trap
+* KLU: a quarter less time a step than the default solver on this deck.
+.options method=trap klu
 vdd vdd 0 {v}
 ven bias_en 0 {v}
 vref ref 0 {ref_pwl(v, t_stop, t_step, args.phase_step * 1e-9)}

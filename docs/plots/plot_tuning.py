@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Plots the tuning curves (generator of docs/plots/tuning_tt.png).
 
-    plot_tuning.py FIGURES_TXT OUT_PNG
+    plot_tuning.py RUN_LOG OUT_PNG
 
-FIGURES_TXT is the printed output of `signoff sim signoff/zarin.toml tuning`:
-the frequency of every band k at the window's low, middle and high taps, as
-f_bK_vl_mhz, f_bK_vm_mhz and f_bK_vh_mhz.
+RUN_LOG is the ngspice log of `signoff sim signoff/zarin.toml tuning` (its run
+folder's run.log), which holds the frequency of every band k at the window's
+low, middle and high taps as f_bK_vl_mhz, f_bK_vm_mhz and f_bK_vh_mhz.
 """
 import re
 import sys
@@ -18,7 +18,7 @@ TAPS = {"vl": 0.35, "vm": 0.48, "vh": 0.62}
 
 
 def main(figures, out):
-    got = {(int(k), tap): float(f) for k, tap, f in re.findall(r"f_b(\d+)_(vl|vm|vh)_mhz=([-+.\deE]+)", open(figures).read())}
+    got = {(int(k), tap): float(f) for k, tap, f in re.findall(r"f_b(\d+)_(vl|vm|vh)_mhz\s*=\s*([-+.\deE]+)", open(figures).read())}
     bands = sorted({k for k, _ in got})
     if not bands:
         sys.exit(f"{figures} holds no band frequencies")
