@@ -176,14 +176,15 @@ xvco vdd 0 en vctr ib_v2i idac ib_d2s b0 b1 b2 b3 b4 ck zarin_vco
 cck ck 0 20f
 * The ring's operating point is a symmetric balance: a kick starts it.
 .ic v(xvco.op)=0.8 v(xvco.on)=0
-* Ten cycles after five of start-up: 80 ns holds them down to about 210 MHz.
-.tran 20p 80n
+* The ring's frequency settles over its first 50 to 80 cycles (2.6 % at ss):
+* thirty cycles after sixty, which 250 ns holds down to about 360 MHz.
+.tran 20p 250n
 .control
 set num_threads=1
 run
-meas tran ta when v(ck)={v / 2} rise=6
-meas tran tb when v(ck)={v / 2} rise=16
-let fosc = 10 / (tb - ta)
+meas tran ta when v(ck)={v / 2} rise=60
+meas tran tb when v(ck)={v / 2} rise=90
+let fosc = 30 / (tb - ta)
 print fosc
 .endc
 .end

@@ -1,0 +1,69 @@
+# ZARIN datasheet (first cut)
+
+ZARIN is a 400 to 775 MHz integer-N charge-pump PLL on SKY130: 25 MHz
+reference, N = 16..31, 1.8 V ±5 %, -40 to 85 °C. This first cut has every
+analog block in transistors and closes the whole loop at the typical corner;
+the logic, the loop model and the ring core's layout are not built yet.
+
+Where each figure comes from: **schematic** figures are ngspice runs of the
+transistor schematics (no layout is extracted yet; the ring's nodes carry
+15 fF wire-load estimates); **estimate** figures are hand calculations. No
+figure comes from the model or from an extracted layout yet. Every figure
+names its run; `sim B` is short for `signoff sim signoff/zarin.toml B
+--corner tt`, run on 2026-12-20 from the commit that holds this page.
+
+## The loop at the typical corner (schematic)
+
+LOOP_TABLE
+
+## Blocks at the typical corner (schematic)
+
+| block | figure | value | budget (architecture) | run |
+|---|---|---|---|---|
+| zarin_bias | start-up from en | 0.091 µs | ≤ 1 µs | sim bias |
+| | own power | 0.099 mW | ≤ 0.3 mW | sim bias |
+| | off current | 0.95 nA | < 1 µA | sim bias |
+| | iu, idac (VDD/R) | 3.02 µA, 19.99 µA | 3 µA, 20 µA | sim bias |
+| zarin_pfd | reset pulse | 615 ps | 0.4–1.0 ns | sim pfd |
+| | up/dn skew | -4.0 ps | ≤ 20 ps | sim pfd |
+| | lock window (REF leads, FB leads) | 2.14, 2.20 ns | 1.5–3 ns | sim pfd |
+| zarin_cp | up/down mismatch, N = 16 and 31, [VL-0.1, VH+0.1] | 0.50 % | ≤ 2 % | sim cp |
+| | off leakage | 0.06 nA | ≤ 5 nA | sim cp |
+| | current at N = 31 | 89.8 µA | 93 µA planned | sim cp |
+| zarin_lpf | R, C, Cx | 15.94 kΩ, 45.46 pF, 3.01 pF | 15–20 kΩ, 40–50 pF, 3 pF | sim cp |
+| zarin_v2i | Gm over [VL-0.1, VH+0.1] | 53.4–57.5 µS (±3.6 %) | ±15 % | sim tuning |
+| zarin_ring | f_0(VL), f_31(VH) | 317.8, 1019.6 MHz | ≤ 365 at ff, ≥ 850 at ss | sim tuning |
+| | band 0 at Vctr = 0 (floor unit) | 286.1 MHz | runs | sim tuning |
+| | Kvco over the bands | 109–146 MHz/V | 80–250 MHz/V | sim tuning |
+| | least overlap of adjacent bands | 62.1 % | ≥ 20 % | sim tuning |
+| | largest band step | 7.6 % of f (band 0) | ≤ 5 % of f | sim tuning |
+| zarin_d2s | duty at 775 MHz, at 1.1 × band 31 at VDD | 50.1 %, 48.5 % | 45–55 % | sim d2s |
+| zarin_div23 (in zarin_mmd) | ratio at N = 31 and 16, 775 and 1500 MHz | 31, 16 | exact | sim div |
+| | restart (mmd_rst falling to first FB edge) | 1 fin cycle | fixed | sim div |
+| | power at 775 MHz | 0.151 mW | ≤ 1.5 mW | sim div |
+| zarin_obuf | rise, fall into 100 fF | 91, 73 ps | ≤ 150 ps | sim obuf |
+| | duty | 49.6 % | 45–55 % | sim obuf |
+| zarin_ladder | VL, VM, VH | 0.630, 0.864, 1.115 V | 0.35, 0.48, 0.62 VDD | sim park |
+| | current | 77.8 µA | ≤ 100 µA | sim park |
+| | park time of Vctr, vc | 0.59, 0.76 µs | ≤ 2 µs | sim park |
+| zarin_cmp_lo, zarin_cmp_hi | hysteresis | 29.9, 31.6 mV | 20–40 mV | sim cmp |
+| | offset | 0.02, 0.003 mV | ≤ 10 mV | sim cmp |
+| | toggles under the 25 MHz ripple | 0 | 0 | sim cmp |
+
+The tuning curves are in `docs/plots/tuning_tt.png` (`make tuning`), the lock
+transient in `docs/plots/lock_tt.png` (`make loop`).
+
+## Known misses of this first cut
+
+- Band step: bands 0 to 6 step more than 5 % of f at tt (7.6 % at band 0):
+  a binary iDAC steps linearly in current, and 31 steps of at most 5 % cannot
+  span the 3.1× that the band plan needs. The hop error budget is exceeded in
+  the low bands. Bench `tuning`; the osc rows that judge the band plan come
+  with the corners.
+- V-to-I at -40 °C: the NMOS follower cannot reach VL - 0.1 V in the cold
+  (Gm falls to 3.4 µS at tt, -40 °C, and to 0 at ss, -40 °C). See
+  `docs/failures/v2i-window-bottom.md`. Comes with the corners.
+- PFD lock window at ff: 1.48 ns against 1.5–3 ns (an inverter chain tracks
+  process). Comes with the corners.
+- Pump charge at lock: -2.38 fC a cycle at tt, about 26 ps of static phase
+  error at N = 31 against the architecture's 20 ps share (sim pfd, q_net_fc).
