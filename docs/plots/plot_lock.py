@@ -5,8 +5,8 @@
 
 LOCK_CSV is the lock.csv that bench/zarin_bench.py writes in its run folder
 (reference edge time, detector phase error, Vctr at each reference edge);
-FIGURES_TXT is the printed output of the same run, whose figures the title
-quotes.
+FIGURES_TXT is the printed output of the same run (or its command.log), whose
+figures the title quotes.
 """
 import re
 import sys
@@ -21,7 +21,7 @@ def main(csv, figures, out):
     data = np.loadtxt(csv, delimiter=",")
     head = open(csv).readline().lstrip("# ").strip()
     text = open(figures).read()
-    got = dict(re.findall(r"(\w+)=([-+.\deE]+)", text))
+    got = dict(re.findall(r"(\w+)\s*=\s*([-+.\deE]+)", text))
     t, theta, vctr = data[:, 0] * 1e6, data[:, 1] * 1e9, data[:, 2]
     fig, (a, b) = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True)
     a.plot(t, theta, lw=0.8)

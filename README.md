@@ -24,7 +24,24 @@ at start-up.
 
 ## Results
 
-RESULTS_TABLE
+Schematic figures (no layout extracted yet). The loop figures come from the
+loop bench in a CI run of 2026-12-20 (`bash .ci/run`, which runs `signoff run
+signoff/zarin.toml`, on a clean clone of commit f20d665; the commits after it
+change documents and plots only); the block figures from the block benches
+(`signoff sim signoff/zarin.toml BENCH --corner tt`, listed in
+`docs/datasheet.md`). Rows not built yet stand in `signoff/pending`.
+
+| row (specification) | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| locked: the whole transistor loop holds 775 MHz within 0.1 % and ±1 ns | 1 | 1 | 1 | 1 | bench loop |
+| locked_typical: the same at tt, the first milestone | 1 | 1 | | | bench loop |
+| static phase error | ≤ 150 ps | 34.9 ps | 86.3 ps | 18.5 ps | bench loop |
+| reference spur (stretch: ≤ -40 dBc) | ≤ -35 dBc | -65.8 dBc | -64.5 dBc | -76.7 dBc | bench loop |
+| power at 775 MHz (every analog block, output into 100 fF; logic not built) | ≤ 30 mW at tt | 6.86 mW | 6.79 mW | 6.69 mW | bench loop |
+| model against the transistor loop after a 2 ns phase step | ≤ 20 % | not built yet (model); the transistor loop's own step peak: 2.00 ns | | | bench loop |
+| lock from cold start, bandwidth, phase margin, temperature ramp, jitter | | not built yet (model) | | | |
+| range, band overlap (osc rows) | | not built yet (osc bench); tuning bench at tt: 317.8 to 1019.6 MHz, least overlap 62.1 % | | | `signoff sim signoff/zarin.toml tuning --corner tt` |
+| lock flag, exact frequency, logic, flow | | not built yet (logic) | | | |
 
 ## Two commands for a fresh machine
 
@@ -39,7 +56,7 @@ printed):
     make test
 
 which runs `signoff run signoff/zarin.toml` and then prints `signoff/pending`.
-CI (`.ci/run`) installs what the tests use and calls `make test`; CI_TIME.
+CI (`.ci/run`) installs what the tests use and calls `make test`; its last run took 43 minutes of wall time on 8 cores (the test command 2592 s; the loop bench runs its three corners side by side, about 40 minutes of CPU each), inside the 60-minute budget.
 
 ## Tools
 

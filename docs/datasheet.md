@@ -14,7 +14,50 @@ names its run; `sim B` is short for `signoff sim signoff/zarin.toml B
 
 ## The loop at the typical corner (schematic)
 
-LOOP_TABLE
+From the CI run (`bash .ci/run` on a clean clone of commit f20d665, signoff's
+bench `loop` at each corner), N = 31, output into 100 fF. Until the logic
+exists, sources in the deck drive band, p, n, cp_en, park and mmd_rst; the
+band is the one the bench's own search on short oscillator decks picked, and
+the loop starts at that band's lock voltage from the same decks. The locked
+part is 1.5 to 3.5 µs; a 2 ns reference phase step follows at 3.5 µs.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| band picked; its f at VL, VM, VH (MHz) | 18; 754.7, 783.3, 812.3 | 27; 757.8, 778.6, 799.8 | 9; 734.8, 776.5, 820.2 | window holds 775 |
+| locked | 1 | 1 | 1 | 1 |
+| output frequency over the locked part | 774.938 MHz | 774.910 MHz | 774.999 MHz | 775 MHz ± 0.1 % |
+| largest detector phase error, locked part | 0.155 ns | 0.252 ns | 0.024 ns | ±1 ns |
+| static phase error | 34.9 ps | 86.3 ps | 18.5 ps | ≤ 150 ps |
+| reference spur | -65.8 dBc | -64.5 dBc | -76.7 dBc | ≤ -35 dBc |
+| supply power | 6.86 mW | 6.79 mW | 6.69 mW | ≤ 30 mW at tt |
+| peak phase error after the 2 ns step | 2.00 ns | 2.02 ns | 1.98 ns | (model comparison, not built yet) |
+
+The power has no logic in it yet; the architecture's budget for the logic is
+0.5 mW, an estimate until its routed flow exists. step_settle_us, the time to
+settle within 100 ps after the step, read 1.467 µs at tt and ss and 1.107 µs
+at ff: at tt and ss that is the end of the run, so the loop had not settled
+within 100 ps by then.
+
+## How the loop was closed
+
+First on the behavioural stand-ins of `bench/behavioural/`, then with the
+transistor blocks swapped in, each run by `python3 bench/zarin_bench.py loop
+--standalone` at tt with the options shown (`--behavioural` lists the blocks
+still behavioural):
+
+| run | blocks still behavioural | result |
+|---|---|---|
+| `--behavioural all --band 21 --close 0.2 --step 4 --stop 6` | all | locked = 1, 775.065 MHz, static phase 48 ps (after the fix in `docs/failures/loop-behavioural-operating-point.md`) |
+| `--behavioural pfd,cp,lpf,vco,mmd,obuf --band 21 --close 0.2 --step 4 --stop 6` | all but bias, ladder, comparators | locked = 1, static phase 48 ps |
+| `--behavioural cp,lpf,vco,mmd,obuf --band 21 --close 0.2 --step 3.5 --stop 4.5` | all but the PFD and the above | locked = 1, static phase 117 ps, spur -52.4 dBc |
+| `--behavioural pfd,lpf,vco,mmd,obuf --band 21 --close 0.2 --step 3.5 --stop 4.5` | all but the pump and the above | locked = 0: the pump never conducted (`docs/failures/cp-no-start-after-enable.md`) |
+| `--behavioural cp,vco --band 21 --close 0.2 --step 3.5 --stop 4.5` | pump and VCO | stopped unfinished after 17 minutes, to run the whole transistor loop |
+| `--band 18` (defaults then: close 0.05, step 3.5, stop 5 µs) | none | locked = 0: the same pump fault |
+
+After the pump's fix the whole transistor loop ran under signoff (`signoff
+sim signoff/zarin.toml loop --corner tt`, then CI); the VCO and the divider
+were not swapped in alone. The runs with stand-ins are design runs, never
+sign-off figures.
 
 ## Blocks at the typical corner (schematic)
 

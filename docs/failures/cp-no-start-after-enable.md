@@ -1,6 +1,10 @@
 # zarin_cp: no current after cp_en rose in the loop
 
-**Seen.** The first whole transistor loop at tt (`python3 bench/zarin_bench.py
+**Seen.** First in the swap run with the transistor pump and the other
+blocks behavioural (`python3 bench/zarin_bench.py loop --standalone
+--behavioural pfd,lpf,vco,mmd,obuf --band 21 --close 0.2 --step 3.5 --stop
+4.5`): Vctr stayed at 0.873 V while the phase error ran away (locked = 0).
+Then the first whole transistor loop at tt (`python3 bench/zarin_bench.py
 loop --standalone --band 18`) never moved Vctr: it stayed at 0.826 V for 5 µs
 while the phase error drifted to -23 ns (locked = 0). A 1 µs run with the pump's
 nodes saved showed iu jumping from 0.65 V to 1.69 V when cp_en rose and taking
