@@ -93,8 +93,11 @@ sign-off figures.
 | | offset | 0.02, 0.003 mV | ≤ 10 mV | sim cmp |
 | | toggles under the 25 MHz ripple | 0 | 0 | sim cmp |
 
-The tuning curves are in `docs/plots/tuning_tt.png` (`make tuning`), the lock
-transient in `docs/plots/lock_tt.png` (`make loop`).
+Plots, each made by its generator beside it: the tuning curves
+`docs/plots/tuning_tt.png` (`plot_tuning.py`, from the run.log of `sim tuning`,
+as `make tuning` runs it); the lock transient `docs/plots/lock_tt.png`
+(`plot_lock.py`, from lock.csv and command.log of the tt loop run in the CI run
+above; `make loop` makes it anew from its own run).
 
 ## Known misses of this first cut
 
