@@ -56,7 +56,7 @@ printed):
     make test
 
 which runs `signoff run signoff/zarin.toml` and then prints `signoff/pending`.
-CI (`.ci/run`) installs what the tests use and calls `make test`; its last run took 43 minutes of wall time on 8 cores (the test command 2592 s; the loop bench runs its three corners side by side, about 40 minutes of CPU each), inside the 60-minute budget.
+CI (`.ci/run`) installs what the tests use and calls `make test`; a run of commit f20d665 took 43 minutes of wall time on 8 cores (the test command 2592 s; the loop bench runs its three corners side by side, about 40 minutes of CPU each), inside the 60-minute budget; a second run, of commit 782eb3a, ended in SIGNOFF ERROR after 45 minutes because the ff corner of the loop bench reached the bench's time limit, then 45 minutes, now 90.
 
 ## Tools
 
