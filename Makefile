@@ -12,6 +12,10 @@ CONFIG   := signoff/zarin.toml
 SIM      := build/signoff/zarin.sim
 PYTHON   ?= python3
 BENCHES  := tuning d2s pfd cp div obuf bias park cmp
+# bash with pipefail: a failed signoff sim in front of tee fails the target,
+# so that no plot is drawn from an older run's files.
+SHELL    := bash
+.SHELLFLAGS := -eo pipefail -c
 
 .PHONY: setup loop test tuning benches behavioural tools
 
