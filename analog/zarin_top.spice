@@ -10,7 +10,7 @@
 * vc, the filter's nodes, brought out for probing.
 .subckt zarin_top vdd vss bias_en ref clk_out fb up_late dn_late lo hi
 + b0 b1 b2 b3 b4 p0 p1 p2 p3 n0 n1 n2 n3 n4 mmd_rst cp_en park parkb vctr vc
-xbias vdd vss bias_en ib_v2i ib_amp ib_cmp ib_d2s iu idac zarin_bias
+xbias vdd vss bias_en park ib_v2i ib_amp ib_cmp ib_d2s iu idac zarin_bias
 xpfd vdd vss ref fb up upb dn dnb up_late dn_late zarin_pfd
 xcp vdd vss cp_en up upb dn dnb n0 n1 n2 n3 n4 iu ib_amp vctr zarin_cp
 xlpf vctr vc vss zarin_lpf

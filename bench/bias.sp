@@ -7,8 +7,10 @@ zarin_bias bench: start-up, output currents, own power, off current, iu against 
 vdd vdd 0 {vdd}
 vmb vdd vddb 0
 ven en 0 pulse(0 {vdd} 100n 1n 1n 10u 20u)
+* park high: the band iDAC gate-line filter bypassed (start-up)
+vpark park 0 {vdd}
 
-xdut vddb 0 en nv2i namp ncmp nd2s niu nidac zarin_bias
+xdut vddb 0 en park nv2i namp ncmp nd2s niu nidac zarin_bias
 
 * consumer diodes (sizes of the kind each consumer uses)
 xpv2i pv2i pv2i vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
