@@ -1,0 +1,86 @@
+"""The loop model's inputs: one corner's block figures (specification, Figures,
+model), in SI units. The model bench fills a LoopParams from transistor runs at
+its corner (bench/blocks.py, bench/osc.py); the logic bench uses plan_params(),
+the architecture's plan values, labelled as such.
+
+Every array is indexed as written beside it; interpolation is the model's
+(model/osc.py, model/pump.py).
+"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+F_REF = 25e6                    # reference, Hz (specification)
+N_MIN, N_MAX = 16, 31           # divide ratios (specification)
+BANDS = 32                      # 5-bit band code
+
+
+@dataclass
+class LoopParams:
+    source: str                 # "plan" or e.g. "measured: corner ss, run build/..."
+    vdd: float                  # V
+    # ---- oscillator: output frequency f(T, band, Vctr)
+    temps: np.ndarray           # (nT,) degC, ascending: the corner's own and both ends (-40, 85)
+    v_grid: np.ndarray          # (nV,) V, ascending, spanning the whole Vctr range (0..vdd)
+    f_table: np.ndarray         # (nT, 32, nV) Hz
+    temp_nominal: float         # degC, the corner's own temperature
+    # ---- charge pump: currents at N = 16..31 against Vctr (magnitudes, A)
+    cp_v: np.ndarray            # (nC,) V, ascending, 0..vdd
+    i_up: np.ndarray            # (16, nC) A, into Vctr while UP
+    i_dn: np.ndarray            # (16, nC) A, out of Vctr while DN
+    q_lock: np.ndarray          # (16,) C, net charge into Vctr a cycle at zero phase error (switching charge)
+    i_leak: float               # A, into Vctr with the pump idle
+    # ---- phase-frequency detector
+    t_rst: float                # s, reset pulse: UP and DN both high this long after the later edge
+    skew: float                 # s, DN's edge delay less UP's for simultaneous inputs
+    t_dead: float               # s, shortest phase error that gives a net pulse (0 if none)
+    tau_late: float             # s, up_late = UP still high at REF + tau_late (dn_late likewise at FB)
+    # ---- divider and filter
+    t_div: float                # s, VCO output edge to FB edge
+    r: float                    # ohm, series R (vctr to vc)
+    c: float                    # F, series C (vc to vss)
+    cx: float                   # F, shunt Cx (vctr to vss)
+    # ---- window comparators and ladder (trip points as Vctr moves)
+    vl_fall: float              # V, lo rises when Vctr falls below this
+    vl_rise: float              # V, lo falls when Vctr rises above this
+    vh_rise: float              # V, hi rises when Vctr rises above this
+    vh_fall: float              # V, hi falls when Vctr falls below this
+    t_cmp: float                # s, comparator delay
+    vm: float                   # V, park voltage
+    t_park: float               # s, time constant of Vctr and vc towards VM while parked
+    t_bias: float               # s, bias start-up from bias_en rising until the ring runs
+    notes: dict = field(default_factory=dict)   # what each figure was measured from
+
+    def n_index(self, n):
+        if not N_MIN <= n <= N_MAX:
+            raise ValueError(f"N = {n} is outside {N_MIN}..{N_MAX}")
+        return n - N_MIN
+
+
+def plan_params(vdd=1.8):
+    """The architecture's plan values (section Loop plan), labelled as plan: no
+    bench's result is read. Bands step linearly in current, as the binary iDAC
+    does; the ring runs about 3 % faster at 85 C and 3 % slower at -40 C than at
+    27 C (its band current is VDD/R); the pump is N x 3 uA with no mismatch and
+    loses compliance within 0.15 V of a rail."""
+    temps = np.array([-40.0, 27.0, 85.0])
+    v = np.linspace(0.0, vdd, 37)
+    vl, vm, vh = 0.35 * vdd, 0.48 * vdd, 0.62 * vdd
+    kvco = 125e6                                     # Hz/V (plan 80-250)
+    f27 = (330e6 + 17e6 * np.arange(32))[:, None] + kvco * (v[None, :] - vl)
+    f27 = np.maximum(f27, 0.8 * (330e6 + 17e6 * np.arange(32))[:, None] - kvco * vl)
+    scale = 1 + 0.0005 * (temps - 27.0)
+    cp_v = np.linspace(0.0, vdd, 37)
+    compliance = np.clip(np.minimum(cp_v, vdd - cp_v) / 0.15, 0, 1)
+    iu = 3e-6
+    i = np.array([n * iu * compliance for n in range(N_MIN, N_MAX + 1)])
+    return LoopParams(
+        source="plan", vdd=vdd, temps=temps, v_grid=v,
+        f_table=scale[:, None, None] * f27[None, :, :], temp_nominal=27.0,
+        cp_v=cp_v, i_up=i.copy(), i_dn=i.copy(), q_lock=np.zeros(16), i_leak=0.0,
+        t_rst=0.6e-9, skew=0.0, t_dead=0.0, tau_late=2.8e-9, t_div=0.5e-9,
+        r=16e3, c=45e-12, cx=3e-12,
+        vl_fall=vl, vl_rise=vl + 0.03, vh_rise=vh, vh_fall=vh - 0.03, t_cmp=20e-9,
+        vm=vm, t_park=0.25e-6, t_bias=0.1e-6,
+        notes={"all": "plan values of the architecture (section Loop plan), not measured"})
