@@ -20,13 +20,13 @@ SHELL    := bash
 .PHONY: setup loop test tuning benches behavioural tools
 
 tools:
-	@for tool in ngspice signoff $(PYTHON); do \
+	@for tool in ngspice iverilog vvp verilator yosys signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "zarin: the tool $$tool is not on PATH; it is needed (see README.md, Tools)"; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "zarin: PDK_ROOT ($$PDK_ROOT) does not hold sky130A"; exit 1; }
 
 setup: tools
-	$(PYTHON) -m pip install --quiet numpy matplotlib
+	$(PYTHON) -m pip install --quiet numpy scipy numba "cocotb>=2.1,<2.2" matplotlib
 
 loop: tools
 	mkdir -p build

@@ -1,0 +1,100 @@
+`timescale 1ns/1ps
+// zarin_logic: ZARIN's logic, top level (architecture, section Logic).
+// REF clocks all but the search's FB counter, the FB side of the slip count
+// and the watchdog, which FB clocks. The port `ref` is a keyword of
+// SystemVerilog and is written as the escaped name \ref .
+//
+// Resets, all asserted at once and released on REF edges:
+//   rst_ok  RST_N through a REF synchroniser: the registers
+//   en_ok   RST_N and EN through a REF synchroniser: bias_en; EN low puts the
+//           sequencer in reset, drops cp_en and LOCK, closes park and holds
+//           the divider, also with REF stopped (second review, case 1)
+//   wd_ok   the watchdog's trip through a REF synchroniser: while it is low
+//           the sequencer is held (park closed, pump off, divider running so
+//           that FB keeps clocking the watchdog), LOCK is low and LOL high;
+//           when REF returns the sequencer starts again from park (review R9,
+//           second review case 2)
+module zarin_logic #(
+    parameter int W = 32                 // bias and park wait, REF cycles (architecture: 0.76 us at tt + 30 %)
+) (
+    input  logic       \ref ,            // 25 MHz reference
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       we,
+    input  logic [1:0] addr,
+    input  logic [7:0] wdata,
+    output logic [7:0] rdata,
+    input  logic       fb,               // divider output
+    input  logic       lo,               // Vctr below VL (comparator, asynchronous)
+    input  logic       hi,               // Vctr above VH
+    input  logic       up_late,          // PFD: UP still high at REF + tau
+    input  logic       dn_late,          // PFD: DN still high at FB + tau
+    output logic [4:0] band,
+    output logic [3:0] p,                // divider: N = 16 + p
+    output logic [4:0] n,                // pump: N x Iu
+    output logic       mmd_rst,
+    output logic       cp_en,
+    output logic       park,
+    output logic       parkb,
+    output logic       bias_en,
+    output logic       lock,
+    output logic       lol
+);
+    localparam int CW = 10;
+
+    logic rst_ok, en_ok, wd_ok, seq_rst_n, wd_trip;
+    logic lo_s, hi_s, up_s, dn_s;
+    logic [4:0] n_div, start_band;
+    logic n_write, skip, start, start_used, range_set, range_err, lock_lol;
+    logic gate, ack, closed, slip, mmd_rst_q, park_q;
+    logic [CW-1:0] fb_count;
+
+    // ---- resets
+    zarin_rst_sync u_rst (.clk(\ref ), .arst_n(rst_n), .ok(rst_ok));
+    zarin_rst_sync u_en  (.clk(\ref ), .arst_n(rst_n && en), .ok(en_ok));
+    zarin_rst_sync u_wdrel (.clk(\ref ), .arst_n(!wd_trip), .ok(wd_ok));
+    assign seq_rst_n = en_ok && wd_ok;
+
+    // ---- asynchronous inputs into REF
+    zarin_sync u_lo (.clk(\ref ), .arst_n(rst_ok), .d(lo),      .q(lo_s));
+    zarin_sync u_hi (.clk(\ref ), .arst_n(rst_ok), .d(hi),      .q(hi_s));
+    zarin_sync u_up (.clk(\ref ), .arst_n(rst_ok), .d(up_late), .q(up_s));
+    zarin_sync u_dn (.clk(\ref ), .arst_n(rst_ok), .d(dn_late), .q(dn_s));
+
+    zarin_regs u_regs (
+        .clk(\ref ), .arst_n(rst_ok), .we(we), .addr(addr), .wdata(wdata), .rdata(rdata),
+        .n_div(n_div), .n_write(n_write), .skip(skip), .start_band(start_band),
+        .start_used(start_used), .band(band), .lock(lock),
+        .lol_set(lock_lol || !wd_ok), .lol_async(!wd_ok), .lol(lol),
+        .range_set(range_set), .range_clear(start), .range_err(range_err));
+
+    zarin_seq #(.W(W), .CW(CW)) u_seq (
+        .clk(\ref ), .arst_n(seq_rst_n), .band_arst_n(rst_ok),
+        .restart(n_write), .skip(skip), .start_band(start_band),
+        .start(start), .start_used(start_used), .lo(lo_s), .hi(hi_s),
+        .gate(gate), .ack(ack), .fb_count(fb_count),
+        .band(band), .park(park_q), .cp_en(cp_en), .mmd_rst(mmd_rst_q), .closed(closed),
+        .range_set(range_set));
+
+    zarin_fbcount #(.CW(CW)) u_fbcount (
+        .fb(fb), .ref_clk(\ref ), .arst_n(rst_n), .gate(gate), .ack(ack), .count(fb_count));
+
+    zarin_slip u_slip (
+        .fb(fb), .fb_arst(mmd_rst), .ref_clk(\ref ), .arst_n(seq_rst_n),
+        .clean(!up_s && !dn_s), .lock(lock), .slip(slip));
+
+    zarin_lockdet u_lockdet (
+        .clk(\ref ), .arst_n(seq_rst_n), .up_late(up_s), .dn_late(dn_s),
+        .closed(closed), .range_err(range_err), .slip(slip), .lock(lock), .lol_set(lock_lol));
+
+    zarin_watchdog u_watchdog (
+        .ref_clk(\ref ), .ref_arst_n(rst_ok), .fb(fb), .fb_arst_n(rst_n && en), .trip(wd_trip));
+
+    // ---- outputs
+    assign p       = n_div[3:0];         // N = 16 + p (N is 16..31)
+    assign n       = n_div;
+    assign mmd_rst = mmd_rst_q || !en_ok;
+    assign park    = park_q;             // the sequencer's reset closes park
+    assign parkb   = !park_q;
+    assign bias_en = en_ok;
+endmodule

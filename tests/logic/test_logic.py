@@ -1,0 +1,871 @@
+"""The logic's cases: the RTL (rtl/, top zarin_logic) against the loop model
+(model.cosim.Plant) fed with the architecture's plan values
+(model.params.plan_params(), labelled "plan" below). No bench's results are
+read. Run by bench/logic.py through cocotb_tools.runner with Icarus; each
+case is one cocotb test and its verdict is logged by name.
+
+The cases (specification, Figures, logic; design review R1, R2, R3, R8, R9
+and the second review's cases 1 and 2):
+  cold_start_every_n       EN rises at each N = 16..31: LOCK rises, the band is
+                           the plan's nearest, no band move before LOCK, no slip
+                           while LOCK
+  n_write_while_locked     N 31 -> 16 -> 31 while locked: relock, LOL clear
+  en_rst_every_state       EN, then RST_N, dropped and raised in every state
+  drift_hops_up            a temperature ramp 85 -> -40 C hops the band up,
+                           one step at a time, LOCK held
+  drift_hops_down          a ramp -40 -> 85 C hops it down
+  no_band_reaches          f_scale 0.5 and 2.0: RANGE_ERR set, LOCK low (R8)
+  ref_loss_in_lock         REF stops: LOCK cleared, LOL set, no REF edge (R9)
+  search_fb_24_25_26       FB held at 24, 25, 26 MHz: the counts and the
+                           search's end (R1)
+  standing_error_5ns       a 5 ns standing phase error keeps LOCK low (R2)
+  lock_loss_bad_cycles     the same error appearing in lock drops LOCK after
+                           256 bad cycles, LOL set, no slip
+  closure_no_hop           closing edge and blanking, no hop before LOCK (R3)
+  register_block           N refused outside 16..31, NERR, status clears, start band
+  en_without_ref           second review, case 1
+  ref_loss_in_band0        second review, case 2
+"""
+
+import sys
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.simtime import get_sim_time
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.cosim import Plant               # noqa: E402  (the loop model)
+from model.params import plan_params        # noqa: E402
+
+# Each case has a limit in simulated time (a case that reaches it fails).
+PLAN = plan_params()                        # plan values of the architecture, not measured
+F_REF = 25e6
+T_REF = 1 / F_REF
+IU = 3e-6                                   # plan: pump unit current, A
+# The logic's own parameters (rtl/README.md): REF cycles.
+W, M_COARSE, M_FINE, BLANK, GOOD = 32, 32, 64, 128, 64
+S_START, S_PARK, S_SETTLE, S_GATE, S_WAIT, S_PRECLOSE, S_TRACK = range(7)
+STATE_NAMES = ["START", "PARK", "SETTLE", "GATE", "WAIT", "PRECLOSE", "TRACK"]
+# The search's end from EN, and LOCK from the closing (acquisition and 64 clean cycles).
+SEARCH_S = 20e-6                            # about 15 us (W + 3 x 40 + 3 x 72 and the handshakes), and a margin
+LOCK_AFTER_CLOSE_S = 8e-6
+
+
+# ---------------------------------------------------------------- plan arithmetic
+
+def plan_f(band, v, temp_c=27.0, f_scale=1.0):
+    """Plan: output frequency of a band at Vctr v and a temperature, Hz."""
+    rows = [np.interp(v, PLAN.v_grid, PLAN.f_table[i, band]) for i in range(len(PLAN.temps))]
+    return f_scale * float(np.interp(temp_c, PLAN.temps, rows))
+
+
+def plan_lock_v(band, target, temp_c=27.0):
+    """Plan: Vctr at which a band runs at the target (None outside the grid)."""
+    f = np.array([plan_f(band, v, temp_c) for v in PLAN.v_grid])
+    if not f[0] <= target <= f[-1]:
+        return None
+    return float(np.interp(target, f, PLAN.v_grid))
+
+
+def plan_pair(n, temp_c=27.0, f_scale=1.0):
+    """Plan: the bands the search may end at, and the nearest. The search keeps
+    a trial band that runs no faster than the target at VM, so it ends at the
+    pair that straddles the target (or at band 0 or 31); of the pair it takes
+    the nearer by counts over M_FINE cycles, whose resolution is one count
+    (target / M_FINE) on each of the two counts. Returns (nearest, allowed)."""
+    target = n * F_REF
+    f = np.array([plan_f(b, PLAN.vm, temp_c, f_scale) for b in range(32)])
+    nearest = int(np.argmin(np.abs(f - target)))
+    slower = [b for b in range(32) if f[b] <= target]
+    lo = max(slower) if slower else 0
+    pair = [lo] if lo == 31 or not slower else [lo, lo + 1]
+    if len(pair) == 2:
+        d = np.abs(f[pair] - target)
+        if abs(d[0] - d[1]) >= 2 * target / M_FINE:
+            pair = [pair[int(np.argmin(d))]]      # far enough apart: the nearest only
+    return nearest, pair
+
+
+# ---------------------------------------------------------------- helpers
+
+def now():
+    return get_sim_time("ns") * 1e-9
+
+
+def val(sig):
+    """An output's value; X or Z is an error (the logic drives every output)."""
+    return int(sig.value)
+
+
+async def idle(dut):
+    """Bus and controls at rest."""
+    dut.we.value = 0
+    dut.addr.value = 0
+    dut.wdata.value = 0
+
+
+async def write(dut, addr, data):
+    """A register write on the REF-synchronous bus: set up on REF's falling edge."""
+    await FallingEdge(dut.ref)
+    dut.we.value, dut.addr.value, dut.wdata.value = 1, addr, data
+    await FallingEdge(dut.ref)
+    dut.we.value = 0
+
+
+async def read(dut, addr):
+    """A register read: rdata is combinational, no REF edge needed."""
+    dut.addr.value = addr
+    await Timer(1, unit="ns")
+    return val(dut.rdata)
+
+
+async def status(dut):
+    s = await read(dut, 1)
+    return {"lock": s & 1, "lol": s >> 1 & 1, "nerr": s >> 2 & 1, "range_err": s >> 3 & 1}
+
+
+async def wait_for(cond, timeout_s, step_ns=10):
+    """Poll cond() every step_ns until it holds or timeout_s passes; True if it held."""
+    end = now() + timeout_s
+    while now() < end:
+        if cond():
+            return True
+        await Timer(step_ns, unit="ns")
+    return cond()
+
+
+async def wait_ref_cycles(dut, k):
+    for _ in range(k):
+        await RisingEdge(dut.ref)
+
+
+async def new_plant(dut, **knobs):
+    """A fresh plant with plan values; RST_N pulsed, EN low, N = 16."""
+    await idle(dut)
+    dut.rst_n.value = 0
+    dut.en.value = 0
+    for sig in (dut.fb, dut.lo, dut.hi, dut.up_late, dut.dn_late):
+        sig.value = 0
+    temp_c = knobs.pop("temp_c", None)
+    plant = Plant(dut, PLAN, temp_c=temp_c)
+    for k, v in knobs.items():
+        setattr(plant, k, v)
+    plant.start()
+    await Timer(200, unit="ns")
+    dut.rst_n.value = 1
+    await wait_ref_cycles(dut, 3)
+    return plant
+
+
+class Watch:
+    """Samples the logic after every REF rising edge: closing edges, band moves,
+    LOCK's falls, the states the sequencer went through."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.rows = []          # (t, state, band, lock, lol, cp_en, park, mmd_rst)
+        self.task = cocotb.start_soon(self._run())
+
+    async def _run(self):
+        d = self.dut
+        while True:
+            await RisingEdge(d.ref)
+            await Timer(1, unit="ns")
+            self.rows.append((now(), val(d.u_seq.state), val(d.band), val(d.lock), val(d.lol),
+                              val(d.cp_en), val(d.park), val(d.mmd_rst)))
+
+    def stop(self):
+        self.task.cancel()
+
+    def closings(self):
+        """Times of the REF edges at which cp_en rose."""
+        return [r[0] for a, r in zip(self.rows, self.rows[1:]) if not a[5] and r[5]]
+
+    def band_moves(self, t0, t1):
+        rows = [r for r in self.rows if t0 <= r[0] <= t1]
+        return [(b[0], a[2], b[2]) for a, b in zip(rows, rows[1:]) if a[2] != b[2]]
+
+    def lock_falls(self, t0):
+        rows = [r for r in self.rows if r[0] >= t0]
+        return [b[0] for a, b in zip(rows, rows[1:]) if a[3] and not b[3]]
+
+    def first(self, t0, pred):
+        for r in self.rows:
+            if r[0] >= t0 and pred(r):
+                return r[0]
+        return None
+
+
+class Edges:
+    """Times of REF's and FB's rising edges as the logic sees them."""
+
+    def __init__(self, dut):
+        self.ref, self.fb = [], []
+        self.tasks = [cocotb.start_soon(self._mon(dut.ref, self.ref)), cocotb.start_soon(self._mon(dut.fb, self.fb))]
+
+    @staticmethod
+    async def _mon(sig, times):
+        while True:
+            await RisingEdge(sig)
+            times.append(now())
+
+    def stop(self):
+        for t in self.tasks:
+            t.cancel()
+
+    def theta(self, t0, t1):
+        """theta_k = t_fb,k - t_ref,k (specification, Figures, loop) for REF's edges
+        in [t0, t1], the k-th FB edge paired with the k-th REF edge from t0, the
+        first pair being the FB edge nearest REF's first edge (t0 where |theta|
+        is small: LOCK's rise). Returns an array, or None with no FB edge."""
+        ref = np.array([t for t in self.ref if t0 <= t <= t1])
+        fb = np.array(self.fb)
+        if ref.size == 0 or fb.size == 0:
+            return None
+        j0 = int(np.argmin(np.abs(fb - ref[0])))
+        k = min(ref.size, fb.size - j0)
+        th = fb[j0:j0 + k] - ref[:k]
+        if k < ref.size:                    # FB stopped: the unpaired REF edges count as slips
+            th = np.concatenate([th, np.full(ref.size - k, np.inf)])
+        return th
+
+    def slips(self, t0, t1):
+        th = self.theta(t0, t1)
+        return None if th is None else int(np.count_nonzero(np.abs(th) >= T_REF))
+
+    def ref_edges_between(self, t0, t1):
+        return sum(1 for t in self.ref if t0 < t <= t1)
+
+
+class Counts:
+    """The search's counts as the sequencer reads them: (band, count, M) at each
+    step's end (the WAIT state's last cycle)."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.rows = []
+        self.task = cocotb.start_soon(self._run())
+
+    async def _run(self):
+        d, last = self.dut, None
+        while True:
+            await FallingEdge(d.ref)
+            st = val(d.u_seq.state)
+            if last is not None and last[0] == S_WAIT and st != S_WAIT:
+                self.rows.append(last[1:])
+            last = (st, val(d.band), val(d.u_seq.meas), val(d.u_seq.m))
+
+    def stop(self):
+        self.task.cancel()
+
+
+def check(cond, what, errors):
+    """Collect a failed check (a case reports all of them, then fails)."""
+    if not cond:
+        errors.append(what)
+
+
+def verdict(dut, errors):
+    for e in errors:
+        dut._log.error("check failed: %s", e)
+    assert not errors, f"{len(errors)} check(s) failed: " + "; ".join(errors)
+
+
+async def cold_start(dut, n, errors, tag=""):
+    """EN rises at N = n (EN low before): the search, the closing, LOCK. Returns
+    (t_close, t_lock, band) or None where a step did not come."""
+    dut.en.value = 0
+    await wait_ref_cycles(dut, 3)
+    await write(dut, 0, n)
+    t_en = now()
+    dut.en.value = 1
+    if not await wait_for(lambda: val(dut.cp_en) == 1, SEARCH_S, step_ns=40):
+        check(False, f"{tag}N = {n}: the loop did not close within {SEARCH_S * 1e6:.1f} us of EN", errors)
+        return None
+    t_close = now()
+    band = val(dut.band)
+    if not await wait_for(lambda: val(dut.lock) == 1, LOCK_AFTER_CLOSE_S, step_ns=40):
+        check(False, f"{tag}N = {n}: LOCK did not rise within {LOCK_AFTER_CLOSE_S * 1e6:.0f} us of closing "
+              f"(band {band})", errors)
+        return t_close, None, band
+    t_lock = now()
+    dut._log.info("%sN = %d: closed at band %d %.2f us after EN, LOCK %.2f us after EN", tag, n, band,
+                  (t_close - t_en) * 1e6, (t_lock - t_en) * 1e6)
+    return t_close, t_lock, band
+
+
+async def quick_start(dut, n, band):
+    """EN rises at N = n with the start band register set (bit 7): no search."""
+    dut.en.value = 0
+    await wait_ref_cycles(dut, 3)
+    await write(dut, 0, n)
+    await write(dut, 3, 0x80 | band)
+    dut.en.value = 1
+
+
+def nearest_band(n, temp_c=27.0, f_scale=1.0):
+    return plan_pair(n, temp_c, f_scale)[0]
+
+
+# ---------------------------------------------------------------- cases
+
+@cocotb.test(timeout_time=400, timeout_unit="us")
+async def cold_start_every_n(dut):
+    """Cold start at every N = 16..31: LOCK rises, the band is the plan's
+    nearest (within the counts' resolution), no band move between closing and
+    LOCK (R3), and no slip for 1 us with LOCK high (exact frequency)."""
+    errors = []
+    plant = await new_plant(dut)
+    watch = Watch(dut)
+    edges = Edges(dut)
+    for n in range(16, 32):
+        counts = Counts(dut)
+        got = await cold_start(dut, n, errors)
+        counts.stop()
+        if got is None or got[1] is None:
+            continue
+        t_close, t_lock, band = got
+        nearest, allowed = plan_pair(n)
+        check(band in allowed, f"N = {n}: band {band}, plan's nearest {nearest}, allowed {allowed}", errors)
+        # each count: the FB edges over M REF cycles at the trial band, parked at VM, within one
+        for b, c, m in counts.rows:
+            x = m * plan_f(b, PLAN.vm) / n / F_REF
+            check(abs(c - x) < 1.0 + 1e-9, f"N = {n}: band {b} counted {c} over {m}, plan {x:.2f}", errors)
+        # the choice between the last two counts (the straddling pair): the nearer to M
+        if len(counts.rows) == 6:
+            (b1, c1, _), (b2, c2, _) = counts.rows[4:]
+            (blo, clo), (bhi, chi) = sorted([(b1, c1), (b2, c2)])
+            want = blo if abs(clo - M_FINE) <= abs(chi - M_FINE) else bhi
+            check(band == want, f"N = {n}: counts {clo} at band {blo}, {chi} at {bhi}: closed at {band}", errors)
+        else:
+            check(band == 31 and len(counts.rows) == 5, f"N = {n}: {len(counts.rows)} counts", errors)
+        dut._log.info("N = %d: counts (band, count, M) %s; band %d, plan's nearest %d", n, counts.rows, band,
+                      nearest)
+        check(not watch.band_moves(t_close, t_lock), f"N = {n}: band moved before LOCK: "
+              f"{watch.band_moves(t_close, t_lock)}", errors)
+        await Timer(1000, unit="ns")
+        check(not watch.lock_falls(t_lock), f"N = {n}: LOCK fell", errors)
+        th = edges.theta(t_lock, now())
+        check(th is not None and th.size >= 24 and np.all(np.abs(th) < T_REF),
+              f"N = {n}: FB's edges do not pair with REF's while LOCK (slips "
+              f"{edges.slips(t_lock, now())})", errors)
+        check(plant.slips(t_lock) == 0, f"N = {n}: the plant counts {plant.slips(t_lock)} slips with LOCK high",
+              errors)
+        if th is not None:
+            dut._log.info("N = %d: with LOCK, %d REF edges, |theta| <= %.2f ns", n, th.size,
+                          float(np.max(np.abs(th))) * 1e9)
+    check(val(dut.lol) == 0, "LOL set by cold starts", errors)
+    edges.stop()
+    watch.stop()
+    plant.stop()
+    verdict(dut, errors)
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def n_write_while_locked(dut):
+    """N written while locked, 31 -> 16 and 16 -> 31: LOCK falls with no LOL,
+    the sequencer starts again from park, LOCK returns at the new N's band."""
+    errors = []
+    plant = await new_plant(dut)
+    watch = Watch(dut)
+    got = await cold_start(dut, 31, errors)
+    if got and got[1]:
+        for n in (16, 31):
+            t_w = now()
+            await write(dut, 0, n)
+            ok = await wait_for(lambda: val(dut.park) == 1 and val(dut.cp_en) == 0, 200e-9)
+            check(ok, f"write of N = {n}: the loop did not open", errors)
+            check(val(dut.lol) == 0, f"write of N = {n}: LOL set", errors)
+            if not await wait_for(lambda: val(dut.cp_en) == 1, SEARCH_S, step_ns=40):
+                check(False, f"N = {n}: no closing after the write", errors)
+                break
+            t_close = now()
+            if not await wait_for(lambda: val(dut.lock) == 1, LOCK_AFTER_CLOSE_S, step_ns=40):
+                check(False, f"N = {n}: no LOCK after the write", errors)
+                break
+            band = val(dut.band)
+            check(band in plan_pair(n)[1], f"N = {n}: band {band}, allowed {plan_pair(n)[1]}", errors)
+            check(val(dut.p) == n - 16 and val(dut.n) == n, f"N = {n}: p, n = {val(dut.p)}, {val(dut.n)}", errors)
+            dut._log.info("N -> %d: closed %.2f us, LOCK %.2f us after the write, band %d",
+                          n, (t_close - t_w) * 1e6, (now() - t_w) * 1e6, band)
+            check(val(dut.lol) == 0 and (await status(dut))["lol"] == 0, f"N = {n}: LOL set", errors)
+    watch.stop()
+    plant.stop()
+    verdict(dut, errors)
+
+
+@cocotb.test(timeout_time=250, timeout_unit="us")
+async def en_rst_every_state(dut):
+    """EN, then RST_N, dropped in every state of the sequencer (START, PARK,
+    SETTLE, GATE, WAIT, PRECLOSE, TRACK before LOCK, TRACK with LOCK), checked
+    with no REF edge in between: bias_en (EN) , cp_en, LOCK low, park closed,
+    the divider held; registers kept by EN, reset by RST_N. Then raised: the
+    logic starts again and LOCK returns (start band register, no search)."""
+    errors = []
+    plant = await new_plant(dut)
+    edges = Edges(dut)
+    n = 31
+    band = nearest_band(n)
+    targets = [(S_START, 0), (S_PARK, 0), (S_SETTLE, 0), (S_GATE, 0), (S_WAIT, 0),
+               (S_PRECLOSE, 0), (S_TRACK, 0), (S_TRACK, 1)]
+    for sig in ("en", "rst_n"):
+        for state, locked in targets:
+            name = f"{sig} low in {STATE_NAMES[state]}{' with LOCK' if locked else ''}"
+            # start: with the search for the search's states, else with the start band
+            if state in (S_SETTLE, S_GATE, S_WAIT):
+                dut.en.value = 0
+                await wait_ref_cycles(dut, 3)
+                await write(dut, 0, n)
+                await write(dut, 3, 0)
+                dut.en.value = 1
+            else:
+                await quick_start(dut, n, band)
+            reached = False
+            end = now() + 20e-6
+            while now() < end:
+                await RisingEdge(dut.ref)
+                await Timer(2, unit="ns")
+                if val(dut.u_seq.state) == state and val(dut.lock) == locked:
+                    reached = True
+                    break
+            if not reached:
+                check(False, f"{name}: state not reached", errors)
+                continue
+            t_drop = now()
+            getattr(dut, sig).value = 0
+            await Timer(1, unit="ns")
+            outs = {k: val(getattr(dut, k)) for k in ("bias_en", "cp_en", "lock", "park", "parkb", "mmd_rst")}
+            want = {"bias_en": 0, "cp_en": 0, "lock": 0, "park": 1, "parkb": 0, "mmd_rst": 1}
+            check(outs == want, f"{name}: outputs {outs}, want {want}", errors)
+            n_read = await read(dut, 0)
+            check(n_read == (n if sig == "en" else 16), f"{name}: N reads {n_read}", errors)
+            check(edges.ref_edges_between(t_drop, now()) == 0, f"{name}: a REF edge came in the check", errors)
+            await wait_ref_cycles(dut, 4)
+            check(val(dut.bias_en) == 0 and val(dut.cp_en) == 0, f"{name}: outputs rose while held", errors)
+            getattr(dut, sig).value = 1
+            await wait_ref_cycles(dut, 3)
+            if sig == "rst_n":
+                # registers reset: N back to 16
+                check(await read(dut, 0) == 16, f"{name}: N not reset", errors)
+            t0 = now()
+            await quick_start(dut, n, band)
+            ok = await wait_for(lambda: val(dut.lock) == 1, 8e-6, step_ns=40)
+            check(ok, f"{name}: LOCK did not return", errors)
+            check(val(dut.band) == band, f"{name}: band {val(dut.band)} after the restart, want {band}", errors)
+            check(val(dut.lol) == 0, f"{name}: LOL set ({sig} sets no LOL)", errors)
+            dut._log.info("%s: checked; LOCK back %.2f us after the restart", name, (now() - t0) * 1e6)
+    edges.stop()
+    plant.stop()
+    verdict(dut, errors)
+
+
+async def drift(dut, t_from, t_to, direction):
+    """Lock at t_from at the band whose plan lock voltage is nearest the edge
+    the ramp drives Vctr towards, then ramp to t_to over RAMP_S: the band must
+    hop in the ramp's direction, one step at a time, blanking between, LOCK
+    held, no slip, LOL clear."""
+    errors = []
+    n = 31
+    target = n * F_REF
+    ramp_s = 45e-6
+    if direction > 0:   # cooling: Vctr rises towards VH
+        cands = [(plan_lock_v(b, target, t_from), b) for b in range(32)]
+        band = max((v, b) for v, b in cands if v is not None and v < PLAN.vh_rise - 0.04)[1]
+    else:               # heating: Vctr falls towards VL
+        cands = [(plan_lock_v(b, target, t_from), b) for b in range(32)]
+        band = min((v, b) for v, b in cands if v is not None and v > PLAN.vl_fall + 0.04)[1]
+    state = {"t0": None}
+
+    def temp(t):
+        if state["t0"] is None or t < state["t0"]:
+            return t_from
+        return t_from + (t_to - t_from) * min(1.0, (t - state["t0"]) / ramp_s)
+
+    plant = await new_plant(dut, temp_c=temp)
+    watch = Watch(dut)
+    edges = Edges(dut)
+    await quick_start(dut, n, band)
+    if not await wait_for(lambda: val(dut.lock) == 1, 10e-6, step_ns=40):
+        check(False, f"no LOCK at band {band}, {t_from} C", errors)
+    else:
+        t_lock = now()
+        state["t0"] = now()
+        dut._log.info("band %d locked at %.0f C (plan lock voltage %.3f V); ramp to %.0f C over %.0f us",
+                      band, t_from, plan_lock_v(band, target, t_from), t_to, ramp_s * 1e6)
+        await Timer(round((ramp_s + 6e-6) * 1e9), unit="ns")
+        moves = watch.band_moves(t_lock, now())
+        dut._log.info("band moves (t us, from, to): %s",
+                      [(round(t * 1e6, 2), a, b) for t, a, b in moves])
+        check(len(moves) >= 1, "no band hop in the ramp", errors)
+        check(all(b - a == direction for _, a, b in moves), f"a move not one step {direction:+d}: {moves}", errors)
+        gaps = np.diff([t for t, _, _ in moves])
+        check(np.all(gaps >= BLANK * T_REF - 1e-9), f"hops closer than the blanking: {gaps}", errors)
+        check(not watch.lock_falls(t_lock), f"LOCK fell at {watch.lock_falls(t_lock)}", errors)
+        th = edges.theta(t_lock, now())
+        check(th is not None and np.all(np.abs(th) < T_REF), f"{edges.slips(t_lock, now())} slips", errors)
+        check(plant.slips(t_lock) == 0, f"the plant counts {plant.slips(t_lock)} slips", errors)
+        check(val(dut.lol) == 0, "LOL set", errors)
+        if th is not None:
+            dut._log.info("peak |theta| through the ramp: %.2f ns", float(np.max(np.abs(th))) * 1e9)
+    edges.stop()
+    watch.stop()
+    plant.stop()
+    verdict(dut, errors)
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def drift_hops_up(dut):
+    """Temperature 85 -> -40 C (the ring slows, Vctr rises past VH): hops up."""
+    await drift(dut, 85.0, -40.0, +1)
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def drift_hops_down(dut):
+    """Temperature -40 -> 85 C (the ring speeds up, Vctr falls past VL): hops down."""
+    await drift(dut, -40.0, 85.0, -1)
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def no_band_reaches(dut):
+    """A target no band reaches (R8): f_scale 0.5 at N = 31 (every band too
+    slow: the search ends at 31, hi holds) and f_scale 2.0 at N = 16 (every band
+    too fast: band 0, lo holds). RANGE_ERR is set after the blanking, LOCK
+    stays low."""
+    errors = []
+    for n, scale, end_band in ((31, 0.5, 31), (16, 2.0, 0)):
+        plant = await new_plant(dut, f_scale=scale)
+        watch = Watch(dut)
+        await write(dut, 0, n)
+        dut.en.value = 1
+        if not await wait_for(lambda: val(dut.cp_en) == 1, SEARCH_S, step_ns=40):
+            check(False, f"f_scale {scale}: no closing", errors)
+        else:
+            t_close = now()
+            check(val(dut.band) == end_band, f"f_scale {scale}: closed at band {val(dut.band)}, want {end_band}",
+                  errors)
+            await Timer(round((BLANK * T_REF + 3e-6) * 1e9), unit="ns")
+            st = await status(dut)
+            check(st["range_err"] == 1, f"f_scale {scale}: RANGE_ERR not set", errors)
+            check(watch.first(t_close, lambda r: r[3] == 1) is None, f"f_scale {scale}: LOCK rose", errors)
+            check(not watch.band_moves(t_close, now()), f"f_scale {scale}: the band moved past {end_band}: "
+                  f"{watch.band_moves(t_close, now())}", errors)
+            dut._log.info("f_scale %.1f, N = %d: band %d, status %s", scale, n, val(dut.band), st)
+        watch.stop()
+        plant.stop()
+    verdict(dut, errors)
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def ref_loss_in_lock(dut):
+    """REF stops with LOCK high (R9): the watchdog, clocked by FB, clears LOCK
+    and sets LOL with no REF edge."""
+    errors = []
+    n = 31
+    plant = await new_plant(dut)
+    edges = Edges(dut)
+    await quick_start(dut, n, nearest_band(n))
+    if not await wait_for(lambda: val(dut.lock) == 1, 10e-6, step_ns=40):
+        check(False, "no LOCK before the loss", errors)
+    else:
+        await Timer(500, unit="ns")
+        plant.ref_on = False
+        ok = await wait_for(lambda: val(dut.lock) == 0 and val(dut.lol) == 1, 2e-6, step_ns=2)
+        t_trip = now()
+        last_ref = edges.ref[-1]
+        check(ok, "LOCK not cleared or LOL not set within 2 us of the loss", errors)
+        check(t_trip - last_ref > T_REF, f"LOCK fell {(t_trip - last_ref) * 1e9:.0f} ns after REF's last edge, "
+              "not after REF had stopped", errors)
+        # the watchdog's limit: the missing edge's period, two FB flops and
+        # their compare, then 4 FB cycles (FB runs at REF's rate in lock)
+        check(t_trip - last_ref <= 7 * T_REF + 2e-9, f"the watchdog took {(t_trip - last_ref) * 1e9:.0f} ns after "
+              "REF's last edge: more than 4 FB cycles after its synchroniser", errors)
+        await Timer(1000, unit="ns")
+        check(edges.ref_edges_between(last_ref, now()) == 0, "a REF edge came", errors)
+        check(val(dut.lock) == 0 and val(dut.lol) == 1, "LOCK or LOL did not hold with REF stopped", errors)
+        check(val(dut.cp_en) == 0 and val(dut.park) == 1, "pump on or park open while REF is lost", errors)
+        dut._log.info("LOCK low and LOL high %.0f ns after REF's last edge, no REF edge since", (t_trip - last_ref) * 1e9)
+    edges.stop()
+    plant.stop()
+    verdict(dut, errors)
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def search_fb_24_25_26(dut):
+    """FB held at 24, 25 and 26 MHz through the search (R1): each count is the
+    FB edges over M REF cycles within one count, and the search ends at 31, 31
+    (a band that counts no more than M is kept) and 0."""
+    errors = []
+    for f_fb, end_band in ((24e6, 31), (25e6, 31), (26e6, 0)):
+        plant = await new_plant(dut, fb_override_hz=f_fb)
+        monitor = Counts(dut)
+        await write(dut, 0, 31)
+        dut.en.value = 1
+        ok = await wait_for(lambda: val(dut.cp_en) == 1, SEARCH_S, step_ns=40)
+        monitor.stop()
+        counts = [(c, m) for _, c, m in monitor.rows]
+        check(ok, f"FB {f_fb / 1e6:.0f} MHz: no closing", errors)
+        check(len(counts) in (5, 6), f"FB {f_fb / 1e6:.0f} MHz: {len(counts)} counts, want 5 or 6", errors)
+        for c, m in counts:
+            x = m * f_fb / F_REF
+            check(abs(c - x) < 1.0 + 1e-9, f"FB {f_fb / 1e6:.0f} MHz: counted {c} over {m}, want {x:.2f} +- 1",
+                  errors)
+        check(val(dut.band) == end_band, f"FB {f_fb / 1e6:.0f} MHz: ended at band {val(dut.band)}, want {end_band}",
+              errors)
+        dut._log.info("FB %.0f MHz: counts (count, M) %s, band %d", f_fb / 1e6, counts, val(dut.band))
+        plant.stop()
+    verdict(dut, errors)
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def standing_error_5ns(dut):
+    """A 5 ns standing phase error (R2: plant.i_leak = 5/40 x N x Iu) keeps
+    LOCK low: the lock window is about 2 ns."""
+    errors = []
+    n = 31
+    plant = await new_plant(dut, i_leak=5e-9 / T_REF * n * IU)
+    edges = Edges(dut)
+    await quick_start(dut, n, nearest_band(n))
+    ok = await wait_for(lambda: val(dut.cp_en) == 1, 5e-6, step_ns=40)
+    check(ok, "no closing", errors)
+    t_close = now()
+    rose = await wait_for(lambda: val(dut.lock) == 1, 10e-6, step_ns=20)
+    check(not rose, "LOCK rose with a 5 ns standing error", errors)
+    th = edges.theta(t_close + 5e-6, now())
+    mean = float(np.mean(th)) if th is not None and np.all(np.isfinite(th)) else float("nan")
+    check(4e-9 <= abs(mean) <= 6e-9, f"the plant's standing error is {mean * 1e9:.2f} ns, not 5",
+          errors)
+    dut._log.info("standing error %.2f ns; LOCK %s", mean * 1e9, "rose" if rose else "stayed low")
+    edges.stop()
+    plant.stop()
+    verdict(dut, errors)
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def lock_loss_bad_cycles(dut):
+    """LOCK falls after 256 consecutive bad cycles with no slip: a 5 ns
+    standing error (plant.i_leak) appears in lock; LOCK must hold at least
+    256 cycles from the leak's start, fall within 2 us after that, and set
+    LOL; theta stays far from a slip."""
+    errors = []
+    n = 31
+    plant = await new_plant(dut)
+    edges = Edges(dut)
+    await quick_start(dut, n, nearest_band(n))
+    if not await wait_for(lambda: val(dut.lock) == 1, 10e-6, step_ns=40):
+        check(False, "no LOCK", errors)
+    else:
+        await Timer(1000, unit="ns")
+        plant.i_leak = 5e-9 / T_REF * n * IU
+        t_leak = now()
+        fell = await wait_for(lambda: val(dut.lock) == 0, 256 * T_REF + 4e-6, step_ns=20)
+        t_fall = now()
+        check(fell, "LOCK did not fall with a 5 ns standing error", errors)
+        check(t_fall - t_leak >= 256 * T_REF, f"LOCK fell {(t_fall - t_leak) * 1e6:.2f} us after the leak began, "
+              "before 256 cycles", errors)
+        check(t_fall - t_leak <= 256 * T_REF + 2e-6, f"LOCK fell {(t_fall - t_leak) * 1e6:.2f} us after the leak "
+              "began: more than 256 bad cycles", errors)
+        check(val(dut.lol) == 1, "LOL not set when LOCK fell", errors)
+        th = edges.theta(t_leak, now())
+        check(th is not None and np.all(np.abs(th) < T_REF / 2), "theta came near a slip", errors)
+        dut._log.info("LOCK fell %.2f us after the leak began; theta %.2f ns at the end", (t_fall - t_leak) * 1e6,
+                      float(th[-1]) * 1e9 if th is not None else float("nan"))
+    edges.stop()
+    plant.stop()
+    verdict(dut, errors)
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def closure_no_hop(dut):
+    """The closing (R3): mmd_rst falls, park opens and cp_en rises on one REF
+    edge; the tracking counters are clear and the blanking starts there. The
+    start band is one whose plan lock voltage lies above VH, so hi holds from
+    the acquisition on: the band must not move before LOCK, nor before the
+    blanking (BLANK cycles from the closing edge) has run out."""
+    errors = []
+    n = 31
+    target = n * F_REF
+    cands = [(plan_lock_v(b, target), b) for b in range(32)]
+    v_lock, band = min((v, b) for v, b in cands if v is not None and v > PLAN.vh_rise + 0.02)
+    plant = await new_plant(dut)
+    watch = Watch(dut)
+    hi_run = {"now": 0, "max_in_blank": 0}
+
+    async def hi_monitor():
+        while True:
+            await RisingEdge(dut.ref)
+            await Timer(1, unit="ns")
+            if val(dut.cp_en) and val(dut.u_seq.blank) > 0:
+                hi_run["now"] = hi_run["now"] + 1 if val(dut.hi_s) else 0
+                hi_run["max_in_blank"] = max(hi_run["max_in_blank"], hi_run["now"])
+    task = cocotb.start_soon(hi_monitor())
+    await quick_start(dut, n, band)
+    ok = await wait_for(lambda: val(dut.cp_en) == 1, 5e-6, step_ns=5)
+    check(ok, "no closing", errors)
+    await RisingEdge(dut.ref)          # the edge after the closing one
+    await Timer(1, unit="ns")
+    check(val(dut.u_seq.blank) == BLANK - 1, f"blanking not started at the closing: {val(dut.u_seq.blank)} left",
+          errors)
+    check(val(dut.u_seq.hi_n_cnt) == 0 and val(dut.u_seq.lo_n_cnt) == 0, "tracking counters not clear", errors)
+    locked = await wait_for(lambda: val(dut.lock) == 1, 10e-6, step_ns=40)
+    check(locked, "no LOCK", errors)
+    t_lock = now()
+    await Timer(round((BLANK * T_REF + 1e-6) * 1e9), unit="ns")
+    task.cancel()
+    rows = watch.rows
+    close = [(a, b) for a, b in zip(rows, rows[1:]) if not a[5] and b[5]]
+    check(len(close) == 1, f"{len(close)} closings", errors)
+    if close:
+        a, b = close[0]
+        check(a[6] == 1 and b[6] == 0 and a[7] == 1 and b[7] == 0,
+              f"park/mmd_rst did not fall on the closing edge: before {a}, after {b}", errors)
+        t_close = b[0]
+        check(not watch.band_moves(t_close, t_lock), f"band moved before LOCK: {watch.band_moves(t_close, t_lock)}",
+              errors)
+        early = [m for m in watch.band_moves(t_close, now()) if m[0] < t_close + (BLANK - 1) * T_REF]
+        check(not early, f"band moved inside the blanking: {early}", errors)
+        check(hi_run["max_in_blank"] >= 8, f"hi held only {hi_run['max_in_blank']} cycles in the blanking: "
+              "the case did not test it", errors)
+        dut._log.info("band %d (plan lock voltage %.3f V > VH %.3f V): hi held %d cycles inside the blanking; LOCK "
+                      "%.2f us after closing; moves %s", band, v_lock, PLAN.vh_rise, hi_run["max_in_blank"],
+                      (t_lock - t_close) * 1e6,
+                      [(round((t - t_close) * 1e6, 2), x, y) for t, x, y in watch.band_moves(t_close, now())])
+    watch.stop()
+    plant.stop()
+    verdict(dut, errors)
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def register_block(dut):
+    """The registers (architecture, section Logic): N refused outside 16..31
+    (N kept, NERR set, no restart), status bits cleared by writing 1, band
+    read back, start band bit 7 cleared once a start has used it."""
+    errors = []
+    plant = await new_plant(dut)
+    check(await read(dut, 0) == 16, "N does not reset to 16", errors)
+    await write(dut, 0, 20)
+    check(await read(dut, 0) == 20 and val(dut.p) == 4 and val(dut.n) == 20, "N = 20 not taken", errors)
+    for bad in (15, 32, 0, 0x90):
+        await write(dut, 0, bad)
+        check(await read(dut, 0) == 20, f"a write of {bad} changed N", errors)
+        check((await status(dut))["nerr"] == 1, f"a write of {bad} did not set NERR", errors)
+        await write(dut, 1, 0x04)
+        check((await status(dut))["nerr"] == 0, "writing 1 to NERR did not clear it", errors)
+    await write(dut, 3, 0x80 | 5)
+    check(await read(dut, 3) == 0x85, f"start band reads {await read(dut, 3):#x}", errors)
+    dut.en.value = 1
+    ok = await wait_for(lambda: val(dut.cp_en) == 1, 3e-6, step_ns=20)
+    check(ok and val(dut.band) == 5, f"no closing at the start band: band {val(dut.band)}", errors)
+    check(await read(dut, 2) == val(dut.band), "register 2 does not read the band", errors)
+    check(await read(dut, 3) == 0x05, f"bit 7 not cleared after the start: {await read(dut, 3):#x}", errors)
+    # a refused write while running does not restart the sequencer
+    await write(dut, 0, 40)
+    await wait_ref_cycles(dut, 2)
+    check(val(dut.cp_en) == 1, "a refused write of N opened the loop", errors)
+    plant.stop()
+    verdict(dut, errors)
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def en_without_ref(dut):
+    """Second review, case 1. (a) REF stops, then EN falls: bias_en, cp_en and
+    LOCK fall with no REF edge. (b) EN falls, then REF stops two edges later:
+    they stay low; EN raised with REF still stopped keeps bias_en low, and REF's
+    return releases it."""
+    errors = []
+    n = 31
+    band = nearest_band(n)
+    plant = await new_plant(dut)
+    edges = Edges(dut)
+    await quick_start(dut, n, band)
+    if not await wait_for(lambda: val(dut.lock) == 1, 10e-6, step_ns=40):
+        check(False, "(a) no LOCK", errors)
+    else:
+        plant.ref_on = False
+        # REF has stopped once 1.5 periods pass with no edge; EN falls then,
+        # before the watchdog (4 FB cycles and its synchroniser) acts.
+        await wait_for(lambda: now() - edges.ref[-1] > 1.5 * T_REF, 1e-6, step_ns=2)
+        last_ref = edges.ref[-1]
+        check(val(dut.lock) == 1 and val(dut.wd_trip) == 0,
+              "(a) LOCK already low or the watchdog already tripped when EN fell: the case shows nothing", errors)
+        dut.en.value = 0
+        await Timer(1, unit="ns")
+        outs = {k: val(getattr(dut, k)) for k in ("bias_en", "cp_en", "lock")}
+        check(outs == {"bias_en": 0, "cp_en": 0, "lock": 0}, f"(a) after EN fell: {outs}", errors)
+        check(edges.ref_edges_between(last_ref, now()) == 0, "(a) a REF edge came", errors)
+        check(await read(dut, 0) == n, "(a) N not kept", errors)
+        plant.ref_on = True
+        await wait_ref_cycles(dut, 4)
+    await quick_start(dut, n, band)
+    if not await wait_for(lambda: val(dut.lock) == 1, 10e-6, step_ns=40):
+        check(False, "(b) no LOCK", errors)
+    else:
+        await FallingEdge(dut.ref)
+        dut.en.value = 0
+        await Timer(1, unit="ns")
+        outs = {k: val(getattr(dut, k)) for k in ("bias_en", "cp_en", "lock")}
+        check(outs == {"bias_en": 0, "cp_en": 0, "lock": 0}, f"(b) after EN fell: {outs}", errors)
+        await wait_ref_cycles(dut, 2)
+        await Timer(5, unit="ns")
+        plant.ref_on = False
+        await Timer(1000, unit="ns")
+        outs = {k: val(getattr(dut, k)) for k in ("bias_en", "cp_en", "lock")}
+        check(outs == {"bias_en": 0, "cp_en": 0, "lock": 0}, f"(b) with REF stopped: {outs}", errors)
+        dut.en.value = 1
+        await Timer(500, unit="ns")
+        check(val(dut.bias_en) == 0, "(b) bias_en rose with REF stopped (EN's release needs REF)", errors)
+        plant.ref_on = True
+        ok = await wait_for(lambda: val(dut.bias_en) == 1, 200e-9, step_ns=5)
+        check(ok, "(b) bias_en did not rise when REF returned", errors)
+        check(await read(dut, 0) == n, "(b) N not kept", errors)
+    edges.stop()
+    plant.stop()
+    verdict(dut, errors)
+
+
+@cocotb.test(timeout_time=150, timeout_unit="us")
+async def ref_loss_in_band0(dut):
+    """Second review, case 2: N = 16 locked in band 0 (plan table scaled by
+    f_scale 1.1, so that 400 MHz falls in band 0's window) after the blanking
+    has ended; REF stops for 10 us and returns. LOCK rises again and RANGE_ERR
+    stays clear, with no EN change and no write."""
+    errors = []
+    n, scale = 16, 1.1
+    check(plan_pair(n, f_scale=scale)[0] == 0, "the plan's scaled table does not put N = 16 in band 0", errors)
+    v0 = plan_lock_v(0, n * F_REF / scale)
+    check(v0 is not None and PLAN.vl_rise < v0 < PLAN.vh_fall, f"400 MHz outside band 0's window: {v0}", errors)
+    plant = await new_plant(dut, f_scale=scale)
+    watch = Watch(dut)
+    got = await cold_start(dut, n, errors)
+    if got and got[1]:
+        t_close, t_lock, band = got
+        check(band == 0, f"locked at band {band}, not 0", errors)
+        t_blank_end = t_close + BLANK * T_REF
+        if now() < t_blank_end + 1e-6:
+            await Timer(round((t_blank_end + 1e-6 - now()) * 1e9), unit="ns")
+        check(val(dut.lock) == 1, "LOCK not high after the blanking", errors)
+        plant.ref_on = False
+        await Timer(10000, unit="ns")
+        check(val(dut.lock) == 0 and val(dut.lol) == 1, "REF lost 10 us: LOCK not cleared or LOL not set", errors)
+        plant.ref_on = True
+        t_back = now()
+        ok = await wait_for(lambda: val(dut.lock) == 1, SEARCH_S + LOCK_AFTER_CLOSE_S, step_ns=40)
+        check(ok, "LOCK did not return after REF came back", errors)
+        st = await status(dut)
+        check(st["range_err"] == 0, "RANGE_ERR set after the reference loss", errors)
+        check(val(dut.band) == 0, f"band {val(dut.band)} after the return, not 0", errors)
+        dut._log.info("LOCK back %.2f us after REF returned; status %s", (now() - t_back) * 1e6, st)
+        await Timer(2000, unit="ns")
+        st = await status(dut)
+        check(st["range_err"] == 0 and st["lock"] == 1, f"2 us later: status {st}", errors)
+        check(st["lol"] == 1, "LOL (sticky) not kept after the loss", errors)
+        await write(dut, 1, 0x02)
+        await wait_ref_cycles(dut, 1)
+        check(val(dut.lol) == 0 and (await status(dut))["lol"] == 0, "writing 1 to LOL did not clear it", errors)
+    watch.stop()
+    plant.stop()
+    verdict(dut, errors)

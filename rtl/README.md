@@ -1,44 +1,168 @@
-# ZARIN logic: description (not built yet)
+# ZARIN logic
 
-The SystemVerilog logic is not built yet; it comes in a later issue. Until it
-exists, the loop bench drives band, p, n, cp_en, park and mmd_rst from sources
-in its deck. This page holds the rules that the logic must keep, from the
-architecture (section Logic) and from the reviews, so that the issue that
-builds it starts from them.
+Synthesisable SystemVerilog, one module a file, `timescale 1ns/1ps` in each
+(ngspice's d_cosim with Icarus needs it). It follows the architecture
+(section Logic) and answers the design review's findings R1, R2, R3, R4, R8,
+R9 and the second review's cases 1 and 2, named below where each rule lives.
 
-Ports: ref rst_n en we addr[1:0] wdata[7:0] rdata[7:0] fb lo hi up_late
-dn_late → band[4:0] p[3:0] n[4:0] mmd_rst cp_en park parkb bias_en lock lol.
-The ring's park switches take park and its complement parkb; the logic drives
-both.
+| file | module | what |
+|---|---|---|
+| `zarin_logic.sv` | `zarin_logic` | top level: resets, synchronisers, wiring, outputs |
+| `zarin_regs.sv` | `zarin_regs` | register block (REF-synchronous bus) |
+| `zarin_seq.sv` | `zarin_seq` | start-up sequencer, band search, closing, drift tracking |
+| `zarin_fbcount.sv` | `zarin_fbcount` | the search's FB-clocked counter and its gate handshake |
+| `zarin_slip.sv` | `zarin_slip` | cycle slips: Gray-coded FB edge count against REF's |
+| `zarin_lockdet.sv` | `zarin_lockdet` | lock detector |
+| `zarin_watchdog.sv` | `zarin_watchdog` | FB-clocked loss-of-reference watchdog |
+| `zarin_sync.sv` | `zarin_sync` | two-flop synchroniser |
+| `zarin_rst_sync.sv` | `zarin_rst_sync` | release synchroniser (asynchronous assert, synchronous release) |
 
-## Rules from the design review of the plan
+## Ports
 
-- R1: FB is never sampled by REF. An FB-clocked counter counts while a
-  REF-timed gate is open and is read once frozen; cycle slips are found from a
-  Gray-coded FB edge count against the REF edge count, latency matched.
-- R2: the lock detector reads up_late and dn_late, made by the PFD's samplers.
-- R3: the loop closes on a REF edge that also releases mmd_rst; closure clears
-  the tracking counters and starts the blanking.
-- R4: bits 4..2 of the band are counted over 32 REF cycles, bits 1..0 and the
-  neighbour over 64.
-- R8: at band 0 or 31 the loop closes anyway; RANGE_ERR is set only if lo or hi
-  still holds after the blanking.
-- R9: an FB-clocked watchdog that sees no REF edge in 4 FB cycles clears LOCK
-  and sets LOL asynchronously; the release is synchronised to REF.
+`ref rst_n en we addr[1:0] wdata[7:0] rdata[7:0] fb lo hi up_late dn_late →
+band[4:0] p[3:0] n[4:0] mmd_rst cp_en park parkb bias_en lock lol`, as the
+architecture lists them. `ref` is a keyword of SystemVerilog: the port is the
+escaped name `\ref ` (a simulator shows it as `ref`). `p = N - 16` drives the
+divider (N = 16 + p), `n = N` the pump's binary mirror, `parkb = !park`.
 
-## Rules from the second review of the plan
+## Clocks and resets
 
-- Case 1, EN without a reference: EN low must switch the PLL off at any time,
-  also when REF has already stopped. EN low resets the sequencer
-  asynchronously and forces bias_en, cp_en and LOCK low (the registers keep
-  their values); its release passes the REF synchroniser, as RST_N's does.
-  Test: REF stops, then EN falls; bias_en, cp_en and LOCK fall with no REF
-  edge. And the reverse order: EN falls, then REF stops two edges later.
-- Case 2, reference loss in band 0: after a watchdog trip the sequencer
-  restarts from park when REF returns, clears RANGE_ERR, and starts the
-  blanking again when the loop closes; LOCK returns with no new EN or N
-  write. Test: at N = 16 locked in band 0 after the blanking has ended, REF
-  stops for 10 µs and returns; LOCK rises again and RANGE_ERR stays clear.
+REF clocks everything but three FB-clocked parts: the search's counter, the
+FB side of the slip count and the watchdog. FB is never sampled by REF as a
+level (R1): only Gray codes and handshakes cross, each through two flops.
 
-Both cases stand in `signoff/pending` (fault_en_without_ref,
-fault_range_err_after_ref_loss) until the logic and its bench exist.
+| reset | asserted | released | holds |
+|---|---|---|---|
+| `rst_ok` | RST_N low, at once | 2nd REF edge after RST_N rises | registers, synchronisers, the band |
+| `en_ok` | RST_N or EN low, at once, also with REF stopped | 2nd REF edge after both are high | `bias_en`; with `wd_ok` the sequencer, lock detector and slip logic |
+| `wd_ok` | the watchdog's trip, at once | 2nd REF edge after the trip falls | the sequencer, the lock detector |
+
+EN low (second review, case 1) puts the sequencer in reset with no REF edge:
+`bias_en`, `cp_en` and LOCK low, `park` high, `mmd_rst` high; the registers
+keep their values. `lo`, `hi`, `up_late` and `dn_late` pass two-flop REF
+synchronisers.
+
+## Registers (architecture, section Logic, Registers)
+
+The bus is synchronous to REF: `we`, `addr`, `wdata` are sampled on REF's
+rising edge (a host changes them on the falling edge); `rdata` is a
+combinational read. Only RST_N resets them.
+
+| addr | register | rule |
+|---|---|---|
+| 0 | N | reset 16; a write outside 16..31 is refused (N kept, NERR set, no restart); a valid write restarts the sequencer from park |
+| 1 | status | bit 0 LOCK, 1 LOL, 2 NERR, 3 RANGE_ERR; writing 1 to bit 1 or 2 clears LOL or NERR (a set in the same cycle wins) |
+| 2 | band | read only |
+| 3 | start band | bit 7 set: the next start skips the search and closes at bits 4:0; a start that uses it clears bit 7 |
+
+RANGE_ERR is cleared when a start begins (EN or RST_N released, a write of N,
+REF back after a watchdog trip) and kept through EN low.
+
+## Sequencer (`zarin_seq`), in REF cycles (40 ns)
+
+| state | cycles | outputs | leaves when |
+|---|---|---|---|
+| START | 1 | park 1, cp_en 0 | always: RANGE_ERR cleared |
+| PARK | W = 32 | park 1 (Vctr and vc to VM), divider running | W cycles: to PRECLOSE at the start band if register 3 bit 7, else the search at band 16 |
+| SETTLE | ≥ 4 | trial band set | 4 cycles and the FB counter frozen (ack low): the frozen count is read |
+| GATE | M | gate open | M = 32 for bits 4..2, 64 for bits 1..0 and the neighbour (R4) |
+| WAIT | ≥ 2 | gate closed | ack low (the FB side has closed), or 32 cycles with FB stopped: the count is read |
+| PRECLOSE | 4 | mmd_rst 1 (divider held), final band | 4 cycles |
+| TRACK | — | closed: park 0, cp_en 1, mmd_rst 0 | a write of N, EN, RST_N, the watchdog |
+
+W is the top's parameter: the architecture's 0.76 µs measured park time at tt
+with 30 % margin. A trial band is kept when it counts no more than M FB edges
+(it runs no faster than the target at VM). After bits 4..0 the two bands that
+straddle the target are known; the one not yet counted over 64 cycles is
+counted, and the nearer by |count - 64| is closed at (ties to the lower). At
+band 0 or 31 the loop closes anyway (R8). A search costs 3 × (32 + 8) +
+3 × (64 + 8) cycles, 13.4 µs (architecture, Budgets, lock time). A band
+cannot be told apart from its neighbour better than one count over 64 cycles
+on each of the two counts (1.6 % of the target), so where the two bands'
+distances to the target differ by less than that the search may close at
+either.
+
+Closing (R3): the REF edge that enters TRACK releases `mmd_rst`, opens park
+and raises `cp_en` together; the divider's first edge after its restart is
+that edge's partner (failure note "div23: the first restart gave the loop a
+large start phase error"), so the
+loop starts near zero phase error. The same edge clears the tracking counters
+and starts the blanking.
+
+Tracking (architecture, Tracking): once the blanking (BLANK = 128 cycles,
+5.12 µs ≥ 5 µs) has run out, `hi` for P = 8 consecutive cycles moves the band
+up one step, `lo` down one step, and the blanking starts again: one step at a
+time, never past 0 or 31. At band 31 with `hi`, or band 0 with `lo`, for P
+cycles after the blanking, RANGE_ERR is set (R8) and LOCK stays low.
+
+## FB counter (`zarin_fbcount`, R1)
+
+A 10-bit counter clocked by FB counts while the REF-timed gate, passed
+through two FB flops, is open. The FB-side gate returns through two REF flops
+(ack); once ack is low the counter is frozen and REF reads it. The count of a
+step is the difference of the frozen readings before and after the gate, so
+nothing is cleared across the domains. Icarus case: FB held at 24, 25 and
+26 MHz counts 30-31, 32, 33-34 over 32 cycles and 61, 64, 67 over 64, and the
+search ends at 31, 31 and 0 (case search_fb_24_25_26 of `python3 bench/logic.py`).
+
+## Cycle slips (`zarin_slip`, R1)
+
+A 4-bit Gray count of FB edges (held at zero by `mmd_rst`) is sampled on
+REF's rising edge (pos) and half a period later (neg), each then through a
+REF flop; REF's own edge count is delayed to match. With d = REF count - FB
+count: while |θ| < 20 ns d_neg is the pairing's constant c whatever θ's sign,
+so c is learnt on clean cycles (both late flags low) while LOCK is low and
+frozen while it is high; d_pos - c is 0 or 1 exactly while -40 ns < θ < 40 ns
+(specification, Figures, loop: a slip is |θ| ≥ one REF period). A slip with
+LOCK high drops LOCK and sets LOL. Sampling at REF's rising edge alone cannot
+tell θ's sign at lock and learnt a pairing one edge off (failure note
+"Logic: the slip count learnt a pairing one edge off").
+
+## Lock detector (`zarin_lockdet`, R2)
+
+It reads `up_late` and `dn_late`, the PFD's samplers (UP still high at
+REF + τ, DN still high at FB + τ), synchronised. LOCK rises after 64
+consecutive clean cycles of the closed loop with RANGE_ERR clear. It falls on
+a cycle slip, on 256 consecutive bad cycles, or on RANGE_ERR, each setting
+LOL; a band hop's transient (tens of bad cycles) does not drop it. LOCK
+falling by EN, RST_N or a write of N sets no LOL.
+
+## Watchdog (`zarin_watchdog`, R9; second review, case 2)
+
+REF counts its edges in a 4-bit Gray code; FB samples it through two flops
+and counts its own edges since the code last moved. Four FB cycles with no
+REF edge trip it: LOCK clears and LOL rises at once, with no REF edge (LOL
+shows the trip until REF returns, then the sticky bit holds it). While
+tripped the sequencer is held with park closed, the pump off and the divider
+running (so FB keeps clocking the watchdog). When REF returns the trip falls,
+its release passes the REF synchroniser, and the sequencer starts again from
+START: RANGE_ERR cleared, park, search, closing with a new blanking. A single
+REF toggle aliased with FB at half REF's rate (failure note "Logic: the
+watchdog's REF toggle aliased with a slow FB").
+
+## The bench
+
+`python3 bench/logic.py` (signoff bench `logic`, no corners; run folder
+`$SIGNOFF_DIR`, or `build/logic` by hand) runs Verilator's lint (`-Wall`,
+every warning a failure), a Yosys synthesis onto the kit's sky130_fd_sc_hd tt
+Liberty (latches, undriven outputs, unmapped cells and check problems are
+faults) and the cocotb cases of `tests/logic/test_logic.py` with Icarus, the
+RTL against the loop model (`model.cosim.Plant`) with the architecture's plan
+values. It prints `failures` and `cases`.
+
+Run by hand on 2026-12-20 (`python3 bench/logic.py`, run folder
+`build/logic`): lint_warnings 0, synth_cells 904 (sky130_fd_sc_hd, tt
+Liberty), synth_latches 0, synth_faults 0, cases 14, failures 0, bench_s
+24.6 s of wall time on one core (with other jobs on the machine).
+
+Faults for the second review's two cases, each a patch of the RTL for
+`patch -p1` that turns the bench's failures from 0 to 2 (checked on copies
+of the project with `python3 bench/logic.py`):
+
+| patch | what it breaks | cases that fail |
+|---|---|---|
+| `tests/logic/faults/en_without_ref.patch` | EN passes a REF flop first: EN low needs a REF edge | en_rst_every_state, en_without_ref |
+| `tests/logic/faults/range_err_after_ref_loss.patch` | the watchdog's trip no longer holds the sequencer | ref_loss_in_lock, ref_loss_in_band0 |
+
+The same through signoff (`signoff sim signoff/zarin.toml logic --corner tt`)
+met row logic_failures (failures 0, cases 14).
