@@ -1,5 +1,6 @@
 ZARIN D2S: duty of ck at 775 MHz (real ring) and at 1.1 x band 31 at Vctr = VDD (ring levels)
-* Part 1: zarin_vco, ideal bias currents, 15 fF on ck (the divider's first TSPC cell and
+* Part 1: zarin_vco fed by zarin_bias (own supply vdb at vdd, park high: ib_v2i, ib_d2s and
+*   the band iDAC gate line idac, a voltage since review L7), 15 fF on ck (the divider's first TSPC cell and
 *   the output buffer's input). The band for 775 MHz is found by a binary search at VM
 *   (band_775), then Vctr is moved until f is within 1 % of 775 MHz: f_775_mhz,
 *   vctr_775_v, duty_775_pct, ring_775_vhigh_v and ring_775_vlow_v (one side of op/on).
@@ -13,9 +14,13 @@ ZARIN D2S: duty of ck at 775 MHz (real ring) and at 1.1 x band 31 at Vctr = VDD 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vctr vctr 0 0.8
-iv2i ib_v2i 0 20u
-idac idac 0 20u
-id2s ib_d2s 0 40u
+vdb vdb 0 {vdd}
+vpk park 0 {vdd}
+xbias vdb 0 en park ib_v2i ib_amp ib_cmp ib_d2s iu idac zarin_bias
+* the bias's other outputs into diodes, as their consumers hold them
+xlamp ib_amp ib_amp vdb vdb sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xlcmp ib_cmp ib_cmp vdb vdb sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xliu iu iu vdb vdb sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0

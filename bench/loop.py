@@ -1,27 +1,80 @@
 """Mode loop of ZARIN's command bench: the whole transistor loop at N = 31
-(specification, section Figures, loop)."""
+(specification, section Figures, loop), in two decks run side by side
+(architecture, section Benches and sign-off):
 
+(a) the lock deck: the logic (rtl/, top zarin_logic) in the deck through
+    d_cosim with Icarus, wrapped by bench/cosim/zarin_cosim.sv, which writes
+    N and the start band (register 3, bit 7) and raises EN. The sequencer
+    parks Vctr and vc at VM and closes; the loop acquires from VM (review L5)
+    and LOCK rises by itself. The last 2 us of the deck, with LOCK high, are
+    judged: locked, lock_flag, count_errors, spur_dbc, static_phase_ps,
+    power_mw. theta and Vctr from closing on go to lock.csv.
+(b) the step deck: closed at the band's lock voltage, a 2 ns reference phase
+    step once the closing transient has settled; the step response against
+    the loop model's (step_* and model_* figures).
+
+The start band and the lock voltage come from direct oscillator runs at the
+corner (review L10). The bench exits 0 when its decks ran, whatever rows the
+figures meet, and non-zero when a simulation or a measurement fails (review
+L12).
+"""
+
+import os
 import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-from deck import (BenchError, F_REF, N_LOOP, VL, VM, VH, C_LOAD, crossings, ngspice,
+from deck import (BenchError, F_REF, N_LOOP, ROOT, VL, VM, VH, C_LOAD, crossings, ngspice,
                   pair_edges, read_raw)
+
+# The lock deck's length until the model predicts LOCK's time: EN at 0.37 us,
+# W = 32 cycles of bias and park (1.28 us), acquisition from VM at most half a
+# band step off (about 1.5 us at fc 1 MHz), 64 clean cycles (2.56 us), the
+# judged 2 us and a margin: 9 us. The deck stops earlier once LOCK has been
+# high for JUDGED + 0.2 us (the wrapper's done bit), so a quick lock costs less.
+LOCK_DECK_US = 9.0
+JUDGED = 2e-6
+# The step deck's length until the model predicts the settling: the step at
+# 2.5 us (the closing transient from the lock voltage is over in about 1 us:
+# the first landing's runs) and 3.5 us after it, against the first landing's
+# settling of more than 1.5 us at tt and ss (review L2).
+STEP_AT_US, STEP_DECK_US = 2.5, 6.0
+SETTLE_BAND = 100e-12   # settled within 100 ps of the loop's own static phase error
+SLIP = 1 / F_REF        # a cycle slip: |theta| >= one reference period
 
 
 def add_arguments(parser):
     parser.add_argument("--band", type=int, help="skip the band search and close at this band (0..31)")
-    parser.add_argument("--close", type=float, default=0.05, help="loop closing time, us")
-    parser.add_argument("--step", type=float, default=3.5, help="time of the reference phase step, us")
     parser.add_argument("--phase-step", type=float, default=2.0, help="reference phase step, ns")
-    parser.add_argument("--stop", type=float, default=5.0, help="end of the transient, us")
+    parser.add_argument("--lock-stop", type=float, help="end of the lock deck, us (default: the model's "
+                        f"predicted LOCK time + 3.7 us, or {LOCK_DECK_US} us without the model)")
+    parser.add_argument("--step-at", type=float, default=STEP_AT_US, help="time of the phase step in the step deck, us")
+    parser.add_argument("--step-stop", type=float, help="end of the step deck, us (default: the step + 1.5 x "
+                        f"the model's predicted settling, or {STEP_DECK_US} us without the model)")
+    parser.add_argument("--decks", default="lock,step", help="which decks to run: lock, step or both (design runs)")
+    parser.add_argument("--model", choices=["measured", "plan", "none"], default="measured",
+                        help="the model beside the decks: fed by this run's block figures (the bench), "
+                        "or on the architecture's plan values, or none (both design runs, no sign-off figure)")
+    parser.add_argument("--rtl", help="folder of the logic's .sv files (default rtl/; another is a design run)")
 
 
 def check_arguments(parser, args):
     if args.band is not None and not 0 <= args.band <= 31:
         parser.error(f"--band {args.band} is outside 0..31")
-    if not args.close + 2 <= args.step < args.stop:
-        parser.error("the loop needs close + 2 us <= step < stop")
+    decks = set(args.decks.split(","))
+    if not decks or decks - {"lock", "step"}:
+        parser.error(f"--decks {args.decks}: give lock, step or lock,step")
+    if args.step_at < 1.0:
+        parser.error("--step-at: the closing transient needs at least 1 us before the step")
+    if args.step_stop is not None and args.step_stop <= args.step_at + 0.5:
+        parser.error("--step-stop must leave at least 0.5 us after the step")
+    if args.lock_stop is not None and args.lock_stop < 0.5:
+        parser.error("--lock-stop below 0.5 us holds no reference edges to judge")
 
 
 # ---------------------------------------------------------------- oscillator decks
@@ -86,27 +139,15 @@ def pick_band(corner, target):
     return band, f_vm(band)
 
 
-# ---------------------------------------------------------------- the loop
-
-def ref_pwl(v, t_stop, t_step, step, rise=50e-12):
-    """A 25 MHz reference whose edges move late by `step` from t_step on."""
-    points, period, k = ["0 0"], 1 / F_REF, 0
-    while True:
-        t0 = 5e-9 + k * period
-        if t0 > t_stop:
-            break
-        if t0 >= t_step:
-            t0 += step
-        points += [f"{t0:.6e} 0", f"{t0 + rise:.6e} {v}", f"{t0 + period / 2:.6e} {v}", f"{t0 + period / 2 + rise:.6e} 0"]
-        k += 1
-    return "pwl(" + " ".join(points) + ")"
-
-
 def lock_voltage(corner, band, f_vm, target):
     """Vctr at which the band runs at the target, from the band's frequency at
-    VL, VM and VH (a parabola through the three points), and those frequencies."""
+    VL, VM and VH (a parabola through the three points), and those frequencies.
+    The VL and VH decks run side by side."""
     taps = np.array([VL, VM, VH]) * corner.vdd
-    f = np.array([osc_frequency(corner, band, VL, f"b{band}_vl"), f_vm, osc_frequency(corner, band, VH, f"b{band}_vh")])
+    with ThreadPoolExecutor(2) as pool:
+        f_vl = pool.submit(osc_frequency, corner, band, VL, f"b{band}_vl")
+        f_vh = pool.submit(osc_frequency, corner, band, VH, f"b{band}_vh")
+        f = np.array([f_vl.result(), f_vm, f_vh.result()])
     if not f[0] <= target <= f[2]:
         return None, f
     fine = np.linspace(taps[0], taps[2], 2001)
@@ -114,41 +155,201 @@ def lock_voltage(corner, band, f_vm, target):
     return float(fine[np.argmin(np.abs(curve - target))]), f
 
 
-def run(corner, args):
+# ---------------------------------------------------------------- the logic through d_cosim
+
+# The wrapper's vectors, most significant bit first (tool notes: d_cosim with
+# Icarus); the deck's port lists follow these orders.
+COSIM_IN = ["ref", "fb", "lo", "hi", "up_late", "dn_late"]
+COSIM_OUT = ["b4", "b3", "b2", "b1", "b0", "p3", "p2", "p1", "p0", "n4", "n3", "n2", "n1", "n0",
+             "mmd_rst", "cp_en", "park", "parkb", "bias_en", "lock", "lol", "done"]
+
+
+def build_logic(corner, band, rtl_dir):
+    """Compile the wrapper and the RTL into the run folder (Icarus), in this run."""
+    sources = sorted(Path(rtl_dir).glob("*.sv"))
+    if not any(s.name == "zarin_logic.sv" for s in sources):
+        raise BenchError(f"{rtl_dir} holds no zarin_logic.sv: the lock deck needs the logic")
+    vvp = corner.dir / "zarin_cosim.vvp"
+    if vvp.exists():
+        vvp.unlink()
+    cmd = ["iverilog", "-g2012", f"-DSTART_BAND={band}", f"-DN_DIV={N_LOOP}",
+           f"-DJUDGED_CYCLES={round((JUDGED + 0.2e-6) * F_REF)}", "-o", str(vvp),
+           str(ROOT / "bench/cosim/zarin_cosim.sv")] + [str(s) for s in sources]
+    try:
+        done = subprocess.run(cmd, capture_output=True, text=True, cwd=corner.dir)
+    except FileNotFoundError:
+        raise BenchError("iverilog is not on PATH: the lock deck needs Icarus Verilog")
+    (corner.dir / "iverilog.log").write_text(" ".join(cmd) + "\n" + done.stdout + done.stderr)
+    if done.returncode or not vvp.exists():
+        raise BenchError(f"iverilog failed on the logic (exit {done.returncode}): {(done.stderr or done.stdout).strip()[:400]}")
+    return vvp
+
+
+def lock_deck(corner, band, vvp, t_stop):
+    """Deck (a): the loop with the logic in it, from EN to LOCK and 2 us beyond."""
     v = corner.vdd
     target = F_REF * N_LOOP
-    if args.band is None:
-        band, f_vm = pick_band(corner, target)
+    step = 1 / (target * 50)
+    dig_in = " ".join("d_" + s for s in COSIM_IN)
+    dig_out = " ".join("d_" + s for s in COSIM_OUT)
+    ana_out = " ".join(COSIM_OUT)
+    return f"""* ZARIN lock deck: N = {N_LOOP}, start band {band} in register 3, corner {corner.name}
+{corner.includes()}
+* KLU: a quarter less time a step than the default solver on this deck.
+.options method=trap klu
+vdd vdd 0 {v}
+vref ref 0 {ref_pwl(v, t_stop, None, 0)}
+* The logic (rtl/, top zarin_logic) with the bench's host wrapper, through
+* d_cosim with Icarus: one input vector, one output vector, MSB first.
+.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"]
+acosim [{dig_in}] [{dig_out}] logic
+* Into the logic: a clock's bridge has in_low = in_high (tool notes: an X
+* between them counts every edge twice); the delays are set, not the 1 ns
+* default. The levels are the logic's 1.8 V CMOS at VDD / 2.
+.model to_logic adc_bridge(in_low={v / 2} in_high={v / 2} rise_delay=1p fall_delay=1p)
+aadc [{" ".join(COSIM_IN)}] [{dig_in}] to_logic
+* Out of the logic: rail-to-rail controls with 50 ps edges.
+.model from_logic dac_bridge(out_low=0 out_high={v} out_undef={v / 2} input_load=1f t_rise=50p t_fall=50p)
+adac [{dig_out}] [{ana_out}] from_logic
+xtop vdd 0 bias_en ref clk_out fb up_late dn_late lo hi b0 b1 b2 b3 b4 p0 p1 p2 p3
++ n0 n1 n2 n3 n4 mmd_rst cp_en park parkb vctr vc zarin_top
+cload clk_out 0 {C_LOAD}
+* The ring's operating point is a symmetric balance: a kick starts it.
+{"" if "vco" in corner.behavioural else ".ic v(xtop.xvco.op)=0.8 v(xtop.xvco.on)=0"}
+.tran {step:.4e} {t_stop:.6e} 0 {step:.4e}
+.control
+set num_threads=1
+set filetype=binary
+* The deck ends once LOCK has been high for the judged 2 us and 0.2 us more
+* (the wrapper's done bit), or at the end of the transient.
+stop when v(done) > {v / 2}
+run
+write lock.raw v(ref) v(fb) v(clk_out) v(vctr) v(vc) i(vdd) v(lo) v(hi) v(up_late) v(dn_late)
++ v(lock) v(lol) v(cp_en) v(park) v(mmd_rst) v(bias_en) v(done) v(b0) v(b1) v(b2) v(b3) v(b4)
+.endc
+.end
+"""
+
+
+# Before the first REF edges the logic's outputs may be X, which the bridge
+# puts at VDD / 2: edges of the controls count from here on.
+T_DEFINED = 20e-9
+
+
+def logic_edges(t, x, v, rising=True):
+    """Edges of one of the logic's outputs, once its values are defined."""
+    e = crossings(t, x, v / 2, rising)
+    return e[e > T_DEFINED]
+
+
+def judge_lock(corner, w, band):
+    """The lock deck's figures (specification, Figures, loop)."""
+    v = corner.vdd
+    target = F_REF * N_LOOP
+    t = w["time"]
+    t_end = t[-1]
+    ref = crossings(t, w["v(ref)"], v / 2)
+    fb = crossings(t, w["v(fb)"], v / 2)
+    out = crossings(t, w["v(clk_out)"], v / 2)
+    lock_hi = w["v(lock)"] > v / 2
+    rises, falls, close = (logic_edges(t, w[name], v, rising) for name, rising in
+                           (("v(lock)", True), ("v(lock)", False), ("v(cp_en)", True)))
+    bits = [w[f"v(b{k})"][-1] > v / 2 for k in range(5)]
+    print(f"lock_deck_us = {t_end * 1e6:.4f}")
+    print(f"lock_band_end = {sum(b << k for k, b in enumerate(bits))}")
+    if len(close):
+        print(f"close_us = {close[0] * 1e6:.4f}")
     else:
-        band, f_vm = args.band, osc_frequency(corner, args.band, VM, f"b{args.band}_vm")
-    v_start, f_taps = lock_voltage(corner, band, f_vm, target)
-    print(f"band = {band}")
-    for tap, f in zip(("vl", "vm", "vh"), f_taps):
-        print(f"band_f_{tap}_mhz = {f / 1e6:.3f}")
-    if v_start is None:
-        # The band's window does not hold the target: the loop starts at VM,
-        # as a sequencer would close it, and the figures say what follows.
-        v_start = VM * v
-    print(f"v_start = {v_start:.4f}")
-    t_close, t_step, t_stop = args.close * 1e-6, args.step * 1e-6, args.stop * 1e-6
-    # The closing instant follows a reference rising edge by 0.3 ns, as the
-    # logic's flops would (reference edges at 5 ns + k / 25 MHz).
-    t_close = 5e-9 + round((t_close - 5e-9) * F_REF) / F_REF + 0.3e-9
+        print("# the logic never raised cp_en: the loop never closed")
+    if len(rises):
+        print(f"lock_rise_us = {rises[0] * 1e6:.4f}")
+    print(f"lock_falls = {len(falls)}")
+    win = (t_end - JUDGED, t_end)
+    sel = (t >= win[0]) & (t <= win[1])
+    lock_flag = int(t_end >= JUDGED + 1e-6 and bool(np.all(lock_hi[sel])))
+    r, theta = pair_edges(ref, fb, *win)
+    o = out[(out >= win[0]) & (out <= win[1])]
+    f_out = (len(o) - 1) / (o[-1] - o[0]) if len(o) > 2 else 0.0
+    locked = int(abs(f_out / target - 1) <= 1e-3 and np.all(np.abs(theta) <= 1e-9))
+    print(f"freq_mhz = {f_out / 1e6:.4f}")
+    print(f"phase_err_max_ns = {np.max(np.abs(theta)) * 1e9:.4f}")
+    print(f"locked = {locked}")
+    print(f"lock_flag = {lock_flag}")
+    # With LOCK high: cycle slips, and FB periods that hold other than N output cycles.
+    errors, fb_periods = 0, 0
+    if len(rises):
+        spans = list(zip(rises, list(falls[falls > rises[0]]) + [t_end]))
+        for a, b in spans:
+            fb_in = fb[(fb >= a) & (fb <= b)]
+            if len(fb_in) >= 2:
+                counts = np.histogram(out, bins=fb_in)[0]
+                errors += int(np.sum(counts != N_LOOP))
+                fb_periods += len(counts)
+            ref_in = ref[(ref >= a) & (ref <= b)]
+            if len(ref_in) >= 2:
+                _, th = pair_edges(ref, fb, a, b)
+                errors += int(np.sum(np.abs(th) >= SLIP))
+    print(f"fb_periods_judged = {fb_periods}")
+    if len(rises):
+        print(f"count_errors = {errors}")
+    else:
+        print("# LOCK never rose: nothing is counted with LOCK high, so count_errors is not printed and its row fails as missing")
+    print(f"static_phase_ps = {abs(np.mean(theta)) * 1e12:.3f}")
+    print(f"spur_dbc = {spur(t, w['v(clk_out)'], win, target):.2f}")
+    power = -np.trapezoid(w["i(vdd)"][sel], t[sel]) / (win[1] - win[0]) * v
+    print(f"power_mw = {power * 1e3:.3f}")
+    # Plot data: theta, Vctr and LOCK from closing on (review L5).
+    t0 = close[0] if len(close) else 0.0
+    r_all, theta_all = pair_edges(ref, fb, t0, t_end)
+    np.savetxt(corner.dir / "lock.csv",
+               np.column_stack([r_all, theta_all, np.interp(r_all, t, w["v(vctr)"]),
+                                np.interp(r_all, t, w["v(lock)"]) > v / 2]),
+               delimiter=",", fmt="%.6e",
+               header=f"lock deck, start band {band}, corner {corner.name}, closed at {t0:.6e} s; "
+                      "t_ref_s, theta_s, vctr_v, lock")
+
+
+# ---------------------------------------------------------------- the step deck
+
+def ref_pwl(v, t_stop, t_step, step, rise=50e-12):
+    """A 25 MHz reference whose edges move late by `step` from t_step on (none if t_step is None)."""
+    points, period, k = ["0 0"], 1 / F_REF, 0
+    while True:
+        t0 = 5e-9 + k * period
+        if t0 > t_stop:
+            break
+        if t_step is not None and t0 >= t_step:
+            t0 += step
+        points += [f"{t0:.6e} 0", f"{t0 + rise:.6e} {v}", f"{t0 + period / 2:.6e} {v}", f"{t0 + period / 2 + rise:.6e} 0"]
+        k += 1
+    return "pwl(" + " ".join(points) + ")"
+
+
+def closing_time(t=0.05e-6):
+    """A closing instant 0.3 ns after a reference rising edge, as the logic's flops would."""
+    return 5e-9 + round((t - 5e-9) * F_REF) / F_REF + 0.3e-9
+
+
+def step_deck(corner, band, v_start, t_step, t_stop, phase_step):
+    """Deck (b): closed at the band's lock voltage, a reference phase step at t_step."""
+    v = corner.vdd
+    target = F_REF * N_LOOP
+    t_close = closing_time()
     p = N_LOOP - 16
     bits = "\n".join([f"vb{k} b{k} 0 {v if band >> k & 1 else 0}" for k in range(5)]
                      + [f"vp{k} p{k} 0 {v if p >> k & 1 else 0}" for k in range(4)]
                      + [f"vn{k} n{k} 0 {v if N_LOOP >> k & 1 else 0}" for k in range(5)])
     rise = t_close + 50e-12
-    deck = f"""* ZARIN loop deck: N = {N_LOOP}, band {band}, corner {corner.name}
+    return f"""* ZARIN step deck: N = {N_LOOP}, band {band}, corner {corner.name}
 {corner.includes()}
 * KLU: a quarter less time a step than the default solver on this deck.
 .options method=trap klu
 vdd vdd 0 {v}
 ven bias_en 0 {v}
-vref ref 0 {ref_pwl(v, t_stop, t_step, args.phase_step * 1e-9)}
-* Until the logic exists, these sources stand in for its outputs: the band
-* that this bench's own search picked, p = N - 16, n = N, and the closing of
-* the loop on a reference edge (mmd_rst and park fall, cp_en rises).
+vref ref 0 {ref_pwl(v, t_stop, t_step, phase_step)}
+* Fixed controls, as the logic holds them in lock: the start band from this
+* bench's direct oscillator runs, p = N - 16, n = N, and the closing of the
+* loop on a reference edge (mmd_rst and park fall, cp_en rises).
 {bits}
 vrst mmd_rst 0 pwl(0 {v} {t_close:.6e} {v} {rise:.6e} 0)
 vcpen cp_en 0 pwl(0 0 {t_close:.6e} 0 {rise:.6e} {v})
@@ -164,41 +365,343 @@ cload clk_out 0 {C_LOAD}
 set num_threads=1
 set filetype=binary
 run
-write loop.raw v(ref) v(fb) v(clk_out) v(vctr) v(vc) i(vdd) v(lo) v(hi) v(up_late) v(dn_late)
+write step.raw v(ref) v(fb) v(vctr) v(vc)
 .endc
 .end
 """
-    ngspice(corner, deck, "loop")
-    w = read_raw(corner.dir / "loop.raw")
+
+
+def step_figures(r, theta, t_step, t_end, static):
+    """Peak, overshoot and settling of theta after the step (specification,
+    Figures, loop; review L1, L2, L9). `static` is the loop's own static phase
+    error, the mean theta over the locked part before the step. Settled only
+    if the run holds, after the last edge outside the band, at least 0.5 us and
+    a quarter of the settling time inside it; else settle is None."""
+    after = r >= t_step
+    ra, ta = r[after], theta[after]
+    if len(ra) < 2:
+        raise BenchError("no edges after the phase step")
+    dev = ta - static
+    peak = float(np.max(np.abs(ta)))
+    sign = np.sign(dev[0])
+    overshoot = float(max(0.0, np.max(-sign * dev)))
+    outside = np.nonzero(np.abs(dev) > SETTLE_BAND)[0]
+    settle = float(ra[outside[-1]] - t_step) if len(outside) else 0.0
+    tail = t_end - (ra[outside[-1]] if len(outside) else t_step)
+    settled = tail >= max(0.5e-6, 0.25 * settle)
+    return dict(peak=peak, overshoot=overshoot, settle=settle if settled else None, tail=tail)
+
+
+def judge_step(corner, w, t_step, phase_step):
+    v = corner.vdd
     t = w["time"]
     ref = crossings(t, w["v(ref)"], v / 2)
     fb = crossings(t, w["v(fb)"], v / 2)
-    out = crossings(t, w["v(clk_out)"], v / 2)
-    win = (t_step - 2e-6, t_step)
-    r, theta = pair_edges(ref, fb, *win)
-    o = out[(out >= win[0]) & (out <= win[1])]
-    f_out = (len(o) - 1) / (o[-1] - o[0]) if len(o) > 2 else 0.0
-    locked = int(abs(f_out / target - 1) <= 1e-3 and np.all(np.abs(theta) <= 1e-9))
-    print(f"freq_mhz = {f_out / 1e6:.4f}")
-    print(f"phase_err_max_ns = {np.max(np.abs(theta)) * 1e9:.4f}")
-    print(f"locked = {locked}")
-    print(f"static_phase_ps = {abs(np.mean(theta)) * 1e12:.3f}")
-    print(f"spur_dbc = {spur(t, w['v(clk_out)'], win, target):.2f}")
-    sel = (t >= win[0]) & (t <= win[1])
-    power = -np.trapezoid(w["i(vdd)"][sel], t[sel]) / (win[1] - win[0]) * v
-    print(f"power_mw = {power * 1e3:.3f}")
-    # After the step: the transistor loop's own step response, for the model's
-    # comparison once the model exists.
-    r2, theta2 = pair_edges(ref, fb, t_step - 1 / F_REF, t_stop)
-    after = r2 >= t_step
-    peak = np.max(np.abs(theta2[after]))
-    outside = np.nonzero(np.abs(theta2[after]) > 100e-12)[0]
-    settle = (r2[after][outside[-1]] - t_step) if len(outside) else 0.0
-    print(f"step_peak_ns = {peak * 1e9:.4f}")
-    print(f"step_settle_us = {settle * 1e6:.4f}")
-    r_all, theta_all = pair_edges(ref, fb, t_close, t_stop)
-    np.savetxt(corner.dir / "lock.csv", np.column_stack([r_all, theta_all, np.interp(r_all, t, w["v(vctr)"])]),
-               delimiter=",", header=f"band {band}, corner {corner.name}; t_ref_s, theta_s, vctr_v", fmt="%.6e")
+    # The locked part before the step: from 1 us after closing to the step.
+    before = (max(closing_time() + 1e-6, t_step - 1.5e-6), t_step - 1e-12)
+    rb, thb = pair_edges(ref, fb, *before)
+    static = float(np.mean(thb))
+    step_locked = int(np.all(np.abs(thb) <= 1e-9))
+    print(f"step_locked_before = {step_locked}")
+    print(f"step_static_phase_ps = {static * 1e12:.3f}")
+    r, theta = pair_edges(ref, fb, before[0], t[-1])
+    fig = step_figures(r, theta, t_step, t[-1], static)
+    print(f"step_peak_ns = {fig['peak'] * 1e9:.4f}")
+    print(f"step_overshoot_ns = {fig['overshoot'] * 1e9:.4f}")
+    print(f"step_tail_us = {fig['tail'] * 1e6:.4f}")
+    print(f"step_settled = {int(fig['settle'] is not None)}")
+    if fig["settle"] is not None:
+        print(f"step_settle_us = {fig['settle'] * 1e6:.4f}")
+    else:
+        print("# the step deck ended before theta settled within 100 ps of its static phase error: no settling time")
+    return r, theta, static, fig, step_locked
+
+
+# ---------------------------------------------------------------- the model beside it
+
+def model_available():
+    """The model's parts this bench needs: model/loop.py (MODEL), bench/blocks.py
+    (BLOCKS) and bench/osc.py's osc_table and trip_points (OSC). Returns the
+    reason it cannot run, or None."""
+    sys.path.insert(0, str(ROOT))
+    missing = []
+    for name, where in (("model.loop", ROOT / "model/loop.py"), ("blocks", ROOT / "bench/blocks.py"),
+                        ("osc", ROOT / "bench/osc.py")):
+        if not where.exists():
+            missing.append(str(where.relative_to(ROOT)))
+    return ("not built yet: " + ", ".join(missing)) if missing else None
+
+
+# The start band's curve for the model: Vctr points (fractions of VDD) from
+# below VL to above VH, denser about the window, where the step and the
+# acquisition from VM run.
+MODEL_V = [0.25, 0.30, 0.35, 0.39, 0.42, 0.45, 0.48, 0.51, 0.54, 0.58, 0.62, 0.68]
+
+
+def model_params(corner, band):
+    """The model's LoopParams from this run's transistor figures (interfaces:
+    BLOCKS' measure, OSC's trip_points and direct_f).
+
+    The step and the lock-from-VM runs hold the start band fixed, so only its
+    curve f(Vctr) is measured here, by direct oscillator runs at the corner
+    (one ngspice run of 12 points, where OSC's osc_table runs all 32 bands):
+    every row of f_table holds that band's measured curve, and the notes say
+    so. A run that hopped bands would need osc_table."""
+    import blocks
+    import osc
+    from model.params import LoopParams
+    v_grid = np.array(MODEL_V) * corner.vdd
+
+    def curve():
+        # OSC's direct runs, shortened to 40 cycles at 50 points a cycle
+        # (tool notes) after its settling time: one ngspice run.
+        f = np.array(osc.direct_f(corner, corner.temp, [(band, float(vc)) for vc in v_grid], cycles=40, steps=50))
+        return f, osc.trip_points(corner, corner.temp, tag="model_trip")
+
+    with ThreadPoolExecutor(2) as pool:
+        oscillator = pool.submit(curve)
+        measured = pool.submit(blocks.measure, corner)
+        (f_band, trips), fig = oscillator.result(), measured.result()
+    for vc, f in zip(v_grid, f_band):
+        print(f"model_f_b{band}_{vc:.3f}v_mhz = {f / 1e6:.3f}")
+    notes = dict(fig.pop("notes", {}))
+    notes["f_table"] = (f"band {band} measured at {corner.name}, {corner.temp:g} C by OSC's direct_f (40 cycles, "
+                        f"50 points a cycle) in this run; every row holds that curve, read only at band {band}")
+    notes["trip"] = "trip_points at the corner, this run (model_trip.log)"
+    fields = {k: fig[k] for k in ("cp_v", "i_up", "i_dn", "q_lock", "i_leak", "t_rst", "skew", "t_dead",
+                                  "tau_late", "t_div", "r", "c", "cx", "vm", "t_park", "t_bias")}
+    return LoopParams(source=f"measured: corner {corner.name}, loop bench run {corner.dir}", vdd=corner.vdd,
+                      temps=np.array([corner.temp]), v_grid=v_grid,
+                      f_table=np.tile(f_band, (1, 32, 1)), temp_nominal=corner.temp,
+                      vl_fall=trips["vl_fall"], vl_rise=trips["vl_rise"], vh_rise=trips["vh_rise"],
+                      vh_fall=trips["vh_fall"], t_cmp=trips["t_cmp"], notes=notes, **fields)
+
+
+# The transistor step deck closes 0.3 ns after the REF edge at 45 ns and its
+# divider's first FB edge pairs with the REF edge at 85 ns; the model's
+# step_response starts its divider at 0 and pairs its first FB edge with the
+# REF edge at 40 ns. Model time = deck time - MODEL_OFFSET.
+MODEL_OFFSET = 45e-9
+# The lock deck's closing, that the model's acquisition is added to for the
+# deck's length: EN rises on the wrapper's ninth REF falling edge (345 ns),
+# passes the logic's REF synchroniser, then the wait W = 32 cycles for bias and
+# park and the start band's load: the loop closes about 1.9 us into the deck
+# (the wrapper and the RTL in Icarus alone). The figure lock_vs_model_us is
+# taken from the deck's own closing (cp_en's rise), not from this estimate.
+T_CLOSE_EST = 2.0e-6
+LOCK_CYCLES = 64
+
+
+def model_step(params, band, v_start, r, t_step, t_end, phase_step):
+    """theta_k of the model closed at the same band and Vctr, the same closing
+    and the same 2 ns step, at the transistor deck's REF edges r."""
+    from model import loop as model_loop
+    rec = model_loop.step_response(params, N_LOOP, band, v_start, step_s=phase_step,
+                                   t_step=t_step - MODEL_OFFSET, t_after=t_end - t_step)
+    t_m = np.asarray(rec["t_ref"]) + MODEL_OFFSET
+    th_m = np.asarray(rec["theta"])
+    k = np.rint((r - t_m[0]) * F_REF).astype(int)
+    if k.min() < 0 or k.max() >= len(t_m) or np.max(np.abs(t_m[k] - r)) > 1e-9 + abs(phase_step):
+        raise BenchError("the model's REF edges do not line up with the step deck's")
+    return th_m[k]
+
+
+def model_predictions(params, band, t_step):
+    """The model's predicted settling after the 2 ns step (its own step response
+    from the same closing, run long), and its predicted LOCK time in the lock
+    deck: the loop closed at VM in the start band (the park's end), until 64
+    consecutive REF cycles with up_late and dn_late both low, added to EN's
+    rise, the synchroniser and the wait for bias and park. lock_s counts from
+    the closing."""
+    from model import loop as model_loop
+    from model.state import EV_UPL, EV_DNL
+    period = 1 / F_REF
+    rec = model_loop.step_response(params, N_LOOP, band, lock_voltage_model(params, band),
+                                   step_s=2e-9, t_step=t_step - MODEL_OFFSET, t_after=12e-6)
+    fig = step_figures(np.asarray(rec["t_ref"]), np.asarray(rec["theta"]), t_step - MODEL_OFFSET,
+                       rec["t_ref"][-1], float(np.mean(rec["theta"][(rec["t_ref"] < t_step - MODEL_OFFSET)
+                                                                     & (rec["t_ref"] >= t_step - MODEL_OFFSET - 1.5e-6)])))
+    if fig["settle"] is None:
+        raise BenchError("the model does not settle within 12 us of the step: no deck length to follow")
+    loop = model_loop.EdgeLoop(params, N_LOOP, band, params.vm, params.vm)
+    clean, t_acq = 0, None
+    for k in range(1, round(20e-6 / period)):
+        events = loop.run(k * period + 0.9 * period, k * period)
+        late = events[(events[:, 0] == EV_UPL) | (events[:, 0] == EV_DNL), 2]
+        clean = clean + 1 if not np.any(late > 0.5) else 0
+        if clean >= LOCK_CYCLES:
+            t_acq = k * period
+            break
+    if t_acq is None:
+        raise BenchError("the model does not lock from VM within 20 us: no lock deck length to follow")
+    return dict(settle_s=fig["settle"], lock_s=t_acq)
+
+
+def lock_voltage_model(params, band):
+    """Vctr at which the model's table puts the band at 775 MHz (only for the
+    model's own predicted settling; the decks close at the transistor ring's);
+    VM if the band does not reach it."""
+    from model.osc import Osc
+    v = Osc(params).lock_voltage(band, F_REF * N_LOOP, params.temp_nominal)
+    return params.vm if v is None else v
+
+
+# ---------------------------------------------------------------- the bench
+
+def run(corner, args):
+    v = corner.vdd
+    target = F_REF * N_LOOP
+    decks = set(args.decks.split(","))
+    began = time.time()
+    if args.band is None:
+        band, f_vm = pick_band(corner, target)
+    else:
+        band, f_vm = args.band, osc_frequency(corner, args.band, VM, f"b{args.band}_vm")
+    v_start, f_taps = lock_voltage(corner, band, f_vm, target)
+    print(f"band = {band}")
+    for tap, f in zip(("vl", "vm", "vh"), f_taps):
+        print(f"band_f_{tap}_mhz = {f / 1e6:.3f}")
+    if v_start is None:
+        # The band's window does not hold the target: the step deck starts at
+        # VM, as a sequencer would close it, and the figures say what follows.
+        v_start = VM * v
+    print(f"v_start = {v_start:.4f}")
+    print(f"band_pick_s = {time.time() - began:.1f}")
+
+    # The model, fed by this run's block figures, predicts the decks' lengths.
+    reason = model_available()
+    params, predicted, model_error = None, None, None
+    t_step = args.step_at * 1e-6
+    if args.model == "plan":
+        from model.params import plan_params
+        params = plan_params(corner.vdd)
+        print("# the model runs on the architecture's plan values (--model plan): a design run, no sign-off figure")
+    elif args.model == "none":
+        reason = "left out (--model none: a design run)"
+    elif reason is None:
+        t0 = time.time()
+        try:
+            params = model_params(corner, band)
+        except Exception as error:       # the decks still run; the bench fails at its end
+            model_error = f"the model's inputs could not be measured: {type(error).__name__}: {error}"
+        print(f"model_params_s = {time.time() - t0:.1f}")
+    if params is not None:
+        t0 = time.time()
+        try:
+            predicted = model_predictions(params, band, t_step)
+        except Exception as error:
+            model_error = f"the model's predictions failed: {type(error).__name__}: {error}"
+            params = None
+        print(f"model_predict_s = {time.time() - t0:.1f}")
+    if predicted:
+        print(f"model_lock_from_close_pred_us = {predicted['lock_s'] * 1e6:.4f}")
+        print(f"model_settle_pred_us = {predicted['settle_s'] * 1e6:.4f}")
+    elif model_error:
+        print(f"# {model_error}: the decks run the fixed lengths {LOCK_DECK_US} us (lock) and "
+              f"{STEP_DECK_US} us (step), the comparison is not made, and the bench fails at its end")
+    else:
+        print(f"# model {reason}: the decks run the fixed lengths {LOCK_DECK_US} us (lock) and {STEP_DECK_US} us (step)")
+    if args.step_stop is not None:
+        step_stop = args.step_stop * 1e-6
+    elif predicted:
+        step_stop = t_step + max(0.5e-6, 1.5 * predicted["settle_s"])
+    else:
+        step_stop = STEP_DECK_US * 1e-6
+    if args.lock_stop is not None:
+        lock_stop = args.lock_stop * 1e-6
+    elif predicted:
+        # The deck stops by itself once LOCK has been high for the judged 2 us
+        # and 0.2 us; the 1.5 us margin is there for a transistor loop slower
+        # than the model.
+        lock_stop = T_CLOSE_EST + predicted["lock_s"] + JUDGED + 0.2e-6 + 1.5e-6
+    else:
+        lock_stop = LOCK_DECK_US * 1e-6
+    phase_step = args.phase_step * 1e-9
+
+    jobs = {}
+    if "lock" in decks:
+        vvp = build_logic(corner, band, args.rtl or ROOT / "rtl")
+        jobs["lock"] = (lock_deck(corner, band, vvp, lock_stop), "lock")
+    if "step" in decks:
+        jobs["step"] = (step_deck(corner, band, v_start, t_step, step_stop, phase_step), "step")
+    cpu0 = os.times()
+    t0 = time.time()
+    timing = {}
+
+    def one(name):
+        start = time.time()
+        text = ngspice(corner, jobs[name][0], jobs[name][1])
+        timing[name] = time.time() - start
+        return text
+
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        futures = {name: pool.submit(one, name) for name in jobs}
+        failures = []
+        for name, fut in futures.items():
+            try:
+                fut.result()
+            except BenchError as error:
+                failures.append(str(error))
+    cpu1 = os.times()
+    if failures:
+        raise BenchError("; ".join(failures))
+    child_cpu = (cpu1.children_user + cpu1.children_system) - (cpu0.children_user + cpu0.children_system)
+    print(f"decks_wall_s = {time.time() - t0:.1f}")
+    print(f"decks_cpu_s = {child_cpu:.1f}")
+    for name in jobs:
+        print(f"{name}_deck_wall_s = {timing[name]:.1f}")
+
+    if "lock" in jobs:
+        w = read_raw(corner.dir / "lock.raw")
+        print(f"lock_deck_s_per_ns = {timing['lock'] / (w['time'][-1] * 1e9):.4f}")
+        judge_lock(corner, w, band)
+        if predicted:
+            rises = logic_edges(w["time"], w["v(lock)"], v)
+            close = logic_edges(w["time"], w["v(cp_en)"], v)
+            if len(rises) and len(close):
+                print(f"lock_vs_model_us = {(rises[0] - close[0] - predicted['lock_s']) * 1e6:.4f}")
+    if "step" in jobs:
+        w = read_raw(corner.dir / "step.raw")
+        print(f"step_deck_s_per_ns = {timing['step'] / (w['time'][-1] * 1e9):.4f}")
+        r, theta, static, fig, step_locked = judge_step(corner, w, t_step, phase_step)
+        if params is not None:
+            try:
+                compare_model(corner, params, band, v_start, r, theta, t_step, w["time"][-1], phase_step, fig)
+            except Exception as error:
+                model_error = f"the model's step response failed: {type(error).__name__}: {error}"
+    print(f"bench_wall_s = {time.time() - began:.1f}")
+    if model_error:
+        # The transistor figures above stand; the model's part could not run,
+        # and a check that can't run fails (exit 1).
+        raise BenchError(model_error)
+
+
+def compare_model(corner, params, band, v_start, r, theta, t_step, t_end, phase_step, fig):
+    """The model's step response beside the transistor loop's (review L1, L2, L9)."""
+    th_m = model_step(params, band, v_start, r, t_step, t_end, phase_step)
+    before = (r < t_step) & (r >= max(closing_time() + 1e-6, t_step - 1.5e-6))
+    static_m = float(np.mean(th_m[before]))
+    print(f"model_static_phase_ps = {static_m * 1e12:.3f}")
+    mfig = step_figures(r, th_m, t_step, t_end, static_m)
+    print(f"model_step_peak_ns = {mfig['peak'] * 1e9:.4f}")
+    print(f"model_step_overshoot_ns = {mfig['overshoot'] * 1e9:.4f}")
+    if mfig["settle"] is not None:
+        print(f"model_step_settle_us = {mfig['settle'] * 1e6:.4f}")
+    print("# theta after the step, ns: t_ref_us transistor model")
+    for tk, a, b in zip(r[r >= t_step - 2 / F_REF], theta[r >= t_step - 2 / F_REF], th_m[r >= t_step - 2 / F_REF]):
+        print(f"#   {tk * 1e6:9.4f} {a * 1e9:9.4f} {b * 1e9:9.4f}")
+    np.savetxt(corner.dir / "step.csv", np.column_stack([r, theta, th_m]), delimiter=",", fmt="%.6e",
+               header=f"step deck, band {band}, corner {corner.name}; t_ref_s, theta_transistor_s, theta_model_s")
+    pct = lambda m, x: 100 * abs(m - x) / x
+    print(f"model_peak_err_pct = {pct(mfig['peak'], fig['peak']):.2f}")
+    if fig["overshoot"] > 0:
+        print(f"model_overshoot_err_pct = {pct(mfig['overshoot'], fig['overshoot']):.2f}")
+    else:
+        print("# the transistor loop shows no overshoot: model_overshoot_err_pct has no reference")
+    if fig["settle"] is not None and mfig["settle"] is not None and fig["settle"] > 0:
+        print(f"model_settle_err_pct = {pct(mfig['settle'], fig['settle']):.2f}")
+    else:
+        print("# no settling time on one side: model_settle_err_pct is not printed and its row fails as missing")
 
 
 def spur(t, v, win, carrier):

@@ -1,12 +1,17 @@
 ZARIN VCO tuning curves: every band at Vctr = VL, VM, VH, and band 0 at Vctr = 0
-* zarin_vco with ideal bias currents (idac 20u, ib_v2i 20u, ib_d2s 40u), 15 fF on ck.
+* zarin_vco fed by zarin_bias (on its own supply vdb at vdd, park high): ib_v2i, ib_d2s and
+* the band iDAC gate line idac (a voltage since review L7: the reference diode and its RC
+* filter sit in zarin_bias), so the band current follows VDD/R as in the loop; 15 fF on ck.
 * Window as in the architecture (Loop plan): VL = 0.35, VM = 0.48, VH = 0.62 x vdd.
-* Each point: 6 ns of start-up, then the period of ck over the next two cycles (19 ns run).
+* Each point: 6 ns of start-up, then the period of ck over the next two cycles (19 ns run;
+* a point with fewer than three rising edges of ck after 6 ns is run again for 45 ns, so slow
+* low bands still count; edges are counted on the waveform first, so no measure fails).
 * A point that did not oscillate is counted in failed_points and left out of every summary.
 * Figures: f_bK_{vl,vm,vh}_mhz, f_b0_v0_mhz, kvco_min/max_mhz_per_v, overlap_min_pct
 * (specification, section Figures, osc), step_max_pct (largest band step over VL, VM, VH
 * as % of the lower band's f; step_over_5pct_last_band: the highest k whose step to k+1
-* exceeds 5 %, -1 if none), power_mw (vdd power of V2I + ring + D2S at VM in the band
+* exceeds 5 %, -1 if none), step_span_max (largest band step at VL, VM or VH over the larger
+* span of the two bands), power_mw (vdd power of V2I + ring + D2S at VM in the band
 * whose f at VM is nearest 775 MHz), band_775 (that band), failed_points.
 * V2I alone (second instance xv2t on its own supply vddv; vbp_vi loaded by four copies of
 * a ring tail's V2I device on supply vddl; the output current read by a replica of XPD
@@ -19,9 +24,13 @@ ZARIN VCO tuning curves: every band at Vctr = VL, VM, VH, and band 0 at Vctr = 0
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vctr vctr 0 0.8
-iv2i ib_v2i 0 20u
-idac idac 0 20u
-id2s ib_d2s 0 40u
+vdb vdb 0 {vdd}
+vpk park 0 {vdd}
+xbias vdb 0 en park ib_v2i ib_amp ib_cmp ib_d2s iu idac zarin_bias
+* the bias's other outputs into diodes, as their consumers hold them
+xlamp ib_amp ib_amp vdb vdb sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xlcmp ib_cmp ib_cmp vdb vdb sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xliu iu iu vdb vdb sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
@@ -35,10 +44,10 @@ vent ent 0 {vdd}
 vctt vctt 0 pwl(0 0.8 10n 0.8 10.01n 0.82)
 iv2t ibt 0 20u
 xv2t vddv 0 ent vctt ibt vbpt zarin_v2i
-XTL1 tl vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=2.9 ps=7.48
-XTL2 tl vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=2.9 ps=7.48
-XTL3 tl vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=2.9 ps=7.48
-XTL4 tl vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=2.9 ps=7.48
+XTL1 tl vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=12 ad=3.48 as=4.06 pd=3.48 ps=8.06
+XTL2 tl vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=12 ad=3.48 as=4.06 pd=3.48 ps=8.06
+XTL3 tl vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=12 ad=3.48 as=4.06 pd=3.48 ps=8.06
+XTL4 tl vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=12 ad=3.48 as=4.06 pd=3.48 ps=8.06
 vtl tl 0 1.3
 vdl vddl 0 {vdd}
 XRP vrd vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=8 l=0.3 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
@@ -98,12 +107,29 @@ while kk < 32
   while ii < 3
     let vc = vw[ii]
     alter vctr dc = $&vc
+    let tstop = 19n
     tran 15p 19n 0 15p
+    let ncr = 0
+    let ckx = v(ck) gt 0.9
+    let tw = time gt 6n
+    let npt = length(ckx)
+    let ncr = mean(ckx[1,npt-1]*(1 - ckx[0,npt-2])*tw[1,npt-1])*(npt - 1)
+    if ncr < 3
+      destroy all
+      let tstop = 45n
+      tran 15p 45n 0 15p
+      let ckx = v(ck) gt 0.9
+      let tw = time gt 6n
+      let npt = length(ckx)
+      let ncr = mean(ckx[1,npt-1]*(1 - ckx[0,npt-2])*tw[1,npt-1])*(npt - 1)
+    end
     let ta = -1
     let tb = -1
-    meas tran ta when v(ck)=0.9 rise=1 td=6n > /dev/null
-    meas tran tb when v(ck)=0.9 rise=3 td=6n > /dev/null
-    meas tran ia avg i(vdd) from=6n to=19n > /dev/null
+    if ncr >= 3
+      meas tran ta when v(ck)=0.9 rise=1 td=6n > /dev/null
+      meas tran tb when v(ck)=0.9 rise=3 td=6n > /dev/null
+      meas tran ia avg i(vdd) from=6n to=$&tstop > /dev/null
+    end
     let idx = 3*kk + ii
     if ta > 0 and tb > ta
       let fr[idx] = 2/(tb - ta)/1e6
@@ -124,11 +150,17 @@ alter vb2 dc = 0
 alter vb3 dc = 0
 alter vb4 dc = 0
 alter vctr dc = 0
-tran 15p 19n 0 15p
+tran 15p 45n 0 15p
+let ckx = v(ck) gt 0.9
+let tw = time gt 6n
+let npt = length(ckx)
+let ncr = mean(ckx[1,npt-1]*(1 - ckx[0,npt-2])*tw[1,npt-1])*(npt - 1)
 let ta = -1
 let tb = -1
-meas tran ta when v(ck)=0.9 rise=1 td=6n > /dev/null
-meas tran tb when v(ck)=0.9 rise=3 td=6n > /dev/null
+if ncr >= 3
+  meas tran ta when v(ck)=0.9 rise=1 td=6n > /dev/null
+  meas tran tb when v(ck)=0.9 rise=3 td=6n > /dev/null
+end
 let f0v0 = 0
 if ta > 0 and tb > ta
   let f0v0 = 2/(tb - ta)/1e6
@@ -143,6 +175,7 @@ let kmax = 0
 let ovmin = 1e9
 let stmax = 0
 let s5last = -1
+let sspan = 0
 let best = 0
 let bestd = 1e9
 while kk < 32
@@ -202,6 +235,12 @@ while kk < 32
       if st > 5
         let s5last = kk
       end
+      if fr[3*kk+ii] > 0 and fr[3*kk+3+ii] > 0 and fl > 0 and fh > 0 and fl1 > 0 and fh1 > 0
+        let ssp = (fr[3*kk+3+ii] - fr[3*kk+ii])/spm
+        if ssp > sspan
+          let sspan = ssp
+        end
+      end
       let ii = ii + 1
     end
   end
@@ -214,6 +253,7 @@ echo "kvco_max_mhz_per_v = $&kmax"
 echo "overlap_min_pct = $&ovmin"
 echo "step_max_pct = $&stmax"
 echo "step_over_5pct_last_band = $&s5last"
+echo "step_span_max = $&sspan"
 echo "band_775 = $&best"
 echo "f_band_775_vm_mhz = $&fbest"
 echo "power_mw = $&pbest"

@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
-"""Plots the lock transient of one loop run (generator of docs/plots/lock_tt.png).
+"""The lock transient of the loop bench's lock deck (review L5): the detector
+phase error theta and Vctr from the loop's closing at VM until LOCK and the
+judged part after it, with LOCK's rise marked.
 
-    plot_lock.py LOCK_CSV FIGURES_TXT OUT_PNG
+    plot_lock.py LOCK_CSV RUN_LOG OUT_PNG
 
-LOCK_CSV is the lock.csv that bench/zarin_bench.py writes in its run folder
-(reference edge time, detector phase error, Vctr at each reference edge);
-FIGURES_TXT is the printed output of the same run (or its command.log), whose
-figures the title quotes.
+LOCK_CSV is the lock.csv that the loop bench writes in its run folder
+(t_ref_s, theta_s, vctr_v, lock); RUN_LOG is that run's printed figures
+(`name = number` lines), from which the title takes the corner's figures.
 """
+
 import re
 import sys
+from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
@@ -17,28 +20,45 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 
-def main(csv, figures, out):
-    data = np.loadtxt(csv, delimiter=",")
-    head = open(csv).readline().lstrip("# ").strip()
-    text = open(figures).read()
-    got = dict(re.findall(r"(\w+)\s*=\s*([-+.\deE]+)", text))
-    t, theta, vctr = data[:, 0] * 1e6, data[:, 1] * 1e9, data[:, 2]
-    fig, (a, b) = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True)
-    a.plot(t, theta, lw=0.8)
-    a.axhline(1, color="grey", lw=0.5, ls="--")
-    a.axhline(-1, color="grey", lw=0.5, ls="--")
-    a.set_ylabel("phase error (ns)")
-    a.set_ylim(max(theta.min(), -20) - 1, min(theta.max(), 20) + 1)
-    b.plot(t, vctr, lw=0.8, color="C1")
-    b.set_ylabel("Vctr (V)")
-    b.set_xlabel("time (us)")
-    fig.suptitle(f"ZARIN transistor loop, N = 31, {head.split(';')[0]}: locked = {got.get('locked', '?')}, "
-                 f"static phase {got.get('static_phase_ps', '?')} ps, spur {got.get('spur_dbc', '?')} dBc", fontsize=8)
+def main():
+    if len(sys.argv) != 4:
+        sys.exit("usage: plot_lock.py LOCK_CSV RUN_LOG OUT_PNG")
+    csv, log, png = (Path(a) for a in sys.argv[1:])
+    for path in (csv, log):
+        if not path.is_file():
+            sys.exit(f"plot_lock: {path} does not exist")
+    head = csv.read_text().splitlines()[0]
+    data = np.loadtxt(csv, delimiter=",", ndmin=2)
+    if data.shape[1] != 4 or len(data) < 2:
+        sys.exit(f"plot_lock: {csv} does not hold the four columns t_ref_s, theta_s, vctr_v, lock")
+    t, theta, vctr, lock = data.T
+    figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", log.read_text(errors="replace"), re.M))
+    # A signoff log prefixes its names with the bench's: take either.
+    get = lambda name: figures.get(name) or figures.get("loop." + name)
+    fig, (a1, a2) = plt.subplots(2, 1, sharex=True, figsize=(7.5, 5.2))
+    a1.plot(t * 1e6, theta * 1e9, ".-", ms=2, lw=0.6)
+    a1.axhline(0, color="0.6", lw=0.5)
+    for y in (-1, 1):
+        a1.axhline(y, color="0.6", lw=0.5, ls="--")   # the locked row's +-1 ns
+    a1.set_ylim(max(theta.min() * 1e9, -45) - 1, min(theta.max() * 1e9, 45) + 1)
+    a1.set_ylabel("theta = t_fb - t_ref (ns)")
+    a2.plot(t * 1e6, vctr, ".-", ms=2, lw=0.6, color="C1")
+    a2.set_ylabel("Vctr (V)")
+    a2.set_xlabel("time (us)")
+    rise = np.nonzero(lock > 0.5)[0]
+    if len(rise):
+        for a in (a1, a2):
+            a.axvline(t[rise[0]] * 1e6, color="C2", lw=0.8, ls="--")
+        a1.text(t[rise[0]] * 1e6, a1.get_ylim()[1], " LOCK", color="C2", va="top")
+    title = head.lstrip("# ").split(";")[0]
+    extra = ", ".join(f"{k} {get(k)}" for k in ("locked", "lock_flag", "static_phase_ps", "spur_dbc") if get(k))
+    a1.set_title(f"{title}\n{extra}", fontsize=9)
+    for a in (a1, a2):
+        a.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(out, dpi=90)
+    fig.savefig(png, dpi=110)
+    print(f"plot_lock: wrote {png}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit(__doc__)
-    main(*sys.argv[1:])
+    main()

@@ -1,0 +1,356 @@
+"""Mode model: the blocks measured at this corner, then the loop model with the RTL
+in it (specification, Figures, model; architecture, Benches and sign-off).
+
+In one run, nothing read from another:
+  1. the oscillator table at the corner's temperature and at -40 and 85 C over a
+     Vctr grid across 0..VDD, and the comparators' trip points (bench/osc.py);
+     the pump, detector, divider, filter, ladder and bias figures
+     (bench/blocks.py); they make this run's LoopParams;
+  2. the table checked against direct oscillator runs at a few (band, Vctr)
+     points (review L10): table_err_lsb, table_gain_err_pct, table_ok;
+  3. the linear loop at every N and every band whose window holds 25N MHz:
+     bw_min_mhz, bw_max_mhz (unity-gain), bw3db_min_mhz, bw3db_max_mhz, pm_min_deg;
+  4. the RTL against the model through cocotb (tests/model/cocotb_modelbench.py,
+     its LoopParams from a file written in this run's folder): a cold start at
+     every N (lock_us), and the temperature ramps at N = 16, 24, 31 (ramp_err_ns,
+     ramp_slips, ramp_lock_drops);
+  5. the model's own checks (tests/model/test_model.py: model_check_failures);
+     jitter by source (bench/jitter.py), the model's static phase error with the
+     measured q_lock and skew (review L9), the V-to-I's Gm (review L3), and the
+     model's step response at N = 31 (its settling time, for the loop bench's
+     deck lengths).
+
+`--plan` runs steps 3 to 5 on the architecture's plan values instead (a design
+run of the model alone: no transistor figure, no table check, no jitter).
+Cores: the oscillator table's three temperatures, the block figures and the
+V-to-I's Gm run side by side, then jitter and the table's check beside the
+cocotb run: up to --jobs (default 3) ngspice runs at once, and the cocotb run.
+"""
+
+import json
+import math
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from deck import BenchError, ROOT
+
+sys.path.insert(0, str(ROOT))
+
+from model import linear                                  # noqa: E402
+from model.loop import step_response, step_figures       # noqa: E402
+from model.osc import Osc                                 # noqa: E402
+from model.params import LoopParams, plan_params, N_MIN, N_MAX   # noqa: E402
+from model.pump import Pump                               # noqa: E402
+from model.store import save_params                       # noqa: E402
+
+T_ENDS = (-40.0, 85.0)
+COLD_LIMIT_US = 60.0          # the cocotb cold start's run (tests/model/cocotb_modelbench.py)
+BLOCK_FIELDS = ["cp_v", "i_up", "i_dn", "q_lock", "i_leak", "t_rst", "skew", "t_dead", "tau_late", "t_div",
+                "r", "c", "cx", "vm", "t_park", "t_bias"]
+
+
+def add_arguments(parser):
+    parser.add_argument("--plan", action="store_true",
+                        help="the architecture's plan values instead of this corner's measured figures (design run)")
+    parser.add_argument("--cold", default=" ".join(str(n) for n in range(N_MIN, N_MAX + 1)),
+                        help="divide ratios of the cold starts (default 16..31)")
+    parser.add_argument("--ramp", default="16 24 31", help="divide ratios of the temperature ramps (default 16 24 31)")
+    parser.add_argument("--jobs", type=int, default=3,
+                        help="ngspice runs at once (the oscillator table's temperatures, the blocks, jitter); default 3")
+
+
+def check_arguments(parser, args):
+    if args.jobs < 1:
+        parser.error("--jobs takes a count of 1 or more")
+    for key in ("cold", "ramp"):
+        try:
+            values = [int(x) for x in getattr(args, key).split()]
+        except ValueError:
+            parser.error(f"--{key} takes divide ratios such as '16 24 31'")
+        if any(not N_MIN <= n <= N_MAX for n in values):
+            parser.error(f"--{key}: every N must lie in {N_MIN}..{N_MAX}")
+
+
+def _say(name, value, fmt="{:.4g}"):
+    if value is None or (isinstance(value, float) and not math.isfinite(value)):
+        raise BenchError(f"{name} has no value in this run")
+    print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+def _measured_params(corner, pool):
+    """This run's LoopParams from OSC's and BLOCKS' functions (interfaces: bench/osc.py,
+    bench/blocks.py): the trip points first (the table's grid follows them), then the
+    table at each temperature, the block figures and the V-to-I's Gm side by side."""
+    try:
+        import osc
+        import blocks
+    except ModuleNotFoundError as error:
+        raise BenchError(f"the model bench needs {error.name}.py beside it (bench/), which is not there yet")
+    for module, names in ((osc, ("osc_table", "trip_points", "direct_f")), (blocks, ("measure", "v2i_gm"))):
+        for name in names:
+            if not hasattr(module, name):
+                raise BenchError(f"bench/{module.__name__}.py has no {name}()")
+    t0 = time.time()
+    trips = osc.trip_points(corner, corner.temp)
+    missing = [k for k in ("vl_fall", "vl_rise", "vh_rise", "vh_fall", "t_cmp") if k not in trips]
+    if missing:
+        raise BenchError(f"osc.trip_points gave no {', '.join(missing)}")
+    print(f"# trip points in {time.time() - t0:.0f} s: VL {trips['vl_fall']:.4f} V, VH {trips['vh_rise']:.4f} V", flush=True)
+    temps = sorted({float(corner.temp), *T_ENDS})
+    v_list = table_grid(corner.vdd, trips["vl_fall"], trips["vh_rise"])
+    t0 = time.time()
+    # 8 periods a window (the osc bench reads 16): a third cheaper; the table
+    # check against direct runs below judges what that costs in accuracy.
+    tables = {temp: pool.submit(osc.osc_table, corner, [temp], v_list, 1, TABLE_CYCLES) for temp in temps}
+    meas_job = pool.submit(blocks.measure, corner)
+    gm_jobs = {temp: pool.submit(blocks.v2i_gm, corner, temp) for temp in temps}
+    table = np.concatenate([np.asarray(tables[temp].result(), dtype=float) for temp in temps])
+    meas = meas_job.result()
+    gm = {temp: job.result() for temp, job in gm_jobs.items()}
+    print(f"# oscillator table ({len(temps)} temperatures x 32 bands x {len(v_list)} Vctr points), block figures "
+          f"and V-to-I Gm in {time.time() - t0:.0f} s wall", flush=True)
+    if table.shape != (len(temps), 32, len(v_list)) or not np.all(np.isfinite(table)):
+        raise BenchError(f"osc_table returned shape {table.shape} or a non-finite value")
+    missing = [k for k in BLOCK_FIELDS if k not in meas]
+    if missing:
+        raise BenchError(f"blocks.measure gave no {', '.join(missing)}")
+    notes = dict(meas.get("notes", {}))
+    notes["f_table"] = f"osc.osc_table at {temps} C, Vctr at {', '.join(f'{v:.3f}' for v in v_list)} V"
+    notes["trips"] = f"osc.trip_points at {corner.temp} C"
+    params = LoopParams(
+        source=f"measured: corner {corner.name}, run {corner.dir}", vdd=corner.vdd,
+        temps=np.array(temps), v_grid=v_list, f_table=table, temp_nominal=float(corner.temp),
+        **{k: (np.asarray(meas[k], dtype=float) if k in ("cp_v", "i_up", "i_dn", "q_lock") else float(meas[k]))
+           for k in BLOCK_FIELDS},
+        **{k: float(trips[k]) for k in ("vl_fall", "vl_rise", "vh_rise", "vh_fall", "t_cmp")},
+        notes=notes)
+    return params, osc, gm
+
+
+TABLE_CYCLES = 8
+
+
+def table_grid(vdd, vl, vh):
+    """The table's Vctr points: the rails, the window's ends and middle, and 0.2 V
+    outside either end (closure and hops take Vctr past the window). Seven
+    points: the table (bench/osc.py, osc_table) took about 5 s a point on a
+    loaded machine at -40 C, tt, so 7 x 32 points are about 19 minutes a
+    temperature; the model interpolates linearly between them, and the table
+    check (review L10) judges that against direct runs."""
+    points = [0.0, vl - 0.2, vl, 0.5 * (vl + vh), vh, vh + 0.2, vdd]
+    return np.array(sorted({round(min(max(v, 0.0), vdd), 5) for v in points}))
+
+
+def _table_check(corner, params, osc):
+    """Review L10: the table against direct oscillator runs at the bands that hold
+    400 and 775 MHz nearest VM, 50 mV either side of the lock voltage."""
+    model_osc = Osc(params)
+    points, pairs = [], []
+    for n in (N_MIN, N_MAX):
+        held = linear.bands_holding(params, n)
+        if not held:
+            raise BenchError(f"no band's window holds {25 * n} MHz: the table check has no point")
+        band, v = min(held, key=lambda bv: abs(bv[1] - params.vm))
+        pairs.append((band, v - 0.05, v + 0.05))
+        points += [(band, v - 0.05), (band, v + 0.05)]
+    direct = [float(x) for x in osc.direct_f(corner, corner.temp, points)]
+    if len(direct) != len(points) or not all(math.isfinite(x) and x > 0 for x in direct):
+        raise BenchError(f"osc.direct_f returned {direct} for {points}")
+    err_lsb, gain_err = 0.0, 0.0
+    for k, (band, va, vb) in enumerate(pairs):
+        fa, fb = direct[2 * k], direct[2 * k + 1]
+        for v, fd in ((va, fa), (vb, fb)):
+            ft = model_osc.f(band, v, corner.temp)
+            other = band + 1 if band < 31 else band - 1
+            lsb = abs(model_osc.f(other, v, corner.temp) - ft)
+            err_lsb = max(err_lsb, abs(ft - fd) / lsb)
+            print(f"# table check: band {band} at {v:.3f} V: table {ft / 1e6:.2f} MHz, direct {fd / 1e6:.2f} MHz, "
+                  f"{(ft - fd) / lsb:+.3f} LSB", flush=True)
+        g_tab = (model_osc.f(band, vb, corner.temp) - model_osc.f(band, va, corner.temp)) / (vb - va)
+        g_dir = (fb - fa) / (vb - va)
+        gain_err = max(gain_err, 100 * abs(g_tab - g_dir) / abs(g_dir))
+    return err_lsb, gain_err
+
+
+def _cocotb(corner, params, cold, ramp, skip_band=None):
+    """The RTL against the model: tests/model/cocotb_modelbench.py under Icarus."""
+    from cocotb_tools.runner import get_runner
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(p.name == "zarin_logic.sv" for p in sources):
+        raise BenchError("rtl/zarin_logic.sv is not there: the model bench runs the RTL")
+    run_dir = corner.dir / "model_cocotb"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    params_file = run_dir / "params.npz"
+    out_file = run_dir / "results.json"
+    for stale in (params_file, out_file):
+        if stale.exists():
+            stale.unlink()
+    save_params(params_file, params)
+    runner = get_runner("icarus")
+    runner.build(sources=sources, hdl_toplevel="zarin_logic", build_dir=run_dir / "build",
+                 timescale=("1ns", "1ps"), always=True, log_file=run_dir / "build.log")
+    env = {"PYTHONPATH": os.pathsep.join([str(ROOT), str(ROOT / "tests" / "model")]),
+           "ZARIN_MODEL_PARAMS": str(params_file), "ZARIN_MODEL_OUT": str(out_file),
+           "ZARIN_MODEL_COLD": " ".join(map(str, cold)), "ZARIN_MODEL_RAMP": " ".join(map(str, ramp)),
+           "ZARIN_MODEL_SKIP_BAND": "" if skip_band is None else str(skip_band)}
+    t0 = time.time()
+    xml = runner.test(hdl_toplevel="zarin_logic", test_module="cocotb_modelbench", build_dir=run_dir / "build",
+                      test_dir=ROOT / "tests" / "model", extra_env=env, log_file=run_dir / "cocotb.log",
+                      results_xml=str(run_dir / "results.xml"))
+    text = Path(xml).read_text() if xml and Path(xml).exists() else ""
+    if not text or "<failure" in text or "<error" in text or not out_file.exists():
+        raise BenchError(f"the cocotb run failed or wrote no results: see {run_dir / 'cocotb.log'}")
+    print(f"# cocotb run (cold starts at N = {cold}, ramps at N = {ramp}): {time.time() - t0:.0f} s", flush=True)
+    return json.loads(out_file.read_text())
+
+
+def run(corner, args):
+    t_start = time.time()
+    cold = [int(x) for x in args.cold.split()]
+    ramp = [int(x) for x in args.ramp.split()]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        if args.plan:
+            params, osc, gm = plan_params(corner.vdd), None, {}
+            print("# plan values of the architecture (section Loop plan): a design run, no transistor figure", flush=True)
+        else:
+            params, osc, gm = _measured_params(corner, pool)
+            # one ngspice at a time beside the cocotb run: the table's check, then jitter
+            check_job = pool.submit(_table_check, corner, params, osc)
+            jitter_job = pool.submit(lambda: (check_job.result(), _jitter(corner, params))[1])
+        _model_checks()
+        _linear_figures(params)
+        band31 = _step_figures(params)
+        res = _cocotb(corner, params, cold, ramp, band31)
+        _print_cocotb(res, cold, ramp)
+        if not args.plan:
+            err_lsb, gain_err = check_job.result()
+            _say("table_err_lsb", err_lsb, "{:.3f}")
+            _say("table_gain_err_pct", gain_err, "{:.2f}")
+            print(f"table_ok = {1 if err_lsb <= 0.25 and gain_err <= 5.0 else 0}", flush=True)
+            for temp, g in gm.items():
+                tag = "" if temp == corner.temp else f"_{'m' if temp < 0 else ''}{abs(int(temp))}c"
+                for key in ("gm_min_us", "gm_max_us", "gm_dev_pct"):
+                    _say(f"v2i_{key}{tag}", float(g[key]))
+            jit = jitter_job.result()
+            _say("jitter_ps", float(jit["total_ps"]), "{:.3f}")
+            for source, ps in sorted(jit.get("shares", {}).items()):
+                _say(f"jitter_{re.sub(r'[^a-z0-9]+', '_', source.lower())}_ps", float(ps), "{:.3f}")
+            for key, value in jit.items():
+                if key not in ("total_ps", "shares") and isinstance(value, (int, float)) and not isinstance(value, bool):
+                    _say(f"jitter_{key}", float(value))
+    print(f"# model bench: {time.time() - t_start:.0f} s wall, up to {args.jobs} ngspice runs at once beside the cocotb run", flush=True)
+
+
+def _model_checks():
+    """tests/model/test_model.py: the model against its equations (plan values)."""
+    import subprocess
+    t0 = time.time()
+    proc = subprocess.run([sys.executable, str(ROOT / "tests" / "model" / "test_model.py")],
+                          capture_output=True, text=True)
+    for line in proc.stdout.splitlines():
+        print(f"# check: {line}", flush=True)
+    found = re.search(r"^failures = (\d+)$", proc.stdout, re.M)
+    if not found:
+        raise BenchError(f"tests/model/test_model.py did not finish (exit {proc.returncode}): {proc.stderr.strip()[-300:]}")
+    print(f"model_check_failures = {found.group(1)}", flush=True)
+    print(f"# model checks in {time.time() - t0:.0f} s", flush=True)
+
+
+def _jitter(corner, params):
+    try:
+        import jitter as jitter_bench
+    except ModuleNotFoundError as error:
+        if error.name != "jitter":
+            raise
+        raise BenchError("bench/jitter.py is not there yet: no jitter figure")
+    t0 = time.time()
+    jit = jitter_bench.jitter(corner, params, n=N_MAX)
+    print(f"# jitter (bench/jitter.py) in {time.time() - t0:.0f} s", flush=True)
+    return jit
+
+
+def _linear_figures(params):
+    """The linear loop: every N, every band whose window holds 25N MHz."""
+    sw = linear.sweep(params)
+    for n in sw["uncovered"]:
+        print(f"# no band's window holds {25 * n} MHz at {params.temp_nominal} C", flush=True)
+    sw_td = linear.sweep(params, sample_delay=True)
+    print(f"# linear loop: {len(sw['points'])} (N, band) points, no sampling delay (model/linear.py: the edge model's "
+          f"step agrees with it); with a delay of T_ref / 2 the least phase margin would be {sw_td['pm_min']['pm']:.1f} deg", flush=True)
+    for key in ("fc_min", "fc_max", "f3db_min", "f3db_max", "pm_min"):
+        pt = sw[key]
+        print(f"# {key}: N = {pt['n']}, band {pt['band']}, Vctr {pt['vctr']:.3f} V, Kvco {pt['kvco'] / 1e6:.0f} MHz/V, "
+              f"Icp {pt['icp'] * 1e6:.1f} uA: fc {pt['fc'] / 1e6:.3f} MHz, pm {pt['pm']:.1f} deg, f3db {pt['f3db'] / 1e6:.3f} MHz", flush=True)
+    _say("bw_min_mhz", sw["fc_min"]["fc"] / 1e6, "{:.4f}")
+    _say("bw_max_mhz", sw["fc_max"]["fc"] / 1e6, "{:.4f}")
+    _say("bw3db_min_mhz", sw["f3db_min"]["f3db"] / 1e6, "{:.4f}")
+    _say("bw3db_max_mhz", sw["f3db_max"]["f3db"] / 1e6, "{:.4f}")
+    _say("pm_min_deg", sw["pm_min"]["pm"], "{:.2f}")
+    print(f"uncovered_n = {len(sw['uncovered'])}", flush=True)
+
+
+def _step_figures(params):
+    """The model's static phase error and 2 ns step response at N = 31 (review L9)."""
+    held = linear.bands_holding(params, N_MAX)
+    if not held:
+        raise BenchError(f"no band's window holds {25 * N_MAX} MHz: no step response")
+    band, v = min(held, key=lambda bv: abs(bv[1] - params.vm))
+    static_formula = Pump(params).static_phase(N_MAX, v)
+    t0 = time.time()
+    resp = step_response(params, N_MAX, band, v, step_s=2e-9, t_step=6e-6, t_after=8e-6)
+    fig = step_figures(resp["t_ref"], resp["theta"], resp["t_step"])
+    settle_text = "unsettled" if fig["settle"] is None else f"{fig['settle'] * 1e6:.3f} us"
+    print(f"# step response at N = 31, band {band}, Vctr {v:.3f} V (edge model, {time.time() - t0:.1f} s): "
+          f"static {fig['static'] * 1e12:.1f} ps (charge balance: {static_formula * 1e12:.1f} ps), peak "
+          f"{fig['peak'] * 1e9:.3f} ns, overshoot {fig['overshoot'] * 1e9:.3f} ns, settle {settle_text}", flush=True)
+    _say("model_static_phase_ps", abs(fig["static"]) * 1e12, "{:.2f}")
+    _say("model_step_overshoot_ns", fig["overshoot"] * 1e9, "{:.4f}")
+    if fig["settle"] is None:
+        raise BenchError("the model's step response did not settle within 8 us")
+    _say("model_step_settle_us", fig["settle"] * 1e6, "{:.4f}")
+    return band
+
+
+def _print_cocotb(res, cold, ramp):
+    worst, fails = 0.0, 0
+    for entry in res["cold"]:
+        ok = entry["lock_s"] is not None and entry["slips_after_lock"] == 0
+        lock_us = entry["lock_s"] * 1e6 if ok else COLD_LIMIT_US
+        fails += 0 if ok else 1
+        worst = max(worst, lock_us)
+        print(f"# cold start N = {entry['n']}: " + (f"LOCK at {lock_us:.2f} us, band {entry['band']}" if ok else
+              f"not locked (LOCK {'never rose' if entry['lock_s'] is None else 'rose, then a slip'}): counts as {COLD_LIMIT_US} us")
+              + f", bands while closed {entry['bands_seen_after_close']}, {entry['triggers_per_cycle']:.2f} triggers a REF cycle", flush=True)
+    if cold:
+        _say("lock_us", worst, "{:.3f}")
+        print(f"lock_fails = {fails}", flush=True)
+    if ramp:
+        errs, slips, drops = [], 0, 0
+        for entry in res["ramp"]:
+            if not entry["locked_at_start"]:
+                raise BenchError(f"the ramp at N = {entry['n']} never locked at 85 C before the ramp")
+            print(f"# ramp N = {entry['n']}: peak |theta| {entry['err_s'] * 1e9:.3f} ns, slips {entry['slips']}, "
+                  f"LOCK falls {entry['lock_drops']}, band {entry['band_start']} within {entry['band_min']}..{entry['band_max']}, "
+                  f"{entry['hops']} hops, {entry['open_edges']} edges with the loop open, "
+                  f"{entry['triggers_per_cycle']:.2f} triggers a REF cycle", flush=True)
+            errs.append(entry["err_s"] * 1e9)
+            slips += entry["slips"]
+            drops += entry["lock_drops"]
+        _say("ramp_err_ns", max(errs), "{:.3f}")
+        print(f"ramp_slips = {slips}", flush=True)
+        print(f"ramp_lock_drops = {drops}", flush=True)
+    skip = res.get("skip")
+    if skip:
+        ok = skip["lock_s"] is not None and skip["slips_after_lock"] == 0
+        print(f"# start band {skip['band']} in register 3 at N = 31 (the loop bench's lock deck): "
+              + (f"LOCK at {skip['lock_s'] * 1e6:.2f} us" if ok else "not locked") + f", bands {skip['bands']}", flush=True)
+        if not ok:
+            raise BenchError("the model did not lock from the start band at N = 31: no LOCK time for the loop bench")
+        _say("model_lock_skip_us", skip["lock_s"] * 1e6, "{:.3f}")
+    print(f"# cocotb: {res['wall_s']:.0f} s in the test", flush=True)

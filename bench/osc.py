@@ -1,0 +1,549 @@
+"""Mode osc of ZARIN's command bench: the oscillator bench (specification,
+Figures, osc; architecture, Benches and sign-off), and the oscillator figures
+that the model bench builds its table from (osc_table, trip_points, direct_f).
+
+The circuit is the transistor VCO (zarin_v2i, zarin_ring, zarin_d2s through the
+level zarin_vco) with the real bias (zarin_bias), and the window: the ladder
+(zarin_ladder) with the comparators (zarin_cmp_lo, zarin_cmp_hi), at the
+corner and at the run's temperature ($SIGNOFF_TEMP).
+
+Three ngspice runs a corner and temperature:
+  1. trip: the comparators on the ladder's taps, Vctr ramped slowly down and up
+     across each tap (20 mV/us): VL (lo rises as Vctr falls), VH (hi rises as
+     Vctr rises) and the opposite trips; then the comparator delay at 20 mV
+     of overdrive beyond each trip point.
+  2. bands: every band at VL and VH (the measured trip points) and band 0 at
+     Vctr = 0, in one run: a .control list of alter commands, one transient a
+     point. Each transient starts from the circuit's DC operating point (bias,
+     V-to-I, gate lines settled) with a kick on the ring's outputs, and the
+     band iDAC's gate line held at its DC value while the ring starts (see
+     _vco_circuit), so the ring starts from its settled operating point. The
+     frequency is read from the output's rising edges over 16 periods a few
+     periods after the hold is released, and the frequency's drift across the
+     window (a line fitted to its periods) is checked.
+  3. push: the band that holds 775 MHz nearest VM, at Vctr = VM with the whole
+     supply at VDD - 50 mV, VDD and VDD + 50 mV (review L7).
+
+Accuracy (ACCURACY below): checked against long direct runs of the same points
+(direct_f: 100 periods after 1.5 us; `--check K`). A point that
+does not oscillate is an error of the run, except band 0 at Vctr = 0, whose
+figure f_b0_v0_mhz is defined as 0 when the ring stops there (that is what
+review R9 asks the bench to show).
+"""
+
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from deck import VM, BenchError, crossings, ngspice, read_raw
+
+BANDS = 32
+TARGET = 775e6            # the top of the range (specification)
+PUSH_DV = 0.05            # supply pushing: VDD +- 50 mV (review L7)
+C_CK = 20e-15             # load on ck: the first divider cell and the output buffer's input
+
+# Each point is a transient of its own from the circuit's DC operating point.
+# The band iDAC's gate line (idac, about 20 pF; a time constant of about 70 ns
+# with its filter bypassed) is held at its own DC value while the ring starts
+# (see _vco_circuit): unheld, the ring's onset kicks it through the mirrors'
+# gate-drain capacitance and the frequency is still 0.2 % low 150 ns later
+# (tt, band 16); held, it is within 0.01 % of a 300 ns run from the first
+# window on. A Vctr step within one transient is no cheaper: the V-to-I takes
+# about 70 ns to settle after a step from VL to VH (overshooting by 20 %).
+PIN_CYCLES, PIN_MIN = 3, 8e-9         # the hold: 3 periods, at least 8 ns
+SETTLE_CYCLES, SETTLE_MIN = 3, 6e-9   # then this long before the window
+MEAS_CYCLES = 16          # the window: 16 periods (from the key's last period, 10 % to spare)
+MIN_CYCLES = 10           # a window must hold at least this many periods
+STEPS = 50                # time points a cycle (tool notes), 25 % to spare on the estimate
+STEPS_MIN = 45            # every window must have this many
+DRIFT_MAX_PCT = 0.3       # a window whose frequency moves more across it is unsettled: error
+                          # (the time step scatters single periods by a few 0.1 %; a line
+                          # fitted to the window's periods moves by up to 0.17 % at ss, -40 C)
+PERIOD0 = 1 / 150e6       # period assumed before any is read under a key (long first windows)
+TMAX0 = 16e-12            # first time step of a run: 50 points a cycle up to 1.25 GHz
+T_EDGE = 0.1e-9           # the hold's switching time
+# ACCURACY. A point's frequency against direct_f (1.5 us from the operating
+# point, then 100 periods), same netlists, three points a corner; bench runs
+# `python3 bench/zarin_bench.py osc --standalone --out build/osc_tt_check
+# --check 3` (tt) and the same with the ss, -40 C header of signoff, their
+# direct runs by direct_f on the same files:
+#   tt, 27 C:   band 0 at VL -0.009 %, band 16 at VL -0.21 % (0.055 of the
+#               band step there), band 31 at VH +0.058 %;
+#   ss, -40 C:  band 0 at VL -0.033 %, band 16 at VL -0.91 % (0.22 of the band
+#               step), band 31 at VH +0.021 %.
+# The error at band 16 is the ring's off legs, whose floating sources settle
+# over 0.4 to 1.5 us, far beyond a point's 40 ns (docs/failures/
+# osc-ring-off-legs.md). The time step: at 50 points a cycle band 31 at VH
+# (tt) reads about 0.2 % low against a converged step (16 ps and 8 ps runs,
+# 1237.0 and 1238.9 MHz), the same in every point, so overlap and steps move
+# far less.
+# direct_f: read over 100 periods after 1.5 us, when the ring's off legs have
+# settled too (see ACCURACY)
+DIRECT_CYCLES, DIRECT_STEPS, DIRECT_SETTLE = 100, 50, 1.5e-6
+
+
+
+# ---------------------------------------------------------------- arguments
+
+def add_arguments(parser):
+    parser.add_argument("--check", type=int, default=0, metavar="K",
+                        help="also run K long direct runs (bands spread over 0..31 at VL and VH) "
+                             "and print the band run's error against them (adds 1 to 3 minutes a point: 1.5 us each)")
+
+
+def check_arguments(parser, args):
+    if args.check < 0 or args.check > 2 * BANDS:
+        parser.error("--check takes 0..64 points")
+
+
+# ---------------------------------------------------------------- deck parts
+
+def _temp(corner, temp):
+    return corner.temp if temp is None else float(temp)
+
+
+def _bits(band, v):
+    return [(k, v if band >> k & 1 else 0.0) for k in range(5)]
+
+
+def _vco_circuit(corner, temp):
+    """The VCO with the real bias, its inputs from sources the .control part alters."""
+    v = corner.vdd
+    lines = [corner.includes(), f".temp {temp:g}",
+             "* KLU: about a sixth less time a step than the default solver on this deck.",
+             ".options method=trap klu",
+             f"vdd vdd 0 {v}",
+             "vctr vctr 0 0"]
+    lines += [f"vb{k} b{k} 0 0" for k in range(5)]
+    lines += [
+        "* en and park tied to vdd. park high bypasses the band iDAC's gate-line",
+        "* filter (review L7), as during start-up and park, so that each point settles",
+        "* in tens of ns; in the closed loop the filter only low-passes the line's noise.",
+        "xbias vdd 0 vdd vdd ib_v2i ib_amp ib_cmp ib_d2s iu idac zarin_bias",
+        "* the pump's and comparators' bias outputs, unused here, sink into resistors",
+        "rload_amp vdd ib_amp 10k",
+        "rload_cmp vdd ib_cmp 10k",
+        "riu vdd iu 100k",
+        "xvco vdd 0 vdd vctr ib_v2i idac ib_d2s b0 b1 b2 b3 b4 ck zarin_vco",
+        f"cck ck 0 {C_CK:g}",
+        "* The ring's operating point is a symmetric balance: a kick starts it.",
+        ".ic v(xvco.op)=0.8 v(xvco.on)=0",
+        "* Bench aid, so that the ring starts from its settled operating point: the",
+        "* band iDAC's gate line idac (20 pF or so, a time constant of about 70 ns with",
+        "* the filter bypassed) carries no DC current, so its settled value is its DC",
+        "* operating point. The ring's onset would kick the line through the mirrors'",
+        "* gate-drain capacitance, and it would take several time constants to return.",
+        "* A 10 nF capacitor to vdd (the line's own reference), switched onto the line",
+        "* from the start, takes the line's DC value in the transient's operating point",
+        "* and holds it while the ring starts; then the switch opens (1e12 ohm).",
+        "* (pin's DC value 1: the switch is closed in the operating point too)",
+        "vpin pin 0 1",
+        "shold idac hold pin 0 swpin",
+        "chold hold vdd 10n",
+        ".model swpin sw vt=0.5 vh=0.1 ron=0.01 roff=1e12",
+    ]
+    return "\n".join(lines)
+
+
+def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=None):
+    """One ngspice run of the VCO at a list of points, each a dict band=, vctr=
+    (V), and optionally vdd= (the whole supply, default the corner's) and key=
+    (default vctr): each point is a transient of its own, started from the DC
+    operating point with the ring kicked and the iDAC line held at its DC value
+    for PIN_CYCLES periods (at least PIN_MIN), read from SETTLE_CYCLES periods
+    (at least SETTLE_MIN) after the release over MEAS_CYCLES periods. The
+    period, for these lengths and the time step (STEPS a cycle with 25 % to
+    spare), is the one last read at a point with the same key (PERIOD0 and
+    TMAX0 before any); points of a key should ascend in frequency. Returns a
+    (f_hz, drift_pct, cycles, steps_per_cycle) a point, f = 0 where the output
+    has fewer than MIN_CYCLES periods in the window."""
+    temp = _temp(corner, temp)
+    meas_cycles = meas_cycles or MEAS_CYCLES
+    steps = steps or STEPS
+    settle_min = settle_min or SETTLE_MIN
+    keys = []
+    for p in points:
+        k = p.get("key", round(p["vctr"], 6))
+        if k not in keys:
+            keys.append(k)
+    ctl = ["set num_threads=1", "set filetype=binary", "save ck"]
+    ctl += [f"set pe{i} = \"{PERIOD0:.4e}\"" for i in range(len(keys))]
+    # the time step of a key's first point: from the shortest period read so far
+    # under any key (tg), else TMAX0
+    ctl += [f"set tg = \"{TMAX0 * STEPS / steps:.4e}\""]
+    first = set()
+    supplies = []
+    for n, p in enumerate(points):
+        band, vc = p["band"], p["vctr"]
+        key = keys.index(p.get("key", round(vc, 6)))
+        if not 0 <= band < BANDS:
+            raise BenchError(f"band {band} is outside 0..31")
+        v = p.get("vdd", corner.vdd)
+        supplies.append(v)
+        mid = v / 2
+        ctl += [f"* ---- point {n}: band {band}, Vctr {vc:.4f} V" + (f", supply {v:.3f} V" if "vdd" in p else ""),
+                f"alter vdd dc = {v:.6f}"]
+        ctl += [f"alter vb{k} dc = {x:.6f}" for k, x in _bits(band, v)]
+        if key not in first:
+            first.add(key)
+            ctl.append(f"set tm{key} = \"$tg\"")
+        ctl += [f"alter vctr dc = {vc:.6f}",
+                # the lengths from the key's period
+                f"let q = {PIN_CYCLES} * $pe{key}",
+                f"if q < {PIN_MIN:.4e}", f"  let q = {PIN_MIN:.4e}", "end",
+                "set ra = \"$&q\"",
+                f"let q = q + {T_EDGE:.4e}", "set rb = \"$&q\"",
+                f"let d = {SETTLE_CYCLES} * $pe{key}",
+                f"if d < {p.get('settle', settle_min):.4e}", f"  let d = {p.get('settle', settle_min):.4e}", "end",
+                "let q = q + d", "set wa = \"$&q\"",
+                f"let q = q + {p.get('cycles', meas_cycles) * 1.1:g} * $pe{key}", "set wb = \"$&q\"",
+                "echo \"window " + str(n) + " $wa $wb\"",
+                # the iDAC line held from the start to $ra
+                "alter @vpin[pwl] = [ 0 1 $ra 1 $rb 0 ]",
+                f"tran $tm{key} $wb 0 $tm{key}",
+                f"write {tag}_{n}.raw v(ck)",
+                # the period, read roughly here for the key's next point (the
+                # figures come from the rawfile)
+                "let ta = -1", "let tb = -1",
+                f"meas tran ta when v(ck)={mid:.4f} rise=1 td=$wa > /dev/null",
+                f"meas tran tb when v(ck)={mid:.4f} rise=5 td=$wa > /dev/null",
+                "if ta > 0 and tb > ta",
+                "  let q = (tb - ta)/4",
+                f"  set pe{key} = \"$&q\"",
+                f"  let q = q/{steps}/1.25",
+                f"  set tm{key} = \"$&q\"",
+                "  if q < $tg",
+                "    set tg = \"$&q\"",
+                "  end",
+                "end",
+                "destroy all"]
+    ctl.append("echo osc_run_done")
+    deck = (f"* ZARIN oscillator run {tag}: {len(points)} points, corner {corner.name}, {temp:g} C\n"
+            f"{_vco_circuit(corner, temp)}\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
+    for n in range(len(points)):
+        raw = corner.dir / f"{tag}_{n}.raw"
+        if raw.exists():
+            raw.unlink()
+    text = ngspice(corner, deck, tag)
+    if "osc_run_done" not in text:
+        raise BenchError(f"the oscillator run {tag} did not reach its end")
+    windows = {}
+    for m in re.finditer(r"^window (\d+) (\S+) (\S+)\s*$", text, re.M):
+        windows[int(m.group(1))] = (float(m.group(2)), float(m.group(3)))
+    out = []
+    for n, v in enumerate(supplies):
+        if n not in windows:
+            raise BenchError(f"the oscillator run {tag} printed no window for point {n}")
+        a, b = windows[n]
+        raw = corner.dir / f"{tag}_{n}.raw"
+        if not raw.exists():
+            raise BenchError(f"the oscillator run {tag} wrote no {raw.name}")
+        w = read_raw(raw)
+        t = w["time"]
+        edges = crossings(t, w["v(ck)"], v / 2)
+        e = edges[(edges >= a) & (edges <= b)]
+        if len(e) < min(MIN_CYCLES, meas_cycles - 2) + 1:
+            out.append((0.0, 0.0, max(len(e) - 1, 0), 0.0))
+            continue
+        cycles = len(e) - 1
+        f = cycles / (e[-1] - e[0])
+        # drift: the change of frequency across the window, from a straight
+        # line fitted to its periods (the periods scatter by a few 0.1 % from
+        # the time step; the fit's slope does not)
+        per = np.diff(e)
+        slope = np.polyfit(np.arange(cycles), per, 1)[0]
+        drift = -100 * slope * (cycles - 1) / per.mean()
+        steps = np.count_nonzero((t >= e[0]) & (t <= e[-1])) / cycles
+        out.append((f, drift, cycles, steps))
+    return out
+
+
+def _checked(res, what):
+    """f of a segment, or an error when the point did not oscillate or is unsettled."""
+    f, drift, cycles, steps = res
+    if f <= 0:
+        raise BenchError(f"{what}: the ring does not oscillate ({cycles} periods in the window)")
+    if abs(drift) > DRIFT_MAX_PCT:
+        raise BenchError(f"{what}: not settled, the window's halves differ by {drift:.3f} %")
+    if steps < STEPS_MIN:
+        raise BenchError(f"{what}: only {steps:.0f} time points a cycle")
+    return f
+
+
+# ---------------------------------------------------------------- trip points
+
+def trip_points(corner, temp=None, tag=None):
+    """The comparators' trip points on the ladder's taps at this corner and
+    temperature, from a slow Vctr ramp (20 mV/us) down and up across each tap,
+    and their delay at 20 mV of overdrive. Returns dict(vl_fall, vl_rise,
+    vh_rise, vh_fall, t_cmp, t_cmp_lo, t_cmp_hi, vl_tap, vm_tap, vh_tap)
+    in V and s."""
+    temp = _temp(corner, temp)
+    tag = tag or f"trip_{temp:g}".replace("-", "m")
+    v = corner.vdd
+    mid = v / 2
+    amp, rate = 0.12, 20e3         # +-120 mV about each tap at 20 mV/us
+    t_leg = 2 * amp / rate
+    od = 0.02                      # overdrive for the delay
+    deck = f"""* ZARIN window comparators on the ladder: trip points and delay, corner {corner.name}, {temp:g} C
+{corner.includes()}
+.temp {temp:g}
+.options method=trap
+vdd vdd 0 {v}
+vctr vctr 0 {VM * v}
+* bias enabled, park high (its iDAC filter bypass; it does not touch ib_cmp)
+xbias vdd 0 vdd vdd ib_v2i ib_amp ib_cmp ib_d2s iu idac zarin_bias
+rload_v2i vdd ib_v2i 10k
+rload_amp vdd ib_amp 10k
+rload_d2s vdd ib_d2s 10k
+riu vdd iu 100k
+ridac vdd idac 10k
+* ladder on, park switches open (park low): the taps as the loop sees them
+vparkl parkl 0 0
+xlad vdd 0 vdd parkl vdd vctr vctr vl vm vh zarin_ladder
+xclo vdd 0 vl vctr ib_cmp lo zarin_cmp_lo
+xchi vdd 0 vctr vh ib_cmp hi zarin_cmp_hi
+.control
+set num_threads=1
+op
+let vlt = v(vl)
+let vmt = v(vm)
+let vht = v(vh)
+echo "tap_vl = $&vlt"
+echo "tap_vm = $&vmt"
+echo "tap_vh = $&vht"
+* ramps: from VM down to VL + {amp}, slowly down to VL - {amp} and back up, then
+* to VH - {amp}, slowly up to VH + {amp} and back down, then to VM (taps as measured)
+let q = vmt
+set a0 = "$&q"
+let q = vlt + {amp}
+set a1 = "$&q"
+let q = vlt - {amp}
+set a2 = "$&q"
+let q = vht - {amp}
+set a3 = "$&q"
+let q = vht + {amp}
+set a4 = "$&q"
+alter @vctr[pwl] = [ 0 $a0 1u $a1 {1e-6 + t_leg:.6e} $a2 {1e-6 + 2 * t_leg:.6e} $a1 {2e-6 + 2 * t_leg:.6e} $a3 {2e-6 + 3 * t_leg:.6e} $a4 {2e-6 + 4 * t_leg:.6e} $a3 {3e-6 + 4 * t_leg:.6e} $a0 ]
+tran 2n {3.5e-6 + 4 * t_leg:.6e} 0 5n
+let vlf = -1
+let vlr = -1
+let vhr = -1
+let vhf = -1
+meas tran vlf find v(vctr) when v(lo)={mid:.4f} rise=1 > /dev/null
+meas tran vlr find v(vctr) when v(lo)={mid:.4f} fall=1 > /dev/null
+meas tran vhr find v(vctr) when v(hi)={mid:.4f} rise=1 > /dev/null
+meas tran vhf find v(vctr) when v(hi)={mid:.4f} fall=1 > /dev/null
+echo "trip_vl_fall = $&vlf"
+echo "trip_vl_rise = $&vlr"
+echo "trip_vh_rise = $&vhr"
+echo "trip_vh_fall = $&vhf"
+* delay: Vctr held {1e3 * od:g} mV inside each trip point, then stepped {1e3 * od:g} mV beyond it
+let q = vlf + {od}
+set b1 = "$&q"
+let q = vlf - {od}
+set b2 = "$&q"
+let q = vhr - {od}
+set b3 = "$&q"
+let q = vhr + {od}
+set b4 = "$&q"
+alter @vctr[pwl] = [ 0 $a0 0.2u $b1 1u $b1 1.0001u $b2 2u $b2 2.2u $a0 2.4u $b3 3u $b3 3.0001u $b4 4u $b4 ]
+tran 0.1n 4u 0 0.5n
+let dlo = -1
+let dhi = -1
+meas tran dlo when v(lo)={mid:.4f} rise=1 td=1u > /dev/null
+meas tran dhi when v(hi)={mid:.4f} rise=1 td=3u > /dev/null
+echo "trip_t_lo = $&dlo"
+echo "trip_t_hi = $&dhi"
+.endc
+.end
+"""
+    text = ngspice(corner, deck, tag)
+    got = {}
+    for name in ("tap_vl", "tap_vm", "tap_vh", "trip_vl_fall", "trip_vl_rise", "trip_vh_rise",
+                 "trip_vh_fall", "trip_t_lo", "trip_t_hi"):
+        m = re.search(rf"^{name} = (\S+)", text, re.M)
+        if not m:
+            raise BenchError(f"the trip deck {tag} printed no {name}")
+        got[name] = float(m.group(1))
+    for name in ("trip_vl_fall", "trip_vl_rise", "trip_vh_rise", "trip_vh_fall"):
+        if got[name] <= 0:
+            raise BenchError(f"{name}: the comparator did not trip within {1e3 * amp:.0f} mV of its tap "
+                             f"(deck {tag})")
+    for name in ("trip_t_lo", "trip_t_hi"):
+        if got[name] <= 0:
+            raise BenchError(f"{name}: the comparator did not switch {1e3 * od:g} mV beyond its trip point")
+    t_lo = got["trip_t_lo"] - 1.0001e-6
+    t_hi = got["trip_t_hi"] - 3.0001e-6
+    return dict(vl_fall=got["trip_vl_fall"], vl_rise=got["trip_vl_rise"],
+                vh_rise=got["trip_vh_rise"], vh_fall=got["trip_vh_fall"],
+                t_cmp=max(t_lo, t_hi), t_cmp_lo=t_lo, t_cmp_hi=t_hi,
+                vl_tap=got["tap_vl"], vm_tap=got["tap_vm"], vh_tap=got["tap_vh"])
+
+
+# ---------------------------------------------------------------- for the model bench
+
+def osc_table(corner, temps, v_list, jobs=1, cycles=MEAS_CYCLES):
+    """f (Hz) of every band at every Vctr of v_list (V, ascending), at each
+    temperature: array (len(temps), 32, len(v_list)). One ngspice run a
+    temperature, a point a transient as in the bench (osc_run); `jobs` runs
+    that many temperatures at once (each a core); `cycles` periods a window
+    (8 saves about a third of the time, MIN_CYCLES then 6). Cost: about 1.5 to 2.5 s of
+    one core a point (tt, 8-core machine idle to loaded) plus the models'
+    load, so 32 x 9 points is 7 to 12 minutes a temperature. A point that does
+    not oscillate or is unsettled is an error. Reads as the bench does: see
+    ACCURACY for what a cold-started point misses."""
+    v_list = [float(x) for x in v_list]
+    if any(b <= a for a, b in zip(v_list, v_list[1:])):
+        raise BenchError("osc_table: v_list must ascend")
+    points = [dict(band=band, vctr=vc, key=j) for band in range(BANDS) for j, vc in enumerate(v_list)]
+
+    def one(temp):
+        res = osc_run(corner, temp, points, f"table_{float(temp):g}".replace("-", "m"), meas_cycles=cycles)
+        out = np.zeros((BANDS, len(v_list)))
+        for p, r in zip(points, res):
+            out[p["band"], p["key"]] = _checked(
+                r, f"table at {float(temp):g} C, band {p['band']}, Vctr {p['vctr']:.3f} V")
+        return out
+
+    if jobs > 1:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            return np.array(list(pool.map(one, temps)))
+    return np.array([one(temp) for temp in temps])
+
+
+def direct_f(corner, temp, points, cycles=DIRECT_CYCLES, steps=DIRECT_STEPS):
+    """Long direct runs at a few (band, vctr_V) points, for the table's check
+    (review L10): each a transient from the operating point as in osc_run,
+    read over `cycles` periods at `steps` time points a cycle, after settling
+    for DIRECT_SETTLE. List of Hz, in the order of `points`."""
+    # a key a point, each read first by a short probe (a window of MIN_CYCLES
+    # periods from a start at the shortest time step read so far), which sets
+    # the long run's time step and window
+    order = sorted(range(len(points)), key=lambda i: (points[i][0], points[i][1]))
+    pts = []
+    for i in order:
+        p = dict(band=int(points[i][0]), vctr=float(points[i][1]), key=f"direct{i}")
+        pts += [dict(p, cycles=MIN_CYCLES + 2, settle=SETTLE_MIN), p]
+    res = osc_run(corner, temp, pts, f"direct_{_temp(corner, temp):g}".replace("-", "m"),
+                  meas_cycles=cycles, steps=steps, settle_min=DIRECT_SETTLE)
+    f = [0.0] * len(points)
+    for i, p, r in zip(order, pts[1::2], res[1::2]):
+        f[i] = _checked(r, f"direct run, band {p['band']}, Vctr {p['vctr']:.3f} V")
+    return f
+
+
+# ---------------------------------------------------------------- the bench
+
+def run(corner, args):
+    start = time.time()
+    temp = corner.temp
+    v = corner.vdd
+
+    # 1. trip points
+    tp = trip_points(corner, temp, "trip")
+    vl, vh = tp["vl_fall"], tp["vh_rise"]
+    print(f"vl_v = {vl:.5f}")
+    print(f"vh_v = {vh:.5f}")
+    print(f"vl_rise_v = {tp['vl_rise']:.5f}")
+    print(f"vh_fall_v = {tp['vh_fall']:.5f}")
+    print(f"hyst_lo_mv = {1e3 * (tp['vl_rise'] - tp['vl_fall']):.2f}")
+    print(f"hyst_hi_mv = {1e3 * (tp['vh_rise'] - tp['vh_fall']):.2f}")
+    print(f"tap_vl_v = {tp['vl_tap']:.5f}")
+    print(f"tap_vm_v = {tp['vm_tap']:.5f}")
+    print(f"tap_vh_v = {tp['vh_tap']:.5f}")
+    print(f"t_cmp_lo_ns = {1e9 * tp['t_cmp_lo']:.2f}")
+    print(f"t_cmp_hi_ns = {1e9 * tp['t_cmp_hi']:.2f}")
+    if not vl < vh:
+        raise BenchError(f"the window is empty: VL {vl:.4f} V is not below VH {vh:.4f} V")
+    t_trip = time.time() - start
+
+    # 2. every band at VL and VH, then band 0 at Vctr = 0: one run, a point a
+    #    transient, ascending in frequency under each key
+    points = ([dict(band=k, vctr=vl, key="vl") for k in range(BANDS)]
+              + [dict(band=k, vctr=vh, key="vh") for k in range(BANDS)]
+              + [dict(band=0, vctr=0.0, key="v0")])
+    res = osc_run(corner, temp, points, "bands")
+    f_vl = np.array([_checked(res[k], f"band {k} at VL") for k in range(BANDS)])
+    f_vh = np.array([_checked(res[BANDS + k], f"band {k} at VH") for k in range(BANDS)])
+    # f_b0_v0_mhz is defined as 0 when band 0 stops at Vctr = 0 (review R9's test)
+    f0v0 = _checked(res[-1], "band 0 at Vctr = 0") if res[-1][0] > 0 else 0.0
+    good = [r for r in res if r[0] > 0]
+    drift = max(abs(r[1]) for r in good)
+    steps = min(r[3] for r in good)
+    cycles = min(r[2] for r in good)
+    t_bands = time.time() - start - t_trip
+
+    span = f_vh - f_vl
+    ov = []
+    for k in range(BANDS - 1):
+        if f_vl[k + 1] <= f_vl[k] or f_vh[k + 1] <= f_vh[k]:
+            ov.append(-100.0)
+            continue
+        top = max(span[k], span[k + 1])
+        # a pair whose bands both fall or stay flat across the window has no
+        # overlap in the specification's sense: counted as -100 too
+        ov.append(100 * (f_vh[k] - f_vl[k + 1]) / top if top > 0 else -100.0)
+    ov = np.array(ov)
+    kvco = span / (vh - vl)
+    step = np.concatenate([100 * (f_vl[1:] - f_vl[:-1]) / f_vl[:-1],
+                           100 * (f_vh[1:] - f_vh[:-1]) / f_vh[:-1]])
+    print(f"f_min_mhz = {f_vl[0] / 1e6:.3f}")
+    print(f"f_max_mhz = {f_vh[-1] / 1e6:.3f}")
+    print(f"overlap_min_pct = {ov.min():.2f}")
+    print(f"overlap_min_pair = {int(np.argmin(ov))}")
+    for k in range(BANDS):
+        print(f"f_b{k}_vl_mhz = {f_vl[k] / 1e6:.3f}")
+        print(f"f_b{k}_vh_mhz = {f_vh[k] / 1e6:.3f}")
+    print(f"kvco_min_mhz_per_v = {kvco.min() / 1e6:.2f}")
+    print(f"kvco_max_mhz_per_v = {kvco.max() / 1e6:.2f}")
+    print(f"step_max_pct = {step.max():.3f}")
+    print(f"f_b0_v0_mhz = {f0v0 / 1e6:.3f}")
+    print(f"settle_drift_max_pct = {drift:.4f}")
+    print(f"window_cycles_min = {cycles}")
+    print(f"steps_per_cycle_min = {steps:.1f}")
+
+    # 3. supply pushing at the band that holds 775 MHz nearest VM (linear
+    #    between the band's VL and VH frequencies)
+    vm = tp["vm_tap"]
+    holds = [k for k in range(BANDS) if f_vl[k] <= TARGET <= f_vh[k] and span[k] > 0]
+    if holds:
+        v775 = {k: vl + (TARGET - f_vl[k]) / span[k] * (vh - vl) for k in holds}
+        band = min(holds, key=lambda k: abs(v775[k] - vm))
+    else:
+        # no band holds 775 MHz: the band whose f at VM (same interpolation) is nearest
+        f_vm = f_vl + span * (vm - vl) / (vh - vl)
+        band = int(np.argmin(np.abs(f_vm - TARGET)))
+    points = [dict(band=band, vctr=vm, vdd=v + dv) for dv in (-PUSH_DV, 0.0, PUSH_DV)]
+    res = osc_run(corner, temp, points, "push")
+    fp = [_checked(r, f"band {band} at VM, supply {v + dv:.3f} V")
+          for r, dv in zip(res, (-PUSH_DV, 0.0, PUSH_DV))]
+    print(f"push_band = {band}")
+    print(f"f_push_band_vm_mhz = {fp[1] / 1e6:.3f}")
+    print(f"push_mhz_per_v = {(fp[2] - fp[0]) / (2 * PUSH_DV) / 1e6:.1f}")
+    t_push = time.time() - start - t_trip - t_bands
+
+    # optional: the band run's points against long direct runs, in % and in
+    # the local band step (LSB: to the band above, or below for band 31)
+    if args.check:
+        picks = np.unique(np.linspace(0, 2 * BANDS - 1, args.check).round().astype(int))
+        points = [(int(p) // 2, vl if p % 2 == 0 else vh) for p in picks]
+        t0 = time.time()
+        fd = direct_f(corner, temp, points)
+        errs, lsbs = [], []
+        for (b, vc), f in zip(points, fd):
+            fk = f_vl if vc == vl else f_vh
+            lsb = abs(fk[b + 1] - fk[b]) if b + 1 < BANDS else abs(fk[b] - fk[b - 1])
+            errs.append(100 * (fk[b] - f) / f)
+            lsbs.append((fk[b] - f) / lsb)
+            print(f"check_b{b}_{'vl' if vc == vl else 'vh'}_err_pct = {errs[-1]:.4f}")
+        print(f"check_err_max_pct = {max(abs(e) for e in errs):.4f}")
+        print(f"check_err_max_lsb = {max(abs(e) for e in lsbs):.4f}")
+        print(f"time_check_s = {time.time() - t0:.1f}")
+
+    print(f"time_trip_s = {t_trip:.1f}")
+    print(f"time_bands_s = {t_bands:.1f}")
+    print(f"time_push_s = {t_push:.1f}")
+    print(f"time_s = {time.time() - start:.1f}")

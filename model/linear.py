@@ -1,0 +1,179 @@
+"""The loop's linear (continuous-time) model at one operating point (N, band, Vctr, T),
+from the same LoopParams as the edge-by-edge model.
+
+    Kvco   = df/dV of the oscillator table at (band, Vctr, T)            Hz/V
+    Icp    = (i_up + i_dn) / 2 of the pump at (N, Vctr)                  A
+    Z(s)   = (1 + s R C) / (s (C + Cx) (1 + s R Cs)),  Cs = C Cx / (C + Cx)   V/A
+    G(s)   = Icp / (2 pi) * Z(s) * 2 pi Kvco / (N s) * exp(-s Td)        open loop
+    H(s)   = G / (1 + G)                         (closed loop, unity at DC)
+
+Td is the detector's sampling delay. The edge-by-edge model has the sampling
+itself, and its step response is what the delay is judged by (tests/model,
+check_model.py): with the plan's filter at fc = 0.9 and 1.6 MHz its overshoot
+after a 2 ns step is 351 and 350 ps; the continuous model gives 344 and 330 ps
+with Td = 0, and 407 and 562 ps with the sample-and-hold's mean delay
+Td = T_ref / 2. So the figures use Td = 0 (sample_delay=False, the default);
+sample_delay=True gives Td = T_ref / 2, a bound the model bench prints beside
+them.
+
+    fc     unity-gain frequency: |G(j 2 pi fc)| = 1
+    pm     phase margin: 180 deg + arg G(j 2 pi fc)
+    f3db   closed-loop -3 dB bandwidth: the highest f with |H| = 1/sqrt(2)
+
+Transfers for the noise sources (JITTER, model/jitter.py), all at f in Hz:
+
+    ref_to_out(f)        N H            reference, divider and PFD phase (rad/rad)
+    vco_to_out(f)        1 - H          the ring's own phase noise (rad/rad)
+    current_to_vctr(f)   Z / (1 + G)    a current noise into vctr (pump, V-to-I
+                                        referred to vctr) to Vctr   (V/A)
+    current_to_out(f)    2 pi N / Icp * H   the same current to the output phase (rad/A)
+    r_noise_to_vctr(f)   Zcx / (R + Zc + Zcx) / (1 + G)   a voltage noise in
+                                        series with R to Vctr (V/V)
+    vctr_to_out(f)       2 pi Kvco / (j 2 pi f)   Vctr to the output phase, open
+                                        loop (rad/V); times either transfer above
+                                        gives the closed loop's
+    tail_to_out(f)       (1 - H) / (j f)   a frequency noise entering at the VCO
+                                        (V-to-I, bias, iDAC line: df in Hz) to the
+                                        output phase (rad/Hz)
+
+Each returns a complex array; abs()**2 gives the power transfer.
+"""
+
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+from .filt import Filter
+from .osc import Osc
+from .params import F_REF, N_MAX, N_MIN, BANDS
+from .pump import Pump
+
+
+class LinearLoop:
+    def __init__(self, params, n, band, vctr=None, temp=None, sample_delay=False, f_scale=1.0):
+        self.p = params
+        self.n = int(n)
+        params.n_index(self.n)
+        self.band = int(band)
+        if not 0 <= self.band < BANDS:
+            raise ValueError(f"band {band} is outside 0..31")
+        self.temp = params.temp_nominal if temp is None else float(temp)
+        self.osc = Osc(params, f_scale)
+        self.f_out = F_REF * self.n
+        if vctr is None:
+            vctr = self.osc.lock_voltage(self.band, self.f_out, self.temp)
+            if vctr is None:
+                raise ValueError(f"band {band} does not reach {self.f_out / 1e6:.0f} MHz at {self.temp} C")
+        self.vctr = float(vctr)
+        self.kvco = self.osc.kvco(self.band, self.vctr, self.temp)
+        self.icp = Pump(params).icp(self.n, self.vctr)
+        self.filt = Filter(params.r, params.c, params.cx)
+        self.td = 0.5 / F_REF if sample_delay else 0.0
+        if self.kvco <= 0 or self.icp <= 0:
+            raise ValueError(f"no loop gain at N = {n}, band {band}, Vctr = {self.vctr:.3f} V: "
+                             f"Kvco = {self.kvco:.3g} Hz/V, Icp = {self.icp:.3g} A")
+
+    # ---- the equations
+    def z(self, f):
+        return self.filt.impedance(2j * math.pi * np.asarray(f, dtype=float))
+
+    def g(self, f):
+        s = 2j * math.pi * np.asarray(f, dtype=float)
+        return self.icp / (2 * math.pi) * self.filt.impedance(s) * 2 * math.pi * self.kvco / (self.n * s) * np.exp(-s * self.td)
+
+    def h(self, f):
+        g = self.g(f)
+        return g / (1 + g)
+
+    def ref_to_out(self, f):
+        return self.n * self.h(f)
+
+    def vco_to_out(self, f):
+        return 1 / (1 + self.g(f))
+
+    def current_to_vctr(self, f):
+        return self.z(f) / (1 + self.g(f))
+
+    def current_to_out(self, f):
+        return 2 * math.pi * self.n / self.icp * self.h(f)
+
+    def r_noise_to_vctr(self, f):
+        s = 2j * math.pi * np.asarray(f, dtype=float)
+        r, c, cx = self.p.r, self.p.c, self.p.cx
+        divider = (1 / (s * cx)) / (r + 1 / (s * c) + 1 / (s * cx))
+        return divider / (1 + self.g(f))
+
+    def vctr_to_out(self, f):
+        s = 2j * math.pi * np.asarray(f, dtype=float)
+        return 2 * math.pi * self.kvco / s
+
+    def tail_to_out(self, f):
+        f = np.asarray(f, dtype=float)
+        return self.vco_to_out(f) / (1j * f)
+
+    # ---- figures
+    def fc(self):
+        """Unity-gain frequency, Hz (|G| falls through 1 once: C/Cx > 1 keeps it so)."""
+        m = lambda lf: math.log(abs(self.g(10 ** lf)))
+        lo, hi = 2.0, math.log10(0.5 * F_REF)
+        if m(lo) < 0 or m(hi) > 0:
+            raise ValueError(f"|G| does not cross 1 between 100 Hz and {0.5 * F_REF / 1e6} MHz")
+        return 10 ** brentq(m, lo, hi, xtol=1e-10)
+
+    def pm(self):
+        """Phase margin at fc, degrees."""
+        fc = self.fc()
+        g0 = self.g(fc) * np.exp(2j * math.pi * fc * self.td)   # G without the delay: its phase lies in (-180, -90) deg
+        return 180.0 + math.degrees(np.angle(g0)) - 360.0 * fc * self.td
+
+    def f3db(self):
+        """Closed-loop -3 dB bandwidth: the highest frequency where |H| = 1/sqrt(2), Hz
+        (searched from the peak of |H| upward, below F_REF / 2)."""
+        f = np.logspace(3, math.log10(0.5 * F_REF), 2000)
+        mag = np.abs(self.h(f))
+        above = np.nonzero(mag >= 1 / math.sqrt(2))[0]
+        if len(above) == 0 or above[-1] == len(f) - 1:
+            raise ValueError("|H| does not fall through -3 dB below F_REF / 2")
+        k = above[-1]
+        m = lambda lf: abs(self.h(10 ** lf)) - 1 / math.sqrt(2)
+        return 10 ** brentq(m, math.log10(f[k]), math.log10(f[k + 1]), xtol=1e-10)
+
+    def summary(self):
+        return dict(n=self.n, band=self.band, vctr=self.vctr, temp=self.temp, kvco=self.kvco,
+                    icp=self.icp, fc=self.fc(), pm=self.pm(), f3db=self.f3db())
+
+
+def bands_holding(params, n, temp=None, f_scale=1.0):
+    """The bands whose window holds 25N MHz at temp: [(band, Vctr)], where
+    f_k(VL) <= 25N <= f_k(VH), VL = vl_fall and VH = vh_rise (the trip points the
+    logic acts on; specification, Figures, osc)."""
+    osc = Osc(params, f_scale)
+    temp = params.temp_nominal if temp is None else temp
+    out = []
+    for band in range(BANDS):
+        v = osc.lock_voltage(band, F_REF * n, temp, params.vl_fall, params.vh_rise)
+        if v is not None:
+            out.append((band, v))
+    return out
+
+
+def sweep(params, temp=None, sample_delay=False, n_list=range(N_MIN, N_MAX + 1)):
+    """fc, f3db and pm over every N and every band whose window holds 25N MHz
+    (specification, Figures, model: bw_min_mhz, bw_max_mhz, pm_min_deg).
+    Returns dict(points=[summary...], fc_min, fc_max, f3db_min, f3db_max, pm_min, and the
+    points where each binds). An N that no band holds is listed in `uncovered`."""
+    points, uncovered = [], []
+    for n in n_list:
+        held = bands_holding(params, n, temp)
+        if not held:
+            uncovered.append(n)
+        for band, v in held:
+            points.append(LinearLoop(params, n, band, v, temp, sample_delay).summary())
+    if not points:
+        raise ValueError("no band's window holds any 25N MHz")
+    pick = lambda key, fn: fn(points, key=lambda p: p[key])
+    return dict(points=points, uncovered=uncovered,
+                fc_min=pick("fc", min), fc_max=pick("fc", max),
+                f3db_min=pick("f3db", min), f3db_max=pick("f3db", max),
+                pm_min=pick("pm", min))

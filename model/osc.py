@@ -1,0 +1,146 @@
+"""The oscillator of the loop model: output frequency f(band, Vctr, T) from the
+corner's table (LoopParams.f_table), and the ring's phase between events.
+
+    f(band, V, T)   linear in T between the table's temperatures (clamped at the
+                    ends: the ramp runs between the two ends), linear in V
+                    between the grid's points (clamped at 0 and VDD)
+    Kvco(band, V)   the table's slope df/dV, central difference over one grid step
+
+Between two events the filter gives Vctr(t) = a + b t + g exp(-t / tau) exactly
+(model/filt.py). With f linear in V about the interval's start, f(V) = f0 + K (V - V0),
+the ring's phase in cycles is integrated in closed form:
+
+    phi(t) - phi(0) = (f0 - K V0) t + K (a t + b t^2 / 2 + g tau (1 - exp(-t / tau)))
+
+and the event loop (model/loop.py) keeps each interval short enough in V
+(DV_MAX) that the linearisation's error is far below a band step's.
+"""
+
+import math
+
+import numpy as np
+from numba import njit
+
+F_FLOOR = 1e3        # Hz: the table is clamped here; a ring below it counts as stopped
+
+
+class Osc:
+    """f(band, V, T) of one LoopParams; f_scale multiplies every frequency."""
+
+    def __init__(self, params, f_scale=1.0):
+        self.p = params
+        self.v = np.asarray(params.v_grid, dtype=float)
+        self.temps = np.asarray(params.temps, dtype=float)
+        self.table = np.asarray(params.f_table, dtype=float)
+        if self.table.shape != (len(self.temps), 32, len(self.v)):
+            raise ValueError(f"f_table has shape {self.table.shape}, expected {(len(self.temps), 32, len(self.v))}")
+        if np.any(np.diff(self.v) <= 0) or np.any(np.diff(self.temps) < 0):
+            raise ValueError("v_grid and temps must ascend")
+        if not np.all(np.isfinite(self.table)):
+            raise ValueError("f_table holds a non-finite value")
+        self.f_scale = f_scale
+
+    def at_temp(self, temp):
+        """The (32, nV) table at temperature temp, linear between the table's temperatures."""
+        t = self.temps
+        if len(t) == 1 or temp <= t[0]:
+            row = self.table[0]
+        elif temp >= t[-1]:
+            row = self.table[-1]
+        else:
+            k = int(np.searchsorted(t, temp, side="right")) - 1
+            w = (temp - t[k]) / (t[k + 1] - t[k]) if t[k + 1] > t[k] else 0.0
+            row = (1 - w) * self.table[k] + w * self.table[k + 1]
+        return self.f_scale * row
+
+    def f(self, band, v, temp):
+        return float(np.interp(v, self.v, self.at_temp(temp)[band]))
+
+    def kvco(self, band, v, temp):
+        """df/dV at v, Hz/V: central difference of the interpolated table over one grid step."""
+        h = float(np.min(np.diff(self.v)))
+        row = self.at_temp(temp)[band]
+        lo, hi = max(v - h, self.v[0]), min(v + h, self.v[-1])
+        return float((np.interp(hi, self.v, row) - np.interp(lo, self.v, row)) / (hi - lo))
+
+    def lock_voltage(self, band, f_target, temp, v_lo=None, v_hi=None):
+        """Vctr at which band runs at f_target, searched in [v_lo, v_hi] (default the
+        whole grid); None if the band does not reach it there. f is taken as rising
+        in V; where the table is flat or falls, the first crossing from below counts."""
+        v_lo = self.v[0] if v_lo is None else v_lo
+        v_hi = self.v[-1] if v_hi is None else v_hi
+        row = self.at_temp(temp)[band]
+        g = lambda x: float(np.interp(x, self.v, row)) - f_target
+        if g(v_lo) > 0 or g(v_hi) < 0:
+            return None
+        a, b = v_lo, v_hi
+        for _ in range(60):
+            m = 0.5 * (a + b)
+            if g(m) < 0:
+                a = m
+            else:
+                b = m
+        return 0.5 * (a + b)
+
+
+# ---------------------------------------------------------------- kernels for the event loop
+
+@njit(cache=False)
+def f_of_v(vgrid, frow, v):
+    """Linear interpolation of one band's row at V (clamped), with its local slope."""
+    n = vgrid.shape[0]
+    if v <= vgrid[0]:
+        k = 0
+        v = vgrid[0]
+    elif v >= vgrid[n - 1]:
+        k = n - 2
+        v = vgrid[n - 1]
+    else:
+        lo, hi = 0, n - 1
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if vgrid[mid] <= v:
+                lo = mid
+            else:
+                hi = mid
+        k = lo
+    slope = (frow[k + 1] - frow[k]) / (vgrid[k + 1] - vgrid[k])
+    return frow[k] + slope * (v - vgrid[k]), slope
+
+
+@njit(cache=False)
+def phase_advance(f0, kv, v0, a, b, g, tau, t):
+    """Cycles the ring advances in time t when Vctr(t) = a + b t + g exp(-t/tau) and
+    f = f0 + kv (V - v0) (the closed form above); a stopped ring (f <= F_FLOOR) advances 0."""
+    e = 0.0 if tau <= 0.0 else g * tau * (-math.expm1(-t / tau))
+    return (f0 - kv * v0) * t + kv * (a * t + 0.5 * b * t * t + e)
+
+
+@njit(cache=False)
+def phase_time(f0, kv, v0, a, b, g, tau, dphi, t_max):
+    """The time t in (0, t_max] at which the ring has advanced dphi cycles, or -1 if it
+    does not get there by t_max. Newton on the closed form, bracketed (phi rises in t)."""
+    if dphi <= 0.0:
+        return 0.0
+    if phase_advance(f0, kv, v0, a, b, g, tau, t_max) < dphi:
+        return -1.0
+    lo, hi = 0.0, t_max
+    t = min(t_max, dphi / max(f0, F_FLOOR))
+    for _ in range(60):
+        p = phase_advance(f0, kv, v0, a, b, g, tau, t) - dphi
+        if p > 0.0:
+            hi = t
+        else:
+            lo = t
+        ex = 0.0 if tau <= 0.0 else g * math.exp(-t / tau)
+        fr = f0 + kv * (a + b * t + ex - v0)     # the frequency at t
+        if fr > 0.0:
+            tn = t - p / fr
+        else:
+            tn = 0.5 * (lo + hi)
+        if tn <= lo or tn >= hi:
+            tn = 0.5 * (lo + hi)
+        if abs(tn - t) < 1e-17:
+            return tn
+        t = tn
+    return t

@@ -1,0 +1,131 @@
+"""Checks that the loop model reads like its equations and is right
+(pytest tests/model/test_model.py, or python3 tests/model/test_model.py):
+
+- the filter's matrix-exponential step against scipy's expm of the augmented
+  system and against the charge/difference closed form;
+- the ring's phase in closed form against numerical integration of f(Vctr(t));
+- the linear loop's crossover against the edge model's step response: the
+  overshoot and settling after a 2 ns reference step, at the plan's loop and
+  at twice its pump current (the basis of model/linear.py's Td = 0);
+- the edge model's static phase error against the charge balance with a
+  switching charge a cycle (review L9);
+- a plan-value loop acquiring from 3 % off in frequency without a slip.
+
+Plan values throughout (model.params.plan_params(), labelled as such): no
+bench's result is read.
+"""
+
+import dataclasses
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import integrate, linalg, signal
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from model.filt import Filter, coeffs, state_at                       # noqa: E402
+from model.linear import LinearLoop, bands_holding                    # noqa: E402
+from model.loop import step_response, step_figures                    # noqa: E402
+from model.osc import f_of_v, phase_advance                           # noqa: E402
+from model.params import plan_params, F_REF                           # noqa: E402
+from model.pump import Pump                                           # noqa: E402
+
+
+def _plan_point(params, n=31):
+    band, v = min(bands_holding(params, n), key=lambda bv: abs(bv[1] - params.vm))
+    return band, v
+
+
+def test_filter_state_space():
+    f = Filter(16e3, 45e-12, 3e-12)
+    aug = np.zeros((3, 3))
+    aug[:2, :2] = f.a
+    aug[:2, 2] = f.b
+    for x0, i, t in (((0.9, 0.85), 93e-6, 0.6e-9), ((0.5, 0.9), -40e-6, 40e-9), ((1.2, 0.3), 5e-6, 2e-6)):
+        ref = (linalg.expm(aug * t) @ np.array([*x0, i]))[:2]
+        for got in (f.step(x0, i, t), f.closed_form(x0, i, t),
+                    np.array(state_at(*coeffs(f.r, f.c, f.cx, x0[0], x0[1], i), t))):
+            assert np.allclose(got, ref, rtol=1e-9, atol=1e-12), (got, ref)
+
+
+def test_ring_phase_closed_form():
+    v = np.linspace(0, 1.8, 37)
+    row = 330e6 + 125e6 * v + 20e6 * np.sin(3 * v)     # a curved row
+    a, b, g, ac, gc, tau = coeffs(16e3, 45e-12, 3e-12, 0.9, 0.88, 20e-6)
+    t = 3e-9
+    vt = lambda s: a + b * s + g * math.exp(-s / tau)
+    f0, kv = f_of_v(v, row, 0.9)
+    exact = integrate.quad(lambda s: np.interp(vt(s), v, row), 0, t, epsabs=1e-12)[0]
+    closed = phase_advance(f0, kv, 0.9, a, b, g, tau, t)
+    # the linearisation's error over a move of vt(t) - 0.9 V is second order
+    assert abs(closed - exact) < 1e-4, (closed, exact)
+
+
+def _linear_step(loop, t):
+    """theta after a 2 ns late REF step from the continuous model, Td = 0:
+    theta(s) = -D / s / (1 + G(s)), G = K (1 + s R C) / (s^2 (C + Cx) (1 + s tau))."""
+    k = loop.icp * loop.kvco / loop.n
+    p = loop.p
+    num = k * np.array([p.r * p.c, 1.0])
+    den = np.polymul([(p.c + p.cx) * loop.filt.tau, p.c + p.cx], [1.0, 0.0, 0.0])
+    _, y = signal.step((den, np.polyadd(den, num)), T=t)
+    return -2e-9 * y
+
+
+def test_linear_against_edge_step():
+    base = plan_params()
+    for scale in (1.0, 2.0):
+        params = dataclasses.replace(base, i_up=base.i_up * scale, i_dn=base.i_dn * scale)
+        band, v = _plan_point(params)
+        lin = LinearLoop(params, 31, band, v)
+        r = step_response(params, 31, band, v, t_step=4e-6, t_after=6e-6)
+        edge = step_figures(r["t_ref"], r["theta"], r["t_step"])
+        k = r["k_step"]
+        y = _linear_step(lin, r["t_ref"][k:] - r["t_ref"][k])
+        theta_lin = np.r_[np.full(k, edge["static"]), y + edge["static"]]
+        cont = step_figures(r["t_ref"], theta_lin, r["t_step"])
+        print(f"plan x{scale}: fc {lin.fc() / 1e6:.3f} MHz, pm {lin.pm():.1f} deg; overshoot edge "
+              f"{edge['overshoot'] * 1e12:.0f} ps, linear {cont['overshoot'] * 1e12:.0f} ps; settling edge "
+              f"{edge['settle'] * 1e6:.3f} us, linear {cont['settle'] * 1e6:.3f} us")
+        assert abs(edge["overshoot"] - cont["overshoot"]) <= 0.10 * cont["overshoot"]
+        assert abs(edge["settle"] - cont["settle"]) <= 0.10 * cont["settle"]
+
+
+def test_static_phase_with_switching_charge():
+    params = plan_params()
+    params.q_lock = np.full(16, -2.38e-15)      # the first cut's switching charge at tt (review L9)
+    band, v = _plan_point(params)
+    r = step_response(params, 31, band, v, t_step=8e-6, t_after=0.2e-6)
+    fig = step_figures(r["t_ref"], r["theta"], r["t_step"])
+    expect = Pump(params).static_phase(31, v)
+    print(f"static phase: edge model {fig['static'] * 1e12:.2f} ps, charge balance {expect * 1e12:.2f} ps")
+    assert abs(fig["static"] - expect) < 1e-12
+
+
+def test_plan_loop_acquires():
+    params = plan_params()
+    band, v = _plan_point(params)
+    kvco = LinearLoop(params, 31, band, v).kvco
+    v0 = v - 0.03 * F_REF * 31 / kvco            # 3 % slow
+    r = step_response(params, 31, band, v0, step_s=0.0, t_step=10e-6, t_after=0.1e-6)
+    theta = r["theta"]
+    print(f"acquisition from 3 % off: peak |theta| {np.max(np.abs(theta)) * 1e9:.2f} ns, "
+          f"last 2 us within {np.max(np.abs(theta[-50:])) * 1e12:.1f} ps")
+    assert np.max(np.abs(theta)) < 1 / F_REF
+    assert np.max(np.abs(theta[-50:])) < 100e-12
+
+
+if __name__ == "__main__":
+    failed = 0
+    for name, fn in list(globals().items()):
+        if name.startswith("test_") and callable(fn):
+            try:
+                fn()
+                print(f"{name}: pass")
+            except AssertionError as error:
+                failed += 1
+                print(f"{name}: FAIL {error}")
+    print(f"failures = {failed}")
+    sys.exit(1 if failed else 0)

@@ -1,0 +1,31 @@
+# Loop bench: over its 45-minute budget a corner
+
+**Seen.** `signoff sim signoff/zarin.toml loop --corner tt` (first run with
+the logic in the lock deck and the model beside the step deck, on a machine
+shared by other runs, load 6 to 10 on 8 cores): the band pick took 153 s
+(eight 250 ns oscillator decks, six of them one after another), the model's
+inputs 242 s (BLOCKS' measure beside OSC's direct runs of the start band),
+and the two decks side by side more than 50 minutes: the step deck (5.12 us,
+from the model's settling 1.75 us x 1.5 after the step at 2.5 us) ran at
+more than 0.6 s of wall a simulated ns, the lock deck (up to 8.82 us) at
+about the same. A design run of the lock deck at tt (1.2 us, `python3
+bench/zarin_bench.py loop --standalone --band 18 --decks lock --lock-stop
+1.2 --model none`) cost 0.47 s of CPU a simulated ns, against the 0.35 of
+the first landing's deck without the logic; XSPICE's lower trtol added only
+12 % more time points (51,968 against 46,512 at the 25.8 ps step cap).
+
+**Cause.** The lock deck's length is set by the logic and the loop, not by
+the bench: the loop closes about 1.9 us in (EN at 0.35 us, the REF
+synchroniser, W = 32 cycles of bias and park, the start band's load), the
+model predicts 3.1 us from closing to LOCK (acquisition from VM and 64
+clean cycles), and the judged 2 us and 0.2 us follow: about 7.2 us at best.
+The band pick and the model's inputs run before the decks because the decks'
+lengths follow the model (review L9, L10), which adds 6.6 minutes in series.
+
+**Fix (not done yet; each keeps every figure and limit).** Start the lock
+deck right after the band pick, beside the model's measurement: the deck
+already stops by itself once LOCK has been high for 2.2 us (the wrapper's
+done bit), so the model's LOCK time only caps it and can be compared after
+the run. Pick the band in one ngspice run (alter over the bands, as the osc
+bench does) instead of six decks in series. Record each deck's CPU from the
+CI run on an unloaded machine before judging the budget again.
