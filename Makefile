@@ -3,7 +3,9 @@
 #   make setup        Python packages that the benches and plots import
 #   make loop         the main job: the whole transistor loop at the typical
 #                     corner, and the lock-transient plot
-#   make test         the tests: signoff over every row, then the pending list
+#   make test         the tests: signoff over every row, then the pending list,
+#                     and check-main beside it
+#   make check-main   the main command's own check (review L12)
 #   make tuning       the tuning curves at the typical corner, and their plot
 #   make benches      every block bench at the typical corner
 #   make behavioural  the loop on the behavioural stand-ins (design run)
@@ -17,7 +19,7 @@ BENCHES  := tuning d2s pfd cp div obuf bias park cmp
 SHELL    := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: setup loop test tuning benches behavioural tools
+.PHONY: setup loop check-main test tuning benches behavioural tools
 
 tools:
 	@for tool in ngspice iverilog vvp verilator yosys signoff $(PYTHON); do \
@@ -28,14 +30,40 @@ tools:
 setup: tools
 	$(PYTHON) -m pip install --quiet numpy scipy numba "cocotb>=2.1,<2.2" matplotlib
 
+# The main job fails when the bench's simulation fails (its command exits
+# non-zero, or no lock.csv comes out), not when a row of the bench is unmet:
+# signoff sim exits 1 then, and the rows it names are printed (review L12).
+LOOP_RUN  = $(SIM).loop/spec/loop/tt
+LOOP_TXT  = build/$(notdir $(SIM)).loop_tt.txt
+LOCK_PNG ?= docs/plots/lock_tt.png
 loop: tools
 	mkdir -p build
-	signoff sim $(CONFIG) loop --corner tt | tee build/loop_tt.txt
-	$(PYTHON) docs/plots/plot_lock.py $(SIM).loop/spec/loop/tt/lock.csv build/loop_tt.txt docs/plots/lock_tt.png
+	rm -f $(LOOP_RUN)/lock.csv
+	signoff sim $(CONFIG) loop --corner tt | tee $(LOOP_TXT) || true
+	@if grep -q "the command of bench loop" $(LOOP_TXT) || [ ! -s $(LOOP_RUN)/lock.csv ]; then \
+	  echo "zarin: the loop bench's simulation failed; see $(LOOP_RUN)/command.log"; exit 1; fi
+	@grep -E "^row .*(missed|not measured)" $(LOOP_TXT) | sed 's/^/zarin: unmet: /' || true
+	mkdir -p $(dir $(LOCK_PNG))
+	$(PYTHON) docs/plots/plot_lock.py $(LOOP_RUN)/lock.csv $(LOOP_TXT) $(LOCK_PNG)
 
+# The check of the main command (review L12), on short design runs of the
+# real loop bench with the behavioural stand-ins: `make loop` exits 0 with
+# rows unmet, and non-zero when the bench's simulation fails.
+check-main: tools
+	$(MAKE) --no-print-directory loop CONFIG=tests/main/zarin_main.toml SIM=build/signoff/zarin_main.sim \
+	  LOCK_PNG=build/main_check/lock.png
+	@if $(MAKE) --no-print-directory loop CONFIG=tests/main/zarin_main_broken.toml \
+	  SIM=build/signoff/zarin_main_broken.sim LOCK_PNG=build/main_check/broken.png; then \
+	  echo "zarin: check-main FAILED: make loop exited 0 on a bench whose simulation failed"; exit 1; fi
+	@echo "zarin: check-main passed: make loop exits 0 with rows unmet and non-zero when the simulation fails"
+
+# The tests: the check of the main command beside signoff over every row.
 test: tools
-	@status=0; signoff run $(CONFIG) || status=$$?; \
-	echo "---- signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$status
+	@mkdir -p build; ( $(MAKE) --no-print-directory check-main > build/check_main.log 2>&1; echo $$? > build/check_main.status ) & \
+	status=0; signoff run $(CONFIG) || status=$$?; wait; \
+	echo "---- signoff/pending: what is not met or not built yet"; cat signoff/pending; \
+	echo "---- check of the main command (make check-main, review L12)"; cat build/check_main.log; \
+	main=$$(cat build/check_main.status); [ "$$main" = 0 ] || { echo "zarin: check-main failed"; status=1; }; exit $$status
 
 tuning: tools
 	mkdir -p build

@@ -37,7 +37,7 @@ from deck import (BenchError, F_REF, N_LOOP, ROOT, VL, VM, VH, C_LOAD, crossings
 # band step off (about 1.5 us at fc 1 MHz), 64 clean cycles (2.56 us), the
 # judged 2 us and a margin: 9 us. The deck stops earlier once LOCK has been
 # high for JUDGED + 0.2 us (the wrapper's done bit), so a quick lock costs less.
-LOCK_DECK_US = 9.0
+LOCK_DECK_US = 10.0
 JUDGED = 2e-6
 # The step deck's length until the model predicts the settling: the step at
 # 2.5 us (the closing transient from the lock voltage is over in about 1 us:
@@ -51,8 +51,8 @@ SLIP = 1 / F_REF        # a cycle slip: |theta| >= one reference period
 def add_arguments(parser):
     parser.add_argument("--band", type=int, help="skip the band search and close at this band (0..31)")
     parser.add_argument("--phase-step", type=float, default=2.0, help="reference phase step, ns")
-    parser.add_argument("--lock-stop", type=float, help="end of the lock deck, us (default: the model's "
-                        f"predicted LOCK time + 3.7 us, or {LOCK_DECK_US} us without the model)")
+    parser.add_argument("--lock-stop", type=float, help="cap on the lock deck's end, us (default "
+                        f"{LOCK_DECK_US}; the deck ends by itself 2.2 us after LOCK rises)")
     parser.add_argument("--step-at", type=float, default=STEP_AT_US, help="time of the phase step in the step deck, us")
     parser.add_argument("--step-stop", type=float, help="end of the step deck, us (default: the step + 1.5 x "
                         f"the model's predicted settling, or {STEP_DECK_US} us without the model)")
@@ -223,6 +223,10 @@ set filetype=binary
 * The deck ends once LOCK has been high for the judged 2 us and 0.2 us more
 * (the wrapper's done bit), or at the end of the transient.
 stop when v(done) > {v / 2}
+* Only what the bench reads is kept: every node of the deck over 350,000
+* time points took 6 GB of memory.
+save v(ref) v(fb) v(clk_out) v(vctr) v(vc) i(vdd) v(lo) v(hi) v(up_late) v(dn_late)
++ v(lock) v(lol) v(cp_en) v(park) v(mmd_rst) v(bias_en) v(done) v(b0) v(b1) v(b2) v(b3) v(b4)
 run
 write lock.raw v(ref) v(fb) v(clk_out) v(vctr) v(vc) i(vdd) v(lo) v(hi) v(up_late) v(dn_late)
 + v(lock) v(lol) v(cp_en) v(park) v(mmd_rst) v(bias_en) v(done) v(b0) v(b1) v(b2) v(b3) v(b4)
@@ -364,6 +368,8 @@ cload clk_out 0 {C_LOAD}
 .control
 set num_threads=1
 set filetype=binary
+* Only what the bench reads is kept (memory).
+save v(ref) v(fb) v(vctr) v(vc)
 run
 write step.raw v(ref) v(fb) v(vctr) v(vc)
 .endc
@@ -482,13 +488,6 @@ def model_params(corner, band):
 # step_response starts its divider at 0 and pairs its first FB edge with the
 # REF edge at 40 ns. Model time = deck time - MODEL_OFFSET.
 MODEL_OFFSET = 45e-9
-# The lock deck's closing, that the model's acquisition is added to for the
-# deck's length: EN rises on the wrapper's ninth REF falling edge (345 ns),
-# passes the logic's REF synchroniser, then the wait W = 32 cycles for bias and
-# park and the start band's load: the loop closes about 1.9 us into the deck
-# (the wrapper and the RTL in Icarus alone). The figure lock_vs_model_us is
-# taken from the deck's own closing (cp_en's rise), not from this estimate.
-T_CLOSE_EST = 2.0e-6
 LOCK_CYCLES = 64
 
 
@@ -568,10 +567,33 @@ def run(corner, args):
     print(f"v_start = {v_start:.4f}")
     print(f"band_pick_s = {time.time() - began:.1f}")
 
-    # The model, fed by this run's block figures, predicts the decks' lengths.
+    # The lock deck starts now, beside the model's measurement: it ends by
+    # itself once LOCK has been high for the judged 2 us and 0.2 us more (the
+    # wrapper's done bit), so its length needs no prediction; LOCK_DECK_US
+    # only caps a loop that never locks. The model's LOCK time is compared
+    # with the deck's after the run.
+    phase_step = args.phase_step * 1e-9
+    t_step = args.step_at * 1e-6
+    timing = {}
+
+    def one(deck, name):
+        start = time.time()
+        text = ngspice(corner, deck, name)
+        timing[name] = time.time() - start
+        return text
+
+    cpu0 = os.times()
+    t_decks = time.time()
+    pool = ThreadPoolExecutor(2)
+    futures = {}
+    if "lock" in decks:
+        lock_stop = (args.lock_stop or LOCK_DECK_US) * 1e-6
+        vvp = build_logic(corner, band, args.rtl or ROOT / "rtl")
+        futures["lock"] = pool.submit(one, lock_deck(corner, band, vvp, lock_stop), "lock")
+
+    # The model, fed by this run's block figures, predicts the step deck's length.
     reason = model_available()
     params, predicted, model_error = None, None, None
-    t_step = args.step_at * 1e-6
     if args.model == "plan":
         from model.params import plan_params
         params = plan_params(corner.vdd)
@@ -597,56 +619,32 @@ def run(corner, args):
         print(f"model_lock_from_close_pred_us = {predicted['lock_s'] * 1e6:.4f}")
         print(f"model_settle_pred_us = {predicted['settle_s'] * 1e6:.4f}")
     elif model_error:
-        print(f"# {model_error}: the decks run the fixed lengths {LOCK_DECK_US} us (lock) and "
-              f"{STEP_DECK_US} us (step), the comparison is not made, and the bench fails at its end")
+        print(f"# {model_error}: the step deck runs the fixed length {STEP_DECK_US} us, the comparison "
+              f"is not made, and the bench fails at its end")
     else:
-        print(f"# model {reason}: the decks run the fixed lengths {LOCK_DECK_US} us (lock) and {STEP_DECK_US} us (step)")
+        print(f"# model {reason}: the step deck runs the fixed length {STEP_DECK_US} us")
     if args.step_stop is not None:
         step_stop = args.step_stop * 1e-6
     elif predicted:
         step_stop = t_step + max(0.5e-6, 1.5 * predicted["settle_s"])
     else:
         step_stop = STEP_DECK_US * 1e-6
-    if args.lock_stop is not None:
-        lock_stop = args.lock_stop * 1e-6
-    elif predicted:
-        # The deck stops by itself once LOCK has been high for the judged 2 us
-        # and 0.2 us; the 1.5 us margin is there for a transistor loop slower
-        # than the model.
-        lock_stop = T_CLOSE_EST + predicted["lock_s"] + JUDGED + 0.2e-6 + 1.5e-6
-    else:
-        lock_stop = LOCK_DECK_US * 1e-6
-    phase_step = args.phase_step * 1e-9
-
-    jobs = {}
-    if "lock" in decks:
-        vvp = build_logic(corner, band, args.rtl or ROOT / "rtl")
-        jobs["lock"] = (lock_deck(corner, band, vvp, lock_stop), "lock")
     if "step" in decks:
-        jobs["step"] = (step_deck(corner, band, v_start, t_step, step_stop, phase_step), "step")
-    cpu0 = os.times()
-    t0 = time.time()
-    timing = {}
+        futures["step"] = pool.submit(one, step_deck(corner, band, v_start, t_step, step_stop, phase_step), "step")
 
-    def one(name):
-        start = time.time()
-        text = ngspice(corner, jobs[name][0], jobs[name][1])
-        timing[name] = time.time() - start
-        return text
-
-    with ThreadPoolExecutor(len(jobs)) as pool:
-        futures = {name: pool.submit(one, name) for name in jobs}
-        failures = []
-        for name, fut in futures.items():
-            try:
-                fut.result()
-            except BenchError as error:
-                failures.append(str(error))
+    failures = []
+    for name, fut in futures.items():
+        try:
+            fut.result()
+        except BenchError as error:
+            failures.append(str(error))
+    pool.shutdown()
     cpu1 = os.times()
     if failures:
         raise BenchError("; ".join(failures))
+    jobs = futures
     child_cpu = (cpu1.children_user + cpu1.children_system) - (cpu0.children_user + cpu0.children_system)
-    print(f"decks_wall_s = {time.time() - t0:.1f}")
+    print(f"decks_wall_s = {time.time() - t_decks:.1f}")
     print(f"decks_cpu_s = {child_cpu:.1f}")
     for name in jobs:
         print(f"{name}_deck_wall_s = {timing[name]:.1f}")

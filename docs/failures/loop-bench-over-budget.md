@@ -7,8 +7,9 @@ shared by other runs, load 6 to 10 on 8 cores): the band pick took 153 s
 inputs 242 s (BLOCKS' measure beside OSC's direct runs of the start band),
 and the two decks side by side more than 50 minutes: the step deck (5.12 us,
 from the model's settling 1.75 us x 1.5 after the step at 2.5 us) ran at
-more than 0.6 s of wall a simulated ns, the lock deck (up to 8.82 us) at
-about the same. A design run of the lock deck at tt (1.2 us, `python3
+0.61 s of wall a simulated ns (52 minutes), and the lock deck (up to
+8.82 us) had not ended when signoff stopped the bench at its 90-minute limit
+(23:39): no figure of the run was judged (every loop row "not measured"). A design run of the lock deck at tt (1.2 us, `python3
 bench/zarin_bench.py loop --standalone --band 18 --decks lock --lock-stop
 1.2 --model none`) cost 0.47 s of CPU a simulated ns, against the 0.35 of
 the first landing's deck without the logic; XSPICE's lower trtol added only
