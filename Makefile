@@ -75,4 +75,4 @@ benches: tools
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done | tee build/benches_tt.txt
 
 behavioural: tools
-	$(PYTHON) bench/zarin_bench.py loop --standalone --behavioural all --out build/behavioural
+	$(PYTHON) bench/zarin_bench.py loop --standalone --behavioural all --model plan --out build/behavioural

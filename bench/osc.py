@@ -42,6 +42,12 @@ from deck import VM, BenchError, crossings, ngspice, read_raw
 BANDS = 32
 TARGET = 775e6            # the top of the range (specification)
 PUSH_DV = 0.05            # supply pushing: VDD +- 50 mV (review L7)
+# A supply step moves the bias and the iDAC line, and the nodes of the ring's
+# off legs settle over 0.4 to 1.5 us (docs/failures/osc-ring-off-legs.md): at
+# ss, 27 C the default settling left 0.315 % of drift in a pushing window
+# (CI run, docs/failures/osc-push-settling.md), so each pushing point settles
+# this long before its window.
+PUSH_SETTLE = 300e-9
 C_CK = 20e-15             # load on ck: the first divider cell and the output buffer's input
 
 # Each point is a transient of its own from the circuit's DC operating point.
@@ -516,7 +522,7 @@ def run(corner, args):
         # no band holds 775 MHz: the band whose f at VM (same interpolation) is nearest
         f_vm = f_vl + span * (vm - vl) / (vh - vl)
         band = int(np.argmin(np.abs(f_vm - TARGET)))
-    points = [dict(band=band, vctr=vm, vdd=v + dv) for dv in (-PUSH_DV, 0.0, PUSH_DV)]
+    points = [dict(band=band, vctr=vm, vdd=v + dv, settle=PUSH_SETTLE) for dv in (-PUSH_DV, 0.0, PUSH_DV)]
     res = osc_run(corner, temp, points, "push")
     fp = [_checked(r, f"band {band} at VM, supply {v + dv:.3f} V")
           for r, dv in zip(res, (-PUSH_DV, 0.0, PUSH_DV))]

@@ -1,115 +1,185 @@
-# ZARIN datasheet (first cut)
+# ZARIN datasheet
 
 ZARIN is a 400 to 775 MHz integer-N charge-pump PLL on SKY130: 25 MHz
-reference, N = 16..31, 1.8 V ±5 %, -40 to 85 °C. This first cut has every
-analog block in transistors and closes the whole loop at the typical corner;
-the logic, the loop model and the ring core's layout are not built yet.
+reference, N = 16..31, 1.8 V ±5 %, -40 to 85 °C. Every analog block is in
+transistors, the logic is synthesisable SystemVerilog (rtl/), and the loop
+model (model/) runs edge by edge with the RTL in it. The ring core's layout is
+not drawn yet.
 
-Where each figure comes from: **schematic** figures are ngspice runs of the
-transistor schematics (no layout is extracted yet; the ring's nodes carry
-15 fF wire-load estimates); **estimate** figures are hand calculations. No
-figure comes from the model or from an extracted layout yet. Every figure
-names its run; `sim B` is short for `signoff sim signoff/zarin.toml B
---corner tt`, run on 2026-12-20 from the commit that holds this page.
+Where each figure comes from:
 
-## The loop at the typical corner (schematic)
+- **schematic**: ngspice runs of the transistor schematics (no layout is
+  extracted yet; the ring's nodes carry 15 fF wire-load estimates);
+- **model**: the loop model fed, at that corner, by the transistor figures
+  that the same run measured (bench `model`), or the model beside the
+  transistor loop in bench `loop`;
+- **estimate**: a hand calculation, said so where it stands.
 
-From the CI run (`bash .ci/run` on a clean clone of commit f20d665, signoff's
-bench `loop` at each corner), N = 31, output into 100 fF. Until the logic
-exists, sources in the deck drive band, p, n, cp_en, park and mmd_rst; the
-band is the one the bench's own search on short oscillator decks picked, and
-the loop starts at that band's lock voltage from the same decks. The locked
-part is 1.5 to 3.5 µs; a 2 ns reference phase step follows at 3.5 µs.
+Runs: **CI** is the whole CI run of commit 170d39f on 2026-12-20 (the commits after it change the oscillator bench's supply-pushing points, run again alone at ss, 27 °C, the benches' time limits, documents and plots) (`bash .ci/run` on a clean clone
+with an empty HOME; `signoff run signoff/zarin.toml` in it), each figure from
+the named bench's command.log at that corner. `sim B --corner C` is a design
+run `signoff sim signoff/zarin.toml B --corner C` on the same netlists.
+
+## Every row of the specification at tt, ss and ff
+
+@ROWS@
+
+## The transistor loop (bench loop, CI)
+
+N = 31, output into 100 fF. The lock deck runs the logic (rtl/) in the deck
+through d_cosim: the start band from the bench's direct oscillator runs is
+written to register 3, EN rises, the sequencer parks Vctr and vc at VM,
+closes on a REF edge, and the loop acquires from VM; the deck stops 2.2 µs
+after LOCK rises, and the last 2 µs are judged. The step deck closes at the
+band's lock voltage and steps the reference 2 ns at 2.5 µs; the model runs
+the same step from the same closing with this run's block figures.
+
+@LOOP@
+
+## The loop model (bench model, CI)
+
+Each corner's model is fed by the transistor figures that the same run
+measured: every band's frequency at seven Vctr points (0, VL − 0.2, VL, the
+window's middle, VH, VH + 0.2 V, VDD) at the corner's temperature and at -40
+and 85 °C, the pump's up and down currents against Vctr, the pump's charge a
+cycle at lock, the detector's reset pulse, skew and samplers, the divider's
+delay, the filter as simulated, the comparators' trip points and delay, the
+park and bias start-up times. The cold starts and ramps run the RTL (rtl/)
+against the model through cocotb with Icarus.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| band picked; its f at VL, VM, VH (MHz) | 18; 754.7, 783.3, 812.3 | 27; 757.8, 778.6, 799.8 | 9; 734.8, 776.5, 820.2 | window holds 775 |
-| locked | 1 | 1 | 1 | 1 |
-| output frequency over the locked part | 774.938 MHz | 774.910 MHz | 774.999 MHz | 775 MHz ± 0.1 % |
-| largest detector phase error, locked part | 0.155 ns | 0.252 ns | 0.024 ns | ±1 ns |
-| static phase error | 34.9 ps | 86.3 ps | 18.5 ps | ≤ 150 ps |
-| reference spur | -65.8 dBc | -64.5 dBc | -76.7 dBc | ≤ -35 dBc |
-| supply power | 6.86 mW | 6.79 mW | 6.69 mW | ≤ 30 mW at tt |
-| peak phase error after the 2 ns step | 2.00 ns | 2.02 ns | 1.98 ns | (model comparison, not built yet) |
+| lock from cold start, worst over N = 16..31 (µs) | 18.42 | 17.98 | 18.18 | ≤ 30 |
+| open-loop unity-gain frequency, least / greatest over N and bands (MHz) | 0.924 / 1.125 | 0.667 / 0.838 | 1.311 / 1.606 | 0.4 to 2.0 |
+| closed-loop -3 dB bandwidth beside it, least / greatest (MHz) | 1.424 / 1.772 | 1.023 / 1.317 | 2.031 / 2.546 | (printed beside) |
+| least phase margin (°) | 61.3 | 61.5 | 61.0 | ≥ 50 |
+| temperature ramp, 85 → -40 → 85 °C, 2 ms each way: peak phase error (ns) at N = 16, 24, 31 | 11.35, 7.32, 5.38 (2, 2, 3 hops) | 11.21, 7.33, 5.59 (3, 4, 5 hops) | 0.040, 0.033, 0.029 (no hop) | ≤ 25 at ss, ff |
+| cycle slips, LOCK falls through the ramps | 0, 0 | 0, 0 | 0, 0 | 0 at ss, ff |
+| model's static phase error at N = 31 (ps) | 10.79 | 11.39 | 27.35 | (beside the loop's) |
+| table check against direct oscillator runs: largest error (LSB), gain error (%) | 0.044; 0.63 | 0.098; 1.50 | 0.005; 0.71 | ≤ 0.25 LSB, ≤ 5 % |
+| V-to-I Gm spread over [VL − 0.1, VH + 0.1] at -40, corner, 85 °C (%) | 1.7, 1.5, 3.2 | 0.8, –, 3.2 | 2.6, –, 3.6 | ±15 % |
 
-The power has no logic in it yet; the architecture's budget for the logic is
-0.5 mW, an estimate until its routed flow exists. step_settle_us, the time to
-settle within 100 ps after the step, read 1.467 µs at tt and ss and 1.107 µs
-at ff: at tt and ss that is the end of the run, so the loop had not settled
-within 100 ps by then.
+At ff the ring's frequency at a band moves little between -40 and 85 °C
+(f_31(VH) 1612.7 and 1586.6 MHz, osc bench in CI), so Vctr stays inside the
+window through the ramp and no band hops; at tt and ss the ring runs faster
+hot and the band hops up and down, one step at a time, with LOCK held.
+The model bench's own checks (filter state space against the closed form,
+the ring's phase, the linear loop against the edge model's step, the static
+phase error against charge balance, a plan loop acquiring) pass at each
+corner (model_check_failures = 0).
 
-## How the loop was closed
+## Jitter by source at ss (bench model, CI)
 
-First on the behavioural stand-ins of `bench/behavioural/`, then with the
-transistor blocks swapped in, each run by `python3 bench/zarin_bench.py loop
---standalone` at tt with the options shown (`--behavioural` lists the blocks
-still behavioural):
+At N = 31, 775 MHz, at the band that holds 775 MHz nearest VM, each source
+through its own loop transfer (the model bench's loop figures at that corner),
+integrated from 10 kHz to 100 MHz (bench/jitter.py, model/jitter.py). The
+ring's impulse sensitivity function comes from 48 charge kicks in one
+transient, its device noise from `.noise` at 24 phases of the cycle; pump,
+filter resistor, V-to-I, bias and iDAC-line noise from `.noise`. The PFD and
+divider are not modelled (their budget is 3 ps). The row judges ss; tt and ff
+are printed too.
 
-| run | blocks still behavioural | result |
-|---|---|---|
-| `--behavioural all --band 21 --close 0.2 --step 4 --stop 6` | all | locked = 1, 775.065 MHz, static phase 48 ps (after the fix in `docs/failures/loop-behavioural-operating-point.md`) |
-| `--behavioural pfd,cp,lpf,vco,mmd,obuf --band 21 --close 0.2 --step 4 --stop 6` | all but bias, ladder, comparators | locked = 1, static phase 48 ps |
-| `--behavioural cp,lpf,vco,mmd,obuf --band 21 --close 0.2 --step 3.5 --stop 4.5` | all but the PFD and the above | locked = 1, static phase 117 ps, spur -52.4 dBc |
-| `--behavioural pfd,lpf,vco,mmd,obuf --band 21 --close 0.2 --step 3.5 --stop 4.5` | all but the pump and the above | locked = 0: the pump never conducted (`docs/failures/cp-no-start-after-enable.md`) |
-| `--behavioural cp,vco --band 21 --close 0.2 --step 3.5 --stop 4.5` | pump and VCO | stopped unfinished after 17 minutes, to run the whole transistor loop |
-| `--band 18` (defaults then: close 0.05, step 3.5, stop 5 µs) | none | locked = 0: the same pump fault |
-
-After the pump's fix the whole transistor loop ran under signoff (`signoff
-sim signoff/zarin.toml loop --corner tt`, then CI); the VCO and the divider
-were not swapped in alone. The runs with stand-ins are design runs, never
-sign-off figures.
-
-## Blocks at the typical corner (schematic)
-
-| block | figure | value | budget (architecture) | run |
+| source | tt (ps) | ss (ps) | ff (ps) | budget at ss (architecture) |
 |---|---|---|---|---|
-| zarin_bias | start-up from en | 0.091 µs | ≤ 1 µs | sim bias |
-| | own power | 0.099 mW | ≤ 0.3 mW | sim bias |
-| | off current | 0.95 nA | < 1 µA | sim bias |
-| | iu, idac (VDD/R) | 3.02 µA, 19.99 µA | 3 µA, 20 µA | sim bias |
-| zarin_pfd | reset pulse | 615 ps | 0.4–1.0 ns | sim pfd |
-| | up/dn skew | -4.0 ps | ≤ 20 ps | sim pfd |
-| | lock window (REF leads, FB leads) | 2.14, 2.20 ns | 1.5–3 ns | sim pfd |
-| zarin_cp | up/down mismatch, N = 16 and 31, [VL-0.1, VH+0.1] | 0.50 % | ≤ 2 % | sim cp |
-| | off leakage | 0.06 nA | ≤ 5 nA | sim cp |
-| | current at N = 31 | 89.8 µA | 93 µA planned | sim cp |
-| zarin_lpf | R, C, Cx | 15.94 kΩ, 45.46 pF, 3.01 pF | 15–20 kΩ, 40–50 pF, 3 pF | sim cp |
-| zarin_v2i | Gm over [VL-0.1, VH+0.1] | 53.4–57.5 µS (±3.6 %) | ±15 % | sim tuning |
-| zarin_ring | f_0(VL), f_31(VH) | 317.8, 1019.6 MHz | ≤ 365 at ff, ≥ 850 at ss | sim tuning |
-| | band 0 at Vctr = 0 (floor unit) | 286.1 MHz | runs | sim tuning |
-| | Kvco over the bands | 109–146 MHz/V | 80–250 MHz/V | sim tuning |
-| | least overlap of adjacent bands | 62.1 % | ≥ 20 % | sim tuning |
-| | largest band step | 7.6 % of f (band 0) | ≤ 5 % of f | sim tuning |
-| zarin_d2s | duty at 775 MHz, at 1.1 × band 31 at VDD | 50.1 %, 48.5 % | 45–55 % | sim d2s |
-| zarin_div23 (in zarin_mmd) | ratio at N = 31 and 16, 775 and 1500 MHz | 31, 16 | exact | sim div |
-| | restart (mmd_rst falling to first FB edge) | 1 fin cycle | fixed | sim div |
-| | power at 775 MHz | 0.151 mW | ≤ 1.5 mW | sim div |
-| zarin_obuf | rise, fall into 100 fF | 91, 73 ps | ≤ 150 ps | sim obuf |
-| | duty | 49.6 % | 45–55 % | sim obuf |
-| zarin_ladder | VL, VM, VH | 0.630, 0.864, 1.115 V | 0.35, 0.48, 0.62 VDD | sim park |
-| | current | 77.8 µA | ≤ 100 µA | sim park |
-| | park time of Vctr, vc | 0.59, 0.76 µs | ≤ 2 µs | sim park |
-| zarin_cmp_lo, zarin_cmp_hi | hysteresis | 29.9, 31.6 mV | 20–40 mV | sim cmp |
-| | offset | 0.02, 0.003 mV | ≤ 10 mV | sim cmp |
-| | toggles under the 25 MHz ripple | 0 | 0 | sim cmp |
+| ring (through \|1 − H\|²) | 4.70 | 5.63 | 4.40 | ≤ 11 |
+| V-to-I | 13.55 | 14.59 | 14.27 | V-to-I + bias + iDAC line ≤ 4 |
+| bias | 1.27 | 1.39 | 1.04 | (above) |
+| iDAC gate line | 3.57 | 4.74 | 2.46 | (above) |
+| pump | 2.77 | 3.27 | 2.28 | ≤ 4 |
+| filter R | 0.56 | 0.59 | 0.52 | ≤ 2 |
+| **total** | **15.10** | **16.73** | **15.35** | row: ≤ 15 at ss (stretch ≤ 12) |
+| ring L(1 MHz); 1/f³ corner | -99.7 dBc/Hz; 1472 kHz | -100.1 dBc/Hz; 984 kHz | -97.9 dBc/Hz; 3571 kHz | ≤ -95 dBc/Hz; ≤ 200 kHz |
+| loop at that point: fc, phase margin | 0.937 MHz, 62.0° | 0.677 MHz, 62.0° | 1.346 MHz, 61.8° | fc ≥ 0.6 MHz at ss |
 
-Plots, each made by its generator beside it: the tuning curves
-`docs/plots/tuning_tt.png` (`plot_tuning.py`, from the run.log of `sim tuning`,
-as `make tuning` runs it); the lock transient `docs/plots/lock_tt.png`
-(`plot_lock.py`, from lock.csv and command.log of the tt loop run in the CI run
-above; `make loop` makes it anew from its own run).
+## Blocks at the corners (schematic)
 
-## Known misses of this first cut
+From the model bench's own measurement in CI (its params.npz at each corner,
+decks of bench/blocks.py and bench/osc.py) unless a design run is named.
 
-- Band step: bands 0 to 6 step more than 5 % of f at tt (7.6 % at band 0):
-  a binary iDAC steps linearly in current, and 31 steps of at most 5 % cannot
-  span the 3.1× that the band plan needs. The hop error budget is exceeded in
-  the low bands. Bench `tuning`; the osc rows that judge the band plan come
-  with the corners.
-- V-to-I at -40 °C: the NMOS follower cannot reach VL - 0.1 V in the cold
-  (Gm falls to 3.4 µS at tt, -40 °C, and to 0 at ss, -40 °C). See
-  `docs/failures/v2i-window-bottom.md`. Comes with the corners.
-- PFD lock window at ff: 1.48 ns against 1.5–3 ns (an inverter chain tracks
-  process). Comes with the corners.
-- Pump charge at lock: -2.38 fC a cycle at tt, about 26 ps of static phase
-  error at N = 31 against the architecture's 20 ps share (sim pfd, q_net_fc).
+| block | figure | tt | ss | ff | budget (architecture) | run |
+|---|---|---|---|---|---|---|
+| zarin_bias | start-up from en | 0.59 µs | 0.94 µs | 0.38 µs | ≤ 1 µs | `sim bias` at each corner |
+| | ring tail current within 2 % after en | 0.657 µs | 1.020 µs | 0.427 µs | (feeds the sequencer's wait) | CI, model bench |
+| | own power, park high | 0.246 mW | | 0.309 mW at -40 °C, 0.318 mW at 85 °C | ≤ 0.3 mW | `sim bias` (`--at temp=`) |
+| | iDAC gate-line filter pole; settling while bypassed | 9.1 kHz; 0.62 µs | 7.2 kHz; 1.01 µs | 12.1 kHz; 0.40 µs | ≤ 50 kHz | `sim bias` at each corner |
+| zarin_pfd | reset pulse | 602.7 ps | 812.1 ps | 451.5 ps | 0.4–1.0 ns | CI, model bench |
+| | lock window τ − t_rst | 2.069 ns | 2.543 ns | 1.603 ns | 1.5–3 ns | CI, model bench |
+| | skew (DN less UP) | -5.3 ps | -6.9 ps | -4.5 ps | ≤ 20 ps | CI, model bench |
+| zarin_cp | up / down current at VM, N = 31 | 90.65 / 90.54 µA | 73.82 / 73.62 µA | 113.52 / 113.51 µA | N × Iu | CI, model bench |
+| | charge a cycle at lock, N = 16 / 31 | -1.024 / -0.985 fC | -0.114 / +0.798 fC | -2.139 / -3.101 fC | ≤ 20 ps of static phase | CI, model bench |
+| | idle leakage | 0.07 pA | -0.30 pA | 0.08 pA | ≤ 5 nA | CI, model bench |
+| zarin_lpf | R, C, Cx as simulated | 15.94 kΩ, 45.46 pF, 3.008 pF | 18.60 kΩ, 51.00 pF, 3.371 pF | 13.31 kΩ, 40.20 pF, 2.664 pF | 15–20 kΩ, 40–50 pF, 3 pF | CI, model bench |
+| zarin_mmd | delay, VCO edge to FB edge | 480.5 ps | 606.1 ps | 386.2 ps | | CI, model bench |
+| zarin_ladder | VM; park time constant | 0.8638 V; 0.170 µs | 0.8204 V; 0.244 µs | 0.9070 V; 0.116 µs | Vctr, vc within ±10 mV of VM in ≤ 2 µs | CI, model bench |
+| zarin_cmp_lo, _hi | trip points VL, VH at the corner's temperature | 0.6148, 1.1318 V | 0.5819, 1.0757 V | 0.6483, 1.1883 V | 0.35, 0.62 VDD | CI, osc bench |
+| | hysteresis lo, hi | 30.8, 32.8 mV | 34.2, 33.0 mV | 26.1, 33.5 mV | 20–40 mV | CI, osc bench |
+| | delay | 21.8 ns | 23.7 ns | 20.3 ns | deaf to 25 MHz ripple | CI, model bench |
+| zarin_v2i | Gm spread over [VL − 0.1, VH + 0.1], -40 / corner / 85 °C | 1.7 / 1.5 / 3.2 % | 0.8 / 3.2 (85 °C) % | 2.6 (-40 °C) / 3.6 % | ±15 % | CI, model bench (v2i_gm) |
+| zarin_ring | f_0(VL), f_31(VH) at the corner's temperature | 222.0, 1239.5 MHz | 184.4, 1004.1 MHz | 294.1, 1612.7 MHz | ≤ 365, ≥ 850 MHz at both temperature ends | CI, osc bench |
+| | least overlap of adjacent bands | 55.2 % | 54.2 % | 56.3 % | ≥ 20 % | CI, osc bench |
+| | Kvco over the bands | 112.5–181.8 MHz/V | 92.5–150.6 MHz/V | 141.1–232.0 MHz/V | 80–250 MHz/V | CI, osc bench |
+| | largest band step (band 0) | 18.2 % | 17.6 % | 18.1 % | ≤ 5 % of f (missed) | CI, osc bench |
+| | band 0 at Vctr = 0 (floor unit) | 160.1 MHz | 137.1 MHz | 215.6 MHz | runs | CI, osc bench |
+| | supply pushing at the band holding 775 MHz | 559.2 MHz/V (band 15) | 553.8 MHz/V (band 21) | 537.5 MHz/V (band 9) | (printed, review L7) | CI, osc bench |
+| | V-to-I + ring + D2S power at 775 MHz | 5.73 mW | 5.91 mW (85 °C) | 5.36 mW (-40 °C) | ring ≤ 12 mW | `sim tuning` at each corner |
+| zarin_d2s | duty | 47.5–50 % at tt, ss, ff | | | 45–55 % | `sim d2s` at each corner |
+
+The osc bench's figures at both temperature ends are in the rows' table
+above. The divider (zarin_div23) and the output buffer were not re-run at the
+corners in this issue: their first-cut figures at tt stand (divide ratio 31
+and 16 at 775 and 1500 MHz; buffer edges 91 and 73 ps into 100 fF), and the
+divider's budget at ff, 1.1 × band 31 at Vctr = VDD (about 1.86 GHz with the
+widened band plan), is not checked yet (signoff/pending, budget_div_ff).
+
+## Known misses and open points
+
+Each stands in `signoff/pending` with its figure, and has its note in
+`docs/failures/`.
+
+- **Jitter at ss** (row jitter): 16.73 ps against 15 (CI, model at ss). The
+  V-to-I's output mirror gives 14.59 ps of it through |1 − H|², against the
+  architecture's 4 ps for V-to-I, bias and iDAC line together
+  (docs/failures/jitter-tail-line-noise.md). The ring's own noise meets its
+  budget (5.63 ps, L(1 MHz) = -100.1 dBc/Hz), but its 1/f³ corner is 984 kHz
+  against 200 kHz.
+- **Band step** (project row budget_band_step): 14 to 23 % of f at band 0 at
+  every corner (CI, osc), against 5 %: with the band plan held at both
+  temperature ends one corner spans about 4×, and a binary iDAC steps
+  linearly in current (docs/failures/ring-band-step.md). The hop error stays
+  within its row (ramp_err_ns 11.2 ns at ss against 25).
+- **Pump charge at lock at ff** (budget_pump_charge): -3.10 fC a cycle at
+  N = 31, 27 ps of static phase error against the 20 ps share (CI, model at
+  ff; the model's static phase error 27.35 ps agrees).
+- **Bias power at ff with park high** (budget_bias_power_ff): 0.309 and
+  0.318 mW at -40 and 85 °C against 0.3 mW (`sim bias --corner ff`).
+- **Band hops and the off legs** (ring_hop_settling): the nodes between an off
+  leg's switch and its mirror float, and settle over 0.4–1.5 µs after a
+  start or a hop, moving f by up to 0.9 % (docs/failures/osc-ring-off-legs.md,
+  ring-hop-line-kick.md); the model does not hold this creep.
+- **The pump's current lags Vctr** (pump_current_lag): after a Vctr step the
+  down current dips by 11 % and recovers in about 1 µs
+  (docs/failures/blocks-cp-ramp-lag.md); the model takes DC currents.
+- **The divider at ff** (budget_div_ff): not re-run against the widened band
+  plan (1.1 × band 31 at Vctr = VDD is about 1.86 GHz at ff).
+- **The sequencer's wait at ss** (budget_park_wait_ss): W = 32 REF cycles,
+  1.28 µs, against the bias's tail settling of 1.02 µs and the park's of
+  about 1.08 µs at ss: 18 % of margin where the architecture asks 30 %.
+
+## Plots
+
+Each made by its generator beside it, from the run named:
+
+- `bands_corners.png` (`plot_bands.py`): every band from f(VL) to f(VH) at
+  tt 27 °C, ss 85 °C and ff -40 °C, from the osc bench's command.log of each
+  in CI.
+- `lock_tt.png` (`plot_lock.py`): θ and Vctr from the closing to LOCK and the
+  judged part, the lock deck at tt in CI (lock.csv and command.log); `make
+  loop` makes it anew from its own run.
+- `step_tt.png` (`plot_step.py`): the model's step response over the
+  transistor loop's at tt, the step deck in CI (step.csv, command.log).
+- `phase_noise_ss.png` (`plot_phase_noise.py`): phase noise by source at
+  ss, from the model bench's jitter run at ss in CI (jitter_spectra.csv).
+- `cold_start_tt.png` (`plot_cold_start.py`): a cold start of the model with
+  the band search at N = 31, the RTL against the model fed by the model
+  bench's measured figures at tt in CI (its params.npz); run after CI from
+  that file.

@@ -1,35 +1,58 @@
 # ZARIN review table
 
-Each finding of the design review of the plan (R1–R10), and each case of the
-second review of the plan, with the test or run that covers it and its
-result. "Not built yet" means that the part the test needs comes in a later
-issue; such a test stands in `signoff/pending`. Every figure names the run
-that made it; `signoff sim B` is short for
-`signoff sim signoff/zarin.toml B --corner tt`.
+Each finding of the design review of the plan (R1–R10), each case of the
+second review of the plan, and each finding of the review of the first
+landing (L1–L12), with the test or run that covers it and its result. Every
+figure names the run that made it. Short names of runs:
+
+- **CI** is the whole CI run of commit 170d39f on 2026-12-20 (the commits after it change the oscillator bench's supply-pushing points, run again alone at ss, 27 °C, the benches' time limits, documents and plots) (`bash .ci/run` on a clean clone
+  with an empty HOME, which runs `signoff run signoff/zarin.toml`); a figure
+  from it is written *bench.figure* at a corner, from that bench's
+  command.log;
+- `sim B --corner C` is `signoff sim signoff/zarin.toml B --corner C`, a
+  design run of one bench on the commit that holds this page's figures'
+  netlists (named in the datasheet);
+- **logic bench** is bench `logic` (14 cocotb cases, RTL against the model
+  with the architecture's plan values), in CI and by `python3 bench/logic.py`.
+
+A result that is not met, or a test that is not built yet, says so plainly;
+each such item stands in `signoff/pending`.
 
 ## Design review of the plan
 
 | finding | what it changed | test or run | result |
 |---|---|---|---|
-| R1 FB counted through a REF synchroniser aliases | the logic counts FB with an FB-clocked counter in a REF-timed gate; slips by Gray-coded edge counts | logic cases at FB = 24, 25, 26 MHz and in lock | not built yet (logic) |
-| R2 the lock detector's inputs were made by no block | the PFD holds the samplers up_late, dn_late; window τ − t_rst = 1.5–3 ns | PFD bench `signoff sim pfd`: window_up_ns, window_dn_ns; the logic case with a 5 ns standing error | PFD: PFD at tt: window 2.14 ns (REF leads) and 2.20 ns (FB leads), inside 1.5–3 ns; at ff 1.48 ns, a miss that comes with the corners (`--corner ff`); logic case not built yet |
-| R3 tracking live at closure, random divider phase | zarin_div23 has a synchronous restart (mmd_rst) released on the closing REF edge | divider bench `signoff sim div`: restart_cycles; the loop bench closes on a REF edge with mmd_rst; model cold starts at random phases | divider at tt: restart_cycles = 1 at 775 and 1500 MHz; the loop bench releases mmd_rst 0.3 ns after a REF edge; model and logic not built yet |
-| R4 lock-time budget and park | second park switch to the R–C node | ladder bench `signoff sim park`: park_vctr_us, park_vc_us; the model's lock_us | ladder at tt: park_vctr_us = 0.59, park_vc_us = 0.76 (≤ 2 µs); model not built yet |
-| R5 jitter budget at the nominal bandwidth | ring budget through \|1 − H\|² at ss, fc ≥ 0.6 MHz | the model's jitter by source at ss | not built yet (model) |
-| R6 band plan margin against the extracted ring | devices carry ad/as/pd/ps; each ring node a 15 fF wire load; band plan f_31(VH) ≥ 850 MHz at ss, f_0(VL) ≤ 365 MHz at ff | tuning bench `signoff sim tuning` at tt (and by hand at ss, ff); the osc rows at both temperature ends; schematic against extracted per band | every device carries ad/as/pd/ps and each ring node 15 fF; at tt f_31(VH) = 1019.6 MHz, f_0(VL) = 317.8 MHz; by hand (`--corner ss`, `--corner ff`) f_31(VH) = 946 MHz at ss, f_0(VL) = 352 MHz at ff; osc rows and layout not built yet |
-| R7 band step and span drifted apart with temperature | iu and idac from VDD/R references in zarin_bias | bias bench `signoff sim bias`; osc overlap at -40 and 85 °C at every corner | bias at tt: iu = 3.02 µA, idac = 19.99 µA, each from an amplifier holding VDD/2 across res_high_po; iu and idac within 2 % from -40 to 85 °C (`--at temp=-40,85`); osc rows not built yet |
-| R8 end bands judged at VM | the loop closes anyway at band 0 or 31; RANGE_ERR only after the blanking | model cold start at N = 16 and 31 at every corner; the no-band case | not built yet (model, logic) |
-| R9 loss of reference left LOCK high | floor unit in zarin_ring keeps band 0 running at Vctr = 0; FB-clocked watchdog | tuning bench: f_b0_v0_mhz; logic case of REF stopping in lock | tuning at tt: f_b0_v0_mhz = 286.1 (band 0 runs at Vctr = 0); logic not built yet |
-| R10 the loop bench and CI did not fit | the loop deck starts closed at the band its own search picks; no fault aims at a loop row; cold start outside CI | CI's wall time, recorded at each landing in README.md | the loop deck runs 5 µs (not 12), from the lock voltage that its own oscillator decks give, with KLU; CI time in README.md |
+| R1 FB counted through a REF synchroniser aliases | the logic counts FB with an FB-clocked counter in a REF-timed gate, read once frozen (`zarin_fbcount`); slips by a Gray-coded FB edge count against REF's (`zarin_slip`) | logic bench: search_fb_24_25_26 (FB forced to 24, 25, 26 MHz through the search), cold_start_every_n, drift_hops_up/down (slips in lock) | passed: counts 30–31, 32, 33–34 of 32 and 61, 64, 67 of 64; the search ends at bands 31, 31, 0; no false slip in lock or at a hop |
+| R2 the lock detector's inputs were made by no block | the PFD holds the samplers up_late, dn_late; window τ − t_rst = 1.5–3 ns | `sim pfd` at each corner: window; logic bench standing_error_5ns | window 2.20, 2.92, 1.57 ns at tt, ss, ff (`sim pfd --corner tt/ss/ff`; the ff miss of the first cut repaired, docs/failures/pfd-window-ff.md); the model bench's measured tau_late − t_rst 2.069, 2.543, 1.603 ns at tt, ss, ff (CI, model bench); standing_error_5ns passed (LOCK stays low) |
+| R3 tracking live at closure, random divider phase | the sequencer closes on the REF edge that releases mmd_rst, clears the tracking counters and starts the blanking | logic bench closure_no_hop and cold_start_every_n; the model bench's cold starts at every N (bands while closed) | passed in the logic bench; model cold starts at every N with the RTL: at tt, ss and ff every N = 16..31 locked with no band move between closing and LOCK (CI, model bench: "bands while closed" holds one band in each of the 48 cold starts) |
+| R4 lock-time budget and park | second park switch; W = 32 REF cycles | model.lock_us at every corner; `sim park` | model.lock_us 18.42, 17.98, 18.18 µs at tt, ss, ff, worst over N = 16..31 (CI), within 30; park time constant 0.170, 0.244, 0.116 µs (CI, model bench); W = 32 cycles leaves 18 % of margin at ss where 30 % is planned (signoff/pending: budget_park_wait_ss) |
+| R5 jitter budget at the nominal bandwidth | ring budget through \|1 − H\|² at ss | model.jitter_ps and its shares by source at ss (CI) | 16.73 ps at ss, over the 15 ps row: the V-to-I gives 14.59 ps, the ring 5.63 (within its 11), iDAC line 4.74, pump 3.27, bias 1.39, R 0.59 (CI, model at ss; datasheet, Jitter by source); row jitter and budget_v2i_noise in signoff/pending |
+| R6 band plan margin against the extracted ring | devices carry ad/as/pd/ps; 15 fF on each ring node; f_31(VH) ≥ 850 MHz, f_0(VL) ≤ 365 MHz | the osc rows at every corner and both temperature ends (CI); after layout, extracted against schematic per band | f_31(VH) ≥ 909.1 MHz (ss, -40 °C) and f_0(VL) ≤ 350.6 MHz (ff, 85 °C) at every corner and both temperature ends (CI, osc; ss at 27 °C from its rerun after the pushing fix); the layout part comes with the ring's layout (a later issue) |
+| R7 band step and span drifted apart with temperature | iu and idac from VDD/R references | osc.overlap_min_pct at -40, 27 and 85 °C at every corner (CI) | overlap 52.5 % or more at every corner and temperature (CI, osc) |
+| R8 end bands judged at VM | the loop closes anyway at band 0 or 31; RANGE_ERR only after the blanking | logic bench no_band_reaches, ref_loss_in_band0; model cold starts at N = 16 and 31 at every corner (CI) | no_band_reaches passed (RANGE_ERR set, LOCK low); model cold starts at N = 16 and 31 lock at every corner (CI, model bench: lock_fails = 0 at tt, ss, ff) |
+| R9 loss of reference left LOCK high | floor unit keeps band 0 running at Vctr = 0; FB-clocked watchdog | osc.f_b0_v0_mhz (CI); logic bench ref_loss_in_lock | band 0 runs at Vctr = 0: 160.1, 137.1, 215.6 MHz at tt 27 °C, ss 85 °C, ff -40 °C (CI, osc.f_b0_v0_mhz); ref_loss_in_lock passed: LOCK cleared and LOL set 270 ns after REF's last edge, with no REF edge |
+| R10 the loop bench and CI did not fit | the loop deck starts closed at a band from direct oscillator runs; no fault aims at a loop row; cold start outside CI | CI's wall time and each loop corner's time, in README.md | @R10@ |
 
 ## Second review of the plan
 
-Both cases were read against the plan and hold for it: the plan as written
-has the gap each describes. Neither could be simulated, since the logic is not
-built yet; the rule that closes each stands in the logic's description
-(`rtl/README.md`) and the case in `signoff/pending`.
-
 | case | what holds for the plan | test | result |
 |---|---|---|---|
-| 1 EN cannot switch the PLL off once the reference has stopped | EN reaches the sequencer only through two REF-clocked flops, so with REF stopped EN low never arrives and bias_en, cp_en stay high | logic case: REF stops, then EN falls (and the reverse order); bias_en, cp_en and LOCK fall with no REF edge | not built yet (fault_en_without_ref) |
-| 2 a brief reference loss in band 0 sets RANGE_ERR and keeps LOCK low | nothing restarts the sequencer or the blanking after a watchdog trip, so band 0 with lo high after the blanking meets the RANGE_ERR condition | logic case: N = 16 locked in band 0 at ff, REF stops for 10 µs and returns; LOCK returns, RANGE_ERR clear | not built yet (fault_range_err_after_ref_loss) |
+| 1 EN cannot switch the PLL off once the reference has stopped | EN reached the sequencer only through REF flops | logic bench en_without_ref (REF stops, then EN falls; and EN falls, then REF stops two edges later), en_rst_every_state; planted fault en_without_ref (`tests/logic/faults/en_without_ref.patch`, EN taken through a REF flop) | passed: bias_en, cp_en and LOCK fall with no REF edge; the planted fault turns the row logic_failures failing (CI, group faults: @FAULT1@) |
+| 2 a brief reference loss in band 0 sets RANGE_ERR and keeps LOCK low | nothing restarted the sequencer or the blanking after a watchdog trip | logic bench ref_loss_in_band0 (N = 16 locked in band 0 after the blanking, REF stops 10 µs and returns); planted fault range_err_after_ref_loss | passed: LOCK returns, RANGE_ERR stays clear, no new EN or write; the planted fault turns logic_failures failing (CI: @FAULT2@) |
+
+## Review of the first landing
+
+| finding | what it changed | test or run | result |
+|---|---|---|---|
+| L1 the step comparison could not fail | locked row model_overshoot: the largest excursion of θ of the opposite sign after the step, from the static phase error | loop.model_overshoot_err_pct at each corner (CI) | @L1@ |
+| L2 the settling time read the end of the run | settling judged within 100 ps of the loop's own static phase error; a run that ends unsettled prints no settling time, so the row fails as not measured; the step deck runs 1.5 × the model's predicted settling | loop.step_settle_us at each corner (CI); the unsettled case on a shortened deck: `make check-main` (a design run on the behavioural stand-ins with the step deck cut at 3.2 µs) | @L2@; check-main: step_settled = 0, no step_settle_us, row model_settling not measured (CI's check-main log) |
+| L3 the V-to-I has no gain at the window's bottom in the cold | low-Vt follower with a level-shift follower driving the output device, self-biased cascodes (docs/failures/v2i-cascode-cold.md) | the V-to-I's Gm over [VL − 0.1, VH + 0.1] at each corner and both temperature ends, printed by the model bench (CI: model.v2i_gm_*) and the tuning bench | Gm spread 0.8 % to 3.6 % at every corner and both temperature ends (CI, model bench v2i_gm_dev_pct; `sim tuning` at each corner and temperature gives 1.6 % to 3.6 %); budget ±15 % met |
+| L4 the benches cost too much | two loop decks side by side; the lock deck starts right after the band pick and stops itself 2.2 µs after LOCK rises; osc points share one ngspice run a corner and temperature; W = 32 | each bench's time from the CI run (README.md) | @L4@ |
+| L5 the loop was never shown to acquire | the lock deck parks Vctr and vc at VM through the logic and closes; the loop acquires from there | lock deck at each corner (CI): θ and Vctr from closing to LOCK, plotted in docs/plots/lock_tt.png | @L5@ |
+| L6 the band plan binds at the other temperature ends | floor 26 fingers, LSB 9 fingers, V-to-I tails 3× (docs/failures/ring-band-step.md) | osc.f_max_mhz, osc.f_min_mhz at -40 and 85 °C at every corner (CI) | f_31(VH) at ss, -40 °C 909.1 MHz (≥ 850); f_0(VL) at ff, 85 °C 350.6 MHz (≤ 365); every corner and temperature within both (CI, osc) |
+| L7 the band iDAC's reference line sets the ring's noise | the iDAC reference diode moved into zarin_bias with an RC filter (800 kΩ res_high_po, 20 pF MIM to VDD) on the mirror-gate line, bypassed while park is high | `sim bias` at each corner: idac_pole_khz; model.jitter_idac_line_ps (CI, ss); osc.push_mhz_per_v (CI) | pole 9.1, 7.2, 12.1 kHz at tt, ss, ff (≤ 50 kHz); the jitter names the iDAC line as its own source: 3.57, 4.74, 2.46 ps at tt, ss, ff (CI, model); supply pushing at the band holding 775 MHz 559.2, 553.8, 537.5 MHz/V (CI, osc at the corners' own temperatures) |
+| L8 Magic's extraction multiplies the deck's cost | — | the extracted deck's CPU a simulated ns, recorded before the benches switch | comes with the ring's layout (a later issue); not built yet |
+| L9 the model could not reproduce the static offset | the model takes the measured pump charge a cycle at lock (q_lock) and the detector's skew; settling judged from the loop's own static phase error | loop.model_static_phase_ps beside loop.step_static_phase_ps at each corner (CI) | @L9@ |
+| L10 the loop bench would close from the model's table | the start band and the step deck's lock voltage from direct oscillator runs at the corner; the model bench checks its table against direct runs (a quarter LSB, 5 % in gain) | model.table_err_lsb, table_gain_err_pct, table_ok (CI); loop.lock_vs_model_us | @L10@ |
+| L11 a fault planted in the drawn ring's schematic reaches no bench | — | the band-bit swap planted on `zarin_vco`'s ring instance | comes with the faults (a later issue); not built yet |
+| L12 the README's main command fails on a fresh machine | `make loop` fails only when the bench's simulation fails (its command exits non-zero or no lock.csv comes out) and draws its plot when rows are unmet | `make check-main`, run by `make test` in CI beside signoff: `make loop` on a short design run with rows unmet must exit 0, and on a bench whose lock deck cannot be built must exit non-zero | @L12@ |
