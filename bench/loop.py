@@ -56,6 +56,8 @@ def add_arguments(parser):
     parser.add_argument("--step-at", type=float, default=STEP_AT_US, help="time of the phase step in the step deck, us")
     parser.add_argument("--step-stop", type=float, help="end of the step deck, us (default: the step + 1.5 x "
                         f"the model's predicted settling, or {STEP_DECK_US} us without the model)")
+    parser.add_argument("--corners", help="corners at which the decks run (a list such as tt); at any other "
+                        "corner the bench stops at once with an error, so that its rows fail there")
     parser.add_argument("--decks", default="lock,step", help="which decks to run: lock, step or both (design runs)")
     parser.add_argument("--model", choices=["measured", "plan", "none"], default="measured",
                         help="the model beside the decks: fed by this run's block figures (the bench), "
@@ -551,6 +553,12 @@ def run(corner, args):
     v = corner.vdd
     target = F_REF * N_LOOP
     decks = set(args.decks.split(","))
+    if args.corners and corner.name not in args.corners.split(","):
+        # An explicit failure, never a skip: the rows of this bench fail at
+        # this corner and stand in signoff/pending with the reason.
+        raise BenchError(f"the loop bench runs at {args.corners} only (its --corners): at {corner.name} its decks "
+                         "are not run, since the lock deck with the logic costs about 100 minutes of wall a corner "
+                         "on a loaded machine (docs/failures/loop-bench-over-budget.md)")
     began = time.time()
     if args.band is None:
         band, f_vm = pick_band(corner, target)

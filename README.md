@@ -32,7 +32,27 @@ rows are the loop model fed by that run's transistor figures at that corner.
 `docs/datasheet.md` has every row at every corner with its source, and the
 block figures; rows not met stand in `signoff/pending` with their reasons.
 
-@RESULTS@
+| row (specification) | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| range_low / range_high: f_0(VL), f_31(VH), worst of -40, 27, 85 °C | ≤ 400 / ≥ 775 MHz | 247.2 / 1202.3 | 184.4 / 909.1 | 350.6 / 1586.6 | schematic, osc |
+| band_overlap, least of -40, 27, 85 °C | ≥ 20 % | 54.46 | 52.51 | 55.80 | schematic, osc |
+| lock_time, worst over N | ≤ 30 µs | 18.42 | 17.98 | 18.18 | model |
+| bandwidth, least / greatest | 0.4–2.0 MHz | 0.924 / 1.125 | 0.667 / 0.838 | 1.311 / 1.606 | model |
+| phase_margin | ≥ 50° | 61.3 | 61.5 | 61.0 | model |
+| ramp: peak phase error, slips, LOCK falls (ss, ff) | ≤ 25 ns, 0, 0 | | 11.21, 0, 0 | 0.040, 0, 0 | model with the RTL |
+| jitter (ss) | ≤ 15 ps | | **16.73, missed** | | model (ISF, .noise) |
+| locked, lock_flag, count_errors | 1, 1, 0 | 1, 1, 0 | not run | not run | schematic with the RTL |
+| reference spur | ≤ -35 dBc | -55.44 | not run | not run | schematic |
+| static phase error | ≤ 150 ps | 40.77 | not run | not run | schematic |
+| power at 775 MHz (tt; logic not included, 0.5 mW estimate) | ≤ 30 mW | 7.255 | | | schematic |
+| model against transistor loop after a 2 ns step: peak, overshoot, settling | ≤ 20 % each | 5.12, **79.14**, **not measured** | not run | not run | model against schematic |
+| logic bench failures | 0 | 0 of 14 cases | | | RTL against the model |
+| flow rows | | not built yet (a later issue) | | | |
+
+"not run": the loop bench runs at tt only for now; its lock deck with the
+logic took 98 minutes of wall at tt in CI and reached the bench's limit at ss
+and ff (`docs/failures/loop-bench-over-budget.md`). Bold: unmet, listed in
+`signoff/pending` with the reason.
 
 ## Two commands for a fresh machine
 

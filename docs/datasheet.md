@@ -22,7 +22,41 @@ run `signoff sim signoff/zarin.toml B --corner C` on the same netlists.
 
 ## Every row of the specification at tt, ss and ff
 
-@ROWS@
+| row | limit | tt | ss | ff | source | run |
+|---|---|---|---|---|---|---|
+| locked (LOCK from the logic, last 2 µs) | 1 | 1 | not run (the lock deck's cost) | not run | schematic | CI, loop |
+| locked_typical | 1 | 1 | | | schematic | CI, loop |
+| lock_flag | 1 | 1 | not run | not run | schematic with the RTL (d_cosim) | CI, loop |
+| exact_frequency: count_errors | 0 | 0 (54 FB periods judged) | not run | not run | schematic with the RTL | CI, loop |
+| reference_spur (stretch ≤ -40 dBc) | ≤ -35 dBc | -55.44 | not run | not run | schematic | CI, loop |
+| static_phase_error | ≤ 150 ps | 40.77 | not run | not run | schematic | CI, loop |
+| power (tt), every analog block and the output buffer into 100 fF | ≤ 30 mW | 7.255 | | | schematic; the logic's power is an estimate, 0.5 mW (architecture's budget), until its routed flow exists | CI, loop |
+| model_peak_error | ≤ 20 % | 5.12 | not run | not run | model against schematic | CI, loop |
+| model_overshoot | ≤ 20 % | **79.14, missed** | not run | not run | model against schematic | CI, loop |
+| model_settling | ≤ 20 % | **not measured** (the deck ended before the transistor loop settled) | not run | not run | model against schematic | CI, loop |
+| range_low: f_0(VL) at -40 / 27 / 85 °C | ≤ 400 MHz | 192.6 / 222.0 / 247.2 | 134.2 / 161.5 / 184.4 | 294.1 / 324.2 / 350.6 | schematic | CI, osc |
+| range_high: f_31(VH) at -40 / 27 / 85 °C | ≥ 775 MHz | 1202.3 / 1239.5 / 1251.9 | 909.1 / 975.1 / 1004.1 | 1612.7 / 1630.7 / 1586.6 | schematic | CI, osc |
+| band_overlap at -40 / 27 / 85 °C | ≥ 20 % | 54.46 / 55.17 / 55.50 | 52.51 / 53.71 / 54.23 | 56.31 / 56.79 / 55.80 | schematic | CI, osc |
+| lock_time (worst over N = 16..31) | ≤ 30 µs | 18.42 | 17.98 | 18.18 | model | CI, model |
+| bandwidth_low | ≥ 0.4 MHz | 0.924 | 0.667 | 1.311 | model | CI, model |
+| bandwidth_high | ≤ 2.0 MHz | 1.125 | 0.838 | 1.606 | model | CI, model |
+| phase_margin | ≥ 50° | 61.3 | 61.5 | 61.0 | model | CI, model |
+| ramp_phase_error (ss, ff) | ≤ 25 ns | (11.35) | 11.21 | 0.040 | model | CI, model |
+| ramp_cycle_slips (ss, ff) | 0 | (0) | 0 | 0 | model | CI, model |
+| ramp_lock_drops (ss, ff) | 0 | (0) | 0 | 0 | model | CI, model |
+| jitter (ss); stretch ≤ 12 ps | ≤ 15 ps | (15.10) | **16.73, missed** | (15.35) | model (ISF and .noise from schematic runs) | CI, model |
+| logic_failures | 0 | 0 of 14 cases | | | RTL against the model (plan values) | CI, logic |
+| logic_setup_slack, logic_hold_slack, logic_drc | | not built yet (the logic's OpenROAD flow, a later issue) | | | | |
+
+"not run": the loop bench runs at tt only for now (`--corners tt` in
+signoff/zarin.toml): in the CI run its lock deck with the logic took 98
+minutes of wall at tt and reached the bench's limit at ss and ff (the first
+landing's loop deck, without the logic, had locked = 1 at every corner). The
+osc rows at ss, 27 °C come from the CI run's band points; that run then
+stopped on its supply-pushing point (docs/failures/osc-push-settling.md) and
+was run again alone after the fix (`sim osc --corner ss --at temp=27`, same
+figures, row met). Figures in brackets are printed at a corner the row does
+not judge. Bold: unmet, in signoff/pending.
 
 ## The transistor loop (bench loop, CI)
 
@@ -34,7 +68,26 @@ after LOCK rises, and the last 2 µs are judged. The step deck closes at the
 band's lock voltage and steps the reference 2 ns at 2.5 µs; the model runs
 the same step from the same closing with this run's block figures.
 
-@LOOP@
+| figure | tt |
+|---|---|
+| start band (direct oscillator runs); its f at VL, VM, VH | 15; 740.7, 772.4, 806.1 MHz |
+| lock deck: closing (logic), LOCK rise, end (µs from the deck's start) | 1.846, 4.606, 6.806 |
+| LOCK after closing: transistor loop, the model's prediction | 2.76 µs, 3.16 µs (lock_vs_model_us -0.40) |
+| output frequency, largest phase error over the judged 2 µs | 774.9935 MHz, 0.048 ns |
+| static phase error; spur; power | 40.77 ps; -55.44 dBc; 7.255 mW |
+| step deck: static phase error before the step (transistor, model) | -6.8 ps, -96.7 ps |
+| step: peak (transistor, model) | 2.116 ns, 2.008 ns (5.12 %) |
+| step: overshoot (transistor, model) | 0.246 ns, 0.441 ns (79.14 %) |
+| step: settling within 100 ps | transistor not settled by the deck's end (5.18 µs); model not settled either |
+| cost: lock deck, step deck (s of wall a simulated ns, loaded machine) | 0.864, 0.582 |
+| cost: band pick, model's inputs, whole bench (s of wall) | 169, 1619, 6049 |
+
+The lock transient, from closing at VM through LOCK and the judged part, is
+`docs/plots/lock_tt.png` (review L5); the step, model over transistor, is
+`docs/plots/step_tt.png`. The step comes before the closing transient has
+settled (both traces drift before it), which is why the overshoot and the
+settling are compared against different references
+(docs/failures/loop-step-before-settled.md).
 
 ## The loop model (bench model, CI)
 

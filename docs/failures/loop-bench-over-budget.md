@@ -30,3 +30,16 @@ done bit), so the model's LOCK time only caps it and can be compared after
 the run. Pick the band in one ngspice run (alter over the bands, as the osc
 bench does) instead of six decks in series. Record each deck's CPU from the
 CI run on an unloaded machine before judging the budget again.
+
+**CI run of 170d39f (the lock deck started right after the band pick).**
+At tt the whole bench took 6049 s of wall: band pick 169 s, the model's
+inputs 1619 s (OSC's direct runs of the start band at twelve Vctr points,
+each settling 1.5 us), the lock deck 6.8 us in 5879 s (0.86 s of wall a
+simulated ns, the machine loaded with the other benches), the step deck
+5.2 us in 3013 s. At ss and ff the lock decks were still running when the
+bench reached its limit of 110 minutes. The loop bench now runs at tt only
+(`--corners tt` in signoff/zarin.toml); at ss and ff it stops at once with an
+error, and its rows stand in signoff/pending. What would bring it back to
+every corner within budget: the model's inputs from fewer direct points (or
+the oscillator table), the lock deck on cores of its own, and a cheaper deck
+(the logic's wait and the 64-cycle LOCK count set the deck's length).

@@ -1,0 +1,28 @@
+# Loop bench: the step comparison at tt misses on overshoot and settling
+
+**Seen.** CI run of 170d39f, bench loop at tt (step deck, band 15, closed at
+0.883 V, 2 ns reference step at 2.5 us, deck to 5.18 us from the model's
+predicted settling of 1.787 us): step_peak_ns 2.116 against the model's
+2.008 (model_peak_err_pct 5.12, met); step_overshoot_ns 0.246 against the
+model's 0.441 (model_overshoot_err_pct 79.14, limit 20); step_settled = 0,
+so no settling time and model_settling not measured. The static phase errors
+read before the step were -6.8 ps (transistor) and -96.7 ps (model), and
+both theta traces were still moving before the step (the transistor loop
+from +0.15 to -0.11 ns between 1.1 and 2.5 us; plot docs/plots/step_tt.png).
+
+**Cause.** The step comes 2.45 us after the closing, before the closing
+transient has settled: the "static phase error" each side reads is the mean
+of a drifting theta, so the overshoot (measured from it) and the settling
+band (100 ps about it) are taken from different references in the model and
+in the transistor loop; and the deck's length, 1.5 x the model's settling,
+ended before the transistor loop was inside its band. The model's own
+static phase error before the step (-96.7 ps) is far from its charge-balance
+value (10.8 ps at tt, model bench), which also says the closing transient,
+not the lock point, is being read.
+
+**Fix (not made yet).** Step after the closing transient has settled (the
+step deck's closing transient lasts about 2.5 us at tt: step at 4 us or
+later), and run the deck until the transistor loop has settled (review L2),
+then compare again; and check the model's closing from the same lock
+voltage (its trace starts 0.45 ns away from the transistor loop's). This is
+the first of the row's recorded attempts.
