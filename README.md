@@ -70,7 +70,18 @@ printed, and `make check-main`, the main command's own check, beside them):
 
     make test
 
-CI (`.ci/run`) installs what the tests use and calls `make test`. @CITIME@
+CI (`.ci/run`) installs what the tests use and calls `make test`. A whole run of commit 170d39f on 8 cores
+(`bash .ci/run` on a clean clone with an empty HOME) took 6631 s (110.5
+minutes) and ended SIGNOFF FAIL: the pending list was not yet set to its
+results, the loop bench then ran at every corner (tt 101 minutes, ss 104,
+ff stopped at its 110-minute limit), and the osc bench at ss, 27 °C stopped on
+its supply-pushing point. The commits after it run the loop bench at tt only
+and fix the pushing point; the rest of the code is the same, so the next CI
+run should take about 85 to 95 minutes on 8 cores (an estimate from that run:
+the tt loop bench's lock deck about 62 minutes of CPU after a 3-minute band
+pick, its step deck about 50 after the model's inputs), over the 75-minute
+target and inside CI's 120. On 2 cores the same work, about 340 minutes of
+CPU, would take about three hours and not fit CI's limit (estimate).
 
 ## Tools
 

@@ -50,8 +50,13 @@ run `signoff sim signoff/zarin.toml B --corner C` on the same netlists.
 
 "not run": the loop bench runs at tt only for now (`--corners tt` in
 signoff/zarin.toml): in the CI run its lock deck with the logic took 98
-minutes of wall at tt and reached the bench's limit at ss and ff (the first
-landing's loop deck, without the logic, had locked = 1 at every corner). The
+minutes of wall at tt; at ss the lock deck finished after 101 minutes and
+printed locked 1, lock_flag 1, count_errors 0, static phase error 457.97 ps
+(over the 150 ps row), spur -42.60 dBc, power 7.117 mW, step settling 1.987 µs,
+but the bench then stopped on the model's error ("the model does not settle
+within 12 µs of the step"), so signoff judged no value; at ff the lock deck
+reached the bench's limit. The static phase error at ss is a miss whose cause
+is not found yet (signoff/pending). The
 osc rows at ss, 27 °C come from the CI run's band points; that run then
 stopped on its supply-pushing point (docs/failures/osc-push-settling.md) and
 was run again alone after the fix (`sim osc --corner ss --at temp=27`, same

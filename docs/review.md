@@ -31,14 +31,14 @@ each such item stands in `signoff/pending`.
 | R7 band step and span drifted apart with temperature | iu and idac from VDD/R references | osc.overlap_min_pct at -40, 27 and 85 °C at every corner (CI) | overlap 52.5 % or more at every corner and temperature (CI, osc) |
 | R8 end bands judged at VM | the loop closes anyway at band 0 or 31; RANGE_ERR only after the blanking | logic bench no_band_reaches, ref_loss_in_band0; model cold starts at N = 16 and 31 at every corner (CI) | no_band_reaches passed (RANGE_ERR set, LOCK low); model cold starts at N = 16 and 31 lock at every corner (CI, model bench: lock_fails = 0 at tt, ss, ff) |
 | R9 loss of reference left LOCK high | floor unit keeps band 0 running at Vctr = 0; FB-clocked watchdog | osc.f_b0_v0_mhz (CI); logic bench ref_loss_in_lock | band 0 runs at Vctr = 0: 160.1, 137.1, 215.6 MHz at tt 27 °C, ss 85 °C, ff -40 °C (CI, osc.f_b0_v0_mhz); ref_loss_in_lock passed: LOCK cleared and LOL set 270 ns after REF's last edge, with no REF edge |
-| R10 the loop bench and CI did not fit | the loop deck starts closed at a band from direct oscillator runs; no fault aims at a loop row; cold start outside CI | CI's wall time and each loop corner's time, in README.md | @R10@ |
+| R10 the loop bench and CI did not fit | the loop deck starts closed at a band from direct oscillator runs; no fault aims at a loop row; cold start outside CI | CI's wall time and each loop corner's time, in README.md | the CI run of 170d39f took 6631 s on 8 cores with the loop bench at every corner; the loop bench now runs at tt only, and the next run is estimated at 85 to 95 minutes (README.md) |
 
 ## Second review of the plan
 
 | case | what holds for the plan | test | result |
 |---|---|---|---|
-| 1 EN cannot switch the PLL off once the reference has stopped | EN reached the sequencer only through REF flops | logic bench en_without_ref (REF stops, then EN falls; and EN falls, then REF stops two edges later), en_rst_every_state; planted fault en_without_ref (`tests/logic/faults/en_without_ref.patch`, EN taken through a REF flop) | passed: bias_en, cp_en and LOCK fall with no REF edge; the planted fault turns the row logic_failures failing (CI, group faults: @FAULT1@) |
-| 2 a brief reference loss in band 0 sets RANGE_ERR and keeps LOCK low | nothing restarted the sequencer or the blanking after a watchdog trip | logic bench ref_loss_in_band0 (N = 16 locked in band 0 after the blanking, REF stops 10 µs and returns); planted fault range_err_after_ref_loss | passed: LOCK returns, RANGE_ERR stays clear, no new EN or write; the planted fault turns logic_failures failing (CI: @FAULT2@) |
+| 1 EN cannot switch the PLL off once the reference has stopped | EN reached the sequencer only through REF flops | logic bench en_without_ref (REF stops, then EN falls; and EN falls, then REF stops two edges later), en_rst_every_state; planted fault en_without_ref (`tests/logic/faults/en_without_ref.patch`, EN taken through a REF flop) | passed: bias_en, cp_en and LOCK fall with no REF edge; the planted fault turns the row logic_failures failing (CI, group faults: faults group passed, 2 of 2 items, 28 s, CI run of 170d39f) |
+| 2 a brief reference loss in band 0 sets RANGE_ERR and keeps LOCK low | nothing restarted the sequencer or the blanking after a watchdog trip | logic bench ref_loss_in_band0 (N = 16 locked in band 0 after the blanking, REF stops 10 µs and returns); planted fault range_err_after_ref_loss | passed: LOCK returns, RANGE_ERR stays clear, no new EN or write; the planted fault turns logic_failures failing (CI: same run, passed) |
 
 ## Review of the first landing
 
@@ -55,4 +55,4 @@ each such item stands in `signoff/pending`.
 | L9 the model could not reproduce the static offset | the model takes the measured pump charge a cycle at lock (q_lock) and the detector's skew; settling judged from the loop's own static phase error | loop.model_static_phase_ps beside loop.step_static_phase_ps at each corner (CI) | model bench: the model's static phase error from the measured charge 10.79, 11.39, 27.35 ps at tt, ss, ff (CI); loop bench at tt: transistor -6.8 ps, model -96.7 ps read before the step, both from a still-settling closing transient (docs/failures/loop-step-before-settled.md) |
 | L10 the loop bench would close from the model's table | the start band and the step deck's lock voltage from direct oscillator runs at the corner; the model bench checks its table against direct runs (a quarter LSB, 5 % in gain) | model.table_err_lsb, table_gain_err_pct, table_ok (CI); loop.lock_vs_model_us | table check passed at every corner: 0.044, 0.098, 0.005 LSB and 0.63, 1.50, 0.71 % in gain (CI, table_ok = 1); the loop bench's start band and lock voltage come from its direct runs (band 15 at tt); LOCK came 0.40 µs before the model's prediction (lock_vs_model_us, CI at tt) |
 | L11 a fault planted in the drawn ring's schematic reaches no bench | — | the band-bit swap planted on `zarin_vco`'s ring instance | comes with the faults (a later issue); not built yet |
-| L12 the README's main command fails on a fresh machine | `make loop` fails only when the bench's simulation fails (its command exits non-zero or no lock.csv comes out) and draws its plot when rows are unmet | `make check-main`, run by `make test` in CI beside signoff: `make loop` on a short design run with rows unmet must exit 0, and on a bench whose lock deck cannot be built must exit non-zero | @L12@ |
+| L12 the README's main command fails on a fresh machine | `make loop` fails only when the bench's simulation fails (its command exits non-zero or no lock.csv comes out) and draws its plot when rows are unmet | `make check-main`, run by `make test` in CI beside signoff: `make loop` on a short design run with rows unmet must exit 0, and on a bench whose lock deck cannot be built must exit non-zero | passed in the CI run of 170d39f (check_main.log: the short run exited 0 with rows unmet and drew its plot; the broken one exited non-zero) |

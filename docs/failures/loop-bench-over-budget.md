@@ -36,7 +36,9 @@ At tt the whole bench took 6049 s of wall: band pick 169 s, the model's
 inputs 1619 s (OSC's direct runs of the start band at twelve Vctr points,
 each settling 1.5 us), the lock deck 6.8 us in 5879 s (0.86 s of wall a
 simulated ns, the machine loaded with the other benches), the step deck
-5.2 us in 3013 s. At ss and ff the lock decks were still running when the
+5.2 us in 3013 s. At ss the bench took 104 minutes (lock deck 6.7 us in
+6059 s) and then stopped on the model's error ("the model does not settle
+within 12 us of the step"); at ff the lock deck was still running when the
 bench reached its limit of 110 minutes. The loop bench now runs at tt only
 (`--corners tt` in signoff/zarin.toml); at ss and ff it stops at once with an
 error, and its rows stand in signoff/pending. What would bring it back to
