@@ -60,7 +60,8 @@ is not found yet (signoff/pending). The
 osc rows at ss, 27 °C come from the CI run's band points; that run then
 stopped on its supply-pushing point (docs/failures/osc-push-settling.md) and
 was run again alone after the fix (`sim osc --corner ss --at temp=27`, same
-figures, row met). Figures in brackets are printed at a corner the row does
+figures, row met); the fixed bench was also run alone at tt -40/27, ss -40/85
+and ff -40/85 °C, with the same row figures as CI. Figures in brackets are printed at a corner the row does
 not judge. Bold: unmet, in signoff/pending.
 
 ## The transistor loop (bench loop, CI)
