@@ -650,14 +650,13 @@ def run(corner, args):
     cpu1 = os.times()
     if failures:
         raise BenchError("; ".join(failures))
-    jobs = futures
     child_cpu = (cpu1.children_user + cpu1.children_system) - (cpu0.children_user + cpu0.children_system)
     print(f"decks_wall_s = {time.time() - t_decks:.1f}")
     print(f"decks_cpu_s = {child_cpu:.1f}")
-    for name in jobs:
+    for name in futures:
         print(f"{name}_deck_wall_s = {timing[name]:.1f}")
 
-    if "lock" in jobs:
+    if "lock" in futures:
         w = read_raw(corner.dir / "lock.raw")
         print(f"lock_deck_s_per_ns = {timing['lock'] / (w['time'][-1] * 1e9):.4f}")
         judge_lock(corner, w, band)
@@ -666,7 +665,7 @@ def run(corner, args):
             close = logic_edges(w["time"], w["v(cp_en)"], v)
             if len(rises) and len(close):
                 print(f"lock_vs_model_us = {(rises[0] - close[0] - predicted['lock_s']) * 1e6:.4f}")
-    if "step" in jobs:
+    if "step" in futures:
         w = read_raw(corner.dir / "step.raw")
         print(f"step_deck_s_per_ns = {timing['step'] / (w['time'][-1] * 1e9):.4f}")
         r, theta, static, fig, step_locked = judge_step(corner, w, t_step, phase_step)
