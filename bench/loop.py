@@ -39,11 +39,18 @@ from deck import (BenchError, F_REF, N_LOOP, ROOT, VL, VM, VH, C_LOAD, crossings
 # high for JUDGED + 0.2 us (the wrapper's done bit), so a quick lock costs less.
 LOCK_DECK_US = 10.0
 JUDGED = 2e-6
-# The step deck's length until the model predicts the settling: the step at
-# 2.5 us (the closing transient from the lock voltage is over in about 1 us:
-# the first landing's runs) and 3.5 us after it, against the first landing's
-# settling of more than 1.5 us at tt and ss (review L2).
-STEP_AT_US, STEP_DECK_US = 2.5, 6.0
+# The step deck: closed at the band's lock voltage at 0.05 us, the 2 ns step
+# once the closing transient has settled, then run a fixed time. Both from
+# design runs at tt and ss: the closing transient (the lock voltage from the
+# 250 ns oscillator decks is 20-40 mV off the closed loop's, and the ring's
+# off legs creep over 0.4-1.5 us) was 0.15-0.26 ns off its end at 2.5 us at
+# tt (CI run of 170d39f), so the step comes at 3.5 us; the model predicts
+# 1.75 us of settling at tt, so 3.5 us after the step hold 1.5 x it with
+# room at the slower corners. The deck starts with the lock deck, right after
+# the band pick, and does not wait for the model: its length is checked
+# against 1.5 x the model's predicted settling after the run (review L9), and
+# a run that ends unsettled gives no settling time (review L2).
+STEP_AT_US, STEP_AFTER_US = 3.5, 3.5
 SETTLE_BAND = 100e-12   # settled within 100 ps of the loop's own static phase error
 SLIP = 1 / F_REF        # a cycle slip: |theta| >= one reference period
 
@@ -54,8 +61,8 @@ def add_arguments(parser):
     parser.add_argument("--lock-stop", type=float, help="cap on the lock deck's end, us (default "
                         f"{LOCK_DECK_US}; the deck ends by itself 2.2 us after LOCK rises)")
     parser.add_argument("--step-at", type=float, default=STEP_AT_US, help="time of the phase step in the step deck, us")
-    parser.add_argument("--step-stop", type=float, help="end of the step deck, us (default: the step + 1.5 x "
-                        f"the model's predicted settling, or {STEP_DECK_US} us without the model)")
+    parser.add_argument("--step-stop", type=float, help="end of the step deck, us (default: the step + "
+                        f"{STEP_AFTER_US} us)")
     parser.add_argument("--corners", help="corners at which the decks run (a list such as tt); at any other "
                         "corner the bench stops at once with an error, so that its rows fail there")
     parser.add_argument("--decks", default="lock,step", help="which decks to run: lock, step or both (design runs)")
@@ -441,9 +448,11 @@ def model_available():
 
 
 # The start band's curve for the model: Vctr points (fractions of VDD) from
-# below VL to above VH, denser about the window, where the step and the
-# acquisition from VM run.
-MODEL_V = [0.25, 0.30, 0.35, 0.39, 0.42, 0.45, 0.48, 0.51, 0.54, 0.58, 0.62, 0.68]
+# below VL to above VH, a step of at most 0.07 VDD (about 30-40 MHz of the
+# band at 775 MHz) through the window, where the step and the acquisition from
+# VM run. Each point is a direct oscillator run of about 1.6 us (2 minutes of
+# CPU): seven points in two runs side by side.
+MODEL_V = [0.28, 0.35, 0.42, 0.48, 0.55, 0.62, 0.68]
 
 
 def model_params(corner, band):
@@ -452,24 +461,31 @@ def model_params(corner, band):
 
     The step and the lock-from-VM runs hold the start band fixed, so only its
     curve f(Vctr) is measured here, by direct oscillator runs at the corner
-    (one ngspice run of 12 points, where OSC's osc_table runs all 32 bands):
-    every row of f_table holds that band's measured curve, and the notes say
-    so. A run that hopped bands would need osc_table."""
+    (two ngspice runs of the MODEL_V points, where OSC's osc_table runs all 32
+    bands): every row of f_table holds that band's measured curve, and the
+    notes say so. A run that hopped bands would need osc_table."""
     import blocks
     import osc
     from model.params import LoopParams
     v_grid = np.array(MODEL_V) * corner.vdd
+    halves = [list(v_grid[0::2]), list(v_grid[1::2])]
 
-    def curve():
+    def curve(k):
         # OSC's direct runs, shortened to 40 cycles at 50 points a cycle
-        # (tool notes) after its settling time: one ngspice run.
-        f = np.array(osc.direct_f(corner, corner.temp, [(band, float(vc)) for vc in v_grid], cycles=40, steps=50))
-        return f, osc.trip_points(corner, corner.temp, tag="model_trip")
+        # (tool notes) after its settling time.
+        return osc.direct_f(corner, corner.temp, [(band, float(vc)) for vc in halves[k]], cycles=40, steps=50,
+                            tag=f"direct_{k}")
 
+    # Two at a time: the decks run beside these, and the model's figures are
+    # only compared after the decks end.
     with ThreadPoolExecutor(2) as pool:
-        oscillator = pool.submit(curve)
+        runs = [pool.submit(curve, k) for k in (0, 1)]
+        trips = pool.submit(osc.trip_points, corner, corner.temp, tag="model_trip")
         measured = pool.submit(blocks.measure, corner)
-        (f_band, trips), fig = oscillator.result(), measured.result()
+        f_half = [r.result() for r in runs]
+        trips, fig = trips.result(), measured.result()
+    f_band = np.empty(len(v_grid))
+    f_band[0::2], f_band[1::2] = f_half
     for vc, f in zip(v_grid, f_band):
         print(f"model_f_b{band}_{vc:.3f}v_mhz = {f / 1e6:.3f}")
     notes = dict(fig.pop("notes", {}))
@@ -507,23 +523,30 @@ def model_step(params, band, v_start, r, t_step, t_end, phase_step):
     return th_m[k]
 
 
-def model_predictions(params, band, t_step):
-    """The model's predicted settling after the 2 ns step (its own step response
-    from the same closing, run long), and its predicted LOCK time in the lock
-    deck: the loop closed at VM in the start band (the park's end), until 64
-    consecutive REF cycles with up_late and dn_late both low, added to EN's
-    rise, the synchroniser and the wait for bias and park. lock_s counts from
-    the closing."""
+# The model's own prediction of the settling: closed at its lock voltage, the
+# step 8 us later, when its closing transient is long over (the model costs
+# little), and 12 us after it.
+MODEL_PRED_STEP, MODEL_PRED_AFTER = 8e-6, 12e-6
+
+
+def model_predictions(params, band):
+    """The model's predicted settling after the 2 ns step (its own step response,
+    closed at its lock voltage, the step once settled, run long), and its
+    predicted LOCK time in the lock deck: the loop closed at VM in the start
+    band (the park's end), until 64 consecutive REF cycles with up_late and
+    dn_late both low. lock_s counts from the closing."""
     from model import loop as model_loop
     from model.state import EV_UPL, EV_DNL
     period = 1 / F_REF
     rec = model_loop.step_response(params, N_LOOP, band, lock_voltage_model(params, band),
-                                   step_s=2e-9, t_step=t_step - MODEL_OFFSET, t_after=12e-6)
-    fig = step_figures(np.asarray(rec["t_ref"]), np.asarray(rec["theta"]), t_step - MODEL_OFFSET,
-                       rec["t_ref"][-1], float(np.mean(rec["theta"][(rec["t_ref"] < t_step - MODEL_OFFSET)
-                                                                     & (rec["t_ref"] >= t_step - MODEL_OFFSET - 1.5e-6)])))
+                                   step_s=2e-9, t_step=MODEL_PRED_STEP, t_after=MODEL_PRED_AFTER)
+    t_ref, th = np.asarray(rec["t_ref"]), np.asarray(rec["theta"])
+    static = float(np.mean(th[(t_ref < MODEL_PRED_STEP) & (t_ref >= MODEL_PRED_STEP - 1.5e-6)]))
+    fig = step_figures(t_ref, th, MODEL_PRED_STEP, t_ref[-1], static)
     if fig["settle"] is None:
-        raise BenchError("the model does not settle within 12 us of the step: no deck length to follow")
+        raise BenchError(f"the model does not settle within {MODEL_PRED_AFTER * 1e6:g} us of the step "
+                         f"(static phase error before it {static * 1e12:.1f} ps, theta at the end "
+                         f"{th[-1] * 1e12:.1f} ps)")
     loop = model_loop.EdgeLoop(params, N_LOOP, band, params.vm, params.vm)
     clean, t_acq = 0, None
     for k in range(1, round(20e-6 / period)):
@@ -534,7 +557,7 @@ def model_predictions(params, band, t_step):
             t_acq = k * period
             break
     if t_acq is None:
-        raise BenchError("the model does not lock from VM within 20 us: no lock deck length to follow")
+        raise BenchError("the model does not lock from VM within 20 us: no LOCK time to compare with the deck's")
     return dict(settle_s=fig["settle"], lock_s=t_acq)
 
 
@@ -558,7 +581,8 @@ def run(corner, args):
         # this corner and stand in signoff/pending with the reason.
         raise BenchError(f"the loop bench runs at {args.corners} only (its --corners): at {corner.name} its decks "
                          "are not run, since the lock deck with the logic costs about 100 minutes of wall a corner "
-                         "on a loaded machine (docs/failures/loop-bench-over-budget.md)")
+                         "(0.86 s a simulated ns, twice the step deck's) and three corners do not fit CI's limit "
+                         "(docs/failures/loop-bench-over-budget.md)")
     began = time.time()
     if args.band is None:
         band, f_vm = pick_band(corner, target)
@@ -575,13 +599,15 @@ def run(corner, args):
     print(f"v_start = {v_start:.4f}")
     print(f"band_pick_s = {time.time() - began:.1f}")
 
-    # The lock deck starts now, beside the model's measurement: it ends by
-    # itself once LOCK has been high for the judged 2 us and 0.2 us more (the
-    # wrapper's done bit), so its length needs no prediction; LOCK_DECK_US
-    # only caps a loop that never locks. The model's LOCK time is compared
-    # with the deck's after the run.
+    # Both decks start now, side by side, beside the model's measurement. The
+    # lock deck ends by itself once LOCK has been high for the judged 2 us and
+    # 0.2 us more (the wrapper's done bit), so its length needs no prediction;
+    # LOCK_DECK_US only caps a loop that never locks. The step deck runs a
+    # fixed length (STEP_AT_US, STEP_AFTER_US). The model's LOCK time and
+    # settling are compared with the decks' after the run.
     phase_step = args.phase_step * 1e-9
     t_step = args.step_at * 1e-6
+    step_stop = (args.step_stop if args.step_stop is not None else args.step_at + STEP_AFTER_US) * 1e-6
     timing = {}
 
     def one(deck, name):
@@ -598,8 +624,10 @@ def run(corner, args):
         lock_stop = (args.lock_stop or LOCK_DECK_US) * 1e-6
         vvp = build_logic(corner, band, args.rtl or ROOT / "rtl")
         futures["lock"] = pool.submit(one, lock_deck(corner, band, vvp, lock_stop), "lock")
+    if "step" in decks:
+        futures["step"] = pool.submit(one, step_deck(corner, band, v_start, t_step, step_stop, phase_step), "step")
 
-    # The model, fed by this run's block figures, predicts the step deck's length.
+    # The model, fed by this run's block figures, beside the decks.
     reason = model_available()
     params, predicted, model_error = None, None, None
     if args.model == "plan":
@@ -618,7 +646,7 @@ def run(corner, args):
     if params is not None:
         t0 = time.time()
         try:
-            predicted = model_predictions(params, band, t_step)
+            predicted = model_predictions(params, band)
         except Exception as error:
             model_error = f"the model's predictions failed: {type(error).__name__}: {error}"
             params = None
@@ -627,18 +655,9 @@ def run(corner, args):
         print(f"model_lock_from_close_pred_us = {predicted['lock_s'] * 1e6:.4f}")
         print(f"model_settle_pred_us = {predicted['settle_s'] * 1e6:.4f}")
     elif model_error:
-        print(f"# {model_error}: the step deck runs the fixed length {STEP_DECK_US} us, the comparison "
-              f"is not made, and the bench fails at its end")
+        print(f"# {model_error}: the comparison is not made, and the bench fails at its end")
     else:
-        print(f"# model {reason}: the step deck runs the fixed length {STEP_DECK_US} us")
-    if args.step_stop is not None:
-        step_stop = args.step_stop * 1e-6
-    elif predicted:
-        step_stop = t_step + max(0.5e-6, 1.5 * predicted["settle_s"])
-    else:
-        step_stop = STEP_DECK_US * 1e-6
-    if "step" in decks:
-        futures["step"] = pool.submit(one, step_deck(corner, band, v_start, t_step, step_stop, phase_step), "step")
+        print(f"# model {reason}: no comparison")
 
     failures = []
     for name, fut in futures.items():
@@ -670,8 +689,17 @@ def run(corner, args):
         print(f"step_deck_s_per_ns = {timing['step'] / (w['time'][-1] * 1e9):.4f}")
         r, theta, static, fig, step_locked = judge_step(corner, w, t_step, phase_step)
         if params is not None:
+            # Review L9: the deck holds at least 1.5 x the model's predicted
+            # settling after the step, or the comparison of settling is not made.
+            held = w["time"][-1] - t_step
+            long_enough = predicted is None or held >= 1.5 * predicted["settle_s"]
+            if not long_enough:
+                print(f"# the step deck held {held * 1e6:.3f} us after the step, less than 1.5 x the model's "
+                      f"predicted settling ({predicted['settle_s'] * 1e6:.3f} us): model_settle_err_pct is not "
+                      "printed and its row fails as missing")
             try:
-                compare_model(corner, params, band, v_start, r, theta, t_step, w["time"][-1], phase_step, fig)
+                compare_model(corner, params, band, v_start, r, theta, t_step, w["time"][-1], phase_step, fig,
+                              long_enough)
             except Exception as error:
                 model_error = f"the model's step response failed: {type(error).__name__}: {error}"
     print(f"bench_wall_s = {time.time() - began:.1f}")
@@ -681,7 +709,7 @@ def run(corner, args):
         raise BenchError(model_error)
 
 
-def compare_model(corner, params, band, v_start, r, theta, t_step, t_end, phase_step, fig):
+def compare_model(corner, params, band, v_start, r, theta, t_step, t_end, phase_step, fig, long_enough=True):
     """The model's step response beside the transistor loop's (review L1, L2, L9)."""
     th_m = model_step(params, band, v_start, r, t_step, t_end, phase_step)
     before = (r < t_step) & (r >= max(closing_time() + 1e-6, t_step - 1.5e-6))
@@ -696,14 +724,15 @@ def compare_model(corner, params, band, v_start, r, theta, t_step, t_end, phase_
     for tk, a, b in zip(r[r >= t_step - 2 / F_REF], theta[r >= t_step - 2 / F_REF], th_m[r >= t_step - 2 / F_REF]):
         print(f"#   {tk * 1e6:9.4f} {a * 1e9:9.4f} {b * 1e9:9.4f}")
     np.savetxt(corner.dir / "step.csv", np.column_stack([r, theta, th_m]), delimiter=",", fmt="%.6e",
-               header=f"step deck, band {band}, corner {corner.name}; t_ref_s, theta_transistor_s, theta_model_s")
+               header=f"step deck, band {band}, corner {corner.name}, {phase_step * 1e9:g} ns step at "
+                      f"t_step = {t_step:.6e} s; t_ref_s, theta_transistor_s, theta_model_s")
     pct = lambda m, x: 100 * abs(m - x) / x
     print(f"model_peak_err_pct = {pct(mfig['peak'], fig['peak']):.2f}")
     if fig["overshoot"] > 0:
         print(f"model_overshoot_err_pct = {pct(mfig['overshoot'], fig['overshoot']):.2f}")
     else:
         print("# the transistor loop shows no overshoot: model_overshoot_err_pct has no reference")
-    if fig["settle"] is not None and mfig["settle"] is not None and fig["settle"] > 0:
+    if long_enough and fig["settle"] is not None and mfig["settle"] is not None and fig["settle"] > 0:
         print(f"model_settle_err_pct = {pct(mfig['settle'], fig['settle']):.2f}")
     else:
         print("# no settling time on one side: model_settle_err_pct is not printed and its row fails as missing")

@@ -420,11 +420,12 @@ def osc_table(corner, temps, v_list, jobs=1, cycles=MEAS_CYCLES):
     return np.array([one(temp) for temp in temps])
 
 
-def direct_f(corner, temp, points, cycles=DIRECT_CYCLES, steps=DIRECT_STEPS):
+def direct_f(corner, temp, points, cycles=DIRECT_CYCLES, steps=DIRECT_STEPS, tag=None):
     """Long direct runs at a few (band, vctr_V) points, for the table's check
     (review L10): each a transient from the operating point as in osc_run,
     read over `cycles` periods at `steps` time points a cycle, after settling
-    for DIRECT_SETTLE. List of Hz, in the order of `points`."""
+    for DIRECT_SETTLE. List of Hz, in the order of `points`. `tag` names the
+    run's files (default direct_TEMP), so that two runs can go side by side."""
     # a key a point, each read first by a short probe (a window of MIN_CYCLES
     # periods from a start at the shortest time step read so far), which sets
     # the long run's time step and window
@@ -433,7 +434,7 @@ def direct_f(corner, temp, points, cycles=DIRECT_CYCLES, steps=DIRECT_STEPS):
     for i in order:
         p = dict(band=int(points[i][0]), vctr=float(points[i][1]), key=f"direct{i}")
         pts += [dict(p, cycles=MIN_CYCLES + 2, settle=SETTLE_MIN), p]
-    res = osc_run(corner, temp, pts, f"direct_{_temp(corner, temp):g}".replace("-", "m"),
+    res = osc_run(corner, temp, pts, tag or f"direct_{_temp(corner, temp):g}".replace("-", "m"),
                   meas_cycles=cycles, steps=steps, settle_min=DIRECT_SETTLE)
     f = [0.0] * len(points)
     for i, p, r in zip(order, pts[1::2], res[1::2]):

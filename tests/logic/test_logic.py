@@ -168,7 +168,7 @@ class Watch:
 
     def __init__(self, dut):
         self.dut = dut
-        self.rows = []          # (t, state, band, lock, lol, cp_en, park, mmd_rst)
+        self.rows = []          # (t, state, band, lock, lol, cp_en, park, mmd_rst, clean)
         self.task = cocotb.start_soon(self._run())
 
     async def _run(self):
@@ -177,7 +177,8 @@ class Watch:
             await RisingEdge(d.ref)
             await Timer(1, unit="ns")
             self.rows.append((now(), val(d.u_seq.state), val(d.band), val(d.lock), val(d.lol),
-                              val(d.cp_en), val(d.park), val(d.mmd_rst)))
+                              val(d.cp_en), val(d.park), val(d.mmd_rst),
+                              int(not val(d.up_s) and not val(d.dn_s))))
 
     def stop(self):
         self.task.cancel()
@@ -193,6 +194,21 @@ class Watch:
     def lock_falls(self, t0):
         rows = [r for r in self.rows if r[0] >= t0]
         return [b[0] for a, b in zip(rows, rows[1:]) if a[3] and not b[3]]
+
+    def clean_run_at_lock(self, t0):
+        """The consecutive clean cycles of the closed loop (synchronised
+        up_late and dn_late low, as the lock detector reads them) before
+        LOCK's first rise after t0; None if LOCK did not rise."""
+        rows = [r for r in self.rows if r[0] >= t0]
+        for k, (a, b) in enumerate(zip(rows, rows[1:])):
+            if not a[3] and b[3]:
+                run = 0
+                for r in reversed(rows[:k + 1]):
+                    if not (r[5] and r[8]):
+                        break
+                    run += 1
+                return run
+        return None
 
     def first(self, t0, pred):
         for r in self.rows:
@@ -330,6 +346,8 @@ async def cold_start_every_n(dut):
         if got is None or got[1] is None:
             continue
         t_close, t_lock, band = got
+        run = watch.clean_run_at_lock(t_close - 2 * T_REF)
+        check(run == GOOD, f"N = {n}: LOCK rose after {run} consecutive clean cycles, want {GOOD}", errors)
         nearest, allowed = plan_pair(n)
         check(band in allowed, f"N = {n}: band {band}, plan's nearest {nearest}, allowed {allowed}", errors)
         # each count: the FB edges over M REF cycles at the trial band, parked at VM, within one

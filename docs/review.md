@@ -23,7 +23,7 @@ each such item stands in `signoff/pending`.
 | finding | what it changed | test or run | result |
 |---|---|---|---|
 | R1 FB counted through a REF synchroniser aliases | the logic counts FB with an FB-clocked counter in a REF-timed gate, read once frozen (`zarin_fbcount`); slips by a Gray-coded FB edge count against REF's (`zarin_slip`) | logic bench: search_fb_24_25_26 (FB forced to 24, 25, 26 MHz through the search), cold_start_every_n, drift_hops_up/down (slips in lock) | passed: counts 30–31, 32, 33–34 of 32 and 61, 64, 67 of 64; the search ends at bands 31, 31, 0; no false slip in lock or at a hop |
-| R2 the lock detector's inputs were made by no block | the PFD holds the samplers up_late, dn_late; window τ − t_rst = 1.5–3 ns | `sim pfd` at each corner: window; logic bench standing_error_5ns | window 2.20, 2.92, 1.57 ns at tt, ss, ff (`sim pfd --corner tt/ss/ff`; the ff miss of the first cut repaired, docs/failures/pfd-window-ff.md); the model bench's measured tau_late − t_rst 2.069, 2.543, 1.603 ns at tt, ss, ff (CI, model bench); standing_error_5ns passed (LOCK stays low) |
+| R2 the lock detector's inputs were made by no block | the PFD holds the samplers up_late, dn_late; window τ − t_rst = 1.5–3 ns | `sim pfd` at each corner: window; logic bench standing_error_5ns; logic bench cold_start_every_n counts the clean cycles before LOCK rises (64 at every N); planted fault lock_count_16 (`tests/faults/lock_count_16.patch`, LOCK after 16) | window 2.20, 2.92, 1.57 ns at tt, ss, ff (`sim pfd --corner tt/ss/ff`; the ff miss of the first cut repaired, docs/failures/pfd-window-ff.md); the model bench's measured tau_late − t_rst 2.069, 2.543, 1.603 ns at tt, ss, ff (CI, model bench); standing_error_5ns passed (LOCK stays low); cold_start_every_n passed with 64 clean cycles at every N and failed with the planted lock_count_16 applied to a copy (`python3 bench/logic.py`: failures 0 and 1, 2026-12-21); in CI the fault runs under signoff's faults group |
 | R3 tracking live at closure, random divider phase | the sequencer closes on the REF edge that releases mmd_rst, clears the tracking counters and starts the blanking | logic bench closure_no_hop and cold_start_every_n; the model bench's cold starts at every N (bands while closed) | passed in the logic bench; model cold starts at every N with the RTL: at tt, ss and ff every N = 16..31 locked with no band move between closing and LOCK (CI, model bench: "bands while closed" holds one band in each of the 48 cold starts) |
 | R4 lock-time budget and park | second park switch; W = 32 REF cycles | model.lock_us at every corner; `sim park` | model.lock_us 18.42, 17.98, 18.18 µs at tt, ss, ff, worst over N = 16..31 (CI), within 30; park time constant 0.170, 0.244, 0.116 µs (CI, model bench); W = 32 cycles leaves 18 % of margin at ss where 30 % is planned (signoff/pending: budget_park_wait_ss) |
 | R5 jitter budget at the nominal bandwidth | ring budget through \|1 − H\|² at ss | model.jitter_ps and its shares by source at ss (CI) | 16.73 ps at ss, over the 15 ps row: the V-to-I gives 14.59 ps, the ring 5.63 (within its 11), iDAC line 4.74, pump 3.27, bias 1.39, R 0.59 (CI, model at ss; datasheet, Jitter by source); row jitter and budget_v2i_noise in signoff/pending |

@@ -45,3 +45,26 @@ error, and its rows stand in signoff/pending. What would bring it back to
 every corner within budget: the model's inputs from fewer direct points (or
 the oscillator table), the lock deck on cores of its own, and a cheaper deck
 (the logic's wait and the 64-cycle LOCK count set the deck's length).
+
+**Design runs of 2026-12-21 (idle machine, tt, scratch copies of the decks
+with one setting changed).** The lock deck's first 0.6 us (parked, the
+divider held): 0.287 s of CPU a simulated ns at the tool notes' 50 steps a
+cycle (23,716 time points), 0.176 at 25 and 0.124 at 12; the step deck over
+its first 1.6 us (closed): 0.436 at 50 steps a cycle (63,720 points) and
+0.343 at 25. Halving the steps is not taken: at 25 steps a cycle the closed
+loop settled 18 mV higher in Vctr and theta moved by 200-350 ps against the
+run at 50 (the ring runs slower under the coarser trapezoidal steps).
+ngspice's `bypass=1` cut the parked deck's CPU by 22 % with the same time
+points, but in the closed step deck Vctr ran away by 190 mV within 1.5 us of
+the step: not taken either. So the cost a simulated ns stays; what moves is
+how much is simulated and what waits for what.
+
+**Second fix (this commit).** The step deck no longer waits for the model's
+inputs (27 minutes in the CI run of 170d39f, twelve direct oscillator points
+of 1.6 us each in one run): it starts with the lock deck right after the
+band pick, at a fixed length (the step at 3.5 us, once the closing
+transient is over, and 3.5 us after it), and its length is checked against
+1.5 x the model's predicted settling after the run (review L9). The model's
+curve of the start band is seven direct points in two runs side by side
+(about 9 minutes of CPU, 5 of wall), beside the decks. CI's figures follow
+from its run.
