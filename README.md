@@ -26,9 +26,11 @@ at start-up.
 ## Results
 
 Schematic figures and model figures (no layout extracted yet). Every figure
-below comes from the CI run of commit 170d39f on 2026-12-20 (the commits after it change the oscillator bench's supply-pushing points, run again alone at ss, 27 °C, the benches' time limits, documents and plots) (`bash .ci/run` on a clean clone, which
-runs `signoff run signoff/zarin.toml`), bench and corner as named; the model
-rows are the loop model fed by that run's transistor figures at that corner.
+below comes from the whole run of commit 9f5cc95 on 2026-12-21 (`bash
+.ci/run` on a clean clone with an empty HOME, which runs `signoff run
+signoff/zarin.toml`), bench and corner as named; the osc, model and logic
+figures are the same as in the earlier run of 170d39f. The model rows are
+the loop model fed by that run's transistor figures at that corner.
 `docs/datasheet.md` has every row at every corner with its source, and the
 block figures; rows not met stand in `signoff/pending` with their reasons.
 
@@ -41,18 +43,23 @@ block figures; rows not met stand in `signoff/pending` with their reasons.
 | phase_margin | ≥ 50° | 61.3 | 61.5 | 61.0 | model |
 | ramp: peak phase error, slips, LOCK falls (ss, ff) | ≤ 25 ns, 0, 0 | | 11.21, 0, 0 | 0.040, 0, 0 | model with the RTL |
 | jitter (ss) | ≤ 15 ps | | **16.73, missed** | | model (ISF, .noise) |
-| locked, lock_flag, count_errors | 1, 1, 0 | 1, 1, 0 | not run | not run | schematic with the RTL |
-| reference spur | ≤ -35 dBc | -55.44 | not run | not run | schematic |
-| static phase error | ≤ 150 ps | 40.77 | not run | not run | schematic |
+| locked, lock_flag, count_errors | 1, 1, 0 | 1, 1, 0 | not run in CI | not run in CI | schematic with the RTL |
+| reference spur | ≤ -35 dBc | -55.44 | not run in CI | not run in CI | schematic |
+| static phase error | ≤ 150 ps | 40.77 | not run in CI | not run in CI | schematic |
 | power at 775 MHz (tt; logic not included, 0.5 mW estimate) | ≤ 30 mW | 7.255 | | | schematic |
-| model against transistor loop after a 2 ns step: peak, overshoot, settling | ≤ 20 % each | 5.12, **79.14**, **not measured** | not run | not run | model against schematic |
-| logic bench failures | 0 | 0 of 14 cases | | | RTL against the model |
+| model against transistor loop after a 2 ns step: peak, overshoot, settling | ≤ 20 % each | 6.81, 0.06, 5.94 | not run in CI | not run in CI | model against schematic |
+| logic bench failures | 0 | 0 of 14 cases; the six planted faults caught | | | RTL against the model |
 | flow rows | | not built yet (a later issue) | | | |
 
-"not run": the loop bench runs at tt only for now; its lock deck with the
-logic took 98 minutes of wall at tt in CI and reached the bench's limit at ss
-and ff (`docs/failures/loop-bench-over-budget.md`). Bold: unmet, listed in
-`signoff/pending` with the reason.
+"not run in CI": the loop bench runs at tt only (`--corners tt`): its lock
+deck with the logic costs about 0.8 s of wall a simulated ns, 95 minutes a
+corner, because ngspice lowers its truncation tolerance when the deck holds
+XSPICE models (`docs/failures/loop-bench-over-budget.md`). Design runs of
+the same decks at ss (2026-12-21, not judged by signoff) gave locked 1,
+lock_flag 1, count_errors 0, spur -42.60 dBc and a static phase error of
+457.97 ps, a figure that ngspice's error on the filtered iDAC gate line at
+the default tolerance dominates (`docs/failures/ring-drift-after-close.md`).
+Bold: unmet, listed in `signoff/pending` with the reason.
 
 ## Two commands for a fresh machine
 
@@ -70,18 +77,20 @@ printed, and `make check-main`, the main command's own check, beside them):
 
     make test
 
-CI (`.ci/run`) installs what the tests use and calls `make test`. A whole run of commit 170d39f on 8 cores
-(`bash .ci/run` on a clean clone with an empty HOME) took 6631 s (110.5
-minutes) and ended SIGNOFF FAIL: the pending list was not yet set to its
-results, the loop bench then ran at every corner (tt 101 minutes, ss 104,
-ff stopped at its 110-minute limit), and the osc bench at ss, 27 °C stopped on
-its supply-pushing point. The commits after it run the loop bench at tt only
-and fix the pushing point; the rest of the code is the same, so the next CI
-run should take about 85 to 95 minutes on 8 cores (an estimate from that run:
-the tt loop bench's lock deck about 62 minutes of CPU after a 3-minute band
-pick, its step deck about 50 after the model's inputs), over the 75-minute
-target and inside CI's 120. On 2 cores the same work, about 340 minutes of
-CPU, would take about three hours and not fit CI's limit (estimate).
+CI (`.ci/run`) installs what the tests use and calls `make test`. A whole
+run of commit 9f5cc95 on 8 cores (`bash .ci/run` on a clean clone with an
+empty HOME, 2026-12-21) took 93 minutes (the test command 5596 s) and ended
+SIGNOFF OPEN; the machine also ran up to five design runs of this session
+beside it for its first 40 minutes (the loop decks at ff, a ring study, two
+lock decks), so CI alone should be somewhat shorter. The landed run of
+694c101 took 5227 s (87 minutes). The loop bench at tt sets the length: band
+pick 188 s, then its lock deck 5383 s for 6.81 us (0.79 s a simulated ns)
+beside the step deck (3415 s for 7.0 us) and the model's inputs (775 s);
+the model bench took 31-34 minutes a corner, the osc bench 16-24 minutes a
+corner and temperature, the logic bench 109 s, the six planted faults 23 s.
+This is over the 75-minute target and inside CI's 120. On 2 cores the same
+work, about 340 minutes of CPU (the run's user time 337 minutes), would take
+about three hours and not fit CI's limit (estimate from that figure).
 
 ## Tools
 

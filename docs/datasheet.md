@@ -15,25 +15,28 @@ Where each figure comes from:
   transistor loop in bench `loop`;
 - **estimate**: a hand calculation, said so where it stands.
 
-Runs: **CI** is the whole CI run of commit 170d39f on 2026-12-20 (the commits after it change the oscillator bench's supply-pushing points, run again alone at ss, 27 °C, the benches' time limits, documents and plots) (`bash .ci/run` on a clean clone
-with an empty HOME; `signoff run signoff/zarin.toml` in it), each figure from
-the named bench's command.log at that corner. `sim B --corner C` is a design
-run `signoff sim signoff/zarin.toml B --corner C` on the same netlists.
+Runs: **CI** is the whole run of commit 9f5cc95 on 2026-12-21 (`bash
+.ci/run` on a clean clone with an empty HOME; `signoff run
+signoff/zarin.toml` in it), each figure from the named bench's command.log
+at that corner; its osc, model and logic figures are the same, figure for
+figure, as those of the earlier whole run of 170d39f (2026-12-20), which
+the block tables below also name. `sim B --corner C` is a design run
+`signoff sim signoff/zarin.toml B --corner C` on the same netlists.
 
 ## Every row of the specification at tt, ss and ff
 
 | row | limit | tt | ss | ff | source | run |
 |---|---|---|---|---|---|---|
-| locked (LOCK from the logic, last 2 µs) | 1 | 1 | not run (the lock deck's cost) | not run | schematic | CI, loop |
+| locked (LOCK from the logic, last 2 µs) | 1 | 1 | not run in CI (the lock deck's cost; 1 in a design run) | not run | schematic | CI, loop |
 | locked_typical | 1 | 1 | | | schematic | CI, loop |
-| lock_flag | 1 | 1 | not run | not run | schematic with the RTL (d_cosim) | CI, loop |
-| exact_frequency: count_errors | 0 | 0 (54 FB periods judged) | not run | not run | schematic with the RTL | CI, loop |
-| reference_spur (stretch ≤ -40 dBc) | ≤ -35 dBc | -55.44 | not run | not run | schematic | CI, loop |
-| static_phase_error | ≤ 150 ps | 40.77 | not run | not run | schematic | CI, loop |
+| lock_flag | 1 | 1 | not run in CI (1 in a design run) | not run | schematic with the RTL (d_cosim) | CI, loop |
+| exact_frequency: count_errors | 0 | 0 (54 FB periods judged) | not run in CI (0 in a design run) | not run | schematic with the RTL | CI, loop |
+| reference_spur (stretch ≤ -40 dBc) | ≤ -35 dBc | -55.44 | not run in CI (-42.60 in a design run) | not run | schematic | CI, loop |
+| static_phase_error | ≤ 150 ps | 40.77 | not run in CI (457.97 in a design run, dominated by the solver's error on the iDAC line) | not run | schematic | CI, loop |
 | power (tt), every analog block and the output buffer into 100 fF | ≤ 30 mW | 7.255 | | | schematic; the logic's power is an estimate, 0.5 mW (architecture's budget), until its routed flow exists | CI, loop |
-| model_peak_error | ≤ 20 % | 5.12 | not run | not run | model against schematic | CI, loop |
-| model_overshoot | ≤ 20 % | **79.14, missed** | not run | not run | model against schematic | CI, loop |
-| model_settling | ≤ 20 % | **not measured** (the deck ended before the transistor loop settled) | not run | not run | model against schematic | CI, loop |
+| model_peak_error | ≤ 20 % | 6.81 | not run | not run | model against schematic | CI, loop |
+| model_overshoot | ≤ 20 % | 0.06 | not run | not run | model against schematic | CI, loop |
+| model_settling | ≤ 20 % | 5.94 | not run | not run | model against schematic | CI, loop |
 | range_low: f_0(VL) at -40 / 27 / 85 °C | ≤ 400 MHz | 192.6 / 222.0 / 247.2 | 134.2 / 161.5 / 184.4 | 294.1 / 324.2 / 350.6 | schematic | CI, osc |
 | range_high: f_31(VH) at -40 / 27 / 85 °C | ≥ 775 MHz | 1202.3 / 1239.5 / 1251.9 | 909.1 / 975.1 / 1004.1 | 1612.7 / 1630.7 / 1586.6 | schematic | CI, osc |
 | band_overlap at -40 / 27 / 85 °C | ≥ 20 % | 54.46 / 55.17 / 55.50 | 52.51 / 53.71 / 54.23 | 56.31 / 56.79 / 55.80 | schematic | CI, osc |
@@ -45,24 +48,29 @@ run `signoff sim signoff/zarin.toml B --corner C` on the same netlists.
 | ramp_cycle_slips (ss, ff) | 0 | (0) | 0 | 0 | model | CI, model |
 | ramp_lock_drops (ss, ff) | 0 | (0) | 0 | 0 | model | CI, model |
 | jitter (ss); stretch ≤ 12 ps | ≤ 15 ps | (15.10) | **16.73, missed** | (15.35) | model (ISF and .noise from schematic runs) | CI, model |
-| logic_failures | 0 | 0 of 14 cases | | | RTL against the model (plan values) | CI, logic |
+| logic_failures | 0 | 0 of 14 cases; six planted faults caught (faults group, 6 of 6) | | | RTL against the model (plan values) | CI, logic |
 | logic_setup_slack, logic_hold_slack, logic_drc | | not built yet (the logic's OpenROAD flow, a later issue) | | | | |
 
-"not run": the loop bench runs at tt only for now (`--corners tt` in
-signoff/zarin.toml): in the CI run its lock deck with the logic took 98
-minutes of wall at tt; at ss the lock deck finished after 101 minutes and
-printed locked 1, lock_flag 1, count_errors 0, static phase error 457.97 ps
-(over the 150 ps row), spur -42.60 dBc, power 7.117 mW, step settling 1.987 µs,
-but the bench then stopped on the model's error ("the model does not settle
-within 12 µs of the step"), so signoff judged no value; at ff the lock deck
-reached the bench's limit. The static phase error at ss is a miss whose cause
-is not found yet (signoff/pending). The
-osc rows at ss, 27 °C come from the CI run's band points; that run then
-stopped on its supply-pushing point (docs/failures/osc-push-settling.md) and
-was run again alone after the fix (`sim osc --corner ss --at temp=27`, same
-figures, row met); the fixed bench was also run alone at tt -40/27, ss -40/85
-and ff -40/85 °C, with the same row figures as CI. Figures in brackets are printed at a corner the row does
-not judge. Bold: unmet, in signoff/pending.
+"not run": the loop bench runs at tt only in CI (`--corners tt` in
+signoff/zarin.toml): its lock deck with the logic costs about 0.8 s of wall
+a simulated ns (about 95 minutes a corner), since ngspice lowers its
+truncation tolerance to 1 in a deck with XSPICE models; three corners do not
+fit CI's limit (docs/failures/loop-bench-over-budget.md). The ss figures marked
+"in a design run" come from design runs of the bench's decks on 2026-12-21
+(a scratch script calling the bench's run() under a corner header written
+as signoff's), not judged by signoff: locked 1, lock_flag 1, count_errors 0,
+spur -42.60 dBc, power 7.117 mW, static phase error 457.97 ps (the same as
+the lock deck at ss in the CI run of 170d39f). That static phase error rides
+on Vctr falling 11 mV/us, which a study of the VCO alone traces mostly to
+ngspice's error on the filtered iDAC gate line at the default tolerance
+(docs/failures/ring-drift-after-close.md): it is not yet a figure of the
+circuit. At ff the step deck of a design run settled (13 ps before the step,
+about 1.0 µs to settle); its lock deck had not ended after 185 minutes of
+CPU. The osc rows at ss, 27 °C in the run of 170d39f came from its band
+points after a stop on the supply-pushing point (docs/failures/
+osc-push-settling.md); the run of 9f5cc95 ran the fixed bench whole at every
+corner and temperature with the same figures. Figures in brackets are
+printed at a corner the row does not judge. Bold: unmet, in signoff/pending.
 
 ## The transistor loop (bench loop, CI)
 
@@ -70,30 +78,34 @@ N = 31, output into 100 fF. The lock deck runs the logic (rtl/) in the deck
 through d_cosim: the start band from the bench's direct oscillator runs is
 written to register 3, EN rises, the sequencer parks Vctr and vc at VM,
 closes on a REF edge, and the loop acquires from VM; the deck stops 2.2 µs
-after LOCK rises, and the last 2 µs are judged. The step deck closes at the
-band's lock voltage and steps the reference 2 ns at 2.5 µs; the model runs
-the same step from the same closing with this run's block figures.
+after LOCK rises, and the last 2 µs are judged. The step deck, beside it,
+closes at the band's lock voltage and steps the reference 2 ns at 3.5 µs,
+once the closing transient is over, and runs 3.5 µs after it; the model
+runs the same step from the same closing with this run's block figures.
 
 | figure | tt |
 |---|---|
 | start band (direct oscillator runs); its f at VL, VM, VH | 15; 740.7, 772.4, 806.1 MHz |
 | lock deck: closing (logic), LOCK rise, end (µs from the deck's start) | 1.846, 4.606, 6.806 |
-| LOCK after closing: transistor loop, the model's prediction | 2.76 µs, 3.16 µs (lock_vs_model_us -0.40) |
+| LOCK after closing: transistor loop, the model's prediction | 2.76 µs, 3.24 µs (lock_vs_model_us -0.48) |
 | output frequency, largest phase error over the judged 2 µs | 774.9935 MHz, 0.048 ns |
 | static phase error; spur; power | 40.77 ps; -55.44 dBc; 7.255 mW |
-| step deck: static phase error before the step (transistor, model) | -6.8 ps, -96.7 ps |
-| step: peak (transistor, model) | 2.116 ns, 2.008 ns (5.12 %) |
-| step: overshoot (transistor, model) | 0.246 ns, 0.441 ns (79.14 %) |
-| step: settling within 100 ps | transistor not settled by the deck's end (5.18 µs); model not settled either |
-| cost: lock deck, step deck (s of wall a simulated ns, loaded machine) | 0.864, 0.582 |
-| cost: band pick, model's inputs, whole bench (s of wall) | 169, 1619, 6049 |
+| step deck: static phase error before the step (transistor, model) | -115.7 ps, -6.0 ps |
+| step: peak (transistor, model) | 2.137 ns, 1.992 ns (6.81 %) |
+| step: overshoot (transistor, model) | 0.3557 ns, 0.3555 ns (0.06 %) |
+| step: settling within 100 ps of its own static phase error (transistor, model) | 1.347 µs, 1.427 µs (5.94 %); the model predicted 1.282 µs from its own settled closing |
+| cost: lock deck, step deck (s of wall a simulated ns, loaded machine) | 0.791, 0.488 |
+| cost: band pick, model's inputs, whole bench (s of wall) | 188, 775, 5571 |
 
 The lock transient, from closing at VM through LOCK and the judged part, is
-`docs/plots/lock_tt.png` (review L5); the step, model over transistor, is
-`docs/plots/step_tt.png`. The step comes before the closing transient has
-settled (both traces drift before it), which is why the overshoot and the
-settling are compared against different references
-(docs/failures/loop-step-before-settled.md).
+`docs/plots/lock_tt.png` (review L5); the step plot `docs/plots/step_tt.png`
+is from the run of 170d39f, whose step came 2.45 µs after closing, before
+the closing transient had settled (docs/failures/loop-step-before-settled.md);
+it is not remade from this run yet. The step deck's static phase error
+before the step (-115.7 ps) and the lock deck's (40.77 ps) differ by more
+than the model's two (-6.0 and 10.8 ps): both transistor figures carry
+ngspice's error on the filtered iDAC gate line at the default tolerance
+(docs/failures/ring-drift-after-close.md).
 
 ## The loop model (bench model, CI)
 

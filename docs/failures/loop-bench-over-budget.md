@@ -59,12 +59,40 @@ points, but in the closed step deck Vctr ran away by 190 mV within 1.5 us of
 the step: not taken either. So the cost a simulated ns stays; what moves is
 how much is simulated and what waits for what.
 
-**Second fix (this commit).** The step deck no longer waits for the model's
-inputs (27 minutes in the CI run of 170d39f, twelve direct oscillator points
-of 1.6 us each in one run): it starts with the lock deck right after the
-band pick, at a fixed length (the step at 3.5 us, once the closing
-transient is over, and 3.5 us after it), and its length is checked against
-1.5 x the model's predicted settling after the run (review L9). The model's
-curve of the start band is seven direct points in two runs side by side
-(about 9 minutes of CPU, 5 of wall), beside the decks. CI's figures follow
-from its run.
+**Second fix (commit 9f5cc95).** The step deck no longer waits for the
+model's inputs (27 minutes in the CI run of 170d39f, twelve direct
+oscillator points of 1.6 us each in one run): it starts with the lock deck
+right after the band pick, at a fixed length (the step at 3.5 us, once the
+closing transient is over, and 3.5 us after it), and its length is checked
+against 1.5 x the model's predicted settling after the run (review L9). The
+model's curve of the start band is seven direct points in two runs side by
+side, beside the decks (550 s of wall at ff with the decks running, design
+run of 2026-12-21). The bench still runs at tt only in CI: see below.
+
+**Why three corners still do not fit (design runs of 2026-12-21).** The
+lock deck costs twice the step deck a simulated ns: at ss, in one run of the
+bench's decks side by side (`/tmp` scratch harness calling bench/loop.py's
+run() under a corner header written as signoff's; band 22), the lock deck
+took 5756 s of wall for 6.69 us (0.86 s a ns) and the step deck 2542 s for
+6.0 us (0.42 s a ns). The lock deck holds 60 time points a ns once closed
+against the step deck's 39 (the cap of 50 steps a cycle is 38.75 a ns), and
+its log has "Too many iterations without convergence": with the logic in
+it, the deck's time step is cut after closing (the cause below). It is not
+d_cosim's own cost: over the parked first 0.4 us at tt, the deck took
+0.353 s of CPU a ns with the logic, 0.338 with the d_cosim instance left out
+and 0.334 with its input bridges left out too.
+The time step is cut by the truncation-error tolerance: with XSPICE code
+models in a deck ngspice lowers trtol, unless the variable xtrtol says
+otherwise. The lock deck at tt to 2.6 us (closed from 1.85 us; scratch
+copies of its deck, both on the machine loaded by a whole CI run): 59.70
+time points a ns after 2 us and 0.712 s of CPU a ns over the deck with the
+default, 39.82 and 0.452 with `set xtrtol=7` (the step deck's trtol, as it
+has no XSPICE model). Not taken yet: the two runs' theta during the
+acquisition differ by up to 150 ps and Vctr by up to 8 mV, and both use
+ngspice's default reltol, which the ring-drift study (docs/failures/
+ring-drift-after-close.md) shows too loose for the filtered iDAC line. At
+0.86 s a ns, 7 us a corner is about 100 minutes, and three corners beside
+the other benches exceed CI's 120 minutes. Next: a reference run of the lock
+deck at a tight tolerance (reltol 1e-5) over its closed part, against which
+xtrtol 7 and the tolerance the line needs are chosen; then the bench at
+every corner.

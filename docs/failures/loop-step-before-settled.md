@@ -26,3 +26,21 @@ later), and run the deck until the transistor loop has settled (review L2),
 then compare again; and check the model's closing from the same lock
 voltage (its trace starts 0.45 ns away from the transistor loop's). This is
 the first of the row's recorded attempts.
+
+**Second attempt (commit 9f5cc95).** The step deck steps at 3.5 us (the
+closing transient in design runs of 2026-12-21 was within 20 ps of its end
+by 1.5 us at ff and 1.0 us at ss) and runs 3.5 us after it; the model's own
+predicted settling now comes from its step 8 us after a closing at its
+lock voltage, so its static phase error is read once settled (at ss the
+former prediction, stepped 2.45 us after closing, did not settle within
+12 us; the new one gives 1.802 us, design run of the bench's model inputs at
+ss, 2026-12-21). Design run at ff with this bench (band 9): the transistor
+loop's static phase error before the step 13 ps, overshoot 0.39 ns, settled
+within 100 ps about 1.0 us after the step (the model predicted 0.88 us).
+Whole run of 9f5cc95 at tt (README.md): peak 2.137 ns against the model's
+1.992 (6.81 %), overshoot 0.3557 ns against 0.3555 (0.06 %), settling
+1.347 us against 1.427 (5.94 %), the transistor settled with 2.153 us of the
+deck left: the three comparisons met at tt. The static phase errors before
+the step still differ (transistor -115.7 ps, model -6.0 ps), which
+docs/failures/ring-drift-after-close.md traces to the solver's error on the
+filtered iDAC line. ss and ff are not run in CI (the lock deck's cost).

@@ -1,0 +1,127 @@
+# ring: the free-running frequency drifts after the loop closes
+
+**Seen.** The loop bench's step deck at ss (1.71 V, 85 C), band 22, N = 31,
+closed at 45 ns: Vctr kept falling 4.7-4.9 mV/us from 1 to 6 us (the ring's
+frequency rising about 0.06 %/us) and the static phase error sat at -167 ps
+(limit 150 ps; the model: -12 ps). Scratch decks of the VCO alone
+(zarin_bias + zarin_vco, Vctr held at 0.74 V, band 22, park falling at 50 ns,
+20 ps steps, trap; frequency from the D2S output's rising edges in 0.25 us
+windows, drift rate from a line fit over +-0.5 us; times below are after park
+falls). Run folder build/drift (not committed): `python3 build/drift/mk.py
+CORNER VARIANT [VCTR TSTOP]` runs a deck, `python3 build/drift/an.py RUN`
+prints the table and the rates.
+
+At ngspice's default reltol (1e-3, as the loop bench runs), ss:
+
+| deck (`mk.py ss ...`) | 1 us | 3 us | 6 us | v(idac) at 1 / 3 / 6 us |
+|---|---|---|---|---|
+| `base`: line filtered | +0.390 %/us | +0.382 | +0.162 | -0.547 / -0.537 / -0.229 mV/us |
+| `hold`: ring's line on a source at the park-low DC value 0.78163 V | -0.0001 | -0.0001 | -0.0001 | held |
+| `nolegs`: line filtered, ring without band 22's off legs (bits 0, 3) | +0.040 | +0.037 | +0.032 | -0.057 / -0.052 / -0.045 mV/us |
+
+- `base`: 777.71 MHz at 1 us, 788.55 at 6 us, still rising at 8 us
+  (790.78 MHz); the line falls below its DC value (0.78163 V) by 1.2 us and
+  keeps falling (0.77943 V at 7.9 us, 2 mV below dg), so something draws
+  about 11-14 nA from it (Cf dV/dt plus the ring's gate capacitance).
+  Sensitivity from the same run, f against v(idac) over 30 windows
+  (`python3 build/drift/sens.py build/drift/an_ss_base.txt`): -0.709 %/mV.
+- `hold`: 778.32 MHz in the first window, 778.558 MHz from 0.375 us on, flat
+  to 8 us within 1 kHz. The off legs' floating sources (s1_0, s3_0, s1_3,
+  s3_3) go from 1.309 V (first window) to 1.3201 V (1.320 by 0.4 us) and
+  stay: suspect 2 settles within 0.5 us at ss, 85 C and moves nothing after.
+  At tt (reltol 1e-4 run below) the same nodes go from 1.327 V to 1.386 V
+  within about 1 us and f dips 952.29 to 952.05 MHz meanwhile; after that
+  f follows the line.
+- `nolegs` also runs at 818.3 MHz against 778.6 MHz with the off legs: the
+  off legs' loading of the tails is about 5 % of f at ss (a side finding).
+- Average current into the ring's gate line, line held at 0.7816275 V,
+  0.3-1.05 us (build/drift/run/probe, `ngspice -b hold_20p.sp`,
+  `hold_r1e-4.sp`, `hold_r1e-5.sp`): -9.28 nA at reltol 1e-3, -0.40 nA at
+  1e-4, +0.55 nA at 1e-5. The ring draws no DC from the line (its operating
+  point with park low, `ngspice -b op.sp` there, leaves v(idac) at
+  0.781628 V, the no-ring value): the 9 nA is solver error.
+
+The bias line alone (no ring; `ngspice -b op_CORNER_VARIANT.sp` in
+build/drift/bias), line move from park high to park low at DC:
+
+| corner | dg step (boost off) | leak across Rf (XMoi) | idac total |
+|---|---|---|---|
+| ss | +0.189 mV | +0.233 mV (0.29 nA) | +0.422 mV |
+| tt | +0.182 mV | +0.035 mV | +0.217 mV |
+| ff | +0.310 mV | +0.002 mV | +0.312 mV |
+
+(without XMoi the leak across Rf is 0.002 mV at ss; without the bypass gate
+it is unchanged, 0.232 mV).
+
+The same VCO deck at tighter solver tolerance (`mk.py CORNER base_r1e-4
+[0.74 TSTOP]`; reltol 1e-4, line filtered):
+
+| corner | f at 1 us | drift 1 / 3 / 6 us | v(idac) 1 / 3 / 6 us | df/dv(idac) |
+|---|---|---|---|---|
+| ss | 776.37 MHz | +0.154 / +0.151 / +0.103 %/us | -0.214 / -0.213 / -0.145 mV/us | -0.712 %/mV |
+| tt | 951.99 MHz | +0.063 / +0.076 / +0.070 %/us | -0.079 / -0.095 / -0.088 mV/us | -0.784 %/mV |
+
+(ss to 8.05 us, tt to 6.55 us; df/dv from `sens.py` on each table.) The
+drift falls 2.5x from reltol 1e-3 to 1e-4 at ss and the line is still
+pulled down (about 5.5 nA at ss): it tracks the tolerance, not the
+circuit. At reltol 1e-5 (`mk.py ss base_r1e-5 0.74 1.6e-6`, 1.6 us only:
+about 8 minutes of CPU a simulated us) the drift at 1 us is +0.026 %/us
+(775.92 MHz, v(idac) -0.036 mV/us), against +0.154 at 1e-4 and +0.390 at
+1e-3 in the same deck; 3 and 6 us were not run at 1e-5, nor tt or ff.
+
+The bias line alone after park (no ring, reltol 1e-5, `ngspice -b
+tr_CORNER_VARIANT.sp` in build/drift/bias), v(idac) at 0.05 / 1 / 3 / 6 / 8
+us: ss 781.241 / .257 / .289 / .331 / .357 mV, tt 780.774 / .785 / .804 /
+.830 / .844, ff 768.437 / .458 / .498 / .547 / .574: the line rises about
++0.016 (ss), +0.010 (tt), +0.020 (ff) mV/us at 1 us, i.e. f falls about
+0.011 %/us at ss and 0.008 %/us at tt at the sensitivities above.
+
+**Cause.** Two, of different size and sign.
+1. The drift the loop deck showed is solver error, not the circuit. At the
+   default reltol the time-step and Newton control admit a systematic error
+   in the line's current: the gate line carries mA of capacitive current
+   each cycle (a hand estimate: the mirrors' gate-drain overlap to the
+   swinging tails) and
+   nets about zero, and 1e-3 of that is nA. About 90 % of it sits in band
+   22's off legs (`nolegs` against `base` above), whose mirrors (floating source, drain on the tail) swap
+   drain and source every cycle. With 800 kohm and 20 pF behind it, 9 nA
+   moves the line 7 mV over 16 us: +0.39 %/us of f in this deck,
+   +0.06 %/us in the loop deck (its own steps, its own error). The same
+   trap as docs/failures/blocks-qlock-reltol.md. Suspect 2 (off legs'
+   settling) is real but done within 0.5 us at ss.
+2. A real but smaller drift, the other way (f falls): when park falls the
+   line relaxes with tau about 16-20 us to a DC value 0.42 mV higher at ss
+   (0.22 tt, 0.31 ff): the boost diode leaving shifts dg (+0.19 mV) and the
+   en pull-up XMoi (off, w/l 0.84/0.15, 85 C) leaks 0.29 nA through Rf
+   (+0.23 mV). At -0.709 %/mV that is -0.30 % of f at ss spread over the
+   line's time constant: -0.011 %/us at 1 us, -0.009 at 6 us (ss, from
+   the bias-alone slope), -0.008 %/us at tt. The ring's own drift at ss
+   after 0.5 us thus lies between this -0.011 and the +0.026 %/us left at
+   reltol 1e-5. This is the whole of
+   suspect 1; the ring's off legs (suspect 2) explain nothing after 0.5 us.
+
+**Fix.**
+1. Benches that run the loop or the VCO for microseconds with the filtered
+   line (bench/loop.py's decks, any hop or jitter deck with park low) need
+   a tighter tolerance: 1e-4 still leaves 40 % of the error here, 1e-5
+   leaves 7 % (+0.026 %/us, about a tenth of what the loop deck showed), so
+   1e-5, at about 5x the CPU of the default in this deck; the step deck's
+   -167 ps must be measured again so. Whether 1e-6 removes the rest was
+   not run.
+2. At the cause of the real part, keeping review L7's filter (800 kohm,
+   20 pF to vdd, pole 10 kHz, bypassed during start-up and park) and the
+   bias start: XMoi long and narrow (w/l 0.42/2), tried in a copy
+   (build/drift/fix/fixmoi/zarin_bias.spice): leak across Rf 0.0028 mV at
+   ss (0.233 before), 0.0011 tt, 0.0011 ff (`ngspice -b op_*_fixmoi.sp`);
+   bias alone, ss, v(idac) 781.239 / .245 / .258 / .276 / .286 mV at 0.05 /
+   1 / 3 / 6 / 8 us (+0.006 mV/us, f -0.004 %/us; `tr_ss_fixmoi.sp`); tt
+   about +0.008 mV/us (0.010 before); ff unchanged (its leak was already 0.002 mV). In the VCO
+   deck at reltol 1e-4 (`mk.py ss fixmoi_r1e-4 0.74 4.05e-6`, 4 us) the
+   drift reads +0.156 / +0.158 %/us at 1 / 3 us against +0.154 / +0.151
+   unfixed: the change is the expected +0.005 %/us, under the solver's
+   error. XMoi still pulls idac to vdd when en falls (with park high the
+   bypass and XMod help), only slower; its en-low role needs a check by
+   the bias bench. The remaining step, dg +0.19 mV when the boost diode
+   leaves, goes if the boost is released some 0.2-0.5 us before the bypass
+   (the line then settles through the bypass, tau about 0.1 us); that needs a
+   second signal from the logic or a delay in the bias: not tried.
