@@ -98,10 +98,10 @@ runs the same step from the same closing with this run's block figures.
 | cost: band pick, model's inputs, whole bench (s of wall) | 188, 775, 5571 |
 
 The lock transient, from closing at VM through LOCK and the judged part, is
-`docs/plots/lock_tt.png` (review L5); the step plot `docs/plots/step_tt.png`
-is from the run of 170d39f, whose step came 2.45 µs after closing, before
-the closing transient had settled (docs/failures/loop-step-before-settled.md);
-it is not remade from this run yet. The step deck's static phase error
+`docs/plots/lock_tt.png` (review L5; from the run of 170d39f, whose lock deck
+at tt gave the same figures); the step, model over transistor, is
+`docs/plots/step_tt.png`, made from this run's step deck (step.csv and
+command.log of the loop bench at tt). The step deck's static phase error
 before the step (-115.7 ps) and the lock deck's (40.77 ps) differ by more
 than the model's two (-6.0 and 10.8 ps): both transistor figures carry
 ngspice's error on the filtered iDAC gate line at the default tolerance
@@ -247,7 +247,8 @@ Each made by its generator beside it, from the run named:
   judged part, the lock deck at tt in CI (lock.csv and command.log); `make
   loop` makes it anew from its own run.
 - `step_tt.png` (`plot_step.py`): the model's step response over the
-  transistor loop's at tt, the step deck in CI (step.csv, command.log).
+  transistor loop's at tt, the step deck in the run of 9f5cc95 (step.csv,
+  command.log).
 - `phase_noise_ss.png` (`plot_phase_noise.py`): phase noise by source at
   ss, from the model bench's jitter run at ss in CI (jitter_spectra.csv).
 - `cold_start_tt.png` (`plot_cold_start.py`): a cold start of the model with
