@@ -103,9 +103,10 @@ at tt gave the same figures); the step, model over transistor, is
 `docs/plots/step_tt.png`, made from this run's step deck (step.csv and
 command.log of the loop bench at tt). The step deck's static phase error
 before the step (-115.7 ps) and the lock deck's (40.77 ps) differ by more
-than the model's two (-6.0 and 10.8 ps): both transistor figures carry
-ngspice's error on the filtered iDAC gate line at the default tolerance
-(docs/failures/ring-drift-after-close.md).
+than the model's two (-6.0 and 10.8 ps); both transistor figures are read at
+ngspice's default tolerance, which a study of the VCO alone shows too loose
+for the filtered iDAC gate line (docs/failures/ring-drift-after-close.md);
+the loop decks were not rerun at a tighter one.
 
 ## The loop model (bench model, CI)
 

@@ -52,7 +52,7 @@ each such item stands in `signoff/pending`.
 | L6 the band plan binds at the other temperature ends | floor 26 fingers, LSB 9 fingers, V-to-I tails 3× (docs/failures/ring-band-step.md) | osc.f_max_mhz, osc.f_min_mhz at -40 and 85 °C at every corner (CI) | f_31(VH) at ss, -40 °C 909.1 MHz (≥ 850); f_0(VL) at ff, 85 °C 350.6 MHz (≤ 365); every corner and temperature within both (CI, osc) |
 | L7 the band iDAC's reference line sets the ring's noise | the iDAC reference diode moved into zarin_bias with an RC filter (800 kΩ res_high_po, 20 pF MIM to VDD) on the mirror-gate line, bypassed while park is high | `sim bias` at each corner: idac_pole_khz; model.jitter_idac_line_ps (CI, ss); osc.push_mhz_per_v (CI) | pole 9.1, 7.2, 12.1 kHz at tt, ss, ff (≤ 50 kHz); the jitter names the iDAC line as its own source: 3.57, 4.74, 2.46 ps at tt, ss, ff (CI, model); supply pushing at the band holding 775 MHz 559.2, 553.8, 537.5 MHz/V (CI, osc at the corners' own temperatures) |
 | L8 Magic's extraction multiplies the deck's cost | — | the extracted deck's CPU a simulated ns, recorded before the benches switch | comes with the ring's layout (a later issue); not built yet |
-| L9 the model could not reproduce the static offset | the model takes the measured pump charge a cycle at lock (q_lock) and the detector's skew; settling judged from the loop's own static phase error | loop.model_static_phase_ps beside loop.step_static_phase_ps at each corner (CI) | model bench: the model's static phase error from the measured charge 10.79, 11.39, 27.35 ps at tt, ss, ff (CI); loop bench at tt: model -6.0 ps beside the transistor step deck's -115.7 ps and the lock deck's 40.77 ps (CI run of 9f5cc95): the transistor figures differ from each other and from the model by more than the pump's charge explains; a study of the VCO alone traces the difference to ngspice's error on the filtered iDAC gate line at the default tolerance (docs/failures/ring-drift-after-close.md); ss and ff not run in CI |
+| L9 the model could not reproduce the static offset | the model takes the measured pump charge a cycle at lock (q_lock) and the detector's skew; settling judged from the loop's own static phase error | loop.model_static_phase_ps beside loop.step_static_phase_ps at each corner (CI) | model bench: the model's static phase error from the measured charge 10.79, 11.39, 27.35 ps at tt, ss, ff (CI); loop bench at tt: model -6.0 ps beside the transistor step deck's -115.7 ps and the lock deck's 40.77 ps (CI run of 9f5cc95): the transistor figures differ from each other and from the model by more than the pump's charge explains; a study of the VCO alone shows the default tolerance too loose for the filtered iDAC gate line, the likely cause (docs/failures/ring-drift-after-close.md; the loop decks not rerun at a tighter one); ss and ff not run in CI |
 | L10 the loop bench would close from the model's table | the start band and the step deck's lock voltage from direct oscillator runs at the corner; the model bench checks its table against direct runs (a quarter LSB, 5 % in gain) | model.table_err_lsb, table_gain_err_pct, table_ok (CI); loop.lock_vs_model_us | table check passed at every corner: 0.044, 0.098, 0.005 LSB and 0.63, 1.50, 0.71 % in gain (CI, table_ok = 1); the loop bench's start band and lock voltage come from its direct runs (band 15 at tt); LOCK came 0.48 µs before the model's prediction of 3.24 µs (lock_vs_model_us, CI run of 9f5cc95 at tt; 0.40 in the run of 170d39f with the model's twelve-point curve, now seven points) |
 | L11 a fault planted in the drawn ring's schematic reaches no bench | — | the band-bit swap planted on `zarin_vco`'s ring instance | comes with the faults (a later issue); not built yet |
 | L12 the README's main command fails on a fresh machine | `make loop` fails only when the bench's simulation fails (its command exits non-zero or no lock.csv comes out) and draws its plot when rows are unmet | `make check-main`, run by `make test` in CI beside signoff: `make loop` on a short design run with rows unmet must exit 0, and on a bench whose lock deck cannot be built must exit non-zero | passed in the CI run of 170d39f (check_main.log: the short run exited 0 with rows unmet and drew its plot; the broken one exited non-zero) |

@@ -41,6 +41,7 @@ Whole run of 9f5cc95 at tt (README.md): peak 2.137 ns against the model's
 1.992 (6.81 %), overshoot 0.3557 ns against 0.3555 (0.06 %), settling
 1.347 us against 1.427 (5.94 %), the transistor settled with 2.153 us of the
 deck left: the three comparisons met at tt. The static phase errors before
-the step still differ (transistor -115.7 ps, model -6.0 ps), which
-docs/failures/ring-drift-after-close.md traces to the solver's error on the
-filtered iDAC line. ss and ff are not run in CI (the lock deck's cost).
+the step still differ (transistor -115.7 ps, model -6.0 ps); the likely
+cause is the solver's error on the filtered iDAC line at the default
+tolerance (docs/failures/ring-drift-after-close.md, a study of the VCO
+alone; the loop decks were not rerun at a tighter one). ss and ff are not run in CI (the lock deck's cost).
