@@ -58,7 +58,8 @@ XSPICE models (`docs/failures/loop-bench-over-budget.md`). Design runs of
 the same decks at ss (2026-12-21, not judged by signoff) gave locked 1,
 lock_flag 1, count_errors 0, spur -42.60 dBc and a static phase error of
 457.97 ps, a figure that ngspice's error on the filtered iDAC gate line at
-the default tolerance dominates (`docs/failures/ring-drift-after-close.md`).
+the default tolerance likely dominates (a study of the VCO alone,
+`docs/failures/ring-drift-after-close.md`; the loop decks not rerun).
 Bold: unmet, listed in `signoff/pending` with the reason.
 
 ## Two commands for a fresh machine

@@ -63,8 +63,8 @@ spur -42.60 dBc, power 7.117 mW, static phase error 457.97 ps (the same as
 the lock deck at ss in the CI run of 170d39f). That static phase error rides
 on Vctr falling 11 mV/us, which a study of the VCO alone traces mostly to
 ngspice's error on the filtered iDAC gate line at the default tolerance
-(docs/failures/ring-drift-after-close.md): it is not yet a figure of the
-circuit. At ff the step deck of a design run settled (13 ps before the step,
+(docs/failures/ring-drift-after-close.md; the loop decks were not rerun at
+a tighter one): it is not yet a figure of the circuit. At ff the step deck of a design run settled (13 ps before the step,
 about 1.0 µs to settle); its lock deck had not ended after 185 minutes of
 CPU. The osc rows at ss, 27 °C in the run of 170d39f came from its band
 points after a stop on the supply-pushing point (docs/failures/
