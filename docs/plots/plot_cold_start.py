@@ -80,7 +80,6 @@ def main():
     cp_en, park = rec["cp_en"][keep], rec["park"][keep]
     closed = np.nonzero((cp_en > 0.5) & (park < 0.5))[0]
     t_close = t[closed[0]] if len(closed) else None
-    open_part = slice(0, closed[0]) if len(closed) else slice(None)
     steps = [i for i in range(1, len(band)) if band[i] != band[i - 1]]
     search = [i for i in steps if t_close is None or t[i] <= t_close]
     locked = np.isfinite(t_lock)
