@@ -689,9 +689,17 @@ def run(corner, args):
         print(f"step_deck_s_per_ns = {timing['step'] / (w['time'][-1] * 1e9):.4f}")
         r, theta, static, fig, step_locked = judge_step(corner, w, t_step, phase_step)
         if params is not None:
+            # Review L9: the deck holds at least 1.5 x the model's predicted
+            # settling after the step, or the comparison of settling is not made.
+            held = w["time"][-1] - t_step
+            long_enough = predicted is None or held >= 1.5 * predicted["settle_s"]
+            if not long_enough:
+                print(f"# the step deck held {held * 1e6:.3f} us after the step, less than 1.5 x the model's "
+                      f"predicted settling ({predicted['settle_s'] * 1e6:.3f} us): model_settle_err_pct is not "
+                      "printed and its row fails as missing")
             try:
                 compare_model(corner, params, band, v_start, r, theta, t_step, w["time"][-1], phase_step, fig,
-                              predicted["settle_s"] if predicted else None)
+                              long_enough)
             except Exception as error:
                 model_error = f"the model's step response failed: {type(error).__name__}: {error}"
     print(f"bench_wall_s = {time.time() - began:.1f}")
@@ -701,10 +709,8 @@ def run(corner, args):
         raise BenchError(model_error)
 
 
-def compare_model(corner, params, band, v_start, r, theta, t_step, t_end, phase_step, fig, settle_pred=None):
-    """The model's step response beside the transistor loop's (review L1, L2, L9).
-    settle_pred is the model's predicted settling: the settling is compared only
-    if the deck held at least 1.5 x it after the step (review L9)."""
+def compare_model(corner, params, band, v_start, r, theta, t_step, t_end, phase_step, fig, long_enough=True):
+    """The model's step response beside the transistor loop's (review L1, L2, L9)."""
     th_m = model_step(params, band, v_start, r, t_step, t_end, phase_step)
     before = (r < t_step) & (r >= max(closing_time() + 1e-6, t_step - 1.5e-6))
     static_m = float(np.mean(th_m[before]))
@@ -726,12 +732,7 @@ def compare_model(corner, params, band, v_start, r, theta, t_step, t_end, phase_
         print(f"model_overshoot_err_pct = {pct(mfig['overshoot'], fig['overshoot']):.2f}")
     else:
         print("# the transistor loop shows no overshoot: model_overshoot_err_pct has no reference")
-    held = t_end - t_step
-    if settle_pred is not None and held < 1.5 * settle_pred:
-        print(f"# the step deck held {held * 1e6:.3f} us after the step, less than 1.5 x the model's "
-              f"predicted settling ({settle_pred * 1e6:.3f} us): model_settle_err_pct is not "
-              "printed and its row fails as missing")
-    elif fig["settle"] is not None and mfig["settle"] is not None and fig["settle"] > 0:
+    if long_enough and fig["settle"] is not None and mfig["settle"] is not None and fig["settle"] > 0:
         print(f"model_settle_err_pct = {pct(mfig['settle'], fig['settle']):.2f}")
     else:
         print("# no settling time on one side: model_settle_err_pct is not printed and its row fails as missing")
