@@ -229,6 +229,13 @@ cload clk_out 0 {C_LOAD}
 .control
 set num_threads=1
 set filetype=binary
+* With XSPICE devices in a deck ngspice lowers trtol to 1 (its log: "Reducing
+* trtol to 1 for xspice 'A' devices"): 60 time points a ns closed against 40
+* with xtrtol 7, and 1.6 times the CPU (tt). This deck's A devices are the
+* bridges and d_cosim, event-driven, with no state integrated in time; xtrtol puts the
+* analog truncation control back at ngspice's default of 7, which the step deck
+* and every other deck of the project run at (docs/failures/loop-bench-over-budget.md).
+set xtrtol=7
 * The deck ends once LOCK has been high for the judged 2 us and 0.2 us more
 * (the wrapper's done bit), or at the end of the transient.
 stop when v(done) > {v / 2}
@@ -386,6 +393,14 @@ write step.raw v(ref) v(fb) v(vctr) v(vc)
 """
 
 
+def locked_part(t_step, t_close):
+    """The locked part before the step whose mean theta is the loop's own static
+    phase error: from 1 us after closing, the last 1.5 us before the step. The
+    same span for the step deck, the model at its edges, and the model's own
+    predicted settling."""
+    return max(t_close + 1e-6, t_step - 1.5e-6), t_step
+
+
 def step_figures(r, theta, t_step, t_end, static):
     """Peak, overshoot and settling of theta after the step (specification,
     Figures, loop; review L1, L2, L9). `static` is the loop's own static phase
@@ -412,14 +427,13 @@ def judge_step(corner, w, t_step, phase_step):
     t = w["time"]
     ref = crossings(t, w["v(ref)"], v / 2)
     fb = crossings(t, w["v(fb)"], v / 2)
-    # The locked part before the step: from 1 us after closing to the step.
-    before = (max(closing_time() + 1e-6, t_step - 1.5e-6), t_step - 1e-12)
-    rb, thb = pair_edges(ref, fb, *before)
+    lo, hi = locked_part(t_step, closing_time())
+    rb, thb = pair_edges(ref, fb, lo, hi - 1e-12)
     static = float(np.mean(thb))
     step_locked = int(np.all(np.abs(thb) <= 1e-9))
     print(f"step_locked_before = {step_locked}")
     print(f"step_static_phase_ps = {static * 1e12:.3f}")
-    r, theta = pair_edges(ref, fb, before[0], t[-1])
+    r, theta = pair_edges(ref, fb, lo, t[-1])
     fig = step_figures(r, theta, t_step, t[-1], static)
     print(f"step_peak_ns = {fig['peak'] * 1e9:.4f}")
     print(f"step_overshoot_ns = {fig['overshoot'] * 1e9:.4f}")
@@ -510,8 +524,9 @@ LOCK_CYCLES = 64
 
 
 def model_step(params, band, v_start, r, t_step, t_end, phase_step):
-    """theta_k of the model closed at the same band and Vctr, the same closing
-    and the same 2 ns step, at the transistor deck's REF edges r."""
+    """theta_k of the model closed at v_start in the same band, at the same
+    closing instant and with the same 2 ns step, at the transistor deck's REF
+    edges r."""
     from model import loop as model_loop
     rec = model_loop.step_response(params, N_LOOP, band, v_start, step_s=phase_step,
                                    t_step=t_step - MODEL_OFFSET, t_after=t_end - t_step)
@@ -541,7 +556,8 @@ def model_predictions(params, band):
     rec = model_loop.step_response(params, N_LOOP, band, lock_voltage_model(params, band),
                                    step_s=2e-9, t_step=MODEL_PRED_STEP, t_after=MODEL_PRED_AFTER)
     t_ref, th = np.asarray(rec["t_ref"]), np.asarray(rec["theta"])
-    static = float(np.mean(th[(t_ref < MODEL_PRED_STEP) & (t_ref >= MODEL_PRED_STEP - 1.5e-6)]))
+    lo, hi = locked_part(MODEL_PRED_STEP, 0.0)
+    static = float(np.mean(th[(t_ref >= lo) & (t_ref < hi)]))
     fig = step_figures(t_ref, th, MODEL_PRED_STEP, t_ref[-1], static)
     if fig["settle"] is None:
         raise BenchError(f"the model does not settle within {MODEL_PRED_AFTER * 1e6:g} us of the step "
@@ -562,9 +578,9 @@ def model_predictions(params, band):
 
 
 def lock_voltage_model(params, band):
-    """Vctr at which the model's table puts the band at 775 MHz (only for the
-    model's own predicted settling; the decks close at the transistor ring's);
-    VM if the band does not reach it."""
+    """Vctr at which the model's table puts the band at 775 MHz, where the model
+    closes for its predicted settling and for the step beside the step deck
+    (the decks close at the transistor ring's); VM if the band does not reach it."""
     from model.osc import Osc
     v = Osc(params).lock_voltage(band, F_REF * N_LOOP, params.temp_nominal)
     return params.vm if v is None else v
@@ -579,10 +595,8 @@ def run(corner, args):
     if args.corners and corner.name not in args.corners.split(","):
         # An explicit failure, never a skip: the rows of this bench fail at
         # this corner and stand in signoff/pending with the reason.
-        raise BenchError(f"the loop bench runs at {args.corners} only (its --corners): at {corner.name} its decks "
-                         "are not run, since the lock deck with the logic costs about 100 minutes of wall a corner "
-                         "(0.86 s a simulated ns, twice the step deck's) and three corners do not fit CI's limit "
-                         "(docs/failures/loop-bench-over-budget.md)")
+        raise BenchError(f"the loop bench was told to run at {args.corners} only (its --corners, for design "
+                         f"runs): at {corner.name} its decks are not run")
     began = time.time()
     if args.band is None:
         band, f_vm = pick_band(corner, target)
@@ -638,6 +652,12 @@ def run(corner, args):
         reason = "left out (--model none: a design run)"
     elif reason is None:
         t0 = time.time()
+        # The model's inputs (ngspice runs started from this thread) yield to
+        # the decks, the bench's longest runs: on Linux the nice value is a
+        # thread's own, and the threads and processes started from here on
+        # inherit it; the decks' two threads were started above at the
+        # bench's own priority. Only the scheduling changes, no figure.
+        os.nice(5)
         try:
             params = model_params(corner, band)
         except Exception as error:       # the decks still run; the bench fails at its end
@@ -689,17 +709,9 @@ def run(corner, args):
         print(f"step_deck_s_per_ns = {timing['step'] / (w['time'][-1] * 1e9):.4f}")
         r, theta, static, fig, step_locked = judge_step(corner, w, t_step, phase_step)
         if params is not None:
-            # Review L9: the deck holds at least 1.5 x the model's predicted
-            # settling after the step, or the comparison of settling is not made.
-            held = w["time"][-1] - t_step
-            long_enough = predicted is None or held >= 1.5 * predicted["settle_s"]
-            if not long_enough:
-                print(f"# the step deck held {held * 1e6:.3f} us after the step, less than 1.5 x the model's "
-                      f"predicted settling ({predicted['settle_s'] * 1e6:.3f} us): model_settle_err_pct is not "
-                      "printed and its row fails as missing")
             try:
                 compare_model(corner, params, band, v_start, r, theta, t_step, w["time"][-1], phase_step, fig,
-                              long_enough)
+                              predicted["settle_s"] if predicted else None)
             except Exception as error:
                 model_error = f"the model's step response failed: {type(error).__name__}: {error}"
     print(f"bench_wall_s = {time.time() - began:.1f}")
@@ -709,11 +721,23 @@ def run(corner, args):
         raise BenchError(model_error)
 
 
-def compare_model(corner, params, band, v_start, r, theta, t_step, t_end, phase_step, fig, long_enough=True):
-    """The model's step response beside the transistor loop's (review L1, L2, L9)."""
-    th_m = model_step(params, band, v_start, r, t_step, t_end, phase_step)
-    before = (r < t_step) & (r >= max(closing_time() + 1e-6, t_step - 1.5e-6))
-    static_m = float(np.mean(th_m[before]))
+def compare_model(corner, params, band, v_start, r, theta, t_step, t_end, phase_step, fig, settle_pred=None):
+    """The model's step response beside the transistor loop's (review L1, L2, L9).
+    settle_pred is the model's predicted settling: the settling is compared only
+    if the deck held at least 1.5 x it after the step (review L9).
+
+    The step is one "in the locked loop" (specification, Figures, loop), so
+    each loop closes at its own lock voltage: the deck at v_start, where the
+    direct oscillator runs put the band at 775 MHz, the model where its table
+    does. Closed at the deck's v_start instead, the model starts up to 43 mV
+    off its own lock (ss, design run of 2026-12-21) and is still acquiring in
+    the locked part before the step, which its static phase error is taken
+    over (docs/failures/loop-step-before-settled.md)."""
+    v_model = lock_voltage_model(params, band)
+    print(f"model_v_close = {v_model:.4f}")
+    th_m = model_step(params, band, v_model, r, t_step, t_end, phase_step)
+    lo, hi = locked_part(t_step, closing_time())
+    static_m = float(np.mean(th_m[(r >= lo) & (r < hi)]))
     print(f"model_static_phase_ps = {static_m * 1e12:.3f}")
     mfig = step_figures(r, th_m, t_step, t_end, static_m)
     print(f"model_step_peak_ns = {mfig['peak'] * 1e9:.4f}")
@@ -725,14 +749,20 @@ def compare_model(corner, params, band, v_start, r, theta, t_step, t_end, phase_
         print(f"#   {tk * 1e6:9.4f} {a * 1e9:9.4f} {b * 1e9:9.4f}")
     np.savetxt(corner.dir / "step.csv", np.column_stack([r, theta, th_m]), delimiter=",", fmt="%.6e",
                header=f"step deck, band {band}, corner {corner.name}, {phase_step * 1e9:g} ns step at "
-                      f"t_step = {t_step:.6e} s; t_ref_s, theta_transistor_s, theta_model_s")
+                      f"t_step = {t_step:.6e} s, the deck closed at {v_start:.4f} V and the model at "
+                      f"{v_model:.4f} V; t_ref_s, theta_transistor_s, theta_model_s")
     pct = lambda m, x: 100 * abs(m - x) / x
     print(f"model_peak_err_pct = {pct(mfig['peak'], fig['peak']):.2f}")
     if fig["overshoot"] > 0:
         print(f"model_overshoot_err_pct = {pct(mfig['overshoot'], fig['overshoot']):.2f}")
     else:
         print("# the transistor loop shows no overshoot: model_overshoot_err_pct has no reference")
-    if long_enough and fig["settle"] is not None and mfig["settle"] is not None and fig["settle"] > 0:
+    held = t_end - t_step
+    if settle_pred is not None and held < 1.5 * settle_pred:
+        print(f"# the step deck held {held * 1e6:.3f} us after the step, less than 1.5 x the model's "
+              f"predicted settling ({settle_pred * 1e6:.3f} us): model_settle_err_pct is not "
+              "printed and its row fails as missing")
+    elif fig["settle"] is not None and mfig["settle"] is not None and fig["settle"] > 0:
         print(f"model_settle_err_pct = {pct(mfig['settle'], fig['settle']):.2f}")
     else:
         print("# no settling time on one side: model_settle_err_pct is not printed and its row fails as missing")

@@ -96,3 +96,49 @@ the other benches exceed CI's 120 minutes. Next: a reference run of the lock
 deck at a tight tolerance (reltol 1e-5) over its closed part, against which
 xtrtol 7 and the tolerance the line needs are chosen; then the bench at
 every corner.
+
+**Third fix: xtrtol 7 in the lock deck (this change), and what it moves.**
+Design runs of the whole bench at tt, ss and ff side by side on 2026-12-21
+(scratch harness calling bench/loop.py's run() under a corner header written
+as signoff's, the V-to-I before its noise change, load 8-14 on 8 cores):
+
+| | tt, trtol 1 (CI run of 9f5cc95) | tt, xtrtol 7 | ss, trtol 1 (design run) | ss, xtrtol 7 |
+|---|---|---|---|---|
+| lock deck, wall a simulated ns | 0.79 s | 0.64 s | 0.86 s | 0.62 s |
+| LOCK after closing | 2.76 us | 2.76 us | not recorded | 2.64 us |
+| locked, lock_flag, count_errors | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 |
+| spur | -55.44 dBc | -53.13 dBc | -42.60 dBc | -50.37 dBc |
+| static phase | 40.77 ps | 73.69 ps | 457.97 ps | 195.64 ps |
+| power | 7.255 mW | 7.259 mW | 7.117 mW | 7.140 mW |
+
+LOCK's time, the lock figures and the power do not move; the spur moves by
+2-8 dB and the static phase error by 33 ps at tt and 262 ps at ss, the same
+figure the ring-drift study finds set by the solver's error on the iDAC line
+(docs/failures/ring-drift-after-close.md): neither trtol gives the circuit's
+own static phase error while the line's error is there, and trtol 1 costs
+1.5 times the time points. xtrtol 7 is taken; the static phase error stays
+unmet at ss and is named as a figure the tolerances move. The bench took 4527 s
+(tt) and 4548 s (ss) of wall, the decks 4345 and 4159 s (lock) and 4376
+and 4398 s (step, 7.0 us); the model's inputs ran at the bench's own
+priority then (1204-1263 s) and now run at nice 5 beside the decks.
+
+**Seen at ff: the lock deck never leaves its operating point.** The same
+runs at ff: the step deck ran (7.0 us), but the lock deck's log held only
+"Dynamic gmin stepping failed", "True gmin stepping failed", "source
+stepping failed", "Transient op started / finished successfully", four
+times over its first 68 minutes, and nothing after until it was stopped at
+89 minutes (the earlier ff runs that "had not ended after 185 minutes of
+CPU" were the same). The deck's own operating point alone (`.tran` to
+0.2 ns, the same deck, /tmp scratch) hangs the same way at ff; with `uic`
+on the `.tran` line it ends at once. **Cause:** at DC the logic's outputs
+are all low, so the circuit is powered off (EN low), and at ff, -40 C nodes
+held only by leakage leave Newton, gmin and source stepping without a
+solution; the transient operating point finds one, and XSPICE's event
+iteration at DC solves the analog part again after each change of the
+logic's outputs, each time by the slow path. tt and ss converge at the
+first Newton solve. **Fix (under test, not in CI yet):** start the lock deck
+from the supply with `uic` (every node at 0 V but the ring's kick), which is
+what the chip does at power-up, with EN low for 0.37 us before the
+sequencer starts; a design run at ff with it, and one at tt to 2.5 us
+against the run without it, are running beside the CI run of this change.
+Until then the bench runs at tt and ss only (`--corners tt,ss`).

@@ -45,3 +45,28 @@ the step still differ (transistor -115.7 ps, model -6.0 ps); the likely
 cause is the solver's error on the filtered iDAC line at the default
 tolerance (docs/failures/ring-drift-after-close.md, a study of the VCO
 alone; the loop decks were not rerun at a tighter one). ss and ff are not run in CI (the lock deck's cost).
+
+**Third attempt: the model closed at its own lock voltage (this change).**
+Design runs of the bench at tt, ss and ff on 2026-12-21 (scratch harness
+calling bench/loop.py's run() under a corner header written as signoff's;
+the lock deck at xtrtol 7, the V-to-I before its noise change): at ss the
+model, closed at the deck's v_start 0.7229 V, still drifted from -234 ps at
+2.0 us to -34 ps at 3.45 us, so its static phase error (-98.9 ps, the mean
+over 2.0-3.5 us) was not its lock's, its theta after the step stayed near
++100 ps of that mean, and it never settled within the band: peak 6.19 %,
+overshoot 12.95 %, no settling time (model_settling not measured). Its table
+puts band 22 at 775 MHz at 0.6802 V, 43 mV lower. Recomputed on the same
+transistor traces (the runs' step.csv) with the model's inputs measured
+again at each corner (the same netlists), closed at that voltage instead:
+
+| corner | model closed at | model static | peak err | overshoot err | settling err |
+|---|---|---|---|---|---|
+| tt | v_start 0.8834 V | -6.0 ps | 6.81 % | 0.07 % | 5.94 % |
+| tt | its own 0.8638 V | 2.6 ps | 6.87 % | 2.35 % | 0.00 % |
+| ss | v_start 0.7229 V | -98.8 ps | 6.19 % | 12.94 % | not settled |
+| ss | its own 0.6802 V | -41.4 ps | 6.80 % | 1.21 % | 2.01 % |
+
+The specification takes the step "in the locked loop", so each loop now
+closes at its own lock voltage (bench/loop.py, compare_model): the deck at
+the direct oscillator runs' v_start, the model where its table puts the band
+at 775 MHz; the CSV and the log name both voltages.

@@ -125,3 +125,38 @@ us: ss 781.241 / .257 / .289 / .331 / .357 mV, tt 780.774 / .785 / .804 /
    leaves, goes if the boost is released some 0.2-0.5 us before the bypass
    (the line then settles through the bypass, tau about 0.1 us); that needs a
    second signal from the logic or a delay in the bias: not tried.
+
+**Tried: the band switch on the drain side (a copy of the ring, 2026-12-21).**
+The off leg's floating node, which both the solver's error and the slow
+creep after a start or hop come from (docs/failures/osc-ring-off-legs.md),
+goes if each leg is its mirror with the source at vdd and the switch between
+the mirror's drain and the tail: an off leg's drain then rests at vdd, held
+by its own mirror, and nothing floats. Copy: build/drift/fix/fixleg/
+zarin_ring.spice (the same devices and sizes, reconnected); the VCO deck at
+ngspice's default reltol (`mk.py CORNER fixleg 0.74 3.05e-6`, band 22, Vctr
+0.74 V; about 4.5 minutes of CPU each):
+
+| deck | f at 1 us | drift at 1 us | off legs' internal nodes |
+|---|---|---|---|
+| ss, source-side switch (`mk.py ss base 0.74 3.05e-6`) | 777.71 MHz | +0.390 %/us | 1.309 -> 1.320 V over 0.4 us |
+| ss, drain-side switch (`mk.py ss fixleg ...`) | 640.27 MHz | -0.0083 %/us | 1.71000 V from the first window |
+| tt, drain-side switch (`mk.py tt fixleg ...`) | 766.53 MHz | -0.0089 %/us | 1.8 V |
+| tt, source-side switch (`mk.py tt base 0.74 1.05e-6`, first 0.25 us window) | 951.38 MHz | (too short) | |
+| tt, drain-side switch of half the width (`mk.py tt fixleghalf 0.74 1.05e-6`) | 842.83 MHz | (too short) | |
+
+The drift at the default tolerance falls to the circuit's own (the -0.011
+%/us of cause 2 above, within the fit), and the off legs no longer creep:
+the topology removes both the solver's error and the hop settling
+(ring_hop_settling in the pending list). But the ring runs 18-19 % slower at
+the same band and Vctr: with the switch in series on the tail side, each
+on leg adds its switch's drain and, through the on switch, the mirror's drain
+to the tail node (about 2.4x the leg diffusion the tail carried, counted by
+device widths at band 22), and the
+tail's capacitance slows the ring (half-width switches: 11 % slower). The
+band plan (f_0(VL) <= 365 MHz at ff, 85 C; f_31(VH) >= 850 MHz at ss, -40 C,
+both with a few % of margin) does not hold that without more tail current or
+a cascode-biased switch (its gate on a bias instead of 0 V, isolating the
+mirror's drain from the tail). Not taken into the ring this session: it needs
+the band plan redone at the seven corner-temperatures and the loop rerun; it
+belongs with the ring core's layout (the layout issue), where the leg's
+diffusion is drawn anyway.
