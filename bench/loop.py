@@ -225,7 +225,14 @@ xtop vdd 0 bias_en ref clk_out fb up_late dn_late lo hi b0 b1 b2 b3 b4 p0 p1 p2 
 cload clk_out 0 {C_LOAD}
 * The ring's operating point is a symmetric balance: a kick starts it.
 {"" if "vco" in corner.behavioural else ".ic v(xtop.xvco.op)=0.8 v(xtop.xvco.on)=0"}
-.tran {step:.4e} {t_stop:.6e} 0 {step:.4e}
+* The deck starts from the supply with every node at 0 V but the ring's kick
+* (uic), as the chip powers up, EN low for the first 0.37 us. Its operating
+* point with EN low does not converge at ff, -40 C: gmin and source stepping
+* fail (likely on nodes held only by leakage), and XSPICE's event iteration solves it
+* again, by the slow transient operating point, after each change of the
+* logic's outputs at DC: a design run's log showed four such solves over its
+* first 68 minutes (docs/failures/loop-bench-over-budget.md).
+.tran {step:.4e} {t_stop:.6e} 0 {step:.4e} uic
 .control
 set num_threads=1
 set filetype=binary

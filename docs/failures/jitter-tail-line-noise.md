@@ -57,7 +57,7 @@ the 3x copy into each tail multiplies whatever the output path carries; a
 current mirror's noise only falls with degeneration (the device's noise
 divided by 1 + gm Rs, 4kT/Rs added).
 
-**Fix (zarin_v2i).** XN1/XN2 nfet_01v8_lvt 32/1 on 7.5 kohm (gm Rs about 4);
+**Fix tried (zarin_v2i; taken out again, see the end).** XN1/XN2 nfet_01v8_lvt 32/1 on 7.5 kohm (gm Rs about 4);
 XM2/XM3 on 1.25/2.5 kohm; the follower XSF/XSK 3x wider (about 12 uA) to
 damp the loop. The same commands on the working tree: ss total 7.96 ps, v2i
 3.51, bias 1.35, idac_line 4.02, ring 5.23, pump 2.33, R 0.55 (band 22, fc
@@ -90,3 +90,19 @@ overshoot of the 20 mV step falls from 92-231 % to 8-67 % over the nine
 corner and temperature points, and the time to settle within 5 % from 26 ns
 or more (most points still ringing at the end of the 30 ns window) to 10-15
 ns. The V-to-I draws 1 to 8 % more (v2i_power_mw; 4 % at tt).
+
+**Taken out: the model bench's oscillator table did not settle with it.**
+The whole CI run of 0d9eeb5 (this V-to-I in it) stopped the model bench at
+tt and at ss on the oscillator table at -40 C: "table at -40 C, band 4,
+Vctr 0.615 V: not settled, the window's halves differ by 0.402 %" (tt;
+0.492 % at ss, Vctr 0.582 V), against the table's limit of 0.3 % (bench/
+osc.py, DRIFT_MAX_PCT); every model row at tt and ss went unmeasured. The
+same table points settled with the first-cut V-to-I (CI run of 9f5cc95).
+Not traced yet: each table point starts from the DC operating point and
+reads 8 periods after 3 of settling, so a slower recovery of vbp_vi from the
+ring's start-up kick through the tails' gate-drain capacitance (the
+degenerated mirror and the slower FVF loop) is the first suspect; a direct
+run of that point with both V-to-Is is the next step. The first-cut V-to-I
+is back in analog/zarin_v2i.spice, and the row jitter stays unmet (16.73 ps
+at ss, CI run of 9f5cc95); the degenerated V-to-I's sizes are the ones
+above. Recorded attempts at the row: this one.

@@ -131,14 +131,25 @@ times over its first 68 minutes, and nothing after until it was stopped at
 CPU" were the same). The deck's own operating point alone (`.tran` to
 0.2 ns, the same deck, /tmp scratch) hangs the same way at ff; with `uic`
 on the `.tran` line it ends at once. **Cause:** at DC the logic's outputs
-are all low, so the circuit is powered off (EN low), and at ff, -40 C nodes
-held only by leakage leave Newton, gmin and source stepping without a
-solution; the transient operating point finds one, and XSPICE's event
+are all low, so the circuit is powered off (EN low), and at ff, -40 C
+Newton, gmin and source stepping find no solution (likely on nodes held
+only by leakage; not traced node by node); the transient operating point
+finds one, and XSPICE's event
 iteration at DC solves the analog part again after each change of the
 logic's outputs, each time by the slow path. tt and ss converge at the
-first Newton solve. **Fix (under test, not in CI yet):** start the lock deck
-from the supply with `uic` (every node at 0 V but the ring's kick), which is
-what the chip does at power-up, with EN low for 0.37 us before the
-sequencer starts; a design run at ff with it, and one at tt to 2.5 us
-against the run without it, are running beside the CI run of this change.
-Until then the bench runs at tt and ss only (`--corners tt,ss`).
+first Newton solve. **Fix:** the lock deck starts from the supply with
+`uic` (every node at 0 V but the ring's kick), as the chip does at power-up,
+EN low for its first 0.37 us. Design runs of 2026-12-21 (scratch harness as
+above, the lock deck alone, no model; beside the whole CI run of 0d9eeb5):
+- ff (band 9, the V-to-I after its noise change): the deck ran, 6.81 us in
+  3275 s of wall (0.48 s a simulated ns); closed at 1.8461 us, LOCK at
+  4.6061 us (2.76 us after closing), locked 1, lock_flag 1, count_errors 0
+  over 54 FB periods, static phase 13.66 ps, spur -65.48 dBc, 7.112 mW.
+- tt to 2.5 us against the run without `uic` (the same netlists, the V-to-I
+  before its change): EN, the park's end and the closing at the same
+  instants (0.3661, 1.8461 us); Vctr at the park's end 0.85782 against
+  0.85773 V; theta after closing 2.575 against 2.323 ns at the first edge
+  and 1.482 against 1.333 at the second, then within 79 ps, and 61 ps from
+  the fourth edge to the fifteenth (the acquisition's own spread, as between
+  the two trtols above).
+The bench runs at every corner again.
