@@ -26,11 +26,10 @@ at start-up.
 ## Results
 
 Schematic figures and model figures (no layout extracted yet). Every figure
-below comes from the whole run of commit 9f5cc95 on 2026-12-21 (`bash
+below comes from the whole run of commit c1c2483 on 2026-12-21 (`bash
 .ci/run` on a clean clone with an empty HOME, which runs `signoff run
-signoff/zarin.toml`), bench and corner as named; the osc, model and logic
-figures are the same as in the earlier run of 170d39f. The model rows are
-the loop model fed by that run's transistor figures at that corner.
+signoff/zarin.toml`), bench and corner as named. The model rows are the loop
+model fed by that run's transistor figures at that corner.
 `docs/datasheet.md` has every row at every corner with its source, and the
 block figures; rows not met stand in `signoff/pending` with their reasons.
 
@@ -43,24 +42,21 @@ block figures; rows not met stand in `signoff/pending` with their reasons.
 | phase_margin | ≥ 50° | 61.3 | 61.5 | 61.0 | model |
 | ramp: peak phase error, slips, LOCK falls (ss, ff) | ≤ 25 ns, 0, 0 | | 11.21, 0, 0 | 0.040, 0, 0 | model with the RTL |
 | jitter (ss) | ≤ 15 ps | | **16.73, missed** | | model (ISF, .noise) |
-| locked, lock_flag, count_errors | 1, 1, 0 | 1, 1, 0 | not run in CI | not run in CI | schematic with the RTL |
-| reference spur | ≤ -35 dBc | -55.44 | not run in CI | not run in CI | schematic |
-| static phase error | ≤ 150 ps | 40.77 | not run in CI | not run in CI | schematic |
-| power at 775 MHz (tt; logic not included, 0.5 mW estimate) | ≤ 30 mW | 7.255 | | | schematic |
-| model against transistor loop after a 2 ns step: peak, overshoot, settling | ≤ 20 % each | 6.81, 0.06, 5.94 | not run in CI | not run in CI | model against schematic |
+| locked, lock_flag, count_errors | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | schematic with the RTL |
+| reference spur | ≤ -35 dBc | -53.28 | -50.43 | -67.47 | schematic |
+| static phase error | ≤ 150 ps | 72.43 | **195.05, missed** | 16.71 | schematic |
+| power at 775 MHz (tt; logic not included, 0.5 mW estimate) | ≤ 30 mW | 7.259 | | | schematic |
+| model against transistor loop after a 2 ns step: peak, overshoot, settling | ≤ 20 % each | 6.87, 2.35, 0.00 | 6.80, 1.21, 2.01 | 0.81, 10.82, 4.05 | model against schematic |
 | logic bench failures | 0 | 0 of 14 cases; the six planted faults caught | | | RTL against the model |
 | flow rows | | not built yet (a later issue) | | | |
 
-"not run in CI": the loop bench runs at tt only (`--corners tt`): its lock
-deck with the logic costs about 0.8 s of wall a simulated ns, 95 minutes a
-corner, because ngspice lowers its truncation tolerance when the deck holds
-XSPICE models (`docs/failures/loop-bench-over-budget.md`). Design runs of
-the same decks at ss (2026-12-21, not judged by signoff) gave locked 1,
-lock_flag 1, count_errors 0, spur -42.60 dBc and a static phase error of
-457.97 ps, a figure that ngspice's error on the filtered iDAC gate line at
-the default tolerance likely dominates (a study of the VCO alone,
-`docs/failures/ring-drift-after-close.md`; the loop decks not rerun).
-Bold: unmet, listed in `signoff/pending` with the reason.
+The static phase error at ss rides on Vctr falling 5.2 mV/µs over the
+judged part (line fit to the run's lock.csv), which a study of the VCO alone traces mostly to ngspice's error on the
+filtered iDAC gate line at the default tolerance, in the band legs that are
+off (`docs/failures/ring-drift-after-close.md`); the figure moves with the
+solver's tolerances (457.97 ps with XSPICE's trtol of 1 in a design run), so
+it is not yet the circuit's. Bold: unmet, listed in `signoff/pending` with
+the reason.
 
 ## Two commands for a fresh machine
 
@@ -79,19 +75,22 @@ printed, and `make check-main`, the main command's own check, beside them):
     make test
 
 CI (`.ci/run`) installs what the tests use and calls `make test`. A whole
-run of commit 9f5cc95 on 8 cores (`bash .ci/run` on a clean clone with an
-empty HOME, 2026-12-21) took 93 minutes (the test command 5596 s) and ended
-SIGNOFF OPEN; the machine also ran up to five design runs of this session
-beside it for its first 40 minutes (the loop decks at ff, a ring study, two
-lock decks), so CI alone should be somewhat shorter. The landed run of
-694c101 took 5227 s (87 minutes). The loop bench at tt sets the length: band
-pick 188 s, then its lock deck 5383 s for 6.81 us (0.79 s a simulated ns)
-beside the step deck (3415 s for 7.0 us) and the model's inputs (775 s);
-the model bench took 31-34 minutes a corner, the osc bench 16-24 minutes a
-corner and temperature, the logic bench 109 s, the six planted faults 23 s.
-This is over the 75-minute target and inside CI's 120. On 2 cores the same
-work, about 340 minutes of CPU (the run's user time 337 minutes), would take
-about three hours and not fit CI's limit (estimate from that figure).
+run of commit c1c2483 on 8 cores (`bash .ci/run` on a clean clone with an
+empty HOME, 2026-12-21, nothing else heavy on the machine) took 78 minutes
+(the test command 4681 s) and ended SIGNOFF OPEN, with the loop bench at
+every corner. The loop bench sets the length: 3999, 3719 and 4284 s of wall
+at tt, ss and ff (band pick 96-101 s, then the lock deck and the step deck
+side by side, 0.50-0.60 s of wall a simulated ns each, about 7 us, with the
+model's inputs beside them at nice 5, 2206-2285 s); the model bench took
+2091-3341 s a corner (it starts after the loop's and some osc runs), the osc
+bench 905-1660 s a corner and temperature at nice 5, the logic bench about
+75 s, the six planted faults 28 s. This is over the 75-minute target and
+inside CI's 120. The run's user time was 558 minutes of CPU, so on 2 cores
+the same work would take about 4.7 hours and not fit CI's limit (an
+estimate from that figure: the work is CPU-bound and splits into runs of one
+thread each). The run before it, of 0d9eeb5 (loop at tt and ss, a
+degenerated V-to-I since taken out), was stopped once the model bench had
+failed at tt and ss (docs/failures/jitter-tail-line-noise.md).
 
 ## Tools
 

@@ -15,28 +15,28 @@ Where each figure comes from:
   transistor loop in bench `loop`;
 - **estimate**: a hand calculation, said so where it stands.
 
-Runs: **CI** is the whole run of commit 9f5cc95 on 2026-12-21 (`bash
+Runs: **CI** is the whole run of commit c1c2483 on 2026-12-21 (`bash
 .ci/run` on a clean clone with an empty HOME; `signoff run
 signoff/zarin.toml` in it), each figure from the named bench's command.log
 at that corner; its osc, model and logic figures are the same, figure for
-figure, as those of the earlier whole run of 170d39f (2026-12-20), which
-the block tables below also name. `sim B --corner C` is a design run
-`signoff sim signoff/zarin.toml B --corner C` on the same netlists.
+figure, as those of the earlier whole runs of 9f5cc95 and 170d39f, which the
+block tables below also name. `sim B --corner C` is a design run `signoff
+sim signoff/zarin.toml B --corner C` on the same netlists.
 
 ## Every row of the specification at tt, ss and ff
 
 | row | limit | tt | ss | ff | source | run |
 |---|---|---|---|---|---|---|
-| locked (LOCK from the logic, last 2 µs) | 1 | 1 | not run in CI (the lock deck's cost; 1 in a design run) | not run | schematic | CI, loop |
+| locked (LOCK from the logic, last 2 µs) | 1 | 1 | 1 | 1 | schematic | CI, loop |
 | locked_typical | 1 | 1 | | | schematic | CI, loop |
-| lock_flag | 1 | 1 | not run in CI (1 in a design run) | not run | schematic with the RTL (d_cosim) | CI, loop |
-| exact_frequency: count_errors | 0 | 0 (54 FB periods judged) | not run in CI (0 in a design run) | not run | schematic with the RTL | CI, loop |
-| reference_spur (stretch ≤ -40 dBc) | ≤ -35 dBc | -55.44 | not run in CI (-42.60 in a design run) | not run | schematic | CI, loop |
-| static_phase_error | ≤ 150 ps | 40.77 | not run in CI (457.97 in a design run, dominated by the solver's error on the iDAC line) | not run | schematic | CI, loop |
-| power (tt), every analog block and the output buffer into 100 fF | ≤ 30 mW | 7.255 | | | schematic; the logic's power is an estimate, 0.5 mW (architecture's budget), until its routed flow exists | CI, loop |
-| model_peak_error | ≤ 20 % | 6.81 | not run | not run | model against schematic | CI, loop |
-| model_overshoot | ≤ 20 % | 0.06 | not run | not run | model against schematic | CI, loop |
-| model_settling | ≤ 20 % | 5.94 | not run | not run | model against schematic | CI, loop |
+| lock_flag | 1 | 1 | 1 | 1 | schematic with the RTL (d_cosim) | CI, loop |
+| exact_frequency: count_errors | 0 | 0 (54 FB periods judged) | 0 (54) | 0 (54) | schematic with the RTL | CI, loop |
+| reference_spur (stretch ≤ -40 dBc) | ≤ -35 dBc | -53.28 | -50.43 | -67.47 | schematic | CI, loop |
+| static_phase_error | ≤ 150 ps | 72.43 | **195.05, missed** (the solver's error on the iDAC line likely dominates) | 16.71 | schematic | CI, loop |
+| power (tt), every analog block and the output buffer into 100 fF | ≤ 30 mW | 7.259 | | | schematic; the logic's power is an estimate, 0.5 mW (architecture's budget), until its routed flow exists | CI, loop |
+| model_peak_error | ≤ 20 % | 6.87 | 6.80 | 0.81 | model against schematic | CI, loop |
+| model_overshoot | ≤ 20 % | 2.35 | 1.21 | 10.82 | model against schematic | CI, loop |
+| model_settling | ≤ 20 % | 0.00 | 2.01 | 4.05 | model against schematic | CI, loop |
 | range_low: f_0(VL) at -40 / 27 / 85 °C | ≤ 400 MHz | 192.6 / 222.0 / 247.2 | 134.2 / 161.5 / 184.4 | 294.1 / 324.2 / 350.6 | schematic | CI, osc |
 | range_high: f_31(VH) at -40 / 27 / 85 °C | ≥ 775 MHz | 1202.3 / 1239.5 / 1251.9 | 909.1 / 975.1 / 1004.1 | 1612.7 / 1630.7 / 1586.6 | schematic | CI, osc |
 | band_overlap at -40 / 27 / 85 °C | ≥ 20 % | 54.46 / 55.17 / 55.50 | 52.51 / 53.71 / 54.23 | 56.31 / 56.79 / 55.80 | schematic | CI, osc |
@@ -51,22 +51,14 @@ the block tables below also name. `sim B --corner C` is a design run
 | logic_failures | 0 | 0 of 14 cases; six planted faults caught (faults group, 6 of 6) | | | RTL against the model (plan values) | CI, logic |
 | logic_setup_slack, logic_hold_slack, logic_drc | | not built yet (the logic's OpenROAD flow, a later issue) | | | | |
 
-"not run": the loop bench runs at tt only in CI (`--corners tt` in
-signoff/zarin.toml): its lock deck with the logic costs about 0.8 s of wall
-a simulated ns (about 95 minutes a corner), since ngspice lowers its
-truncation tolerance to 1 in a deck with XSPICE models; three corners do not
-fit CI's limit (docs/failures/loop-bench-over-budget.md). The ss figures marked
-"in a design run" come from design runs of the bench's decks on 2026-12-21
-(a scratch script calling the bench's run() under a corner header written
-as signoff's), not judged by signoff: locked 1, lock_flag 1, count_errors 0,
-spur -42.60 dBc, power 7.117 mW, static phase error 457.97 ps (the same as
-the lock deck at ss in the CI run of 170d39f). That static phase error rides
-on Vctr falling 11 mV/us, which a study of the VCO alone traces mostly to
-ngspice's error on the filtered iDAC gate line at the default tolerance
-(docs/failures/ring-drift-after-close.md; the loop decks were not rerun at
-a tighter one): it is not yet a figure of the circuit. At ff the step deck of a design run settled (13 ps before the step,
-about 1.0 µs to settle); its lock deck had not ended after 185 minutes of
-CPU. The osc rows at ss, 27 °C in the run of 170d39f came from its band
+The static phase error at ss (195.05 ps) rides on Vctr falling 5.2 mV/µs
+over the judged part (3.5 at tt, 0.3 at ff; line fits to lock.csv of the
+same run), which a study of the VCO alone traces mostly to ngspice's error
+on the filtered iDAC gate line at the default tolerance, in the band legs
+that are off (docs/failures/ring-drift-after-close.md); it moves with the
+solver's tolerances (457.97 ps with XSPICE's trtol of 1, 195.64 ps with
+xtrtol 7, design runs of 2026-12-21), so it is not yet a figure of the
+circuit. The osc rows at ss, 27 °C in the run of 170d39f came from its band
 points after a stop on the supply-pushing point (docs/failures/
 osc-push-settling.md); the run of 9f5cc95 ran the fixed bench whole at every
 corner and temperature with the same figures. Figures in brackets are
@@ -77,36 +69,44 @@ printed at a corner the row does not judge. Bold: unmet, in signoff/pending.
 N = 31, output into 100 fF. The lock deck runs the logic (rtl/) in the deck
 through d_cosim: the start band from the bench's direct oscillator runs is
 written to register 3, EN rises, the sequencer parks Vctr and vc at VM,
-closes on a REF edge, and the loop acquires from VM; the deck stops 2.2 µs
-after LOCK rises, and the last 2 µs are judged. The step deck, beside it,
-closes at the band's lock voltage and steps the reference 2 ns at 3.5 µs,
-once the closing transient is over, and runs 3.5 µs after it; the model
-runs the same step from the same closing with this run's block figures.
+closes on a REF edge, and the loop acquires from VM; the deck starts from the
+supply (`uic`; its operating point with EN low does not converge at ff,
+-40 °C), runs at ngspice's default truncation tolerance (xtrtol 7), stops
+2.2 µs after LOCK rises, and the last 2 µs are judged. The step deck, beside
+it, closes at the band's lock voltage and steps the reference 2 ns at
+3.5 µs, once the closing transient is over, and runs 3.5 µs after it; the
+model runs the same step, closed at its own lock voltage (where its table
+puts the band at 775 MHz), with this run's block figures.
 
-| figure | tt |
-|---|---|
-| start band (direct oscillator runs); its f at VL, VM, VH | 15; 740.7, 772.4, 806.1 MHz |
-| lock deck: closing (logic), LOCK rise, end (µs from the deck's start) | 1.846, 4.606, 6.806 |
-| LOCK after closing: transistor loop, the model's prediction | 2.76 µs, 3.24 µs (lock_vs_model_us -0.48) |
-| output frequency, largest phase error over the judged 2 µs | 774.9935 MHz, 0.048 ns |
-| static phase error; spur; power | 40.77 ps; -55.44 dBc; 7.255 mW |
-| step deck: static phase error before the step (transistor, model) | -115.7 ps, -6.0 ps |
-| step: peak (transistor, model) | 2.137 ns, 1.992 ns (6.81 %) |
-| step: overshoot (transistor, model) | 0.3557 ns, 0.3555 ns (0.06 %) |
-| step: settling within 100 ps of its own static phase error (transistor, model) | 1.347 µs, 1.427 µs (5.94 %); the model predicted 1.282 µs from its own settled closing |
-| cost: lock deck, step deck (s of wall a simulated ns, loaded machine) | 0.791, 0.488 |
-| cost: band pick, model's inputs, whole bench (s of wall) | 188, 775, 5571 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| start band (direct oscillator runs); its f at VL, VM, VH (MHz) | 15; 740.7, 772.4, 806.1 | 22; 762.2, 785.0, 809.1 | 9; 727.3, 773.2, 822.5 |
+| lock deck: closing (logic), LOCK rise, end (µs from the deck's start) | 1.846, 4.606, 6.806 | 1.846, 4.606, 6.806 | 1.846, 4.806, 7.006 |
+| LOCK after closing: transistor loop, the model's prediction (µs) | 2.76, 3.24 | 2.76, 4.12 | 2.96, 3.00 |
+| output frequency (MHz), largest phase error over the judged 2 µs (ns) | 774.9950, 0.0802 | 774.9826, 0.2241 | 774.9950, 0.0265 |
+| locked, lock_flag, count_errors (FB periods judged) | 1, 1, 0 (54) | 1, 1, 0 (54) | 1, 1, 0 (54) |
+| static phase error (ps); spur (dBc); power (mW) | 72.433; -53.28; 7.259 | 195.050; -50.43; 7.140 | 16.710; -67.47; 7.099 |
+| step deck: closed at (V); the model closed at (V) | 0.8834; 0.8638 | 0.7229; 0.6802 | 0.9166; 0.9143 |
+| step deck: static phase error before the step, transistor / model (ps) | -115.742 / 2.610 | -166.240 / -41.371 | 12.541 / 25.764 |
+| step: peak, transistor / model (ns; error %) | 2.1372 / 1.9904 (6.87 %) | 2.1658 / 2.0185 (6.80 %) | 1.9889 / 1.9728 (0.81 %) |
+| step: overshoot, transistor / model (ns; error %) | 0.3557 / 0.3473 (2.35 %) | 0.3782 / 0.3736 (1.21 %) | 0.3789 / 0.3379 (10.82 %) |
+| step: settling within 100 ps, transistor / model (µs; error %); the model's own prediction | 1.3470 / 1.3470 (0.00 %); 1.2820 | 1.9870 / 2.0270 (2.01 %); 1.8020 | 0.9870 / 0.9470 (4.05 %); 0.8820 |
+| cost: lock deck, step deck (s of wall a simulated ns) | 0.5196, 0.5570 | 0.5027, 0.5175 | 0.5971, 0.5795 |
+| cost: band pick, model's inputs, whole bench (s of wall) | 99.2, 2233.3, 3998.8 | 95.8, 2205.9, 3718.9 | 100.5, 2285.1, 4284.4 |
 
-The lock transient, from closing at VM through LOCK and the judged part, is
-`docs/plots/lock_tt.png` (review L5; from the run of 170d39f, whose lock deck
-at tt gave the same figures); the step, model over transistor, is
-`docs/plots/step_tt.png`, made from this run's step deck (step.csv and
-command.log of the loop bench at tt). The step deck's static phase error
-before the step (-115.7 ps) and the lock deck's (40.77 ps) differ by more
-than the model's two (-6.0 and 10.8 ps); both transistor figures are read at
-ngspice's default tolerance, which a study of the VCO alone shows too loose
-for the filtered iDAC gate line (docs/failures/ring-drift-after-close.md);
-the loop decks were not rerun at a tighter one.
+The lock transient at tt, from closing at VM through LOCK and the judged
+part, is `docs/plots/lock_tt.png` (review L5); the step at tt, model over
+transistor, is `docs/plots/step_tt.png`; both made from this run's loop
+bench at tt (lock.csv, step.csv and command.log) by their generators. The
+transistor loop's static phase errors (the lock deck's and the step deck's
+before the step) differ from each other and from the model's by more than
+the pump's charge explains (the model bench's charge-balance figures are
+10.8, 11.4 and 27.4 ps at tt, ss and ff); both transistor figures are read
+at ngspice's default reltol, which a study of the VCO alone shows too loose
+for the filtered iDAC gate line (docs/failures/ring-drift-after-close.md),
+and they move with the truncation tolerance too (the lock deck at ss read
+457.97 ps with XSPICE's trtol of 1 and 195.64 with xtrtol 7, design runs of
+2026-12-21); the loop decks were not rerun at a tighter reltol.
 
 ## The loop model (bench model, CI)
 
@@ -243,16 +243,16 @@ Each made by its generator beside it, from the run named:
 
 - `bands_corners.png` (`plot_bands.py`): every band from f(VL) to f(VH) at
   tt 27 °C, ss 85 °C and ff -40 °C, from the osc bench's command.log of each
-  in CI.
+  in the run of 170d39f (CI repeats its osc figures figure for figure).
 - `lock_tt.png` (`plot_lock.py`): θ and Vctr from the closing to LOCK and the
   judged part, the lock deck at tt in CI (lock.csv and command.log); `make
   loop` makes it anew from its own run.
 - `step_tt.png` (`plot_step.py`): the model's step response over the
-  transistor loop's at tt, the step deck in the run of 9f5cc95 (step.csv,
-  command.log).
+  transistor loop's at tt, the step deck in CI (step.csv, command.log).
 - `phase_noise_ss.png` (`plot_phase_noise.py`): phase noise by source at
-  ss, from the model bench's jitter run at ss in CI (jitter_spectra.csv).
+  ss, from the model bench's jitter run at ss in the run of 170d39f
+  (jitter_spectra.csv; CI repeats its model figures figure for figure).
 - `cold_start_tt.png` (`plot_cold_start.py`): a cold start of the model with
   the band search at N = 31, the RTL against the model fed by the model
-  bench's measured figures at tt in CI (its params.npz); run after CI from
-  that file.
+  bench's measured figures at tt in the run of 170d39f (its params.npz);
+  run after that run from that file.

@@ -5,7 +5,7 @@ second review of the plan, and each finding of the review of the first
 landing (L1–L12), with the test or run that covers it and its result. Every
 figure names the run that made it. Short names of runs:
 
-- **CI** is the whole CI run of commit 170d39f on 2026-12-20 (the commits after it change the oscillator bench's supply-pushing points, run again alone at ss, 27 °C, the benches' time limits, documents and plots) (`bash .ci/run` on a clean clone
+- **CI** is the whole CI run of commit c1c2483 on 2026-12-21, whose osc, model and logic figures are those of the runs of 170d39f and 9f5cc95 figure for figure (`bash .ci/run` on a clean clone
   with an empty HOME, which runs `signoff run signoff/zarin.toml`); a figure
   from it is written *bench.figure* at a corner, from that bench's
   command.log;
@@ -31,7 +31,7 @@ each such item stands in `signoff/pending`.
 | R7 band step and span drifted apart with temperature | iu and idac from VDD/R references | osc.overlap_min_pct at -40, 27 and 85 °C at every corner (CI) | overlap 52.5 % or more at every corner and temperature (CI, osc) |
 | R8 end bands judged at VM | the loop closes anyway at band 0 or 31; RANGE_ERR only after the blanking | logic bench no_band_reaches, ref_loss_in_band0; model cold starts at N = 16 and 31 at every corner (CI) | no_band_reaches passed (RANGE_ERR set, LOCK low); model cold starts at N = 16 and 31 lock at every corner (CI, model bench: lock_fails = 0 at tt, ss, ff) |
 | R9 loss of reference left LOCK high | floor unit keeps band 0 running at Vctr = 0; FB-clocked watchdog | osc.f_b0_v0_mhz (CI); logic bench ref_loss_in_lock | band 0 runs at Vctr = 0: 160.1, 137.1, 215.6 MHz at tt 27 °C, ss 85 °C, ff -40 °C (CI, osc.f_b0_v0_mhz); ref_loss_in_lock passed: LOCK cleared and LOL set 270 ns after REF's last edge, with no REF edge |
-| R10 the loop bench and CI did not fit | the loop deck starts closed at a band from direct oscillator runs; no fault aims at a loop row; cold start outside CI | CI's wall time and each loop corner's time, in README.md | the CI run of 170d39f took 6631 s on 8 cores with the loop bench at every corner; with the loop bench at tt only, the landed run of 694c101 took 5227 s and the run of 9f5cc95 93 minutes (README.md); the loop at three corners does not fit CI's 120 minutes until the lock deck is cheaper (docs/failures/loop-bench-over-budget.md) |
+| R10 the loop bench and CI did not fit | the loop deck starts closed at a band from direct oscillator runs; no fault aims at a loop row; cold start outside CI | CI's wall time and each loop corner's time, in README.md | the CI run of c1c2483 took 78 minutes on 8 cores (test command 4681 s) with the loop bench at every corner (3999, 3719, 4284 s at tt, ss, ff), over the 75-minute target and inside CI's 120; about 4.7 hours on 2 cores (estimate from its 558 minutes of CPU); the lock deck costs 0.50-0.60 s of wall a simulated ns at xtrtol 7, against 0.79 with XSPICE's trtol of 1 in the run of 9f5cc95 (README.md; docs/failures/loop-bench-over-budget.md) |
 
 ## Second review of the plan
 
@@ -44,15 +44,15 @@ each such item stands in `signoff/pending`.
 
 | finding | what it changed | test or run | result |
 |---|---|---|---|
-| L1 the step comparison could not fail | locked row model_overshoot: the largest excursion of θ of the opposite sign after the step, from the static phase error | loop.model_overshoot_err_pct at each corner (CI) | at tt: transistor overshoot 0.3557 ns, model 0.3555 ns, model_overshoot_err_pct 0.06, met (CI run of 9f5cc95, the step at 3.5 µs once the closing transient is over; the run of 170d39f, stepping at 2.5 µs, gave 79.14: docs/failures/loop-step-before-settled.md); ss and ff not run in CI (the loop bench runs at tt only: docs/failures/loop-bench-over-budget.md), so row model_overshoot stands in signoff/pending |
-| L2 the settling time read the end of the run | settling judged within 100 ps of the loop's own static phase error; a run that ends unsettled prints no settling time, so the row fails as not measured; the step deck runs a fixed 3.5 µs after the step, checked against 1.5 × the model's predicted settling after the run (a shorter deck gives no settling comparison) | loop.step_settle_us at each corner (CI); the unsettled case on a shortened deck: `make check-main` (a design run on the behavioural stand-ins with the step deck cut at 3.2 µs) | at tt the transistor loop settled 1.347 µs after the step with 2.153 µs of the deck left (step_settled = 1), the model 1.427 µs, model_settle_err_pct 5.94 (CI run of 9f5cc95; the deck held 3.5 µs after the step against 1.5 × the model's predicted 1.282 µs); the run of 170d39f had ended unsettled; check-main: step_settled = 0, no step_settle_us, row model_settling not measured (the same run's check-main log); ss and ff not run in CI |
+| L1 the step comparison could not fail | locked row model_overshoot: the largest excursion of θ of the opposite sign after the step, from the static phase error | loop.model_overshoot_err_pct at each corner (CI) | model_overshoot_err_pct 2.35, 1.21, 10.82 at tt, ss, ff, met (CI run of c1c2483; transistor overshoot 0.3557, 0.3782, 0.3789 ns, model 0.3473, 0.3736, 0.3379 ns; the step at 3.5 µs once the closing transient is over, the model closed at its own lock voltage; the run of 170d39f, stepping at 2.5 µs, gave 79.14: docs/failures/loop-step-before-settled.md) |
+| L2 the settling time read the end of the run | settling judged within 100 ps of the loop's own static phase error; a run that ends unsettled prints no settling time, so the row fails as not measured; the step deck runs a fixed 3.5 µs after the step, checked against 1.5 × the model's predicted settling after the run (a shorter deck gives no settling comparison) | loop.step_settle_us at each corner (CI); the unsettled case on a shortened deck: `make check-main` (a design run on the behavioural stand-ins with the step deck cut at 3.2 µs) | the transistor loop settled 1.347, 1.987 and 0.987 µs after the step at tt, ss, ff (step_settled = 1 each, with 2.153, 1.513 and 2.513 µs of the deck left), the model 1.347, 2.027 and 0.947 µs, model_settle_err_pct 0.00, 2.01, 4.05 (CI run of c1c2483; the deck held 3.5 µs after the step against 1.5 × the model's predicted 1.282, 1.802, 0.882 µs); the run of 170d39f had ended unsettled; check-main: step_settled = 0, no step_settle_us, row model_settling not measured (the same run's check-main log) |
 | L3 the V-to-I has no gain at the window's bottom in the cold | low-Vt follower with a level-shift follower driving the output device, self-biased cascodes (docs/failures/v2i-cascode-cold.md) | the V-to-I's Gm over [VL − 0.1, VH + 0.1] at each corner and both temperature ends, printed by the model bench (CI: model.v2i_gm_*) and the tuning bench | Gm spread 0.8 % to 3.6 % at every corner and both temperature ends (CI, model bench v2i_gm_dev_pct; `sim tuning` at each corner and temperature gives 1.6 % to 3.6 %); budget ±15 % met |
-| L4 the benches cost too much | two loop decks side by side; the lock deck starts right after the band pick and stops itself 2.2 µs after LOCK rises; osc points share one ngspice run a corner and temperature; W = 32 | each bench's time from the CI run (README.md) | CI run of 9f5cc95 (93 minutes, the machine also running design runs for its first 40): osc 16-24 minutes of wall a corner and temperature at nice 5 beside the loop, over its 10-minute budget on a loaded machine; model 31-34 minutes a corner, over its 15; loop at tt 93 minutes (band pick 188 s; lock deck 6.81 µs at 0.79 s of wall a ns beside the step deck and the model's inputs, 775 s), over its 45-minute budget. The lock deck costs 60 time points a ns once closed against the step deck's 39, because ngspice lowers trtol to 1 with XSPICE models in the deck (`set xtrtol=7` gave 39.8 points and 0.45 s of CPU a ns in a design run, not yet checked for accuracy); the loop bench runs at tt only (docs/failures/loop-bench-over-budget.md) |
+| L4 the benches cost too much | two loop decks side by side; the lock deck starts right after the band pick and stops itself 2.2 µs after LOCK rises; osc points share one ngspice run a corner and temperature; W = 32 | each bench's time from the CI run (README.md) | CI run of c1c2483 (78 minutes, nothing else heavy on the machine): loop 62-71 minutes a corner with three side by side (lock deck 0.50-0.60 s of wall a simulated ns at xtrtol 7; ngspice had lowered trtol to 1 for the XSPICE models, 0.79 s a ns in the run of 9f5cc95), over its 45-minute budget; model 35-56 minutes a corner, over its 15; osc 15-28 minutes a corner and temperature at nice 5 beside the loop, over its 10 (README.md; docs/failures/loop-bench-over-budget.md; budget_bench_time in signoff/pending) |
 | L5 the loop was never shown to acquire | the lock deck parks Vctr and vc at VM through the logic and closes; the loop acquires from there | lock deck at each corner (CI): θ and Vctr from closing to LOCK, plotted in docs/plots/lock_tt.png | at tt the loop closed from VM at 1.846 µs and LOCK rose at 4.606 µs, 2.76 µs later (the model predicted 3.16); locked = 1, lock_flag = 1 over the judged 2 µs (CI; docs/plots/lock_tt.png) |
 | L6 the band plan binds at the other temperature ends | floor 26 fingers, LSB 9 fingers, V-to-I tails 3× (docs/failures/ring-band-step.md) | osc.f_max_mhz, osc.f_min_mhz at -40 and 85 °C at every corner (CI) | f_31(VH) at ss, -40 °C 909.1 MHz (≥ 850); f_0(VL) at ff, 85 °C 350.6 MHz (≤ 365); every corner and temperature within both (CI, osc) |
 | L7 the band iDAC's reference line sets the ring's noise | the iDAC reference diode moved into zarin_bias with an RC filter (800 kΩ res_high_po, 20 pF MIM to VDD) on the mirror-gate line, bypassed while park is high | `sim bias` at each corner: idac_pole_khz; model.jitter_idac_line_ps (CI, ss); osc.push_mhz_per_v (CI) | pole 9.1, 7.2, 12.1 kHz at tt, ss, ff (≤ 50 kHz); the jitter names the iDAC line as its own source: 3.57, 4.74, 2.46 ps at tt, ss, ff (CI, model); supply pushing at the band holding 775 MHz 559.2, 553.8, 537.5 MHz/V (CI, osc at the corners' own temperatures) |
 | L8 Magic's extraction multiplies the deck's cost | — | the extracted deck's CPU a simulated ns, recorded before the benches switch | comes with the ring's layout (a later issue); not built yet |
-| L9 the model could not reproduce the static offset | the model takes the measured pump charge a cycle at lock (q_lock) and the detector's skew; settling judged from the loop's own static phase error | loop.model_static_phase_ps beside loop.step_static_phase_ps at each corner (CI) | model bench: the model's static phase error from the measured charge 10.79, 11.39, 27.35 ps at tt, ss, ff (CI); loop bench at tt: model -6.0 ps beside the transistor step deck's -115.7 ps and the lock deck's 40.77 ps (CI run of 9f5cc95): the transistor figures differ from each other and from the model by more than the pump's charge explains; a study of the VCO alone shows the default tolerance too loose for the filtered iDAC gate line, the likely cause (docs/failures/ring-drift-after-close.md; the loop decks not rerun at a tighter one); ss and ff not run in CI |
-| L10 the loop bench would close from the model's table | the start band and the step deck's lock voltage from direct oscillator runs at the corner; the model bench checks its table against direct runs (a quarter LSB, 5 % in gain) | model.table_err_lsb, table_gain_err_pct, table_ok (CI); loop.lock_vs_model_us | table check passed at every corner: 0.044, 0.098, 0.005 LSB and 0.63, 1.50, 0.71 % in gain (CI, table_ok = 1); the loop bench's start band and lock voltage come from its direct runs (band 15 at tt); LOCK came 0.48 µs before the model's prediction of 3.24 µs (lock_vs_model_us, CI run of 9f5cc95 at tt; 0.40 in the run of 170d39f with the model's twelve-point curve, now seven points) |
+| L9 the model could not reproduce the static offset | the model takes the measured pump charge a cycle at lock (q_lock) and the detector's skew; settling judged from the loop's own static phase error | loop.model_static_phase_ps beside loop.step_static_phase_ps at each corner (CI) | model bench: the model's static phase error from the measured charge 10.79, 11.39, 27.35 ps at tt, ss, ff (CI); loop bench, step deck before the step: transistor -115.7, -166.2, 12.5 ps against the model's 2.6, -41.4, 25.8 ps at tt, ss, ff; lock deck 72.43, 195.05, 16.71 ps (CI run of c1c2483): the transistor figures differ from each other and from the model by more than the pump's charge explains, and move with the solver's tolerances; a study of the VCO alone shows the default reltol too loose for the filtered iDAC gate line, the likely cause (docs/failures/ring-drift-after-close.md; the loop decks not rerun at a tighter one); row static_phase_error unmet at ss, in signoff/pending |
+| L10 the loop bench would close from the model's table | the start band and the step deck's lock voltage from direct oscillator runs at the corner; the model bench checks its table against direct runs (a quarter LSB, 5 % in gain) | model.table_err_lsb, table_gain_err_pct, table_ok (CI); loop.lock_vs_model_us | table check passed at every corner: 0.044, 0.098, 0.005 LSB and 0.63, 1.50, 0.71 % in gain (CI, table_ok = 1); the loop bench's start band and lock voltage come from its direct runs (bands 15, 22, 9 at tt, ss, ff); LOCK came 2.76, 2.76 and 2.96 µs after closing against the model's 3.24, 4.12 and 3.00 µs (CI run of c1c2483) |
 | L11 a fault planted in the drawn ring's schematic reaches no bench | — | the band-bit swap planted on `zarin_vco`'s ring instance | comes with the faults (a later issue); not built yet |
 | L12 the README's main command fails on a fresh machine | `make loop` fails only when the bench's simulation fails (its command exits non-zero or no lock.csv comes out) and draws its plot when rows are unmet | `make check-main`, run by `make test` in CI beside signoff: `make loop` on a short design run with rows unmet must exit 0, and on a bench whose lock deck cannot be built must exit non-zero | passed in the CI run of 170d39f (check_main.log: the short run exited 0 with rows unmet and drew its plot; the broken one exited non-zero) |
