@@ -106,3 +106,17 @@ run of that point with both V-to-Is is the next step. The first-cut V-to-I
 is back in analog/zarin_v2i.spice, and the row jitter stays unmet (16.73 ps
 at ss, CI run of 9f5cc95); the degenerated V-to-I's sizes are the ones
 above. Recorded attempts at the row: this one.
+
+A first look at the failing point, after the run (scratch decks in /tmp, not
+a bench): the table deck's own header, netlists and hold of the iDAC line
+(the failing run's cells_used.spice with the degenerated V-to-I, and the
+first cut's from the run of c1c2483), band 4, Vctr 0.615 V, tt, -40 C, one
+transient of 400 ns at a fixed 16 ps step. Both V-to-Is settle alike: f
+345.29 / 345.37 / 345.17 / 345.13 MHz at 10 / 20 / 120 / 300 ns with the
+degenerated one, 344.96 / 345.04 / 344.81 / 344.81 with the first cut;
+vbp_vi within 0.5 mV from 10 ns on; 8 periods from 14-25 ns split into
+halves differ by 0.013-0.017 % with either (single periods scatter 0.01 %).
+So the 0.40 % the table read is not a slow recovery of the V-to-I seen in a
+plain transient at a fine step; what differs in the table's own run (each
+point's operating point after `alter`, its time step from the period
+assumed, its 8-period window) is the next thing to trace.
