@@ -84,7 +84,7 @@ side by side, 0.50-0.60 s of wall a simulated ns each, about 7 us, with the
 model's inputs beside them at nice 5, 2206-2285 s); the model bench took
 2091-3341 s a corner (it starts after the loop's and some osc runs), the osc
 bench 905-1660 s a corner and temperature at nice 5, the logic bench about
-75 s, the six planted faults 28 s. This is over the 75-minute target and
+75 s (an estimate from its log files' times), the six planted faults 28 s. This is over the 75-minute target and
 inside CI's 120. The run's user time was 558 minutes of CPU, so on 2 cores
 the same work would take about 4.7 hours and not fit CI's limit (an
 estimate from that figure: the work is CPU-bound and splits into runs of one
