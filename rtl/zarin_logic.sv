@@ -15,7 +15,13 @@
 //           when REF returns the sequencer starts again from park (review R9,
 //           second review case 2)
 module zarin_logic #(
-    parameter int W = 32                 // bias and park wait, REF cycles (architecture: 0.76 us at tt + 30 %)
+    // Bias and park wait, REF cycles (review M5). Both run at once from the
+    // start; at ss the ring's tail current settles within 2 % in 1.02 us and
+    // the park (time constant 0.244 us) in about 1.08 us (datasheet and
+    // signoff/pending budget_park_wait_ss, from the CI run's model bench at
+    // ss). W = 40, 1.60 us, is 57 % over the tail and 48 % over the park,
+    // more than the 30 % the architecture asks; 32 cycles (1.28 us) held 18 %.
+    parameter int W = 40
 ) (
     input  logic       \ref ,            // 25 MHz reference
     input  logic       rst_n,

@@ -30,7 +30,7 @@
 // cycles. At band 31 with hi, or at band 0 with lo, for P cycles after the
 // blanking, RANGE_ERR is set (review R8) and LOCK stays low.
 module zarin_seq #(
-    parameter int W        = 32,         // bias and park: 0.76 us at tt with 30 % margin (architecture)
+    parameter int W        = 40,         // bias and park: 1.60 us, 48 % over the park's 1.08 us at ss (zarin_logic)
     parameter int M_COARSE = 32,
     parameter int M_FINE   = 64,
     parameter int SETTLE   = 4,          // 160 ns: band switch, divider restart

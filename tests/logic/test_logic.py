@@ -48,11 +48,11 @@ F_REF = 25e6
 T_REF = 1 / F_REF
 IU = 3e-6                                   # plan: pump unit current, A
 # The logic's own parameters (rtl/README.md): REF cycles.
-W, M_COARSE, M_FINE, BLANK, GOOD = 32, 32, 64, 128, 64
+W, M_COARSE, M_FINE, BLANK, GOOD = 40, 32, 64, 128, 64
 S_START, S_PARK, S_SETTLE, S_GATE, S_WAIT, S_PRECLOSE, S_TRACK = range(7)
 STATE_NAMES = ["START", "PARK", "SETTLE", "GATE", "WAIT", "PRECLOSE", "TRACK"]
 # The search's end from EN, and LOCK from the closing (acquisition and 64 clean cycles).
-SEARCH_S = 20e-6                            # about 15 us (W + 3 x 40 + 3 x 72 and the handshakes), and a margin
+SEARCH_S = 20e-6                            # about 15.5 us (W + 3 x 40 + 3 x 72 and the handshakes), and a margin
 LOCK_AFTER_CLOSE_S = 8e-6
 
 

@@ -63,20 +63,30 @@ REF back after a watchdog trip) and kept through EN low.
 | state | cycles | outputs | leaves when |
 |---|---|---|---|
 | START | 1 | park 1, cp_en 0 | always: RANGE_ERR cleared |
-| PARK | W = 32 | park 1 (Vctr and vc to VM), divider running | W cycles: to PRECLOSE at the start band if register 3 bit 7, else the search at band 16 |
+| PARK | W = 40 | park 1 (Vctr and vc to VM), divider running | W cycles: to PRECLOSE at the start band if register 3 bit 7, else the search at band 16 |
 | SETTLE | ≥ 4 | trial band set | 4 cycles and the FB counter frozen (ack low): the frozen count is read |
 | GATE | M | gate open | M = 32 for bits 4..2, 64 for bits 1..0 and the neighbour (R4) |
 | WAIT | ≥ 2 | gate closed | ack low (the FB side has closed), or 32 cycles with FB stopped: the count is read |
 | PRECLOSE | 4 | mmd_rst 1 (divider held), final band | 4 cycles |
 | TRACK | — | closed: park 0, cp_en 1, mmd_rst 0 | a write of N, EN, RST_N, the watchdog |
 
-W is the top's parameter: the architecture's 0.76 µs measured park time at tt
-with 30 % margin. A trial band is kept when it counts no more than M FB edges
+W is the top's parameter (review M5). Bias and park run at once from the
+start; at ss, the slowest corner, the ring's tail current settles within 2 %
+in 1.02 µs and the park (time constant 0.244 µs) in about 1.08 µs (datasheet
+and signoff/pending budget_park_wait_ss, from the CI run's model bench at ss).
+W = 40 cycles, 1.60 µs, is 48 % over the park and 57 % over the tail, more
+than the architecture's 30 %; the first W = 32 (1.28 µs) held 18 %.
+
+A trial band is kept when it counts no more than M FB edges
 (it runs no faster than the target at VM). After bits 4..0 the two bands that
 straddle the target are known; the one not yet counted over 64 cycles is
 counted, and the nearer by |count - 64| is closed at (ties to the lower). At
 band 0 or 31 the loop closes anyway (R8). A search costs 3 × (32 + 8) +
-3 × (64 + 8) cycles, 13.4 µs (architecture, Budgets, lock time). A band
+3 × (64 + 8) cycles, 13.4 µs (architecture, Budgets, lock time); with the
+wait, EN to the closing is (40 + 336) cycles and the handshakes, about
+15.5 µs, so the lock-time budget becomes bias and park 1.6 µs + search
+13.4 µs + acquisition 3 µs + detector 2.6 µs ≈ 20.6 µs of 30 (it was 20.3 µs
+with W = 32). The model bench runs this RTL, so its lock_us follows. A band
 cannot be told apart from its neighbour better than one count over 64 cycles
 on each of the two counts (1.6 % of the target), so where the two bands'
 distances to the target differ by less than that the search may close at
