@@ -8,6 +8,13 @@
 // on a band hop's transient alone (about 20 to 40 bad cycles at the plan's
 // bandwidth). lol_set marks a fall by the detector itself; a fall by EN,
 // RST_N or a write of N (the loop opens, or the reset clears LOCK) sets no LOL.
+//
+// LOCK falls on the very REF edge that takes a valid write of N (restart),
+// the edge on which the sequencer opens the loop at the new ratio: `closed`
+// is registered and falls only on that same edge, so LOCK read from it would
+// stay high one more REF cycle with the loop open (review M10). EN low, RST_N
+// and the watchdog's hold clear it at once through arst_n; a refused write of
+// N (outside 16..31) is no restart and leaves LOCK as it is.
 module zarin_lockdet #(
     parameter int GOOD = 64,
     parameter int BAD  = 256
@@ -17,6 +24,7 @@ module zarin_lockdet #(
     input  logic up_late,                // synchronised
     input  logic dn_late,                // synchronised
     input  logic closed,                 // the loop is closed
+    input  logic restart,                // a valid write of N on this edge: the loop opens on it
     input  logic range_err,              // RANGE_ERR: LOCK stays low
     input  logic slip,                   // a cycle slip while locked
     output logic lock,
@@ -37,8 +45,8 @@ module zarin_lockdet #(
             good_n  <= 7'd0;
             bad_n   <= 9'd0;
         end else begin
-            if (!closed) begin
-                lock   <= 1'b0;      // the loop opened: a restart (write of N), no LOL
+            if (!closed || restart) begin
+                lock   <= 1'b0;      // the loop opens on this edge (write of N) or is open: no LOL
                 good_n <= 7'd0;
                 bad_n  <= 9'd0;
             end else if (fall) begin

@@ -91,7 +91,8 @@ module zarin_logic #(
 
     zarin_lockdet u_lockdet (
         .clk(\ref ), .arst_n(seq_rst_n), .up_late(up_s), .dn_late(dn_s),
-        .closed(closed), .range_err(range_err), .slip(slip), .lock(lock), .lol_set(lock_lol));
+        .closed(closed), .restart(n_write), .range_err(range_err), .slip(slip), .lock(lock),
+        .lol_set(lock_lol));
 
     zarin_watchdog u_watchdog (
         .ref_clk(\ref ), .ref_arst_n(rst_ok), .fb(fb), .fb_arst_n(rst_n && en), .trip(wd_trip));

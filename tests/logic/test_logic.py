@@ -25,6 +25,9 @@ and the second review's cases 1 and 2):
   register_block           N refused outside 16..31, NERR, status clears, start band
   en_without_ref           second review, case 1
   ref_loss_in_band0        second review, case 2
+  lock_falls_with_the_loop LOCK (port and status bit 0) falls on the REF edge that
+                           takes a write of N, and at once on EN low; a
+                           refused write leaves it high (M10)
 """
 
 import sys
@@ -887,3 +890,70 @@ async def ref_loss_in_band0(dut):
     watch.stop()
     plant.stop()
     verdict(dut, errors)
+
+
+async def edge_read(dut):
+    """After a REF rising edge: LOCK at the port and in status bit 0, cp_en and
+    park, read 1 ns after the edge (the bus's write strobe is dropped first,
+    so the status read does not change what was written)."""
+    await RisingEdge(dut.ref)
+    await Timer(1, unit="ns")
+    port = {k: val(getattr(dut, k)) for k in ("lock", "cp_en", "park")}
+    dut.we.value = 0
+    bit = (await read(dut, 1)) & 1
+    return port, bit
+
+
+@cocotb.test(timeout_time=150, timeout_unit="us")
+async def lock_falls_with_the_loop(dut):
+    """Review M10: LOCK (port and status bit 0) falls on the very REF edge that
+    takes a write of N, with cp_en and park, whether N changes (31 -> 16) or
+    stays (31 -> 31, a restart at the same ratio); EN low clears it at once
+    with no REF edge. A write outside 16..31 is refused (N kept, NERR set)
+    and leaves LOCK high on that edge and after. Each start with the start
+    band register (no search)."""
+    errors = []
+    n = 31
+    plant = await new_plant(dut)
+    for what, data in (("write of N = 16", 16), ("write of N = 31 (same N)", 31), ("refused write of 40", 40),
+                       ("refused write of 15", 15), ("EN low", None)):
+        await quick_start(dut, n, nearest_band(n))
+        if not await wait_for(lambda: val(dut.lock) == 1, 10e-6, step_ns=40):
+            check(False, f"{what}: no LOCK before it", errors)
+            continue
+        await wait_ref_cycles(dut, 4)
+        await FallingEdge(dut.ref)
+        before = (val(dut.lock), (await read(dut, 1)) & 1)
+        check(before == (1, 1), f"{what}: LOCK (port, status) {before} before it", errors)
+        if data is None:
+            dut.en.value = 0
+            await Timer(1, unit="ns")
+            port = {k: val(getattr(dut, k)) for k in ("lock", "cp_en", "park")}
+            bit = (await read(dut, 1)) & 1
+            check(port == {"lock": 0, "cp_en": 0, "park": 1} and bit == 0,
+                  f"{what}: 1 ns after, with no REF edge: {port}, status bit 0 = {bit}", errors)
+            dut._log.info("%s: 1 ns after, no REF edge: %s, status bit 0 = %d", what, port, bit)
+            continue
+        dut.we.value, dut.addr.value, dut.wdata.value = 1, 0, data
+        port, bit = await edge_read(dut)
+        if 16 <= data <= 31:
+            check(port == {"lock": 0, "cp_en": 0, "park": 1} and bit == 0,
+                  f"{what}: on the edge that takes it: {port}, status bit 0 = {bit}; want LOCK 0 with the "
+                  "loop open", errors)
+            check(await read(dut, 0) == data, f"{what}: N reads {await read(dut, 0)}", errors)
+            await wait_ref_cycles(dut, 2)
+            check(val(dut.lol) == 0, f"{what}: LOL set by a write of N", errors)
+        else:
+            check(port == {"lock": 1, "cp_en": 1, "park": 0} and bit == 1,
+                  f"{what}: on the edge that takes it: {port}, status bit 0 = {bit}; want LOCK 1, loop closed",
+                  errors)
+            await wait_ref_cycles(dut, 8)
+            st = await status(dut)
+            check(val(dut.lock) == 1 and st["lock"] == 1 and st["nerr"] == 1 and st["lol"] == 0,
+                  f"{what}: 8 REF cycles later: LOCK {val(dut.lock)}, status {st}", errors)
+            check(await read(dut, 0) == n, f"{what}: N reads {await read(dut, 0)}, want {n} kept", errors)
+            await write(dut, 1, 0x04)
+        dut._log.info("%s: on the edge that takes it: %s, status bit 0 = %d", what, port, bit)
+    plant.stop()
+    verdict(dut, errors)
+

@@ -137,6 +137,15 @@ a cycle slip, on 256 consecutive bad cycles, or on RANGE_ERR, each setting
 LOL; a band hop's transient (tens of bad cycles) does not drop it. LOCK
 falling by EN, RST_N or a write of N sets no LOL.
 
+LOCK falls with the loop (review M10): on the very REF edge that takes a
+valid write of N (the edge on which N, p and n change, cp_en falls and park
+closes; the same N written again restarts too), and at once, with no REF
+edge, on EN low, RST_N or the watchdog's trip. The lock detector reads the
+write's pulse beside the registered `closed`, which falls only on that same
+edge. A write outside 16..31 is refused (N kept, NERR set): it restarts
+nothing and leaves LOCK high. Case lock_falls_with_the_loop reads LOCK at the
+port and in status bit 0 1 ns after that edge.
+
 ## Watchdog (`zarin_watchdog`, R9; second review, case 2)
 
 REF counts its edges in a 4-bit Gray code; FB samples it through two flops
