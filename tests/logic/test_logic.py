@@ -14,8 +14,13 @@ and the second review's cases 1 and 2):
   drift_hops_up            a temperature ramp 85 -> -40 C hops the band up,
                            one step at a time, LOCK held
   drift_hops_down          a ramp -40 -> 85 C hops it down
-  no_band_reaches          f_scale 0.5 and 2.0: RANGE_ERR set, LOCK low (R8)
-  ref_loss_in_lock         REF stops: LOCK cleared, LOL set, no REF edge (R9)
+  no_band_reaches          f_scale 0.5 and 2.0 at N = 16 and 31: RANGE_ERR set and
+                           LOCK low where no band reaches the target (R8), LOCK
+                           where one does; never a watchdog trip, a restart or
+                           LOL (M13)
+  ref_loss_in_lock         REF stops at N = 16 and 31: LOCK cleared, LOL set, no
+                           REF edge (R9), within the measured worst latency and
+                           its margin (M11)
   search_fb_24_25_26       FB held at 24, 25, 26 MHz: the counts and the
                            search's end (R1)
   standing_error_5ns       a 5 ns standing phase error keeps LOCK low (R2)
@@ -28,6 +33,9 @@ and the second review's cases 1 and 2):
   lock_falls_with_the_loop LOCK (port and status bit 0) falls on the REF edge that
                            takes a write of N, and at once on EN low; a
                            refused write leaves it high (M10)
+  fast_fb_no_trip          FB held at 233 MHz, the fastest the search or a
+                           no-band case can make, through park and the search:
+                           no watchdog trip (M13)
 """
 
 import sys
@@ -551,67 +559,157 @@ async def drift_hops_down(dut):
     await drift(dut, -40.0, 85.0, -1)
 
 
-@cocotb.test(timeout_time=120, timeout_unit="us")
+def plan_holds(n, f_scale=1.0, temp_c=27.0):
+    """Plan: the bands whose lock voltage for 25N MHz lies inside the window
+    [VL, VH] (vl_fall, vh_rise) with every frequency scaled by f_scale."""
+    target = n * F_REF / f_scale
+    held = []
+    for b in range(32):
+        v = plan_lock_v(b, target, temp_c)
+        if v is not None and PLAN.vl_fall <= v <= PLAN.vh_rise:
+            held.append(b)
+    return held
+
+
+class Trips:
+    """Rising edges of the watchdog's trip (dut.wd_trip), with their times."""
+
+    def __init__(self, dut):
+        self.times = []
+        self.task = cocotb.start_soon(self._run(dut))
+
+    async def _run(self, dut):
+        while True:
+            await RisingEdge(dut.wd_trip)
+            self.times.append(now())
+
+    def stop(self):
+        self.task.cancel()
+
+
+def park_entries(watch, t0):
+    """Starts after t0 as the sequencer runs them: its entries into PARK."""
+    rows = [r for r in watch.rows if r[0] >= t0]
+    return sum(1 for a, b in zip(rows, rows[1:]) if a[1] != S_PARK and b[1] == S_PARK)
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
 async def no_band_reaches(dut):
-    """A target no band reaches (R8): f_scale 0.5 at N = 31 (every band too
-    slow: the search ends at 31, hi holds) and f_scale 2.0 at N = 16 (every band
-    too fast: band 0, lo holds). RANGE_ERR is set after the blanking, LOCK
-    stays low."""
+    """Every frequency halved and doubled (plant.f_scale 0.5 and 2.0) at N = 16
+    and 31 (review R8, M13). Where no band's window holds the target (the plan:
+    N = 31 halved, every band too slow, the search ends at 31 with hi; N = 16
+    doubled, every band too fast, band 0 with lo) RANGE_ERR is set after the
+    blanking and LOCK stays low; where one does (the plan: N = 16 halved holds
+    bands 25-27, N = 31 doubled bands 0-3) LOCK rises and RANGE_ERR stays clear.
+    In every one the watchdog never trips, the sequencer starts once and LOL
+    stays clear: a fast FB is no lost reference."""
     errors = []
-    for n, scale, end_band in ((31, 0.5, 31), (16, 2.0, 0)):
+    cases = ((31, 0.5, 31), (16, 2.0, 0), (16, 0.5, None), (31, 2.0, None))
+    for n, scale, end_band in cases:
+        tag = f"N = {n}, f_scale {scale}"
+        held = plan_holds(n, scale)
+        check((end_band is None) == bool(held), f"{tag}: the plan's bands {held} hold the target, against the "
+              f"case's expectation ({'a band' if end_band is None else 'no band'})", errors)
         plant = await new_plant(dut, f_scale=scale)
         watch = Watch(dut)
+        edges = Edges(dut)
+        trips = Trips(dut)
         await write(dut, 0, n)
+        t_en = now()
         dut.en.value = 1
         if not await wait_for(lambda: val(dut.cp_en) == 1, SEARCH_S, step_ns=40):
-            check(False, f"f_scale {scale}: no closing", errors)
+            check(False, f"{tag}: no closing within {SEARCH_S * 1e6:.0f} us", errors)
         else:
             t_close = now()
-            check(val(dut.band) == end_band, f"f_scale {scale}: closed at band {val(dut.band)}, want {end_band}",
+            band = val(dut.band)
+            if end_band is not None:
+                check(band == end_band, f"{tag}: closed at band {band}, want {end_band}", errors)
+                await Timer(round((BLANK * T_REF + 3e-6) * 1e9), unit="ns")
+                st = await status(dut)
+                check(st["range_err"] == 1, f"{tag}: RANGE_ERR not set", errors)
+                check(watch.first(t_close, lambda r: r[3] == 1) is None, f"{tag}: LOCK rose", errors)
+                check(not watch.band_moves(t_close, now()), f"{tag}: the band moved past {end_band}: "
+                      f"{watch.band_moves(t_close, now())}", errors)
+            else:
+                check(band in plan_pair(n, f_scale=scale)[1], f"{tag}: closed at band {band}, the plan allows "
+                      f"{plan_pair(n, f_scale=scale)[1]}", errors)
+                locked = await wait_for(lambda: val(dut.lock) == 1, LOCK_AFTER_CLOSE_S, step_ns=40)
+                check(locked, f"{tag}: no LOCK within {LOCK_AFTER_CLOSE_S * 1e6:.0f} us of closing", errors)
+                await Timer(max(1, round((BLANK * T_REF + 3e-6 - (now() - t_close)) * 1e9)), unit="ns")
+                st = await status(dut)
+                check(st["range_err"] == 0 and st["lock"] == 1, f"{tag}: status {st} after the blanking", errors)
+            check(not trips.times, f"{tag}: the watchdog tripped at "
+                  f"{[round((t - t_en) * 1e6, 2) for t in trips.times]} us after EN with REF running", errors)
+            check(park_entries(watch, t_en) == 1, f"{tag}: {park_entries(watch, t_en)} starts after EN, want 1",
                   errors)
-            await Timer(round((BLANK * T_REF + 3e-6) * 1e9), unit="ns")
-            st = await status(dut)
-            check(st["range_err"] == 1, f"f_scale {scale}: RANGE_ERR not set", errors)
-            check(watch.first(t_close, lambda r: r[3] == 1) is None, f"f_scale {scale}: LOCK rose", errors)
-            check(not watch.band_moves(t_close, now()), f"f_scale {scale}: the band moved past {end_band}: "
-                  f"{watch.band_moves(t_close, now())}", errors)
-            dut._log.info("f_scale %.1f, N = %d: band %d, status %s", scale, n, val(dut.band), st)
+            check(all(r[4] == 0 for r in watch.rows if r[0] >= t_en) and st["lol"] == 0, f"{tag}: LOL set", errors)
+            fb = np.array([t for t in edges.fb if t >= t_en])
+            f_fb = 1 / float(np.min(np.diff(fb))) if fb.size > 1 else float("nan")
+            dut._log.info("%s: plan bands holding the target %s; closed at band %d, status %s, watchdog trips %d, "
+                          "fastest FB %.1f MHz", tag, held, band, st, len(trips.times), f_fb / 1e6)
+        trips.stop()
+        edges.stop()
         watch.stop()
         plant.stop()
     verdict(dut, errors)
 
 
+# The watchdog's latency, REF's last edge to LOCK low and LOL set, with the
+# loop pulling FB down after the loss (the pump's DN holds, Vctr falls, FB
+# slows; review M11), measured by this case on the plan's values with
+# LIMIT = 16 (python3 bench/logic.py by hand, 2026-12-21): 941 ns at N = 16
+# (band 2), 829 ns at N = 31 (band 24), 19 FB edges each, FB's last period
+# 54.7 and 46.7 ns against 40 ns in lock. The bound is the worse, 941 ns, with
+# 25 % margin: 1.18 us. It also holds the plan's ceiling, 20 FB periods all at
+# the locked band's speed at Vctr = 0 (the pump pulls Vctr to the rail):
+# 20 x 16 / 285 MHz = 1.12 us at N = 16.
+WD_LIMIT = 16                               # rtl/zarin_watchdog.sv, LIMIT
+WD_WORST_S = 941e-9                         # measured, N = 16 (above)
+WD_LATENCY_S = 1.25 * WD_WORST_S            # 1.18 us
+
+
 @cocotb.test(timeout_time=120, timeout_unit="us")
 async def ref_loss_in_lock(dut):
-    """REF stops with LOCK high (R9): the watchdog, clocked by FB, clears LOCK
-    and sets LOL with no REF edge."""
+    """REF stops with LOCK high at N = 16 and N = 31 (R9, M11): the watchdog,
+    clocked by FB, clears LOCK and sets LOL with no REF edge, not before LIMIT
+    FB cycles at REF's rate and within the measured worst latency and its
+    margin (WD_LATENCY_S)."""
     errors = []
-    n = 31
-    plant = await new_plant(dut)
-    edges = Edges(dut)
-    await quick_start(dut, n, nearest_band(n))
-    if not await wait_for(lambda: val(dut.lock) == 1, 10e-6, step_ns=40):
-        check(False, "no LOCK before the loss", errors)
-    else:
-        await Timer(500, unit="ns")
-        plant.ref_on = False
-        ok = await wait_for(lambda: val(dut.lock) == 0 and val(dut.lol) == 1, 2e-6, step_ns=2)
-        t_trip = now()
-        last_ref = edges.ref[-1]
-        check(ok, "LOCK not cleared or LOL not set within 2 us of the loss", errors)
-        check(t_trip - last_ref > T_REF, f"LOCK fell {(t_trip - last_ref) * 1e9:.0f} ns after REF's last edge, "
-              "not after REF had stopped", errors)
-        # the watchdog's limit: the missing edge's period, two FB flops and
-        # their compare, then 4 FB cycles (FB runs at REF's rate in lock)
-        check(t_trip - last_ref <= 7 * T_REF + 2e-9, f"the watchdog took {(t_trip - last_ref) * 1e9:.0f} ns after "
-              "REF's last edge: more than 4 FB cycles after its synchroniser", errors)
-        await Timer(1000, unit="ns")
-        check(edges.ref_edges_between(last_ref, now()) == 0, "a REF edge came", errors)
-        check(val(dut.lock) == 0 and val(dut.lol) == 1, "LOCK or LOL did not hold with REF stopped", errors)
-        check(val(dut.cp_en) == 0 and val(dut.park) == 1, "pump on or park open while REF is lost", errors)
-        dut._log.info("LOCK low and LOL high %.0f ns after REF's last edge, no REF edge since", (t_trip - last_ref) * 1e9)
-    edges.stop()
-    plant.stop()
+    for n in (16, 31):
+        plant = await new_plant(dut)
+        edges = Edges(dut)
+        await quick_start(dut, n, nearest_band(n))
+        if not await wait_for(lambda: val(dut.lock) == 1, 10e-6, step_ns=40):
+            check(False, f"N = {n}: no LOCK before the loss", errors)
+        else:
+            await Timer(500, unit="ns")
+            plant.ref_on = False
+            ok = await wait_for(lambda: val(dut.lock) == 0 and val(dut.lol) == 1, 5e-6, step_ns=1)
+            t_trip = now()
+            last_ref = edges.ref[-1]
+            latency = t_trip - last_ref
+            check(ok, f"N = {n}: LOCK not cleared or LOL not set within 5 us of the loss", errors)
+            check(latency > T_REF, f"N = {n}: LOCK fell {latency * 1e9:.0f} ns after REF's last edge, "
+                  "not after REF had stopped", errors)
+            # FB runs at REF's rate in lock and only slows after the loss: the
+            # watchdog cannot have counted LIMIT quiet FB cycles sooner.
+            check(latency >= WD_LIMIT * T_REF, f"N = {n}: the watchdog tripped {latency * 1e9:.0f} ns after REF's "
+                  f"last edge, before {WD_LIMIT} FB cycles at REF's rate", errors)
+            check(latency <= WD_LATENCY_S, f"N = {n}: the watchdog took {latency * 1e9:.0f} ns after REF's last "
+                  f"edge, over the bound {WD_LATENCY_S * 1e9:.0f} ns", errors)
+            fb = np.array([t for t in edges.fb if last_ref < t <= t_trip])
+            fb_last = float(fb[-1] - fb[-2]) if fb.size > 1 else float("nan")
+            await Timer(1000, unit="ns")
+            check(edges.ref_edges_between(last_ref, now()) == 0, f"N = {n}: a REF edge came", errors)
+            check(val(dut.lock) == 0 and val(dut.lol) == 1, f"N = {n}: LOCK or LOL did not hold with REF stopped",
+                  errors)
+            check(val(dut.cp_en) == 0 and val(dut.park) == 1, f"N = {n}: pump on or park open while REF is lost",
+                  errors)
+            dut._log.info("N = %d: LOCK low and LOL high %.0f ns after REF's last edge (bound %.0f ns), %d FB edges "
+                          "between; FB's last period %.1f ns (40 ns in lock)", n, latency * 1e9,
+                          WD_LATENCY_S * 1e9, fb.size, fb_last * 1e9)
+        edges.stop()
+        plant.stop()
     verdict(dut, errors)
 
 
@@ -808,7 +906,7 @@ async def en_without_ref(dut):
     else:
         plant.ref_on = False
         # REF has stopped once 1.5 periods pass with no edge; EN falls then,
-        # before the watchdog (4 FB cycles and its synchroniser) acts.
+        # before the watchdog (WD_LIMIT FB cycles and its synchroniser) acts.
         await wait_for(lambda: now() - edges.ref[-1] > 1.5 * T_REF, 1e-6, step_ns=2)
         last_ref = edges.ref[-1]
         check(val(dut.lock) == 1 and val(dut.wd_trip) == 0,
@@ -957,3 +1055,42 @@ async def lock_falls_with_the_loop(dut):
     plant.stop()
     verdict(dut, errors)
 
+
+F_FB_FASTEST = 2 * 1.86e9 / 16              # rtl/zarin_watchdog.sv: band 31 at VDD, ff, -40 C, doubled, N = 16
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def fast_fb_no_trip(dut):
+    """Review M13: FB held at 2 x 1.86 GHz / 16 = 233 MHz, the fastest the
+    search or a no-band case can make (9.3 FB edges a REF period), through
+    park, the search (every band counts too fast: it ends at band 0), the
+    closing and 1 us after it, with REF running: the watchdog never trips,
+    the sequencer starts once, LOL stays clear."""
+    errors = []
+    plant = await new_plant(dut, fb_override_hz=F_FB_FASTEST)
+    watch = Watch(dut)
+    edges = Edges(dut)
+    trips = Trips(dut)
+    await write(dut, 0, 16)
+    t_en = now()
+    dut.en.value = 1
+    ok = await wait_for(lambda: val(dut.cp_en) == 1, SEARCH_S, step_ns=40)
+    check(ok, "no closing", errors)
+    await Timer(1000, unit="ns")
+    check(val(dut.band) == 0, f"the search ended at band {val(dut.band)}, want 0", errors)
+    check(not trips.times, f"the watchdog tripped at {[round((t - t_en) * 1e6, 2) for t in trips.times]} us "
+          "after EN with REF running", errors)
+    check(park_entries(watch, t_en) == 1, f"{park_entries(watch, t_en)} starts after EN, want 1", errors)
+    check(all(r[4] == 0 for r in watch.rows if r[0] >= t_en), "LOL set", errors)
+    fb = np.array([t for t in edges.fb if t >= t_en])
+    f_fb = (fb.size - 1) / float(fb[-1] - fb[0]) if fb.size > 1 else float("nan")
+    check(abs(f_fb - F_FB_FASTEST) < 0.01 * F_FB_FASTEST, f"FB ran at {f_fb / 1e6:.1f} MHz, not "
+          f"{F_FB_FASTEST / 1e6:.1f}", errors)
+    dut._log.info("FB %.1f MHz (%.2f edges a REF period): closed at band %d, watchdog trips %d, starts %d, "
+                  "LOL %d", f_fb / 1e6, f_fb * T_REF, val(dut.band), len(trips.times), park_entries(watch, t_en),
+                  val(dut.lol))
+    trips.stop()
+    edges.stop()
+    watch.stop()
+    plant.stop()
+    verdict(dut, errors)

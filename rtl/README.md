@@ -3,7 +3,9 @@
 Synthesisable SystemVerilog, one module a file, `timescale 1ns/1ps` in each
 (ngspice's d_cosim with Icarus needs it). It follows the architecture
 (section Logic) and answers the design review's findings R1, R2, R3, R4, R8,
-R9 and the second review's cases 1 and 2, named below where each rule lives.
+R9, the second review's cases 1 and 2, and M5, M10, M11 and M13 (design
+review, Review of the logic, model and corners), named below where each rule
+lives.
 
 | file | module | what |
 |---|---|---|
@@ -146,18 +148,62 @@ edge. A write outside 16..31 is refused (N kept, NERR set): it restarts
 nothing and leaves LOCK high. Case lock_falls_with_the_loop reads LOCK at the
 port and in status bit 0 1 ns after that edge.
 
-## Watchdog (`zarin_watchdog`, R9; second review, case 2)
+## Watchdog (`zarin_watchdog`, R9, M11, M13; second review, case 2)
 
 REF counts its edges in a 4-bit Gray code; FB samples it through two flops
-and counts its own edges since the code last moved. Four FB cycles with no
-REF edge trip it: LOCK clears and LOL rises at once, with no REF edge (LOL
+and counts its own edges since the code last moved. LIMIT = 16 FB edges with
+no REF edge trip it: LOCK clears and LOL rises at once, with no REF edge (LOL
 shows the trip until REF returns, then the sticky bit holds it). While
 tripped the sequencer is held with park closed, the pump off and the divider
 running (so FB keeps clocking the watchdog). When REF returns the trip falls,
 its release passes the REF synchroniser, and the sequencer starts again from
-START: RANGE_ERR cleared, park, search, closing with a new blanking. A single
+START: RANGE_ERR cleared, park, search, closing with a new blanking. It is
+armed in every state: a search whose REF stops would otherwise keep its
+FB-counted gate open and read an overfull count on REF's return. A single
 REF toggle aliased with FB at half REF's rate (failure note "Logic: the
 watchdog's REF toggle aliased with a slow FB").
+
+The limit (review M13). The first limit, 4, trips with REF running once FB
+passes 75 to 100 MHz (the arithmetic below), an oscillator of 1.2 to 1.6 GHz
+at N = 16. The fastest
+FB the search or a no-band case can make: band 31 at Vctr = VDD at ff,
+-40 °C, 1.86 GHz taken with the divider budget's 10 % over it (datasheet,
+budget_div_ff), doubled in the model bench's no-band case, divided by 16:
+2 × 1.86 GHz / 16 = 233 MHz, 9.3 FB edges a REF period. FB sees each move of
+the code on one of its edges, so at most 10 FB periods (11 if a synchroniser
+sample resolves late) pass between two seen moves; LIMIT = 16 trips with REF
+running only for FB above 15 / 40 ns = 375 MHz, 1.6 times that fastest FB.
+The 4-bit code cannot alias: it repeats every 16 REF cycles (640 ns) and
+looks still only to an FB period within a REF period of a multiple of that,
+FB below 1.67 MHz, for LIMIT samples in a row; the slowest FB with REF
+running is band 0 at Vctr = 0 at ss, 85 °C (137.1 MHz, CI osc bench,
+osc.f_b0_v0_mhz) halved by the no-band case and divided by 31, 2.2 MHz
+(452 ns).
+
+The latency (review M11), REF's last edge to LOCK low and LOL set: the
+code's last move reaches FB after two or three FB edges, then 16 quiet FB
+edges, while the pump's DN, no longer reset by REF, pulls Vctr down and FB
+slows. Case ref_loss_in_lock (plan values, `python3 bench/logic.py` by hand,
+2026-12-21): 941 ns at N = 16 (band 2) and 829 ns at N = 31 (band 24), 19 FB
+edges each, FB's last period 54.7 and 46.7 ns against 40 ns in lock. The
+case's bound is the worse with 25 % margin, 1.18 µs; the plan's ceiling, 20
+FB periods all at the locked band's speed at Vctr = 0, is 1.12 µs at N = 16.
+It also asks for at least 16 REF periods (640 ns), since FB only slows after
+the loss. LIMIT = 4 had tripped 316 and 346 ns after the loss at N = 31 and
+16 (design review, M11).
+
+Case fast_fb_no_trip holds FB at 233 MHz through park, the search (which ends
+at band 0) and the closing with REF running: no trip, one start, LOL clear;
+with LIMIT = 4 it fails, as does ref_loss_in_lock's lower bound (checked on a
+copy). Case no_band_reaches runs N = 16 and 31 with every frequency halved
+and doubled (plan values): where no band's window holds the target (N = 31
+halved, N = 16 doubled) RANGE_ERR is set and LOCK stays low; where one does
+(N = 16 halved: bands 25-27; N = 31 doubled: bands 0-3) LOCK rises; in all
+four the watchdog never trips, the sequencer starts once and LOL stays clear.
+Its fastest FB is 78.9 MHz (N = 16 doubled): the plan's table cannot reach
+the fast FB of review M13, which case fast_fb_no_trip and the model bench's
+no-band cases (each corner's measured table halved and doubled, figures
+noband_*) stand for.
 
 ## The bench
 
