@@ -13,7 +13,8 @@ In one run, nothing read from another:
   4. the RTL against the model through cocotb (tests/model/cocotb_modelbench.py,
      its LoopParams from a file written in this run's folder): a cold start at
      every N (lock_us), and the temperature ramps at N = 16, 24, 31 (ramp_err_ns,
-     ramp_slips, ramp_lock_drops);
+     ramp_slips, ramp_lock_drops); the no-band cases at N = 16 and 31 with every
+     frequency halved and doubled (noband_*, noband_fails; review M13);
   5. the model's own checks (tests/model/test_model.py: model_check_failures);
      jitter by source (bench/jitter.py), the model's static phase error with the
      measured q_lock and skew (review L9), the V-to-I's Gm (review L3), and the
@@ -51,6 +52,7 @@ from model.store import save_params                       # noqa: E402
 
 T_ENDS = (-40.0, 85.0)
 COLD_LIMIT_US = 60.0          # the cocotb cold start's run (tests/model/cocotb_modelbench.py)
+NOBAND_N = (16, 31)           # the no-band cases' N, each with every frequency halved and doubled (review M13)
 BLOCK_FIELDS = ["cp_v", "i_up", "i_dn", "q_lock", "i_leak", "t_rst", "skew", "t_dead", "tau_late", "t_div",
                 "r", "c", "cx", "vm", "t_park", "t_bias"]
 
@@ -198,6 +200,7 @@ def _cocotb(corner, params, cold, ramp, skip_band=None):
     env = {"PYTHONPATH": os.pathsep.join([str(ROOT), str(ROOT / "tests" / "model")]),
            "ZARIN_MODEL_PARAMS": str(params_file), "ZARIN_MODEL_OUT": str(out_file),
            "ZARIN_MODEL_COLD": " ".join(map(str, cold)), "ZARIN_MODEL_RAMP": " ".join(map(str, ramp)),
+           "ZARIN_MODEL_NOBAND": " ".join(map(str, NOBAND_N)),
            "ZARIN_MODEL_SKIP_BAND": "" if skip_band is None else str(skip_band)}
     t0 = time.time()
     xml = runner.test(hdl_toplevel="zarin_logic", test_module="cocotb_modelbench", build_dir=run_dir / "build",
@@ -345,6 +348,23 @@ def _print_cocotb(res, cold, ramp):
         _say("ramp_err_ns", max(errs), "{:.3f}")
         print(f"ramp_slips = {slips}", flush=True)
         print(f"ramp_lock_drops = {drops}", flush=True)
+    # The no-band cases (review M13): each case's outcome as figures, and
+    # noband_fails, the cases whose outcome is not what the corner's table wants.
+    got = {(e["n"], e["f_scale"]): e for e in res.get("noband", [])}
+    wrong = 0
+    for n in NOBAND_N:
+        for scale, word in ((0.5, "half"), (2.0, "double")):
+            e = got.get((n, scale))
+            if e is None:
+                raise BenchError(f"the cocotb run has no no-band case at N = {n}, f_scale {scale}")
+            case = f"n{n}_{word}"
+            print(f"# no band, N = {n}, every frequency x {scale}: bands holding {25 * n} MHz {e['bands_holding']}; "
+                  f"{'closed at band ' + str(e['band']) if e['closed'] else 'never closed'}; "
+                  f"{'right' if e['right'] else 'WRONG'}", flush=True)
+            for key in ("want_range_err", "range_err", "lock", "lock_rose", "lol", "wd_trips", "starts"):
+                print(f"noband_{key}_{case} = {e[key]}", flush=True)
+            wrong += 0 if e["right"] else 1
+    print(f"noband_fails = {wrong}", flush=True)
     skip = res.get("skip")
     if skip:
         ok = skip["lock_s"] is not None and skip["slips_after_lock"] == 0

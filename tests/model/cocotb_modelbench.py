@@ -9,6 +9,18 @@ $ZARIN_MODEL_OUT (JSON) for the bench to print (specification, Figures, model):
     skip   at N = 31, the start band $ZARIN_MODEL_SKIP_BAND written to register 3
            with bit 7 (no search), EN rises: the time to LOCK, as the loop bench's
            lock deck starts (its deck length follows it); skipped if unset
+    noband at each N of $ZARIN_MODEL_NOBAND (default 16 31), every frequency of
+           the corner's table halved and doubled (plant.f_scale 0.5 and 2; review
+           M13): a cold start run until the closing and BLANK_S + 3 us after it.
+           The table says whether a band's window [VL, VH] holds the target at
+           the corner's temperature: if none does, RANGE_ERR must be set and LOCK
+           be low at the end (it may have risen inside the blanking, locked
+           outside the window: LOL then rises as RANGE_ERR drops it, and only
+           then); if one does, LOCK must be high, RANGE_ERR and LOL clear; in
+           either the watchdog must not trip (REF runs) and the sequencer must
+           start once. Each case's outcome, what the table wants and whether
+           the outcome is right go to the results; the bench prints them as
+           figures (bench/modelbench.py, _print_cocotb)
     ramp   at each N of $ZARIN_MODEL_RAMP (default 16 24 31): a cold start at 85 C,
            locked, then 85 to -40 C over 2 ms and back over 2 ms; the peak |theta|,
            the slips and the falls of LOCK over the ramps
@@ -20,14 +32,18 @@ import time
 
 import cocotb
 import numpy as np
-from cocotb.triggers import Timer
+from cocotb.triggers import RisingEdge, Timer
 
 from model.cosim import Plant
+from model.osc import Osc
 from model.store import load_params
 
 COLD_LIMIT_S = 60e-6      # a cold start's run: LOCK must rise within it
 HOLD_S = 4e-6             # run on after LOCK, for slips
 RAMP_S = 2e-3             # each way (specification, Figures, model)
+SEARCH_LIMIT_S = 25e-6    # EN to the closing: W + 3 x 40 + 3 x 72 cycles and the handshakes are about 15.5 us
+BLANK_S = 128 * 40e-9     # the tracking's blanking (rtl/zarin_seq.sv, BLANK): RANGE_ERR can be set only after it
+NOBAND_AFTER_S = BLANK_S + 3e-6
 T_HOT, T_COLD = 85.0, -40.0
 
 
@@ -66,10 +82,82 @@ def _now():
     return get_sim_time("ps") * 1e-12
 
 
+def _bands_holding(params, n, scale):
+    """The bands whose window [VL, VH] (vl_fall, vh_rise) holds 25N MHz at the
+    corner's temperature, every frequency scaled by scale (the model's own
+    interpolation of the table)."""
+    osc = Osc(params, f_scale=scale)
+    v = np.linspace(params.vl_fall, params.vh_rise, 401)
+    row = osc.at_temp(params.temp_nominal)
+    target = 25e6 * n
+    held = []
+    for band in range(32):
+        f = np.interp(v, osc.v, row[band])
+        if f.min() <= target <= f.max():
+            held.append(band)
+    return held
+
+
+async def _count_rises(signal, box):
+    while True:
+        await RisingEdge(signal)
+        box[0] += 1
+
+
+async def _noband(dut, params, n, scale):
+    """One no-band case (review M13): the outcome and whether it is right."""
+    held = _bands_holding(params, n, scale)
+    plant = await _fresh(dut, params, n)
+    plant.f_scale = scale
+    trips, starts = [0], [0]
+    tasks = [cocotb.start_soon(_count_rises(dut.wd_trip, trips)),
+             cocotb.start_soon(_count_rises(dut.u_seq.start, starts))]
+    t_en = _now()
+    dut.en.value = 1
+    t_close = None
+    while _now() < t_en + SEARCH_LIMIT_S:
+        await plant.until(_now() + 0.5e-6)
+        if int(dut.cp_en.value):
+            t_close = _now()
+            break
+    if t_close is not None:
+        await plant.until(t_close + NOBAND_AFTER_S)
+    dut.addr.value = 1
+    await Timer(1, unit="ns")
+    status = int(dut.rdata.value)
+    for task in tasks:
+        task.cancel()
+    rec = plant.rec
+    after = [k for k, t in enumerate(rec["t"]) if t_close is not None and t >= t_close]
+    entry = dict(
+        n=n, f_scale=scale, bands_holding=held, want_range_err=0 if held else 1,
+        closed=t_close is not None, band=int(dut.band.value),
+        range_err=status >> 3 & 1, lock=status & 1,
+        lol=int(any(l for t, l in zip(rec["t"], rec["lol"]) if t >= t_en)) | (status >> 1 & 1),
+        lock_rose=int(any(rec["lock"][k] for k in after)), wd_trips=trips[0], starts=starts[0],
+        cycles=len(rec["t"]), triggers_per_cycle=plant.triggers_per_cycle())
+    # With REF running, LOL may come only from LOCK falling. Where a band holds
+    # the target LOCK must stay up, so LOL must stay clear. Where none does,
+    # the loop may still lock outside the window (at band 0 below VL, or band
+    # 31 above VH) inside the blanking; RANGE_ERR then drops LOCK at the
+    # blanking's end and sets LOL (rtl/README.md, Lock detector): LOL is right
+    # exactly when LOCK rose. A watchdog trip (REF runs) or a second start is
+    # wrong in every case.
+    if held:
+        right = entry["closed"] and entry["lock"] == 1 and entry["range_err"] == 0 and entry["lol"] == 0
+    else:
+        right = (entry["closed"] and entry["range_err"] == 1 and entry["lock"] == 0
+                 and entry["lol"] == entry["lock_rose"])
+    entry["right"] = int(right and entry["wd_trips"] == 0 and entry["starts"] == 1)
+    plant.stop()
+    dut._log.info(f"no band N = {n}, f_scale {scale}: {entry}")
+    return entry
+
+
 @cocotb.test()
 async def model_bench(dut):
     params = load_params(os.environ["ZARIN_MODEL_PARAMS"])
-    out = {"cold": [], "ramp": []}
+    out = {"cold": [], "ramp": [], "noband": []}
     wall = time.time()
     for n in _ints("ZARIN_MODEL_COLD", " ".join(str(n) for n in range(16, 32))):
         plant = await _fresh(dut, params, n)
@@ -110,6 +198,8 @@ async def model_bench(dut):
                            bands=sorted(set(plant.rec["band"])))
         plant.stop()
         dut._log.info(f"start band {band} at N = 31: {out['skip']}")
+    out["noband"] = [await _noband(dut, params, n, scale)
+                     for n in _ints("ZARIN_MODEL_NOBAND", "16 31") for scale in (0.5, 2.0)]
     for n in _ints("ZARIN_MODEL_RAMP", "16 24 31"):
         ramp = {"t0": None}
 
