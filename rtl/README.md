@@ -165,8 +165,8 @@ watchdog's REF toggle aliased with a slow FB").
 
 The limit (review M13). The first limit, 4, trips with REF running once FB
 passes 75 to 100 MHz (the arithmetic below), an oscillator of 1.2 to 1.6 GHz
-at N = 16. The fastest
-FB the search or a no-band case can make: band 31 at Vctr = VDD at ff,
+at N = 16. The fastest FB the search or a no-band case can make: band 31 at
+Vctr = VDD at ff,
 -40 °C, 1.86 GHz taken with the divider budget's 10 % over it (datasheet,
 budget_div_ff), doubled in the model bench's no-band case, divided by 16:
 2 × 1.86 GHz / 16 = 233 MHz, 9.3 FB edges a REF period. FB sees each move of
@@ -192,6 +192,11 @@ It also asks for at least 16 REF periods (640 ns), since FB only slows after
 the loss. LIMIT = 4 had tripped 316 and 346 ns after the loss at N = 31 and
 16 (design review, M11).
 
+In the model with the RTL on the LoopParams that the model bench measured
+at tt (`signoff sim signoff/zarin.toml model --corner tt`, 2026-12-21; a
+design run with a cold start, not a bench figure): 967 ns at N = 16 (band 3) and 794 ns at
+N = 31 (band 15), Vctr at 0.05 and 0.04 V at the trip, inside the bound.
+
 Case fast_fb_no_trip holds FB at 233 MHz through park, the search (which ends
 at band 0) and the closing with REF running: no trip, one start, LOL clear;
 with LIMIT = 4 it fails, as does ref_loss_in_lock's lower bound (checked on a
@@ -203,7 +208,17 @@ four the watchdog never trips, the sequencer starts once and LOL stays clear.
 Its fastest FB is 78.9 MHz (N = 16 doubled): the plan's table cannot reach
 the fast FB of review M13, which case fast_fb_no_trip and the model bench's
 no-band cases (each corner's measured table halved and doubled, figures
-noband_*) stand for.
+noband_*) stand for. On the tt table of the same model bench run (a design
+run of the bench's cocotb part alone) the four cases came out right
+(noband_fails = 0): N = 16 halved and N = 31 doubled locked (bands 16 and 3);
+N = 31 halved ended at band 31 with RANGE_ERR; N = 16 doubled ended at band 0
+with RANGE_ERR, but the loop first locked there below VL (band 0 at tt runs
+320 MHz doubled at Vctr = 0), LOCK rose inside the blanking and fell with
+LOL when RANGE_ERR was set, as the lock detector's rule has it; no case
+tripped the watchdog. With LIMIT = 4, the same table with every frequency
+taken 1.32 times (band 31 at VH near ff's, a design check, no corner)
+tripped it 606 times at N = 16 doubled and never closed (noband_fails = 1);
+with LIMIT = 16 it gave noband_fails = 0.
 
 ## The bench
 
@@ -215,19 +230,36 @@ faults) and the cocotb cases of `tests/logic/test_logic.py` with Icarus, the
 RTL against the loop model (`model.cosim.Plant`) with the architecture's plan
 values. It prints `failures` and `cases`.
 
-Run by hand on 2026-12-20 (`python3 bench/logic.py`, run folder
-`build/logic`): lint_warnings 0, synth_cells 904 (sky130_fd_sc_hd, tt
-Liberty), synth_latches 0, synth_faults 0, cases 14, failures 0, bench_s
-24.6 s of wall time on one core (with other jobs on the machine).
+Run by hand on 2026-12-21 (`python3 bench/logic.py`, run folder
+`build/logic`, on the RTL of commit 2ae02c3): lint_warnings 0,
+synth_cells 911 (sky130_fd_sc_hd, tt Liberty), synth_latches 0, synth_faults
+0, cases 16, failures 0, bench_s 24.0 s of wall time on one core (with other
+jobs on the machine). In its case cold_start_every_n EN to LOCK is at most
+18.76 µs (N = 22), against 17.96 µs with W = 32 in a run of the same day; at
+six N (22, 23, 25, 27, 29, 31) the search closed at the other band of the
+pair the case allows.
 
-Faults for the second review's two cases, each a patch of the RTL for
-`patch -p1` that turns the bench's failures from 0 to 2 (checked on copies
-of the project with `python3 bench/logic.py`):
+Faults, each a patch of the RTL for `patch -p1` on a copy of the project
+(checked with `python3 bench/logic.py` on copies, and with `signoff run
+signoff/zarin.toml --only faults` on 2026-12-21, whose patched runs turned
+row logic_failures failing with each: 4, 3, 1, 2, 2 and 2 failures; that
+run's clean run went on to the whole spec group, the loop bench included,
+and was stopped, so the run printed no verdict):
 
 | patch | what it breaks | cases that fail |
 |---|---|---|
-| `tests/logic/faults/en_without_ref.patch` | EN passes a REF flop first: EN low needs a REF edge | en_rst_every_state, en_without_ref |
+| `tests/logic/faults/en_without_ref.patch` | EN passes a REF flop first: EN low needs a REF edge | en_rst_every_state, en_without_ref, lock_falls_with_the_loop |
 | `tests/logic/faults/range_err_after_ref_loss.patch` | the watchdog's trip no longer holds the sequencer | ref_loss_in_lock, ref_loss_in_band0 |
+| `tests/faults/band_search_short.patch` | the search starts at bit 3 | cold_start_every_n, n_write_while_locked, no_band_reaches, search_fb_24_25_26 |
+| `tests/faults/lock_count_16.patch` | LOCK after 16 clean cycles | cold_start_every_n |
+| `tests/faults/track_two_bands.patch` | a hop moves two bands | drift_hops_up, drift_hops_down |
+| `tests/faults/watchdog_cut.patch` | the watchdog never trips | ref_loss_in_lock, ref_loss_in_band0 |
 
-The same through signoff (`signoff sim signoff/zarin.toml logic --corner tt`)
-met row logic_failures (failures 0, cases 14).
+Two changes were checked on copies with the bench and are no planted
+faults: the lock detector without the write's pulse (LOCK one edge late)
+fails lock_falls_with_the_loop, and LIMIT = 4 fails fast_fb_no_trip and
+ref_loss_in_lock (tripped before 16 FB cycles).
+
+Through signoff (`signoff sim signoff/zarin.toml logic --corner tt`) the
+bench met row logic_failures with the first 14 cases (failures 0, cases 14);
+that has not been run again with the 16.
