@@ -1,14 +1,17 @@
 # ZARIN: the main job, the tests and the design runs.
 #
 #   make setup        Python packages that the benches and plots import
-#   make loop         the main job: the whole transistor loop at the typical
-#                     corner, and the lock-transient plot
+#   make loop         the main job: the loop bench at the typical corner (the
+#                     specification's runs), and the lock-transient plot
+#   make lock-deck    the whole transistor lock deck with the logic, a design
+#                     run of about an hour (CORNER=tt, ss or ff; default ss)
 #   make test         the tests: signoff over every row, then the pending list,
 #                     and check-main beside it
 #   make check-main   the main command's own check (review L12)
 #   make tuning       the tuning curves at the typical corner, and their plot
 #   make benches      every block bench at the typical corner
-#   make behavioural  the loop on the behavioural stand-ins (design run)
+#   make behavioural  the loop bench on the behavioural stand-ins of every block
+#                     but the divider (its stand-in does not hold on mmd_rst)
 
 CONFIG   := signoff/zarin.toml
 SIM      := build/signoff/zarin.sim
@@ -19,7 +22,7 @@ BENCHES  := tuning d2s pfd cp div obuf bias park cmp
 SHELL    := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: setup loop check-main test tuning benches behavioural tools
+.PHONY: setup loop lock-deck check-main test tuning benches behavioural tools
 
 tools:
 	@for tool in ngspice iverilog vvp verilator yosys signoff $(PYTHON); do \
@@ -31,20 +34,29 @@ setup: tools
 	$(PYTHON) -m pip install --quiet numpy scipy numba "cocotb>=2.1,<2.2" matplotlib
 
 # The main job fails when the bench's simulation fails (its command exits
-# non-zero, or no lock.csv comes out), not when a row of the bench is unmet:
+# non-zero, or no lock.csv or tran.csv comes out), not when a row of the bench is unmet:
 # signoff sim exits 1 then, and the rows it names are printed (review L12).
 LOOP_RUN  = $(SIM).loop/spec/loop/tt
 LOOP_TXT  = build/$(notdir $(SIM)).loop_tt.txt
 LOCK_PNG ?= docs/plots/lock_tt.png
 loop: tools
 	mkdir -p build
-	rm -f $(LOOP_RUN)/lock.csv
+	rm -f $(LOOP_RUN)/lock.csv $(LOOP_RUN)/tran.csv
 	signoff sim $(CONFIG) loop --corner tt | tee $(LOOP_TXT) || true
-	@if grep -q "the command of bench loop" $(LOOP_TXT) || [ ! -s $(LOOP_RUN)/lock.csv ]; then \
+	@if grep -q "the command of bench loop" $(LOOP_TXT) || [ ! -s $(LOOP_RUN)/lock.csv ] || [ ! -s $(LOOP_RUN)/tran.csv ]; then \
 	  echo "zarin: the loop bench's simulation failed; see $(LOOP_RUN)/command.log"; exit 1; fi
 	@grep -E "^row .*(missed|not measured)" $(LOOP_TXT) | sed 's/^/zarin: unmet: /' || true
 	mkdir -p $(dir $(LOCK_PNG))
-	$(PYTHON) docs/plots/plot_lock.py $(LOOP_RUN)/lock.csv $(LOOP_TXT) $(LOCK_PNG)
+	$(PYTHON) docs/plots/plot_lock.py $(LOOP_RUN)/lock.csv $(LOOP_RUN)/command.log $(LOCK_PNG) $(LOOP_RUN)/tran.csv
+
+# The whole transistor lock deck (bench lockdeck): every block in transistors
+# with the logic, from park to LOCK and 2 us judged; about an hour a corner, so
+# never a CI row. Its figures are recorded in the datasheet.
+CORNER ?= ss
+lock-deck: tools
+	mkdir -p build
+	signoff sim $(CONFIG) lockdeck --corner $(CORNER) --out build/signoff/lockdeck_$(CORNER) \
+	  | tee build/lockdeck_$(CORNER).txt
 
 # The check of the main command (review L12), on short design runs of the
 # real loop bench with the behavioural stand-ins: `make loop` exits 0 with
@@ -59,11 +71,13 @@ check-main: tools
 
 # The tests: the check of the main command beside signoff over every row.
 test: tools
-	@mkdir -p build; ( $(MAKE) --no-print-directory check-main > build/check_main.log 2>&1; echo $$? > build/check_main.status ) & \
+	@mkdir -p build; rm -f build/check_main.status; \
+	( code=0; $(MAKE) --no-print-directory check-main > build/check_main.log 2>&1 || code=$$?; echo $$code > build/check_main.status ) & \
 	status=0; signoff run $(CONFIG) || status=$$?; wait; \
 	echo "---- signoff/pending: what is not met or not built yet"; cat signoff/pending; \
 	echo "---- check of the main command (make check-main, review L12)"; cat build/check_main.log; \
-	main=$$(cat build/check_main.status); [ "$$main" = 0 ] || { echo "zarin: check-main failed"; status=1; }; exit $$status
+	main=$$(cat build/check_main.status 2>/dev/null || echo "no status written"); \
+	[ "$$main" = 0 ] || { echo "zarin: check-main failed ($$main)"; status=1; }; exit $$status
 
 tuning: tools
 	mkdir -p build
@@ -75,4 +89,4 @@ benches: tools
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done | tee build/benches_tt.txt
 
 behavioural: tools
-	$(PYTHON) bench/zarin_bench.py loop --standalone --behavioural all --model plan --out build/behavioural
+	$(PYTHON) bench/zarin_bench.py loop --standalone --behavioural bias,pfd,cp,lpf,vco,obuf,ladder,cmp_lo,cmp_hi --band 22 --model plan --out build/behavioural

@@ -727,7 +727,7 @@ def measure(corner):
     q_lock, t_rst, skew, t_dead = qlock_deck(corner, float(np.interp(VM * corner.vdd, cp_v, i_up[-1])),
                                              float(np.interp(VM * corner.vdd, cp_v, i_dn[-1])), notes)
     tau_late, _, _ = window(corner, t_rst, notes)
-    t_div, _, _ = divider(corner, notes)
+    t_div, _, counts = divider(corner, notes)
     r, c, cx = lpf(corner, notes)
     vm, t_park = park(corner, notes)
     t_bias = bias_start(corner, notes)
@@ -741,7 +741,7 @@ def measure(corner):
         notes[key] = notes["filter"]
     return dict(cp_v=cp_v, i_up=i_up, i_dn=i_dn, q_lock=q_lock, i_leak=float(i_leak),
                 t_rst=float(t_rst), skew=float(skew), t_dead=float(t_dead), tau_late=float(tau_late),
-                t_div=float(t_div), r=float(r), c=float(c), cx=float(cx), vm=float(vm),
+                t_div=float(t_div), div_first=int(counts[31]), r=float(r), c=float(c), cx=float(cx), vm=float(vm),
                 t_park=float(t_park), t_bias=float(t_bias), notes=notes)
 
 

@@ -86,16 +86,55 @@ class Corner:
                     raise BenchError(f"the netlist has {count} definitions of {leaf}")
         return text
 
-    def includes(self):
-        """Deck lines that bring in the models, the leaves and the levels above them."""
-        lines = [f".include {self.header}", f".include {self.cells}"]
+    def includes(self, without=()):
+        """Deck lines that bring in the models, the kit's standard cells (zarin_top's
+        REF buffer and the logic's output cells), the leaves and the levels above them.
+        `without` names levels (vco, mmd) that the deck defines itself."""
+        lines = [f".include {self.header}", f".include {kit_cells()}", f".include {self.cells}"]
         for block in self.behavioural:
-            lines.append(f".include {ROOT / 'bench/behavioural' / ('zarin_' + block + '.spice')}")
+            if block not in without:
+                lines.append(f".include {ROOT / 'bench/behavioural' / ('zarin_' + block + '.spice')}")
         for level in LEVELS:
             name = Path(level).stem.replace("zarin_", "")
-            if name not in self.behavioural:
+            if name not in self.behavioural and name not in without:
                 lines.append(f".include {ROOT / level}")
         return "\n".join(lines)
+
+
+def kit_cells():
+    """The kit's sky130_fd_sc_hd standard cells as spice subcircuits: zarin_top's REF
+    input buffer and the logic's output cells in the loop decks (review M4)."""
+    pdk = os.environ.get("PDK_ROOT")
+    path = Path(pdk or "", "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    if not pdk or not path.is_file():
+        raise BenchError(f"the kit's standard cells are not at {path}: PDK_ROOT must hold sky130A")
+    return path
+
+
+# The logic's outputs reach the analog blocks as a synthesised logic drives
+# them (review M4). The controls that switch while the loop runs (mmd_rst,
+# cp_en, park, parkb, bias_en) pass a kit output cell, sky130_fd_sc_hd__buf_2,
+# on the logic's own supply vddl (its power is the logic's, not counted in the
+# analog blocks' power_mw). The codes that hold still over a run (band, p, n)
+# come through a stated source resistance instead, R_STATIC: a buf_2's output
+# holds its rail through about 0.3 to 0.7 kohm (its 1.3 um NMOS and 2 um PMOS
+# at L = 0.15, by hand), and 1 kohm bounds that; the cells' devices would add a
+# third to each deck's device count for no edge that moves.
+SWITCHING = ("mmd_rst", "cp_en", "park", "parkb", "bias_en")
+R_STATIC = 1e3
+
+
+def logic_drivers(names, v, supply="vddl"):
+    """Deck lines: a source vddl at the corner's supply and, for each name, a buf_2
+    (a control that switches) or R_STATIC (a code) from NAME_l (the logic's own
+    output, or a source standing in for it) to NAME."""
+    lines = [f"v{supply} {supply} 0 {v}"]
+    for n in names:
+        if n in SWITCHING:
+            lines.append(f"xdrv_{n} {n}_l 0 0 {supply} {supply} {n} sky130_fd_sc_hd__buf_2")
+        else:
+            lines.append(f"rdrv_{n} {n}_l {n} {R_STATIC:g}")
+    return "\n".join(lines)
 
 
 def ngspice(corner, deck, name):

@@ -1,22 +1,28 @@
-"""Mode loop of ZARIN's command bench: the whole transistor loop at N = 31
-(specification, section Figures, loop), in two decks run side by side
-(architecture, section Benches and sign-off):
+"""Mode loop of ZARIN's command bench: the closed loop at N = 31, 775 MHz, in the
+specification's runs (section Figures, loop; architecture, Benches and
+sign-off), which stand in for one whole transistor deck of about an hour a
+corner (review M2; that deck is `make lock-deck`, bench/lockdeck.py).
 
-(a) the lock deck: the logic (rtl/, top zarin_logic) in the deck through
-    d_cosim with Icarus, wrapped by bench/cosim/zarin_cosim.sv, which writes
-    N and the start band (register 3, bit 7) and raises EN. The sequencer
-    parks Vctr and vc at VM and closes; the loop acquires from VM (review L5)
-    and LOCK rises by itself. The last 2 us of the deck, with LOCK high, are
-    judged: locked, lock_flag, count_errors, spur_dbc, static_phase_ps,
-    power_mw. theta and Vctr from closing on go to lock.csv.
-(b) the step deck: closed at the band's lock voltage, a 2 ns reference phase
-    step once the closing transient has settled; the step response against
-    the loop model's (step_* and model_* figures).
+    run              deck                       read by             gives
+    band pick        osc_deck()                 pick_band()         the start band: the sequencer's search on
+                                                                    direct oscillator decks at VM
+    fit              osc.osc_run (bench/osc.py) fit_curves()        the start band and its neighbours at nine
+                                                                    Vctr points each, direct oscillator runs:
+                                                                    the behavioural oscillator's curves
+    settling run     settling_deck()            read_settling()     EN, park at VM, acquisition, LOCK, the judged
+                                                                    2 us, the 2 ns step, run until settled
+    transistor runs  transistor_deck()          read_transistor()   every block in transistors, ten reference
+                                                                    cycles, started in lock from the settling
+                                                                    run: A at its own phase error, B 1 ns off
+    drift run        drift_deck()               read_drift()        the VCO alone, 3 us: its frequency drift r
+    model            model_from_closing()       compare_model()     the same step from the same closing
 
-The start band and the lock voltage come from direct oscillator runs at the
-corner (review L10). The bench exits 0 when its decks ran, whatever rows the
-figures meet, and non-zero when a simulation or a measurement fails (review
-L12).
+The loop rows' figures are printed in one place, figures(), each with the
+run it comes from. The block figures that the model, the behavioural divider
+and the static phase error's drift term take (pump currents, filter, divider
+delay, comparators) are measured in this run by bench/blocks.py and
+bench/osc.py. The bench exits 0 when its runs ran, whatever rows the figures
+meet, and non-zero when a simulation or a measurement fails (review L12).
 """
 
 import os
@@ -29,64 +35,160 @@ from pathlib import Path
 
 import numpy as np
 
-from deck import (BenchError, F_REF, N_LOOP, ROOT, VL, VM, VH, C_LOAD, crossings, ngspice,
+from deck import (BenchError, F_REF, N_LOOP, ROOT, VL, VM, VH, C_LOAD, crossings, logic_drivers, ngspice,
                   pair_edges, read_raw)
 
-# The lock deck's length until the model predicts LOCK's time: EN at 0.37 us,
-# W = 32 cycles of bias and park (1.28 us), acquisition from VM at most half a
-# band step off (about 1.5 us at fc 1 MHz), 64 clean cycles (2.56 us), the
-# judged 2 us and a margin: 9 us. The deck stops earlier once LOCK has been
-# high for JUDGED + 0.2 us (the wrapper's done bit), so a quick lock costs less.
-LOCK_DECK_US = 10.0
-JUDGED = 2e-6
-# The step deck: closed at the band's lock voltage at 0.05 us, the 2 ns step
-# once the closing transient has settled, then run a fixed time. Both from
-# design runs at tt and ss: the closing transient (the lock voltage from the
-# 250 ns oscillator decks is 20-40 mV off the closed loop's, and the ring's
-# off legs creep over 0.4-1.5 us) was 0.15-0.26 ns off its end at 2.5 us at
-# tt (CI run of 170d39f), so the step comes at 3.5 us; the model predicts
-# 1.75 us of settling at tt, so 3.5 us after the step hold 1.5 x it with
-# room at the slower corners. The deck starts with the lock deck, right after
-# the band pick, and does not wait for the model: its length is checked
-# against 1.5 x the model's predicted settling after the run (review L9), and
-# a run that ends unsettled gives no settling time (review L2).
-STEP_AT_US, STEP_AFTER_US = 3.5, 3.5
-SETTLE_BAND = 100e-12   # settled within 100 ps of the loop's own static phase error
-SLIP = 1 / F_REF        # a cycle slip: |theta| >= one reference period
+T_REF = 1 / F_REF
+TARGET = F_REF * N_LOOP          # 775 MHz
+SLIP = T_REF                     # a cycle slip: |theta| >= one reference period
+JUDGED = 2e-6                    # the judged part before the step
+# The wrapper's done bit: LOCK high this many reference cycles (printed, not used to stop).
+JUDGED_CYCLES = 51
+# The settling run's reference steps at a time set before the run: the logic
+# closes 54 reference cycles after the deck starts (EN in cycle 9, its
+# synchroniser, W = 40 cycles of park, 4 at the start band: 2.166 us in every
+# design run), T_CLOSE_MAX with a margin; then the model's predicted LOCK time
+# (from its closing at VM) x LOCK_MARGIN and the judged 2 us. The model
+# predicted LOCK 0.0-1.4 us later than the transistor loop gave it in the CI
+# run of c1c2483 (3.24 against 2.76 us at tt, 4.12 against 2.76 at ss). A
+# loop that closes later than T_CLOSE_MAX is an error of the run; one that
+# locks later than the step leaves lock_flag at 0.
+T_CLOSE_MAX, LOCK_MARGIN = 2.3e-6, 1.3
+SETTLE_BAND = 100e-12            # settled within 100 ps of the loop's own static phase error
+# The settling run runs AFTER_US after the step (the transistor loop settled in
+# 1.35, 1.99 and 0.99 us at tt, ss and ff in the CI run of c1c2483), checked
+# after the run against 1.5 x the model's predicted settling (review L9).
+AFTER_US = 3.0
+# The fit's Vctr points, fractions of VDD: from well below VL (0.35) to well
+# above VH (0.62), where the closing kick and the acquisition take Vctr, with
+# steps of at most 0.07 VDD through the window. Each point is a direct
+# oscillator run of about 150 ns (osc.osc_run).
+FIT_V = [0.20, 0.28, 0.35, 0.42, 0.48, 0.55, 0.62, 0.68, 0.76]
+FIT_SETTLE, FIT_CYCLES = 100e-9, 24
+# The logic's outputs that reach the analog blocks (through kit cells: review M4).
+CONTROLS = ["b4", "b3", "b2", "b1", "b0", "p3", "p2", "p1", "p0", "n4", "n3", "n2", "n1", "n0",
+            "mmd_rst", "cp_en", "park", "parkb", "bias_en"]
+# bench/cosim/zarin_settle.sv's vectors, most significant bit first (tool notes).
+SETTLE_IN = ["ref", "fb", "lo", "hi", "up_late", "dn_late", "osc_m", "osc_0", "osc_p"]
+SETTLE_OUT = CONTROLS + ["lock", "lol", "done", "fb_o", "off_band"]
+# Edges of the bridges in the settling run: the reference as a crystal
+# oscillator's squarer gives it, FB as the last TSPC cell does, the controls as
+# the logic's flops (then the kit output cells set the edge the blocks see).
+REF_EDGE, FB_EDGE, CTL_EDGE = 100e-12, 60e-12, 50e-12
+# d_cosim's output delay in the settling run: above its largest time step (0.2 ns).
+COSIM_DELAY = 0.25e-9
+# The transistor runs: the iDAC gate line held at the settling run's value for
+# the ring's first T_HOLD (the osc bench holds 3 periods, at least 8 ns), the
+# divider released at T_RELEASE; REF's first edge is placed against FB's first
+# edge; TRAN_CYCLES reference cycles follow it. Run B starts B_OFF off.
+T_HOLD, T_RELEASE, TRAN_CYCLES, B_OFF = 20e-9, 40e-9, 10, 1e-9
+# The drift run: park falls at DRIFT_PARK, once the ring has started (the iDAC
+# line held for its first T_HOLD), and r is read over the last 2 us, 0.95 to
+# 2.95 us after park falls. The loop's judged part lies later after its own
+# park fall (2.6 to 4.6 us at tt: LOCK 2.64 us after the closing, design run
+# of 2026-12-21), so a drift that decays after the fall reads larger here.
+DRIFT_STOP, DRIFT_PARK = 3e-6, 50e-9
+# Before the first REF edges the logic's outputs may be X, which a bridge
+# puts at VDD / 2: edges of the controls count from here on.
+T_DEFINED = 20e-9
+LOCK_CYCLES = 64
 
 
 def add_arguments(parser):
-    parser.add_argument("--band", type=int, help="skip the band search and close at this band (0..31)")
+    parser.add_argument("--band", type=int, help="skip the band pick and close at this band (0..31)")
     parser.add_argument("--phase-step", type=float, default=2.0, help="reference phase step, ns")
-    parser.add_argument("--lock-stop", type=float, help="cap on the lock deck's end, us (default "
-                        f"{LOCK_DECK_US}; the deck ends by itself 2.2 us after LOCK rises)")
-    parser.add_argument("--step-at", type=float, default=STEP_AT_US, help="time of the phase step in the step deck, us")
-    parser.add_argument("--step-stop", type=float, help="end of the step deck, us (default: the step + "
-                        f"{STEP_AFTER_US} us)")
-    parser.add_argument("--corners", help="corners at which the decks run (a list such as tt); at any other "
+    parser.add_argument("--after", type=float, default=AFTER_US,
+                        help=f"time the settling run holds after the step, us (default {AFTER_US})")
+    parser.add_argument("--corners", help="corners at which the runs are made (design runs); at any other "
                         "corner the bench stops at once with an error, so that its rows fail there")
-    parser.add_argument("--decks", default="lock,step", help="which decks to run: lock, step or both (design runs)")
-    parser.add_argument("--model", choices=["measured", "plan", "none"], default="measured",
-                        help="the model beside the decks: fed by this run's block figures (the bench), "
-                        "or on the architecture's plan values, or none (both design runs, no sign-off figure)")
+    parser.add_argument("--model", choices=["measured", "plan"], default="measured",
+                        help="the model and the behavioural oscillator and divider: from this run's block "
+                        "figures and direct oscillator runs (the bench), or from the architecture's plan "
+                        "values (a design run, no sign-off figure)")
     parser.add_argument("--rtl", help="folder of the logic's .sv files (default rtl/; another is a design run)")
 
 
 def check_arguments(parser, args):
     if args.band is not None and not 0 <= args.band <= 31:
         parser.error(f"--band {args.band} is outside 0..31")
-    decks = set(args.decks.split(","))
-    if not decks or decks - {"lock", "step"}:
-        parser.error(f"--decks {args.decks}: give lock, step or lock,step")
-    if args.step_at < 1.0:
-        parser.error("--step-at: the closing transient needs at least 1 us before the step")
-    if args.step_stop is not None and args.step_stop <= args.step_at + 0.5:
-        parser.error("--step-stop must leave at least 0.5 us after the step")
-    if args.lock_stop is not None and args.lock_stop < 0.5:
-        parser.error("--lock-stop below 0.5 us holds no reference edges to judge")
+    if args.after < 0.5:
+        parser.error("--after: the settling run needs at least 0.5 us after the step")
 
 
-# ---------------------------------------------------------------- oscillator decks
+# ---------------------------------------------------------------- shared deck parts
+
+def ref_pwl(v, edges, rise=REF_EDGE):
+    """A 25 MHz reference as a PWL with rising edges at `edges` (s), high for half a
+    period, low before the first edge."""
+    points = ["0 0"]
+    for t0 in edges:
+        points += [f"{t0:.6e} 0", f"{t0 + rise:.6e} {v}", f"{t0 + T_REF / 2:.6e} {v}",
+                   f"{t0 + T_REF / 2 + rise:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def logic_edges(t, x, v, rising=True):
+    """Edges of one of the logic's outputs, once its values are defined."""
+    e = crossings(t, x, v / 2, rising)
+    return e[e > T_DEFINED]
+
+
+def spur(t, v, win, carrier):
+    """The larger reference sideband against the carrier, dBc, from the output's
+    spectrum over the window (uniformly resampled, Blackman-Harris window)."""
+    dt = 1 / (carrier * 64)
+    tu = np.arange(win[0], win[1], dt)
+    x = np.interp(tu, t, v)
+    x = x - x.mean()
+    n = len(x)
+    k = np.arange(n)
+    w = 0.35875 - 0.48829 * np.cos(2 * np.pi * k / n) + 0.14128 * np.cos(4 * np.pi * k / n) - 0.01168 * np.cos(6 * np.pi * k / n)
+    spectrum = np.abs(np.fft.rfft(x * w))
+    freq = np.fft.rfftfreq(n, dt)
+
+    def peak(f):
+        sel = np.abs(freq - f) <= 4 / (win[1] - win[0])
+        return spectrum[sel].max()
+
+    return 20 * np.log10(max(peak(carrier - F_REF), peak(carrier + F_REF)) / peak(carrier))
+
+
+def build_logic(corner, top, defines, rtl_dir=None):
+    """Compile bench/cosim/TOP.sv (with the other wrappers there) and the RTL into
+    the run folder with Icarus, in this run."""
+    rtl_dir = Path(rtl_dir or ROOT / "rtl")
+    sources = sorted(rtl_dir.glob("*.sv"))
+    if not any(s.name == "zarin_logic.sv" for s in sources):
+        raise BenchError(f"{rtl_dir} holds no zarin_logic.sv: the settling run needs the logic")
+    vvp = corner.dir / f"{top}.vvp"
+    if vvp.exists():
+        vvp.unlink()
+    cmd = (["iverilog", "-g2012", *defines, "-s", top, "-o", str(vvp)]
+           + [str(p) for p in sorted((ROOT / "bench/cosim").glob("*.sv"))] + [str(s) for s in sources])
+    try:
+        done = subprocess.run(cmd, capture_output=True, text=True, cwd=corner.dir)
+    except FileNotFoundError:
+        raise BenchError("iverilog is not on PATH: the settling run needs Icarus Verilog")
+    (corner.dir / f"iverilog_{top}.log").write_text(" ".join(cmd) + "\n" + done.stdout + done.stderr)
+    if done.returncode or not vvp.exists():
+        raise BenchError(f"iverilog failed on {top} (exit {done.returncode}): {(done.stderr or done.stdout).strip()[:400]}")
+    return vvp
+
+
+# ---------------------------------------------------------------- band pick
+
+def vco_lines(en, park):
+    """Deck lines of the VCO (zarin_vco) with the real bias (zarin_bias), as the
+    oscillator decks of the band pick and the drift run hold them."""
+    return f"""xbias vdd 0 {en} {park} ib_v2i ib_amp ib_cmp ib_d2s iu idac zarin_bias
+* the pump's and comparators' bias outputs, unused here, sink into resistors
+rload_amp vdd ib_amp 10k
+rload_cmp vdd ib_cmp 10k
+riu vdd iu 100k
+xvco vdd 0 {en} vctr ib_v2i idac ib_d2s b0 b1 b2 b3 b4 ck zarin_vco
+* ck's load: the first divider cell and the output buffer's input
+cck ck 0 20f"""
+
 
 def osc_frequency(corner, band, vctr_fraction, tag):
     """Output frequency of the VCO with the real bias at one band and Vctr, from a short deck."""
@@ -101,12 +203,7 @@ ven en 0 {v}
 vpark park 0 {v}
 vctr vctr 0 {vctr_fraction * v}
 {bits}
-xbias vdd 0 en park ib_v2i ib_amp ib_cmp ib_d2s iu idac zarin_bias
-rload_amp vdd ib_amp 10k
-rload_cmp vdd ib_cmp 10k
-riu vdd iu 100k
-xvco vdd 0 en vctr ib_v2i idac ib_d2s b0 b1 b2 b3 b4 ck zarin_vco
-cck ck 0 20f
+{vco_lines("en", "park")}
 * The ring's operating point is a symmetric balance: a kick starts it.
 {"" if "vco" in corner.behavioural else ".ic v(xvco.op)=0.8 v(xvco.on)=0"}
 * The ring's frequency settles over its first 50 to 80 cycles (2.6 % at ss):
@@ -148,270 +245,443 @@ def pick_band(corner, target):
     return band, f_vm(band)
 
 
-def lock_voltage(corner, band, f_vm, target):
-    """Vctr at which the band runs at the target, from the band's frequency at
-    VL, VM and VH (a parabola through the three points), and those frequencies.
-    The VL and VH decks run side by side."""
-    taps = np.array([VL, VM, VH]) * corner.vdd
-    with ThreadPoolExecutor(2) as pool:
-        f_vl = pool.submit(osc_frequency, corner, band, VL, f"b{band}_vl")
-        f_vh = pool.submit(osc_frequency, corner, band, VH, f"b{band}_vh")
-        f = np.array([f_vl.result(), f_vm, f_vh.result()])
-    if not f[0] <= target <= f[2]:
-        return None, f
-    fine = np.linspace(taps[0], taps[2], 2001)
-    curve = np.polyval(np.polyfit(taps, f, 2), fine)
-    return float(fine[np.argmin(np.abs(curve - target))]), f
+# ---------------------------------------------------------------- fit: the behavioural oscillator's curves
+
+def fit_bands(band):
+    return [b for b in (band - 1, band, band + 1) if 0 <= b <= 31]
 
 
-# ---------------------------------------------------------------- the logic through d_cosim
+def fit_curves(corner, band):
+    """f(Vctr) of the start band and its neighbours at FIT_V, each band one
+    direct oscillator run of bench/osc.py (osc_run: the VCO in transistors with
+    the real bias and park low, each point from its operating point with the
+    ring kicked and the iDAC line held while it starts, read over FIT_CYCLES
+    periods after FIT_SETTLE), the bands side by side. {band: (v_grid, f)}."""
+    import osc
+    v_grid = np.array(FIT_V) * corner.vdd
 
-# The wrapper's vectors, most significant bit first (tool notes: d_cosim with
-# Icarus); the deck's port lists follow these orders.
-COSIM_IN = ["ref", "fb", "lo", "hi", "up_late", "dn_late"]
-COSIM_OUT = ["b4", "b3", "b2", "b1", "b0", "p3", "p2", "p1", "p0", "n4", "n3", "n2", "n1", "n0",
-             "mmd_rst", "cp_en", "park", "parkb", "bias_en", "lock", "lol", "done"]
+    def one(b):
+        # one key a band: each point's window and time step follow the period
+        # read at the point before it (the points ascend in frequency)
+        # park low, as with the loop closed: the iDAC line filtered at the value
+        # it holds then (park high adds a second reference diode)
+        res = osc.osc_run(corner, corner.temp, [dict(band=b, vctr=float(x), key=0, settle=FIT_SETTLE)
+                                                for x in v_grid],
+                          f"fit_b{b}", meas_cycles=FIT_CYCLES, park=False)
+        return np.array([osc._checked(r, f"fit, band {b}, Vctr {x:.3f} V") for r, x in zip(res, v_grid)])
 
-
-def build_logic(corner, band, rtl_dir):
-    """Compile the wrapper and the RTL into the run folder (Icarus), in this run."""
-    sources = sorted(Path(rtl_dir).glob("*.sv"))
-    if not any(s.name == "zarin_logic.sv" for s in sources):
-        raise BenchError(f"{rtl_dir} holds no zarin_logic.sv: the lock deck needs the logic")
-    vvp = corner.dir / "zarin_cosim.vvp"
-    if vvp.exists():
-        vvp.unlink()
-    cmd = ["iverilog", "-g2012", f"-DSTART_BAND={band}", f"-DN_DIV={N_LOOP}",
-           f"-DJUDGED_CYCLES={round((JUDGED + 0.2e-6) * F_REF)}", "-o", str(vvp),
-           str(ROOT / "bench/cosim/zarin_cosim.sv")] + [str(s) for s in sources]
-    try:
-        done = subprocess.run(cmd, capture_output=True, text=True, cwd=corner.dir)
-    except FileNotFoundError:
-        raise BenchError("iverilog is not on PATH: the lock deck needs Icarus Verilog")
-    (corner.dir / "iverilog.log").write_text(" ".join(cmd) + "\n" + done.stdout + done.stderr)
-    if done.returncode or not vvp.exists():
-        raise BenchError(f"iverilog failed on the logic (exit {done.returncode}): {(done.stderr or done.stdout).strip()[:400]}")
-    return vvp
+    bands = fit_bands(band)
+    with ThreadPoolExecutor(len(bands)) as pool:
+        f = dict(zip(bands, pool.map(one, bands)))
+    return {b: (v_grid, f[b]) for b in bands}
 
 
-def lock_deck(corner, band, vvp, t_stop):
-    """Deck (a): the loop with the logic in it, from EN to LOCK and 2 us beyond."""
+def plan_curves(corner, band, params):
+    """The same curves from the model's plan values (--model plan, a design run)."""
+    from model.osc import Osc
+    o = Osc(params)
+    v_grid = np.array(FIT_V) * corner.vdd
+    return {b: (v_grid, np.array([o.f(b, x, params.temp_nominal) for x in v_grid])) for b in fit_bands(band)}
+
+
+def pwl_lock(v_grid, f, target):
+    """Vctr at which the piecewise-linear curve (as d_osc reads it) reaches the
+    target, and its slope there (Hz/V); (None, None) if it does not."""
+    for k in range(len(v_grid) - 1):
+        if (f[k] - target) * (f[k + 1] - target) <= 0 and f[k + 1] != f[k]:
+            gain = (f[k + 1] - f[k]) / (v_grid[k + 1] - v_grid[k])
+            return float(v_grid[k] + (target - f[k]) / gain), float(gain)
+    return None, None
+
+
+# ---------------------------------------------------------------- the settling run
+
+def osc_models(corner, curves, band):
+    """One XSPICE d_osc a fitted band, reading Vctr: piecewise linear through the
+    direct runs' points, extended to 0 V and VDD along its end segments (only
+    while parked or at the closing kick), never below 5 % of its lowest point."""
     v = corner.vdd
-    target = F_REF * N_LOOP
-    step = 1 / (target * 50)
-    dig_in = " ".join("d_" + s for s in COSIM_IN)
-    dig_out = " ".join("d_" + s for s in COSIM_OUT)
-    ana_out = " ".join(COSIM_OUT)
-    return f"""* ZARIN lock deck: N = {N_LOOP}, start band {band} in register 3, corner {corner.name}
-{corner.includes()}
-* KLU: a quarter less time a step than the default solver on this deck.
+    lines = []
+    for name, b in (("osc_m", band - 1), ("osc_0", band), ("osc_p", band + 1)):
+        b = b if b in curves else band          # no neighbour at band 0 or 31: a copy that is never selected
+        vg, f = curves[b]
+        ve = np.concatenate([[0.0], vg, [v]])
+        lo = f[0] + (f[1] - f[0]) / (vg[1] - vg[0]) * (0.0 - vg[0])
+        hi = f[-1] + (f[-1] - f[-2]) / (vg[-1] - vg[-2]) * (v - vg[-1])
+        fe = np.concatenate([[max(lo, 0.05 * f[0])], f, [hi]])
+        lines.append(f".model m_{name} d_osc(cntl_array=[{' '.join(f'{x:.5f}' for x in ve)}] "
+                     f"freq_array=[{' '.join(f'{x:.6e}' for x in fe)}] duty_cycle=0.5 init_phase=0 "
+                     f"rise_delay=1e-12 fall_delay=1e-12)")
+        lines.append(f"a{name} vctr d_{name} m_{name}")
+    return "\n".join(lines)
+
+
+def settle_ref_edges(t_step, t_stop, phase_step):
+    """The settling run's reference: rising edges from 5 ns every T_REF, those at
+    or after t_step phase_step late."""
+    edges = 5e-9 + np.arange(int((t_stop - 5e-9) / T_REF) + 1) * T_REF
+    return np.where(edges >= t_step - 1e-12, edges + phase_step, edges)
+
+
+def settling_deck(corner, band, curves, vvp, t_div, t_step, t_stop, phase_step):
+    """The settling run: pump, detector, filter, ladder, comparators and bias in
+    transistors (zarin_top with shells for zarin_vco and zarin_mmd), the logic
+    through d_cosim, the oscillator and the divider behavioural."""
+    v = corner.vdd
+    dig_in = " ".join("d_" + s for s in SETTLE_IN)
+    out_ana = [s + "_l" if s in CONTROLS else s for s in SETTLE_OUT]
+    # the bridges that carry the logic's outputs and flags to the deck (REF and FB have their own)
+    bridged = [(d, a) for d, a in zip(SETTLE_OUT, out_ana) if d != "fb_o"]
+    fb_delay = t_div - FB_EDGE / 2 - COSIM_DELAY
+    if fb_delay <= 0:
+        raise BenchError(f"the divider's measured delay {t_div * 1e12:.1f} ps is below d_cosim's output delay "
+                         "and half FB's edge, which the behavioural divider's FB passes")
+    diodes = {"v2i": "w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9", "d2s": "w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74"}
+    return f"""* ZARIN settling run: N = {N_LOOP}, start band {band} in register 3, corner {corner.name}
+{corner.includes(without=("vco", "mmd"))}
+* ---- This run's shells for the VCO and the divider: zarin_top's other blocks
+* are the transistor leaves. The oscillator and the divider are behavioural at
+* the top level (below); the shells load the bias as the V-to-I's and the
+* D2S's input diodes do (the sizes bench/blocks.py loads them with), put the
+* ring's mirror gates' capacitance on the iDAC line (about 300 fingers of
+* 2 x 0.3 um, 1.5 pF) and hold ck low, so that the output buffer idles.
+.subckt zarin_vco vdd vss en vctr ib_v2i idac ib_d2s b0 b1 b2 b3 b4 ck
+xdv2i ib_v2i ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 {diodes["v2i"]}
+xdd2s ib_d2s ib_d2s vdd vdd sky130_fd_pr__pfet_01v8 {diodes["d2s"]}
+cidac idac vdd 1.5p
+rck ck vss 1k
+.ends zarin_vco
+* FB is driven at the top level by the behavioural divider's bridge.
+.subckt zarin_mmd vdd vss fin p0 p1 p2 p3 rst fo
+.ends zarin_mmd
+* KLU: a quarter less time a step than the default solver on the loop decks.
 .options method=trap klu
 vdd vdd 0 {v}
-vref ref 0 {ref_pwl(v, t_stop, None, 0)}
-* The logic (rtl/, top zarin_logic) with the bench's host wrapper, through
-* d_cosim with Icarus: one input vector, one output vector, MSB first.
-.model logic d_cosim simulation="ivlng" sim_args=["{vvp.name}"]
-acosim [{dig_in}] [{dig_out}] logic
-* Into the logic: a clock's bridge has in_low = in_high (tool notes: an X
-* between them counts every edge twice); the delays are set, not the 1 ns
-* default. The levels are the logic's 1.8 V CMOS at VDD / 2.
+* REF: the crystal oscillator's squarer into zarin_top's input buffer, its
+* edges {phase_step * 1e9:g} ns late from {t_step * 1e6:.4f} us on (the step).
+vref ref 0 {ref_pwl(v, settle_ref_edges(t_step, t_stop, phase_step))}
+* ---- The logic (rtl/, top zarin_logic) with its host bus, and the
+* behavioural divider: bench/cosim/zarin_settle.sv through d_cosim with Icarus.
+* Its outputs {COSIM_DELAY * 1e12:g} ps after the input that makes them (the logic's
+* clock-to-output; d_cosim's default is 1 ns): longer than the largest time
+* step, so that d_cosim posts each output directly (by its source, it cuts
+* the analog step only for an output older than its delay, and a cut step
+* that the solver then retreats from put Icarus ahead of the deck: "time
+* reversal", docs/failures/loop-settling-run.md).
+.model settle d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay={COSIM_DELAY:g}
+acosim [{dig_in}] [{" ".join("d_" + s for s in SETTLE_OUT)}] settle
+* Into the logic: a clock's bridge has in_low = in_high (tool notes).
 .model to_logic adc_bridge(in_low={v / 2} in_high={v / 2} rise_delay=1p fall_delay=1p)
-aadc [{" ".join(COSIM_IN)}] [{dig_in}] to_logic
-* Out of the logic: rail-to-rail controls with 50 ps edges.
-.model from_logic dac_bridge(out_low=0 out_high={v} out_undef={v / 2} input_load=1f t_rise=50p t_fall=50p)
-adac [{dig_out}] [{ana_out}] from_logic
+aadc [{" ".join(SETTLE_IN[:6])}] [{" ".join("d_" + s for s in SETTLE_IN[:6])}] to_logic
+* ---- The behavioural oscillator: one d_osc a band on Vctr, fitted to this
+* run's direct oscillator runs of the start band and its neighbours.
+{osc_models(corner, curves, band)}
+* ---- Out of the logic: its flops' edges; the controls then pass the kit's
+* output cells (review M4), on the logic's own supply.
+.model from_logic dac_bridge(out_low=0 out_high={v} out_undef={v / 2} input_load=1f t_rise={CTL_EDGE:g} t_fall={CTL_EDGE:g})
+adac [{" ".join("d_" + d for d, _ in bridged)}] [{" ".join(a for _, a in bridged)}] from_logic
+{logic_drivers(CONTROLS, v)}
+* FB: the divider's measured delay from the oscillator's edge ({t_div * 1e12:.1f} ps at
+* VDD/2, bench/blocks.py): d_cosim's output delay, this XSPICE buffer's and
+* half the bridge's edge.
+.model fb_delay d_buffer(rise_delay={fb_delay:.4e} fall_delay={fb_delay:.4e} input_load=1e-15)
+afbd d_fb_o d_fb_late fb_delay
+.model fb_edge dac_bridge(out_low=0 out_high={v} out_undef={v / 2} input_load=1f t_rise={FB_EDGE:g} t_fall={FB_EDGE:g})
+afb [d_fb_late] [fb] fb_edge
 xtop vdd 0 bias_en ref clk_out fb up_late dn_late lo hi b0 b1 b2 b3 b4 p0 p1 p2 p3
 + n0 n1 n2 n3 n4 mmd_rst cp_en park parkb vctr vc zarin_top
 cload clk_out 0 {C_LOAD}
-* The ring's operating point is a symmetric balance: a kick starts it.
-{"" if "vco" in corner.behavioural else ".ic v(xtop.xvco.op)=0.8 v(xtop.xvco.on)=0"}
-* The deck starts from the supply with every node at 0 V but the ring's kick
-* (uic), as the chip powers up, EN low for the first 0.37 us. Its operating
-* point with EN low does not converge at ff, -40 C: gmin and source stepping
-* fail (likely on nodes held only by leakage), and XSPICE's event iteration solves it
-* again, by the slow transient operating point, after each change of the
-* logic's outputs at DC: a design run's log showed four such solves over its
-* first 68 minutes (docs/failures/loop-bench-over-budget.md).
-.tran {step:.4e} {t_stop:.6e} 0 {step:.4e} uic
+* From the supply with every node at 0 V (uic), EN low for the first 0.37 us,
+* as the whole deck starts (its operating point does not converge at ff,
+* -40 C: docs/failures/loop-bench-over-budget.md). The time step is bound by
+* the oscillator's and the divider's events; 0.2 ns at most between them.
+.tran 0.1n {t_stop:.6e} 0 0.2n uic
 .control
 set num_threads=1
 set filetype=binary
-* With XSPICE devices in a deck ngspice lowers trtol to 1 (its log: "Reducing
-* trtol to 1 for xspice 'A' devices"): 60 time points a ns closed against 40
-* with xtrtol 7, and 1.6 times the CPU (tt). This deck's A devices are the
-* bridges and d_cosim, event-driven, with no state integrated in time; xtrtol puts the
-* analog truncation control back at ngspice's default of 7, which the step deck
-* and every other deck of the project run at (docs/failures/loop-bench-over-budget.md).
+* XSPICE would lower trtol to 1; its A devices here hold no state integrated in time.
 set xtrtol=7
-* The deck ends once LOCK has been high for the judged 2 us and 0.2 us more
-* (the wrapper's done bit), or at the end of the transient.
-stop when v(done) > {v / 2}
-* Only what the bench reads is kept: every node of the deck over 350,000
-* time points took 6 GB of memory.
-save v(ref) v(fb) v(clk_out) v(vctr) v(vc) i(vdd) v(lo) v(hi) v(up_late) v(dn_late)
-+ v(lock) v(lol) v(cp_en) v(park) v(mmd_rst) v(bias_en) v(done) v(b0) v(b1) v(b2) v(b3) v(b4)
+save v(ref) v(xtop.refi) v(fb) v(vctr) v(vc) v(xtop.idac) v(lock) v(lol) v(cp_en) v(park)
++ v(off_band) v(lo) v(hi) v(b0) v(b1) v(b2) v(b3) v(b4)
 run
-write lock.raw v(ref) v(fb) v(clk_out) v(vctr) v(vc) i(vdd) v(lo) v(hi) v(up_late) v(dn_late)
-+ v(lock) v(lol) v(cp_en) v(park) v(mmd_rst) v(bias_en) v(done) v(b0) v(b1) v(b2) v(b3) v(b4)
+write settle.raw v(ref) v(xtop.refi) v(fb) v(vctr) v(vc) v(xtop.idac) v(lock) v(lol) v(cp_en) v(park)
++ v(off_band) v(lo) v(hi) v(b0) v(b1) v(b2) v(b3) v(b4)
 .endc
 .end
 """
 
 
-# Before the first REF edges the logic's outputs may be X, which the bridge
-# puts at VDD / 2: edges of the controls count from here on.
-T_DEFINED = 20e-9
-
-
-def logic_edges(t, x, v, rising=True):
-    """Edges of one of the logic's outputs, once its values are defined."""
-    e = crossings(t, x, v / 2, rising)
-    return e[e > T_DEFINED]
-
-
-def judge_lock(corner, w, band):
-    """The lock deck's figures (specification, Figures, loop)."""
+def read_settling(corner, w, band, phase_step):
+    """The settling run's own figures: closing, LOCK, the judged 2 us before the
+    step, the locked state handed to the transistor runs, theta after the step."""
     v = corner.vdd
-    target = F_REF * N_LOOP
     t = w["time"]
-    t_end = t[-1]
-    ref = crossings(t, w["v(ref)"], v / 2)
+    ref = crossings(t, w["v(xtop.refi)"], v / 2)       # at the detector's inputs
     fb = crossings(t, w["v(fb)"], v / 2)
-    out = crossings(t, w["v(clk_out)"], v / 2)
-    lock_hi = w["v(lock)"] > v / 2
-    rises, falls, close = (logic_edges(t, w[name], v, rising) for name, rising in
-                           (("v(lock)", True), ("v(lock)", False), ("v(cp_en)", True)))
-    bits = [w[f"v(b{k})"][-1] > v / 2 for k in range(5)]
-    print(f"lock_deck_us = {t_end * 1e6:.4f}")
-    print(f"lock_band_end = {sum(b << k for k, b in enumerate(bits))}")
-    if len(close):
-        print(f"close_us = {close[0] * 1e6:.4f}")
-    else:
-        print("# the logic never raised cp_en: the loop never closed")
-    if len(rises):
-        print(f"lock_rise_us = {rises[0] * 1e6:.4f}")
-    print(f"lock_falls = {len(falls)}")
-    win = (t_end - JUDGED, t_end)
-    sel = (t >= win[0]) & (t <= win[1])
-    lock_flag = int(t_end >= JUDGED + 1e-6 and bool(np.all(lock_hi[sel])))
+    # REF's path from the pin's edge (the PWL's corner) to the detector's input:
+    # the squarer's edge to VDD/2 and zarin_top's input buffer
+    pin = crossings(t, w["v(ref)"], 0.01 * v)
+    n_pin = min(len(pin), len(ref))
+    ref_path = float(np.median(ref[:n_pin] - pin[:n_pin]))
+    close = logic_edges(t, w["v(cp_en)"], v)
+    rises, falls = logic_edges(t, w["v(lock)"], v), logic_edges(t, w["v(lock)"], v, False)
+    if not len(close):
+        raise BenchError("the settling run: the logic never closed the loop (cp_en never rose)")
+    # The band loads the start band at the closing; from there on it must stay
+    # with the bands whose oscillators are fitted.
+    if np.any(w["v(off_band)"][t >= close[0] + 1e-9] > v / 2):
+        raise BenchError("the settling run's band left the start band and its neighbours, which alone are fitted")
+    per = np.diff(ref)
+    late = np.nonzero(per > T_REF + phase_step / 2)[0]
+    if not len(late):
+        raise BenchError(f"the settling run ended at {t[-1] * 1e6:.3f} us before its reference stepped: "
+                         "LOCK did not hold for the judged 2 us (lock rose "
+                         f"{', '.join(f'{x * 1e6:.3f}' for x in rises) or 'never'} us)")
+    k_step = late[0] + 1
+    t_step = ref[k_step]
+    k_close = int(np.argmin(np.abs(ref - close[0])))
+    if abs(ref[k_close] - close[0]) > 5e-9:
+        raise BenchError("the settling run: no reference edge at the closing")
+    win = (t_step - JUDGED - T_REF / 2, t_step - T_REF / 2)
     r, theta = pair_edges(ref, fb, *win)
-    o = out[(out >= win[0]) & (out <= win[1])]
-    f_out = (len(o) - 1) / (o[-1] - o[0]) if len(o) > 2 else 0.0
-    locked = int(abs(f_out / target - 1) <= 1e-3 and np.all(np.abs(theta) <= 1e-9))
-    print(f"freq_mhz = {f_out / 1e6:.4f}")
-    print(f"phase_err_max_ns = {np.max(np.abs(theta)) * 1e9:.4f}")
-    print(f"locked = {locked}")
-    print(f"lock_flag = {lock_flag}")
-    # With LOCK high: cycle slips, and FB periods that hold other than N output cycles.
-    errors, fb_periods = 0, 0
-    if len(rises):
-        spans = list(zip(rises, list(falls[falls > rises[0]]) + [t_end]))
-        for a, b in spans:
-            fb_in = fb[(fb >= a) & (fb <= b)]
-            if len(fb_in) >= 2:
-                counts = np.histogram(out, bins=fb_in)[0]
-                errors += int(np.sum(counts != N_LOOP))
-                fb_periods += len(counts)
-            ref_in = ref[(ref >= a) & (ref <= b)]
-            if len(ref_in) >= 2:
-                _, th = pair_edges(ref, fb, a, b)
-                errors += int(np.sum(np.abs(th) >= SLIP))
-    print(f"fb_periods_judged = {fb_periods}")
-    if len(rises):
-        print(f"count_errors = {errors}")
-    else:
-        print("# LOCK never rose: nothing is counted with LOCK high, so count_errors is not printed and its row fails as missing")
-    print(f"static_phase_ps = {abs(np.mean(theta)) * 1e12:.3f}")
-    print(f"spur_dbc = {spur(t, w['v(clk_out)'], win, target):.2f}")
-    power = -np.trapezoid(w["i(vdd)"][sel], t[sel]) / (win[1] - win[0]) * v
-    print(f"power_mw = {power * 1e3:.3f}")
-    # Plot data: theta, Vctr and LOCK from closing on (review L5).
-    t0 = close[0] if len(close) else 0.0
-    r_all, theta_all = pair_edges(ref, fb, t0, t_end)
-    np.savetxt(corner.dir / "lock.csv",
-               np.column_stack([r_all, theta_all, np.interp(r_all, t, w["v(vctr)"]),
-                                np.interp(r_all, t, w["v(lock)"]) > v / 2]),
-               delimiter=",", fmt="%.6e",
-               header=f"lock deck, start band {band}, corner {corner.name}, closed at {t0:.6e} s; "
-                      "t_ref_s, theta_s, vctr_v, lock")
+    sel = (t >= win[0]) & (t <= win[1])
+    # The behavioural divider counts exactly N cycles of the oscillator a FB
+    # period, so the oscillator's frequency is N times FB's (bridging the
+    # 775 MHz clock into the deck would double the run's time points).
+    f = fb[(fb >= win[0]) & (fb <= win[1] + T_REF)]
+    f_out = N_LOOP * (len(f) - 1) / (f[-1] - f[0]) if len(f) > 2 else 0.0
+    # the locked state at the middle of the last judged cycle, the pump idle
+    t_hand = ref[k_step - 1] + T_REF / 2
+    state = {k: float(np.interp(t_hand, t, w[f"v({n})"])) for k, n in
+             (("vctr", "vctr"), ("vc", "vc"), ("idac", "xtop.idac"))}
+    # Vctr's 25 MHz part over the judged cycles (for the spur estimate beside run A's)
+    tw, vw = t[sel], w["v(vctr)"][sel]
+    a25 = 2 * abs(np.trapezoid(vw * np.exp(-2j * np.pi * F_REF * tw), tw)) / (tw[-1] - tw[0])
+    r_all, th_all = pair_edges(ref, fb, ref[k_close] - 1e-9, t[-1])
+    bits = [w[f"v(b{k})"][sel] > v / 2 for k in range(5)]
+    bands = set(int(sum(int(b[i]) << k for k, b in enumerate(bits))) for i in range(0, sel.sum(), 1000))
+    return dict(t_end=t[-1], ref_path=ref_path, t_close=ref[k_close], k_close=k_close, close_pin=close[0],
+                lock_rises=rises, lock_falls=falls, t_step=t_step, k_step=k_step, win=win, r=r, theta=theta,
+                f_out=f_out, lock_flag=int(bool(np.all(w["v(lock)"][sel] > v / 2))),
+                slips=int(np.sum(np.abs(theta) >= SLIP)), static=float(np.mean(theta)),
+                vctr_close=float(np.interp(ref[k_close], t, w["v(vctr)"])),
+                vc_close=float(np.interp(ref[k_close], t, w["v(vc)"])),
+                vctr_mean=float(np.mean(vw)), vctr_slope=float(np.polyfit(tw, vw, 1)[0]), ripple_25=a25,
+                state=state, r_all=r_all, th_all=th_all, bands=bands,
+                vctr_at_ref=np.interp(r_all, t, w["v(vctr)"]), lock_at_ref=np.interp(r_all, t, w["v(lock)"]) > v / 2)
 
 
-# ---------------------------------------------------------------- the step deck
+# ---------------------------------------------------------------- the transistor runs
 
-def ref_pwl(v, t_stop, t_step, step, rise=50e-12):
-    """A 25 MHz reference whose edges move late by `step` from t_step on (none if t_step is None)."""
-    points, period, k = ["0 0"], 1 / F_REF, 0
-    while True:
-        t0 = 5e-9 + k * period
-        if t0 > t_stop:
-            break
-        if t_step is not None and t0 >= t_step:
-            t0 += step
-        points += [f"{t0:.6e} 0", f"{t0 + rise:.6e} {v}", f"{t0 + period / 2:.6e} {v}", f"{t0 + period / 2 + rise:.6e} 0"]
-        k += 1
-    return "pwl(" + " ".join(points) + ")"
-
-
-def closing_time(t=0.05e-6):
-    """A closing instant 0.3 ns after a reference rising edge, as the logic's flops would."""
-    return 5e-9 + round((t - 5e-9) * F_REF) / F_REF + 0.3e-9
-
-
-def step_deck(corner, band, v_start, t_step, t_stop, phase_step):
-    """Deck (b): closed at the band's lock voltage, a reference phase step at t_step."""
+def transistor_deck(corner, band, state, ref_edges, t_stop, name):
+    """Every block in transistors (zarin_top), started in lock from the settling
+    run's state: Vctr, vc and the band as it held them, the iDAC gate line held
+    at its value while the ring starts, the controls as the logic holds them in
+    lock through the kit output cells, the divider held until T_RELEASE.
+    `ref_edges` empty: REF stays low (the first run, which finds FB's first edge)."""
     v = corner.vdd
-    target = F_REF * N_LOOP
-    t_close = closing_time()
-    p = N_LOOP - 16
-    bits = "\n".join([f"vb{k} b{k} 0 {v if band >> k & 1 else 0}" for k in range(5)]
-                     + [f"vp{k} p{k} 0 {v if p >> k & 1 else 0}" for k in range(4)]
-                     + [f"vn{k} n{k} 0 {v if N_LOOP >> k & 1 else 0}" for k in range(5)])
-    rise = t_close + 50e-12
-    return f"""* ZARIN step deck: N = {N_LOOP}, band {band}, corner {corner.name}
+    step = 1 / (TARGET * 50)
+    held = {f"b{k}": band >> k & 1 for k in range(5)}
+    held.update({f"p{k}": (N_LOOP - 16) >> k & 1 for k in range(4)})
+    held.update({f"n{k}": N_LOOP >> k & 1 for k in range(5)})
+    held.update(park=0, parkb=1, bias_en=1)
+    sources = [f"v{n}_l {n}_l 0 {v if held[n] else 0}" for n in CONTROLS if n in held]
+    # the logic's closing: mmd_rst falls and cp_en rises together
+    sources.append(f"vmmd_rst_l mmd_rst_l 0 pwl(0 {v} {T_RELEASE:.6e} {v} {T_RELEASE + CTL_EDGE:.6e} 0)")
+    sources.append(f"vcp_en_l cp_en_l 0 pwl(0 0 {T_RELEASE:.6e} 0 {T_RELEASE + CTL_EDGE:.6e} {v})")
+    ring = "" if "vco" in corner.behavioural else " v(xtop.xvco.op)=0.8 v(xtop.xvco.on)=0"
+    return f"""* ZARIN transistor run {name}: N = {N_LOOP}, band {band}, corner {corner.name}, started in lock
 {corner.includes()}
-* KLU: a quarter less time a step than the default solver on this deck.
+* KLU: a quarter less time a step than the default solver on the loop decks.
 .options method=trap klu
 vdd vdd 0 {v}
-ven bias_en 0 {v}
-vref ref 0 {ref_pwl(v, t_stop, t_step, phase_step)}
-* Fixed controls, as the logic holds them in lock: the start band from this
-* bench's direct oscillator runs, p = N - 16, n = N, and the closing of the
-* loop on a reference edge (mmd_rst and park fall, cp_en rises).
-{bits}
-vrst mmd_rst 0 pwl(0 {v} {t_close:.6e} {v} {rise:.6e} 0)
-vcpen cp_en 0 pwl(0 0 {t_close:.6e} 0 {rise:.6e} {v})
-vpark park 0 pwl(0 {v} {t_close:.6e} {v} {rise:.6e} 0)
-vparkb parkb 0 pwl(0 0 {t_close:.6e} 0 {rise:.6e} {v})
+* REF: the crystal oscillator's squarer into zarin_top's input buffer; its
+* first edge comes against FB's first (the detector starts idle, as in lock).
+vref ref 0 {ref_pwl(v, ref_edges) if len(ref_edges) else "0"}
+* The controls as the logic holds them in lock (band from the settling run,
+* p = N - 16, n = N, cp_en, park low), through the kit output cells (review
+* M4); mmd_rst holds the divider while the ring starts.
+{chr(10).join(sources)}
+{logic_drivers(CONTROLS, v)}
 xtop vdd 0 bias_en ref clk_out fb up_late dn_late lo hi b0 b1 b2 b3 b4 p0 p1 p2 p3
 + n0 n1 n2 n3 n4 mmd_rst cp_en park parkb vctr vc zarin_top
 cload clk_out 0 {C_LOAD}
-* The ring's operating point is a symmetric balance: a kick starts it.
-.ic v(vctr)={v_start:.4f} v(vc)={v_start:.4f} {"" if "vco" in corner.behavioural else "v(xtop.xvco.op)=0.8 v(xtop.xvco.on)=0"}
-.tran {1 / (target * 50):.4e} {t_stop:.6e} 0 {1 / (target * 50):.4e}
+* The iDAC gate line held at the settling run's value while the ring starts
+* (the ring's onset kicks it through the mirrors' gate-drain capacitance),
+* then let go.
+vhold hold 0 {state["idac"]:.6f}
+vpin pin 0 pwl(0 1 {T_HOLD:.4e} 1 {T_HOLD + 0.1e-9:.4e} 0)
+shold xtop.idac hold pin 0 swpin
+.model swpin sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
+* Vctr and vc from the settling run; the ring's kick starts it.
+.ic v(vctr)={state["vctr"]:.6f} v(vc)={state["vc"]:.6f}{ring}
+.tran {step:.4e} {t_stop:.6e} 0 {step:.4e}
 .control
 set num_threads=1
 set filetype=binary
-* Only what the bench reads is kept (memory).
-save v(ref) v(fb) v(vctr) v(vc)
+save v(xtop.refi) v(fb) v(clk_out) v(vctr) i(vdd) v(xtop.up) v(xtop.dn)
 run
-write step.raw v(ref) v(fb) v(vctr) v(vc)
+write {name}.raw v(xtop.refi) v(fb) v(clk_out) v(vctr) i(vdd) v(xtop.up) v(xtop.dn)
 .endc
 .end
 """
 
 
-def locked_part(t_step, t_close):
-    """The locked part before the step whose mean theta is the loop's own static
-    phase error: from 1 us after closing, the last 1.5 us before the step. The
-    same span for the step deck, the model at its edges, and the model's own
-    predicted settling."""
-    return max(t_close + 1e-6, t_step - 1.5e-6), t_step
+def read_transistor(corner, w, first_only=False):
+    """theta at each reference edge, output cycles in each feedback period, and
+    what spur, power and the mean theta need."""
+    v = corner.vdd
+    t = w["time"]
+    fb = crossings(t, w["v(fb)"], v / 2)
+    fb = fb[fb > T_RELEASE]
+    # the detector must start idle, as in lock: neither UP nor DN held from the operating point
+    at = np.searchsorted(t, T_RELEASE)
+    if w["v(xtop.up)"][at] > v / 2 or w["v(xtop.dn)"][at] > v / 2:
+        raise BenchError("the transistor run's detector holds UP or DN from its operating point at the release")
+    if first_only:
+        if not len(fb):
+            raise BenchError("the transistor run's first part gave no FB edge after the divider's release")
+        return fb[0]
+    ref = crossings(t, w["v(xtop.refi)"], v / 2)
+    out = crossings(t, w["v(clk_out)"], v / 2)
+    if len(ref) < TRAN_CYCLES + 1 or len(fb) < TRAN_CYCLES:
+        raise BenchError(f"the transistor run holds {len(ref)} REF and {len(fb)} FB edges, "
+                         f"fewer than its {TRAN_CYCLES} cycles")
+    r, theta = pair_edges(ref, fb, ref[0], ref[-1])
+    counts = np.histogram(out, bins=fb)[0]
+    return dict(t=t, w=w, ref=ref, fb=fb, r=r, theta=theta, counts=counts,
+                vctr_at_ref=np.interp(r, t, w["v(vctr)"]))
+
+
+# ---------------------------------------------------------------- the drift run
+
+def drift_deck(corner, band, v_lock):
+    """The VCO alone in transistors (V-to-I, ring, D2S, bias) at the start band
+    and the lock voltage, park falling at DRIFT_PARK as the logic's closing
+    lets it fall (through a kit output cell), 3 us. The lock voltage is the
+    fitted curve's, at which the settling run's behavioural oscillator runs at
+    775 MHz (its mean Vctr over the judged part is printed beside it)."""
+    v = corner.vdd
+    step = 1 / (TARGET * 50)
+    bits = "\n".join(f"vb{k} b{k} 0 {v if band >> k & 1 else 0}" for k in range(5))
+    ring = "" if "vco" in corner.behavioural else ".ic v(xvco.op)=0.8 v(xvco.on)=0"
+    return f"""* ZARIN drift run: the VCO alone at band {band}, Vctr {v_lock:.4f} V, corner {corner.name}
+{corner.includes()}
+* KLU: about a sixth less time a step than the default solver on this deck.
+.options method=trap klu
+vdd vdd 0 {v}
+vctr vctr 0 {v_lock:.6f}
+{bits}
+* park high (the iDAC line's filter bypassed) until the loop would close, then low
+vpark_l park_l 0 pwl(0 {v} {DRIFT_PARK:.6e} {v} {DRIFT_PARK + CTL_EDGE:.6e} 0)
+{logic_drivers(["park"], v)}
+{vco_lines("vdd", "park")}
+* the iDAC line held at its operating point while the ring starts, then let go
+vpin pin 0 pwl(0 1 {T_HOLD:.4e} 1 {T_HOLD + 0.1e-9:.4e} 0)
+shold idac hold pin 0 swpin
+chold hold vdd 10n
+.model swpin sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
+{ring}
+.tran {step:.4e} {DRIFT_STOP:.6e} 0 {step:.4e}
+.control
+set num_threads=1
+set filetype=binary
+save v(ck) v(idac)
+run
+write drift.raw v(ck) v(idac)
+.endc
+.end
+"""
+
+
+def read_drift(corner, w):
+    """r: the slope of a line fitted to the oscillator's frequency, period by
+    period, over the run's last 2 us (Hz/s)."""
+    t = w["time"]
+    e = crossings(t, w["v(ck)"], corner.vdd / 2)
+    e = e[e >= DRIFT_STOP - 2e-6]
+    if len(e) < 100:
+        raise BenchError(f"the drift run holds {len(e)} oscillator edges over its last 2 us")
+    per = np.diff(e)
+    mid = 0.5 * (e[1:] + e[:-1])
+    r, f0 = np.polyfit(mid, 1 / per, 1)
+    return dict(r=float(r), f=float(np.mean(1 / per)), cycles=len(per))
+
+
+# ---------------------------------------------------------------- the model beside it
+
+def model_params(corner, band, curves, meas, trips):
+    """The model's LoopParams from this run's figures: the fitted bands' curves
+    (every other band's row holds the nearest fitted band's: the model runs the
+    start band only), BLOCKS' measure and OSC's trip points."""
+    from model.params import LoopParams
+    v_grid = curves[band][0]
+    table = np.empty((1, 32, len(v_grid)))
+    for b in range(32):
+        near = min(curves, key=lambda k: abs(k - b))
+        table[0, b] = curves[near][1]
+    notes = dict(meas.get("notes", {}))
+    notes["f_table"] = (f"bands {sorted(curves)} by OSC's osc_run in this run ({FIT_CYCLES} periods after "
+                        f"{FIT_SETTLE * 1e9:g} ns); every other row holds the nearest of them")
+    notes["trip"] = "trip_points at the corner, this run"
+    fields = {k: meas[k] for k in ("cp_v", "i_up", "i_dn", "q_lock", "i_leak", "t_rst", "skew", "t_dead",
+                                   "tau_late", "t_div", "r", "c", "cx", "vm", "t_park", "t_bias")}
+    return LoopParams(source=f"measured: corner {corner.name}, loop bench run {corner.dir}", vdd=corner.vdd,
+                      temps=np.array([corner.temp]), v_grid=v_grid, f_table=table, temp_nominal=corner.temp,
+                      vl_fall=trips["vl_fall"], vl_rise=trips["vl_rise"], vh_rise=trips["vh_rise"],
+                      vh_fall=trips["vh_fall"], t_cmp=trips["t_cmp"], notes=notes, **fields)
+
+
+def model_from_closing(params, band, v0, vc0, n_edges, k_step, phase_step):
+    """theta_k of the model closed at (Vctr, vc) = (v0, vc0) in the band, its divider
+    released with the REF edge at t = 0 (as the logic closes), REF edges at k T_ref
+    and, from edge k_step on, phase_step late: n_edges entries."""
+    from model import loop as model_loop
+    from model.state import EV_FB
+    loop = model_loop.EdgeLoop(params, N_LOOP, band, v0, vc0, t0=-1e-12)
+    refs = np.arange(n_edges + 1) * T_REF
+    refs[k_step:] += phase_step
+    fbs = []
+    for t_ref in refs:
+        events = loop.run(t_ref + 0.1e-9, t_ref)
+        fbs.extend(events[events[:, 0] == EV_FB, 1])
+    m = min(len(fbs), n_edges)
+    return np.array(fbs[:m]) - refs[:m]
+
+
+def model_predictions(params, band):
+    """The model's predicted settling after the 2 ns step (closed at its own lock
+    voltage, the step 8 us later, run 12 us), and its LOCK time from a closing at
+    VM (64 consecutive clean cycles), from the closing."""
+    from model import loop as model_loop
+    from model.osc import Osc
+    from model.state import EV_UPL, EV_DNL
+    v = Osc(params).lock_voltage(band, TARGET, params.temp_nominal)
+    v = params.vm if v is None else v
+    k_step = round(8e-6 / T_REF)
+    th = model_from_closing(params, band, v, v, k_step + round(12e-6 / T_REF), k_step, 2e-9)
+    r = np.arange(len(th)) * T_REF
+    r[k_step:] += 2e-9
+    static = float(np.mean(th[k_step - round(JUDGED / T_REF):k_step]))
+    fig = step_figures(r, th, r[k_step], r[-1], static)
+    if fig["settle"] is None:
+        raise BenchError(f"the model does not settle within 12 us of the step (static phase error "
+                         f"{static * 1e12:.1f} ps)")
+    loop = model_loop.EdgeLoop(params, N_LOOP, band, params.vm, params.vm)
+    clean = 0
+    for k in range(1, round(20e-6 / T_REF)):
+        events = loop.run(k * T_REF + 0.9 * T_REF, k * T_REF)
+        late = events[(events[:, 0] == EV_UPL) | (events[:, 0] == EV_DNL), 2]
+        clean = clean + 1 if not np.any(late > 0.5) else 0
+        if clean >= LOCK_CYCLES:
+            return dict(settle_s=fig["settle"], lock_s=k * T_REF)
+    raise BenchError("the model does not lock from VM within 20 us")
 
 
 def step_figures(r, theta, t_step, t_end, static):
     """Peak, overshoot and settling of theta after the step (specification,
     Figures, loop; review L1, L2, L9). `static` is the loop's own static phase
-    error, the mean theta over the locked part before the step. Settled only
+    error, the mean theta over the judged part before the step. Settled only
     if the run holds, after the last edge outside the band, at least 0.5 us and
     a quarter of the settling time inside it; else settle is None."""
     after = r >= t_step
@@ -429,367 +699,250 @@ def step_figures(r, theta, t_step, t_end, static):
     return dict(peak=peak, overshoot=overshoot, settle=settle if settled else None, tail=tail)
 
 
-def judge_step(corner, w, t_step, phase_step):
-    v = corner.vdd
-    t = w["time"]
-    ref = crossings(t, w["v(ref)"], v / 2)
-    fb = crossings(t, w["v(fb)"], v / 2)
-    lo, hi = locked_part(t_step, closing_time())
-    rb, thb = pair_edges(ref, fb, lo, hi - 1e-12)
-    static = float(np.mean(thb))
-    step_locked = int(np.all(np.abs(thb) <= 1e-9))
-    print(f"step_locked_before = {step_locked}")
-    print(f"step_static_phase_ps = {static * 1e12:.3f}")
-    r, theta = pair_edges(ref, fb, lo, t[-1])
-    fig = step_figures(r, theta, t_step, t[-1], static)
-    print(f"step_peak_ns = {fig['peak'] * 1e9:.4f}")
-    print(f"step_overshoot_ns = {fig['overshoot'] * 1e9:.4f}")
-    print(f"step_tail_us = {fig['tail'] * 1e6:.4f}")
-    print(f"step_settled = {int(fig['settle'] is not None)}")
+def compare_model(corner, params, band, s, phase_step, settle_pred):
+    """The model's theta beside the settling run's, from the same closing (the
+    same band, Vctr and vc, its divider released with the closing REF edge),
+    with the same step at the same reference edge (review L1, L2, L9)."""
+    k0 = s["k_close"]
+    r = s["r_all"]
+    th = s["th_all"]
+    k_step = s["k_step"] - k0
+    th_m = model_from_closing(params, band, s["vctr_close"], s["vc_close"], len(r), k_step, phase_step)
+    n = len(th_m)
+    r, th = r[:n], th[:n]
+    judged = (r >= s["win"][0]) & (r <= s["win"][1])
+    static_m = float(np.mean(th_m[judged]))
+    fig = step_figures(r, th, s["t_step"], s["t_end"], s["static"])
+    mfig = step_figures(r, th_m, s["t_step"], s["t_end"], static_m)
+    print(f"settle_step_peak_ns = {fig['peak'] * 1e9:.4f}")
+    print(f"settle_step_overshoot_ns = {fig['overshoot'] * 1e9:.4f}")
+    print(f"settle_step_tail_us = {fig['tail'] * 1e6:.4f}")
+    print(f"settle_step_settled = {int(fig['settle'] is not None)}")
     if fig["settle"] is not None:
-        print(f"step_settle_us = {fig['settle'] * 1e6:.4f}")
+        print(f"settle_step_settle_us = {fig['settle'] * 1e6:.4f}")
+    print(f"model_static_phase_ps = {static_m * 1e12:.3f}")
+    print(f"model_step_peak_ns = {mfig['peak'] * 1e9:.4f}")
+    print(f"model_step_overshoot_ns = {mfig['overshoot'] * 1e9:.4f}")
+    if mfig["settle"] is not None:
+        print(f"model_step_settle_us = {mfig['settle'] * 1e6:.4f}")
+    print("# theta after the step, ns: t_ref_us settling_run model")
+    show = r >= s["t_step"] - 2 * T_REF
+    for tk, a, b in zip(r[show], th[show], th_m[show]):
+        print(f"#   {tk * 1e6:9.4f} {a * 1e9:9.4f} {b * 1e9:9.4f}")
+    out = {"model_peak_err_pct": None, "model_overshoot_err_pct": None, "model_settle_err_pct": None}
+    pct = lambda m, x: 100 * abs(m - x) / x
+    out["model_peak_err_pct"] = pct(mfig["peak"], fig["peak"])
+    if fig["overshoot"] > 0:
+        out["model_overshoot_err_pct"] = pct(mfig["overshoot"], fig["overshoot"])
     else:
-        print("# the step deck ended before theta settled within 100 ps of its static phase error: no settling time")
-    return r, theta, static, fig, step_locked
+        print("# the settling run shows no overshoot: model_overshoot_err_pct has no reference")
+    held = s["t_end"] - s["t_step"]
+    if settle_pred is not None and held < 1.5 * settle_pred:
+        print(f"# the settling run held {held * 1e6:.3f} us after the step, less than 1.5 x the model's "
+              f"predicted settling ({settle_pred * 1e6:.3f} us): model_settle_err_pct is not printed")
+    elif fig["settle"] is not None and mfig["settle"] is not None and fig["settle"] > 0:
+        out["model_settle_err_pct"] = pct(mfig["settle"], fig["settle"])
+    else:
+        print("# no settling time on one side: model_settle_err_pct is not printed and its row fails as missing")
+    np.savetxt(corner.dir / "step.csv", np.column_stack([r, th, th_m]), delimiter=",", fmt="%.6e",
+               header=f"settling run and model from the same closing, band {band}; the {phase_step * 1e9:g} ns "
+                      f"step at t_step = {s['t_step']:.6e} s; t_ref_s, theta_settling_s, theta_model_s")
+    return out
 
 
-# ---------------------------------------------------------------- the model beside it
+# ---------------------------------------------------------------- the figures, in one place
 
-def model_available():
-    """The model's parts this bench needs: model/loop.py (MODEL), bench/blocks.py
-    (BLOCKS) and bench/osc.py's osc_table and trip_points (OSC). Returns the
-    reason it cannot run, or None."""
-    sys.path.insert(0, str(ROOT))
-    missing = []
-    for name, where in (("model.loop", ROOT / "model/loop.py"), ("blocks", ROOT / "bench/blocks.py"),
-                        ("osc", ROOT / "bench/osc.py")):
-        if not where.exists():
-            missing.append(str(where.relative_to(ROOT)))
-    return ("not built yet: " + ", ".join(missing)) if missing else None
-
-
-# The start band's curve for the model: Vctr points (fractions of VDD) from
-# below VL to above VH, a step of at most 0.07 VDD (about 30-40 MHz of the
-# band at 775 MHz) through the window, where the step and the acquisition from
-# VM run. Each point is a direct oscillator run of about 1.6 us (2 minutes of
-# CPU): seven points in two runs side by side.
-MODEL_V = [0.28, 0.35, 0.42, 0.48, 0.55, 0.62, 0.68]
-
-
-def model_params(corner, band):
-    """The model's LoopParams from this run's transistor figures (interfaces:
-    BLOCKS' measure, OSC's trip_points and direct_f).
-
-    The step and the lock-from-VM runs hold the start band fixed, so only its
-    curve f(Vctr) is measured here, by direct oscillator runs at the corner
-    (two ngspice runs of the MODEL_V points, where OSC's osc_table runs all 32
-    bands): every row of f_table holds that band's measured curve, and the
-    notes say so. A run that hopped bands would need osc_table."""
-    import blocks
-    import osc
-    from model.params import LoopParams
-    v_grid = np.array(MODEL_V) * corner.vdd
-    halves = [list(v_grid[0::2]), list(v_grid[1::2])]
-
-    def curve(k):
-        # OSC's direct runs, shortened to 40 cycles at 50 points a cycle
-        # (tool notes) after its settling time.
-        return osc.direct_f(corner, corner.temp, [(band, float(vc)) for vc in halves[k]], cycles=40, steps=50,
-                            tag=f"direct_{k}")
-
-    # Two at a time: the decks run beside these, and the model's figures are
-    # only compared after the decks end.
-    with ThreadPoolExecutor(2) as pool:
-        runs = [pool.submit(curve, k) for k in (0, 1)]
-        trips = pool.submit(osc.trip_points, corner, corner.temp, tag="model_trip")
-        measured = pool.submit(blocks.measure, corner)
-        f_half = [r.result() for r in runs]
-        trips, fig = trips.result(), measured.result()
-    f_band = np.empty(len(v_grid))
-    f_band[0::2], f_band[1::2] = f_half
-    for vc, f in zip(v_grid, f_band):
-        print(f"model_f_b{band}_{vc:.3f}v_mhz = {f / 1e6:.3f}")
-    notes = dict(fig.pop("notes", {}))
-    notes["f_table"] = (f"band {band} measured at {corner.name}, {corner.temp:g} C by OSC's direct_f (40 cycles, "
-                        f"50 points a cycle) in this run; every row holds that curve, read only at band {band}")
-    notes["trip"] = "trip_points at the corner, this run (model_trip.log)"
-    fields = {k: fig[k] for k in ("cp_v", "i_up", "i_dn", "q_lock", "i_leak", "t_rst", "skew", "t_dead",
-                                  "tau_late", "t_div", "r", "c", "cx", "vm", "t_park", "t_bias")}
-    return LoopParams(source=f"measured: corner {corner.name}, loop bench run {corner.dir}", vdd=corner.vdd,
-                      temps=np.array([corner.temp]), v_grid=v_grid,
-                      f_table=np.tile(f_band, (1, 32, 1)), temp_nominal=corner.temp,
-                      vl_fall=trips["vl_fall"], vl_rise=trips["vl_rise"], vh_rise=trips["vh_rise"],
-                      vh_fall=trips["vh_fall"], t_cmp=trips["t_cmp"], notes=notes, **fields)
-
-
-# The transistor step deck closes 0.3 ns after the REF edge at 45 ns and its
-# divider's first FB edge pairs with the REF edge at 85 ns; the model's
-# step_response starts its divider at 0 and pairs its first FB edge with the
-# REF edge at 40 ns. Model time = deck time - MODEL_OFFSET.
-MODEL_OFFSET = 45e-9
-LOCK_CYCLES = 64
-
-
-def model_step(params, band, v_start, r, t_step, t_end, phase_step):
-    """theta_k of the model closed at v_start in the same band, at the same
-    closing instant and with the same 2 ns step, at the transistor deck's REF
-    edges r."""
-    from model import loop as model_loop
-    rec = model_loop.step_response(params, N_LOOP, band, v_start, step_s=phase_step,
-                                   t_step=t_step - MODEL_OFFSET, t_after=t_end - t_step)
-    t_m = np.asarray(rec["t_ref"]) + MODEL_OFFSET
-    th_m = np.asarray(rec["theta"])
-    k = np.rint((r - t_m[0]) * F_REF).astype(int)
-    if k.min() < 0 or k.max() >= len(t_m) or np.max(np.abs(t_m[k] - r)) > 1e-9 + abs(phase_step):
-        raise BenchError("the model's REF edges do not line up with the step deck's")
-    return th_m[k]
-
-
-# The model's own prediction of the settling: closed at its lock voltage, the
-# step 8 us later, when its closing transient is long over (the model costs
-# little), and 12 us after it.
-MODEL_PRED_STEP, MODEL_PRED_AFTER = 8e-6, 12e-6
-
-
-def model_predictions(params, band):
-    """The model's predicted settling after the 2 ns step (its own step response,
-    closed at its lock voltage, the step once settled, run long), and its
-    predicted LOCK time in the lock deck: the loop closed at VM in the start
-    band (the park's end), until 64 consecutive REF cycles with up_late and
-    dn_late both low. lock_s counts from the closing."""
-    from model import loop as model_loop
-    from model.state import EV_UPL, EV_DNL
-    period = 1 / F_REF
-    rec = model_loop.step_response(params, N_LOOP, band, lock_voltage_model(params, band),
-                                   step_s=2e-9, t_step=MODEL_PRED_STEP, t_after=MODEL_PRED_AFTER)
-    t_ref, th = np.asarray(rec["t_ref"]), np.asarray(rec["theta"])
-    lo, hi = locked_part(MODEL_PRED_STEP, 0.0)
-    static = float(np.mean(th[(t_ref >= lo) & (t_ref < hi)]))
-    fig = step_figures(t_ref, th, MODEL_PRED_STEP, t_ref[-1], static)
-    if fig["settle"] is None:
-        raise BenchError(f"the model does not settle within {MODEL_PRED_AFTER * 1e6:g} us of the step "
-                         f"(static phase error before it {static * 1e12:.1f} ps, theta at the end "
-                         f"{th[-1] * 1e12:.1f} ps)")
-    loop = model_loop.EdgeLoop(params, N_LOOP, band, params.vm, params.vm)
-    clean, t_acq = 0, None
-    for k in range(1, round(20e-6 / period)):
-        events = loop.run(k * period + 0.9 * period, k * period)
-        late = events[(events[:, 0] == EV_UPL) | (events[:, 0] == EV_DNL), 2]
-        clean = clean + 1 if not np.any(late > 0.5) else 0
-        if clean >= LOCK_CYCLES:
-            t_acq = k * period
-            break
-    if t_acq is None:
-        raise BenchError("the model does not lock from VM within 20 us: no LOCK time to compare with the deck's")
-    return dict(settle_s=fig["settle"], lock_s=t_acq)
-
-
-def lock_voltage_model(params, band):
-    """Vctr at which the model's table puts the band at 775 MHz, where the model
-    closes for its predicted settling and for the step beside the step deck
-    (the decks close at the transistor ring's); VM if the band does not reach it."""
-    from model.osc import Osc
-    v = Osc(params).lock_voltage(band, F_REF * N_LOOP, params.temp_nominal)
-    return params.vm if v is None else v
+def figures(corner, band, s, a, b, d, k):
+    """The loop rows (specification, Figures, loop), each printed with its run."""
+    v = corner.vdd
+    # ---- settling run
+    f_ok = abs(s["f_out"] / TARGET - 1) <= 1e-3
+    th_ok = bool(np.all(np.abs(s["theta"]) <= 1e-9))
+    print(f"settle_freq_mhz = {s['f_out'] / 1e6:.4f}")
+    print(f"settle_phase_err_max_ns = {np.max(np.abs(s['theta'])) * 1e9:.4f}")
+    print(f"settle_locked = {int(f_ok and th_ok)}")
+    # ---- transistor runs: output cycles in each feedback period, the correction
+    for name, x in (("a", a), ("b", b)):
+        print(f"tran_{name}_fb_periods = {len(x['counts'])}")
+        print(f"tran_{name}_count_errors = {int(np.sum(x['counts'] != N_LOOP))}")
+        print(f"tran_{name}_theta_first_ns = {x['theta'][0] * 1e9:.4f}")
+        print(f"tran_{name}_theta_last_ns = {x['theta'][-1] * 1e9:.4f}")
+    dev_first, dev_last = b["theta"][0] - s["static"], b["theta"][-1] - s["static"]
+    dv = b["vctr_at_ref"][-1] - b["vctr_at_ref"][0]
+    shrinks = abs(dev_last) < abs(dev_first)
+    # FB late (theta above the loop's own) needs UP and a faster ring: Vctr rises (Kvco > 0)
+    right_way = np.sign(dv) == np.sign(dev_first)
+    print(f"tran_b_vctr_move_mv = {dv * 1e3:.3f}")
+    print(f"tran_b_correction_ok = {int(shrinks and right_way)}")
+    print("# locked: settling run (775 MHz within 0.1 % and |theta| <= 1 ns over the judged 2 us) and "
+          "transistor runs A and B (31 output cycles in every feedback period, B correcting the right way)")
+    print(f"locked = {int(f_ok and th_ok and np.all(a['counts'] == N_LOOP) and np.all(b['counts'] == N_LOOP) and shrinks and right_way)}")
+    print("# lock_flag: settling run (LOCK, from the logic in the loop, high over the judged 2 us)")
+    print(f"lock_flag = {s['lock_flag']}")
+    print("# count_errors: settling run (slips over the judged part) + transistor runs A and B "
+          "(feedback periods of other than 31 output cycles)")
+    print(f"count_errors = {s['slips'] + int(np.sum(a['counts'] != N_LOOP)) + int(np.sum(b['counts'] != N_LOOP))}")
+    # ---- spur: run A's output over its last eight reference cycles
+    win = (a["ref"][-9], a["ref"][-1])
+    print(f"settle_spur_est_dbc = {20 * np.log10(max(k['kvco'] * s['ripple_25'] / (2 * F_REF), 1e-12)):.2f}")
+    print("# spur_dbc: transistor run A, its output over its last eight reference cycles")
+    print(f"spur_dbc = {spur(a['t'], a['w']['v(clk_out)'], win, TARGET):.2f}")
+    # ---- static phase error: the settling run's offset plus the drift run's term
+    drift_ps = -k["c_tot"] * (d["r"] / k["kvco"]) * T_REF / k["icp"] * 1e12
+    print(f"drift_r_pct_per_us = {100 * d['r'] / d['f'] * 1e-6:.5f}")
+    print(f"drift_f_mhz = {d['f'] / 1e6:.4f}")
+    print(f"static_settle_ps = {s['static'] * 1e12:.3f}")
+    print(f"static_drift_ps = {drift_ps:.3f}")
+    print(f"tran_a_static_phase_ps = {np.mean(a['theta'][-5:]) * 1e12:.3f}")
+    print("# static_phase_ps: |settling run's mean theta over the judged 2 us + the drift run's term "
+          "C_tot (r / Kvco) T_ref / Icp| (Kvco and Icp at the lock voltage)")
+    print(f"static_phase_ps = {abs(s['static'] * 1e12 + drift_ps):.3f}")
+    # ---- power: run A's last eight cycles, every analog block and the output buffer into its load
+    t = a["t"]
+    sel = (t >= win[0]) & (t <= win[1])
+    power = -np.trapezoid(a["w"]["i(vdd)"][sel], t[sel]) / (win[1] - win[0]) * v
+    print("# power_mw: transistor run A, its last eight reference cycles (the logic's own power is not in it)")
+    print(f"power_mw = {power * 1e3:.3f}")
 
 
 # ---------------------------------------------------------------- the bench
 
 def run(corner, args):
+    import blocks
+    import osc
+    sys.path.insert(0, str(ROOT))
     v = corner.vdd
-    target = F_REF * N_LOOP
-    decks = set(args.decks.split(","))
     if args.corners and corner.name not in args.corners.split(","):
-        # An explicit failure, never a skip: the rows of this bench fail at
-        # this corner and stand in signoff/pending with the reason.
         raise BenchError(f"the loop bench was told to run at {args.corners} only (its --corners, for design "
-                         f"runs): at {corner.name} its decks are not run")
+                         f"runs): at {corner.name} its runs are not made")
     began = time.time()
-    if args.band is None:
-        band, f_vm = pick_band(corner, target)
-    else:
-        band, f_vm = args.band, osc_frequency(corner, args.band, VM, f"b{args.band}_vm")
-    v_start, f_taps = lock_voltage(corner, band, f_vm, target)
-    print(f"band = {band}")
-    for tap, f in zip(("vl", "vm", "vh"), f_taps):
-        print(f"band_f_{tap}_mhz = {f / 1e6:.3f}")
-    if v_start is None:
-        # The band's window does not hold the target: the step deck starts at
-        # VM, as a sequencer would close it, and the figures say what follows.
-        v_start = VM * v
-    print(f"v_start = {v_start:.4f}")
-    print(f"band_pick_s = {time.time() - began:.1f}")
-
-    # Both decks start now, side by side, beside the model's measurement. The
-    # lock deck ends by itself once LOCK has been high for the judged 2 us and
-    # 0.2 us more (the wrapper's done bit), so its length needs no prediction;
-    # LOCK_DECK_US only caps a loop that never locks. The step deck runs a
-    # fixed length (STEP_AT_US, STEP_AFTER_US). The model's LOCK time and
-    # settling are compared with the decks' after the run.
     phase_step = args.phase_step * 1e-9
-    t_step = args.step_at * 1e-6
-    step_stop = (args.step_stop if args.step_stop is not None else args.step_at + STEP_AFTER_US) * 1e-6
-    timing = {}
-
-    def one(deck, name):
-        start = time.time()
-        text = ngspice(corner, deck, name)
-        timing[name] = time.time() - start
-        return text
-
-    cpu0 = os.times()
-    t_decks = time.time()
-    pool = ThreadPoolExecutor(2)
-    futures = {}
-    if "lock" in decks:
-        lock_stop = (args.lock_stop or LOCK_DECK_US) * 1e-6
-        vvp = build_logic(corner, band, args.rtl or ROOT / "rtl")
-        futures["lock"] = pool.submit(one, lock_deck(corner, band, vvp, lock_stop), "lock")
-    if "step" in decks:
-        futures["step"] = pool.submit(one, step_deck(corner, band, v_start, t_step, step_stop, phase_step), "step")
-
-    # The model, fed by this run's block figures, beside the decks.
-    reason = model_available()
-    params, predicted, model_error = None, None, None
-    if args.model == "plan":
+    pool = ThreadPoolExecutor(3)
+    plan = args.model == "plan"
+    if plan:
         from model.params import plan_params
-        params = plan_params(corner.vdd)
-        print("# the model runs on the architecture's plan values (--model plan): a design run, no sign-off figure")
-    elif args.model == "none":
-        reason = "left out (--model none: a design run)"
-    elif reason is None:
-        t0 = time.time()
-        # The model's inputs (ngspice runs started from this thread) yield to
-        # the decks, the bench's longest runs: on Linux the nice value is a
-        # thread's own, and the threads and processes started from here on
-        # inherit it; the decks' two threads were started above at the
-        # bench's own priority. Only the scheduling changes, no figure.
-        os.nice(5)
-        try:
-            params = model_params(corner, band)
-        except Exception as error:       # the decks still run; the bench fails at its end
-            model_error = f"the model's inputs could not be measured: {type(error).__name__}: {error}"
-        print(f"model_params_s = {time.time() - t0:.1f}")
-    if params is not None:
-        t0 = time.time()
-        try:
-            predicted = model_predictions(params, band)
-        except Exception as error:
-            model_error = f"the model's predictions failed: {type(error).__name__}: {error}"
-            params = None
-        print(f"model_predict_s = {time.time() - t0:.1f}")
-    if predicted:
-        print(f"model_lock_from_close_pred_us = {predicted['lock_s'] * 1e6:.4f}")
-        print(f"model_settle_pred_us = {predicted['settle_s'] * 1e6:.4f}")
-    elif model_error:
-        print(f"# {model_error}: the comparison is not made, and the bench fails at its end")
+        params = plan_params(v)
+        print("# the model and the behavioural oscillator on the architecture's plan values (--model plan): "
+              "a design run, no sign-off figure")
     else:
-        print(f"# model {reason}: no comparison")
+        # the block figures beside the band pick and the fit
+        meas_job = pool.submit(blocks.measure, corner)
+        trips_job = pool.submit(osc.trip_points, corner, corner.temp, "loop_trip")
 
-    failures = []
-    for name, fut in futures.items():
-        try:
-            fut.result()
-        except BenchError as error:
-            failures.append(str(error))
+    # ---- band pick and fit
+    if args.band is None:
+        band, f_vm = pick_band(corner, TARGET)
+    else:
+        band, f_vm = args.band, None
+    print(f"band = {band}")
+    if f_vm is not None:
+        print(f"band_f_vm_mhz = {f_vm / 1e6:.3f}")
+    print(f"band_pick_s = {time.time() - began:.1f}")
+    t0 = time.time()
+    curves = plan_curves(corner, band, params) if plan else fit_curves(corner, band)
+    for b, (vg, f) in sorted(curves.items()):
+        for x, fx in zip(vg, f):
+            print(f"fit_f_b{b}_{x:.3f}v_mhz = {fx / 1e6:.3f}")
+    v_lock, kvco = pwl_lock(*curves[band], TARGET)
+    if v_lock is None:
+        raise BenchError(f"the start band {band} does not reach {TARGET / 1e6:g} MHz between "
+                         f"{FIT_V[0]} and {FIT_V[-1]} VDD: no lock voltage")
+    print(f"fit_v_lock = {v_lock:.4f}")
+    print(f"fit_kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"fit_s = {time.time() - t0:.1f}")
+
+    # ---- the drift run, beside the rest
+    def drift():
+        t0 = time.time()
+        ngspice(corner, drift_deck(corner, band, v_lock), "drift")
+        out = read_drift(corner, read_raw(corner.dir / "drift.raw"))
+        out["wall"] = time.time() - t0
+        return out
+    drift_job = pool.submit(drift)
+
+    if not plan:
+        meas, trips = meas_job.result(), trips_job.result()
+        params = model_params(corner, band, curves, meas, trips)
+        k_first = int(meas["div_first"])
+    else:
+        k_first = 1
+    print(f"blocks_s = {time.time() - began:.1f}")
+    predicted = model_predictions(params, band)
+    print(f"model_lock_from_close_pred_us = {predicted['lock_s'] * 1e6:.4f}")
+    print(f"model_settle_pred_us = {predicted['settle_s'] * 1e6:.4f}")
+
+    # ---- the settling run
+    t0 = time.time()
+    vvp = build_logic(corner, "zarin_settle", [
+        f"-DSTART_BAND={band}", f"-DN_DIV={N_LOOP}", f"-DJUDGED_CYCLES={JUDGED_CYCLES}", f"-DK_FIRST={k_first}", f"-DFB_HIGH={8 + 4 * ((N_LOOP - 16) >> 2 & 1) + 2 * ((N_LOOP - 16) >> 1 & 1) + ((N_LOOP - 16) & 1)}"],
+        args.rtl)
+    t_step = 5e-9 + np.ceil((T_CLOSE_MAX + LOCK_MARGIN * predicted["lock_s"] + JUDGED) * F_REF) * T_REF
+    t_stop = t_step + args.after * 1e-6
+    print(f"settle_step_planned_us = {t_step * 1e6:.4f}")
+    ngspice(corner, settling_deck(corner, band, curves, vvp, params.t_div, t_step, t_stop, phase_step), "settle")
+    w = read_raw(corner.dir / "settle.raw")
+    print(f"settle_wall_s = {time.time() - t0:.1f}")
+    print(f"settle_s_per_ns = {(time.time() - t0) / (w['time'][-1] * 1e9):.4f}")
+    s = read_settling(corner, w, band, phase_step)
+    if s["t_close"] > T_CLOSE_MAX:
+        raise BenchError(f"the logic closed at {s['t_close'] * 1e6:.4f} us, after the {T_CLOSE_MAX * 1e6:g} us "
+                         "that the settling run's reference step was planned from")
+    print(f"settle_us = {s['t_end'] * 1e6:.4f}")
+    print(f"settle_close_us = {s['t_close'] * 1e6:.4f}")
+    if len(s["lock_rises"]):
+        print(f"settle_lock_rise_us = {s['lock_rises'][0] * 1e6:.4f}")
+        print(f"lock_vs_model_us = {(s['lock_rises'][0] - s['t_close'] - predicted['lock_s']) * 1e6:.4f}")
+    print(f"settle_lock_falls = {len(s['lock_falls'])}")
+    print(f"settle_step_us = {s['t_step'] * 1e6:.4f}")
+    print(f"settle_bands_judged = {' '.join(str(x) for x in sorted(s['bands']))}")
+    print(f"settle_vctr_mean = {s['vctr_mean']:.4f}")
+    print(f"settle_vctr_slope_mv_per_us = {s['vctr_slope'] * 1e-3:.4f}")
+    print(f"settle_idac_v = {s['state']['idac']:.4f}")
+    np.savetxt(corner.dir / "lock.csv", np.column_stack([s["r_all"], s["th_all"], s["vctr_at_ref"], s["lock_at_ref"]]),
+               delimiter=",", fmt="%.6e",
+               header=f"settling run, start band {band}, corner {corner.name}, closed at {s['t_close']:.6e} s, "
+                      f"step at {s['t_step']:.6e} s; t_ref_s, theta_s, vctr_v, lock")
+
+    # ---- the transistor runs: the first part to FB's first edge, then A and B side by side
+    t0 = time.time()
+    # the divider's first FB edge follows the first ring edge after the release (bench/blocks.py)
+    first = transistor_deck(corner, band, s["state"], [], T_RELEASE + 6e-9, "tran_first")
+    ngspice(corner, first, "tran_first")
+    t_fb1 = read_transistor(corner, read_raw(corner.dir / "tran_first.raw"), first_only=True)
+    # REF's pin edge where its edge at the detector comes the settling run's
+    # phase error (run A) or that and B_OFF (run B) before FB's first edge
+    print(f"settle_ref_path_ps = {s['ref_path'] * 1e12:.1f}")
+    runs = {"tran_a": t_fb1 - s["static"] - s["ref_path"], "tran_b": t_fb1 - s["static"] - s["ref_path"] - B_OFF}
+    tran_jobs = {}
+    for name, t_ref0 in runs.items():
+        edges = [t_ref0 + k * T_REF for k in range(TRAN_CYCLES + 1)]
+        deck = transistor_deck(corner, band, s["state"], edges, edges[-1] + 3e-9, name)
+        tran_jobs[name] = pool.submit(ngspice, corner, deck, name)
+    for job in tran_jobs.values():
+        job.result()
+    a = read_transistor(corner, read_raw(corner.dir / "tran_a.raw"))
+    b = read_transistor(corner, read_raw(corner.dir / "tran_b.raw"))
+    print(f"tran_wall_s = {time.time() - t0:.1f}")
+    np.savetxt(corner.dir / "tran.csv",
+               np.column_stack([np.arange(len(a["theta"])), a["theta"], np.resize(b["theta"], len(a["theta"]))]),
+               delimiter=",", fmt="%.6e", header=f"transistor runs, band {band}, corner {corner.name}: "
+               "reference cycle, theta_a_s, theta_b_s")
+    d = drift_job.result()
     pool.shutdown()
-    cpu1 = os.times()
-    if failures:
-        raise BenchError("; ".join(failures))
-    child_cpu = (cpu1.children_user + cpu1.children_system) - (cpu0.children_user + cpu0.children_system)
-    print(f"decks_wall_s = {time.time() - t_decks:.1f}")
-    print(f"decks_cpu_s = {child_cpu:.1f}")
-    for name in futures:
-        print(f"{name}_deck_wall_s = {timing[name]:.1f}")
+    print(f"drift_wall_s = {d['wall']:.1f}")
 
-    if "lock" in futures:
-        w = read_raw(corner.dir / "lock.raw")
-        print(f"lock_deck_s_per_ns = {timing['lock'] / (w['time'][-1] * 1e9):.4f}")
-        judge_lock(corner, w, band)
-        if predicted:
-            rises = logic_edges(w["time"], w["v(lock)"], v)
-            close = logic_edges(w["time"], w["v(cp_en)"], v)
-            if len(rises) and len(close):
-                print(f"lock_vs_model_us = {(rises[0] - close[0] - predicted['lock_s']) * 1e6:.4f}")
-    if "step" in futures:
-        w = read_raw(corner.dir / "step.raw")
-        print(f"step_deck_s_per_ns = {timing['step'] / (w['time'][-1] * 1e9):.4f}")
-        r, theta, static, fig, step_locked = judge_step(corner, w, t_step, phase_step)
-        if params is not None:
-            try:
-                compare_model(corner, params, band, v_start, r, theta, t_step, w["time"][-1], phase_step, fig,
-                              predicted["settle_s"] if predicted else None)
-            except Exception as error:
-                model_error = f"the model's step response failed: {type(error).__name__}: {error}"
+    # ---- the figures, and the model beside the settling run
+    k = dict(kvco=kvco, c_tot=params.c + params.cx,
+             icp=0.5 * (np.interp(v_lock, params.cp_v, params.i_up[params.n_index(N_LOOP)])
+                        + np.interp(v_lock, params.cp_v, params.i_dn[params.n_index(N_LOOP)])))
+    print(f"icp_ua = {k['icp'] * 1e6:.3f}")
+    print(f"c_tot_pf = {k['c_tot'] * 1e12:.3f}")
+    figures(corner, band, s, a, b, d, k)
+    cmp = compare_model(corner, params, band, s, phase_step, predicted["settle_s"])
+    if plan:
+        print("# the model on the plan's values: the comparison below is a design run's")
+    for name, value in cmp.items():
+        if value is not None:
+            print(f"# {name}: model against the settling run, from the same closing")
+            print(f"{name} = {value:.2f}")
     print(f"bench_wall_s = {time.time() - began:.1f}")
-    if model_error:
-        # The transistor figures above stand; the model's part could not run,
-        # and a check that can't run fails (exit 1).
-        raise BenchError(model_error)
-
-
-def compare_model(corner, params, band, v_start, r, theta, t_step, t_end, phase_step, fig, settle_pred=None):
-    """The model's step response beside the transistor loop's (review L1, L2, L9).
-    settle_pred is the model's predicted settling: the settling is compared only
-    if the deck held at least 1.5 x it after the step (review L9).
-
-    The step is one "in the locked loop" (specification, Figures, loop), so
-    each loop closes at its own lock voltage: the deck at v_start, where the
-    direct oscillator runs put the band at 775 MHz, the model where its table
-    does. Closed at the deck's v_start instead, the model starts up to 43 mV
-    off its own lock (ss, design run of 2026-12-21) and is still acquiring in
-    the locked part before the step, which its static phase error is taken
-    over (docs/failures/loop-step-before-settled.md)."""
-    v_model = lock_voltage_model(params, band)
-    print(f"model_v_close = {v_model:.4f}")
-    th_m = model_step(params, band, v_model, r, t_step, t_end, phase_step)
-    lo, hi = locked_part(t_step, closing_time())
-    static_m = float(np.mean(th_m[(r >= lo) & (r < hi)]))
-    print(f"model_static_phase_ps = {static_m * 1e12:.3f}")
-    mfig = step_figures(r, th_m, t_step, t_end, static_m)
-    print(f"model_step_peak_ns = {mfig['peak'] * 1e9:.4f}")
-    print(f"model_step_overshoot_ns = {mfig['overshoot'] * 1e9:.4f}")
-    if mfig["settle"] is not None:
-        print(f"model_step_settle_us = {mfig['settle'] * 1e6:.4f}")
-    print("# theta after the step, ns: t_ref_us transistor model")
-    for tk, a, b in zip(r[r >= t_step - 2 / F_REF], theta[r >= t_step - 2 / F_REF], th_m[r >= t_step - 2 / F_REF]):
-        print(f"#   {tk * 1e6:9.4f} {a * 1e9:9.4f} {b * 1e9:9.4f}")
-    np.savetxt(corner.dir / "step.csv", np.column_stack([r, theta, th_m]), delimiter=",", fmt="%.6e",
-               header=f"step deck, band {band}, corner {corner.name}, {phase_step * 1e9:g} ns step at "
-                      f"t_step = {t_step:.6e} s, the deck closed at {v_start:.4f} V and the model at "
-                      f"{v_model:.4f} V; t_ref_s, theta_transistor_s, theta_model_s")
-    pct = lambda m, x: 100 * abs(m - x) / x
-    print(f"model_peak_err_pct = {pct(mfig['peak'], fig['peak']):.2f}")
-    if fig["overshoot"] > 0:
-        print(f"model_overshoot_err_pct = {pct(mfig['overshoot'], fig['overshoot']):.2f}")
-    else:
-        print("# the transistor loop shows no overshoot: model_overshoot_err_pct has no reference")
-    held = t_end - t_step
-    if settle_pred is not None and held < 1.5 * settle_pred:
-        print(f"# the step deck held {held * 1e6:.3f} us after the step, less than 1.5 x the model's "
-              f"predicted settling ({settle_pred * 1e6:.3f} us): model_settle_err_pct is not "
-              "printed and its row fails as missing")
-    elif fig["settle"] is not None and mfig["settle"] is not None and fig["settle"] > 0:
-        print(f"model_settle_err_pct = {pct(mfig['settle'], fig['settle']):.2f}")
-    else:
-        print("# no settling time on one side: model_settle_err_pct is not printed and its row fails as missing")
-
-
-def spur(t, v, win, carrier):
-    """The larger reference sideband against the carrier, dBc, from the output's
-    spectrum over the window (uniformly resampled, Blackman-Harris window)."""
-    dt = 1 / (carrier * 64)
-    tu = np.arange(win[0], win[1], dt)
-    x = np.interp(tu, t, v)
-    x = x - x.mean()
-    n = len(x)
-    k = np.arange(n)
-    w = 0.35875 - 0.48829 * np.cos(2 * np.pi * k / n) + 0.14128 * np.cos(4 * np.pi * k / n) - 0.01168 * np.cos(6 * np.pi * k / n)
-    spectrum = np.abs(np.fft.rfft(x * w))
-    freq = np.fft.rfftfreq(n, dt)
-
-    def peak(f):
-        sel = np.abs(freq - f) <= 4 / (win[1] - win[0])
-        return spectrum[sel].max()
-
-    return 20 * np.log10(max(peak(carrier - F_REF), peak(carrier + F_REF)) / peak(carrier))

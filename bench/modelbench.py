@@ -223,9 +223,12 @@ def run(corner, args):
             print("# plan values of the architecture (section Loop plan): a design run, no transistor figure", flush=True)
         else:
             params, osc, gm = _measured_params(corner, pool)
-            # one ngspice at a time beside the cocotb run: the table's check, then jitter
+            # the table's check and jitter side by side, beside the cocotb run: one
+            # after the other they were the bench's critical path (design run of
+            # `signoff sim ... model --corner tt` on d9ca0bf: jitter 281 s, the
+            # check most of the other 400 s after the 554 s of tables)
             check_job = pool.submit(_table_check, corner, params, osc)
-            jitter_job = pool.submit(lambda: (check_job.result(), _jitter(corner, params))[1])
+            jitter_job = pool.submit(_jitter, corner, params)
         _model_checks()
         _linear_figures(params)
         band31 = _step_figures(params)

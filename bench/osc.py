@@ -114,8 +114,9 @@ def _bits(band, v):
     return [(k, v if band >> k & 1 else 0.0) for k in range(5)]
 
 
-def _vco_circuit(corner, temp):
-    """The VCO with the real bias, its inputs from sources the .control part alters."""
+def _vco_circuit(corner, temp, park=True):
+    """The VCO with the real bias, its inputs from sources the .control part alters;
+    park low (park=False) engages the iDAC line's filter, as with the loop closed."""
     v = corner.vdd
     lines = [corner.includes(), f".temp {temp:g}",
              "* KLU: about a sixth less time a step than the default solver on this deck.",
@@ -127,7 +128,9 @@ def _vco_circuit(corner, temp):
         "* en and park tied to vdd. park high bypasses the band iDAC's gate-line",
         "* filter (review L7), as during start-up and park, so that each point settles",
         "* in tens of ns; in the closed loop the filter only low-passes the line's noise.",
-        "xbias vdd 0 vdd vdd ib_v2i ib_amp ib_cmp ib_d2s iu idac zarin_bias",
+        "xbias vdd 0 vdd vdd ib_v2i ib_amp ib_cmp ib_d2s iu idac zarin_bias" if park else
+        "* here park is low, as with the loop closed: the filter engaged, the line held\n"
+        "xbias vdd 0 vdd 0 ib_v2i ib_amp ib_cmp ib_d2s iu idac zarin_bias",
         "* the pump's and comparators' bias outputs, unused here, sink into resistors",
         "rload_amp vdd ib_amp 10k",
         "rload_cmp vdd ib_cmp 10k",
@@ -153,7 +156,7 @@ def _vco_circuit(corner, temp):
     return "\n".join(lines)
 
 
-def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=None):
+def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=None, park=True):
     """One ngspice run of the VCO at a list of points, each a dict band=, vctr=
     (V), and optionally vdd= (the whole supply, default the corner's) and key=
     (default vctr): each point is a transient of its own, started from the DC
@@ -227,7 +230,7 @@ def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=
                 "destroy all"]
     ctl.append("echo osc_run_done")
     deck = (f"* ZARIN oscillator run {tag}: {len(points)} points, corner {corner.name}, {temp:g} C\n"
-            f"{_vco_circuit(corner, temp)}\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
+            f"{_vco_circuit(corner, temp, park)}\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
     for n in range(len(points)):
         raw = corner.dir / f"{tag}_{n}.raw"
         if raw.exists():

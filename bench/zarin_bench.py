@@ -2,7 +2,8 @@
 """ZARIN's command bench: builds its own ngspice decks from the corner's header
 and the blocks' netlist, runs them, and prints `name = number` figures.
 
-    zarin_bench.py loop    the whole transistor loop at N = 31 (module loop.py)
+    zarin_bench.py loop      the closed loop at N = 31 in the specification's runs (module loop.py)
+    zarin_bench.py lockdeck  the whole transistor lock deck, a design run (module lockdeck.py)
     zarin_bench.py osc     the oscillator bench (module osc.py)
     zarin_bench.py model   the blocks measured, then the loop model (module modelbench.py)
 
@@ -21,7 +22,7 @@ import sys
 from deck import BenchError, Corner
 
 # mode -> the module beside this file that holds it (add_arguments, check_arguments, run)
-MODES = {"loop": "loop", "osc": "osc", "model": "modelbench"}
+MODES = {"loop": "loop", "lockdeck": "lockdeck", "osc": "osc", "model": "modelbench"}
 
 
 def main():

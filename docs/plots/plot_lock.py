@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
-"""The lock transient of the loop bench's lock deck (review L5): the detector
-phase error theta and Vctr from the loop's closing at VM until LOCK and the
-judged part after it, with LOCK's rise marked.
+"""The lock transient of the loop bench's settling run (review L5): the
+detector phase error theta and Vctr from the loop's closing at VM until LOCK,
+the judged part and the 2 ns step after it, with LOCK's rise marked; beside
+it, theta over the ten reference cycles of the two transistor runs started in
+lock (A at the settling run's own phase error, B 1 ns off).
 
-    plot_lock.py LOCK_CSV RUN_LOG OUT_PNG
+    plot_lock.py LOCK_CSV RUN_LOG OUT_PNG [TRAN_CSV]
 
 LOCK_CSV is the lock.csv that the loop bench writes in its run folder
-(t_ref_s, theta_s, vctr_v, lock); RUN_LOG is that run's printed figures
-(`name = number` lines), from which the title takes the corner's figures.
+(t_ref_s, theta_s, vctr_v, lock), or the whole lock deck's lockdeck.csv;
+RUN_LOG is that run's printed figures (`name = number` lines), from which the
+title takes the corner's figures; TRAN_CSV is the bench's tran.csv (reference
+cycle, theta_a_s, theta_b_s).
 """
 
 import re
@@ -21,10 +25,11 @@ import numpy as np
 
 
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: plot_lock.py LOCK_CSV RUN_LOG OUT_PNG")
-    csv, log, png = (Path(a) for a in sys.argv[1:])
-    for path in (csv, log):
+    if len(sys.argv) not in (4, 5):
+        sys.exit("usage: plot_lock.py LOCK_CSV RUN_LOG OUT_PNG [TRAN_CSV]")
+    csv, log, png = (Path(a) for a in sys.argv[1:4])
+    tran = Path(sys.argv[4]) if len(sys.argv) == 5 else None
+    for path in (csv, log) + ((tran,) if tran else ()):
         if not path.is_file():
             sys.exit(f"plot_lock: {path} does not exist")
     head = csv.read_text().splitlines()[0]
@@ -35,12 +40,32 @@ def main():
     figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", log.read_text(errors="replace"), re.M))
     # A signoff log prefixes its names with the bench's: take either.
     get = lambda name: figures.get(name) or figures.get("loop." + name)
-    fig, (a1, a2) = plt.subplots(2, 1, sharex=True, figsize=(7.5, 5.2))
+    if tran:
+        fig = plt.figure(figsize=(10, 5.2))
+        grid = fig.add_gridspec(2, 2, width_ratios=[3, 1])
+        a1 = fig.add_subplot(grid[0, 0])
+        a2 = fig.add_subplot(grid[1, 0], sharex=a1)
+        a3 = fig.add_subplot(grid[:, 1])
+        cyc, th_a, th_b = np.loadtxt(tran, delimiter=",", ndmin=2).T
+        a3.plot(cyc, th_a * 1e9, "o-", ms=3, lw=0.8, label="run A")
+        a3.plot(cyc, th_b * 1e9, "s-", ms=3, lw=0.8, label="run B (1 ns off)")
+        a3.axhline(0, color="0.6", lw=0.5)
+        a3.set_xlabel("reference cycle")
+        a3.set_ylabel("theta (ns)")
+        a3.set_title("transistor runs, started in lock", fontsize=9)
+        a3.legend(fontsize=8)
+        a3.grid(alpha=0.3)
+    else:
+        fig, (a1, a2) = plt.subplots(2, 1, sharex=True, figsize=(7.5, 5.2))
     a1.plot(t * 1e6, theta * 1e9, ".-", ms=2, lw=0.6)
     a1.axhline(0, color="0.6", lw=0.5)
     for y in (-1, 1):
         a1.axhline(y, color="0.6", lw=0.5, ls="--")   # the locked row's +-1 ns
     a1.set_ylim(max(theta.min() * 1e9, -45) - 1, min(theta.max() * 1e9, 45) + 1)
+    step = re.search(r"step at (\S+) s", head)
+    if step:
+        a1.axvline(float(step.group(1)) * 1e6, color="C3", lw=0.8, ls=":")
+        a1.text(float(step.group(1)) * 1e6, a1.get_ylim()[0], " 2 ns step", color="C3", va="bottom")
     a1.set_ylabel("theta = t_fb - t_ref (ns)")
     a2.plot(t * 1e6, vctr, ".-", ms=2, lw=0.6, color="C1")
     a2.set_ylabel("Vctr (V)")

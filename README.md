@@ -60,37 +60,30 @@ the reason.
 
 ## Two commands for a fresh machine
 
-The main job, the whole transistor loop at the typical corner with the logic
-in it (the lock deck) and the 2 ns phase step beside the model (the step
-deck), writing the lock-transient plot `docs/plots/lock_tt.png`:
+The main job, the loop bench at the typical corner in the specification's
+runs (a settling run from EN to LOCK, the judged 2 us and a settled 2 ns
+step, with the oscillator and divider behavioural and the logic through
+d_cosim; two transistor runs of ten reference cycles started in lock; the
+drift run of the VCO alone; the model beside the settling run), writing the
+lock-transient plot `docs/plots/lock_tt.png`:
 
     make setup && make loop
 
 It fails only when the bench's simulation fails; rows of the bench that are
-unmet are printed, and the plot is drawn from this run (review L12).
+unmet are printed, and the plot is drawn from this run (review L12). It takes
+about 17 minutes on 8 cores (a design run of the bench at tt, `signoff sim signoff/zarin.toml loop --corner tt`, 1000 s of wall and 30.5 minutes of CPU, 2026-12-21, beside one other ngspice run).
+
+The whole transistor lock deck with the logic, from park to LOCK and 2 us
+judged (about an hour and a quarter a corner; never a CI row), is its own
+target, `make lock-deck CORNER=ss` (tt, ss or ff).
 
 The tests (signoff over every row of the specification, the pending list
 printed, and `make check-main`, the main command's own check, beside them):
 
     make test
 
-CI (`.ci/run`) installs what the tests use and calls `make test`. A whole
-run of commit c1c2483 on 8 cores (`bash .ci/run` on a clean clone with an
-empty HOME, 2026-12-21, nothing else heavy on the machine) took 78 minutes
-(the test command 4681 s) and ended SIGNOFF OPEN, with the loop bench at
-every corner. The loop bench sets the length: 3999, 3719 and 4284 s of wall
-at tt, ss and ff (band pick 96-101 s, then the lock deck and the step deck
-side by side, 0.50-0.60 s of wall a simulated ns each, about 7 us, with the
-model's inputs beside them at nice 5, 2206-2285 s); the model bench took
-2091-3341 s a corner (it starts after the loop's and some osc runs), the osc
-bench 905-1660 s a corner and temperature at nice 5, the logic bench about
-75 s (an estimate from its log files' times), the six planted faults 28 s. This is over the 75-minute target and
-inside CI's 120. The run's user time was 558 minutes of CPU, so on 2 cores
-the same work would take about 4.7 hours and not fit CI's limit (an
-estimate from that figure: the work is CPU-bound and splits into runs of one
-thread each). The run before it, of 0d9eeb5 (loop at tt and ss, a
-degenerated V-to-I since taken out), was stopped once the model bench had
-failed at tt and ss (docs/failures/jitter-tail-line-noise.md).
+CI (`.ci/run`) installs what every target it runs imports (matplotlib
+included, for check-main's plot) and calls `make test`.
 
 ## Tools
 
@@ -111,7 +104,7 @@ prints.
 | `analog/` | the blocks, one hand-written subcircuit a file; `zarin_vco`, `zarin_mmd` and `zarin_top` are thin levels above the leaves |
 | `rtl/` | the logic, synthesisable SystemVerilog, one module a file, and its description `rtl/README.md` |
 | `model/` | the loop model: oscillator table, pump, filter state space, divider, detector, the edge-by-edge loop, its linear analysis, the cocotb plant that runs the RTL, and the jitter arithmetic |
-| `bench/` | block benches (`*.sp`, run by `signoff sim`); the command bench `zarin_bench.py` with one module a mode: `loop.py`, `osc.py`, `modelbench.py` (with `blocks.py` and `jitter.py`), and `deck.py`, their shared parts; `logic.py`, the logic's bench; `cosim/`, the logic's wrapper in the loop deck; `behavioural/`, the stand-ins used to close the loop first |
+| `bench/` | block benches (`*.sp`, run by `signoff sim`); the command bench `zarin_bench.py` with one module a mode: `loop.py` (the loop's runs: a deck builder and a reader for each, the figures in one place), `lockdeck.py` (the whole transistor lock deck), `osc.py`, `modelbench.py` (with `blocks.py` and `jitter.py`), and `deck.py`, their shared parts; `logic.py`, the logic's bench; `cosim/`, the logic's host wrapper (`zarin_cosim.sv`), the settling run's digital part (`zarin_settle.sv`) and its behavioural divider (`zarin_divbeh.sv`); `behavioural/`, the stand-ins used to close the loop first |
 | `tests/` | `logic/`, the logic bench's cocotb cases and its planted faults; `model/`, the model's own checks and the model bench's cocotb cases; `main/`, the configurations of the main command's check |
 | `signoff/` | `zarin.toml` (includes the locked limits `zarin.limits.toml`), `pending` |
 | `docs/` | `datasheet.md`, `review.md` (the design reviews' findings and their tests), `failures/` (one note a design failure), `plots/` (PNGs and their generators) |
