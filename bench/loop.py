@@ -6,7 +6,7 @@ corner (review M2; that deck is `make lock-deck`, bench/lockdeck.py).
     run              deck                       read by             gives
     band pick        osc_deck()                 pick_band()         the start band: the sequencer's search on
                                                                     direct oscillator decks at VM
-    fit              osc.osc_run (bench/osc.py) fit_curves()        the start band and its neighbours at nine
+    fit              osc.osc_run (bench/osc.py) fit_curves()        the start band and its neighbours at seven
                                                                     Vctr points each, direct oscillator runs:
                                                                     the behavioural oscillator's curves
     settling run     settling_deck()            read_settling()     EN, park at VM, acquisition, LOCK, the judged
@@ -59,11 +59,12 @@ SETTLE_BAND = 100e-12            # settled within 100 ps of the loop's own stati
 # 1.35, 1.99 and 0.99 us at tt, ss and ff in the CI run of c1c2483), checked
 # after the run against 1.5 x the model's predicted settling (review L9).
 AFTER_US = 3.0
-# The fit's Vctr points, fractions of VDD: from well below VL (0.35) to well
-# above VH (0.62), where the closing kick and the acquisition take Vctr, with
-# steps of at most 0.07 VDD through the window. Each point is a direct
-# oscillator run of about 150 ns (osc.osc_run).
-FIT_V = [0.20, 0.28, 0.35, 0.42, 0.48, 0.55, 0.62, 0.68, 0.76]
+# The fit's Vctr points, fractions of VDD: from below VL (0.35) to above VH
+# (0.62), where the closing kick and the acquisition take Vctr (0.06 VDD past
+# VM at most in the CI run of f74d5ea), with steps of at most 0.07 VDD; the
+# oscillators extend the end segments beyond. Each point is a direct
+# oscillator run of about 130 ns (osc.osc_run).
+FIT_V = [0.28, 0.35, 0.42, 0.48, 0.55, 0.62, 0.68]
 FIT_SETTLE, FIT_CYCLES = 100e-9, 24
 # The logic's outputs that reach the analog blocks (through kit cells: review M4).
 CONTROLS = ["b4", "b3", "b2", "b1", "b0", "p3", "p2", "p1", "p0", "n4", "n3", "n2", "n1", "n0",
@@ -228,21 +229,30 @@ print fosc
 
 def pick_band(corner, target):
     """The band the sequencer's search would pick: successive approximation on f(VM)
-    against the target, then the nearer of the found band and the one above it."""
+    against the target, then the nearer of the found band and the one above it.
+    Two bits a round: each round's three decks (the bit's trial and both trials
+    of the next bit) run side by side, then the last bit with the neighbour."""
     cache = {}
 
-    def f_vm(band):
-        if band not in cache:
-            cache[band] = osc_frequency(corner, band, VM, f"b{band}_vm")
-        return cache[band]
+    def measure(bands):
+        todo = sorted(set(b for b in bands if b not in cache and 0 <= b <= 31))
+        with ThreadPoolExecutor(max(len(todo), 1)) as pool:
+            for b, f in zip(todo, pool.map(lambda b: osc_frequency(corner, b, VM, f"b{b}_vm"), todo)):
+                cache[b] = f
 
     band = 0
-    for bit in (16, 8, 4, 2, 1):
-        if f_vm(band | bit) <= target:
-            band |= bit
-    if band < 31 and abs(f_vm(band + 1) - target) < abs(f_vm(band) - target):
+    for hi, lo in ((16, 8), (4, 2)):
+        measure([band | hi, band | lo, band | hi | lo])
+        for bit in (hi, lo):
+            if cache[band | bit] <= target:
+                band |= bit
+    measure([band | 1, (band | 1) + 1, band + 1])
+    if cache[band | 1] <= target:
+        band |= 1
+    measure([band, band + 1])              # band 0 only, when every trial ran too fast
+    if band < 31 and abs(cache[band + 1] - target) < abs(cache[band] - target):
         band += 1
-    return band, f_vm(band)
+    return band, cache[band]
 
 
 # ---------------------------------------------------------------- fit: the behavioural oscillator's curves
@@ -745,8 +755,9 @@ def compare_model(corner, params, band, s, phase_step, settle_pred):
     else:
         print("# no settling time on one side: model_settle_err_pct is not printed and its row fails as missing")
     np.savetxt(corner.dir / "step.csv", np.column_stack([r, th, th_m]), delimiter=",", fmt="%.6e",
-               header=f"settling run and model from the same closing, band {band}; the {phase_step * 1e9:g} ns "
-                      f"step at t_step = {s['t_step']:.6e} s; t_ref_s, theta_settling_s, theta_model_s")
+               header=f"settling run and model from the same closing, band {band}, corner {corner.name}; the "
+                      f"{phase_step * 1e9:g} ns step at t_step = {s['t_step']:.6e} s; "
+                      "t_ref_s, theta_settling_s, theta_model_s")
     return out
 
 
@@ -767,12 +778,18 @@ def figures(corner, band, s, a, b, d, k):
         print(f"tran_{name}_count_errors = {int(np.sum(x['counts'] != N_LOOP))}")
         print(f"tran_{name}_theta_first_ns = {x['theta'][0] * 1e9:.4f}")
         print(f"tran_{name}_theta_last_ns = {x['theta'][-1] * 1e9:.4f}")
-    dev_first, dev_last = b["theta"][0] - s["static"], b["theta"][-1] - s["static"]
-    dv = b["vctr_at_ref"][-1] - b["vctr_at_ref"][0]
+    # Run B against run A, cycle by cycle: both start alike but for B's 1 ns,
+    # so what the ring's start does to both (Vctr moved 9-25 mV in their first
+    # cycles in the CI run of f74d5ea) drops out. FB late (theta above run A's)
+    # needs UP and a faster ring: Vctr above run A's (Kvco > 0).
+    n = min(len(a["theta"]), len(b["theta"]))
+    dev_first, dev_last = b["theta"][0] - a["theta"][0], b["theta"][n - 1] - a["theta"][n - 1]
+    dv = float(np.mean(b["vctr_at_ref"][1:n] - a["vctr_at_ref"][1:n]))
     shrinks = abs(dev_last) < abs(dev_first)
-    # FB late (theta above the loop's own) needs UP and a faster ring: Vctr rises (Kvco > 0)
     right_way = np.sign(dv) == np.sign(dev_first)
-    print(f"tran_b_vctr_move_mv = {dv * 1e3:.3f}")
+    print(f"tran_b_theta_off_a_first_ns = {dev_first * 1e9:.4f}")
+    print(f"tran_b_theta_off_a_last_ns = {dev_last * 1e9:.4f}")
+    print(f"tran_b_vctr_above_a_mv = {dv * 1e3:.3f}")
     print(f"tran_b_correction_ok = {int(shrinks and right_way)}")
     print("# locked: settling run (775 MHz within 0.1 % and |theta| <= 1 ns over the judged 2 us) and "
           "transistor runs A and B (31 output cycles in every feedback period, B correcting the right way)")

@@ -56,3 +56,21 @@ each such item stands in `signoff/pending`.
 | L10 the loop bench would close from the model's table | the start band and the step deck's lock voltage from direct oscillator runs at the corner; the model bench checks its table against direct runs (a quarter LSB, 5 % in gain) | model.table_err_lsb, table_gain_err_pct, table_ok (CI); loop.lock_vs_model_us | table check passed at every corner: 0.044, 0.098, 0.005 LSB and 0.63, 1.50, 0.71 % in gain (CI, table_ok = 1); the loop bench's start band and lock voltage come from its direct runs (bands 15, 22, 9 at tt, ss, ff); LOCK came 2.76, 2.76 and 2.96 µs after closing against the model's 3.24, 4.12 and 3.00 µs (CI run of c1c2483) |
 | L11 a fault planted in the drawn ring's schematic reaches no bench | — | the band-bit swap planted on `zarin_vco`'s ring instance | comes with the faults (a later issue); not built yet |
 | L12 the README's main command fails on a fresh machine | `make loop` fails only when the bench's simulation fails (its command exits non-zero or no lock.csv comes out) and draws its plot when rows are unmet | `make check-main`, run by `make test` in CI beside signoff: `make loop` on a short design run with rows unmet must exit 0, and on a bench whose lock deck cannot be built must exit non-zero | passed in the CI run of 170d39f (check_main.log: the short run exited 0 with rows unmet and drew its plot; the broken one exited non-zero) |
+
+## Review of the logic, model and corners
+
+| finding | what it changed | test or run | result |
+|---|---|---|---|
+| M1 the ring's off band legs float a node | — (the next issue: band legs with the switch on the drain side) | the osc rows at the nine points; the VCO alone at ss drifting at most 0.02 %/µs; the static phase error at ss | comes with the next issue; the drift run of this issue's loop bench already shows the drift it causes: DRIFT_M1 |
+| M2 the whole transistor loop costs an hour a corner | the loop bench in the specification's runs: the settling run (behavioural oscillator and divider, the logic through d_cosim), two transistor runs of ten reference cycles started in lock, the drift run; the whole deck is `make lock-deck` (bench lockdeck) | each bench's time from the CI run (README.md); the whole deck once at ss | COST_M2 |
+| M3 the V-to-I's output mirror sets the jitter | — (the next issue) | the jitter row at ss, each source named | comes with the next issue; jitter JITTER_M3 |
+| M4 REF and the logic's outputs reach the blocks from ideal sources | REF through a kit clock buffer (sky130_fd_sc_hd__clkbuf_2) in zarin_top; the logic's switching outputs (mmd_rst, cp_en, park, parkb, bias_en) through kit buf_2 cells on the logic's own supply, its codes (band, p, n) through a stated 1 kΩ | every deck's netlist (bench/loop.py, bench/lockdeck.py: logic_drivers, zarin_top) | in every loop deck of the CI run; REF's path from the pin to the detector's input 142 ps at tt (settling run, design run of 2026-12-21), taken off when the transistor runs place REF against FB |
+| M5 the sequencer's wait misses its margin at ss | W from 32 to 40 REF cycles (rtl/zarin_logic.sv, zarin_seq.sv) | the model's lock time and the bias and park figures at ss | W = 40 (1.60 µs) holds 48 % over the park (1.08 µs) and 57 % over the tail (1.02 µs) at ss; lock_us LOCK_M5 (CI, model); the loop closes 2.166 µs after its start (settling runs, CI) |
+| M6 ten cycles started 1 ns off measure a correction, not a lock | two transistor runs side by side: A at the settling run's own phase error (count, spur, power), B 1 ns off (count, the correction's sign); the iDAC gate line held at the settling run's value while the ring starts; REF's first edge placed against FB's first, the detector idle | loop.tran_a_*, tran_b_* at every corner (CI) | M6_RESULT |
+| M7 the static phase row would no longer see the oscillator | the drift run (the VCO alone, start band, lock voltage, park falling, 3 µs) and its term C_tot (r / Kvco) T_ref / Icp in static_phase_ps, both terms printed | loop.static_settle_ps, static_drift_ps, drift_r_pct_per_us at every corner (CI); the whole deck at ss | M7_RESULT |
+| M8 a behavioural divider would ignore mmd_rst | a counter in the d_cosim Verilog (bench/cosim/zarin_divbeh.sv), clocked by the selected band's d_osc, held on mmd_rst, its first FB edge on the k-th clock edge after the release and its delay, both measured by bench/blocks.py in the same run | the settling run's closing phase error (lock.csv) at every corner (CI) | M8_RESULT |
+| M9 two checks of the requirement had no part that builds them | — (the layout fault with the layout, the reset test with the logic's flow) | the faults group; the logic bench's reset case | not built yet: rows layout_fault and reset_test in signoff/pending |
+| M10 LOCK reads high for one cycle after a write of N | the lock detector takes the valid write as a restart: LOCK falls on the very REF edge that takes it, with cp_en and park; a refused write leaves it | logic bench lock_falls_with_the_loop (port and status bit 0, 1 ns after that edge, for writes of 16 and 31, refused writes of 40 and 15, and EN low) | passed (logic bench, CI); the case fails on the previous RTL (a design run on a copy) |
+| M11 the watchdog's latency is quoted for a loop that does not move | the latency measured with the loop pulling FB down after the loss, and the bench's bound set from it | logic bench ref_loss_in_lock at N = 16 and 31 (plan values); the model with the RTL on the tt figures (a design run) | 941 ns at N = 16 and 829 ns at N = 31 (logic bench, with the watchdog's limit of 16); 967 and 794 ns in the model with the RTL at tt; the bound is 1.25 × 941 ns = 1.18 µs |
+| M12 CI fails on a fresh machine | `.ci/run` installs matplotlib with the rest; check-main writes its status whether or not it fails | `.ci/run` on a clean clone in a new virtual environment with an empty HOME | CI_M12 |
+| M13 the watchdog takes a fast FB for a lost reference | its limit from 4 to 16 FB edges with no REF edge: the fastest FB, 2 × 1.86 GHz / 16 = 233 MHz, puts 9.3 FB edges in a REF period; armed in every state | logic bench fast_fb_no_trip (FB at 233 MHz through park, the search and the closing) and no_band_reaches (N = 16 and 31, frequencies halved and doubled, plan values); the model bench's no-band cases with each corner's measured table halved and doubled (noband_*) | fast_fb_no_trip passed (it fails with the limit of 4, a design run on a copy); no_band_reaches passed; NOBAND_M13 |

@@ -68,3 +68,15 @@ Also fixed on the way: a PWL corner written with four digits repeated a time
 point in the drift run's park (as in loop-bench-pwl-times.md), and
 check-main's design run keeps the transistor divider, since its stand-in
 (d_fdiv) does not hold on mmd_rst and the transistor runs need a held divider.
+
+**5. Run B's correction read wrong at ff.** Seen in the CI run of f74d5ea:
+at ff, run B's theta went from 1.012 ns to -0.169 ns over its ten cycles, but
+locked read 0, because its Vctr at the last reference edge stood 1.15 mV below
+its first. Run A's Vctr fell 8.7 and 24.9 mV over its first two cycles too:
+the ring's start moves both runs alike, and at ff the fast loop brings Vctr
+back by the tenth cycle. Against run A, cycle by cycle, run B's Vctr stood
+21.4, 16.8, 10.6 ... 1.3 mV above from the third cycle on (tt and ss alike),
+the right way for a late FB. Fix: the correction is judged against run A,
+cycle by cycle: theta's offset from run A's shrinks, and the mean of Vctr's
+offset from run A's over the cycles after the first has the sign that
+shrinks it.
