@@ -15,12 +15,12 @@ Where each figure comes from:
   transistor loop in bench `loop`;
 - **estimate**: a hand calculation, said so where it stands.
 
-Runs: **CI** is the whole run of commit c1c2483 on 2026-12-21 (`bash
-.ci/run` on a clean clone with an empty HOME; `signoff run
-signoff/zarin.toml` in it), each figure from the named bench's command.log
-at that corner; its osc, model and logic figures are the same, figure for
-figure, as those of the earlier whole runs of 9f5cc95 and 170d39f, which the
-block tables below also name. `sim B --corner C` is a design run `signoff
+Runs: **CI** is the whole run of commit f74d5ea on 2026-12-21 (`bash
+.ci/run` on a clean clone in a new virtual environment with an empty HOME;
+`signoff run signoff/zarin.toml` in it), each figure from the named bench's
+command.log at that corner (and temperature, for osc); OSC_MODEL_REPEAT
+(to be filled: whether the run of db9c862 repeats CI's osc, model and logic
+figures figure for figure). `sim B --corner C` is a design run `signoff
 sim signoff/zarin.toml B --corner C` on the same netlists.
 
 ## Every row of the specification at tt, ss and ff
@@ -40,7 +40,7 @@ sim signoff/zarin.toml B --corner C` on the same netlists.
 | range_low: f_0(VL) at -40 / 27 / 85 °C | ≤ 400 MHz | 192.6 / 222.0 / 247.2 | 134.2 / 161.5 / 184.4 | 294.1 / 324.2 / 350.6 | schematic | CI, osc |
 | range_high: f_31(VH) at -40 / 27 / 85 °C | ≥ 775 MHz | 1202.3 / 1239.5 / 1251.9 | 909.1 / 975.1 / 1004.1 | 1612.7 / 1630.7 / 1586.6 | schematic | CI, osc |
 | band_overlap at -40 / 27 / 85 °C | ≥ 20 % | 54.46 / 55.17 / 55.50 | 52.51 / 53.71 / 54.23 | 56.31 / 56.79 / 55.80 | schematic | CI, osc |
-| lock_time (worst over N = 16..31) | ≤ 30 µs | 18.42 | 17.98 | 18.18 | model | CI, model |
+| lock_time (worst over N = 16..31; the sequencer's wait W = 40 REF cycles) | ≤ 30 µs | 18.78 | 18.26 | 18.50 | model | CI, model |
 | bandwidth_low | ≥ 0.4 MHz | 0.924 | 0.667 | 1.311 | model | CI, model |
 | bandwidth_high | ≤ 2.0 MHz | 1.125 | 0.838 | 1.606 | model | CI, model |
 | phase_margin | ≥ 50° | 61.3 | 61.5 | 61.0 | model | CI, model |
@@ -48,7 +48,7 @@ sim signoff/zarin.toml B --corner C` on the same netlists.
 | ramp_cycle_slips (ss, ff) | 0 | (0) | 0 | 0 | model | CI, model |
 | ramp_lock_drops (ss, ff) | 0 | (0) | 0 | 0 | model | CI, model |
 | jitter (ss); stretch ≤ 12 ps | ≤ 15 ps | (15.10) | **16.73, missed** | (15.35) | model (ISF and .noise from schematic runs) | CI, model |
-| logic_failures | 0 | 0 of 14 cases; six planted faults caught (faults group, 6 of 6) | | | RTL against the model (plan values) | CI, logic |
+| logic_failures | 0 | 0 of 16 cases; six planted faults caught (faults group, 6 of 6) | | | RTL against the model (plan values) | CI, logic |
 | logic_setup_slack, logic_hold_slack, logic_drc | | not built yet (the logic's OpenROAD flow, a later issue) | | | | |
 
 The static phase error at ss (195.05 ps) rides on Vctr falling 5.2 mV/µs
@@ -116,16 +116,18 @@ window's middle, VH, VH + 0.2 V, VDD) at the corner's temperature and at -40
 and 85 °C, the pump's up and down currents against Vctr, the pump's charge a
 cycle at lock, the detector's reset pulse, skew and samplers, the divider's
 delay, the filter as simulated, the comparators' trip points and delay, the
-park and bias start-up times. The cold starts and ramps run the RTL (rtl/)
-against the model through cocotb with Icarus.
+park and bias start-up times. The cold starts, ramps and no-band cases run
+the RTL (rtl/) against the model through cocotb with Icarus. The sequencer's
+wait W, from EN to the band search, is 40 REF cycles (1.60 µs): the bias
+starts and the park brings Vctr and vc to VM in it.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lock from cold start, worst over N = 16..31 (µs) | 18.42 | 17.98 | 18.18 | ≤ 30 |
+| lock from cold start, worst over N = 16..31 (µs) | 18.78 (N = 16) | 18.26 (N = 31) | 18.50 (N = 19, 25) | ≤ 30 |
 | open-loop unity-gain frequency, least / greatest over N and bands (MHz) | 0.924 / 1.125 | 0.667 / 0.838 | 1.311 / 1.606 | 0.4 to 2.0 |
 | closed-loop -3 dB bandwidth beside it, least / greatest (MHz) | 1.424 / 1.772 | 1.023 / 1.317 | 2.031 / 2.546 | (printed beside) |
 | least phase margin (°) | 61.3 | 61.5 | 61.0 | ≥ 50 |
-| temperature ramp, 85 → -40 → 85 °C, 2 ms each way: peak phase error (ns) at N = 16, 24, 31 | 11.35, 7.32, 5.38 (2, 2, 3 hops) | 11.21, 7.33, 5.59 (3, 4, 5 hops) | 0.040, 0.033, 0.029 (no hop) | ≤ 25 at ss, ff |
+| temperature ramp, 85 → -40 → 85 °C, 2 ms each way: peak phase error (ns) at N = 16, 24, 31 | 11.35, 7.32, 5.38 (2, 3, 3 hops) | 11.21, 7.33, 5.59 (3, 4, 5 hops) | 0.040, 0.033, 0.029 (no hop) | ≤ 25 at ss, ff |
 | cycle slips, LOCK falls through the ramps | 0, 0 | 0, 0 | 0, 0 | 0 at ss, ff |
 | model's static phase error at N = 31 (ps) | 10.79 | 11.39 | 27.35 | (beside the loop's) |
 | table check against direct oscillator runs: largest error (LSB), gain error (%) | 0.044; 0.63 | 0.098; 1.50 | 0.005; 0.71 | ≤ 0.25 LSB, ≤ 5 % |
@@ -139,6 +141,24 @@ The model bench's own checks (filter state space against the closed form,
 the ring's phase, the linear loop against the edge model's step, the static
 phase error against charge balance, a plan loop acquiring) pass at each
 corner (model_check_failures = 0).
+
+No band (review M13): a cold start at N = 16 and 31 with every frequency of
+the corner's table halved and then doubled, run to the closing and 8.1 µs
+after it (the tracking's 5.12 µs blanking and 3 µs). Where no band's window
+[VL, VH] holds 25N MHz at the corner's temperature, RANGE_ERR must be set and
+LOCK low at the end (LOL set exactly when LOCK rose outside the window before
+RANGE_ERR dropped it); where one does, LOCK must be high, RANGE_ERR and LOL
+clear; in every case no watchdog trip and one start of the sequencer. CI,
+model bench:
+
+| case | tt | ss | ff |
+|---|---|---|---|
+| N = 16 (400 MHz), table halved | bands 15–17 hold it; closed at 16, LOCK | bands 22, 23; closed at 22, LOCK | bands 9, 10; closed at 10, LOCK |
+| N = 16, table doubled | none; closed at 0, RANGE_ERR, LOCK low (it rose, LOL set) | band 0; closed at 0, LOCK | none; closed at 0, RANGE_ERR, LOCK low |
+| N = 31 (775 MHz), table halved | none; closed at 31, RANGE_ERR, LOCK low | none; closed at 31, RANGE_ERR, LOCK low | bands 30, 31; closed at 30, LOCK |
+| N = 31, table doubled | bands 2–4; closed at 3, LOCK | bands 5, 6; closed at 6, LOCK | bands 0, 1; closed at 1, LOCK |
+| watchdog trips; sequencer starts | 0; 1 in each case | 0; 1 in each case | 0; 1 in each case |
+| noband_fails (cases not as the table wants) | 0 | 0 | 0 |
 
 ## Jitter by source at ss (bench model, CI)
 
@@ -171,7 +191,7 @@ decks of bench/blocks.py and bench/osc.py) unless a design run is named.
 | block | figure | tt | ss | ff | budget (architecture) | run |
 |---|---|---|---|---|---|---|
 | zarin_bias | start-up from en | 0.59 µs | 0.94 µs | 0.38 µs | ≤ 1 µs | `sim bias` at each corner |
-| | ring tail current within 2 % after en | 0.657 µs | 1.020 µs | 0.427 µs | (feeds the sequencer's wait) | CI, model bench |
+| | ring tail current within 2 % after en | 0.657 µs | 1.020 µs | 0.427 µs | within the sequencer's wait, W = 40 REF cycles, 1.60 µs | CI, model bench |
 | | own power, park high | 0.246 mW | | 0.309 mW at -40 °C, 0.318 mW at 85 °C | ≤ 0.3 mW | `sim bias` (`--at temp=`) |
 | | iDAC gate-line filter pole; settling while bypassed | 9.1 kHz; 0.62 µs | 7.2 kHz; 1.01 µs | 12.1 kHz; 0.40 µs | ≤ 50 kHz | `sim bias` at each corner |
 | zarin_pfd | reset pulse | 602.7 ps | 812.1 ps | 451.5 ps | 0.4–1.0 ns | CI, model bench |
@@ -182,7 +202,7 @@ decks of bench/blocks.py and bench/osc.py) unless a design run is named.
 | | idle leakage | 0.07 pA | -0.30 pA | 0.08 pA | ≤ 5 nA | CI, model bench |
 | zarin_lpf | R, C, Cx as simulated | 15.94 kΩ, 45.46 pF, 3.008 pF | 18.60 kΩ, 51.00 pF, 3.371 pF | 13.31 kΩ, 40.20 pF, 2.664 pF | 15–20 kΩ, 40–50 pF, 3 pF | CI, model bench |
 | zarin_mmd | delay, VCO edge to FB edge | 480.5 ps | 606.1 ps | 386.2 ps | | CI, model bench |
-| zarin_ladder | VM; park time constant | 0.8638 V; 0.170 µs | 0.8204 V; 0.244 µs | 0.9070 V; 0.116 µs | Vctr, vc within ±10 mV of VM in ≤ 2 µs | CI, model bench |
+| zarin_ladder | VM; park time constant; Vctr and vc within ±10 mV of VM from a rail | 0.8638 V; 0.170 µs; 0.768 µs | 0.8204 V; 0.244 µs; 1.077 µs | 0.9070 V; 0.116 µs; 0.534 µs | within ±10 mV in ≤ 2 µs; W = 1.60 µs is 48 % over the park at ss | CI, model bench |
 | zarin_cmp_lo, _hi | trip points VL, VH at the corner's temperature | 0.6148, 1.1318 V | 0.5819, 1.0757 V | 0.6483, 1.1883 V | 0.35, 0.62 VDD | CI, osc bench |
 | | hysteresis lo, hi | 30.8, 32.8 mV | 34.2, 33.0 mV | 26.1, 33.5 mV | 20–40 mV | CI, osc bench |
 | | delay | 21.8 ns | 23.7 ns | 20.3 ns | deaf to 25 MHz ripple | CI, model bench |
@@ -192,7 +212,7 @@ decks of bench/blocks.py and bench/osc.py) unless a design run is named.
 | | Kvco over the bands | 112.5–181.8 MHz/V | 92.5–150.6 MHz/V | 141.1–232.0 MHz/V | 80–250 MHz/V | CI, osc bench |
 | | largest band step (band 0) | 18.2 % | 17.6 % | 18.1 % | ≤ 5 % of f (missed) | CI, osc bench |
 | | band 0 at Vctr = 0 (floor unit) | 160.1 MHz | 137.1 MHz | 215.6 MHz | runs | CI, osc bench |
-| | supply pushing at the band holding 775 MHz | 559.2 MHz/V (band 15) | 553.8 MHz/V (band 21) | 537.5 MHz/V (band 9) | (printed, review L7) | CI, osc bench |
+| | supply pushing at the band holding 775 MHz | 553.9 MHz/V (band 15) | 543.7 MHz/V (band 21) | 538.6 MHz/V (band 9) | (printed, review L7) | CI, osc bench |
 | | V-to-I + ring + D2S power at 775 MHz | 5.73 mW | 5.91 mW (85 °C) | 5.36 mW (-40 °C) | ring ≤ 12 mW | `sim tuning` at each corner |
 | zarin_d2s | duty | 47.5–50 % at tt, ss, ff | | | 45–55 % | `sim d2s` at each corner |
 
@@ -233,9 +253,6 @@ Each stands in `signoff/pending` with its figure, and has its note in
   (docs/failures/blocks-cp-ramp-lag.md); the model takes DC currents.
 - **The divider at ff** (budget_div_ff): not re-run against the widened band
   plan (1.1 × band 31 at Vctr = VDD is about 1.86 GHz at ff).
-- **The sequencer's wait at ss** (budget_park_wait_ss): W = 32 REF cycles,
-  1.28 µs, against the bias's tail settling of 1.02 µs and the park's of
-  about 1.08 µs at ss: 18 % of margin where the architecture asks 30 %.
 
 ## Plots
 
@@ -243,16 +260,21 @@ Each made by its generator beside it, from the run named:
 
 - `bands_corners.png` (`plot_bands.py`): every band from f(VL) to f(VH) at
   tt 27 °C, ss 85 °C and ff -40 °C, from the osc bench's command.log of each
-  in the run of 170d39f (CI repeats its osc figures figure for figure).
+  in CI (the file is the same, byte for byte, as the one made from the run
+  of 170d39f).
 - `lock_tt.png` (`plot_lock.py`): θ and Vctr from the closing to LOCK and the
   judged part, the lock deck at tt in CI (lock.csv and command.log); `make
   loop` makes it anew from its own run.
 - `step_tt.png` (`plot_step.py`): the model's step response over the
   transistor loop's at tt, the step deck in CI (step.csv, command.log).
 - `phase_noise_ss.png` (`plot_phase_noise.py`): phase noise by source at
-  ss, from the model bench's jitter run at ss in the run of 170d39f
-  (jitter_spectra.csv; CI repeats its model figures figure for figure).
+  ss, each source through its loop transfer and the free-running ring, with
+  each source's jitter integrated from the file in the legend (total
+  16.73 ps), from the model bench's jitter run at ss in CI
+  (jitter_spectra.csv).
 - `cold_start_tt.png` (`plot_cold_start.py`): a cold start of the model with
-  the band search at N = 31, the RTL against the model fed by the model
-  bench's measured figures at tt in the run of 170d39f (its params.npz);
-  run after that run from that file.
+  the band search at N = 31 (search 16, 8, 12, 14, 15, 16, 15; closed at
+  band 15, LOCK 17.94 µs after EN, as the model bench's own cold start at
+  N = 31), the RTL against the model fed by the model bench's measured
+  figures at tt in CI (its params.npz); run after that run from that file,
+  with the RTL and model of f74d5ea.
