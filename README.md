@@ -26,10 +26,16 @@ at start-up.
 ## Results
 
 Schematic figures and model figures (no layout extracted yet). Every figure
-below comes from the whole run of commit c1c2483 on 2026-12-21 (`bash
-.ci/run` on a clean clone with an empty HOME, which runs `signoff run
-signoff/zarin.toml`), bench and corner as named. The model rows are the loop
-model fed by that run's transistor figures at that corner.
+below comes from the whole run of commit db9c862 on 2026-12-21 (`bash
+.ci/run` on a clean clone in a new virtual environment with an empty HOME,
+which runs `signoff run signoff/zarin.toml`; SIGNOFF OPEN), bench and corner
+as named; its osc, model and logic figures repeat those of the run of
+f74d5ea before it figure for figure. The model rows are the loop model fed
+by that run's transistor figures at that corner; the loop rows come from the
+loop bench's runs (specification, Figures, loop): the settling run
+(transistor pump, detector, filter, ladder, comparators and bias, the logic
+through d_cosim, the oscillator and divider behavioural), two transistor runs
+of ten reference cycles started in lock, and the drift run of the VCO alone.
 `docs/datasheet.md` has every row at every corner with its source, and the
 block figures; rows not met stand in `signoff/pending` with their reasons.
 
@@ -37,26 +43,28 @@ block figures; rows not met stand in `signoff/pending` with their reasons.
 |---|---|---|---|---|---|
 | range_low / range_high: f_0(VL), f_31(VH), worst of -40, 27, 85 °C | ≤ 400 / ≥ 775 MHz | 247.2 / 1202.3 | 184.4 / 909.1 | 350.6 / 1586.6 | schematic, osc |
 | band_overlap, least of -40, 27, 85 °C | ≥ 20 % | 54.46 | 52.51 | 55.80 | schematic, osc |
-| lock_time, worst over N | ≤ 30 µs | 18.42 | 17.98 | 18.18 | model |
+| lock_time, worst over N (wait W = 40 cycles) | ≤ 30 µs | 18.78 | 18.26 | 18.50 | model with the RTL |
 | bandwidth, least / greatest | 0.4–2.0 MHz | 0.924 / 1.125 | 0.667 / 0.838 | 1.311 / 1.606 | model |
 | phase_margin | ≥ 50° | 61.3 | 61.5 | 61.0 | model |
 | ramp: peak phase error, slips, LOCK falls (ss, ff) | ≤ 25 ns, 0, 0 | | 11.21, 0, 0 | 0.040, 0, 0 | model with the RTL |
 | jitter (ss) | ≤ 15 ps | | **16.73, missed** | | model (ISF, .noise) |
-| locked, lock_flag, count_errors | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | schematic with the RTL |
-| reference spur | ≤ -35 dBc | -53.28 | -50.43 | -67.47 | schematic |
-| static phase error | ≤ 150 ps | 72.43 | **195.05, missed** | 16.71 | schematic |
-| power at 775 MHz (tt; logic not included, 0.5 mW estimate) | ≤ 30 mW | 7.259 | | | schematic |
-| model against transistor loop after a 2 ns step: peak, overshoot, settling | ≤ 20 % each | 6.87, 2.35, 0.00 | 6.80, 1.21, 2.01 | 0.81, 10.82, 4.05 | model against schematic |
-| logic bench failures | 0 | 0 of 14 cases; the six planted faults caught | | | RTL against the model |
+| locked, lock_flag, count_errors | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | settling run with the RTL, and transistor runs A and B |
+| reference spur (stretch ≤ -40 dBc) | ≤ -35 dBc | -44.25 | -42.75 | -46.62 | transistor run A |
+| static phase error: settling run's mean θ + drift term | ≤ 150 ps | **180.78, missed** (1.11 − 181.89) | **362.82, missed** (−40.73 − 322.09) | 2.42 (26.35 − 23.93) | settling run and drift run |
+| power at 775 MHz (tt; logic not included, 0.5 mW estimate) | ≤ 30 mW | 7.328 | | | transistor run A |
+| model against the settling run after a 2 ns step: peak, overshoot, settling | ≤ 20 % each | 0.76, 5.23, 11.11 | 1.95, 15.74, 10.00 | 0.05, 4.25, 4.35 | model against the settling run |
+| logic bench failures | 0 | 0 of 16 cases; the six planted faults caught | | | RTL against the model |
 | flow rows | | not built yet (a later issue) | | | |
 
-The static phase error at ss rides on Vctr falling 5.2 mV/µs over the
-judged part (line fit to the run's lock.csv), which a study of the VCO alone traces mostly to ngspice's error on the
-filtered iDAC gate line at the default tolerance, in the band legs that are
-off (`docs/failures/ring-drift-after-close.md`); the figure moves with the
-solver's tolerances (457.97 ps with XSPICE's trtol of 1 in a design run), so
-it is not yet the circuit's. Bold: unmet, listed in `signoff/pending` with
-the reason.
+The static phase error at tt and ss is nearly all the drift run's term: the
+VCO alone, held at its lock voltage, runs faster by 0.148 %/µs over the 2 µs
+after park falls, which the ring's off band legs (their floating nodes) and
+the solver's error on the filtered iDAC gate line make
+(`docs/failures/ring-drift-after-close.md`; review M1, the next issue). The
+whole transistor lock deck at ss, run once (`make lock-deck CORNER=ss`,
+2026-12-21, every logic output through a kit buf_2 cell), reads −337.06 ps
+with Vctr falling 9.53 mV/µs over its judged part. Bold: unmet, listed in
+`signoff/pending` with the reason.
 
 ## Two commands for a fresh machine
 
@@ -83,7 +91,20 @@ printed, and `make check-main`, the main command's own check, beside them):
     make test
 
 CI (`.ci/run`) installs what every target it runs imports (matplotlib
-included, for check-main's plot) and calls `make test`.
+included, for check-main's plot) and calls `make test`. The whole run of
+commit db9c862 on 8 cores (`bash .ci/run` on a clean clone in a new virtual
+environment with an empty HOME, 2026-12-21, nothing else heavy on the
+machine) took 2094 s, 35 minutes (the test command 2071 s), within the
+architecture's 45 and over its aim of 30, and ended SIGNOFF OPEN. Each
+bench's wall time in it: the loop bench 1021, 1069 and 1307 s at tt, ss and
+ff (three corners side by side; its budget is 20 minutes, missed at ff,
+where the settling run costs 0.066 s a simulated ns against 0.037-0.039);
+the osc bench 644-709 s a corner and temperature at nice 5 (budget 10
+minutes); the model bench 1239, 942 and 984 s (budget 15 minutes), starting
+once the first osc runs ended; the logic bench 32 s; the six planted faults
+16.5 s. The run of f74d5ea before it took 2356 s and ended SIGNOFF FAIL on
+row locked at ff, whose run B was judged by its net Vctr move
+(docs/failures/loop-settling-run.md).
 
 ## Tools
 

@@ -10,33 +10,40 @@ Where each figure comes from:
 
 - **schematic**: ngspice runs of the transistor schematics (no layout is
   extracted yet; the ring's nodes carry 15 fF wire-load estimates);
+- **settling run**: bench `loop`'s run with the pump, detector, filter,
+  ladder, comparators and bias as schematics and the oscillator and divider
+  behavioural, fitted to that run's direct oscillator runs and divider
+  figures (specification, Figures, loop); the loop's transistor runs and
+  drift run are schematic;
 - **model**: the loop model fed, at that corner, by the transistor figures
   that the same run measured (bench `model`), or the model beside the
-  transistor loop in bench `loop`;
+  settling run in bench `loop`;
 - **estimate**: a hand calculation, said so where it stands.
 
-Runs: **CI** is the whole run of commit f74d5ea on 2026-12-21 (`bash
+Runs: **CI** is the whole run of commit db9c862 on 2026-12-21 (`bash
 .ci/run` on a clean clone in a new virtual environment with an empty HOME;
-`signoff run signoff/zarin.toml` in it), each figure from the named bench's
-command.log at that corner (and temperature, for osc); OSC_MODEL_REPEAT
-(to be filled: whether the run of db9c862 repeats CI's osc, model and logic
-figures figure for figure). `sim B --corner C` is a design run `signoff
-sim signoff/zarin.toml B --corner C` on the same netlists.
+`signoff run signoff/zarin.toml` in it; 2094 s, SIGNOFF OPEN), each figure
+from the named bench's command.log at that corner (and temperature, for osc).
+Its osc, model and logic figures are those of the whole run of f74d5ea
+before it, figure for figure (every `name = number` line of their
+command.logs but the times compared); its loop figures are its own.
+`sim B --corner C` is a design run `signoff sim signoff/zarin.toml B
+--corner C` on the same netlists.
 
 ## Every row of the specification at tt, ss and ff
 
 | row | limit | tt | ss | ff | source | run |
 |---|---|---|---|---|---|---|
-| locked (LOCK from the logic, last 2 µs) | 1 | 1 | 1 | 1 | schematic | CI, loop |
-| locked_typical | 1 | 1 | | | schematic | CI, loop |
-| lock_flag | 1 | 1 | 1 | 1 | schematic with the RTL (d_cosim) | CI, loop |
-| exact_frequency: count_errors | 0 | 0 (54 FB periods judged) | 0 (54) | 0 (54) | schematic with the RTL | CI, loop |
-| reference_spur (stretch ≤ -40 dBc) | ≤ -35 dBc | -53.28 | -50.43 | -67.47 | schematic | CI, loop |
-| static_phase_error | ≤ 150 ps | 72.43 | **195.05, missed** (the solver's error on the iDAC line likely dominates) | 16.71 | schematic | CI, loop |
-| power (tt), every analog block and the output buffer into 100 fF | ≤ 30 mW | 7.259 | | | schematic; the logic's power is an estimate, 0.5 mW (architecture's budget), until its routed flow exists | CI, loop |
-| model_peak_error | ≤ 20 % | 6.87 | 6.80 | 0.81 | model against schematic | CI, loop |
-| model_overshoot | ≤ 20 % | 2.35 | 1.21 | 10.82 | model against schematic | CI, loop |
-| model_settling | ≤ 20 % | 0.00 | 2.01 | 4.05 | model against schematic | CI, loop |
+| locked: the settling run's judged 2 µs (775 MHz within 0.1 %, \|θ\| ≤ 1 ns) and both transistor runs (31 output cycles a FB period, run B correcting the right way) | 1 | 1 | 1 | 1 | settling run (behavioural oscillator and divider) and transistor runs | CI, loop |
+| locked_typical | 1 | 1 | | | as locked | CI, loop |
+| lock_flag: LOCK from the logic high over the settling run's judged 2 µs | 1 | 1 | 1 | 1 | settling run, the RTL through d_cosim | CI, loop |
+| exact_frequency: count_errors (slips over the judged part; transistor runs' FB periods of other than 31 cycles) | 0 | 0 (10 + 10 periods) | 0 (11 + 11) | 0 (10 + 10) | settling run and transistor runs | CI, loop |
+| reference_spur (stretch ≤ -40 dBc): transistor run A, last 8 cycles | ≤ -35 dBc | -44.25 | -42.75 | -46.62 | transistor run A (schematic) | CI, loop |
+| static_phase_error: \|settling run's mean θ + the drift run's term\| | ≤ 150 ps | **180.78, missed** (1.11 + (-181.89)) | **362.82, missed** (-40.73 + (-322.09)) | 2.42 (26.35 + (-23.93)) | settling run and drift run (VCO alone, schematic) | CI, loop |
+| power (tt), every analog block and the output buffer into 100 fF, transistor run A's last 8 cycles | ≤ 30 mW | 7.328 | (7.139) | (7.166) | transistor run A (schematic); the logic's power is an estimate, 0.5 mW (architecture's budget), until its routed flow exists | CI, loop |
+| model_peak_error, against the settling run from the same closing | ≤ 20 % | 0.76 | 1.95 | 0.05 | model against the settling run | CI, loop |
+| model_overshoot | ≤ 20 % | 5.23 | 15.74 | 4.25 | model against the settling run | CI, loop |
+| model_settling | ≤ 20 % | 11.11 | 10.00 | 4.35 | model against the settling run | CI, loop |
 | range_low: f_0(VL) at -40 / 27 / 85 °C | ≤ 400 MHz | 192.6 / 222.0 / 247.2 | 134.2 / 161.5 / 184.4 | 294.1 / 324.2 / 350.6 | schematic | CI, osc |
 | range_high: f_31(VH) at -40 / 27 / 85 °C | ≥ 775 MHz | 1202.3 / 1239.5 / 1251.9 | 909.1 / 975.1 / 1004.1 | 1612.7 / 1630.7 / 1586.6 | schematic | CI, osc |
 | band_overlap at -40 / 27 / 85 °C | ≥ 20 % | 54.46 / 55.17 / 55.50 | 52.51 / 53.71 / 54.23 | 56.31 / 56.79 / 55.80 | schematic | CI, osc |
@@ -64,49 +71,102 @@ osc-push-settling.md); the run of 9f5cc95 ran the fixed bench whole at every
 corner and temperature with the same figures. Figures in brackets are
 printed at a corner the row does not judge. Bold: unmet, in signoff/pending.
 
-## The transistor loop (bench loop, CI)
+## The loop (bench loop, CI)
 
-N = 31, output into 100 fF. The lock deck runs the logic (rtl/) in the deck
-through d_cosim: the start band from the bench's direct oscillator runs is
-written to register 3, EN rises, the sequencer parks Vctr and vc at VM,
-closes on a REF edge, and the loop acquires from VM; the deck starts from the
-supply (`uic`; its operating point with EN low does not converge at ff,
--40 °C), runs at ngspice's default truncation tolerance (xtrtol 7), stops
-2.2 µs after LOCK rises, and the last 2 µs are judged. The step deck, beside
-it, closes at the band's lock voltage and steps the reference 2 ns at
-3.5 µs, once the closing transient is over, and runs 3.5 µs after it; the
-model runs the same step, closed at its own lock voltage (where its table
-puts the band at 775 MHz), with this run's block figures.
+N = 31, output into 100 fF, in the specification's runs (section Figures,
+loop), which stand in for one whole transistor deck (about an hour and a
+quarter a corner; review M2):
+
+- **band pick and fit**: the sequencer's search on direct oscillator decks
+  of the VCO at VM picks the start band; the start band and its two
+  neighbours are then run directly at seven Vctr points each (0.28 to 0.68
+  VDD, park low as with the loop closed, 24 periods after 100 ns), and the
+  divider's latency and delay, the pump, filter and comparators are measured
+  in the same run (bench/blocks.py, bench/osc.py);
+- **settling run**: pump, detector, filter, ladder, comparators and bias in
+  transistors, REF through zarin_top's kit input buffer, the logic (rtl/)
+  through d_cosim with its switching outputs through kit buf_2 cells (review
+  M4); the V-to-I, ring and D2S as one XSPICE d_osc a fitted band (piecewise
+  linear through the direct runs' points) and the divider as a counter in
+  the d_cosim Verilog that restarts on mmd_rst with the measured latency and
+  delay (review M8). The start band goes to register 3, EN rises, the
+  sequencer parks Vctr and vc at VM and closes; LOCK rises by itself; the 2 µs
+  before the 2 ns reference step are judged; the run holds 3 µs after the
+  step (the step's time is set before the run from the model's predicted
+  LOCK time, 1.3 x, and a closing by 2.3 µs);
+- **transistor runs A and B**: every block in transistors (zarin_top), ten
+  reference cycles each, started in lock from the settling run's state (its
+  band, Vctr, vc and iDAC gate line, the line held at that value for the
+  ring's first 20 ns), the divider held until 40 ns and released with cp_en
+  rising, REF's first edge placed so that at the detector it comes the
+  settling run's own phase error (A) or that and 1 ns (B) before FB's first
+  edge (a first run of the same deck to FB's first edge gives its time);
+  run B's correction is judged against run A, cycle by cycle (review M6);
+- **drift run**: the VCO alone in transistors (V-to-I, ring, D2S, bias) at
+  the start band and the lock voltage, park falling at 50 ns through a kit
+  cell, 3 µs; r is the slope of its frequency over the last 2 µs, and the
+  static phase error adds C_tot (r / Kvco) T_ref / Icp with its sign
+  (review M7);
+- **model**: the loop model fed by the same run's figures, closed at the
+  settling run's Vctr and vc at its closing, its divider released with the
+  closing REF edge, the same 2 ns step at the same reference edge.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| start band (direct oscillator runs); its f at VL, VM, VH (MHz) | 15; 740.7, 772.4, 806.1 | 22; 762.2, 785.0, 809.1 | 9; 727.3, 773.2, 822.5 |
-| lock deck: closing (logic), LOCK rise, end (µs from the deck's start) | 1.846, 4.606, 6.806 | 1.846, 4.606, 6.806 | 1.846, 4.806, 7.006 |
-| LOCK after closing: transistor loop, the model's prediction (µs) | 2.76, 3.24 | 2.76, 4.12 | 2.96, 3.00 |
-| output frequency (MHz), largest phase error over the judged 2 µs (ns) | 774.9950, 0.0802 | 774.9826, 0.2241 | 774.9950, 0.0265 |
-| locked, lock_flag, count_errors (FB periods judged) | 1, 1, 0 (54) | 1, 1, 0 (54) | 1, 1, 0 (54) |
-| static phase error (ps); spur (dBc); power (mW) | 72.433; -53.28; 7.259 | 195.050; -50.43; 7.140 | 16.710; -67.47; 7.099 |
-| step deck: closed at (V); the model closed at (V) | 0.8834; 0.8638 | 0.7229; 0.6802 | 0.9166; 0.9143 |
-| step deck: static phase error before the step, transistor / model (ps) | -115.742 / 2.610 | -166.240 / -41.371 | 12.541 / 25.764 |
-| step: peak, transistor / model (ns; error %) | 2.1372 / 1.9904 (6.87 %) | 2.1658 / 2.0185 (6.80 %) | 1.9889 / 1.9728 (0.81 %) |
-| step: overshoot, transistor / model (ns; error %) | 0.3557 / 0.3473 (2.35 %) | 0.3782 / 0.3736 (1.21 %) | 0.3789 / 0.3379 (10.82 %) |
-| step: settling within 100 ps, transistor / model (µs; error %); the model's own prediction | 1.3470 / 1.3470 (0.00 %); 1.2820 | 1.9870 / 2.0270 (2.01 %); 1.8020 | 0.9870 / 0.9470 (4.05 %); 0.8820 |
-| cost: lock deck, step deck (s of wall a simulated ns) | 0.5196, 0.5570 | 0.5027, 0.5175 | 0.5971, 0.5795 |
-| cost: band pick, model's inputs, whole bench (s of wall) | 99.2, 2233.3, 3998.8 | 95.8, 2205.9, 3718.9 | 100.5, 2285.1, 4284.4 |
+| start band (band pick on direct oscillator decks at VM); its f at VM (MHz) | 15; 772.378 | 22; 784.978 | 9; 773.220 |
+| lock voltage on the fitted curve (V); Kvco there (MHz/V) | 0.8827; 135.61 | 0.7228; 105.44 | 0.9261; 190.93 |
+| settling run: closing, LOCK rise, step, end (µs from the start) | 2.1651, 4.8053, 8.4871, 11.4850 | 2.1652, 5.3653, 9.4072, 12.4050 | 2.1651, 4.9253, 8.2071, 11.2050 |
+| LOCK after closing less the model's prediction (µs); the model's prediction | -0.5598; 3.2000 | -0.7198; 3.9200 | -0.2398; 3.0000 |
+| settling run, judged 2 µs: output frequency (MHz), largest \|θ\| (ns), mean θ (ps) | 775.0036, 0.0098, 1.106 | 775.0032, 0.0523, -40.733 | 775.0001, 0.0376, 26.352 |
+| settling run, judged 2 µs: mean Vctr (V), its slope (mV/µs), iDAC line (V) | 0.8827, 0.0124, 0.7808 | 0.7228, 0.0675, 0.7813 | 0.9261, -0.0177, 0.7685 |
+| transistor run A: θ at the first and last of its ten cycles (ns); mean of the last five (ps) | -0.0024, 0.0741; 132.626 | -0.0215, -0.4353; -462.602 | 0.0231, -0.0212; 18.730 |
+| transistor run B: θ off run A's at the first and last cycle (ns); Vctr above run A's (mV) | 1.0018, -0.1386; 11.078 | 1.0002, -0.0205; 15.042 | 0.9998, -0.1516; 6.390 |
+| transistor runs: FB periods with other than 31 output cycles, A / B (periods) | 0 (10) / 0 (10) | 0 (11) / 0 (11) | 0 (10) / 0 (10) |
+| locked, lock_flag, count_errors | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 |
+| drift run: r over its last 2 µs (%/µs); f there (MHz) | 0.14842; 776.6906 | 0.14774; 778.8652 | 0.03892; 777.2663 |
+| static phase error: settling run's mean θ + drift term (ps) = static_phase_ps | 1.106 + (-181.887) → 180.780 | -40.733 + (-322.091) → 362.823 | 26.352 + (-23.930) → 2.421 |
+| spur, run A (dBc); the settling run's estimate from Vctr's ripple (dBc) | -44.25; -66.79 | -42.75; -72.65 | -46.62; -65.56 |
+| power, run A (mW) | 7.328 | 7.139 | 7.166 |
+| model's static phase error (ps) | 10.954 | -12.128 | 27.395 |
+| step: peak, settling run / model (ns; error %) | 2.0043 / 1.9891 (0.76 %) | 2.0514 / 2.0115 (1.95 %) | 1.9716 / 1.9726 (0.05 %) |
+| step: overshoot, settling run / model (ns; error %) | 0.3554 / 0.3369 (5.23 %) | 0.4138 / 0.3486 (15.74 %) | 0.3532 / 0.3381 (4.25 %) |
+| step: settling within 100 ps, settling run / model (µs; error %); the model's own prediction | 1.4400 / 1.2800 (11.11 %); 1.2800 | 2.0000 / 1.8000 (10.00 %); 1.8000 | 0.9200 / 0.8800 (4.35 %); 0.8800 |
+| cost (s of wall): band pick, fit, blocks ready, settling run, transistor runs, drift run, whole bench | 131.5, 151.3, 282.8, 428.4, 304.4, 201.8, 1020.2 | 122.9, 148.0, 270.9, 482.7, 308.7, 193.6, 1067.8 | 138.7, 145.2, 283.9, 741.7, 275.0, 203.2, 1306.0 |
+| settling run's cost (s of wall a simulated ns) | 0.0373 | 0.0389 | 0.0662 |
 
-The lock transient at tt, from closing at VM through LOCK and the judged
-part, is `docs/plots/lock_tt.png` (review L5); the step at tt, model over
-transistor, is `docs/plots/step_tt.png`; both made from this run's loop
-bench at tt (lock.csv, step.csv and command.log) by their generators. The
-transistor loop's static phase errors (the lock deck's and the step deck's
-before the step) differ from each other and from the model's by more than
-the pump's charge explains (the model bench's charge-balance figures are
-10.8, 11.4 and 27.4 ps at tt, ss and ff); both transistor figures are read
-at ngspice's default reltol, which a study of the VCO alone shows too loose
-for the filtered iDAC gate line (docs/failures/ring-drift-after-close.md),
-and they move with the truncation tolerance too (the lock deck at ss read
-457.97 ps with XSPICE's trtol of 1 and 195.64 with xtrtol 7, design runs of
-2026-12-21); the loop decks were not rerun at a tighter reltol.
+The settling run's mean theta over the judged part is its own numerical
+spread as much as the circuit's: scratch copies of the tt deck to 4.5 us
+gave -6, +22 and -22 ps at a largest time step of 0.2, 0.1 and 0.05 ns
+(docs/failures/loop-settling-run.md). The drift term sets the static phase
+error at tt and ss: the VCO alone, held at its lock voltage, runs faster by
+0.148 %/us at tt and ss (0.039 at ff) over its last 2 us after park falls,
+while its iDAC gate line moves by only about 0.2 mV (the drift run's rawfile
+in a design run at tt on the same deck, 2026-12-21), the drift that the off band legs' floating nodes and the
+solver's error make (review M1, docs/failures/ring-drift-after-close.md;
+the next issue). The
+transistor runs' theta moves over their ten cycles where the transistor
+ring's frequency, started afresh, differs from the fitted curve's.
+
+The lock transient at tt, from the closing at VM through LOCK, the judged part
+and the step, with the transistor runs' ten cycles beside it, is
+`docs/plots/lock_tt.png`; the step at tt, the model over the settling run, is
+`docs/plots/step_tt.png`; both made from this run's loop bench at tt
+(lock.csv, tran.csv, step.csv and command.log) by their generators.
+
+**The whole transistor lock deck** (`make lock-deck CORNER=ss`, bench
+lockdeck: every block in transistors with the logic, from park to LOCK and
+2 us judged), run once at ss on 2026-12-21 on the netlists of f74d5ea but
+with every logic output through a kit buf_2 cell (the codes now come through
+1 kohm) and d_cosim's default output delay: band 22, closed at 2.1662 us,
+LOCK at 4.8061 us (2.64 us after closing), 7.006 us simulated in 4286 s of
+wall (0.61 s a ns); over its last 2 us: output 774.9733 MHz, largest |theta|
+0.3721 ns, locked 1, lock_flag 1, count_errors 0, **static phase error
+-337.06 ps** (the mean theta; the row's limit is 150 ps), Vctr's slope
+-9.53 mV/us, spur -45.15 dBc, power 7.132 mW. Its Vctr slope at ss, with
+C_tot = 54.4 pF, T_ref = 40 ns and Icp = 73.7 uA, is worth about 281 ps of
+static phase error by the drift term's arithmetic, of the same size as the
+drift run's 322 ps at ss; both say that the oscillator's drift after closing,
+not the pump, sets the static phase error (review M1, M7).
 
 ## The loop model (bench model, CI)
 
@@ -228,6 +288,14 @@ widened band plan), is not checked yet (signoff/pending, budget_div_ff).
 Each stands in `signoff/pending` with its figure, and has its note in
 `docs/failures/`.
 
+- **Static phase error at tt and ss** (row static_phase_error): 180.78 and
+  362.82 ps against 150 (CI, loop), nearly all the drift run's term: the VCO
+  alone drifts 0.148 %/us after park falls (review M1, M7; the next issue
+  redraws the band legs). The whole transistor lock deck at ss reads
+  -337.06 ps with Vctr falling 9.53 mV/us (section The loop).
+- **The loop bench's time at ff** (project row budget_bench_time): 1306 s of
+  wall against 20 minutes a corner (CI; tt 1020 s, ss 1068 s); its settling
+  run costs 0.066 s a simulated ns at ff against 0.037-0.039 at tt and ss.
 - **Jitter at ss** (row jitter): 16.73 ps against 15 (CI, model at ss). The
   V-to-I's output mirror gives 14.59 ps of it through |1 − H|², against the
   architecture's 4 ps for V-to-I, bias and iDAC line together
@@ -262,11 +330,14 @@ Each made by its generator beside it, from the run named:
   tt 27 °C, ss 85 °C and ff -40 °C, from the osc bench's command.log of each
   in CI (the file is the same, byte for byte, as the one made from the run
   of 170d39f).
-- `lock_tt.png` (`plot_lock.py`): θ and Vctr from the closing to LOCK and the
-  judged part, the lock deck at tt in CI (lock.csv and command.log); `make
-  loop` makes it anew from its own run.
+- `lock_tt.png` (`plot_lock.py`): θ and Vctr of the settling run from the
+  closing at VM through LOCK, the judged part and the 2 ns step, with θ over
+  the two transistor runs' ten cycles beside it, the loop bench at tt in CI
+  (lock.csv, tran.csv and command.log); `make loop` makes it anew from its
+  own run.
 - `step_tt.png` (`plot_step.py`): the model's step response over the
-  transistor loop's at tt, the step deck in CI (step.csv, command.log).
+  settling run's at tt, from the same closing, the loop bench in CI
+  (step.csv, command.log).
 - `phase_noise_ss.png` (`plot_phase_noise.py`): phase noise by source at
   ss, each source through its loop transfer and the free-running ring, with
   each source's jitter integrated from the file in the legend (total
