@@ -328,8 +328,8 @@ Each made by its generator beside it, from the run named:
 
 - `bands_corners.png` (`plot_bands.py`): every band from f(VL) to f(VH) at
   tt 27 °C, ss 85 °C and ff -40 °C, from the osc bench's command.log of each
-  in CI (the file is the same, byte for byte, as the one made from the run
-  of 170d39f).
+  in the whole run of f74d5ea (CI's band figures are the same; the file is
+  the same, byte for byte, as the one made from the run of 170d39f).
 - `lock_tt.png` (`plot_lock.py`): θ and Vctr of the settling run from the
   closing at VM through LOCK, the judged part and the 2 ns step, with θ over
   the two transistor runs' ten cycles beside it, the loop bench at tt in CI
@@ -341,11 +341,12 @@ Each made by its generator beside it, from the run named:
 - `phase_noise_ss.png` (`plot_phase_noise.py`): phase noise by source at
   ss, each source through its loop transfer and the free-running ring, with
   each source's jitter integrated from the file in the legend (total
-  16.73 ps), from the model bench's jitter run at ss in CI
-  (jitter_spectra.csv).
+  16.73 ps), from the model bench's jitter run at ss in the whole run of
+  f74d5ea (jitter_spectra.csv, the same file, byte for byte, as CI's).
 - `cold_start_tt.png` (`plot_cold_start.py`): a cold start of the model with
   the band search at N = 31 (search 16, 8, 12, 14, 15, 16, 15; closed at
   band 15, LOCK 17.94 µs after EN, as the model bench's own cold start at
   N = 31), the RTL against the model fed by the model bench's measured
-  figures at tt in CI (its params.npz); run after that run from that file,
-  with the RTL and model of f74d5ea.
+  figures at tt in the whole run of f74d5ea (its params.npz, whose figures
+  CI's repeat); run after that run from that file, with the RTL and model of
+  f74d5ea (unchanged in db9c862).
