@@ -4,13 +4,14 @@ sign-off), which stand in for one whole transistor deck of about an hour a
 corner (review M2; that deck is `make lock-deck`, bench/lockdeck.py).
 
     run              deck                       read by             gives
-    band pick        osc_deck()                 pick_band()         the start band: the sequencer's search on
+    band pick        osc_frequency()            pick_band()         the start band: the sequencer's search on
                                                                     direct oscillator decks at VM
     fit              osc.osc_run (bench/osc.py) fit_curves()        the start band and its neighbours at seven
                                                                     Vctr points each, direct oscillator runs:
                                                                     the behavioural oscillator's curves
     settling run     settling_deck()            read_settling()     EN, park at VM, acquisition, LOCK, the judged
-                                                                    2 us, the 2 ns step, run until settled
+                                                                    2 us, the 2 ns step, 3 us after it (checked
+                                                                    against the model's settling)
     transistor runs  transistor_deck()          read_transistor()   every block in transistors, ten reference
                                                                     cycles, started in lock from the settling
                                                                     run: A at its own phase error, B 1 ns off
@@ -25,7 +26,6 @@ bench/osc.py. The bench exits 0 when its runs ran, whatever rows the figures
 meet, and non-zero when a simulation or a measurement fails (review L12).
 """
 
-import os
 import re
 import subprocess
 import sys
@@ -35,14 +35,15 @@ from pathlib import Path
 
 import numpy as np
 
-from deck import (BenchError, F_REF, N_LOOP, ROOT, VL, VM, VH, C_LOAD, crossings, logic_drivers, ngspice,
+from deck import (BenchError, F_REF, N_LOOP, ROOT, VM, C_LOAD, crossings, logic_drivers, ngspice,
                   pair_edges, read_raw)
 
 T_REF = 1 / F_REF
 TARGET = F_REF * N_LOOP          # 775 MHz
 SLIP = T_REF                     # a cycle slip: |theta| >= one reference period
 JUDGED = 2e-6                    # the judged part before the step
-# The wrapper's done bit: LOCK high this many reference cycles (printed, not used to stop).
+# The host wrapper's done bit (LOCK high this many reference cycles): the
+# wrapper needs the define; the settling run does not use the bit.
 JUDGED_CYCLES = 51
 # The settling run's reference steps at a time set before the run: the logic
 # closes 54 reference cycles after the deck starts (EN in cycle 9, its
@@ -60,9 +61,10 @@ SETTLE_BAND = 100e-12            # settled within 100 ps of the loop's own stati
 # after the run against 1.5 x the model's predicted settling (review L9).
 AFTER_US = 3.0
 # The fit's Vctr points, fractions of VDD: from below VL (0.35) to above VH
-# (0.62), where the closing kick and the acquisition take Vctr (0.06 VDD past
-# VM at most in the CI run of f74d5ea), with steps of at most 0.07 VDD; the
-# oscillators extend the end segments beyond. Each point is a direct
+# (0.62), where the closing kick, the acquisition and the step take Vctr
+# (0.66 to 0.98 V at the three corners in the CI run of db9c862, inside the
+# points' span at each), with steps of at most 0.07 VDD; the oscillators
+# extend the end segments beyond. Each point is a direct
 # oscillator run of about 130 ns (osc.osc_run).
 FIT_V = [0.28, 0.35, 0.42, 0.48, 0.55, 0.62, 0.68]
 FIT_SETTLE, FIT_CYCLES = 100e-9, 24

@@ -58,18 +58,16 @@ command.logs but the times compared); its loop figures are its own.
 | logic_failures | 0 | 0 of 16 cases; six planted faults caught (faults group, 6 of 6) | | | RTL against the model (plan values) | CI, logic |
 | logic_setup_slack, logic_hold_slack, logic_drc | | not built yet (the logic's OpenROAD flow, a later issue) | | | | |
 
-The static phase error at ss (195.05 ps) rides on Vctr falling 5.2 mV/µs
-over the judged part (3.5 at tt, 0.3 at ff; line fits to lock.csv of the
-same run), which a study of the VCO alone traces mostly to ngspice's error
-on the filtered iDAC gate line at the default tolerance, in the band legs
-that are off (docs/failures/ring-drift-after-close.md); it moves with the
-solver's tolerances (457.97 ps with XSPICE's trtol of 1, 195.64 ps with
-xtrtol 7, design runs of 2026-12-21), so it is not yet a figure of the
-circuit. The osc rows at ss, 27 °C in the run of 170d39f came from its band
-points after a stop on the supply-pushing point (docs/failures/
-osc-push-settling.md); the run of 9f5cc95 ran the fixed bench whole at every
-corner and temperature with the same figures. Figures in brackets are
-printed at a corner the row does not judge. Bold: unmet, in signoff/pending.
+The static phase error at tt and ss is nearly all the drift run's term
+(section The loop): the VCO alone at its lock voltage runs faster by
+0.148 %/µs after park falls, which a study of the VCO alone traces mostly to
+ngspice's error on the filtered iDAC gate line at the default tolerance, in
+the band legs that are off (docs/failures/ring-drift-after-close.md); it
+moves with the solver's tolerances (the whole lock deck at ss read 457.97 ps
+with XSPICE's trtol of 1 and 195.64 ps with xtrtol 7 in design runs of
+2026-12-21, before this issue's changes), so it is not yet a figure of the
+circuit alone. Figures in brackets are printed at a corner the row does not
+judge. Bold: unmet, in signoff/pending.
 
 ## The loop (bench loop, CI)
 
