@@ -388,8 +388,8 @@ aadc [{" ".join(SETTLE_IN[:6])}] [{" ".join("d_" + s for s in SETTLE_IN[:6])}] t
 * ---- The behavioural oscillator: one d_osc a band on Vctr, fitted to this
 * run's direct oscillator runs of the start band and its neighbours.
 {osc_models(corner, curves, band)}
-* ---- Out of the logic: its flops' edges; the controls then pass the kit's
-* output cells (review M4), on the logic's own supply.
+* ---- Out of the logic: its flops' edges; the switching controls then pass the kit's
+* output cells on the logic's own supply, the codes 1 kohm (review M4; deck.py).
 .model from_logic dac_bridge(out_low=0 out_high={v} out_undef={v / 2} input_load=1f t_rise={CTL_EDGE:g} t_fall={CTL_EDGE:g})
 adac [{" ".join("d_" + d for d, _ in bridged)}] [{" ".join(a for _, a in bridged)}] from_logic
 {logic_drivers(CONTROLS, v)}
