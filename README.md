@@ -93,8 +93,9 @@ printed, and `make check-main`, the main command's own check, beside them):
 CI (`.ci/run`) installs what every target it runs imports (matplotlib
 included, for check-main's plot) and calls `make test`. The whole run of
 commit db9c862 on 8 cores (`bash .ci/run` on a clean clone in a new virtual
-environment with an empty HOME, 2026-12-21, nothing else heavy on the
-machine) took 2094 s, 35 minutes (the test command 2071 s), within the
+environment with an empty HOME, 2026-12-21, with nothing beside it but the
+reading of logs and one 16 s cocotb run at nice 10 for the datasheet's
+plots) took 2094 s, 35 minutes (the test command 2071 s), within the
 architecture's 45 and over its aim of 30, and ended SIGNOFF OPEN. Each
 bench's wall time in it: the loop bench 1021, 1069 and 1307 s at tt, ss and
 ff (three corners side by side; its budget is 20 minutes, missed at ff,
