@@ -291,9 +291,12 @@ Each stands in `signoff/pending` with its figure, and has its note in
   alone drifts 0.148 %/us after park falls (review M1, M7; the next issue
   redraws the band legs). The whole transistor lock deck at ss reads
   -337.06 ps with Vctr falling 9.53 mV/us (section The loop).
-- **The loop bench's time at ff** (project row budget_bench_time): 1306 s of
-  wall against 20 minutes a corner (CI; tt 1020 s, ss 1068 s); its settling
-  run costs 0.066 s a simulated ns at ff against 0.037-0.039 at tt and ss.
+- **The benches' time** (project row budget_bench_time): in CI the loop
+  bench took 1306 s of wall at ff against 20 minutes a corner (tt 1020 s, ss
+  1068 s; its settling run costs 0.066 s a simulated ns at ff against
+  0.037-0.039 at tt and ss), and the model bench 1239 s at tt against 15
+  minutes; the run of 688fcbb on the same benches met both (693 and 828 s),
+  the machine's speed varying 1.5 times between the two runs.
 - **Jitter at ss** (row jitter): 16.73 ps against 15 (CI, model at ss). The
   V-to-I's output mirror gives 14.59 ps of it through |1 − H|², against the
   architecture's 4 ps for V-to-I, bias and iDAC line together

@@ -66,7 +66,7 @@ each such item stands in `signoff/pending`.
 | finding | what it changed | test or run | result |
 |---|---|---|---|
 | M1 the ring's off band legs float a node | — (the next issue: band legs with the switch on the drain side) | the osc rows at the nine points; the VCO alone at ss drifting at most 0.02 %/µs; the static phase error at ss | comes with the next issue; the drift run of this issue's loop bench already shows the drift it causes: the VCO alone at the lock voltage drifts 0.148, 0.148 and 0.039 %/µs at tt, ss, ff over the 2 µs after park falls (CI run of db9c862, the loop bench's drift run), against the 0.02 %/µs the next issue aims at |
-| M2 the whole transistor loop costs an hour a corner | the loop bench in the specification's runs: the settling run (behavioural oscillator and divider, the logic through d_cosim), two transistor runs of ten reference cycles started in lock, the drift run; the whole deck is `make lock-deck` (bench lockdeck) | each bench's time from the CI run (README.md); the whole deck once at ss | CI run of db9c862: 2094 s, 35 minutes on 8 cores (within 45; the aim of 30 missed); the loop bench 1021, 1069 and 1307 s at tt, ss, ff side by side, over its 20 minutes at ff (budget_bench_time in signoff/pending); the whole deck at ss: 7.006 µs in 4286 s of wall, 0.61 s a simulated ns (`make lock-deck CORNER=ss`, design run of 2026-12-21) |
+| M2 the whole transistor loop costs an hour a corner | the loop bench in the specification's runs: the settling run (behavioural oscillator and divider, the logic through d_cosim), two transistor runs of ten reference cycles started in lock, the drift run; the whole deck is `make lock-deck` (bench lockdeck) | each bench's time from the CI run (README.md); the whole deck once at ss | CI run of db9c862: 2094 s, 35 minutes on 8 cores (within 45; the aim of 30 missed); the loop bench 1021, 1069 and 1307 s at tt, ss, ff side by side, over its 20 minutes at ff; the run of 688fcbb on the same benches: 1367 s, the loop bench 536, 543, 693 s, every budget met (the machine's speed varied 1.5 times; budget_bench_time in signoff/pending); the whole deck at ss: 7.006 µs in 4286 s of wall, 0.61 s a simulated ns (`make lock-deck CORNER=ss`, design run of 2026-12-21) |
 | M3 the V-to-I's output mirror sets the jitter | — (the next issue) | the jitter row at ss, each source named | comes with the next issue; jitter 16.73 ps at ss (CI run of db9c862, model), in signoff/pending |
 | M4 REF and the logic's outputs reach the blocks from ideal sources | REF through a kit clock buffer (sky130_fd_sc_hd__clkbuf_2) in zarin_top; the logic's switching outputs (mmd_rst, cp_en, park, parkb, bias_en) through kit buf_2 cells on the logic's own supply, its codes (band, p, n) through a stated 1 kΩ | every deck's netlist (bench/loop.py, bench/lockdeck.py: logic_drivers, zarin_top) | in every loop deck of the CI run; REF's path from the pin to the detector's input 142 ps at tt (settling run, design run of 2026-12-21), taken off when the transistor runs place REF against FB |
 | M5 the sequencer's wait misses its margin at ss | W from 32 to 40 REF cycles (rtl/zarin_logic.sv, zarin_seq.sv) | the model's lock time and the bias and park figures at ss | W = 40 (1.60 µs) holds 48 % over the park (1.08 µs) and 57 % over the tail (1.02 µs) at ss; lock_us 18.78, 18.26, 18.50 µs at tt, ss, ff (CI, model); the loop closes 2.166 µs after its start (settling runs, CI) |
@@ -76,5 +76,5 @@ each such item stands in `signoff/pending`.
 | M9 two checks of the requirement had no part that builds them | — (the layout fault with the layout, the reset test with the logic's flow) | the faults group; the logic bench's reset case | not built yet: rows layout_fault and reset_test in signoff/pending |
 | M10 LOCK reads high for one cycle after a write of N | the lock detector takes the valid write as a restart: LOCK falls on the very REF edge that takes it, with cp_en and park; a refused write leaves it | logic bench lock_falls_with_the_loop (port and status bit 0, 1 ns after that edge, for writes of 16 and 31, refused writes of 40 and 15, and EN low) | passed (logic bench, CI); the case fails on the previous RTL (a design run on a copy) |
 | M11 the watchdog's latency is quoted for a loop that does not move | the latency measured with the loop pulling FB down after the loss, and the bench's bound set from it | logic bench ref_loss_in_lock at N = 16 and 31 (plan values); the model with the RTL on the tt figures (a design run) | 941 ns at N = 16 and 829 ns at N = 31 (logic bench, with the watchdog's limit of 16); 967 and 794 ns in the model with the RTL at tt; the bound is 1.25 × 941 ns = 1.18 µs |
-| M12 CI fails on a fresh machine | `.ci/run` installs matplotlib with the rest; check-main writes its status whether or not it fails | `.ci/run` on a clean clone in a new virtual environment with an empty HOME | passed: the CI run of db9c862 on a clean clone in a new virtual environment with an empty HOME installed every package and ended SIGNOFF OPEN, check-main passed (its log in the run's output); the run of f74d5ea got through the same install and check-main and failed only on the row locked at ff |
+| M12 CI fails on a fresh machine | `.ci/run` installs matplotlib with the rest; check-main writes its status whether or not it fails | `.ci/run` on a clean clone in a new virtual environment with an empty HOME | passed: the CI runs of db9c862 and 688fcbb, each on a clean clone in a new virtual environment with an empty HOME, installed every package and ended SIGNOFF OPEN, check-main passed (its log in the run's output); the run of f74d5ea got through the same install and check-main and failed only on the row locked at ff |
 | M13 the watchdog takes a fast FB for a lost reference | its limit from 4 to 16 FB edges with no REF edge: the fastest FB, 2 × 1.86 GHz / 16 = 233 MHz, puts 9.3 FB edges in a REF period; armed in every state | logic bench fast_fb_no_trip (FB at 233 MHz through park, the search and the closing) and no_band_reaches (N = 16 and 31, frequencies halved and doubled, plan values); the model bench's no-band cases with each corner's measured table halved and doubled (noband_*) | fast_fb_no_trip passed (it fails with the limit of 4, a design run on a copy); no_band_reaches passed; the model bench's no-band cases: noband_fails = 0 at tt, ss and ff (CI run of db9c862); RANGE_ERR set where the corner's table holds no band for the target (N = 16 doubled at tt and ff, N = 31 halved at ss and ff), LOCK elsewhere, with no watchdog trip and one start in every case |
