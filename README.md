@@ -104,7 +104,7 @@ the osc bench 644-709 s a corner and temperature at nice 5 (budget 10
 minutes); the model bench 1239, 942 and 984 s (budget 15 minutes), starting
 once the first osc runs ended; the logic bench 32 s; the six planted faults
 16.5 s. The run of 688fcbb after it (the same benches, documents added;
-the same way, nothing beside it) took 1367 s, 23 minutes (the test command
+the same way, with only the editing of documents beside it) took 1367 s, 23 minutes (the test command
 1351 s), with every figure the same and SIGNOFF OPEN: the loop bench 536,
 543 and 693 s, the osc bench 363-438 s, the model bench 828, 708 and 785 s,
 the logic bench 28 s, the faults 22 s. The same work took 1.5 times as long
