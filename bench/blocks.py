@@ -53,6 +53,16 @@ def code_nodes(tag):
     return " ".join(f"{tag}n{k}" for k in range(5))
 
 
+# The diode each bias output's consumer holds it with (its input device), by
+# output: the loads of bias() and of the loop bench's settling run, whose
+# V-to-I and D2S are behavioural.
+CONSUMER_DIODES = {"v2i": ["w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9"],
+                   "amp": ["w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"],
+                   "cmp": ["w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"] * 2,
+                   "d2s": ["w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74"],
+                   "iu": ["w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"]}
+
+
 def bias(tag, en="en", taken=()):
     """zarin_bias with park tied high (the iDAC line filter bypassed: only its
     currents are wanted), its outputs named TAG+v2i, amp, cmp, d2s, iu, idac.
@@ -60,13 +70,8 @@ def bias(tag, en="en", taken=()):
     does) is loaded as its consumer loads it: a kit PMOS diode (two on ib_cmp,
     one a comparator). idac gets 1 pF and no current unless the ring takes it:
     nothing else depends on it."""
-    diodes = {"v2i": ["w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9"],
-              "amp": ["w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"],
-              "cmp": ["w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"] * 2,
-              "d2s": ["w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74"],
-              "iu": ["w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"]}
     lines = [f"x{tag}bias vdd 0 {en} vdd {tag}v2i {tag}amp {tag}cmp {tag}d2s {tag}iu {tag}idac zarin_bias"]
-    for out, sizes in diodes.items():
+    for out, sizes in CONSUMER_DIODES.items():
         if out not in taken:
             for k, size in enumerate(sizes):
                 lines.append(f"x{tag}d{out}{k} {tag}{out} {tag}{out} vdd vdd sky130_fd_pr__pfet_01v8 {size}")

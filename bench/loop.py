@@ -348,7 +348,8 @@ def settling_deck(corner, band, curves, vvp, t_div, t_step, t_stop, phase_step):
     if fb_delay <= 0:
         raise BenchError(f"the divider's measured delay {t_div * 1e12:.1f} ps is below d_cosim's output delay "
                          "and half FB's edge, which the behavioural divider's FB passes")
-    diodes = {"v2i": "w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9", "d2s": "w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74"}
+    from blocks import CONSUMER_DIODES
+    diodes = {k: CONSUMER_DIODES[k][0] for k in ("v2i", "d2s")}
     return f"""* ZARIN settling run: N = {N_LOOP}, start band {band} in register 3, corner {corner.name}
 {corner.includes(without=("vco", "mmd"))}
 * ---- This run's shells for the VCO and the divider: zarin_top's other blocks
@@ -647,18 +648,12 @@ def model_params(corner, band, curves, meas, trips):
 def model_from_closing(params, band, v0, vc0, n_edges, k_step, phase_step):
     """theta_k of the model closed at (Vctr, vc) = (v0, vc0) in the band, its divider
     released with the REF edge at t = 0 (as the logic closes), REF edges at k T_ref
-    and, from edge k_step on, phase_step late: n_edges entries."""
+    and, from edge k_step on, phase_step late: n_edges entries (model/loop.py,
+    step_response)."""
     from model import loop as model_loop
-    from model.state import EV_FB
-    loop = model_loop.EdgeLoop(params, N_LOOP, band, v0, vc0, t0=-1e-12)
-    refs = np.arange(n_edges + 1) * T_REF
-    refs[k_step:] += phase_step
-    fbs = []
-    for t_ref in refs:
-        events = loop.run(t_ref + 0.1e-9, t_ref)
-        fbs.extend(events[events[:, 0] == EV_FB, 1])
-    m = min(len(fbs), n_edges)
-    return np.array(fbs[:m]) - refs[:m]
+    rec = model_loop.step_response(params, N_LOOP, band, v0, vc=vc0, step_s=phase_step,
+                                   t_step=k_step * T_REF, t_after=(n_edges - k_step) * T_REF)
+    return np.asarray(rec["theta"])[:n_edges]
 
 
 def model_predictions(params, band):

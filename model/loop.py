@@ -319,8 +319,9 @@ class EdgeLoop:
 
 # ---------------------------------------------------------------- the standalone loop
 
-def step_response(params, n, band, vctr, step_s=2e-9, t_step=None, t_after=None, temp=None, t_settle_max=None):
-    """The loop closed at (band, Vctr = vc = vctr), fixed controls, the divider
+def step_response(params, n, band, vctr, step_s=2e-9, t_step=None, t_after=None, temp=None, t_settle_max=None,
+                  vc=None):
+    """The loop closed at (band, Vctr = vctr, vc = vc, or vctr if None), fixed controls, the divider
     released with the REF edge at t = 0 (its first FB edge follows the ring's first
     edge: model/divider.py) as the logic closes the loop; REF edges at k T_ref
     (k >= 0) and, from t_step on, step_s late (a reference phase step).
@@ -332,7 +333,7 @@ def step_response(params, n, band, vctr, step_s=2e-9, t_step=None, t_after=None,
     period = 1.0 / F_REF
     t_step = 4e-6 if t_step is None else t_step
     t_after = 6e-6 if t_after is None else t_after
-    loop = EdgeLoop(params, n, band, vctr, vctr, temp, t0=-1e-12)
+    loop = EdgeLoop(params, n, band, vctr, vctr if vc is None else vc, temp, t0=-1e-12)
     count = int(math.ceil((t_step + t_after) / period))
     refs = np.arange(0, count + 1) * period
     refs = np.where(refs >= t_step, refs + step_s, refs)
