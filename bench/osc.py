@@ -67,7 +67,10 @@ STEPS_MIN = 45            # every window must have this many
 DRIFT_MAX_PCT = 0.3       # a window whose frequency moves more across it is unsettled: error
                           # (the time step scatters single periods by a few 0.1 %; a line
                           # fitted to the window's periods moves by up to 0.17 % at ss, -40 C)
-PERIOD0 = 1 / 150e6       # period assumed before any is read under a key (long first windows)
+PERIOD0 = 1 / 100e6       # period assumed before any is read under a key (long first windows):
+                          # at or below the slowest point's frequency, band 0 at Vctr = 0 at
+                          # ss, -40 C (107.5 MHz with the steered band legs), so that the
+                          # first window holds its periods (150 MHz gave 5 of the 6 needed there)
 TMAX0 = 16e-12            # first time step of a run: 50 points a cycle up to 1.25 GHz
 T_EDGE = 0.1e-9           # the hold's switching time
 # ACCURACY. A point's frequency against direct_f (1.5 us from the operating

@@ -34,3 +34,9 @@ DC operating point within about 40 ns, so until the ring changes its figures
 carry this error, which its `--check` prints against 1.5 us runs (see the
 ACCURACY note in bench/osc.py); the loop sees the same slow move after every
 band hop.
+
+**Fixed (review M1).** The band legs no longer have a switch at the mirror's
+source. Each mirror sits on vdd, and its current is steered into the tail or
+into vss by two cascode switches on its drain. No node of an off leg floats
+(docs/failures/ring-drift-after-close.md, section "Fixed: band legs steered by
+cascode switches").

@@ -160,3 +160,104 @@ mirror's drain from the tail). Not taken into the ring this session: it needs
 the band plan redone at the seven corner-temperatures and the loop rerun; it
 belongs with the ring core's layout (the layout issue), where the leg's
 diffusion is drawn anyway.
+
+## Fixed: band legs steered by cascode switches (review M1)
+
+**What changed** (analog/zarin_ring.spice, analog/zarin_bias.spice). Each band
+leg is its mirror (source on vdd, gate on idac, L = 0.3) with two PMOS
+cascode switches on its drain: one into the tail (gate gt_k), one into vss
+(gate gd_k). The on switch's gate sits at vcas, the off one's at vdd. An off
+leg's current goes to vss, so no node floats and every mirror stays in the
+same state whichever way its current goes. The floor mirror sits behind an
+always-on cascode. vcas = vdd - Vsg of a PMOS diode at 4 uA a 4 um finger of
+L = 1, made in the ring from a 20 uA copy of idac, with about 8 pF to vdd.
+The iDAC reference diode in zarin_bias sits behind the same cascode (a 1.5 um
+finger at L = 0.15 for each 2 um mirror finger) on its own copy of the vcas
+diode, so the legs copy it whatever their Vsd.
+
+**Design runs** (scratch decks in build/r14, not committed: `op.py` runs the
+tuning bench's VCO with variant ring and bias netlists for 30 ns, `hop2.py`
+the same with park falling at 300 ns and the band hopping at 400 ns; the
+headers are those `signoff sim signoff/zarin.toml tuning` wrote; 2026-12-21):
+
+| ring (switches 0.5 of the mirror's width unless named) | ss, -40 C, band 31, 0.62 VDD | ff, 85 C, band 0, 0.35 VDD |
+|---|---|---|
+| first cut (source-side switch) | 900.9 MHz | 352.4 MHz |
+| drain-side switch in triode (the copy above) | 18-19 % slower at tt and ss | |
+| cascode switches, vcas diode 1/1 um (mirror Vsd about 0.25 V) | 873.8 | 390.5 |
+| the same, vcas diode 4/1 um (Vsd about 0.15 V) | 914.9 | 390.5 |
+| switches 0.25 of the mirror | 882.2 | 396.7 |
+| switches 0.75 of the mirror (taken) | 895.9 | 336.1 |
+| switches 1.0 of the mirror | 876.8 | slower still |
+
+The cascode keeps the mirrors' drains off the tail, so the tail carries only
+the switches' drains. Band 0 is then faster than in the first cut, where
+every mirror's drain sat on the tail. Band 31 at ss, -40 C is held by
+headroom: the tail rises to about 1.55 V of 1.71, so narrow switches (higher
+Vdsat) slow it, and wide ones load the tail. 0.75 gives the widest ratio of
+the two ends. Then the floor was set from 26 to 23 fingers.
+
+**A hop's kick on the filtered line.** `hop2.py` at tt, Vctr 0.48 VDD. v(idac)
+is read 1.2 us after the hop, less a run without a hop:
+
+| legs | hop | v(idac) | about (at -0.78 %/mV) |
+|---|---|---|---|
+| cascode switch only (an off leg's mirror at Vsd = 0) | 0 -> 1 | -0.33 mV | 0.26 % of f |
+| cascode switch only | 15 -> 16 | -0.32 mV, vcas +3.8 mV | 0.25 % |
+| steered, vcas from 4 uA with 1.6 pF | 15 -> 16 | +0.50 mV 200 ns after, vcas +75 mV | vcas not back |
+| steered, vcas from 20 uA with 8 pF (taken) | 15 -> 16 | +24 uV, vcas back within 40 uV | 0.019 % |
+| steered, taken | 0 -> 1 | +24 uV | 0.019 % |
+
+A mirror that goes from saturation to Vsd = 0 takes about a third more
+channel charge from its gate. With one LSB's worth of net change at every hop
+of a binary code, that is 15-20 fC for four cells on 20 pF, over the 0.1 % of
+the architecture (Budgets, Band hop). Steering keeps every mirror in one
+state. The switch gates that fall from vdd to vcas dump their charge into
+vcas: 31 LSB of gates at every hop. The first vcas (4 uA, 1.6 pF) rose 75 mV
+and was still high 200 ns later. At 20 uA with 8 pF it is back within
+1.2 us. What a hop leaves to relax with the line is 0.019 % of f, against the
+0.1 % budget.
+
+**The drift after park falls** (review M1). The loop bench's drift run at ss
+is this failure's deck: the VCO alone at the start band and lock voltage, park
+falling at 50 ns. Its rate is read by a line fit over the last 2 us.
+- `signoff sim signoff/zarin.toml loop --corner ss --out build/r14/loop_ss1`
+  (2026-12-21; ring as above, bias before its boost and XMoi changes):
+  drift_r_pct_per_us = 0.00339, band 21, 773.73 MHz. The same run read
+  0.148 %/us with the first cut's legs (CI run of db9c862). v(idac) moves
+  -0.013 mV from 0.1 to 3 us.
+- The same deck (its drift.sp) at reltol 1e-4: +0.0034 %/us over 1-3 us
+  (+0.0040 at 0.55-1.05 us, +0.0024 at 2-3 us); v(idac) -0.021 mV.
+- Both are within 0.02 %/us and agree to 0.0001 %/us: the solver's error no
+  longer sets the drift. The same loop run reads static_phase_ps = 48.84
+  (settling run -40.59, drift run -8.25; limit 150), spur -52.36 dBc, power
+  9.431 mW, locked 1.
+
+**Band plan** (`signoff sim signoff/zarin.toml tuning --corner C --at temp=T`
+at the nine points, 2026-12-21):
+
+| corner, temp | f_0(VL) MHz | f_31(VH) MHz | overlap min % | step max % | kvco min / max MHz/V | power mW |
+|---|---|---|---|---|---|---|
+| tt, -40 | 189.3 | 1189.7 | 51.5 | 24.4 | 89.1 / | 10.13 |
+| tt, 27 | 216.2 | 1213.5 | 52.8 | 20.9 | 91.6 / | 10.32 |
+| tt, 85 | 238.4 | 1227.3 | 53.1 | 18.3 | 93.8 / | 10.35 |
+| ss, -40 | 133.1 | 894.2 | 50.1 | 27.4 | 65.8 / | 7.84 |
+| ss, 27 | 158.1 | 939.3 | 51.6 | 23.2 | 70.6 / | 8.05 |
+| ss, 85 | 178.3 | 964.1 | 52.2 | 20.1 | 71.4 / | 8.11 |
+| ff, -40 | 288.8 | 1611.1 | 52.8 | 21.1 | 121.3 / 252.7 | 13.36 |
+| ff, 27 | 317.5 | 1620.4 | 53.7 | 18.3 | 125.2 / 245.4 | 13.53 |
+| ff, 85 | 342.0 | 1572.3 | 53.9 | 15.9 | 118.7 / 230.9 | 13.54 |
+
+f_0(VL) <= 365 MHz holds with 6.3 % to spare (ff, 85 C) and f_31(VH) >= 850 MHz
+with 5.2 % (ss, -40 C). That is the margin left for the extracted ring, on
+top of the architecture's 10 % over the range rows. The osc bench at ss, -40 C
+(`signoff sim signoff/zarin.toml osc --corner ss --at temp=-40`) reads f_max
+896.8 MHz, overlap 52.9 %, in 371 s of wall.
+- Costs:
+  - kvco at band 31, ss, -40 C is 65.8 MHz/V, against 80.7 with the first
+    cut: the tail runs out of headroom at the top of the window there.
+  - Band 31 at Vctr = VDD at ff reaches 1705 MHz (27 C; 1696 at -40 C, 1655
+    at 85 C), so the divider's first cell must reach 1.88 GHz.
+  - The power of V2I, ring and D2S at VM in the band nearest 775 MHz rises
+    from 5.74 to 10.32 mW at tt. The off legs still draw their current: 31 LSB
+    a cell at every band.
