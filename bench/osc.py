@@ -18,9 +18,11 @@ Three ngspice runs a corner and temperature:
      V-to-I, gate lines settled) with a kick on the ring's outputs, and the
      band iDAC's gate line held at its DC value while the ring starts (see
      _vco_circuit), so the ring starts from its settled operating point. The
-     frequency is read from the output's rising edges over 16 periods a few
-     periods after the hold is released, and the frequency's drift across the
-     window (a line fitted to its periods) is checked.
+     frequency is read from the rising zero crossings of the ring's
+     differential output op - on over 16 periods a few periods after the hold
+     is released (ck, the D2S output, must toggle with it), and the
+     frequency's drift across the window (a line fitted to its periods) is
+     checked.
   3. push: the band that holds 775 MHz nearest VM, at Vctr = VM with the whole
      supply at VDD - 50 mV, VDD and VDD + 50 mV (review L7).
 
@@ -65,8 +67,16 @@ MIN_CYCLES = 10           # a window must hold at least this many periods
 STEPS = 50                # time points a cycle (tool notes), 25 % to spare on the estimate
 STEPS_MIN = 45            # every window must have this many
 DRIFT_MAX_PCT = 0.3       # a window whose frequency moves more across it is unsettled: error
-                          # (the time step scatters single periods by a few 0.1 %; a line
-                          # fitted to the window's periods moves by up to 0.17 % at ss, -40 C)
+# The periods are read at the ring's differential output op - on, not at ck. ck's
+# edge (the D2S output, rail to rail in about 80 ps) falls between two time points
+# at about 57 a cycle, and its linearly interpolated crossing scattered single
+# periods by up to +-0.5 %, so a line fitted to the 8 periods of the model bench's
+# table read up to 0.49 % of drift on a settled ring. op - on crosses zero smoothly:
+# in the same run its periods scatter by 0.04 % and the fitted drift read -0.008 %
+# where ck's read +0.40 % (tt, -40 C, band 4 at VL; docs/failures/
+# osc-table-ck-edge-scatter.md). ck must still toggle with the ring: a window whose
+# ck rises a different number of times (more than one apart) is an error of the run
+# (the D2S does not follow).
 PERIOD0 = 1 / 100e6       # period assumed before any is read under a key (long first windows):
                           # at or below the slowest point's frequency, band 0 at Vctr = 0 at
                           # ss, -40 C (107.5 MHz with the steered band legs), so that the
@@ -180,7 +190,11 @@ def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=
         k = p.get("key", round(p["vctr"], 6))
         if k not in keys:
             keys.append(k)
-    ctl = ["set num_threads=1", "set filetype=binary", "save ck"]
+    # the ring's outputs op and on inside zarin_vco (absent from a behavioural VCO,
+    # whose ck is itself a smooth waveform)
+    ring = "vco" not in corner.behavioural
+    saved = "v(ck) v(xvco.op) v(xvco.on)" if ring else "v(ck)"
+    ctl = ["set num_threads=1", "set filetype=binary", "save " + saved.replace("v(", "").replace(")", "")]
     ctl += [f"set pe{i} = \"{PERIOD0:.4e}\"" for i in range(len(keys))]
     # the time step of a key's first point: from the shortest period read so far
     # under any key (tg), else TMAX0
@@ -215,7 +229,7 @@ def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=
                 # the iDAC line held from the start to $ra
                 "alter @vpin[pwl] = [ 0 1 $ra 1 $rb 0 ]",
                 f"tran $tm{key} $wb 0 $tm{key}",
-                f"write {tag}_{n}.raw v(ck)",
+                f"write {tag}_{n}.raw {saved}",
                 # the period, read roughly here for the key's next point (the
                 # figures come from the rawfile)
                 "let ta = -1", "let tb = -1",
@@ -259,6 +273,14 @@ def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=
         if len(e) < min(MIN_CYCLES, meas_cycles - 2) + 1:
             out.append((0.0, 0.0, max(len(e) - 1, 0), 0.0))
             continue
+        if ring:
+            # the periods at the ring's differential output (see DRIFT_MAX_PCT)
+            edges = crossings(t, w["v(xvco.op)"] - w["v(xvco.on)"], 0.0)
+            ring_e = edges[(edges >= a) & (edges <= b)]
+            if abs(len(ring_e) - len(e)) > 1:
+                raise BenchError(f"the oscillator run {tag}, point {n}: ck rises {len(e)} times in the window "
+                                 f"where the ring's output does {len(ring_e)} times: the D2S does not follow the ring")
+            e = ring_e
         cycles = len(e) - 1
         f = cycles / (e[-1] - e[0])
         # drift: the change of frequency across the window, from a straight
