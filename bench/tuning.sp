@@ -50,7 +50,10 @@ XTL3 tl vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=12 ad=3.48 as=4.06 
 XTL4 tl vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=12 ad=3.48 as=4.06 pd=3.48 ps=8.06
 vtl tl 0 1.3
 vdl vddl 0 {vdd}
-XRP vrd vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=8 l=0.3 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
+* the replica is XPD's size, 24/0.3 (one ring tail's V2I device since the 1:1 copy, review M3),
+* so v2i_iout_* read what each tail's V2I part carries; with the first cut's 8/0.3 diode
+* (mirrored 3x by each tail) they read a third of it
+XRP vrd vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=12 ad=3.48 as=4.06 pd=3.48 ps=8.06
 vrp vrd vrd0 0
 erp vrd0 0 vbpt 0 1
 .ic v(xvco.op)=0.8 v(xvco.on)=0
