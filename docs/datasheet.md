@@ -241,6 +241,30 @@ are printed too.
 | ring L(1 MHz); 1/f³ corner | -99.7 dBc/Hz; 1472 kHz | -100.1 dBc/Hz; 984 kHz | -97.9 dBc/Hz; 3571 kHz | ≤ -95 dBc/Hz; ≤ 200 kHz |
 | loop at that point: fc, phase margin | 0.937 MHz, 62.0° | 0.677 MHz, 62.0° | 1.346 MHz, 61.8° | fc ≥ 0.6 MHz at ss |
 
+## The V-to-I of review M3 (design runs, not yet CI)
+
+The CI figures above are the first-cut V-to-I's. Since then zarin_v2i has
+its output path degenerated (XN1/XN2 on 2.5 kohm, XM2/XM3 on 2.5 kohm and
+833 ohm) and its output diode XPD plain and the size of one ring tail's V2I
+device (24/0.3), each tail copying it 1:1 at three times the first cut's
+output current (Iout = 3 (s/R - Ib), R = 15.6 kohm); the model bench's
+oscillator table now reads its periods at the ring's differential output
+(docs/failures/osc-table-ck-edge-scatter.md). Design runs of 2026-12-21 on
+the schematic (the model bench at ff on 2026-12-22; commands and every
+figure in docs/failures/jitter-tail-line-noise.md). Every model row was met
+at tt, ss and ff in them:
+
+| figure | tt | ss | ff | limit or budget | run |
+|---|---|---|---|---|---|
+| V-to-I Gm spread over [VL − 0.1, VH + 0.1] at -40, 27, 85 °C (%) | 1.42, 0.84, 0.76 | 3.04, 1.21, 1.24 | 1.01, 0.64, 0.73 | ±15 % | `sim tuning --at temp=` |
+| V-to-I output current (one tail's V2I part) at VL, VH, corner temperature (µA) | 57.87, 141.48 | 51.13, 120.02 | 66.13, 169.20 | first cut: 58.81, 141.73; 52.43, 119.66; 67.08, 170.45 | `sim tuning` |
+| V-to-I power at VM, corner temperature (mW) | 0.490 | 0.412 | 0.591 | 0.5 at tt (first cut 0.286) | `sim tuning` |
+| V-to-I + ring + D2S power at 775 MHz (mW) | 5.94 | 6.10 | 5.61 | ring ≤ 12 | `sim tuning` |
+| f_0(VL), f_31(VH) at the binding ends: ff 85 °C, ss -40 °C (MHz) | | 901.8 (f_31) | 346.5 (f_0) | ≤ 365, ≥ 850 | `sim tuning --at temp=` |
+| jitter at N = 31, by source: ring, V-to-I, bias, iDAC line, pump, R (ps) | 4.69, 2.88, 1.56, 3.55, 2.77, 0.57 | 5.63, 3.21, 1.75, 4.70, 3.28, 0.60 | 4.39, 2.66, 1.31, 2.46, 2.28, 0.52 | V-to-I + bias + iDAC line ≤ 4 at ss | `sim model` |
+| jitter total (ps) | 7.30 | 8.85 | 6.29 | row ≤ 15 at ss (stretch ≤ 12) | `sim model` |
+| V-to-I + bias + iDAC line (ps) | 4.82 | 5.96 | 3.85 | ≤ 4 at ss (missed: the iDAC line alone 4.70) | `sim model` |
+
 ## Blocks at the corners (schematic)
 
 From the model bench's own measurement in CI (its params.npz at each corner,
@@ -302,7 +326,10 @@ Each stands in `signoff/pending` with its figure, and has its note in
   architecture's 4 ps for V-to-I, bias and iDAC line together
   (docs/failures/jitter-tail-line-noise.md). The ring's own noise meets its
   budget (5.63 ps, L(1 MHz) = -100.1 dBc/Hz), but its 1/f³ corner is 984 kHz
-  against 200 kHz.
+  against 200 kHz. With the V-to-I of review M3 the model bench at ss reads
+  8.85 ps (design run, section The V-to-I of review M3); V-to-I, bias and
+  iDAC line together stay over their 4 ps (5.96 ps), the iDAC line's filter
+  resistor in zarin_bias the largest part.
 - **Band step** (project row budget_band_step): 14 to 23 % of f at band 0 at
   every corner (CI, osc), against 5 %: with the band plan held at both
   temperature ends one corner spans about 4×, and a binary iDAC steps
