@@ -44,8 +44,9 @@ from deck import VM, BenchError, crossings, ngspice, read_raw
 BANDS = 32
 TARGET = 775e6            # the top of the range (specification)
 PUSH_DV = 0.05            # supply pushing: VDD +- 50 mV (review L7)
-# A supply step moves the bias and the iDAC line, and the nodes of the ring's
-# off legs settle over 0.4 to 1.5 us (docs/failures/osc-ring-off-legs.md): at
+# A supply step moves the bias and the iDAC line, and (with the first cut's
+# ring) the nodes of the ring's off legs settled over 0.4 to 1.5 us
+# (docs/failures/osc-ring-off-legs.md): at
 # ss, 27 C the default settling left 0.315 % of drift in a pushing window
 # (CI run, docs/failures/osc-push-settling.md), so each pushing point settles
 # this long before its window.
@@ -92,14 +93,16 @@ T_EDGE = 0.1e-9           # the hold's switching time
 #               band step there), band 31 at VH +0.058 %;
 #   ss, -40 C:  band 0 at VL -0.033 %, band 16 at VL -0.91 % (0.22 of the band
 #               step), band 31 at VH +0.021 %.
-# The error at band 16 is the ring's off legs, whose floating sources settle
-# over 0.4 to 1.5 us, far beyond a point's 40 ns (docs/failures/
-# osc-ring-off-legs.md). The time step: at 50 points a cycle band 31 at VH
+# These are the first cut's ring. The error at band 16 was its off legs, whose
+# floating sources settled over 0.4 to 1.5 us, far beyond a point's 40 ns
+# (docs/failures/osc-ring-off-legs.md). The steered legs float no node, and
+# the check has not been rerun on them. The time step: at 50 points a cycle band 31 at VH
 # (tt) reads about 0.2 % low against a converged step (16 ps and 8 ps runs,
 # 1237.0 and 1238.9 MHz), the same in every point, so overlap and steps move
 # far less.
-# direct_f: read over 100 periods after 1.5 us, when the ring's off legs have
-# settled too (see ACCURACY)
+# direct_f: read over 100 periods after 1.5 us, long after the line's hold is
+# released (with the first cut's ring, also after its off legs had settled; see
+# ACCURACY)
 DIRECT_CYCLES, DIRECT_STEPS, DIRECT_SETTLE = 100, 50, 1.5e-6
 
 

@@ -261,3 +261,9 @@ top of the architecture's 10 % over the range rows. The osc bench at ss, -40 C
   - The power of V2I, ring and D2S at VM in the band nearest 775 MHz rises
     from 5.74 to 10.32 mW at tt. The off legs still draw their current: 31 LSB
     a cell at every band.
+
+With the degenerated V-to-I merged as well (the final leaves of this issue),
+the tuning bench at the binding points on 2026-12-21 read:
+- ff, 85 C: f_0(VL) 336.0 MHz, 7.9 % under 365.
+- ss, -40 C: f_31(VH) 895.9 MHz, 5.4 % over 850; kvco min 68.5 MHz/V.
+- tt: power 10.52 mW.
