@@ -26,45 +26,46 @@ at start-up.
 ## Results
 
 Schematic figures and model figures (no layout extracted yet). Every figure
-below comes from the whole run of commit db9c862 on 2026-12-21 (`bash
+below comes from the whole run of commit 0a109e7 on 2026-12-22 (`bash
 .ci/run` on a clean clone in a new virtual environment with an empty HOME,
-which runs `signoff run signoff/zarin.toml`; SIGNOFF OPEN), bench and corner
-as named; its osc, model and logic figures repeat those of the run of
-f74d5ea before it figure for figure. The model rows are the loop model fed
-by that run's transistor figures at that corner; the loop rows come from the
-loop bench's runs (specification, Figures, loop): the settling run
-(transistor pump, detector, filter, ladder, comparators and bias, the logic
-through d_cosim, the oscillator and divider behavioural), two transistor runs
-of ten reference cycles started in lock, and the drift run of the VCO alone.
+which runs `signoff run signoff/zarin.toml`), bench and corner as named. That
+run ended SIGNOFF FAIL only because the pending rows jitter and
+static_phase_error had nothing left failing under them; the run of 67213d9,
+which removes them, is below. The model rows are the loop model fed by that
+run's transistor figures at that corner; the loop rows come from the loop
+bench's runs (specification, Figures, loop): the settling run (transistor
+pump, detector, filter, ladder, comparators and bias, the logic through
+d_cosim, the oscillator and divider behavioural), two transistor runs of ten
+reference cycles started in lock, and the drift run of the VCO alone.
 `docs/datasheet.md` has every row at every corner with its source, and the
-block figures; rows not met stand in `signoff/pending` with their reasons.
+block figures; what is not met stands in `signoff/pending` with its reason.
 
 | row (specification) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| range_low / range_high: f_0(VL), f_31(VH), worst of -40, 27, 85 °C | ≤ 400 / ≥ 775 MHz | 247.2 / 1202.3 | 184.4 / 909.1 | 350.6 / 1586.6 | schematic, osc |
-| band_overlap, least of -40, 27, 85 °C | ≥ 20 % | 54.46 | 52.51 | 55.80 | schematic, osc |
-| lock_time, worst over N (wait W = 40 cycles) | ≤ 30 µs | 18.78 | 18.26 | 18.50 | model with the RTL |
-| bandwidth, least / greatest | 0.4–2.0 MHz | 0.924 / 1.125 | 0.667 / 0.838 | 1.311 / 1.606 | model |
-| phase_margin | ≥ 50° | 61.3 | 61.5 | 61.0 | model |
-| ramp: peak phase error, slips, LOCK falls (ss, ff) | ≤ 25 ns, 0, 0 | | 11.21, 0, 0 | 0.040, 0, 0 | model with the RTL |
-| jitter (ss) | ≤ 15 ps | | **16.73, missed** | | model (ISF, .noise) |
+| range_low / range_high: f_0(VL), f_31(VH), worst of -40, 27, 85 °C | ≤ 400 / ≥ 775 MHz | 232.2 / 1193.7 | 173.9 / 897.8 | 332.3 / 1574.1 | schematic, osc |
+| band_overlap, least of -40, 27, 85 °C | ≥ 20 % | 55.29 | 54.62 | 55.64 | schematic, osc |
+| lock_time, worst over N (wait W = 40 cycles) | ≤ 30 µs | 18.74 | 18.86 | 18.50 | model with the RTL |
+| bandwidth, least / greatest | 0.4–2.0 MHz | 0.949 / 1.210 | 0.627 / 0.903 | 1.400 / 1.705 | model |
+| phase_margin | ≥ 50° | 60.8 | 61.0 | 60.5 | model |
+| ramp: peak phase error, slips, LOCK falls (ss, ff) | ≤ 25 ns, 0, 0 | | 11.49, 0, 0 | 0.039, 0, 0 | model with the RTL |
+| jitter (ss); stretch ≤ 12 ps | ≤ 15 ps | | 9.28 | | model (ISF, .noise) |
 | locked, lock_flag, count_errors | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | settling run with the RTL, and transistor runs A and B |
-| reference spur (stretch ≤ -40 dBc) | ≤ -35 dBc | -44.25 | -42.75 | -46.62 | transistor run A |
-| static phase error: settling run's mean θ + drift term | ≤ 150 ps | **180.78, missed** (1.11 − 181.89) | **362.82, missed** (−40.73 − 322.09) | 2.42 (26.35 − 23.93) | settling run and drift run |
-| power at 775 MHz (tt; logic not included, 0.5 mW estimate) | ≤ 30 mW | 7.328 | | | transistor run A |
-| model against the settling run after a 2 ns step: peak, overshoot, settling | ≤ 20 % each | 0.76, 5.23, 11.11 | 1.95, 15.74, 10.00 | 0.05, 4.25, 4.35 | model against the settling run |
+| reference spur (stretch ≤ -40 dBc) | ≤ -35 dBc | -40.86 | -52.73 | -46.66 | transistor run A |
+| static phase error: settling run's mean θ + drift term | ≤ 150 ps | 8.93 (6.61 + 2.32) | 75.97 (−65.81 − 10.16) | 32.95 (24.95 + 8.00) | settling run and drift run |
+| power at 775 MHz (tt; logic not included, 0.5 mW estimate) | ≤ 30 mW | 12.067 | | | transistor run A |
+| model against the settling run after a 2 ns step: peak, overshoot, settling | ≤ 20 % each | 0.82, 16.59, 0.00 | 2.88, 18.76, 16.07 | 0.07, 4.86, 0.00 | model against the settling run |
 | logic bench failures | 0 | 0 of 16 cases; the six planted faults caught | | | RTL against the model |
 | flow rows | | not built yet (a later issue) | | | |
 
-The static phase error at tt and ss is nearly all the drift run's term: the
-VCO alone, held at its lock voltage, runs faster by 0.148 %/µs over the 2 µs
-after park falls, which the ring's off band legs (their floating nodes) and
-the solver's error on the filtered iDAC gate line make
-(`docs/failures/ring-drift-after-close.md`; review M1, the next issue). The
-whole transistor lock deck at ss, run once (`make lock-deck CORNER=ss`,
-2026-12-21, every logic output through a kit buf_2 cell), reads −337.06 ps
-with Vctr falling 9.53 mV/µs over its judged part. Bold: unmet, listed in
-`signoff/pending` with the reason.
+Every row that the schematic can judge is met at every corner it names. Two
+changes of this issue did it. The ring's band legs are steered by cascode
+switches, so no node of an off leg floats (review M1). The VCO alone now
+drifts -0.0020, 0.0043 and -0.0136 %/µs after park falls at tt, ss and ff,
+against 0.148, 0.148 and 0.039 with the first cut's legs; the static phase
+error was 180.78 and 362.82 ps at tt and ss then (CI run of db9c862). The
+V-to-I's output path is degenerated again (review M3), and jitter at ss fell
+from 16.73 to 9.28 ps. The cost is power, 12.067 mW at tt against 7.328: the
+legs that are off still draw their current.
 
 ## Two commands for a fresh machine
 
@@ -79,7 +80,7 @@ lock-transient plot `docs/plots/lock_tt.png`:
 
 It fails only when the bench's simulation fails; rows of the bench that are
 unmet are printed, and the plot is drawn from this run (review L12). It takes
-about 17 minutes on 8 cores (a design run of the bench at tt, `signoff sim signoff/zarin.toml loop --corner tt`, 1000 s of wall and 30.5 minutes of CPU, 2026-12-21, beside one other ngspice run).
+about 15 to 17 minutes on 8 cores (889 s of wall at tt in the CI run of 0a109e7, beside the other benches; a design run of the bench at tt on the first cut's ring, `signoff sim signoff/zarin.toml loop --corner tt`, took 1000 s of wall and 30.5 minutes of CPU, 2026-12-21, beside one other ngspice run).
 
 The whole transistor lock deck with the logic, from park to LOCK and 2 us
 judged (about an hour and a quarter a corner; never a CI row), is its own

@@ -65,13 +65,13 @@ each such item stands in `signoff/pending`.
 
 | finding | what it changed | test or run | result |
 |---|---|---|---|
-| M1 the ring's off band legs float a node | — (the next issue: band legs with the switch on the drain side) | the osc rows at the nine points; the VCO alone at ss drifting at most 0.02 %/µs; the static phase error at ss | comes with the next issue; the drift run of this issue's loop bench already shows the drift it causes: the VCO alone at the lock voltage drifts 0.148, 0.148 and 0.039 %/µs at tt, ss, ff over the 2 µs after park falls (CI run of db9c862, the loop bench's drift run), against the 0.02 %/µs the next issue aims at |
+| M1 the ring's off band legs float a node | each band leg is its mirror on vdd with two cascode switches on its drain that steer its current into the tail or into vss (gates at vcas or vdd), so no node floats and a hop moves no mirror's state; the floor behind a cascode; the iDAC reference diode in zarin_bias behind the same cascode on its own vcas copy; floor 23 fingers for the band plan (zarin_ring, zarin_bias; docs/failures/ring-drift-after-close.md) | the osc rows at the nine points; the VCO alone at ss drifting at most 0.02 %/µs at reltol 1e-3 and 1e-4; a hop's kick on the filtered line at most 0.1 % of f; the static phase error at every corner | the osc rows met at the nine points: f_0(VL) at most 332.3 MHz, f_31(VH) at least 897.8 MHz, overlap at least 54.62 % (CI run of 0a109e7); the tuning bench's binding points 336.0 MHz at ff, 85 °C and 895.9 MHz at ss, -40 °C, 7.9 % and 5.4 % inside the plan's 365 and 850 (`sim tuning --at temp=`); drift 0.00339 %/µs at ss at reltol 1e-3 and 0.0034 at 1e-4 (`sim loop --corner ss`, its drift deck), -0.0020, 0.0043, -0.0136 %/µs at tt, ss, ff in CI (0.148, 0.148, 0.039 with the first cut's legs, CI run of db9c862); a hop leaves 24 µV on the line, 0.019 % of f (scratch hop deck, failure note); static_phase_ps 8.93, 75.97, 32.95 ps (CI run of 0a109e7) |
 | M2 the whole transistor loop costs an hour a corner | the loop bench in the specification's runs: the settling run (behavioural oscillator and divider, the logic through d_cosim), two transistor runs of ten reference cycles started in lock, the drift run; the whole deck is `make lock-deck` (bench lockdeck) | each bench's time from the CI run (README.md); the whole deck once at ss | CI run of db9c862: 2094 s, 35 minutes on 8 cores (within 45; the aim of 30 missed); the loop bench 1021, 1069 and 1307 s at tt, ss, ff side by side, over its 20 minutes at ff; the run of 688fcbb on the same benches: 1367 s, the loop bench 536, 543, 693 s, every budget met (the machine's speed varied 1.5 times; budget_bench_time in signoff/pending); the whole deck at ss: 7.006 µs in 4286 s of wall, 0.61 s a simulated ns (`make lock-deck CORNER=ss`, design run of 2026-12-21) |
-| M3 the V-to-I's output mirror sets the jitter | zarin_v2i's output mirror and copies degenerated again, the output diode XPD plain and the size of a ring tail's V2I device (24/0.3), copied 1:1 at three times the current; the model bench's table traced: bench/osc.py read its periods at ck's edges, which its time step scatters by up to ±0.5 % a period, and now reads them at the ring's differential output (docs/failures/osc-table-ck-edge-scatter.md) | the jitter row at ss, each source named | design runs of 2026-12-21 (`signoff sim signoff/zarin.toml model --corner ss`, `--corner tt`): the tables at -40 C settle (largest drift 0.086 % at ss, 0.047 % at tt), jitter 8.85 ps at ss (V-to-I 3.21, bias 1.75, iDAC line 4.70, ring 5.63, pump 3.28, R 0.60) and 7.30 ps at tt; V-to-I + bias + iDAC line 5.96 ps at ss, over its 4 ps, the iDAC line (zarin_bias's filter resistor) alone 4.70; the CI figure (16.73 ps, db9c862) stands until a CI run (signoff/pending; docs/failures/jitter-tail-line-noise.md) |
+| M3 the V-to-I's output mirror sets the jitter | zarin_v2i's output mirror and copies degenerated again, the output diode XPD plain and the size of a ring tail's V2I device (24/0.3), copied 1:1 at three times the current; the model bench's table traced: bench/osc.py read its periods at ck's edges, which its time step scatters by up to ±0.5 % a period, and now reads them at the ring's differential output (docs/failures/osc-table-ck-edge-scatter.md) | the jitter row at ss, each source named | jitter 9.28 ps at ss (ring 5.82, V-to-I 2.91, bias 1.66, iDAC line 5.52, pump 3.19, R 0.58), 7.58 at tt, 6.06 at ff, within the row and its 12 ps stretch (CI run of 0a109e7; 16.73 ps with the first cut, CI run of db9c862); the tables at -40 °C settle in every model bench of that run; V-to-I + bias + iDAC line 6.46 ps at ss, over its 4 ps budget, the iDAC line's filter resistor the largest part (signoff/pending, budget_v2i_noise; docs/failures/jitter-tail-line-noise.md) |
 | M4 REF and the logic's outputs reach the blocks from ideal sources | REF through a kit clock buffer (sky130_fd_sc_hd__clkbuf_2) in zarin_top; the logic's switching outputs (mmd_rst, cp_en, park, parkb, bias_en) through kit buf_2 cells on the logic's own supply, its codes (band, p, n) through a stated 1 kΩ | every deck's netlist (bench/loop.py, bench/lockdeck.py: logic_drivers, zarin_top) | in every loop deck of the CI run; REF's path from the pin to the detector's input 142 ps at tt (settling run, design run of 2026-12-21), taken off when the transistor runs place REF against FB |
 | M5 the sequencer's wait misses its margin at ss | W from 32 to 40 REF cycles (rtl/zarin_logic.sv, zarin_seq.sv) | the model's lock time and the bias and park figures at ss | W = 40 (1.60 µs) holds 48 % over the park (1.08 µs) and 57 % over the tail (1.02 µs) at ss; lock_us 18.78, 18.26, 18.50 µs at tt, ss, ff (CI, model); the loop closes 2.166 µs after its start (settling runs, CI) |
 | M6 ten cycles started 1 ns off measure a correction, not a lock | two transistor runs side by side: A at the settling run's own phase error (count, spur, power), B 1 ns off (count, the correction's sign); the iDAC gate line held at the settling run's value while the ring starts; REF's first edge placed against FB's first, the detector idle | loop.tran_a_*, tran_b_* at every corner (CI) | run A: θ from -0.002 to 0.074 ns (tt), -0.022 to -0.435 (ss), 0.023 to -0.021 (ff) over its ten cycles; 31 output cycles in each of 10, 11, 10 FB periods; spur -44.25, -42.75, -46.62 dBc; power 7.328 mW at tt. Run B: θ off run A's from 1.002 to -0.139 ns (tt), 1.000 to -0.021 (ss), 1.000 to -0.152 (ff), Vctr 11.08, 15.04, 6.39 mV above run A's: the right way at every corner (CI run of db9c862). The run of f74d5ea judged B by its net Vctr move and read the wrong sign at ff (docs/failures/loop-settling-run.md) |
-| M7 the static phase row would no longer see the oscillator | the drift run (the VCO alone, start band, lock voltage, park falling, 3 µs) and its term C_tot (r / Kvco) T_ref / Icp in static_phase_ps, both terms printed | loop.static_settle_ps, static_drift_ps, drift_r_pct_per_us at every corner (CI); the whole deck at ss | static_phase_ps 180.78, 362.82, 2.42 ps at tt, ss, ff: the settling run's 1.11, -40.73, 26.35 ps plus the drift term -181.89, -322.09, -23.93 ps (CI run of db9c862); the row sees the oscillator and fails at tt and ss (signoff/pending, with M1's repair in the next issue); the whole deck at ss reads -337.06 ps with Vctr falling 9.53 mV/µs (design run of 2026-12-21) |
+| M7 the static phase row would no longer see the oscillator | the drift run (the VCO alone, start band, lock voltage, park falling, 3 µs) and its term C_tot (r / Kvco) T_ref / Icp in static_phase_ps, both terms printed | loop.static_settle_ps, static_drift_ps, drift_r_pct_per_us at every corner (CI); the whole deck at ss | static_phase_ps 8.93, 75.97, 32.95 ps at tt, ss, ff: the settling run's 6.61, -65.81, 24.95 ps plus the drift term 2.32, -10.16, 8.00 ps (CI run of 0a109e7, with M1's steered legs); with the first cut's legs 180.78, 362.82, 2.42 ps, the drift term -181.89, -322.09, -23.93 ps (CI run of db9c862); the whole deck at ss read -337.06 ps with Vctr falling 9.53 mV/µs on the first cut's ring (design run of 2026-12-21), not rerun |
 | M8 a behavioural divider would ignore mmd_rst | a counter in the d_cosim Verilog (bench/cosim/zarin_divbeh.sv), clocked by the selected band's d_osc, held on mmd_rst, its first FB edge on the k-th clock edge after the release and its delay, both measured by bench/blocks.py in the same run | the settling run's closing phase error (lock.csv) at every corner (CI) | θ at the first FB edge after the closing 1.118, 1.483, 1.185 ns at tt, ss, ff (CI run of db9c862, lock.csv), where a divider that ignored mmd_rst would close about 27 ns off at ss |
 | M9 two checks of the requirement had no part that builds them | — (the layout fault with the layout, the reset test with the logic's flow) | the faults group; the logic bench's reset case | not built yet: rows layout_fault and reset_test in signoff/pending |
 | M10 LOCK reads high for one cycle after a write of N | the lock detector takes the valid write as a restart: LOCK falls on the very REF edge that takes it, with cp_en and park; a refused write leaves it | logic bench lock_falls_with_the_loop (port and status bit 0, 1 ns after that edge, for writes of 16 and 31, refused writes of 40 and 15, and EN low) | passed (logic bench, CI); the case fails on the previous RTL (a design run on a copy) |
