@@ -93,27 +93,28 @@ printed, and `make check-main`, the main command's own check, beside them):
 
 CI (`.ci/run`) installs what every target it runs imports (matplotlib
 included, for check-main's plot) and calls `make test`. The whole run of
-commit db9c862 on 8 cores (`bash .ci/run` on a clean clone in a new virtual
-environment with an empty HOME, 2026-12-21, with nothing beside it but the
-reading of logs and one 16 s cocotb run at nice 10 for the datasheet's
-plots) took 2094 s, 35 minutes (the test command 2071 s), within the
-architecture's 45 and over its aim of 30, and ended SIGNOFF OPEN. Each
-bench's wall time in it: the loop bench 1021, 1069 and 1307 s at tt, ss and
-ff (three corners side by side; its budget is 20 minutes, missed at ff,
-where the settling run costs 0.066 s a simulated ns against 0.037-0.039);
-the osc bench 644-709 s a corner and temperature at nice 5 (budget 10
-minutes); the model bench 1239, 942 and 984 s (budget 15 minutes), starting
-once the first osc runs ended; the logic bench 32 s; the six planted faults
-16.5 s. The run of 688fcbb after it (the same benches, documents added;
-the same way, with only the editing of documents beside it) took 1367 s, 23 minutes (the test command
-1351 s), with every figure the same and SIGNOFF OPEN: the loop bench 536,
-543 and 693 s, the osc bench 363-438 s, the model bench 828, 708 and 785 s,
-the logic bench 28 s, the faults 22 s. The same work took 1.5 times as long
-in the run of db9c862: this machine's speed varies that much from run to
-run, so a bench's budget is met or missed by the machine as much as by the
-bench (signoff/pending, budget_bench_time). The run of f74d5ea before them
-took 2356 s and ended SIGNOFF FAIL on row locked at ff, whose run B was
-judged by its net Vctr move (docs/failures/loop-settling-run.md).
+commit 67213d9 on 8 cores (`bash .ci/run` on a clean clone in a new virtual
+environment with an empty HOME, 2026-12-22) took 2722 s, 45.4 minutes (the
+test command 2706 s), and ended SIGNOFF OPEN, check-main passed. That is
+over the architecture's 45 minutes, by 22 s, and over its aim of 30. Beside
+it ran the editing of documents and a helper's divider sweeps (scratch
+ngspice runs of zarin_mmd, one to three at a time). Each bench's wall time in it:
+- the loop bench 952, 950 and 1110 s at tt, ss and ff (three corners side
+  by side; budget 20 minutes, met);
+- the osc bench 641-1245 s a corner and temperature at nice 5 (budget 10
+  minutes, missed at every point);
+- the model bench 1439, 1370 and 1451 s (budget 15 minutes, missed),
+  starting once the first osc runs ended;
+- the six planted faults 21 s.
+
+Every `name = number` figure of its command.logs is the same as in the run
+of 0a109e7 before it (the figures above), times aside. That run took 2492 s
+and ended SIGNOFF FAIL only on the two pending rows that had become met. The
+ring now has 131 MOSFETs against 82 (the steered band legs), and every deck
+with the ring costs more by about that much. The runs on the first cut's
+ring took 2094 s (db9c862) and 1367 s (688fcbb), this machine's speed
+varying 1.5 times between them. The miss stands in signoff/pending
+(budget_bench_time).
 
 ## Tools
 
