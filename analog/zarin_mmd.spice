@@ -3,7 +3,8 @@
 * .include it after the leaf.
 *
 * Ports: vdd vss fin p0 p1 p2 p3 rst fo
-*   fin  rail-to-rail clock from the D2S (first cell, up to 1.5 GHz at tt)
+*   fin  rail-to-rail clock from the D2S (first cell: 1.1 x band 31 at Vctr = VDD,
+*        2.2 GHz at ff in bench/div.sp)
 *   p0   weight 1, on the first (fastest) cell; p1 weight 2; p2 weight 4; p3 weight 8
 *   rst  1.8 V high holds every cell (a = 0, e = 0); the chain restarts after it falls
 *   fo   feedback clock to the PFD: the last cell's modout (its e flip-flop output

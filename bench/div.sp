@@ -1,25 +1,38 @@
-ZARIN div bench: zarin_mmd at 775 MHz and 1.5 GHz, N = 31 and 16; restart; power
-* Four dividers in one transient, each from its own rail-to-rail fin (50 ps edges):
+ZARIN div bench: zarin_mmd at 775 MHz, 1.5 and 2.2 GHz, N = 31 and 16; restart; power
+* Six dividers in one transient, each from its own rail-to-rail fin (50 ps edges):
 *   xa 775 MHz N = 31 (own supply ammeter: power_mw)   xb 775 MHz N = 16
 *   xc 1.5 GHz N = 31                                   xd 1.5 GHz N = 16
-* 1.5 GHz stands for 1.1 x band 31 at Vctr = VDD (the architecture, section Blocks).
+*   xe 2.2 GHz N = 31 (own supply ammeter)              xf 2.2 GHz N = 16
+* 1.5 GHz stood for 1.1 x band 31 at Vctr = VDD at tt in the first band plan;
+* 2.2 GHz stands for it at the fastest corner (the architecture, section Blocks):
+* band 31 at Vctr = VDD at ff may reach about 1.7-2.0 GHz in the band plan being
+* redone, and 1.1 x 2.0 GHz = 2.2 GHz. Its figures are judged at ff (both
+* temperature ends); at tt and ss the ring does not reach it (band 31 at Vctr = VDD
+* about 1.3 and 1.0 GHz), and at ss, where N = 31 divides right up to 1.9-2.0 GHz,
+* xe counts 32 (docs/datasheet.md, the divider).
 * Each fo carries 20 fF: the PFD input and its wire (estimate).
 * rst (shared): high until 2 ns (start from reset), low while the dividers run, high
 * again 180..190.3 ns (reset in the middle of a count), then low: the restart test.
+* The 2.2 GHz fin starts 72.7 ps late, so that rst falls half a fin period before a
+* fin rising edge there too (as at 775 MHz and 1.5 GHz, within 0.05 period).
 * Ratios are fo period / fin period over three fo periods (rises 2 to 5), so one
 * miscount anywhere prints a non-integer or wrong ratio. A measurement that fails
 * prints nothing; helper measurements go to /dev/null, only figures are printed.
 * Figures: div_n31_at775_ratio, div_n16_at775_ratio, div_n31_at1500_ratio,
-*   div_n16_at1500_ratio; power_mw (775 MHz, N = 31, two whole fo periods);
-*   fo_rise_ps (10-90 %, 775 MHz, N = 31); fin_cin_ff (one divider's load on fin);
-*   restart_cycles, div_delay_ps (775 MHz) and their _at1500 twins: fin rising
-*   edges from rst falling to the first fo rising edge, that edge included, and the
-*   delay from that fin edge to fo (50 % points); div_n31_at775_restart_ratio and
-*   div_n31_at1500_restart_ratio: the first fo period after the restart.
+*   div_n16_at1500_ratio, div_n31_at2200_ratio, div_n16_at2200_ratio;
+*   power_mw (775 MHz, N = 31, two whole fo periods) and power_at2200_mw (2.2 GHz,
+*   N = 31, the same way); fo_rise_ps (10-90 %, 775 MHz, N = 31); fin_cin_ff (one
+*   divider's load on fin, 775 MHz); restart_cycles, div_delay_ps (775 MHz) and
+*   their _at1500 and _at2200 twins: fin rising edges from rst falling to the first
+*   fo rising edge, that edge included, and the delay from that fin edge to fo (50 %
+*   points); div_n31_at775_restart_ratio, div_n31_at1500_restart_ratio,
+*   div_n31_at2200_restart_ratio and div_n16_at2200_restart_ratio: the first fo
+*   period after the restart.
 .include analog/zarin_mmd.spice
 
 .param t775 = 1.290323n
 .param t1500 = 0.666667n
+.param t2200 = 0.454545n
 
 vdd vdd 0 {vdd}
 vma vdd vdda 0
@@ -27,22 +40,29 @@ xa vdda 0 fina pa pa pa pa rst foa zarin_mmd
 xb vdd  0 fina pb pb pb pb rst fob zarin_mmd
 xc vdd  0 finc pa pa pa pa rst foc zarin_mmd
 xd vdd  0 finc pb pb pb pb rst fod zarin_mmd
+vme vdd vdde 0
+xe vdde 0 fine pa pa pa pa rst foe zarin_mmd
+xf vdd  0 fine pb pb pb pb rst fof zarin_mmd
 cfoa foa 0 20f
 cfob fob 0 20f
 cfoc foc 0 20f
 cfod fod 0 20f
+cfoe foe 0 20f
+cfof fof 0 20f
 
 vpa pa 0 {vdd}
 vpb pb 0 0
 vfa fina 0 pulse(0 {vdd} 0 50p 50p {t775/2-50p} {t775})
 vfc finc 0 pulse(0 {vdd} 0 50p 50p {t1500/2-50p} {t1500})
+vfe fine 0 pulse(0 {vdd} 72.7p 50p 50p {t2200/2-50p} {t2200})
 vrst rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 180n 0 180.05n {vdd} 190.3n {vdd} 190.35n 0)
 
 .options method=trap
 .control
 set num_threads=1
-save v(foa) v(fob) v(foc) v(fod) v(fina) v(finc) v(rst) v(vdd) i(vma) i(vfa)
-* max step 10 ps: 67 points a cycle at 1.5 GHz
+save v(foa) v(fob) v(foc) v(fod) v(foe) v(fof) v(fina) v(finc) v(fine) v(rst) v(vdd) i(vma) i(vme) i(vfa)
+* max step 10 ps: 67 points a cycle at 1.5 GHz, 45 at 2.2 GHz (a scratch sweep at
+* T/60 and T/120 found the same counts and restart figures near the limit at ff)
 tran 10p 250n 0 10p
 let vd = v(vdd)[0]
 let v10 = 0.1*vd
@@ -50,6 +70,7 @@ let v50 = 0.5*vd
 let v90 = 0.9*vd
 let ta = 1.290323e-9
 let tc = 0.666667e-9
+let te = 0.454545e-9
 
 * ---- division ratios, three fo periods after the first ----
 let a2 = -1
@@ -60,6 +81,10 @@ let c2 = -1
 let c5 = -1
 let d2 = -1
 let d5 = -1
+let e2 = -1
+let e5 = -1
+let f2 = -1
+let f5 = -1
 meas tran a2 when v(foa)=$&v50 rise=2 > /dev/null
 meas tran a5 when v(foa)=$&v50 rise=5 > /dev/null
 meas tran b2 when v(fob)=$&v50 rise=2 > /dev/null
@@ -68,6 +93,10 @@ meas tran c2 when v(foc)=$&v50 rise=2 > /dev/null
 meas tran c5 when v(foc)=$&v50 rise=5 > /dev/null
 meas tran d2 when v(fod)=$&v50 rise=2 > /dev/null
 meas tran d5 when v(fod)=$&v50 rise=5 > /dev/null
+meas tran e2 when v(foe)=$&v50 rise=2 > /dev/null
+meas tran e5 when v(foe)=$&v50 rise=5 > /dev/null
+meas tran f2 when v(fof)=$&v50 rise=2 > /dev/null
+meas tran f5 when v(fof)=$&v50 rise=5 > /dev/null
 if a2 > 0 & a5 > a2
   let div_n31_at775_ratio = (a5-a2)/3/ta
   print div_n31_at775_ratio
@@ -84,6 +113,14 @@ if d2 > 0 & d5 > d2
   let div_n16_at1500_ratio = (d5-d2)/3/tc
   print div_n16_at1500_ratio
 end
+if e2 > 0 & e5 > e2
+  let div_n31_at2200_ratio = (e5-e2)/3/te
+  print div_n31_at2200_ratio
+end
+if f2 > 0 & f5 > f2
+  let div_n16_at2200_ratio = (f5-f2)/3/te
+  print div_n16_at2200_ratio
+end
 
 * ---- power at 775 MHz, N = 31, over two whole fo periods ----
 let a4 = -1
@@ -93,6 +130,16 @@ if a2 > 0 & a4 > a2
   meas tran ia avg i(vma) from=$&a2 to=$&a4 > /dev/null
   let power_mw = 1000*vd*ia
   print power_mw
+end
+
+* ---- power at 2.2 GHz, N = 31, over two whole fo periods ----
+let e4 = -1
+let ie = 0
+meas tran e4 when v(foe)=$&v50 rise=4 > /dev/null
+if e2 > 0 & e4 > e2
+  meas tran ie avg i(vme) from=$&e2 to=$&e4 > /dev/null
+  let power_at2200_mw = 1000*vd*ie
+  print power_at2200_mw
 end
 
 * ---- fo rise time (10-90 %) at 775 MHz, N = 31 ----
@@ -118,7 +165,7 @@ if fin_cin_ff > 0
 end
 
 * ---- restart: rst falls at 190.3 ns (50 %: 190.325 ns), about half a fin
-* period before the next fin rising edge at both frequencies ----
+* period before the next fin rising edge at all three frequencies ----
 * restart_cycles: fin rising edges from rst falling to the first fo rising edge,
 * that edge included; div_delay_ps: from that fin edge to the fo edge (50 % points).
 * restart ratios: the first fo period after the restart, in fin periods.
@@ -128,23 +175,43 @@ let fa1 = -1
 let rc1 = -1
 let rc2 = -1
 let fc1 = -1
+let re1 = -1
+let re2 = -1
+let fe1 = -1
+let rf1 = -1
+let rf2 = -1
 meas tran fa1 when v(fina)=$&v50 rise=1 from=190.325n > /dev/null
 meas tran ra1 when v(foa)=$&v50 rise=1 from=190.325n > /dev/null
 meas tran ra2 when v(foa)=$&v50 rise=2 from=190.325n > /dev/null
 meas tran fc1 when v(finc)=$&v50 rise=1 from=190.325n > /dev/null
 meas tran rc1 when v(foc)=$&v50 rise=1 from=190.325n > /dev/null
 meas tran rc2 when v(foc)=$&v50 rise=2 from=190.325n > /dev/null
+meas tran fe1 when v(fine)=$&v50 rise=1 from=190.325n > /dev/null
+meas tran re1 when v(foe)=$&v50 rise=1 from=190.325n > /dev/null
+meas tran re2 when v(foe)=$&v50 rise=2 from=190.325n > /dev/null
+meas tran rf1 when v(fof)=$&v50 rise=1 from=190.325n > /dev/null
+meas tran rf2 when v(fof)=$&v50 rise=2 from=190.325n > /dev/null
 if fa1 > 0 & ra1 > fa1
   let restart_cycles = floor((ra1-fa1)/ta) + 1
   let div_delay_ps = (ra1 - fa1 - (restart_cycles-1)*ta)*1e12
   print restart_cycles
   print div_delay_ps
 end
-if fc1 > 0 & rc1 > fc1
-  let restart_cycles_at1500 = floor((rc1-fc1)/tc) + 1
+* At 1.5 and 2.2 GHz the divider's delay may exceed a fin period (about 630 ps at
+* ss against 667 and 455 ps), so the edge count there is taken against the 775 MHz
+* delay (the same chain, well inside its 1290 ps period): the count is the one that
+* leaves a delay nearest it.
+if fc1 > 0 & rc1 > fc1 & fa1 > 0 & ra1 > fa1
+  let restart_cycles_at1500 = floor((rc1 - fc1 - div_delay_ps*1e-12)/tc + 0.5) + 1
   let div_delay_at1500_ps = (rc1 - fc1 - (restart_cycles_at1500-1)*tc)*1e12
   print restart_cycles_at1500
   print div_delay_at1500_ps
+end
+if fe1 > 0 & re1 > fe1 & fa1 > 0 & ra1 > fa1
+  let restart_cycles_at2200 = floor((re1 - fe1 - div_delay_ps*1e-12)/te + 0.5) + 1
+  let div_delay_at2200_ps = (re1 - fe1 - (restart_cycles_at2200-1)*te)*1e12
+  print restart_cycles_at2200
+  print div_delay_at2200_ps
 end
 if ra1 > 0 & ra2 > ra1
   let div_n31_at775_restart_ratio = (ra2-ra1)/ta
@@ -153,6 +220,14 @@ end
 if rc1 > 0 & rc2 > rc1
   let div_n31_at1500_restart_ratio = (rc2-rc1)/tc
   print div_n31_at1500_restart_ratio
+end
+if re1 > 0 & re2 > re1
+  let div_n31_at2200_restart_ratio = (re2-re1)/te
+  print div_n31_at2200_restart_ratio
+end
+if rf1 > 0 & rf2 > rf1
+  let div_n16_at2200_restart_ratio = (rf2-rf1)/te
+  print div_n16_at2200_restart_ratio
 end
 .endc
 .end

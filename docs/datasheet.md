@@ -346,11 +346,113 @@ decks of bench/blocks.py and bench/osc.py) unless a design run is named.
 | zarin_d2s | duty | 47.5–50 % at tt, ss, ff | | | 45–55 % | `sim d2s` at each corner |
 
 The osc bench's figures at both temperature ends are in the rows' table
-above. The divider (zarin_div23) and the output buffer were not re-run at the
-corners in this issue: their first-cut figures at tt stand (divide ratio 31
-and 16 at 775 and 1500 MHz; buffer edges 91 and 73 ps into 100 fF), and the
-divider's budget at ff, 1.1 × band 31 at Vctr = VDD (about 1.86 GHz with the
-widened band plan), is not checked yet (signoff/pending, budget_div_ff).
+above. The output buffer was not re-run at the corners in this issue: its
+first-cut figures at tt stand (edges 91 and 73 ps into 100 fF). The divider
+has its own section below.
+
+## The divider (zarin_div23, zarin_mmd)
+
+Budget (architecture): the first cell divides right at 1.1 × band 31 at
+Vctr = VDD at that corner. With this issue's ring (steered band legs,
+section The band legs of review M1), band 31 at Vctr = VDD at ff reaches
+1696, 1705 and 1655 MHz at -40, 27 and 85 °C (scratch VCO deck, final
+leaves), so 1.1 × is 1.88 GHz at most. `bench/div.sp` now checks 2.2 GHz
+(1.1 × 2.0 GHz) beside 775 MHz and 1.5 GHz, N = 31 and 16 each, with the
+restart. The cell is unchanged: it passes at 2.2 GHz at ff at both
+temperature ends, and its N = 31 limit there is 3.1-3.2 GHz.
+
+**Bench div** (`signoff sim signoff/zarin.toml div --corner tt,ss,ff` and
+`... div --corner ff --at temp=85`, design runs of 2026-12-21 and
+2026-12-22 on the netlists of 45a52aa; 3.5 minutes a corner before the
+change, 7 after). The figures the bench had before are beside, from the same
+commands on the four-divider bench; they move by the shared time steps only
+(at most 0.4 ps, 0.03 fF and 0.0001 mW):
+
+| figure | tt 27 °C | ss 85 °C | ff -40 °C | ff 85 °C |
+|---|---|---|---|---|
+| div_n31 / div_n16 ratio at 775 MHz, 1.5 GHz | 31 / 16, 31 / 16 | 31 / 16, 31 / 16 | 31 / 16, 31 / 16 | 31 / 16, 31 / 16 |
+| **div_n31_at2200_ratio / div_n16_at2200_ratio** | 31 / 16 | 32 / 16 (the ring does not reach it at ss) | **31 / 16** | **31 / 16** |
+| power_mw (775 MHz, N = 31), before → after | 0.15071 → 0.15069 | 0.13977 → 0.13976 | 0.15973 → 0.15982 | 0.17738 → 0.17736 |
+| **power_at2200_mw** (N = 31) | 0.4226 | 0.3839 | **0.4503** | **0.4957** |
+| fo_rise_ps, before → after | 94.48 → 94.31 | 115.87 → 115.60 | 77.95 → 77.60 | 84.47 → 84.44 |
+| fin_cin_ff, before → after | 12.813 → 12.787 | 12.632 → 12.613 | 12.971 → 12.945 | 13.469 → 13.445 |
+| restart_cycles; div_delay_ps (775 MHz), before → after | 1; 495.4 → 495.5 | 1; 629.4 → 629.5 | 1; 403.5 → 403.9 | 1; 417.0 → 417.2 |
+| restart_cycles_at1500; div_delay_at1500_ps, before → after | 1; 495.3 → 495.2 | 1; 629.1 → 629.1 | 1; 403.5 → 403.5 | 1; 417.1 → 417.1 |
+| **restart_cycles_at2200; div_delay_at2200_ps** | 1; 494.8 | 1; 635.8 | **1; 403.6** | **1; 416.9** |
+| div_n31_at775_restart_ratio, _at1500_ (unchanged) | 30.998, 30.997 | 30.997, 30.996 | 30.999, 30.997 | 30.998, 30.995 |
+| **div_n31_at2200_restart_ratio, div_n16_at2200_restart_ratio** | 30.997, 15.996 | 31.979, 15.980 | **30.996, 15.997** | **30.994, 15.995** |
+
+At 1.5 and 2.2 GHz the restart's edge count is now taken against the
+775 MHz delay (the count that leaves a delay nearest it), since the delay
+(about 630 ps at ss) can exceed a fin period; the 1.5 GHz figures are the
+same as before. Bold: the figures that stand for the budget at ff.
+
+**Highest input frequency** (a scratch sweep in `build/`, not committed,
+design runs of 2026-12-21 and 2026-12-22): each deck the header of
+`signoff sim signoff/zarin.toml div --corner C`'s run.sp with `.temp` set,
+two zarin_mmd (N = 31 and 16, 20 fF on fo, own supply ammeters) on one
+rail-to-rail fin with 50 ps edges as bench div drives it, one ngspice run a
+frequency, time step T/60 (T/120 at 3.1 and 3.2 GHz, ff, -40 °C gave the same
+counts). rst falls at 2 ns, then the chain is reset in mid-count three times
+for 10.3 ns and released 0.5, 0.25 and 0.75 fin periods before a fin rising
+edge. A frequency passes when, after the start and each release, every fo
+period but the first is exactly N fin periods, the second fo edge falls on
+fin edge k + N with k = 1 or 2 (the restart takes the first or second fin
+edge after the release, fin edges counted against the steady delay at
+1 GHz) and no fo edge comes in reset. N = 31 was run at every 100 MHz from
+1.5 GHz to 100 MHz above its limit (and at 1.0 GHz); N = 16 at the same
+points and at 3.0-5.0 GHz where N = 31 fails. Power: the divider's supply
+over two fo periods at that frequency (the fin source's charging of the first
+cell's clock gates is the D2S's: about 13 fF × VDD² × f, 0.10 mW at 2.2 GHz
+and 1.89 V, estimate). Every run had signoff's ngspice start-up settings
+(HSPICE-compatible parsing, no model check; bench/deck.py writes the same
+.spiceinit): a first pass without them gave the same figures to 0.1 ps away
+from the limits but moved two limits by 100 MHz (ff, 27 °C: 3.1 GHz; ss,
+85 °C: 2.1 GHz), so all 164 runs were made again with them.
+
+| corner | temp (°C) | N = 31: highest passing (first failing), GHz; power there | N = 16: highest passing (first failing), GHz; power there | band 31 at Vctr = VDD (MHz); 1.1 × it | N = 31 limit over 1.1 × band 31 |
+|---|---|---|---|---|---|
+| tt | -40 | 2.5 (2.6); 0.460 mW | ≥ 5.0 (the sweep's top); 0.882 mW | 1263.6; 1390 | 1.80 × |
+| tt | 27 | 2.6 (2.7); 0.498 mW | ≥ 5.0; 0.912 mW | 1302.3; 1433 | 1.81 × |
+| tt | 85 | 2.6 (2.7); 0.516 mW | ≥ 5.0; 0.942 mW | 1315.9; 1447 | 1.80 × |
+| ss | -40 | 1.9 (2.0); 0.314 mW | 4.7 (4.8); 0.689 mW | 946.6; 1041 | 1.82 × |
+| ss | 27 | 2.0 (2.1); 0.343 mW | ≥ 5.0; 0.721 mW | 1020.9; 1123 | 1.78 × |
+| ss | 85 | 2.0 (2.1); 0.355 mW | 4.9 (5.0); 0.740 mW | 1054.2; 1160 | 1.72 × |
+| ff | -40 | **3.1 (3.2)**; 0.631 mW | ≥ 5.0; 1.027 mW | 1695.7; 1865 | 1.66 × |
+| ff | 27 | **3.2 (3.3)**; 0.683 mW | ≥ 5.0; 1.073 mW | 1710.4; 1881 | 1.70 × |
+| ff | 85 | **3.2 (3.3)**; 0.716 mW | ≥ 5.0; 1.120 mW | 1663.2; 1830 | 1.75 × |
+
+At ff the N = 31 limit is 0.9-1.0 GHz (41-45 %) above the bench's 2.2 GHz
+and 1.66-1.75 × today's 1.1 × band 31 at Vctr = VDD; a redone plan that
+keeps band 31 at VDD at ff under about 2.8 GHz (3.1 GHz / 1.1) keeps the
+budget, and the bench's frequency stands for it up to 2.0 GHz. The limit is
+N = 31's: past it the first cell divides by 3 twice a period (the count is
+N + 1; seen on the first cell's output at 3.2 GHz at ff, -40 °C, 2.7 GHz at
+tt, 27 °C and 2.2 GHz at ss, 85 °C), the modulus loop through cell 1's
+modout that the cell names its critical path; at N = 16 (every p low) no
+cell swallows a cycle, and it divides right far above it. Band 31 at Vctr = VDD comes from a scratch
+oscillator deck of the VCO (V-to-I, ring, D2S, fed by zarin_bias as
+bench/tuning.sp feeds it; band 31, 10 periods after 6 ns from `.ic`; design
+runs of 2026-12-22 on the same netlists): the same deck at VH reads 0.5-0.9 %
+below the osc bench's f_31(VH) in CI, so it is good to about 1 %. That
+column is the first cut's ring (the divider's runs were made on the
+netlists of 45a52aa); with the steered band legs band 31 at Vctr = VDD at ff
+reads 1696, 1705 and 1655 MHz (above), within 1 % of it, and the budget
+holds the same way.
+
+**Restart**: at every passing point the restart took fin edge 1 or 2 after
+the release. A release inside the first cell's setup window (about 0.15 ns
+before a fin rising edge, where the outcome turns from edge 1 to edge 2)
+makes the first fo edge late with the count right: up to 0.43 ns at tt,
+-40 °C (1.7 GHz, release 0.147 ns before the edge), 0.11 ns at ff and
+0.15 ns at ss among the passing points run
+(docs/failures/div23-restart-first-edge-late.md). The loop releases mmd_rst
+on a REF edge with the ring not yet locked to it, so
+some closings land in that window; the late edge is a start phase error of
+under half a nanosecond against the 1.5-3 ns lock window (zarin_pfd above).
+
+Not run: the D2S's own output as fin (the bench's ideal 50 ps edges stand in),
+N other than 16 and 31, and the divider's layout (not drawn).
 
 ## Known misses and open points
 

@@ -168,7 +168,7 @@ passes 75 to 100 MHz (the arithmetic below), an oscillator of 1.2 to 1.6 GHz
 at N = 16. The fastest FB the search or a no-band case can make: band 31 at
 Vctr = VDD at ff,
 -40 °C, 1.86 GHz taken with the divider budget's 10 % over it (datasheet,
-budget_div_ff), doubled in the model bench's no-band case, divided by 16:
+the divider), doubled in the model bench's no-band case, divided by 16:
 2 × 1.86 GHz / 16 = 233 MHz, 9.3 FB edges a REF period. FB sees each move of
 the code on one of its edges, so at most 10 FB periods (11 if a synchroniser
 sample resolves late) pass between two seen moves; LIMIT = 16 trips with REF
