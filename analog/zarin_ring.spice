@@ -35,9 +35,9 @@
 * Band plan (review L6): the band current follows VDD/R and the ring is faster hot and
 * at ff, so band 0 binds at ff, 85 C (f_0(VL) <= 365 MHz) and band 31 at ss, -40 C
 * (f_31(VH) >= 850 MHz); between them the frequency at one setting moves about 1.75x.
-* The floor (23 fingers) and the LSB (9 fingers) hold both ends with 5-6 % of margin
-* (tuning bench: f_0(VL) 342 MHz at ff, 85 C; f_31(VH) 894 MHz at ss, -40 C); the band
-* step is then about 16-27 % of f at band 0 (a binary iDAC steps linearly in current,
+* The floor (23 fingers) and the LSB (9 fingers) hold both ends with 5-8 % of margin
+* (tuning bench with the final V-to-I: f_0(VL) 336 MHz at ff, 85 C; f_31(VH) 896 MHz at
+* ss, -40 C); the band step is then about 16-28 % of f at band 0 (a binary iDAC steps linearly in current,
 * see docs/failures/ring-band-step.md). The switch width (0.75 of the mirror) is the
 * best ratio of the two ends found: narrower switches need more headroom at ss, -40 C
 * (band 31 slower), wider ones load the tail (band 0 slower, but band 31 too).
