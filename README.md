@@ -93,28 +93,30 @@ printed, and `make check-main`, the main command's own check, beside them):
 
 CI (`.ci/run`) installs what every target it runs imports (matplotlib
 included, for check-main's plot) and calls `make test`. The whole run of
-commit 67213d9 on 8 cores (`bash .ci/run` on a clean clone in a new virtual
-environment with an empty HOME, 2026-12-22) took 2722 s, 45.4 minutes (the
-test command 2706 s), and ended SIGNOFF OPEN, check-main passed. That is
-over the architecture's 45 minutes, by 22 s, and over its aim of 30. Beside
-it ran the editing of documents and a helper's divider sweeps (scratch
-ngspice runs of zarin_mmd, one to three at a time). Each bench's wall time in it:
-- the loop bench 952, 950 and 1110 s at tt, ss and ff (three corners side
+commit ae890c7 on 8 cores (`bash .ci/run` on a clean clone in a new virtual
+environment with an empty HOME, 2026-12-22, with nothing beside it but the
+editing of this note) took 1795 s, 29.9 minutes (the test command 1779 s),
+within the architecture's 45 minutes and its aim of 30. It ended SIGNOFF
+OPEN, check-main passed. Each bench's wall time in it:
+- the loop bench 602, 617 and 805 s at tt, ss and ff (three corners side
   by side; budget 20 minutes, met);
-- the osc bench 641-1245 s a corner and temperature at nice 5 (budget 10
-  minutes, missed at every point);
-- the model bench 1439, 1370 and 1451 s (budget 15 minutes, missed),
-  starting once the first osc runs ended;
-- the six planted faults 21 s.
+- the osc bench 424-675 s a corner and temperature at nice 5 (budget 10
+  minutes, missed at the six points of tt and ss, 650-675 s);
+- the model bench 1049, 981 and 1085 s at tt, ss, ff (budget 15 minutes,
+  missed), starting once the first osc runs ended;
+- the six planted faults 16 s.
 
-Every `name = number` figure of its command.logs is the same as in the run
-of 0a109e7 before it (the figures above), times aside. That run took 2492 s
-and ended SIGNOFF FAIL only on the two pending rows that had become met. The
-ring now has 131 MOSFETs against 82 (the steered band legs), and every deck
-with the ring costs more by about that much. The runs on the first cut's
-ring took 2094 s (db9c862) and 1367 s (688fcbb), this machine's speed
-varying 1.5 times between them. The miss stands in signoff/pending
-(budget_bench_time).
+Every `name = number` figure of its command.logs is the same as in the runs
+of 0a109e7 and 67213d9 before it (the figures above), times aside. Those
+runs took 2492 s and 2722 s, the second with a helper's scratch divider
+sweeps beside it. 0a109e7's ended SIGNOFF FAIL only on the two pending rows
+that had become met; 67213d9 removed them and ended SIGNOFF OPEN. Between
+them and ae890c7 only documents, comments and the design bench div.sp
+changed. The ring now has 131 MOSFETs against 82 (the steered band legs),
+and every deck with the ring costs more by about that much. The runs on the
+first cut's ring took 2094 s (db9c862) and 1367 s (688fcbb), this machine's
+speed varying 1.5 times between them. What misses its budget stands in
+signoff/pending (budget_bench_time).
 
 ## Tools
 

@@ -28,7 +28,8 @@ ended SIGNOFF FAIL only because the pending rows jitter and
 static_phase_error had nothing left failing under them (both rows met); the
 run of 67213d9, which removes them, gave every figure the same (every
 `name = number` line of its command.logs, times aside) in 2722 s and ended
-SIGNOFF OPEN (README.md). 0a109e7 holds this
+SIGNOFF OPEN; the run of ae890c7 (documents, comments and the design bench
+div.sp since) gave them again in 1795 s, SIGNOFF OPEN (README.md). 0a109e7 holds this
 issue's ring (band legs steered by cascode switches, review M1), bias and
 V-to-I (review M3). `sim B --corner C` is a design run `signoff sim
 signoff/zarin.toml B --corner C` on the same netlists.
@@ -461,14 +462,14 @@ Each stands in `signoff/pending` with its figure, and has its note in
 judge is met (section Every row); these are the architecture's block budgets
 and the benches' time.
 
-- **The benches' time** (project row budget_bench_time): the CI run of
-  0a109e7 took 2492 s, and the run of 67213d9 (the same figures) 2722 s,
-  22 s over the architecture's 45 minutes, with scratch divider sweeps
-  beside it; the aim is 30. The loop bench met its 20 minutes a corner
-  (889-1110 s). The osc bench took 641-1245 s a corner and temperature
-  against 10 minutes, and the model bench 1256-1451 s against 15. The ring
-  has 131 MOSFETs against 82, and every deck with the ring costs more by
-  about that much.
+- **The benches' time** (project row budget_bench_time): three CI runs of the
+  same figures took 1795 s (ae890c7, nothing beside it), 2492 s (0a109e7)
+  and 2722 s (67213d9, scratch divider sweeps beside it), against the
+  architecture's 45 minutes and aim of 30. The loop bench met its 20 minutes
+  a corner in all three (602-1110 s). The osc bench took 424-675 s a corner
+  and temperature in the fastest run, over 10 minutes at tt and ss; the
+  model bench 981-1085 s, over 15. The ring has 131 MOSFETs against 82, and
+  every deck with the ring costs more by about that much.
 - **V-to-I, bias and iDAC line together at ss** (budget_v2i_noise): 6.46 ps
   against 4 (CI, model at ss). The V-to-I's own share is 2.91 ps (14.59 with
   the first cut). The iDAC line gives 5.52 ps, most of it from the filter
