@@ -101,7 +101,7 @@ OPEN, check-main passed. Each bench's wall time in it:
 - the loop bench 602, 617 and 805 s at tt, ss and ff (three corners side
   by side; budget 20 minutes, met);
 - the osc bench 424-675 s a corner and temperature at nice 5 (budget 10
-  minutes, missed at the six points of tt and ss, 650-675 s);
+  minutes, missed at five points: tt at all three temperatures and ss at -40 and 27 °C, 650-675 s);
 - the model bench 1049, 981 and 1085 s at tt, ss, ff (budget 15 minutes,
   missed), starting once the first osc runs ended;
 - the six planted faults 16 s.

@@ -467,7 +467,8 @@ and the benches' time.
   and 2722 s (67213d9, scratch divider sweeps beside it), against the
   architecture's 45 minutes and aim of 30. The loop bench met its 20 minutes
   a corner in all three (602-1110 s). The osc bench took 424-675 s a corner
-  and temperature in the fastest run, over 10 minutes at tt and ss; the
+  and temperature in the fastest run, over 10 minutes at five points (tt at
+  every temperature, ss at -40 and 27 °C); the
   model bench 981-1085 s, over 15. The ring has 131 MOSFETs against 82, and
   every deck with the ring costs more by about that much.
 - **V-to-I, bias and iDAC line together at ss** (budget_v2i_noise): 6.46 ps
