@@ -24,10 +24,11 @@
 * vcas: the cascodes' bias, made here from idac: XCM copies 20 uA (5 mirror fingers),
 * XCN1/XCN2 turn it round, XCB (a PMOS diode at 4 uA a 4 um finger of L = 1) sets vcas
 * = vdd - Vsg(XCB), which leaves the mirrors about 0.1-0.25 V of Vsd. The iDAC
-* reference diode in zarin_bias sits behind the same cascode at the same vcas (its own
-* XCB copy), so the legs copy it whatever their Vsd. XCC (about 8 pF to vdd) and the
-* 20 uA hold vcas when a hop swaps gates between vcas and vdd: a hop 15 -> 16 at tt
-* left 35 uV on idac 1.2 us later (0.03 % of f) and vcas back within 10 uV.
+* reference diode in zarin_bias sits behind the same cascode on its own copy of
+* vcas (XCMB, the same diode at the same density), so the legs copy it whatever their
+* Vsd. XCC (about 8 pF to vdd) and the 20 uA hold vcas when a hop swaps gates between
+* vcas and vdd: hops 15 -> 16 and 0 -> 1 at tt left 24 uV on idac 1.2 us later
+* (0.019 % of f) and vcas back within 40 uV (docs/failures/ring-drift-after-close.md).
 * idac: a VOLTAGE, the low-passed gate line of the band iDAC from zarin_bias (review
 * L7): the iDAC reference diode (20 uA of VDD/R current, 5 fingers of 2 um at L = 0.3
 * behind its cascode) sits in zarin_bias, whose RC (pole about 10 kHz, capacitor to vdd)

@@ -49,9 +49,9 @@
 * ib_v2i: 20 uA sunk by zarin_bias from the diode XPB; 0.42/16 of it is Ib (0.5 uA
 * drawn, about 1 uA as the narrow XPI runs), 1/16 of it biases vcs (1.25 uA), which
 * sets XSK, the follower's sink (5 x 2/0.5, about 20 uA at tt).
-* en high = on. en low: XR's foot opens, e and vbp_vi are pulled to vdd, Iout = 0.
+* en high = on. en low: XRb's foot opens, e and vbp_vi are pulled to vdd, Iout = 0.
 * Resistors in units: XRP2 one unit (2.5 kohm), XRP3 three in parallel, XRN1/XRN2 three
-* 7.5 kohm units each, XR two 8 kohm units in series, so every ratio is one of units.
+* 7.5 kohm units each, XRa and XRb two 7.8 kohm units in series, so every ratio is one of units.
 * Geometry rule: see zarin_ring (0.29 um strips).
 .subckt zarin_v2i vdd vss en vctr ib_v2i vbp_vi
 XPB ib_v2i ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9  $ bias diode, 20 uA
