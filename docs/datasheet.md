@@ -486,6 +486,10 @@ and the benches' time.
 - **Pump charge at lock at ff** (budget_pump_charge): -3.10 fC a cycle at
   N = 31, 27.5 ps of static phase error against the 20 ps share (CI, model at
   ff); the loop's static phase error at ff is 32.95 ps of 150.
+- **Kvco outside the loop plan's 80-250 MHz/V** (kvco_plan): 68.13 MHz/V at
+  band 31, ss, -40 °C, where the tail runs out of headroom at the top of the
+  window, and 252.70 MHz/V at ff, -40 °C (CI, osc). The loop's rows that Kvco
+  feeds are met at every corner (section Every row).
 - **The pump's current lags Vctr** (pump_current_lag): after a Vctr step the
   down current dips by 11 % and recovers in about 1 µs
   (docs/failures/blocks-cp-ramp-lag.md); the model takes DC currents.
