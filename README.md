@@ -106,7 +106,11 @@ OPEN, check-main passed. Each bench's wall time in it:
   missed), starting once the first osc runs ended;
 - the six planted faults 16 s.
 
-Every `name = number` figure of its command.logs is the same as in the runs
+The run of 8ce9e20 after it (comments only since; 2026-12-22, the same way,
+nothing beside it) took 1745 s (the test command 1730 s), SIGNOFF OPEN,
+check-main passed, the loop bench 575, 588 and 769 s at tt, ss and ff, with
+every figure the same again; after it only pending text and documents
+changed. Every `name = number` figure of its command.logs is the same as in the runs
 of 0a109e7 and 67213d9 before it (the figures above), times aside. Those
 runs took 2492 s and 2722 s, the second with a helper's scratch divider
 sweeps beside it. 0a109e7's ended SIGNOFF FAIL only on the two pending rows
