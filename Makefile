@@ -1,6 +1,8 @@
 # ZARIN: the main job, the tests and the design runs.
 #
 #   make setup        Python packages that the benches and plots import
+#   make layout       the ring core's GDS (layout/zarin_ring.py, klayout.db), Magic's
+#                     extraction of it and the folded netlist that the benches simulate
 #   make loop         the main job: the loop bench at the typical corner (the
 #                     specification's runs), and the lock-transient plot
 #   make lock-deck    the whole transistor lock deck with the logic, a design
@@ -22,13 +24,32 @@ BENCHES  := tuning d2s pfd cp div obuf bias park cmp
 SHELL    := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: setup loop lock-deck check-main test tuning benches behavioural tools
+.PHONY: setup layout loop lock-deck check-main test tuning benches behavioural tools
+
+# The Python that has the klayout module (the machine's $PYTHON_EXE).
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 tools:
-	@for tool in ngspice iverilog vvp verilator yosys signoff $(PYTHON); do \
+	@for tool in ngspice iverilog vvp verilator yosys signoff magic netgen $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "zarin: the tool $$tool is not on PATH; it is needed (see README.md, Tools)"; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/sky130A" || { echo "zarin: PDK_ROOT ($$PDK_ROOT) does not hold sky130A"; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "zarin: $(PYTHON_EXE) has no klayout module (set PYTHON_EXE to a Python that has it)"; exit 1; }
+
+# The ring core's layout: the script writes the GDS; signoff extract runs Magic on it
+# (with the folded netlist's key emptied, since it is what this makes); layout/fold.py
+# folds Magic's fingers into m and names each instance after its schematic device.
+# Every bench of signoff/zarin.toml simulates RING_EXT (review L8).
+RING_GDS := build/layout/zarin_ring.gds
+RING_EXT := build/layout/zarin_ring_extracted.spice
+$(RING_GDS): layout/zarin_ring.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/zarin_ring.py $@
+$(RING_EXT): $(RING_GDS) layout/fold.py analog/zarin_ring.spice signoff/zarin_ring.toml
+	rm -f build/extracted/zarin_ring.spice
+	signoff extract signoff/zarin_ring.toml zarin_ring -D extracted=
+	$(PYTHON) layout/fold.py build/extracted/zarin_ring.spice analog/zarin_ring.spice $@
+layout: tools $(RING_EXT)
 
 setup: tools
 	$(PYTHON) -m pip install --quiet numpy scipy numba "cocotb>=2.1,<2.2" matplotlib
@@ -39,7 +60,7 @@ setup: tools
 LOOP_RUN  = $(SIM).loop/spec/loop/tt
 LOOP_TXT  = build/$(notdir $(SIM)).loop_tt.txt
 LOCK_PNG ?= docs/plots/lock_tt.png
-loop: tools
+loop: tools layout
 	mkdir -p build
 	rm -f $(LOOP_RUN)/lock.csv $(LOOP_RUN)/tran.csv
 	signoff sim $(CONFIG) loop --corner tt | tee $(LOOP_TXT) || true
@@ -53,7 +74,7 @@ loop: tools
 # with the logic, from park to LOCK and 2 us judged; about an hour a corner, so
 # never a CI row. Its figures are recorded in the datasheet.
 CORNER ?= ss
-lock-deck: tools
+lock-deck: tools layout
 	mkdir -p build
 	signoff sim $(CONFIG) lockdeck --corner $(CORNER) --out build/signoff/lockdeck_$(CORNER) \
 	  | tee build/lockdeck_$(CORNER).txt
@@ -61,7 +82,7 @@ lock-deck: tools
 # The check of the main command (review L12), on short design runs of the
 # real loop bench with the behavioural stand-ins: `make loop` exits 0 with
 # rows unmet, and non-zero when the bench's simulation fails.
-check-main: tools
+check-main: tools layout
 	$(MAKE) --no-print-directory loop CONFIG=tests/main/zarin_main.toml SIM=build/signoff/zarin_main.sim \
 	  LOCK_PNG=build/main_check/lock.png
 	@if $(MAKE) --no-print-directory loop CONFIG=tests/main/zarin_main_broken.toml \
@@ -70,23 +91,24 @@ check-main: tools
 	@echo "zarin: check-main passed: make loop exits 0 with rows unmet and non-zero when the simulation fails"
 
 # The tests: the check of the main command beside signoff over every row.
-test: tools
+test: tools layout
 	@mkdir -p build; rm -f build/check_main.status; \
+	status=0; signoff run signoff/zarin_ring.toml || status=$$?; \
 	( code=0; $(MAKE) --no-print-directory check-main > build/check_main.log 2>&1 || code=$$?; echo $$code > build/check_main.status ) & \
-	status=0; signoff run $(CONFIG) || status=$$?; wait; \
+	signoff run $(CONFIG) || status=$$?; wait; \
 	echo "---- signoff/pending: what is not met or not built yet"; cat signoff/pending; \
 	echo "---- check of the main command (make check-main, review L12)"; cat build/check_main.log; \
 	main=$$(cat build/check_main.status 2>/dev/null || echo "no status written"); \
 	[ "$$main" = 0 ] || { echo "zarin: check-main failed ($$main)"; status=1; }; exit $$status
 
-tuning: tools
+tuning: tools layout
 	mkdir -p build
 	signoff sim $(CONFIG) tuning --corner tt | tee build/tuning_tt.txt
 	$(PYTHON) docs/plots/plot_tuning.py $(SIM).tuning/spec/tuning/tt/run.log docs/plots/tuning_tt.png
 
-benches: tools
+benches: tools layout
 	mkdir -p build
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done | tee build/benches_tt.txt
 
-behavioural: tools
+behavioural: tools layout
 	$(PYTHON) bench/zarin_bench.py loop --standalone --behavioural bias,pfd,cp,lpf,vco,obuf,ladder,cmp_lo,cmp_hi --band 22 --model plan --out build/behavioural

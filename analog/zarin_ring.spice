@@ -2,9 +2,13 @@
 * Cell: PMOS input pair (bulk on its own tail well), NMOS diode loads, cross-coupled
 * NMOS latch (0.6 of the diode: more gain and a swing of about 0..0.85 V, not bistable;
 * f is close to linear in tail current). Tail of each cell = mirror of vbp_vi (V2I part,
-* the size of the V2I's output diode XPD) + floor (23 fingers, always on, keeps band 0
-* running at Vctr = 0, review R9) + band legs b0..b4 (2^k LSB each; 1 LSB = 9 fingers of
-* 2 um a cell, 36 uA nominal), all mirrored from the gate line idac.
+* the size of the V2I's output diode XPD) + floor (28 fingers, always on, keeps band 0
+* running at Vctr = 0, review R9) + band legs b0..b4 (2^k LSB each; 1 LSB = 10 fingers of
+* 2 um a cell, 40 uA nominal), all mirrored from the gate line idac.
+* Drawn by layout/zarin_ring.py; every bench simulates its extraction (Magic's, folded by
+* layout/fold.py), so this schematic carries no wire loads (the 15 fF estimates of the
+* planned core are gone): the drawn ring puts 18-21 fF of wiring on each ring node and
+* about 120 fF on each tail (run of signoff/zarin_ring.toml, pex).
 * Band legs (review M1): each leg is its mirror (source on vdd, gate on idac, L = 0.3)
 * and two cascode switches on the mirror's drain that steer its current either into
 * the tail (XTsSk, gate gtk) or into vss (XTsDk, gate gdk). The on switch's gate sits
@@ -20,7 +24,7 @@
 *    first cut, gate at 0 V) put switch and mirror diffusion on the tail and ran 18 %
 *    slower (docs/failures/ring-drift-after-close.md).
 *  The cost is power: the legs that are off still draw their current (31 LSB a cell
-*  at every band), about 4.6 mW at tt at the band nearest 775 MHz.
+*  at every band).
 * vcas: the cascodes' bias, made here from idac: XCM copies 20 uA (5 mirror fingers),
 * XCN1/XCN2 turn it round, XCB (a PMOS diode at 4 uA a 4 um finger of L = 1) sets vcas
 * = vdd - Vsg(XCB), which leaves the mirrors about 0.1-0.25 V of Vsd. The iDAC
@@ -36,10 +40,13 @@
 * Band plan (review L6): the band current follows VDD/R and the ring is faster hot and
 * at ff, so band 0 binds at ff, 85 C (f_0(VL) <= 365 MHz) and band 31 at ss, -40 C
 * (f_31(VH) >= 850 MHz); between them the frequency at one setting moves about 1.75x.
-* The floor (23 fingers) and the LSB (9 fingers) hold both ends with 5-8 % of margin
-* (tuning bench with the final V-to-I: f_0(VL) 336 MHz at ff, 85 C; f_31(VH) 896 MHz at
-* ss, -40 C); the band step is then about 16-28 % of f at band 0 (a binary iDAC steps linearly in current,
-* see docs/failures/ring-band-step.md). The switch width (0.75 of the mirror) is the
+* On the schematic with 15 fF wire loads a floor of 23 fingers and an LSB of 9 held both
+* ends with 5-8 % of margin (f_31(VH) 896 MHz at ss, -40 C); the extracted ring ran 9 %
+* slower there (816 MHz, under 850; the band bottom 24 % slower), so the LSB went to 10
+* fingers and the floor to 28 (docs/failures/ring-extracted-band-top.md). On the
+* extracted ring (tuning bench): f_31(VH) 865.6 MHz at ss, -40 C (1.8 % over 850);
+* f_0(VL) 302.1 MHz at ff, 85 C (17 % under 365); the band step is about 16-28 % of f at band 0 (a
+* binary iDAC steps linearly in current, see docs/failures/ring-band-step.md). The switch width (0.75 of the mirror) is the
 * best ratio of the two ends found: narrower switches need more headroom at ss, -40 C
 * (band 31 slower), wider ones load the tail (band 0 slower, but band 31 too).
 * b_k high = bit on (1.8 V CMOS). op/on: ring outputs, each swinging about 0..0.85 V.
@@ -99,25 +106,23 @@ XN1B x2 x2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.
 XN1C y2 x2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74  $ latch, 0.6 of the load
 XN1D x2 y2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XT1V t1 vbp_vi vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=12 ad=3.48 as=4.06 pd=3.48 ps=8.06  $ V2I part, the size of the V2I's output diode XPD
-XT1F mf1 idac vdd vdd sky130_fd_pr__pfet_01v8 w=46 l=0.3 nf=23 ad=6.96 as=6.96 pd=8.96 ps=8.96  $ floor mirror, 23 fingers, 92 uA nominal
-XT1FC t1 vcas mf1 vdd sky130_fd_pr__pfet_01v8 w=34.5 l=0.15 nf=23 ad=5.22 as=5.22 pd=8.46 ps=8.46  $ floor cascode (gate vcas): the mirror's drain off the tail
-XT1M0 m1_0 idac vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.3 nf=9 ad=2.9 as=2.9 pd=4.9 ps=4.9  $ bit 0 mirror: 1 LSB
-XT1S0 t1 gt0 m1_0 vdd sky130_fd_pr__pfet_01v8 w=13.5 l=0.15 nf=9 ad=2.175 as=2.175 pd=4.4 ps=4.4  $ bit 0 into the tail (gate gt0)
-XT1D0 vss gd0 m1_0 vdd sky130_fd_pr__pfet_01v8 w=13.5 l=0.15 nf=9 ad=2.175 as=2.175 pd=4.4 ps=4.4  $ bit 0 into vss (gate gd0)
-XT1M1 m1_1 idac vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.3 nf=18 ad=5.22 as=5.8 pd=5.22 ps=9.8  $ bit 1: 2 LSB
-XT1S1 t1 gt1 m1_1 vdd sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=18 ad=3.915 as=4.35 pd=5.22 ps=8.8
-XT1D1 vss gd1 m1_1 vdd sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=18 ad=3.915 as=4.35 pd=5.22 ps=8.8
-XT1M2 m1_2 idac vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.3 nf=36 ad=10.44 as=11.02 pd=10.44 ps=15.02  $ bit 2: 4 LSB
-XT1S2 t1 gt2 m1_2 vdd sky130_fd_pr__pfet_01v8 w=54 l=0.15 nf=36 ad=7.83 as=8.265 pd=10.44 ps=14.02
-XT1D2 vss gd2 m1_2 vdd sky130_fd_pr__pfet_01v8 w=54 l=0.15 nf=36 ad=7.83 as=8.265 pd=10.44 ps=14.02
-XT1M3 m1_3 idac vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=0.3 nf=72 ad=20.88 as=21.46 pd=20.88 ps=25.46  $ bit 3: 8 LSB
-XT1S3 t1 gt3 m1_3 vdd sky130_fd_pr__pfet_01v8 w=108 l=0.15 nf=72 ad=15.66 as=16.09 pd=20.88 ps=24.46
-XT1D3 vss gd3 m1_3 vdd sky130_fd_pr__pfet_01v8 w=108 l=0.15 nf=72 ad=15.66 as=16.09 pd=20.88 ps=24.46
-XT1M4 m1_4 idac vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=0.3 nf=144 ad=41.76 as=42.34 pd=41.76 ps=46.34  $ bit 4: 16 LSB
-XT1S4 t1 gt4 m1_4 vdd sky130_fd_pr__pfet_01v8 w=216 l=0.15 nf=144 ad=31.32 as=31.75 pd=41.76 ps=45.34
-XT1D4 vss gd4 m1_4 vdd sky130_fd_pr__pfet_01v8 w=216 l=0.15 nf=144 ad=31.32 as=31.75 pd=41.76 ps=45.34
-Cw1A x2 vss 15f  $ wire-load estimate of the planned core, removed once drawn
-Cw1B y2 vss 15f  $ wire-load estimate of the planned core, removed once drawn
+XT1F mf1 idac vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.3 nf=28 ad=8.12 as=8.7 pd=8.12 ps=12.7  $ floor mirror, 28 fingers, 112 uA nominal
+XT1FC t1 vcas mf1 vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=28 ad=6.09 as=6.525 pd=8.12 ps=11.7  $ floor cascode (gate vcas): the mirror's drain off the tail
+XT1M0 m1_0 idac vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=2.9 ps=7.48  $ bit 0 mirror: 1 LSB
+XT1S0 t1 gt0 m1_0 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=10 ad=2.175 as=2.61 pd=2.9 ps=6.48  $ bit 0 into the tail (gate gt0)
+XT1D0 vss gd0 m1_0 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=10 ad=2.175 as=2.61 pd=2.9 ps=6.48  $ bit 0 into vss (gate gd0)
+XT1M1 m1_1 idac vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 nf=20 ad=5.8 as=6.38 pd=5.8 ps=10.38  $ bit 1: 2 LSB
+XT1S1 t1 gt1 m1_1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=20 ad=4.35 as=4.785 pd=5.8 ps=9.38
+XT1D1 vss gd1 m1_1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=20 ad=4.35 as=4.785 pd=5.8 ps=9.38
+XT1M2 m1_2 idac vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=40 ad=11.6 as=12.18 pd=11.6 ps=16.18  $ bit 2: 4 LSB
+XT1S2 t1 gt2 m1_2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=40 ad=8.7 as=9.135 pd=11.6 ps=15.18
+XT1D2 vss gd2 m1_2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=40 ad=8.7 as=9.135 pd=11.6 ps=15.18
+XT1M3 m1_3 idac vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.3 nf=80 ad=23.2 as=23.78 pd=23.2 ps=27.78  $ bit 3: 8 LSB
+XT1S3 t1 gt3 m1_3 vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=80 ad=17.4 as=17.835 pd=23.2 ps=26.78
+XT1D3 vss gd3 m1_3 vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=80 ad=17.4 as=17.835 pd=23.2 ps=26.78
+XT1M4 m1_4 idac vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.3 nf=160 ad=46.4 as=46.98 pd=46.4 ps=50.98  $ bit 4: 16 LSB
+XT1S4 t1 gt4 m1_4 vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=160 ad=34.8 as=35.235 pd=46.4 ps=49.98
+XT1D4 vss gd4 m1_4 vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=160 ad=34.8 as=35.235 pd=46.4 ps=49.98
 * ---- stage 2: in x2/y2, out x3/y3, tail t2
 XP2A y3 x2 t2 t2 sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06  $ input pair, 12 x 4 um, bulk = tail well
 XP2B x3 y2 t2 t2 sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06
@@ -126,25 +131,23 @@ XN2B x3 x3 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.
 XN2C y3 x3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74  $ latch, 0.6 of the load
 XN2D x3 y3 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XT2V t2 vbp_vi vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=12 ad=3.48 as=4.06 pd=3.48 ps=8.06  $ V2I part, the size of the V2I's output diode XPD
-XT2F mf2 idac vdd vdd sky130_fd_pr__pfet_01v8 w=46 l=0.3 nf=23 ad=6.96 as=6.96 pd=8.96 ps=8.96  $ floor mirror, 23 fingers, 92 uA nominal
-XT2FC t2 vcas mf2 vdd sky130_fd_pr__pfet_01v8 w=34.5 l=0.15 nf=23 ad=5.22 as=5.22 pd=8.46 ps=8.46  $ floor cascode (gate vcas): the mirror's drain off the tail
-XT2M0 m2_0 idac vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.3 nf=9 ad=2.9 as=2.9 pd=4.9 ps=4.9
-XT2S0 t2 gt0 m2_0 vdd sky130_fd_pr__pfet_01v8 w=13.5 l=0.15 nf=9 ad=2.175 as=2.175 pd=4.4 ps=4.4
-XT2D0 vss gd0 m2_0 vdd sky130_fd_pr__pfet_01v8 w=13.5 l=0.15 nf=9 ad=2.175 as=2.175 pd=4.4 ps=4.4
-XT2M1 m2_1 idac vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.3 nf=18 ad=5.22 as=5.8 pd=5.22 ps=9.8
-XT2S1 t2 gt1 m2_1 vdd sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=18 ad=3.915 as=4.35 pd=5.22 ps=8.8
-XT2D1 vss gd1 m2_1 vdd sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=18 ad=3.915 as=4.35 pd=5.22 ps=8.8
-XT2M2 m2_2 idac vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.3 nf=36 ad=10.44 as=11.02 pd=10.44 ps=15.02
-XT2S2 t2 gt2 m2_2 vdd sky130_fd_pr__pfet_01v8 w=54 l=0.15 nf=36 ad=7.83 as=8.265 pd=10.44 ps=14.02
-XT2D2 vss gd2 m2_2 vdd sky130_fd_pr__pfet_01v8 w=54 l=0.15 nf=36 ad=7.83 as=8.265 pd=10.44 ps=14.02
-XT2M3 m2_3 idac vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=0.3 nf=72 ad=20.88 as=21.46 pd=20.88 ps=25.46
-XT2S3 t2 gt3 m2_3 vdd sky130_fd_pr__pfet_01v8 w=108 l=0.15 nf=72 ad=15.66 as=16.09 pd=20.88 ps=24.46
-XT2D3 vss gd3 m2_3 vdd sky130_fd_pr__pfet_01v8 w=108 l=0.15 nf=72 ad=15.66 as=16.09 pd=20.88 ps=24.46
-XT2M4 m2_4 idac vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=0.3 nf=144 ad=41.76 as=42.34 pd=41.76 ps=46.34
-XT2S4 t2 gt4 m2_4 vdd sky130_fd_pr__pfet_01v8 w=216 l=0.15 nf=144 ad=31.32 as=31.75 pd=41.76 ps=45.34
-XT2D4 vss gd4 m2_4 vdd sky130_fd_pr__pfet_01v8 w=216 l=0.15 nf=144 ad=31.32 as=31.75 pd=41.76 ps=45.34
-Cw2A x3 vss 15f  $ wire-load estimate of the planned core, removed once drawn
-Cw2B y3 vss 15f  $ wire-load estimate of the planned core, removed once drawn
+XT2F mf2 idac vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.3 nf=28 ad=8.12 as=8.7 pd=8.12 ps=12.7  $ floor mirror, 28 fingers, 112 uA nominal
+XT2FC t2 vcas mf2 vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=28 ad=6.09 as=6.525 pd=8.12 ps=11.7  $ floor cascode (gate vcas): the mirror's drain off the tail
+XT2M0 m2_0 idac vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=2.9 ps=7.48
+XT2S0 t2 gt0 m2_0 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=10 ad=2.175 as=2.61 pd=2.9 ps=6.48
+XT2D0 vss gd0 m2_0 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=10 ad=2.175 as=2.61 pd=2.9 ps=6.48
+XT2M1 m2_1 idac vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 nf=20 ad=5.8 as=6.38 pd=5.8 ps=10.38
+XT2S1 t2 gt1 m2_1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=20 ad=4.35 as=4.785 pd=5.8 ps=9.38
+XT2D1 vss gd1 m2_1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=20 ad=4.35 as=4.785 pd=5.8 ps=9.38
+XT2M2 m2_2 idac vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=40 ad=11.6 as=12.18 pd=11.6 ps=16.18
+XT2S2 t2 gt2 m2_2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=40 ad=8.7 as=9.135 pd=11.6 ps=15.18
+XT2D2 vss gd2 m2_2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=40 ad=8.7 as=9.135 pd=11.6 ps=15.18
+XT2M3 m2_3 idac vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.3 nf=80 ad=23.2 as=23.78 pd=23.2 ps=27.78
+XT2S3 t2 gt3 m2_3 vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=80 ad=17.4 as=17.835 pd=23.2 ps=26.78
+XT2D3 vss gd3 m2_3 vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=80 ad=17.4 as=17.835 pd=23.2 ps=26.78
+XT2M4 m2_4 idac vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.3 nf=160 ad=46.4 as=46.98 pd=46.4 ps=50.98
+XT2S4 t2 gt4 m2_4 vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=160 ad=34.8 as=35.235 pd=46.4 ps=49.98
+XT2D4 vss gd4 m2_4 vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=160 ad=34.8 as=35.235 pd=46.4 ps=49.98
 * ---- stage 3: in x3/y3, out x4/y4, tail t3
 XP3A y4 x3 t3 t3 sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06  $ input pair, 12 x 4 um, bulk = tail well
 XP3B x4 y3 t3 t3 sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06
@@ -153,25 +156,23 @@ XN3B x4 x4 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.
 XN3C y4 x4 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74  $ latch, 0.6 of the load
 XN3D x4 y4 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XT3V t3 vbp_vi vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=12 ad=3.48 as=4.06 pd=3.48 ps=8.06  $ V2I part, the size of the V2I's output diode XPD
-XT3F mf3 idac vdd vdd sky130_fd_pr__pfet_01v8 w=46 l=0.3 nf=23 ad=6.96 as=6.96 pd=8.96 ps=8.96  $ floor mirror, 23 fingers, 92 uA nominal
-XT3FC t3 vcas mf3 vdd sky130_fd_pr__pfet_01v8 w=34.5 l=0.15 nf=23 ad=5.22 as=5.22 pd=8.46 ps=8.46  $ floor cascode (gate vcas): the mirror's drain off the tail
-XT3M0 m3_0 idac vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.3 nf=9 ad=2.9 as=2.9 pd=4.9 ps=4.9
-XT3S0 t3 gt0 m3_0 vdd sky130_fd_pr__pfet_01v8 w=13.5 l=0.15 nf=9 ad=2.175 as=2.175 pd=4.4 ps=4.4
-XT3D0 vss gd0 m3_0 vdd sky130_fd_pr__pfet_01v8 w=13.5 l=0.15 nf=9 ad=2.175 as=2.175 pd=4.4 ps=4.4
-XT3M1 m3_1 idac vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.3 nf=18 ad=5.22 as=5.8 pd=5.22 ps=9.8
-XT3S1 t3 gt1 m3_1 vdd sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=18 ad=3.915 as=4.35 pd=5.22 ps=8.8
-XT3D1 vss gd1 m3_1 vdd sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=18 ad=3.915 as=4.35 pd=5.22 ps=8.8
-XT3M2 m3_2 idac vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.3 nf=36 ad=10.44 as=11.02 pd=10.44 ps=15.02
-XT3S2 t3 gt2 m3_2 vdd sky130_fd_pr__pfet_01v8 w=54 l=0.15 nf=36 ad=7.83 as=8.265 pd=10.44 ps=14.02
-XT3D2 vss gd2 m3_2 vdd sky130_fd_pr__pfet_01v8 w=54 l=0.15 nf=36 ad=7.83 as=8.265 pd=10.44 ps=14.02
-XT3M3 m3_3 idac vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=0.3 nf=72 ad=20.88 as=21.46 pd=20.88 ps=25.46
-XT3S3 t3 gt3 m3_3 vdd sky130_fd_pr__pfet_01v8 w=108 l=0.15 nf=72 ad=15.66 as=16.09 pd=20.88 ps=24.46
-XT3D3 vss gd3 m3_3 vdd sky130_fd_pr__pfet_01v8 w=108 l=0.15 nf=72 ad=15.66 as=16.09 pd=20.88 ps=24.46
-XT3M4 m3_4 idac vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=0.3 nf=144 ad=41.76 as=42.34 pd=41.76 ps=46.34
-XT3S4 t3 gt4 m3_4 vdd sky130_fd_pr__pfet_01v8 w=216 l=0.15 nf=144 ad=31.32 as=31.75 pd=41.76 ps=45.34
-XT3D4 vss gd4 m3_4 vdd sky130_fd_pr__pfet_01v8 w=216 l=0.15 nf=144 ad=31.32 as=31.75 pd=41.76 ps=45.34
-Cw3A x4 vss 15f  $ wire-load estimate of the planned core, removed once drawn
-Cw3B y4 vss 15f  $ wire-load estimate of the planned core, removed once drawn
+XT3F mf3 idac vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.3 nf=28 ad=8.12 as=8.7 pd=8.12 ps=12.7  $ floor mirror, 28 fingers, 112 uA nominal
+XT3FC t3 vcas mf3 vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=28 ad=6.09 as=6.525 pd=8.12 ps=11.7  $ floor cascode (gate vcas): the mirror's drain off the tail
+XT3M0 m3_0 idac vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=2.9 ps=7.48
+XT3S0 t3 gt0 m3_0 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=10 ad=2.175 as=2.61 pd=2.9 ps=6.48
+XT3D0 vss gd0 m3_0 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=10 ad=2.175 as=2.61 pd=2.9 ps=6.48
+XT3M1 m3_1 idac vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 nf=20 ad=5.8 as=6.38 pd=5.8 ps=10.38
+XT3S1 t3 gt1 m3_1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=20 ad=4.35 as=4.785 pd=5.8 ps=9.38
+XT3D1 vss gd1 m3_1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=20 ad=4.35 as=4.785 pd=5.8 ps=9.38
+XT3M2 m3_2 idac vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=40 ad=11.6 as=12.18 pd=11.6 ps=16.18
+XT3S2 t3 gt2 m3_2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=40 ad=8.7 as=9.135 pd=11.6 ps=15.18
+XT3D2 vss gd2 m3_2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=40 ad=8.7 as=9.135 pd=11.6 ps=15.18
+XT3M3 m3_3 idac vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.3 nf=80 ad=23.2 as=23.78 pd=23.2 ps=27.78
+XT3S3 t3 gt3 m3_3 vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=80 ad=17.4 as=17.835 pd=23.2 ps=26.78
+XT3D3 vss gd3 m3_3 vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=80 ad=17.4 as=17.835 pd=23.2 ps=26.78
+XT3M4 m3_4 idac vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.3 nf=160 ad=46.4 as=46.98 pd=46.4 ps=50.98
+XT3S4 t3 gt4 m3_4 vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=160 ad=34.8 as=35.235 pd=46.4 ps=49.98
+XT3D4 vss gd4 m3_4 vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=160 ad=34.8 as=35.235 pd=46.4 ps=49.98
 * ---- stage 4: in x4/y4, out on/op, tail t4
 XP4A op x4 t4 t4 sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06  $ input pair, 12 x 4 um, bulk = tail well
 XP4B on y4 t4 t4 sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06
@@ -180,23 +181,21 @@ XN4B on on vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=2.
 XN4C op on vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74  $ latch, 0.6 of the load
 XN4D on op vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 XT4V t4 vbp_vi vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=12 ad=3.48 as=4.06 pd=3.48 ps=8.06  $ V2I part, the size of the V2I's output diode XPD
-XT4F mf4 idac vdd vdd sky130_fd_pr__pfet_01v8 w=46 l=0.3 nf=23 ad=6.96 as=6.96 pd=8.96 ps=8.96  $ floor mirror, 23 fingers, 92 uA nominal
-XT4FC t4 vcas mf4 vdd sky130_fd_pr__pfet_01v8 w=34.5 l=0.15 nf=23 ad=5.22 as=5.22 pd=8.46 ps=8.46  $ floor cascode (gate vcas): the mirror's drain off the tail
-XT4M0 m4_0 idac vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.3 nf=9 ad=2.9 as=2.9 pd=4.9 ps=4.9
-XT4S0 t4 gt0 m4_0 vdd sky130_fd_pr__pfet_01v8 w=13.5 l=0.15 nf=9 ad=2.175 as=2.175 pd=4.4 ps=4.4
-XT4D0 vss gd0 m4_0 vdd sky130_fd_pr__pfet_01v8 w=13.5 l=0.15 nf=9 ad=2.175 as=2.175 pd=4.4 ps=4.4
-XT4M1 m4_1 idac vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.3 nf=18 ad=5.22 as=5.8 pd=5.22 ps=9.8
-XT4S1 t4 gt1 m4_1 vdd sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=18 ad=3.915 as=4.35 pd=5.22 ps=8.8
-XT4D1 vss gd1 m4_1 vdd sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=18 ad=3.915 as=4.35 pd=5.22 ps=8.8
-XT4M2 m4_2 idac vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.3 nf=36 ad=10.44 as=11.02 pd=10.44 ps=15.02
-XT4S2 t4 gt2 m4_2 vdd sky130_fd_pr__pfet_01v8 w=54 l=0.15 nf=36 ad=7.83 as=8.265 pd=10.44 ps=14.02
-XT4D2 vss gd2 m4_2 vdd sky130_fd_pr__pfet_01v8 w=54 l=0.15 nf=36 ad=7.83 as=8.265 pd=10.44 ps=14.02
-XT4M3 m4_3 idac vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=0.3 nf=72 ad=20.88 as=21.46 pd=20.88 ps=25.46
-XT4S3 t4 gt3 m4_3 vdd sky130_fd_pr__pfet_01v8 w=108 l=0.15 nf=72 ad=15.66 as=16.09 pd=20.88 ps=24.46
-XT4D3 vss gd3 m4_3 vdd sky130_fd_pr__pfet_01v8 w=108 l=0.15 nf=72 ad=15.66 as=16.09 pd=20.88 ps=24.46
-XT4M4 m4_4 idac vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=0.3 nf=144 ad=41.76 as=42.34 pd=41.76 ps=46.34
-XT4S4 t4 gt4 m4_4 vdd sky130_fd_pr__pfet_01v8 w=216 l=0.15 nf=144 ad=31.32 as=31.75 pd=41.76 ps=45.34
-XT4D4 vss gd4 m4_4 vdd sky130_fd_pr__pfet_01v8 w=216 l=0.15 nf=144 ad=31.32 as=31.75 pd=41.76 ps=45.34
-Cw4A on vss 15f  $ wire-load estimate of the planned core, removed once drawn
-Cw4B op vss 15f  $ wire-load estimate of the planned core, removed once drawn
+XT4F mf4 idac vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.3 nf=28 ad=8.12 as=8.7 pd=8.12 ps=12.7  $ floor mirror, 28 fingers, 112 uA nominal
+XT4FC t4 vcas mf4 vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=28 ad=6.09 as=6.525 pd=8.12 ps=11.7  $ floor cascode (gate vcas): the mirror's drain off the tail
+XT4M0 m4_0 idac vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=2.9 ps=7.48
+XT4S0 t4 gt0 m4_0 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=10 ad=2.175 as=2.61 pd=2.9 ps=6.48
+XT4D0 vss gd0 m4_0 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=10 ad=2.175 as=2.61 pd=2.9 ps=6.48
+XT4M1 m4_1 idac vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.3 nf=20 ad=5.8 as=6.38 pd=5.8 ps=10.38
+XT4S1 t4 gt1 m4_1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=20 ad=4.35 as=4.785 pd=5.8 ps=9.38
+XT4D1 vss gd1 m4_1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=20 ad=4.35 as=4.785 pd=5.8 ps=9.38
+XT4M2 m4_2 idac vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.3 nf=40 ad=11.6 as=12.18 pd=11.6 ps=16.18
+XT4S2 t4 gt2 m4_2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=40 ad=8.7 as=9.135 pd=11.6 ps=15.18
+XT4D2 vss gd2 m4_2 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=40 ad=8.7 as=9.135 pd=11.6 ps=15.18
+XT4M3 m4_3 idac vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.3 nf=80 ad=23.2 as=23.78 pd=23.2 ps=27.78
+XT4S3 t4 gt3 m4_3 vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=80 ad=17.4 as=17.835 pd=23.2 ps=26.78
+XT4D3 vss gd3 m4_3 vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=80 ad=17.4 as=17.835 pd=23.2 ps=26.78
+XT4M4 m4_4 idac vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.3 nf=160 ad=46.4 as=46.98 pd=46.4 ps=50.98
+XT4S4 t4 gt4 m4_4 vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=160 ad=34.8 as=35.235 pd=46.4 ps=49.98
+XT4D4 vss gd4 m4_4 vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=160 ad=34.8 as=35.235 pd=46.4 ps=49.98
 .ends zarin_ring

@@ -1,0 +1,23 @@
+"""The ring core's layout as a small PNG (docs/plots/layout_ring.png).
+
+Run: $PYTHON_EXE docs/plots/plot_layout.py build/layout/zarin_ring.gds docs/plots/layout_ring.png
+KLayout draws the GDS that layout/zarin_ring.py wrote, with the kit's layer colours.
+"""
+import os
+import sys
+
+import klayout.lay as klay
+
+gds, png = sys.argv[1], sys.argv[2]
+lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+view = klay.LayoutView()
+view.load_layout(gds)
+if os.path.exists(lyp):
+    view.load_layer_props(lyp)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image(png, 600, 740)
+print("wrote", png)
