@@ -7,8 +7,10 @@
 #                     specification's runs), and the lock-transient plot
 #   make lock-deck    the whole transistor lock deck with the logic, a design
 #                     run of about an hour (CORNER=tt, ss or ff; default ss)
-#   make test         the tests: signoff over every row, then the pending list,
-#                     and check-main beside it
+#   make test         the tests: signoff over the ring core alone (signoff/zarin_ring.toml:
+#                     its DRC, LVS, extraction, row and planted fault), then over every
+#                     row (signoff/zarin.toml) with check-main beside it, then the
+#                     pending list
 #   make check-main   the main command's own check (review L12)
 #   make tuning       the tuning curves at the typical corner, and their plot
 #   make benches      every block bench at the typical corner

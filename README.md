@@ -126,9 +126,12 @@ signoff/pending (budget_bench_time).
 
 ZARIN needs these tools, which the machine provides: `signoff`, the
 project's sign-off command (`signoff help`); ngspice with its XSPICE d_cosim;
-Icarus Verilog, Verilator and Yosys (with read_slang) for the logic; the
-SKY130 kit under `$PDK_ROOT`; Python 3 with NumPy, SciPy, Numba and cocotb
-(and matplotlib for the plots), installed by `make setup` and by CI.
+Icarus Verilog, Verilator and Yosys (with read_slang) for the logic; Magic
+and netgen (the ring core's extraction and LVS, run by signoff); a Python
+with the klayout module (`$PYTHON_EXE`, or set `PYTHON_EXE=`) for the ring
+core's layout script; the SKY130 kit under `$PDK_ROOT`; Python 3 with NumPy,
+SciPy, Numba and cocotb (and matplotlib for the plots), installed by `make
+setup` and by CI.
 `signoff run` ends with its verdict; only its last line `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that all that failed stands in
 `signoff/pending`, the list of what is not met or not built yet, which CI
@@ -142,8 +145,9 @@ prints.
 | `rtl/` | the logic, synthesisable SystemVerilog, one module a file, and its description `rtl/README.md` |
 | `model/` | the loop model: oscillator table, pump, filter state space, divider, detector, the edge-by-edge loop, its linear analysis, the cocotb plant that runs the RTL, and the jitter arithmetic |
 | `bench/` | block benches (`*.sp`, run by `signoff sim`); the command bench `zarin_bench.py` with one module a mode: `loop.py` (the loop's runs: a deck builder and a reader for each, the figures in one place), `lockdeck.py` (the whole transistor lock deck), `osc.py`, `modelbench.py` (with `blocks.py` and `jitter.py`), and `deck.py`, their shared parts; `logic.py`, the logic's bench; `cosim/`, the logic's host wrapper (`zarin_cosim.sv`), the settling run's digital part (`zarin_settle.sv`) and its behavioural divider (`zarin_divbeh.sv`); `behavioural/`, the stand-ins used to close the loop first |
-| `tests/` | `logic/`, the logic bench's cocotb cases and its planted faults; `model/`, the model's own checks and the model bench's cocotb cases; `main/`, the configurations of the main command's check |
-| `signoff/` | `zarin.toml` (includes the locked limits `zarin.limits.toml`), `pending` |
+| `tests/` | `logic/`, the logic bench's cocotb cases and its planted faults; `layout/`, the ring layout's planted fault; `model/`, the model's own checks and the model bench's cocotb cases; `main/`, the configurations of the main command's check |
+| `layout/` | `zarin_ring.py`, the ring core's layout (klayout.db, writes `build/layout/zarin_ring.gds`), and `fold.py`, which folds Magic's extraction of it into the netlist that the benches simulate (`make layout` runs both) |
+| `signoff/` | `zarin.toml` (includes the locked limits `zarin.limits.toml`), `zarin_ring.toml` (the ring core alone, kind analog: its DRC, LVS, extraction, one row and the layout's planted fault), `pending` |
 | `docs/` | `datasheet.md`, `review.md` (the design reviews' findings and their tests), `failures/` (one note a design failure), `plots/` (PNGs and their generators) |
 
 Design runs: `make tuning` (tuning curves at tt and their plot), `make
