@@ -56,9 +56,10 @@ JUDGED_CYCLES = 51
 # locks later than the step leaves lock_flag at 0.
 T_CLOSE_MAX, LOCK_MARGIN = 2.3e-6, 1.3
 SETTLE_BAND = 100e-12            # settled within 100 ps of the loop's own static phase error
-# The settling run runs AFTER_US after the step (the transistor loop settled in
-# 1.35, 1.99 and 0.99 us at tt, ss and ff in the CI run of c1c2483), checked
-# after the run against 1.5 x the model's predicted settling (review L9).
+# The settling run runs AFTER_US after the step, or twice the model's predicted
+# settling where that is longer (the transistor loop settled in 1.35, 1.99 and
+# 0.99 us at tt, ss and ff in the CI run of c1c2483), checked after the run
+# against 1.5 x the model's predicted settling (review L9).
 AFTER_US = 3.0
 # The fit's Vctr points, fractions of VDD: from below VL (0.35) to above VH
 # (0.62), where the closing kick, the acquisition and the step take Vctr
@@ -891,7 +892,12 @@ def run(corner, args):
         f"-DSTART_BAND={band}", f"-DN_DIV={N_LOOP}", f"-DJUDGED_CYCLES={JUDGED_CYCLES}", f"-DK_FIRST={k_first}", f"-DFB_HIGH={8 + 4 * ((N_LOOP - 16) >> 2 & 1) + 2 * ((N_LOOP - 16) >> 1 & 1) + ((N_LOOP - 16) & 1)}"],
         args.rtl)
     t_step = 5e-9 + np.ceil((T_CLOSE_MAX + LOCK_MARGIN * predicted["lock_s"] + JUDGED) * F_REF) * T_REF
-    t_stop = t_step + args.after * 1e-6
+    # it holds --after after the step, or twice the model's predicted settling where that is
+    # longer (review L9: at least 1.5 x), in whole reference periods: at ss on the extracted
+    # ring the model predicted 2.04 us and a 3 us hold left the settling run unsettled
+    # (docs/failures/loop-step-hold-short.md)
+    t_after = max(args.after * 1e-6, 2.0 * predicted["settle_s"])
+    t_stop = t_step + np.ceil(t_after * F_REF) * T_REF
     print(f"settle_step_planned_us = {t_step * 1e6:.4f}")
     ngspice(corner, settling_deck(corner, band, curves, vvp, params.t_div, t_step, t_stop, phase_step), "settle")
     w = read_raw(corner.dir / "settle.raw")

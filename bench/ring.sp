@@ -1,8 +1,8 @@
 ZARIN ring core alone: the top frequency, band 31 with the tail's V-to-I current at VH
 * zarin_ring alone on its own bias, for its kind-analog configuration (signoff/zarin_ring.toml),
 * which holds the drawn ring to the band plan's need f_31(VH) >= 850 MHz (architecture, Loop
-* plan; review R6, R7) on the extracted netlist once the layout exists, and on the schematic
-* (with its wire loads) until then.
+* plan; review R6, R7) on the extracted netlist (layout/zarin_ring.py's GDS, Magic's
+* extraction folded by layout/fold.py), at each corner and at -40, 27 and 85 C.
 * The ring's two bias lines come from ideal currents into diode-connected kit-device replicas
 * of the diodes that make them in the chip, so that the ring copies them as it copies its own
 * bias blocks; the currents are the real blocks' at the corner, measured by other runs and
