@@ -25,47 +25,51 @@ at start-up.
 
 ## Results
 
-Schematic figures and model figures (no layout extracted yet). Every figure
-below comes from the whole run of commit 0a109e7 on 2026-12-22 (`bash
-.ci/run` on a clean clone in a new virtual environment with an empty HOME,
-which runs `signoff run signoff/zarin.toml`), bench and corner as named. That
-run ended SIGNOFF FAIL only because the pending rows jitter and
-static_phase_error had nothing left failing under them; the run of 67213d9,
-which removes them, is below. The model rows are the loop model fed by that
-run's transistor figures at that corner; the loop rows come from the loop
-bench's runs (specification, Figures, loop): the settling run (transistor
-pump, detector, filter, ladder, comparators and bias, the logic through
-d_cosim, the oscillator and divider behavioural), two transistor runs of ten
-reference cycles started in lock, and the drift run of the VCO alone.
-`docs/datasheet.md` has every row at every corner with its source, and the
-block figures; what is not met stands in `signoff/pending` with its reason.
+The ring core is drawn (`layout/zarin_ring.py`, klayout.db) and every bench
+simulates its extraction (Magic's, with parallel fingers folded into m by
+`layout/fold.py`); the other blocks are transistor schematics, the loop
+model is fed by those runs' figures. Every figure below comes from the whole
+run of commit 3e60d52 on 2026-12-22 (`bash .ci/run` on a clean clone in a new
+virtual environment with an empty HOME, which runs `signoff run
+signoff/zarin_ring.toml` and `signoff run signoff/zarin.toml`), bench and
+corner as named. The loop rows come from the loop bench's runs
+(specification, Figures, loop): the settling run (transistor pump, detector,
+filter, ladder, comparators and bias, the logic through d_cosim, the
+oscillator and divider behavioural, fitted to direct runs of the extracted
+ring), two transistor runs of ten reference cycles started in lock, and the
+drift run of the VCO alone. `docs/datasheet.md` has every row at every
+corner with its source, the layout's figures and the block figures; what is
+not met stands in `signoff/pending` with its reason.
 
 | row (specification) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| range_low / range_high: f_0(VL), f_31(VH), worst of -40, 27, 85 °C | ≤ 400 / ≥ 775 MHz | 232.2 / 1193.7 | 173.9 / 897.8 | 332.3 / 1574.1 | schematic, osc |
-| band_overlap, least of -40, 27, 85 °C | ≥ 20 % | 55.29 | 54.62 | 55.64 | schematic, osc |
-| lock_time, worst over N (wait W = 40 cycles) | ≤ 30 µs | 18.74 | 18.86 | 18.50 | model with the RTL |
-| bandwidth, least / greatest | 0.4–2.0 MHz | 0.949 / 1.210 | 0.627 / 0.903 | 1.400 / 1.705 | model |
-| phase_margin | ≥ 50° | 60.8 | 61.0 | 60.5 | model |
-| ramp: peak phase error, slips, LOCK falls (ss, ff) | ≤ 25 ns, 0, 0 | | 11.49, 0, 0 | 0.039, 0, 0 | model with the RTL |
-| jitter (ss); stretch ≤ 12 ps | ≤ 15 ps | | 9.28 | | model (ISF, .noise) |
+| range_low / range_high: f_0(VL), f_31(VH), worst of -40, 27, 85 °C | ≤ 400 / ≥ 775 MHz | 215.1 / 1169.9 | 160.6 / 867.9 | 299.2 / 1560.0 | extracted, osc |
+| band_overlap, least of -40, 27, 85 °C | ≥ 20 % | 49.88 | 49.93 | 49.52 | extracted, osc |
+| lock_time, worst over N (wait W = 40 cycles) | ≤ 30 µs | 18.86 | 19.06 | 18.70 | model with the RTL |
+| bandwidth, least / greatest | 0.4–2.0 MHz | 0.836 / 1.013 | 0.565 / 0.768 | 1.183 / 1.402 | model |
+| phase_margin | ≥ 50° | 61.8 | 61.7 | 61.7 | model |
+| ramp: peak phase error, slips, LOCK falls (ss, ff) | ≤ 25 ns, 0, 0 | | 12.18, 0, 0 | 0.039, 0, 0 | model with the RTL |
+| jitter (ss); stretch ≤ 12 ps | ≤ 15 ps | | 10.01 | | model (ISF, .noise on the extracted ring) |
 | locked, lock_flag, count_errors | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | settling run with the RTL, and transistor runs A and B |
-| reference spur (stretch ≤ -40 dBc) | ≤ -35 dBc | -40.86 | -52.73 | -46.66 | transistor run A |
-| static phase error: settling run's mean θ + drift term | ≤ 150 ps | 8.93 (6.61 + 2.32) | 75.97 (−65.81 − 10.16) | 32.95 (24.95 + 8.00) | settling run and drift run |
-| power at 775 MHz (tt; logic not included, 0.5 mW estimate) | ≤ 30 mW | 12.067 | | | transistor run A |
-| model against the settling run after a 2 ns step: peak, overshoot, settling | ≤ 20 % each | 0.82, 16.59, 0.00 | 2.88, 18.76, 16.07 | 0.07, 4.86, 0.00 | model against the settling run |
+| reference spur (stretch ≤ -40 dBc) | ≤ -35 dBc | -42.81 | -51.54 | -46.67 | transistor run A, extracted |
+| static phase error: settling run's mean θ + drift term | ≤ 150 ps | 2.39 (−1.14 + 3.53) | 47.22 (−37.68 − 9.54) | 33.84 (24.73 + 9.11) | settling run and drift run |
+| power at 775 MHz (tt; logic not included, 0.5 mW estimate) | ≤ 30 mW | 12.883 | | | transistor run A, extracted |
+| model against the settling run after a 2 ns step: peak, overshoot, settling | ≤ 20 % each | 0.67, 14.15, 12.50 | 1.32, 11.77, 15.00 | 0.42, 4.30, 3.85 | model against the settling run |
 | logic bench failures | 0 | 0 of 16 cases; the six planted faults caught | | | RTL against the model |
 | flow rows | | not built yet (a later issue) | | | |
 
-Every row that the schematic can judge is met at every corner it names. Two
-changes of this issue did it. The ring's band legs are steered by cascode
-switches, so no node of an off leg floats (review M1). The VCO alone now
-drifts -0.0020, 0.0043 and -0.0136 %/µs after park falls at tt, ss and ff,
-against 0.148, 0.148 and 0.039 with the first cut's legs; the static phase
-error was 180.78 and 362.82 ps at tt and ss then (CI run of db9c862). The
-V-to-I's output path is degenerated again (review M3), and jitter at ss fell
-from 16.73 to 9.28 ps. The cost is power, 12.067 mW at tt against 7.328: the
-legs that are off still draw their current.
+Every row is met at every corner it names on the extracted ring. The drawn
+ring (area 20,665 µm², 4,557 fF of wiring; DRC, LVS and extraction clean in
+its own configuration, whose one row, the ring's top frequency against the
+band plan's 850 MHz, holds at every corner and temperature end) runs at
+0.77-0.86 of its bare schematic. The first drawing missed the band plan's
+850 MHz at ss, -40 °C (770 MHz), so metal 1 over the devices was shortened
+and the band unit and floor grew from 9 and 23 fingers to 10 and 28
+(docs/failures/ring-extracted-band-top.md): f_31(VH) is 867.9 MHz there now.
+Against the last run before the layout (8ce9e20, the schematic ring with
+15 fF wire loads): jitter at ss 10.01 ps (9.28), power at tt 12.883 mW
+(12.067), static phase error at ss 47.22 ps (75.97), bandwidth at ss from
+0.565 MHz (0.627).
 
 ## Two commands for a fresh machine
 
@@ -79,48 +83,51 @@ lock-transient plot `docs/plots/lock_tt.png`:
     make setup && make loop
 
 It fails only when the bench's simulation fails; rows of the bench that are
-unmet are printed, and the plot is drawn from this run (review L12). It takes
-about 15 to 17 minutes on 8 cores (889 s of wall at tt in the CI run of 0a109e7, beside the other benches; a design run of the bench at tt on the first cut's ring, `signoff sim signoff/zarin.toml loop --corner tt`, took 1000 s of wall and 30.5 minutes of CPU, 2026-12-21, beside one other ngspice run).
+unmet are printed, and the plot is drawn from this run (review L12). It
+first draws and extracts the ring core (`make layout`, about 20 s). The
+bench takes about 10 to 15 minutes on 8 cores (667 s of wall at tt in the CI
+run of 3e60d52, beside the other benches; a design run of the bench at tt on
+the extracted ring, `signoff sim signoff/zarin.toml loop --corner tt`, took
+539 s of wall and 19.5 minutes of CPU, 2026-12-22, beside other design
+runs).
 
 The whole transistor lock deck with the logic, from park to LOCK and 2 us
 judged (about an hour and a quarter a corner; never a CI row), is its own
 target, `make lock-deck CORNER=ss` (tt, ss or ff).
 
-The tests (signoff over every row of the specification, the pending list
-printed, and `make check-main`, the main command's own check, beside them):
+The tests (signoff over the ring core alone, `signoff/zarin_ring.toml`:
+its DRC, LVS, extraction, row and planted layout fault; then signoff over
+every row of the specification, `signoff/zarin.toml`, with `make
+check-main`, the main command's own check, beside it; then the pending list
+printed):
 
     make test
 
 CI (`.ci/run`) installs what every target it runs imports (matplotlib
-included, for check-main's plot) and calls `make test`. The whole run of
-commit ae890c7 on 8 cores (`bash .ci/run` on a clean clone in a new virtual
-environment with an empty HOME, 2026-12-22, with nothing beside it but the
-editing of this note) took 1795 s, 29.9 minutes (the test command 1779 s),
-within the architecture's 45 minutes and its aim of 30. It ended SIGNOFF
-OPEN, check-main passed. Each bench's wall time in it:
-- the loop bench 602, 617 and 805 s at tt, ss and ff (three corners side
-  by side; budget 20 minutes, met);
-- the osc bench 424-675 s a corner and temperature at nice 5 (budget 10
-  minutes, missed at five points: tt at all three temperatures and ss at -40 and 27 °C, 650-675 s);
-- the model bench 1049, 981 and 1085 s at tt, ss, ff (budget 15 minutes,
+included, for check-main's plot), checks that Magic, netgen and a Python with
+klayout are there, and calls `make test`. The whole run of commit 3e60d52 on
+8 cores (`bash .ci/run` on a clean clone in a new virtual environment with an
+empty HOME, 2026-12-22, nothing heavy beside it) took 2279 s, 38.0 minutes
+(the test command 2262 s), within the architecture's 45 minutes and over its
+aim of 30. signoff/zarin_ring.toml ended SIGNOFF PASS (50 s of wall in a
+design run of the same configuration, its fault included), signoff/zarin.toml SIGNOFF OPEN, check-main passed. Each
+bench's wall time in it:
+- the loop bench 667, 652 and 820 s at tt, ss and ff (three corners side by
+  side; budget 20 minutes, met);
+- the osc bench 564-731 s a corner and temperature at nice 5 (budget 10
+  minutes, missed at six points);
+- the model bench 1417, 1297 and 1446 s at tt, ss, ff (budget 15 minutes,
   missed), starting once the first osc runs ended;
-- the six planted faults 16 s.
+- the six planted faults of signoff/zarin.toml 21 s.
 
-The run of 8ce9e20 after it (comments only since; 2026-12-22, the same way,
-nothing beside it) took 1745 s (the test command 1730 s), SIGNOFF OPEN,
-check-main passed, the loop bench 575, 588 and 769 s at tt, ss and ff, with
-every figure the same again; after it only pending text and documents
-changed. Every `name = number` figure of its command.logs is the same as in the runs
-of 0a109e7 and 67213d9 before it (the figures above), times aside. Those
-runs took 2492 s and 2722 s, the second with a helper's scratch divider
-sweeps beside it. 0a109e7's ended SIGNOFF FAIL only on the two pending rows
-that had become met; 67213d9 removed them and ended SIGNOFF OPEN. Between
-them and ae890c7 only documents, comments and the design bench div.sp
-changed. The ring now has 131 MOSFETs against 82 (the steered band legs),
-and every deck with the ring costs more by about that much. The runs on the
-first cut's ring took 2094 s (db9c862) and 1367 s (688fcbb), this machine's
-speed varying 1.5 times between them. What misses its budget stands in
-signoff/pending (budget_bench_time).
+The run of d524220 before it (the same netlists) failed one row, the model's
+settling error at ss, which the loop bench did not print: its settling run
+held 3 µs after the step where the model predicted 2.04 µs of settling, and
+the bench asks for 1.5 × that (docs/failures/loop-step-hold-short.md).
+3e60d52 holds the settling run twice the predicted settling where that is
+longer; every other figure of the two runs is the same. The last run before
+the layout (8ce9e20, the schematic ring) took 1745 s. What misses its budget
+stands in signoff/pending (budget_bench_time).
 
 ## Tools
 

@@ -3,75 +3,80 @@
 ZARIN is a 400 to 775 MHz integer-N charge-pump PLL on SKY130: 25 MHz
 reference, N = 16..31, 1.8 V ±5 %, -40 to 85 °C. Every analog block is in
 transistors, the logic is synthesisable SystemVerilog (rtl/), and the loop
-model (model/) runs edge by edge with the RTL in it. The ring core's layout is
-not drawn yet.
+model (model/) runs edge by edge with the RTL in it. The ring core is drawn
+(`layout/zarin_ring.py`), and every bench simulates its extraction in place
+of its schematic (section The ring core's layout).
 
 Where each figure comes from:
 
-- **schematic**: ngspice runs of the transistor schematics (no layout is
-  extracted yet; the ring's nodes carry 15 fF wire-load estimates);
+- **extracted**: ngspice runs with the ring core as drawn (Magic's extraction
+  of the GDS with parallel fingers folded into m, every wiring capacitor
+  kept) and every other block as its transistor schematic. Every bench of
+  CI runs so;
+- **schematic**: ngspice runs of the transistor schematics alone, the ring's
+  included; said so where it stands (design runs with `--schematic`, and
+  figures from before the layout, whose ring carried 15 fF wire-load
+  estimates on its nodes, a 9-finger LSB and a 23-finger floor);
 - **settling run**: bench `loop`'s run with the pump, detector, filter,
   ladder, comparators and bias as schematics and the oscillator and divider
-  behavioural, fitted to that run's direct oscillator runs and divider
-  figures (specification, Figures, loop); the loop's transistor runs and
-  drift run are schematic;
+  behavioural, fitted to that run's direct oscillator runs (on the extracted
+  ring) and divider figures (specification, Figures, loop); the loop's
+  transistor runs and drift run are extracted;
 - **model**: the loop model fed, at that corner, by the transistor figures
-  that the same run measured (bench `model`), or the model beside the
-  settling run in bench `loop`;
+  that the same run measured (bench `model`, on the extracted ring), or the
+  model beside the settling run in bench `loop`;
 - **estimate**: a hand calculation, said so where it stands.
 
-Runs: **CI** is the whole run of commit 0a109e7 on 2026-12-22 (`bash
-.ci/run` on a clean clone in a new virtual environment with an empty HOME;
-`signoff run signoff/zarin.toml` in it; 2492 s), each figure from the named
-bench's command.log at that corner (and temperature, for osc). That run
-ended SIGNOFF FAIL only because the pending rows jitter and
-static_phase_error had nothing left failing under them (both rows met); the
-run of 67213d9, which removes them, gave every figure the same (every
-`name = number` line of its command.logs, times aside) in 2722 s and ended
-SIGNOFF OPEN; the run of ae890c7 (documents, comments and the design bench
-div.sp since) gave them again in 1795 s, SIGNOFF OPEN (README.md). 0a109e7 holds this
-issue's ring (band legs steered by cascode switches, review M1), bias and
-V-to-I (review M3). `sim B --corner C` is a design run `signoff sim
-signoff/zarin.toml B --corner C` on the same netlists.
+Runs: **CI** is the whole run of commit 3e60d52 on 2026-12-22 (`bash .ci/run`
+on a clean clone in a new virtual environment with an empty HOME; it runs
+`signoff run signoff/zarin_ring.toml` and then `signoff run
+signoff/zarin.toml`; 2279 s), each figure from the named bench's
+command.log at that corner (and temperature, for osc). **CI before the
+layout** is the run of 8ce9e20 (2026-12-22, 1745 s, SIGNOFF OPEN), the last
+on the schematic ring with its wire loads. `sim B --corner C` is a design run
+`signoff sim signoff/zarin.toml B --corner C` on the same netlists.
 
 ## Every row of the specification at tt, ss and ff
 
+Every row is judged on the extracted ring (CI run of 3e60d52); in brackets,
+the same figure in the CI run before the layout (8ce9e20, the schematic ring
+with 15 fF wire loads, a 9-finger LSB and a 23-finger floor) where it moved.
+
 | row | limit | tt | ss | ff | source | run |
 |---|---|---|---|---|---|---|
-| locked: the settling run's judged 2 µs (775 MHz within 0.1 %, \|θ\| ≤ 1 ns) and both transistor runs (31 output cycles a FB period, run B correcting the right way) | 1 | 1 | 1 | 1 | settling run (behavioural oscillator and divider) and transistor runs | CI, loop |
+| locked: the settling run's judged 2 µs (775 MHz within 0.1 %, \|θ\| ≤ 1 ns) and both transistor runs (31 output cycles a FB period, run B correcting the right way) | 1 | 1 | 1 | 1 | settling run (behavioural oscillator and divider fitted to the extracted ring) and transistor runs (extracted) | CI, loop |
 | locked_typical | 1 | 1 | | | as locked | CI, loop |
 | lock_flag: LOCK from the logic high over the settling run's judged 2 µs | 1 | 1 | 1 | 1 | settling run, the RTL through d_cosim | CI, loop |
 | exact_frequency: count_errors (slips over the judged part; transistor runs' FB periods of other than 31 cycles) | 0 | 0 (10 + 10 periods) | 0 (11 + 11) | 0 (10 + 10) | settling run and transistor runs | CI, loop |
-| reference_spur (stretch ≤ -40 dBc): transistor run A, last 8 cycles | ≤ -35 dBc | -40.86 | -52.73 | -46.66 | transistor run A (schematic) | CI, loop |
-| static_phase_error: \|settling run's mean θ + the drift run's term\| | ≤ 150 ps | 8.93 (6.61 + 2.32) | 75.97 (-65.81 + (-10.16)) | 32.95 (24.95 + 8.00) | settling run and drift run (VCO alone, schematic) | CI, loop |
-| power (tt), every analog block and the output buffer into 100 fF, transistor run A's last 8 cycles | ≤ 30 mW | 12.067 | (9.604) | (15.485) | transistor run A (schematic); the logic's power is an estimate, 0.5 mW (architecture's budget), until its routed flow exists | CI, loop |
-| model_peak_error, against the settling run from the same closing | ≤ 20 % | 0.82 | 2.88 | 0.07 | model against the settling run | CI, loop |
-| model_overshoot | ≤ 20 % | 16.59 | 18.76 | 4.86 | model against the settling run | CI, loop |
-| model_settling | ≤ 20 % | 0.00 | 16.07 | 0.00 | model against the settling run | CI, loop |
-| range_low: f_0(VL) at -40 / 27 / 85 °C | ≤ 400 MHz | 186.1 / 212.0 / 232.2 | 130.4 / 154.9 / 173.9 | 284.4 / 311.0 / 332.3 | schematic | CI, osc |
-| range_high: f_31(VH) at -40 / 27 / 85 °C | ≥ 775 MHz | 1193.7 / 1216.5 / 1229.1 | 897.8 / 941.8 / 966.9 | 1616.9 / 1624.2 / 1574.1 | schematic | CI, osc |
-| band_overlap at -40 / 27 / 85 °C | ≥ 20 % | 55.29 / 55.95 / 56.24 | 54.62 / 55.56 / 56.06 | 55.64 / 56.06 / 56.24 | schematic | CI, osc |
-| lock_time (worst over N = 16..31; the sequencer's wait W = 40 REF cycles) | ≤ 30 µs | 18.74 | 18.86 | 18.50 | model | CI, model |
-| bandwidth_low | ≥ 0.4 MHz | 0.949 | 0.627 | 1.400 | model | CI, model |
-| bandwidth_high | ≤ 2.0 MHz | 1.210 | 0.903 | 1.705 | model | CI, model |
-| phase_margin | ≥ 50° | 60.8 | 61.0 | 60.5 | model | CI, model |
-| ramp_phase_error (ss, ff) | ≤ 25 ns | (0.027) | 11.49 | 0.039 | model | CI, model |
-| ramp_cycle_slips (ss, ff) | 0 | (0) | 0 | 0 | model | CI, model |
-| ramp_lock_drops (ss, ff) | 0 | (0) | 0 | 0 | model | CI, model |
-| jitter (ss); stretch ≤ 12 ps | ≤ 15 ps | (7.58) | 9.28 | (6.06) | model (ISF and .noise from schematic runs) | CI, model |
+| reference_spur (stretch ≤ -40 dBc): transistor run A, last 8 cycles | ≤ -35 dBc | -42.81 (-40.86) | -51.54 (-52.73) | -46.67 | transistor run A (extracted) | CI, loop |
+| static_phase_error: \|settling run's mean θ + the drift run's term\| | ≤ 150 ps | 2.39 (-1.14 + 3.53; was 8.93) | 47.22 (-37.68 + (-9.54); was 75.97) | 33.84 (24.73 + 9.11; was 32.95) | settling run and drift run (VCO alone, extracted) | CI, loop |
+| power (tt), every analog block and the output buffer into 100 fF, transistor run A's last 8 cycles | ≤ 30 mW | 12.883 (12.067) | (10.113) | (17.429) | transistor run A (extracted); the logic's power is an estimate, 0.5 mW (architecture's budget), until its routed flow exists | CI, loop |
+| model_peak_error, against the settling run from the same closing | ≤ 20 % | 0.67 | 1.32 | 0.42 | model against the settling run | CI, loop |
+| model_overshoot | ≤ 20 % | 14.15 | 11.77 | 4.30 | model against the settling run | CI, loop |
+| model_settling | ≤ 20 % | 12.50 | 15.00 | 3.85 | model against the settling run | CI, loop |
+| range_low: f_0(VL) at -40 / 27 / 85 °C | ≤ 400 MHz | 175.2 / 196.4 / 215.1 | 123.2 / 143.9 / 160.6 | 263.4 / 282.4 / 299.2 (was 284.4 / 311.0 / 332.3) | extracted | CI, osc |
+| range_high: f_31(VH) at -40 / 27 / 85 °C | ≥ 775 MHz | 1169.9 / 1187.5 / 1204.0 | 867.9 / 909.8 / 936.1 (was 897.8 / 941.8 / 966.9) | 1588.8 / 1604.5 / 1560.0 | extracted | CI, osc |
+| band_overlap at -40 / 27 / 85 °C | ≥ 20 % | 49.88 / 50.84 / 51.31 | 49.93 / 51.06 / 51.86 | 49.52 / 50.31 / 50.16 | extracted | CI, osc |
+| lock_time (worst over N = 16..31; the sequencer's wait W = 40 REF cycles) | ≤ 30 µs | 18.86 | 19.06 | 18.70 | model | CI, model |
+| bandwidth_low | ≥ 0.4 MHz | 0.836 | 0.565 (0.627) | 1.183 | model | CI, model |
+| bandwidth_high | ≤ 2.0 MHz | 1.013 | 0.768 | 1.402 (1.705) | model | CI, model |
+| phase_margin | ≥ 50° | 61.8 | 61.7 | 61.7 | model | CI, model |
+| ramp_phase_error (ss, ff) | ≤ 25 ns | (7.93) | 12.18 (11.49) | 0.039 | model | CI, model |
+| ramp_cycle_slips (ss, ff) | 0 | | 0 | 0 | model | CI, model |
+| ramp_lock_drops (ss, ff) | 0 | | 0 | 0 | model | CI, model |
+| jitter (ss); stretch ≤ 12 ps | ≤ 15 ps | (8.13) | 10.01 (9.28) | (6.95) | model (ISF and .noise from extracted runs) | CI, model |
 | logic_failures | 0 | 0 of 16 cases; six planted faults caught (faults group, 6 of 6) | | | RTL against the model (plan values) | CI, logic |
 | logic_setup_slack, logic_hold_slack, logic_drc | | not built yet (the logic's OpenROAD flow, a later issue) | | | | |
 
-Every row that the schematic can judge is met at every corner it names. The
-static phase error was 180.78 and 362.82 ps at tt and ss with the first
-cut's band legs (CI run of db9c862). Nearly all of it was the drift run's
-term: the VCO alone ran faster by 0.148 %/µs after park fell. The band legs
-are now steered by cascode switches (review M1; section The band legs of
-review M1), and the drift run reads -0.0020, 0.0043 and -0.0136 %/µs at tt,
-ss and ff. Jitter at ss was 16.73 ps with the first-cut V-to-I, and it is
-9.28 ps with the degenerated one (review M3). The power at tt rose from
-7.328 to 12.067 mW: the steered legs that are off still draw their current.
-Figures in brackets are printed at a corner the row does not judge.
+Every row is met at every corner it names on the extracted ring; the logic's
+flow rows are not built yet. The extraction made the ring 14-23 % slower than
+its bare schematic (section The ring core's layout), so the band unit grew
+from 9 to 10 fingers and the floor from 23 to 28: the loop at ss now locks
+in band 23 (band 21 before), Kvco at its lock point fell from 96.05 to
+83.93 MHz/V and the crossover at ss from 0.627 to 0.565 MHz, and jitter at
+ss rose from 9.28 to 10.01 ps. The power at tt rose from 12.067 to
+12.883 mW. Figures in brackets at a corner are printed where the row does not
+judge them.
 
 ## The loop (bench loop, CI)
 
@@ -94,8 +99,10 @@ quarter a corner; review M2):
   delay (review M8). The start band goes to register 3, EN rises, the
   sequencer parks Vctr and vc at VM and closes; LOCK rises by itself; the 2 µs
   before the 2 ns reference step are judged; the run holds 3 µs after the
-  step (the step's time is set before the run from the model's predicted
-  LOCK time, 1.3 x, and a closing by 2.3 µs);
+  step, or twice the model's predicted settling where that is longer (4.08 µs
+  at ss; docs/failures/loop-step-hold-short.md); the step's time is set
+  before the run from the model's predicted LOCK time, 1.3 x, and a closing
+  by 2.3 µs;
 - **transistor runs A and B**: every block in transistors (zarin_top), ten
   reference cycles each, started in lock from the settling run's state (its
   band, Vctr, vc and iDAC gate line, the line held at that value for the
@@ -115,40 +122,39 @@ quarter a corner; review M2):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| start band (band pick on direct oscillator decks at VM); its f at VM (MHz) | 14; 775.473 | 21; 775.894 | 8; 764.504 |
-| lock voltage on the fitted curve (V); Kvco there (MHz/V) | 0.8588; 140.41 | 0.7984; 96.05 | 0.9650; 198.79 |
-| settling run: closing, LOCK rise, step, end (µs from the start) | 2.1651, 4.8053, 8.4871, 11.4850 | 2.1652, 4.8053, 9.0072, 12.0050 | 2.1651, 4.9253, 8.1671, 11.1650 |
-| LOCK after closing less the model's prediction (µs); the model's prediction | -0.5598; 3.2000 | -0.9598; 3.6000 | -0.1998; 2.9600 |
-| settling run, judged 2 µs: output frequency (MHz), largest \|θ\| (ns), mean θ (ps) | 775.0076, 0.0300, 6.613 | 775.0019, 0.0702, -65.814 | 774.9961, 0.0386, 24.954 |
-| settling run, judged 2 µs: mean Vctr (V), its slope (mV/µs), iDAC line (V) | 0.8588, 0.0121, 0.7769 | 0.7984, -0.0242, 0.7782 | 0.9650, 0.0373, 0.7639 |
-| transistor run A: θ at the first and last of its ten cycles (ns); mean of the last five (ps) | 0.0029, 0.1108; 193.012 | 0.0619, 0.1373; 101.360 | 0.0237, -0.0613; -15.777 |
-| transistor run B: θ off run A's at the first and last cycle (ns); Vctr above run A's (mV) | 0.9986, -0.1658; 11.810 | 1.0047, -0.0415; 16.459 | 1.0004, -0.1948; 8.262 |
+| start band (band pick on direct oscillator decks at VM); its f at VM (MHz) | 16; 789.482 | 23; 780.839 | 9; 755.150 |
+| lock voltage on the fitted curve (V); Kvco there (MHz/V) | 0.7385; 120.43 | 0.7318; 83.93 | 1.0336; 164.41 |
+| settling run: closing, LOCK rise, step, end (µs from the start) | 2.1651, 5.5653, 9.1671, 12.1650 | 2.1652, 4.8053, 9.6472, 13.7650 | 2.1651, 5.3253, 8.1671, 11.1650 |
+| LOCK after closing less the model's prediction (µs); the model's prediction | -0.3198; 3.7200 | -1.4398; 4.0800 | 0.2002; 2.9600 |
+| settling run, judged 2 µs: output frequency (MHz), largest \|θ\| (ns), mean θ (ps) | 775.0000, 0.0080, -1.139 | 775.0041, 0.0538, -37.682 | 775.0040, 0.0385, 24.733 |
+| settling run, judged 2 µs: mean Vctr (V), its slope (mV/µs), iDAC line (V) | 0.7385, 0.0155, 0.7769 | 0.7318, -0.1865, 0.7782 | 1.0336, -0.0074, 0.7639 |
+| transistor run A: θ at the first and last of its ten cycles (ns); mean of the last five (ps) | -0.0051, 0.1427; 211.953 | 0.0794, 0.1698; 140.943 | 0.0215, -0.0794; -26.155 |
+| transistor run B: θ off run A's at the first and last cycle (ns); Vctr above run A's (mV) | 1.0018, -0.1076; 13.124 | 1.0004, 0.0422; 17.415 | 0.9997, -0.1985; 9.842 |
 | transistor runs: FB periods with other than 31 output cycles, A / B (periods) | 0 (10) / 0 (10) | 0 (11) / 0 (11) | 0 (10) / 0 (10) |
 | locked, lock_flag, count_errors | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 |
-| drift run: r over its last 2 µs (%/µs); f there (MHz) | -0.00197; 774.7740 | 0.00427; 773.6170 | -0.01356; 776.2006 |
-| static phase error: settling run's mean θ + drift term (ps) = static_phase_ps | 6.613 + 2.321 → 8.934 | -65.814 + (-10.157) → 75.972 | 24.954 + 7.996 → 32.950 |
-| spur, run A (dBc); the settling run's estimate from Vctr's ripple (dBc) | -40.86; -66.46 | -52.73; -72.81 | -46.66; -62.76 |
-| power, run A (mW) | 12.067 | 9.604 | 15.485 |
-| model's static phase error (ps) | 10.768 | -11.269 | 27.514 |
-| step: peak, settling run / model (ns; error %) | 2.0055 / 1.9892 (0.82 %) | 2.0706 / 2.0110 (2.88 %) | 1.9740 / 1.9725 (0.07 %) |
-| step: overshoot, settling run / model (ns; error %) | 0.4028 / 0.3360 (16.59 %) | 0.4385 / 0.3562 (18.76 %) | 0.3487 / 0.3317 (4.86 %) |
-| step: settling within 100 ps, settling run / model (µs; error %); the model's own prediction | 1.2800 / 1.2800 (0.00 %); 1.2800 | 2.2400 / 1.8800 (16.07 %); 1.8800 | 0.8400 / 0.8400 (0.00 %); 0.8400 |
-| cost (s of wall): band pick, fit, blocks ready, settling run, transistor runs, drift run, whole bench | 178.6, 220.0, 398.7, 307.8, 178.5, 264.1, 889.4 | 174.9, 224.0, 398.9, 306.8, 193.6, 254.0, 904.3 | 185.6, 218.7, 404.4, 517.5, 159.3, 249.4, 1085.7 |
-| settling run's cost (s of wall a simulated ns) | 0.0268 | 0.0256 | 0.0463 |
+| drift run: r over its last 2 µs (%/µs); f there (MHz) | -0.00256; 774.7857 | 0.00351; 773.5572 | -0.01277; 776.3482 |
+| static phase error: settling run's mean θ + drift term (ps) = static_phase_ps | -1.139 + 3.527 → 2.388 | -37.682 + (-9.541) → 47.224 | 24.733 + 9.109 → 33.842 |
+| spur, run A (dBc); the settling run's estimate from Vctr's ripple (dBc) | -42.81; -69.69 | -51.54; -73.96 | -46.67; -61.05 |
+| power, run A (mW) | 12.883 | 10.113 | 17.429 |
+| model's static phase error (ps) | 10.306 | -11.338 | 27.618 |
+| step: peak, settling run / model (ns; error %) | 2.0031 / 1.9896 (0.67 %) | 2.0383 / 2.0113 (1.32 %) | 1.9808 / 1.9724 (0.42 %) |
+| step: overshoot, settling run / model (ns; error %) | 0.4151 / 0.3563 (14.15 %) | 0.4273 / 0.3770 (11.77 %) | 0.3679 / 0.3520 (4.30 %) |
+| step: settling within 100 ps, settling run / model (µs; error %); the model's own prediction | 1.6000 / 1.4000 (12.50 %); 1.4000 | 2.4000 / 2.0400 (15.00 %); 2.0400 | 1.0400 / 1.0000 (3.85 %); 1.0000 |
+| cost (s of wall): band pick, fit, blocks ready, settling run, transistor runs, drift run, whole bench | 117.1, 146.8, 263.9, 245.2, 154.8, 198.1, 667.1 | 114.5, 122.4, 237.0, 260.4, 151.6, 185.5, 652.4 | 125.9, 121.0, 246.9, 399.2, 170.7, 194.0, 820.0 |
+| settling run's cost (s of wall a simulated ns) | 0.0202 | 0.0189 | 0.0358 |
 
 The settling run's mean theta over the judged part is its own numerical
 spread as much as the circuit's: scratch copies of the tt deck to 4.5 us
 gave -6, +22 and -22 ps at a largest time step of 0.2, 0.1 and 0.05 ns
-(docs/failures/loop-settling-run.md). The drift term is now small at every
-corner. The VCO alone at its lock voltage drifts -0.0020, 0.0043 and
--0.0136 %/us at tt, ss and ff over its last 2 us after park falls, against
-0.148, 0.148 and 0.039 %/us with the first cut's band legs (CI run of
-db9c862). The same deck at ss gives the same rate at reltol 1e-3 and 1e-4
-(section The band legs of review M1). The transistor runs' theta moves over
-their ten cycles where the transistor ring's frequency, started afresh,
-differs from the fitted curve's. Run A's spur at tt, -40.86 dBc, is the
-closest to the stretch's -40 dBc. Its mean theta over the last five cycles
-(193 ps at tt) is that start-up, not the static phase error.
+(docs/failures/loop-settling-run.md). The drift term is small at every
+corner: the VCO alone (extracted ring) at its lock voltage drifts -0.0026,
+0.0035 and -0.0128 %/us at tt, ss and ff over its last 2 us after park
+falls, against 0.148, 0.148 and 0.039 %/us with the first cut's band legs
+(CI run of db9c862). The transistor runs' theta moves over their ten cycles
+where the transistor ring's frequency, started afresh, differs from the
+fitted curve's; run A's mean theta over the last five cycles (212 ps at tt)
+is that start-up, not the static phase error. Run A's spur at tt,
+-42.81 dBc, is the closest to the stretch's -40 dBc.
 
 The lock transient at tt, from the closing at VM through LOCK, the judged part
 and the step, with the transistor runs' ten cycles beside it, is
@@ -187,21 +193,21 @@ starts and the park brings Vctr and vc to VM in it.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lock from cold start, worst over N = 16..31 (µs) | 18.74 (N = 18) | 18.86 (N = 17) | 18.50 (N = 20, 22) | ≤ 30 |
-| open-loop unity-gain frequency, least / greatest over N and bands (MHz) | 0.949 / 1.210 | 0.627 / 0.903 | 1.400 / 1.705 | 0.4 to 2.0 |
-| closed-loop -3 dB bandwidth beside it, least / greatest (MHz) | 1.467 / 1.921 | 0.955 / 1.430 | 2.185 / 2.720 | (printed beside) |
-| least phase margin (°) | 60.8 | 61.0 | 60.5 | ≥ 50 |
-| temperature ramp, 85 → -40 → 85 °C, 2 ms each way: peak phase error (ns) at N = 16, 24, 31 | 0.027, 0.018, 0.014 (no hop) | 11.49, 7.11, 5.13 (2, 1, 3 hops) | 0.039, 0.031, 0.028 (no hop) | ≤ 25 at ss, ff |
+| lock from cold start, worst over N = 16..31 (µs) | 18.86 (N = 18) | 19.06 (N = 22) | 18.70 (N = 26) | ≤ 30 |
+| open-loop unity-gain frequency, least / greatest over N and bands (MHz) | 0.836 / 1.013 | 0.565 / 0.768 | 1.183 / 1.402 | 0.4 to 2.0 |
+| closed-loop -3 dB bandwidth beside it, least / greatest (MHz) | 1.275 / 1.577 | 0.854 / 1.194 | 1.814 / 2.188 | (printed beside) |
+| least phase margin (°) | 61.8 | 61.7 | 61.7 | ≥ 50 |
+| temperature ramp, 85 → -40 → 85 °C, 2 ms each way: peak phase error (ns) at N = 16, 24, 31 | 0.027, 7.930, 0.013 (0, 1, 0 hops) | 12.181, 7.782, 5.700 (2, 2, 4 hops) | 0.039, 0.031, 0.028 (no hop) | ≤ 25 at ss, ff |
 | cycle slips, LOCK falls through the ramps | 0, 0 | 0, 0 | 0, 0 | 0 at ss, ff |
-| model's static phase error at N = 31 (ps) | 10.74 | 11.73 | 27.48 | (beside the loop's) |
-| table check against direct oscillator runs: largest error (LSB), gain error (%) | 0.007; 1.06 | 0.015; 0.52 | 0.008; 0.95 | ≤ 0.25 LSB, ≤ 5 % |
-| V-to-I Gm spread over [VL − 0.1, VH + 0.1] at -40, corner, 85 °C (%) | 0.80, 0.65, 0.83 | 4.07, –, 0.98 | 0.89, –, 0.75 | ±15 % |
+| model's static phase error at N = 31 (ps) | 10.31 | 11.62 | 27.59 | (beside the loop's) |
+| table check against direct oscillator runs: largest error (LSB), gain error (%) | 0.007; 0.69 | 0.018; 0.93 | 0.007; 0.24 | ≤ 0.25 LSB, ≤ 5 % |
+| V-to-I Gm spread over [VL − 0.1, VH + 0.1] at -40, corner, 85 °C (%) | 0.78, 0.64, 0.83 | 5.04, –, 0.97 | 0.88, –, 0.75 | ±15 % |
 
-At ff and tt the ring's frequency at a band moves little between -40 and
-85 °C (f_31(VH) 1616.9 and 1574.1 MHz at ff, 1193.7 and 1229.1 MHz at tt,
-osc bench in CI), so Vctr stays inside the window through the ramp and no
-band hops; at ss the ring runs faster hot and the band hops up and down, one
-step at a time, with LOCK held.
+At ff the ring's frequency at a band moves little between -40 and 85 °C
+(f_31(VH) 1588.8 and 1560.0 MHz, osc bench in CI), so Vctr stays inside the
+window through the ramp and no band hops; at tt one hop at N = 24; at ss the
+ring runs faster hot and the band hops up and down, one step at a time, with
+LOCK held.
 The model bench's own checks (filter state space against the closed form,
 the ring's phase, the linear loop against the edge model's step, the static
 phase error against charge balance, a plan loop acquiring) pass at each
@@ -218,12 +224,21 @@ model bench:
 
 | case | tt | ss | ff |
 |---|---|---|---|
-| N = 16 (400 MHz), table halved | bands 14, 15 hold it; closed at 15, LOCK | bands 21–23; closed at 22, LOCK | bands 8, 9; closed at 9, LOCK |
-| N = 16, table doubled | none; closed at 0, RANGE_ERR, LOCK low (it rose, LOL set) | band 0; closed at 0, LOCK | none; closed at 0, RANGE_ERR, LOCK low |
-| N = 31 (775 MHz), table halved | none; closed at 31, RANGE_ERR, LOCK low | none; closed at 31, RANGE_ERR, LOCK low | bands 29, 30; closed at 30, LOCK |
-| N = 31, table doubled | bands 2–4; closed at 3, LOCK | bands 5, 6; closed at 5, LOCK | bands 0, 1; closed at 1, LOCK |
+| N = 16 (400 MHz), table halved | bands 16, 17 hold it; closed at 16, LOCK | bands 23–25; closed at 24, LOCK | bands 9–11; closed at 10, LOCK |
+| N = 16, table doubled | band 0 (its f(VL) doubled is 392.7 MHz, 1.8 % under 400); closed at 0, RANGE_ERR, LOCK low (it rose, LOL set): **wrong**, a listed miss (below) | bands 0, 1; closed at 0, LOCK | none; closed at 0, RANGE_ERR, LOCK low (it rose, LOL set) |
+| N = 31 (775 MHz), table halved | none; closed at 31, RANGE_ERR, LOCK low | none; closed at 31, RANGE_ERR, LOCK low | bands 30, 31; closed at 30, LOCK |
+| N = 31, table doubled | bands 3, 4; closed at 4, LOCK | bands 6, 7; closed at 6, LOCK | bands 1, 2; closed at 1, LOCK |
 | watchdog trips; sequencer starts | 0; 1 in each case | 0; 1 in each case | 0; 1 in each case |
-| noband_fails (cases not as the table wants) | 0 | 0 | 0 |
+| noband_fails (cases not as the table wants) | 1 | 0 | 0 |
+
+The one wrong case (tt, N = 16, table doubled) came with the extracted
+ring: before the layout band 0 doubled ran at 424 MHz at VL, so no band held
+400 MHz and the case wanted RANGE_ERR (CI run of 8ce9e20). Now band 0's
+window holds 400 MHz by 1.8 %, the lock point about 21 mV above VL by the
+table's Kvco (estimate), inside the low comparator's 30.8 mV of hysteresis:
+the case wants LOCK and the loop ends with RANGE_ERR. Not traced further; the
+case stays as it is, a listed miss (noband_tt_edge in signoff/pending). The
+model bench prints noband_fails; no row of the specification judges it.
 
 ## Jitter by source at ss (bench model, CI)
 
@@ -238,30 +253,35 @@ are printed too.
 
 | source | tt (ps) | ss (ps) | ff (ps) | budget at ss (architecture) |
 |---|---|---|---|---|
-| ring (through \|1 − H\|²) | 4.82 | 5.82 | 3.91 | ≤ 11 |
-| V-to-I | 2.86 | 2.91 | 2.73 | V-to-I + bias + iDAC line ≤ 4 |
-| bias | 1.58 | 1.66 | 1.34 | (above) |
-| iDAC gate line | 3.92 | 5.52 | 2.54 | (above) |
-| pump | 2.79 | 3.19 | 2.33 | ≤ 4 |
-| filter R | 0.57 | 0.58 | 0.54 | ≤ 2 |
-| **total** | **7.58** | **9.28** | **6.06** | row: ≤ 15 at ss (stretch ≤ 12) |
-| V-to-I + bias + iDAC line | 5.10 | 6.46 | 3.96 | ≤ 4 at ss (missed) |
-| ring L(1 MHz); 1/f³ corner | -99.4 dBc/Hz; 1447 kHz | -100.2 dBc/Hz; 1010 kHz | -98.6 dBc/Hz; 2469 kHz | ≤ -95 dBc/Hz; ≤ 200 kHz |
-| loop at that point: band, fc, phase margin | 14, 0.959 MHz, 61.9° | 21, 0.638 MHz, 62.0° | 8, 1.416 MHz, 61.7° | fc ≥ 0.6 MHz at ss |
+| ring (through \|1 − H\|²) | 4.99 | 5.90 | 5.01 | ≤ 11 |
+| V-to-I | 2.52 | 2.65 | 2.50 | V-to-I + bias + iDAC line ≤ 4 |
+| bias | 1.46 | 1.55 | 1.23 | (above) |
+| iDAC gate line | 5.06 | 6.82 | 3.26 | (above) |
+| pump | 2.64 | 3.04 | 2.18 | ≤ 4 |
+| filter R | 0.53 | 0.54 | 0.49 | ≤ 2 |
+| **total** | **8.13** | **10.01** | **6.95** | row: ≤ 15 at ss (stretch ≤ 12) |
+| V-to-I + bias + iDAC line | 5.83 | 7.48 | 4.28 | ≤ 4 at ss (missed) |
+| ring L(1 MHz); 1/f³ corner | -99.9 dBc/Hz; 1603 kHz | -100.8 dBc/Hz; 1070 kHz | -97.5 dBc/Hz; 4591 kHz | ≤ -95 dBc/Hz; ≤ 200 kHz |
+| loop at that point: band, fc, phase margin | 16, 0.836 MHz, 62.0° | 23, 0.565 MHz, 61.7° | 9, 1.188 MHz, 62.0° | fc ≥ 0.6 MHz at ss (missed) |
 
-With the first-cut V-to-I the V-to-I's share was 13.55, 14.59 and 14.27 ps
-and the total 15.10, 16.73 and 15.35 ps (CI run of db9c862). The iDAC gate
-line's share at ss rose from 4.74 to 5.52 ps with the steered band legs. It
-is now the largest of the three that share 4 ps, and 88 % of it is the filter
-resistor Rf in zarin_bias. A larger Cf for the same pole cuts it (section The
-V-to-I of review M3). That was not taken: the bias's start-up within 1 µs
-and its power within 0.3 mW at ff leave no room for the park boost that a
-larger Cf needs.
+All on the extracted ring (CI run of 3e60d52). Before the layout (CI run of
+8ce9e20, the schematic ring) the total at ss was 9.28 ps, the iDAC line's
+share 5.52 and the ring's 5.82 ps, with the loop at ss in band 21 at
+fc = 0.638 MHz. The extracted ring's 10-finger LSB and 28-finger floor draw
+more current from the same filtered iDAC line, and its loop at ss is slower
+(band 23, Kvco 83.93 MHz/V at the lock point, fc 0.565 MHz), so the line's
+share rose to 6.82 ps. With the first-cut V-to-I the V-to-I's share was
+13.55, 14.59 and 14.27 ps and the total 15.10, 16.73 and 15.35 ps (CI run of
+db9c862). 88 % of the line's noise is the filter resistor Rf in zarin_bias.
+A larger Cf for the same pole cuts it (section The V-to-I of review M3).
+That was not taken: the bias's start-up within 1 µs and its power within
+0.3 mW at ff leave no room for the park boost that a larger Cf needs.
 
 ## The V-to-I of review M3 (design runs)
 
-These are the design runs that chose the V-to-I, before the ring's new band
-legs were merged; the CI figures above hold both. zarin_v2i has
+These are the design runs that chose the V-to-I, on the schematic ring
+before its new band legs and before the layout; the CI figures above are on
+the extracted ring. zarin_v2i has
 its output path degenerated (XN1/XN2 on 2.5 kohm, XM2/XM3 on 2.5 kohm and
 833 ohm) and its output diode XPD plain and the size of one ring tail's V2I
 device (24/0.3), each tail copying it 1:1 at three times the first cut's
@@ -299,19 +319,24 @@ current. Design runs and figures are in docs/failures/ring-drift-after-close.md
 | figure | value | budget or aim | run |
 |---|---|---|---|
 | drift of the VCO alone after park falls, ss, band 21, lock voltage (%/µs) | 0.00339 at reltol 1e-3; 0.0034 at 1e-4 | ≤ 0.02, the same at 1e-4 | `sim loop --corner ss` (its drift run) and its deck at reltol 1e-4, 2026-12-21 |
-| the same in CI's drift runs at tt, ss, ff (%/µs) | -0.00197, 0.00427, -0.01356 | first cut: 0.148, 0.148, 0.039 | CI, loop |
+| the same in CI's drift runs at tt, ss, ff on the extracted ring (%/µs) | -0.00256, 0.00351, -0.01277 | first cut: 0.148, 0.148, 0.039 | CI, loop |
 | what a hop leaves on the filtered line 1.2 µs later, tt, hops 15 → 16 and 0 → 1 | +24 µV each, about 0.019 % of f | ≤ 0.1 % of f | scratch hop deck (failure note) |
-| f_0(VL) at ff, 85 °C; f_31(VH) at ss, -40 °C (MHz) | 336.0; 895.9 (7.9 % and 5.4 % of margin) | ≤ 365, ≥ 850 | `sim tuning --at temp=`, final leaves |
-| the same in the osc bench (MHz) | 332.3; 897.8 | (rows ≤ 400, ≥ 775) | CI, osc |
-| Kvco at band 31 at ss, -40 °C (MHz/V) | 68.1 (first cut: 80.7) | 80–250 (plan) | CI, osc |
-| band 31 at Vctr = VDD at ff (MHz) | 1696, 1705, 1655 at -40, 27, 85 °C | the divider's first cell at 1.1 × | scratch VCO deck, the tuning bench's circuit |
-| V-to-I + ring + D2S at VM in the band nearest 775 MHz, tt (mW) | 10.52 (first cut 5.74) | ring ≤ 12 | `sim tuning`, final leaves |
-| power at 775 MHz, tt, every block (mW) | 12.067 (first cut 7.328) | row ≤ 30 | CI, loop |
+| f_0(VL) at ff, 85 °C; f_31(VH) at ss, -40 °C (MHz), schematic with wire loads before the layout | 336.0; 895.9 (7.9 % and 5.4 % of margin) | ≤ 365, ≥ 850 | `sim tuning --at temp=`, leaves of 8ce9e20 |
+| the same on the extracted ring (10-finger LSB, 28-finger floor), osc bench (MHz) | 299.2; 867.9 (18 % and 2.1 %) | ≤ 365, ≥ 850 (rows ≤ 400, ≥ 775) | CI, osc |
+| Kvco at band 31 region at ss, -40 °C (MHz/V), least over the bands | 59.07 on the extracted ring (68.1 on the schematic before the layout; first cut 80.7) | 80–250 (plan) | CI, osc |
+| band 31 at Vctr = VDD at ff, schematic with wire loads before the layout (MHz) | 1696, 1705, 1655 at -40, 27, 85 °C | the divider's first cell at 1.1 × | scratch VCO deck, the tuning bench's circuit |
+| V-to-I + ring + D2S at VM in the band nearest 775 MHz, tt (mW) | 11.55 on the extracted ring (10.52 on the schematic before the layout; first cut 5.74) | ring ≤ 12 | `sim tuning`, 2026-12-22 |
+| power at 775 MHz, tt, every block (mW) | 12.883 (12.067 before the layout; first cut 7.328) | row ≤ 30 | CI, loop |
 
-The tail runs out of headroom at the top of the window at ss, -40 °C, so
-Kvco at band 31 there fell below the plan's 80 MHz/V. At the lock point at
-ss (band 21, 85 °C) Kvco is 96.05 MHz/V (CI, loop), and the loop's rows hold
-there (bandwidth 0.627 MHz at least, CI, model).
+The tail runs out of headroom at the top of the window at ss, so Kvco there
+falls below the plan's 80 MHz/V (59.07, 63.85, 67.19 MHz/V at -40, 27,
+85 °C on the extracted ring). At the lock point at ss (band 23, 85 °C) Kvco
+is 83.93 MHz/V (CI, loop), and the loop's rows hold there (bandwidth
+0.565 MHz at least, CI, model). Band 31 at Vctr = VDD at ff, and the D2S's duty
+there, were not rerun on the extracted ring; its band 31 at VH at ff is
+1588.8 MHz at -40 °C (CI, osc) against 1616.9 on the schematic before the
+layout, and the divider's first cell divides right to 3.1-3.2 GHz at ff
+(section The divider).
 
 ## The ring core's layout (signoff/zarin_ring.toml, CI and design runs)
 
@@ -334,7 +359,7 @@ Plot: `docs/plots/layout_ring.png`.
   metal 3 on each tile column's outer side, the tails and vbp_vi on the inner
   side; the bit drivers, the vcas generator and its 8 pF MOS capacitor sit in
   a strip below the square.
-- **Checks** (`signoff run signoff/zarin_ring.toml`, RUN_RING): DRC clean
+- **Checks** (`signoff run signoff/zarin_ring.toml`, CI): DRC clean
   in the kit's KLayout deck and in Magic's full rules (antennas and density
   not run, as signoff says); LVS by Magic and netgen matched (131 devices of
   4,244 fingers); pex: 4,557 fF of wiring capacitance. Area 20,665 µm²
@@ -344,7 +369,8 @@ Plot: `docs/plots/layout_ring.png`.
 - **Wiring on the ring's nodes** (the extracted netlist's capacitors, summed
   by node): 18.4 to 20.8 fF on each ring node (op, on, x2..y4), of it
   8.3-8.8 fF to vss, 3.8-4.2 fF to the tail of the cell that drives it and
-  2.9-4.1 fF between the two nodes of a stage (op, x2, y2, x3); about 131 fF on each tail t1..t4; 576 fF on idac, 202 fF on vcas. The
+  2.9-4.1 fF between the two nodes of a stage (op, x2, y2, x3); about
+  131 fF on each tail t1..t4; 576 fF on idac, 202 fF on vcas. The
   schematic carried 15 fF wire-load estimates on the ring nodes and none on
   the tails until the layout; they are gone.
 - **The extracted netlist the benches simulate** (review L8). Magic writes
@@ -359,18 +385,25 @@ Plot: `docs/plots/layout_ring.png`.
   subcircuit swapped; CPU from `time`): 0.263 s with the schematic ring,
   0.256 s with the folded extraction, 2.94 s with Magic's netlist of
   4,244 fingers (11.2 times). Every bench simulates the folded netlist.
-- **The band plan on the extracted ring.** The first drawing ran 9 % slower
+- **The band plan on the extracted ring.** The first drawing ran 14 % slower
   at the top (f_31(VH) 770.3 MHz at ss, -40 °C, tuning bench, against 895.9
-  on the schematic with its wire loads) and 24 % at the bottom. Shorter metal
+  on the schematic with its wire loads) and 24 % at the bottom (f_0(VL)
+  254.7 against 336.0 MHz at ff, 85 °C). Shorter metal
   1 over the devices and wider track spacing (ring nodes 31 → 19-21 fF) took
   the top to 815.8 MHz; a 10-finger LSB and a 28-finger floor (were 9 and 23)
   to 865.6 MHz at ss, -40 °C, with f_0(VL) 302.1 MHz at ff, 85 °C and 11.55 mW
   of V-to-I, ring and D2S at tt (tuning bench, design runs;
-  docs/failures/ring-extracted-band-top.md). CI's osc bench: RANGE_CI.
+  docs/failures/ring-extracted-band-top.md). CI's osc bench: f_31(VH)
+  867.9, 909.8, 936.1 MHz at ss at -40, 27, 85 °C and f_0(VL) 263.4, 282.4,
+  299.2 MHz at ff at -40, 27, 85 °C, so the band plan holds at all nine
+  points on the extracted ring, with 2.1 % over 850 at the binding point.
 - **The ring's own row** (f_top: band 31 with the tail's V-to-I current at
   VH and the iDAC reference at their values at the corner, from ideal
   currents into replicas of the diodes that make them; bench/ring.sp; the
-  band plan's 850 MHz): FTOP_CI.
+  band plan's 850 MHz): 1177.7 / 1200.1 / 1228.9 MHz at tt, 869.2 / 913.1 /
+  947.1 at ss, 1602.6 / 1628.3 / 1601.6 at ff, at -40 / 27 / 85 °C (CI,
+  signoff/zarin_ring.toml, extracted), met at every point; that
+  configuration ended SIGNOFF PASS.
 
 Every band at VL and VH on the extracted ring (CI, osc at 27 °C) and, in
 brackets, its ratio to the schematic's (the same bench and commit on the
@@ -378,9 +411,46 @@ schematic, which carries no wire loads since the layout: `sim osc --corner C
 --at temp=27 --schematic`, 2026-12-22); table generated by
 `docs/band_table.py` from the six command.logs:
 
-BAND_TABLE
+| band | tt VL | tt VH | ss VL | ss VH | ff VL | ff VH |
+|---|---|---|---|---|---|---|
+| 0 | 196.4 (0.782) | 281.5 (0.786) | 143.9 (0.773) | 213.0 (0.780) | 282.4 (0.784) | 391.2 (0.786) |
+| 1 | 238.2 (0.786) | 320.9 (0.789) | 177.7 (0.777) | 244.9 (0.783) | 336.4 (0.788) | 441.6 (0.790) |
+| 2 | 278.7 (0.788) | 359.1 (0.791) | 210.3 (0.779) | 275.8 (0.784) | 388.7 (0.792) | 490.9 (0.794) |
+| 3 | 318.0 (0.790) | 396.4 (0.793) | 242.1 (0.781) | 305.9 (0.786) | 439.4 (0.795) | 539.0 (0.797) |
+| 4 | 356.3 (0.793) | 432.9 (0.795) | 273.1 (0.783) | 335.4 (0.788) | 488.7 (0.798) | 586.0 (0.800) |
+| 5 | 393.7 (0.795) | 468.7 (0.798) | 303.3 (0.785) | 364.3 (0.790) | 536.9 (0.801) | 632.1 (0.803) |
+| 6 | 430.3 (0.797) | 503.7 (0.800) | 332.9 (0.788) | 392.6 (0.793) | 583.9 (0.804) | 677.2 (0.806) |
+| 7 | 466.1 (0.799) | 538.0 (0.802) | 361.9 (0.790) | 420.2 (0.795) | 630.0 (0.807) | 721.5 (0.808) |
+| 8 | 501.2 (0.801) | 571.8 (0.804) | 390.2 (0.792) | 447.4 (0.797) | 675.1 (0.809) | 765.0 (0.811) |
+| 9 | 535.5 (0.803) | 604.9 (0.806) | 417.9 (0.795) | 473.9 (0.800) | 719.5 (0.812) | 807.8 (0.813) |
+| 10 | 569.3 (0.805) | 637.4 (0.808) | 445.0 (0.798) | 499.9 (0.803) | 763.0 (0.814) | 850.0 (0.816) |
+| 11 | 602.4 (0.807) | 669.4 (0.810) | 471.6 (0.800) | 525.3 (0.806) | 805.8 (0.816) | 891.5 (0.818) |
+| 12 | 635.0 (0.809) | 700.8 (0.812) | 497.6 (0.803) | 550.0 (0.808) | 848.0 (0.819) | 932.4 (0.820) |
+| 13 | 667.0 (0.812) | 731.7 (0.814) | 523.0 (0.806) | 574.3 (0.811) | 889.5 (0.821) | 972.7 (0.823) |
+| 14 | 698.5 (0.814) | 762.0 (0.817) | 547.8 (0.809) | 597.9 (0.814) | 930.5 (0.823) | 1012.6 (0.825) |
+| 15 | 729.4 (0.816) | 791.8 (0.819) | 572.0 (0.812) | 620.9 (0.816) | 970.9 (0.825) | 1051.7 (0.827) |
+| 16 | 759.6 (0.818) | 821.0 (0.821) | 595.6 (0.814) | 643.2 (0.819) | 1010.6 (0.827) | 1090.5 (0.829) |
+| 17 | 789.4 (0.821) | 849.7 (0.824) | 618.5 (0.817) | 665.0 (0.821) | 1049.9 (0.829) | 1128.5 (0.831) |
+| 18 | 818.6 (0.823) | 877.8 (0.826) | 640.9 (0.819) | 686.2 (0.823) | 1088.7 (0.831) | 1166.4 (0.833) |
+| 19 | 847.4 (0.826) | 905.4 (0.829) | 662.7 (0.822) | 706.7 (0.826) | 1126.8 (0.833) | 1203.4 (0.835) |
+| 20 | 875.5 (0.828) | 932.3 (0.831) | 683.8 (0.824) | 726.7 (0.828) | 1164.6 (0.836) | 1240.1 (0.837) |
+| 21 | 903.1 (0.830) | 958.6 (0.833) | 704.3 (0.826) | 746.0 (0.830) | 1201.8 (0.837) | 1276.3 (0.839) |
+| 22 | 929.9 (0.833) | 984.3 (0.836) | 724.3 (0.828) | 764.7 (0.831) | 1238.4 (0.839) | 1311.8 (0.841) |
+| 23 | 956.2 (0.835) | 1009.3 (0.838) | 743.5 (0.830) | 783.0 (0.833) | 1274.6 (0.841) | 1346.8 (0.843) |
+| 24 | 982.2 (0.837) | 1034.0 (0.840) | 762.4 (0.832) | 800.8 (0.835) | 1310.5 (0.844) | 1381.4 (0.845) |
+| 25 | 1007.1 (0.839) | 1057.8 (0.842) | 780.6 (0.834) | 817.8 (0.836) | 1345.5 (0.845) | 1415.4 (0.847) |
+| 26 | 1031.6 (0.841) | 1080.9 (0.844) | 798.2 (0.835) | 834.4 (0.838) | 1379.8 (0.847) | 1448.5 (0.849) |
+| 27 | 1055.3 (0.843) | 1103.5 (0.845) | 815.2 (0.837) | 850.5 (0.839) | 1413.7 (0.849) | 1481.1 (0.851) |
+| 28 | 1078.4 (0.845) | 1125.3 (0.847) | 831.8 (0.838) | 866.0 (0.840) | 1446.9 (0.851) | 1512.8 (0.853) |
+| 29 | 1101.0 (0.846) | 1146.7 (0.848) | 847.8 (0.840) | 881.1 (0.841) | 1479.5 (0.853) | 1544.1 (0.854) |
+| 30 | 1122.8 (0.848) | 1167.5 (0.850) | 863.3 (0.841) | 895.7 (0.843) | 1511.2 (0.854) | 1574.6 (0.856) |
+| 31 | 1144.0 (0.849) | 1187.5 (0.851) | 878.3 (0.842) | 909.8 (0.844) | 1542.5 (0.856) | 1604.5 (0.858) |
 
-## Blocks at the corners (schematic)
+tt: extracted / schematic 0.782 to 0.851
+ss: extracted / schematic 0.773 to 0.844
+ff: extracted / schematic 0.784 to 0.858
+
+## Blocks at the corners (schematic, the ring extracted)
 
 From the model bench's own measurement in CI (its params.npz at each corner,
 decks of bench/blocks.py and bench/osc.py) unless a design run is named.
@@ -403,14 +473,14 @@ decks of bench/blocks.py and bench/osc.py) unless a design run is named.
 | zarin_cmp_lo, _hi | trip points VL, VH at the corner's temperature | 0.6148, 1.1318 V | 0.5819, 1.0757 V | 0.6483, 1.1883 V | 0.35, 0.62 VDD | CI, osc bench |
 | | hysteresis lo, hi | 30.8, 32.8 mV | 34.2, 33.0 mV | 26.1, 33.5 mV | 20–40 mV | CI, osc bench |
 | | delay | 21.8 ns | 23.7 ns | 20.3 ns | deaf to 25 MHz ripple | CI, model bench |
-| zarin_v2i | Gm spread over [VL − 0.1, VH + 0.1], -40 / corner / 85 °C | 0.80 / 0.65 / 0.83 % | 4.07 / 0.98 (85 °C) % | 0.89 (-40 °C) / 0.75 % | ±15 % | CI, model bench (v2i_gm) |
-| zarin_ring | f_0(VL), f_31(VH) at the corner's temperature | 212.0, 1216.5 MHz | 173.9, 966.9 MHz | 284.4, 1616.9 MHz | ≤ 365, ≥ 850 MHz at both temperature ends | CI, osc bench |
-| | least overlap of adjacent bands | 55.95 % | 56.06 % | 55.64 % | ≥ 20 % | CI, osc bench |
-| | Kvco over the bands | 92.8–198.8 MHz/V | 75.0–166.4 MHz/V | 122.6–252.7 MHz/V | 80–250 MHz/V | CI, osc bench |
-| | largest band step (band 0) | 21.3 % | 20.6 % | 21.3 % | ≤ 5 % of f (missed) | CI, osc bench |
-| | band 0 at Vctr = 0 (floor unit) | 144.3 MHz | 119.6 MHz | 198.7 MHz | runs | CI, osc bench |
-| | supply pushing at the band holding 775 MHz | 554.0 MHz/V (band 14) | 719.6 MHz/V (band 21) | 447.2 MHz/V (band 8) | (printed, review L7) | CI, osc bench |
-| | V-to-I + ring + D2S power at 775 MHz | 10.52 mW | 8.11 mW (85 °C, first-cut V-to-I) | 13.36 mW (-40 °C, first-cut V-to-I) | ring ≤ 12 mW | `sim tuning` |
+| zarin_v2i | Gm spread over [VL − 0.1, VH + 0.1], -40 / corner / 85 °C | 0.78 / 0.64 / 0.83 % | 5.04 / 0.97 (85 °C) % | 0.88 (-40 °C) / 0.75 % | ±15 % | CI, model bench (v2i_gm) |
+| zarin_ring (extracted) | f_0(VL), f_31(VH) at the corner's temperature | 196.4, 1187.5 MHz | 160.6, 936.1 MHz | 263.4, 1588.8 MHz | ≤ 365, ≥ 850 MHz at both temperature ends | CI, osc bench |
+| | least overlap of adjacent bands | 50.84 % | 51.86 % | 49.52 % | ≥ 20 % | CI, osc bench |
+| | Kvco over the bands | 84.1–164.7 MHz/V | 67.2–138.8 MHz/V | 112.5–206.7 MHz/V | 80–250 MHz/V | CI, osc bench |
+| | largest band step (band 0) | 21.3 % | 20.5 % | 21.4 % | ≤ 5 % of f (missed) | CI, osc bench |
+| | band 0 at Vctr = 0 (floor unit) | 140.8 MHz | 116.1 MHz | 192.9 MHz | runs | CI, osc bench |
+| | supply pushing at the band holding 775 MHz | 497.3 MHz/V (band 16) | 679.6 MHz/V (band 23) | 414.7 MHz/V (band 9) | (printed, review L7) | CI, osc bench |
+| | V-to-I + ring + D2S power at 775 MHz | 11.55 mW | | | ring ≤ 12 mW | `sim tuning`, 2026-12-22 |
 | zarin_d2s | duty | 47.5–50 % at tt, ss, ff | | | 45–55 % | `sim d2s` at each corner |
 
 The osc bench's figures at both temperature ends are in the rows' table
@@ -525,50 +595,67 @@ N other than 16 and 31, and the divider's layout (not drawn).
 ## Known misses and open points
 
 Each stands in `signoff/pending` with its figure, and has its note in
-`docs/failures/`. Every row of the specification that the schematic can
-judge is met (section Every row); these are the architecture's block budgets
-and the benches' time.
+`docs/failures/` where it is a design failure. Every row of the
+specification is met on the extracted ring (section Every row); these are
+the architecture's block budgets, one no-band case of the model bench and
+the benches' time.
 
-- **The benches' time** (project row budget_bench_time): three CI runs of the
-  same figures took 1795 s (ae890c7, nothing beside it), 2492 s (0a109e7)
-  and 2722 s (67213d9, scratch divider sweeps beside it), against the
-  architecture's 45 minutes and aim of 30. The loop bench met its 20 minutes
-  a corner in all three (602-1110 s). The osc bench took 424-675 s a corner
-  and temperature in the fastest run, over 10 minutes at five points (tt at
-  every temperature, ss at -40 and 27 °C); the
-  model bench 981-1085 s, over 15. The ring has 131 MOSFETs against 82, and
-  every deck with the ring costs more by about that much.
-- **V-to-I, bias and iDAC line together at ss** (budget_v2i_noise): 6.46 ps
-  against 4 (CI, model at ss). The V-to-I's own share is 2.91 ps (14.59 with
-  the first cut). The iDAC line gives 5.52 ps, most of it from the filter
-  resistor Rf; a larger Cf for the same pole needs more park boost than the
-  bias's start and power budgets leave (section Jitter by source).
-- **Ring 1/f³ corner** (budget_ring_flicker): 1010 kHz at ss against 200 kHz;
-  the ring's L(1 MHz) meets its budget (-100.2 dBc/Hz).
-- **Band step** (budget_band_step): 18.5 to 28.3 % of f at band 0 across the
+- **The benches' time** (project row budget_bench_time): CI on the extracted
+  ring took 2279 s (3e60d52, the test command 2262 s, nothing heavy beside
+  it), within the architecture's 45 minutes and over its aim of 30; the run
+  before the layout took 1745 s (8ce9e20). The loop bench met its 20 minutes
+  a corner (667, 652, 820 s at tt, ss, ff). The osc bench took 564-731 s a
+  corner and temperature, over 10 minutes at six points; the model bench
+  1417, 1297, 1446 s at tt, ss, ff, over 15 (1048, 985, 1077 s before the
+  layout). Its oscillator table took 837 s against 647 at tt and its jitter
+  run 315 s against 214. Not traced: the folded netlist costs what the
+  schematic does a simulated ns in the loop's transistor deck (0.256 against
+  0.263 s), but it adds 593 wiring capacitors to every deck and `.noise`
+  run.
+- **V-to-I, bias and iDAC line together at ss** (budget_v2i_noise): 7.48 ps
+  against 4 (CI, model at ss). The V-to-I's own share is 2.65 ps (14.59 with
+  the first cut). The iDAC line gives 6.82 ps (5.52 before the layout), most
+  of it from the filter resistor Rf; a larger Cf for the same pole needs more
+  park boost than the bias's start and power budgets leave (section Jitter by
+  source).
+- **Ring 1/f³ corner** (budget_ring_flicker): 1070 kHz at ss against 200 kHz;
+  the ring's L(1 MHz) meets its budget (-100.8 dBc/Hz).
+- **Band step** (budget_band_step): 17.2 to 27.7 % of f at band 0 across the
   nine points (CI, osc), against 5 %: with the band plan held at both
   temperature ends one corner spans about 4×, and a binary iDAC steps
   linearly in current (docs/failures/ring-band-step.md). The hop error stays
-  within its row (ramp_err_ns 11.49 ns at ss against 25).
+  within its row (ramp_err_ns 12.18 ns at ss against 25).
 - **Pump charge at lock at ff** (budget_pump_charge): -3.10 fC a cycle at
-  N = 31, 27.5 ps of static phase error against the 20 ps share (CI, model at
-  ff); the loop's static phase error at ff is 32.95 ps of 150.
-- **Kvco outside the loop plan's 80-250 MHz/V** (kvco_plan): 68.13 MHz/V at
-  band 31, ss, -40 °C, where the tail runs out of headroom at the top of the
-  window, and 252.70 MHz/V at ff, -40 °C (CI, osc). The loop's rows that Kvco
-  feeds are met at every corner (section Every row).
+  N = 31, 27.6 ps of static phase error against the 20 ps share (CI, model at
+  ff); the loop's static phase error at ff is 33.84 ps of 150.
+- **Kvco and crossover under the loop plan at ss** (kvco_plan): Kvco down to
+  59.07, 63.85 and 67.19 MHz/V at ss at -40, 27 and 85 °C (plan 80-250),
+  where the tail runs out of headroom at the top of the window, and the
+  crossover at ss 0.565 MHz (plan at least 0.6; CI, osc and model). The
+  loop's rows that Kvco feeds are met at every corner (section Every row).
+- **A no-band case at tt** (noband_tt_edge): N = 16 with the table doubled;
+  band 0's window holds 400 MHz by 1.8 % on the extracted ring and the loop
+  ends with RANGE_ERR where the case wants LOCK (section The loop model).
 - **The pump's current lags Vctr** (pump_current_lag): after a Vctr step the
   down current dips by 11 % and recovers in about 1 µs
   (docs/failures/blocks-cp-ramp-lag.md); the model takes DC currents.
-- **Supply pushing** (printed, no budget): 719.6 MHz/V at ss, 85 °C at
-  band 21, against 543.7 with the first cut's legs (CI, osc); why it rose
-  with the steered legs was not traced.
+- **Supply pushing** (printed, no budget): 679.6 MHz/V at ss, 85 °C at
+  band 23 on the extracted ring (719.6 at band 21 before the layout, 543.7
+  with the first cut's legs; CI, osc); why it rose with the steered legs was
+  not traced.
+- **Not run on the extracted ring**: the whole transistor lock deck (`make
+  lock-deck`, about 75 minutes a corner), band 31 at Vctr = VDD at ff and
+  the D2S's duty there, and the block benches of the D2S and divider
+  (section The divider), which were run on the schematic before the layout.
 
 ## Plots
 
-Each made by its generator beside it, from the CI run of 0a109e7 (its run
-folder build/signoff/zarin/spec):
+Each made by its generator beside it, from the CI run of 3e60d52 (its run
+folder build/signoff/zarin/spec, the extracted ring) unless said:
 
+- `layout_ring.png` (`plot_layout.py`, KLayout through `$PYTHON_EXE`): the
+  ring core's GDS as `layout/zarin_ring.py` writes it, in the kit's layer
+  colours.
 - `bands_corners.png` (`plot_bands.py`): every band from f(VL) to f(VH) at
   tt 27 °C, ss 85 °C and ff -40 °C, from the osc bench's command.log of each.
 - `lock_tt.png` (`plot_lock.py`): θ and Vctr of the settling run from the
@@ -582,10 +669,10 @@ folder build/signoff/zarin/spec):
 - `phase_noise_ss.png` (`plot_phase_noise.py`): phase noise by source at
   ss, each source through its loop transfer and the free-running ring, with
   each source's jitter integrated from the file in the legend (total
-  9.28 ps), from the model bench's jitter run at ss (jitter_spectra.csv).
+  10.01 ps), from the model bench's jitter run at ss (jitter_spectra.csv).
 - `cold_start_tt.png` (`plot_cold_start.py`): a cold start of the model with
   the band search at N = 31 (search 16, 8, 12, 14, 15, 16, 15; closed at
   band 15, LOCK 17.94 µs after EN), the RTL against the model fed by the
   model bench's measured figures at tt in the whole run of f74d5ea (its
-  params.npz); not remade for this issue's ring, whose band at tt for
-  775 MHz is 14.
+  params.npz); not remade for the extracted ring, whose band at tt for
+  775 MHz is 16.

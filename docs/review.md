@@ -31,7 +31,7 @@ each such item stands in `signoff/pending`.
 | R3 tracking live at closure, random divider phase | the sequencer closes on the REF edge that releases mmd_rst, clears the tracking counters and starts the blanking | logic bench closure_no_hop and cold_start_every_n; the model bench's cold starts at every N (bands while closed) | passed in the logic bench; model cold starts at every N with the RTL: at tt, ss and ff every N = 16..31 locked with no band move between closing and LOCK (CI, model bench: "bands while closed" holds one band in each of the 48 cold starts) |
 | R4 lock-time budget and park | second park switch; W = 32 REF cycles | model.lock_us at every corner; `sim park` | model.lock_us 18.42, 17.98, 18.18 µs at tt, ss, ff, worst over N = 16..31 (CI), within 30; park time constant 0.170, 0.244, 0.116 µs (CI, model bench); W = 32 cycles leaves 18 % of margin at ss where 30 % is planned (signoff/pending: budget_park_wait_ss) |
 | R5 jitter budget at the nominal bandwidth | ring budget through \|1 − H\|² at ss | model.jitter_ps and its shares by source at ss (CI) | 16.73 ps at ss, over the 15 ps row: the V-to-I gives 14.59 ps, the ring 5.63 (within its 11), iDAC line 4.74, pump 3.27, bias 1.39, R 0.59 (CI, model at ss; datasheet, Jitter by source); row jitter and budget_v2i_noise in signoff/pending |
-| R6 band plan margin against the extracted ring | devices carry ad/as/pd/ps; 15 fF on each ring node; f_31(VH) ≥ 850 MHz, f_0(VL) ≤ 365 MHz | the osc rows at every corner and both temperature ends (CI); after layout, extracted against schematic per band | f_31(VH) ≥ 909.1 MHz (ss, -40 °C) and f_0(VL) ≤ 350.6 MHz (ff, 85 °C) at every corner and both temperature ends (CI, osc; ss at 27 °C from its rerun after the pushing fix); on the extracted ring (CI run of RUNID, every bench simulating the layout's extraction): R6_CI; every band at VL and VH against the schematic's, at tt, ss, ff at 27 °C, in the datasheet (section The ring core's layout), extracted / schematic R6_RATIO |
+| R6 band plan margin against the extracted ring | devices carry ad/as/pd/ps; 15 fF on each ring node; f_31(VH) ≥ 850 MHz, f_0(VL) ≤ 365 MHz; once drawn, the ring loses its wire loads and every bench simulates its extraction | the osc rows at every corner and both temperature ends (CI); after layout, extracted against schematic per band | on the schematic with its wire loads: f_31(VH) ≥ 909.1 MHz (ss, -40 °C) and f_0(VL) ≤ 350.6 MHz (ff, 85 °C) at every corner and both temperature ends (CI, osc; ss at 27 °C from its rerun after the pushing fix); on the extracted ring (CI run of 3e60d52, every bench simulating the layout's extraction): f_31(VH) at least 867.9 MHz (ss, -40 °C) and f_0(VL) at most 299.2 MHz (ff, 85 °C) at every corner and both temperature ends; the first drawing missed 850 at ss, -40 °C (770.3 MHz, tuning bench), fixed by shorter metal 1 and a 10-finger LSB with a 28-finger floor (docs/failures/ring-extracted-band-top.md); the ring alone (signoff/zarin_ring.toml, row f_top) at least 869.2 MHz, ss, -40 °C; every band at VL and VH against the schematic's, at tt, ss, ff at 27 °C, in the datasheet (section The ring core's layout), extracted / schematic 0.782-0.851, 0.773-0.844 and 0.784-0.858 at tt, ss, ff |
 | R7 band step and span drifted apart with temperature | iu and idac from VDD/R references | osc.overlap_min_pct at -40, 27 and 85 °C at every corner (CI) | overlap 52.5 % or more at every corner and temperature (CI, osc) |
 | R8 end bands judged at VM | the loop closes anyway at band 0 or 31; RANGE_ERR only after the blanking | logic bench no_band_reaches, ref_loss_in_band0; model cold starts at N = 16 and 31 at every corner (CI) | no_band_reaches passed (RANGE_ERR set, LOCK low); model cold starts at N = 16 and 31 lock at every corner (CI, model bench: lock_fails = 0 at tt, ss, ff) |
 | R9 loss of reference left LOCK high | floor unit keeps band 0 running at Vctr = 0; FB-clocked watchdog | osc.f_b0_v0_mhz (CI); logic bench ref_loss_in_lock | band 0 runs at Vctr = 0: 160.1, 137.1, 215.6 MHz at tt 27 °C, ss 85 °C, ff -40 °C (CI, osc.f_b0_v0_mhz); ref_loss_in_lock passed: LOCK cleared and LOL set 270 ns after REF's last edge, with no REF edge |
@@ -55,7 +55,7 @@ each such item stands in `signoff/pending`.
 | L5 the loop was never shown to acquire | the lock deck parks Vctr and vc at VM through the logic and closes; the loop acquires from there | lock deck at each corner (CI): θ and Vctr from closing to LOCK, plotted in docs/plots/lock_tt.png | at tt the loop closed from VM at 1.846 µs and LOCK rose at 4.606 µs, 2.76 µs later (the model predicted 3.16); locked = 1, lock_flag = 1 over the judged 2 µs (CI; docs/plots/lock_tt.png) |
 | L6 the band plan binds at the other temperature ends | floor 26 fingers, LSB 9 fingers, V-to-I tails 3× (docs/failures/ring-band-step.md) | osc.f_max_mhz, osc.f_min_mhz at -40 and 85 °C at every corner (CI) | f_31(VH) at ss, -40 °C 909.1 MHz (≥ 850); f_0(VL) at ff, 85 °C 350.6 MHz (≤ 365); every corner and temperature within both (CI, osc) |
 | L7 the band iDAC's reference line sets the ring's noise | the iDAC reference diode moved into zarin_bias with an RC filter (800 kΩ res_high_po, 20 pF MIM to VDD) on the mirror-gate line, bypassed while park is high | `sim bias` at each corner: idac_pole_khz; model.jitter_idac_line_ps (CI, ss); osc.push_mhz_per_v (CI) | pole 9.1, 7.2, 12.1 kHz at tt, ss, ff (≤ 50 kHz); the jitter names the iDAC line as its own source: 3.57, 4.74, 2.46 ps at tt, ss, ff (CI, model); supply pushing at the band holding 775 MHz 559.2, 553.8, 537.5 MHz/V (CI, osc at the corners' own temperatures) |
-| L8 Magic's extraction multiplies the deck's cost | the benches simulate the project's own extracted netlist: Magic's with parallel fingers of equal model, W, L and nets folded into m (`layout/fold.py`, signoff's `extracted` key, matched against the schematic with all of Magic's capacitance) | the extracted deck's CPU a simulated ns: the loop bench's transistor run A at tt, first 100 ns, with the ring's subcircuit swapped (`ngspice -b` on the deck of `sim loop --corner tt`, 2026-12-22) | 0.263 s a ns with the schematic ring, 0.256 s with the folded extraction, 2.94 s with Magic's 4,244 fingers (11.2 times); every bench simulates the folded netlist (CI run of RUNID) |
+| L8 Magic's extraction multiplies the deck's cost | the benches simulate the project's own extracted netlist: Magic's with parallel fingers of equal model, W, L and nets folded into m (`layout/fold.py`, signoff's `extracted` key, matched against the schematic with all of Magic's capacitance) | the extracted deck's CPU a simulated ns: the loop bench's transistor run A at tt, first 100 ns, with the ring's subcircuit swapped (`ngspice -b` on the deck of `sim loop --corner tt`, 2026-12-22) | 0.263 s a ns with the schematic ring, 0.256 s with the folded extraction, 2.94 s with Magic's 4,244 fingers (11.2 times); every bench simulates the folded netlist (CI run of 3e60d52) |
 | L9 the model could not reproduce the static offset | the model takes the measured pump charge a cycle at lock (q_lock) and the detector's skew; settling judged from the loop's own static phase error | loop.model_static_phase_ps beside loop.step_static_phase_ps at each corner (CI) | model bench: the model's static phase error from the measured charge 10.79, 11.39, 27.35 ps at tt, ss, ff (CI); loop bench, step deck before the step: transistor -115.7, -166.2, 12.5 ps against the model's 2.6, -41.4, 25.8 ps at tt, ss, ff; lock deck 72.43, 195.05, 16.71 ps (CI run of c1c2483): the transistor figures differ from each other and from the model by more than the pump's charge explains, and move with the solver's tolerances; a study of the VCO alone shows the default reltol too loose for the filtered iDAC gate line, the likely cause (docs/failures/ring-drift-after-close.md; the loop decks not rerun at a tighter one); row static_phase_error unmet at ss, in signoff/pending |
 | L10 the loop bench would close from the model's table | the start band and the step deck's lock voltage from direct oscillator runs at the corner; the model bench checks its table against direct runs (a quarter LSB, 5 % in gain) | model.table_err_lsb, table_gain_err_pct, table_ok (CI); loop.lock_vs_model_us | table check passed at every corner: 0.044, 0.098, 0.005 LSB and 0.63, 1.50, 0.71 % in gain (CI, table_ok = 1); the loop bench's start band and lock voltage come from its direct runs (bands 15, 22, 9 at tt, ss, ff); LOCK came 2.76, 2.76 and 2.96 µs after closing against the model's 3.24, 4.12 and 3.00 µs (CI run of c1c2483) |
 | L11 a fault planted in the drawn ring's schematic reaches no bench | — | the band-bit swap planted on `zarin_vco`'s ring instance | comes with the faults (a later issue); not built yet |
@@ -73,7 +73,7 @@ each such item stands in `signoff/pending`.
 | M6 ten cycles started 1 ns off measure a correction, not a lock | two transistor runs side by side: A at the settling run's own phase error (count, spur, power), B 1 ns off (count, the correction's sign); the iDAC gate line held at the settling run's value while the ring starts; REF's first edge placed against FB's first, the detector idle | loop.tran_a_*, tran_b_* at every corner (CI) | run A: θ from -0.002 to 0.074 ns (tt), -0.022 to -0.435 (ss), 0.023 to -0.021 (ff) over its ten cycles; 31 output cycles in each of 10, 11, 10 FB periods; spur -44.25, -42.75, -46.62 dBc; power 7.328 mW at tt. Run B: θ off run A's from 1.002 to -0.139 ns (tt), 1.000 to -0.021 (ss), 1.000 to -0.152 (ff), Vctr 11.08, 15.04, 6.39 mV above run A's: the right way at every corner (CI run of db9c862). The run of f74d5ea judged B by its net Vctr move and read the wrong sign at ff (docs/failures/loop-settling-run.md) |
 | M7 the static phase row would no longer see the oscillator | the drift run (the VCO alone, start band, lock voltage, park falling, 3 µs) and its term C_tot (r / Kvco) T_ref / Icp in static_phase_ps, both terms printed | loop.static_settle_ps, static_drift_ps, drift_r_pct_per_us at every corner (CI); the whole deck at ss | static_phase_ps 8.93, 75.97, 32.95 ps at tt, ss, ff: the settling run's 6.61, -65.81, 24.95 ps plus the drift term 2.32, -10.16, 8.00 ps (CI run of 0a109e7, with M1's steered legs); with the first cut's legs 180.78, 362.82, 2.42 ps, the drift term -181.89, -322.09, -23.93 ps (CI run of db9c862); the whole deck at ss read -337.06 ps with Vctr falling 9.53 mV/µs on the first cut's ring (design run of 2026-12-21), not rerun |
 | M8 a behavioural divider would ignore mmd_rst | a counter in the d_cosim Verilog (bench/cosim/zarin_divbeh.sv), clocked by the selected band's d_osc, held on mmd_rst, its first FB edge on the k-th clock edge after the release and its delay, both measured by bench/blocks.py in the same run | the settling run's closing phase error (lock.csv) at every corner (CI) | θ at the first FB edge after the closing 1.118, 1.483, 1.185 ns at tt, ss, ff (CI run of db9c862, lock.csv), where a divider that ignored mmd_rst would close about 27 ns off at ss |
-| M9 two checks of the requirement had no part that builds them | the layout fault with the layout: a via left out of the first tile's 2-LSB leg, a patch to `layout/zarin_ring.py` for a copy (`tests/layout/leg_via_left_out.patch`), rebuilt from the script; the reset test with the logic's flow (later) | the faults group of `signoff run signoff/zarin_ring.toml` (the ring's LVS); the logic bench's reset case | layout half: the fault turns the ring's LVS failing and is caught (faults 1 of 1, CI run of RUNID); reset half: not built yet (row reset_test in signoff/pending) |
+| M9 two checks of the requirement had no part that builds them | the layout fault with the layout: a via left out of the first tile's 2-LSB leg, a patch to `layout/zarin_ring.py` for a copy (`tests/layout/leg_via_left_out.patch`), rebuilt from the script; the reset test with the logic's flow (later) | the faults group of `signoff run signoff/zarin_ring.toml` (the ring's LVS); the logic bench's reset case | layout half: the fault turns the ring's LVS failing and is caught (faults 1 of 1, CI run of 3e60d52); reset half: not built yet (row reset_test in signoff/pending) |
 | M10 LOCK reads high for one cycle after a write of N | the lock detector takes the valid write as a restart: LOCK falls on the very REF edge that takes it, with cp_en and park; a refused write leaves it | logic bench lock_falls_with_the_loop (port and status bit 0, 1 ns after that edge, for writes of 16 and 31, refused writes of 40 and 15, and EN low) | passed (logic bench, CI); the case fails on the previous RTL (a design run on a copy) |
 | M11 the watchdog's latency is quoted for a loop that does not move | the latency measured with the loop pulling FB down after the loss, and the bench's bound set from it | logic bench ref_loss_in_lock at N = 16 and 31 (plan values); the model with the RTL on the tt figures (a design run) | 941 ns at N = 16 and 829 ns at N = 31 (logic bench, with the watchdog's limit of 16); 967 and 794 ns in the model with the RTL at tt; the bound is 1.25 × 941 ns = 1.18 µs |
 | M12 CI fails on a fresh machine | `.ci/run` installs matplotlib with the rest; check-main writes its status whether or not it fails | `.ci/run` on a clean clone in a new virtual environment with an empty HOME | passed: the CI runs of db9c862 and 688fcbb, each on a clean clone in a new virtual environment with an empty HOME, installed every package and ended SIGNOFF OPEN, check-main passed (its log in the run's output); the run of f74d5ea got through the same install and check-main and failed only on the row locked at ff |
