@@ -17,12 +17,23 @@ Floorplan (the reasons):
   t | gt | m | gd | vss | gd | m | gt | t ..., so the tail switch and the dump
   switch share the leg's drain node and only the tail switches' drains sit on
   the tail. The 16- and 8-LSB legs come in 40-finger pieces, their rows
-  interleaved (b4 b3 b4 b4 b3 b4) so each bit's centroid sits mid-tile.
-- A centre channel carries the lines shared by the four tiles on metal 3: the
-  band bits' switch gates gt0..4 and gd0..4, the cascode bias vcas, the iDAC
-  gate line idac and the V-to-I gate line vbp_vi. Each tile's tail rail t_k
-  runs beside it on metal 3 down to the core. vdd and vss rails, the n-well
-  taps and the multi-row legs' drain jumpers run on each tile's outer side.
+  interleaved (b4 b3 b4 b4 b3 b4) so that the two large legs share one
+  centroid. Every row's gate bars end on the tile's outer side, one bar
+  contact a row for each of its gate lines.
+- Metal 1 sits on each source or drain strip only where the strip meets its
+  own line (li1 carries the rest of the strip), and the two output nets'
+  tracks of a cell are 0.5 um apart: drain and source stubs running side by
+  side over every finger put 31 fF on each ring node in a first drawing
+  (docs/failures/ring-extracted-band-top.md); now 18-21 fF.
+- The lines shared by the four tiles (the band bits' switch gates gt0..4 and
+  gd0..4, the cascode bias vcas, the iDAC gate line idac, vss and vdd) run on
+  metal 3 along each tile column's outer side, where every row's gate bars
+  end, and are joined across by metal-2 link lines below the square. The
+  inner side, next to the centre, holds what stays in a tile or is near the
+  core: the multi-row legs' drain jumpers, the V-to-I gate line vbp_vi and
+  each tile's tail rail t_k, which runs down to its input pair; so the
+  channel between the tile columns stays narrow and the stage wires that
+  cross it short.
 - The vcas generator, its 8 pF MOS capacitor and the bit drivers sit in a
   strip below the square, at the foot of the channel.
 - The input pair of each tile has its own n-well on the tail (bulk = tail, as
