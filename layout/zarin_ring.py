@@ -459,23 +459,21 @@ def core(ly):
         via1(ly, x, PTAP_Y + 250)
     m2(ly, XT["vss"], PTAP_Y + 250, c + 7200, PTAP_Y + 250)
     via2(ly, XT["vss"], PTAP_Y + 250)
-    return pa, pb
 
 
 def tile(ly):
-    pa, pb = core(ly)
+    core(ly)
     for r, kind in enumerate(ROWS):
         leg_row(ly, r, kind)
     top = ROW0 + len(ROWS) * ROWP
     # the leg n-well as one region
     ly.box("nwell", PX0 - 1500, ROW0 + 200, XJ["m3"] - 300, top - 200)
-    # columns: outer trunks run the whole height (joined below the square),
-    # jumpers span their rows, the tail rail reaches the core
+    # the multi-row legs' drain jumpers span their rows; the tail rail reaches
+    # the core (the shared columns are drawn for the whole square, columns())
     for k in ("m3", "m4"):
         ys = [ROW0 + r * ROWP + BAR_OFF + BAR_H + 1500 + 850 for r, kd in enumerate(ROWS) if kd == "b" + k[1]]
         m3(ly, XJ[k], min(ys), XJ[k], max(ys))
     m3(ly, XTR, PAIR_Y + 500, XTR, ROW0 + (len(ROWS) - 1) * ROWP + BAR_OFF + BAR_H + 300)
-    return pa, pb, top
 
 
 TOP = ROW0 + len(ROWS) * ROWP
@@ -546,7 +544,7 @@ def build():
     tiles = {1: (1, 1), 2: (-1, 1), 3: (-1, -1), 4: (1, -1)}
     for k, (sx, sy) in tiles.items():
         ly.tf = (sx, sy, -sx * (XEDGE + HALF), 0)
-        pa, pb, top = tile(ly)
+        tile(ly)
     ly.tf = (1, 1, 0, 0)
     stage_wires(ly)
     columns(ly)
@@ -584,12 +582,15 @@ def col_dev(ly, x0, top, l, w, nf, strips, gate, pmos, tracks, side):
 
 
 def drivers(ly):
+    """the strip below the square: a group of three columns a band bit (XIP/XIN,
+    XGTP/XGTN, XGDP/XGDN: the PMOS row above, the NMOS row below, the two gates
+    of a column on one metal-1 line, every net on its row's tracks), then the
+    vcas generator, and the vcas capacitor XCC along the bottom"""
     ly.tf = (1, 1, 0, DRV_Y)
     gx0 = -27000
     for j in range(5):
         x = gx0 + j * GW
-        b, bn, gt, gd = "b%d" % j, "b%d_n" % j, "gt%d" % j, "gd%d" % j
-        devs = []
+        b = "b%d" % j
         for i, (ps, ns, gate) in enumerate(((["vdd", "bn"], ["vss", "bn"], "b"),
                                              (["vdd", "gt"], ["vcas", "gt"], "b"),
                                              (["vdd", "gd"], ["vcas", "gd"], "bn"))):
@@ -631,8 +632,7 @@ def drivers(ly):
     m2(ly, cm.x0 - 200, U["vcm"], cm.x1 + 200, U["vcm"])
     m2(ly, cb.x0 - 200, U["vcas"], cb.x1 + 400, U["vcas"])
     m2(ly, n1.x0 - 200, LT["vcm"], n1.x1 + 200, LT["vcm"])
-    xv = x + 800 + 6900 - 1000    # vcm's metal-3 join, between XCN1 and XCN2's gate contact
-    xv = n1.x1 + 500
+    xv = n1.x1 + 500              # vcm's metal-3 join, between XCN1 and XCN2's gate contact
     for y in (U["vcm"], M["vcm"], LT["vcm"]):
         m2(ly, min(xv, cm.x1), y, xv, y)
         via2(ly, xv, y)
