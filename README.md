@@ -125,7 +125,13 @@ settling error at ss, which the loop bench did not print: its settling run
 held 3 µs after the step where the model predicted 2.04 µs of settling, and
 the bench asks for 1.5 × that (docs/failures/loop-step-hold-short.md).
 3e60d52 holds the settling run twice the predicted settling where that is
-longer; every other figure of the two runs is the same. The last run before
+longer; every other figure of the two runs is the same. The run of c060614
+after it (documents, the layout script's comments and the planted patch
+redrawn against it since; the script writes the same GDS) took 2175 s (the
+test command 2158 s), the same two verdicts, check-main passed, and every
+`name = number` figure of its command.logs the same as in 3e60d52, times
+aside; the loop bench 760, 791 and 950 s, the osc bench 544-819 s, the model
+bench 1240, 1154 and 1255 s. The last run before
 the layout (8ce9e20, the schematic ring) took 1745 s. What misses its budget
 stands in signoff/pending (budget_bench_time).
 
