@@ -32,8 +32,7 @@ on a clean clone in a new virtual environment with an empty HOME; it runs
 `signoff run signoff/zarin_ring.toml` and then `signoff run
 signoff/zarin.toml`; 2279 s; the run of c060614 after it, documents and
 comments since, gave every figure the same in 2175 s), each figure from the
-named bench's
-command.log at that corner (and temperature, for osc). **CI before the
+named bench's command.log at that corner (and temperature, for osc). **CI before the
 layout** is the run of 8ce9e20 (2026-12-22, 1745 s, SIGNOFF OPEN), the last
 on the schematic ring with its wire loads. `sim B --corner C` is a design run
 `signoff sim signoff/zarin.toml B --corner C` on the same netlists.
