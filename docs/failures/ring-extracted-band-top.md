@@ -32,5 +32,6 @@ every finger, and the input pair's tail bus crossed its drains.
    f_31(VH) = 865.6 MHz at ss, -40 C, f_0(VL) = 302.1 MHz at ff, 85 C, and
    11.55 mW at tt; overlap at least 47.4 %.
 
-**Left.** 1.8 % over 850 at ss, -40 C is less than the plan's 10 %; the CI run
-on the extracted ring gives the figures at every corner and temperature.
+**Left.** In CI (run of 3e60d52, osc) f_31(VH) is 867.9 MHz at ss, -40 C,
+2.1 % over 850, and f_0(VL) at most 299.2 MHz (ff, 85 C); the band plan
+holds at all nine points, with little to spare at the top.
