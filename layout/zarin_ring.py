@@ -138,6 +138,17 @@ def li_m1(ly, x, y):
     ly.box("m1", x - 160, y - 160, x + 160, y + 160)
 
 
+def contacts(a, b):
+    """a contacted strip from a to b: the starts of its licons (0.34 um pitch) and of
+    the mcons over them (0.36 um pitch), each row centred, 60 nm or more inside"""
+    n = (b - a - 120 - LC) // 340 + 1
+    s = g(a + ((b - a) - (n * LC + (n - 1) * 170)) // 2)
+    span = (n - 1) * 340 + LC
+    nm = (span - LC) // 360 + 1
+    sm = g(s + (span - (nm * LC + (nm - 1) * 190)) // 2)
+    return [s + k * 340 for k in range(n)], [sm + k * 360 for k in range(nm)]
+
+
 # ---- a transistor island: nf vertical fingers sharing diffusion
 class Island:
     """strips: the net of each source/drain strip (nf + 1 of them, left to right);
@@ -189,22 +200,16 @@ class Island:
             li_m1(ly, cx, cy)
             self.bar[side] = (net, cx, cy)
         # source/drain strips: licons, li1, mcons, a metal-1 stub
-        nlc = (w - 120 - LC) // 340 + 1
-        ly0 = y0 + (w - (nlc * LC + (nlc - 1) * 170)) // 2
-        ly0 = g(ly0)
+        lcs, mcs = contacts(y0, self.y1)
         self.sx = []
         for i in range(self.nf + 1):
             sx = x0 + i * self.pitch + SD // 2
             sx = g(sx)
             self.sx.append(sx)
-            for k in range(nlc):
-                yy = ly0 + k * 340
+            for yy in lcs:
                 ly.box("licon", sx - 85, yy, sx + 85, yy + LC)
-            top = ly0 + (nlc - 1) * 340 + LC
-            ly.box("li", sx - 85, ly0 - 80, sx + 85, top + 80)
-            nmc = (top - ly0 - LC) // 360 + 1
-            my0 = g(ly0 + ((top - ly0) - (nmc * LC + (nmc - 1) * 190)) // 2)
-            ys = [my0 + k * 360 for k in range(nmc)]
+            ly.box("li", sx - 85, lcs[0] - 80, sx + 85, lcs[-1] + LC + 80)
+            ys = list(mcs)
             if win and strips[i] in win:
                 # metal 1 only where the strip meets its line: the li1 strip carries
                 # the rest, so drain and source stubs do not run side by side
@@ -243,7 +248,7 @@ def alt(nf, a, b):
 
 
 
-def tap(ly, x0, y0, x1, y1, ntap, to_m1=True):
+def tap(ly, x0, y0, x1, y1, ntap):
     """a tap strip with licons, li1, mcons and metal 1 along its length"""
     ly.box("tap", x0, y0, x1, y1)
     ly.box("nsdm" if ntap else "psdm", x0 - 125, y0 - 125, x1 + 125, y1 + 125)
@@ -251,22 +256,17 @@ def tap(ly, x0, y0, x1, y1, ntap, to_m1=True):
         ly.box("nwell", x0 - 180, y0 - 180, x1 + 180, y1 + 180)
     vert = (y1 - y0) >= (x1 - x0)
     c = g((x0 + x1) // 2) if vert else g((y0 + y1) // 2)
-    a, b = (y0, y1) if vert else (x0, x1)
-    n = (b - a - 120 - LC) // 340 + 1
-    s = g(a + ((b - a) - (n * LC + (n - 1) * 170)) // 2)
-    nm = (n * 340 - 170 - LC) // 360 + 1
-    sm = g(s + ((n * 340 - 170) - (nm * LC + (nm - 1) * 190)) // 2)
-    for k in range(n):
-        p = s + k * 340
-        ly.box("licon", *((c - 85, p, c + 85, p + LC) if vert else (p, c - 85, p + LC, c + 85)))
-    e0, e1 = s - 80, s + n * 340 - 170 + 80
-    ly.box("li", *((c - 85, e0, c + 85, e1) if vert else (e0, c - 85, e1, c + 85)))
-    if to_m1:
-        for k in range(nm):
-            p = sm + k * 360
-            ly.box("mcon", *((c - 85, p, c + 85, p + LC) if vert else (p, c - 85, p + LC, c + 85)))
-        m0, m1 = sm - 60, sm + (nm - 1) * 360 + LC + 60
-        ly.box("m1", *((c - 130, m0, c + 130, m1) if vert else (m0, c - 130, m1, c + 130)))
+    lcs, mcs = contacts(*((y0, y1) if vert else (x0, x1)))
+
+    def along(p0, p1, half):
+        """a box from p0 to p1 along the strip, half wide either side of its centre line"""
+        return (c - half, p0, c + half, p1) if vert else (p0, c - half, p1, c + half)
+    for p in lcs:
+        ly.box("licon", *along(p, p + LC, 85))
+    ly.box("li", *along(lcs[0] - 80, lcs[-1] + LC + 80, 85))
+    for p in mcs:
+        ly.box("mcon", *along(p, p + LC, 85))
+    ly.box("m1", *along(mcs[0] - 60, mcs[-1] + LC + 60, 130))
     return c
 
 
