@@ -8,7 +8,7 @@
 * Drawn by layout/zarin_ring.py; every bench simulates its extraction (Magic's, folded by
 * layout/fold.py), so this schematic carries no wire loads (the 15 fF estimates of the
 * planned core are gone): the drawn ring puts 18-21 fF of wiring on each ring node and
-* about 120 fF on each tail (run of signoff/zarin_ring.toml, pex).
+* about 130 fF on each tail (Magic's extraction, summed by node).
 * Band legs (review M1): each leg is its mirror (source on vdd, gate on idac, L = 0.3)
 * and two cascode switches on the mirror's drain that steer its current either into
 * the tail (XTsSk, gate gtk) or into vss (XTsDk, gate gdk). The on switch's gate sits

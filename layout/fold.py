@@ -2,12 +2,12 @@
 
 Usage: python3 layout/fold.py MAGIC.spice SCHEMATIC.spice OUT.spice
 
-Magic writes every finger as its own device (3,832 for zarin_ring). Fingers with
+Magic writes every finger as its own device (4,244 for zarin_ring). Fingers with
 the same model, W, L and nets (drain and source either way round) are parallel:
 they are written as one instance with m = their count, and the mean of their
 junction areas and perimeters (each finger's own share, as Magic gives it). The
-kit takes its bin from one finger's width, so a finger of w = 1.5 with m = 279
-simulates as 279 fingers of w = 1.5 (architecture, Layout; review L8). Every
+kit takes its bin from one finger's width, so a finger of w = 1.5 with m = 160
+simulates as 160 fingers of w = 1.5 (architecture, Layout; review L8). Every
 capacitor of the extraction is kept as it is, and the port list and net names
 are Magic's (the schematic's, after signoff's match).
 
