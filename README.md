@@ -131,7 +131,13 @@ redrawn against it since; the script writes the same GDS) took 2175 s (the
 test command 2158 s), the same two verdicts, check-main passed, and every
 `name = number` figure of its command.logs the same as in 3e60d52, times
 aside; the loop bench 760, 791 and 950 s, the osc bench 544-819 s, the model
-bench 1240, 1154 and 1255 s. The last run before
+bench 1240, 1154 and 1255 s. The run of 4ec1c86, the submitted code (a
+helper of the layout script shared by two of its parts, with the same GDS,
+comments and a failure note since), took 2092 s (the test command 2075 s),
+zarin_ring SIGNOFF PASS, zarin SIGNOFF OPEN, check-main passed, every figure
+the same again; the loop bench 725, 723 and 862 s at tt, ss and ff, the osc
+bench 502-775 s, the model bench 1192, 1125 and 1220 s. After it only
+documents changed. The last run before
 the layout (8ce9e20, the schematic ring) took 1745 s. What misses its budget
 stands in signoff/pending (budget_bench_time).
 

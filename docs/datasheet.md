@@ -30,8 +30,9 @@ Where each figure comes from:
 Runs: **CI** is the whole run of commit 3e60d52 on 2026-12-22 (`bash .ci/run`
 on a clean clone in a new virtual environment with an empty HOME; it runs
 `signoff run signoff/zarin_ring.toml` and then `signoff run
-signoff/zarin.toml`; 2279 s; the run of c060614 after it, documents and
-comments since, gave every figure the same in 2175 s), each figure from the
+signoff/zarin.toml`; 2279 s; the runs of c060614 and 4ec1c86 after it,
+documents, comments and a layout-script helper with the same GDS since, gave
+every figure the same in 2175 s and 2092 s), each figure from the
 named bench's command.log at that corner (and temperature, for osc). **CI before the
 layout** is the run of 8ce9e20 (2026-12-22, 1745 s, SIGNOFF OPEN), the last
 on the schematic ring with its wire loads. `sim B --corner C` is a design run
@@ -603,7 +604,7 @@ the benches' time.
 
 - **The benches' time** (project row budget_bench_time): CI on the extracted
   ring took 2279 s (3e60d52, the test command 2262 s, nothing heavy beside
-  it) and 2175 s (c060614, the same figures), within the architecture's 45
+  it), 2175 s (c060614) and 2092 s (4ec1c86), the same figures, within the architecture's 45
   minutes and over its aim of 30; the run
   before the layout took 1745 s (8ce9e20). The loop bench met its 20 minutes
   a corner (667, 652, 820 s at tt, ss, ff). The osc bench took 564-731 s a
