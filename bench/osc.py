@@ -7,7 +7,7 @@ level zarin_vco) with the real bias (zarin_bias), and the window: the ladder
 (zarin_ladder) with the comparators (zarin_cmp_lo, zarin_cmp_hi), at the
 corner and at the run's temperature ($SIGNOFF_TEMP).
 
-Three ngspice runs a corner and temperature:
+Four ngspice runs a corner and temperature, two of them side by side:
   1. trip: the comparators on the ladder's taps, Vctr ramped slowly down and up
      across each tap (20 mV/us): VL (lo rises as Vctr falls), VH (hi rises as
      Vctr rises) and the opposite trips; then the comparator delay at 20 mV
@@ -25,6 +25,12 @@ Three ngspice runs a corner and temperature:
      checked.
   3. push: the band that holds 775 MHz nearest VM, at Vctr = VM with the whole
      supply at VDD - 50 mV, VDD and VDD + 50 mV (review L7).
+  4. hops, beside run 2: the carries 15 <-> 16, 7 <-> 8, 23 <-> 24 and 0 <-> 1
+     at Vctr = VM with park low (the loop closed, the iDAC line filtered), the
+     bits through the logic's output cells, each carry up and back in one
+     transient (design review N1): the phase lost against an instant step to
+     the final frequency, the settling to 1 % of the step, the step left 100 ns
+     after the hop, the iDAC line's kick and vcas's excursion.
 
 Accuracy (ACCURACY below): checked against long direct runs of the same points
 (direct_f: 100 periods after 1.5 us; `--check K`). A point that
@@ -525,7 +531,7 @@ def _hop_deck(corner, temp, vctr, carries, t_tran, tmax):
             + "\n".join(lines) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
 
 
-def _hop_figures(t, x, t_hop, t_end, f_a):
+def _hop_figures(t, x, t_hop, t_end):
     """Phase lost against an instant step to the final frequency (s of output
     time), the settling time to 1 % of the step (s) and the step left at
     HOP_GOAL_T (fraction), from the rising zero crossings of op - on."""
@@ -590,7 +596,7 @@ def hop_run(corner, temp, vctr, carries=HOP_CARRIES, tag="hop"):
         line = w["v(idac)"]
         vcas = w["v(xvco.xring.vcas)"]
         for (fr, to, th, te) in ((a, b, t1, t2), (b, a, t2, t_tran)):
-            lost, settle, left, fa, fb = _hop_figures(t, x, th, te, None)
+            lost, settle, left, fa, fb = _hop_figures(t, x, th, te)
             before = np.interp(th - 1e-9, t, line)
             after = np.interp(te, t, line)
             vc0 = np.interp(th - 1e-9, t, vcas)
