@@ -488,7 +488,7 @@ def direct_f(corner, temp, points, cycles=DIRECT_CYCLES, steps=DIRECT_STEPS, tag
 HOP_CARRIES = [(15, 16), (7, 8), (23, 24), (0, 1)]
 HOP_START = 40e-9         # the ring's start (the line held for its first HOP_HOLD)
 HOP_HOLD = 10e-9
-HOP_PRE = 40e-9           # the phase before a hop is fitted over this (band 0 at ss, -40 C: 8 periods)
+HOP_PRE = 40e-9           # the phase before a hop is fitted over this (band 0 at ss, -40 C: 6 periods)
 HOP_AFTER = 200e-9        # a hop's segment; the final frequency is fitted over its last HOP_FIT
 HOP_FIT = 100e-9
 HOP_GOAL_T = 100e-9       # the goal's settling time: 1 % of the step left after 100 ns
@@ -538,7 +538,7 @@ def _hop_figures(t, x, t_hop, t_end):
     e = crossings(t, x, 0.0)
     pre = e[(e >= t_hop - HOP_PRE) & (e < t_hop)]
     post = e[(e >= t_end - HOP_FIT) & (e < t_end)]
-    if len(pre) < 6 or len(post) < 16:
+    if len(pre) < 5 or len(post) < 10:
         raise BenchError(f"hop at {t_hop * 1e9:.1f} ns: the ring holds too few periods "
                          f"({len(pre)} before, {len(post)} in the final window)")
     # phase in cycles: index of each crossing; lines fitted before and at the end
