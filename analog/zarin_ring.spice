@@ -25,14 +25,21 @@
 *    slower (docs/failures/ring-drift-after-close.md).
 *  The cost is power: the legs that are off still draw their current (31 LSB a cell
 *  at every band).
-* vcas: the cascodes' bias, made here from idac: XCM copies 20 uA (5 mirror fingers),
-* XCN1/XCN2 turn it round, XCB (a PMOS diode at 4 uA a 4 um finger of L = 1) sets vcas
-* = vdd - Vsg(XCB), which leaves the mirrors about 0.1-0.25 V of Vsd. The iDAC
-* reference diode in zarin_bias sits behind the same cascode on its own copy of
-* vcas (XCMB, the same diode at the same density), so the legs copy it whatever their
-* Vsd. XCC (about 8 pF to vdd) and the 20 uA hold vcas when a hop swaps gates between
-* vcas and vdd: hops 15 -> 16 and 0 -> 1 at tt left 24 uV on idac 1.2 us later
-* (0.019 % of f) and vcas back within 40 uV (docs/failures/ring-drift-after-close.md).
+* vcas: the cascodes' bias. XCB (a PMOS diode at 4 uA a 4 um finger of L = 1) sets
+* vcas = vdd - Vsg(XCB), which leaves the mirrors about 0.1-0.4 V of Vsd. The iDAC
+* reference diode in zarin_bias sits behind the same cascode on its own copy of vcas
+* (XCMB, the same diode at the same density), so the legs copy it whatever their Vsd.
+* At a hop every switch gate that falls to vcas (each toggled bit's switch that turns
+* on) pours its charge into vcas, 1-2 pC at a carry of the top bits: with XCC and a
+* 20 uA sink alone vcas rose 180-250 mV and came back over about 100 ns, the legs'
+* mirrors went to Vsd = 0 and the ring lost 35-57 ns of phase at 15 -> 16 (design
+* review, N1; docs/failures/ring-hop-vcas-kick.md). The sink XMC is therefore a wide
+* NMOS whose gate sits at its bias (XMD's 4 uA, x 25 = 100 uA, XCB's current) through
+* XRG and follows vcas through XCK for about 100 ns: a kick of 100 mV turns it on to
+* milliamps, and vcas is back within about 10 ns. A PMOS follower would need its gate
+* at vcas - Vsg, below 0 V at ss, -40 C (vcas 0.45 V there), and a fixed cascode over
+* a rail-to-rail switch pair would put three more diffusions on each tail, where the
+* band top at ss, -40 C has 2 % to spare.
 * idac: a VOLTAGE, the low-passed gate line of the band iDAC from zarin_bias (review
 * L7): the iDAC reference diode (20 uA of VDD/R current, 5 fingers of 2 um at L = 0.3
 * behind its cascode) sits in zarin_bias, whose RC (pole about 10 kHz, capacitor to vdd)
@@ -59,45 +66,48 @@
 * (docs/failures/ring-pair-headroom.md).
 .subckt zarin_ring vdd vss vbp_vi idac b0 b1 b2 b3 b4 op on
 * ---- vcas, the cascodes' bias (see above)
-
-XCM vcm idac vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 nf=5 ad=1.74 as=1.74 pd=3.74 ps=3.74  $ 20 uA copy of idac (5 mirror fingers)
-XCN1 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=3.74 ps=3.74  $ turns it round
-XCN2 vcas vcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=3.74 ps=3.74  $ 20 uA out of XCB
-XCB vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=5.74 ps=5.74  $ diode: vcas = vdd - Vsg, 4 uA a finger
-XCC vdd vcas vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=10 nf=10 ad=14.5 as=17.4 pd=2.9 ps=23.48  $ about 8 pF from vcas to vdd (MOS), holds vcas through a hop
+XCB vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=25 ad=15.08 as=15.08 pd=11.54 ps=11.54  $ diode: vcas = vdd - Vsg, 4 uA a 4 um finger (as the bias's copy)
+XCM vq idac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58  $ 4 uA copy of idac (one mirror finger)
+XMD vq vq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ sink's bias diode
+XRG gq vdd vq vss sky130_fd_pr__nfet_01v8 w=0.42 l=8  $ about 100 kohm: with XCK a high-pass of about 100 ns
+XMC vcas gq vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=50 ad=14.5 as=15.08 pd=14.5 ps=19.08  $ sink: 25 x XMD, 100 uA still, mA while vcas is kicked up
+XCK vcas gq sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF: vcas's kick onto the sink's gate
+XCC vdd vcas vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=10 nf=10 ad=14.5 as=17.4 pd=2.9 ps=23.48  $ about 8 pF from vcas to vdd (MOS)
 * ---- bit drivers, shared by the four cells: b_k high -> gt_k at vcas (tail switch
 * on), gd_k at vdd (dump switch off); b_k low -> the other way. The NMOS of the
-* two steering inverters pull to vcas, not vss
+* two steering inverters pull to vcas, not vss, and are eight times the PMOS: a
+* gate falls to vcas before its partner rises, so the switch that turns on leads
+* the one that turns off whichever way the bit goes (design review, N1)
 XIN0 b0_n b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XIP0 b0_n b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XGTN0 gt0 b0 vcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XGTP0 gt0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XGDN0 gd0 b0_n vcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XGDP0 gd0 b0_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XGTN0 gt0 b0 vcas vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XGTP0 gt0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+XGDN0 gd0 b0_n vcas vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XGDP0 gd0 b0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 XIN1 b1_n b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XIP1 b1_n b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XGTN1 gt1 b1 vcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XGTP1 gt1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XGDN1 gd1 b1_n vcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XGDP1 gd1 b1_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XIN2 b2_n b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XIP2 b2_n b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XGTN2 gt2 b2 vcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XGTP2 gt2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XGDN2 gd2 b2_n vcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XGDP2 gd2 b2_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XIN3 b3_n b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XIP3 b3_n b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XGTN3 gt3 b3 vcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XGTN1 gt1 b1 vcas vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
+XGTP1 gt1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+XGDN1 gd1 b1_n vcas vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
+XGDP1 gd1 b1_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
+XIN2 b2_n b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XIP2 b2_n b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
+XGTN2 gt2 b2 vcas vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
+XGTP2 gt2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XGDN2 gd2 b2_n vcas vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
+XGDP2 gd2 b2_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XIN3 b3_n b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XIP3 b3_n b3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
+XGTN3 gt3 b3 vcas vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9
 XGTP3 gt3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XGDN3 gd3 b3_n vcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XGDN3 gd3 b3_n vcas vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9
 XGDP3 gd3 b3_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XIN4 b4_n b4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XIP4 b4_n b4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XGTN4 gt4 b4 vcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XGTP4 gt4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XGDN4 gd4 b4_n vcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XGDP4 gd4 b4_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XIN4 b4_n b4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ b_n drives XGDN/XGDP (36 um)
+XIP4 b4_n b4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
+XGTN4 gt4 b4 vcas vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22  $ pulls 4 x 240 um of gate (about 1.6 pF) to vcas in about 0.5 ns
+XGTP4 gt4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ 1/8 of the pull-down: the switch turning on leads
+XGDN4 gd4 b4_n vcas vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22
+XGDP4 gd4 b4_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
 * ---- stage 1: in op/on, out x2/y2, tail t1
 XP1A y2 op t1 t1 sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06  $ input pair, 12 x 4 um, bulk = tail well
 XP1B x2 on t1 t1 sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06

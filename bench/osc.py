@@ -473,6 +473,135 @@ def direct_f(corner, temp, points, cycles=DIRECT_CYCLES, steps=DIRECT_STEPS, tag
     return f
 
 
+# ---------------------------------------------------------------- band hops
+
+# The carries that a hop in lock crosses (design review, N1): each is run up
+# and down in one transient. The bits reach the ring through the logic's
+# output cells (sky130_fd_sc_hd__buf_2 on the logic's supply, review M4) from
+# flop-like edges, all bits of a carry on the same edge.
+HOP_CARRIES = [(15, 16), (7, 8), (23, 24), (0, 1)]
+HOP_START = 40e-9         # the ring's start (the line held for its first HOP_HOLD)
+HOP_HOLD = 10e-9
+HOP_PRE = 40e-9           # the phase before a hop is fitted over this (band 0 at ss, -40 C: 8 periods)
+HOP_AFTER = 200e-9        # a hop's segment; the final frequency is fitted over its last HOP_FIT
+HOP_FIT = 100e-9
+HOP_GOAL_T = 100e-9       # the goal's settling time: 1 % of the step left after 100 ns
+HOP_STEPS = 50            # time points a cycle (100 moved no figure by more than 0.01 ns or 0.05 %)
+HOP_EDGE = 50e-12         # the logic flop's edge before its output cell
+
+
+def _hop_deck(corner, temp, vctr, carries, t_tran, tmax):
+    """One ngspice run: the VCO with the real bias, park low (the loop closed),
+    Vctr held; each carry a transient: band a, up to b at HOP_START + HOP_PRE,
+    back to a HOP_AFTER later."""
+    v = corner.vdd
+    lines = [corner.includes(), f".temp {temp:g}",
+             ".options method=trap klu",
+             f"vdd vdd 0 {v}", f"vddl vddl 0 {v}", f"vctr vctr 0 {vctr:.6f}",
+             "xbias vdd 0 vdd 0 ib_v2i ib_amp ib_cmp ib_d2s iu idac zarin_bias",
+             "rload_amp vdd ib_amp 10k", "rload_cmp vdd ib_cmp 10k", "riu vdd iu 100k",
+             "xvco vdd 0 vdd vctr ib_v2i idac ib_d2s b0 b1 b2 b3 b4 ck zarin_vco",
+             f"cck ck 0 {C_CK:g}",
+             ".ic v(xvco.op)=0.8 v(xvco.on)=0",
+             "vpin pin 0 1", "shold idac hold pin 0 swpin", "chold hold vdd 10n",
+             ".model swpin sw vt=0.5 vh=0.1 ron=0.01 roff=1e12"]
+    for k in range(5):
+        lines += [f"vb{k} b{k}_l 0 0", f"xdrv_b{k} b{k}_l 0 0 vddl vddl b{k} sky130_fd_sc_hd__buf_2"]
+    t1 = HOP_START + HOP_PRE
+    t2 = t1 + HOP_AFTER
+    ctl = ["set num_threads=1", "set filetype=binary",
+           "save v(xvco.op) v(xvco.on) v(ck) v(idac) v(xvco.xring.vcas)"]
+    for n, (a, b) in enumerate(carries):
+        for k in range(5):
+            xa, xb = (v if a >> k & 1 else 0.0), (v if b >> k & 1 else 0.0)
+            ctl.append(f"alter @vb{k}[pwl] = [ 0 {xa:g} {t1:.4e} {xa:g} {t1 + HOP_EDGE:.4e} {xb:g} "
+                       f"{t2:.4e} {xb:g} {t2 + HOP_EDGE:.4e} {xa:g} ]")
+        ctl += [f"alter @vpin[pwl] = [ 0 1 {HOP_HOLD:.4e} 1 {HOP_HOLD + T_EDGE:.4e} 0 ]",
+                f"tran {tmax:.4e} {t_tran:.4e} 0 {tmax:.4e}",
+                f"write hop_{n}.raw v(xvco.op) v(xvco.on) v(idac) v(xvco.xring.vcas)",
+                "destroy all"]
+    ctl.append("echo hop_run_done")
+    return (f"* ZARIN band hops, corner {corner.name}, {temp:g} C, Vctr {vctr:.4f} V\n"
+            + "\n".join(lines) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
+
+
+def _hop_figures(t, x, t_hop, t_end, f_a):
+    """Phase lost against an instant step to the final frequency (s of output
+    time), the settling time to 1 % of the step (s) and the step left at
+    HOP_GOAL_T (fraction), from the rising zero crossings of op - on."""
+    e = crossings(t, x, 0.0)
+    pre = e[(e >= t_hop - HOP_PRE) & (e < t_hop)]
+    post = e[(e >= t_end - HOP_FIT) & (e < t_end)]
+    if len(pre) < 6 or len(post) < 16:
+        raise BenchError(f"hop at {t_hop * 1e9:.1f} ns: the ring holds too few periods "
+                         f"({len(pre)} before, {len(post)} in the final window)")
+    # phase in cycles: index of each crossing; lines fitted before and at the end
+    idx = np.arange(len(e))
+    ia = idx[(e >= t_hop - HOP_PRE) & (e < t_hop)]
+    ib = idx[(e >= t_end - HOP_FIT) & (e < t_end)]
+    pa = np.polyfit(pre, ia, 1)            # cycles = pa[0] t + pa[1]
+    pb = np.polyfit(post, ib, 1)
+    fa, fb = pa[0], pb[0]
+    phi_hop = np.polyval(pa, t_hop)
+    # ideal: phi_hop + fb (t - t_hop); measured late: pb; lost cycles at t_end
+    lost = (phi_hop + fb * (t_end - t_hop)) - np.polyval(pb, t_end)
+    # frequency over each 4 periods after the hop, against the final one
+    k0 = int(np.searchsorted(e, t_hop))
+    seg = e[k0:]
+    seg = seg[seg < t_end]
+    w = 4
+    fm = w / (seg[w:] - seg[:-w])
+    tm = 0.5 * (seg[w:] + seg[:-w])
+    step = abs(fb - fa)
+    off = np.abs(fm - fb) / step if step > 0 else np.zeros_like(fm)
+    late = tm[off > 0.01]
+    settle = (late[-1] - t_hop) if len(late) else 0.0
+    left = np.interp(t_hop + HOP_GOAL_T, tm, off)
+    return lost / fb, settle, left, fa, fb
+
+
+def hop_run(corner, temp, vctr, carries=HOP_CARRIES, tag="hop"):
+    """Band hops at Vctr: each carry (a, b) up and back in one transient.
+    Returns a list of dicts, one a hop (a -> b, then b -> a), with the phase
+    lost (s of output time), the settling to 1 % of the step (s), the step
+    left at 100 ns (fraction), the frequencies before and after (Hz), the
+    iDAC line's kick left at the segment's end (V) and vcas's peak excursion (V)."""
+    temp = _temp(corner, temp)
+    f_hi = 2.0e9 if corner.name == "ff" else 1.6e9
+    tmax = 1 / f_hi / HOP_STEPS
+    t1 = HOP_START + HOP_PRE
+    t2 = t1 + HOP_AFTER
+    t_tran = t2 + HOP_AFTER
+    for n in range(len(carries)):
+        raw = corner.dir / f"{tag}_{n}.raw"
+        if raw.exists():
+            raw.unlink()
+    text = ngspice(corner, _hop_deck(corner, temp, vctr, carries, t_tran, tmax), tag)
+    if "hop_run_done" not in text:
+        raise BenchError(f"the hop run {tag} did not reach its end")
+    out = []
+    for n, (a, b) in enumerate(carries):
+        raw = corner.dir / f"{tag}_{n}.raw"
+        if not raw.exists():
+            raise BenchError(f"the hop run {tag} wrote no {raw.name}")
+        w = read_raw(raw)
+        t = w["time"]
+        x = w["v(xvco.op)"] - w["v(xvco.on)"]
+        line = w["v(idac)"]
+        vcas = w["v(xvco.xring.vcas)"]
+        for (fr, to, th, te) in ((a, b, t1, t2), (b, a, t2, t_tran)):
+            lost, settle, left, fa, fb = _hop_figures(t, x, th, te, None)
+            before = np.interp(th - 1e-9, t, line)
+            after = np.interp(te, t, line)
+            vc0 = np.interp(th - 1e-9, t, vcas)
+            span = (t >= th) & (t < te)
+            exc = vcas[span] - vc0
+            peak = exc[np.argmax(np.abs(exc))]
+            out.append(dict(fr=fr, to=to, lost=lost, settle=settle, left=left, fa=fa, fb=fb,
+                            kick=after - before, vcas=peak))
+    return out
+
+
 # ---------------------------------------------------------------- the bench
 
 def run(corner, args):
@@ -499,11 +628,15 @@ def run(corner, args):
     t_trip = time.time() - start
 
     # 2. every band at VL and VH, then band 0 at Vctr = 0: one run, a point a
-    #    transient, ascending in frequency under each key
+    #    transient, ascending in frequency under each key; beside it, the band
+    #    hops at VM (a second ngspice run, a second core)
     points = ([dict(band=k, vctr=vl, key="vl") for k in range(BANDS)]
               + [dict(band=k, vctr=vh, key="vh") for k in range(BANDS)]
               + [dict(band=0, vctr=0.0, key="v0")])
-    res = osc_run(corner, temp, points, "bands")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        hop_job = pool.submit(hop_run, corner, temp, tp["vm_tap"])
+        res = osc_run(corner, temp, points, "bands")
+        hops = hop_job.result()
     f_vl = np.array([_checked(res[k], f"band {k} at VL") for k in range(BANDS)])
     f_vh = np.array([_checked(res[BANDS + k], f"band {k} at VH") for k in range(BANDS)])
     # f_b0_v0_mhz is defined as 0 when band 0 stops at Vctr = 0 (review R9's test)
@@ -562,6 +695,23 @@ def run(corner, args):
     print(f"f_push_band_vm_mhz = {fp[1] / 1e6:.3f}")
     print(f"push_mhz_per_v = {(fp[2] - fp[0]) / (2 * PUSH_DV) / 1e6:.1f}")
     t_push = time.time() - start - t_trip - t_bands
+
+    # the band hops (design review, N1): phase lost against an instant step,
+    # settling to 1 % of the step, the step left 100 ns after the hop, the iDAC
+    # line's kick and the cascode bias's excursion
+    for h in hops:
+        key = f"hop_{h['fr']}_{h['to']}"
+        print(f"{key}_lost_ns = {1e9 * h['lost']:.4f}")
+        print(f"{key}_settle_ns = {1e9 * h['settle']:.2f}")
+        print(f"{key}_left_pct = {100 * h['left']:.3f}")
+        print(f"{key}_kick_uv = {1e6 * h['kick']:.2f}")
+        print(f"{key}_vcas_mv = {1e3 * h['vcas']:.1f}")
+    print(f"hop_vm_v = {tp['vm_tap']:.5f}")
+    print(f"hop_lost_max_ns = {max(abs(h['lost']) for h in hops) * 1e9:.4f}")
+    print(f"hop_settle_max_ns = {max(h['settle'] for h in hops) * 1e9:.2f}")
+    print(f"hop_left_max_pct = {max(abs(h['left']) for h in hops) * 100:.3f}")
+    print(f"hop_kick_max_uv = {max(abs(h['kick']) for h in hops) * 1e6:.2f}")
+    print(f"hop_vcas_max_mv = {max(abs(h['vcas']) for h in hops) * 1e3:.1f}")
 
     # optional: the band run's points against long direct runs, in % and in
     # the local band step (LSB: to the band above, or below for band 31)
