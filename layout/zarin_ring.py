@@ -34,12 +34,37 @@ Floorplan (the reasons):
   each tile's tail rail t_k, which runs down to its input pair; so the
   channel between the tile columns stays narrow and the stage wires that
   cross it short.
-- The vcas generator, its 8 pF MOS capacitor and the bit drivers sit in a
-  strip below the square, at the foot of the channel.
+- The bit drivers, the vcas generator and its capacitors sit in a strip
+  below the square: a PMOS row over an NMOS row, each bit's drivers a group
+  of three columns (XIP over XIN, XGTP over XGTN, XGDP over XGDN, the gates
+  of a column on one metal-1 line), bit 4's group next to the generator.
+  At a hop the switch gates' charge comes into vcas through the NMOS
+  drivers' sources, so their vcas rail (metal 2, 0.6 um) runs straight to
+  the sink XMC; XCB (the diode) sits over XRG and XMC, and XCK (the MIM,
+  22 x 22 um: bottom plate gq on metal 3, top plate vcas on metal 4) over
+  XMC, whose gate takes the bottom plate's via2 at its left edge. XCC
+  (8 pF MOS) runs along the bottom, partly under XCK, with metal 1 along
+  its gate bar and a metal-3 jumper to the vcas rail at each bit group and
+  at the generator: li1 alone along its 103 um bar is about 8 kohm end to
+  end (li1's 12.8 ohm a square), too slow for a hop's kick.
+- The lines the drivers swing (gt_k, gd_k: 0.12-0.37 pF of wiring and up
+  to 1.6 pF of gates) leave the strip on metal 3 risers 0.8 um wide with
+  paired vias, metal 1 runs along every driver NMOS's gate bar, and the
+  link lines of gt4, gd4 and vcas are doubled on metal 4 (1 um wide, via3
+  at each end); the three are not neighbours, so the doubling needs no
+  room.
+- An n-well tap runs along XCB's top, tied to vdd where XCB's vdd stubs
+  cross it: its middle fingers were over 15 um from a tap (Magic, LU.3).
 - The input pair of each tile has its own n-well on the tail (bulk = tail, as
   in the schematic), 1.27 um or more from the vdd well.
 Wiring: li1 and metal 1 within devices, metal 2 along rows, metal 3 across
-rows. Ports are labelled on metal in the top cell.
+rows, metal 4 for XCK's top plate and the three doubled link lines. Ports are
+labelled on metal in the top cell.
+Measured on this drawing (signoff run signoff/zarin_ring.toml, design run of
+2026-12-22): 103.9 x 194.9 um, 20,246 um2; Magic extracts 4,363 fingers and
+the MIM (layout/fold.py: 132 instances and XCK); 4,805 fF of wiring, of it
+18.4-20.8 fF on each ring node and 131 fF on each tail, as before the strip
+was redrawn.
 """
 import os
 import sys
@@ -51,7 +76,8 @@ L = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44),
-    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+    "capm": (89, 44),
 }
 LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5)}
 PIN = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16)}
@@ -132,6 +158,22 @@ def via2(ly, x, y):
     ly.box("m3", x - 200, y - 185, x + 200, y + 185)
 
 
+def via2w(ly, x, y):
+    """two via2s side by side for a wide riser (0.8 um of metal 3)"""
+    for d in (-200, 200):
+        ly.box("via2", x + d - 100, y - 100, x + d + 100, y + 100)
+    ly.box("m2", x - 385, y - 150, x + 385, y + 150)
+    ly.box("m3", x - 400, y - 185, x + 400, y + 185)
+
+
+def via3w(ly, x, y):
+    """two via3s side by side, metal 3 to metal 4"""
+    for d in (-200, 200):
+        ly.box("via3", x + d - 100, y - 100, x + d + 100, y + 100)
+    ly.box("m3", x - 400, y - 185, x + 400, y + 185)
+    ly.box("m4", x - 400, y - 185, x + 400, y + 185)
+
+
 def li_m1(ly, x, y):
     """mcon with its metal-1 pad, on li1 already drawn at (x, y)"""
     ly.box("mcon", x - 85, y - 85, x + 85, y + 85)
@@ -156,7 +198,8 @@ class Island:
     a bar's contact (licon, li, mcon, metal 1, via) sits past the island's end
     given by cend ('l' or 'r')."""
 
-    def __init__(self, ly, x0, y0, l, w, strips, gates, pmos, cend="r", stub=None, win=None):
+    def __init__(self, ly, x0, y0, l, w, strips, gates, pmos, cend="r", stub=None, win=None,
+                 bar_m1=False):
         self.ly, self.x0, self.y0, self.l, self.w = ly, x0, y0, l, w
         self.nf = len(gates)
         assert len(strips) == self.nf + 1
@@ -198,6 +241,12 @@ class Island:
             ly.box("npc", bx0, by0, bx1, by0 + BAR_H)
             ly.box("li", min(xs[0], cx - 85) - 80, cy - 85, max(xs[-1] + LC, cx + 85) + 80, cy + 85)
             li_m1(ly, cx, cy)
+            if bar_m1:
+                # metal 1 along a long bar: its fingers' gate charge needs no li1 path
+                for x in xs:
+                    if x + LC + 190 <= cx - 85 or x >= cx + 85 + 190:
+                        ly.box("mcon", x, cy - 85, x + LC, cy + 85)
+                ly.box("m1", min(xs[0], cx - 85) - 60, cy - 145, max(xs[-1] + LC, cx + 85) + 60, cy + 145)
             self.bar[side] = (net, cx, cy)
         # source/drain strips: licons, li1, mcons, a metal-1 stub
         lcs, mcs = contacts(y0, self.y1)
@@ -479,7 +528,8 @@ def tile(ly):
 TOP = ROW0 + len(ROWS) * ROWP
 LINKS = ["vbp_vi"] + TRUNKS          # the link lines below the square, top down
 LINK_Y = {n: -(TOP + 600 + i * 600) for i, n in enumerate(LINKS)}
-DRV_Y = -(TOP + 600 + len(LINKS) * 600 + 300)   # the driver block's top
+DRV_Y = -(TOP + 600 + len(LINKS) * 600 + 300)   # the driver strip's top
+SHADOW = ("gd4", "gt4", "vcas")      # link lines doubled on metal 4 (1 um wide)
 
 
 def gx(sx, lx):
@@ -533,6 +583,10 @@ def columns(ly):
     for n, y in LINK_Y.items():
         a = gx(1, XVBP if n == "vbp_vi" else XT[n])
         m2(ly, a, y, -a, y)
+        if n in SHADOW:
+            ly.box("m4", a - 200, y - 500, -a + 200, y + 500)
+            for x in (a, -a):
+                ly.box("via3", x - 100, y - 100, x + 100, y + 100)
     ly.label("m2", "vbp_vi", 0, LINK_Y["vbp_vi"])
     ly.label("m2", "idac", 0, LINK_Y["idac"])
     ly.label("m3", "vdd", gx(1, XT["vdd"]), TOP - 400, w=400)
@@ -555,146 +609,205 @@ def build():
     return ly
 
 
-# ---- the driver block (its own coordinates: x global, y down from DRV_Y)
-U = {"vdd": -600, "gt": -1200, "gd": -1800, "bn": -2400, "vcm": -1200, "vcas": -1800}
+# ---- the driver strip (its own coordinates: x global, y down from DRV_Y)
+U = {"vdd": -600, "gt": -1200, "gd": -1800, "bn": -2400, "vq": -1200, "vcas": -1800}
 P_TOP = -3000                    # PMOS row: diffusion top
-M = {"b": -8200, "bn": -8800, "idac": -8200, "vcasg": -8200, "vcm": -8800}
+M = {"b": -8200, "bn": -8800, "idac": -8200, "vcasg": -8200, "gq": -8200, "vq": -8800,
+     "vddg": -8800}
 N_TOP = -9500                    # NMOS row: diffusion top
-LT = {"gt": -12100, "gd": -12700, "bn": -13300, "vcm": -12100, "vcas": -13900, "vss": -14500}
-C_TOP = -17500                   # the vcas capacitor's diffusion top
-GW = 7600                        # a bit's group width
+LT = {"gt": -12100, "gd": -12700, "bn": -13300, "vq": -12100, "vcas": -14000, "vss": -14750}
+VCAS_W = 600                     # the vcas rail under the NMOS row
+PTAP = -15400                    # the substrate tap strip's centre line
+C_TOP = -17000                   # XCC's diffusion top
+X_VDD, X_VSS = -41000, -39800    # the strip's supply risers
+X_DRV = -39000                   # the first bit group's left end
+# bit k: (XINk, XIPk, XGTNk and XGDNk, XGTPk and XGDPk) as (w, nf), nm
+BITS = [((1000, 1), (2000, 1), (2000, 1), (500, 1)),
+        ((1000, 1), (2000, 1), (4000, 2), (500, 1)),
+        ((2000, 1), (4000, 2), (8000, 4), (1000, 1)),
+        ((2000, 1), (4000, 2), (16000, 8), (2000, 1)),
+        ((4000, 2), (8000, 4), (32000, 16), (4000, 2))]
+MIM = 22000                      # XCK: capm 22 x 22 um
 
 
-def col_dev(ly, x0, top, l, w, nf, strips, gate, pmos, tracks, side):
-    """a device of the driver block: stubs to its row's tracks (up for PMOS, down
-    for NMOS), its gate contact on the left end"""
+def col_dev(ly, x0, top, l, w, nf, strips, gate, pmos, tracks, side, bar_m1=False):
+    """a device of the strip (w a finger's width): stubs to its row's tracks (up for
+    PMOS, down for NMOS; an NMOS's vss strips on to the substrate tap), its gate
+    contact on the left end"""
     y0 = top - w
     tr = {n: tracks[n] for n in set(strips)}
     if pmos:
         stub = {n: (y0, tr[n] + 160) for n in tr}
     else:
-        stub = {n: (tr[n] - 160, top) for n in tr}
-    isl = Island(ly, x0, y0, l, w, strips, [(gate, side)] * nf, pmos, cend="l", stub=stub)
+        stub = {n: ((PTAP if n == "vss" else tr[n]) - 160, top) for n in tr}
+    isl = Island(ly, x0, y0, l, w, strips, [(gate, side)] * nf, pmos, cend="l", stub=stub,
+                 bar_m1=bar_m1)
     for n, y in tr.items():
         for x in isl.strip_x(n):
             via1(ly, x, y)
     return isl
 
 
+def seg(ly, y, a, b, w=TRACK):
+    """a metal-2 track segment at y from a to b (edges)"""
+    ly.box("m2", a, y - w // 2, b, y + w // 2)
+
+
+def riser(ly, x, ys, top=None, wide=True):
+    """a metal-3 riser at x with vias onto the tracks at ys, up to a link line"""
+    ys = list(ys) + ([top] if top is not None else [])
+    for y in ys:
+        (via2w if wide else via2)(ly, x, y)
+    m3(ly, x, min(ys), x, max(ys), w=800 if wide else M3W)
+
+
+def group(ly, x, j):
+    """bit j's drivers from x: three columns (XIPj over XINj, XGTPj over XGTNj, XGDPj
+    over XGDNj), the two gates of a column on one metal-1 line, an n-well tap after the
+    last PMOS; returns the group's right end"""
+    (inw, innf), (ipw, ipnf), (nw, nnf), (pw, pnf) = BITS[j]
+    cols = (((ipw, ipnf, ("vdd", "bn")), (inw, innf, ("vss", "bn")), "b"),
+            ((pw, pnf, ("vdd", "gt")), (nw, nnf, ("vcas", "gt")), "b"),
+            ((pw, pnf, ("vdd", "gd")), (nw, nnf, ("vcas", "gd")), "bn"))
+    cur, mids = x, []
+    for (pw_, pnf_, pn), (nw_, nnf_, nn), gate in cols:
+        x0 = cur + 520
+        p = col_dev(ly, x0, P_TOP, 150, pw_ // pnf_, pnf_, alt(pnf_, *pn), gate, True, U, "b")
+        n = col_dev(ly, x0, N_TOP, 150, nw_ // nnf_, nnf_, alt(nnf_, *nn), gate, False, LT, "t",
+                    bar_m1=True)
+        _, cx, cpy = p.bar["b"]
+        _, _, cny = n.bar["t"]
+        m1(ly, cx, cpy, cx, cny)
+        via1(ly, cx, M[gate])
+        end = max(p.x1, n.x1)
+        mids.append(g((x0 + end) // 2))
+        cur = end + 380
+    # the n-well tap after the last column's PMOS
+    t0 = p.x1 + 400
+    c = tap(ly, t0, P_TOP - 2000, t0 + 500, P_TOP, True)
+    m1(ly, c, P_TOP - 400, c, U["vdd"])
+    via1(ly, c, U["vdd"])
+    end = max(end, t0 + 500)
+    for y in (U["gt"], U["gd"], U["bn"], M["b"], M["bn"], LT["gt"], LT["gd"], LT["bn"]):
+        seg(ly, y, x + 10, end + 15)
+    # b_n joins its tracks; gt and gd rise to their link lines, gt also down to XCC's gate
+    xb, xt, xd = mids
+    riser(ly, xb, (U["bn"], M["bn"], LT["bn"]), wide=False)
+    for xx, net in ((xt, "gt"), (xd, "gd")):
+        name = net + str(j)
+        riser(ly, xx, (U[net], LT[net]), LINK_Y[name] - DRV_Y)
+        if name in SHADOW:
+            via3w(ly, xx, LINK_Y[name] - DRV_Y)
+    jumper(ly, xt)
+    ly.label("m2", "b%d" % j, mids[0], M["b"])
+    return end + 380
+
+
+def jumper(ly, x):
+    """vcas from its rail down to XCC's gate bar"""
+    yb = C_TOP + BAR_OFF + BAR_H // 2
+    via1(ly, x, yb)
+    riser(ly, x, (LT["vcas"], yb))
+
+
 def drivers(ly):
-    """the strip below the square: a group of three columns a band bit (XIP/XIN,
-    XGTP/XGTN, XGDP/XGDN: the PMOS row above, the NMOS row below, the two gates
-    of a column on one metal-1 line, every net on its row's tracks), then the
-    vcas generator, and the vcas capacitor XCC along the bottom"""
+    """the strip below the square: the five bit groups, the vcas generator (XCM
+    over XMD; XCB over XRG and XMC, XCK over XMC), XCC along the bottom"""
     ly.tf = (1, 1, 0, DRV_Y)
-    gx0 = -27000
+    x = X_DRV
     for j in range(5):
-        x = gx0 + j * GW
-        b = "b%d" % j
-        for i, (ps, ns, gate) in enumerate(((["vdd", "bn"], ["vss", "bn"], "b"),
-                                             (["vdd", "gt"], ["vcas", "gt"], "b"),
-                                             (["vdd", "gd"], ["vcas", "gd"], "bn"))):
-            x0 = x + 900 + i * 1600
-            p = col_dev(ly, x0, P_TOP, 150, 2000, 1, ps, gate, True, U, "b")
-            n = col_dev(ly, x0, N_TOP, 150, 1000, 1, ns, gate, False, LT, "t")
-            _, cx, cpy = p.bar["b"]
-            _, _, cny = n.bar["t"]
-            m1(ly, cx, cpy, cx, cny)
-            via1(ly, cx, M[gate])
-        # this group's tracks
-        for y in (U["gt"], U["gd"], U["bn"], M["b"], M["bn"], LT["gt"], LT["gd"], LT["bn"]):
-            m2(ly, x + 300, y, x + GW - 500, y)
-        # b_n, gt, gd join their tracks on metal 3; gt and gd rise to their link lines
-        xb, xt, xd = x + 5600, x + 6300, x + 7000
-        for y in (U["bn"], M["bn"], LT["bn"]):
-            via2(ly, xb, y)
-        m3(ly, xb, U["bn"], xb, LT["bn"])
-        for xx, n in ((xt, "gt"), (xd, "gd")):
-            via2(ly, xx, U[n])
-            via2(ly, xx, LT[n])
-            ly_link = LINK_Y[n + str(j)] - DRV_Y
-            m3(ly, xx, LT[n], xx, ly_link)
-            via2(ly, xx, ly_link)
-        ly.label("m2", b, x + 1500, M["b"])
-    # the vcas generator: XCM (idac copy), XCB (diode), XCN1/XCN2 (turn round)
-    x = gx0 + 5 * GW + 300
-    cm = col_dev(ly, x + 900, P_TOP, 300, 2000, 5, alt(5, "vdd", "vcm"), "idac", True, U, "b")
-    cb = col_dev(ly, x + 5000, P_TOP, 1000, 4000, 5, alt(5, "vdd", "vcas"), "vcas", True, U, "b")
-    n1 = col_dev(ly, x + 900, N_TOP, 1000, 2000, 5, alt(5, "vss", "vcm"), "vcm", False, LT, "t")
-    n2 = col_dev(ly, x + 8700, N_TOP, 1000, 2000, 5, alt(5, "vss", "vcas"), "vcm", False, LT, "t")
-    for isl, side, net in ((cm, "b", "idac"), (cb, "b", "vcasg"), (n1, "t", "vcm"), (n2, "t", "vcm")):
+        x = group(ly, x, j)
+    # ---- the vcas generator: column A, XCM (idac copy) over XMD (sink bias diode)
+    xa = x + 520
+    cm = col_dev(ly, xa, P_TOP, 300, 2000, 1, ["vdd", "vq"], "idac", True, U, "b")
+    md = col_dev(ly, xa, N_TOP, 150, 2000, 2, alt(2, "vss", "vq"), "vq", False, LT, "t")
+    xb = max(cm.x1, md.x1) + 900
+    # column B: XCB (diode) over XRG (gate on vdd) and XMC (the sink, gate gq)
+    cb = col_dev(ly, xb, P_TOP, 1000, 4000, 25, alt(25, "vdd", "vcas"), "vcas", True, U, "b")
+    rg = Island(ly, xb, N_TOP - 420, 8000, 420, ["vq", "gq"], [("vdd", "t")], False, cend="l",
+                stub={"vq": (LT["vq"] - 160, N_TOP), "gq": (N_TOP - 420, M["gq"] + 160)})
+    via1(ly, rg.strip_x("vq")[0], LT["vq"])
+    xq = rg.strip_x("gq")[0]
+    via1(ly, xq, M["gq"])
+    xc0 = rg.x1 + 900
+    mc = col_dev(ly, xc0, N_TOP, 150, 2000, 50, alt(50, "vss", "vcas"), "gq", False, LT, "t",
+                 bar_m1=True)
+    # gate contacts to their tracks
+    for isl, side, net in ((cm, "b", "idac"), (md, "t", "vq"), (cb, "b", "vcasg"),
+                           (rg, "t", "vddg"), (mc, "t", "gq")):
         _, cx, cy = isl.bar[side]
         m1(ly, cx, cy, cx, M[net])
         via1(ly, cx, M[net])
-    m2(ly, cm.bar["b"][1], M["idac"], cm.bar["b"][1] + 600, M["idac"])
-    m2(ly, cb.bar["b"][1] - 300, M["vcasg"], cb.bar["b"][1] + 300, M["vcasg"])
-    m2(ly, n1.bar["t"][1], M["vcm"], n2.bar["t"][1] + 600, M["vcm"])
-    m2(ly, cm.x0 - 200, U["vcm"], cm.x1 + 200, U["vcm"])
-    m2(ly, cb.x0 - 200, U["vcas"], cb.x1 + 400, U["vcas"])
-    m2(ly, n1.x0 - 200, LT["vcm"], n1.x1 + 200, LT["vcm"])
-    xv = n1.x1 + 500              # vcm's metal-3 join, between XCN1 and XCN2's gate contact
-    for y in (U["vcm"], M["vcm"], LT["vcm"]):
-        m2(ly, min(xv, cm.x1), y, xv, y)
-        via2(ly, xv, y)
-    m3(ly, xv, U["vcm"], xv, LT["vcm"])
-    # vcas: XCB's drains and gate, XCN2's drains, the capacitor's gate, the link line
-    xc = cb.x1 + 400
-    for y in (U["vcas"], LT["vcas"]):
-        via2(ly, xc, y)
-    m2(ly, cb.bar["b"][1], M["vcasg"], xc, M["vcasg"])
-    via2(ly, xc, M["vcasg"])
-    m3(ly, xc, LT["vcas"], xc, LINK_Y["vcas"] - DRV_Y)
-    via2(ly, xc, LINK_Y["vcas"] - DRV_Y)
-    # idac comes down from its link line
-    xi = cm.bar["b"][1] + 600
-    via2(ly, xi, M["idac"])
-    m3(ly, xi, M["idac"], xi, LINK_Y["idac"] - DRV_Y)
-    via2(ly, xi, LINK_Y["idac"] - DRV_Y)
-    # rails of the block: vdd (upper), vcas and vss (lower), the whole width
-    xe = n2.x1 + 1500
-    m2(ly, gx0, U["vdd"], xe, U["vdd"])
-    m2(ly, gx0, LT["vcas"], n2.x1, LT["vcas"])
-    m2(ly, gx0, LT["vss"], xe, LT["vss"])
-    # the PMOS row's well and taps; the NMOS row's substrate tap under vss
-    ly.box("nwell", gx0 - 1200, P_TOP - 4000 - 180, xe, P_TOP + 180)
-    for tx in [gx0 - 800, xe - 700] + [gx0 + j * GW + 5500 for j in range(5)] + [cb.x1 + 1000]:
-        c = tap(ly, tx, P_TOP - 2000, tx + 500, P_TOP, True)
-        m1(ly, c, P_TOP, c, U["vdd"])
-        via1(ly, c, U["vdd"])
-    tap(ly, gx0 + 200, LT["vss"] - 900, xe - 200, LT["vss"] - 400, False)
-    for tx in [gx0 + j * GW + GW - 300 for j in range(5)]:
-        m1(ly, tx, LT["vss"] - 650, tx, LT["vss"])
-        via1(ly, tx, LT["vss"])
-    # supplies up to their link lines
-    for n, y in (("vdd", U["vdd"]), ("vss", LT["vss"])):
-        xs = gx0 - 700 if n == "vdd" else gx0 - 1400
-        m2(ly, xs, y, gx0, y)
-        via2(ly, xs, y)
-        m3(ly, xs, y, xs, LINK_Y[n] - DRV_Y)
-        via2(ly, xs, LINK_Y[n] - DRV_Y)
-    # the vcas capacitor XCC: 10 fingers of 10/10, gate on vcas, the rest on vdd
+    # risers over column A and XRG: idac, vq, vdd (XRG's gate), vcas
+    xi, xv = xa + 300, xa + 1000
+    xd, xc = xb + 700, xb + 1600
+    riser(ly, xi, (M["idac"],), LINK_Y["idac"] - DRV_Y, wide=False)
+    riser(ly, xv, (U["vq"], M["vq"], LT["vq"]), wide=False)
+    riser(ly, xd, (U["vdd"], M["vddg"]), wide=False)
+    yb = C_TOP + BAR_OFF + BAR_H // 2
+    via1(ly, xc, yb)
+    riser(ly, xc, (yb, LT["vcas"], M["vcasg"], U["vcas"]), LINK_Y["vcas"] - DRV_Y)
+    via3w(ly, xc, LINK_Y["vcas"] - DRV_Y)
+    # the generator's tracks
+    seg(ly, M["idac"], cm.bar["b"][1] - 160, xi + 185)
+    seg(ly, M["vq"], md.bar["t"][1] - 160, xv + 185)
+    seg(ly, M["vcasg"], cb.bar["b"][1] - 160, xc + 385)
+    seg(ly, M["vddg"], rg.bar["t"][1] - 160, xd + 185)
+    seg(ly, U["vq"], cm.strip_x("vq")[0] - 160, xv + 185)
+    seg(ly, U["vcas"], xc - 385, cb.strip_x("vcas")[-1] + 160)
+    seg(ly, LT["vq"], md.strip_x("vq")[0] - 160, rg.strip_x("vq")[0] + 160)
+    # XCK: capm over XMC; its bottom plate (metal 3, gq) takes gq's via2 on its left
+    # edge, its top plate (metal 4, vcas) rises to the vcas link line's metal 4
+    k0, k1 = mc.x0 + 400, mc.x0 + 400 + MIM
+    kt = -1000
+    kb = kt - MIM
+    yq = M["gq"]
+    seg(ly, yq, xq - 160, mc.x0 + 285)
+    via2(ly, mc.x0 + 100, yq)
+    ly.box("capm", k0, kb, k1, kt)
+    ly.box("m3", mc.x0 - 100, kb - 300, k1 + 300, kt + 300)
+    ly.box("m4", k0 + 200, kb + 200, k1 - 200, kt - 200)
+    for vx in range(k0 + 500, k1 - 500 - 200 + 1, 800):
+        for vy in range(kb + 500, kt - 500 - 200 + 1, 800):
+            ly.box("via3", vx, vy, vx + 200, vy + 200)
+    km = g((k0 + k1) // 2)
+    ly.box("m4", km - 1000, kt - 200, km + 1000, LINK_Y["vcas"] - DRV_Y + 500)
+    # the n-well tap after XCB
+    t0 = cb.x1 + 400
+    c = tap(ly, t0, P_TOP - 4000, t0 + 500, P_TOP, True)
+    m1(ly, c, P_TOP - 400, c, U["vdd"])
+    # an n-well tap along XCB's top (latch-up: every p-diffusion within 15 um of one),
+    # joined to vdd where XCB's vdd stubs cross it
+    ty = P_TOP + 300
+    ly.box("tap", cb.x0, ty, t0 + 500, ty + 410)
+    ly.box("nsdm", cb.x0 - 125, ty - 125, t0 + 625, ty + 535)
+    ly.box("nwell", cb.x0 - 180, ty - 180, t0 + 680, ty + 590)
+    lcs, _ = contacts(cb.x0, cb.x1)
+    for x in lcs:
+        ly.box("licon", x, ty + 120, x + LC, ty + 290)
+    ly.box("li", cb.x0 + 50, ty + 120, cb.x1 - 50, ty + 290)
+    for x in cb.strip_x("vdd"):
+        ly.box("mcon", x - 85, ty + 120, x + 85, ty + 290)
+    via1(ly, c, U["vdd"])
+    xe = t0 + 500
+    # rails along the strip: vdd, vcas, vss; the PMOS row's well; the substrate tap
+    seg(ly, U["vdd"], X_VDD - 400, xe)
+    seg(ly, LT["vcas"], X_DRV, mc.x1, w=VCAS_W)
+    seg(ly, LT["vss"], X_VSS - 400, mc.x1)
+    ly.box("nwell", X_DRV, P_TOP - 4000 - 180, xe + 180, P_TOP + 180)
+    tap(ly, X_VSS - 400, PTAP - 250, mc.x1, PTAP + 250, False)
+    riser(ly, X_VSS, (LT["vss"],), LINK_Y["vss"] - DRV_Y)
+    # the vcas capacitor XCC: 10 fingers of 10/10, gate on vcas (metal 1 along its bar,
+    # the jumpers), the rest on vdd; an n-well tap along its foot
     cx0 = -(10 * 10290 + SD) // 2
     cc = Island(ly, cx0, C_TOP - 10000, 10000, 10000, ["vdd"] * 11, [("vcas", "t")] * 10, True,
-                cend="l", stub={"vdd": (C_TOP - 11000, C_TOP)})
-    # an n-well tap along the capacitor's foot (latch-up: every p-diffusion within 15 um)
+                cend="l", stub={"vdd": (C_TOP - 11000, C_TOP)}, bar_m1=True)
     tap(ly, cc.x0, C_TOP - 11200, cc.x1, C_TOP - 10700, True)
-    _, cx, cy = cc.bar["t"]
-    m1(ly, cx, cy, cx, LT["vcas"])
-    via1(ly, cx, LT["vcas"])
-    m2(ly, cx, LT["vcas"], gx0, LT["vcas"])
-    yv = C_TOP - 10600 + 160
+    yv = C_TOP - 10440
     for x in cc.strip_x("vdd"):
-        via1(ly, x, yv + 0)
-    m2(ly, cc.x0 - 1500, yv, cc.x1, yv)
-    tap(ly, cc.x0 - 1500, C_TOP - 10000, cc.x0 - 1000, C_TOP, True)
-    via1(ly, cc.x0 - 1250, yv)
-    m1(ly, cc.x0 - 1250, yv, cc.x0 - 1250, C_TOP - 9000)
-    xs = cc.x0 - 2200
-    m2(ly, xs, yv, cc.x0 - 1250, yv)
-    via2(ly, xs, yv)
-    m3(ly, xs, yv, xs, U["vdd"])
-    via2(ly, xs, U["vdd"])
-    m2(ly, xs, U["vdd"], gx0, U["vdd"])
+        via1(ly, x, yv)
+    seg(ly, yv, cc.x0 - 160, cc.x1 + 160)
+    riser(ly, X_VDD, (yv, U["vdd"]), LINK_Y["vdd"] - DRV_Y)
     ly.tf = (1, 1, 0, 0)
 
 
