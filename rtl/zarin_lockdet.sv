@@ -12,15 +12,16 @@
 // LOCK falls on the very REF edge that takes a valid write of N (restart),
 // the edge on which the sequencer opens the loop at the new ratio: `closed`
 // is registered and falls only on that same edge, so LOCK read from it would
-// stay high one more REF cycle with the loop open (review M10). EN low, RST_N
-// and the watchdog's hold clear it at once through arst_n; a refused write of
-// N (outside 16..31) is no restart and leaves LOCK as it is.
+// stay high one more REF cycle with the loop open (review M10). EN low, RST_N,
+// the watchdog's hold and a missing REF edge in lock (zarin_refmiss, review
+// N2) clear it at once through arst_n; a refused write of N (outside 16..31)
+// is no restart and leaves LOCK as it is.
 module zarin_lockdet #(
     parameter int GOOD = 64,
     parameter int BAD  = 256
 ) (
     input  logic clk,                    // REF
-    input  logic arst_n,                 // the sequencer's reset: EN, RST_N, the watchdog's hold
+    input  logic arst_n,                 // the sequencer's reset (EN, RST_N, the watchdog's hold) or a missing REF edge
     input  logic up_late,                // synchronised
     input  logic dn_late,                // synchronised
     input  logic closed,                 // the loop is closed

@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 // zarin_logic: ZARIN's logic, top level (architecture, section Logic).
-// REF clocks all but the search's FB counter, the FB side of the slip count
-// and the watchdog, which FB clocks. The port `ref` is a keyword of
-// SystemVerilog and is written as the escaped name \ref .
+// REF clocks all but the search's FB counter, the FB side of the slip count,
+// the watchdog and the missing-edge check, which FB clocks. The port `ref` is
+// a keyword of SystemVerilog and is written as the escaped name \ref .
 //
 // Resets, all asserted at once and released on REF edges:
 //   rst_ok  RST_N through a REF synchroniser: the registers
@@ -14,6 +14,11 @@
 //           that FB keeps clocking the watchdog), LOCK is low and LOL high;
 //           when REF returns the sequencer starts again from park (review R9,
 //           second review case 2)
+//   miss_ok a missing REF edge with LOCK high (zarin_refmiss, review N2)
+//           through a REF synchroniser: while it is low LOCK is low and LOL
+//           high, the loop stays closed; its release restarts the tracking's
+//           blanking, so that the loop's return from the rail after a short
+//           loss moves no band and sets no RANGE_ERR
 module zarin_logic #(
     // Bias and park wait, REF cycles (review M5). Both run at once from the
     // start; at ss the ring's tail current settles within 2 % in 1.02 us and
@@ -48,7 +53,7 @@ module zarin_logic #(
 );
     localparam int CW = 10;
 
-    logic rst_ok, en_ok, wd_ok, seq_rst_n, wd_trip;
+    logic rst_ok, en_ok, wd_ok, seq_rst_n, wd_trip, miss, miss_ok, miss_ok_q, lock_rst_n;
     logic lo_s, hi_s, up_s, dn_s;
     logic [4:0] n_div, start_band;
     logic n_write, skip, start, start_used, range_set, range_err, lock_lol;
@@ -71,12 +76,12 @@ module zarin_logic #(
         .clk(\ref ), .arst_n(rst_ok), .we(we), .addr(addr), .wdata(wdata), .rdata(rdata),
         .n_div(n_div), .n_write(n_write), .skip(skip), .start_band(start_band),
         .start_used(start_used), .band(band), .lock(lock),
-        .lol_set(lock_lol || !wd_ok), .lol_async(!wd_ok), .lol(lol),
+        .lol_set(lock_lol || !wd_ok || !miss_ok), .lol_async(!wd_ok || !miss_ok), .lol(lol),
         .range_set(range_set), .range_clear(start), .range_err(range_err));
 
     zarin_seq #(.W(W), .CW(CW)) u_seq (
         .clk(\ref ), .arst_n(seq_rst_n), .band_arst_n(rst_ok),
-        .restart(n_write), .skip(skip), .start_band(start_band),
+        .restart(n_write), .reacquire(miss_ok && !miss_ok_q), .skip(skip), .start_band(start_band),
         .start(start), .start_used(start_used), .lo(lo_s), .hi(hi_s),
         .gate(gate), .ack(ack), .fb_count(fb_count),
         .band(band), .park(park_q), .cp_en(cp_en), .mmd_rst(mmd_rst_q), .closed(closed),
@@ -90,12 +95,23 @@ module zarin_logic #(
         .clean(!up_s && !dn_s), .lock(lock), .slip(slip));
 
     zarin_lockdet u_lockdet (
-        .clk(\ref ), .arst_n(seq_rst_n), .up_late(up_s), .dn_late(dn_s),
+        .clk(\ref ), .arst_n(lock_rst_n), .up_late(up_s), .dn_late(dn_s),
         .closed(closed), .restart(n_write), .range_err(range_err), .slip(slip), .lock(lock),
         .lol_set(lock_lol));
 
     zarin_watchdog u_watchdog (
         .ref_clk(\ref ), .ref_arst_n(rst_ok), .fb(fb), .fb_arst_n(rst_n && en), .trip(wd_trip));
+
+    zarin_refmiss u_refmiss (
+        .ref_clk(\ref ), .ref_arst_n(rst_ok), .fb(fb), .fb_arst_n(rst_n && en), .lock(lock), .miss(miss));
+    zarin_rst_sync u_missrel (.clk(\ref ), .arst_n(!miss), .ok(miss_ok));
+    assign lock_rst_n = seq_rst_n && miss_ok;
+
+    // miss_ok's release: one pulse restarts the blanking
+    always_ff @(posedge \ref or negedge rst_ok) begin
+        if (!rst_ok) miss_ok_q <= 1'b1;
+        else         miss_ok_q <= miss_ok;
+    end
 
     // ---- outputs
     assign p       = n_div[3:0];         // N = 16 + p (N is 16..31)

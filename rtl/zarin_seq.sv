@@ -28,7 +28,10 @@
 // consecutive cycles moves the band up one step, lo down one step, and starts
 // the blanking again, so one step at a time and never two within BLANK
 // cycles. At band 31 with hi, or at band 0 with lo, for P cycles after the
-// blanking, RANGE_ERR is set (review R8) and LOCK stays low.
+// blanking, RANGE_ERR is set (review R8) and LOCK stays low. REF's return
+// after a missing edge in lock (review N2) starts the blanking again: the
+// pump pulled Vctr towards the rail while REF was away, and lo holds while
+// the loop brings it back.
 module zarin_seq #(
     parameter int W        = 40,         // bias and park: 1.60 us, 48 % over the park's 1.08 us at ss (zarin_logic)
     parameter int M_COARSE = 32,
@@ -42,6 +45,7 @@ module zarin_seq #(
     input  logic          arst_n,        // EN, RST_N and the watchdog's hold: back to START at once
     input  logic          band_arst_n,   // RST_N alone: the band is kept through EN low and a trip
     input  logic          restart,       // a valid write of N
+    input  logic          reacquire,     // pulse: REF back after a missing edge in lock (review N2)
     input  logic          skip,          // start band register bit 7
     input  logic [4:0]    start_band,
     output logic          start,         // pulse: a start begins (RANGE_ERR cleared)
@@ -184,7 +188,12 @@ module zarin_seq #(
                 state_n    = S_TRACK;
             end
             S_TRACK: begin
-                if (blank != 8'd0) begin
+                if (reacquire) begin
+                    // the loop comes back from the rail: no hop, no RANGE_ERR meanwhile
+                    blank_n    = 8'(BLANK);
+                    hi_n_cnt_n = 4'd0;
+                    lo_n_cnt_n = 4'd0;
+                end else if (blank != 8'd0) begin
                     blank_n    = blank - 8'd1;
                     hi_n_cnt_n = 4'd0;
                     lo_n_cnt_n = 4'd0;

@@ -2,9 +2,11 @@
 // zarin_watchdog: loss of reference (review R9). REF counts its rising edges
 // in a 4-bit Gray code; FB samples the code through two flops and counts its
 // own edges since it last saw the code move. LIMIT FB edges with no REF edge
-// trip it: trip clears LOCK and sets LOL at once, with no REF edge (the top
-// level releases them through a REF synchroniser). The trip falls on the
-// first FB edge that sees REF move again. FB runs during the trip: the ring
+// trip it: trip holds the sequencer, clears LOCK and sets LOL at once, with
+// no REF edge (the top level releases them through a REF synchroniser); with
+// LOCK high, zarin_refmiss has cleared LOCK and set LOL two FB periods after
+// the loss already (review N2), and the trip is the restart. The trip falls
+// on the first FB edge that sees REF move again. FB runs during the trip: the ring
 // keeps running (its floor unit, and park at VM) and the sequencer's hold
 // leaves mmd_rst low. It is armed in every state, park and the search
 // included: a search whose REF stops would otherwise keep its FB-counted
@@ -26,8 +28,11 @@
 //
 // Latency (review M11), REF's last edge to the trip: the code's last move
 // reaches FB after two or three FB edges, then LIMIT quiet FB edges, while
-// the pump's DN, no longer reset by REF, pulls Vctr down and FB slows. See
-// rtl/README.md (Watchdog) for the figures measured in the logic bench.
+// the pump's DN, no longer reset by REF, pulls Vctr down and FB slows: 0.77
+// to 1.08 us in the logic bench on the plan's and each corner's figures,
+// longer than a short loss. It is the latency of the restart and of a loss
+// with LOCK low; LOCK and LOL in lock follow zarin_refmiss. The figures
+// measured in the logic bench are in the logic's description (Watchdog).
 //
 // Aliasing: a single toggle would alias (with FB at half REF's rate, a search
 // step at a slow band, it moves twice between FB's samples and looks still).

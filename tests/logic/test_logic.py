@@ -1,11 +1,13 @@
 """The logic's cases: the RTL (rtl/, top zarin_logic) against the loop model
 (model.cosim.Plant) fed with the architecture's plan values
-(model.params.plan_params(), labelled "plan" below). No bench's results are
-read. Run by bench/logic.py through cocotb_tools.runner with Icarus; each
-case is one cocotb test and its verdict is logged by name.
+(model.params.plan_params(), labelled "plan" below), and in the ref_gap_*
+cases with each corner's measured figures, written in corner_figures.py with
+their run. No bench's results are read. Run by bench/logic.py through
+cocotb_tools.runner with Icarus; each case is one cocotb test and its verdict
+is logged by name.
 
-The cases (specification, Figures, logic; design review R1, R2, R3, R8, R9
-and the second review's cases 1 and 2):
+The cases (specification, Figures, logic; design review R1, R2, R3, R8, R9,
+M10, M11, M13, N2 and the second review's cases 1 and 2):
   cold_start_every_n       EN rises at each N = 16..31: LOCK rises, the band is
                            the plan's nearest, no band move before LOCK, no slip
                            while LOCK
@@ -19,7 +21,9 @@ and the second review's cases 1 and 2):
                            where one does; never a watchdog trip, a restart or
                            LOL (M13)
   ref_loss_in_lock         REF stops at N = 16 and 31: LOCK cleared, LOL set, no
-                           REF edge (R9), within the measured worst latency and
+                           REF edge, by the second FB edge after REF's last
+                           edge (N2); the watchdog trips and holds the
+                           sequencer (R9) within the measured worst latency and
                            its margin (M11)
   search_fb_24_25_26       FB held at 24, 25, 26 MHz: the counts and the
                            search's end (R1)
@@ -36,6 +40,14 @@ and the second review's cases 1 and 2):
   fast_fb_no_trip          FB held at 233 MHz, the fastest the search or a
                            no-band case can make, through park and the search:
                            no watchdog trip (M13)
+  ref_gap_plan, _tt, _ss, _ff
+                           REF lost 0.2, 1 and 10 us in lock at N = 16 and 31,
+                           on the plan's values and each corner's figures: LOCK
+                           low and LOL set by the second FB edge after REF's
+                           last edge, LOCK never high on a slip, the loop back
+                           in lock after REF returns (N2)
+  ref_step_25ns            REF's edges 25 ns late in lock: no missing edge,
+                           LOCK held (N2)
 """
 
 import sys
@@ -52,6 +64,7 @@ if str(ROOT) not in sys.path:
 
 from model.cosim import Plant               # noqa: E402  (the loop model)
 from model.params import plan_params        # noqa: E402
+from corner_figures import corner_params    # noqa: E402  (each corner's measured figures, review N2)
 
 # Each case has a limit in simulated time (a case that reaches it fails).
 PLAN = plan_params()                        # plan values of the architecture, not measured
@@ -155,15 +168,15 @@ async def wait_ref_cycles(dut, k):
         await RisingEdge(dut.ref)
 
 
-async def new_plant(dut, **knobs):
-    """A fresh plant with plan values; RST_N pulsed, EN low, N = 16."""
+async def new_plant(dut, params=PLAN, **knobs):
+    """A fresh plant (plan values unless params is given); RST_N pulsed, EN low, N = 16."""
     await idle(dut)
     dut.rst_n.value = 0
     dut.en.value = 0
     for sig in (dut.fb, dut.lo, dut.hi, dut.up_late, dut.dn_late):
         sig.value = 0
     temp_c = knobs.pop("temp_c", None)
-    plant = Plant(dut, PLAN, temp_c=temp_c)
+    plant = Plant(dut, params, temp_c=temp_c)
     for k, v in knobs.items():
         setattr(plant, k, v)
     plant.start()
@@ -654,42 +667,74 @@ async def no_band_reaches(dut):
     verdict(dut, errors)
 
 
-# The watchdog's latency, REF's last edge to LOCK low and LOL set, with the
-# loop pulling FB down after the loss (the pump's DN holds, Vctr falls, FB
-# slows; review M11), measured by this case on the plan's values with
-# LIMIT = 16 (python3 bench/logic.py by hand, 2026-12-21): 941 ns at N = 16
-# (band 2), 829 ns at N = 31 (band 24), 19 FB edges each, FB's last period
-# 54.7 and 46.7 ns against 40 ns in lock. The bound is the worse, 941 ns, with
-# 25 % margin: 1.18 us. It also holds the plan's ceiling, 20 FB periods all at
-# the locked band's speed at Vctr = 0 (the pump pulls Vctr to the rail):
-# 20 x 16 / 285 MHz = 1.12 us at N = 16.
+# The watchdog's latency, REF's last edge to its trip (the sequencer held:
+# pump off, park closed), with the loop pulling FB down after the loss (the
+# pump's DN holds, Vctr falls, FB slows; review M11), measured by this case on
+# the plan's values with LIMIT = 16 (python3 bench/logic.py by hand,
+# 2026-12-21): 941 ns at N = 16 (band 2), 829 ns at N = 31 (band 24), 19 FB
+# edges each, FB's last period 54.7 and 46.7 ns against 40 ns in lock. The
+# bound is the worse, 941 ns, with 25 % margin: 1.18 us. It also holds the
+# plan's ceiling, 20 FB periods all at the locked band's speed at Vctr = 0
+# (the pump pulls Vctr to the rail): 20 x 16 / 285 MHz = 1.12 us at N = 16.
+# LOCK and LOL no longer wait for it: the missing-edge check drops LOCK on the
+# second FB edge after REF's last edge (review N2; cases ref_gap_*).
 WD_LIMIT = 16                               # rtl/zarin_watchdog.sv, LIMIT
 WD_WORST_S = 941e-9                         # measured, N = 16 (above)
 WD_LATENCY_S = 1.25 * WD_WORST_S            # 1.18 us
 
 
+class Levels:
+    """Times of a signal's rises and falls."""
+
+    def __init__(self, sig):
+        self.rises, self.falls = [], []
+        self.tasks = [cocotb.start_soon(self._mon(RisingEdge(sig), self.rises)),
+                      cocotb.start_soon(self._mon(FallingEdge(sig), self.falls))]
+
+    @staticmethod
+    async def _mon(trigger, times):
+        while True:
+            await trigger
+            times.append(now())
+
+    def stop(self):
+        for t in self.tasks:
+            t.cancel()
+
+
+def after(times, t0):
+    return [t for t in times if t > t0]
+
+
 @cocotb.test(timeout_time=120, timeout_unit="us")
 async def ref_loss_in_lock(dut):
-    """REF stops with LOCK high at N = 16 and N = 31 (R9, M11): the watchdog,
-    clocked by FB, clears LOCK and sets LOL with no REF edge, not before LIMIT
-    FB cycles at REF's rate and within the measured worst latency and its
-    margin (WD_LATENCY_S)."""
+    """REF stops with LOCK high at N = 16 and N = 31 (R9, M11, N2): LOCK
+    clears and LOL rises with no REF edge by the second FB edge after REF's
+    last edge; the watchdog, clocked by FB, trips not before LIMIT FB cycles
+    at REF's rate and within the measured worst latency and its margin
+    (WD_LATENCY_S), and holds the sequencer (pump off, park closed)."""
     errors = []
     for n in (16, 31):
         plant = await new_plant(dut)
         edges = Edges(dut)
+        ref = Levels(dut.ref)
+        lock = Levels(dut.lock)
+        lol = Levels(dut.lol)
+        trips = Trips(dut)
         await quick_start(dut, n, nearest_band(n))
         if not await wait_for(lambda: val(dut.lock) == 1, 10e-6, step_ns=40):
             check(False, f"N = {n}: no LOCK before the loss", errors)
         else:
             await Timer(500, unit="ns")
             plant.ref_on = False
-            ok = await wait_for(lambda: val(dut.lock) == 0 and val(dut.lol) == 1, 5e-6, step_ns=1)
-            t_trip = now()
+            ok = await wait_for(lambda: val(dut.cp_en) == 0 and val(dut.park) == 1, 5e-6, step_ns=1)
+            t_hold = now()
             last_ref = edges.ref[-1]
-            latency = t_trip - last_ref
-            check(ok, f"N = {n}: LOCK not cleared or LOL not set within 5 us of the loss", errors)
-            check(latency > T_REF, f"N = {n}: LOCK fell {latency * 1e9:.0f} ns after REF's last edge, "
+            last_edge = max(edges.ref[-1], ref.falls[-1])
+            check(ok and trips.times, f"N = {n}: the watchdog did not trip (pump off, park closed) within 5 us of "
+                  "the loss", errors)
+            latency = (trips.times[0] if trips.times else t_hold) - last_ref
+            check(latency > T_REF, f"N = {n}: the watchdog tripped {latency * 1e9:.0f} ns after REF's last edge, "
                   "not after REF had stopped", errors)
             # FB runs at REF's rate in lock and only slows after the loss: the
             # watchdog cannot have counted LIMIT quiet FB cycles sooner.
@@ -697,18 +742,28 @@ async def ref_loss_in_lock(dut):
                   f"last edge, before {WD_LIMIT} FB cycles at REF's rate", errors)
             check(latency <= WD_LATENCY_S, f"N = {n}: the watchdog took {latency * 1e9:.0f} ns after REF's last "
                   f"edge, over the bound {WD_LATENCY_S * 1e9:.0f} ns", errors)
-            fb = np.array([t for t in edges.fb if last_ref < t <= t_trip])
+            fb = np.array([t for t in edges.fb if last_ref < t <= last_ref + latency])
             fb_last = float(fb[-1] - fb[-2]) if fb.size > 1 else float("nan")
+            fb_gap = after(edges.fb, last_edge)
+            t_low = after(lock.falls, last_ref - T_REF)
+            t_lol = after(lol.rises, last_ref - T_REF)
+            check(t_low and t_lol and len(fb_gap) >= 2 and last_edge < t_low[0] <= fb_gap[1]
+                  and last_edge < t_lol[0] <= fb_gap[1],
+                  f"N = {n}: LOCK low at {[round((t - last_edge) * 1e9, 1) for t in t_low]} ns and LOL high at "
+                  f"{[round((t - last_edge) * 1e9, 1) for t in t_lol]} ns after REF's last edge, not by the second "
+                  f"FB edge after it ({[round((t - last_edge) * 1e9, 1) for t in fb_gap[:2]]} ns)", errors)
             await Timer(1000, unit="ns")
             check(edges.ref_edges_between(last_ref, now()) == 0, f"N = {n}: a REF edge came", errors)
             check(val(dut.lock) == 0 and val(dut.lol) == 1, f"N = {n}: LOCK or LOL did not hold with REF stopped",
                   errors)
             check(val(dut.cp_en) == 0 and val(dut.park) == 1, f"N = {n}: pump on or park open while REF is lost",
                   errors)
-            dut._log.info("N = %d: LOCK low and LOL high %.0f ns after REF's last edge (bound %.0f ns), %d FB edges "
-                          "between; FB's last period %.1f ns (40 ns in lock)", n, latency * 1e9,
-                          WD_LATENCY_S * 1e9, fb.size, fb_last * 1e9)
-        edges.stop()
+            dut._log.info("N = %d: the watchdog tripped %.0f ns after REF's last rising edge (bound %.0f ns), %d FB "
+                          "edges between; FB's last period %.1f ns (40 ns in lock); FB edges after REF's last "
+                          "edge %s ns", n, latency * 1e9, WD_LATENCY_S * 1e9, fb.size, fb_last * 1e9,
+                          [round((t - last_edge) * 1e9, 1) for t in fb_gap[:2]])
+        for mon in (trips, ref, lock, lol, edges):
+            mon.stop()
         plant.stop()
     verdict(dut, errors)
 
@@ -1093,4 +1148,172 @@ async def fast_fb_no_trip(dut):
     edges.stop()
     watch.stop()
     plant.stop()
+    verdict(dut, errors)
+
+
+# ---------------------------------------------------------------- a short loss of REF (review N2)
+
+GAPS_S = (0.2e-6, 1e-6, 10e-6)              # REF lost this long after its last rising edge
+RELOCK_S = SEARCH_S + LOCK_AFTER_CLOSE_S    # the longest return: a restart, its search and acquisition
+
+
+async def ref_gap(dut, params, tag):
+    """REF lost for 0.2, 1 and 10 us with LOCK high at N = 16 and 31 (review
+    N2), locked from a cold start (the search picks the band), the loss after
+    the blanking has run out. LOCK low and LOL high by the second FB edge after REF's last edge, with
+    no REF edge; LOCK low at every REF edge from then until it rises again,
+    after GOOD clean cycles, with every REF edge paired within a REF period
+    from that rise (no slip with LOCK high) for 2 us; RANGE_ERR clear; LOL
+    kept. The watchdog (its own 16-edge limit) trips and restarts the
+    sequencer on a 10 us loss, never on 0.2 us; a loss that does not trip it
+    keeps the band (the tracking's blanking starts again)."""
+    errors = []
+    for n in (16, 31):
+        for gap in GAPS_S:
+            name = f"{tag}, N = {n}, REF lost {gap * 1e6:g} us"
+            plant = await new_plant(dut, params=params)
+            watch = Watch(dut)
+            edges = Edges(dut)
+            ref = Levels(dut.ref)
+            lock = Levels(dut.lock)
+            lol = Levels(dut.lol)
+            trips = Trips(dut)
+            monitors = (watch, edges, ref, lock, lol, trips)
+            got = await cold_start(dut, n, errors, tag=f"{tag}: ")
+            if got is None or got[1] is None:
+                for mon in monitors:
+                    mon.stop()
+                plant.stop()
+                continue
+            band = got[2]
+            name = f"{tag}, N = {n}, band {band}, REF lost {gap * 1e6:g} us"
+            await Timer(1000, unit="ns")
+            await wait_for(lambda: val(dut.u_seq.blank) == 0, BLANK * T_REF, step_ns=40)
+            t_off = now()
+            plant.ref_on = False
+            await wait_for(lambda: now() - edges.ref[-1] > 1.5 * T_REF, 1e-6, step_ns=1)
+            last_rise = edges.ref[-1]
+            last_edge = max(last_rise, ref.falls[-1])
+            wait_ns = round((last_rise + gap - now()) * 1e9)
+            if wait_ns > 0:
+                await Timer(wait_ns, unit="ns")
+            plant.ref_on = True
+            await wait_for(lambda: edges.ref[-1] > last_rise, 1e-6, step_ns=1)
+            t_back = after(edges.ref, last_rise)[0]
+            relocked = await wait_for(lambda: val(dut.lock) == 1, RELOCK_S, step_ns=40)
+            await Timer(2000, unit="ns")
+            st = await status(dut)
+
+            fb_gap = after(edges.fb, last_edge)
+            t_low, t_lol = after(lock.falls, t_off), after(lol.rises, t_off)
+            check(t_low and t_lol and len(fb_gap) >= 2 and last_edge < t_low[0] <= fb_gap[1]
+                  and last_edge < t_lol[0] <= fb_gap[1],
+                  f"{name}: LOCK low at {[round((t - last_edge) * 1e9, 1) for t in t_low[:1]]} ns and LOL high at "
+                  f"{[round((t - last_edge) * 1e9, 1) for t in t_lol[:1]]} ns after REF's last edge, not by the "
+                  f"second FB edge after it ({[round((t - last_edge) * 1e9, 1) for t in fb_gap[:2]]} ns)", errors)
+            check(edges.ref_edges_between(last_rise, t_low[0] if t_low else now()) == 0,
+                  f"{name}: a REF edge came before LOCK fell", errors)
+            rises = after(lock.rises, t_off)
+            check(relocked and len(rises) == 1 and not after(lock.falls, rises[0]),
+                  f"{name}: LOCK rose at {[round((t - t_back) * 1e6, 2) for t in rises]} us and fell at "
+                  f"{[round((t - t_back) * 1e6, 2) for t in after(lock.falls, t_low[0] if t_low else t_off)]} us "
+                  f"after REF's return: want one rise and no fall", errors)
+            t_up = rises[0] if rises else now()
+            high_back = [r[0] for r in watch.rows if t_back <= r[0] < t_up - 1e-9 and r[3]]
+            check(not high_back, f"{name}: LOCK high at {len(high_back)} REF edges before its rise", errors)
+            if rises:
+                run = watch.clean_run_at_lock(t_back)
+                check(run == GOOD, f"{name}: LOCK rose after {run} clean cycles, want {GOOD}", errors)
+                th = edges.theta(rises[0], now())
+                check(th is not None and th.size >= 40 and np.all(np.abs(th) < T_REF),
+                      f"{name}: REF edges with LOCK high not paired within a REF period (slips "
+                      f"{edges.slips(rises[0], now())})", errors)
+            check(st["lock"] == 1 and st["range_err"] == 0 and st["lol"] == 1,
+                  f"{name}: status {st} at the end, want LOCK, LOL kept, no RANGE_ERR", errors)
+            starts = park_entries(watch, t_off)
+            if gap >= 10e-6:
+                check(trips.times and starts == 1, f"{name}: the watchdog tripped {len(trips.times)} times and "
+                      f"the sequencer started {starts} times, want a trip and one start", errors)
+            if gap * 1e9 < WD_LIMIT * T_REF * 1e9:
+                check(not trips.times and starts == 0, f"{name}: the watchdog tripped within {WD_LIMIT} REF "
+                      "periods", errors)
+            if not trips.times:
+                moves = watch.band_moves(t_off, now())
+                check(not moves and val(dut.band) == band, f"{name}: the band moved with no restart: {moves}",
+                      errors)
+            wd = (trips.times[0] - last_rise) * 1e9 if trips.times else float("nan")
+            dut._log.info("%s: LOCK low and LOL high %.1f ns after REF's last edge (%.1f after its last rise), "
+                          "the FB edges after it at %s ns; watchdog %s; REF back after %.2f us, LOCK again "
+                          "%.2f us later at band %d, %d start(s); status %s", name,
+                          ((t_low[0] - last_edge) * 1e9) if t_low else float("nan"),
+                          ((t_low[0] - last_rise) * 1e9) if t_low else float("nan"),
+                          [round((t - last_edge) * 1e9, 1) for t in fb_gap[:2]],
+                          f"tripped {wd:.0f} ns after REF's last rise" if trips.times else "not tripped",
+                          (t_back - last_rise) * 1e6, ((t_up - t_back) * 1e6) if rises else float("nan"),
+                          val(dut.band), starts, st)
+            for mon in monitors:
+                mon.stop()
+            plant.stop()
+    verdict(dut, errors)
+
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+async def ref_gap_plan(dut):
+    """Review N2 on the plan's values."""
+    await ref_gap(dut, PLAN, "plan")
+
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+async def ref_gap_tt(dut):
+    """Review N2 on tt's measured figures (tests/logic/corner_figures.py)."""
+    await ref_gap(dut, corner_params("tt"), "tt")
+
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+async def ref_gap_ss(dut):
+    """Review N2 on ss's measured figures."""
+    await ref_gap(dut, corner_params("ss"), "ss")
+
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+async def ref_gap_ff(dut):
+    """Review N2 on ff's measured figures."""
+    await ref_gap(dut, corner_params("ff"), "ff")
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def ref_step_25ns(dut):
+    """REF's edges 25 ns late from one edge on, with LOCK high, at N = 16 and
+    31 (plan): theta jumps to -25 ns, the ramp row's peak phase error
+    (specification), inside a slip's 40 ns. REF still moves in every FB
+    period, so no missing edge is seen (review N2): LOCK held, LOL clear,
+    while the loop pulls theta back."""
+    errors = []
+    for n in (16, 31):
+        plant = await new_plant(dut)
+        edges = Edges(dut)
+        lock = Levels(dut.lock)
+        miss = Levels(dut.miss)
+        await quick_start(dut, n, nearest_band(n))
+        if not await wait_for(lambda: val(dut.lock) == 1, 10e-6, step_ns=40):
+            check(False, f"N = {n}: no LOCK before the step", errors)
+        else:
+            await Timer(1000, unit="ns")
+            t_step = now() + 100e-9
+            plant.phase_step(t_step, 25e-9)
+            await Timer(6000, unit="ns")
+            th = edges.theta(t_step - 200e-9, now())
+            peak = float(np.max(np.abs(th))) if th is not None else float("nan")
+            check(peak >= 20e-9, f"N = {n}: |theta| reached only {peak * 1e9:.1f} ns: the step did not come", errors)
+            check(peak < T_REF, f"N = {n}: |theta| reached {peak * 1e9:.1f} ns, a slip", errors)
+            check(not after(lock.falls, t_step) and not miss.rises and val(dut.lol) == 0,
+                  f"N = {n}: LOCK fell at {[round((t - t_step) * 1e9) for t in after(lock.falls, t_step)]} ns, "
+                  f"missing edge at {[round((t - t_step) * 1e9) for t in miss.rises]} ns after the step; "
+                  f"LOL {val(dut.lol)}", errors)
+            dut._log.info("N = %d: REF 25 ns late: peak |theta| %.1f ns, theta %.2f ns 6 us later; LOCK falls %d, "
+                          "missing edges %d, LOL %d", n, peak * 1e9, float(th[-1]) * 1e9,
+                          len(after(lock.falls, t_step)), len(miss.rises), val(dut.lol))
+        for mon in (edges, lock, miss):
+            mon.stop()
+        plant.stop()
     verdict(dut, errors)
