@@ -75,6 +75,12 @@ each such item stands in `signoff/pending`.
 | M8 a behavioural divider would ignore mmd_rst | a counter in the d_cosim Verilog (bench/cosim/zarin_divbeh.sv), clocked by the selected band's d_osc, held on mmd_rst, its first FB edge on the k-th clock edge after the release and its delay, both measured by bench/blocks.py in the same run | the settling run's closing phase error (lock.csv) at every corner (CI) | θ at the first FB edge after the closing 1.118, 1.483, 1.185 ns at tt, ss, ff (CI run of db9c862, lock.csv), where a divider that ignored mmd_rst would close about 27 ns off at ss |
 | M9 two checks of the requirement had no part that builds them | the layout fault with the layout: a via left out of the first tile's 2-LSB leg, a patch to `layout/zarin_ring.py` for a copy (`tests/layout/leg_via_left_out.patch`), rebuilt from the script; the reset test with the logic's flow (later) | the faults group of `signoff run signoff/zarin_ring.toml` (the ring's LVS); the logic bench's reset case | layout half: the fault turns the ring's LVS failing and is caught (faults 1 of 1, CI run of 3e60d52); reset half: not built yet (row reset_test in signoff/pending) |
 | M10 LOCK reads high for one cycle after a write of N | the lock detector takes the valid write as a restart: LOCK falls on the very REF edge that takes it, with cp_en and park; a refused write leaves it | logic bench lock_falls_with_the_loop (port and status bit 0, 1 ns after that edge, for writes of 16 and 31, refused writes of 40 and 15, and EN low) | passed (logic bench, CI); the case fails on the previous RTL (a design run on a copy) |
-| M11 the watchdog's latency is quoted for a loop that does not move | the latency measured with the loop pulling FB down after the loss, and the bench's bound set from it | logic bench ref_loss_in_lock at N = 16 and 31 (plan values); the model with the RTL on the tt figures (a design run) | 941 ns at N = 16 and 829 ns at N = 31 (logic bench, with the watchdog's limit of 16); 967 and 794 ns in the model with the RTL at tt; the bound is 1.25 × 941 ns = 1.18 µs |
+| M11 the watchdog's latency is quoted for a loop that does not move | the latency measured with the loop pulling FB down after the loss, and the bench's bound set from it | logic bench ref_loss_in_lock at N = 16 and 31 (plan values); the model with the RTL on the tt figures (a design run) | 941 ns at N = 16 and 829 ns at N = 31 (logic bench, with the watchdog's limit of 16); 967 and 794 ns in the model with the RTL at tt; the bound is 1.25 × 941 ns = 1.18 µs. Since N2 these are the watchdog's trip, the restart (940 and 828 ns on 2026-12-22); LOCK and LOL in lock fall on the second FB edge after REF's last edge (N2) |
 | M12 CI fails on a fresh machine | `.ci/run` installs matplotlib with the rest; check-main writes its status whether or not it fails | `.ci/run` on a clean clone in a new virtual environment with an empty HOME | passed: the CI runs of db9c862 and 688fcbb, each on a clean clone in a new virtual environment with an empty HOME, installed every package and ended SIGNOFF OPEN, check-main passed (its log in the run's output); the run of f74d5ea got through the same install and check-main and failed only on the row locked at ff |
 | M13 the watchdog takes a fast FB for a lost reference | its limit from 4 to 16 FB edges with no REF edge: the fastest FB, 2 × 1.86 GHz / 16 = 233 MHz, puts 9.3 FB edges in a REF period; armed in every state | logic bench fast_fb_no_trip (FB at 233 MHz through park, the search and the closing) and no_band_reaches (N = 16 and 31, frequencies halved and doubled, plan values); the model bench's no-band cases with each corner's measured table halved and doubled (noband_*) | fast_fb_no_trip passed (it fails with the limit of 4, a design run on a copy); no_band_reaches passed; the model bench's no-band cases: noband_fails = 0 at tt, ss and ff (CI run of db9c862); RANGE_ERR set where the corner's table holds no band for the target (N = 16 doubled at tt and ff, N = 31 halved at ss and ff), LOCK elsewhere, with no watchdog trip and one start in every case |
+
+## Review of the two runs, the ring's legs and the layout
+
+| finding | what it changed | test or run | result |
+|---|---|---|---|
+| N2 LOCK stays high through a short reference loss and the slips on its return | while LOCK is high, a second FB edge with no REF edge of either polarity since the one before clears LOCK and sets LOL at once (`zarin_refmiss`: FB samples REF's rise and fall toggles, release through a REF synchroniser); the watchdog keeps its 16-edge limit and the restart; REF's return without a trip starts the tracking's blanking again, so the loop's climb back from the rail moves no band (rtl/README.md, section Missing REF edge) | logic bench ref_gap_plan, _tt, _ss, _ff: REF lost 0.2, 1 and 10 µs at N = 16 and 31 from a cold start, on the plan's values and on each corner's measured figures (written in `tests/logic/corner_figures.py`, a design run of the model bench's measurement at the corner's temperature on 9ee74dd); ref_loss_in_lock (the watchdog's trip and hold); ref_step_25ns (REF 25 ns late in lock: no trip) | passed, cases 21, failures 0, 25.5 s (`python3 bench/logic.py` on a clean copy of 9ee74dd with this change, 2026-12-22; `signoff sim ... logic` met logic_failures on the same copy). LOCK low and LOL high on the second FB edge after REF's last edge: 61.3 to 68.7 ns after it (81.3 to 88.7 ns after its last rise) at every N and figure set, 68.7 ns at ff, N = 16; LOCK never high on a REF edge from the loss until 64 clean cycles after the return, no slip with LOCK high after; 0.2 µs: no watchdog trip, LOCK back 3.68 to 4.84 µs after the return at the same band; 1 and 10 µs: the watchdog trips 768 to 1081 ns after REF's last rise (1081 ns at ff, N = 16, the review's 1.08 µs) and restarts, LOCK back 18.00 to 18.96 µs after the return. On the previous RTL (a copy) ref_loss_in_lock and ref_gap_* fail (LOCK high on 3 REF edges after a 0.2 µs loss, on 1 after 1 µs at ff, N = 16); without the blanking's restart the band hops after 0.2 µs at N = 31 (plan, tt, ss) |

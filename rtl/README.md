@@ -3,9 +3,9 @@
 Synthesisable SystemVerilog, one module a file, `timescale 1ns/1ps` in each
 (ngspice's d_cosim with Icarus needs it). It follows the architecture
 (section Logic) and answers the design review's findings R1, R2, R3, R4, R8,
-R9, the second review's cases 1 and 2, and M5, M10, M11 and M13 (design
-review, Review of the logic, model and corners), named below where each rule
-lives.
+R9, the second review's cases 1 and 2, M5, M10, M11 and M13 (design
+review, Review of the logic, model and corners) and N2 (Review of the two
+runs, the ring's legs and the layout), named below where each rule lives.
 
 | file | module | what |
 |---|---|---|
@@ -16,6 +16,7 @@ lives.
 | `zarin_slip.sv` | `zarin_slip` | cycle slips: Gray-coded FB edge count against REF's |
 | `zarin_lockdet.sv` | `zarin_lockdet` | lock detector |
 | `zarin_watchdog.sv` | `zarin_watchdog` | FB-clocked loss-of-reference watchdog |
+| `zarin_refmiss.sv` | `zarin_refmiss` | FB-clocked check for a missing REF edge while LOCK is high |
 | `zarin_sync.sv` | `zarin_sync` | two-flop synchroniser |
 | `zarin_rst_sync.sv` | `zarin_rst_sync` | release synchroniser (asynchronous assert, synchronous release) |
 
@@ -29,15 +30,19 @@ divider (N = 16 + p), `n = N` the pump's binary mirror, `parkb = !park`.
 
 ## Clocks and resets
 
-REF clocks everything but three FB-clocked parts: the search's counter, the
-FB side of the slip count and the watchdog. FB is never sampled by REF as a
-level (R1): only Gray codes and handshakes cross, each through two flops.
+REF clocks everything but four FB-clocked parts: the search's counter, the
+FB side of the slip count, the watchdog and the missing-edge check. FB is
+never sampled by REF as a level (R1): only Gray codes and handshakes cross,
+each through two flops. The one crossing without two flops is the
+missing-edge check's, FB sampling REF's edge toggles (section Missing REF
+edge, where its metastability is argued).
 
 | reset | asserted | released | holds |
 |---|---|---|---|
 | `rst_ok` | RST_N low, at once | 2nd REF edge after RST_N rises | registers, synchronisers, the band |
 | `en_ok` | RST_N or EN low, at once, also with REF stopped | 2nd REF edge after both are high | `bias_en`; with `wd_ok` the sequencer, lock detector and slip logic |
 | `wd_ok` | the watchdog's trip, at once | 2nd REF edge after the trip falls | the sequencer, the lock detector |
+| `miss_ok` | a missing REF edge with LOCK high, at once | 2nd REF edge after `miss` falls | the lock detector; its release restarts the tracking's blanking |
 
 EN low (second review, case 1) puts the sequencer in reset with no REF edge:
 `bias_en`, `cp_en` and LOCK low, `park` high, `mmd_rst` high; the registers
@@ -105,7 +110,12 @@ Tracking (architecture, Tracking): once the blanking (BLANK = 128 cycles,
 5.12 µs ≥ 5 µs) has run out, `hi` for P = 8 consecutive cycles moves the band
 up one step, `lo` down one step, and the blanking starts again: one step at a
 time, never past 0 or 31. At band 31 with `hi`, or band 0 with `lo`, for P
-cycles after the blanking, RANGE_ERR is set (R8) and LOCK stays low.
+cycles after the blanking, RANGE_ERR is set (R8) and LOCK stays low. REF's
+return after a missing edge in lock that did not trip the watchdog (section
+Missing REF edge) starts the blanking again and clears the counters: while
+REF was away the pump's DN, never reset, pulled Vctr towards 0 V, and `lo`
+holds while the loop brings it back, which would otherwise hop the band down
+or, at band 0, set RANGE_ERR and keep LOCK low until a restart.
 
 ## FB counter (`zarin_fbcount`, R1)
 
@@ -136,13 +146,14 @@ It reads `up_late` and `dn_late`, the PFD's samplers (UP still high at
 REF + τ, DN still high at FB + τ), synchronised. LOCK rises after 64
 consecutive clean cycles of the closed loop with RANGE_ERR clear. It falls on
 a cycle slip, on 256 consecutive bad cycles, or on RANGE_ERR, each setting
-LOL; a band hop's transient (tens of bad cycles) does not drop it. LOCK
-falling by EN, RST_N or a write of N sets no LOL.
+LOL; a band hop's transient (tens of bad cycles) does not drop it. A missing
+REF edge with LOCK high clears it at once and sets LOL (section Missing REF
+edge). LOCK falling by EN, RST_N or a write of N sets no LOL.
 
 LOCK falls with the loop (review M10): on the very REF edge that takes a
 valid write of N (the edge on which N, p and n change, cp_en falls and park
 closes; the same N written again restarts too), and at once, with no REF
-edge, on EN low, RST_N or the watchdog's trip. The lock detector reads the
+edge, on EN low, RST_N, the watchdog's trip or a missing REF edge. The lock detector reads the
 write's pulse beside the registered `closed`, which falls only on that same
 edge. A write outside 16..31 is refused (N kept, NERR set): it restarts
 nothing and leaves LOCK high. Case lock_falls_with_the_loop reads LOCK at the
@@ -152,9 +163,11 @@ port and in status bit 0 1 ns after that edge.
 
 REF counts its edges in a 4-bit Gray code; FB samples it through two flops
 and counts its own edges since the code last moved. LIMIT = 16 FB edges with
-no REF edge trip it: LOCK clears and LOL rises at once, with no REF edge (LOL
-shows the trip until REF returns, then the sticky bit holds it). While
-tripped the sequencer is held with park closed, the pump off and the divider
+no REF edge trip it: the sequencer is held, LOCK clears and LOL rises at
+once, with no REF edge (LOL shows the trip until REF returns, then the
+sticky bit holds it); with LOCK high, the missing-edge check has cleared
+LOCK and set LOL two FB periods after the loss already (section Missing REF
+edge), and the trip is the restart. While tripped the sequencer is held with park closed, the pump off and the divider
 running (so FB keeps clocking the watchdog). When REF returns the trip falls,
 its release passes the REF synchroniser, and the sequencer starts again from
 START: RANGE_ERR cleared, park, search, closing with a new blanking. It is
@@ -180,17 +193,26 @@ running is band 0 at Vctr = 0 at ss, 85 °C (137.1 MHz, CI osc bench,
 osc.f_b0_v0_mhz) halved by the no-band case and divided by 31, 2.2 MHz
 (452 ns).
 
-The latency (review M11), REF's last edge to LOCK low and LOL set: the
-code's last move reaches FB after two or three FB edges, then 16 quiet FB
-edges, while the pump's DN, no longer reset by REF, pulls Vctr down and FB
-slows. Case ref_loss_in_lock (plan values, `python3 bench/logic.py` by hand,
-2026-12-21): 941 ns at N = 16 (band 2) and 829 ns at N = 31 (band 24), 19 FB
-edges each, FB's last period 54.7 and 46.7 ns against 40 ns in lock. The
-case's bound is the worse with 25 % margin, 1.18 µs; the plan's ceiling, 20
-FB periods all at the locked band's speed at Vctr = 0, is 1.12 µs at N = 16.
-It also asks for at least 16 REF periods (640 ns), since FB only slows after
-the loss. LIMIT = 4 had tripped 316 and 346 ns after the loss at N = 31 and
-16 (design review, M11).
+The latency (review M11), REF's last edge to the trip: the code's last move
+reaches FB after two or three FB edges, then 16 quiet FB edges, while the
+pump's DN, no longer reset by REF, pulls Vctr down and FB slows. It is the
+latency of the restart, and of LOCK and LOL only for a loss with LOCK low
+(park, the search, acquisition): with LOCK high they follow the missing-edge
+check (review N2). Case ref_loss_in_lock (plan values, start band register,
+`python3 bench/logic.py` by hand, 2026-12-22, the run of the section The
+bench): the trip 940 ns after REF's last rising edge at N = 16 (band 2) and
+828 ns at N = 31 (band 24), 19 FB edges each, FB's last period 54.7 and
+46.7 ns against 40 ns in lock (941 and 829 ns on 2026-12-21, when LOCK fell
+with the trip). The case's bound is the worse with 25 % margin, 1.18 µs; the
+plan's ceiling, 20 FB periods all at the locked band's speed at Vctr = 0, is
+1.12 µs at N = 16. It also asks for at least 16 REF periods (640 ns), since
+FB only slows after the loss. LIMIT = 4 had tripped 316 and 346 ns after the
+loss at N = 31 and 16 (design review, M11). In the cases ref_gap_* of the
+same run (a cold start, the loss after the blanking) the trip came, at
+N = 16 and 31: 995 and 856 ns on the plan's values, 903 and 768 ns on tt's
+figures, 877 and 797 ns on ss's, 1081 and 836 ns on ff's (bands 1 and 9):
+at ff, N = 16 longer than a loss of 1 µs, the design review's case (N2). The
+bound of 1.18 µs is the plan's; the corners' trips are recorded, not bound.
 
 In the model with the RTL on the LoopParams that the model bench measured
 at tt (`signoff sim signoff/zarin.toml model --corner tt`, 2026-12-21; a
@@ -220,6 +242,90 @@ taken 1.32 times (band 31 at VH near ff's, a design check, no corner)
 tripped it 606 times at N = 16 doubled and never closed (noband_fails = 1);
 with LIMIT = 16 it gave noband_fails = 0.
 
+## Missing REF edge (`zarin_refmiss`, review N2)
+
+While LOCK is high FB runs within a per cent of REF, so every FB period
+(40 ns) holds at least one REF edge of either polarity (REF moves every
+20 ns), whatever θ. A second FB edge with no REF edge since the one before
+sets `miss`: LOCK clears and LOL rises at once, with no REF edge (`miss`
+holds the lock detector through `miss_ok`; LOL shows it until REF returns,
+then the sticky bit holds it). `miss` holds until an FB edge sees REF move
+again; its release passes the REF synchroniser (`miss_ok`, second REF edge).
+It is armed by LOCK alone: in park and the search, where FB may be far
+faster than REF, LOCK is low and the check is idle, and a write of N, EN low
+and RST_N clear LOCK on or before their own edge, so none of them sets LOL.
+It does not hold the sequencer: the loop stays closed, and the restart is
+the watchdog's at its own limit of 16 FB edges (review M13). When REF
+returns before the watchdog trips, the release of `miss_ok` starts the
+tracking's blanking again (section Sequencer, Tracking).
+
+REF's rises alone would not do: with θ changing sign in lock, two FB edges
+fall between two rises. Its falls alone would trip at |θ| = 20 ns, inside
+the ramp row's 25 ns (specification); both together set no θ limit short
+of FB's period against REF's half period. Case ref_step_25ns (REF's edges
+25 ns late in lock) keeps LOCK with both and fails with the falls alone,
+checked on a copy; the rises alone fail ten cases (false trips in lock).
+
+Latency. REF stopped low after its fall, FB's next edge sees the fall and
+the one after sees nothing new: `miss` rises on the second FB edge after
+REF's last edge, within two FB periods of it (REF stopped high: the first
+or second FB edge after its last rise). Cases ref_gap_* (REF lost 0.2, 1
+and 10 µs: 5, 25 and 250 edges missing, its next edge 0.24, 1.04 and
+10.04 µs after its last), run of the section The bench, LOCK low and LOL
+high after REF's last edge (its fall; after its last rise in brackets),
+at N = 16 and 31:
+
+| figures | N = 16 | N = 31 |
+|---|---|---|
+| plan | 63.5 ns (83.5), band 2 | 63.3 ns (83.3), band 25 |
+| tt | 64.2 ns (84.2), band 4 | 62.1 ns (82.1), band 16 |
+| ss | 62.4 ns (82.4), band 7 | 61.3 ns (81.3), band 23 |
+| ff | 68.7 ns (88.7), band 1 | 65.0 ns (85.0), band 9 |
+
+The FB edges after REF's last edge came 20.0 ns and then 61.3 to 68.7 ns
+after it: FB's first period after the loss is 40 ns, its second 41 to 49 ns
+as the pump's DN pulls Vctr down. A loss of 0.2 µs tripped no watchdog:
+LOCK back 3.68 to 4.84 µs after REF's return, at the same band. Losses of 1
+and 10 µs tripped it (768 to 1081 ns, section Watchdog; at ff, N = 16 41 ns
+after REF's return, the code's two flops): a restart, LOCK back 18.00 to
+18.96 µs after REF's return, at the same band or its neighbour. In every
+run LOCK was low at every REF edge from the loss until it rose after 64
+clean cycles, every REF edge from that rise on paired with an FB edge
+within a REF period, RANGE_ERR clear and LOL kept. On the RTL before this
+change (commit 9ee74dd's rtl/ on a copy) the same cases fail: LOCK fell
+only with the watchdog's trip (748 to 1061 ns after REF's last edge) or,
+after 0.2 µs, with the slip detector 340 ns after it, three REF edges after
+REF's return with LOCK high, and did not return within the case's 28 µs
+(not traced); at ff, N = 16 after 1 µs LOCK was high on the first REF edge
+after the return (the design review's failing case). Without the
+blanking's restart (a copy) the band moved down one step after 0.2 µs at
+N = 31 on the plan's, tt's and ss's figures (25 to 24, 16 to 15, 23 to 22).
+
+Crossing. REF's two edge toggles (`t_rise` on its rise, `t_fall` on its
+fall) enter the FB domain with no synchroniser: two flops would add two FB
+periods to the latency.
+- `s_rise`, `s_fall` sample the toggles on every FB edge and may go
+  metastable (`s_rise` often does in lock, where REF's rise meets FB's
+  edge). Each is used only on the next FB edge, a whole FB period (at least
+  20 ns while LOCK is high) later, far beyond a sky130 flop's resolution;
+  a late resolution only moves a REF edge into the next FB period, where it
+  still counts as seen.
+- `miss` samples `moved`, which changes with REF's edges. `moved` ORs the
+  two comparisons: whenever FB's period is longer than REF's half period
+  and a flop's aperture, some REF edge of that period lies well before the
+  FB edge, so `moved` is steady high there while the other comparison
+  changes (in lock the fall is 20 ns old when the rise meets FB's edge). An
+  OR with a steady 1 and an AND with a steady 0 pass no glitch. `miss` can
+  go metastable only with LOCK high and FB above about twice REF, a loop
+  already far out of lock; it then resolves either way, a trip now or at
+  the next FB edge.
+- LOCK enters unsynchronised: it moves on REF's rise, where `moved` is
+  steady high, or falls at once (EN, RST_N, the holds), which only lowers
+  the AND's input. With LOCK and `miss` low the AND holds `miss`'s input at
+  0, so a fast FB in the search cannot disturb it.
+- `miss` is a flop's output: the release synchroniser's asynchronous clear
+  and LOL's OR see no glitch from it.
+
 ## The bench
 
 `python3 bench/logic.py` (signoff bench `logic`, no corners; run folder
@@ -228,9 +334,25 @@ every warning a failure), a Yosys synthesis onto the kit's sky130_fd_sc_hd tt
 Liberty (latches, undriven outputs, unmapped cells and check problems are
 faults) and the cocotb cases of `tests/logic/test_logic.py` with Icarus, the
 RTL against the loop model (`model.cosim.Plant`) with the architecture's plan
-values. It prints `failures` and `cases`.
+values, and in the cases ref_gap_tt, _ss and _ff with each corner's measured
+figures, written in `tests/logic/corner_figures.py` with their run (a
+design run of the model bench's own measurement at each corner's
+temperature, on 9ee74dd's netlists; the bench reads no other bench's
+output). It prints `failures` and `cases`.
 
-Run by hand on 2026-12-21 (`python3 bench/logic.py`, run folder
+Run by hand on 2026-12-22 (`python3 bench/logic.py` on a clean copy of
+commit 9ee74dd with this change's files, run folder `build/logic`): lint_warnings 0,
+synth_cells 936 (sky130_fd_sc_hd, tt Liberty), synth_latches 0, synth_faults
+0, cases 21, failures 0, bench_s 25.5 s of wall time on one core (with
+other jobs on the machine); the figures of sections Watchdog and Missing REF
+edge are this run's. The four ref_gap cases simulate about 240 µs each in
+about 2 s. Through signoff on the same copy (`signoff sim
+signoff/zarin.toml logic`): row logic_failures met, cases 21, failures 0,
+bench_s 27.9 s. The settling run's wrappers (bench/cosim/) compile with this
+RTL (`iverilog -g2012 -s zarin_settle` and `-s zarin_cosim` with the loop
+bench's defines); the loop bench was not run.
+
+Earlier, by hand on 2026-12-21 (`python3 bench/logic.py`, run folder
 `build/logic`, on the RTL of commit 2ae02c3): lint_warnings 0,
 synth_cells 911 (sky130_fd_sc_hd, tt Liberty), synth_latches 0, synth_faults
 0, cases 16, failures 0, bench_s 24.0 s of wall time on one core (with other
@@ -239,27 +361,41 @@ jobs on the machine). In its case cold_start_every_n EN to LOCK is at most
 six N (22, 23, 25, 27, 29, 31) the search closed at the other band of the
 pair the case allows.
 
-Faults, each a patch of the RTL for `patch -p1` on a copy of the project
-(checked with `python3 bench/logic.py` on copies, and with `signoff run
-signoff/zarin.toml --only faults` on 2026-12-21, whose patched runs turned
-row logic_failures failing with each: 4, 3, 1, 2, 2 and 2 failures; that
-run's clean run went on to the whole spec group, the loop bench included,
-and was stopped, so the run printed no verdict):
+Faults, each a patch of the RTL for `patch -p1` on a copy of the project.
+Their context was refreshed against this change's RTL (each applies with no
+fuzz); each was applied to a copy of the 2026-12-22 run's files and
+the bench run on it (`python3 bench/logic.py`, 2026-12-22): failures 3, 5,
+6, 5, 2 and 5 in the table's order, the cases below. `signoff run
+signoff/zarin.toml --only faults` was run on 2026-12-21 with the earlier
+cases (its patched runs turned row logic_failures failing with 4, 3, 1, 2, 2
+and 2 failures; its clean run went on to the whole spec group and was
+stopped, no verdict), not since:
 
 | patch | what it breaks | cases that fail |
 |---|---|---|
 | `tests/logic/faults/en_without_ref.patch` | EN passes a REF flop first: EN low needs a REF edge | en_rst_every_state, en_without_ref, lock_falls_with_the_loop |
-| `tests/logic/faults/range_err_after_ref_loss.patch` | the watchdog's trip no longer holds the sequencer | ref_loss_in_lock, ref_loss_in_band0 |
-| `tests/faults/band_search_short.patch` | the search starts at bit 3 | cold_start_every_n, n_write_while_locked, no_band_reaches, search_fb_24_25_26 |
-| `tests/faults/lock_count_16.patch` | LOCK after 16 clean cycles | cold_start_every_n |
+| `tests/logic/faults/range_err_after_ref_loss.patch` | the watchdog's trip no longer holds the sequencer | ref_loss_in_lock, ref_gap_plan, _tt, _ss, _ff |
+| `tests/faults/band_search_short.patch` | the search starts at bit 3 | cold_start_every_n, n_write_while_locked, no_band_reaches, search_fb_24_25_26, ref_gap_plan, ref_gap_ss |
+| `tests/faults/lock_count_16.patch` | LOCK after 16 clean cycles | cold_start_every_n, ref_gap_plan, _tt, _ss, _ff |
 | `tests/faults/track_two_bands.patch` | a hop moves two bands | drift_hops_up, drift_hops_down |
-| `tests/faults/watchdog_cut.patch` | the watchdog never trips | ref_loss_in_lock, ref_loss_in_band0 |
+| `tests/faults/watchdog_cut.patch` | the watchdog never trips | ref_loss_in_lock, ref_gap_plan, _tt, _ss, _ff |
 
-Two changes were checked on copies with the bench and are no planted
-faults: the lock detector without the write's pulse (LOCK one edge late)
-fails lock_falls_with_the_loop, and LIMIT = 4 fails fast_fb_no_trip and
-ref_loss_in_lock (tripped before 16 FB cycles).
+ref_loss_in_band0 no longer fails with watchdog_cut or
+range_err_after_ref_loss: with no restart, the missing-edge check's release
+starts the blanking again and the loop comes back in band 0 with RANGE_ERR
+clear, as the case wants; ref_loss_in_lock (the trip and the hold) and the
+10 µs losses of ref_gap_* catch both.
 
-Through signoff (`signoff sim signoff/zarin.toml logic --corner tt`) the
-bench met row logic_failures with the first 14 cases (failures 0, cases 14);
-that has not been run again with the 16.
+Changes checked on copies with the bench, no planted faults: the lock
+detector without the write's pulse (LOCK one edge late) fails
+lock_falls_with_the_loop, and LIMIT = 4 fails fast_fb_no_trip and
+ref_loss_in_lock (tripped before 16 FB cycles), both on 2026-12-21; on
+2026-12-22 the RTL before the missing-edge check fails ref_loss_in_lock and
+ref_gap_* (ref_step_25ns cannot run on it: no `miss`), the check on REF's
+falls alone fails ref_step_25ns, on its rises alone ten cases, and the
+release without the blanking's restart ref_gap_plan, _tt and _ss (section
+Missing REF edge).
+
+Through signoff before (`signoff sim signoff/zarin.toml logic --corner tt`)
+the bench met row logic_failures with the first 14 cases (failures 0, cases
+14); with the 21 it met it on 2026-12-22 (above).
