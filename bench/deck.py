@@ -124,13 +124,14 @@ SWITCHING = ("mmd_rst", "cp_en", "park", "parkb", "bias_en")
 R_STATIC = 1e3
 
 
-def logic_drivers(names, v, supply="vddl"):
+def logic_drivers(names, v, supply="vddl", switching=SWITCHING):
     """Deck lines: a source vddl at the corner's supply and, for each name, a buf_2
-    (a control that switches) or R_STATIC (a code) from NAME_l (the logic's own
-    output, or a source standing in for it) to NAME."""
+    (a control that switches, SWITCHING or the deck's own list) or R_STATIC (a
+    code) from NAME_l (the logic's own output, or a source standing in for it)
+    to NAME."""
     lines = [f"v{supply} {supply} 0 {v}"]
     for n in names:
-        if n in SWITCHING:
+        if n in switching:
             lines.append(f"xdrv_{n} {n}_l 0 0 {supply} {supply} {n} sky130_fd_sc_hd__buf_2")
         else:
             lines.append(f"rdrv_{n} {n}_l {n} {R_STATIC:g}")

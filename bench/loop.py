@@ -12,14 +12,25 @@ corner (review M2; that deck is `make lock-deck`, bench/lockdeck.py).
     settling run     settling_deck()            read_settling()     EN, park at VM, acquisition, LOCK, the judged
                                                                     2 us, the 2 ns step, 3 us after it (checked
                                                                     against the model's settling)
-    transistor runs  transistor_deck()          read_transistor()   every block in transistors, ten reference
-                                                                    cycles, started in lock from the settling
-                                                                    run: A at its own phase error, B 1 ns off
+    ring runs        ring_deck()                read_ring()         the VCO alone at the settling run's Vctr and
+                                                                    iDAC line, two points side by side: the
+                                                                    transistor ring's own curve there, onto
+                                                                    which Vctr and vc are moved (review N3)
+    transistor runs  transistor_deck()          read_transistor()   every block in transistors, started in lock
+                                                                    from the settling run with Vctr so moved,
+                                                                    side by side: A at its own phase error and
+                                                                    B 1 ns off, ten reference cycles; C at A's
+                                                                    start, one band hop across a carry at its
+                                                                    second reference edge, twenty (review N1)
     drift run        drift_deck()               read_drift()        the VCO alone, 3 us: its frequency drift r
     model            model_from_closing()       compare_model()     the same step from the same closing
+                     model_hop()                figures()           run C's hop from the settling run's state
 
 The loop rows' figures are printed in one place, figures(), each with the
-run it comes from. The block figures that the model, the behavioural divider
+run it comes from. count_errors counts run C's feedback periods with A's and
+B's (the specification's count_errors takes the transistor runs' periods);
+locked takes A and B, which the specification names, and run C's slips are
+printed on their own. The block figures that the model, the behavioural divider
 and the static phase error's drift term take (pump currents, filter, divider
 delay, comparators) are measured in this run by bench/blocks.py and
 bench/osc.py. The bench exits 0 when its runs ran, whatever rows the figures
@@ -35,7 +46,7 @@ from pathlib import Path
 
 import numpy as np
 
-from deck import (BenchError, F_REF, N_LOOP, ROOT, VM, C_LOAD, crossings, logic_drivers, ngspice,
+from deck import (BenchError, F_REF, N_LOOP, ROOT, VM, C_LOAD, SWITCHING, crossings, logic_drivers, ngspice,
                   pair_edges, read_raw)
 
 T_REF = 1 / F_REF
@@ -86,6 +97,21 @@ COSIM_DELAY = 0.25e-9
 # divider released at T_RELEASE; REF's first edge is placed against FB's first
 # edge; TRAN_CYCLES reference cycles follow it. Run B starts B_OFF off.
 T_HOLD, T_RELEASE, TRAN_CYCLES, B_OFF = 20e-9, 40e-9, 10, 1e-9
+# Run A's spur window, its last SPUR_CYCLES cycles; its theta should move less
+# than 5 ps a cycle there (review N3).
+SPUR_CYCLES = 8
+# The ring runs (review N3): the VCO alone at the settling run's Vctr -+ RING_DV,
+# read over the span of run A's spur window. The ring's frequency moves about
+# 6 MHz for each mV of the iDAC line (tt), so each holds the line at the settling
+# run's value as the transistor runs do: at the line's own operating point the
+# ring ran 0.05 % slower (design runs, tt).
+RING_DV = 5e-3
+RING_WIN = (T_RELEASE + (TRAN_CYCLES - SPUR_CYCLES) * T_REF, T_RELEASE + TRAN_CYCLES * T_REF)
+# Run C (review N1): started as run A, the band bits stepped across a carry
+# through the kit output cells at its second reference edge (HOP_EDGE), one
+# clock-to-output (COSIM_DELAY) after it; TRAN_C_CYCLES reference cycles, run
+# one slip's length past the last edge, so that an unpaired edge is a slip.
+HOP_EDGE, TRAN_C_CYCLES = 1, 20
 # The drift run: park falls at DRIFT_PARK, once the ring has started (the iDAC
 # line held for its first T_HOLD), and r is read over the last 2 us, 0.95 to
 # 2.95 us after park falls. The loop's judged part lies later after its own
@@ -487,22 +513,34 @@ def read_settling(corner, w, band, phase_step):
 
 # ---------------------------------------------------------------- the transistor runs
 
-def transistor_deck(corner, band, state, ref_edges, t_stop, name):
+def transistor_deck(corner, band, state, ref_edges, t_stop, name, hop=None):
     """Every block in transistors (zarin_top), started in lock from the settling
     run's state: Vctr, vc and the band as it held them, the iDAC gate line held
     at its value while the ring starts, the controls as the logic holds them in
     lock through the kit output cells, the divider held until T_RELEASE.
-    `ref_edges` empty: REF stays low (the first run, which finds FB's first edge)."""
+    `ref_edges` empty: REF stays low (the first run, which finds FB's first edge).
+    `hop` = (band_to, t): the band bits step to band_to at t, through buf_2 cells."""
     v = corner.vdd
     step = 1 / (TARGET * 50)
     held = {f"b{k}": band >> k & 1 for k in range(5)}
     held.update({f"p{k}": (N_LOOP - 16) >> k & 1 for k in range(4)})
     held.update({f"n{k}": N_LOOP >> k & 1 for k in range(5)})
-    held.update(park=0, parkb=1, bias_en=1)
-    sources = [f"v{n}_l {n}_l 0 {v if held[n] else 0}" for n in CONTROLS if n in held]
-    # the logic's closing: mmd_rst falls and cp_en rises together
+    held.update(park=0, parkb=1, bias_en=1, cp_en=1)
+    bits = [f"b{k}" for k in range(5)]
+    sources = [f"v{n}_l {n}_l 0 {v if held[n] else 0}" for n in CONTROLS if n in held and not (hop and n in bits)]
+    if hop:
+        band_to, t_hop = hop
+        for k in range(5):
+            x0, x1 = (v if band >> k & 1 else 0), (v if band_to >> k & 1 else 0)
+            sources.append(f"vb{k}_l b{k}_l 0 pwl(0 {x0} {t_hop:.6e} {x0} {t_hop + CTL_EDGE:.6e} {x1})")
+    # the divider released as the logic closes; cp_en high from the start, as
+    # in lock: enabled with the release, the pump's cascode gates came back
+    # over its first cycles and put about 50 mV on Vctr at the second reference
+    # edge, and theta moved 370 ps (tt, design run; review N3)
     sources.append(f"vmmd_rst_l mmd_rst_l 0 pwl(0 {v} {T_RELEASE:.6e} {v} {T_RELEASE + CTL_EDGE:.6e} 0)")
-    sources.append(f"vcp_en_l cp_en_l 0 pwl(0 0 {T_RELEASE:.6e} 0 {T_RELEASE + CTL_EDGE:.6e} {v})")
+    switching = SWITCHING + (tuple(bits) if hop else ())
+    hop_note = "" if not hop else (f"\n* The band bits step from {band} to {hop[0]} at {hop[1] * 1e9:.4f} ns, "
+                                   "on one edge (review N1).")
     ring = "" if "vco" in corner.behavioural else " v(xtop.xvco.op)=0.8 v(xtop.xvco.on)=0"
     return f"""* ZARIN transistor run {name}: N = {N_LOOP}, band {band}, corner {corner.name}, started in lock
 {corner.includes()}
@@ -514,9 +552,9 @@ vdd vdd 0 {v}
 vref ref 0 {ref_pwl(v, ref_edges) if len(ref_edges) else "0"}
 * The controls as the logic holds them in lock (band from the settling run,
 * p = N - 16, n = N, cp_en, park low), through the kit output cells (review
-* M4); mmd_rst holds the divider while the ring starts.
+* M4); mmd_rst holds the divider while the ring starts.{hop_note}
 {chr(10).join(sources)}
-{logic_drivers(CONTROLS, v)}
+{logic_drivers(CONTROLS, v, switching=switching)}
 xtop vdd 0 bias_en ref clk_out fb up_late dn_late lo hi b0 b1 b2 b3 b4 p0 p1 p2 p3
 + n0 n1 n2 n3 n4 mmd_rst cp_en park parkb vctr vc zarin_top
 cload clk_out 0 {C_LOAD}
@@ -541,9 +579,11 @@ write {name}.raw v(xtop.refi) v(fb) v(clk_out) v(vctr) i(vdd) v(xtop.up) v(xtop.
 """
 
 
-def read_transistor(corner, w, first_only=False):
+def read_transistor(corner, w, first_only=False, cycles=TRAN_CYCLES, hop=False):
     """theta at each reference edge, output cycles in each feedback period, and
-    what spur, power and the mean theta need."""
+    what spur, power and the mean theta need. In run C (hop) a reference edge
+    left without its feedback edge is a slip (the run holds a slip's length
+    past its last edge); runs A and B must hold every feedback edge."""
     v = corner.vdd
     t = w["time"]
     fb = crossings(t, w["v(fb)"], v / 2)
@@ -558,13 +598,99 @@ def read_transistor(corner, w, first_only=False):
         return fb[0]
     ref = crossings(t, w["v(xtop.refi)"], v / 2)
     out = crossings(t, w["v(clk_out)"], v / 2)
-    if len(ref) < TRAN_CYCLES + 1 or len(fb) < TRAN_CYCLES:
+    if len(ref) < cycles + 1 or len(fb) < (2 if hop else cycles):
         raise BenchError(f"the transistor run holds {len(ref)} REF and {len(fb)} FB edges, "
-                         f"fewer than its {TRAN_CYCLES} cycles")
+                         f"fewer than its {cycles} cycles need")
     r, theta = pair_edges(ref, fb, ref[0], ref[-1])
     counts = np.histogram(out, bins=fb)[0]
-    return dict(t=t, w=w, ref=ref, fb=fb, r=r, theta=theta, counts=counts,
+    unpaired = len(ref) - len(r)
+    return dict(t=t, w=w, ref=ref, fb=fb, r=r, theta=theta, counts=counts, unpaired=unpaired,
+                slips=int(np.sum(np.abs(theta) >= SLIP)) + unpaired,
                 vctr_at_ref=np.interp(r, t, w["v(vctr)"]))
+
+
+def hop_band(band):
+    """Run C's band after the hop: across the carry that the start band ends,
+    an odd band up and an even one down (16 -> 15 and 15 -> 16: the carry of
+    every bit, review N1); band 0 to 1 and 31 to 30, which end none."""
+    if band in (0, 31):
+        return 1 if band == 0 else 30
+    return band + 1 if band % 2 else band - 1
+
+
+# ---------------------------------------------------------------- the ring runs
+
+def ring_deck(corner, band, vctr, idac, name):
+    """The VCO alone in transistors (V-to-I, ring, D2S, bias) at the start band
+    and Vctr, park low as in lock, the iDAC line held at the settling run's
+    value for the ring's first T_HOLD as in the transistor runs, to the end of
+    RING_WIN."""
+    v = corner.vdd
+    step = 1 / (TARGET * 50)
+    bits = "\n".join(f"vb{k} b{k} 0 {v if band >> k & 1 else 0}" for k in range(5))
+    behavioural = "vco" in corner.behavioural
+    ring = "" if behavioural else ".ic v(xvco.op)=0.8 v(xvco.on)=0"
+    saved = "v(ck)" if behavioural else "v(ck) v(xvco.op) v(xvco.on)"
+    return f"""* ZARIN ring run {name}: the VCO alone at band {band}, Vctr {vctr:.6f} V, corner {corner.name}
+{corner.includes()}
+.options method=trap klu
+vdd vdd 0 {v}
+vctr vctr 0 {vctr:.6f}
+{bits}
+vpark park 0 0
+{vco_lines("vdd", "park")}
+* the iDAC line held at the settling run's value while the ring starts, then let go
+vhold hold 0 {idac:.6f}
+vpin pin 0 pwl(0 1 {T_HOLD:.4e} 1 {T_HOLD + 0.1e-9:.4e} 0)
+shold idac hold pin 0 swpin
+.model swpin sw vt=0.5 vh=0.1 ron=0.01 roff=1e12
+{ring}
+.tran {step:.4e} {RING_WIN[1] + 1e-9:.6e} 0 {step:.4e}
+.control
+set num_threads=1
+set filetype=binary
+save {saved}
+run
+write {name}.raw {saved}
+.endc
+.end
+"""
+
+
+def read_ring(corner, w):
+    """The ring's mean frequency over RING_WIN, from the zero crossings of its
+    differential output (ck's edge scatters single periods: bench/osc.py), and
+    its drift there (%, a line fitted to the periods)."""
+    t = w["time"]
+    x = w["v(ck)"] - corner.vdd / 2 if "v(xvco.op)" not in w else w["v(xvco.op)"] - w["v(xvco.on)"]
+    e = crossings(t, x, 0.0)
+    e = e[(e >= RING_WIN[0]) & (e <= RING_WIN[1])]
+    if len(e) < 100:
+        raise BenchError(f"the ring run holds {len(e)} oscillator edges over run A's spur window")
+    per = np.diff(e)
+    slope = np.polyfit(np.arange(len(per)), per, 1)[0]
+    return dict(f=(len(e) - 1) / (e[-1] - e[0]), drift_pct=-100 * slope * (len(per) - 1) / per.mean())
+
+
+def ring_shift(corner, band, state):
+    """The ring runs side by side at the settling run's Vctr -+ RING_DV: the
+    transistor ring's own frequency there, its slope, and the move of Vctr
+    (and vc with it) that puts the ring at 775 MHz."""
+    pts = [state["vctr"] - RING_DV, state["vctr"] + RING_DV]
+
+    def one(x):
+        name = f"ring_{'lo' if x < state['vctr'] else 'hi'}"
+        ngspice(corner, ring_deck(corner, band, x, state["idac"], name), name)
+        return read_ring(corner, read_raw(corner.dir / f"{name}.raw"))
+
+    with ThreadPoolExecutor(2) as pool:
+        lo, hi = pool.map(one, pts)
+    gain = (hi["f"] - lo["f"]) / (pts[1] - pts[0])
+    if gain <= 0:
+        raise BenchError(f"the ring runs read {lo['f'] / 1e6:.4f} and {hi['f'] / 1e6:.4f} MHz at "
+                         f"{pts[0]:.4f} and {pts[1]:.4f} V: no rising curve to move Vctr on")
+    f0 = 0.5 * (lo["f"] + hi["f"])
+    return dict(f=f0, gain=gain, shift=(TARGET - f0) / gain, drift_pct=0.5 * (lo["drift_pct"] + hi["drift_pct"]))
 
 
 # ---------------------------------------------------------------- the drift run
@@ -655,6 +781,40 @@ def model_from_closing(params, band, v0, vc0, n_edges, k_step, phase_step):
     rec = model_loop.step_response(params, N_LOOP, band, v0, vc=vc0, step_s=phase_step,
                                    t_step=k_step * T_REF, t_after=(n_edges - k_step) * T_REF)
     return np.asarray(rec["theta"])[:n_edges]
+
+
+def model_hop(params, band, band_to, v0, vc0, theta0, n_edges, k_hop, t_ctl):
+    """theta_k of the model started in lock as run C is: at (Vctr, vc) = (v0, vc0)
+    in the band, its divider released at t = 0, REF's edges placed theta0 before
+    its first FB edge, the band set to band_to t_ctl after REF edge k_hop
+    (model/loop.py's EdgeLoop). Where the model takes the ring's own hop hit
+    and the params carry none (this bench measures no hop), the hit is zero and
+    its table hops at once. Returns the reference edges' times from the first,
+    theta at each, and the hit the model applied (s of output time)."""
+    import dataclasses
+    from model import loop as model_loop
+    from model.state import EV_FB
+    if getattr(params, "hop_lost", 0) is None:
+        params = dataclasses.replace(params, hop_temps=np.array([params.temp_nominal]),
+                                     hop_bands=np.array([0.0, 7.0, 15.0, 23.0]),
+                                     hop_lost=np.zeros((1, 2, 4)), hop_settle=np.zeros((1, 2, 4)))
+    probe = model_loop.EdgeLoop(params, N_LOOP, band, v0, vc0, t0=-1e-12)
+    ev = probe.run(T_REF)
+    fb0 = ev[ev[:, 0] == EV_FB, 1]
+    if not len(fb0) or fb0[0] - theta0 <= 0:
+        raise BenchError("the model's first FB edge leaves no room for REF's first edge before it")
+    refs = fb0[0] - theta0 + np.arange(n_edges) * T_REF
+    loop = model_loop.EdgeLoop(params, N_LOOP, band, v0, vc0, t0=-1e-12)
+    fbs = []
+    for k, t_ref in enumerate(refs):
+        ev = loop.run(t_ref + (t_ctl if k == k_hop else 0.1e-9), t_ref)
+        fbs.extend(ev[ev[:, 0] == EV_FB, 1])
+        if k == k_hop:
+            loop.band = band_to
+    ev = loop.run(refs[-1] + SLIP)
+    fbs.extend(ev[ev[:, 0] == EV_FB, 1])
+    r, theta = pair_edges(refs, np.array(fbs), refs[0], refs[-1])
+    return r - refs[0], theta, float(sum(h[3] for h in getattr(loop, "hops", [])))
 
 
 def model_predictions(params, band):
@@ -761,7 +921,7 @@ def compare_model(corner, params, band, s, phase_step, settle_pred):
 
 # ---------------------------------------------------------------- the figures, in one place
 
-def figures(corner, band, s, a, b, d, k):
+def figures(corner, band, s, a, b, c, d, k):
     """The loop rows (specification, Figures, loop), each printed with its run."""
     v = corner.vdd
     # ---- settling run
@@ -790,18 +950,42 @@ def figures(corner, band, s, a, b, d, k):
     print(f"tran_b_vctr_above_a_mv = {dv * 1e3:.3f}")
     print(f"tran_b_correction_ok = {int(shrinks and right_way)}")
     print("# locked: settling run (775 MHz within 0.1 % and |theta| <= 1 ns over the judged 2 us) and "
-          "transistor runs A and B (31 output cycles in every feedback period, B correcting the right way)")
+          "transistor runs A and B (31 output cycles in every feedback period, B correcting the right way); "
+          "run C, which hops, is not in it (the specification names A and B)")
     print(f"locked = {int(f_ok and th_ok and np.all(a['counts'] == N_LOOP) and np.all(b['counts'] == N_LOOP) and shrinks and right_way)}")
     print("# lock_flag: settling run (LOCK, from the logic in the loop, high over the judged 2 us)")
     print(f"lock_flag = {s['lock_flag']}")
-    print("# count_errors: settling run (slips over the judged part) + transistor runs A and B "
+    # ---- run C: one band hop in lock (review N1), the model's theta from the same state beside it
+    print(f"tran_c_band_from = {band}")
+    print(f"tran_c_band_to = {c['band_to']}")
+    print(f"tran_c_fb_periods = {len(c['counts'])}")
+    print(f"tran_c_count_errors = {int(np.sum(c['counts'] != N_LOOP))}")
+    peak = int(np.argmax(np.abs(c["theta"])))
+    print(f"tran_c_theta_peak_ns = {c['theta'][peak] * 1e9:.4f}")
+    print(f"tran_c_theta_peak_cycle = {peak}")
+    print(f"tran_c_theta_last_ns = {c['theta'][-1] * 1e9:.4f}")
+    print(f"tran_c_ref_edges_unpaired = {c['unpaired']}")
+    print("# tran_c_slips: transistor run C, reference edges with |theta| >= 40 ns or no feedback edge")
+    print(f"tran_c_slips = {c['slips']}")
+    mpeak = int(np.argmax(np.abs(c["model_theta"])))
+    print("# model_hop_theta_peak_ns: the model from the settling run's state, the same hop; model_hop_hit_ns: "
+          "the ring's own hit it applied (none: its table hops at once)")
+    print(f"model_hop_theta_peak_ns = {c['model_theta'][mpeak] * 1e9:.4f}")
+    print(f"model_hop_theta_peak_cycle = {mpeak}")
+    print(f"model_hop_hit_ns = {c['model_hit'] * 1e9:.4f}")
+    print("# count_errors: settling run (slips over the judged part) + transistor runs A, B and C "
           "(feedback periods of other than 31 output cycles)")
-    print(f"count_errors = {s['slips'] + int(np.sum(a['counts'] != N_LOOP)) + int(np.sum(b['counts'] != N_LOOP))}")
+    print(f"count_errors = {s['slips'] + sum(int(np.sum(x['counts'] != N_LOOP)) for x in (a, b, c))}")
     # ---- spur: run A's output over its last eight reference cycles
-    win = (a["ref"][-9], a["ref"][-1])
+    win = (a["ref"][-SPUR_CYCLES - 1], a["ref"][-1])
     print(f"settle_spur_est_dbc = {20 * np.log10(max(k['kvco'] * s['ripple_25'] / (2 * F_REF), 1e-12)):.2f}")
     print("# spur_dbc: transistor run A, its output over its last eight reference cycles")
     print(f"spur_dbc = {spur(a['t'], a['w']['v(clk_out)'], win, TARGET):.2f}")
+    # theta over the same window: a line's slope, and the mean (review N3)
+    th = a["theta"][-SPUR_CYCLES - 1:]
+    print("# tran_a_theta_drift_ps_per_cycle, tran_a_theta_mean_ps: transistor run A, theta at the edges of its spur window")
+    print(f"tran_a_theta_drift_ps_per_cycle = {np.polyfit(np.arange(len(th)), th, 1)[0] * 1e12:.3f}")
+    print(f"tran_a_theta_mean_ps = {np.mean(th) * 1e12:.3f}")
     # ---- static phase error: the settling run's offset plus the drift run's term
     drift_ps = -k["c_tot"] * (d["r"] / k["kvco"]) * T_REF / k["icp"] * 1e12
     print(f"drift_r_pct_per_us = {100 * d['r'] / d['f'] * 1e-6:.5f}")
@@ -832,7 +1016,7 @@ def run(corner, args):
                          f"runs): at {corner.name} its runs are not made")
     began = time.time()
     phase_step = args.phase_step * 1e-9
-    pool = ThreadPoolExecutor(3)
+    pool = ThreadPoolExecutor(4)
     plan = args.model == "plan"
     if plan:
         from model.params import plan_params
@@ -923,25 +1107,42 @@ def run(corner, args):
                header=f"settling run, start band {band}, corner {corner.name}, closed at {s['t_close']:.6e} s, "
                       f"step at {s['t_step']:.6e} s; t_ref_s, theta_s, vctr_v, lock")
 
-    # ---- the transistor runs: the first part to FB's first edge, then A and B side by side
+    # ---- the ring runs: Vctr and vc moved onto the transistor ring's own curve (review N3)
+    t0 = time.time()
+    ring = ring_shift(corner, band, s["state"])
+    state = dict(s["state"], vctr=s["state"]["vctr"] + ring["shift"], vc=s["state"]["vc"] + ring["shift"])
+    print(f"ring_f_mhz = {ring['f'] / 1e6:.4f}")
+    print(f"ring_kvco_mhz_per_v = {ring['gain'] / 1e6:.2f}")
+    print(f"ring_drift_pct = {ring['drift_pct']:.4f}")
+    print(f"ring_vctr_shift_mv = {ring['shift'] * 1e3:.3f}")
+    print(f"ring_wall_s = {time.time() - t0:.1f}")
+
+    # ---- the transistor runs: the first part to FB's first edge, then A, B and C side by side
     t0 = time.time()
     # the divider's first FB edge follows the first ring edge after the release (bench/blocks.py)
-    first = transistor_deck(corner, band, s["state"], [], T_RELEASE + 6e-9, "tran_first")
+    first = transistor_deck(corner, band, state, [], T_RELEASE + 6e-9, "tran_first")
     ngspice(corner, first, "tran_first")
     t_fb1 = read_transistor(corner, read_raw(corner.dir / "tran_first.raw"), first_only=True)
     # REF's pin edge where its edge at the detector comes the settling run's
-    # phase error (run A) or that and B_OFF (run B) before FB's first edge
+    # phase error (runs A and C) or that and B_OFF (run B) before FB's first edge
     print(f"settle_ref_path_ps = {s['ref_path'] * 1e12:.1f}")
-    runs = {"tran_a": t_fb1 - s["static"] - s["ref_path"], "tran_b": t_fb1 - s["static"] - s["ref_path"] - B_OFF}
+    t_a = t_fb1 - s["static"] - s["ref_path"]
+    band_c = hop_band(band)
+    runs = {"tran_a": (t_a, TRAN_CYCLES, 3e-9, None), "tran_b": (t_a - B_OFF, TRAN_CYCLES, 3e-9, None),
+            "tran_c": (t_a, TRAN_C_CYCLES, SLIP, band_c)}
     tran_jobs = {}
-    for name, t_ref0 in runs.items():
-        edges = [t_ref0 + k * T_REF for k in range(TRAN_CYCLES + 1)]
-        deck = transistor_deck(corner, band, s["state"], edges, edges[-1] + 3e-9, name)
+    for name, (t_ref0, cycles, tail, to) in runs.items():
+        edges = [t_ref0 + k * T_REF for k in range(cycles + 1)]
+        # the logic's band register takes the hop on REF's edge (VDD/2 half its rise in)
+        hop = None if to is None else (to, edges[HOP_EDGE] + REF_EDGE / 2 + COSIM_DELAY)
+        deck = transistor_deck(corner, band, state, edges, edges[-1] + tail, name, hop)
         tran_jobs[name] = pool.submit(ngspice, corner, deck, name)
     for job in tran_jobs.values():
         job.result()
     a = read_transistor(corner, read_raw(corner.dir / "tran_a.raw"))
     b = read_transistor(corner, read_raw(corner.dir / "tran_b.raw"))
+    c = read_transistor(corner, read_raw(corner.dir / "tran_c.raw"), cycles=TRAN_C_CYCLES, hop=True)
+    c["band_to"] = band_c
     print(f"tran_wall_s = {time.time() - t0:.1f}")
     np.savetxt(corner.dir / "tran.csv",
                np.column_stack([np.arange(len(a["theta"])), a["theta"], np.resize(b["theta"], len(a["theta"]))]),
@@ -950,6 +1151,16 @@ def run(corner, args):
     d = drift_job.result()
     pool.shutdown()
     print(f"drift_wall_s = {d['wall']:.1f}")
+    # the model's hop from the settling run's state, at the settling run's phase
+    # error, the band stepped when run C's is (after REF's edge at the detector)
+    c["model_r"], c["model_theta"], c["model_hit"] = model_hop(
+        params, band, band_c, s["state"]["vctr"], s["state"]["vc"], s["static"], TRAN_C_CYCLES + 1, HOP_EDGE,
+        max(REF_EDGE / 2 + COSIM_DELAY - s["ref_path"], 0.0))
+    n = min(len(c["theta"]), len(c["model_theta"]))
+    np.savetxt(corner.dir / "hop.csv",
+               np.column_stack([np.arange(n), c["theta"][:n], c["model_theta"][:n]]), delimiter=",", fmt="%.6e",
+               header=f"transistor run C and the model, band {band} to {band_c} at reference edge {HOP_EDGE}, "
+                      f"corner {corner.name}: reference cycle, theta_c_s, theta_model_s")
 
     # ---- the figures, and the model beside the settling run
     k = dict(kvco=kvco, c_tot=params.c + params.cx,
@@ -957,7 +1168,7 @@ def run(corner, args):
                         + np.interp(v_lock, params.cp_v, params.i_dn[params.n_index(N_LOOP)])))
     print(f"icp_ua = {k['icp'] * 1e6:.3f}")
     print(f"c_tot_pf = {k['c_tot'] * 1e12:.3f}")
-    figures(corner, band, s, a, b, d, k)
+    figures(corner, band, s, a, b, c, d, k)
     cmp = compare_model(corner, params, band, s, phase_step, predicted["settle_s"])
     if plan:
         print("# the model on the plan's values: the comparison below is a design run's")

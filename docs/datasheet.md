@@ -113,6 +113,10 @@ quarter a corner; review M2):
   settling run's own phase error (A) or that and 1 ns (B) before FB's first
   edge (a first run of the same deck to FB's first edge gives its time);
   run B's correction is judged against run A, cycle by cycle (review M6);
+  since the CI run, the pump is enabled from the runs' start, Vctr and vc
+  are moved onto the transistor ring's own curve first (ring runs), and a
+  run C of twenty cycles hops one band at its second reference edge (see
+  below);
 - **drift run**: the VCO alone in transistors (V-to-I, ring, D2S, bias) at
   the start band and the lock voltage, park falling at 50 ns through a kit
   cell, 3 µs; r is the slope of its frequency over the last 2 µs, and the
@@ -152,11 +156,30 @@ gave -6, +22 and -22 ps at a largest time step of 0.2, 0.1 and 0.05 ns
 corner: the VCO alone (extracted ring) at its lock voltage drifts -0.0026,
 0.0035 and -0.0128 %/us at tt, ss and ff over its last 2 us after park
 falls, against 0.148, 0.148 and 0.039 %/us with the first cut's band legs
-(CI run of db9c862). The transistor runs' theta moves over their ten cycles
-where the transistor ring's frequency, started afresh, differs from the
-fitted curve's; run A's mean theta over the last five cycles (212 ps at tt)
-is that start-up, not the static phase error. Run A's spur at tt,
--42.81 dBc, is the closest to the stretch's -40 dBc.
+(CI run of db9c862). In the CI run the transistor runs' theta moved over
+their ten cycles (run A at tt -5 to 369 to 143 ps, mean of the last five
+212 ps) because the runs enabled the pump with the divider's release and its
+cascodes came back over the first two cycles (about 50 mV on Vctr), not in
+lock; run A's spur at tt, -42.81 dBc, was that start's
+(docs/failures/loop-tran-pump-enable.md, review N3).
+
+**Since that run** the transistor runs start with the pump enabled and Vctr
+and vc moved onto the transistor ring's own curve (two ring runs of the VCO
+alone at the settling run's Vctr ±5 mV with the iDAC line at the settling
+run's value), and a third run C hops the band across a carry in lock
+(review N1). `sim loop --corner tt` on 7839966 (2026-12-22, the ring before
+the N1 redesign; every settling-run, drift-run and model figure as in the
+table above): ring 774.886 MHz at the settling run's Vctr, Kvco 118.59 MHz/V
+there, Vctr moved +0.961 mV; run A θ -5.1 to 9.4 ps, 0.970 ps a cycle over
+its spur window, mean 6.452 ps there and 8.416 ps over the last five
+cycles, spur -80.55 dBc, power 12.844 mW; run B 0.997 to -0.086 ns,
+correcting the right way; run C, band 16 to 15 on reference edge 1 (the
+first is edge 0): θ 14.70 ns at edge 2, its peak 16.30 ns at edge 3,
+1.20 ns at edge 20, no slip, 31 output cycles in each of its 20 FB periods;
+the model from the same state, its table hopping at once, peaks at 6.02 ns
+at edge 9. count_errors holds run C's FB periods; locked holds runs A and B
+(specification, Figures, loop). Bench 1042 s of wall, 2111 s of CPU, beside
+other work.
 
 The lock transient at tt, from the closing at VM through LOCK, the judged part
 and the step, with the transistor runs' ten cycles beside it, is
