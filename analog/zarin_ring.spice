@@ -34,7 +34,7 @@
 * 20 uA sink alone vcas rose 180-250 mV and came back over about 100 ns, the legs'
 * mirrors went to Vsd = 0 and the ring lost 35-57 ns of phase at 15 -> 16 (design
 * review, N1; docs/failures/ring-hop-vcas-kick.md). The sink XMC is therefore a wide
-* NMOS whose gate sits at its bias (XMD's 4 uA, x 25 = 100 uA, XCB's current) through
+* NMOS whose gate sits at its bias (XMD's 8 uA, x 25 = 200 uA, XCB's current) through
 * XRG and follows vcas through XCK for about 100 ns: a kick of 100 mV turns it on to
 * milliamps, and vcas is back within about 10 ns. A PMOS follower would need its gate
 * at vcas - Vsg, below 0 V at ss, -40 C (vcas 0.45 V there), and a fixed cascode over
@@ -66,11 +66,11 @@
 * (docs/failures/ring-pair-headroom.md).
 .subckt zarin_ring vdd vss vbp_vi idac b0 b1 b2 b3 b4 op on
 * ---- vcas, the cascodes' bias (see above)
-XCB vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=25 ad=15.08 as=15.08 pd=11.54 ps=11.54  $ diode: vcas = vdd - Vsg, 4 uA a 4 um finger (as the bias's copy)
-XCM vq idac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58  $ 4 uA copy of idac (one mirror finger)
-XMD vq vq vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ sink's bias diode
+XCB vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=50 ad=29 as=30.16 pd=14.5 ps=22.74  $ diode: vcas = vdd - Vsg, 4 uA a 4 um finger (as the bias's copy)
+XCM vq idac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ 8 uA copy of idac (two mirror fingers)
+XMD vq vq vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ sink's bias diode
 XRG gq vdd vq vss sky130_fd_pr__nfet_01v8 w=0.42 l=8  $ about 100 kohm: with XCK a high-pass of about 100 ns
-XMC vcas gq vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=50 ad=14.5 as=15.08 pd=14.5 ps=19.08  $ sink: 25 x XMD, 100 uA still, mA while vcas is kicked up
+XMC vcas gq vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=100 ad=29 as=29.58 pd=29 ps=33.58  $ sink: 25 x XMD, 200 uA still, mA while vcas is kicked up
 XCK vcas gq sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF: vcas's kick onto the sink's gate
 XCC vdd vcas vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=10 nf=10 ad=14.5 as=17.4 pd=2.9 ps=23.48  $ about 8 pF from vcas to vdd (MOS)
 * ---- bit drivers, shared by the four cells: b_k high -> gt_k at vcas (tail switch
