@@ -33,20 +33,27 @@ Floorplan (the reasons):
   core: the multi-row legs' drain jumpers, the V-to-I gate line vbp_vi and
   each tile's tail rail t_k, which runs down to its input pair; so the
   channel between the tile columns stays narrow and the stage wires that
-  cross it short.
+  cross it short. idac's rail and link line run between vss's and vdd's:
+  beside vcas's (and under its metal-4 doubling) they took 44 fF from vcas.
 - The bit drivers, the vcas generator and its capacitors sit in a strip
   below the square: a PMOS row over an NMOS row, each bit's drivers a group
   of three columns (XIP over XIN, XGTP over XGTN, XGDP over XGDN, the gates
   of a column on one metal-1 line), bit 4's group next to the generator.
-  At a hop the switch gates' charge comes into vcas through the NMOS
-  drivers' sources, so their vcas rail (metal 2, 0.6 um) runs straight to
-  the sink XMC; XCB (the diode) sits over XRG and XMC, and XCK (the MIM,
-  22 x 22 um: bottom plate gq on metal 3, top plate vcas on metal 4) over
-  XMC, whose gate takes the bottom plate's via2 at its left edge. XCC
-  (8 pF MOS) runs along the bottom, partly under XCK, with metal 1 along
-  its gate bar and a metal-3 jumper to the vcas rail at each bit group and
-  at the generator: li1 alone along its 103 um bar is about 8 kohm end to
-  end (li1's 12.8 ohm a square), too slow for a hop's kick.
+  XCB (the diode, 50 fingers) sits beside it as two rows of 25 on one gate
+  bar, the lower row's strips joined to the upper row's on metal 1 across
+  the bar; XCK (the MIM, 22 x 22 um: bottom plate gq on metal 3, top plate
+  vcas on metal 4) over XCB. At a hop the switch gates' charge comes into
+  vcas through the NMOS drivers' sources, so the sink XMC (100 fingers in
+  one row) lies right under bit 4's drivers, below the substrate tap: its
+  sources up across the tap to the vss rail (metal 2, 0.5 um), its drains
+  down onto XCC's gate bar and onto a vcas track (metal 2, 0.6 um) joined to
+  the drivers' vcas rail by eight metal-3 jumpers. Its gate bar carries gq
+  on metal 2 (a via at every inner source strip) to XRG beside it and to
+  the bottom plate's via2 at its right edge. XCC (8 pF MOS) runs along the
+  bottom, partly under XCK, with metal 1 along its gate bar and a metal-3
+  jumper to the vcas rail at each bit group and at the generator: li1 alone
+  along its 103 um bar is about 8 kohm end to end (li1's 12.8 ohm a square),
+  too slow for a hop's kick.
 - The lines the drivers swing (gt_k, gd_k: 0.12-0.37 pF of wiring and up
   to 1.6 pF of gates) leave the strip on metal 3 risers 0.8 um wide with
   paired vias, metal 1 runs along every driver NMOS's gate bar, and the
@@ -54,17 +61,20 @@ Floorplan (the reasons):
   at each end); the three are not neighbours, so the doubling needs no
   room.
 - An n-well tap runs along XCB's top, tied to vdd where XCB's vdd stubs
-  cross it: its middle fingers were over 15 um from a tap (Magic, LU.3).
+  cross it, and one down its right end: its middle fingers were over 15 um
+  from a tap (Magic, LU.3).
 - The input pair of each tile has its own n-well on the tail (bulk = tail, as
   in the schematic), 1.27 um or more from the vdd well.
 Wiring: li1 and metal 1 within devices, metal 2 along rows, metal 3 across
 rows, metal 4 for XCK's top plate and the three doubled link lines. Ports are
 labelled on metal in the top cell.
 Measured on this drawing (signoff run signoff/zarin_ring.toml, design run of
-2026-12-22): 103.9 x 194.9 um, 20,246 um2; Magic extracts 4,363 fingers and
-the MIM (layout/fold.py: 132 instances and XCK); 4,805 fF of wiring, of it
-18.4-20.8 fF on each ring node and 131 fF on each tail, as before the strip
-was redrawn.
+2026-12-22, SIGNOFF PASS): 103.9 x 197.5 um, 20,519 um2; Magic extracts 4,441
+fingers and the MIM (layout/fold.py: 132 instances and XCK); 4,875 fF of wiring,
+of it 18.4-20.8 fF on each ring node and 131 fF on each tail, as before the sink
+was doubled; 416 fF on vcas, 115 fF on gq, 574 fF on idac, whose largest
+couplings to a switching line are now those of the legs' gate bars (gt4 53 fF,
+gt3 26 fF, gd4 27 fF, gd3 13 fF; vcas 1.6 fF); f_top 875.0 MHz at ss, -40 C.
 """
 import os
 import sys
@@ -337,9 +347,10 @@ def m1(ly, x0, y0, x1, y1, w=320):
 
 # ---- the stage tile, in the first tile's own coordinates: x from its outer edge
 # (0) to the centre channel, y from the centre row (0) outwards.
-# Columns on the outer side (metal 3): the shared lines, then vss and vdd.
+# Columns on the outer side (metal 3): the shared lines, then vss, idac and vdd
+# (idac between the two supplies).
 TRUNKS = ["gd4", "gd3", "gd2", "gd1", "gd0", "gt4", "gt3", "gt2", "gt1", "gt0",
-          "vcas", "idac", "vss", "vdd"]
+          "vcas", "vss", "idac", "vdd"]
 TX0 = 900
 XT = {n: TX0 + i * M3P for i, n in enumerate(TRUNKS)}
 PX0 = 12000                      # the pieces' left end
@@ -612,13 +623,16 @@ def build():
 # ---- the driver strip (its own coordinates: x global, y down from DRV_Y)
 U = {"vdd": -600, "gt": -1200, "gd": -1800, "bn": -2400, "vq": -1200, "vcas": -1800}
 P_TOP = -3000                    # PMOS row: diffusion top
-M = {"b": -8200, "bn": -8800, "idac": -8200, "vcasg": -8200, "gq": -8200, "vq": -8800,
-     "vddg": -8800}
+M = {"b": -8200, "bn": -8800, "idac": -8200, "vcasg": -8200, "vq": -8800}
 N_TOP = -9500                    # NMOS row: diffusion top
 LT = {"gt": -12100, "gd": -12700, "bn": -13300, "vq": -12100, "vcas": -14000, "vss": -14750}
 VCAS_W = 600                     # the vcas rail under the NMOS row
+VSS_W = 500                      # the vss rail
 PTAP = -15400                    # the substrate tap strip's centre line
-C_TOP = -17000                   # XCC's diffusion top
+S_TOP = -16000                   # the sink band: XMC's diffusion top
+VS_Y = -17000                    # XMC's vcas track
+C_TOP = -19630                   # XCC's diffusion top (its gate bar 0.21 um under XMC's)
+XM0 = -4050                      # XMC's left end, under bit 4's gt column
 X_VDD, X_VSS = -41000, -39800    # the strip's supply risers
 X_DRV = -39000                   # the first bit group's left end
 # bit k: (XINk, XIPk, XGTNk and XGDNk, XGTPk and XGDPk) as (w, nf), nm
@@ -704,78 +718,54 @@ def group(ly, x, j):
 
 
 def jumper(ly, x):
-    """vcas from its rail down to XCC's gate bar"""
+    """vcas from its rail down to XCC's gate bar (and XMC's vcas track where it passes)"""
     yb = C_TOP + BAR_OFF + BAR_H // 2
     via1(ly, x, yb)
-    riser(ly, x, (LT["vcas"], yb))
+    riser(ly, x, (LT["vcas"], yb) + ((VS_Y,) if XM0 < x < XM0 + 44000 else ()))
 
 
 def drivers(ly):
     """the strip below the square: the five bit groups, the vcas generator (XCM
-    over XMD; XCB over XRG and XMC, XCK over XMC), XCC along the bottom"""
+    over XMD; XCB in two rows of 25 on one gate bar, XCK over it), the sink XMC in one
+    row of 100 under bit 4's drivers with XRG beside it, XCC along the bottom"""
     ly.tf = (1, 1, 0, DRV_Y)
     x = X_DRV
     for j in range(5):
         x = group(ly, x, j)
     # ---- the vcas generator: column A, XCM (idac copy) over XMD (sink bias diode)
     xa = x + 520
-    cm = col_dev(ly, xa, P_TOP, 300, 2000, 1, ["vdd", "vq"], "idac", True, U, "b")
-    md = col_dev(ly, xa, N_TOP, 150, 2000, 2, alt(2, "vss", "vq"), "vq", False, LT, "t")
+    cm = col_dev(ly, xa, P_TOP, 300, 2000, 2, alt(2, "vdd", "vq"), "idac", True, U, "b")
+    md = col_dev(ly, xa, N_TOP, 150, 2000, 4, alt(4, "vss", "vq"), "vq", False, LT, "t")
     xb = max(cm.x1, md.x1) + 900
-    # column B: XCB (diode) over XRG (gate on vdd) and XMC (the sink, gate gq)
+    # XCB (the diode): 25 fingers over 25 on one gate bar; the lower row's strips join
+    # the upper row's on metal 1 across the bar
     cb = col_dev(ly, xb, P_TOP, 1000, 4000, 25, alt(25, "vdd", "vcas"), "vcas", True, U, "b")
-    rg = Island(ly, xb, N_TOP - 420, 8000, 420, ["vq", "gq"], [("vdd", "t")], False, cend="l",
-                stub={"vq": (LT["vq"] - 160, N_TOP), "gq": (N_TOP - 420, M["gq"] + 160)})
-    via1(ly, rg.strip_x("vq")[0], LT["vq"])
-    xq = rg.strip_x("gq")[0]
-    via1(ly, xq, M["gq"])
-    xc0 = rg.x1 + 900
-    mc = col_dev(ly, xc0, N_TOP, 150, 2000, 50, alt(50, "vss", "vcas"), "gq", False, LT, "t",
-                 bar_m1=True)
+    yl = P_TOP - 4000 - 2 * BAR_OFF - BAR_H        # the lower row's diffusion top
+    Island(ly, xb, yl - 4000, 1000, 4000, alt(25, "vdd", "vcas"), [("vcas", "t")] * 25, True,
+           cend="l", stub={n: (yl - 4000, P_TOP - 4000) for n in ("vdd", "vcas")})
     # gate contacts to their tracks
-    for isl, side, net in ((cm, "b", "idac"), (md, "t", "vq"), (cb, "b", "vcasg"),
-                           (rg, "t", "vddg"), (mc, "t", "gq")):
+    for isl, side, net in ((cm, "b", "idac"), (md, "t", "vq"), (cb, "b", "vcasg")):
         _, cx, cy = isl.bar[side]
         m1(ly, cx, cy, cx, M[net])
         via1(ly, cx, M[net])
-    # risers over column A and XRG: idac, vq, vdd (XRG's gate), vcas
-    xi, xv = xa + 300, xa + 1000
-    xd, xc = xb + 700, xb + 1600
+    # risers over column A and XCB: idac, vq, vcas
+    xi, xv, xc = xa + 300, xa + 1000, xb + 1600
     riser(ly, xi, (M["idac"],), LINK_Y["idac"] - DRV_Y, wide=False)
     riser(ly, xv, (U["vq"], M["vq"], LT["vq"]), wide=False)
-    riser(ly, xd, (U["vdd"], M["vddg"]), wide=False)
     yb = C_TOP + BAR_OFF + BAR_H // 2
     via1(ly, xc, yb)
-    riser(ly, xc, (yb, LT["vcas"], M["vcasg"], U["vcas"]), LINK_Y["vcas"] - DRV_Y)
+    riser(ly, xc, (yb, VS_Y, LT["vcas"], M["vcasg"], U["vcas"]), LINK_Y["vcas"] - DRV_Y)
     via3w(ly, xc, LINK_Y["vcas"] - DRV_Y)
-    # the generator's tracks
     seg(ly, M["idac"], cm.bar["b"][1] - 160, xi + 185)
     seg(ly, M["vq"], md.bar["t"][1] - 160, xv + 185)
     seg(ly, M["vcasg"], cb.bar["b"][1] - 160, xc + 385)
-    seg(ly, M["vddg"], rg.bar["t"][1] - 160, xd + 185)
     seg(ly, U["vq"], cm.strip_x("vq")[0] - 160, xv + 185)
     seg(ly, U["vcas"], xc - 385, cb.strip_x("vcas")[-1] + 160)
-    seg(ly, LT["vq"], md.strip_x("vq")[0] - 160, rg.strip_x("vq")[0] + 160)
-    # XCK: capm over XMC; its bottom plate (metal 3, gq) takes gq's via2 on its left
-    # edge, its top plate (metal 4, vcas) rises to the vcas link line's metal 4
-    k0, k1 = mc.x0 + 400, mc.x0 + 400 + MIM
-    kt = -1000
-    kb = kt - MIM
-    yq = M["gq"]
-    seg(ly, yq, xq - 160, mc.x0 + 285)
-    via2(ly, mc.x0 + 100, yq)
-    ly.box("capm", k0, kb, k1, kt)
-    ly.box("m3", mc.x0 - 100, kb - 300, k1 + 300, kt + 300)
-    ly.box("m4", k0 + 200, kb + 200, k1 - 200, kt - 200)
-    for vx in range(k0 + 500, k1 - 500 - 200 + 1, 800):
-        for vy in range(kb + 500, kt - 500 - 200 + 1, 800):
-            ly.box("via3", vx, vy, vx + 200, vy + 200)
-    km = g((k0 + k1) // 2)
-    ly.box("m4", km - 1000, kt - 200, km + 1000, LINK_Y["vcas"] - DRV_Y + 500)
-    # the n-well tap after XCB
+    # the n-well tap after XCB, both rows high; XRG's gate (vdd) from its foot
     t0 = cb.x1 + 400
-    c = tap(ly, t0, P_TOP - 4000, t0 + 500, P_TOP, True)
+    c = tap(ly, t0, yl - 4000, t0 + 500, P_TOP, True)
     m1(ly, c, P_TOP - 400, c, U["vdd"])
+    via1(ly, c, U["vdd"])
     # an n-well tap along XCB's top (latch-up: every p-diffusion within 15 um of one),
     # joined to vdd where XCB's vdd stubs cross it
     ty = P_TOP + 300
@@ -788,17 +778,65 @@ def drivers(ly):
     ly.box("li", cb.x0 + 50, ty + 120, cb.x1 - 50, ty + 290)
     for x in cb.strip_x("vdd"):
         ly.box("mcon", x - 85, ty + 120, x + 85, ty + 290)
-    via1(ly, c, U["vdd"])
     xe = t0 + 500
+    # ---- the sink band under the substrate tap: XMC (100 fingers) from bit 4's gt
+    # column on, its sources up to the tap and the vss rail, its drains down to XCC's
+    # gate bar and on a vcas track with jumpers to the vcas rail; XRG beside it
+    mc = Island(ly, XM0, S_TOP - 2000, 150, 2000, alt(100, "vss", "vcas"), [("gq", "b")] * 100,
+                False, cend="r", stub={"vss": (S_TOP - 2000, LT["vss"] + 160),
+                                       "vcas": (yb - 100, S_TOP)})
+    for xx in mc.strip_x("vss"):
+        if not md.x0 - 300 < xx < md.x1 + 300:    # XMD's own vias there
+            via1(ly, xx, LT["vss"])
+    for xx in mc.strip_x("vcas"):
+        via1(ly, xx, VS_Y)
+    seg(ly, VS_Y, mc.strip_x("vcas")[0] - 160, mc.strip_x("vcas")[-1] + 160, w=VCAS_W)
+    for xx in (XM0 + 1450, XM0 + 5850, XM0 + 8650, XM0 + 12250, XM0 + 15650, XM0 + 18650):
+        riser(ly, xx, (LT["vcas"], VS_Y))
+    # gq: metal 2 along the gate bar, a via at every inner source strip
+    _, gcx, gcy = mc.bar["b"]
+    for xx in mc.strip_x("vss")[1:]:
+        ly.box("mcon", xx - 85, gcy - 85, xx + 85, gcy + 85)
+        via1(ly, xx, gcy)
+    via1(ly, gcx, gcy)
+    rg = Island(ly, mc.x1 + 1160, S_TOP - 420, 8000, 420, ["gq", "vq"], [("vdd", "b")], False,
+                cend="r")
+    xq, xr = rg.strip_x("gq")[0], rg.strip_x("vq")[0]
+    yr = S_TOP - 210
+    seg(ly, gcy, mc.strip_x("vss")[1] - 160, xq + 150)
+    m2(ly, xq, gcy, xq, yr)
+    via1(ly, xq, yr)
+    seg(ly, LT["vq"], md.strip_x("vq")[0] - 160, xr + 150)
+    m2(ly, xr, LT["vq"], xr, yr)
+    via1(ly, xr, yr)
+    _, rcx, rcy = rg.bar["b"]
+    m1(ly, c, yl - 3800, c, rcy)
+    m1(ly, c, rcy, rcx, rcy)
+    # XCK: capm over XCB; its bottom plate (metal 3, gq) reaches down past the sink
+    # band and takes gq's via2 at its right edge; its top plate (metal 4, vcas) rises
+    # to the vcas link line's metal 4
+    k1 = xq - 845
+    k0 = k1 - MIM
+    kt = -1000
+    kb = kt - MIM
+    via2(ly, k1 + 300, gcy)
+    ly.box("capm", k0, kb, k1, kt)
+    ly.box("m3", k0 - 500, kb - 300, k1 + 500, kt + 300)
+    ly.box("m4", k0 + 200, kb + 200, k1 - 200, kt - 200)
+    for vx in range(k0 + 500, k1 - 500 - 200 + 1, 800):
+        for vy in range(kb + 500, kt - 500 - 200 + 1, 800):
+            ly.box("via3", vx, vy, vx + 200, vy + 200)
+    km = g((k0 + k1) // 2)
+    ly.box("m4", km - 1000, kt - 200, km + 1000, LINK_Y["vcas"] - DRV_Y + 500)
     # rails along the strip: vdd, vcas, vss; the PMOS row's well; the substrate tap
     seg(ly, U["vdd"], X_VDD - 400, xe)
-    seg(ly, LT["vcas"], X_DRV, mc.x1, w=VCAS_W)
-    seg(ly, LT["vss"], X_VSS - 400, mc.x1)
+    seg(ly, LT["vcas"], X_DRV, xc + 400, w=VCAS_W)
+    seg(ly, LT["vss"], X_VSS - 400, mc.x1, w=VSS_W)
     ly.box("nwell", X_DRV, P_TOP - 4000 - 180, xe + 180, P_TOP + 180)
-    tap(ly, X_VSS - 400, PTAP - 250, mc.x1, PTAP + 250, False)
+    tap(ly, X_VSS - 400, PTAP - 250, mc.x1 + 300, PTAP + 250, False)
     riser(ly, X_VSS, (LT["vss"],), LINK_Y["vss"] - DRV_Y)
     # the vcas capacitor XCC: 10 fingers of 10/10, gate on vcas (metal 1 along its bar,
-    # the jumpers), the rest on vdd; an n-well tap along its foot
+    # the jumpers, XMC's drains), the rest on vdd; an n-well tap along its foot
     cx0 = -(10 * 10290 + SD) // 2
     cc = Island(ly, cx0, C_TOP - 10000, 10000, 10000, ["vdd"] * 11, [("vcas", "t")] * 10, True,
                 cend="l", stub={"vdd": (C_TOP - 11000, C_TOP)}, bar_m1=True)
