@@ -35,8 +35,11 @@
 * mirrors went to Vsd = 0 and the ring lost 35-57 ns of phase at 15 -> 16 (design
 * review, N1; docs/failures/ring-hop-vcas-kick.md). The sink XMC is therefore a wide
 * NMOS whose gate sits at its bias (XMD's 8 uA, x 25 = 200 uA, XCB's current) through
-* XRG and follows vcas through XCK for about 100 ns: a kick of 100 mV turns it on to
-* milliamps, and vcas is back within about 10 ns. A PMOS follower would need its gate
+* XRG and follows vcas through XCK for about 15 ns: a kick of 100 mV turns it on to
+* milliamps, and vcas is back within about 10 ns. The coupling works both ways: at en
+* vcas comes down from about 1.27 V (XCB alone while the bias is off), and a longer
+* coupling (XRG of L = 8, about 100 ns) held the sink's gate down with it, so that the
+* ring's current settled 2.4 us after en at ss, 85 C (0.8 us before N1; 1.1 us now). A PMOS follower would need its gate
 * at vcas - Vsg, below 0 V at ss, -40 C (vcas 0.45 V there), and a fixed cascode over
 * a rail-to-rail switch pair would put three more diffusions on each tail, where the
 * band top at ss, -40 C has 2 % to spare.
@@ -69,7 +72,7 @@
 XCB vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=50 ad=29 as=30.16 pd=14.5 ps=22.74  $ diode: vcas = vdd - Vsg, 4 uA a 4 um finger (as the bias's copy)
 XCM vq idac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ 8 uA copy of idac (two mirror fingers)
 XMD vq vq vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ sink's bias diode
-XRG gq vdd vq vss sky130_fd_pr__nfet_01v8 w=0.42 l=8  $ about 100 kohm: with XCK a high-pass of about 100 ns
+XRG gq vdd vq vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  $ about 12 kohm: with XCK a high-pass of about 15 ns
 XMC vcas gq vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=100 ad=29 as=29.58 pd=29 ps=33.58  $ sink: 25 x XMD, 200 uA still, mA while vcas is kicked up
 XCK vcas gq sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF: vcas's kick onto the sink's gate
 XCC vdd vcas vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=10 nf=10 ad=14.5 as=17.4 pd=2.9 ps=23.48  $ about 8 pF from vcas to vdd (MOS)

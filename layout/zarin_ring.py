@@ -799,7 +799,7 @@ def drivers(ly):
         ly.box("mcon", xx - 85, gcy - 85, xx + 85, gcy + 85)
         via1(ly, xx, gcy)
     via1(ly, gcx, gcy)
-    rg = Island(ly, mc.x1 + 1160, S_TOP - 420, 8000, 420, ["gq", "vq"], [("vdd", "b")], False,
+    rg = Island(ly, mc.x1 + 1160, S_TOP - 420, 1000, 420, ["gq", "vq"], [("vdd", "b")], False,
                 cend="r")
     xq, xr = rg.strip_x("gq")[0], rg.strip_x("vq")[0]
     yr = S_TOP - 210
