@@ -4,8 +4,11 @@ in it (specification, Figures, model; architecture, Benches and sign-off).
 In one run, nothing read from another:
   1. the oscillator table at the corner's temperature and at -40 and 85 C over a
      Vctr grid across 0..VDD, and the comparators' trip points (bench/osc.py);
+     the band hops at the carries 0 <-> 1, 7 <-> 8, 15 <-> 16, 23 <-> 24 at -40
+     and 85 C, Vctr at the VM tap (osc.hop_run; design review, N1): hop_*;
      the pump, detector, divider, filter, ladder and bias figures
-     (bench/blocks.py); they make this run's LoopParams;
+     (bench/blocks.py); they make this run's LoopParams; the search's SETTLE
+     against the hops' settling (search_settle_ns, hop_settle_covered);
   2. the table checked against direct oscillator runs at a few (band, Vctr)
      points (review L10): table_err_lsb, table_gain_err_pct, table_ok;
   3. the linear loop at every N and every band whose window holds 25N MHz:
@@ -22,16 +25,19 @@ In one run, nothing read from another:
      deck lengths).
 
 `--plan` runs steps 3 to 5 on the architecture's plan values instead (a design
-run of the model alone: no transistor figure, no table check, no jitter).
-Cores: the oscillator table's three temperatures, the block figures and the
-V-to-I's Gm run side by side, then jitter and the table's check beside the
+run of the model alone: no transistor figure, no table check, no jitter; the
+hop's hit is the ring's budget, 1 ns and 100 ns).
+Cores: the oscillator table's temperatures, the block figures, the hops and
+the V-to-I's Gm run side by side, then jitter and the table's check beside the
 cocotb run: up to --jobs (default 3) ngspice runs at once, and the cocotb run.
 """
 
+import copy
 import json
 import math
 import os
 import re
+import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -46,7 +52,7 @@ sys.path.insert(0, str(ROOT))
 from model import linear                                  # noqa: E402
 from model.loop import step_response, step_figures       # noqa: E402
 from model.osc import Osc                                 # noqa: E402
-from model.params import LoopParams, plan_params, N_MIN, N_MAX   # noqa: E402
+from model.params import LoopParams, plan_params, F_REF, N_MIN, N_MAX   # noqa: E402
 from model.pump import Pump                               # noqa: E402
 from model.store import save_params                       # noqa: E402
 
@@ -94,13 +100,13 @@ def _measured_params(corner, pool):
         import blocks
     except ModuleNotFoundError as error:
         raise BenchError(f"the model bench needs {error.name}.py beside it (bench/), which is not there yet")
-    for module, names in ((osc, ("osc_table", "trip_points", "direct_f")), (blocks, ("measure", "v2i_gm"))):
+    for module, names in ((osc, ("osc_table", "trip_points", "direct_f", "hop_run")), (blocks, ("measure", "v2i_gm"))):
         for name in names:
             if not hasattr(module, name):
                 raise BenchError(f"bench/{module.__name__}.py has no {name}()")
     t0 = time.time()
     trips = osc.trip_points(corner, corner.temp)
-    missing = [k for k in ("vl_fall", "vl_rise", "vh_rise", "vh_fall", "t_cmp") if k not in trips]
+    missing = [k for k in ("vl_fall", "vl_rise", "vh_rise", "vh_fall", "t_cmp", "vm_tap") if k not in trips]
     if missing:
         raise BenchError(f"osc.trip_points gave no {', '.join(missing)}")
     print(f"# trip points in {time.time() - t0:.0f} s: VL {trips['vl_fall']:.4f} V, VH {trips['vh_rise']:.4f} V", flush=True)
@@ -111,12 +117,14 @@ def _measured_params(corner, pool):
     # check against direct runs below judges what that costs in accuracy.
     tables = {temp: pool.submit(osc.osc_table, corner, [temp], v_list, 1, TABLE_CYCLES) for temp in temps}
     meas_job = pool.submit(blocks.measure, corner)
+    hop_jobs = {temp: pool.submit(_hop_run, osc, corner, temp, trips["vm_tap"]) for temp in T_ENDS}
     gm_jobs = {temp: pool.submit(blocks.v2i_gm, corner, temp) for temp in temps}
     table = np.concatenate([np.asarray(tables[temp].result(), dtype=float) for temp in temps])
     meas = meas_job.result()
+    hops = {temp: job.result() for temp, job in hop_jobs.items()}
     gm = {temp: job.result() for temp, job in gm_jobs.items()}
-    print(f"# oscillator table ({len(temps)} temperatures x 32 bands x {len(v_list)} Vctr points), block figures "
-          f"and V-to-I Gm in {time.time() - t0:.0f} s wall", flush=True)
+    print(f"# oscillator table ({len(temps)} temperatures x 32 bands x {len(v_list)} Vctr points), block figures, "
+          f"hops and V-to-I Gm in {time.time() - t0:.0f} s wall", flush=True)
     if table.shape != (len(temps), 32, len(v_list)) or not np.all(np.isfinite(table)):
         raise BenchError(f"osc_table returned shape {table.shape} or a non-finite value")
     missing = [k for k in BLOCK_FIELDS if k not in meas]
@@ -125,14 +133,85 @@ def _measured_params(corner, pool):
     notes = dict(meas.get("notes", {}))
     notes["f_table"] = f"osc.osc_table at {temps} C, Vctr at {', '.join(f'{v:.3f}' for v in v_list)} V"
     notes["trips"] = f"osc.trip_points at {corner.temp} C"
+    notes["hop"] = f"osc.hop_run at {', '.join(f'{t:g}' for t in T_ENDS)} C, Vctr {trips['vm_tap']:.4f} V (VM tap)"
     params = LoopParams(
         source=f"measured: corner {corner.name}, run {corner.dir}", vdd=corner.vdd,
         temps=np.array(temps), v_grid=v_list, f_table=table, temp_nominal=float(corner.temp),
         **{k: (np.asarray(meas[k], dtype=float) if k in ("cp_v", "i_up", "i_dn", "q_lock") else float(meas[k]))
            for k in BLOCK_FIELDS},
         **{k: float(trips[k]) for k in ("vl_fall", "vl_rise", "vh_rise", "vh_fall", "t_cmp")},
-        notes=notes)
-    return params, osc, gm
+        **_hop_arrays(hops), notes=notes)
+    return params, osc, gm, hops
+
+
+def _hop_run(osc, corner, temp, vctr):
+    """osc.hop_run in a folder of its own a temperature (its deck names its
+    rawfiles hop_N.raw whatever the tag, so two runs side by side in one folder
+    would share them); returns (hops, s of wall)."""
+    sub = copy.copy(corner)
+    sub.dir = corner.dir / f"hop_{temp:g}".replace("-", "m")
+    sub.dir.mkdir(exist_ok=True)
+    if (corner.dir / ".spiceinit").exists():          # --standalone's start-up file
+        shutil.copy(corner.dir / ".spiceinit", sub.dir / ".spiceinit")
+    t0 = time.time()
+    hops = osc.hop_run(sub, temp, vctr)
+    return hops, time.time() - t0
+
+
+def _hop_arrays(hops):
+    """LoopParams' hop fields from hop_run's dicts at each end: every carry both ways."""
+    temps = sorted(hops)
+    carries = sorted({(min(h["fr"], h["to"]), max(h["fr"], h["to"])) for temp in temps for h in hops[temp][0]})
+    if not carries or any(b != a + 1 for a, b in carries):
+        raise BenchError(f"hop_run's carries are not single steps: {carries}")
+    lost = np.full((len(temps), 2, len(carries)), np.nan)
+    settle = np.full_like(lost, np.nan)
+    for i, temp in enumerate(temps):
+        for h in hops[temp][0]:
+            k = carries.index((min(h["fr"], h["to"]), max(h["fr"], h["to"])))
+            way = 0 if h["to"] > h["fr"] else 1
+            lost[i, way, k], settle[i, way, k] = h["lost"], h["settle"]
+    if not np.all(np.isfinite(lost)) or not np.all(np.isfinite(settle)):
+        raise BenchError("hop_run gave no figure for some carry, way or temperature")
+    return dict(hop_temps=np.array(temps, dtype=float), hop_bands=np.array([a for a, _ in carries], dtype=float),
+                hop_lost=lost, hop_settle=settle)
+
+
+def _search_settle():
+    """The search's SETTLE (REF cycles at each trial band) from the RTL: zarin_seq's
+    default, which zarin_logic must not override."""
+    seq = (ROOT / "rtl" / "zarin_seq.sv").read_text()
+    found = re.search(r"parameter\s+int\s+SETTLE\s*=\s*(\d+)", seq)
+    if not found:
+        raise BenchError("rtl/zarin_seq.sv has no parameter SETTLE")
+    if re.search(r"\.SETTLE\s*\(", (ROOT / "rtl" / "zarin_logic.sv").read_text()):
+        raise BenchError("rtl/zarin_logic.sv sets zarin_seq's SETTLE: read it there")
+    return int(found.group(1))
+
+
+def _hop_figures(params, hops):
+    """The hop figures, each hop at each end (measured runs), and the search's SETTLE
+    against the slowest settling (architecture, Budgets, Band hop)."""
+    for temp, (runs, wall) in sorted(hops.items()):
+        tag = f"{'m' if temp < 0 else ''}{abs(int(temp))}c"
+        print(f"# hops at {temp:g} C (osc.hop_run, {wall:.0f} s of wall):", flush=True)
+        for h in runs:
+            name = f"{h['fr']}_{h['to']}_{tag}"
+            print(f"# hop {h['fr']} -> {h['to']} at {temp:g} C: {h['fa'] / 1e6:.2f} -> {h['fb'] / 1e6:.2f} MHz, "
+                  f"lost {h['lost'] * 1e9:+.3f} ns, settled to 1 % in {h['settle'] * 1e9:.1f} ns, "
+                  f"{100 * h['left']:.2f} % of the step left at 100 ns, iDAC line kick {h['kick'] * 1e3:+.2f} mV, "
+                  f"vcas peak {h['vcas'] * 1e3:+.1f} mV", flush=True)
+            _say(f"hop_lost_ns_{name}", h["lost"] * 1e9, "{:.4f}")
+            _say(f"hop_settle_ns_{name}", h["settle"] * 1e9, "{:.2f}")
+    lost, settle = np.asarray(params.hop_lost), np.asarray(params.hop_settle)
+    _say("hop_lost_max_ns", float(np.max(np.abs(lost))) * 1e9, "{:.4f}")
+    _say("hop_settle_max_ns", float(np.max(settle)) * 1e9, "{:.2f}")
+    cycles = _search_settle()
+    _say("search_settle_ns", cycles / F_REF * 1e9, "{:.0f}")
+    covered = float(np.max(settle)) <= cycles / F_REF
+    print(f"# the search's SETTLE, {cycles} REF cycles, {'covers' if covered else 'does NOT cover'} the slowest "
+          f"hop's settling {float(np.max(settle)) * 1e9:.1f} ns ({params.notes.get('hop', 'plan')})", flush=True)
+    print(f"hop_settle_covered = {1 if covered else 0}", flush=True)
 
 
 TABLE_CYCLES = 8
@@ -219,16 +298,17 @@ def run(corner, args):
     ramp = [int(x) for x in args.ramp.split()]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         if args.plan:
-            params, osc, gm = plan_params(corner.vdd), None, {}
+            params, osc, gm, hops = plan_params(corner.vdd), None, {}, {}
             print("# plan values of the architecture (section Loop plan): a design run, no transistor figure", flush=True)
         else:
-            params, osc, gm = _measured_params(corner, pool)
+            params, osc, gm, hops = _measured_params(corner, pool)
             # the table's check and jitter side by side, beside the cocotb run: one
             # after the other they were the bench's critical path (design run of
             # `signoff sim ... model --corner tt` on d9ca0bf: jitter 281 s, the
             # check most of the other 400 s after the 554 s of tables)
             check_job = pool.submit(_table_check, corner, params, osc)
             jitter_job = pool.submit(_jitter, corner, params)
+        _hop_figures(params, hops)
         _model_checks()
         _linear_figures(params)
         band31 = _step_figures(params)
@@ -343,7 +423,8 @@ def _print_cocotb(res, cold, ramp):
                 raise BenchError(f"the ramp at N = {entry['n']} never locked at 85 C before the ramp")
             print(f"# ramp N = {entry['n']}: peak |theta| {entry['err_s'] * 1e9:.3f} ns, slips {entry['slips']}, "
                   f"LOCK falls {entry['lock_drops']}, band {entry['band_start']} within {entry['band_min']}..{entry['band_max']}, "
-                  f"{entry['hops']} hops, {entry['open_edges']} edges with the loop open, "
+                  f"{entry['hops']} hops, {entry['hop_hits']} hits applied (largest {entry['hop_lost_max_s'] * 1e9:.3f} ns), "
+                  f"{entry['open_edges']} edges with the loop open, "
                   f"{entry['triggers_per_cycle']:.2f} triggers a REF cycle", flush=True)
             errs.append(entry["err_s"] * 1e9)
             slips += entry["slips"]

@@ -1,7 +1,7 @@
 """ZARIN's loop model (architecture, section Model).
 
     params.py    LoopParams: one corner's block figures; plan_params()
-    osc.py       f(band, Vctr, T) from the table; the ring's phase in closed form
+    osc.py       f(band, Vctr, T) from the table; the ring's phase in closed form; a band hop's own hit
     pump.py      up and down currents at Vctr, mismatch, switching charge at lock
     filt.py      R, C, Cx: the exact state space under a constant current
     detector.py  tristate PFD with reset pulse, skew, dead zone, up_late/dn_late

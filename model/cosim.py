@@ -79,6 +79,8 @@ IMPLEMENTATION NOTES (beside the contract):
   divider's first FB edge after its release) and FB edges after that read;
   it stops when the loop opens; entries outside it are nan.
 - The model starts with Vctr = vc = v0 (0 V: a cold start) and the ring off.
+- A band change read with the loop closed brings the ring's own hit (design
+  review, N1; model/loop.py, EdgeLoop); plant.model.hops lists each.
 """
 
 import math

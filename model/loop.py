@@ -22,6 +22,9 @@ count is found by Newton's method on that integral. Events, in time order:
     park             while parked, Vctr and vc relax to VM with t_park, the pump
                      is disconnected
     bias             the ring runs from t_bias after bias_en rises
+    band hop         with the loop closed, the ring's own phase hit (design
+                     review, N1): a frequency deficit h exp(-t / tau_h) from
+                     the hop on, integrated exactly (model/osc.py)
 
 EdgeLoop runs the kernel window by window under controls that the caller sets
 (fixed, or the RTL's through model/cosim.py). step_response() is the standalone
@@ -39,7 +42,7 @@ from .osc import Osc, f_of_v, phase_advance, phase_time
 from .params import F_REF
 from .pump import Pump, interp
 from .state import (INF, T, V, VC, PHI, UP, DN, T_UP, T_DN, T_RESET, PHI_FB, T_FB, T_UPL, T_DNL,
-                    UPL, DNL, LO, HI, T_LO, T_HI, T_RING, T_REF, T_DN_PEND, C_CP_EN, C_PARK, C_N,
+                    UPL, DNL, LO, HI, T_LO, T_HI, T_RING, T_REF, T_DN_PEND, H, TAU_H, C_CP_EN, C_PARK, C_N,
                     C_I_EXTRA, C_SIZE, EV_FB, EV_UPL, EV_DNL, EV_LO, EV_HI, EV_REF, EV_RESET, new_state)
 
 DV_MAX = 2e-3        # V: the most Vctr moves in one integration interval
@@ -141,11 +144,12 @@ def advance(st, t_end, ctl, vgrid, frow, cpv, iup, idn, prm, ev):
                 full = False
             ring = t >= st[T_RING]
             adv = 0.0
+            h, tau_h = st[H], st[TAU_H]
             if ring:
                 f0, kv = f_of_v(vgrid, frow, v0)
-                adv = max(phase_advance(f0, kv, v0, a, b, g, tau, dt), 0.0)   # a stopped ring stays put
+                adv = max(phase_advance(f0, kv, v0, a, b, g, tau, h, tau_h, dt), 0.0)   # a stopped ring stays put
                 if st[PHI] + adv >= st[PHI_FB]:
-                    tc = phase_time(f0, kv, v0, a, b, g, tau, st[PHI_FB] - st[PHI], dt)
+                    tc = phase_time(f0, kv, v0, a, b, g, tau, h, tau_h, st[PHI_FB] - st[PHI], dt)
                     if tc >= 0.0:
                         if tc < dt:
                             full = False
@@ -156,6 +160,8 @@ def advance(st, t_end, ctl, vgrid, frow, cpv, iup, idn, prm, ev):
             st[V] = a + b * dt + g * e
             st[VC] = ac + b * dt + gc * e
             st[PHI] += adv
+            if tau_h > 0.0:
+                st[H] = h * math.exp(-dt / tau_h)
             t = te if full else t + dt
             st[T] = t
             _comparators(st, t, prm)
@@ -217,6 +223,11 @@ class EdgeLoop:
         events = loop.run(t_end, t_ref=None)     to t_end (s); a REF edge at t_ref in the window
 
     `events` is an array of rows (kind, t, value), kinds as model/state.py names them.
+    A change of loop.band takes effect at the next run(); with the loop closed
+    (cp_en, not park) and the ring running it brings the ring's own hit, and
+    loop.hops records each: (t, from, to, lost, settle). The search's changes
+    (loop open) take none: its SETTLE covers their settling (architecture,
+    Budgets, Band hop).
     """
 
     def __init__(self, params, n, band, v0, vc0=None, temp=None, f_scale=1.0, t0=0.0, dv_max=DV_MAX):
@@ -228,6 +239,8 @@ class EdgeLoop:
         self.st[T_RING] = t0
         self.ctl = np.zeros(C_SIZE)
         self.n, self.band = n, band
+        self._band_run = band    # the band of the last run
+        self.hops = []
         self.n_cp = n            # the pump's N (n[4:0]); the divider's is self.n (16 + p)
         self.temp = params.temp_nominal if temp is None else temp
         self.cp_en, self.park, self.i_extra = True, False, 0.0
@@ -300,9 +313,24 @@ class EdgeLoop:
             self._pump_n = n
         return self._pump
 
+    def _hop(self, fr, to):
+        """The ring's own hit at a band change with the loop closed (design review, N1);
+        a deficit still running keeps its remaining phase, under the new tau_h."""
+        f = float(np.interp(self.st[V], self.osc.v, self._row()))
+        h, tau_h, lost, settle = self.osc.hop_deficit(fr, to, self.temp, f)
+        if tau_h > 0.0:
+            rest = self.st[H] * self.st[TAU_H]
+            self.st[H] = h + rest / tau_h
+            self.st[TAU_H] = tau_h
+        self.hops.append((self.t, fr, to, lost, settle))
+
     def run(self, t_end, t_ref=None):
         if t_end < self.st[T]:
             raise ValueError(f"run to {t_end} s, before the model's time {self.st[T]} s")
+        if self.band != self._band_run:
+            if self.cp_en and not self.park and self.st[T] >= self.st[T_RING]:
+                self._hop(self._band_run, self.band)
+            self._band_run = self.band
         self.ctl[C_CP_EN] = 1.0 if self.cp_en else 0.0
         self.ctl[C_PARK] = 1.0 if self.park else 0.0
         self.ctl[C_N] = self.n

@@ -14,6 +14,23 @@ the ring's phase in cycles is integrated in closed form:
 
 and the event loop (model/loop.py) keeps each interval short enough in V
 (DV_MAX) that the linearisation's error is far below a band step's.
+
+A band hop with the loop closed (design review, N1) takes the ring's own phase
+hit, measured at the carries 0 <-> 1, 7 <-> 8, 15 <-> 16, 23 <-> 24 (LoopParams.hop_*):
+lost (s of output time, against an instant step) and settle (s, to 1 % of the
+step), linear in the hop's lower band between the carries (clamped outside)
+and linear in T between the two ends (clamped), as the table is. The hit is a
+frequency deficit after the hop,
+
+    df(t) = h exp(-t / tau_h),   h = Phi / tau_h,   Phi = lost f   (cycles)
+    tau_h = max(settle / ln 100, |lost|)
+
+which integrates to the measured loss and falls to 1 % of its start within the
+measured settling, the loop seeing the hit as soon as the ring can lose it;
+where that would take |h| above f, the floor |lost| holds it at f: the ring
+may slow to a stop, never run backwards (the first steered ring fell from 600
+to 161 MHz at 15 -> 16; design review, N1). The phase above
+loses h tau_h (1 - exp(-t / tau_h)) over an interval that starts with deficit h.
 """
 
 import math
@@ -22,6 +39,7 @@ import numpy as np
 from numba import njit
 
 F_FLOOR = 1e3        # Hz: the table is clamped here; a ring below it counts as stopped
+LN100 = math.log(100.0)
 
 
 class Osc:
@@ -62,6 +80,29 @@ class Osc:
         row = self.at_temp(temp)[band]
         lo, hi = max(v - h, self.v[0]), min(v + h, self.v[-1])
         return float((np.interp(hi, self.v, row) - np.interp(lo, self.v, row)) / (hi - lo))
+
+    def hop(self, fr, to, temp):
+        """The measured hit of one step fr -> to at temp: (lost, settle) in s."""
+        p = self.p
+        if p.hop_lost is None:
+            raise ValueError("a band hop with the loop closed, and no measured hop figures in the params")
+        if abs(to - fr) != 1:
+            raise ValueError(f"a hop of one step, not {fr} -> {to}")
+        k, way = min(fr, to), (0 if to > fr else 1)
+        bands, temps = np.asarray(p.hop_bands, dtype=float), np.asarray(p.hop_temps, dtype=float)
+        lost = [np.interp(k, bands, row) for row in np.asarray(p.hop_lost, dtype=float)[:, way]]
+        settle = [np.interp(k, bands, row) for row in np.asarray(p.hop_settle, dtype=float)[:, way]]
+        return float(np.interp(temp, temps, lost)), float(np.interp(temp, temps, settle))
+
+    def hop_deficit(self, fr, to, temp, f):
+        """The hit of a change fr -> to at frequency f (Hz): (h Hz, tau_h s, lost s,
+        settle s). A change of several steps (never in lock) takes the sum of its
+        steps' losses and the longest settling."""
+        way = 1 if to > fr else -1
+        steps = [self.hop(b, b + way, temp) for b in range(fr, to, way)]
+        lost, settle = sum(x[0] for x in steps), max(x[1] for x in steps)
+        tau_h = max(settle / LN100, abs(lost))
+        return (lost * f / tau_h if tau_h > 0 else 0.0), tau_h, lost, settle
 
     def lock_voltage(self, band, f_target, temp, v_lo=None, v_hi=None):
         """Vctr at which band runs at f_target, searched in [v_lo, v_hi] (default the
@@ -109,31 +150,33 @@ def f_of_v(vgrid, frow, v):
 
 
 @njit(cache=False)
-def phase_advance(f0, kv, v0, a, b, g, tau, t):
-    """Cycles the ring advances in time t when Vctr(t) = a + b t + g exp(-t/tau) and
-    f = f0 + kv (V - v0) (the closed form above); a stopped ring (f <= F_FLOOR) advances 0."""
+def phase_advance(f0, kv, v0, a, b, g, tau, h, tau_h, t):
+    """Cycles the ring advances in time t when Vctr(t) = a + b t + g exp(-t/tau),
+    f = f0 + kv (V - v0) and a hop's deficit h exp(-t/tau_h) (the closed form above)."""
     e = 0.0 if tau <= 0.0 else g * tau * (-math.expm1(-t / tau))
-    return (f0 - kv * v0) * t + kv * (a * t + 0.5 * b * t * t + e)
+    d = 0.0 if tau_h <= 0.0 else h * tau_h * (-math.expm1(-t / tau_h))
+    return (f0 - kv * v0) * t + kv * (a * t + 0.5 * b * t * t + e) - d
 
 
 @njit(cache=False)
-def phase_time(f0, kv, v0, a, b, g, tau, dphi, t_max):
+def phase_time(f0, kv, v0, a, b, g, tau, h, tau_h, dphi, t_max):
     """The time t in (0, t_max] at which the ring has advanced dphi cycles, or -1 if it
     does not get there by t_max. Newton on the closed form, bracketed (phi rises in t)."""
     if dphi <= 0.0:
         return 0.0
-    if phase_advance(f0, kv, v0, a, b, g, tau, t_max) < dphi:
+    if phase_advance(f0, kv, v0, a, b, g, tau, h, tau_h, t_max) < dphi:
         return -1.0
     lo, hi = 0.0, t_max
     t = min(t_max, dphi / max(f0, F_FLOOR))
     for _ in range(60):
-        p = phase_advance(f0, kv, v0, a, b, g, tau, t) - dphi
+        p = phase_advance(f0, kv, v0, a, b, g, tau, h, tau_h, t) - dphi
         if p > 0.0:
             hi = t
         else:
             lo = t
         ex = 0.0 if tau <= 0.0 else g * math.exp(-t / tau)
-        fr = f0 + kv * (a + b * t + ex - v0)     # the frequency at t
+        dh = 0.0 if tau_h <= 0.0 else h * math.exp(-t / tau_h)
+        fr = f0 + kv * (a + b * t + ex - v0) - dh     # the frequency at t
         if fr > 0.0:
             tn = t - p / fr
         else:

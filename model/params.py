@@ -51,6 +51,13 @@ class LoopParams:
     t_park: float               # s, time constant of Vctr and vc towards VM while parked
     t_bias: float               # s, bias start-up from bias_en rising until the ring runs
     notes: dict = field(default_factory=dict)   # what each figure was measured from
+    # ---- band hop's own phase hit (design review, N1), measured at the carries;
+    # None: not measured, and a band change with the loop closed is an error
+    hop_temps: np.ndarray = None    # (nH,) degC, ascending: the two ends
+    hop_bands: np.ndarray = None    # (nK,) the lower band of each carry, ascending (0, 7, 15, 23)
+    hop_lost: np.ndarray = None     # (nH, 2, nK) s of output time lost against an instant step;
+                                    # [:, 0] up (k -> k + 1), [:, 1] down (k + 1 -> k)
+    hop_settle: np.ndarray = None   # (nH, 2, nK) s, to stay within 1 % of the step
 
     def n_index(self, n):
         if not N_MIN <= n <= N_MAX:
@@ -63,7 +70,9 @@ def plan_params(vdd=1.8):
     bench's result is read. Bands step linearly in current, as the binary iDAC
     does; the ring runs about 3 % faster at 85 C and 3 % slower at -40 C than at
     27 C (its band current is VDD/R); the pump is N x 3 uA with no mismatch and
-    loses compliance within 0.15 V of a rail."""
+    loses compliance within 0.15 V of a rail. The band hop's own phase hit is
+    the ring's budget (architecture, Blocks, zarin_ring): 1 ns of output time
+    lost, settled within 100 ns, at every carry, both ways."""
     temps = np.array([-40.0, 27.0, 85.0])
     v = np.linspace(0.0, vdd, 37)
     vl, vm, vh = 0.35 * vdd, 0.48 * vdd, 0.62 * vdd
@@ -83,4 +92,7 @@ def plan_params(vdd=1.8):
         r=16e3, c=45e-12, cx=3e-12,
         vl_fall=vl, vl_rise=vl + 0.03, vh_rise=vh, vh_fall=vh - 0.03, t_cmp=20e-9,
         vm=vm, t_park=0.25e-6, t_bias=0.1e-6,
-        notes={"all": "plan values of the architecture (section Loop plan), not measured"})
+        hop_temps=np.array([27.0]), hop_bands=np.array([0.0, 7.0, 15.0, 23.0]),
+        hop_lost=np.full((1, 2, 4), 1e-9), hop_settle=np.full((1, 2, 4), 100e-9),
+        notes={"all": "plan values of the architecture (section Loop plan), not measured",
+               "hop": "the ring's budget (architecture, Blocks, zarin_ring), not measured"})

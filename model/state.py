@@ -31,7 +31,9 @@ T_HI = 18      # s, likewise for hi
 T_RING = 19    # s, the ring runs from this time on (bias_en + t_bias; INF: bias off)
 T_REF = 20     # s, the REF edge inside the current window (INF: none)
 T_DN_PEND = 21 # s, DN's rise at FB + skew (INF: none)
-SIZE = 22
+H = 22         # Hz, a band hop's frequency deficit now (model/osc.py)
+TAU_H = 23     # s, its time constant
+SIZE = 24
 
 # ---- the controls array (from the logic, or fixed)
 C_CP_EN = 0
@@ -52,5 +54,6 @@ EV_RESET = 7   # the detector's reset pulse ended; value = the UP pulse less the
 
 def new_state(v0, vc0):
     st = np.full(SIZE, INF)
-    st[[T, V, VC, PHI, UP, DN, T_UP, T_DN, UPL, DNL, LO, HI]] = [0.0, v0, vc0, 0.0, 0, 0, 0.0, 0.0, 0, 0, 0, 0]
+    st[[T, V, VC, PHI, UP, DN, T_UP, T_DN, UPL, DNL, LO, HI, H, TAU_H]] = [0.0, v0, vc0, 0.0, 0, 0, 0.0, 0.0, 0, 0, 0, 0,
+                                                                         0.0, 0.0]
     return st

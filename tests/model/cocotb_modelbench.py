@@ -23,7 +23,8 @@ $ZARIN_MODEL_OUT (JSON) for the bench to print (specification, Figures, model):
            figures (bench/modelbench.py, _print_cocotb)
     ramp   at each N of $ZARIN_MODEL_RAMP (default 16 24 31): a cold start at 85 C,
            locked, then 85 to -40 C over 2 ms and back over 2 ms; the peak |theta|,
-           the slips and the falls of LOCK over the ramps
+           the slips and the falls of LOCK over the ramps, and the hops' own hits
+           that the model applied (design review, N1)
 """
 
 import json
@@ -229,12 +230,14 @@ async def model_bench(dut):
             band = np.asarray(plant.rec["band"])
             sel = (t >= ramp["t0"]) & (t <= t_end)
             finite = sel & np.isfinite(th)
+            hits = [h for h in plant.model.hops if ramp["t0"] <= h[0] <= t_end]
             entry.update(
                 err_s=float(np.max(np.abs(th[finite]))) if finite.any() else None,
                 open_edges=int(np.count_nonzero(sel & ~np.isfinite(th))),
                 slips=plant.slips(ramp["t0"]),
                 lock_drops=int(np.count_nonzero(np.diff(lock[sel]) < 0)),
                 hops=int(np.count_nonzero(np.diff(band[sel]) != 0)),
+                hop_hits=len(hits), hop_lost_max_s=max((abs(h[3]) for h in hits), default=0.0),
                 band_start=int(band[sel][0]), band_min=int(band[sel].min()), band_max=int(band[sel].max()),
                 cycles=int(sel.sum()), triggers_per_cycle=plant.triggers_per_cycle())
         plant.stop()

@@ -9,7 +9,11 @@
   at twice its pump current (the basis of model/linear.py's Td = 0);
 - the edge model's static phase error against the charge balance with a
   switching charge a cycle (review L9);
-- a plan-value loop acquiring from 3 % off in frequency without a slip.
+- a plan-value loop acquiring from 3 % off in frequency without a slip;
+- a band hop's own hit (design review, N1): with the pump's currents at zero
+  and Vctr still, a hop loses against an instant step the phase that the hop
+  figures give, interpolated in band and temperature; its deficit decays with
+  tau_h = max(settle / ln 100, |lost|) and never runs the ring backwards.
 
 Plan values throughout (model.params.plan_params(), labelled as such): no
 bench's result is read.
@@ -27,8 +31,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from model.filt import Filter, coeffs, state_at                       # noqa: E402
 from model.linear import LinearLoop, bands_holding                    # noqa: E402
-from model.loop import step_response, step_figures                    # noqa: E402
+from model.loop import EdgeLoop, step_response, step_figures          # noqa: E402
 from model.osc import f_of_v, phase_advance                           # noqa: E402
+from model.state import H, PHI                                        # noqa: E402
 from model.params import plan_params, F_REF                           # noqa: E402
 from model.pump import Pump                                           # noqa: E402
 
@@ -58,7 +63,7 @@ def test_ring_phase_closed_form():
     vt = lambda s: a + b * s + g * math.exp(-s / tau)
     f0, kv = f_of_v(v, row, 0.9)
     exact = integrate.quad(lambda s: np.interp(vt(s), v, row), 0, t, epsabs=1e-12)[0]
-    closed = phase_advance(f0, kv, 0.9, a, b, g, tau, t)
+    closed = phase_advance(f0, kv, 0.9, a, b, g, tau, 0.0, 0.0, t)
     # the linearisation's error over a move of vt(t) - 0.9 V is second order
     assert abs(closed - exact) < 1e-4, (closed, exact)
 
@@ -115,6 +120,42 @@ def test_plan_loop_acquires():
           f"last 2 us within {np.max(np.abs(theta[-50:])) * 1e12:.1f} ps")
     assert np.max(np.abs(theta)) < 1 / F_REF
     assert np.max(np.abs(theta[-50:])) < 100e-12
+
+
+def test_hop_hit():
+    base = plan_params()
+    up = np.array([0.2, 0.5, 1.0, 0.6]) * 1e-9         # lost at bands 0, 7, 15, 23, -40 C
+    lost = np.stack([np.stack([up, -0.5 * up]), np.stack([2 * up, -up])])     # 85 C twice -40 C's
+    settle = np.stack([np.full((2, 4), 60e-9), np.full((2, 4), 120e-9)])
+    params = dataclasses.replace(base, i_up=0 * base.i_up, i_dn=0 * base.i_dn, hop_temps=np.array([-40.0, 85.0]),
+                                 hop_lost=lost, hop_settle=settle)
+    # a hit as large as the first steered ring's (design review, N1): the floor of tau_h binds
+    big = dataclasses.replace(params, hop_lost=40 * lost)
+    temp, v = 22.5, params.vm                           # half way between the ends
+    for p, fr, to, want_lost, want_settle in (
+            (params, 11, 12, 1.5 * 0.75e-9, 90e-9), (params, 12, 11, -0.75 * 0.75e-9, 90e-9),
+            (params, 29, 30, 1.5 * 0.6e-9, 90e-9), (params, 10, 12, 1.5 * (0.6875 + 0.75) * 1e-9, 90e-9),
+            (big, 15, 16, 60e-9, 90e-9)):
+        step = EdgeLoop(p, 31, to, v, temp=temp)        # an instant step
+        hop = EdgeLoop(p, 31, fr, v, temp=temp)
+        hop.band = to
+        f = step.osc.f(to, v, temp)
+        h0, tau_h = hop.osc.hop_deficit(fr, to, temp, f)[:2]
+        phi, h = [0.0], []
+        for t in np.arange(1, 301) * 1e-8:              # 10 ns windows to 3 us
+            step.run(t)
+            hop.run(t)
+            phi.append(hop.st[PHI])
+            h.append(hop.st[H])
+        got = (step.st[PHI] - hop.st[PHI]) / f
+        print(f"hop {fr} -> {to} at {temp} C: lost {got * 1e9:.4f} ns (figures {want_lost * 1e9:.4f} ns), "
+              f"deficit {h0 / f:+.3f} f, tau_h {tau_h * 1e9:.2f} ns, {h[8] / h0:.4f} of it left at 90 ns")
+        assert abs(got - want_lost) < 1e-4 * abs(want_lost) + 1e-15, (got, want_lost)
+        assert hop.hops[0][1:3] == (fr, to) and abs(hop.hops[0][3] - want_lost) < 1e-18
+        assert abs(hop.hops[0][4] - want_settle) < 1e-18
+        assert abs(h0) <= f * (1 + 1e-12) and np.all(np.diff(phi) > 0)      # never backwards
+        assert math.isclose(tau_h, max(want_settle / math.log(100), abs(want_lost)), rel_tol=1e-9)
+        assert abs(h[8] - h0 * math.exp(-90e-9 / tau_h)) <= 1e-9 * abs(h0)      # at 90 ns
 
 
 if __name__ == "__main__":
