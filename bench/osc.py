@@ -496,7 +496,7 @@ HOP_STEPS = 50            # time points a cycle (100 moved no figure by more tha
 HOP_EDGE = 50e-12         # the logic flop's edge before its output cell
 
 
-def _hop_deck(corner, temp, vctr, carries, t_tran, tmax):
+def _hop_deck(corner, temp, vctr, carries, t_tran, tmax, tag):
     """One ngspice run: the VCO with the real bias, park low (the loop closed),
     Vctr held; each carry a transient: band a, up to b at HOP_START + HOP_PRE,
     back to a HOP_AFTER later."""
@@ -524,7 +524,7 @@ def _hop_deck(corner, temp, vctr, carries, t_tran, tmax):
                        f"{t2:.4e} {xb:g} {t2 + HOP_EDGE:.4e} {xa:g} ]")
         ctl += [f"alter @vpin[pwl] = [ 0 1 {HOP_HOLD:.4e} 1 {HOP_HOLD + T_EDGE:.4e} 0 ]",
                 f"tran {tmax:.4e} {t_tran:.4e} 0 {tmax:.4e}",
-                f"write hop_{n}.raw v(xvco.op) v(xvco.on) v(idac) v(xvco.xring.vcas)",
+                f"write {tag}_{n}.raw v(xvco.op) v(xvco.on) v(idac) v(xvco.xring.vcas)",
                 "destroy all"]
     ctl.append("echo hop_run_done")
     return (f"* ZARIN band hops, corner {corner.name}, {temp:g} C, Vctr {vctr:.4f} V\n"
@@ -582,7 +582,7 @@ def hop_run(corner, temp, vctr, carries=HOP_CARRIES, tag="hop"):
         raw = corner.dir / f"{tag}_{n}.raw"
         if raw.exists():
             raw.unlink()
-    text = ngspice(corner, _hop_deck(corner, temp, vctr, carries, t_tran, tmax), tag)
+    text = ngspice(corner, _hop_deck(corner, temp, vctr, carries, t_tran, tmax, tag), tag)
     if "hop_run_done" not in text:
         raise BenchError(f"the hop run {tag} did not reach its end")
     out = []
