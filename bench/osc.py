@@ -25,7 +25,7 @@ Four ngspice runs a corner and temperature, two of them side by side:
      checked.
   3. push: the band that holds 775 MHz nearest VM, at Vctr = VM with the whole
      supply at VDD - 50 mV, VDD and VDD + 50 mV (review L7).
-  4. hops, beside run 2: the carries 15 <-> 16, 7 <-> 8, 23 <-> 24 and 0 <-> 1
+  4. hops, at -40 and 85 C beside run 2: the carries 15 <-> 16, 7 <-> 8, 23 <-> 24 and 0 <-> 1
      at Vctr = VM with park low (the loop closed, the iDAC line filtered), the
      bits through the logic's output cells, each carry up and back in one
      transient (design review N1): the phase lost against an instant step to
@@ -489,9 +489,12 @@ HOP_CARRIES = [(15, 16), (7, 8), (23, 24), (0, 1)]
 HOP_START = 40e-9         # the ring's start (the line held for its first HOP_HOLD)
 HOP_HOLD = 10e-9
 HOP_PRE = 40e-9           # the phase before a hop is fitted over this (band 0 at ss, -40 C: 6 periods)
-HOP_AFTER = 200e-9        # a hop's segment; the final frequency is fitted over its last HOP_FIT
-HOP_FIT = 100e-9
+HOP_AFTER = 160e-9        # a hop's segment; the final frequency is fitted over its last HOP_FIT,
+                          # after the 100 ns of the goal (every hop of the drawn ring settled
+                          # within 45 ns in design runs)
+HOP_FIT = 40e-9
 HOP_GOAL_T = 100e-9       # the goal's settling time: 1 % of the step left after 100 ns
+HOP_TEMPS = (-40.0, 85.0) # the hop run's temperatures: the ends (design review N1)
 HOP_STEPS = 50            # time points a cycle (100 moved no figure by more than 0.01 ns or 0.05 %)
 HOP_EDGE = 50e-12         # the logic flop's edge before its output cell
 
@@ -538,7 +541,7 @@ def _hop_figures(t, x, t_hop, t_end):
     e = crossings(t, x, 0.0)
     pre = e[(e >= t_hop - HOP_PRE) & (e < t_hop)]
     post = e[(e >= t_end - HOP_FIT) & (e < t_end)]
-    if len(pre) < 5 or len(post) < 10:
+    if len(pre) < 5 or len(post) < 5:
         raise BenchError(f"hop at {t_hop * 1e9:.1f} ns: the ring holds too few periods "
                          f"({len(pre)} before, {len(post)} in the final window)")
     # phase in cycles: index of each crossing; lines fitted before and at the end
@@ -640,9 +643,9 @@ def run(corner, args):
               + [dict(band=k, vctr=vh, key="vh") for k in range(BANDS)]
               + [dict(band=0, vctr=0.0, key="v0")])
     with ThreadPoolExecutor(max_workers=2) as pool:
-        hop_job = pool.submit(hop_run, corner, temp, tp["vm_tap"])
+        hop_job = pool.submit(hop_run, corner, temp, tp["vm_tap"]) if temp in HOP_TEMPS else None
         res = osc_run(corner, temp, points, "bands")
-        hops = hop_job.result()
+        hops = hop_job.result() if hop_job else []
     f_vl = np.array([_checked(res[k], f"band {k} at VL") for k in range(BANDS)])
     f_vh = np.array([_checked(res[BANDS + k], f"band {k} at VH") for k in range(BANDS)])
     # f_b0_v0_mhz is defined as 0 when band 0 stops at Vctr = 0 (review R9's test)
@@ -705,19 +708,20 @@ def run(corner, args):
     # the band hops (design review, N1): phase lost against an instant step,
     # settling to 1 % of the step, the step left 100 ns after the hop, the iDAC
     # line's kick and the cascode bias's excursion
-    for h in hops:
-        key = f"hop_{h['fr']}_{h['to']}"
-        print(f"{key}_lost_ns = {1e9 * h['lost']:.4f}")
-        print(f"{key}_settle_ns = {1e9 * h['settle']:.2f}")
-        print(f"{key}_left_pct = {100 * h['left']:.3f}")
-        print(f"{key}_kick_uv = {1e6 * h['kick']:.2f}")
-        print(f"{key}_vcas_mv = {1e3 * h['vcas']:.1f}")
-    print(f"hop_vm_v = {tp['vm_tap']:.5f}")
-    print(f"hop_lost_max_ns = {max(abs(h['lost']) for h in hops) * 1e9:.4f}")
-    print(f"hop_settle_max_ns = {max(h['settle'] for h in hops) * 1e9:.2f}")
-    print(f"hop_left_max_pct = {max(abs(h['left']) for h in hops) * 100:.3f}")
-    print(f"hop_kick_max_uv = {max(abs(h['kick']) for h in hops) * 1e6:.2f}")
-    print(f"hop_vcas_max_mv = {max(abs(h['vcas']) for h in hops) * 1e3:.1f}")
+    if hops:
+        for h in hops:
+            key = f"hop_{h['fr']}_{h['to']}"
+            print(f"{key}_lost_ns = {1e9 * h['lost']:.4f}")
+            print(f"{key}_settle_ns = {1e9 * h['settle']:.2f}")
+            print(f"{key}_left_pct = {100 * h['left']:.3f}")
+            print(f"{key}_kick_uv = {1e6 * h['kick']:.2f}")
+            print(f"{key}_vcas_mv = {1e3 * h['vcas']:.1f}")
+        print(f"hop_vm_v = {tp['vm_tap']:.5f}")
+        print(f"hop_lost_max_ns = {max(abs(h['lost']) for h in hops) * 1e9:.4f}")
+        print(f"hop_settle_max_ns = {max(h['settle'] for h in hops) * 1e9:.2f}")
+        print(f"hop_left_max_pct = {max(abs(h['left']) for h in hops) * 100:.3f}")
+        print(f"hop_kick_max_uv = {max(abs(h['kick']) for h in hops) * 1e6:.2f}")
+        print(f"hop_vcas_max_mv = {max(abs(h['vcas']) for h in hops) * 1e3:.1f}")
 
     # optional: the band run's points against long direct runs, in % and in
     # the local band step (LSB: to the band above, or below for band 31)
