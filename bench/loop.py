@@ -460,9 +460,15 @@ def read_settling(corner, w, band, phase_step):
     fb = crossings(t, w["v(fb)"], v / 2)
     # REF's path from the pin's edge (the PWL's corner) to the detector's input:
     # the squarer's edge to VDD/2 and zarin_top's input buffer
+    # (each pin edge against the first detector edge after it: at ss the buffer's
+    # output crossed VDD/2 once as the deck started, and pairing by index read
+    # -39.8 ns, a reference period off, in the CI run of 3a8051f)
     pin = crossings(t, w["v(ref)"], 0.01 * v)
-    n_pin = min(len(pin), len(ref))
-    ref_path = float(np.median(ref[:n_pin] - pin[:n_pin]))
+    k = np.searchsorted(ref, pin)
+    pin = pin[k < len(ref)]
+    if not len(pin):
+        raise BenchError("the settling run's REF pin has no edge that reaches the detector")
+    ref_path = float(np.median(ref[np.searchsorted(ref, pin)] - pin))
     close = logic_edges(t, w["v(cp_en)"], v)
     rises, falls = logic_edges(t, w["v(lock)"], v), logic_edges(t, w["v(lock)"], v, False)
     if not len(close):

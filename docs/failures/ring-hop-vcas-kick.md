@@ -44,6 +44,34 @@ on each tail beside the switch's drain, where a copy with mirror and switch
 diffusion on the tail ran 18 % slower (ring-drift-after-close.md) and the band
 top at ss, -40 C has 2 % to spare.
 
-**Fix.** Attempt 3, redrawn (layout/zarin_ring.py) and measured again on the
-extracted ring by the osc bench at every corner and temperature end
-(hop_lost_max_ns, hop_left_max_pct).
+**On the extracted ring.** Attempt 3 drawn (layout/zarin_ring.py) lost 1.009 ns at
+15 -> 16 at ss, -40 C (osc bench, `signoff sim signoff/zarin.toml osc --corner ss
+--at temp=-40`, 2026-12-22), over the 1 ns goal: the drawn lines slow the gates and
+the extraction adds about 170 fF to vcas. On that extraction with the devices' m
+edited (design runs of the hop run, 15 <-> 16 and 7 <-> 8 at ss, -40 C): the
+sink doubled (XMC, XMD, XCM and XCB together) 0.775 ns; the pull-downs of bits 3
+and 4 doubled 1.075 ns (worse: more charge at once); XCK doubled 0.968 ns.
+4. The sink doubled, drawn: 200 uA still.
+5. The bias's start: with the sink's gate coupled for about 100 ns (XRG of L = 8)
+   the ring's current settled only 2.4 us after en at ss, 85 C, and the model and
+   loop benches' bias check stopped (vcas starts at about 1.27 V with the bias off,
+   XCB alone; as it comes down XCK holds the sink's gate down with it). XRG of L = 2
+   gave 1.46 us, L = 1 1.12 us (0.80 us on the ring before N1; the same bias deck of
+   bench/blocks.py at ss, 85 C, design runs), and 15 -> 16 at ss, -40 C lost 0.794
+   ns. Taken: L = 1, about 12 kohm, a coupling of about 15 ns.
+
+**Fix.** Attempts 4 and 5, drawn; signoff/zarin_ring.toml SIGNOFF PASS. In the CI
+run of 3a8051f every hop at every corner and temperature lost at most 0.866 ns (ss,
+85 C) and left at most 0.41 % of its step 100 ns after the hop (osc bench,
+hop_lost_max_ns, hop_left_max_pct).
+
+**Left.** The iDAC line's kick: on the extracted ring a hop leaves 130-350 uV on the
+filtered line (schematic: 20-50 uV). The legs' gate bars lie 0.2 um from the
+mirrors' idac bars, and gt_k sees about twice gd_k's coupling (gt4 53 fF, gd4 27
+fF; gt3 26 fF, gd3 13 fF), so a toggled bit leaves about (C_gt - C_gd) x 1.1 V on
+the line. At about 0.8 % of f a mV of the line (tt: 6 MHz a mV at 775 MHz, the loop
+bench's ring runs), that is up to about 0.27 % of f (estimate)
+relaxing over the line's 16 us, against the architecture's 0.1 %. Balancing each
+bit's two couplings (a design run with gd_k-to-idac capacitors of the difference
+added to the extraction) left 35-68 uV at 15 <-> 16 and 39 uV at 0 <-> 1, at tt;
+not drawn yet (signoff/pending, budget_hop_line_kick).
