@@ -187,7 +187,23 @@ and the step, with the transistor runs' ten cycles beside it, is
 `docs/plots/step_tt.png`; both made from this run's loop bench at tt
 (lock.csv, tran.csv, step.csv and command.log) by their generators.
 
-**The whole transistor lock deck** (`make lock-deck CORNER=ss`, bench
+**The whole transistor lock deck on the final ring** (review N3; `make
+lock-deck CORNER=tt` and `CORNER=ss`, design runs of 2026-12-22 on commit
+076b60d: the extracted ring of review N1, the logic of review N2; side by side
+with other work): tt closed in band 16 at 2.1662 us, LOCK at 5.6061 us, 7.806
+us simulated in 5538 s (0.709 s a ns); over its last 2 us output 775 MHz,
+largest |theta| 0.015 ns, locked 1, lock_flag 1, count_errors 0, **static
+phase error 10.01 ps**, Vctr's slope 0.103 mV/us, **spur -80.32 dBc**, power
+13.204 mW. ss closed in band 23, LOCK at 4.8061 us, 7.006 us in 5058 s (0.722 s
+a ns); output 774.98 MHz, largest |theta| 0.055 ns, locked 1, lock_flag 1,
+count_errors 0, **static phase error -27.54 ps**, Vctr's slope 0.003 mV/us,
+**spur -68.04 dBc**, power 10.389 mW. Beside them the loop bench's runs at tt
+(CI run of 3a8051f): static phase error 1.17 ps (settling run -1.88 ps, drift
+term 3.05 ps, run A's mean 4.76 ps), run A's spur -73.66 dBc with theta moving
+1.80 ps a cycle over its spur window (-42.81 dBc and about 15 ps a cycle before
+review N3's fix).
+
+**The whole transistor lock deck before** (`make lock-deck CORNER=ss`, bench
 lockdeck: every block in transistors with the logic, from park to LOCK and
 2 us judged), run once at ss on 2026-12-21 with the first cut's ring and
 V-to-I, not rerun on this issue's (about 75 minutes a run), on the netlists of f74d5ea but
@@ -362,6 +378,58 @@ there, were not rerun on the extracted ring; its band 31 at VH at ff is
 1588.8 MHz at -40 °C (CI, osc) against 1616.9 on the schematic before the
 layout, and the divider's first cell divides right to 3.1-3.2 GHz at ff
 (section The divider).
+
+## Band hops in lock (review N1; osc bench, model bench, loop bench)
+
+A hop's switch gates that fall land on vcas, the steering cascodes' bias. The
+first steered ring held vcas with 8 pF and a 20 µA sink, and its bit drivers
+pulled down through 1 µm devices: vcas rose 180-250 mV, the switch turning
+off beat the one turning on, and a carry hop lost 35-59 ns of output phase
+(15 -> 16 at ss, -40 °C: 58.96 ns, osc bench's hop run on the ring of
+9ee74dd). Now (zarin_ring, docs/failures/ring-hop-vcas-kick.md):
+- bit drivers sized for their load, pull-downs 2-32 µm, eight times the
+  pull-ups, so the switch that turns on leads;
+- a vcas sink XMC (200 µm, 200 µA still) whose gate follows vcas through a
+  1 pF MIM capacitor for about 15 ns and sits at its bias through XRG: a kick
+  of 100 mV turns it on to milliamps, and vcas is back within about 10 ns.
+The cost: 0.32 mW at tt (13.202 against 12.883 mW, transistor run A) and
+273 µm² of drawing (20,519 µm²).
+
+The osc bench's hop run (bench/osc.py, `hop_run`) hops the carries 15 <-> 16,
+7 <-> 8, 23 <-> 24 and 0 <-> 1 at VM with park low, the bits through the
+logic's output cells, at every corner and at -40 and 85 °C. Phase lost in
+output time against an instant step to the final frequency, ns (CI run of
+3a8051f; ss, -40 °C from a design run of the same deck on the same extraction,
+15 <-> 16 and 0 <-> 1 only, where that run stopped short):
+
+| corner, °C | 15→16 | 16→15 | 7→8 | 8→7 | 23→24 | 24→23 | 0→1 | 1→0 | settled, ns | step left at 100 ns | iDAC line kick, µV |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 | 0.593 | 0.225 | 0.406 | 0.188 | 0.152 | 0.076 | 0.183 | -0.144 | 50.2 | 0.37 % | 327 |
+| tt, 85 | 0.583 | 0.175 | 0.329 | 0.087 | 0.128 | 0.037 | 0.181 | -0.151 | 23.6 | 0.27 % | 289 |
+| ss, -40 | 0.791 | 0.293 | | | | | 0.249 | -0.203 | 13.1 | 0.23 % | 219 |
+| ss, 85 | 0.866 | 0.306 | 0.413 | 0.120 | 0.126 | 0.020 | 0.248 | -0.203 | 12.6 | 0.21 % | 269 |
+| ff, -40 | 0.509 | 0.227 | 0.374 | 0.182 | 0.169 | 0.093 | 0.137 | -0.101 | 62.2 | 0.41 % | 347 |
+| ff, 85 | 0.498 | 0.169 | 0.310 | 0.095 | 0.143 | 0.056 | 0.135 | -0.107 | 43.1 | 0.30 % | 311 |
+
+Every hop meets the ring's goal (architecture, zarin_ring: at most 1 ns lost
+and 1 % of the step left after 100 ns; the project's rows hop_phase and
+hop_settling). The iDAC line's kick misses its budget of 0.1 % of f: 130-350
+µV is about 0.1-0.27 % of f (estimate at 6 MHz a mV), relaxing over the
+line's 16 µs, through the leg rows' gate bars' coupling to the mirrors'
+idac bars (signoff/pending, budget_hop_line_kick).
+
+The model takes each hop's measured loss: the model bench runs the same hop
+run at -40 and 85 °C and the loop model applies, at each band change with the
+loop closed, a frequency deficit that integrates to the measured loss
+(interpolated in band and temperature; docs/failures/model-hop-deficit-shape.md).
+The ramp row with it at ss: 12.184 ns (12.181 with the hops instant; CI run
+of 3a8051f, model); the search's SETTLE of 160 ns covers the slowest
+settling measured (62.2 ns at ff, -40 °C). The loop bench's run C hops in
+lock on transistors: band 16 -> 15 at tt, θ peaks at 6.33 ns at the ninth
+edge against the model's 6.01 ns (its table hopping at once), and 9 -> 10 at
+ff, -7.11 against -6.16 ns; no slip and 31 output cycles in every FB
+period (CI run of 3a8051f, loop). On the ring before N1 the same run at tt
+peaked at 16.30 ns.
 
 ## The ring core's layout (signoff/zarin_ring.toml, CI and design runs)
 
@@ -669,8 +737,7 @@ the benches' time.
   band 23 on the extracted ring (719.6 at band 21 before the layout, 543.7
   with the first cut's legs; CI, osc); why it rose with the steered legs was
   not traced.
-- **Not run on the extracted ring**: the whole transistor lock deck (`make
-  lock-deck`, about 75 minutes a corner), band 31 at Vctr = VDD at ff and
+- **Not run on the extracted ring**: band 31 at Vctr = VDD at ff and
   the D2S's duty there, and the block benches of the D2S and divider
   (section The divider), which were run on the schematic before the layout.
 
