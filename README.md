@@ -28,48 +28,51 @@ at start-up.
 The ring core is drawn (`layout/zarin_ring.py`, klayout.db) and every bench
 simulates its extraction (Magic's, with parallel fingers folded into m by
 `layout/fold.py`); the other blocks are transistor schematics, the loop
-model is fed by those runs' figures. Every figure below comes from the whole
-run of commit 3e60d52 on 2026-12-22 (`bash .ci/run` on a clean clone in a new
+model is fed by those runs' figures. The figures below come from the whole
+run of commit b20732b on 2026-12-22 (`bash .ci/run` on a clean clone in a new
 virtual environment with an empty HOME, which runs `signoff run
 signoff/zarin_ring.toml` and `signoff run signoff/zarin.toml`), bench and
-corner as named. The loop rows come from the loop bench's runs
+corner as named, and where that run had not printed them when these lines
+were written, from the run of 3a8051f before it (the same netlists; its loop
+bench stopped at ss on the REF-path bug fixed since, docs/failures and the
+datasheet name it): the model bench at tt and ff; jitter is the run of
+3e60d52's, on the ring before review N1. The loop rows come from the loop bench's runs
 (specification, Figures, loop): the settling run (transistor pump, detector,
 filter, ladder, comparators and bias, the logic through d_cosim, the
 oscillator and divider behavioural, fitted to direct runs of the extracted
-ring), two transistor runs of ten reference cycles started in lock, and the
-drift run of the VCO alone. `docs/datasheet.md` has every row at every
-corner with its source, the layout's figures and the block figures; what is
-not met stands in `signoff/pending` with its reason.
+ring), three transistor runs started in lock (A, B, and C, which hops a
+band), and the drift run of the VCO alone. `docs/datasheet.md` has every row
+at every corner with its source, the layout's figures and the block figures;
+what is not met stands in `signoff/pending` with its reason.
 
 | row (specification) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| range_low / range_high: f_0(VL), f_31(VH), worst of -40, 27, 85 °C | ≤ 400 / ≥ 775 MHz | 215.1 / 1169.9 | 160.6 / 867.9 | 299.2 / 1560.0 | extracted, osc |
-| band_overlap, least of -40, 27, 85 °C | ≥ 20 % | 49.88 | 49.93 | 49.52 | extracted, osc |
-| lock_time, worst over N (wait W = 40 cycles) | ≤ 30 µs | 18.86 | 19.06 | 18.70 | model with the RTL |
-| bandwidth, least / greatest | 0.4–2.0 MHz | 0.836 / 1.013 | 0.565 / 0.768 | 1.183 / 1.402 | model |
+| range_low / range_high: f_0(VL), f_31(VH), worst of -40, 27, 85 °C | ≤ 400 / ≥ 775 MHz | 215.3 / 1173.1 | 160.6 / 911.6 (27 and 85 °C; at -40 °C the ring's own row gives 875.0) | 299.8 / 1553.6 | extracted, osc |
+| band_overlap, least of -40, 27, 85 °C | ≥ 20 % | 50.04 | 51.17 (27 and 85 °C) | 49.56 | extracted, osc |
+| lock_time, worst over N (wait W = 40 cycles) | ≤ 30 µs | 18.90 | 19.22 | 18.74 | model with the RTL (3a8051f) |
+| bandwidth, least / greatest | 0.4–2.0 MHz | 0.835 / 1.013 | 0.562 / 0.767 | 1.184 / 1.401 | model |
 | phase_margin | ≥ 50° | 61.8 | 61.7 | 61.7 | model |
-| ramp: peak phase error, slips, LOCK falls (ss, ff) | ≤ 25 ns, 0, 0 | | 12.18, 0, 0 | 0.039, 0, 0 | model with the RTL |
-| jitter (ss); stretch ≤ 12 ps | ≤ 15 ps | | 10.01 | | model (ISF, .noise on the extracted ring) |
-| locked, lock_flag, count_errors | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | settling run with the RTL, and transistor runs A and B |
-| reference spur (stretch ≤ -40 dBc) | ≤ -35 dBc | -42.81 | -51.54 | -46.67 | transistor run A, extracted |
-| static phase error: settling run's mean θ + drift term | ≤ 150 ps | 2.39 (−1.14 + 3.53) | 47.22 (−37.68 − 9.54) | 33.84 (24.73 + 9.11) | settling run and drift run |
-| power at 775 MHz (tt; logic not included, 0.5 mW estimate) | ≤ 30 mW | 12.883 | | | transistor run A, extracted |
-| model against the settling run after a 2 ns step: peak, overshoot, settling | ≤ 20 % each | 0.67, 14.15, 12.50 | 1.32, 11.77, 15.00 | 0.42, 4.30, 3.85 | model against the settling run |
-| logic bench failures | 0 | 0 of 16 cases; the six planted faults caught | | | RTL against the model |
+| ramp: peak phase error, slips, LOCK falls (ss, ff), with each hop's measured hit | ≤ 25 ns, 0, 0 | | 12.184, 0, 0 | 0.039, 0, 0 | model with the RTL |
+| jitter (ss); stretch ≤ 12 ps | ≤ 15 ps | | 10.01 (3e60d52) | | model (ISF, .noise on the extracted ring) |
+| locked, lock_flag, count_errors | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | settling run with the RTL, transistor runs A and B, and run C's periods |
+| reference spur (stretch ≤ -40 dBc) | ≤ -35 dBc | -73.66 | -61.91 | -56.92 | transistor run A, extracted |
+| static phase error: settling run's mean θ + drift term | ≤ 150 ps | 1.17 (−1.88 + 3.05) | 52.99 (−41.13 − 11.85) | 30.13 (21.33 + 8.80) | settling run and drift run |
+| power at 775 MHz (tt; logic not included, 0.5 mW estimate) | ≤ 30 mW | 13.202 | | | transistor run A, extracted |
+| model against the settling run after a 2 ns step: peak, overshoot, settling | ≤ 20 % each | 0.65, 19.03, 10.26 | 1.61, 14.43, 12.07 | 0.12, 5.29, 3.85 | model against the settling run |
+| logic bench failures | 0 | 0 of 21 cases (design run, 2026-12-22); the six planted faults caught | | | RTL against the model |
+| band hop in lock (the project's rows, -40 and 85 °C): phase lost, step left at 100 ns | ≤ 1 ns, ≤ 1 % | 0.591, 0.33 % | 0.865, 0.23 % (-40 °C a design run) | 0.508, 0.38 % | extracted, osc hop run |
+| run C, a hop in lock on transistors: θ peak, the model's beside it | no slip | 16 → 15: 6.33 / 6.01 ns | 23 → 24: -6.83 / -5.84 ns | 9 → 10: -7.11 / -6.16 ns | transistor run C; model |
 | flow rows | | not built yet (a later issue) | | | |
 
-Every row is met at every corner it names on the extracted ring. The drawn
-ring (area 20,665 µm², 4,557 fF of wiring; DRC, LVS and extraction clean in
-its own configuration, whose one row, the ring's top frequency against the
-band plan's 850 MHz, holds at every corner and temperature end) runs at
-0.77-0.86 of its bare schematic. The first drawing missed the band plan's
-850 MHz at ss, -40 °C (770 MHz), so metal 1 over the devices was shortened
-and the band unit and floor grew from 9 and 23 fingers to 10 and 28
-(docs/failures/ring-extracted-band-top.md): f_31(VH) is 867.9 MHz there now.
-Against the last run before the layout (8ce9e20, the schematic ring with
-15 fF wire loads): jitter at ss 10.01 ps (9.28), power at tt 12.883 mW
-(12.067), static phase error at ss 47.22 ps (75.97), bandwidth at ss from
-0.565 MHz (0.627).
+Every row is met at every corner it names on the extracted ring. A band hop
+in lock (review N1) loses at most 0.87 ns of output phase and settles within
+about 60 ns, where the first steered ring lost up to 59 ns: the bit drivers
+are sized for their gate load and a vcas sink follows the hop's kick
+(datasheet, Band hops in lock). The drawn ring is 20,519 µm² with 4,875 fF of
+wiring; DRC, LVS and extraction are clean in its own configuration, whose one
+row, the ring's top frequency against the band plan's 850 MHz, holds at every
+corner and temperature end (875.0 MHz at ss, -40 °C). The iDAC line's kick at
+a hop misses its budget (signoff/pending, budget_hop_line_kick).
 
 ## Two commands for a fresh machine
 

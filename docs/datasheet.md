@@ -201,7 +201,8 @@ count_errors 0, **static phase error -27.54 ps**, Vctr's slope 0.003 mV/us,
 (CI run of 3a8051f): static phase error 1.17 ps (settling run -1.88 ps, drift
 term 3.05 ps, run A's mean 4.76 ps), run A's spur -73.66 dBc with theta moving
 1.80 ps a cycle over its spur window (-42.81 dBc and about 15 ps a cycle before
-review N3's fix).
+review N3's fix); at ss (CI run of b20732b) static phase error 52.99 ps
+(-41.13 + -11.85), run A's spur -61.91 dBc, drift 0.86 ps a cycle.
 
 **The whole transistor lock deck before** (`make lock-deck CORNER=ss`, bench
 lockdeck: every block in transistors with the logic, from park to LOCK and
@@ -427,9 +428,10 @@ of 3a8051f, model); the search's SETTLE of 160 ns covers the slowest
 settling measured (62.2 ns at ff, -40 °C). The loop bench's run C hops in
 lock on transistors: band 16 -> 15 at tt, θ peaks at 6.33 ns at the ninth
 edge against the model's 6.01 ns (its table hopping at once), and 9 -> 10 at
-ff, -7.11 against -6.16 ns; no slip and 31 output cycles in every FB
-period (CI run of 3a8051f, loop). On the ring before N1 the same run at tt
-peaked at 16.30 ns.
+ff, -7.11 against -6.16 ns (CI run of 3a8051f, loop); 23 -> 24 at ss, -6.83
+against -5.84 ns (CI run of b20732b, whose tt and ff figures are the same);
+no slip and 31 output cycles in every FB period. On the ring before N1 the
+same run at tt peaked at 16.30 ns.
 
 ## The ring core's layout (signoff/zarin_ring.toml, CI and design runs)
 

@@ -83,7 +83,7 @@ each such item stands in `signoff/pending`.
 
 | finding | what it changed | test or run | result |
 |---|---|---|---|
-| N1 a band hop starves the ring for about 100 ns | the hop's falling switch gates land on vcas: bit drivers sized for the load, pull-downs eight times the pull-ups (the switch turning on leads), and a vcas sink XMC (200 µA still) whose gate follows vcas through a 1 pF MIM for about 15 ns (zarin_ring; docs/failures/ring-hop-vcas-kick.md); the osc bench's hop run; the model takes each hop's measured loss (docs/failures/model-hop-deficit-shape.md); the loop bench's run C hops in lock | osc bench hop run at every corner at -40 and 85 °C (rows hop_phase, hop_settling, the project's own); the model bench's ramp with the measured hits; loop bench run C | every hop lost at most 0.866 ns (ss, 85 °C) and left at most 0.41 % of its step 100 ns on (CI run of 3a8051f; ss, -40 °C 0.791 ns in a design run), where the first steered ring lost 58.96 ns (15 -> 16 at ss, -40 °C); ramp at ss 12.184 ns with the hits (12.181 instant); run C 6.33 ns peak at tt and -7.11 at ff against the model's 6.01 and -6.16, no slip, 31 cycles in every FB period; the search's SETTLE (160 ns) covers the slowest settling (62.2 ns); the iDAC line's kick, 130-350 µV, misses its 0.1 % budget (pending, budget_hop_line_kick) |
+| N1 a band hop starves the ring for about 100 ns | the hop's falling switch gates land on vcas: bit drivers sized for the load, pull-downs eight times the pull-ups (the switch turning on leads), and a vcas sink XMC (200 µA still) whose gate follows vcas through a 1 pF MIM for about 15 ns (zarin_ring; docs/failures/ring-hop-vcas-kick.md); the osc bench's hop run; the model takes each hop's measured loss (docs/failures/model-hop-deficit-shape.md); the loop bench's run C hops in lock | osc bench hop run at every corner at -40 and 85 °C (rows hop_phase, hop_settling, the project's own); the model bench's ramp with the measured hits; loop bench run C | every hop lost at most 0.866 ns (ss, 85 °C) and left at most 0.41 % of its step 100 ns on (CI run of 3a8051f; ss, -40 °C 0.791 ns in a design run), where the first steered ring lost 58.96 ns (15 -> 16 at ss, -40 °C); ramp at ss 12.184 ns with the hits (12.181 instant); run C 6.33 ns peak at tt, -6.83 at ss (CI run of b20732b) and -7.11 at ff against the model's 6.01, -5.84 and -6.16, no slip, 31 cycles in every FB period; the search's SETTLE (160 ns) covers the slowest settling (62.2 ns); the iDAC line's kick, 130-350 µV, misses its 0.1 % budget (pending, budget_hop_line_kick) |
 | N2 LOCK stays high through a short reference loss and the slips on its return | while LOCK is high, a second FB edge with no REF edge of either polarity since the one before clears LOCK and sets LOL at once (`zarin_refmiss`: FB samples REF's rise and fall toggles, release through a REF synchroniser); the watchdog keeps its 16-edge limit and the restart; REF's return without a trip starts the tracking's blanking again, so the loop's climb back from the rail moves no band (rtl/README.md, section Missing REF edge) | logic bench ref_gap_plan, _tt, _ss, _ff: REF lost 0.2, 1 and 10 µs at N = 16 and 31 from a cold start, on the plan's values and on each corner's measured figures (written in `tests/logic/corner_figures.py`, a design run of the model bench's measurement at the corner's temperature on 9ee74dd); ref_loss_in_lock (the watchdog's trip and hold); ref_step_25ns (REF 25 ns late in lock: no trip) | passed, cases 21, failures 0, 25.5 s (`python3 bench/logic.py` on a clean copy of 9ee74dd with this change, 2026-12-22; `signoff sim ... logic` met logic_failures on the same copy). LOCK low and LOL high on the second FB edge after REF's last edge: 61.3 to 68.7 ns after it (81.3 to 88.7 ns after its last rise) at every N and figure set, 68.7 ns at ff, N = 16; LOCK never high on a REF edge from the loss until 64 clean cycles after the return, no slip with LOCK high after; 0.2 µs: no watchdog trip, LOCK back 3.68 to 4.84 µs after the return at the same band; 1 and 10 µs: the watchdog trips 768 to 1081 ns after REF's last rise (1081 ns at ff, N = 16, the review's 1.08 µs) and restarts, LOCK back 18.00 to 18.96 µs after the return. On the previous RTL (a copy) ref_loss_in_lock and ref_gap_* fail (LOCK high on 3 REF edges after a 0.2 µs loss, on 1 after 1 µs at ff, N = 16); without the blanking's restart the band hops after 0.2 µs at N = 31 (plan, tt, ss) |
-| N3 transistor run A is not in lock yet | the transistor runs enable the pump from their start (its cascodes took two cycles to return when it came on with the divider's release) and move Vctr and vc onto the transistor ring's own curve at the settling run's Vctr (two ring runs, the iDAC line held at the settling run's value); run A's theta drift over its spur window printed (docs/failures/loop-tran-pump-enable.md) | loop bench tran_a_theta_drift_ps_per_cycle beside spur_dbc; the whole transistor lock deck at tt and ss on the final ring | run A drifts 1.80 ps a cycle at tt and 0.77 at ff (CI run of 3a8051f), under 5; spur -73.66 dBc at tt (was -42.81) and -56.92 at ff; the lock deck (design runs on 076b60d): static phase error 10.01 ps and -27.54 ps, spur -80.32 and -68.04 dBc at tt and ss |
+| N3 transistor run A is not in lock yet | the transistor runs enable the pump from their start (its cascodes took two cycles to return when it came on with the divider's release) and move Vctr and vc onto the transistor ring's own curve at the settling run's Vctr (two ring runs, the iDAC line held at the settling run's value); run A's theta drift over its spur window printed (docs/failures/loop-tran-pump-enable.md) | loop bench tran_a_theta_drift_ps_per_cycle beside spur_dbc; the whole transistor lock deck at tt and ss on the final ring | run A drifts 1.80, 0.86 and 0.77 ps a cycle at tt, ss and ff (CI runs of 3a8051f and b20732b), under 5; spur -73.66, -61.91 and -56.92 dBc (was -42.81 at tt); the lock deck (design runs on 076b60d): static phase error 10.01 ps and -27.54 ps, spur -80.32 and -68.04 dBc at tt and ss |
 | N4 the review table is not where the requirement keeps it | not built yet: the folder doc/ and doc/design_review.rst come with the documents' issue (the logic's flow and the specification standing whole) | | open (signoff/pending) |
