@@ -106,6 +106,16 @@ printed):
 
     make test
 
+**This issue's CI run** (commit b20732b, `bash .ci/run` on a clean clone in a
+new virtual environment with an empty HOME, started 2026-12-22 20:13 UTC) was
+still running 44 minutes in, when these lines were written, its model bench at
+work: zarin_ring SIGNOFF PASS; the loop bench's three corners ended 22-25
+minutes after the start; the osc bench took 860-1291 s a point (two ngspice
+runs each, the hop run beside the band run); every row printed by then was
+met. It runs longer than the architecture's 45 minutes (signoff/pending,
+budget_bench_time). The run of 3a8051f before it was stopped at 56 minutes,
+after its loop bench had failed at ss on the REF-path bug since fixed.
+
 CI (`.ci/run`) installs what every target it runs imports (matplotlib
 included, for check-main's plot), checks that Magic, netgen and a Python with
 klayout are there, and calls `make test`. The whole run of commit 3e60d52 on
