@@ -32,11 +32,9 @@ model is fed by those runs' figures. The figures below come from the whole
 run of commit b20732b on 2026-12-22 (`bash .ci/run` on a clean clone in a new
 virtual environment with an empty HOME, which runs `signoff run
 signoff/zarin_ring.toml` and `signoff run signoff/zarin.toml`), bench and
-corner as named, and where that run had not printed them when these lines
-were written, from the run of 3a8051f before it (the same netlists; its loop
-bench stopped at ss on the REF-path bug fixed since, docs/failures and the
-datasheet name it): the model bench at tt and ff; jitter is the run of
-3e60d52's, on the ring before review N1. The loop rows come from the loop bench's runs
+corner as named (the model bench's figures agree with the run of 3a8051f
+before it to the last digit; jitter at ss rose from 10.01 ps on the ring
+before review N1, run of 3e60d52, to 11.16 ps). The loop rows come from the loop bench's runs
 (specification, Figures, loop): the settling run (transistor pump, detector,
 filter, ladder, comparators and bias, the logic through d_cosim, the
 oscillator and divider behavioural, fitted to direct runs of the extracted
@@ -49,11 +47,11 @@ what is not met stands in `signoff/pending` with its reason.
 |---|---|---|---|---|---|
 | range_low / range_high: f_0(VL), f_31(VH), worst of -40, 27, 85 °C | ≤ 400 / ≥ 775 MHz | 215.3 / 1173.1 | 160.6 / 911.6 (27 and 85 °C; at -40 °C the ring's own row gives 875.0) | 299.8 / 1553.6 | extracted, osc |
 | band_overlap, least of -40, 27, 85 °C | ≥ 20 % | 50.04 | 51.17 (27 and 85 °C) | 49.56 | extracted, osc |
-| lock_time, worst over N (wait W = 40 cycles) | ≤ 30 µs | 18.90 | 19.22 | 18.74 | model with the RTL (3a8051f) |
+| lock_time, worst over N (wait W = 40 cycles) | ≤ 30 µs | 18.90 | 19.22 | 18.74 | model with the RTL |
 | bandwidth, least / greatest | 0.4–2.0 MHz | 0.835 / 1.013 | 0.562 / 0.767 | 1.184 / 1.401 | model |
 | phase_margin | ≥ 50° | 61.8 | 61.7 | 61.7 | model |
 | ramp: peak phase error, slips, LOCK falls (ss, ff), with each hop's measured hit | ≤ 25 ns, 0, 0 | | 12.184, 0, 0 | 0.039, 0, 0 | model with the RTL |
-| jitter (ss); stretch ≤ 12 ps | ≤ 15 ps | | 10.01 (3e60d52) | | model (ISF, .noise on the extracted ring) |
+| jitter (ss); stretch ≤ 12 ps | ≤ 15 ps | | 11.16 | | model (ISF, .noise on the extracted ring) |
 | locked, lock_flag, count_errors | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | settling run with the RTL, transistor runs A and B, and run C's periods |
 | reference spur (stretch ≤ -40 dBc) | ≤ -35 dBc | -73.66 | -61.91 | -56.92 | transistor run A, extracted |
 | static phase error: settling run's mean θ + drift term | ≤ 150 ps | 1.17 (−1.88 + 3.05) | 52.99 (−41.13 − 11.85) | 30.13 (21.33 + 8.80) | settling run and drift run |
