@@ -240,10 +240,12 @@ def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=
                 f"tran $tm{key} $wb 0 $tm{key}",
                 f"write {tag}_{n}.raw {saved}",
                 # the period, read roughly here for the key's next point (the
-                # figures come from the rawfile)
+                # figures come from the rawfile); from the second rise after
+                # td: ngspice misreads a first rise that falls just after td
+                # (docs/failures/osc-period-first-rise.md)
                 "let ta = -1", "let tb = -1",
-                f"meas tran ta when v(ck)={mid:.4f} rise=1 td=$wa > /dev/null",
-                f"meas tran tb when v(ck)={mid:.4f} rise=5 td=$wa > /dev/null",
+                f"meas tran ta when v(ck)={mid:.4f} rise=2 td=$wa > /dev/null",
+                f"meas tran tb when v(ck)={mid:.4f} rise=6 td=$wa > /dev/null",
                 "if ta > 0 and tb > ta",
                 "  let q = (tb - ta)/4",
                 f"  set pe{key} = \"$&q\"",
@@ -420,6 +422,11 @@ echo "trip_t_hi = $&dhi"
             raise BenchError(f"{name}: the comparator did not switch {1e3 * od:g} mV beyond its trip point")
     t_lo = got["trip_t_lo"] - 1.0001e-6
     t_hi = got["trip_t_hi"] - 3.0001e-6
+    # a crossing read before the step is ngspice's misread first rise after td
+    # (docs/failures/osc-period-first-rise.md), never a delay
+    if min(t_lo, t_hi) <= 0:
+        raise BenchError(f"the trip deck {tag} read a comparator edge before its step (t_lo {t_lo:.3e} s, "
+                         f"t_hi {t_hi:.3e} s)")
     return dict(vl_fall=got["trip_vl_fall"], vl_rise=got["trip_vl_rise"],
                 vh_rise=got["trip_vh_rise"], vh_fall=got["trip_vh_fall"],
                 t_cmp=max(t_lo, t_hi), t_cmp_lo=t_lo, t_cmp_hi=t_hi,
