@@ -29,7 +29,8 @@ run of the model alone: no transistor figure, no table check, no jitter; the
 hop's hit is the ring's budget, 1 ns and 100 ns).
 Cores: the oscillator table's temperatures, the block figures, the hops and
 the V-to-I's Gm run side by side, then jitter and the table's check beside the
-cocotb run: up to --jobs (default 3) ngspice runs at once, and the cocotb run.
+cocotb run: up to --jobs (default 5) ngspice runs at once, and the cocotb run
+(the table check's direct runs side by side, a run a point).
 """
 
 import copy
@@ -69,8 +70,8 @@ def add_arguments(parser):
     parser.add_argument("--cold", default=" ".join(str(n) for n in range(N_MIN, N_MAX + 1)),
                         help="divide ratios of the cold starts (default 16..31)")
     parser.add_argument("--ramp", default="16 24 31", help="divide ratios of the temperature ramps (default 16 24 31)")
-    parser.add_argument("--jobs", type=int, default=3,
-                        help="ngspice runs at once (the oscillator table's temperatures, the blocks, jitter); default 3")
+    parser.add_argument("--jobs", type=int, default=5,
+                        help="ngspice runs at once (the oscillator table's temperatures, the blocks, the hops, jitter); default 5")
 
 
 def check_arguments(parser, args):
@@ -203,9 +204,18 @@ def _hop_figures(params, hops):
                   f"vcas peak {h['vcas'] * 1e3:+.1f} mV", flush=True)
             _say(f"hop_lost_ns_{name}", h["lost"] * 1e9, "{:.4f}")
             _say(f"hop_settle_ns_{name}", h["settle"] * 1e9, "{:.2f}")
+            _say(f"hop_left_pct_{name}", 100 * h["left"], "{:.3f}")
+            _say(f"hop_kick_uv_{name}", h["kick"] * 1e6, "{:.2f}")
+            _say(f"hop_vcas_mv_{name}", h["vcas"] * 1e3, "{:.1f}")
     lost, settle = np.asarray(params.hop_lost), np.asarray(params.hop_settle)
     _say("hop_lost_max_ns", float(np.max(np.abs(lost))) * 1e9, "{:.4f}")
     _say("hop_settle_max_ns", float(np.max(settle)) * 1e9, "{:.2f}")
+    if hops:
+        # the ring's hop rows (hop_phase, hop_settling) and the iDAC line's budget
+        every = [h for runs, _ in hops.values() for h in runs]
+        _say("hop_left_max_pct", max(abs(h["left"]) for h in every) * 100, "{:.3f}")
+        _say("hop_kick_max_uv", max(abs(h["kick"]) for h in every) * 1e6, "{:.2f}")
+        _say("hop_vcas_max_mv", max(abs(h["vcas"]) for h in every) * 1e3, "{:.1f}")
     cycles = _search_settle()
     _say("search_settle_ns", cycles / F_REF * 1e9, "{:.0f}")
     covered = float(np.max(settle)) <= cycles / F_REF
@@ -240,7 +250,11 @@ def _table_check(corner, params, osc):
         band, v = min(held, key=lambda bv: abs(bv[1] - params.vm))
         pairs.append((band, v - 0.05, v + 0.05))
         points += [(band, v - 0.05), (band, v + 0.05)]
-    direct = [float(x) for x in osc.direct_f(corner, corner.temp, points)]
+    # a run a point, side by side: they are the bench's last ngspice runs
+    tag = f"direct_{float(corner.temp):g}".replace("-", "m")
+    with ThreadPoolExecutor(len(points)) as pool:
+        direct = [float(x) for job in [pool.submit(osc.direct_f, corner, corner.temp, [p], tag=f"{tag}_{k}")
+                                       for k, p in enumerate(points)] for x in job.result()]
     if len(direct) != len(points) or not all(math.isfinite(x) and x > 0 for x in direct):
         raise BenchError(f"osc.direct_f returned {direct} for {points}")
     err_lsb, gain_err = 0.0, 0.0

@@ -7,7 +7,7 @@ level zarin_vco) with the real bias (zarin_bias), and the window: the ladder
 (zarin_ladder) with the comparators (zarin_cmp_lo, zarin_cmp_hi), at the
 corner and at the run's temperature ($SIGNOFF_TEMP).
 
-Four ngspice runs a corner and temperature, two of them side by side:
+Three ngspice runs a corner and temperature:
   1. trip: the comparators on the ladder's taps, Vctr ramped slowly down and up
      across each tap (20 mV/us): VL (lo rises as Vctr falls), VH (hi rises as
      Vctr rises) and the opposite trips; then the comparator delay at 20 mV
@@ -25,12 +25,14 @@ Four ngspice runs a corner and temperature, two of them side by side:
      checked.
   3. push: the band that holds 775 MHz nearest VM, at Vctr = VM with the whole
      supply at VDD - 50 mV, VDD and VDD + 50 mV (review L7).
-  4. hops, at -40 and 85 C beside run 2: the carries 15 <-> 16, 7 <-> 8, 23 <-> 24 and 0 <-> 1
-     at Vctr = VM with park low (the loop closed, the iDAC line filtered), the
-     bits through the logic's output cells, each carry up and back in one
-     transient (design review N1): the phase lost against an instant step to
-     the final frequency, the settling to 1 % of the step, the step left 100 ns
-     after the hop, the iDAC line's kick and vcas's excursion.
+The band hops (hop_run: design review N1) are this file's too, and the model
+bench runs them at every corner and at -40 and 85 C (its hop_* figures and
+the ring's hop rows): the carries 15 <-> 16, 7 <-> 8, 23 <-> 24 and 0 <-> 1
+at Vctr = VM with park low (the loop closed, the iDAC line filtered), the
+bits through the logic's output cells, each carry up and back in one
+transient: the phase lost against an instant step to the final frequency,
+the settling to 1 % of the step, the step left 100 ns after the hop, the
+iDAC line's kick and vcas's excursion.
 
 Accuracy (ACCURACY below): checked against long direct runs of the same points
 (direct_f: 100 periods after 1.5 us; `--check K`). A point that
@@ -501,7 +503,6 @@ HOP_AFTER = 160e-9        # a hop's segment; the final frequency is fitted over 
                           # within 45 ns in design runs)
 HOP_FIT = 40e-9
 HOP_GOAL_T = 100e-9       # the goal's settling time: 1 % of the step left after 100 ns
-HOP_TEMPS = (-40.0, 85.0) # the hop run's temperatures: the ends (design review N1)
 HOP_STEPS = 50            # time points a cycle (100 moved no figure by more than 0.01 ns or 0.05 %)
 HOP_EDGE = 50e-12         # the logic flop's edge before its output cell
 
@@ -644,15 +645,11 @@ def run(corner, args):
     t_trip = time.time() - start
 
     # 2. every band at VL and VH, then band 0 at Vctr = 0: one run, a point a
-    #    transient, ascending in frequency under each key; beside it, the band
-    #    hops at VM (a second ngspice run, a second core)
+    #    transient, ascending in frequency under each key
     points = ([dict(band=k, vctr=vl, key="vl") for k in range(BANDS)]
               + [dict(band=k, vctr=vh, key="vh") for k in range(BANDS)]
               + [dict(band=0, vctr=0.0, key="v0")])
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        hop_job = pool.submit(hop_run, corner, temp, tp["vm_tap"]) if temp in HOP_TEMPS else None
-        res = osc_run(corner, temp, points, "bands")
-        hops = hop_job.result() if hop_job else []
+    res = osc_run(corner, temp, points, "bands")
     f_vl = np.array([_checked(res[k], f"band {k} at VL") for k in range(BANDS)])
     f_vh = np.array([_checked(res[BANDS + k], f"band {k} at VH") for k in range(BANDS)])
     # f_b0_v0_mhz is defined as 0 when band 0 stops at Vctr = 0 (review R9's test)
@@ -711,24 +708,6 @@ def run(corner, args):
     print(f"f_push_band_vm_mhz = {fp[1] / 1e6:.3f}")
     print(f"push_mhz_per_v = {(fp[2] - fp[0]) / (2 * PUSH_DV) / 1e6:.1f}")
     t_push = time.time() - start - t_trip - t_bands
-
-    # the band hops (design review, N1): phase lost against an instant step,
-    # settling to 1 % of the step, the step left 100 ns after the hop, the iDAC
-    # line's kick and the cascode bias's excursion
-    if hops:
-        for h in hops:
-            key = f"hop_{h['fr']}_{h['to']}"
-            print(f"{key}_lost_ns = {1e9 * h['lost']:.4f}")
-            print(f"{key}_settle_ns = {1e9 * h['settle']:.2f}")
-            print(f"{key}_left_pct = {100 * h['left']:.3f}")
-            print(f"{key}_kick_uv = {1e6 * h['kick']:.2f}")
-            print(f"{key}_vcas_mv = {1e3 * h['vcas']:.1f}")
-        print(f"hop_vm_v = {tp['vm_tap']:.5f}")
-        print(f"hop_lost_max_ns = {max(abs(h['lost']) for h in hops) * 1e9:.4f}")
-        print(f"hop_settle_max_ns = {max(h['settle'] for h in hops) * 1e9:.2f}")
-        print(f"hop_left_max_pct = {max(abs(h['left']) for h in hops) * 100:.3f}")
-        print(f"hop_kick_max_uv = {max(abs(h['kick']) for h in hops) * 1e6:.2f}")
-        print(f"hop_vcas_max_mv = {max(abs(h['vcas']) for h in hops) * 1e3:.1f}")
 
     # optional: the band run's points against long direct runs, in % and in
     # the local band step (LSB: to the band above, or below for band 31)
