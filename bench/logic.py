@@ -10,7 +10,11 @@ In its run folder ($SIGNOFF_DIR under signoff, build/logic by hand) it runs:
      faults (synth_faults; synth_cells and synth_latches printed);
   3. the cocotb cases of tests/logic/test_logic.py (cocotb 2.1, Icarus,
      through cocotb_tools.runner): the RTL against the loop model with the
-     architecture's plan values; each case's name and verdict go to stdout.
+     architecture's plan values, and the reset case (review M9);
+  4. the case of tests/logic/test_logic_gates.py on the gates: step 2's
+     netlist (written as synth.v) on the kit's sky130_fd_sc_hd cell models
+     (FUNCTIONAL, UNIT_DELAY #1), with Icarus: the reset case again.
+Each case's name and verdict go to stdout.
 It prints `failures = N` (failed cases + lint warnings + synthesis faults) and
 `cases = N`. A tool that cannot run, a simulation that crashes or leaves a
 case without a verdict, or output it cannot parse is an error: exit 1.
@@ -30,6 +34,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = "zarin_logic"
 TESTS = ROOT / "tests" / "logic"
 TEST_MODULE = "test_logic"
+GATE_MODULE = "test_logic_gates"
 LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 # Latch cells of the library (and Yosys's own, if any were left unmapped).
 LATCH = re.compile(r"(^\$_?dlatch|^\$_DLATCH|sky130_fd_sc_hd__(dl|lpflow_inputisolatch|sdl))", re.I)
@@ -89,6 +94,7 @@ def synth(run):
         "check",
         f"tee -o {run / 'synth_stat.txt'} stat -liberty {lib}",
         f"write_json {netlist}",
+        f"write_verilog -noattr {run / 'synth.v'}",
         ""]))
     p = subprocess.run([tool("yosys"), "-q", "-l", str(run / "synth.log"), "-s", str(script)],
                        cwd=run, capture_output=True, text=True, timeout=300)
@@ -129,53 +135,80 @@ def synth(run):
     return len(cells), latches, latches + len(undriven) + unmapped + problems
 
 
+def cell_models():
+    """The kit's sky130_fd_sc_hd cell models for Icarus (gate-level case)."""
+    pdk = os.environ.get("PDK_ROOT")
+    folder = Path(pdk or "", "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
+    files = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+    missing = [f.name for f in files if not f.is_file()]
+    if not pdk or missing:
+        raise BenchError(f"the cell models {', '.join(missing) or 'of sky130_fd_sc_hd'} are not under {folder} "
+                         f"(PDK_ROOT = {pdk})")
+    return [str(f) for f in files]
+
+
 def cases(run):
-    """The cocotb cases with Icarus: (cases, failed), each verdict printed."""
+    """The cocotb cases with Icarus, on the RTL and on the gates: (cases,
+    failed), each verdict printed."""
     tool("iverilog")
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
         raise BenchError(f"cocotb_tools is not importable: {error}")
-    expected = re.findall(r"^@cocotb\.test\([^)]*\)\s*\nasync def (\w+)",
-                          (TESTS / f"{TEST_MODULE}.py").read_text(), re.M)
-    if not expected:
-        raise BenchError("no cocotb case found in tests/logic/test_logic.py")
-    build = run / "sim_build"
-    results = run / "results.xml"
-    if results.exists():
-        results.unlink()
-    runner = get_runner("icarus")
-    runner.build(sources=rtl_files(), hdl_toplevel=TOP, build_dir=str(build), build_args=["-g2012"],
-                 always=True, log_file=str(run / "build.log"))
-    env = {"PYTHONPATH": os.pathsep.join([str(ROOT), str(TESTS), os.environ.get("PYTHONPATH", "")]),
-           "COCOTB_RANDOM_SEED": "1"}
-    try:
-        runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, build_dir=str(build), test_dir=str(TESTS),
-                    results_xml=str(results), extra_env=env, log_file=str(run / "sim.log"))
-    except SystemExit as error:       # the runner exits on a simulator that failed to run
-        raise BenchError(f"the cocotb run failed to start or crashed ({error}); see {run / 'sim.log'}")
-    if not results.is_file():
-        raise BenchError(f"the cocotb run left no results ({results}); see {run / 'sim.log'}")
-    try:
-        tree = ET.parse(results)
-    except ET.ParseError as error:
-        raise BenchError(f"cannot parse {results}: {error}")
-    verdicts, crashed = {}, []
-    for case in tree.iter("testcase"):
-        name = case.get("name")
-        bad = case.findall("failure") + case.findall("error")
-        verdicts[name] = "FAIL" if bad else "PASS"
-        if any(b.get("type") == "SimFailure" for b in bad):
-            crashed.append(name)
-    if crashed:
-        raise BenchError(f"the simulation ended before these cases finished (SimFailure): {', '.join(crashed)}; "
-                         f"see {run / 'sim.log'}")
-    missing = [e for e in expected if e not in verdicts]
-    if missing:
-        raise BenchError(f"cases with no verdict (the simulation crashed?): {', '.join(missing)}; see {run / 'sim.log'}")
-    for name in expected:
-        print(f"case {name}: {verdicts[name]}")
-    return len(expected), sum(1 for e in expected if verdicts[e] == "FAIL")
+    netlist = run / "synth.v"
+    if not netlist.is_file():
+        raise BenchError(f"the synthesis wrote no netlist ({netlist})")
+    suites = [
+        # (test module, sources, defines, file suffix)
+        (TEST_MODULE, rtl_files(), {}, ""),
+        (GATE_MODULE, [*cell_models(), str(netlist)], {"FUNCTIONAL": 1, "UNIT_DELAY": "#1"}, "_gates"),
+    ]
+    n_cases, n_failed = 0, 0
+    for module, sources, defines, suffix in suites:
+        expected = re.findall(r"^@cocotb\.test\([^)]*\)\s*\nasync def (\w+)",
+                              (TESTS / f"{module}.py").read_text(), re.M)
+        if not expected:
+            raise BenchError(f"no cocotb case found in tests/logic/{module}.py")
+        build = run / f"sim_build{suffix}"
+        results = run / f"results{suffix}.xml"
+        if results.exists():
+            results.unlink()
+        runner = get_runner("icarus")
+        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=str(build), build_args=["-g2012"],
+                     defines=defines, timescale=("1ns", "1ps"), always=True, log_file=str(run / f"build{suffix}.log"))
+        env = {"PYTHONPATH": os.pathsep.join([str(ROOT), str(TESTS), os.environ.get("PYTHONPATH", "")]),
+               "COCOTB_RANDOM_SEED": "1"}
+        try:
+            runner.test(test_module=module, hdl_toplevel=TOP, build_dir=str(build), test_dir=str(TESTS),
+                        results_xml=str(results), extra_env=env, log_file=str(run / f"sim{suffix}.log"))
+        except SystemExit as error:       # the runner exits on a simulator that failed to run
+            raise BenchError(f"the cocotb run of {module} failed to start or crashed ({error}); "
+                             f"see {run / f'sim{suffix}.log'}")
+        if not results.is_file():
+            raise BenchError(f"the cocotb run left no results ({results}); see {run / f'sim{suffix}.log'}")
+        try:
+            tree = ET.parse(results)
+        except ET.ParseError as error:
+            raise BenchError(f"cannot parse {results}: {error}")
+        verdicts, crashed = {}, []
+        for case in tree.iter("testcase"):
+            name = case.get("name")
+            bad = case.findall("failure") + case.findall("error")
+            verdicts[name] = "FAIL" if bad else "PASS"
+            if any(b.get("type") == "SimFailure" for b in bad):
+                crashed.append(name)
+        if crashed:
+            raise BenchError(f"the simulation ended before these cases finished (SimFailure): {', '.join(crashed)}; "
+                             f"see {run / f'sim{suffix}.log'}")
+        missing = [e for e in expected if e not in verdicts]
+        if missing:
+            raise BenchError(f"cases with no verdict (the simulation crashed?): {', '.join(missing)}; "
+                             f"see {run / f'sim{suffix}.log'}")
+        for name in expected:
+            print(f"case {name}: {verdicts[name]}")
+        n_cases += len(expected)
+        n_failed += sum(1 for e in expected if verdicts[e] == "FAIL")
+    return n_cases, n_failed
 
 
 def main():

@@ -53,7 +53,7 @@ module zarin_logic #(
 );
     localparam int CW = 10;
 
-    logic rst_ok, en_ok, wd_ok, seq_rst_n, wd_trip, miss, miss_ok, miss_ok_q, lock_rst_n;
+    logic rst_ok, en_ok, wd_ok, seq_rst_n, wd_trip, miss, miss_ok, miss_ok_q, lock_rst_n, lol_armed;
     logic lo_s, hi_s, up_s, dn_s;
     logic [4:0] n_div, start_band;
     logic n_write, skip, start, start_used, range_set, range_err, lock_lol;
@@ -76,7 +76,7 @@ module zarin_logic #(
         .clk(\ref ), .arst_n(rst_ok), .we(we), .addr(addr), .wdata(wdata), .rdata(rdata),
         .n_div(n_div), .n_write(n_write), .skip(skip), .start_band(start_band),
         .start_used(start_used), .band(band), .lock(lock),
-        .lol_set(lock_lol || !wd_ok || !miss_ok), .lol_async(!wd_ok || !miss_ok), .lol(lol),
+        .lol_set(lock_lol || !wd_ok || !miss_ok), .lol_async(lol_armed && (!wd_ok || !miss_ok)), .lol(lol),
         .range_set(range_set), .range_clear(start), .range_err(range_err));
 
     zarin_seq #(.W(W), .CW(CW)) u_seq (
@@ -106,6 +106,12 @@ module zarin_logic #(
         .ref_clk(\ref ), .ref_arst_n(rst_ok), .fb(fb), .fb_arst_n(rst_n && en), .lock(lock), .miss(miss));
     zarin_rst_sync u_missrel (.clk(\ref ), .arst_n(!miss), .ok(miss_ok));
     assign lock_rst_n = seq_rst_n && miss_ok;
+
+    // wd_ok and miss_ok keep their power-up values until REF's second edge: LOL reads them one edge after rst_ok (review M9)
+    always_ff @(posedge \ref or negedge rst_ok) begin
+        if (!rst_ok) lol_armed <= 1'b0;
+        else         lol_armed <= 1'b1;
+    end
 
     // miss_ok's release: one pulse restarts the blanking
     always_ff @(posedge \ref or negedge rst_ok) begin

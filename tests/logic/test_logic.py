@@ -48,6 +48,12 @@ M10, M11, M13, N2 and the second review's cases 1 and 2):
                            in lock after REF returns (N2)
   ref_step_25ns            REF's edges 25 ns late in lock: no missing edge,
                            LOCK held (N2)
+  reset_no_unknown         RST_N held low with EN, REF, the bus, FB and the
+                           four comparator and sampler inputs in 360
+                           combinations, each from every flop at x, then
+                           released: no output x or z while RST_N is low or at
+                           any of the next 400 REF edges (M9; reset_case.py,
+                           and on the gates in test_logic_gates.py)
 """
 
 import sys
@@ -65,6 +71,7 @@ if str(ROOT) not in sys.path:
 from model.cosim import Plant               # noqa: E402  (the loop model)
 from model.params import plan_params        # noqa: E402
 from corner_figures import corner_params    # noqa: E402  (each corner's measured figures, review N2)
+import reset_case                           # noqa: E402  (the reset case, review M9)
 
 # Each case has a limit in simulated time (a case that reaches it fails).
 PLAN = plan_params()                        # plan values of the architecture, not measured
@@ -1317,3 +1324,16 @@ async def ref_step_25ns(dut):
             mon.stop()
         plant.stop()
     verdict(dut, errors)
+
+
+@cocotb.test(timeout_time=10, timeout_unit="ms")
+async def reset_no_unknown(dut):
+    """Review M9: the requirement's reset test. RST_N held low and released
+    in 360 combinations of EN, REF, the bus, FB, lo, hi, up_late and dn_late
+    (reset_case.py), each starting with every flop of the RTL at x: every
+    output known (no x or z bit) from 20 ns after RST_N's fall, and at each of
+    the 400 REF edges after the release."""
+    n, reads, failed, failures = await reset_case.run(dut, dut._log, rtl=True)
+    dut._log.info("reset case: %d combinations, %d reads of the %d outputs, %d combinations failed", n, reads,
+                  len(reset_case.OUTPUTS), failed)
+    verdict(dut, failures)

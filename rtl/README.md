@@ -3,7 +3,7 @@
 Synthesisable SystemVerilog, one module a file, `timescale 1ns/1ps` in each
 (ngspice's d_cosim with Icarus needs it). It follows the architecture
 (section Logic) and answers the design review's findings R1, R2, R3, R4, R8,
-R9, the second review's cases 1 and 2, M5, M10, M11 and M13 (design
+R9, the second review's cases 1 and 2, M5, M9, M10, M11 and M13 (design
 review, Review of the logic, model and corners) and N2 (Review of the two
 runs, the ring's legs and the layout), named below where each rule lives.
 
@@ -43,6 +43,14 @@ edge, where its metastability is argued).
 | `en_ok` | RST_N or EN low, at once, also with REF stopped | 2nd REF edge after both are high | `bias_en`; with `wd_ok` the sequencer, lock detector and slip logic |
 | `wd_ok` | the watchdog's trip, at once | 2nd REF edge after the trip falls | the sequencer, the lock detector |
 | `miss_ok` | a missing REF edge with LOCK high, at once | 2nd REF edge after `miss` falls | the lock detector; its release restarts the tracking's blanking |
+
+RST_N does not reach the release synchronisers of `wd_ok` and `miss_ok`
+(their requests, the trip and `miss`, are held low by it): from power-up
+their flops keep unknown values until REF's second edge, and LOL's at-once
+hold reads them only from one REF edge after `rst_ok` rises (`lol_armed`,
+review M9). Before, with REF stopped, LOL read x while RST_N was low and
+after it (case reset_no_unknown). While REF has not run since RST_N (the PLL
+off: `bias_en` low), a watchdog trip therefore sets no LOL.
 
 EN low (second review, case 1) puts the sequencer in reset with no REF edge:
 `bias_en`, `cp_en` and LOCK low, `park` high, `mmd_rst` high; the registers
@@ -338,7 +346,10 @@ values, and in the cases ref_gap_tt, _ss and _ff with each corner's measured
 figures, written in `tests/logic/corner_figures.py` with their run (a
 design run of the model bench's own measurement at each corner's
 temperature, on 9ee74dd's netlists; the bench reads no other bench's
-output). It prints `failures` and `cases`.
+output). Case reset_no_unknown (review M9) fails on any x or z output bit with
+RST_N held low and released in 360 input combinations, on the RTL and, as
+reset_no_unknown_gates, on the netlist with the kit's cell models. It prints
+`failures` and `cases`.
 
 Run by hand on 2026-12-22 (`python3 bench/logic.py` on a clean copy of
 commit 9ee74dd with this change's files, run folder `build/logic`): lint_warnings 0,
