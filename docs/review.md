@@ -73,7 +73,7 @@ each such item stands in `signoff/pending`.
 | M6 ten cycles started 1 ns off measure a correction, not a lock | two transistor runs side by side: A at the settling run's own phase error (count, spur, power), B 1 ns off (count, the correction's sign); the iDAC gate line held at the settling run's value while the ring starts; REF's first edge placed against FB's first, the detector idle | loop.tran_a_*, tran_b_* at every corner (CI) | run A: θ from -0.002 to 0.074 ns (tt), -0.022 to -0.435 (ss), 0.023 to -0.021 (ff) over its ten cycles; 31 output cycles in each of 10, 11, 10 FB periods; spur -44.25, -42.75, -46.62 dBc; power 7.328 mW at tt. Run B: θ off run A's from 1.002 to -0.139 ns (tt), 1.000 to -0.021 (ss), 1.000 to -0.152 (ff), Vctr 11.08, 15.04, 6.39 mV above run A's: the right way at every corner (CI run of db9c862). The run of f74d5ea judged B by its net Vctr move and read the wrong sign at ff (docs/failures/loop-settling-run.md) |
 | M7 the static phase row would no longer see the oscillator | the drift run (the VCO alone, start band, lock voltage, park falling, 3 µs) and its term C_tot (r / Kvco) T_ref / Icp in static_phase_ps, both terms printed | loop.static_settle_ps, static_drift_ps, drift_r_pct_per_us at every corner (CI); the whole deck at ss | static_phase_ps 8.93, 75.97, 32.95 ps at tt, ss, ff: the settling run's 6.61, -65.81, 24.95 ps plus the drift term 2.32, -10.16, 8.00 ps (CI run of 0a109e7, with M1's steered legs); with the first cut's legs 180.78, 362.82, 2.42 ps, the drift term -181.89, -322.09, -23.93 ps (CI run of db9c862); the whole deck at ss read -337.06 ps with Vctr falling 9.53 mV/µs on the first cut's ring (design run of 2026-12-21), not rerun |
 | M8 a behavioural divider would ignore mmd_rst | a counter in the d_cosim Verilog (bench/cosim/zarin_divbeh.sv), clocked by the selected band's d_osc, held on mmd_rst, its first FB edge on the k-th clock edge after the release and its delay, both measured by bench/blocks.py in the same run | the settling run's closing phase error (lock.csv) at every corner (CI) | θ at the first FB edge after the closing 1.118, 1.483, 1.185 ns at tt, ss, ff (CI run of db9c862, lock.csv), where a divider that ignored mmd_rst would close about 27 ns off at ss |
-| M9 two checks of the requirement had no part that builds them | the layout fault with the layout: a via left out of the first tile's 2-LSB leg, a patch to `layout/zarin_ring.py` for a copy (`tests/layout/leg_via_left_out.patch`), rebuilt from the script; the reset test with the logic's flow (later) | the faults group of `signoff run signoff/zarin_ring.toml` (the ring's LVS); the logic bench's reset case | layout half: the fault turns the ring's LVS failing and is caught (faults 1 of 1, CI run of 3e60d52); reset half: not built yet (row reset_test in signoff/pending) |
+| M9 two checks of the requirement had no part that builds them | the layout fault with the layout: a via left out of the first tile's 2-LSB leg, a patch to `layout/zarin_ring.py` for a copy (`tests/layout/leg_via_left_out.patch`), rebuilt from the script; the reset test in the logic bench: RST_N held low and released in 360 combinations of EN, REF, the bus, FB, lo, hi, up_late and dn_late, every output read while RST_N is low and at the 400 REF edges after the release, on the RTL (every flop set to x before each combination) and on Yosys's netlist with the kit's sky130_fd_sc_hd cell models; it found LOL at x (the release synchronisers of wd_ok and miss_ok have no RST_N reset), and LOL's at-once hold now reads them from one REF edge after rst_ok (rtl/README.md, Clocks and resets) | the faults group of `signoff run signoff/zarin_ring.toml` (the ring's LVS); the logic bench's reset_no_unknown and reset_no_unknown_gates | layout half: the fault turns the ring's LVS failing and is caught (faults 1 of 1, CI run of 3e60d52); reset half: passed, no output bit x or z in 160,944 reads of the 11 outputs on the RTL and as many on the gates (signoff sim of logic at 0fdc18a: cases 23, failures 0); on the RTL before the change both fail, in 120 and 319 of the 360 combinations (LOL at x; a design run on a copy) |
 | M10 LOCK reads high for one cycle after a write of N | the lock detector takes the valid write as a restart: LOCK falls on the very REF edge that takes it, with cp_en and park; a refused write leaves it | logic bench lock_falls_with_the_loop (port and status bit 0, 1 ns after that edge, for writes of 16 and 31, refused writes of 40 and 15, and EN low) | passed (logic bench, CI); the case fails on the previous RTL (a design run on a copy) |
 | M11 the watchdog's latency is quoted for a loop that does not move | the latency measured with the loop pulling FB down after the loss, and the bench's bound set from it | logic bench ref_loss_in_lock at N = 16 and 31 (plan values); the model with the RTL on the tt figures (a design run) | 941 ns at N = 16 and 829 ns at N = 31 (logic bench, with the watchdog's limit of 16); 967 and 794 ns in the model with the RTL at tt; the bound is 1.25 × 941 ns = 1.18 µs. Since N2 these are the watchdog's trip, the restart (940 and 828 ns on 2026-12-22); LOCK and LOL in lock fall on the second FB edge after REF's last edge (N2) |
 | M12 CI fails on a fresh machine | `.ci/run` installs matplotlib with the rest; check-main writes its status whether or not it fails | `.ci/run` on a clean clone in a new virtual environment with an empty HOME | passed: the CI runs of db9c862 and 688fcbb, each on a clean clone in a new virtual environment with an empty HOME, installed every package and ended SIGNOFF OPEN, check-main passed (its log in the run's output); the run of f74d5ea got through the same install and check-main and failed only on the row locked at ff |

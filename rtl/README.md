@@ -351,6 +351,20 @@ RST_N held low and released in 360 input combinations, on the RTL and, as
 reset_no_unknown_gates, on the netlist with the kit's cell models. It prints
 `failures` and `cases`.
 
+Through signoff at commit 0fdc18a (`signoff sim signoff/zarin.toml logic --corner
+tt`, 2026-12-22, with a CI run on most of the machine's cores): row
+logic_failures met, lint_warnings 0, synth_cells 942, synth_latches 0,
+synth_faults 0, cases 23, failures 0, bench_s 48.6 s, of which
+reset_no_unknown 6.8 s and reset_no_unknown_gates 12.1 s (results.xml), each
+160,944 reads of the 11 outputs with no bit x or z. With the RTL before the
+change (7e30cf6's zarin_logic.sv on a copy, `python3 bench/logic.py`, the
+same day) reset_no_unknown failed in 120 of the 360 combinations (every one
+with REF stopped low: LOL, and rdata at the status address, at x while RST_N
+was low and after it) and reset_no_unknown_gates in 319 (LOL at x, also for
+the first two REF edges of a reset with REF running), and the other 21
+cases passed. With the change, the 21 cases log the same lines as on 7e30cf6
+(`python3 bench/logic.py` by hand, the same day).
+
 Run by hand on 2026-12-22 (`python3 bench/logic.py` on a clean copy of
 commit 9ee74dd with this change's files, run folder `build/logic`): lint_warnings 0,
 synth_cells 936 (sky130_fd_sc_hd, tt Liberty), synth_latches 0, synth_faults
@@ -373,10 +387,10 @@ six N (22, 23, 25, 27, 29, 31) the search closed at the other band of the
 pair the case allows.
 
 Faults, each a patch of the RTL for `patch -p1` on a copy of the project.
-Their context was refreshed against this change's RTL (each applies with no
-fuzz); each was applied to a copy of the 2026-12-22 run's files and
-the bench run on it (`python3 bench/logic.py`, 2026-12-22): failures 3, 5,
-6, 5, 2 and 5 in the table's order, the cases below. `signoff run
+Each applies with no fuzz to commit 0fdc18a's RTL; each was applied to a copy of
+0fdc18a's files and the bench run on it (`python3 bench/logic.py`, 2026-12-22,
+cases 23): failures 4, 5, 6, 5, 2 and 5 in the table's order, the cases
+below (before the reset case: 3, 5, 6, 5, 2 and 5). `signoff run
 signoff/zarin.toml --only faults` was run on 2026-12-21 with the earlier
 cases (its patched runs turned row logic_failures failing with 4, 3, 1, 2, 2
 and 2 failures; its clean run went on to the whole spec group and was
@@ -384,12 +398,17 @@ stopped, no verdict), not since:
 
 | patch | what it breaks | cases that fail |
 |---|---|---|
-| `tests/logic/faults/en_without_ref.patch` | EN passes a REF flop first: EN low needs a REF edge | en_rst_every_state, en_without_ref, lock_falls_with_the_loop |
+| `tests/logic/faults/en_without_ref.patch` | EN passes a REF flop first: EN low needs a REF edge | en_rst_every_state, en_without_ref, lock_falls_with_the_loop, reset_no_unknown_gates |
 | `tests/logic/faults/range_err_after_ref_loss.patch` | the watchdog's trip no longer holds the sequencer | ref_loss_in_lock, ref_gap_plan, _tt, _ss, _ff |
 | `tests/faults/band_search_short.patch` | the search starts at bit 3 | cold_start_every_n, n_write_while_locked, no_band_reaches, search_fb_24_25_26, ref_gap_plan, ref_gap_ss |
 | `tests/faults/lock_count_16.patch` | LOCK after 16 clean cycles | cold_start_every_n, ref_gap_plan, _tt, _ss, _ff |
 | `tests/faults/track_two_bands.patch` | a hop moves two bands | drift_hops_up, drift_hops_down |
 | `tests/faults/watchdog_cut.patch` | the watchdog never trips | ref_loss_in_lock, ref_gap_plan, _tt, _ss, _ff |
+
+en_without_ref's EN flop has no reset: on the gates its power-up x reaches
+mmd_rst when REF starts after the release (EN toggling, REF stopped high
+through RST_N, 22 combinations). The RTL case misses it: in RTL simulation a
+flop whose reset goes from 0 to x keeps its reset value.
 
 ref_loss_in_band0 no longer fails with watchdog_cut or
 range_err_after_ref_loss: with no restart, the missing-edge check's release
