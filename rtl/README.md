@@ -3,7 +3,7 @@
 Synthesisable SystemVerilog, one module a file, `timescale 1ns/1ps` in each
 (ngspice's d_cosim with Icarus needs it). It follows the architecture
 (section Logic) and answers the design review's findings R1, R2, R3, R4, R8,
-R9, the second review's cases 1 and 2, M5, M10, M11 and M13 (design
+R9, the second review's cases 1 and 2, M5, M9, M10, M11 and M13 (design
 review, Review of the logic, model and corners) and N2 (Review of the two
 runs, the ring's legs and the layout), named below where each rule lives.
 
@@ -43,6 +43,14 @@ edge, where its metastability is argued).
 | `en_ok` | RST_N or EN low, at once, also with REF stopped | 2nd REF edge after both are high | `bias_en`; with `wd_ok` the sequencer, lock detector and slip logic |
 | `wd_ok` | the watchdog's trip, at once | 2nd REF edge after the trip falls | the sequencer, the lock detector |
 | `miss_ok` | a missing REF edge with LOCK high, at once | 2nd REF edge after `miss` falls | the lock detector; its release restarts the tracking's blanking |
+
+RST_N does not reach the release synchronisers of `wd_ok` and `miss_ok`
+(their requests, the trip and `miss`, are held low by it): from power-up
+their flops keep unknown values until REF's second edge, and LOL's at-once
+hold reads them only from one REF edge after `rst_ok` rises (`lol_armed`,
+review M9). Before, with REF stopped, LOL read x while RST_N was low and
+after it (case reset_no_unknown). While REF has not run since RST_N (the PLL
+off: `bias_en` low), a watchdog trip therefore sets no LOL.
 
 EN low (second review, case 1) puts the sequencer in reset with no REF edge:
 `bias_en`, `cp_en` and LOCK low, `park` high, `mmd_rst` high; the registers
@@ -338,7 +346,24 @@ values, and in the cases ref_gap_tt, _ss and _ff with each corner's measured
 figures, written in `tests/logic/corner_figures.py` with their run (a
 design run of the model bench's own measurement at each corner's
 temperature, on 9ee74dd's netlists; the bench reads no other bench's
-output). It prints `failures` and `cases`.
+output). Case reset_no_unknown (review M9) fails on any x or z output bit with
+RST_N held low and released in 360 input combinations, on the RTL and, as
+reset_no_unknown_gates, on the netlist with the kit's cell models. It prints
+`failures` and `cases`.
+
+Through signoff at commit 0fdc18a (`signoff sim signoff/zarin.toml logic --corner
+tt`, 2026-12-22, with a CI run on most of the machine's cores): row
+logic_failures met, lint_warnings 0, synth_cells 942, synth_latches 0,
+synth_faults 0, cases 23, failures 0, bench_s 48.6 s, of which
+reset_no_unknown 6.8 s and reset_no_unknown_gates 12.1 s (results.xml), each
+160,944 reads of the 11 outputs with no bit x or z. With the RTL before the
+change (7e30cf6's zarin_logic.sv on a copy, `python3 bench/logic.py`, the
+same day) reset_no_unknown failed in 120 of the 360 combinations (every one
+with REF stopped low: LOL, and rdata at the status address, at x while RST_N
+was low and after it) and reset_no_unknown_gates in 319 (LOL at x, also for
+the first two REF edges of a reset with REF running), and the other 21
+cases passed. With the change, the 21 cases log the same lines as on 7e30cf6
+(`python3 bench/logic.py` by hand, the same day).
 
 Run by hand on 2026-12-22 (`python3 bench/logic.py` on a clean copy of
 commit 9ee74dd with this change's files, run folder `build/logic`): lint_warnings 0,
@@ -362,10 +387,10 @@ six N (22, 23, 25, 27, 29, 31) the search closed at the other band of the
 pair the case allows.
 
 Faults, each a patch of the RTL for `patch -p1` on a copy of the project.
-Their context was refreshed against this change's RTL (each applies with no
-fuzz); each was applied to a copy of the 2026-12-22 run's files and
-the bench run on it (`python3 bench/logic.py`, 2026-12-22): failures 3, 5,
-6, 5, 2 and 5 in the table's order, the cases below. `signoff run
+Each applies with no fuzz to commit 0fdc18a's RTL; each was applied to a copy of
+0fdc18a's files and the bench run on it (`python3 bench/logic.py`, 2026-12-22,
+cases 23): failures 4, 5, 6, 5, 2 and 5 in the table's order, the cases
+below (before the reset case: 3, 5, 6, 5, 2 and 5). `signoff run
 signoff/zarin.toml --only faults` was run on 2026-12-21 with the earlier
 cases (its patched runs turned row logic_failures failing with 4, 3, 1, 2, 2
 and 2 failures; its clean run went on to the whole spec group and was
@@ -373,12 +398,17 @@ stopped, no verdict), not since:
 
 | patch | what it breaks | cases that fail |
 |---|---|---|
-| `tests/logic/faults/en_without_ref.patch` | EN passes a REF flop first: EN low needs a REF edge | en_rst_every_state, en_without_ref, lock_falls_with_the_loop |
+| `tests/logic/faults/en_without_ref.patch` | EN passes a REF flop first: EN low needs a REF edge | en_rst_every_state, en_without_ref, lock_falls_with_the_loop, reset_no_unknown_gates |
 | `tests/logic/faults/range_err_after_ref_loss.patch` | the watchdog's trip no longer holds the sequencer | ref_loss_in_lock, ref_gap_plan, _tt, _ss, _ff |
 | `tests/faults/band_search_short.patch` | the search starts at bit 3 | cold_start_every_n, n_write_while_locked, no_band_reaches, search_fb_24_25_26, ref_gap_plan, ref_gap_ss |
 | `tests/faults/lock_count_16.patch` | LOCK after 16 clean cycles | cold_start_every_n, ref_gap_plan, _tt, _ss, _ff |
 | `tests/faults/track_two_bands.patch` | a hop moves two bands | drift_hops_up, drift_hops_down |
 | `tests/faults/watchdog_cut.patch` | the watchdog never trips | ref_loss_in_lock, ref_gap_plan, _tt, _ss, _ff |
+
+en_without_ref's EN flop has no reset: on the gates its power-up x reaches
+mmd_rst when REF starts after the release (EN toggling, REF stopped high
+through RST_N, 22 combinations). The RTL case misses it: in RTL simulation a
+flop whose reset goes from 0 to x keeps its reset value.
 
 ref_loss_in_band0 no longer fails with watchdog_cut or
 range_err_after_ref_loss: with no restart, the missing-edge check's release
