@@ -16,6 +16,9 @@
 #   make benches      every block bench at the typical corner
 #   make behavioural  the loop bench on the behavioural stand-ins of every block
 #                     but the divider (its stand-in does not hold on mmd_rst)
+#   make flow         the logic's flow bench (bench/flow.py through signoff): the
+#                     stock OpenROAD flow on sky130hd, slack at the slow and fast
+#                     corners, DRC, the power at tt in lock; about 4 minutes
 
 CONFIG   := signoff/zarin.toml
 SIM      := build/signoff/zarin.sim
@@ -26,7 +29,7 @@ BENCHES  := tuning d2s pfd cp div obuf bias park cmp
 SHELL    := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: setup layout loop lock-deck check-main test tuning benches behavioural tools
+.PHONY: setup layout loop lock-deck check-main test tuning benches behavioural flow tools
 
 # The Python that has the klayout module (the machine's $PYTHON_EXE).
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -114,3 +117,13 @@ benches: tools layout
 
 behavioural: tools layout
 	$(PYTHON) bench/zarin_bench.py loop --standalone --behavioural bias,pfd,cp,lpf,vco,obuf,ladder,cmp_lo,cmp_hi --band 22 --model plan --out build/behavioural
+
+# The logic's flow: signoff runs bench/flow.py in its run folder,
+# $(SIM).flow/spec/flow/tt; the flow's results, logs and reports are under
+# its orfs/. The bench has no corner of its own (it times the kit's slow and
+# fast Liberty itself); --corner tt only names the run.
+flow: tools
+	mkdir -p build
+	@command -v openroad >/dev/null || { echo "zarin: the tool openroad is not on PATH; the flow needs it"; exit 1; }
+	@test -f "$$FLOW_HOME/Makefile" || { echo "zarin: FLOW_HOME ($$FLOW_HOME) is not the OpenROAD flow scripts' flow folder"; exit 1; }
+	signoff sim $(CONFIG) flow --corner tt | tee build/flow_tt.txt
