@@ -52,7 +52,7 @@ with 15 fF wire loads, a 9-finger LSB and a 23-finger floor) where it moved.
 | exact_frequency: count_errors (slips over the judged part; transistor runs' FB periods of other than 31 cycles) | 0 | 0 (10 + 10 periods) | 0 (11 + 11) | 0 (10 + 10) | settling run and transistor runs | CI, loop |
 | reference_spur (stretch ≤ -40 dBc): transistor run A, last 8 cycles | ≤ -35 dBc | -42.81 (-40.86) | -51.54 (-52.73) | -46.67 | transistor run A (extracted) | CI, loop |
 | static_phase_error: \|settling run's mean θ + the drift run's term\| | ≤ 150 ps | 2.39 (-1.14 + 3.53; was 8.93) | 47.22 (-37.68 + (-9.54); was 75.97) | 33.84 (24.73 + 9.11; was 32.95) | settling run and drift run (VCO alone, extracted) | CI, loop |
-| power (tt), every analog block and the output buffer into 100 fF, transistor run A's last 8 cycles | ≤ 30 mW | 12.883 (12.067) | (10.113) | (17.429) | transistor run A (extracted); the logic's power is an estimate, 0.5 mW (architecture's budget), until its routed flow exists | CI, loop |
+| power (tt), every analog block and the output buffer into 100 fF, transistor run A's last 8 cycles | ≤ 30 mW | 12.883 (12.067) | (10.113) | (17.429) | transistor run A (extracted); the logic's power is an estimate, 0.5 mW (architecture's budget); the routed logic's own is 0.441 mW at tt in lock (section The logic's flow), added by the goal whole_power | CI, loop |
 | model_peak_error, against the settling run from the same closing | ≤ 20 % | 0.67 | 1.32 | 0.42 | model against the settling run | CI, loop |
 | model_overshoot | ≤ 20 % | 14.15 | 11.77 | 4.30 | model against the settling run | CI, loop |
 | model_settling | ≤ 20 % | 12.50 | 15.00 | 3.85 | model against the settling run | CI, loop |
@@ -68,10 +68,10 @@ with 15 fF wire loads, a 9-finger LSB and a 23-finger floor) where it moved.
 | ramp_lock_drops (ss, ff) | 0 | | 0 | 0 | model | CI, model |
 | jitter (ss); stretch ≤ 12 ps | ≤ 15 ps | (8.13) | 10.01 (9.28) | (6.95) | model (ISF and .noise from extracted runs) | CI, model |
 | logic_failures | 0 | 0 of 16 cases; six planted faults caught (faults group, 6 of 6) | | | RTL against the model (plan values) | CI, logic |
-| logic_setup_slack, logic_hold_slack, logic_drc | | not built yet (the logic's OpenROAD flow, a later issue) | | | | |
+| logic_setup_slack, logic_hold_slack, logic_drc | ≥ 0 ns, ≥ 0 ns, 0 | 7.045 ns, 0.113 ns, 0 (worst of the kit's slow and fast cells; section The logic's flow) | | | routed logic, sky130hd | signoff sim of flow at 7c13473 |
 
 Every row is met at every corner it names on the extracted ring; the logic's
-flow rows are not built yet. The extraction made the ring 14-23 % slower than
+flow rows were met in a signoff sim of the flow bench, not yet in a CI run. The extraction made the ring 14-23 % slower than
 its bare schematic (section The ring core's layout), so the band unit grew
 from 9 to 10 fingers and the floor from 23 to 28: the loop at ss now locks
 in band 23 (band 21 before), Kvco at its lock point fell from 96.05 to
@@ -686,6 +686,34 @@ under half a nanosecond against the 1.5-3 ns lock window (zarin_pfd above).
 
 Not run: the D2S's own output as fin (the bench's ideal 50 ps edges stand in),
 N other than 16 and 31, and the divider's layout (not drawn).
+
+## The logic's flow (bench flow)
+
+`signoff sim signoff/zarin.toml flow --corner tt` (`make flow`) at 7c13473,
+on a machine loaded by a CI run: the stock OpenROAD flow scripts on
+flow/config.mk (sky130hd, repair at the kit's ss 100 °C 1.60 V and
+ff -40 °C 1.95 V cells, hold margin 0.1 ns), then the routed design timed
+one corner at a time with the SDC's 5 % derates and propagated clocks (REF
+and FB at 40 ns, asynchronous to each other).
+
+| figure | value |
+|---|---|
+| die | 142.84 × 142.84 µm (20,402 µm²), core utilisation 55 % |
+| cells (no fill, tap or decap) | 1,068, 11,769 µm² (the flow's synthesis: 996) |
+| setup slack, slow / fast | 7.045 / 8.886 ns (slow: the bus's combinational read, addr to rdata, against the 5 ns output delay) |
+| hold slack, slow / fast | 0.460 / 0.113 ns (a release synchroniser into miss_ok_q's set, removal) |
+| route DRC, antenna nets | 0, 0 (the router's and the antenna check's reports) |
+| slew, capacitance, fanout violations | 0 at both corners |
+| power at tt, 25 MHz, locked | 0.441 mW (architecture's budget 0.5 mW) |
+| bench wall time | 230 s |
+
+The power is OpenSTA's on the tt Liberty, with the extraction's parasitics,
+and every cell pin's activity (3,840 pins) from a VCD of the routed netlist
+in Icarus with the kit's functional cell models over 500 locked REF cycles:
+FB is REF delayed 0.3 ns, the comparators and the detector's late flags low,
+N = 31, the search skipped by the start band register. That run's outputs
+equal the RTL's at every REF cycle from reset. The models have no gate
+delays, so glitch power is not counted.
 
 ## Known misses and open points
 
