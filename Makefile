@@ -88,9 +88,9 @@ lock-deck: tools layout
 # real loop bench with the behavioural stand-ins: `make loop` exits 0 with
 # rows unmet, and non-zero when the bench's simulation fails.
 check-main: tools layout
-	$(MAKE) --no-print-directory loop CONFIG=tests/main/zarin_main.toml SIM=build/signoff/zarin_main.sim \
+	$(MAKE) --no-print-directory loop CONFIG=tests/cases/main/zarin_main.toml SIM=build/signoff/zarin_main.sim \
 	  LOCK_PNG=build/main_check/lock.png
-	@if $(MAKE) --no-print-directory loop CONFIG=tests/main/zarin_main_broken.toml \
+	@if $(MAKE) --no-print-directory loop CONFIG=tests/cases/main/zarin_main_broken.toml \
 	  SIM=build/signoff/zarin_main_broken.sim LOCK_PNG=build/main_check/broken.png; then \
 	  echo "zarin: check-main FAILED: make loop exited 0 on a bench whose simulation failed"; exit 1; fi
 	@echo "zarin: check-main passed: make loop exits 0 with rows unmet and non-zero when the simulation fails"

@@ -459,7 +459,7 @@ Plot: `docs/plots/layout_ring.png`.
   not run, as signoff says); LVS by Magic and netgen matched (131 devices of
   4,244 fingers); pex: 4,557 fF of wiring capacitance. Area 20,665 µm²
   (105.8 × 195.4 µm). The planted slip (a via left out of the first tile's
-  2-LSB leg, `tests/layout/leg_via_left_out.patch`, rebuilt from the script)
+  2-LSB leg, `tests/cases/faults/leg_via_left_out.patch`, rebuilt from the script)
   fails the LVS: its fault passed (caught).
 - **Wiring on the ring's nodes** (the extracted netlist's capacitors, summed
   by node): 18.4 to 20.8 fF on each ring node (op, on, x2..y4), of it

@@ -27,7 +27,7 @@ each such item stands in `signoff/pending`.
 | finding | what it changed | test or run | result |
 |---|---|---|---|
 | R1 FB counted through a REF synchroniser aliases | the logic counts FB with an FB-clocked counter in a REF-timed gate, read once frozen (`zarin_fbcount`); slips by a Gray-coded FB edge count against REF's (`zarin_slip`) | logic bench: search_fb_24_25_26 (FB forced to 24, 25, 26 MHz through the search), cold_start_every_n, drift_hops_up/down (slips in lock) | passed: counts 30–31, 32, 33–34 of 32 and 61, 64, 67 of 64; the search ends at bands 31, 31, 0; no false slip in lock or at a hop |
-| R2 the lock detector's inputs were made by no block | the PFD holds the samplers up_late, dn_late; window τ − t_rst = 1.5–3 ns | `sim pfd` at each corner: window; logic bench standing_error_5ns; logic bench cold_start_every_n counts the clean cycles before LOCK rises (64 at every N); planted fault lock_count_16 (`tests/faults/lock_count_16.patch`, LOCK after 16) | window 2.20, 2.92, 1.57 ns at tt, ss, ff (`sim pfd --corner tt/ss/ff`; the ff miss of the first cut repaired, docs/failures/pfd-window-ff.md); the model bench's measured tau_late − t_rst 2.069, 2.543, 1.603 ns at tt, ss, ff (CI, model bench); standing_error_5ns passed (LOCK stays low); cold_start_every_n passed with 64 clean cycles at every N and failed with the planted lock_count_16 applied to a copy (`python3 bench/logic.py`: failures 0 and 1, 2026-12-21); in CI the fault runs under signoff's faults group |
+| R2 the lock detector's inputs were made by no block | the PFD holds the samplers up_late, dn_late; window τ − t_rst = 1.5–3 ns | `sim pfd` at each corner: window; logic bench standing_error_5ns; logic bench cold_start_every_n counts the clean cycles before LOCK rises (64 at every N); planted fault lock_count_16 (`tests/cases/faults/lock_count_16.patch`, LOCK after 16) | window 2.20, 2.92, 1.57 ns at tt, ss, ff (`sim pfd --corner tt/ss/ff`; the ff miss of the first cut repaired, docs/failures/pfd-window-ff.md); the model bench's measured tau_late − t_rst 2.069, 2.543, 1.603 ns at tt, ss, ff (CI, model bench); standing_error_5ns passed (LOCK stays low); cold_start_every_n passed with 64 clean cycles at every N and failed with the planted lock_count_16 applied to a copy (`python3 bench/logic.py`: failures 0 and 1, 2026-12-21); in CI the fault runs under signoff's faults group |
 | R3 tracking live at closure, random divider phase | the sequencer closes on the REF edge that releases mmd_rst, clears the tracking counters and starts the blanking | logic bench closure_no_hop and cold_start_every_n; the model bench's cold starts at every N (bands while closed) | passed in the logic bench; model cold starts at every N with the RTL: at tt, ss and ff every N = 16..31 locked with no band move between closing and LOCK (CI, model bench: "bands while closed" holds one band in each of the 48 cold starts) |
 | R4 lock-time budget and park | second park switch; W = 32 REF cycles | model.lock_us at every corner; `sim park` | model.lock_us 18.42, 17.98, 18.18 µs at tt, ss, ff, worst over N = 16..31 (CI), within 30; park time constant 0.170, 0.244, 0.116 µs (CI, model bench); W = 32 cycles leaves 18 % of margin at ss where 30 % is planned (signoff/pending: budget_park_wait_ss) |
 | R5 jitter budget at the nominal bandwidth | ring budget through \|1 − H\|² at ss | model.jitter_ps and its shares by source at ss (CI) | 16.73 ps at ss, over the 15 ps row: the V-to-I gives 14.59 ps, the ring 5.63 (within its 11), iDAC line 4.74, pump 3.27, bias 1.39, R 0.59 (CI, model at ss; datasheet, Jitter by source); row jitter and budget_v2i_noise in signoff/pending |
@@ -41,7 +41,7 @@ each such item stands in `signoff/pending`.
 
 | case | what holds for the plan | test | result |
 |---|---|---|---|
-| 1 EN cannot switch the PLL off once the reference has stopped | EN reached the sequencer only through REF flops | logic bench en_without_ref (REF stops, then EN falls; and EN falls, then REF stops two edges later), en_rst_every_state; planted fault en_without_ref (`tests/logic/faults/en_without_ref.patch`, EN taken through a REF flop) | passed: bias_en, cp_en and LOCK fall with no REF edge; the planted fault turns the row logic_failures failing (CI, group faults: faults group passed, 2 of 2 items, 28 s, CI run of 170d39f) |
+| 1 EN cannot switch the PLL off once the reference has stopped | EN reached the sequencer only through REF flops | logic bench en_without_ref (REF stops, then EN falls; and EN falls, then REF stops two edges later), en_rst_every_state; planted fault en_without_ref (`tests/cases/faults/en_without_ref.patch`, EN taken through a REF flop) | passed: bias_en, cp_en and LOCK fall with no REF edge; the planted fault turns the row logic_failures failing (CI, group faults: faults group passed, 2 of 2 items, 28 s, CI run of 170d39f) |
 | 2 a brief reference loss in band 0 sets RANGE_ERR and keeps LOCK low | nothing restarted the sequencer or the blanking after a watchdog trip | logic bench ref_loss_in_band0 (N = 16 locked in band 0 after the blanking, REF stops 10 µs and returns); planted fault range_err_after_ref_loss | passed: LOCK returns, RANGE_ERR stays clear, no new EN or write; the planted fault turns logic_failures failing (CI: same run, passed) |
 
 ## Review of the first landing
@@ -73,7 +73,7 @@ each such item stands in `signoff/pending`.
 | M6 ten cycles started 1 ns off measure a correction, not a lock | two transistor runs side by side: A at the settling run's own phase error (count, spur, power), B 1 ns off (count, the correction's sign); the iDAC gate line held at the settling run's value while the ring starts; REF's first edge placed against FB's first, the detector idle | loop.tran_a_*, tran_b_* at every corner (CI) | run A: θ from -0.002 to 0.074 ns (tt), -0.022 to -0.435 (ss), 0.023 to -0.021 (ff) over its ten cycles; 31 output cycles in each of 10, 11, 10 FB periods; spur -44.25, -42.75, -46.62 dBc; power 7.328 mW at tt. Run B: θ off run A's from 1.002 to -0.139 ns (tt), 1.000 to -0.021 (ss), 1.000 to -0.152 (ff), Vctr 11.08, 15.04, 6.39 mV above run A's: the right way at every corner (CI run of db9c862). The run of f74d5ea judged B by its net Vctr move and read the wrong sign at ff (docs/failures/loop-settling-run.md) |
 | M7 the static phase row would no longer see the oscillator | the drift run (the VCO alone, start band, lock voltage, park falling, 3 µs) and its term C_tot (r / Kvco) T_ref / Icp in static_phase_ps, both terms printed | loop.static_settle_ps, static_drift_ps, drift_r_pct_per_us at every corner (CI); the whole deck at ss | static_phase_ps 8.93, 75.97, 32.95 ps at tt, ss, ff: the settling run's 6.61, -65.81, 24.95 ps plus the drift term 2.32, -10.16, 8.00 ps (CI run of 0a109e7, with M1's steered legs); with the first cut's legs 180.78, 362.82, 2.42 ps, the drift term -181.89, -322.09, -23.93 ps (CI run of db9c862); the whole deck at ss read -337.06 ps with Vctr falling 9.53 mV/µs on the first cut's ring (design run of 2026-12-21), not rerun |
 | M8 a behavioural divider would ignore mmd_rst | a counter in the d_cosim Verilog (bench/cosim/zarin_divbeh.sv), clocked by the selected band's d_osc, held on mmd_rst, its first FB edge on the k-th clock edge after the release and its delay, both measured by bench/blocks.py in the same run | the settling run's closing phase error (lock.csv) at every corner (CI) | θ at the first FB edge after the closing 1.118, 1.483, 1.185 ns at tt, ss, ff (CI run of db9c862, lock.csv), where a divider that ignored mmd_rst would close about 27 ns off at ss |
-| M9 two checks of the requirement had no part that builds them | the layout fault with the layout: a via left out of the first tile's 2-LSB leg, a patch to `layout/zarin_ring.py` for a copy (`tests/layout/leg_via_left_out.patch`), rebuilt from the script; the reset test in the logic bench: RST_N held low and released in 360 combinations of EN, REF, the bus, FB, lo, hi, up_late and dn_late, every output read while RST_N is low and at the 400 REF edges after the release, on the RTL (every flop set to x before each combination) and on Yosys's netlist with the kit's sky130_fd_sc_hd cell models; it found LOL at x (the release synchronisers of wd_ok and miss_ok have no RST_N reset), and LOL's at-once hold now reads them from one REF edge after rst_ok (rtl/README.md, Clocks and resets) | the faults group of `signoff run signoff/zarin_ring.toml` (the ring's LVS); the logic bench's reset_no_unknown and reset_no_unknown_gates | layout half: the fault turns the ring's LVS failing and is caught (faults 1 of 1, CI run of 3e60d52); reset half: passed, no output bit x or z in 160,944 reads of the 11 outputs on the RTL and as many on the gates (signoff sim of logic at 0fdc18a: cases 23, failures 0); on the RTL before the change both fail, in 120 and 319 of the 360 combinations (LOL at x; a design run on a copy) |
+| M9 two checks of the requirement had no part that builds them | the layout fault with the layout: a via left out of the first tile's 2-LSB leg, a patch to `layout/zarin_ring.py` for a copy (`tests/cases/faults/leg_via_left_out.patch`), rebuilt from the script; the reset test in the logic bench: RST_N held low and released in 360 combinations of EN, REF, the bus, FB, lo, hi, up_late and dn_late, every output read while RST_N is low and at the 400 REF edges after the release, on the RTL (every flop set to x before each combination) and on Yosys's netlist with the kit's sky130_fd_sc_hd cell models; it found LOL at x (the release synchronisers of wd_ok and miss_ok have no RST_N reset), and LOL's at-once hold now reads them from one REF edge after rst_ok (rtl/README.md, Clocks and resets) | the faults group of `signoff run signoff/zarin_ring.toml` (the ring's LVS); the logic bench's reset_no_unknown and reset_no_unknown_gates | layout half: the fault turns the ring's LVS failing and is caught (faults 1 of 1, CI run of 3e60d52); reset half: passed, no output bit x or z in 160,944 reads of the 11 outputs on the RTL and as many on the gates (signoff sim of logic at 0fdc18a: cases 23, failures 0); on the RTL before the change both fail, in 120 and 319 of the 360 combinations (LOL at x; a design run on a copy) |
 | M10 LOCK reads high for one cycle after a write of N | the lock detector takes the valid write as a restart: LOCK falls on the very REF edge that takes it, with cp_en and park; a refused write leaves it | logic bench lock_falls_with_the_loop (port and status bit 0, 1 ns after that edge, for writes of 16 and 31, refused writes of 40 and 15, and EN low) | passed (logic bench, CI); the case fails on the previous RTL (a design run on a copy) |
 | M11 the watchdog's latency is quoted for a loop that does not move | the latency measured with the loop pulling FB down after the loss, and the bench's bound set from it | logic bench ref_loss_in_lock at N = 16 and 31 (plan values); the model with the RTL on the tt figures (a design run) | 941 ns at N = 16 and 829 ns at N = 31 (logic bench, with the watchdog's limit of 16); 967 and 794 ns in the model with the RTL at tt; the bound is 1.25 × 941 ns = 1.18 µs. Since N2 these are the watchdog's trip, the restart (940 and 828 ns on 2026-12-22); LOCK and LOL in lock fall on the second FB edge after REF's last edge (N2) |
 | M12 CI fails on a fresh machine | `.ci/run` installs matplotlib with the rest; check-main writes its status whether or not it fails | `.ci/run` on a clean clone in a new virtual environment with an empty HOME | passed: the CI runs of db9c862 and 688fcbb, each on a clean clone in a new virtual environment with an empty HOME, installed every package and ended SIGNOFF OPEN, check-main passed (its log in the run's output); the run of f74d5ea got through the same install and check-main and failed only on the row locked at ff |

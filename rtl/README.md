@@ -398,12 +398,12 @@ stopped, no verdict), not since:
 
 | patch | what it breaks | cases that fail |
 |---|---|---|
-| `tests/logic/faults/en_without_ref.patch` | EN passes a REF flop first: EN low needs a REF edge | en_rst_every_state, en_without_ref, lock_falls_with_the_loop, reset_no_unknown_gates |
-| `tests/logic/faults/range_err_after_ref_loss.patch` | the watchdog's trip no longer holds the sequencer | ref_loss_in_lock, ref_gap_plan, _tt, _ss, _ff |
-| `tests/faults/band_search_short.patch` | the search starts at bit 3 | cold_start_every_n, n_write_while_locked, no_band_reaches, search_fb_24_25_26, ref_gap_plan, ref_gap_ss |
-| `tests/faults/lock_count_16.patch` | LOCK after 16 clean cycles | cold_start_every_n, ref_gap_plan, _tt, _ss, _ff |
-| `tests/faults/track_two_bands.patch` | a hop moves two bands | drift_hops_up, drift_hops_down |
-| `tests/faults/watchdog_cut.patch` | the watchdog never trips | ref_loss_in_lock, ref_gap_plan, _tt, _ss, _ff |
+| `tests/cases/faults/en_without_ref.patch` | EN passes a REF flop first: EN low needs a REF edge | en_rst_every_state, en_without_ref, lock_falls_with_the_loop, reset_no_unknown_gates |
+| `tests/cases/faults/range_err_after_ref_loss.patch` | the watchdog's trip no longer holds the sequencer | ref_loss_in_lock, ref_gap_plan, _tt, _ss, _ff |
+| `tests/cases/faults/band_search_short.patch` | the search starts at bit 3 | cold_start_every_n, n_write_while_locked, no_band_reaches, search_fb_24_25_26, ref_gap_plan, ref_gap_ss |
+| `tests/cases/faults/lock_count_16.patch` | LOCK after 16 clean cycles | cold_start_every_n, ref_gap_plan, _tt, _ss, _ff |
+| `tests/cases/faults/track_two_bands.patch` | a hop moves two bands | drift_hops_up, drift_hops_down |
+| `tests/cases/faults/watchdog_cut.patch` | the watchdog never trips | ref_loss_in_lock, ref_gap_plan, _tt, _ss, _ff |
 
 en_without_ref's EN flop has no reset: on the gates its power-up x reaches
 mmd_rst when REF starts after the release (EN toggling, REF stopped high
