@@ -64,7 +64,7 @@ setup: tools
 # signoff sim exits 1 then, and the rows it names are printed (review L12).
 LOOP_RUN  = $(SIM).loop/spec/loop/tt
 LOOP_TXT  = build/$(notdir $(SIM)).loop_tt.txt
-LOCK_PNG ?= docs/plots/lock_tt.png
+LOCK_PNG ?= doc/plots/lock_tt.png
 loop: tools layout
 	mkdir -p build
 	rm -f $(LOOP_RUN)/lock.csv $(LOOP_RUN)/tran.csv
@@ -73,7 +73,7 @@ loop: tools layout
 	  echo "zarin: the loop bench's simulation failed; see $(LOOP_RUN)/command.log"; exit 1; fi
 	@grep -E "^row .*(missed|not measured)" $(LOOP_TXT) | sed 's/^/zarin: unmet: /' || true
 	mkdir -p $(dir $(LOCK_PNG))
-	$(PYTHON) docs/plots/plot_lock.py $(LOOP_RUN)/lock.csv $(LOOP_RUN)/command.log $(LOCK_PNG) $(LOOP_RUN)/tran.csv
+	$(PYTHON) doc/plots/plot_lock.py $(LOOP_RUN)/lock.csv $(LOOP_RUN)/command.log $(LOCK_PNG) $(LOOP_RUN)/tran.csv
 
 # The whole transistor lock deck (bench lockdeck): every block in transistors
 # with the logic, from park to LOCK and 2 us judged; about an hour a corner, so
@@ -109,7 +109,7 @@ test: tools layout
 tuning: tools layout
 	mkdir -p build
 	signoff sim $(CONFIG) tuning --corner tt | tee build/tuning_tt.txt
-	$(PYTHON) docs/plots/plot_tuning.py $(SIM).tuning/spec/tuning/tt/run.log docs/plots/tuning_tt.png
+	$(PYTHON) doc/plots/plot_tuning.py $(SIM).tuning/spec/tuning/tt/run.log doc/plots/tuning_tt.png
 
 benches: tools layout
 	mkdir -p build

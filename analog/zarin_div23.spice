@@ -17,14 +17,14 @@
 * within one fin period of its own cell's rising edge (this cell's a -> next cell's
 * e -> here): the chain's critical path. N = 31 divides right up to 2.5-2.6 GHz at
 * tt, 1.9-2.0 GHz at ss and 3.1-3.2 GHz at ff (-40..85 C, a scratch sweep in 100 MHz
-* steps; docs/datasheet.md, the divider); above, the first cell divides by 3 twice a
+* steps; doc/datasheet.md, the divider); above, the first cell divides by 3 twice a
 * period (N + 1). bench/div.sp checks 2.2 GHz, 1.1 x band 31 at Vctr = VDD at ff.
 *
 * Each flip-flop is the 9-device TSPC (Yuan-Svensson): stage 1 a clocked static gate
 * (pull-up only while fin is low), stage 2 a precharged node y (= D after the rising
 * edge), stage 3 the output qb = not D (held while fin is low).
 * The fin PMOS of stage 1 sits next to node x, so that the data PMOS nodes cannot
-* share charge onto x while fin is high (docs/failures/div23-stage1-charge-sharing.md).
+* share charge onto x while fin is high (doc/failures/div23-stage1-charge-sharing.md).
 *
 * Restart (design review, finding R3): in reset every node is static, whether the
 * cell's clock runs or not: e = 0 in every cell (ye pulled low, its precharge cut);
@@ -44,7 +44,7 @@
 * period after the restart within 4 ps of N fin periods. Between the two outcomes
 * lies a narrow window where the first cell resolves slowly: a release 0.147 ns
 * before the edge at tt, -40 C, 1.7 GHz made the first fo edge 0.43 ns late, the
-* count right (docs/failures/div23-restart-first-edge-late.md).
+* count right (doc/failures/div23-restart-first-edge-late.md).
 *
 * Devices: L = 0.15 (speed, not noise: the divider's jitter share is small).
 * Diffusion rule (kit schematic rule, nf = 1): ad = as = 0.29 x w, pd = ps = 2 x (w + 0.29).

@@ -13,7 +13,7 @@
 * inverting). An all-inverter chain moves about 1.9x from ff, -40 C to ss, 85 C, as
 * much as the window's own 1.5-3 ns allows (first cut: 1.48 ns at ff); the RC part
 * moves less (its R and C have their own corners, not the devices'), so the window
-* sits inside 1.5-3 ns with margin at both ends (docs/failures/pfd-window-ff.md).
+* sits inside 1.5-3 ns with margin at both ends (doc/failures/pfd-window-ff.md).
 * Both halves are mirror images, so UP and DN (and upb, dnb) leave together.
 * Diffusion rule: finger width wf = w/nf, drain strips ceil(nf/2), source strips
 * floor(nf/2)+1; ad, as = 0.29 um x wf per strip; pd, ps = 2 (wf + 0.29) per strip.

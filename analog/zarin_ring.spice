@@ -22,7 +22,7 @@
 *  - the tail carries only the switches' drains (0.75 of the mirror's width at
 *    L = 0.15), not the mirrors': the drain-side switch in triode (a copy of the
 *    first cut, gate at 0 V) put switch and mirror diffusion on the tail and ran 18 %
-*    slower (docs/failures/ring-drift-after-close.md).
+*    slower (doc/failures/ring-drift-after-close.md).
 *  The cost is power: the legs that are off still draw their current (31 LSB a cell
 *  at every band).
 * vcas: the cascodes' bias. XCB (a PMOS diode at 4 uA a 4 um finger of L = 1) sets
@@ -33,7 +33,7 @@
 * on) pours its charge into vcas, 1-2 pC at a carry of the top bits: with XCC and a
 * 20 uA sink alone vcas rose 180-250 mV and came back over about 100 ns, the legs'
 * mirrors went to Vsd = 0 and the ring lost 35-57 ns of phase at 15 -> 16 (design
-* review, N1; docs/failures/ring-hop-vcas-kick.md). The sink XMC is therefore a wide
+* review, N1; doc/failures/ring-hop-vcas-kick.md). The sink XMC is therefore a wide
 * NMOS whose gate sits at its bias (XMD's 8 uA, x 25 = 200 uA, XCB's current) through
 * XRG and follows vcas through XCK for about 15 ns: a kick of 100 mV turns it on to
 * milliamps, and vcas is back within about 10 ns. The coupling works both ways: at en
@@ -53,10 +53,10 @@
 * On the schematic with 15 fF wire loads a floor of 23 fingers and an LSB of 9 held both
 * ends with 5-8 % of margin (f_31(VH) 896 MHz at ss, -40 C); the extracted ring ran 9 %
 * slower there (816 MHz, under 850; the band bottom 24 % slower), so the LSB went to 10
-* fingers and the floor to 28 (docs/failures/ring-extracted-band-top.md). On the
+* fingers and the floor to 28 (doc/failures/ring-extracted-band-top.md). On the
 * extracted ring (tuning bench): f_31(VH) 865.6 MHz at ss, -40 C (1.8 % over 850);
 * f_0(VL) 302.1 MHz at ff, 85 C (17 % under 365); the band step is about 16-28 % of f at band 0 (a
-* binary iDAC steps linearly in current, see docs/failures/ring-band-step.md). The switch width (0.75 of the mirror) is the
+* binary iDAC steps linearly in current, see doc/failures/ring-band-step.md). The switch width (0.75 of the mirror) is the
 * best ratio of the two ends found: narrower switches need more headroom at ss, -40 C
 * (band 31 slower), wider ones load the tail (band 0 slower, but band 31 too).
 * b_k high = bit on (1.8 V CMOS). op/on: ring outputs, each swinging about 0..0.85 V.
@@ -66,7 +66,7 @@
 * Tails and iDAC mirrors L = 0.3 (2 x Lmin, flicker of the tail current); the switching
 * pair, loads, latch and the cascode switches stay at 0.15: this kit's pfet threshold
 * is far higher at 0.3, and a first cell at 0.3 did not fit the headroom
-* (docs/failures/ring-pair-headroom.md).
+* (doc/failures/ring-pair-headroom.md).
 .subckt zarin_ring vdd vss vbp_vi idac b0 b1 b2 b3 b4 op on
 * ---- vcas, the cascodes' bias (see above)
 XCB vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=50 ad=29 as=30.16 pd=14.5 ps=22.74  $ diode: vcas = vdd - Vsg, 4 uA a 4 um finger (as the bias's copy)

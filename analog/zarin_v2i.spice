@@ -6,7 +6,7 @@
 * NMOS mirror XN1/XN2: Iout = 3 (s/R - Ib) flows through the diode XPD at vbp_vi. Gm = 3/R =
 * 0.19 mS nominal. XPD is one ring tail's V2I device (24/0.3, 12 fingers): each of
 * the four tails copies it 1:1 (review M3).
-* Output noise (docs/failures/jitter-tail-line-noise.md): each tail copies the current
+* Output noise (doc/failures/jitter-tail-line-noise.md): each tail copies the current
 * noise on vbp_vi, and above the loop's bandwidth (0.75 MHz at ss) nothing takes it out.
 *  - The output path is degenerated: XRN1/XRN2 under the NMOS mirror, XRP2/XRP3 over
 *    XM2/XM3. A degenerated device passes its own white and 1/f noise divided by
@@ -24,22 +24,22 @@
 *    is twice as large, so XR, XM2 and Ib (XPI, and the bias's noise through it) reach
 *    the output with twice the gain: V-to-I 2.55 ps and bias 1.43 ps of jitter at ss
 *    against 2.31 and 1.20 ps with XM3 1.5 x XM2 and R = 8 kohm at 0.55 mW (jitter
-*    bench, docs/failures/jitter-tail-line-noise.md).
+*    bench, doc/failures/jitter-tail-line-noise.md).
 * Window: Gm within 15 % over [VL-0.1, VH+0.1] = 0.50..1.27 V at every corner and at
 * -40 and 85 C (review L3). Two limits bind, both at ss, -40 C:
 *  - bottom: s = vctr - Vgs1 must stay above 0 at VL-0.1 = 0.50 V. XM1 is a low-Vt
 *    device (nfet_01v8_lvt, 160/0.15 at about 1 uA: deep weak inversion), Vgs1 about
 *    0.44 V at ss, -40 C (s = 0.05 V there; the first cut's nfet_01v8 needed 0.55 V:
-*    no current there, docs/failures/v2i-window-bottom.md).
+*    no current there, doc/failures/v2i-window-bottom.md).
 *  - top: XM1 needs its drain d above s. In the first cut d was XM2's gate,
 *    vdd - Vsg2 (about 0.7 V at ss, -40 C, for 100 uA), so the top of the window
 *    ran out. Here d drives XM2 through the low-Vt follower XSF (d = e + Vgs_sf), so
 *    the top is free (d - s = 0.42 V at ss, -40 C, VH+0.1).
 * Cascodes XC2/XC3 keep XM2 and XM3 at the same drain voltage (the copy does not
-* drift with s, docs/failures/v2i-copy-drift.md). Their gates sit on e, XM2's own
+* drift with s, doc/failures/v2i-copy-drift.md). Their gates sit on e, XM2's own
 * gate (self-biased cascode, 4x the width of its device so Vsg_c < Vsg): a = e + Vsg_c
 * tracks XM2's Vsg over process and temperature, where the first cut's fixed NMOS
-* diode bias left XM2 no headroom at ss, -40 C (docs/failures/v2i-cascode-cold.md).
+* diode bias left XM2 no headroom at ss, -40 C (doc/failures/v2i-cascode-cold.md).
 * XM2/XM3 and their cascodes run at 3.3 uA/um (10/0.25 at about 33 uA at tt, VM): the
 * gates on e (XM2, XM3, XC2, XC3: 200 um) are the FVF loop's second pole, which the
 * follower XSF/XSK drives at about 20 uA; at 1.65 uA/um (twice the widths) the same

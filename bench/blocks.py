@@ -229,7 +229,7 @@ def qlock_deck(corner, i_up31, i_dn31, notes):
     cycles 2 to 5 gave the same charge within 0.001 fC). reltol 1e-4: within
     0.02 to 0.14 fC of 1e-5 and 1e-6 at tt (1.5 ps of static phase error at
     most; 1e-5 took twice the time, past measure()'s budget); at the default
-    1e-3 the charge is wrong even in sign (docs/failures/blocks-qlock-reltol.md).
+    1e-3 the charge is wrong even in sign (doc/failures/blocks-qlock-reltol.md).
     N = 24, simulated once at tt, lay 0.045 fC from the line through N = 16
     and 31.
     The net charge a lead e adds, against e times the DC current (i_up31 or

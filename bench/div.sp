@@ -9,7 +9,7 @@ ZARIN div bench: zarin_mmd at 775 MHz, 1.5 and 2.2 GHz, N = 31 and 16; restart; 
 * redone, and 1.1 x 2.0 GHz = 2.2 GHz. Its figures are judged at ff (both
 * temperature ends); at tt and ss the ring does not reach it (band 31 at Vctr = VDD
 * about 1.3 and 1.0 GHz), and at ss, where N = 31 divides right up to 1.9-2.0 GHz,
-* xe counts 32 (docs/datasheet.md, the divider).
+* xe counts 32 (doc/datasheet.md, the divider).
 * Each fo carries 20 fF: the PFD input and its wire (estimate).
 * rst (shared): high until 2 ns (start from reset), low while the dividers run, high
 * again 180..190.3 ns (reset in the middle of a count), then low: the restart test.

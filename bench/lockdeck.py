@@ -67,7 +67,7 @@ cload clk_out 0 {C_LOAD}
 {"" if "vco" in corner.behavioural else ".ic v(xtop.xvco.op)=0.8 v(xtop.xvco.on)=0"}
 * From the supply with every node at 0 V but the ring's kick (uic), EN low for
 * the first 0.37 us: the operating point with EN low does not converge at ff,
-* -40 C (docs/failures/loop-bench-over-budget.md).
+* -40 C (doc/failures/loop-bench-over-budget.md).
 .tran {step:.4e} {t_stop:.6e} 0 {step:.4e} uic
 .control
 set num_threads=1

@@ -407,7 +407,7 @@ vref ref 0 {ref_pwl(v, settle_ref_edges(t_step, t_stop, phase_step))}
 * step, so that d_cosim posts each output directly (by its source, it cuts
 * the analog step only for an output older than its delay, and a cut step
 * that the solver then retreats from put Icarus ahead of the deck: "time
-* reversal", docs/failures/loop-settling-run.md).
+* reversal", doc/failures/loop-settling-run.md).
 .model settle d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay={COSIM_DELAY:g}
 acosim [{dig_in}] [{" ".join("d_" + s for s in SETTLE_OUT)}] settle
 * Into the logic: a clock's bridge has in_low = in_high (tool notes).
@@ -433,7 +433,7 @@ xtop vdd 0 bias_en ref clk_out fb up_late dn_late lo hi b0 b1 b2 b3 b4 p0 p1 p2 
 cload clk_out 0 {C_LOAD}
 * From the supply with every node at 0 V (uic), EN low for the first 0.37 us,
 * as the whole deck starts (its operating point does not converge at ff,
-* -40 C: docs/failures/loop-bench-over-budget.md). The time step is bound by
+* -40 C: doc/failures/loop-bench-over-budget.md). The time step is bound by
 * the oscillator's and the divider's events; 0.2 ns at most between them.
 .tran 0.1n {t_stop:.6e} 0 0.2n uic
 .control
@@ -1085,7 +1085,7 @@ def run(corner, args):
     # it holds --after after the step, or twice the model's predicted settling where that is
     # longer (review L9: at least 1.5 x), in whole reference periods: at ss on the extracted
     # ring the model predicted 2.04 us and a 3 us hold left the settling run unsettled
-    # (docs/failures/loop-step-hold-short.md)
+    # (doc/failures/loop-step-hold-short.md)
     t_after = max(args.after * 1e-6, 2.0 * predicted["settle_s"])
     t_stop = t_step + np.ceil(t_after * F_REF) * T_REF
     print(f"settle_step_planned_us = {t_step * 1e6:.4f}")

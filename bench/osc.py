@@ -54,9 +54,9 @@ TARGET = 775e6            # the top of the range (specification)
 PUSH_DV = 0.05            # supply pushing: VDD +- 50 mV (review L7)
 # A supply step moves the bias and the iDAC line, and (with the first cut's
 # ring) the nodes of the ring's off legs settled over 0.4 to 1.5 us
-# (docs/failures/osc-ring-off-legs.md): at
+# (doc/failures/osc-ring-off-legs.md): at
 # ss, 27 C the default settling left 0.315 % of drift in a pushing window
-# (CI run, docs/failures/osc-push-settling.md), so each pushing point settles
+# (CI run, doc/failures/osc-push-settling.md), so each pushing point settles
 # this long before its window.
 PUSH_SETTLE = 300e-9
 C_CK = 20e-15             # load on ck: the first divider cell and the output buffer's input
@@ -82,7 +82,7 @@ DRIFT_MAX_PCT = 0.3       # a window whose frequency moves more across it is uns
 # periods by up to +-0.5 %, so a line fitted to the 8 periods of the model bench's
 # table read up to 0.49 % of drift on a settled ring. op - on crosses zero smoothly:
 # in the same run its periods scatter by 0.04 % and the fitted drift read -0.008 %
-# where ck's read +0.40 % (tt, -40 C, band 4 at VL; docs/failures/
+# where ck's read +0.40 % (tt, -40 C, band 4 at VL; doc/failures/
 # osc-table-ck-edge-scatter.md). ck must still toggle with the ring: a window whose
 # ck rises a different number of times (more than one apart) is an error of the run
 # (the D2S does not follow).
@@ -103,7 +103,7 @@ T_EDGE = 0.1e-9           # the hold's switching time
 #               step), band 31 at VH +0.021 %.
 # These are the first cut's ring. The error at band 16 was its off legs, whose
 # floating sources settled over 0.4 to 1.5 us, far beyond a point's 40 ns
-# (docs/failures/osc-ring-off-legs.md). The steered legs float no node, and
+# (doc/failures/osc-ring-off-legs.md). The steered legs float no node, and
 # the check has not been rerun on them. The time step: at 50 points a cycle band 31 at VH
 # (tt) reads about 0.2 % low against a converged step (16 ps and 8 ps runs,
 # 1237.0 and 1238.9 MHz), the same in every point, so overlap and steps move
@@ -244,7 +244,7 @@ def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=
                 # the period, read roughly here for the key's next point (the
                 # figures come from the rawfile); from the second rise after
                 # td: ngspice misreads a first rise that falls just after td
-                # (docs/failures/osc-period-first-rise.md)
+                # (doc/failures/osc-period-first-rise.md)
                 "let ta = -1", "let tb = -1",
                 f"meas tran ta when v(ck)={mid:.4f} rise=2 td=$wa > /dev/null",
                 f"meas tran tb when v(ck)={mid:.4f} rise=6 td=$wa > /dev/null",
@@ -425,7 +425,7 @@ echo "trip_t_hi = $&dhi"
     t_lo = got["trip_t_lo"] - 1.0001e-6
     t_hi = got["trip_t_hi"] - 3.0001e-6
     # a crossing read before the step is ngspice's misread first rise after td
-    # (docs/failures/osc-period-first-rise.md), never a delay
+    # (doc/failures/osc-period-first-rise.md), never a delay
     if min(t_lo, t_hi) <= 0:
         raise BenchError(f"the trip deck {tag} read a comparator edge before its step (t_lo {t_lo:.3e} s, "
                          f"t_hi {t_hi:.3e} s)")

@@ -24,7 +24,7 @@ Floorplan (the reasons):
   own line (li1 carries the rest of the strip), and the two output nets'
   tracks of a cell are 0.5 um apart: drain and source stubs running side by
   side over every finger put 31 fF on each ring node in a first drawing
-  (docs/failures/ring-extracted-band-top.md); now 18-21 fF.
+  (doc/failures/ring-extracted-band-top.md); now 18-21 fF.
 - The lines shared by the four tiles (the band bits' switch gates gt0..4 and
   gd0..4, the cascode bias vcas, the iDAC gate line idac, vss and vdd) run on
   metal 3 along each tile column's outer side, where every row's gate bars

@@ -8,7 +8,7 @@ keeps PHI_FB, the phase at which its current count completes:
     restart (mmd_rst falls)   PHI_FB = floor(PHI) + 1: the chain is held in its
                               state one ring cycle before a feedback edge, so
                               the first FB edge follows the first ring edge
-                              after the release (docs/failures, div23 restart
+                              after the release (doc/failures, div23 restart
                               latency: the closing REF edge's partner), the
                               next N ring cycles later
     count completes           FB edge at t + t_div; PHI_FB += N (N as read now)

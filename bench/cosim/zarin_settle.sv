@@ -16,7 +16,7 @@
 //    off_band, which the bench reads as a failed run.
 // The reference, with its 2 ns step, is the deck's own PWL source: a clock
 // made here by Verilog delays ran Icarus ahead of the analog time, and the
-// shim reported a time reversal at its edges (docs/failures/
+// shim reported a time reversal at its edges (doc/failures/
 // loop-settling-run.md).
 //
 // Built by the loop bench in its run folder, in the same run:

@@ -1,6 +1,6 @@
 """One cold start of the RTL (rtl/, top zarin_logic) against the loop model
 (model/cosim.py), recorded edge by edge for the datasheet's cold-start plot
-(docs/plots/plot_cold_start.py builds and runs it; it is no sign-off figure).
+(doc/plots/plot_cold_start.py builds and runs it; it is no sign-off figure).
 
     $ZARIN_TRACE_PARAMS   the LoopParams file (model/store.py) of the corner
     $ZARIN_TRACE_N        the divide ratio N, 16..31

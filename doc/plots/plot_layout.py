@@ -1,6 +1,6 @@
-"""The ring core's layout as a small PNG (docs/plots/layout_ring.png).
+"""The ring core's layout as a small PNG (doc/plots/layout_ring.png).
 
-Run: $PYTHON_EXE docs/plots/plot_layout.py build/layout/zarin_ring.gds docs/plots/layout_ring.png
+Run: $PYTHON_EXE doc/plots/plot_layout.py build/layout/zarin_ring.gds doc/plots/layout_ring.png
 KLayout draws the GDS that layout/zarin_ring.py wrote, with the kit's layer colours.
 """
 import os

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """A cold start of the model with the band search (generator of the
-datasheet's cold-start plot, e.g. docs/plots/cold_start_tt.png).
+datasheet's cold-start plot, e.g. doc/plots/cold_start_tt.png).
 
     plot_cold_start.py PARAMS_NPZ OUT_PNG [--n 31]
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The tuning range of every band at the three corners (generator of the
-datasheet's band plot, e.g. docs/plots/bands.png).
+datasheet's band plot, e.g. doc/plots/bands.png).
 
     plot_bands.py OSC_LOG_TT OSC_LOG_SS OSC_LOG_FF OUT_PNG
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots the tuning curves (generator of docs/plots/tuning_tt.png).
+"""Plots the tuning curves (generator of doc/plots/tuning_tt.png).
 
     plot_tuning.py RUN_LOG OUT_PNG
 

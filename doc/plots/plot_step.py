@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The model's step response over the settling run's (review L1, L2, L9;
-generator of the datasheet's step plot, e.g. docs/plots/step_tt.png).
+generator of the datasheet's step plot, e.g. doc/plots/step_tt.png).
 
     plot_step.py STEP_CSV FIGURES_TXT OUT_PNG [CORNER]
 

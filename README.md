@@ -39,7 +39,7 @@ before review N1, run of 3e60d52, to 11.16 ps). The loop rows come from the loop
 filter, ladder, comparators and bias, the logic through d_cosim, the
 oscillator and divider behavioural, fitted to direct runs of the extracted
 ring), three transistor runs started in lock (A, B, and C, which hops a
-band), and the drift run of the VCO alone. `docs/datasheet.md` has every row
+band), and the drift run of the VCO alone. `doc/datasheet.md` has every row
 at every corner with its source, the layout's figures and the block figures;
 what is not met stands in `signoff/pending` with its reason.
 
@@ -79,7 +79,7 @@ runs (a settling run from EN to LOCK, the judged 2 us and a settled 2 ns
 step, with the oscillator and divider behavioural and the logic through
 d_cosim; two transistor runs of ten reference cycles started in lock; the
 drift run of the VCO alone; the model beside the settling run), writing the
-lock-transient plot `docs/plots/lock_tt.png`:
+lock-transient plot `doc/plots/lock_tt.png`:
 
     make setup && make loop
 
@@ -134,7 +134,7 @@ bench's wall time in it:
 The run of d524220 before it (the same netlists) failed one row, the model's
 settling error at ss, which the loop bench did not print: its settling run
 held 3 µs after the step where the model predicted 2.04 µs of settling, and
-the bench asks for 1.5 × that (docs/failures/loop-step-hold-short.md).
+the bench asks for 1.5 × that (doc/failures/loop-step-hold-short.md).
 3e60d52 holds the settling run twice the predicted settling where that is
 longer; every other figure of the two runs is the same. The run of c060614
 after it (documents, the layout script's comments and the planted patch
@@ -178,7 +178,7 @@ prints.
 | `tests/` | `logic/`, the logic bench's cocotb cases and its planted faults; `layout/`, the ring layout's planted fault; `model/`, the model's own checks and the model bench's cocotb cases; `main/`, the configurations of the main command's check |
 | `layout/` | `zarin_ring.py`, the ring core's layout (klayout.db, writes `build/layout/zarin_ring.gds`), and `fold.py`, which folds Magic's extraction of it into the netlist that the benches simulate (`make layout` runs both) |
 | `signoff/` | `zarin.toml` (includes the locked limits `zarin.limits.toml`), `zarin_ring.toml` (the ring core alone, kind analog: its DRC, LVS, extraction, one row and the layout's planted fault), `pending` |
-| `docs/` | `datasheet.md`, `review.md` (the design reviews' findings and their tests), `failures/` (one note a design failure), `plots/` (PNGs and their generators) |
+| `doc/` | `datasheet.md`, `review.md` (the design reviews' findings and their tests), `failures/` (one note a design failure), `plots/` (PNGs and their generators) |
 
 Design runs: `make tuning` (tuning curves at tt and their plot), `make
 benches` (every block bench at tt), `make behavioural` (the loop on the

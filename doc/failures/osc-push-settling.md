@@ -9,7 +9,7 @@ osc rows at ss, 27 C were not measured.
 
 **Cause.** The pushing points step the whole supply by 50 mV. The bias, the
 band iDAC's gate line and the floating nodes of the ring's off legs
-(docs/failures/osc-ring-off-legs.md) then move, and the off legs settle over
+(doc/failures/osc-ring-off-legs.md) then move, and the off legs settle over
 0.4 to 1.5 us; the pushing points had only the default settling of a band
 point (three periods, at least 6 ns).
 

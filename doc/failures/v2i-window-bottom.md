@@ -21,7 +21,7 @@ needs a PMOS (complementary) input path or a higher window.
 **Fixed in the second cut** (review L3): the follower XM1 is a low-Vt device
 (nfet_01v8_lvt, 160/0.15 at 0.5 uA), Vgs1 about 0.4 V at ss, -40 C, and a
 low-Vt level-shift follower frees the top of the window; the cascodes are
-self-biased (docs/failures/v2i-cascode-cold.md). `signoff sim
+self-biased (doc/failures/v2i-cascode-cold.md). `signoff sim
 signoff/zarin.toml tuning --corner ss --at temp=-40` then gives
 v2i_gm_min_us = 48.2, v2i_gm_max_us = 51.1, v2i_gm_dev_pct = 3.0.
 

@@ -102,7 +102,7 @@ quarter a corner; review M2):
   sequencer parks Vctr and vc at VM and closes; LOCK rises by itself; the 2 µs
   before the 2 ns reference step are judged; the run holds 3 µs after the
   step, or twice the model's predicted settling where that is longer (4.08 µs
-  at ss; docs/failures/loop-step-hold-short.md); the step's time is set
+  at ss; doc/failures/loop-step-hold-short.md); the step's time is set
   before the run from the model's predicted LOCK time, 1.3 x, and a closing
   by 2.3 µs;
 - **transistor runs A and B**: every block in transistors (zarin_top), ten
@@ -152,7 +152,7 @@ quarter a corner; review M2):
 The settling run's mean theta over the judged part is its own numerical
 spread as much as the circuit's: scratch copies of the tt deck to 4.5 us
 gave -6, +22 and -22 ps at a largest time step of 0.2, 0.1 and 0.05 ns
-(docs/failures/loop-settling-run.md). The drift term is small at every
+(doc/failures/loop-settling-run.md). The drift term is small at every
 corner: the VCO alone (extracted ring) at its lock voltage drifts -0.0026,
 0.0035 and -0.0128 %/us at tt, ss and ff over its last 2 us after park
 falls, against 0.148, 0.148 and 0.039 %/us with the first cut's band legs
@@ -161,7 +161,7 @@ their ten cycles (run A at tt -5 to 369 to 143 ps, mean of the last five
 212 ps) because the runs enabled the pump with the divider's release and its
 cascodes came back over the first two cycles (about 50 mV on Vctr), not in
 lock; run A's spur at tt, -42.81 dBc, was that start's
-(docs/failures/loop-tran-pump-enable.md, review N3).
+(doc/failures/loop-tran-pump-enable.md, review N3).
 
 **Since that run** the transistor runs start with the pump enabled and Vctr
 and vc moved onto the transistor ring's own curve (two ring runs of the VCO
@@ -183,8 +183,8 @@ other work.
 
 The lock transient at tt, from the closing at VM through LOCK, the judged part
 and the step, with the transistor runs' ten cycles beside it, is
-`docs/plots/lock_tt.png`; the step at tt, the model over the settling run, is
-`docs/plots/step_tt.png`; both made from this run's loop bench at tt
+`doc/plots/lock_tt.png`; the step at tt, the model over the settling run, is
+`doc/plots/step_tt.png`; both made from this run's loop bench at tt
 (lock.csv, tran.csv, step.csv and command.log) by their generators.
 
 **The whole transistor lock deck on the final ring** (review N3; `make
@@ -329,9 +329,9 @@ its output path degenerated (XN1/XN2 on 2.5 kohm, XM2/XM3 on 2.5 kohm and
 device (24/0.3), each tail copying it 1:1 at three times the first cut's
 output current (Iout = 3 (s/R - Ib), R = 15.6 kohm); the model bench's
 oscillator table now reads its periods at the ring's differential output
-(docs/failures/osc-table-ck-edge-scatter.md). Design runs of 2026-12-21 on
+(doc/failures/osc-table-ck-edge-scatter.md). Design runs of 2026-12-21 on
 the schematic (the model bench at ff on 2026-12-22; commands and every
-figure in docs/failures/jitter-tail-line-noise.md). Every model row was met
+figure in doc/failures/jitter-tail-line-noise.md). Every model row was met
 at tt, ss and ff in them:
 
 | figure | tt | ss | ff | limit or budget | run |
@@ -355,7 +355,7 @@ and a hop moves no mirror's state, so its gate charge on the filtered line
 stays put. The floor mirror sits behind an always-on cascode. The iDAC
 reference diode in zarin_bias sits behind the same cascode on its own copy
 of the vcas diode. The cost is power: a leg that is off still draws its
-current. Design runs and figures are in docs/failures/ring-drift-after-close.md
+current. Design runs and figures are in doc/failures/ring-drift-after-close.md
 (section "Fixed: band legs steered by cascode switches").
 
 | figure | value | budget or aim | run |
@@ -387,7 +387,7 @@ first steered ring held vcas with 8 pF and a 20 µA sink, and its bit drivers
 pulled down through 1 µm devices: vcas rose 180-250 mV, the switch turning
 off beat the one turning on, and a carry hop lost 35-59 ns of output phase
 (15 -> 16 at ss, -40 °C: 58.96 ns, osc bench's hop run on the ring of
-9ee74dd). Now (zarin_ring, docs/failures/ring-hop-vcas-kick.md):
+9ee74dd). Now (zarin_ring, doc/failures/ring-hop-vcas-kick.md):
 - bit drivers sized for their load, pull-downs 2-32 µm, eight times the
   pull-ups, so the switch that turns on leads;
 - a vcas sink XMC (200 µm, 200 µA still) whose gate follows vcas through a
@@ -422,7 +422,7 @@ idac bars (signoff/pending, budget_hop_line_kick).
 The model takes each hop's measured loss: the model bench runs the same hop
 run at -40 and 85 °C and the loop model applies, at each band change with the
 loop closed, a frequency deficit that integrates to the measured loss
-(interpolated in band and temperature; docs/failures/model-hop-deficit-shape.md).
+(interpolated in band and temperature; doc/failures/model-hop-deficit-shape.md).
 The ramp row with it at ss: 12.184 ns (12.181 with the hops instant; CI run
 of 3a8051f, model); the search's SETTLE of 160 ns covers the slowest
 settling measured (62.2 ns at ff, -40 °C). The loop bench's run C hops in
@@ -439,7 +439,7 @@ The ring core (zarin_ring: the four cells with their tails, the floor units,
 the band legs with their steering switches, the bit drivers and the vcas
 generator) is drawn by `layout/zarin_ring.py`, a klayout.db script that
 writes `build/layout/zarin_ring.gds` (never committed; `make layout`).
-Plot: `docs/plots/layout_ring.png`.
+Plot: `doc/plots/layout_ring.png`.
 
 - **Floorplan.** Four stage tiles in a 2 × 2 square in ring order round the
   centre (1 top left, 2 top right, 3 bottom right, 4 bottom left), each a
@@ -488,7 +488,7 @@ Plot: `docs/plots/layout_ring.png`.
   the top to 815.8 MHz; a 10-finger LSB and a 28-finger floor (were 9 and 23)
   to 865.6 MHz at ss, -40 °C, with f_0(VL) 302.1 MHz at ff, 85 °C and 11.55 mW
   of V-to-I, ring and D2S at tt (tuning bench, design runs;
-  docs/failures/ring-extracted-band-top.md). CI's osc bench: f_31(VH)
+  doc/failures/ring-extracted-band-top.md). CI's osc bench: f_31(VH)
   867.9, 909.8, 936.1 MHz at ss at -40, 27, 85 °C and f_0(VL) 263.4, 282.4,
   299.2 MHz at ff at -40, 27, 85 °C, so the band plan holds at all nine
   points on the extracted ring, with 2.1 % over 850 at the binding point.
@@ -504,7 +504,7 @@ Every band at VL and VH on the extracted ring (CI, osc at 27 °C) and, in
 brackets, its ratio to the schematic's (the same bench and commit on the
 schematic, which carries no wire loads since the layout: `sim osc --corner C
 --at temp=27 --schematic`, 2026-12-22); table generated by
-`docs/band_table.py` from the six command.logs:
+`doc/band_table.py` from the six command.logs:
 
 | band | tt VL | tt VH | ss VL | ss VH | ff VL | ff VH |
 |---|---|---|---|---|---|---|
@@ -679,7 +679,7 @@ before a fin rising edge, where the outcome turns from edge 1 to edge 2)
 makes the first fo edge late with the count right: up to 0.43 ns at tt,
 -40 °C (1.7 GHz, release 0.147 ns before the edge), 0.11 ns at ff and
 0.15 ns at ss among the passing points run
-(docs/failures/div23-restart-first-edge-late.md). The loop releases mmd_rst
+(doc/failures/div23-restart-first-edge-late.md). The loop releases mmd_rst
 on a REF edge with the ring not yet locked to it, so
 some closings land in that window; the late edge is a start phase error of
 under half a nanosecond against the 1.5-3 ns lock window (zarin_pfd above).
@@ -718,7 +718,7 @@ delays, so glitch power is not counted.
 ## Known misses and open points
 
 Each stands in `signoff/pending` with its figure, and has its note in
-`docs/failures/` where it is a design failure. Every row of the
+`doc/failures/` where it is a design failure. Every row of the
 specification is met on the extracted ring (section Every row); these are
 the architecture's block budgets, one no-band case of the model bench and
 the benches' time.
@@ -747,7 +747,7 @@ the benches' time.
 - **Band step** (budget_band_step): 17.2 to 27.7 % of f at band 0 across the
   nine points (CI, osc), against 5 %: with the band plan held at both
   temperature ends one corner spans about 4×, and a binary iDAC steps
-  linearly in current (docs/failures/ring-band-step.md). The hop error stays
+  linearly in current (doc/failures/ring-band-step.md). The hop error stays
   within its row (ramp_err_ns 12.18 ns at ss against 25).
 - **Pump charge at lock at ff** (budget_pump_charge): -3.10 fC a cycle at
   N = 31, 27.6 ps of static phase error against the 20 ps share (CI, model at
@@ -762,7 +762,7 @@ the benches' time.
   ends with RANGE_ERR where the case wants LOCK (section The loop model).
 - **The pump's current lags Vctr** (pump_current_lag): after a Vctr step the
   down current dips by 11 % and recovers in about 1 µs
-  (docs/failures/blocks-cp-ramp-lag.md); the model takes DC currents.
+  (doc/failures/blocks-cp-ramp-lag.md); the model takes DC currents.
 - **Supply pushing** (printed, no budget): 679.6 MHz/V at ss, 85 °C at
   band 23 on the extracted ring (719.6 at band 21 before the layout, 543.7
   with the first cut's legs; CI, osc); why it rose with the steered legs was

@@ -38,5 +38,5 @@ band hop.
 **Fixed (review M1).** The band legs no longer have a switch at the mirror's
 source. Each mirror sits on vdd, and its current is steered into the tail or
 into vss by two cascode switches on its drain. No node of an off leg floats
-(docs/failures/ring-drift-after-close.md, section "Fixed: band legs steered by
+(doc/failures/ring-drift-after-close.md, section "Fixed: band legs steered by
 cascode switches").

@@ -87,7 +87,7 @@ us: ss 781.241 / .257 / .289 / .331 / .357 mV, tt 780.774 / .785 / .804 /
    drain and source every cycle. With 800 kohm and 20 pF behind it, 9 nA
    moves the line 7 mV over 16 us: +0.39 %/us of f in this deck,
    +0.06 %/us in the loop deck (its own steps, its own error). The same
-   trap as docs/failures/blocks-qlock-reltol.md. Suspect 2 (off legs'
+   trap as doc/failures/blocks-qlock-reltol.md. Suspect 2 (off legs'
    settling) is real but done within 0.5 us at ss.
 2. A real but smaller drift, the other way (f falls): when park falls the
    line relaxes with tau about 16-20 us to a DC value 0.42 mV higher at ss
@@ -128,7 +128,7 @@ us: ss 781.241 / .257 / .289 / .331 / .357 mV, tt 780.774 / .785 / .804 /
 
 **Tried: the band switch on the drain side (a copy of the ring, 2026-12-21).**
 The off leg's floating node, which both the solver's error and the slow
-creep after a start or hop come from (docs/failures/osc-ring-off-legs.md),
+creep after a start or hop come from (doc/failures/osc-ring-off-legs.md),
 goes if each leg is its mirror with the source at vdd and the switch between
 the mirror's drain and the tail: an off leg's drain then rests at vdd, held
 by its own mirror, and nothing floats. Copy: build/drift/fix/fixleg/

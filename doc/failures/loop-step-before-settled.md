@@ -8,7 +8,7 @@ model's 0.441 (model_overshoot_err_pct 79.14, limit 20); step_settled = 0,
 so no settling time and model_settling not measured. The static phase errors
 read before the step were -6.8 ps (transistor) and -96.7 ps (model), and
 both theta traces were still moving before the step (the transistor loop
-from +0.15 to -0.11 ns between 1.1 and 2.5 us; plot docs/plots/step_tt.png).
+from +0.15 to -0.11 ns between 1.1 and 2.5 us; plot doc/plots/step_tt.png).
 
 **Cause.** The step comes 2.45 us after the closing, before the closing
 transient has settled: the "static phase error" each side reads is the mean
@@ -43,7 +43,7 @@ Whole run of 9f5cc95 at tt (README.md): peak 2.137 ns against the model's
 deck left: the three comparisons met at tt. The static phase errors before
 the step still differ (transistor -115.7 ps, model -6.0 ps); the likely
 cause is the solver's error on the filtered iDAC line at the default
-tolerance (docs/failures/ring-drift-after-close.md, a study of the VCO
+tolerance (doc/failures/ring-drift-after-close.md, a study of the VCO
 alone; the loop decks were not rerun at a tighter one). ss and ff are not run in CI (the lock deck's cost).
 
 **Third attempt: the model closed at its own lock voltage (this change).**

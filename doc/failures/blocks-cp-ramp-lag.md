@@ -3,7 +3,7 @@
 **Seen.** The first cuts of deck blk_cp in `bench/blocks.py` (tt) read the
 pump's up and down currents from a ramp of Vctr in a transient, since a DC
 sweep takes gmin stepping at every point in signoff's mode
-(docs/failures/cp-bench-dc-sweep-slow.md). Ramps of 0..VDD in 4 us, rising
+(doc/failures/cp-bench-dc-sweep-slow.md). Ramps of 0..VDD in 4 us, rising
 then falling in turn, gave at N = 31 a down current of 104.5 uA at 1.15 V
 (falling) and 81.2 uA at 1.3 V (rising), a mismatch of 14 % inside
 [VL-0.1, VH+0.1]; operating points of the same deck gave 90.61 and 90.63 uA.

@@ -124,7 +124,7 @@ assumed, its 8-period window) is the next thing to trace.
 ## The table's reading traced; the degenerated V-to-I back, 1:1 at three times the current (review M3)
 
 **The table point, traced.** The 0.40 % (tt) and 0.49 % (ss) at -40 C, band
-4 at VL, were the bench's reading, not the circuit (docs/failures/
+4 at VL, were the bench's reading, not the circuit (doc/failures/
 osc-table-ck-edge-scatter.md). Reproduced on 2026-12-21 by calling bench/
 osc.py's osc_run as osc_table does (bands 0-4 at the table's seven Vctr
 points, 8 periods a window, -40 C, zarin_v2i of 0d9eeb5, headers of `signoff

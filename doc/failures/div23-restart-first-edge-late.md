@@ -1,7 +1,7 @@
 # div23: a release in the first cell's setup window makes the first edge late
 
 **Seen.** Scratch sweep of `zarin_mmd`'s highest input frequency (build/,
-design runs of 2026-12-21 and 2026-12-22; docs/datasheet.md, the divider),
+design runs of 2026-12-21 and 2026-12-22; doc/datasheet.md, the divider),
 with the chain reset in mid-count and released 0.5, 0.25 and 0.75 fin periods
 before a fin rising edge. A first check that wanted every fo period exactly
 N fin periods failed at 2.0 GHz at ff (all three temperatures): after the

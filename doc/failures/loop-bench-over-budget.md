@@ -89,7 +89,7 @@ time points a ns after 2 us and 0.712 s of CPU a ns over the deck with the
 default, 39.82 and 0.452 with `set xtrtol=7` (the step deck's trtol, as it
 has no XSPICE model). Not taken yet: the two runs' theta during the
 acquisition differ by up to 150 ps and Vctr by up to 8 mV, and both use
-ngspice's default reltol, which the ring-drift study (docs/failures/
+ngspice's default reltol, which the ring-drift study (doc/failures/
 ring-drift-after-close.md) shows too loose for the filtered iDAC line. At
 0.86 s a ns, 7 us a corner is about 100 minutes, and three corners beside
 the other benches exceed CI's 120 minutes. Next: a reference run of the lock
@@ -114,7 +114,7 @@ as signoff's, the V-to-I before its noise change, load 8-14 on 8 cores):
 LOCK's time, the lock figures and the power do not move; the spur moves by
 2-8 dB and the static phase error by 33 ps at tt and 262 ps at ss, the same
 figure the ring-drift study finds set by the solver's error on the iDAC line
-(docs/failures/ring-drift-after-close.md): neither trtol gives the circuit's
+(doc/failures/ring-drift-after-close.md): neither trtol gives the circuit's
 own static phase error while the line's error is there, and trtol 1 costs
 1.5 times the time points. xtrtol 7 is taken; the static phase error stays
 unmet at ss and is named as a figure the tolerances move. The bench took 4527 s

@@ -23,7 +23,7 @@ see a hop's frequency step arrive in two parts (about 72 % at once, the rest
 with the line's time constant).
 
 **Fixed (review M1).** The legs are now steered by cascode switches on the
-mirrors' drains (docs/failures/ring-drift-after-close.md, section "Fixed: band
+mirrors' drains (doc/failures/ring-drift-after-close.md, section "Fixed: band
 legs steered by cascode switches"). Every mirror keeps its state through a
 hop, and a hop leaves 24 uV on the line 1.2 us later, about 0.019 % of f, at
 tt, for hops 15 -> 16 and 0 -> 1. The scratch hop deck is there.

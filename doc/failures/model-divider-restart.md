@@ -12,7 +12,7 @@ its first FB edge. The detector's UP is held high through the park (REF sets
 it, FB is held), so the pump ran UP for a whole reference period after the
 closing edge: about 3.7 pC into Cx. The transistor divider does not do this:
 its reset holds the chain one ring cycle before a feedback edge, so the first
-FB edge follows the first ring edge after the release (docs/failures, div23
+FB edge follows the first ring edge after the release (doc/failures, div23
 restart latency) and meets the UP that the closing REF edge left high.
 
 **Fix.** The model's divider restarts at floor(phase) + 1 (the first ring
