@@ -380,6 +380,11 @@ def _linear_figures(params):
     sw = linear.sweep(params)
     for n in sw["uncovered"]:
         print(f"# no band's window holds {25 * n} MHz at {params.temp_nominal} C", flush=True)
+    for pt in sw["below"]:
+        print(f"# N = {pt['n']}, band {pt['band']}, Vctr {pt['vctr']:.3f} V: {pt['why']}; its bandwidth counts as "
+              f"{linear.F_LOW:g} Hz, an upper bound", flush=True)
+    if sw["pm_min"] is None:
+        raise BenchError("no (N, band) point of the linear loop has a crossover: no phase margin")
     sw_td = linear.sweep(params, sample_delay=True)
     print(f"# linear loop: {len(sw['points'])} (N, band) points, no sampling delay (model/linear.py: the edge model's "
           f"step agrees with it); with a delay of T_ref / 2 the least phase margin would be {sw_td['pm_min']['pm']:.1f} deg", flush=True)

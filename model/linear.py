@@ -50,6 +50,14 @@ from .params import F_REF, N_MAX, N_MIN, BANDS
 from .pump import Pump
 
 
+F_LOW = 100.0     # Hz: the lowest crossover searched
+
+
+class NoCrossover(ValueError):
+    """|G| is below 1 from F_LOW up (or the loop has no gain at all): the loop's
+    bandwidth is below F_LOW."""
+
+
 class LinearLoop:
     def __init__(self, params, n, band, vctr=None, temp=None, sample_delay=False, f_scale=1.0):
         self.p = params
@@ -71,7 +79,7 @@ class LinearLoop:
         self.filt = Filter(params.r, params.c, params.cx)
         self.td = 0.5 / F_REF if sample_delay else 0.0
         if self.kvco <= 0 or self.icp <= 0:
-            raise ValueError(f"no loop gain at N = {n}, band {band}, Vctr = {self.vctr:.3f} V: "
+            raise NoCrossover(f"no loop gain at N = {n}, band {band}, Vctr = {self.vctr:.3f} V: "
                              f"Kvco = {self.kvco:.3g} Hz/V, Icp = {self.icp:.3g} A")
 
     # ---- the equations
@@ -116,9 +124,11 @@ class LinearLoop:
     def fc(self):
         """Unity-gain frequency, Hz (|G| falls through 1 once: C/Cx > 1 keeps it so)."""
         m = lambda lf: math.log(abs(self.g(10 ** lf)))
-        lo, hi = 2.0, math.log10(0.5 * F_REF)
-        if m(lo) < 0 or m(hi) > 0:
-            raise ValueError(f"|G| does not cross 1 between 100 Hz and {0.5 * F_REF / 1e6} MHz")
+        lo, hi = math.log10(F_LOW), math.log10(0.5 * F_REF)
+        if m(lo) < 0:
+            raise NoCrossover(f"|G| is below 1 from {F_LOW:g} Hz up")
+        if m(hi) > 0:
+            raise ValueError(f"|G| does not cross 1 below {0.5 * F_REF / 1e6} MHz")
         return 10 ** brentq(m, lo, hi, xtol=1e-10)
 
     def pm(self):
@@ -162,18 +172,29 @@ def sweep(params, temp=None, sample_delay=False, n_list=range(N_MIN, N_MAX + 1))
     """fc, f3db and pm over every N and every band whose window holds 25N MHz
     (specification, Figures, model: bw_min_mhz, bw_max_mhz, pm_min_deg).
     Returns dict(points=[summary...], fc_min, fc_max, f3db_min, f3db_max, pm_min, and the
-    points where each binds). An N that no band holds is listed in `uncovered`."""
-    points, uncovered = [], []
+    points where each binds). An N that no band holds is listed in `uncovered`.
+    A point whose |G| stays below 1 from F_LOW up (a pump with no current, say)
+    counts with fc and f3db at F_LOW, their upper bound, and no phase margin;
+    it is listed in `below`."""
+    points, uncovered, below = [], [], []
     for n in n_list:
         held = bands_holding(params, n, temp)
         if not held:
             uncovered.append(n)
         for band, v in held:
-            points.append(LinearLoop(params, n, band, v, temp, sample_delay).summary())
-    if not points:
+            loop = None
+            try:
+                loop = LinearLoop(params, n, band, v, temp, sample_delay)
+                points.append(loop.summary())
+            except NoCrossover as why:
+                below.append(dict(n=n, band=band, vctr=v, temp=temp, kvco=loop.kvco if loop else float("nan"),
+                                  icp=loop.icp if loop else float("nan"), fc=F_LOW, f3db=F_LOW, pm=float("nan"),
+                                  why=str(why)))
+    if not points and not below:
         raise ValueError("no band's window holds any 25N MHz")
-    pick = lambda key, fn: fn(points, key=lambda p: p[key])
-    return dict(points=points, uncovered=uncovered,
-                fc_min=pick("fc", min), fc_max=pick("fc", max),
-                f3db_min=pick("f3db", min), f3db_max=pick("f3db", max),
-                pm_min=pick("pm", min))
+    pick = lambda key, fn, pts: fn(pts, key=lambda p: p[key]) if pts else None
+    every = points + below
+    return dict(points=points, uncovered=uncovered, below=below,
+                fc_min=pick("fc", min, every), fc_max=pick("fc", max, every),
+                f3db_min=pick("f3db", min, every), f3db_max=pick("f3db", max, every),
+                pm_min=pick("pm", min, points))
