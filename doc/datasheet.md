@@ -799,3 +799,240 @@ folder build/signoff/zarin/spec, the extracted ring) unless said:
   model bench's measured figures at tt in the whole run of f74d5ea (its
   params.npz); not remade for the extracted ring, whose band at tt for
   775 MHz is 16.
+
+## Design review: tests and results
+
+Every finding of the design review, grouped by what it touches, with the
+test or run that covers it, its result and the run that made it; the short
+form, one row a finding with its severity, is the review table. Runs are
+named as at the top of this datasheet; *(0fdc18a)* after a logic case is
+`signoff sim signoff/zarin.toml logic` at 0fdc18a (cases 23, failures 0,
+2026-12-22). An unmet result stands in the pending list under its key.
+
+**The logic** (the logic's description has each rule and its cases):
+
+- **R1** (FB aliased through a REF synchroniser): cases search_fb_24_25_26
+  (FB held at 24, 25, 26 MHz counts 30-31, 32, 33-34 over 32 cycles and 61,
+  64, 67 over 64; the search ends at 31, 31, 0: the logic's description,
+  section FB counter), cold_start_every_n and drift_hops_up/down, no false
+  slip in lock or at a hop: passed (0fdc18a).
+- **R2** (the lock detector's inputs): the lock window τ − t_rst 2.20,
+  2.92, 1.57 ns at tt, ss, ff (`sim pfd`, the ff miss of the first cut
+  repaired: failure note "zarin_pfd: lock window 1.48 ns at ff, and an
+  inverter chain cannot centre it") and 2.069, 2.543, 1.603 ns as the model
+  bench measures it (CI); standing_error_5ns keeps LOCK low (0fdc18a); the
+  planted fault lock_count_16 (LOCK after 16 cycles) fails 5 cases on a copy
+  of 0fdc18a and was caught in CI's faults group (6 of 6).
+- **R3** (tracking live at closure): closure_no_hop and cold_start_every_n
+  passed (0fdc18a); in the model with the RTL every N = 16..31 at tt, ss and
+  ff locked with no band move between closing and LOCK, 48 cold starts
+  (CI run of c1c2483, model bench).
+- **R8** (the end bands): no_band_reaches passed (0fdc18a); the model's
+  cold starts lock at every N and corner (row lock_time, section Every row).
+- **R9** (REF lost in lock): band 0 runs at Vctr = 0 at 140.8, 116.1 and
+  192.9 MHz at tt, ss, ff (CI, osc; 160.1, 137.1, 215.6 MHz on the first-cut
+  schematic, CI run of c1c2483); ref_loss_in_lock passed (0fdc18a).
+- **Second review, case 1** (EN with REF stopped): en_without_ref (REF
+  stops, then EN falls; EN falls, then REF stops two edges later) and
+  en_rst_every_state passed (0fdc18a): bias_en, cp_en and LOCK fall with no
+  REF edge. The planted fault en_without_ref (EN through a REF flop) fails 4
+  cases on a copy of 0fdc18a; caught in CI's faults group.
+- **Second review, case 2** (a short loss in band 0): ref_loss_in_band0
+  passed (0fdc18a): LOCK returns, RANGE_ERR stays clear. The planted fault
+  range_err_after_ref_loss no longer fails that case (the missing-edge
+  check's release restarts the blanking, review N2) but fails
+  ref_loss_in_lock and the four ref_gap cases on a copy of 0fdc18a; caught
+  in CI's faults group.
+- **M5** (the sequencer's wait): W = 40 REF cycles (1.60 µs), 48 % over the
+  park at ss (1.077 µs to ±10 mV, CI, model bench); with review N1's vcas
+  sink the ring's current settles 1.12 µs after en at ss, 85 °C, 43 % to
+  spare (bias deck, a design run; pending found_architecture_wait notes the
+  architecture's older figure).
+- **M10** (LOCK one cycle late after a write of N): lock_falls_with_the_loop
+  (port and status bit 0, 1 ns after the edge, writes of 16 and 31, refused
+  writes of 40 and 15, EN low) passed (0fdc18a); it fails on the RTL before
+  (a design run on a copy).
+- **M11** (the watchdog's latency): ref_loss_in_lock, plan values: the trip
+  940 ns at N = 16 and 828 ns at N = 31 (`python3 bench/logic.py` by hand,
+  2026-12-22), within the case's bound of 1.18 µs (1.25 × the first
+  measurement, 941 ns); 967 and 794 ns in the model with the RTL on tt's
+  figures (a design run). With LOCK high, LOCK and LOL now fall with the
+  missing-edge check (N2); the trip is the restart.
+- **M13** (a fast FB taken for a lost reference): the limit of 16 FB edges
+  (the fastest FB, 233 MHz, puts 9.3 FB edges in a REF period);
+  fast_fb_no_trip and no_band_reaches passed (0fdc18a); fast_fb_no_trip
+  fails with the limit of 4 (a design run on a copy). The model bench's
+  no-band cases on each corner's table halved and doubled: no watchdog trip
+  and one start in every case, noband_fails 1 at tt, 0 at ss and ff (CI):
+  N = 16 doubled at tt ends with RANGE_ERR where the case wants LOCK (section
+  The loop model; pending noband_tt_edge). In the CI run of db9c862, before
+  the layout, noband_fails was 0 at every corner.
+- **N2** (a short loss in lock): cases ref_gap_plan, _tt, _ss and _ff (REF
+  lost 0.2, 1 and 10 µs at N = 16 and 31, plan values and each corner's
+  figures), ref_loss_in_lock and ref_step_25ns: passed (`python3
+  bench/logic.py` on a clean copy of 9ee74dd with the change, 2026-12-22,
+  cases 21, failures 0; again (0fdc18a)). LOCK low and LOL high on the
+  second FB edge after REF's last edge, 61.3 to 68.7 ns after it; never high
+  on a REF edge from the loss until 64 clean cycles after the return; a
+  0.2 µs loss trips no watchdog and LOCK is back 3.68-4.84 µs after REF
+  returns, at the same band; 1 and 10 µs trip it (768-1081 ns) and restart,
+  LOCK back 18.00-18.96 µs after the return. The RTL before fails
+  ref_loss_in_lock and the ref_gap cases (a copy). The corner figures
+  were measured on the ring before review N1 (pending logic_corner_figures).
+
+**The band plan and the ring:**
+
+- **R6, L6** (the band plan against the extracted ring and the temperature
+  ends): on the extracted ring f_31(VH) at least 867.9 MHz (ss, -40 °C) and
+  f_0(VL) at most 299.2 MHz (ff, 85 °C) at all nine points (CI, osc); the
+  ring's own row f_top 875.0 MHz at ss, -40 °C after review N1's redesign
+  (CI run of b20732b). The first drawing missed 850 MHz at ss, -40 °C
+  (770.3 MHz, tuning bench), fixed by shorter metal 1 and a 10-finger LSB
+  with a 28-finger floor (section The ring core's layout, where every band
+  stands against the schematic). On the schematic with its wire loads:
+  909.1 and 350.6 MHz with the first cut's legs (CI run of c1c2483), 897.8
+  and 332.3 MHz with the steered legs (CI before the layout).
+- **R7** (band step and span apart with temperature): row band_overlap at
+  least 49.52 % at every corner and temperature (CI, osc; 52.5 % or more on
+  the first-cut schematic, CI run of c1c2483).
+- **L3** (the V-to-I without gain at the window's bottom in the cold): a
+  low-Vt follower with a level-shift follower driving the output device and
+  self-biased cascodes (failure note "v2i: low-Vt follower fixed the bottom,
+  then the cascode starved XM2 at ss, -40 C"); Gm spread 0.64 to 5.04 % at
+  every corner and temperature end (CI, model bench), within ±15 %.
+- **M1** (floating nodes in the off band legs): the steered legs (section The
+  band legs of review M1). The VCO alone at ss drifts 0.00339 %/µs at reltol
+  1e-3 and 0.0034 at 1e-4 (`sim loop --corner ss`, 2026-12-21), -0.00256,
+  0.00351, -0.01277 %/µs at tt, ss, ff in CI against 0.148, 0.148, 0.039
+  with the first cut's legs (CI run of db9c862); static phase error at ss
+  52.99 ps (CI run of b20732b) where the first cut read 195 ps. A hop's kick
+  on the filtered line was 24 µV on the schematic (a scratch hop deck);
+  on the extracted ring it is 269-347 µV, over 0.1 % of f (pending
+  budget_hop_line_kick).
+- **N1** (a band hop starving the ring): the vcas sink and sized bit
+  drivers (section Band hops in lock). Rows hop_phase and hop_settling
+  (model bench, CI): the largest loss 0.591, 0.865 and 0.508 ns at tt, ss,
+  ff, every hop left under 1 % of its step 100 ns on (CI run of 7e30cf6,
+  the osc bench's hop runs then, the same decks), where the first steered
+  ring lost 58.96 ns (15 → 16 at ss, -40 °C). Run C hops one band in lock
+  with no slip, 31 output cycles in every FB period: θ peaks 6.33, -6.83,
+  -7.11 ns at tt, ss, ff against the model's 6.01, -5.84, -6.16 (CI runs of
+  3a8051f and b20732b); ramp at ss 12.184 ns with the measured hits (12.181
+  instant). The iDAC line's kick stays pending (budget_hop_line_kick).
+
+**Noise:**
+
+- **R5, M3** (the jitter budget at the nominal bandwidth; the V-to-I's output
+  mirror): row jitter at ss 11.16 ps (CI run of b20732b), 10.01 ps before
+  review N1 with the ring 5.90 and the V-to-I 2.65 ps (CI; section Jitter by
+  source), against 16.73 ps with the first-cut V-to-I, its share 14.59 ps
+  (CI run of db9c862). The table's reading at -40 °C that took the
+  degenerated mirror out was the bench reading periods at ck's scattered
+  edges (failure note "osc: the model bench's table read a settled ring as
+  drifting"). The ring's L(1 MHz) -100.8 dBc/Hz meets its budget; its 1/f³
+  corner, 1070 kHz at ss, does not (pending budget_ring_flicker).
+- **L7** (the iDAC reference line): the filter's pole 9.1, 7.2, 11.3 kHz at
+  tt, ss, ff (`sim bias` on the final bias); the jitter names the line as
+  its own source, 5.06, 6.82, 3.26 ps (CI); V-to-I, bias and line 7.48 ps
+  at ss against 4 (pending budget_v2i_noise); supply pushing printed, 497.3,
+  679.6, 414.7 MHz/V at the band holding 775 MHz (CI, osc).
+
+**The loop bench and the model against it:**
+
+- **R4** (lock time and park): lock_time 18.86, 19.06, 18.70 µs at tt, ss,
+  ff, worst over N (CI, model; 18.42, 17.98, 18.18 µs with W = 32, CI run of
+  c1c2483); park time constant 0.170, 0.244, 0.116 µs (CI, model bench).
+- **L1** (a step comparison that could not fail): row model_overshoot 19.03,
+  14.43, 5.29 % (CI run of b20732b; 14.15, 11.77, 4.30 % in CI). Stepping at
+  2.5 µs, before the closing's transient was over, it read 79.14 % (CI run of
+  170d39f; failure note "Loop bench: the step comparison at tt misses on
+  overshoot and settling").
+- **L2** (settling read at the end of the run): row model_settling 10.26,
+  12.07, 3.85 % (CI run of b20732b); the settling run holds 3 µs after the
+  step, or twice the model's predicted settling where longer. check-main's
+  short run ends before the loop has settled (0.6 µs after the step); its
+  log in the CI run of 170d39f showed step_settled = 0, no settling time and
+  the row not measured.
+- **L5** (acquisition never shown): the settling run parks at VM through the
+  logic, closes at 2.165 µs and LOCK rises at 5.565, 4.805, 5.325 µs at tt,
+  ss, ff (CI; plot lock_tt.png, section Plots); the whole transistor lock
+  deck acquired likewise at tt and ss (section The loop).
+- **L9** (the model's static offset): the model takes the measured charge a
+  cycle and the skew; its static phase error 10.31, -11.34, 27.62 ps beside
+  the loop's 2.39, -47.22, 33.84 ps (CI, loop bench). In the CI run of
+  c1c2483 the transistor figures (-115.7 to 195.05 ps) moved with the
+  solver's tolerances; review M1 traced that to the off legs' floating
+  nodes and the filtered line's solver error. Pump
+  charge at lock at ff 27.6 ps against its 20 ps share (pending
+  budget_pump_charge).
+- **L10** (closing from the model's table): the table against direct runs
+  0.007, 0.018, 0.007 LSB and 0.69, 0.93, 0.24 % in gain (CI, model bench,
+  table_ok); the start band from direct oscillator runs (bands 16, 23, 9);
+  LOCK after closing -0.32, -1.44 and +0.20 µs off the model's prediction
+  (CI, loop).
+- **M4** (ideal sources): REF through zarin_top's kit clkbuf_2, the logic's
+  switching outputs through kit buf_2 cells and its codes through 1 kΩ, in
+  every deck the loop and lock-deck benches write; REF's path from the pin to
+  the detector 142 ps at tt (settling run, a design run of 2026-12-21).
+- **M6, N3** (transistor runs that measured a correction, then a start):
+  runs A and B start on the transistor ring's own curve with the pump on and
+  the gate line held; row locked 1 at every corner (31 cycles a FB period,
+  run B correcting the right way); run A's θ drifts 1.80, 0.86, 0.77 ps a
+  cycle over its spur window (under 5) and its spur is -73.66, -61.91,
+  -56.92 dBc (CI runs of 3a8051f and b20732b), where it was -42.81 dBc at tt
+  before (CI). The whole transistor lock deck on the final ring: static phase
+  error 10.01 and -27.54 ps, spur -80.32 and -68.04 dBc at tt and ss (design
+  runs on 076b60d; section The loop). Judging run B by its net Vctr move read
+  the wrong sign at ff in the run of f74d5ea (failure note "Loop bench: the
+  settling run's first design runs").
+- **M7** (the static phase row blind to the oscillator): row
+  static_phase_error as the settling run's mean θ plus the drift run's term:
+  1.17 (-1.88 + 3.05), 52.99 (-41.13 - 11.85), 30.13 (21.33 + 8.80) ps (CI
+  run of b20732b). With the first cut's legs the drift term was -181.89,
+  -322.09, -23.93 ps (CI run of db9c862).
+- **M8** (a divider deaf to mmd_rst): θ at the first FB edge after the
+  closing 1.118, 1.483, 1.185 ns at tt, ss, ff (CI run of db9c862, lock.csv),
+  where a divider that ignored mmd_rst would close about 27 ns off at ss.
+
+**Cost, CI and the main command:**
+
+- **R10, L4, M2** (the benches' cost): CI on 8 cores 38.0 minutes (CI run of
+  3e60d52): the loop bench 667, 652, 820 s a corner (budget 20 minutes,
+  met), the osc bench 564-731 s a point (10 minutes, missed at six), the
+  model bench 1417, 1297, 1446 s (15 minutes, missed). The CI run of
+  b20732b, with the hop runs, was still running at 44 minutes (pending
+  budget_bench_time). Before the specification's runs the whole deck cost
+  0.50-0.60 s of wall a simulated ns and CI 78 minutes (CI run of c1c2483);
+  the whole deck now runs by `make lock-deck` (5538 and 5058 s at tt and
+  ss, design runs on 076b60d).
+- **L8** (Magic's extraction): the benches simulate the folded extraction;
+  run A at tt costs 0.263 s a ns with the schematic ring, 0.256 s folded and
+  2.94 s with Magic's 4,244 fingers (section The ring core's layout).
+- **L12** (the README's main command): `make check-main` in CI, `make loop`
+  exiting 0 with rows unmet and drawing its plot, non-zero on a broken deck:
+  passed in the CI runs of 170d39f and 3e60d52.
+- **M12** (CI on a fresh machine): `.ci/run` installs matplotlib with the
+  rest and check-main writes its status; on a clean clone in a new virtual
+  environment with an empty HOME it installed every package and check-main
+  passed (CI runs of db9c862, 688fcbb and 3e60d52).
+
+**Faults, checks and documents:**
+
+- **L11** (a fault that reaches no bench): the band-bit swap is planted on
+  zarin_vco's ring instance, which is not drawn (fault band_bits_swapped,
+  against band_overlap); the pump's 16-unit leg cut (pump_leg_cut, against
+  bandwidth_low) beside it. Both are registered, run with `signoff run
+  --release` only; not run yet.
+- **M9** (two checks with no part to build them): the layout's planted slip
+  (a via left out of the first tile's 2-LSB leg, rebuilt from the script)
+  fails the ring's LVS and is caught (faults 1 of 1, CI); reset_no_unknown
+  and reset_no_unknown_gates passed (0fdc18a), no output bit x or z in
+  160,944 reads of the 11 outputs on the RTL and as many on the gates; on
+  the RTL before they fail in 120 and 319 of the 360 combinations (LOL at x;
+  a copy). The logic's flow (section The logic's flow): setup slack 7.045 ns,
+  hold 0.113 ns, DRC 0, 0.441 mW (signoff sim of flow at 7c13473).
+- **N4** (the review table's place): the documents' folder is doc/, the
+  review table has the four columns and a row for every finding (41),
+  checked with docutils 0.19, which reports no warning, in a design check of
+  its commit; the test inputs are in tests/cases/ (the nine fault patches,
+  check-main's two configurations).
