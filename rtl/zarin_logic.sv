@@ -1,45 +1,23 @@
 `timescale 1ns/1ps
-// zarin_logic: ZARIN's logic, top level (architecture, section Logic).
-// REF clocks all but the search's FB counter, the FB side of the slip count,
-// the watchdog and the missing-edge check, which FB clocks. The port `ref` is
-// a keyword of SystemVerilog and is written as the escaped name \ref .
-//
-// Resets, all asserted at once and released on REF edges:
-//   rst_ok  RST_N through a REF synchroniser: the registers
-//   en_ok   RST_N and EN through a REF synchroniser: bias_en; EN low puts the
-//           sequencer in reset, drops cp_en and LOCK, closes park and holds
-//           the divider, also with REF stopped (second review, case 1)
-//   wd_ok   the watchdog's trip through a REF synchroniser: while it is low
-//           the sequencer is held (park closed, pump off, divider running so
-//           that FB keeps clocking the watchdog), LOCK is low and LOL high;
-//           when REF returns the sequencer starts again from park (review R9,
-//           second review case 2)
-//   miss_ok a missing REF edge with LOCK high (zarin_refmiss, review N2)
-//           through a REF synchroniser: while it is low LOCK is low and LOL
-//           high, the loop stays closed; its release restarts the tracking's
-//           blanking, so that the loop's return from the rail after a short
-//           loss moves no band and sets no RANGE_ERR
+// zarin_logic: ZARIN's logic, top level. Resets, clocks and ports: the logic's
+// description (sections Ports, Clocks and resets).
 module zarin_logic #(
-    // Bias and park wait, REF cycles (review M5). Both run at once from the
-    // start; at ss the ring's tail current settles within 2 % in 1.02 us and
-    // the park (time constant 0.244 us) in about 1.08 us (datasheet and
-    // signoff/pending budget_park_wait_ss, from the CI run's model bench at
-    // ss). W = 40, 1.60 us, is 57 % over the tail and 48 % over the park,
-    // more than the 30 % the architecture asks; 32 cycles (1.28 us) held 18 %.
+    // bias and park wait (review M5): 1.60 us, 57 % over the tail's 1.02 us and
+    // 48 % over the park's 1.08 us at ss (CI run's model bench; datasheet)
     parameter int W = 40
 ) (
-    input  logic       \ref ,            // 25 MHz reference
+    input  logic       \ref ,            // ref: a keyword, escaped
     input  logic       rst_n,
     input  logic       en,
     input  logic       we,
     input  logic [1:0] addr,
     input  logic [7:0] wdata,
     output logic [7:0] rdata,
-    input  logic       fb,               // divider output
-    input  logic       lo,               // Vctr below VL (comparator, asynchronous)
-    input  logic       hi,               // Vctr above VH
-    input  logic       up_late,          // PFD: UP still high at REF + tau
-    input  logic       dn_late,          // PFD: DN still high at FB + tau
+    input  logic       fb,
+    input  logic       lo,
+    input  logic       hi,
+    input  logic       up_late,
+    input  logic       dn_late,
     output logic [4:0] band,
     output logic [3:0] p,                // divider: N = 16 + p
     output logic [4:0] n,                // pump: N x Iu
@@ -107,7 +85,7 @@ module zarin_logic #(
     zarin_rst_sync u_missrel (.clk(\ref ), .arst_n(!miss), .ok(miss_ok));
     assign lock_rst_n = seq_rst_n && miss_ok;
 
-    // wd_ok and miss_ok keep their power-up values until REF's second edge: LOL reads them one edge after rst_ok (review M9)
+    // LOL reads wd_ok and miss_ok one edge after rst_ok: until REF's second edge they hold power-up values (review M9)
     always_ff @(posedge \ref or negedge rst_ok) begin
         if (!rst_ok) lol_armed <= 1'b0;
         else         lol_armed <= 1'b1;
@@ -120,10 +98,10 @@ module zarin_logic #(
     end
 
     // ---- outputs
-    assign p       = n_div[3:0];         // N = 16 + p (N is 16..31)
+    assign p       = n_div[3:0];
     assign n       = n_div;
     assign mmd_rst = mmd_rst_q || !en_ok;
-    assign park    = park_q;             // the sequencer's reset closes park
+    assign park    = park_q;             // closed by the sequencer's reset
     assign parkb   = !park_q;
     assign bias_en = en_ok;
 endmodule

@@ -1,14 +1,11 @@
 `timescale 1ns/1ps
-// zarin_rst_sync: a release synchroniser. ok falls at once when arst_n falls,
-// with no clock edge (EN low with REF stopped, second review case 1; the
-// watchdog's trip, review R9), and rises on the second clk edge after arst_n
-// has risen, so that the logic it releases leaves reset on a clock edge
-// (architecture, section Logic: EN and RST_N release through a REF
-// synchroniser).
+// zarin_rst_sync: release synchroniser (asynchronous assert, release on the
+// second clk edge): EN low and the watchdog's trip act with REF stopped
+// (second review, case 1; review R9).
 module zarin_rst_sync (
     input  logic clk,
-    input  logic arst_n,                 // asynchronous request, active low
-    output logic ok                      // low while held; released synchronously
+    input  logic arst_n,
+    output logic ok
 );
     logic meta;
 

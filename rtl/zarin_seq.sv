@@ -1,69 +1,38 @@
 `timescale 1ns/1ps
-// zarin_seq: the start-up sequencer, its binary band search, the closing of
-// the loop and the in-lock drift tracking (architecture, section Logic).
-// Timing in REF cycles (25 MHz, 40 ns):
-//
-//   START     1 cycle: a start begins (EN or RST_N released, a write of N, or
-//             REF back after a watchdog trip); RANGE_ERR is cleared; park closed
-//   PARK      W cycles: bias and park (Vctr and vc to VM), loop open
-//   SETTLE    SETTLE cycles at each trial band (and until the FB counter is
-//             frozen), then the counter is read
-//   GATE      M cycles: the FB counter counts (M_COARSE for bits 4..2,
-//             M_FINE for bits 1..0 and for the neighbour; review R4)
-//   WAIT      until the FB side has closed its gate (ack low, at least 2
-//             cycles), then the count: a trial band is kept when it counts
-//             no more than M FB edges (the band runs no faster than the target)
-//   PRECLOSE  SETTLE cycles at the chosen band with the divider in mmd_rst
-//   TRACK     closed: the REF edge that enters it releases mmd_rst, opens
-//             park and raises cp_en together (review R3); it clears the
-//             tracking counters and starts the blanking (BLANK cycles)
-//
-// A search costs 3 x (M_COARSE + 8) + 3 x (M_FINE + 8) cycles, 13.4 us (the
-// architecture's lock-time budget). After bits 4..0 the search holds the two
-// bands that straddle the target; the one not yet counted at M_FINE is
-// counted, and the nearer of the two (by |count - M_FINE|, ties to the lower)
-// is closed at. At band 0 or 31 the loop closes anyway (review R8).
-//
-// Tracking with the loop closed, once the blanking has run out: hi for P
-// consecutive cycles moves the band up one step, lo down one step, and starts
-// the blanking again, so one step at a time and never two within BLANK
-// cycles. At band 31 with hi, or at band 0 with lo, for P cycles after the
-// blanking, RANGE_ERR is set (review R8) and LOCK stays low. REF's return
-// after a missing edge in lock (review N2) starts the blanking again: the
-// pump pulled Vctr towards the rail while REF was away, and lo holds while
-// the loop brings it back.
+// zarin_seq: start-up sequencer, band search, closing and drift tracking. States,
+// timing and the search's rule: the logic's description, section Sequencer.
 module zarin_seq #(
     parameter int W        = 40,         // bias and park: 1.60 us, 48 % over the park's 1.08 us at ss (zarin_logic)
-    parameter int M_COARSE = 32,
-    parameter int M_FINE   = 64,
+    parameter int M_COARSE = 32,         // bits 4..2
+    parameter int M_FINE   = 64,         // bits 1..0 and the neighbour (review R4)
     parameter int SETTLE   = 4,          // 160 ns: band switch, divider restart
     parameter int P        = 8,          // tracking: consecutive cycles of hi or lo
     parameter int BLANK    = 128,        // 5.12 us >= 5 us (architecture)
     parameter int CW       = 10
 ) (
     input  logic          clk,           // REF
-    input  logic          arst_n,        // EN, RST_N and the watchdog's hold: back to START at once
-    input  logic          band_arst_n,   // RST_N alone: the band is kept through EN low and a trip
-    input  logic          restart,       // a valid write of N
-    input  logic          reacquire,     // pulse: REF back after a missing edge in lock (review N2)
-    input  logic          skip,          // start band register bit 7
+    input  logic          arst_n,        // EN, RST_N, the watchdog's hold
+    input  logic          band_arst_n,   // RST_N alone
+    input  logic          restart,       // valid write of N
+    input  logic          reacquire,     // pulse: REF back after a missing edge (review N2)
+    input  logic          skip,          // start band bit 7
     input  logic [4:0]    start_band,
-    output logic          start,         // pulse: a start begins (RANGE_ERR cleared)
-    output logic          start_used,    // pulse: the start band was used (its bit 7 cleared)
-    input  logic          lo,            // synchronised comparators
+    output logic          start,         // pulse
+    output logic          start_used,    // pulse
+    input  logic          lo,            // synchronised
     input  logic          hi,
-    output logic          gate,          // to the FB counter
+    output logic          gate,
     input  logic          ack,
     input  logic [CW-1:0] fb_count,
     output logic [4:0]    band,
     output logic          park,
     output logic          cp_en,
-    output logic          mmd_rst,       // the divider held (the top adds EN low)
+    output logic          mmd_rst,       // the top adds EN low
     output logic          closed,
     output logic          range_set      // pulse
 );
     typedef enum logic [2:0] {S_START, S_PARK, S_SETTLE, S_GATE, S_WAIT, S_PRECLOSE, S_TRACK} state_t;
-    localparam int TIMEOUT = 32;         // FB stopped: read the (frozen) counter anyway
+    localparam int TIMEOUT = 32;         // FB stopped: read the frozen count anyway
 
     state_t        state, state_n;
     logic [7:0]    cnt, cnt_n;           // cycles in the state
@@ -177,7 +146,7 @@ module zarin_seq #(
                 end
             end
             S_PRECLOSE: if (cnt == 8'(SETTLE - 1)) begin
-                // The closing edge: divider released, park opened, pump on.
+                // closing edge (review R3)
                 mmd_rst_n  = 1'b0;
                 park_n     = 1'b0;
                 cp_en_n    = 1'b1;
@@ -189,7 +158,7 @@ module zarin_seq #(
             end
             S_TRACK: begin
                 if (reacquire) begin
-                    // the loop comes back from the rail: no hop, no RANGE_ERR meanwhile
+                    // back from the rail after a missing REF edge: no hop, no RANGE_ERR
                     blank_n    = 8'(BLANK);
                     hi_n_cnt_n = 4'd0;
                     lo_n_cnt_n = 4'd0;
@@ -278,8 +247,8 @@ module zarin_seq #(
         end
     end
 
-    // The band is kept through EN low and a watchdog trip (the ring keeps a
-    // sensible frequency while parked); only RST_N resets it.
+    // only RST_N: the band holds through EN low and a trip, so the parked ring
+    // keeps a sensible frequency
     always_ff @(posedge clk or negedge band_arst_n) begin
         if (!band_arst_n) band <= 5'd16;
         else              band <= band_n;

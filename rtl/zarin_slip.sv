@@ -1,34 +1,19 @@
 `timescale 1ns/1ps
-// zarin_slip: cycle slips (review R1; specification, Figures, loop: FB's edges
-// paired with REF's, a slip is |theta| >= one REF period). A Gray-coded count
-// of FB edges, clocked by FB, crosses into REF through two flops, at two
-// sampling points: REF's rising edge k (pos) and half a period later (neg),
-// each followed by a REF flop, so both reach the comparison on edge k + 1,
-// with REF's own edge count delayed to match.
-//
-//   neg: FB edges before REF_k + 20 ns. While |theta| < 20 ns this counts
-//        FB's edge k whatever theta's sign: d_neg = REF count - neg is the
-//        pairing's constant c. It is learnt on clean cycles (up_late and
-//        dn_late low: |theta| inside the 2 ns lock window) while LOCK is
-//        low, and frozen while LOCK is high.
-//   pos: FB edges before REF_k: FB's edge k counts only if theta_k < 0, so
-//        d_pos - c is 0 or 1 exactly while -40 ns < theta_k < 40 ns, and
-//        leaves that pair exactly when a slip occurs.
-//
-// The pairing is learnt, not assumed, so the divider's first edge after its
-// restart (the closing REF edge's partner) and slips while the loop acquires
-// need no special case. Sampling at REF's rising edge alone could not tell
-// theta's sign at lock, and could learn a pairing one edge off.
+// zarin_slip: cycle slips (review R1). FB's Gray count is sampled at REF's rise
+// and half a period later, and the pairing is learnt on clean cycles, not
+// assumed: the rise alone cannot tell theta's sign at lock (failure note
+// "Logic: the slip count learnt a pairing one edge off"). The argument: the
+// logic's description, section Cycle slips.
 module zarin_slip (
     input  logic fb,
-    input  logic fb_arst,                // the divider's restart (mmd_rst): holds the FB count
+    input  logic fb_arst,                // mmd_rst
     input  logic ref_clk,
-    input  logic arst_n,                 // the sequencer's reset (REF domain)
-    input  logic clean,                  // this cycle: up_late and dn_late both low (synchronised)
-    input  logic lock,                   // LOCK: the pairing is frozen and checked
-    output logic slip                    // pulse: a cycle slip with LOCK high
+    input  logic arst_n,                 // sequencer's reset
+    input  logic clean,                  // up_late and dn_late low
+    input  logic lock,                   // pairing frozen and checked
+    output logic slip                    // pulse
 );
-    // ---- FB domain: Gray-coded FB edge count (registered: one bit moves an edge)
+    // ---- FB domain: registered Gray count, one bit moves an edge
     logic [3:0] fb_bin, fb_gray, fb_next;
     assign fb_next = fb_bin + 4'd1;
 

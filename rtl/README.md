@@ -22,11 +22,27 @@ runs, the ring's legs and the layout), named below where each rule lives.
 
 ## Ports
 
-`ref rst_n en we addr[1:0] wdata[7:0] rdata[7:0] fb lo hi up_late dn_late →
-band[4:0] p[3:0] n[4:0] mmd_rst cp_en park parkb bias_en lock lol`, as the
-architecture lists them. `ref` is a keyword of SystemVerilog: the port is the
-escaped name `\ref ` (a simulator shows it as `ref`). `p = N - 16` drives the
-divider (N = 16 + p), `n = N` the pump's binary mirror, `parkb = !park`.
+In the architecture's order. `ref` is a keyword of SystemVerilog: the port is
+the escaped name `\ref ` (a simulator shows it as `ref`).
+
+| port | dir | bits | what |
+|---|---|---|---|
+| `ref` | in | 1 | 25 MHz reference |
+| `rst_n` | in | 1 | reset, active low: asserted at once, released on REF |
+| `en` | in | 1 | enable: low acts at once, also with REF stopped |
+| `we`, `addr`, `wdata` | in | 1, 2, 8 | register bus, sampled on REF's rising edge |
+| `rdata` | out | 8 | combinational read of the register at `addr` |
+| `fb` | in | 1 | divider output |
+| `lo`, `hi` | in | 1, 1 | window comparators: Vctr below VL, above VH (asynchronous) |
+| `up_late`, `dn_late` | in | 1, 1 | PFD samplers: UP still high at REF + τ, DN still high at FB + τ (asynchronous) |
+| `band` | out | 5 | the ring's band |
+| `p` | out | 4 | divider: N = 16 + p |
+| `n` | out | 5 | the pump's binary mirror: N × Iu (`n = N`) |
+| `mmd_rst` | out | 1 | divider held |
+| `cp_en` | out | 1 | pump on |
+| `park`, `parkb` | out | 1, 1 | Vctr and vc to VM; `parkb = !park` |
+| `bias_en` | out | 1 | bias on |
+| `lock`, `lol` | out | 1, 1 | LOCK; LOL, loss of lock (sticky) |
 
 ## Clocks and resets
 
@@ -79,7 +95,7 @@ REF back after a watchdog trip) and kept through EN low.
 |---|---|---|---|
 | START | 1 | park 1, cp_en 0 | always: RANGE_ERR cleared |
 | PARK | W = 40 | park 1 (Vctr and vc to VM), divider running | W cycles: to PRECLOSE at the start band if register 3 bit 7, else the search at band 16 |
-| SETTLE | ≥ 4 | trial band set | 4 cycles and the FB counter frozen (ack low): the frozen count is read |
+| SETTLE | ≥ 4 | trial band set | 4 cycles and the FB counter frozen (ack low), or 32 cycles with FB stopped: the frozen count is read |
 | GATE | M | gate open | M = 32 for bits 4..2, 64 for bits 1..0 and the neighbour (R4) |
 | WAIT | ≥ 2 | gate closed | ack low (the FB side has closed), or 32 cycles with FB stopped: the count is read |
 | PRECLOSE | 4 | mmd_rst 1 (divider held), final band | 4 cycles |
@@ -144,14 +160,17 @@ count: while |θ| < 20 ns d_neg is the pairing's constant c whatever θ's sign,
 so c is learnt on clean cycles (both late flags low) while LOCK is low and
 frozen while it is high; d_pos - c is 0 or 1 exactly while -40 ns < θ < 40 ns
 (specification, Figures, loop: a slip is |θ| ≥ one REF period). A slip with
-LOCK high drops LOCK and sets LOL. Sampling at REF's rising edge alone cannot
-tell θ's sign at lock and learnt a pairing one edge off (failure note
-"Logic: the slip count learnt a pairing one edge off").
+LOCK high drops LOCK and sets LOL. The pairing is learnt, not assumed, so
+neither the divider's first edge after its restart (the closing edge's
+partner) nor a slip while the loop acquires needs a special case. Sampling at
+REF's rising edge alone cannot tell θ's sign at lock and learnt a pairing one
+edge off (failure note "Logic: the slip count learnt a pairing one edge off").
 
 ## Lock detector (`zarin_lockdet`, R2)
 
 It reads `up_late` and `dn_late`, the PFD's samplers (UP still high at
-REF + τ, DN still high at FB + τ), synchronised. LOCK rises after 64
+REF + τ, DN still high at FB + τ), synchronised: a cycle is clean when both
+are low, |θ| inside the lock window τ − t_rst. LOCK rises after 64
 consecutive clean cycles of the closed loop with RANGE_ERR clear. It falls on
 a cycle slip, on 256 consecutive bad cycles, or on RANGE_ERR, each setting
 LOL; a band hop's transient (tens of bad cycles) does not drop it. A missing
@@ -404,6 +423,11 @@ stopped, no verdict), not since:
 | `tests/cases/faults/lock_count_16.patch` | LOCK after 16 clean cycles | cold_start_every_n, ref_gap_plan, _tt, _ss, _ff |
 | `tests/cases/faults/track_two_bands.patch` | a hop moves two bands | drift_hops_up, drift_hops_down |
 | `tests/cases/faults/watchdog_cut.patch` | the watchdog never trips | ref_loss_in_lock, ref_gap_plan, _tt, _ss, _ff |
+
+With the RTL's comments cut to labels, lock_count_16's hunk was refreshed to
+the new comment lines around the same one-line change; each of the six applies
+to this RTL with no fuzz (`patch -p1 --dry-run --fuzz=0`), the others with a
+line offset. The faults' bench runs were not repeated.
 
 en_without_ref's EN flop has no reset: on the gates its power-up x reaches
 mmd_rst when REF starts after the release (EN toggling, REF stopped high
