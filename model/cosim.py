@@ -1,86 +1,13 @@
-"""The loop model with the RTL in it: a cocotb plant (architecture, section
-Model). The model drives the logic's inputs ref, fb, lo, hi, up_late and
-dn_late from its edges and reads the logic's outputs band, p, n, mmd_rst,
-cp_en, park, parkb and bias_en, edge by edge.
+"""The loop model with the RTL in it: a cocotb plant that drives zarin_logic's ref, fb, lo,
+hi, up_late and dn_late from the model's edges and reads its outputs after every REF edge.
+Its calls, knobs and records: the logic's description, section The bench.
 
-CONTRACT (written before the implementation; the logic bench, the model bench
-and the model are built against it):
-
-    plant = Plant(dut, params, temp_c=None, ref_phase_s=0.0)
-        dut     the cocotb handle of the logic's top module zarin_logic
-        params  a model.params.LoopParams (plan_params() in the logic bench)
-        temp_c  die temperature, degC (default params.temp_nominal); a float,
-                or a function of the simulation time in seconds
-    plant.start()            starts the plant as a cocotb task: from now on it
-                             toggles ref at 25 MHz and drives fb, lo, hi,
-                             up_late, dn_late; it never writes the logic's own
-                             inputs rst_n, en, we, addr, wdata (the test does)
-    await plant.until(t_s)   waits until simulation time t_s (seconds)
-    plant.stop()
-
-    Knobs, read by the plant at every edge, set by a test at any time:
-        plant.temp_c          as above
-        plant.ref_on          True: REF toggles; False: REF stops low (loss of reference)
-        plant.fb_override_hz  None: FB comes from the divider; a number: FB is
-                              driven as a free square wave at that frequency
-                              (the search's counter against a fixed FB, review R1)
-        plant.i_leak          extra constant current into Vctr, A (a standing
-                              phase error of i_leak / (N Iu) x 40 ns)
-        plant.f_scale         multiplies every f(band, V, T): 0.5 or 2.0 make a
-                              target that no band reaches
-        plant.phase_step(t_s, step_s)   REF edges from t_s on come step_s late
-
-    Records, one entry per REF rising edge while REF runs (lists of equal length):
-        plant.rec["t"]        time of the REF edge, s
-        plant.rec["theta"]    t_fb,k - t_ref,k, s (the pairing of the
-                              specification, Figures, loop; nan while the loop is open)
-        plant.rec["vctr"]     Vctr, V
-        plant.rec["band"], ["lock"], ["lol"], ["cp_en"], ["park"], ["bias_en"]
-                              the logic's outputs read after that edge (the
-                              status register's RANGE_ERR and NERR are read by
-                              the test through addr and rdata)
-    plant.slips(t_from)       cycle slips after t_from: |theta_k| >= 40 ns
-    plant.lock_time()         time of LOCK's first rise, s (None if never)
-
-The logic's top module is zarin_logic with the ports of the architecture
-(section Logic): ref rst_n en we addr[1:0] wdata[7:0] rdata[7:0] fb lo hi
-up_late dn_late -> band[4:0] p[3:0] n[4:0] mmd_rst cp_en park parkb bias_en
-lock lol.
-
-IMPLEMENTATION NOTES (beside the contract):
-
-- The plant works window by window. At t_k + READ_DELAY (100 ps after REF's
-  k-th rising edge, as a flop's output would have settled) it reads the
-  logic's outputs, sets the model's controls from them, and runs the model
-  (model/loop.py) to t_{k+1} + READ_DELAY. The events of that window (FB's
-  edges, up_late, dn_late, lo, hi changes) are then driven at the model's
-  times, with REF's fall and its next rise, and the next read ends the window.
-  The logic's outputs change on REF's edges (EN falls asynchronously: the
-  model sees it at the next read, within one REF period), so the window's
-  events do not depend on anything the logic does inside it.
-- Cocotb triggers a REF cycle: REF rise, the read, REF fall, FB rise (FB's
-  fall is merged into a trigger already due between a quarter and three
-  quarters of the FB period after its rise, else its own): 4 to 5 in lock,
-  plus one for each change of up_late, dn_late, lo, hi. plant.triggers counts
-  them.
-- Times are integer picoseconds of the simulator (timescale 1 ps).
-- The knobs are read when a window is computed: a change takes effect within
-  one REF period (a REF edge already scheduled still comes).
-- Divider: mmd_rst high holds it (FB low, no count); its fall (read after a
-  REF edge) restarts it, and its first FB edge follows the ring's first edge
-  after that (model/divider.py), the closing REF edge's partner.
-  The pump's N is n[4:0] (its binary mirror), the divider's 16 + p[3:0].
-  bias_en: the ring runs t_bias after it rises. park: Vctr and vc relax to VM
-  with t_park, the pump is disconnected. cp_en low: the pump is off.
-- fb_override_hz drives the logic's FB as a free square wave; the model's
-  detector keeps the divider's FB (the search runs with the pump off).
-- theta pairing starts with the REF edge after which the read shows the loop
-  closed (cp_en high, park low: the closing edge, whose partner is the
-  divider's first FB edge after its release) and FB edges after that read;
-  it stops when the loop opens; entries outside it are nan.
-- The model starts with Vctr = vc = v0 (0 V: a cold start) and the ring off.
-- A band change read with the loop closed brings the ring's own hit (design
-  review, N1; model/loop.py, EdgeLoop); plant.model.hops lists each.
+It works window by window: READ_DELAY after each REF rise it reads the logic, sets the
+model's controls and runs the model to the next read. The logic's outputs move only on
+REF's edges (EN low is seen at the next read), so a window's events do not depend on
+what the logic does inside it. fb_override_hz drives the logic's FB alone: the model's
+detector keeps the divider's. theta pairs from the REF edge after which the read shows
+the loop closed, whose partner is the divider's first FB edge after its release.
 """
 
 import math
@@ -247,6 +174,7 @@ class Plant:
                     put(t, d.fb, 1)
                     f_now = max(float(np.interp(m.vctr, m.osc.v, m._row())), 1e6)
                     fb_period = m.n / f_now
+                    # FB's fall on a trigger already due 1/4 to 3/4 of its period after the rise: fewer triggers
                     lo_ps = int(round((t + 0.25 * fb_period) / PS))
                     hi_ps = int(round((t + 0.75 * fb_period) / PS))
                     known = sorted(k for k in list(schedule) + list(pending) if lo_ps <= k <= hi_ps)

@@ -1,19 +1,9 @@
-"""The tristate phase-frequency detector of the loop model (architecture, Blocks,
-zarin_pfd), on the state array of model/state.py.
-
-    REF rising edge      UP rises (if neither UP is high already nor a reset is on)
-    FB rising edge       DN rises skew later (the measured skew: DN's edge delay less UP's;
-                         a negative skew moves DN earlier, no earlier than the
-                         ring edge that makes FB: model/loop.py)
-    UP and DN both high  both fall t_rst after the later of the two (the reset pulse)
-    samplers             up_late = UP at REF + tau_late, dn_late = DN at FB + tau_late
-                         (review R2): high when the other input is later than
-                         tau_late - t_rst, the lock window
-    dead zone            a net pulse shorter than t_dead delivers no net charge
-                         (model/loop.py cancels the lone conduction's charge)
-
-A REF (FB) edge while UP (DN) is high, or during the reset pulse, changes nothing,
-as in a flip-flop detector: with FB held (mmd_rst) UP stays high.
+"""The loop model's tristate phase-frequency detector (architecture, Blocks, zarin_pfd)
+on the state array. An edge that finds its output high, or the reset pulse on, changes
+nothing, as in the flip-flop detector: with FB held (mmd_rst) UP stays high. up_late
+and dn_late (review R2) sample UP at REF + tau_late and DN at FB + tau_late. A negative
+skew (DN ahead) is scheduled from the divider's count, and the dead zone's charge taken
+back, in model/loop.py.
 """
 
 from numba import njit

@@ -1,18 +1,10 @@
-"""The divider of the loop model (architecture, Blocks, zarin_mmd: four TSPC
-divide-by-2/3 cells, N = 16 + p): it counts N rising edges of the ring and puts
-out FB's rising edge t_div after the N-th (the measured VCO-edge-to-FB delay).
+"""The loop model's divider (architecture, Blocks, zarin_mmd): FB's rising edge t_div
+after every N-th ring edge, PHI_FB being the ring phase (cycles) that completes the count.
 
-The ring's phase PHI is in cycles, rising edges at whole numbers. The divider
-keeps PHI_FB, the phase at which its current count completes:
-
-    restart (mmd_rst falls)   PHI_FB = floor(PHI) + 1: the chain is held in its
-                              state one ring cycle before a feedback edge, so
-                              the first FB edge follows the first ring edge
-                              after the release (doc/failures, div23 restart
-                              latency: the closing REF edge's partner), the
-                              next N ring cycles later
-    count completes           FB edge at t + t_div; PHI_FB += N (N as read now)
-    hold (mmd_rst high)       no count, no FB edge (PHI_FB = INF)
+A restart sets PHI_FB = floor(PHI) + 1, not PHI + N: the chain is held one ring cycle
+before a feedback edge, so the first FB edge follows the first ring edge after the
+release, the closing REF edge's partner (failure notes "div23: the first restart gave
+the loop a large start phase error", "model: the divider's restart a whole period late").
 """
 
 import math

@@ -1,26 +1,11 @@
-"""The loop filter: R from vctr to vc, C from vc to ground, Cx from vctr to ground
-(architecture, Blocks, zarin_lpf), driven by the pump's current i into vctr.
+"""The loop filter (architecture, Blocks, zarin_lpf): R from vctr to vc, C from vc to
+ground, Cx from vctr to ground, solved exactly under a constant current i into vctr.
 
-State x = [Vctr, vc]:
-
-    dx/dt = A x + B i,   A = [[-1/(R Cx),  1/(R Cx)],     B = [1/Cx, 0]
-                              [ 1/(R C),  -1/(R C) ]],
-
-A has the eigenvalues 0 and lam = -1/tau, tau = R Cs, Cs = C Cx / (C + Cx).
-For a constant i over t the exact solution is the matrix exponential,
-written with Sylvester's formula (exact for two distinct eigenvalues):
-
-    exp(A t) = P0 + exp(lam t) P1,   P0 = (A - lam I) / (-lam),   P1 = A / lam
-    x(t) = exp(A t) x0 + (P0 t + P1 (exp(lam t) - 1) / lam) B i
-
-so Vctr(t) = a + b t + g exp(-t / tau), the form the ring's phase is
-integrated over (model/osc.py). While parked (ladder switches from VM to vctr
-and to vc), each node relaxes to VM with the measured time constant t_park:
-a = VM, b = 0, g = V0 - VM, tau = t_park.
-
-`closed_form` is an independent derivation for the check (tests/model): the
-total charge Q = Cx Vctr + C vc rises as i t, and the difference
-d = Vctr - vc relaxes as d' = i / Cx - d / tau.
+Between events Vctr(t) = a + b t + g exp(-t / tau), tau = R C Cx / (C + Cx), the form
+the ring's phase is integrated over (model/osc.py); parked, each node relaxes to VM with
+the measured t_park. Filter.step is the matrix exponential by Sylvester's formula
+(eigenvalues 0 and -1/tau); closed_form, for the check (tests/model), derives it from the
+charge Cx Vctr + C vc, rising as i t, and the difference Vctr - vc, relaxing to i tau / Cx.
 """
 
 import math

@@ -1,62 +1,22 @@
-"""Random jitter of ZARIN's output by source (specification, Figures, model:
-jitter_ps; architecture, sections Model and Budgets, Jitter): the arithmetic.
-bench/jitter.py runs the decks and hands their vectors here.
+"""Random jitter of ZARIN's output by source (specification, Figures, model: jitter_ps;
+architecture, Budgets, Jitter): the arithmetic on bench/jitter.py's vectors. Phase in
+rad, charge in C, current densities as amplitudes in A/sqrt(Hz) (as ngspice's .noise
+gives each contribution), power densities single-sided.
 
-Units: phase in rad, charge in C, current densities in A/sqrt(Hz) (amplitude, as
-ngspice's .noise gives each contribution), power densities single-sided.
-
-1. Impulse sensitivity function (ISF) from charge kicks in one transient.
-   The unkicked ring's rising differential edges lie on a smooth line; kick j
-   (charge q at phase x_j) delays every later edge by D_j. One least-squares fit
-   over all edges that are not within `skip` edges after a kick:
-
+1. ISF from kicks: one least-squares fit over the kicked ring's edges, leaving out
+   `skip` edges after each kick,
        e_k = t0 + T k + c2 k^2 + sum_i a_i exp(-k / tau_i) + sum_j D_j [k >= k_j + skip]
-
-   (c2 and the exponentials, tau_i = 15, 40 and 120 cycles, take up the ring's
-   frequency still settling after its start: at ss it drifts by 0.15 % between
-   cycles 60 and 120). The phase shift is
-   dphi_j = -2 pi D_j / T and the node's ISF in rad/C is h(x_j) = dphi_j / q;
-   the usual normalised ISF is Gamma = h q_max.
-
-2. The ring's own phase noise (Hajimiri and Lee, "A general theory of phase noise
-   in electrical oscillators", with cyclostationary sources). At each of M phases
-   x_m across a cycle the ring is frozen at its waveform's voltages and .noise
-   gives each device's noise current into each held node n: the white part
-   a_w(n, x, f) (channel thermal, series resistances) and the flicker part
-   a_f(n, x, f), amplitudes in A/sqrt(Hz). A device's channel noise leaves its
-   drain and enters its source: its signed effective ISF is
-
-       G_j(x, f) = sum_n s_nj h_n(x) a_nj(x, f),   s = -1 at the drain, +1 at the
-                   source, +1 for a node reached through a free node (one path)
-
-   and the excess phase's density, single-sided, is
-
+   then h(x_j) = -2 pi D_j / (T q) in rad/C.
+2. The ring's phase noise (Hajimiri and Lee, "A general theory of phase noise in
+   electrical oscillators"), cyclostationary: a device's channel noise leaves its drain
+   and enters its source, so its effective ISF sums the held nodes' with signs (-1 at
+   the drain, +1 at the source, +1 for a node reached through a free node), and
        S_phi(f) = sum_j [ mean_x G_w,j(x, f)^2  +  (mean_x G_f,j(x, f))^2 ] / (2 pi f)^2
-
-   (white noise: Gamma_rms^2 of the effective ISF, the folding from every harmonic;
-   flicker: Gamma_dc^2, only its slow part moves the phase for good). In
-   Hajimiri's notation, L(f) = S_phi / 2 = Gamma_rms^2 / q_max^2 * (i_n^2/df) /
-   (2 (2 pi f)^2) for the white part. Four identical stages, shifted in time, give
-   four times one stage's sum (a mean over x does not see the shift).
-
-3. The other sources, each from .noise and referred to the output phase through
-   its own loop transfer (model/linear.py, LinearLoop at N, band, Vctr):
-
-       ring                 S_phi,ring |1 - H|^2
-       V-to-I, bias,
-       iDAC gate line       (df/dI)^2 S_I(f) |tail_to_out|^2, S_I = mean tail current's
-                            noise, df/dI from the ring with extra tail current
-       pump                 S_I,eff |current_to_out|^2, S_I,eff = d S_w + d^2 S_f: the
-                            pump's output noise gated by its on-time d = t_on f_ref
-                            (white noise folds in as d, flicker as d^2)
-       R                    S_V,open(f) |vctr_to_out (1 - H)|^2, S_V,open = the open
-                            circuit noise voltage at Vctr of the filter alone
-
-   Each source's rms jitter, integrated 10 kHz to 100 MHz:
-
-       sigma = sqrt(2 * integral L df) / (2 pi f0) = sqrt(integral S_phi df) / (2 pi f0)
-
-   and the total is their root sum of squares (independent sources).
+   (flicker moves the phase only through Gamma_dc); four stages give four times one's.
+3. The other sources through their own transfers (model/linear.py); the pump's noise,
+   gated by its on-time d = t_on f_ref, folds in as d (white) and d^2 (flicker). Each
+   source's rms jitter over 10 kHz to 100 MHz is sqrt(integral S_phi df) / (2 pi f0),
+   the total their root sum of squares.
 """
 
 import math
@@ -65,16 +25,16 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 F_LO, F_HI = 10e3, 100e6         # integration band (specification)
-DRIFT_TAUS = (15.0, 40.0, 120.0)  # cycles: the settling ring's slow states, in the kick fit
+# the settling ring's slow states in the kick fit, cycles (at ss 0.15 % from cycle 60 to 120; failure
+# note "jitter: kicks leaked into the bias lines and drifted the phase for many cycles")
+DRIFT_TAUS = (15.0, 40.0, 120.0)
 
 
 # ---------------------------------------------------------------- 1. ISF from kicks
 
 def kick_phase_shifts(edges, kick_times, skip=2):
-    """edges: rising differential edge times (s) of the kicked ring; kick_times: the
-    kicks' times (s), ascending, at least `skip + 2` edges apart. Returns
-    (dphi, x, period, rms_residual): dphi[j] the phase shift in rad of kick j,
-    x[j] its phase in cycles (0..1) after the rising edge before it."""
+    """The kicks' phase shifts from the kicked ring's rising edges (s) and the kick times (s):
+    (dphi rad, x cycles after the edge before each kick, period s, rms residual s)."""
     edges = np.asarray(edges, dtype=float)
     kick_times = np.asarray(kick_times, dtype=float)
     if len(kick_times) == 0:
@@ -120,10 +80,8 @@ def isf_summary(x, h):
 # ---------------------------------------------------------------- 2. device noise
 
 def device_contributions(vectors):
-    """Split a .noise plot's per-device vectors (ngspice: onoise.m.<path>.<part> for
-    MOSFETs, onoise_<name>_<part> for resistors) into {device: (white, flicker)}
-    amplitude densities over the plot's frequencies. White = root sum of squares
-    of every part but 1/f; a device's total vector (parent of parts) is skipped."""
+    """A .noise plot's vectors (onoise.m.<path>.<part>, onoise_<name>_<part>) as {device: (white,
+    flicker)} amplitude densities; a device's total vector (parent of its parts) is skipped."""
     names = [n for n in vectors if n.startswith("onoise") and n != "onoise_spectrum"]
     parts = {}
     for n in names:
@@ -145,13 +103,8 @@ def device_contributions(vectors):
 
 
 def ring_phase_noise(freq, h_nodes, contributions, signs, stages=4):
-    """Hajimiri's phase noise of the ring from its frozen-cycle .noise.
-
-    freq: (nf,) Hz. h_nodes: {node: (M,) ISF in rad/C at the M frozen phases}.
-    contributions: {node: [M dicts {device: (white (nf,), flicker (nf,))}]}, the
-    noise current into each held node at each phase. signs: {(node, device): s}.
-    Returns dict(s_phi=(nf,) rad^2/Hz single-sided of the free-running ring,
-    s_white, s_flicker, by_device={device: (nf,)})."""
+    """The free-running ring's phase noise, rad^2/Hz single-sided, from h_nodes {node: ISF rad/C at
+    the M phases}, contributions {node: [M {device: (white, flicker)}]} and signs {(node, device)}."""
     nodes = list(h_nodes)
     m = len(h_nodes[nodes[0]])
     devices = sorted({d for n in nodes for pt in contributions[n] for d in pt})
@@ -210,13 +163,8 @@ def integrate_jitter(f, s_phi, f0):
 
 
 def shape_sources(loop, f, ring, tail, pump, r_noise, f0):
-    """Each source's output phase density through its own transfer.
-
-    loop: model.linear.LinearLoop at (N, band, Vctr); f: (nf,) Hz grid.
-    ring: s_phi (nf,) of the free-running ring. tail: {name: (S_I (nf,) A^2/Hz of the
-    mean tail current, df/dI Hz/A)}. pump: (S_w, S_f, duty) of the pump's output
-    current with both legs on. r_noise: S_V (nf,) V^2/Hz open-circuit at Vctr.
-    Returns {source: s_phi_out (nf,)}."""
+    """Each source's output phase density through its own transfer: ring s_phi, tail {name: (S_I A^2/Hz,
+    df/dI Hz/A)}, pump (S_w, S_f, duty), r_noise S_V V^2/Hz open circuit at Vctr."""
     one_minus_h = np.abs(loop.vco_to_out(f)) ** 2
     out = {"ring": ring * one_minus_h}
     t2o = np.abs(loop.tail_to_out(f)) ** 2

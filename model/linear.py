@@ -1,42 +1,15 @@
-"""The loop's linear (continuous-time) model at one operating point (N, band, Vctr, T),
-from the same LoopParams as the edge-by-edge model.
+"""The loop's linear model at one operating point (N, band, Vctr, T), from the same
+LoopParams as the edge model:
 
-    Kvco   = df/dV of the oscillator table at (band, Vctr, T)            Hz/V
-    Icp    = (i_up + i_dn) / 2 of the pump at (N, Vctr)                  A
-    Z(s)   = (1 + s R C) / (s (C + Cx) (1 + s R Cs)),  Cs = C Cx / (C + Cx)   V/A
-    G(s)   = Icp / (2 pi) * Z(s) * 2 pi Kvco / (N s) * exp(-s Td)        open loop
-    H(s)   = G / (1 + G)                         (closed loop, unity at DC)
+    G(s) = Icp / (2 pi) * Z(s) * 2 pi Kvco / (N s) * exp(-s Td),   H = G / (1 + G)
+    Z(s) = (1 + s R C) / (s (C + Cx) (1 + s R Cs)),   Cs = C Cx / (C + Cx)
 
-Td is the detector's sampling delay. The edge-by-edge model has the sampling
-itself, and its step response is what the delay is judged by (tests/model,
-check_model.py): with the plan's filter at fc = 0.9 and 1.6 MHz its overshoot
-after a 2 ns step is 351 and 350 ps; the continuous model gives 344 and 330 ps
-with Td = 0, and 407 and 562 ps with the sample-and-hold's mean delay
-Td = T_ref / 2. So the figures use Td = 0 (sample_delay=False, the default);
-sample_delay=True gives Td = T_ref / 2, a bound the model bench prints beside
-them.
-
-    fc     unity-gain frequency: |G(j 2 pi fc)| = 1
-    pm     phase margin: 180 deg + arg G(j 2 pi fc)
-    f3db   closed-loop -3 dB bandwidth: the highest f with |H| = 1/sqrt(2)
-
-Transfers for the noise sources (JITTER, model/jitter.py), all at f in Hz:
-
-    ref_to_out(f)        N H            reference, divider and PFD phase (rad/rad)
-    vco_to_out(f)        1 - H          the ring's own phase noise (rad/rad)
-    current_to_vctr(f)   Z / (1 + G)    a current noise into vctr (pump, V-to-I
-                                        referred to vctr) to Vctr   (V/A)
-    current_to_out(f)    2 pi N / Icp * H   the same current to the output phase (rad/A)
-    r_noise_to_vctr(f)   Zcx / (R + Zc + Zcx) / (1 + G)   a voltage noise in
-                                        series with R to Vctr (V/V)
-    vctr_to_out(f)       2 pi Kvco / (j 2 pi f)   Vctr to the output phase, open
-                                        loop (rad/V); times either transfer above
-                                        gives the closed loop's
-    tail_to_out(f)       (1 - H) / (j f)   a frequency noise entering at the VCO
-                                        (V-to-I, bias, iDAC line: df in Hz) to the
-                                        output phase (rad/Hz)
-
-Each returns a complex array; abs()**2 gives the power transfer.
+with Kvco the table's df/dV there and Icp the mean of i_up and i_dn. Td = 0 by default:
+after a 2 ns step the edge model (which samples itself; tests/model) overshoots 351 and
+350 ps with the plan's filter at fc = 0.9 and 1.6 MHz, the continuous model 344 and 330
+ps with Td = 0, and 407 and 562 ps with the sample-and-hold's mean delay T_ref / 2
+(sample_delay=True, a bound the model bench prints beside). The noise transfers return
+complex arrays at f in Hz (abs()**2 the power transfer).
 """
 
 import math
@@ -95,28 +68,35 @@ class LinearLoop:
         return g / (1 + g)
 
     def ref_to_out(self, f):
+        """Reference, divider and PFD phase to the output, rad/rad: N H."""
         return self.n * self.h(f)
 
     def vco_to_out(self, f):
+        """The ring's own phase noise to the output, rad/rad: 1 - H."""
         return 1 / (1 + self.g(f))
 
     def current_to_vctr(self, f):
+        """A current noise into vctr (pump, V-to-I referred to vctr) to Vctr, V/A."""
         return self.z(f) / (1 + self.g(f))
 
     def current_to_out(self, f):
+        """The same current to the output phase, rad/A: 2 pi N / Icp H."""
         return 2 * math.pi * self.n / self.icp * self.h(f)
 
     def r_noise_to_vctr(self, f):
+        """A voltage noise in series with R to Vctr, V/V."""
         s = 2j * math.pi * np.asarray(f, dtype=float)
         r, c, cx = self.p.r, self.p.c, self.p.cx
         divider = (1 / (s * cx)) / (r + 1 / (s * c) + 1 / (s * cx))
         return divider / (1 + self.g(f))
 
     def vctr_to_out(self, f):
+        """Vctr to the output phase, open loop, rad/V; times a transfer above, closed."""
         s = 2j * math.pi * np.asarray(f, dtype=float)
         return 2 * math.pi * self.kvco / s
 
     def tail_to_out(self, f):
+        """A frequency noise at the VCO (V-to-I, bias, iDAC line; df in Hz) to the output phase, rad/Hz."""
         f = np.asarray(f, dtype=float)
         return self.vco_to_out(f) / (1j * f)
 
@@ -138,8 +118,8 @@ class LinearLoop:
         return 180.0 + math.degrees(np.angle(g0)) - 360.0 * fc * self.td
 
     def f3db(self):
-        """Closed-loop -3 dB bandwidth: the highest frequency where |H| = 1/sqrt(2), Hz
-        (searched from the peak of |H| upward, below F_REF / 2)."""
+        """Closed-loop -3 dB bandwidth, Hz: the highest frequency below F_REF / 2 where
+        |H| = 1/sqrt(2)."""
         f = np.logspace(3, math.log10(0.5 * F_REF), 2000)
         mag = np.abs(self.h(f))
         above = np.nonzero(mag >= 1 / math.sqrt(2))[0]
@@ -155,9 +135,8 @@ class LinearLoop:
 
 
 def bands_holding(params, n, temp=None, f_scale=1.0):
-    """The bands whose window holds 25N MHz at temp: [(band, Vctr)], where
-    f_k(VL) <= 25N <= f_k(VH), VL = vl_fall and VH = vh_rise (the trip points the
-    logic acts on; specification, Figures, osc)."""
+    """The bands whose window [vl_fall, vh_rise] holds 25N MHz at temp: [(band, Vctr)]
+    (specification, Figures, osc)."""
     osc = Osc(params, f_scale)
     temp = params.temp_nominal if temp is None else temp
     out = []
@@ -169,13 +148,8 @@ def bands_holding(params, n, temp=None, f_scale=1.0):
 
 
 def sweep(params, temp=None, sample_delay=False, n_list=range(N_MIN, N_MAX + 1)):
-    """fc, f3db and pm over every N and every band whose window holds 25N MHz
-    (specification, Figures, model: bw_min_mhz, bw_max_mhz, pm_min_deg).
-    Returns dict(points=[summary...], fc_min, fc_max, f3db_min, f3db_max, pm_min, and the
-    points where each binds). An N that no band holds is listed in `uncovered`.
-    A point whose |G| stays below 1 from F_LOW up (a pump with no current, say)
-    counts with fc and f3db at F_LOW, their upper bound, and no phase margin;
-    it is listed in `below`."""
+    """fc, f3db and pm over every N and band whose window holds 25N MHz (specification,
+    Figures, model); a point with |G| < 1 from F_LOW up counts at F_LOW, its upper bound."""
     points, uncovered, below = [], [], []
     for n in n_list:
         held = bands_holding(params, n, temp)

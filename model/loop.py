@@ -1,34 +1,8 @@
-"""The edge-by-edge loop model (architecture, Model): the detector's edges drive
-the pump, the pump's current drives the filter's exact state space, the ring's
-phase is integrated exactly between events from f(band, Vctr, T), and the divider
-counts N ring cycles with its delay.
-
-Between two events every quantity has a closed form: the pump's current is
-constant (re-read as Vctr moves: no interval moves Vctr more than DV_MAX), so
-Vctr(t) = a + b t + g exp(-t/tau) (model/filt.py) and the ring's phase is its
-closed-form integral (model/osc.py); the time the ring reaches the divider's
-count is found by Newton's method on that integral. Events, in time order:
-
-    REF edge         detector UP (model/detector.py), the up_late sample armed
-    count complete   FB edge t_div later (model/divider.py)
-    FB edge          DN skew later, the dn_late sample armed
-    reset            UP and DN fall t_rst after the later; the switching charge
-                     q_sw (model/pump.py) lands on Cx
-    samples          up_late, dn_late take the value of UP, DN
-    comparators      lo, hi from Vctr with the trip points and hysteresis; a
-                     change takes effect t_cmp after Vctr crosses and only if
-                     Vctr stays across that long (inertial delay: the
-                     comparators are deaf to the pump's short pulses)
-    park             while parked, Vctr and vc relax to VM with t_park, the pump
-                     is disconnected
-    bias             the ring runs from t_bias after bias_en rises
-    band hop         with the loop closed, the ring's own phase hit (design
-                     review, N1): a frequency deficit h exp(-t / tau_h) from
-                     the hop on, integrated exactly (model/osc.py)
-
-EdgeLoop runs the kernel window by window under controls that the caller sets
-(fixed, or the RTL's through model/cosim.py). step_response() is the standalone
-loop for the loop bench's step comparison (specification, Figures, loop).
+"""The edge-by-edge loop model (architecture, Model): between events everything has a
+closed form (model/filt.py, model/osc.py), the pump's current re-read as Vctr moves (no
+interval moves it more than DV_MAX), and Newton's method on the phase integral finds the
+divider's count. The comparators are inertial: a change takes effect t_cmp after Vctr
+crosses and only if it stays across, so they are deaf to the pump's short pulses.
 """
 
 import math
@@ -215,20 +189,10 @@ def advance(st, t_end, ctl, vgrid, frow, cpv, iup, idn, prm, ev):
 
 
 class EdgeLoop:
-    """The loop model under controls set by its caller.
-
-        loop = EdgeLoop(params, n, band, v0)     closed, ring running, divider counting
-        loop.cp_en, loop.park (bool), loop.n, loop.band, loop.temp, loop.i_extra: controls
-        loop.restart_divider(), loop.hold_divider(), loop.bias(on)
-        events = loop.run(t_end, t_ref=None)     to t_end (s); a REF edge at t_ref in the window
-
-    `events` is an array of rows (kind, t, value), kinds as model/state.py names them.
-    A change of loop.band takes effect at the next run(); with the loop closed
-    (cp_en, not park) and the ring running it brings the ring's own hit, and
-    loop.hops records each: (t, from, to, lost, settle). The search's changes
-    (loop open) take none: its SETTLE covers their settling (architecture,
-    Budgets, Band hop).
-    """
+    """The loop model under controls its caller sets; run(t_end, t_ref) returns the window's
+    events as rows (kind, t, value). A band change with the loop closed brings the ring's own
+    hit (loop.hops: t, from, to, lost, settle); the search's, loop open, none: its SETTLE
+    covers their settling (architecture, Budgets, Band hop)."""
 
     def __init__(self, params, n, band, v0, vc0=None, temp=None, f_scale=1.0, t0=0.0, dv_max=DV_MAX):
         self.p = params
@@ -349,15 +313,8 @@ class EdgeLoop:
 
 def step_response(params, n, band, vctr, step_s=2e-9, t_step=None, t_after=None, temp=None, t_settle_max=None,
                   vc=None):
-    """The loop closed at (band, Vctr = vctr, vc = vc, or vctr if None), fixed controls, the divider
-    released with the REF edge at t = 0 (its first FB edge follows the ring's first
-    edge: model/divider.py) as the logic closes the loop; REF edges at k T_ref
-    (k >= 0) and, from t_step on, step_s late (a reference phase step).
-
-    Returns dict(t_ref, theta, vctr, t_step, k_step): one entry per REF edge, theta_k
-    = t_fb,k - t_ref,k (the k-th FB edge with the k-th REF edge: specification,
-    Figures, loop), k_step the first stepped edge. t_step defaults to 4 us after
-    the start; t_after (the time run after the step) to 6 us."""
+    """The loop closed at (band, vctr, vc) as the logic closes it, REF edges at k T_ref, step_s late
+    from t_step on (default 4 us, then t_after 6 us): dict(t_ref, theta, vctr, t_step, k_step), s."""
     period = 1.0 / F_REF
     t_step = 4e-6 if t_step is None else t_step
     t_after = 6e-6 if t_after is None else t_after
@@ -379,12 +336,8 @@ def step_response(params, n, band, vctr, step_s=2e-9, t_step=None, t_after=None,
 
 
 def step_figures(t_ref, theta, t_step, step_s=2e-9, band=100e-12, before=2e-6):
-    """The step's figures as the specification defines them (Figures, loop): the static
-    phase error (mean theta over `before` s before the step), the peak (largest
-    |theta - static| after it, sign kept), the overshoot (the largest excursion of the
-    opposite sign to the step, from the static error), and the settling time (the last
-    edge outside static +- band, from the step; None if the run ends unsettled: the
-    last 10 edges must be inside)."""
+    """The step's figures (specification, Figures, loop), s: static, peak, overshoot (opposite to
+    the step) and settle (last edge outside static +- band; None unless the last 10 are inside)."""
     t_ref, theta = np.asarray(t_ref), np.asarray(theta)
     pre = (t_ref >= t_step - before) & (t_ref < t_step)
     if pre.sum() < 10:

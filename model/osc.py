@@ -1,36 +1,22 @@
-"""The oscillator of the loop model: output frequency f(band, Vctr, T) from the
-corner's table (LoopParams.f_table), and the ring's phase between events.
-
-    f(band, V, T)   linear in T between the table's temperatures (clamped at the
-                    ends: the ramp runs between the two ends), linear in V
-                    between the grid's points (clamped at 0 and VDD)
-    Kvco(band, V)   the table's slope df/dV, central difference over one grid step
-
-Between two events the filter gives Vctr(t) = a + b t + g exp(-t / tau) exactly
-(model/filt.py). With f linear in V about the interval's start, f(V) = f0 + K (V - V0),
-the ring's phase in cycles is integrated in closed form:
+"""The loop model's oscillator: f(band, Vctr, T) from the corner's table, linear in T
+and in V (clamped at the ends), and the ring's phase in closed form between events.
+With Vctr(t) = a + b t + g exp(-t / tau) (model/filt.py) and f = f0 + K (V - V0) about
+the interval's start,
 
     phi(t) - phi(0) = (f0 - K V0) t + K (a t + b t^2 / 2 + g tau (1 - exp(-t / tau)))
 
-and the event loop (model/loop.py) keeps each interval short enough in V
-(DV_MAX) that the linearisation's error is far below a band step's.
+and DV_MAX (model/loop.py) keeps the linearisation's error far below a band step's.
 
-A band hop with the loop closed (design review, N1) takes the ring's own phase
-hit, measured at the carries 0 <-> 1, 7 <-> 8, 15 <-> 16, 23 <-> 24 (LoopParams.hop_*):
-lost (s of output time, against an instant step) and settle (s, to 1 % of the
-step), linear in the hop's lower band between the carries (clamped outside)
-and linear in T between the two ends (clamped), as the table is. The hit is a
-frequency deficit after the hop,
+A band hop with the loop closed takes the ring's own measured hit (design review, N1),
+lost and settle interpolated linearly in band between the carries and in T between the
+two ends, as a frequency deficit
 
-    df(t) = h exp(-t / tau_h),   h = Phi / tau_h,   Phi = lost f   (cycles)
-    tau_h = max(settle / ln 100, |lost|)
+    df(t) = h exp(-t / tau_h),   h = lost f / tau_h,   tau_h = max(settle / ln 100, |lost|)
 
-which integrates to the measured loss and falls to 1 % of its start within the
-measured settling, the loop seeing the hit as soon as the ring can lose it;
-where that would take |h| above f, the floor |lost| holds it at f: the ring
-may slow to a stop, never run backwards (the first steered ring fell from 600
-to 161 MHz at 15 -> 16; design review, N1). The phase above
-loses h tau_h (1 - exp(-t / tau_h)) over an interval that starts with deficit h.
+which integrates to the measured loss and falls to 1 % within the measured settling; the
+floor |lost| holds h at f, so the ring may stop but never runs backwards (the first
+steered ring fell from 600 to 161 MHz at 15 -> 16; failure note "model: the band hop's
+hit hid a slip when spread too slowly").
 """
 
 import math
@@ -95,9 +81,8 @@ class Osc:
         return float(np.interp(temp, temps, lost)), float(np.interp(temp, temps, settle))
 
     def hop_deficit(self, fr, to, temp, f):
-        """The hit of a change fr -> to at frequency f (Hz): (h Hz, tau_h s, lost s,
-        settle s). A change of several steps (never in lock) takes the sum of its
-        steps' losses and the longest settling."""
+        """The hit of a change fr -> to at f (Hz): (h Hz, tau_h s, lost s, settle s); several
+        steps (never in lock) take the sum of the losses and the longest settling."""
         way = 1 if to > fr else -1
         steps = [self.hop(b, b + way, temp) for b in range(fr, to, way)]
         lost, settle = sum(x[0] for x in steps), max(x[1] for x in steps)
@@ -105,9 +90,8 @@ class Osc:
         return (lost * f / tau_h if tau_h > 0 else 0.0), tau_h, lost, settle
 
     def lock_voltage(self, band, f_target, temp, v_lo=None, v_hi=None):
-        """Vctr at which band runs at f_target, searched in [v_lo, v_hi] (default the
-        whole grid); None if the band does not reach it there. f is taken as rising
-        in V; where the table is flat or falls, the first crossing from below counts."""
+        """Vctr at which band runs at f_target in [v_lo, v_hi] (default the whole grid), or
+        None; where the table is flat or falls, the first crossing from below counts."""
         v_lo = self.v[0] if v_lo is None else v_lo
         v_hi = self.v[-1] if v_hi is None else v_hi
         row = self.at_temp(temp)[band]
@@ -161,7 +145,7 @@ def phase_advance(f0, kv, v0, a, b, g, tau, h, tau_h, t):
 @njit(cache=False)
 def phase_time(f0, kv, v0, a, b, g, tau, h, tau_h, dphi, t_max):
     """The time t in (0, t_max] at which the ring has advanced dphi cycles, or -1 if it
-    does not get there by t_max. Newton on the closed form, bracketed (phi rises in t)."""
+    does not get there: Newton on the closed form, bracketed (phi rises in t)."""
     if dphi <= 0.0:
         return 0.0
     if phase_advance(f0, kv, v0, a, b, g, tau, h, tau_h, t_max) < dphi:

@@ -1,10 +1,5 @@
-"""The loop model's inputs: one corner's block figures (specification, Figures,
-model), in SI units. The model bench fills a LoopParams from transistor runs at
-its corner (bench/blocks.py, bench/osc.py); the logic bench uses plan_params(),
-the architecture's plan values, labelled as such.
-
-Every array is indexed as written beside it; interpolation is the model's
-(model/osc.py, model/pump.py).
+"""The loop model's inputs: one corner's block figures in SI units (specification,
+Figures, model), filled by the model bench from its corner's transistor runs.
 """
 
 from dataclasses import dataclass, field
@@ -66,13 +61,8 @@ class LoopParams:
 
 
 def plan_params(vdd=1.8):
-    """The architecture's plan values (section Loop plan), labelled as plan: no
-    bench's result is read. Bands step linearly in current, as the binary iDAC
-    does; the ring runs about 3 % faster at 85 C and 3 % slower at -40 C than at
-    27 C (its band current is VDD/R); the pump is N x 3 uA with no mismatch and
-    loses compliance within 0.15 V of a rail. The band hop's own phase hit is
-    the ring's budget (architecture, Blocks, zarin_ring): 1 ns of output time
-    lost, settled within 100 ns, at every carry, both ways."""
+    """The architecture's plan values (section Loop plan), labelled "plan": no bench's
+    result is read; the band hop's hit is the ring's budget (Blocks, zarin_ring)."""
     temps = np.array([-40.0, 27.0, 85.0])
     v = np.linspace(0.0, vdd, 37)
     vl, vm, vh = 0.35 * vdd, 0.48 * vdd, 0.62 * vdd

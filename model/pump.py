@@ -1,24 +1,13 @@
-"""The charge pump of the loop model: up and down currents at Vctr over the whole
-range 0..VDD (LoopParams.cp_v, i_up, i_dn at N = 16..31), their mismatch, the
-reset pulse's share and the switching charge at lock (review L9).
+"""The loop model's charge pump: up and down currents against Vctr at N = 16..31,
+interpolated linearly (clamped) and re-read as Vctr moves.
 
-While UP is high the pump sources i_up(N, Vctr) into vctr; while DN is high it
-sinks i_dn(N, Vctr); during the reset pulse both are on. The currents are
-interpolated linearly in Vctr (clamped at the grid's ends) and re-evaluated as
-Vctr moves (the event loop keeps each interval's move below DV_MAX).
+The measured q_lock (the net charge a cycle at zero phase error, Vctr at VM) holds
+switching charge that DC currents do not give: the model adds q_sw = q_lock - q_dc0 -
+i_leak T_ref as an impulse at each reset, with
 
-The measured q_lock[N] is the net charge into vctr a reference cycle with REF and
-FB together at the detector's inputs, Vctr at VM. With DC currents alone the
-pump would deliver at zero input error
+    q_dc0 = i_up(VM) (t_rst + max(skew, 0)) - i_dn(VM) (t_rst + max(-skew, 0)),
 
-    q_dc0 = i_up(VM) (t_rst + max(skew, 0)) - i_dn(VM) (t_rst + max(-skew, 0))
-
-(the later of UP and DN rises skew after the earlier; both fall t_rst after the
-later), and the idle leakage i_leak T_ref over the cycle, so the model adds the
-rest, q_sw = q_lock - q_dc0 - i_leak T_ref, as an impulse at each reset: then at
-zero input error and VM the model's charge a cycle is q_lock, the measured one
-(over whole cycles, leakage in it), and the static phase error follows the
-transistors' (review L9).
+so that its static phase error follows the transistors' (review L9).
 """
 
 import numpy as np
@@ -68,11 +57,8 @@ class Pump:
         return float(self.p.q_lock[self.p.n_index(n)]) - self.q_dc0(n) - self.p.i_leak / F_REF
 
     def static_phase(self, n, v=None):
-        """The detector offset at which the pump's charge a cycle is zero, s (positive:
-        FB later than REF). The charge a cycle at an offset theta (FB late: UP
-        longer) is q(v) + i_up theta, q(v) the charge at zero offset with the pump's
-        currents at v (q_lock at VM), so theta = -q(v) / i_up; for theta < 0 DN is
-        the longer and i_dn counts."""
+        """The detector offset at which the pump's charge a cycle is zero, s (positive: FB
+        later than REF): theta = -q(v) / i_up, q(v) the charge at zero offset (i_dn if theta < 0)."""
         p = self.p
         v = p.vm if v is None else v
         q = self.q_switch(n) + p.i_leak / F_REF + (

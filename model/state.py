@@ -1,6 +1,5 @@
-"""Where the edge-by-edge model keeps its state: one float64 array (so that the
-Numba kernels of model/loop.py, model/detector.py and model/divider.py share it),
-indexed by these names, and the kinds of the events the kernel reports."""
+"""The edge-by-edge model's state: one float64 array that the Numba kernels share,
+its indices, and the kinds of the events the kernel reports."""
 
 import math
 

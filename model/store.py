@@ -1,6 +1,5 @@
-"""A LoopParams written to and read from one .npz file: the model bench writes the
-corner's figures into its run folder, and the cocotb run it starts in the same
-run reads them back (nothing is shared between runs)."""
+"""A LoopParams to and from one .npz file: the model bench's cocotb run reads back
+what the bench wrote in the same run folder (nothing is shared between runs)."""
 
 import dataclasses
 import json

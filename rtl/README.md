@@ -370,6 +370,80 @@ RST_N held low and released in 360 input combinations, on the RTL and, as
 reset_no_unknown_gates, on the netlist with the kit's cell models. It prints
 `failures` and `cases`.
 
+Each case is one cocotb test with a limit in simulated time (a case that
+reaches it fails); on the plan's values unless named:
+
+| case | checks | review |
+|---|---|---|
+| cold_start_every_n | EN rises at each N = 16..31: LOCK after 64 clean cycles, the band the plan's nearest within the counts' resolution, each count within one of the plan's, no band move before LOCK, no slip for 1 µs with LOCK | R3 |
+| n_write_while_locked | N 31 → 16 → 31 while locked: the loop opens, relocks at the new N's band, LOL clear | |
+| en_rst_every_state | EN, then RST_N, dropped in every state (TRACK with and without LOCK), checked with no REF edge: bias_en, cp_en, LOCK low, park closed, the divider held; registers kept by EN, reset by RST_N; raised: LOCK returns | second review, case 1 |
+| drift_hops_up, drift_hops_down | a ramp 85 → -40 °C (-40 → 85 °C) over 45 µs at N = 31: the band hops up (down), one step at a time, the blanking between, LOCK held, no slip, LOL clear | |
+| no_band_reaches | f_scale 0.5 and 2.0 at N = 16 and 31: RANGE_ERR set and LOCK low where no band's window holds the target, LOCK where one does; never a watchdog trip, a second start or LOL | R8, M13 |
+| ref_loss_in_lock | REF stops in lock at N = 16 and 31: LOCK low and LOL high by the second FB edge after REF's last edge; the watchdog trips not before 16 FB cycles at REF's rate, within 1.18 µs (the worst measured latency and 25 %), and holds the sequencer | R9, M11, N2 |
+| search_fb_24_25_26 | FB held at 24, 25, 26 MHz: each count within one of M × f_FB / f_REF; the search ends at 31, 31, 0 | R1 |
+| standing_error_5ns | a 5 ns standing phase error (plant.i_leak) keeps LOCK low | R2 |
+| lock_loss_bad_cycles | the same error appearing in lock: LOCK falls 256 to 306 cycles later, LOL set, θ far from a slip | R2 |
+| closure_no_hop | mmd_rst, park and cp_en move on one REF edge; the blanking starts there; with `hi` held from the closing, no band move before LOCK or inside the blanking | R3 |
+| register_block | N refused outside 16..31 (N kept, NERR set, no restart), status bits cleared by writing 1, band read back, start band bit 7 cleared by a start | |
+| en_without_ref | REF stops, then EN falls: bias_en, cp_en, LOCK low with no REF edge; EN raised with REF stopped keeps bias_en low until REF returns | second review, case 1 |
+| ref_loss_in_band0 | N = 16 locked in band 0 (table × 1.1), REF lost 10 µs after the blanking: LOCK returns, RANGE_ERR clear, LOL kept | second review, case 2 |
+| lock_falls_with_the_loop | LOCK (port and status bit 0) falls on the REF edge that takes a write of N (the same N too), at once on EN low; a refused write leaves it high | M10 |
+| fast_fb_no_trip | FB held at 233 MHz through park, the search (ending at band 0) and the closing: no watchdog trip, one start, LOL clear | M13 |
+| ref_gap_plan, _tt, _ss, _ff | REF lost 0.2, 1 and 10 µs in lock at N = 16 and 31, on the plan's values and each corner's figures: LOCK low and LOL high by the second FB edge, LOCK never high before its rise after 64 clean cycles, no slip with LOCK, RANGE_ERR clear, LOL kept; a trip and one restart after 10 µs, none after 0.2 µs; with no trip the band kept | N2 |
+| ref_step_25ns | REF's edges 25 ns late in lock at N = 16 and 31: no missing edge, LOCK held, LOL clear | N2 |
+| reset_no_unknown, reset_no_unknown_gates | the reset case below, on the RTL and on the gates | M9 |
+
+The reset case (review M9: the requirement's reset test that fails on any
+unknown output). Each combination is held while RST_N is low, through the
+release and after it:
+
+| input | values |
+|---|---|
+| EN | low, high, toggling (2.89 MHz, asynchronous to REF) |
+| REF | running (25 MHz); stopped high; stopped low (REF starts 1 µs after the release) |
+| bus | `we` low and high with `addr` 0..3, each with `wdata` 0x00, 0x10, 0x1F, 0x20, 0xFF (with `we` high a write on every REF edge) |
+| FB | running (26.81 MHz, its phase against REF moving 2.7 ns a cycle), stopped low, stopped high |
+| `lo`, `hi`, `up_late`, `dn_late` | 0 or 1 each |
+
+EN, REF and the bus are crossed in full (3 × 3 × 40 = 360 combinations); FB
+and the four bits vary with them so that every pair of two inputs' values,
+every triple of EN, REF and FB and every triple of EN, REF and the four bits'
+16 patterns occurs (checked before the case runs: a gap fails it). With REF
+running the release falls at 40 phases against REF's rising edge (0 to 39 ns
+after it). Each combination starts with a power-up of 5 ns: every input pin
+at x and, on the RTL, every flop (every variable written by a non-blocking
+assignment in rtl/) at x. The kit's flop primitives cannot be set from the
+bench, so on the gates only the first combination starts with every flop at
+x; before each later one the power-up's x pins (RST_N and both clocks at x
+for 5 ns) turn x every flop that holds a 1 and every flop whose D differs
+from its Q. Then RST_N falls and is held 300 to 339 ns, and every output is
+read every 10 ns from 20 ns after its fall until the release; with REF
+stopped, every 40 ns until REF starts; then at each of the next 400 REF
+rising edges. Any bit not 0 or 1 fails the case.
+
+The plant (`model.cosim.Plant(dut, params, temp_c=None, ref_phase_s=0.0,
+v0=0.0)`, on the cocotb handle of `zarin_logic` and a LoopParams) drives
+`ref` at 25 MHz, `fb`, `lo`, `hi`, `up_late` and `dn_late`, never the logic's
+own inputs; `start()` runs it as a cocotb task, `await until(t_s)` waits to a
+simulation time in seconds, `stop()` ends it. The model starts cold (Vctr =
+vc = v0, the ring off). The knobs are read when a window is computed and act
+within one REF period; the records hold one entry a REF rising edge while
+REF runs:
+
+| knob or record | what |
+|---|---|
+| `temp_c` | die temperature, °C: a number, or a function of the simulation time in s |
+| `ref_on` | False: REF stops low (loss of reference) |
+| `fb_override_hz` | FB as a free square wave at that frequency (None: the divider's); the model's detector keeps the divider's FB |
+| `i_leak` | extra current into Vctr, A: a standing phase error of i_leak / (N Iu) × 40 ns |
+| `f_scale` | multiplies every f(band, V, T): 0.5 or 2.0 make a target that no band reaches |
+| `phase_step(t_s, step_s)` | REF's edges from t_s on come step_s late |
+| `rec["t"]`, `rec["theta"]`, `rec["vctr"]` | the REF edge's time, θ = t_fb,k − t_ref,k from the closing edge on (nan while the loop is open), Vctr |
+| `rec["band"]`, `["lock"]`, `["lol"]`, `["cp_en"]`, `["park"]`, `["bias_en"]` | the outputs read after that edge |
+| `slips(t_from)`, `lock_time()` | edges after t_from with \|θ\| ≥ 40 ns; LOCK's first rise, s (None if never) |
+| `model.hops` | each band hop's own hit with the loop closed (design review, N1) |
+
 Through signoff at commit 0fdc18a (`signoff sim signoff/zarin.toml logic --corner
 tt`, 2026-12-22, with a CI run on most of the machine's cores): row
 logic_failures met, lint_warnings 0, synth_cells 942, synth_latches 0,
