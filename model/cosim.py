@@ -52,7 +52,7 @@ class Plant:
         self._task = None
         self.model = None
 
-    # ---- the contract's calls
+    # ---- calls
     def start(self):
         if self._task is not None:
             raise RuntimeError("the plant is already started")

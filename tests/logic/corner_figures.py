@@ -1,21 +1,15 @@
-"""Each corner's loop figures for the logic bench (review N2: a short loss of
-REF on each corner's measured figures beside the plan's). The logic bench
-reads no bench's output, so the figures stand here, with their run.
+"""Each corner's loop figures for the logic bench's ref_gap cases (review N2), written here
+with their run: the logic bench reads no bench's output.
 
-Run: a design run of 2026-12-22 on the netlists of commit 9ee74dd (the ring
-extracted, the other blocks as schematics), measured as the model bench
-measures them (bench/modelbench.py, _measured_params: osc.trip_points,
-osc.osc_table on its seven-point Vctr grid with 8 periods a window,
-blocks.measure) at the corner's own temperature only (tt 27 C, ss 85 C,
-ff -40 C), one ngspice at a time. Where the datasheet gives the CI run's
-figure (3e60d52: Blocks at the corners, the band table), this run's agrees
-to its last digit, but for f at VH read over 8 periods a window, not the osc
-bench's 16 (band 31: 1187.6, 936.2, 1588.9 MHz here, 1187.5, 936.1, 1588.8
-there).
-
-The table is f(band, Vctr) at the corner's temperature; the pump was solved
-at N = 16 and 31 (blocks.pump_dc), every other N linear in N between them,
-as the model bench does; q_lock likewise.
+Run: a design run of 2026-12-22 on the netlists of commit 9ee74dd (the ring extracted, the
+other blocks as schematics), measured as the model bench measures them (bench/modelbench.py,
+_measured_params: osc.trip_points, osc.osc_table on its seven-point Vctr grid with 8 periods
+a window, blocks.measure) at the corner's own temperature only (tt 27 C, ss 85 C, ff -40 C),
+one ngspice at a time. It agrees with the datasheet's CI figures (3e60d52: Blocks at the
+corners, the band table) to the last digit but for f at VH, read over 8 periods a window,
+not the osc bench's 16 (band 31: 1187.6, 936.2, 1588.9 MHz here, 1187.5, 936.1, 1588.8
+there). The pump was solved at N = 16 and 31 (blocks.pump_dc), every other N and q_lock
+linear in N between them, as the model bench does.
 """
 
 import numpy as np

@@ -1,40 +1,6 @@
-"""The reset case (design review, M9: the requirement's reset test that fails
-on any unknown output). Shared by the RTL case (reset_no_unknown in
-test_logic.py) and the gate-level case (reset_no_unknown_gates in
-test_logic_gates.py, Yosys's netlist on the kit's sky130_fd_sc_hd cell
-models).
-
-Each combination of the inputs is held while RST_N is low, through the
-release and after it:
-  EN       low, high, toggling (a 2.89 MHz square wave, asynchronous to REF)
-  REF      running (25 MHz); stopped high; stopped low (it starts 1 us after
-           the release, so that the 400 cycles below have REF edges)
-  bus      we low with addr 0..3 and we high with addr 0..3, each with wdata
-           0x00, 0x10, 0x1F, 0x20, 0xFF (with we high: a write on every REF
-           edge, N refused or taken, status bits cleared, the start band set)
-  FB       running (26.81 MHz, its phase against REF moving 2.7 ns a cycle),
-           stopped low, stopped high
-  lo, hi, up_late, dn_late   each 0 or 1
-EN, REF and the bus are crossed in full (3 x 3 x 40 = 360 combinations); FB
-and the four comparator and sampler inputs take values that vary with them,
-so that every pair of values of any two inputs, every triple of EN, REF and
-FB and every triple of EN, REF and the four bits' 16 patterns occurs
-(checked before the case runs: a gap fails it). With REF running the release
-falls at 40 phases against REF's rising edge (0 to 39 ns after it, one of
-them on the edge).
-
-Each combination starts with a power-up of 5 ns: every input pin at x and,
-on the RTL, every flip-flop (every variable written by a non-blocking
-assignment in rtl/) set to x; nothing is read. (On the gates the kit's flop
-primitives cannot be set from the bench: only the first combination starts
-with every flop at x, at time 0; see test_logic_gates.py.) From then on every
-input is driven to 0 or 1: RST_N falls and is held 300 to 339 ns, and every
-output of zarin_logic (band p n mmd_rst cp_en park parkb bias_en lock lol
-rdata) is read every 10 ns from 20 ns after RST_N's fall (the asynchronous
-reset has taken effect) until the release; after the release, with REF
-stopped, every 40 ns until REF starts; then at each of the next 400 REF
-rising edges (the values each edge meets: every cycle's settled outputs).
-Any bit that is not 0 or 1 (x, z) fails the case.
+"""The reset case (design review, M9: the requirement's reset test that fails on any
+unknown output), shared by reset_no_unknown on the RTL and reset_no_unknown_gates on the
+gates. Its combinations and reads: the logic's description, section The bench.
 """
 
 import re
@@ -68,8 +34,8 @@ MAX_REPORTED = 12         # failures reported in full (all are counted)
 
 
 def combinations():
-    """The combinations as dicts, in order. EN, REF and the bus crossed in full;
-    FB and the four bits (lo, hi, up_late, dn_late) vary with them."""
+    """The combinations as dicts, in order: EN, REF and the bus crossed in full, FB and
+    lo, hi, up_late, dn_late varying with them."""
     rows = []
     for e, en in enumerate(EN_MODES):
         for r, ref in enumerate(REF_MODES):
@@ -83,8 +49,8 @@ def combinations():
 
 
 def uncovered(rows):
-    """What the combinations miss: every pair of two inputs' values, and the
-    triples EN x REF x FB and EN x REF x (lo, hi, up_late, dn_late)."""
+    """What the combinations miss of every pair of two inputs' values and the triples
+    EN x REF x FB and EN x REF x (lo, hi, up_late, dn_late)."""
     factors = {"en": EN_MODES, "ref": REF_MODES, "we": (0, 1), "addr": range(4), "wdata": WDATA, "fb": FB_MODES,
                "lo": (0, 1), "hi": (0, 1), "up_late": (0, 1), "dn_late": (0, 1)}
     missing = []
@@ -103,9 +69,8 @@ def uncovered(rows):
 
 
 def flop_names():
-    """{module: names} of the variables written by a non-blocking assignment
-    in rtl/*.sv: the flip-flops (every always_ff of the RTL writes with <=,
-    every always_comb with =)."""
+    """{module: flop names} from rtl/*.sv: every variable written with <= (every always_ff
+    of the RTL writes with <=, every always_comb with =)."""
     flops = {}
     for path in sorted((ROOT / "rtl").glob("*.sv")):
         text = re.sub(r"//[^\n]*", "", path.read_text())
@@ -116,9 +81,8 @@ def flop_names():
 
 
 def scopes(handle):
-    """The module instances under a handle, generate blocks walked through.
-    (Icarus also offers zarin_slip's function gray2bin as a child; cocotb
-    logs a warning that it cannot map it, with no effect.)"""
+    """The module instances under a handle, through generate blocks (cocotb's warning that
+    it cannot map zarin_slip's function gray2bin, which Icarus offers as a child, is harmless)."""
     for child in handle:
         if isinstance(child, HierarchyArrayObject):
             for element in child:
@@ -165,8 +129,8 @@ def unknown(outputs):
 
 
 async def run(dut, log, rtl=True):
-    """The case. Returns (combinations, reads, combinations failed, failures
-    as text lines); rtl: set the RTL's flops to x before each combination."""
+    """The case: (combinations, reads, combinations failed, failure lines); rtl: the RTL's
+    flops set to x before each combination."""
     rows = combinations()
     missing = uncovered(rows)
     if missing:

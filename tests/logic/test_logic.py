@@ -1,59 +1,7 @@
-"""The logic's cases: the RTL (rtl/, top zarin_logic) against the loop model
-(model.cosim.Plant) fed with the architecture's plan values
-(model.params.plan_params(), labelled "plan" below), and in the ref_gap_*
-cases with each corner's measured figures, written in corner_figures.py with
-their run. No bench's results are read. Run by bench/logic.py through
-cocotb_tools.runner with Icarus; each case is one cocotb test and its verdict
-is logged by name.
-
-The cases (specification, Figures, logic; design review R1, R2, R3, R8, R9,
-M10, M11, M13, N2 and the second review's cases 1 and 2):
-  cold_start_every_n       EN rises at each N = 16..31: LOCK rises, the band is
-                           the plan's nearest, no band move before LOCK, no slip
-                           while LOCK
-  n_write_while_locked     N 31 -> 16 -> 31 while locked: relock, LOL clear
-  en_rst_every_state       EN, then RST_N, dropped and raised in every state
-  drift_hops_up            a temperature ramp 85 -> -40 C hops the band up,
-                           one step at a time, LOCK held
-  drift_hops_down          a ramp -40 -> 85 C hops it down
-  no_band_reaches          f_scale 0.5 and 2.0 at N = 16 and 31: RANGE_ERR set and
-                           LOCK low where no band reaches the target (R8), LOCK
-                           where one does; never a watchdog trip, a restart or
-                           LOL (M13)
-  ref_loss_in_lock         REF stops at N = 16 and 31: LOCK cleared, LOL set, no
-                           REF edge, by the second FB edge after REF's last
-                           edge (N2); the watchdog trips and holds the
-                           sequencer (R9) within the measured worst latency and
-                           its margin (M11)
-  search_fb_24_25_26       FB held at 24, 25, 26 MHz: the counts and the
-                           search's end (R1)
-  standing_error_5ns       a 5 ns standing phase error keeps LOCK low (R2)
-  lock_loss_bad_cycles     the same error appearing in lock drops LOCK after
-                           256 bad cycles, LOL set, no slip
-  closure_no_hop           closing edge and blanking, no hop before LOCK (R3)
-  register_block           N refused outside 16..31, NERR, status clears, start band
-  en_without_ref           second review, case 1
-  ref_loss_in_band0        second review, case 2
-  lock_falls_with_the_loop LOCK (port and status bit 0) falls on the REF edge that
-                           takes a write of N, and at once on EN low; a
-                           refused write leaves it high (M10)
-  fast_fb_no_trip          FB held at 233 MHz, the fastest the search or a
-                           no-band case can make, through park and the search:
-                           no watchdog trip (M13)
-  ref_gap_plan, _tt, _ss, _ff
-                           REF lost 0.2, 1 and 10 us in lock at N = 16 and 31,
-                           on the plan's values and each corner's figures: LOCK
-                           low and LOL set by the second FB edge after REF's
-                           last edge, LOCK never high on a slip, the loop back
-                           in lock after REF returns (N2)
-  ref_step_25ns            REF's edges 25 ns late in lock: no missing edge,
-                           LOCK held (N2)
-  reset_no_unknown         RST_N held low with EN, REF, the bus, FB and the
-                           four comparator and sampler inputs in 360
-                           combinations, each from every flop at x, then
-                           released: no output x or z while RST_N is low or at
-                           any of the next 400 REF edges (M9; reset_case.py,
-                           and on the gates in test_logic_gates.py)
+"""The logic bench's cocotb cases: the RTL against the loop model (model.cosim.Plant) on the
+architecture's plan values (model.params.plan_params(), "plan" below), and in ref_gap_* on
+each corner's measured figures (corner_figures.py); no bench's results are read. Run by
+bench/logic.py with Icarus; the cases: the logic's description, section The bench.
 """
 
 import sys
@@ -73,16 +21,15 @@ from model.params import plan_params        # noqa: E402
 from corner_figures import corner_params    # noqa: E402  (each corner's measured figures, review N2)
 import reset_case                           # noqa: E402  (the reset case, review M9)
 
-# Each case has a limit in simulated time (a case that reaches it fails).
 PLAN = plan_params()                        # plan values of the architecture, not measured
 F_REF = 25e6
 T_REF = 1 / F_REF
 IU = 3e-6                                   # plan: pump unit current, A
-# The logic's own parameters (rtl/README.md): REF cycles.
+# the logic's parameters, REF cycles
 W, M_COARSE, M_FINE, BLANK, GOOD = 40, 32, 64, 128, 64
 S_START, S_PARK, S_SETTLE, S_GATE, S_WAIT, S_PRECLOSE, S_TRACK = range(7)
 STATE_NAMES = ["START", "PARK", "SETTLE", "GATE", "WAIT", "PRECLOSE", "TRACK"]
-# The search's end from EN, and LOCK from the closing (acquisition and 64 clean cycles).
+# EN to the closing; the closing to LOCK (acquisition and 64 clean cycles)
 SEARCH_S = 20e-6                            # about 15.5 us (W + 3 x 40 + 3 x 72 and the handshakes), and a margin
 LOCK_AFTER_CLOSE_S = 8e-6
 
@@ -104,11 +51,8 @@ def plan_lock_v(band, target, temp_c=27.0):
 
 
 def plan_pair(n, temp_c=27.0, f_scale=1.0):
-    """Plan: the bands the search may end at, and the nearest. The search keeps
-    a trial band that runs no faster than the target at VM, so it ends at the
-    pair that straddles the target (or at band 0 or 31); of the pair it takes
-    the nearer by counts over M_FINE cycles, whose resolution is one count
-    (target / M_FINE) on each of the two counts. Returns (nearest, allowed)."""
+    """Plan: (nearest band, bands the search may end at): the pair that straddles the target at VM,
+    or only its nearer where the two differ by more than one count over M_FINE on each."""
     target = n * F_REF
     f = np.array([plan_f(b, PLAN.vm, temp_c, f_scale) for b in range(32)])
     nearest = int(np.argmin(np.abs(f - target)))
@@ -227,8 +171,7 @@ class Watch:
         return [b[0] for a, b in zip(rows, rows[1:]) if a[3] and not b[3]]
 
     def clean_run_at_lock(self, t0):
-        """The consecutive clean cycles of the closed loop (synchronised
-        up_late and dn_late low, as the lock detector reads them) before
+        """Consecutive clean cycles of the closed loop, as the lock detector reads them, before
         LOCK's first rise after t0; None if LOCK did not rise."""
         rows = [r for r in self.rows if r[0] >= t0]
         for k, (a, b) in enumerate(zip(rows, rows[1:])):
@@ -266,10 +209,8 @@ class Edges:
             t.cancel()
 
     def theta(self, t0, t1):
-        """theta_k = t_fb,k - t_ref,k (specification, Figures, loop) for REF's edges
-        in [t0, t1], the k-th FB edge paired with the k-th REF edge from t0, the
-        first pair being the FB edge nearest REF's first edge (t0 where |theta|
-        is small: LOCK's rise). Returns an array, or None with no FB edge."""
+        """theta_k = t_fb,k - t_ref,k for REF's edges in [t0, t1], paired from the FB edge nearest
+        REF's first (t0 where |theta| is small); None with no FB edge."""
         ref = np.array([t for t in self.ref if t0 <= t <= t1])
         fb = np.array(self.fb)
         if ref.size == 0 or fb.size == 0:
@@ -290,8 +231,7 @@ class Edges:
 
 
 class Counts:
-    """The search's counts as the sequencer reads them: (band, count, M) at each
-    step's end (the WAIT state's last cycle)."""
+    """The search's counts as the sequencer reads them: (band, count, M) at each step's end."""
 
     def __init__(self, dut):
         self.dut = dut
@@ -363,9 +303,7 @@ def nearest_band(n, temp_c=27.0, f_scale=1.0):
 
 @cocotb.test(timeout_time=400, timeout_unit="us")
 async def cold_start_every_n(dut):
-    """Cold start at every N = 16..31: LOCK rises, the band is the plan's
-    nearest (within the counts' resolution), no band move between closing and
-    LOCK (R3), and no slip for 1 us with LOCK high (exact frequency)."""
+    """Cold start at every N = 16..31: LOCK, the plan's band, no move before LOCK (R3), no slip."""
     errors = []
     plant = await new_plant(dut)
     watch = Watch(dut)
@@ -417,8 +355,7 @@ async def cold_start_every_n(dut):
 
 @cocotb.test(timeout_time=120, timeout_unit="us")
 async def n_write_while_locked(dut):
-    """N written while locked, 31 -> 16 and 16 -> 31: LOCK falls with no LOL,
-    the sequencer starts again from park, LOCK returns at the new N's band."""
+    """N written while locked, 31 -> 16 -> 31: the loop restarts and relocks, no LOL."""
     errors = []
     plant = await new_plant(dut)
     watch = Watch(dut)
@@ -450,11 +387,8 @@ async def n_write_while_locked(dut):
 
 @cocotb.test(timeout_time=250, timeout_unit="us")
 async def en_rst_every_state(dut):
-    """EN, then RST_N, dropped in every state of the sequencer (START, PARK,
-    SETTLE, GATE, WAIT, PRECLOSE, TRACK before LOCK, TRACK with LOCK), checked
-    with no REF edge in between: bias_en (EN) , cp_en, LOCK low, park closed,
-    the divider held; registers kept by EN, reset by RST_N. Then raised: the
-    logic starts again and LOCK returns (start band register, no search)."""
+    """EN, then RST_N, dropped in every state of the sequencer, checked with no REF edge; then
+    raised: LOCK returns (second review, case 1)."""
     errors = []
     plant = await new_plant(dut)
     edges = Edges(dut)
@@ -514,10 +448,8 @@ async def en_rst_every_state(dut):
 
 
 async def drift(dut, t_from, t_to, direction):
-    """Lock at t_from at the band whose plan lock voltage is nearest the edge
-    the ramp drives Vctr towards, then ramp to t_to over RAMP_S: the band must
-    hop in the ramp's direction, one step at a time, blanking between, LOCK
-    held, no slip, LOL clear."""
+    """Lock at t_from at the band nearest the window's edge the ramp drives Vctr to, then ramp to
+    t_to: hops one step at a time in the ramp's direction, LOCK held, no slip."""
     errors = []
     n = 31
     target = n * F_REF
@@ -580,8 +512,7 @@ async def drift_hops_down(dut):
 
 
 def plan_holds(n, f_scale=1.0, temp_c=27.0):
-    """Plan: the bands whose lock voltage for 25N MHz lies inside the window
-    [VL, VH] (vl_fall, vh_rise) with every frequency scaled by f_scale."""
+    """Plan: the bands whose lock voltage for 25N MHz lies in [vl_fall, vh_rise], f scaled."""
     target = n * F_REF / f_scale
     held = []
     for b in range(32):
@@ -615,14 +546,8 @@ def park_entries(watch, t0):
 
 @cocotb.test(timeout_time=300, timeout_unit="us")
 async def no_band_reaches(dut):
-    """Every frequency halved and doubled (plant.f_scale 0.5 and 2.0) at N = 16
-    and 31 (review R8, M13). Where no band's window holds the target (the plan:
-    N = 31 halved, every band too slow, the search ends at 31 with hi; N = 16
-    doubled, every band too fast, band 0 with lo) RANGE_ERR is set after the
-    blanking and LOCK stays low; where one does (the plan: N = 16 halved holds
-    bands 25-27, N = 31 doubled bands 0-3) LOCK rises and RANGE_ERR stays clear.
-    In every one the watchdog never trips, the sequencer starts once and LOL
-    stays clear: a fast FB is no lost reference."""
+    """Every frequency halved and doubled at N = 16 and 31 (review R8, M13): RANGE_ERR where no band
+    holds the target, LOCK where one does; no trip, one start, no LOL."""
     errors = []
     cases = ((31, 0.5, 31), (16, 2.0, 0), (16, 0.5, None), (31, 2.0, None))
     for n, scale, end_band in cases:
@@ -674,18 +599,11 @@ async def no_band_reaches(dut):
     verdict(dut, errors)
 
 
-# The watchdog's latency, REF's last edge to its trip (the sequencer held:
-# pump off, park closed), with the loop pulling FB down after the loss (the
-# pump's DN holds, Vctr falls, FB slows; review M11), measured by this case on
-# the plan's values with LIMIT = 16 (python3 bench/logic.py by hand,
-# 2026-12-21): 941 ns at N = 16 (band 2), 829 ns at N = 31 (band 24), 19 FB
-# edges each, FB's last period 54.7 and 46.7 ns against 40 ns in lock. The
-# bound is the worse, 941 ns, with 25 % margin: 1.18 us. It also holds the
-# plan's ceiling, 20 FB periods all at the locked band's speed at Vctr = 0
-# (the pump pulls Vctr to the rail): 20 x 16 / 285 MHz = 1.12 us at N = 16.
-# LOCK and LOL no longer wait for it: the missing-edge check drops LOCK on the
-# second FB edge after REF's last edge (review N2; cases ref_gap_*).
-WD_LIMIT = 16                               # rtl/zarin_watchdog.sv, LIMIT
+# the watchdog's latency bound (review M11): this case's worst on the plan's values with
+# LIMIT = 16, 941 ns at N = 16 (829 ns at N = 31; python3 bench/logic.py by hand,
+# 2026-12-21), with 25 % margin; it holds the plan's ceiling, 20 FB periods at the
+# locked band's speed at Vctr = 0, 20 x 16 / 285 MHz = 1.12 us at N = 16
+WD_LIMIT = 16                               # zarin_watchdog's LIMIT
 WD_WORST_S = 941e-9                         # measured, N = 16 (above)
 WD_LATENCY_S = 1.25 * WD_WORST_S            # 1.18 us
 
@@ -715,11 +633,8 @@ def after(times, t0):
 
 @cocotb.test(timeout_time=120, timeout_unit="us")
 async def ref_loss_in_lock(dut):
-    """REF stops with LOCK high at N = 16 and N = 31 (R9, M11, N2): LOCK
-    clears and LOL rises with no REF edge by the second FB edge after REF's
-    last edge; the watchdog, clocked by FB, trips not before LIMIT FB cycles
-    at REF's rate and within the measured worst latency and its margin
-    (WD_LATENCY_S), and holds the sequencer (pump off, park closed)."""
+    """REF stops in lock at N = 16 and 31 (R9, M11, N2): LOCK and LOL at once; the watchdog trips
+    within WD_LATENCY_S and holds the sequencer."""
     errors = []
     for n in (16, 31):
         plant = await new_plant(dut)
@@ -743,8 +658,7 @@ async def ref_loss_in_lock(dut):
             latency = (trips.times[0] if trips.times else t_hold) - last_ref
             check(latency > T_REF, f"N = {n}: the watchdog tripped {latency * 1e9:.0f} ns after REF's last edge, "
                   "not after REF had stopped", errors)
-            # FB runs at REF's rate in lock and only slows after the loss: the
-            # watchdog cannot have counted LIMIT quiet FB cycles sooner.
+            # FB slows only after the loss: no trip before LIMIT FB cycles at REF's rate
             check(latency >= WD_LIMIT * T_REF, f"N = {n}: the watchdog tripped {latency * 1e9:.0f} ns after REF's "
                   f"last edge, before {WD_LIMIT} FB cycles at REF's rate", errors)
             check(latency <= WD_LATENCY_S, f"N = {n}: the watchdog took {latency * 1e9:.0f} ns after REF's last "
@@ -777,9 +691,8 @@ async def ref_loss_in_lock(dut):
 
 @cocotb.test(timeout_time=120, timeout_unit="us")
 async def search_fb_24_25_26(dut):
-    """FB held at 24, 25 and 26 MHz through the search (R1): each count is the
-    FB edges over M REF cycles within one count, and the search ends at 31, 31
-    (a band that counts no more than M is kept) and 0."""
+    """FB held at 24, 25 and 26 MHz through the search (R1): the counts within one, ends at
+    31, 31 (a band that counts no more than M is kept) and 0."""
     errors = []
     for f_fb, end_band in ((24e6, 31), (25e6, 31), (26e6, 0)):
         plant = await new_plant(dut, fb_override_hz=f_fb)
@@ -804,8 +717,8 @@ async def search_fb_24_25_26(dut):
 
 @cocotb.test(timeout_time=120, timeout_unit="us")
 async def standing_error_5ns(dut):
-    """A 5 ns standing phase error (R2: plant.i_leak = 5/40 x N x Iu) keeps
-    LOCK low: the lock window is about 2 ns."""
+    """A 5 ns standing phase error (R2: plant.i_leak = 5/40 x N x Iu) keeps LOCK low: the lock
+    window is about 2 ns."""
     errors = []
     n = 31
     plant = await new_plant(dut, i_leak=5e-9 / T_REF * n * IU)
@@ -828,10 +741,8 @@ async def standing_error_5ns(dut):
 
 @cocotb.test(timeout_time=120, timeout_unit="us")
 async def lock_loss_bad_cycles(dut):
-    """LOCK falls after 256 consecutive bad cycles with no slip: a 5 ns
-    standing error (plant.i_leak) appears in lock; LOCK must hold at least
-    256 cycles from the leak's start, fall within 2 us after that, and set
-    LOL; theta stays far from a slip."""
+    """A 5 ns standing error appearing in lock: LOCK falls after 256 bad cycles (within 2 us
+    more), LOL set, theta far from a slip."""
     errors = []
     n = 31
     plant = await new_plant(dut)
@@ -862,11 +773,8 @@ async def lock_loss_bad_cycles(dut):
 
 @cocotb.test(timeout_time=120, timeout_unit="us")
 async def closure_no_hop(dut):
-    """The closing (R3): mmd_rst falls, park opens and cp_en rises on one REF
-    edge; the tracking counters are clear and the blanking starts there. The
-    start band is one whose plan lock voltage lies above VH, so hi holds from
-    the acquisition on: the band must not move before LOCK, nor before the
-    blanking (BLANK cycles from the closing edge) has run out."""
+    """The closing (R3) on one REF edge, the blanking from it; a start band locking above VH holds
+    hi, and the band must not move before LOCK or inside the blanking."""
     errors = []
     n = 31
     target = n * F_REF
@@ -922,9 +830,8 @@ async def closure_no_hop(dut):
 
 @cocotb.test(timeout_time=120, timeout_unit="us")
 async def register_block(dut):
-    """The registers (architecture, section Logic): N refused outside 16..31
-    (N kept, NERR set, no restart), status bits cleared by writing 1, band
-    read back, start band bit 7 cleared once a start has used it."""
+    """The registers: N refused outside 16..31, status bits cleared by writing 1, band read back,
+    start band bit 7 cleared by a start."""
     errors = []
     plant = await new_plant(dut)
     check(await read(dut, 0) == 16, "N does not reset to 16", errors)
@@ -953,10 +860,8 @@ async def register_block(dut):
 
 @cocotb.test(timeout_time=120, timeout_unit="us")
 async def en_without_ref(dut):
-    """Second review, case 1. (a) REF stops, then EN falls: bias_en, cp_en and
-    LOCK fall with no REF edge. (b) EN falls, then REF stops two edges later:
-    they stay low; EN raised with REF still stopped keeps bias_en low, and REF's
-    return releases it."""
+    """Second review, case 1: (a) REF stops, then EN falls; (b) EN falls, then REF stops; EN
+    raised with REF stopped keeps bias_en low until REF returns."""
     errors = []
     n = 31
     band = nearest_band(n)
@@ -967,8 +872,7 @@ async def en_without_ref(dut):
         check(False, "(a) no LOCK", errors)
     else:
         plant.ref_on = False
-        # REF has stopped once 1.5 periods pass with no edge; EN falls then,
-        # before the watchdog (WD_LIMIT FB cycles and its synchroniser) acts.
+        # REF stopped (1.5 periods with no edge): EN falls before the watchdog acts
         await wait_for(lambda: now() - edges.ref[-1] > 1.5 * T_REF, 1e-6, step_ns=2)
         last_ref = edges.ref[-1]
         check(val(dut.lock) == 1 and val(dut.wd_trip) == 0,
@@ -1010,10 +914,8 @@ async def en_without_ref(dut):
 
 @cocotb.test(timeout_time=150, timeout_unit="us")
 async def ref_loss_in_band0(dut):
-    """Second review, case 2: N = 16 locked in band 0 (plan table scaled by
-    f_scale 1.1, so that 400 MHz falls in band 0's window) after the blanking
-    has ended; REF stops for 10 us and returns. LOCK rises again and RANGE_ERR
-    stays clear, with no EN change and no write."""
+    """Second review, case 2: N = 16 locked in band 0 (f_scale 1.1), REF lost 10 us after the
+    blanking: LOCK returns, RANGE_ERR clear, with no EN change and no write."""
     errors = []
     n, scale = 16, 1.1
     check(plan_pair(n, f_scale=scale)[0] == 0, "the plan's scaled table does not put N = 16 in band 0", errors)
@@ -1053,9 +955,8 @@ async def ref_loss_in_band0(dut):
 
 
 async def edge_read(dut):
-    """After a REF rising edge: LOCK at the port and in status bit 0, cp_en and
-    park, read 1 ns after the edge (the bus's write strobe is dropped first,
-    so the status read does not change what was written)."""
+    """LOCK, cp_en, park and status bit 0 read 1 ns after a REF rising edge (the write strobe
+    dropped first, so the status read writes nothing)."""
     await RisingEdge(dut.ref)
     await Timer(1, unit="ns")
     port = {k: val(getattr(dut, k)) for k in ("lock", "cp_en", "park")}
@@ -1066,12 +967,8 @@ async def edge_read(dut):
 
 @cocotb.test(timeout_time=150, timeout_unit="us")
 async def lock_falls_with_the_loop(dut):
-    """Review M10: LOCK (port and status bit 0) falls on the very REF edge that
-    takes a write of N, with cp_en and park, whether N changes (31 -> 16) or
-    stays (31 -> 31, a restart at the same ratio); EN low clears it at once
-    with no REF edge. A write outside 16..31 is refused (N kept, NERR set)
-    and leaves LOCK high on that edge and after. Each start with the start
-    band register (no search)."""
+    """Review M10: LOCK (port and status bit 0) falls on the REF edge that takes a write of N,
+    at once on EN low; a refused write leaves it high."""
     errors = []
     n = 31
     plant = await new_plant(dut)
@@ -1118,16 +1015,13 @@ async def lock_falls_with_the_loop(dut):
     verdict(dut, errors)
 
 
-F_FB_FASTEST = 2 * 1.86e9 / 16              # rtl/zarin_watchdog.sv: band 31 at VDD, ff, -40 C, doubled, N = 16
+F_FB_FASTEST = 2 * 1.86e9 / 16              # band 31 at VDD, ff, -40 C, doubled, N = 16 (review M13)
 
 
 @cocotb.test(timeout_time=100, timeout_unit="us")
 async def fast_fb_no_trip(dut):
-    """Review M13: FB held at 2 x 1.86 GHz / 16 = 233 MHz, the fastest the
-    search or a no-band case can make (9.3 FB edges a REF period), through
-    park, the search (every band counts too fast: it ends at band 0), the
-    closing and 1 us after it, with REF running: the watchdog never trips,
-    the sequencer starts once, LOL stays clear."""
+    """Review M13: FB held at 233 MHz, the fastest the search or a no-band case can make, through
+    park, the search and the closing: no watchdog trip, one start, LOL clear."""
     errors = []
     plant = await new_plant(dut, fb_override_hz=F_FB_FASTEST)
     watch = Watch(dut)
@@ -1165,15 +1059,8 @@ RELOCK_S = SEARCH_S + LOCK_AFTER_CLOSE_S    # the longest return: a restart, its
 
 
 async def ref_gap(dut, params, tag):
-    """REF lost for 0.2, 1 and 10 us with LOCK high at N = 16 and 31 (review
-    N2), locked from a cold start (the search picks the band), the loss after
-    the blanking has run out. LOCK low and LOL high by the second FB edge after REF's last edge, with
-    no REF edge; LOCK low at every REF edge from then until it rises again,
-    after GOOD clean cycles, with every REF edge paired within a REF period
-    from that rise (no slip with LOCK high) for 2 us; RANGE_ERR clear; LOL
-    kept. The watchdog (its own 16-edge limit) trips and restarts the
-    sequencer on a 10 us loss, never on 0.2 us; a loss that does not trip it
-    keeps the band (the tracking's blanking starts again)."""
+    """REF lost 0.2, 1 and 10 us in lock at N = 16 and 31 after a cold start (review N2): LOCK and
+    LOL by the second FB edge, LOCK back after GOOD clean cycles with no slip, LOL kept."""
     errors = []
     for n in (16, 31):
         for gap in GAPS_S:
@@ -1290,11 +1177,8 @@ async def ref_gap_ff(dut):
 
 @cocotb.test(timeout_time=120, timeout_unit="us")
 async def ref_step_25ns(dut):
-    """REF's edges 25 ns late from one edge on, with LOCK high, at N = 16 and
-    31 (plan): theta jumps to -25 ns, the ramp row's peak phase error
-    (specification), inside a slip's 40 ns. REF still moves in every FB
-    period, so no missing edge is seen (review N2): LOCK held, LOL clear,
-    while the loop pulls theta back."""
+    """REF's edges 25 ns late in lock at N = 16 and 31, the ramp row's peak phase error: REF still
+    moves in every FB period, so no missing edge (review N2), LOCK held, LOL clear."""
     errors = []
     for n in (16, 31):
         plant = await new_plant(dut)
@@ -1328,11 +1212,8 @@ async def ref_step_25ns(dut):
 
 @cocotb.test(timeout_time=10, timeout_unit="ms")
 async def reset_no_unknown(dut):
-    """Review M9: the requirement's reset test. RST_N held low and released
-    in 360 combinations of EN, REF, the bus, FB, lo, hi, up_late and dn_late
-    (reset_case.py), each starting with every flop of the RTL at x: every
-    output known (no x or z bit) from 20 ns after RST_N's fall, and at each of
-    the 400 REF edges after the release."""
+    """Review M9: the requirement's reset test, the reset case's 360 combinations from every flop
+    of the RTL at x (reset_case.py)."""
     n, reads, failed, failures = await reset_case.run(dut, dut._log, rtl=True)
     dut._log.info("reset case: %d combinations, %d reads of the %d outputs, %d combinations failed", n, reads,
                   len(reset_case.OUTPUTS), failed)

@@ -1,17 +1,6 @@
-"""One cold start of the RTL (rtl/, top zarin_logic) against the loop model
-(model/cosim.py), recorded edge by edge for the datasheet's cold-start plot
-(doc/plots/plot_cold_start.py builds and runs it; it is no sign-off figure).
-
-    $ZARIN_TRACE_PARAMS   the LoopParams file (model/store.py) of the corner
-    $ZARIN_TRACE_N        the divide ratio N, 16..31
-    $ZARIN_TRACE_OUT      where the record goes (.npz)
-
-Reset, N written, EN rises (as the model bench's cold start); the run goes on
-until LOCK has been high HOLD_S, or stops at COLD_LIMIT_S after EN without
-LOCK. The record holds, a REF rising edge an entry, the plant's t, theta,
-vctr, band, lock, cp_en, park and bias_en, with t_en, t_lock (nan if LOCK did
-not rise), the corner's temperature, the params' source line and the
-window's VL (vl_fall), VH (vh_rise) and VM.
+"""One cold start of the RTL against the loop model, recorded edge by edge for the
+datasheet's cold-start plot (doc/plots/plot_cold_start.py builds and runs it; no sign-off
+figure). $ZARIN_TRACE_PARAMS (a LoopParams file), $ZARIN_TRACE_N and $ZARIN_TRACE_OUT (.npz).
 """
 
 import os

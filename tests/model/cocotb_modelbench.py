@@ -1,30 +1,9 @@
-"""The model bench's cocotb run: the RTL (rtl/, top zarin_logic) against the loop
-model (model/cosim.py) with this run's LoopParams, read from the file that the
-model bench wrote in its run folder ($ZARIN_MODEL_PARAMS). Results go to
-$ZARIN_MODEL_OUT (JSON) for the bench to print (specification, Figures, model):
-
-    cold   a cold start at each N of $ZARIN_MODEL_COLD (default 16..31): reset, N
-           written, EN rises; the time from EN to LOCK, and the cycle slips after
-           LOCK over HOLD_S (a slip after LOCK: not locked)
-    skip   at N = 31, the start band $ZARIN_MODEL_SKIP_BAND written to register 3
-           with bit 7 (no search), EN rises: the time to LOCK, as the loop bench's
-           lock deck starts (its deck length follows it); skipped if unset
-    noband at each N of $ZARIN_MODEL_NOBAND (default 16 31), every frequency of
-           the corner's table halved and doubled (plant.f_scale 0.5 and 2; review
-           M13): a cold start run until the closing and BLANK_S + 3 us after it.
-           The table says whether a band's window [VL, VH] holds the target at
-           the corner's temperature: if none does, RANGE_ERR must be set and LOCK
-           be low at the end (it may have risen inside the blanking, locked
-           outside the window: LOL then rises as RANGE_ERR drops it, and only
-           then); if one does, LOCK must be high, RANGE_ERR and LOL clear; in
-           either the watchdog must not trip (REF runs) and the sequencer must
-           start once. Each case's outcome, what the table wants and whether
-           the outcome is right go to the results; the bench prints them as
-           figures (bench/modelbench.py, _print_cocotb)
-    ramp   at each N of $ZARIN_MODEL_RAMP (default 16 24 31): a cold start at 85 C,
-           locked, then 85 to -40 C over 2 ms and back over 2 ms; the peak |theta|,
-           the slips and the falls of LOCK over the ramps, and the hops' own hits
-           that the model applied (design review, N1)
+"""The model bench's cocotb run: the RTL against the loop model with this run's LoopParams
+($ZARIN_MODEL_PARAMS), results as JSON in $ZARIN_MODEL_OUT for bench/modelbench.py to print.
+Cold starts ($ZARIN_MODEL_COLD, default 16..31); a start at $ZARIN_MODEL_SKIP_BAND with no
+search at N = 31, as the loop bench's lock deck starts (skipped if unset); the no-band cases
+of review M13 ($ZARIN_MODEL_NOBAND, default 16 31; datasheet, The loop model); the
+temperature ramps ($ZARIN_MODEL_RAMP, default 16 24 31).
 """
 
 import json
@@ -43,7 +22,7 @@ COLD_LIMIT_S = 60e-6      # a cold start's run: LOCK must rise within it
 HOLD_S = 4e-6             # run on after LOCK, for slips
 RAMP_S = 2e-3             # each way (specification, Figures, model)
 SEARCH_LIMIT_S = 25e-6    # EN to the closing: W + 3 x 40 + 3 x 72 cycles and the handshakes are about 15.5 us
-BLANK_S = 128 * 40e-9     # the tracking's blanking (rtl/zarin_seq.sv, BLANK): RANGE_ERR can be set only after it
+BLANK_S = 128 * 40e-9     # zarin_seq's BLANK: RANGE_ERR can be set only after it
 NOBAND_AFTER_S = BLANK_S + 3e-6
 T_HOT, T_COLD = 85.0, -40.0
 
@@ -63,7 +42,7 @@ async def _write(dut, addr, data):
 
 
 async def _fresh(dut, params, n, temp_c=None):
-    """Reset the logic, start a new plant, write N; returns (plant, t_en) with EN still low."""
+    """Reset the logic, start a new plant, write N; returns the plant, EN still low."""
     dut.rst_n.value = 0
     dut.en.value = 0
     dut.we.value = 0
@@ -84,9 +63,8 @@ def _now():
 
 
 def _bands_holding(params, n, scale):
-    """The bands whose window [VL, VH] (vl_fall, vh_rise) holds 25N MHz at the
-    corner's temperature, every frequency scaled by scale (the model's own
-    interpolation of the table)."""
+    """The bands whose window [vl_fall, vh_rise] holds 25N MHz at the corner's temperature,
+    every frequency scaled by scale (the model's own interpolation of the table)."""
     osc = Osc(params, f_scale=scale)
     v = np.linspace(params.vl_fall, params.vh_rise, 401)
     row = osc.at_temp(params.temp_nominal)
@@ -137,13 +115,9 @@ async def _noband(dut, params, n, scale):
         lol=int(any(l for t, l in zip(rec["t"], rec["lol"]) if t >= t_en)) | (status >> 1 & 1),
         lock_rose=int(any(rec["lock"][k] for k in after)), wd_trips=trips[0], starts=starts[0],
         cycles=len(rec["t"]), triggers_per_cycle=plant.triggers_per_cycle())
-    # With REF running, LOL may come only from LOCK falling. Where a band holds
-    # the target LOCK must stay up, so LOL must stay clear. Where none does,
-    # the loop may still lock outside the window (at band 0 below VL, or band
-    # 31 above VH) inside the blanking; RANGE_ERR then drops LOCK at the
-    # blanking's end and sets LOL (rtl/README.md, Lock detector): LOL is right
-    # exactly when LOCK rose. A watchdog trip (REF runs) or a second start is
-    # wrong in every case.
+    # with no band, the loop may lock outside the window inside the blanking and RANGE_ERR
+    # then drops LOCK and sets LOL (the logic's description, Lock detector): LOL is right
+    # exactly when LOCK rose
     if held:
         right = entry["closed"] and entry["lock"] == 1 and entry["range_err"] == 0 and entry["lol"] == 0
     else:

@@ -1,22 +1,5 @@
-"""Checks that the loop model reads like its equations and is right
-(pytest tests/model/test_model.py, or python3 tests/model/test_model.py):
-
-- the filter's matrix-exponential step against scipy's expm of the augmented
-  system and against the charge/difference closed form;
-- the ring's phase in closed form against numerical integration of f(Vctr(t));
-- the linear loop's crossover against the edge model's step response: the
-  overshoot and settling after a 2 ns reference step, at the plan's loop and
-  at twice its pump current (the basis of model/linear.py's Td = 0);
-- the edge model's static phase error against the charge balance with a
-  switching charge a cycle (review L9);
-- a plan-value loop acquiring from 3 % off in frequency without a slip;
-- a band hop's own hit (design review, N1): with the pump's currents at zero
-  and Vctr still, a hop loses against an instant step the phase that the hop
-  figures give, interpolated in band and temperature; its deficit decays with
-  tau_h = max(settle / ln 100, |lost|) and never runs the ring backwards.
-
-Plan values throughout (model.params.plan_params(), labelled as such): no
-bench's result is read.
+"""The loop model's own checks, on plan values (model.params.plan_params()): no bench's
+result is read. pytest tests/model/test_model.py, or python3 tests/model/test_model.py.
 """
 
 import dataclasses
@@ -44,6 +27,7 @@ def _plan_point(params, n=31):
 
 
 def test_filter_state_space():
+    """The filter's step against scipy's expm of the augmented system and the charge/difference form."""
     f = Filter(16e3, 45e-12, 3e-12)
     aug = np.zeros((3, 3))
     aug[:2, :2] = f.a
@@ -56,6 +40,7 @@ def test_filter_state_space():
 
 
 def test_ring_phase_closed_form():
+    """The ring's phase in closed form against numerical integration of f(Vctr(t))."""
     v = np.linspace(0, 1.8, 37)
     row = 330e6 + 125e6 * v + 20e6 * np.sin(3 * v)     # a curved row
     a, b, g, ac, gc, tau = coeffs(16e3, 45e-12, 3e-12, 0.9, 0.88, 20e-6)
@@ -80,6 +65,7 @@ def _linear_step(loop, t):
 
 
 def test_linear_against_edge_step():
+    """The linear loop against the edge model's 2 ns step, plan pump and twice it: model/linear.py's Td = 0."""
     base = plan_params()
     for scale in (1.0, 2.0):
         params = dataclasses.replace(base, i_up=base.i_up * scale, i_dn=base.i_dn * scale)
@@ -99,6 +85,7 @@ def test_linear_against_edge_step():
 
 
 def test_static_phase_with_switching_charge():
+    """The edge model's static phase error against the charge balance with a switching charge (review L9)."""
     params = plan_params()
     params.q_lock = np.full(16, -2.38e-15)      # the first cut's switching charge at tt (review L9)
     band, v = _plan_point(params)
@@ -110,6 +97,7 @@ def test_static_phase_with_switching_charge():
 
 
 def test_plan_loop_acquires():
+    """A plan loop acquiring from 3 % off in frequency without a slip."""
     params = plan_params()
     band, v = _plan_point(params)
     kvco = LinearLoop(params, 31, band, v).kvco
@@ -123,6 +111,7 @@ def test_plan_loop_acquires():
 
 
 def test_hop_hit():
+    """A band hop's own hit (design review, N1): the loss its figures give, tau_h, never backwards."""
     base = plan_params()
     up = np.array([0.2, 0.5, 1.0, 0.6]) * 1e-9         # lost at bands 0, 7, 15, 23, -40 C
     lost = np.stack([np.stack([up, -0.5 * up]), np.stack([2 * up, -up])])     # 85 C twice -40 C's
