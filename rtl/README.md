@@ -501,7 +501,9 @@ stopped, no verdict), not since:
 With the RTL's comments cut to labels, lock_count_16's hunk was refreshed to
 the new comment lines around the same one-line change; each of the six applies
 to this RTL with no fuzz (`patch -p1 --dry-run --fuzz=0`), the others with a
-line offset. The faults' bench runs were not repeated.
+line offset. lock_count_16 applied to a copy of these files (`python3
+bench/logic.py`, 2026-12-22, cases 23) fails the same five cases as before
+(failures 5); the other five were not run again.
 
 en_without_ref's EN flop has no reset: on the gates its power-up x reaches
 mmd_rst when REF starts after the release (EN toggling, REF stopped high
