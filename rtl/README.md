@@ -22,11 +22,27 @@ runs, the ring's legs and the layout), named below where each rule lives.
 
 ## Ports
 
-`ref rst_n en we addr[1:0] wdata[7:0] rdata[7:0] fb lo hi up_late dn_late →
-band[4:0] p[3:0] n[4:0] mmd_rst cp_en park parkb bias_en lock lol`, as the
-architecture lists them. `ref` is a keyword of SystemVerilog: the port is the
-escaped name `\ref ` (a simulator shows it as `ref`). `p = N - 16` drives the
-divider (N = 16 + p), `n = N` the pump's binary mirror, `parkb = !park`.
+In the architecture's order. `ref` is a keyword of SystemVerilog: the port is
+the escaped name `\ref ` (a simulator shows it as `ref`).
+
+| port | dir | bits | what |
+|---|---|---|---|
+| `ref` | in | 1 | 25 MHz reference |
+| `rst_n` | in | 1 | reset, active low: asserted at once, released on REF |
+| `en` | in | 1 | enable: low acts at once, also with REF stopped |
+| `we`, `addr`, `wdata` | in | 1, 2, 8 | register bus, sampled on REF's rising edge |
+| `rdata` | out | 8 | combinational read of the register at `addr` |
+| `fb` | in | 1 | divider output |
+| `lo`, `hi` | in | 1, 1 | window comparators: Vctr below VL, above VH (asynchronous) |
+| `up_late`, `dn_late` | in | 1, 1 | PFD samplers: UP still high at REF + τ, DN still high at FB + τ (asynchronous) |
+| `band` | out | 5 | the ring's band |
+| `p` | out | 4 | divider: N = 16 + p |
+| `n` | out | 5 | the pump's binary mirror: N × Iu (`n = N`) |
+| `mmd_rst` | out | 1 | divider held |
+| `cp_en` | out | 1 | pump on |
+| `park`, `parkb` | out | 1, 1 | Vctr and vc to VM; `parkb = !park` |
+| `bias_en` | out | 1 | bias on |
+| `lock`, `lol` | out | 1, 1 | LOCK; LOL, loss of lock (sticky) |
 
 ## Clocks and resets
 
@@ -79,7 +95,7 @@ REF back after a watchdog trip) and kept through EN low.
 |---|---|---|---|
 | START | 1 | park 1, cp_en 0 | always: RANGE_ERR cleared |
 | PARK | W = 40 | park 1 (Vctr and vc to VM), divider running | W cycles: to PRECLOSE at the start band if register 3 bit 7, else the search at band 16 |
-| SETTLE | ≥ 4 | trial band set | 4 cycles and the FB counter frozen (ack low): the frozen count is read |
+| SETTLE | ≥ 4 | trial band set | 4 cycles and the FB counter frozen (ack low), or 32 cycles with FB stopped: the frozen count is read |
 | GATE | M | gate open | M = 32 for bits 4..2, 64 for bits 1..0 and the neighbour (R4) |
 | WAIT | ≥ 2 | gate closed | ack low (the FB side has closed), or 32 cycles with FB stopped: the count is read |
 | PRECLOSE | 4 | mmd_rst 1 (divider held), final band | 4 cycles |
@@ -144,14 +160,17 @@ count: while |θ| < 20 ns d_neg is the pairing's constant c whatever θ's sign,
 so c is learnt on clean cycles (both late flags low) while LOCK is low and
 frozen while it is high; d_pos - c is 0 or 1 exactly while -40 ns < θ < 40 ns
 (specification, Figures, loop: a slip is |θ| ≥ one REF period). A slip with
-LOCK high drops LOCK and sets LOL. Sampling at REF's rising edge alone cannot
-tell θ's sign at lock and learnt a pairing one edge off (failure note
-"Logic: the slip count learnt a pairing one edge off").
+LOCK high drops LOCK and sets LOL. The pairing is learnt, not assumed, so
+neither the divider's first edge after its restart (the closing edge's
+partner) nor a slip while the loop acquires needs a special case. Sampling at
+REF's rising edge alone cannot tell θ's sign at lock and learnt a pairing one
+edge off (failure note "Logic: the slip count learnt a pairing one edge off").
 
 ## Lock detector (`zarin_lockdet`, R2)
 
 It reads `up_late` and `dn_late`, the PFD's samplers (UP still high at
-REF + τ, DN still high at FB + τ), synchronised. LOCK rises after 64
+REF + τ, DN still high at FB + τ), synchronised: a cycle is clean when both
+are low, |θ| inside the lock window τ − t_rst. LOCK rises after 64
 consecutive clean cycles of the closed loop with RANGE_ERR clear. It falls on
 a cycle slip, on 256 consecutive bad cycles, or on RANGE_ERR, each setting
 LOL; a band hop's transient (tens of bad cycles) does not drop it. A missing
@@ -351,6 +370,80 @@ RST_N held low and released in 360 input combinations, on the RTL and, as
 reset_no_unknown_gates, on the netlist with the kit's cell models. It prints
 `failures` and `cases`.
 
+Each case is one cocotb test with a limit in simulated time (a case that
+reaches it fails); on the plan's values unless named:
+
+| case | checks | review |
+|---|---|---|
+| cold_start_every_n | EN rises at each N = 16..31: LOCK after 64 clean cycles, the band the plan's nearest within the counts' resolution, each count within one of the plan's, no band move before LOCK, no slip for 1 µs with LOCK | R3 |
+| n_write_while_locked | N 31 → 16 → 31 while locked: the loop opens, relocks at the new N's band, LOL clear | |
+| en_rst_every_state | EN, then RST_N, dropped in every state (TRACK with and without LOCK), checked with no REF edge: bias_en, cp_en, LOCK low, park closed, the divider held; registers kept by EN, reset by RST_N; raised: LOCK returns | second review, case 1 |
+| drift_hops_up, drift_hops_down | a ramp 85 → -40 °C (-40 → 85 °C) over 45 µs at N = 31: the band hops up (down), one step at a time, the blanking between, LOCK held, no slip, LOL clear | |
+| no_band_reaches | f_scale 0.5 and 2.0 at N = 16 and 31: RANGE_ERR set and LOCK low where no band's window holds the target, LOCK where one does; never a watchdog trip, a second start or LOL | R8, M13 |
+| ref_loss_in_lock | REF stops in lock at N = 16 and 31: LOCK low and LOL high by the second FB edge after REF's last edge; the watchdog trips not before 16 FB cycles at REF's rate, within 1.18 µs (the worst measured latency and 25 %), and holds the sequencer | R9, M11, N2 |
+| search_fb_24_25_26 | FB held at 24, 25, 26 MHz: each count within one of M × f_FB / f_REF; the search ends at 31, 31, 0 | R1 |
+| standing_error_5ns | a 5 ns standing phase error (plant.i_leak) keeps LOCK low | R2 |
+| lock_loss_bad_cycles | the same error appearing in lock: LOCK falls 256 to 306 cycles later, LOL set, θ far from a slip | R2 |
+| closure_no_hop | mmd_rst, park and cp_en move on one REF edge; the blanking starts there; with `hi` held from the closing, no band move before LOCK or inside the blanking | R3 |
+| register_block | N refused outside 16..31 (N kept, NERR set, no restart), status bits cleared by writing 1, band read back, start band bit 7 cleared by a start | |
+| en_without_ref | REF stops, then EN falls: bias_en, cp_en, LOCK low with no REF edge; EN raised with REF stopped keeps bias_en low until REF returns | second review, case 1 |
+| ref_loss_in_band0 | N = 16 locked in band 0 (table × 1.1), REF lost 10 µs after the blanking: LOCK returns, RANGE_ERR clear, LOL kept | second review, case 2 |
+| lock_falls_with_the_loop | LOCK (port and status bit 0) falls on the REF edge that takes a write of N (the same N too), at once on EN low; a refused write leaves it high | M10 |
+| fast_fb_no_trip | FB held at 233 MHz through park, the search (ending at band 0) and the closing: no watchdog trip, one start, LOL clear | M13 |
+| ref_gap_plan, _tt, _ss, _ff | REF lost 0.2, 1 and 10 µs in lock at N = 16 and 31, on the plan's values and each corner's figures: LOCK low and LOL high by the second FB edge, LOCK never high before its rise after 64 clean cycles, no slip with LOCK, RANGE_ERR clear, LOL kept; a trip and one restart after 10 µs, none after 0.2 µs; with no trip the band kept | N2 |
+| ref_step_25ns | REF's edges 25 ns late in lock at N = 16 and 31: no missing edge, LOCK held, LOL clear | N2 |
+| reset_no_unknown, reset_no_unknown_gates | the reset case below, on the RTL and on the gates | M9 |
+
+The reset case (review M9: the requirement's reset test that fails on any
+unknown output). Each combination is held while RST_N is low, through the
+release and after it:
+
+| input | values |
+|---|---|
+| EN | low, high, toggling (2.89 MHz, asynchronous to REF) |
+| REF | running (25 MHz); stopped high; stopped low (REF starts 1 µs after the release) |
+| bus | `we` low and high with `addr` 0..3, each with `wdata` 0x00, 0x10, 0x1F, 0x20, 0xFF (with `we` high a write on every REF edge) |
+| FB | running (26.81 MHz, its phase against REF moving 2.7 ns a cycle), stopped low, stopped high |
+| `lo`, `hi`, `up_late`, `dn_late` | 0 or 1 each |
+
+EN, REF and the bus are crossed in full (3 × 3 × 40 = 360 combinations); FB
+and the four bits vary with them so that every pair of two inputs' values,
+every triple of EN, REF and FB and every triple of EN, REF and the four bits'
+16 patterns occurs (checked before the case runs: a gap fails it). With REF
+running the release falls at 40 phases against REF's rising edge (0 to 39 ns
+after it). Each combination starts with a power-up of 5 ns: every input pin
+at x and, on the RTL, every flop (every variable written by a non-blocking
+assignment in rtl/) at x. The kit's flop primitives cannot be set from the
+bench, so on the gates only the first combination starts with every flop at
+x; before each later one the power-up's x pins (RST_N and both clocks at x
+for 5 ns) turn x every flop that holds a 1 and every flop whose D differs
+from its Q. Then RST_N falls and is held 300 to 339 ns, and every output is
+read every 10 ns from 20 ns after its fall until the release; with REF
+stopped, every 40 ns until REF starts; then at each of the next 400 REF
+rising edges. Any bit not 0 or 1 fails the case.
+
+The plant (`model.cosim.Plant(dut, params, temp_c=None, ref_phase_s=0.0,
+v0=0.0)`, on the cocotb handle of `zarin_logic` and a LoopParams) drives
+`ref` at 25 MHz, `fb`, `lo`, `hi`, `up_late` and `dn_late`, never the logic's
+own inputs; `start()` runs it as a cocotb task, `await until(t_s)` waits to a
+simulation time in seconds, `stop()` ends it. The model starts cold (Vctr =
+vc = v0, the ring off). The knobs are read when a window is computed and act
+within one REF period; the records hold one entry a REF rising edge while
+REF runs:
+
+| knob or record | what |
+|---|---|
+| `temp_c` | die temperature, °C: a number, or a function of the simulation time in s |
+| `ref_on` | False: REF stops low (loss of reference) |
+| `fb_override_hz` | FB as a free square wave at that frequency (None: the divider's); the model's detector keeps the divider's FB |
+| `i_leak` | extra current into Vctr, A: a standing phase error of i_leak / (N Iu) × 40 ns |
+| `f_scale` | multiplies every f(band, V, T): 0.5 or 2.0 make a target that no band reaches |
+| `phase_step(t_s, step_s)` | REF's edges from t_s on come step_s late |
+| `rec["t"]`, `rec["theta"]`, `rec["vctr"]` | the REF edge's time, θ = t_fb,k − t_ref,k from the closing edge on (nan while the loop is open), Vctr |
+| `rec["band"]`, `["lock"]`, `["lol"]`, `["cp_en"]`, `["park"]`, `["bias_en"]` | the outputs read after that edge |
+| `slips(t_from)`, `lock_time()` | edges after t_from with \|θ\| ≥ 40 ns; LOCK's first rise, s (None if never) |
+| `model.hops` | each band hop's own hit with the loop closed (design review, N1) |
+
 Through signoff at commit 0fdc18a (`signoff sim signoff/zarin.toml logic --corner
 tt`, 2026-12-22, with a CI run on most of the machine's cores): row
 logic_failures met, lint_warnings 0, synth_cells 942, synth_latches 0,
@@ -404,6 +497,13 @@ stopped, no verdict), not since:
 | `tests/cases/faults/lock_count_16.patch` | LOCK after 16 clean cycles | cold_start_every_n, ref_gap_plan, _tt, _ss, _ff |
 | `tests/cases/faults/track_two_bands.patch` | a hop moves two bands | drift_hops_up, drift_hops_down |
 | `tests/cases/faults/watchdog_cut.patch` | the watchdog never trips | ref_loss_in_lock, ref_gap_plan, _tt, _ss, _ff |
+
+With the RTL's comments cut to labels, lock_count_16's hunk was refreshed to
+the new comment lines around the same one-line change; each of the six applies
+to this RTL with no fuzz (`patch -p1 --dry-run --fuzz=0`), the others with a
+line offset. lock_count_16 applied to a copy of these files (`python3
+bench/logic.py`, 2026-12-22, cases 23) fails the same five cases as before
+(failures 5); the other five were not run again.
 
 en_without_ref's EN flop has no reset: on the gates its power-up x reaches
 mmd_rst when REF starts after the release (EN toggling, REF stopped high
