@@ -1,39 +1,25 @@
-* zarin_cp: current-steering charge pump, N x Iu, dummy branch held at vctr by
-* a replica (unity-gain) amplifier.
-*   en     : 1 = on. 0 = every cascode and the amplifier off, no current into
-*            vctr (switch states do not matter); the mirrors stay biased.
-*   up/upb : up = 1 (upb = 0) steers the source current into vctr, else into dum
-*   dn/dnb : dn = 1 (dnb = 0) takes the sink current out of vctr, else out of dum
-*   n4..n0 : binary weight 16 8 4 2 1 of the pump current, Icp = N x Iu
-*   iu     : 3 uA sunk by the bias from the PMOS diode MP0 here (unit Iu)
-*   ib_amp : 10 uA sunk by the bias from the PMOS diode MA0 here (amplifier)
-*   vctr   : pump output (the loop filter)
-* Every source and sink leg is built of unit devices (m = weight), the same
-* instance as its reference, so the kit's width-dependent terms cancel.
-* Both mirrors are cascoded; the NMOS reference is a low-voltage cascode fed by a
-* cascoded PMOS unit, so Iup = Idn = N x I(MP1c). At tt the source's main device
-* sits at Vsd ~0.23 V, the sink's at Vds ~0.11 V; the two currents stay within
-* 1 % of each other for vctr from ~0.35 V to ~vdd - 0.45 V.
-* Diffusion rule (per unit device): finger width wf = w/nf, drain strips
-* ceil(nf/2), source strips floor(nf/2)+1; ad, as = 0.29 um x wf per strip;
-* pd, ps = 2 (wf + 0.29) per strip.
+* zarin_cp: current-steering charge pump, N x Iu, its dummy branch held at vctr by a
+* replica amplifier. Every leg is m unit devices, the same instance as its reference, so
+* the kit's width-dependent terms cancel (doc/failures/cp-width-scaled-legs.md). Both
+* mirrors are cascoded; up and down stay within 1 % of each other for vctr from about
+* 0.35 V to vdd - 0.45 V at tt.
+* ad/as/pd/ps: nf strips of 0.29 um, drain ceil(nf/2), source floor(nf/2)+1;
+* ad = nd 0.29 w/nf, pd = nd 2 (w/nf + 0.29).
 .subckt zarin_cp vdd vss en up upb dn dnb n0 n1 n2 n3 n4 iu ib_amp vctr
 * enable
 XMe1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ enb for the pull-downs
 XMe1n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMe2p eni enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMe2n eni enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* unit reference: Iu = 3 uA sunk by the bias from the iu diode (gate iu)
+* unit reference
 XMP0 iu iu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ unit source 8/2: long L for output resistance; Vsg ~ 1.15 V at 3 uA
 XMP1 p1 iu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ unit copy that sets the NMOS side
 XMP1c vbn vpc p1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ cascoded like every output leg, so the copy sees their Vsd
 XMNr nr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ NMOS unit reference: gate from the cascode drain (low-voltage cascode)
 XMNrc vbn vnc nr1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ holds nr1 at the drain voltage of every NMOS output leg
-* cascode gate voltages: diodes of low W/L at Iu leave the main devices just saturated
-* Both cascode diodes run at 4 Iu (m = 4 of the unit ratios), so that vnc and vpc
-* return within about 50 ns when en rises, and the vpc branch takes its current
-* from its own NMOS diode vbd, not from vbn: fed from vbn, the vbn and vpc
-* branches held each other off after en rose (no current in either).
+* cascode bias: both diodes at 4 Iu, so that vnc and vpc return within about 50 ns of en;
+* the vpc branch has its own diode vbd: fed from vbn, the two branches held each other
+* off after en rose (doc/failures/cp-no-start-after-enable.md)
 XMP2 vnc iu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=4  $ 4 Iu into the vnc diode
 XMNbc vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4  $ vnc = Vgs at W/L 1/2 against the cascode's 6: Vds(sink) ~ 0.11 V at tt
 XMP3 vbd iu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ Iu into the vbd diode
@@ -41,11 +27,10 @@ XMNd vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.5
 XMN2 nr2 vbd vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4  $ 4 Iu out of the vpc diode
 XMN2c vpc vnc nr2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4
 XMPbc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ vpc = vdd - Vsg at W/L 1 against the cascode's 16: Vsd(source) ~ 0.23 V at tt
-* off state: the cascode gates to their off rails (the mirror gates keep their
-* bias, so that no charge is shared onto iu or vbn when en rises)
+* en low: cascodes off, the mirror gates kept biased (no charge onto iu or vbn at en)
 XMNoff2 vnc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ en low: NMOS cascodes off
 XMPoff1 vpc eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ en low: PMOS cascodes off
-* binary legs: bit k of weight 2^k switches the gates of its source and sink
+* binary legs
 XMb0pa onb0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bit 0 on = n0 (en acts on the cascodes and the amplifier)
 XMb0na onb0 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMb0ip on0 onb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -116,17 +101,14 @@ XMPs4 ps4 gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.
 XMPc4 pc vpc ps4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=16  $ 16 x unit cascode
 XMNs4 ns4 gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16  $ 16 x unit sink
 XMNc4 nc vnc ns4 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16  $ 16 x unit cascode
-* current steering: UP sends the source current to vctr, else to the dummy node;
-* DN takes the sink current from vctr, else from the dummy node
+* steering
 XMSu vctr upb pc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ on while up is high; W = 4: pc sits ~0.3 V above vctr at 90 uA
 XMSud dum up pc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ on while up is low
 XMSd vctr dn nc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ on while dn is high; W = 1 (W = 2 gave -2.6 fC a cycle at lock, W = 1 -1.6 fC): nc ~0.3 V below vctr
 XMSdd dum dnb nc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ on while dn is low
-* replica amplifier: unity-gain follower, dum follows vctr over the window. Two
-* input pairs share one output node o1: an NMOS pair (works for vctr above ~0.6 V)
-* and a PMOS pair (below ~0.8 V; pfet |Vt| ~ 0.85 V leaves no tail headroom above),
-* each pair's body at its source. Output: PMOS common source against a 140 uA
-* sink, so it sources or sinks N x Iu (one steering switch on, its partner off)
+* replica amplifier: NMOS pair for vctr above ~0.6 V, PMOS pair below ~0.8 V (pfet
+* |Vt| ~ 0.85 V leaves no tail headroom above), one output o1; the 140 uA sink lets it
+* source or sink N x Iu
 XMA0 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA sunk by the bias
 XMgan ib_amp eni vga vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ en: amplifier bias on
 XMgap ib_amp enb vga vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,10 +1,7 @@
-* zarin_d2s: differential-to-CMOS converter of ZARIN's VCO.
-* PMOS pair (the ring's outputs sit low, about 0..0.85 V) with an NMOS mirror load gives
-* one single-ended node o in phase with inp; two inverters square it to the rails.
-* out high when inp > inn. ib_d2s: 40 uA sunk by zarin_bias from the diode XPB; the
-* tail XPT is 4x it (160 uA): enough slew into o for 1.1 x band 31.
-* The first inverter's P/N ratio sets the trip point on o and so the duty cycle.
-* Geometry rule: see zarin_ring (0.29 um strips).
+* zarin_d2s: the VCO's differential-to-CMOS converter. A PMOS pair, since the ring's
+* outputs sit low (about 0..0.85 V); the 160 uA tail slews o fast enough for 1.1 x
+* band 31, and the first inverter's P/N ratio sets the duty.
+* ad/as/pd/ps: zarin_ring's rule (0.29 um strips).
 .subckt zarin_d2s vdd vss inp inn ib_d2s out
 XPB ib_d2s ib_d2s vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ bias diode, 40 uA
 XPT t ib_d2s vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.3 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9  $ tail, 160 uA

@@ -1,53 +1,21 @@
-* zarin_div23 -- TSPC divide-by-2/3 cell of the modular (Vaucher) chain.
-*
-* Ports (architecture, section Blocks): vdd vss fin modin p rst fo modout
-*   fin    clock in, rail-to-rail; every state change is on its rising edge
-*   modin  from the next (slower) cell's modout; the last cell ties it to vdd
-*   p      1 = this cell adds one fin cycle once per division cycle (p high = 1.8 V)
-*   rst    1.8 V high = hold in a static known state (below); low = run
-*   fo     fin / 2 (or / 3 once a cycle), high for one fin cycle; clock of the next cell
-*   modout high for one fin cycle; to the previous (faster) cell's modin
-*
-* State, two positive-edge TSPC flip-flops clocked by fin (a = fo, e = modout):
-*   a+ = not(a) . not(e . p)      the cell divides by 2; with e and p it holds a low
-*                                 one more cycle (divide by 3)
-*   e+ = a . modin                 e rises after the one high cycle of a inside the
-*                                 modin window, so it is high for exactly one fin cycle
-* modin is sampled at the end of the fin cycle in which a is high; it must settle
-* within one fin period of its own cell's rising edge (this cell's a -> next cell's
-* e -> here): the chain's critical path. N = 31 divides right up to 2.5-2.6 GHz at
-* tt, 1.9-2.0 GHz at ss and 3.1-3.2 GHz at ff (-40..85 C, a scratch sweep in 100 MHz
-* steps; doc/datasheet.md, the divider); above, the first cell divides by 3 twice a
-* period (N + 1). bench/div.sp checks 2.2 GHz, 1.1 x band 31 at Vctr = VDD at ff.
-*
-* Each flip-flop is the 9-device TSPC (Yuan-Svensson): stage 1 a clocked static gate
-* (pull-up only while fin is low), stage 2 a precharged node y (= D after the rising
-* edge), stage 3 the output qb = not D (held while fin is low).
-* The fin PMOS of stage 1 sits next to node x, so that the data PMOS nodes cannot
-* share charge onto x while fin is high (doc/failures/div23-stage1-charge-sharing.md).
-*
-* Restart (design review, finding R3): in reset every node is static, whether the
-* cell's clock runs or not: e = 0 in every cell (ye pulled low, its precharge cut);
-* a = 0 in a cell whose modin is low (ra = rst.not(modin) pulls ya low and cuts its
-* precharge) and a = 1 in the cell whose modin is tied high, the last one (ab pulled
-* low by rst.modin; ya stays precharged because that cell's clock, the previous
-* cell's a, is low). That is the chain's own state one fin cycle before a feedback
-* edge: after rst falls, the first fin rising edge that follows a full fin low
-* phase ripples a = 1 through cells 0..2 and sets e = 1 in the last cell, so the
-* first feedback edge comes on that fin edge (restart_cycles = 1, bench/div.sp) and
-* then every N fin cycles. Cells 1..3 have their clocks low at the release, so only
-* the first cell sees rst fall asynchronously: rst must fall at least ~0.2 ns
-* (rst -> ra, then the precharge of ya) before a fin rising edge to restart on it;
-* later, it restarts on the next edge. A throwaway sweep of the release over one
-* fin cycle at 1.5 GHz, tt, N = 31 found restart on edge 1 or 2 (edge 2 for a
-* release less than ~0.13 ns before the edge), never a miscount, and the first
-* period after the restart within 4 ps of N fin periods. Between the two outcomes
-* lies a narrow window where the first cell resolves slowly: a release 0.147 ns
-* before the edge at tt, -40 C, 1.7 GHz made the first fo edge 0.43 ns late, the
-* count right (doc/failures/div23-restart-first-edge-late.md).
-*
-* Devices: L = 0.15 (speed, not noise: the divider's jitter share is small).
-* Diffusion rule (kit schematic rule, nf = 1): ad = as = 0.29 x w, pd = ps = 2 x (w + 0.29).
+* zarin_div23: TSPC divide-by-2/3 cell of the modular (Vaucher) chain. Two 9-device TSPC
+* flip-flops (Yuan-Svensson) clocked by fin, a = fo and e = modout:
+*   a+ = not(a) . not(e . p)     e+ = a . modin
+* modin must settle within one fin period of this cell's own rising edge (a here, e in
+* the next cell, back): the chain's critical path. N = 31 divides right to 2.5-2.6 GHz
+* at tt, 1.9-2.0 at ss and 3.1-3.2 at ff, -40..85 C (scratch sweep; datasheet, section
+* The divider); above, the first cell divides by 3 twice a period (N + 1).
+* Reset (review R3) leaves every node static, clock or not: e = 0 in every cell, a = 0
+* where modin is low and a = 1 in the last cell (modin tied high), the chain's state one
+* fin cycle before a feedback edge, so the first FB edge comes on the first fin rising
+* edge after a full low phase (restart_cycles = 1). Only the first cell's clock runs at
+* the release: rst must fall about 0.2 ns before a fin rising edge to restart on it; a
+* release 0.147 ns before it (tt, -40 C, 1.7 GHz) made the first fo edge 0.43 ns late,
+* the count right (doc/failures/div23-restart-first-edge-late.md).
+* Stage 1's fin PMOS sits next to x, so that the data PMOS cannot share charge onto it
+* while fin is high (doc/failures/div23-stage1-charge-sharing.md).
+* L = 0.15 (speed, not noise: the divider's jitter share is small).
+* ad = as = 0.29 w, pd = ps = 2 (w + 0.29) (nf = 1).
 .subckt zarin_div23 vdd vss fin modin p rst fo modout
 
 * ---- flip-flop A (a = fo) ----

@@ -1,34 +1,17 @@
-* zarin_ladder: window ladder with park switches (architecture, section Blocks).
-*
-* Ports: vdd vss en park parkb vctr vc vl vm vh
-*   en        1.8 V CMOS; high = ladder on. Low: the ladder draws nothing and
-*             its taps fall to vss.
-*   park      high (parkb low) closes both park switches: vm to vctr and vm
-*             to vc, the filter's R-C node (review finding R4). Low: open.
-*   vl vm vh  ratiometric taps, 0.35, 0.48 and 0.62 of vdd.
-*   vctr vc   loop filter nodes, touched only by the park switches.
-*
-* One res_high_po geometry (w = 1.41) for all four segments, so the taps are
-* ratios of lengths and follow vdd; about 78 uA at tt and 98 uA at ff, 1.89 V
-* (<= 100 uA budget at every corner).
-* This kit's res_high_po is about 325 ohm/sq plus a head of about 221 ohm at
-* w = 1.41; lengths set from simulation (bench/park.sp), the enable switch's
-* on-resistance included.
-* The Thevenin resistance at vm (about 5.5 kohm) with the switch parks the
-* 45 pF filter capacitor to +-10 mV in well under 2 us.
-*
-* Drain/source geometry rule for every MOSFET: nf fingers of width wf = w/nf,
-* each diffusion strip 0.29 um long; drain strips nd = ceil(nf/2), source
-* strips ns = floor(nf/2)+1; ad = nd*0.29*wf, as = ns*0.29*wf,
-* pd = nd*2*(wf+0.29), ps = ns*2*(wf+0.29).
+* zarin_ladder: the window's taps VL, VM, VH (0.35, 0.48, 0.62 vdd) and the park switches
+* (review R4). One res_high_po geometry for every segment, so the taps are ratios of
+* lengths. This kit's res_high_po is about 325 ohm/sq plus a head of about 221 ohm at
+* w = 1.41: lengths set from simulation (bench park), Men's on-resistance included.
+* About 78 uA at tt and 98 uA at ff, 1.89 V (budget 100 uA).
+* ad/as/pd/ps: nf strips of 0.29 um, drain ceil(nf/2), source floor(nf/2)+1;
+* ad = nd 0.29 w/nf, pd = nd 2 (w/nf + 0.29).
 
 .subckt zarin_ladder vdd vss en park parkb vctr vc vl vm vh
 
-* enb = not en (minimum inverter)
+* enable inverter
 XMie enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMiep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* Men: enable switch at the top; w=20 keeps Ron ~150 ohm (< 1 % of the
-* ladder), absorbed in the top segment's length
+* Men: w = 20 keeps Ron ~150 ohm (< 1 % of the ladder), absorbed in the top segment
 XMen top enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * ladder, bottom to top: vss-vl 0.35, vl-vm 0.13, vm-vh 0.14, vh-vdd 0.38

@@ -1,9 +1,6 @@
-* zarin_lpf: second-order passive loop filter (series R and C, shunt Cx).
-*   vctr : pump output and V-to-I input      vc : the R-C node (park switch)
-* First values from the architecture, section Loop plan: R ~ 16 kohm,
-* C ~ 45 pF (C/Cx ~ 16), Cx ~ 3 pF; zero 1/(2 pi R C) ~ 0.22 MHz, pole
-* (C + Cx)/(2 pi R C Cx) ~ 3.5 MHz, around fc ~ 1 MHz. Change the values here
-* once the VCO gain is measured, with the rules beside each device.
+* zarin_lpf: second-order passive loop filter, R and C in series from vctr and Cx shunt
+* (architecture, section Loop plan): zero about 0.22 MHz, pole about 3.5 MHz around
+* fc ~ 1 MHz. The rules beside each device give other values.
 .subckt zarin_lpf vctr vc vss
 * R = Rhead + Rsh (l + 0.247)/weff with the kit's nominal Rsh = 325 ohm/sq,
 * Rhead = 345.8/(weff + 0.156) = 221 ohm and weff = 1.409 um at w = 1.41:

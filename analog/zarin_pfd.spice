@@ -1,23 +1,11 @@
 * zarin_pfd: tristate phase-frequency detector of NAND-latch flip-flops, with the
-* lock-window samplers of the design review (finding R2).
-*   ref, fb   : rising edges compared (25 MHz, 1.8 V CMOS)
-*   up  (upb) : high (low) from a REF edge until reset; high while REF leads
-*   dn  (dnb) : high (low) from an FB edge until reset; high while FB leads
-*   up_late   : UP sampled at REF + tau, held until the next REF edge
-*   dn_late   : DN sampled at FB + tau, held until the next FB edge
-* Lock window = tau - t_rst: up_late reads 1 when REF leads FB by more than it.
-* Reset pulse t_rst (UP = DN width at zero error) is set by the two L = 0.3
-* inverters after the reset NAND; tau by a chain after each input: 8 inverters of
-* L = 0.5, a strong inverter driving an RC (res_high_po about 13 kohm, MIM about
-* 0.1 pF), a receiving inverter and 2 more inverters of L = 0.5 (12 inverters, non-
-* inverting). An all-inverter chain moves about 1.9x from ff, -40 C to ss, 85 C, as
-* much as the window's own 1.5-3 ns allows (first cut: 1.48 ns at ff); the RC part
-* moves less (its R and C have their own corners, not the devices'), so the window
-* sits inside 1.5-3 ns with margin at both ends (doc/failures/pfd-window-ff.md).
-* Both halves are mirror images, so UP and DN (and upb, dnb) leave together.
-* Diffusion rule: finger width wf = w/nf, drain strips ceil(nf/2), source strips
-* floor(nf/2)+1; ad, as = 0.29 um x wf per strip; pd, ps = 2 (wf + 0.29) per strip.
-* Logic devices are L = 0.15; NAND2 stacks 0.84/0.84, NAND3 stacks 1.26/0.84.
+* lock-window samplers of review R2: up_late is UP sampled tau after REF, dn_late DN tau
+* after FB, so the window is tau - t_rst. tau's chain has an RC stage (about 13 kohm,
+* 0.1 pF) among its inverters: an all-inverter chain moves about 1.9x from ff, -40 C to
+* ss, 85 C, as much as the 1.5-3 ns window allows (the first cut: 1.48 ns at ff), and
+* the RC's corners are not the devices' (doc/failures/pfd-window-ff.md).
+* ad/as/pd/ps: nf strips of 0.29 um, drain ceil(nf/2), source floor(nf/2)+1;
+* ad = nd 0.29 w/nf, pd = nd 2 (w/nf + 0.29).
 .subckt zarin_pfd vdd vss ref fb up upb dn dnb up_late dn_late
 * u side: edge flip-flop on ref, D = 1, cleared by rstb (three NAND latches)
 XMu1pa ua ud4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ latch 1: holds the clock-low state

@@ -1,74 +1,38 @@
-* zarin_ring: four-stage differential ring core of ZARIN with the 5-bit band iDAC.
-* Cell: PMOS input pair (bulk on its own tail well), NMOS diode loads, cross-coupled
-* NMOS latch (0.6 of the diode: more gain and a swing of about 0..0.85 V, not bistable;
-* f is close to linear in tail current). Tail of each cell = mirror of vbp_vi (V2I part,
-* the size of the V2I's output diode XPD) + floor (28 fingers, always on, keeps band 0
-* running at Vctr = 0, review R9) + band legs b0..b4 (2^k LSB each; 1 LSB = 10 fingers of
-* 2 um a cell, 40 uA nominal), all mirrored from the gate line idac.
-* Drawn by layout/zarin_ring.py; every bench simulates its extraction (Magic's, folded by
-* layout/fold.py), so this schematic carries no wire loads (the 15 fF estimates of the
-* planned core are gone): the drawn ring puts 18-21 fF of wiring on each ring node and
-* about 130 fF on each tail (Magic's extraction, summed by node).
-* Band legs (review M1): each leg is its mirror (source on vdd, gate on idac, L = 0.3)
-* and two cascode switches on the mirror's drain that steer its current either into
-* the tail (XTsSk, gate gtk) or into vss (XTsDk, gate gdk). The on switch's gate sits
-* at vcas, the off switch's at vdd. So:
-*  - no node floats in an off leg (its mirror still carries its current, into vss);
-*  - a hop moves no mirror's state: every mirror's drain sits at vcas + Vsg(switch)
-*    whichever way its current goes, so its gate charge on the filtered idac line does
-*    not change (a leg that went from saturation to Vsd = 0 instead would put about
-*    1/3 of its channel charge, 15-20 fC a LSB for four cells, on the line: 0.3 % of f
-*    relaxing over the line's 16 us, where 0.1 % is the budget);
-*  - the tail carries only the switches' drains (0.75 of the mirror's width at
-*    L = 0.15), not the mirrors': the drain-side switch in triode (a copy of the
-*    first cut, gate at 0 V) put switch and mirror diffusion on the tail and ran 18 %
-*    slower (doc/failures/ring-drift-after-close.md).
-*  The cost is power: the legs that are off still draw their current (31 LSB a cell
-*  at every band).
-* vcas: the cascodes' bias. XCB (a PMOS diode at 4 uA a 4 um finger of L = 1) sets
-* vcas = vdd - Vsg(XCB), which leaves the mirrors about 0.1-0.4 V of Vsd. The iDAC
-* reference diode in zarin_bias sits behind the same cascode on its own copy of vcas
-* (XCMB, the same diode at the same density), so the legs copy it whatever their Vsd.
-* At a hop every switch gate that falls to vcas (each toggled bit's switch that turns
-* on) pours its charge into vcas, 1-2 pC at a carry of the top bits: with XCC and a
-* 20 uA sink alone vcas rose 180-250 mV and came back over about 100 ns, the legs'
-* mirrors went to Vsd = 0 and the ring lost 35-57 ns of phase at 15 -> 16 (design
-* review, N1; doc/failures/ring-hop-vcas-kick.md). The sink XMC is therefore a wide
-* NMOS whose gate sits at its bias (XMD's 8 uA, x 25 = 200 uA, XCB's current) through
-* XRG and follows vcas through XCK for about 15 ns: a kick of 100 mV turns it on to
-* milliamps, and vcas is back within about 10 ns. The coupling works both ways: at en
-* vcas comes down from about 1.27 V (XCB alone while the bias is off), and a longer
-* coupling (XRG of L = 8, about 100 ns) held the sink's gate down with it, so that the
-* ring's current settled 2.4 us after en at ss, 85 C (0.8 us before N1; 1.1 us now). A PMOS follower would need its gate
-* at vcas - Vsg, below 0 V at ss, -40 C (vcas 0.45 V there), and a fixed cascode over
-* a rail-to-rail switch pair would put three more diffusions on each tail, where the
-* band top at ss, -40 C has 2 % to spare.
-* idac: a VOLTAGE, the low-passed gate line of the band iDAC from zarin_bias (review
-* L7): the iDAC reference diode (20 uA of VDD/R current, 5 fingers of 2 um at L = 0.3
-* behind its cascode) sits in zarin_bias, whose RC (pole about 10 kHz, capacitor to vdd)
-* filters its reference noise; every finger here copies 4 uA.
-* Band plan (review L6): the band current follows VDD/R and the ring is faster hot and
-* at ff, so band 0 binds at ff, 85 C (f_0(VL) <= 365 MHz) and band 31 at ss, -40 C
-* (f_31(VH) >= 850 MHz); between them the frequency at one setting moves about 1.75x.
-* On the schematic with 15 fF wire loads a floor of 23 fingers and an LSB of 9 held both
-* ends with 5-8 % of margin (f_31(VH) 896 MHz at ss, -40 C); the extracted ring ran 9 %
-* slower there (816 MHz, under 850; the band bottom 24 % slower), so the LSB went to 10
-* fingers and the floor to 28 (doc/failures/ring-extracted-band-top.md). On the
-* extracted ring (tuning bench): f_31(VH) 865.6 MHz at ss, -40 C (1.8 % over 850);
-* f_0(VL) 302.1 MHz at ff, 85 C (17 % under 365); the band step is about 16-28 % of f at band 0 (a
-* binary iDAC steps linearly in current, see doc/failures/ring-band-step.md). The switch width (0.75 of the mirror) is the
-* best ratio of the two ends found: narrower switches need more headroom at ss, -40 C
-* (band 31 slower), wider ones load the tail (band 0 slower, but band 31 too).
-* b_k high = bit on (1.8 V CMOS). op/on: ring outputs, each swinging about 0..0.85 V.
-* Geometry rule (ad/as/pd/ps): nf fingers of wf = w/nf, nf+1 contacted strips 0.29 um
-* long; area 0.29*wf a strip; perimeter 0.58 a strip plus wf for an outer strip; nf
-* even: source holds both outer strips.
-* Tails and iDAC mirrors L = 0.3 (2 x Lmin, flicker of the tail current); the switching
-* pair, loads, latch and the cascode switches stay at 0.15: this kit's pfet threshold
-* is far higher at 0.3, and a first cell at 0.3 did not fit the headroom
-* (doc/failures/ring-pair-headroom.md).
+* zarin_ring: four-stage differential ring core with the 5-bit band iDAC. Cell: PMOS pair
+* on its own tail well, NMOS diode loads and a cross-coupled latch at 0.6 of the diode
+* (more gain, a swing of about 0..0.85 V, not bistable). Each tail: the V-to-I's copy, a
+* floor of 28 fingers that keeps band 0 running at Vctr = 0 (review R9) and band legs of
+* 2^k LSB (1 LSB = 10 fingers of 2 um, 40 uA), every finger copying 4 uA from idac.
+* Drawn by layout/zarin_ring.py and simulated as extracted, so no wire loads here: the
+* drawing puts 18-21 fF on each ring node and about 130 fF on each tail.
+* Band legs (review M1): a mirror and two cascode switches that steer its current into
+* the tail (XTsSk) or vss (XTsDk), on at vcas, off at vdd. No node of an off leg floats,
+* and a hop moves no mirror's state, so no gate charge lands on idac (a leg going to
+* Vsd = 0 would put 15-20 fC a LSB on it: 0.3 % of f over the line's 16 us, budget
+* 0.1 %). Only the switches' drains load the tail: a drain-side switch in triode ran
+* 18 % slower (doc/failures/ring-drift-after-close.md). The cost: off legs still draw.
+* vcas: the diode XCB, copied by zarin_bias's XCMB for the iDAC reference. A carry hop
+* pours 1-2 pC into vcas; with XCC and a 20 uA sink alone it rose 180-250 mV and the ring
+* lost 35-57 ns of phase (review N1; doc/failures/ring-hop-vcas-kick.md). So the sink
+* XMC is wide, biased through XRG and kicked through XCK for about 15 ns: milliamps at a
+* 100 mV kick, vcas back within about 10 ns. A longer coupling (XRG at L = 8) held the
+* sink down at en while vcas fell from about 1.27 V: the ring's current settled 2.4 us
+* after en at ss, 85 C (1.1 us now). A PMOS follower would need a gate below 0 V at ss,
+* -40 C, and a fixed cascode would put three more diffusions on each tail, where band
+* 31 at ss, -40 C has 2 % to spare.
+* Band plan (review L6): band 0 binds at ff, 85 C (f_0(VL) <= 365 MHz), band 31 at ss,
+* -40 C (f_31(VH) >= 850 MHz). The extraction ran 9 % slower there than the schematic
+* with 15 fF loads, so the LSB went from 9 to 10 fingers and the floor from 23 to 28
+* (doc/failures/ring-extracted-band-top.md): f_31(VH) 865.6 MHz, f_0(VL) 302.1 MHz
+* (tuning bench, extracted). The band step is 16-28 % of f at band 0
+* (doc/failures/ring-band-step.md). Switches at 0.75 of the mirror's width: narrower
+* ones slow band 31 at ss, -40 C, wider ones load the tail.
+* Tails and mirrors at L = 0.3 for flicker; pair, loads, latch and switches at 0.15:
+* this kit's pfet threshold is far higher at 0.3 (doc/failures/ring-pair-headroom.md).
+* ad/as/pd/ps: nf + 1 strips of 0.29 um, area 0.29 w/nf a strip, perimeter 0.58 a strip
+* plus w/nf for an outer one; nf even: the source holds both outer strips.
 .subckt zarin_ring vdd vss vbp_vi idac b0 b1 b2 b3 b4 op on
-* ---- vcas, the cascodes' bias (see above)
+* ---- vcas
 XCB vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=50 ad=29 as=30.16 pd=14.5 ps=22.74  $ diode: vcas = vdd - Vsg, 4 uA a 4 um finger (as the bias's copy)
 XCM vq idac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ 8 uA copy of idac (two mirror fingers)
 XMD vq vq vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ sink's bias diode
@@ -76,11 +40,8 @@ XRG gq vdd vq vss sky130_fd_pr__nfet_01v8 w=0.42 l=1  $ about 12 kohm: with XCK 
 XMC vcas gq vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=100 ad=29 as=29.58 pd=29 ps=33.58  $ sink: 25 x XMD, 200 uA still, mA while vcas is kicked up
 XCK vcas gq sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF: vcas's kick onto the sink's gate
 XCC vdd vcas vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=10 nf=10 ad=14.5 as=17.4 pd=2.9 ps=23.48  $ about 8 pF from vcas to vdd (MOS)
-* ---- bit drivers, shared by the four cells: b_k high -> gt_k at vcas (tail switch
-* on), gd_k at vdd (dump switch off); b_k low -> the other way. The NMOS of the
-* two steering inverters pull to vcas, not vss, and are eight times the PMOS: a
-* gate falls to vcas before its partner rises, so the switch that turns on leads
-* the one that turns off whichever way the bit goes (design review, N1)
+* ---- bit drivers, shared by the four cells: NMOS to vcas, not vss, and eight times the
+* PMOS, so that the switch turning on leads the one turning off (review N1)
 XIN0 b0_n b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XIP0 b0_n b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XGTN0 gt0 b0 vcas vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58

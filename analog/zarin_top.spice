@@ -1,27 +1,13 @@
-* zarin_top: the whole PLL, a thin level over the leaf blocks (not a listed
-* cell, so that a drawn leaf keeps its layout). Decks .include it together
-* with zarin_vco and zarin_mmd.
-*
-* It uses one kit standard cell (sky130_fd_sc_hd__clkbuf_2): decks include
-* the kit's sky130_fd_sc_hd spice library beside it (bench/deck.py).
-*
-* Ports: supplies; bias_en (bias, V-to-I, ladder); ref, the 25 MHz reference
-* as the crystal oscillator's squarer drives the pin (review M4: it reaches the
-* detector through the input buffer below, not from an ideal source);
-* clk_out, the output clock; fb, the divider output, and the PFD's lock-window
-* samplers up_late and dn_late; lo and hi, the window comparators; the
-* controls from the logic: band b4..b0, divider p3..p0 (N = 16 + p),
-* pump n4..n0 (= N), mmd_rst, cp_en, park and its complement parkb; vctr and
-* vc, the filter's nodes, brought out for probing.
+* zarin_top: the whole PLL, a thin level over the leaf blocks (not a listed cell, so that
+* a drawn leaf keeps its layout); decks .include it with zarin_vco and zarin_mmd.
+* Its REF buffer is a kit cell: decks include the kit's sky130_fd_sc_hd spice library
+* beside it (bench/deck.py).
 .subckt zarin_top vdd vss bias_en ref clk_out fb up_late dn_late lo hi
 + b0 b1 b2 b3 b4 p0 p1 p2 p3 n0 n1 n2 n3 n4 mmd_rst cp_en park parkb vctr vc
 xbias vdd vss bias_en park ib_v2i ib_amp ib_cmp ib_d2s iu idac zarin_bias
-* REF's input buffer (review M4): a kit clock buffer, two inverters of the
-* kit's own devices (clkbuf_2: 1 um PMOS, 0.42 um NMOS a stage), squares up the
-* pin's edge and drives the detector's ten or so REF gates (a few fF) with
-* real edges, about 0.1 ns of delay at tt (a bench run of the cell into
-* 5 fF). The detector's phase error is read at its own inputs, refi and fb
-* (specification, Figures, loop), so the buffer's delay is not counted in it.
+* REF's input buffer (review M4): real edges at the detector, about 0.1 ns at tt into
+* 5 fF; the phase error is read at refi and fb (specification, Figures, loop), so this
+* delay is not counted in it
 xrefbuf ref vss vss vdd vdd refi sky130_fd_sc_hd__clkbuf_2
 xpfd vdd vss refi fb up upb dn dnb up_late dn_late zarin_pfd
 xcp vdd vss cp_en up upb dn dnb n0 n1 n2 n3 n4 iu ib_amp vctr zarin_cp

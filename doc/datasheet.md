@@ -545,6 +545,30 @@ tt: extracted / schematic 0.782 to 0.851
 ss: extracted / schematic 0.773 to 0.844
 ff: extracted / schematic 0.784 to 0.858
 
+## Block ports
+
+Each block's ports in the order of its subcircuit. Logic inputs are 1.8 V
+CMOS, high = on. A current "sunk" is drawn by zarin_bias out of a
+diode-connected PMOS (source at vdd) in the block that uses it.
+
+| block | ports | what they carry |
+|---|---|---|
+| zarin_top | vdd vss bias_en ref clk_out fb up_late dn_late lo hi b0..b4 p0..p3 n0..n4 mmd_rst cp_en park parkb vctr vc | bias_en: bias, V-to-I and ladder on. ref: the 25 MHz pin as the crystal oscillator's squarer drives it, reaching the detector through a kit clkbuf_2 (review M4). clk_out: the output clock. fb: the divider's output. up_late, dn_late: the detector's lock-window samplers. lo, hi: the window comparators. From the logic: band b4..b0, divider p3..p0 (N = 16 + p), pump n4..n0 (= N), mmd_rst, cp_en, park and parkb. vctr, vc: the filter's nodes, out for probing |
+| zarin_bias | vdd vss en park ib_v2i ib_amp ib_cmp ib_d2s iu idac | en low: every branch off, every output sinks nothing, supply under 1 µA. park high (start-up and park): the gate line's filter bypassed and its boost on (review L7); low with the loop closed. ib_v2i 20 µA, ib_amp 10 µA, ib_cmp 20 µA (10 µA to each comparator), ib_d2s 40 µA, sunk, from a beta multiplier (they follow 1/R²). iu: 3 µA sunk, a VDD/R current (review R7). idac: a voltage, the band iDAC's filtered gate line (pole about 10 kHz at tt), at vdd with en low |
+| zarin_pfd | vdd vss ref fb up upb dn dnb up_late dn_late | ref, fb: rising edges compared. up (upb low) from a REF edge until reset, high while REF leads; dn (dnb low) the same from FB. up_late: UP sampled τ after REF, held to the next REF edge; dn_late: DN sampled τ after FB (review R2) |
+| zarin_cp | vdd vss en up upb dn dnb n0..n4 iu ib_amp vctr | en low: no current into vctr whatever the switches, the mirrors still biased. up (upb low) steers the source current into vctr, else into the dummy branch; dn (dnb low) the sink current likewise. n4..n0: Icp = N × Iu. iu 3 µA and ib_amp 10 µA sunk. vctr: to the filter |
+| zarin_lpf | vctr vc vss | vctr: the pump's output and the V-to-I's input. vc: the R–C node, parked by the ladder |
+| zarin_vco | vdd vss en vctr ib_v2i idac ib_d2s b0..b4 ck | en: the V-to-I's. ck: the D2S's output |
+| zarin_v2i | vdd vss en vctr ib_v2i vbp_vi | en low: the resistor's foot open, vbp_vi at vdd, no output current. ib_v2i: 20 µA sunk. vbp_vi: a voltage, the gate of the ring tails' V2I devices |
+| zarin_ring | vdd vss vbp_vi idac b0..b4 op on | b_k high = band bit on. op, on: the ring's outputs, each swinging about 0..0.85 V |
+| zarin_d2s | vdd vss inp inn ib_d2s out | out high when inp > inn; ib_d2s: 40 µA sunk |
+| zarin_mmd | vdd vss fin p0..p3 rst fo | fin: rail-to-rail, from the D2S. N = 16 + p0 + 2 p1 + 4 p2 + 8 p3. rst high holds every cell (a = 0, e = 0); the chain restarts after it falls. fo: the feedback clock, one rising edge every N fin cycles, a fin rising edge and four cells' ripple late; high for 8 + 4 p2 + 2 p1 + p0 fin cycles (duty 50 % at N = 16, 48 % at 31, 33 % at 24, the least) |
+| zarin_div23 | vdd vss fin modin p rst fo modout | every state change on fin's rising edge. modin: the next (slower) cell's modout; the last cell ties it high. p high: one more fin cycle once a division cycle. rst high: held in a static state. fo: fin / 2 (or / 3 once a cycle), high for one fin cycle, the next cell's clock. modout: high for one fin cycle, to the previous cell's modin |
+| zarin_obuf | vdd vss in out | in: from the D2S, about 8 fF. out: the same clock, not inverted, into 100 fF |
+| zarin_ladder | vdd vss en park parkb vctr vc vl vm vh | en low: no current, the taps at vss. park high (parkb low): vm to vctr and to vc (review R4). vl, vm, vh: 0.35, 0.48 and 0.62 vdd |
+| zarin_cmp_lo | vdd vss inp inn ib_cmp out | in the loop inp = vl, inn = vctr: out high when Vctr is below VL beyond the hysteresis. ib_cmp: shared with zarin_cmp_hi, 10 µA into each one's diode |
+| zarin_cmp_hi | vdd vss inp inn ib_cmp out | in the loop inp = vctr, inn = vh: out high when Vctr is above VH beyond the hysteresis |
+
 ## Blocks at the corners (schematic, the ring extracted)
 
 From the model bench's own measurement in CI (its params.npz at each corner,
