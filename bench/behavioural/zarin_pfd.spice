@@ -1,8 +1,5 @@
-* Behavioural stand-in for zarin_pfd (XSPICE digital), used only to close the
-* loop before the transistor PFD exists. Same ports as the transistor block.
-* Reset delay t_rst = 0.6 ns; samplers clocked at REF + tau and FB + tau with
-* tau = 2.6 ns, so the lock window tau - t_rst is 2.0 ns. Levels 0 / 1.8 V
-* (typical corner only).
+* Behavioural stand-in for zarin_pfd (XSPICE digital): t_rst 0.6 ns and tau 2.6 ns, a
+* lock window of 2.0 ns; levels 0 / 1.8 V, tt only.
 .subckt zarin_pfd vdd vss ref fb up upb dn dnb up_late dn_late
 .model pfd_adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 .model pfd_dac dac_bridge(out_low=0 out_high=1.8 t_rise=30p t_fall=30p)

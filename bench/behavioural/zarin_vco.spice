@@ -1,8 +1,6 @@
-* Behavioural stand-in for zarin_vco (V-to-I, ring and D2S together): the
-* output phase integrates f(band, Vctr) = f_b + kvco (Vctr - VM), with a band
-* plan of 32 steps of 22 MHz from 300 MHz at VM and 150 MHz/V in every band.
-* The phase is held as a voltage on a 1 F capacitor (1 V = one cycle); the
-* source vgo starts the integration after the operating point.
+* Behavioural stand-in for zarin_vco: f = f_b + kvco (Vctr - VM), 32 bands of 22 MHz from
+* 300 MHz at VM, 150 MHz/V. The phase is a voltage on 1 F (1 V a cycle); vgo starts the
+* integration after the operating point.
 .subckt zarin_vco vdd vss en vctr ib_v2i idac ib_d2s b0 b1 b2 b3 b4 ck
 .param fb0=300e6 fstep=22e6 kvco=150e6 vmr=0.48
 vgo go vss pwl(0 0 1p 1)

@@ -1,23 +1,11 @@
 `timescale 1ns/1ps
-// zarin_cosim: the logic as the loop bench's ngspice deck holds it through
-// d_cosim with Icarus (architecture, section Benches and sign-off: the loop
-// bench's lock deck). d_cosim takes one input vector and one output vector,
-// most significant bit first: the deck's port lists follow the order of the
-// concatenations below.
-//
-// The wrapper plays the register bus as a host would: it holds RST_N low for
-// the first reference cycles, writes N (register 0) and the start band with
-// bit 7 set (register 3: the next start skips the search and closes at that
-// band), then raises EN. Everything else is the logic's own doing: bias,
-// park, closing and LOCK. Bus changes come on REF's falling edge, half a
-// period clear of the rising edge that the registers sample.
-//
-// Built by the loop bench in its run folder, in the same run:
-//   iverilog -g2012 -DSTART_BAND=b -DN_DIV=31 -DJUDGED_CYCLES=55 -o zarin_cosim.vvp zarin_cosim.sv rtl/*.sv
-//
-// One bit more than the logic's outputs, done, tells the deck to stop: LOCK
-// has been high for JUDGED_CYCLES REF cycles without a break (the judged 2 us
-// and a margin).
+// zarin_cosim: the logic in the loop bench's ngspice deck through d_cosim (Icarus), with
+// a host that holds RST_N low, writes N and the start band with bit 7 set (register 3:
+// close at that band, no search) and raises EN; the rest is the logic's own doing.
+// d_cosim's vectors are MSB first: the deck's port lists follow the concatenations below.
+// Bus changes come on REF's falling edge, half a period clear of the sampling edge.
+// done, one bit past the logic's outputs, stops the deck: LOCK held for JUDGED_CYCLES
+// REF cycles without a break.
 module zarin_cosim (
     input  wire [5:0]  d_in,    // {ref, fb, lo, hi, up_late, dn_late}
     output wire [21:0] d_out    // {band[4:0], p[3:0], n[4:0], mmd_rst, cp_en, park, parkb, bias_en, lock, lol, done}
@@ -40,9 +28,7 @@ module zarin_cosim (
     wire ref_i = d_in[5], fb = d_in[4], lo = d_in[3], hi = d_in[2];
     wire up_late = d_in[1], dn_late = d_in[0];
 
-    // Host bus, in REF cycles from the start: RST_N low for cycles 0-3; N
-    // written in cycle 6 and the start band in cycle 7 (after RST_N's
-    // synchroniser has released); EN rises in cycle 9.
+    // host bus, in REF cycles: the writes wait for RST_N's synchroniser
     localparam integer T_RST = 4, T_WN = 6, T_WB = 7, T_EN = 9;
     reg        rst_n = 1'b0, en = 1'b0, we = 1'b0;
     reg [1:0]  addr  = 2'd0;
@@ -69,7 +55,7 @@ module zarin_cosim (
         .band(band), .p(p), .n(n), .mmd_rst(mmd_rst), .cp_en(cp_en), .park(park), .parkb(parkb),
         .bias_en(bias_en), .lock(lock), .lol(lol));
 
-    // done: REF cycles with LOCK high, counted afresh after any break.
+    // done
     integer held = 0;
     reg     done = 1'b0;
     always @(posedge ref_i) begin
