@@ -1,31 +1,23 @@
 zarin_bias bench: start-up, output currents, own power, off current, iu against vdd, iDAC line filter
-* Each current output is loaded by a diode-connected kit PMOS from vdd, as its
-* consumer holds it; a 0 V source in series reads the current the bias sinks.
-* idac is a voltage (the band iDAC gate line, review L7): it is loaded by one
-* ring mirror finger (2/0.3, drain held at 1.0 V), whose current idac_unit_ua
-* (4 uA planned, VDD/R) stands for the line in start_us.
-* Filter figures: idac_tau_us and idac_pole_khz from the line's settling after en
-* rises with park low: the line's 63 % time less that of the filter's input
-* (the reference diode's gate, xdut.dg), so the bias's own start is taken out;
-* idac_settle_bypass_us (park high: en to the line within 1 mV of its final
-* value) and idac_settle_filtered_us (park low, same).
-* The bias's own supply current is read by vmb in series with its vdd pin.
-* en rises at 100 ns.
+* Each output into a kit PMOS diode as its consumer holds it; idac, a voltage, into one
+* ring mirror finger, whose current stands for the line in start_us. idac_tau_us: the
+* line's 63 % time after en with park low less that of the filter's input xdut.dg, so
+* that the bias's own start is taken out.
 
 vdd vdd 0 {vdd}
 vmb vdd vddb 0
 ven en 0 pulse(0 {vdd} 100n 1n 1n 10u 20u)
-* park high: the band iDAC gate-line filter bypassed (start-up)
+* park high: filter bypassed
 vpark park 0 {vdd}
 
 xdut vddb 0 en park nv2i namp ncmp nd2s niu nidac zarin_bias
 
-* consumer diodes (sizes of the kind each consumer uses)
+* consumer diodes
 xpv2i pv2i pv2i vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 vmv2i pv2i nv2i 0
 xpamp pamp pamp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 vmamp pamp namp 0
-* ib_cmp: one node, two identical comparator diodes on it
+* ib_cmp: two comparator diodes
 xpcmp1 pcmp pcmp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xpcmp2 pcmp pcmp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 vmcmp pcmp ncmp 0
@@ -43,7 +35,7 @@ vfd fdrain 0 1.0
 .control
 set num_threads=1
 run
-* off: total supply current with en low, just before en rises
+* off current
 meas tran ioff find i(vdd) at=90n > /dev/null
 let off_ua = -1e6*ioff
 echo "off_ua = $&off_ua"
@@ -64,7 +56,7 @@ echo "ib_cmp_ua = $&ib_cmp_ua"
 echo "ib_d2s_ua = $&ib_d2s_ua"
 echo "iu_ua = $&iu_ua"
 echo "idac_unit_ua = $&idac_unit_ua"
-* start: the last time each current leaves its +-2 % band, from en rising
+* start: last exit from +-2 %
 let outb = abs(i(vmidac)/fin_idac - 1) ge 0.02
 let tstart = vecmax(time*outb)
 foreach nm v2i amp cmp d2s iu
@@ -76,14 +68,14 @@ foreach nm v2i amp cmp d2s iu
 end
 let start_us = 1e6*(tstart - 100n)
 echo "start_us = $&start_us"
-* the line bypassed (park high): en to within 1 mV of its final value
+* line bypassed: en to within 1 mV
 meas tran vidf find v(nidac) at=2.9u > /dev/null
 let outl = abs(v(nidac) - vidf) ge 1m
 let tlb = vecmax(time*outl)
 let idac_settle_bypass_us = 1e6*(tlb - 100n)
 echo "idac_settle_bypass_us = $&idac_settle_bypass_us"
 set vline0 = "$&vidf"
-* bias's own power, en high
+* own power
 meas tran iown avg i(vmb) from=2.5u to=2.9u > /dev/null
 meas tran vsup find v(vdd) at=2.9u > /dev/null
 let power_mw = 1e3*vsup*iown
@@ -92,7 +84,7 @@ set vsp = "$&vsup"
 set iu0 = "$&fin_iu"
 set ia0 = "$&fin_amp"
 set vs0 = "$&vsup"
-* the line filtered (park low): en rises at 100 ns and stays high, 150 us run
+* line filtered (park low)
 alter vpark dc = 0
 alter @ven[pulse] = [ 0 $vsp 100n 1n 1n 1m 2m ]
 tran 20n 150u
@@ -102,7 +94,7 @@ let dvl = vdl - vidl
 let v63 = vdl - 0.632*dvl
 let t63 = -1
 meas tran t63 when v(nidac)=$&v63 fall=last td=100n > /dev/null
-* the filter's input dg (the reference diode's gate) at its own 63 % point
+* the filter's input at its own 63 % point
 meas tran vgl find v(xdut.dg) at=149.9u > /dev/null
 let vg63 = vdl - 0.632*(vdl - vgl)
 let tg63 = -1
@@ -118,8 +110,7 @@ if t63 > 100n and tg63 > 100n
   echo "idac_tau_us = $&idac_tau_us"
   echo "idac_pole_khz = $&idac_pole_khz"
 end
-* iu and ib_amp against vdd (en high): a VDD/R current moves 1:1 with vdd,
-* so iu_vdd_slope = (diu/iu)/(dvdd/vdd) should be near 1
+* iu and ib_amp against vdd: a VDD/R current gives a slope near 1
 alter vdd dc=1.71
 alter vpark dc=1.71
 alter @ven[pulse] = [ 0 1.71 100n 1n 1n 10u 20u ]

@@ -1,13 +1,7 @@
 zarin_cmp_lo and zarin_cmp_hi bench: trip points, hysteresis, offset, delay, ripple
-* Taps are ideal here: VL = 0.35 vdd, VH = 0.62 vdd. Each pair of comparators
-* shares one ib_cmp node fed by an ideal 20 uA sink (stands in for zarin_bias).
-*   lo: inp = vl, inn = vctrl;  hi: inp = vctrh, inn = vh.
-* Run 1 (slow, 0..24 us): vctr ramps across each threshold and back at
-* 12 mV/us (trip points), then steps from 50 mV inside the tap to 50 mV
-* outside and back (delays: 35 mV beyond the trip point at 30 mV hysteresis).
-* Run 2 (fast, 2.2 us): a second pair; vctr starts 100 mV inside the window
-* (out low), settles 15 mV inside by 100 ns, then 20 mV spikes toward the
-* threshold, 2 ns wide, every 40 ns from 200 ns: out must not move.
+* Ideal taps, and an ideal 20 uA sink on each pair's ib_cmp. The delay steps go 50 mV
+* past the tap, 35 mV past the trip point at 30 mV of hysteresis; the ripple pair sits
+* 15 mV inside with 20 mV, 2 ns spikes toward the threshold, and must not move.
 
 vdd vdd 0 {vdd}
 vvl vl 0 {0.35*vdd}
@@ -19,8 +13,7 @@ vmlo vdd vddlo 0
 vmhi vdd vddhi 0
 xlo vddlo 0 vl vctrl ib1 lo zarin_cmp_lo
 xhi vddhi 0 vctrh vh ib1 hi zarin_cmp_hi
-* vctrl: VL+60m -> VL-60m (0..10us) -> VL+60m (10..20us); at 20us VL+15m,
-* 21us step to VL-50m, 22.5us step back to VL+15m
+* ramp down and up at 12 mV/us, then steps at 21 and 22.5 us
 vctl vctrl 0 pwl(0 {0.35*vdd+0.06} 10u {0.35*vdd-0.06} 20u {0.35*vdd+0.06}
 + 20.01u {0.35*vdd+0.05} 21u {0.35*vdd+0.05} 21.0001u {0.35*vdd-0.05}
 + 22.5u {0.35*vdd-0.05} 22.5001u {0.35*vdd+0.05} 24u {0.35*vdd+0.05})
@@ -28,7 +21,7 @@ vcth vctrh 0 pwl(0 {0.62*vdd-0.06} 10u {0.62*vdd+0.06} 20u {0.62*vdd-0.06}
 + 20.01u {0.62*vdd-0.05} 21u {0.62*vdd-0.05} 21.0001u {0.62*vdd+0.05}
 + 22.5u {0.62*vdd+0.05} 22.5001u {0.62*vdd-0.05} 24u {0.62*vdd-0.05})
 
-* ---- pair 2: ripple (15 mV inside, 20 mV spikes toward the threshold)
+* ---- pair 2: ripple
 iref2 ib2 0 20u
 xlo2 vdd 0 vl vrl ib2 lo2 zarin_cmp_lo
 xhi2 vdd 0 vrh vh ib2 hi2 zarin_cmp_hi
@@ -41,7 +34,7 @@ vrhp vrh vrh0 pulse(0 0.02 200n 0.5n 0.5n 1n 40n)
 
 .control
 set num_threads=1
-* ---- run 2 first: ripple, 0.05 ns steps (40 per spike, 800 per cycle)
+* ---- run 2 first: ripple, 40 steps a spike
 tran 0.05n 2.2u
 meas tran vs2 find v(vdd) at=100n > /dev/null
 let vth = 0.5*vs2
@@ -52,7 +45,6 @@ let tl = abs(bl[1,n-1] - bl[0,n-2])
 let th = abs(bh[1,n-1] - bh[0,n-2])
 let ripple_toggles = mean(tl)*length(tl) + mean(th)*length(th)
 echo "ripple_toggles = $&ripple_toggles"
-* the outputs' levels under ripple (both must stay low)
 set rip = "$&ripple_toggles"
 * ---- run 1: trip points, delays, power
 tran 2n 24u
@@ -74,7 +66,7 @@ echo "hi_trip_rise_v = $&hi_trip_rise_v"
 echo "hi_trip_fall_v = $&hi_trip_fall_v"
 echo "hi_hyst_mv = $&hi_hyst_mv"
 echo "hi_offset_mv = $&hi_offset_mv"
-* delays: input step at 21 us (out rises) and 22.5 us (out falls)
+* delays
 meas tran dlr when v(lo)=$&vth rise=2 > /dev/null
 meas tran dlf when v(lo)=$&vth fall=2 > /dev/null
 meas tran dhr when v(hi)=$&vth rise=2 > /dev/null
@@ -98,7 +90,7 @@ echo "lo_delay_fall_ns = $&lo_delay_fall_ns"
 echo "hi_delay_rise_ns = $&hi_delay_rise_ns"
 echo "hi_delay_fall_ns = $&hi_delay_fall_ns"
 echo "delay_ns = $&delay_ns"
-* each comparator's own power (ramp at 5 us, outputs static)
+* own power, outputs static
 meas tran ilo avg i(vmlo) from=4u to=6u > /dev/null
 meas tran ihi avg i(vmhi) from=4u to=6u > /dev/null
 let lo_power_mw = 1e3*vsup*ilo

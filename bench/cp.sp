@@ -1,23 +1,10 @@
 ZARIN charge pump and loop filter bench (zarin_cp, zarin_lpf)
-* Stand-ins for zarin_bias: iu sinks 3 uA, ib_amp sinks 10 uA from each pump.
-* Figures (currents in uA, positive = the pump's own direction):
-*   iup_nNN_X_ua / idn_nNN_X_ua : source current into vctr with up held high,
-*     sink current out of vctr with dn held high, at N = 16 and 31, at
-*     X = vlm (0.35 vdd - 0.1 = VL - 0.1), vm (0.48 vdd), vhp (0.62 vdd + 0.1 = VH + 0.1)
-*     and at fixed points v01 .. v15 (0.1 .. 1.5 V, in tenths of a volt) and vtop (vdd - 0.1)
-*   mismatch_max_pct : max |Iup - Idn| / mean over [VL - 0.1, VH + 0.1], N = 16 and 31
-*   leak_vNN_na, leak_na : |I(vctr)| with en low (up, dn high, N = 31) at 0.1 V,
-*     VM and vdd - 0.1 (operating points), and the largest of the three
-*   dum_err_idle_mv, dum_err_up_mv, dum_err_dn_mv : max |dum - vctr| over the window,
-*     idle (both currents in dum), up held (amplifier sources N x Iu), dn held (sinks it)
-*   cp_power_mw      : supply power of one pump at N = 31, en high, idle, vctr = VM
-*   (the charge per cycle at lock, detector-driven, is measured in bench pfd)
-*   lpf_r_kohm, lpf_c_pf, lpf_cx_pf : the filter as simulated (AC at 1 MHz, 0.9 V bias)
+* Ideal 3 uA and 10 uA sinks stand in for zarin_bias. Currents in uA, positive in the
+* pump's own direction; the charge a cycle at lock, detector-driven, is bench pfd's.
 .options method=trap
 vdd vdd 0 {vdd}
 vh hi 0 {vdd}
-* one vctr ramped slowly from 0 to vdd over 20 us (0.09 V/us: the ramp's own
-* capacitive current is a few nA, against 47-93 uA), each pump behind its own 0 V ammeter
+* vctr ramped over 20 us: its own capacitive current is a few nA, against 47-93 uA
 vc vx 0 pwl(0 0 20u {vdd})
 vm1 vx c1 0
 vm2 vx c2 0
@@ -29,8 +16,8 @@ xu31 vdd 0 hi hi 0 0 hi hi hi hi hi hi iu1 ia1 c1 zarin_cp
 xd31 vdd 0 hi 0 hi hi 0 hi hi hi hi hi iu2 ia2 c2 zarin_cp
 xu16 vdd 0 hi hi 0 0 hi 0 0 0 0 hi iu3 ia3 c3 zarin_cp
 xd16 vdd 0 hi 0 hi hi 0 0 0 0 0 hi iu4 ia4 c4 zarin_cp
-* en low, on its own source, solved by operating points (its inner nodes float,
-* so a transient would show their slow charging, not the leakage)
+* en low, by operating points: its inner nodes float, so a transient would show
+* their slow charging, not the leakage
 v5 c5 0 0.9
 xoff vdd 0 0 hi 0 hi 0 hi hi hi hi hi iu5 ia5 c5 zarin_cp
 vmp vdd vddp 0
@@ -47,7 +34,7 @@ ia3 ia3 0 10u
 ia4 ia4 0 10u
 ia5 ia5 0 10u
 ia6 ia6 0 10u
-* filter: R and Cx seen from vctr with vc held; R and C seen from vc with vctr held
+* filter: R and Cx from vctr, R and C from vc
 va fa 0 dc 0.9 ac 1
 vb fb 0 dc 0.9 ac 0
 xf1 fa fb 0 zarin_lpf
@@ -56,7 +43,7 @@ vb2 gb 0 dc 0.9 ac 1
 xf2 ga gb 0 zarin_lpf
 .control
 set num_threads=1
-* the ramp stands in for a DC sweep of vctr; resampled every 10 ns = vdd/2000
+* the ramp stands in for a DC sweep (doc/failures/cp-bench-dc-sweep-slow.md)
 tran 10n 20u 0 50n
 linearize
 let vs = v(vdd)[0]
@@ -198,7 +185,7 @@ let a = iup16[k]
 echo "iup_n16_vtop_ua = $&a"
 let a = idn16[k]
 echo "idn_n16_vtop_ua = $&a"
-* leakage with en low, at 0.1 V, VM and vdd - 0.1
+* leakage, en low
 set vt = "$&vtop"
 set vmv = "$&vmid"
 alter v5 dc = 0.1

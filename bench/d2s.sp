@@ -1,14 +1,7 @@
 ZARIN D2S: duty of ck at 775 MHz (real ring) and at 1.1 x band 31 at Vctr = VDD (ring levels)
-* Part 1: zarin_vco fed by zarin_bias (own supply vdb at vdd, park high: ib_v2i, ib_d2s and
-*   the band iDAC gate line idac, a voltage since review L7), 15 fF on ck (the divider's first TSPC cell and
-*   the output buffer's input). The band for 775 MHz is found by a binary search at VM
-*   (band_775), then Vctr is moved until f is within 1 % of 775 MHz: f_775_mhz,
-*   vctr_775_v, duty_775_pct, ring_775_vhigh_v and ring_775_vlow_v (one side of op/on).
-*   Then band 31 at Vctr = VDD: f_b31_vdd_mhz, duty_b31_vdd_pct, ring_vhigh_v, ring_vlow_v.
-* Part 2: a second zarin_d2s alone on its own supply, driven by a differential sine at the
-*   band-31 levels, at 775 MHz (f_d2s_775_mhz, duty_d2s_775_pct, d2s_power_775_mw) and at
-*   1.1 x f_b31_vdd (f_1p1_mhz, duty_1p1_pct).
-* Duty = high time / period of ck at vdd/2 over 3 whole cycles (rising edges r1..r4).
+* Part 1: zarin_vco fed by zarin_bias (park high), 15 fF on ck for the divider's first
+* cell and the output buffer. Part 2: a second zarin_d2s alone, on a differential sine
+* at band 31's ring levels. Duty at vdd/2 over three whole cycles.
 .include analog/zarin_vco.spice
 .options method=trap
 vdd vdd 0 {vdd}
@@ -17,7 +10,7 @@ vctr vctr 0 0.8
 vdb vdb 0 {vdd}
 vpk park 0 {vdd}
 xbias vdb 0 en park ib_v2i ib_amp ib_cmp ib_d2s iu idac zarin_bias
-* the bias's other outputs into diodes, as their consumers hold them
+* the bias's other outputs into diodes
 xlamp ib_amp ib_amp vdb vdb sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xlcmp ib_cmp ib_cmp vdb vdb sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xliu iu iu vdb vdb sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -66,8 +59,7 @@ let kv = 0
 op
 let vd = v(vdd)
 let vh = vd/2
-* ---- part 1a: the band for 775 MHz by a binary search at VM (as the logic does), then
-* Vctr moved by Newton steps on the measured Kvco until f is within 1 % of 775 MHz
+* ---- part 1a: band for 775 MHz by binary search at VM, then Vctr to within 1 %
 let vc = 0.48*vd
 alter vctr dc = $&vc
 let code = 0
@@ -229,8 +221,7 @@ if r1 > 0 and r4 > r1
   echo "ring_vhigh_v = $&vhi"
   echo "ring_vlow_v = $&vlo"
 end
-* ---- part 2: D2S alone (own supply vddx), sine at the ring's band-31 levels, at 775 MHz
-* (d2s_power_775_mw) and at 1.1 x f_b31_vdd (f_1p1_mhz, duty_1p1_pct)
+* ---- part 2: D2S alone, at 775 MHz and 1.1 x f_b31_vdd
 if f31 > 0
   let vcm = (vhi + vlo)/2
   let va = (vhi - vlo)/2

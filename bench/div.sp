@@ -1,33 +1,11 @@
 ZARIN div bench: zarin_mmd at 775 MHz, 1.5 and 2.2 GHz, N = 31 and 16; restart; power
-* Six dividers in one transient, each from its own rail-to-rail fin (50 ps edges):
-*   xa 775 MHz N = 31 (own supply ammeter: power_mw)   xb 775 MHz N = 16
-*   xc 1.5 GHz N = 31                                   xd 1.5 GHz N = 16
-*   xe 2.2 GHz N = 31 (own supply ammeter)              xf 2.2 GHz N = 16
-* 1.5 GHz stood for 1.1 x band 31 at Vctr = VDD at tt in the first band plan;
-* 2.2 GHz stands for it at the fastest corner (the architecture, section Blocks):
-* band 31 at Vctr = VDD at ff may reach about 1.7-2.0 GHz in the band plan being
-* redone, and 1.1 x 2.0 GHz = 2.2 GHz. Its figures are judged at ff (both
-* temperature ends); at tt and ss the ring does not reach it (band 31 at Vctr = VDD
-* about 1.3 and 1.0 GHz), and at ss, where N = 31 divides right up to 1.9-2.0 GHz,
-* xe counts 32 (doc/datasheet.md, the divider).
-* Each fo carries 20 fF: the PFD input and its wire (estimate).
-* rst (shared): high until 2 ns (start from reset), low while the dividers run, high
-* again 180..190.3 ns (reset in the middle of a count), then low: the restart test.
-* The 2.2 GHz fin starts 72.7 ps late, so that rst falls half a fin period before a
-* fin rising edge there too (as at 775 MHz and 1.5 GHz, within 0.05 period).
-* Ratios are fo period / fin period over three fo periods (rises 2 to 5), so one
-* miscount anywhere prints a non-integer or wrong ratio. A measurement that fails
-* prints nothing; helper measurements go to /dev/null, only figures are printed.
-* Figures: div_n31_at775_ratio, div_n16_at775_ratio, div_n31_at1500_ratio,
-*   div_n16_at1500_ratio, div_n31_at2200_ratio, div_n16_at2200_ratio;
-*   power_mw (775 MHz, N = 31, two whole fo periods) and power_at2200_mw (2.2 GHz,
-*   N = 31, the same way); fo_rise_ps (10-90 %, 775 MHz, N = 31); fin_cin_ff (one
-*   divider's load on fin, 775 MHz); restart_cycles, div_delay_ps (775 MHz) and
-*   their _at1500 and _at2200 twins: fin rising edges from rst falling to the first
-*   fo rising edge, that edge included, and the delay from that fin edge to fo (50 %
-*   points); div_n31_at775_restart_ratio, div_n31_at1500_restart_ratio,
-*   div_n31_at2200_restart_ratio and div_n16_at2200_restart_ratio: the first fo
-*   period after the restart.
+* Six dividers in one transient, N = 31 and 16 at 775 MHz, 1.5 and 2.2 GHz, 20 fF on each
+* fo (the PFD input and its wire, estimate). 2.2 GHz stands for 1.1 x band 31 at Vctr =
+* VDD at ff (architecture, section Blocks) and is judged there; at ss, where N = 31
+* divides right only to 1.9-2.0 GHz, xe counts 32 (datasheet, section The divider).
+* The 2.2 GHz fin starts 72.7 ps late, so that rst falls half a fin period before a fin
+* rising edge at every frequency. Ratios over three fo periods: one miscount prints a
+* non-integer or a wrong ratio.
 .include analog/zarin_mmd.spice
 
 .param t775 = 1.290323n
@@ -152,9 +130,7 @@ if tr1 > 0 & tr2 > tr1
   print fo_rise_ps
 end
 
-* ---- fin input capacitance: charge from the 775 MHz source over one rising
-* half-period (its 100th), shared by xa and xb, over 2 VDD: one divider's load
-* on the D2S (gates, overlap and Miller, as switched)
+* ---- fin input capacitance: xa and xb share the source, hence 2 VDD ----
 let q0 = 99*ta
 let q1 = 99.5*ta
 let qf = 0
@@ -164,11 +140,9 @@ if fin_cin_ff > 0
   print fin_cin_ff
 end
 
-* ---- restart: rst falls at 190.3 ns (50 %: 190.325 ns), about half a fin
-* period before the next fin rising edge at all three frequencies ----
-* restart_cycles: fin rising edges from rst falling to the first fo rising edge,
-* that edge included; div_delay_ps: from that fin edge to the fo edge (50 % points).
-* restart ratios: the first fo period after the restart, in fin periods.
+* ---- restart ----
+* restart_cycles counts fin rising edges from rst falling to the first fo rising edge,
+* that edge included
 let ra1 = -1
 let ra2 = -1
 let fa1 = -1

@@ -1,14 +1,6 @@
 ZARIN obuf bench: zarin_obuf into 100 fF at 775 MHz
-* in: rail-to-rail 775 MHz, 50 % duty, 50 ps edges (a D2S output stand-in).
-* Helper measurements go to /dev/null; only the figures below are printed.
-* Figures on the 10th to 12th cycles (settled):
-*   rise_ps, fall_ps   10-90 % at out
-*   duty_pct           out high time at 50 % over the period (in is 50.0 %)
-*   delay_ps           in 50 % rising to out 50 % rising
-*   power_mw           mean supply power of the buffer over two whole periods,
-*                      the 100 fF load's CV^2f included (in's source not included)
-*   cin_ff             charge drawn from the in source over one rising half-period,
-*                      divided by VDD (gate, overlap and Miller, as switched)
+* in: an ideal 50 % clock with 50 ps edges for the D2S's output. Figures on the 10th to
+* 12th cycles; power_mw includes the load's CV^2f, not in's source.
 .include analog/zarin_obuf.spice
 
 .param t775 = 1.290323n

@@ -1,9 +1,6 @@
 zarin_ladder bench: taps, current, park time from 0 V and from vdd, off leakage
-* Three ladders with the loop filter of the architecture (R 16 kohm vctr to
-* vc, C 45 pF vc to ground, Cx 3 pF vctr to ground; ideal parts, bench only):
-*   a: vctr and vc start at 0 V; b: they start at vdd; park rises at 100 ns.
-*   c: park held low, vctr forced to VL-0.1 and VH+0.1: off leakage.
-* The ladder's supply current is read by vmla in series with ladder a's vdd.
+* Three ladders, each with the loop plan's filter as ideal parts: a starts at 0 V, b at
+* vdd, c holds park low for the off leakage.
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -21,7 +18,7 @@ rfb vctrb vcb 16k
 cfb vcb 0 45p
 cxb vctrb 0 3p
 
-* c: park low always (park = 0, parkb = vdd)
+* c: park low always
 vpkc parkc 0 0
 xlc vdd 0 en parkc vdd vctrc vcc vlc vmc vhc zarin_ladder
 rfc vctrc vcc 16k
@@ -45,7 +42,7 @@ echo "vl_v = $&vl_v"
 echo "vm_v = $&vm_v"
 echo "vh_v = $&vh_v"
 echo "i_ua = $&i_ua"
-* off leakage into vctr with park low, vctr at VL-0.1 and at VH+0.1
+* off leakage at VL-0.1 and VH+0.1
 let vlow = v(vla) - 0.1
 let vhigh = v(vha) + 0.1
 set vlow = "$&vlow"
@@ -69,7 +66,7 @@ let dca = abs(v(vca) - v(vma)) ge 0.01
 let dta = abs(v(vctra) - v(vma)) ge 0.01
 let dcb = abs(v(vcb) - v(vmb)) ge 0.01
 let dtb = abs(v(vctrb) - v(vmb)) ge 0.01
-* the last time each node is outside +-10 mV of vm
+* last exit from +-10 mV of vm
 let tvc = vecmax(time*dca)
 if vecmax(time*dcb) > tvc
   let tvc = vecmax(time*dcb)

@@ -1,25 +1,13 @@
 ZARIN phase-frequency detector bench (zarin_pfd)
-* 25 MHz inputs, 80 ps edges. Figures:
-*   reset_ps, reset_dn_ps : UP and DN pulse width at zero phase error (at vdd/2)
-*   skew_ps   : DN rise minus UP rise at zero error; skew_b_ps: dnb fall minus upb fall
-*   up_upb_ps, dn_dnb_ps : upb fall minus up rise, dnb fall minus dn rise
-*   pfd_power_mw : the detector's own supply at zero error, samplers and chains included
-*   q_net_fc : net charge per cycle into vctr (held at 0.48 vdd) from a pump at N = 31
-*     driven by the detector at zero error (positive = into vctr); dum_err_mv: the
-*     largest |dum - vctr| of that pump over a cycle
-*   net_eNN_ps : UP width minus DN width at a REF lead of NN ps (dead zone check)
-*   window_up_ns : least REF lead at which up_late reads 1; window_dn_ns: least FB
-*     lead at which dn_late reads 1. The lead grows by 30 ps a cycle from 1.3 ns
-*     (one input 30 ps a period slower), so each is known to within 30 ps.
-* Intermediate measures go to /dev/null, so that only figures print.
-* The short tests get six input cycles (PWL) and then rest, so that the long
-* window ramps run alone. The zero-error instance drives a pump at N = 31 (its
-* real load); the dead-zone instances drive 20 fF.
+* 25 MHz inputs, 80 ps edges. The zero-error instance drives a pump at N = 31, its real
+* load (q_net_fc: net charge a cycle into vctr, positive in); the others drive 20 fF. The
+* short tests stop after six cycles, so that the window ramps run alone; their lead grows
+* 30 ps a cycle from 1.3 ns, so each window is known to within 30 ps.
 .options method=trap
 .param tp=40n dl=30p d0=1.3n
 vdd vdd 0 {vdd}
 vh hi 0 {vdd}
-* zero error, own supply through a 0 V ammeter
+* zero error
 vr0 r0 0 pwl(0 0 2000p 0 2080p {vdd} 22000p {vdd} 22080p 0 42000p 0 42080p {vdd} 62000p {vdd} 62080p 0 82000p 0 82080p {vdd} 102000p {vdd} 102080p 0 122000p 0 122080p {vdd} 142000p {vdd} 142080p 0 162000p 0 162080p {vdd} 182000p {vdd} 182080p 0 202000p 0 202080p {vdd} 222000p {vdd} 222080p 0)
 vmp vdd vddp 0
 x0 vddp 0 r0 r0 up upb dn dnb ul dl zarin_pfd
@@ -99,7 +87,7 @@ meas tran c3 when v(d100)=$&vh rise=4 > /dev/null
 meas tran c4 when v(d100)=$&vh fall=4 > /dev/null
 let n100 = ((c2 - c1) - (c4 - c3))*1e12
 echo "net_e100_ps = $&n100"
-* windows: the last rise of each sampler output is the first cycle past the window
+* windows: a sampler's last rise is the first cycle past it
 let twu = -1
 let twd = -1
 meas tran twu when v(ula)=$&vh rise=last > /dev/null

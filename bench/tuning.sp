@@ -1,24 +1,11 @@
 ZARIN VCO tuning curves: every band at Vctr = VL, VM, VH, and band 0 at Vctr = 0
-* zarin_vco fed by zarin_bias (on its own supply vdb at vdd, park high): ib_v2i, ib_d2s and
-* the band iDAC gate line idac (a voltage since review L7: the reference diode and its RC
-* filter sit in zarin_bias), so the band current follows VDD/R as in the loop; 15 fF on ck.
-* Window as in the architecture (Loop plan): VL = 0.35, VM = 0.48, VH = 0.62 x vdd.
-* Each point: 6 ns of start-up, then the period of ck over the next two cycles (19 ns run;
-* a point with fewer than three rising edges of ck after 6 ns is run again for 45 ns, so slow
-* low bands still count; edges are counted on the waveform first, so no measure fails).
-* A point that did not oscillate is counted in failed_points and left out of every summary.
-* Figures: f_bK_{vl,vm,vh}_mhz, f_b0_v0_mhz, kvco_min/max_mhz_per_v, overlap_min_pct
-* (specification, section Figures, osc), step_max_pct (largest band step over VL, VM, VH
-* as % of the lower band's f; step_over_5pct_last_band: the highest k whose step to k+1
-* exceeds 5 %, -1 if none), step_span_max (largest band step at VL, VM or VH over the larger
-* span of the two bands), power_mw (vdd power of V2I + ring + D2S at VM in the band
-* whose f at VM is nearest 775 MHz), band_775 (that band), failed_points.
-* V2I alone (second instance xv2t on its own supply vddv; vbp_vi loaded by four copies of
-* a ring tail's V2I device on supply vddl; the output current read by a replica of XPD
-* whose drain is held at vbp_vi): v2i_gm_min_us, v2i_gm_max_us and v2i_gm_dev_pct (half the spread about
-* the middle) over Vctr in [VL-0.1, VH+0.1]; v2i_iout_vl_ua, v2i_iout_vh_ua; v2i_power_mw at
-* VM; v2i_t90_ns, the time from a 20 mV Vctr step at VM to 90 % of the V2I output
-* current's change, into the four tail gates (the ring's own response is not included).
+* zarin_vco fed by zarin_bias (park high), so that the band current follows VDD/R as in
+* the loop; 15 fF on ck. Each point: ck's period over two cycles after 6 ns; a point with
+* fewer than three edges is run again for 45 ns, so that slow low bands count, and one
+* that does not oscillate is counted in failed_points and left out of every figure.
+* The V-to-I alone (xv2t) drives four copies of a tail's V2I device, its current read by
+* a replica of XPD with the drain held at vbp_vi; v2i_t90_ns leaves out the ring's own
+* response.
 .include analog/zarin_vco.spice
 .options method=trap
 vdd vdd 0 {vdd}
@@ -27,7 +14,7 @@ vctr vctr 0 0.8
 vdb vdb 0 {vdd}
 vpk park 0 {vdd}
 xbias vdb 0 en park ib_v2i ib_amp ib_cmp ib_d2s iu idac zarin_bias
-* the bias's other outputs into diodes, as their consumers hold them
+* the bias's other outputs into diodes
 xlamp ib_amp ib_amp vdb vdb sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xlcmp ib_cmp ib_cmp vdb vdb sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xliu iu iu vdb vdb sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -50,9 +37,8 @@ XTL3 tl vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=12 ad=3.48 as=4.06 
 XTL4 tl vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=12 ad=3.48 as=4.06 pd=3.48 ps=8.06
 vtl tl 0 1.3
 vdl vddl 0 {vdd}
-* the replica is XPD's size, 24/0.3 (one ring tail's V2I device since the 1:1 copy, review M3),
-* so v2i_iout_* read what each tail's V2I part carries; with the first cut's 8/0.3 diode
-* (mirrored 3x by each tail) they read a third of it
+* replica of XPD (review M3): v2i_iout_* read one tail's V2I current, three times what
+* they read with the first cut's 8/0.3 diode
 XRP vrd vbpt vddl vddl sky130_fd_pr__pfet_01v8 w=24 l=0.3 nf=12 ad=3.48 as=4.06 pd=3.48 ps=8.06
 vrp vrd vrd0 0
 erp vrd0 0 vbpt 0 1
@@ -261,7 +247,7 @@ echo "band_775 = $&best"
 echo "f_band_775_vm_mhz = $&fbest"
 echo "power_mw = $&pbest"
 echo "failed_points = $&nfail"
-* ---- V2I alone: Gm over [VL-0.1, VH+0.1], power, off state, step response
+* ---- V2I alone
 let g1 = vlw - 0.1
 let g2 = vhw + 0.1
 alter vctt dc = 0
