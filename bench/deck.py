@@ -1,14 +1,7 @@
-"""ZARIN's command bench, shared parts: where a corner's decks come from
-(Corner), running ngspice on a deck, reading its binary rawfile, and edge
-arithmetic. Each mode of bench/zarin_bench.py (loop, osc, model, ...) lives in
-a module of its own beside this one and builds its decks from these.
+"""ZARIN's command bench, shared parts: the corner's decks (Corner), ngspice,
+binary rawfiles and edge arithmetic.
 
-Under signoff the corner comes from $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
-$SIGNOFF_DIR and $SIGNOFF_VDD. Run by hand (`--standalone`), a typical-corner
-header is written from the kit under $PDK_ROOT and the blocks are read from
-analog/. `--behavioural pfd,cp,...` (or `all`) swaps the named blocks for their
-stand-ins in bench/behavioural/; a run with stand-ins is a design run, never a
-sign-off figure.
+A run with stand-ins (`--behavioural`) is a design run, never a sign-off figure.
 """
 
 import os
@@ -21,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["analog/zarin_vco.spice", "analog/zarin_mmd.spice", "analog/zarin_top.spice"]
 STAND_INS = ["bias", "pfd", "cp", "lpf", "vco", "mmd", "obuf", "ladder", "cmp_lo", "cmp_hi"]
-# A stand-in at the zarin_vco and zarin_mmd levels replaces these leaves.
+# leaves that a level's stand-in replaces
 LEAVES_OF = {"vco": ["zarin_v2i", "zarin_ring", "zarin_d2s"], "mmd": ["zarin_div23"]}
 
 F_REF = 25e6          # reference (specification)
@@ -55,8 +48,7 @@ class Corner:
             self.header = self.dir / "header.spice"
             self.header.write_text(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
                                    ".temp 27\n.param vdd=1.8\n")
-            # What signoff's start-up file sets for this kit: HSPICE-compatible
-            # parameters, one thread.
+            # signoff's start-up settings for this kit
             (self.dir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n")
             self.netlist = self.dir / "cells.spice"
             cells = sorted(ROOT.glob("analog/zarin_*.spice"))
@@ -72,7 +64,6 @@ class Corner:
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
-        # The leaves as this corner's decks use them, written once.
         self.cells = self.dir / "cells_used.spice"
         self.cells.write_text(self._cells())
 
@@ -87,8 +78,7 @@ class Corner:
         return text
 
     def includes(self, without=()):
-        """Deck lines that bring in the models, the kit's standard cells (zarin_top's
-        REF buffer and the logic's output cells), the leaves and the levels above them.
+        """Deck lines that bring in the models, the kit's cells, the leaves and the levels;
         `without` names levels (vco, mmd) that the deck defines itself."""
         lines = [f".include {self.header}", f".include {kit_cells()}", f".include {self.cells}"]
         for block in self.behavioural:
@@ -102,8 +92,7 @@ class Corner:
 
 
 def kit_cells():
-    """The kit's sky130_fd_sc_hd standard cells as spice subcircuits: zarin_top's REF
-    input buffer and the logic's output cells in the loop decks (review M4)."""
+    """The kit's sky130_fd_sc_hd cells as spice subcircuits (review M4)."""
     pdk = os.environ.get("PDK_ROOT")
     path = Path(pdk or "", "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     if not pdk or not path.is_file():
@@ -111,24 +100,17 @@ def kit_cells():
     return path
 
 
-# The logic's outputs reach the analog blocks as a synthesised logic drives
-# them (review M4). The controls that switch while the loop runs (mmd_rst,
-# cp_en, park, parkb, bias_en) pass a kit output cell, sky130_fd_sc_hd__buf_2,
-# on the logic's own supply vddl (its power is the logic's, not counted in the
-# analog blocks' power_mw). The codes that hold still over a run (band, p, n)
-# come through a stated source resistance instead, R_STATIC: a buf_2's output
-# holds its rail through about 0.3 to 0.7 kohm (its 1.3 um NMOS and 2 um PMOS
-# at L = 0.15, by hand), and 1 kohm bounds that; the cells' devices would add a
-# third to each deck's device count for no edge that moves.
+# The logic drives the blocks as synthesised (review M4): the controls that switch in
+# a run pass a kit buf_2 on the logic's own supply vddl (not in the blocks' power_mw).
+# The codes that hold still come through R_STATIC, which bounds a buf_2's 0.3-0.7 kohm
+# (by hand): the cells would add a third to each deck's devices for no moving edge.
 SWITCHING = ("mmd_rst", "cp_en", "park", "parkb", "bias_en")
 R_STATIC = 1e3
 
 
 def logic_drivers(names, v, supply="vddl", switching=SWITCHING):
-    """Deck lines: a source vddl at the corner's supply and, for each name, a buf_2
-    (a control that switches, SWITCHING or the deck's own list) or R_STATIC (a
-    code) from NAME_l (the logic's own output, or a source standing in for it)
-    to NAME."""
+    """Deck lines: the supply vddl and, from each NAME_l to NAME, a buf_2 for a control
+    that switches or R_STATIC for a code."""
     lines = [f"v{supply} {supply} 0 {v}"]
     for n in names:
         if n in switching:
@@ -178,9 +160,8 @@ def crossings(t, v, level, rising=True):
 
 
 def pair_edges(ref, fb, start, stop):
-    """The detector phase error theta_k = t_fb,k - t_ref,k for the reference edges in
-    [start, stop], the k-th feedback edge paired with the k-th reference edge from
-    the feedback edge nearest the first reference edge (specification, Figures, loop)."""
+    """Phase error theta_k = t_fb,k - t_ref,k over the REF edges in [start, stop], FB
+    paired from the edge nearest the first (specification, Figures, loop)."""
     r = ref[(ref >= start) & (ref <= stop)]
     if len(r) < 2 or len(fb) == 0:
         raise BenchError(f"too few edges to pair between {start * 1e6:.2f} and {stop * 1e6:.2f} us")

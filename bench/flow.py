@@ -1,41 +1,14 @@
 #!/usr/bin/env python3
-"""The logic's flow bench (signoff bench `flow`, kind command, no corners).
+"""The logic's flow bench (signoff bench `flow`, no corners): the stock OpenROAD flow
+scripts on flow/config.mk through routing, the routed design timed at the kit's slow and
+fast corners, and its power at tt in lock from a VCD of the routed netlist.
 
-In its run folder ($SIGNOFF_DIR under signoff, build/flow by hand) it runs:
-  1. the stock OpenROAD flow scripts at $FLOW_HOME on the project's
-     flow/config.mk and flow/zarin_logic.sdc (sky130hd), from an emptied
-     folder orfs/ (WORK_HOME: results, logs, reports, objects), through
-     detailed routing and the final report (make finish). The flow repairs
-     at the kit's slow and fast corners (CORNERS = slow fast);
-  2. OpenROAD on the routed design (6_final.odb with the flow's extraction,
-     6_final.spef), one session a corner: slow (sky130_fd_sc_hd ss, 100 C,
-     1.60 V), then fast (ff, -40 C, 1.95 V), each with the SDC's 5 % derates
-     and propagated clocks: worst setup and hold slack (recovery and removal
-     included), the SDC's names checked (a name that matches nothing is an
-     error) and check_setup (an unconstrained endpoint other than the four
-     first stages of the asynchronous inputs' synchronisers is an error);
-  3. the power at tt (the kit's tt Liberty, 25 MHz): Icarus runs
-     bench/flow_tb.sv on the RTL and on the routed netlist (6_final.v with
-     the kit's functional cell models, a unit delay in each flop); the
-     test holds FB at REF's rate (REF delayed 0.3 ns, held low while
-     mmd_rst holds the divider), lo, hi, up_late and dn_late low, writes
-     N = 31 and the start band register (the search skipped), and waits
-     for LOCK. The two runs' outputs must agree at every REF falling edge
-     from reset to the window's end. The netlist's VCD over 500 locked REF
-     cycles (20 us) is read into OpenSTA (read_vcd): every cell pin of the
-     routed netlist is annotated from it (3,840 pins in the first run, none
-     left to propagated defaults; a pin left unannotated is an error). The
-     cell models switch with no delay but the flops' unit delay, so the
-     activity holds no glitches: their power is not counted.
-Figures come from the flow's own reports: the detailed router's DRC count
-and the antenna check after it (logs/.../5_2_route.json).
-
-It prints `name = number` lines: setup_slack_ns and hold_slack_ns (worst
-over both corners; each corner's too), drc_violations (route DRC + antenna
-nets), power_mw (tt, locked), cells (the routed instances other than fill,
-tap and decap cells), area_um2 (the die), cell_area_um2, and time_s. A tool
-that fails, a report or figure missing or not parsed is an error: a message
-on stderr and exit 1, never a default figure.
+An SDC name that matches nothing is an error, and check_setup may list only the first
+stages of the asynchronous inputs' synchronisers. The routed netlist's outputs must
+equal the RTL's at every REF cycle, and every cell pin must take its activity from the
+VCD; the cell models switch with no delay but the flops' unit delay, so glitch power is
+not counted. A tool that fails, or a report or figure missing or not parsed, is an
+error (exit 1), never a default figure.
 """
 
 import json

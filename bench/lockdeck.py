@@ -1,17 +1,9 @@
-"""Mode lockdeck of ZARIN's command bench: the whole transistor lock deck, a
-design run at any corner, never a CI row (architecture, Benches and sign-off:
-the whole deck costs about an hour a corner, so the specification's two runs
-of bench loop stand in its place). Run it by `make lock-deck CORNER=ss`.
+"""Mode lockdeck: the whole transistor lock deck with the logic, a design run.
 
-Every block in transistors, the logic (rtl/, top zarin_logic) through d_cosim
-with Icarus, wrapped by bench/cosim/zarin_cosim.sv, which writes N and the
-start band (register 3, bit 7) and raises EN. The sequencer parks Vctr and vc
-at VM and closes; the loop acquires from VM (review L5) and LOCK rises by
-itself. The deck ends 2.2 us after LOCK rises (the wrapper's done bit); its
-last 2 us are judged: locked, lock_flag, count_errors, spur_dbc,
-static_phase_ps, power_mw, and the slope of Vctr over them (the drift that
-the static phase error rides on: review M1, M7). theta and Vctr from closing
-on go to lockdeck.csv. The start band comes from the loop bench's band pick.
+Never a CI row: it costs about an hour a corner, and bench loop's runs stand in for it
+(architecture, Benches and sign-off). The loop acquires from VM (review L5); the last
+2 us, up to 2.2 us after LOCK rises, are judged, with Vctr's slope there, the drift
+that the static phase error rides on (review M1, M7).
 """
 
 import time

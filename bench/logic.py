@@ -1,23 +1,11 @@
 #!/usr/bin/env python3
-"""The logic's bench (signoff bench `logic`, kind command, no corners).
+"""The logic's bench (signoff bench `logic`, no corners): Verilator's lint, a Yosys
+synthesis on the kit's tt Liberty, and the cocotb cases on the RTL and on the gates.
 
-In its run folder ($SIGNOFF_DIR under signoff, build/logic by hand) it runs:
-  1. Verilator's lint (`--lint-only -Wall`) over rtl/: every warning counts
-     as a failure (lint_warnings);
-  2. a Yosys synthesis (read_slang; synth -top zarin_logic; dfflibmap and abc
-     with the kit's sky130_fd_sc_hd tt Liberty): latches, undriven output
-     bits, cells left unmapped and the problems of Yosys's check count as
-     faults (synth_faults; synth_cells and synth_latches printed);
-  3. the cocotb cases of tests/logic/test_logic.py (cocotb 2.1, Icarus,
-     through cocotb_tools.runner): the RTL against the loop model with the
-     architecture's plan values, and the reset case (review M9);
-  4. the case of tests/logic/test_logic_gates.py on the gates: step 2's
-     netlist (written as synth.v) on the kit's sky130_fd_sc_hd cell models
-     (FUNCTIONAL, UNIT_DELAY #1), with Icarus: the reset case again.
-Each case's name and verdict go to stdout.
-It prints `failures = N` (failed cases + lint warnings + synthesis faults) and
-`cases = N`. A tool that cannot run, a simulation that crashes or leaves a
-case without a verdict, or output it cannot parse is an error: exit 1.
+Every lint warning, latch, undriven output bit, unmapped cell and problem of Yosys's
+check counts as a failure, beside the failed cases. A tool that cannot run, a
+simulation that crashes or leaves a case without a verdict, or output that cannot be
+parsed is an error (exit 1), never a pass.
 """
 
 import json
@@ -148,8 +136,7 @@ def cell_models():
 
 
 def cases(run):
-    """The cocotb cases with Icarus, on the RTL and on the gates: (cases,
-    failed), each verdict printed."""
+    """The cocotb cases with Icarus, on the RTL and on the gates: (cases, failed)."""
     tool("iverilog")
     try:
         from cocotb_tools.runner import get_runner

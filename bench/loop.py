@@ -1,39 +1,9 @@
-"""Mode loop of ZARIN's command bench: the closed loop at N = 31, 775 MHz, in the
-specification's runs (section Figures, loop; architecture, Benches and
-sign-off), which stand in for one whole transistor deck of about an hour a
-corner (review M2; that deck is `make lock-deck`, bench/lockdeck.py).
+"""Mode loop: the closed loop at N = 31, 775 MHz, in the specification's runs.
 
-    run              deck                       read by             gives
-    band pick        osc_frequency()            pick_band()         the start band: the sequencer's search on
-                                                                    direct oscillator decks at VM
-    fit              osc.osc_run (bench/osc.py) fit_curves()        the start band and its neighbours at seven
-                                                                    Vctr points each, direct oscillator runs:
-                                                                    the behavioural oscillator's curves
-    settling run     settling_deck()            read_settling()     EN, park at VM, acquisition, LOCK, the judged
-                                                                    2 us, the 2 ns step, 3 us after it (checked
-                                                                    against the model's settling)
-    ring runs        ring_deck()                read_ring()         the VCO alone at the settling run's Vctr and
-                                                                    iDAC line, two points side by side: the
-                                                                    transistor ring's own curve there, onto
-                                                                    which Vctr and vc are moved (review N3)
-    transistor runs  transistor_deck()          read_transistor()   every block in transistors, started in lock
-                                                                    from the settling run with Vctr so moved,
-                                                                    side by side: A at its own phase error and
-                                                                    B 1 ns off, ten reference cycles; C at A's
-                                                                    start, one band hop across a carry at its
-                                                                    second reference edge, twenty (review N1)
-    drift run        drift_deck()               read_drift()        the VCO alone, 3 us: its frequency drift r
-    model            model_from_closing()       compare_model()     the same step from the same closing
-                     model_hop()                figures()           run C's hop from the settling run's state
-
-The loop rows' figures are printed in one place, figures(), each with the
-run it comes from. count_errors counts run C's feedback periods with A's and
-B's (the specification's count_errors takes the transistor runs' periods);
-locked takes A and B, which the specification names, and run C's slips are
-printed on their own. The block figures that the model, the behavioural divider
-and the static phase error's drift term take (pump currents, filter, divider
-delay, comparators) are measured in this run by bench/blocks.py and
-bench/osc.py. The bench exits 0 when its runs ran, whatever rows the figures
+They stand in for one whole transistor deck of about an hour a corner (review M2; that
+deck is mode lockdeck); the datasheet, section The loop, describes each run. count_errors
+counts run C's feedback periods with A's and B's; locked takes A and B, which the
+specification names. The bench exits 0 when its runs ran, whatever rows the figures
 meet, and non-zero when a simulation or a measurement fails (review L12).
 """
 
@@ -53,73 +23,53 @@ T_REF = 1 / F_REF
 TARGET = F_REF * N_LOOP          # 775 MHz
 SLIP = T_REF                     # a cycle slip: |theta| >= one reference period
 JUDGED = 2e-6                    # the judged part before the step
-# The host wrapper's done bit (LOCK high this many reference cycles): the
-# wrapper needs the define; the settling run does not use the bit.
+# the wrapper's done bit: it needs the define, the settling run ignores the bit
 JUDGED_CYCLES = 51
-# The settling run's reference steps at a time set before the run: the logic
-# closes 54 reference cycles after the deck starts (EN in cycle 9, its
-# synchroniser, W = 40 cycles of park, 4 at the start band: 2.166 us in every
-# design run), T_CLOSE_MAX with a margin; then the model's predicted LOCK time
-# (from its closing at VM) x LOCK_MARGIN and the judged 2 us. The model
-# predicted LOCK 0.0-1.4 us later than the transistor loop gave it in the CI
-# run of c1c2483 (3.24 against 2.76 us at tt, 4.12 against 2.76 at ss). A
-# loop that closes later than T_CLOSE_MAX is an error of the run; one that
-# locks later than the step leaves lock_flag at 0.
+# The step's time is set before the run: the logic closes 54 REF cycles after the start
+# (EN in cycle 9, its synchroniser, W = 40 of park, 4 at the band: 2.166 us in every
+# design run), T_CLOSE_MAX with a margin; then the model's LOCK x LOCK_MARGIN and the
+# judged 2 us. The model predicted LOCK 0.0-1.4 us late in the CI run of c1c2483 (3.24
+# against 2.76 us at tt, 4.12 against 2.76 at ss). A later closing is an error of the
+# run; a later LOCK leaves lock_flag at 0.
 T_CLOSE_MAX, LOCK_MARGIN = 2.3e-6, 1.3
 SETTLE_BAND = 100e-12            # settled within 100 ps of the loop's own static phase error
-# The settling run runs AFTER_US after the step, or twice the model's predicted
-# settling where that is longer (the transistor loop settled in 1.35, 1.99 and
-# 0.99 us at tt, ss and ff in the CI run of c1c2483), checked after the run
-# against 1.5 x the model's predicted settling (review L9).
+# held after the step, or twice the model's settling if longer (review L9); the
+# transistor loop settled in 1.35, 1.99 and 0.99 us at tt, ss, ff (CI run of c1c2483)
 AFTER_US = 3.0
-# The fit's Vctr points, fractions of VDD: from below VL (0.35) to above VH
-# (0.62), where the closing kick, the acquisition and the step take Vctr
-# (0.66 to 0.98 V at the three corners in the CI run of db9c862, inside the
-# points' span at each), with steps of at most 0.07 VDD; the oscillators
-# extend the end segments beyond. Each point is a direct
-# oscillator run of about 130 ns (osc.osc_run).
+# The fit's Vctr points, fractions of VDD, past VL and VH, where the closing kick, the
+# acquisition and the step take Vctr (0.66 to 0.98 V at the three corners in the CI
+# run of db9c862); the oscillators extend the end segments beyond.
 FIT_V = [0.28, 0.35, 0.42, 0.48, 0.55, 0.62, 0.68]
 FIT_SETTLE, FIT_CYCLES = 100e-9, 24
-# The logic's outputs that reach the analog blocks (through kit cells: review M4).
+# the logic's outputs to the analog blocks (through kit cells: review M4)
 CONTROLS = ["b4", "b3", "b2", "b1", "b0", "p3", "p2", "p1", "p0", "n4", "n3", "n2", "n1", "n0",
             "mmd_rst", "cp_en", "park", "parkb", "bias_en"]
-# bench/cosim/zarin_settle.sv's vectors, most significant bit first (tool notes).
+# zarin_settle.sv's vectors, MSB first (tool notes)
 SETTLE_IN = ["ref", "fb", "lo", "hi", "up_late", "dn_late", "osc_m", "osc_0", "osc_p"]
 SETTLE_OUT = CONTROLS + ["lock", "lol", "done", "fb_o", "off_band"]
-# Edges of the bridges in the settling run: the reference as a crystal
-# oscillator's squarer gives it, FB as the last TSPC cell does, the controls as
-# the logic's flops (then the kit output cells set the edge the blocks see).
+# bridge edges: REF as a crystal oscillator's squarer, FB as the last TSPC cell, the
+# controls as the logic's flops (the kit cells then set the edge the blocks see)
 REF_EDGE, FB_EDGE, CTL_EDGE = 100e-12, 60e-12, 50e-12
-# d_cosim's output delay in the settling run: above its largest time step (0.2 ns).
+# d_cosim's output delay: above the run's largest time step (0.2 ns)
 COSIM_DELAY = 0.25e-9
-# The transistor runs: the iDAC gate line held at the settling run's value for
-# the ring's first T_HOLD (the osc bench holds 3 periods, at least 8 ns), the
-# divider released at T_RELEASE; REF's first edge is placed against FB's first
-# edge; TRAN_CYCLES reference cycles follow it. Run B starts B_OFF off.
+# transistor runs: the iDAC line held for the ring's first T_HOLD (the osc bench holds
+# 3 periods, at least 8 ns), the divider released at T_RELEASE, run B B_OFF off
 T_HOLD, T_RELEASE, TRAN_CYCLES, B_OFF = 20e-9, 40e-9, 10, 1e-9
-# Run A's spur window, its last SPUR_CYCLES cycles; its theta should move less
-# than 5 ps a cycle there (review N3).
+# run A's spur window; its theta should move less than 5 ps a cycle there (review N3)
 SPUR_CYCLES = 8
-# The ring runs (review N3): the VCO alone at the settling run's Vctr -+ RING_DV,
-# read over the span of run A's spur window. The ring's frequency moves about
-# 6 MHz for each mV of the iDAC line (tt), so each holds the line at the settling
-# run's value as the transistor runs do: at the line's own operating point the
-# ring ran 0.05 % slower (design runs, tt).
+# The ring runs (review N3) hold the iDAC line at the settling run's value as the
+# transistor runs do: the ring moves about 6 MHz a mV of the line (tt), and at the
+# line's own operating point it ran 0.05 % slower (design runs, tt).
 RING_DV = 5e-3
 RING_WIN = (T_RELEASE + (TRAN_CYCLES - SPUR_CYCLES) * T_REF, T_RELEASE + TRAN_CYCLES * T_REF)
-# Run C (review N1): started as run A, the band bits stepped across a carry
-# through the kit output cells at its second reference edge (HOP_EDGE), one
-# clock-to-output (COSIM_DELAY) after it; TRAN_C_CYCLES reference cycles, run
-# one slip's length past the last edge, so that an unpaired edge is a slip.
+# run C (review N1): the band steps across a carry at REF edge HOP_EDGE; it runs a
+# slip's length past its last edge, so that an unpaired edge is a slip
 HOP_EDGE, TRAN_C_CYCLES = 1, 20
-# The drift run: park falls at DRIFT_PARK, once the ring has started (the iDAC
-# line held for its first T_HOLD), and r is read over the last 2 us, 0.95 to
-# 2.95 us after park falls. The loop's judged part lies later after its own
-# park fall (2.6 to 4.6 us at tt: LOCK 2.64 us after the closing, design run
-# of 2026-12-21), so a drift that decays after the fall reads larger here.
+# The drift run reads r 0.95 to 2.95 us after park falls; the loop's judged part lies
+# later after its own park fall (2.6 to 4.6 us at tt, design run of 2026-12-21), so a
+# drift that decays after the fall reads larger here.
 DRIFT_STOP, DRIFT_PARK = 3e-6, 50e-9
-# Before the first REF edges the logic's outputs may be X, which a bridge
-# puts at VDD / 2: edges of the controls count from here on.
+# before the first REF edges the logic's outputs may be X, bridged to VDD / 2
 T_DEFINED = 20e-9
 LOCK_CYCLES = 64
 
@@ -148,8 +98,7 @@ def check_arguments(parser, args):
 # ---------------------------------------------------------------- shared deck parts
 
 def ref_pwl(v, edges, rise=REF_EDGE):
-    """A 25 MHz reference as a PWL with rising edges at `edges` (s), high for half a
-    period, low before the first edge."""
+    """A 25 MHz reference as a PWL with rising edges at `edges` (s), low before the first."""
     points = ["0 0"]
     for t0 in edges:
         points += [f"{t0:.6e} 0", f"{t0 + rise:.6e} {v}", f"{t0 + T_REF / 2:.6e} {v}",
@@ -257,10 +206,8 @@ print fosc
 
 
 def pick_band(corner, target):
-    """The band the sequencer's search would pick: successive approximation on f(VM)
-    against the target, then the nearer of the found band and the one above it.
-    Two bits a round: each round's three decks (the bit's trial and both trials
-    of the next bit) run side by side, then the last bit with the neighbour."""
+    """The band the sequencer's search would pick: successive approximation on f(VM),
+    then the nearer of it and the band above; two bits a round, three decks at once."""
     cache = {}
 
     def measure(bands):
@@ -291,19 +238,14 @@ def fit_bands(band):
 
 
 def fit_curves(corner, band):
-    """f(Vctr) of the start band and its neighbours at FIT_V, each band one
-    direct oscillator run of bench/osc.py (osc_run: the VCO in transistors with
-    the real bias and park low, each point from its operating point with the
-    ring kicked and the iDAC line held while it starts, read over FIT_CYCLES
-    periods after FIT_SETTLE), the bands side by side. {band: (v_grid, f)}."""
+    """f(Vctr) of the start band and its neighbours at FIT_V, one direct oscillator run
+    (osc.osc_run) a band, side by side: {band: (v_grid, f)}."""
     import osc
     v_grid = np.array(FIT_V) * corner.vdd
 
     def one(b):
-        # one key a band: each point's window and time step follow the period
-        # read at the point before it (the points ascend in frequency)
-        # park low, as with the loop closed: the iDAC line filtered at the value
-        # it holds then (park high adds a second reference diode)
+        # one key: each point's window and step follow the period before it; park low,
+        # as in lock (park high adds a second reference diode)
         res = osc.osc_run(corner, corner.temp, [dict(band=b, vctr=float(x), key=0, settle=FIT_SETTLE)
                                                 for x in v_grid],
                           f"fit_b{b}", meas_cycles=FIT_CYCLES, park=False)
@@ -336,9 +278,8 @@ def pwl_lock(v_grid, f, target):
 # ---------------------------------------------------------------- the settling run
 
 def osc_models(corner, curves, band):
-    """One XSPICE d_osc a fitted band, reading Vctr: piecewise linear through the
-    direct runs' points, extended to 0 V and VDD along its end segments (only
-    while parked or at the closing kick), never below 5 % of its lowest point."""
+    """One XSPICE d_osc a fitted band, piecewise linear in Vctr, extended to 0 V and VDD
+    along its end segments, never below 5 % of its lowest point."""
     v = corner.vdd
     lines = []
     for name, b in (("osc_m", band - 1), ("osc_0", band), ("osc_p", band + 1)):
@@ -363,13 +304,12 @@ def settle_ref_edges(t_step, t_stop, phase_step):
 
 
 def settling_deck(corner, band, curves, vvp, t_div, t_step, t_stop, phase_step):
-    """The settling run: pump, detector, filter, ladder, comparators and bias in
-    transistors (zarin_top with shells for zarin_vco and zarin_mmd), the logic
-    through d_cosim, the oscillator and the divider behavioural."""
+    """The settling run: zarin_top in transistors with shells for zarin_vco and zarin_mmd,
+    the logic through d_cosim, the oscillator and the divider behavioural."""
     v = corner.vdd
     dig_in = " ".join("d_" + s for s in SETTLE_IN)
     out_ana = [s + "_l" if s in CONTROLS else s for s in SETTLE_OUT]
-    # the bridges that carry the logic's outputs and flags to the deck (REF and FB have their own)
+    # bridges for the logic's outputs (REF and FB have their own)
     bridged = [(d, a) for d, a in zip(SETTLE_OUT, out_ana) if d != "fb_o"]
     fb_delay = t_div - FB_EDGE / 2 - COSIM_DELAY
     if fb_delay <= 0:
@@ -458,11 +398,9 @@ def read_settling(corner, w, band, phase_step):
     t = w["time"]
     ref = crossings(t, w["v(xtop.refi)"], v / 2)       # at the detector's inputs
     fb = crossings(t, w["v(fb)"], v / 2)
-    # REF's path from the pin's edge (the PWL's corner) to the detector's input:
-    # the squarer's edge to VDD/2 and zarin_top's input buffer
-    # (each pin edge against the first detector edge after it: at ss the buffer's
-    # output crossed VDD/2 once as the deck started, and pairing by index read
-    # -39.8 ns, a reference period off, in the CI run of 3a8051f)
+    # REF's path from the pin to the detector, each pin edge against the first detector
+    # edge after it: at ss the buffer crossed VDD/2 once as the deck started, and
+    # pairing by index read -39.8 ns (CI run of 3a8051f)
     pin = crossings(t, w["v(ref)"], 0.01 * v)
     k = np.searchsorted(ref, pin)
     pin = pin[k < len(ref)]
@@ -473,8 +411,7 @@ def read_settling(corner, w, band, phase_step):
     rises, falls = logic_edges(t, w["v(lock)"], v), logic_edges(t, w["v(lock)"], v, False)
     if not len(close):
         raise BenchError("the settling run: the logic never closed the loop (cp_en never rose)")
-    # The band loads the start band at the closing; from there on it must stay
-    # with the bands whose oscillators are fitted.
+    # from the closing on, only the fitted bands
     if np.any(w["v(off_band)"][t >= close[0] + 1e-9] > v / 2):
         raise BenchError("the settling run's band left the start band and its neighbours, which alone are fitted")
     per = np.diff(ref)
@@ -491,16 +428,14 @@ def read_settling(corner, w, band, phase_step):
     win = (t_step - JUDGED - T_REF / 2, t_step - T_REF / 2)
     r, theta = pair_edges(ref, fb, *win)
     sel = (t >= win[0]) & (t <= win[1])
-    # The behavioural divider counts exactly N cycles of the oscillator a FB
-    # period, so the oscillator's frequency is N times FB's (bridging the
-    # 775 MHz clock into the deck would double the run's time points).
+    # f_out is N times FB's: bridging the 775 MHz clock would double the time points
     f = fb[(fb >= win[0]) & (fb <= win[1] + T_REF)]
     f_out = N_LOOP * (len(f) - 1) / (f[-1] - f[0]) if len(f) > 2 else 0.0
-    # the locked state at the middle of the last judged cycle, the pump idle
+    # the locked state, mid-cycle, the pump idle
     t_hand = ref[k_step - 1] + T_REF / 2
     state = {k: float(np.interp(t_hand, t, w[f"v({n})"])) for k, n in
              (("vctr", "vctr"), ("vc", "vc"), ("idac", "xtop.idac"))}
-    # Vctr's 25 MHz part over the judged cycles (for the spur estimate beside run A's)
+    # Vctr's 25 MHz part, for the spur estimate
     tw, vw = t[sel], w["v(vctr)"][sel]
     a25 = 2 * abs(np.trapezoid(vw * np.exp(-2j * np.pi * F_REF * tw), tw)) / (tw[-1] - tw[0])
     r_all, th_all = pair_edges(ref, fb, ref[k_close] - 1e-9, t[-1])
@@ -520,12 +455,8 @@ def read_settling(corner, w, band, phase_step):
 # ---------------------------------------------------------------- the transistor runs
 
 def transistor_deck(corner, band, state, ref_edges, t_stop, name, hop=None):
-    """Every block in transistors (zarin_top), started in lock from the settling
-    run's state: Vctr, vc and the band as it held them, the iDAC gate line held
-    at its value while the ring starts, the controls as the logic holds them in
-    lock through the kit output cells, the divider held until T_RELEASE.
-    `ref_edges` empty: REF stays low (the first run, which finds FB's first edge).
-    `hop` = (band_to, t): the band bits step to band_to at t, through buf_2 cells."""
+    """Every block in transistors, started in lock from the settling run's state.
+    `ref_edges` empty: REF stays low (the run that finds FB's first edge); `hop` = (band_to, t)."""
     v = corner.vdd
     step = 1 / (TARGET * 50)
     held = {f"b{k}": band >> k & 1 for k in range(5)}
@@ -586,15 +517,13 @@ write {name}.raw v(xtop.refi) v(fb) v(clk_out) v(vctr) i(vdd) v(xtop.up) v(xtop.
 
 
 def read_transistor(corner, w, first_only=False, cycles=TRAN_CYCLES, hop=False):
-    """theta at each reference edge, output cycles in each feedback period, and
-    what spur, power and the mean theta need. In run C (hop) a reference edge
-    left without its feedback edge is a slip (the run holds a slip's length
-    past its last edge); runs A and B must hold every feedback edge."""
+    """theta at each REF edge and output cycles in each FB period; in run C (hop) a REF
+    edge left without its FB edge is a slip."""
     v = corner.vdd
     t = w["time"]
     fb = crossings(t, w["v(fb)"], v / 2)
     fb = fb[fb > T_RELEASE]
-    # the detector must start idle, as in lock: neither UP nor DN held from the operating point
+    # the detector must start idle, as in lock
     at = np.searchsorted(t, T_RELEASE)
     if w["v(xtop.up)"][at] > v / 2 or w["v(xtop.dn)"][at] > v / 2:
         raise BenchError("the transistor run's detector holds UP or DN from its operating point at the release")
@@ -616,9 +545,8 @@ def read_transistor(corner, w, first_only=False, cycles=TRAN_CYCLES, hop=False):
 
 
 def hop_band(band):
-    """Run C's band after the hop: across the carry that the start band ends,
-    an odd band up and an even one down (16 -> 15 and 15 -> 16: the carry of
-    every bit, review N1); band 0 to 1 and 31 to 30, which end none."""
+    """Run C's band: across the carry the start band ends (16 -> 15, 15 -> 16: every
+    bit, review N1); 0 -> 1 and 31 -> 30."""
     if band in (0, 31):
         return 1 if band == 0 else 30
     return band + 1 if band % 2 else band - 1
@@ -627,10 +555,8 @@ def hop_band(band):
 # ---------------------------------------------------------------- the ring runs
 
 def ring_deck(corner, band, vctr, idac, name):
-    """The VCO alone in transistors (V-to-I, ring, D2S, bias) at the start band
-    and Vctr, park low as in lock, the iDAC line held at the settling run's
-    value for the ring's first T_HOLD as in the transistor runs, to the end of
-    RING_WIN."""
+    """The VCO alone in transistors at the start band and Vctr, park low, the iDAC
+    line held for the ring's first T_HOLD as in the transistor runs."""
     v = corner.vdd
     step = 1 / (TARGET * 50)
     bits = "\n".join(f"vb{k} b{k} 0 {v if band >> k & 1 else 0}" for k in range(5))
@@ -664,9 +590,8 @@ write {name}.raw {saved}
 
 
 def read_ring(corner, w):
-    """The ring's mean frequency over RING_WIN, from the zero crossings of its
-    differential output (ck's edge scatters single periods: bench/osc.py), and
-    its drift there (%, a line fitted to the periods)."""
+    """The ring's mean frequency and drift (%) over RING_WIN, from its differential
+    output (ck's edge scatters single periods: bench/osc.py)."""
     t = w["time"]
     x = w["v(ck)"] - corner.vdd / 2 if "v(xvco.op)" not in w else w["v(xvco.op)"] - w["v(xvco.on)"]
     e = crossings(t, x, 0.0)
@@ -679,9 +604,8 @@ def read_ring(corner, w):
 
 
 def ring_shift(corner, band, state):
-    """The ring runs side by side at the settling run's Vctr -+ RING_DV: the
-    transistor ring's own frequency there, its slope, and the move of Vctr
-    (and vc with it) that puts the ring at 775 MHz."""
+    """Ring runs at the settling run's Vctr -+ RING_DV: the ring's frequency, its slope,
+    and the move of Vctr (and vc) that puts it at 775 MHz."""
     pts = [state["vctr"] - RING_DV, state["vctr"] + RING_DV]
 
     def one(x):
@@ -702,11 +626,8 @@ def ring_shift(corner, band, state):
 # ---------------------------------------------------------------- the drift run
 
 def drift_deck(corner, band, v_lock):
-    """The VCO alone in transistors (V-to-I, ring, D2S, bias) at the start band
-    and the lock voltage, park falling at DRIFT_PARK as the logic's closing
-    lets it fall (through a kit output cell), 3 us. The lock voltage is the
-    fitted curve's, at which the settling run's behavioural oscillator runs at
-    775 MHz (its mean Vctr over the judged part is printed beside it)."""
+    """The VCO alone in transistors at the start band and the fitted curve's lock
+    voltage, park falling at DRIFT_PARK through a kit cell, 3 us."""
     v = corner.vdd
     step = 1 / (TARGET * 50)
     bits = "\n".join(f"vb{k} b{k} 0 {v if band >> k & 1 else 0}" for k in range(5))
@@ -757,9 +678,8 @@ def read_drift(corner, w):
 # ---------------------------------------------------------------- the model beside it
 
 def model_params(corner, band, curves, meas, trips):
-    """The model's LoopParams from this run's figures: the fitted bands' curves
-    (every other band's row holds the nearest fitted band's: the model runs the
-    start band only), BLOCKS' measure and OSC's trip points."""
+    """The model's LoopParams from this run's figures; unfitted bands take the nearest
+    fitted band's row (the model runs the start band only)."""
     from model.params import LoopParams
     v_grid = curves[band][0]
     table = np.empty((1, 32, len(v_grid)))
@@ -779,10 +699,8 @@ def model_params(corner, band, curves, meas, trips):
 
 
 def model_from_closing(params, band, v0, vc0, n_edges, k_step, phase_step):
-    """theta_k of the model closed at (Vctr, vc) = (v0, vc0) in the band, its divider
-    released with the REF edge at t = 0 (as the logic closes), REF edges at k T_ref
-    and, from edge k_step on, phase_step late: n_edges entries (model/loop.py,
-    step_response)."""
+    """theta_k of the model closed at (v0, vc0), its divider released with REF edge 0,
+    REF phase_step late from edge k_step (model/loop.py, step_response)."""
     from model import loop as model_loop
     rec = model_loop.step_response(params, N_LOOP, band, v0, vc=vc0, step_s=phase_step,
                                    t_step=k_step * T_REF, t_after=(n_edges - k_step) * T_REF)
@@ -790,16 +708,12 @@ def model_from_closing(params, band, v0, vc0, n_edges, k_step, phase_step):
 
 
 def model_hop(params, band, band_to, v0, vc0, theta0, n_edges, k_hop, t_ctl):
-    """theta_k of the model started in lock as run C is: at (Vctr, vc) = (v0, vc0)
-    in the band, its divider released at t = 0, REF's edges placed theta0 before
-    its first FB edge, the band set to band_to t_ctl after REF edge k_hop
-    (model/loop.py's EdgeLoop). Where the model takes the ring's own hop hit
-    and the params carry none (this bench measures no hop), the hit is zero and
-    its table hops at once. Returns the reference edges' times from the first,
-    theta at each, and the hit the model applied (s of output time)."""
+    """theta_k of the model started in lock as run C is, the band set to band_to t_ctl
+    after REF edge k_hop: (REF times from the first, theta, the hop hit applied, s)."""
     import dataclasses
     from model import loop as model_loop
     from model.state import EV_FB
+    # no hop measured here: a zero hit, the table hops at once
     if getattr(params, "hop_lost", 0) is None:
         params = dataclasses.replace(params, hop_temps=np.array([params.temp_nominal]),
                                      hop_bands=np.array([0.0, 7.0, 15.0, 23.0]),
@@ -824,9 +738,8 @@ def model_hop(params, band, band_to, v0, vc0, theta0, n_edges, k_hop, t_ctl):
 
 
 def model_predictions(params, band):
-    """The model's predicted settling after the 2 ns step (closed at its own lock
-    voltage, the step 8 us later, run 12 us), and its LOCK time from a closing at
-    VM (64 consecutive clean cycles), from the closing."""
+    """The model's predicted settling after the 2 ns step, closed at its own lock voltage,
+    and its LOCK time from a closing at VM."""
     from model import loop as model_loop
     from model.osc import Osc
     from model.state import EV_UPL, EV_DNL
@@ -853,11 +766,8 @@ def model_predictions(params, band):
 
 
 def step_figures(r, theta, t_step, t_end, static):
-    """Peak, overshoot and settling of theta after the step (specification,
-    Figures, loop; review L1, L2, L9). `static` is the loop's own static phase
-    error, the mean theta over the judged part before the step. Settled only
-    if the run holds, after the last edge outside the band, at least 0.5 us and
-    a quarter of the settling time inside it; else settle is None."""
+    """Peak, overshoot and settling of theta after the step about `static` (review L1,
+    L2, L9); settle is None unless the run then holds 0.5 us and a quarter of it."""
     after = r >= t_step
     ra, ta = r[after], theta[after]
     if len(ra) < 2:
@@ -874,9 +784,8 @@ def step_figures(r, theta, t_step, t_end, static):
 
 
 def compare_model(corner, params, band, s, phase_step, settle_pred):
-    """The model's theta beside the settling run's, from the same closing (the
-    same band, Vctr and vc, its divider released with the closing REF edge),
-    with the same step at the same reference edge (review L1, L2, L9)."""
+    """The model's theta beside the settling run's, from the same closing and with the
+    same step at the same REF edge (review L1, L2, L9)."""
     k0 = s["k_close"]
     r = s["r_all"]
     th = s["th_all"]
@@ -936,16 +845,15 @@ def figures(corner, band, s, a, b, c, d, k):
     print(f"settle_freq_mhz = {s['f_out'] / 1e6:.4f}")
     print(f"settle_phase_err_max_ns = {np.max(np.abs(s['theta'])) * 1e9:.4f}")
     print(f"settle_locked = {int(f_ok and th_ok)}")
-    # ---- transistor runs: output cycles in each feedback period, the correction
+    # ---- transistor runs
     for name, x in (("a", a), ("b", b)):
         print(f"tran_{name}_fb_periods = {len(x['counts'])}")
         print(f"tran_{name}_count_errors = {int(np.sum(x['counts'] != N_LOOP))}")
         print(f"tran_{name}_theta_first_ns = {x['theta'][0] * 1e9:.4f}")
         print(f"tran_{name}_theta_last_ns = {x['theta'][-1] * 1e9:.4f}")
-    # Run B against run A, cycle by cycle: both start alike but for B's 1 ns,
-    # so what the ring's start does to both (Vctr moved 9-25 mV in their first
-    # cycles in the CI run of f74d5ea) drops out. FB late (theta above run A's)
-    # needs UP and a faster ring: Vctr above run A's (Kvco > 0).
+    # Run B against run A, cycle by cycle, so that what the ring's start does to both
+    # drops out (Vctr moved 9-25 mV in their first cycles, CI run of f74d5ea). FB late
+    # needs a faster ring: Vctr above run A's.
     n = min(len(a["theta"]), len(b["theta"]))
     dev_first, dev_last = b["theta"][0] - a["theta"][0], b["theta"][n - 1] - a["theta"][n - 1]
     dv = float(np.mean(b["vctr_at_ref"][1:n] - a["vctr_at_ref"][1:n]))
@@ -961,7 +869,7 @@ def figures(corner, band, s, a, b, c, d, k):
     print(f"locked = {int(f_ok and th_ok and np.all(a['counts'] == N_LOOP) and np.all(b['counts'] == N_LOOP) and shrinks and right_way)}")
     print("# lock_flag: settling run (LOCK, from the logic in the loop, high over the judged 2 us)")
     print(f"lock_flag = {s['lock_flag']}")
-    # ---- run C: one band hop in lock (review N1), the model's theta from the same state beside it
+    # ---- run C: a band hop in lock (review N1)
     print(f"tran_c_band_from = {band}")
     print(f"tran_c_band_to = {c['band_to']}")
     print(f"tran_c_fb_periods = {len(c['counts'])}")
@@ -982,17 +890,17 @@ def figures(corner, band, s, a, b, c, d, k):
     print("# count_errors: settling run (slips over the judged part) + transistor runs A, B and C "
           "(feedback periods of other than 31 output cycles)")
     print(f"count_errors = {s['slips'] + sum(int(np.sum(x['counts'] != N_LOOP)) for x in (a, b, c))}")
-    # ---- spur: run A's output over its last eight reference cycles
+    # ---- spur
     win = (a["ref"][-SPUR_CYCLES - 1], a["ref"][-1])
     print(f"settle_spur_est_dbc = {20 * np.log10(max(k['kvco'] * s['ripple_25'] / (2 * F_REF), 1e-12)):.2f}")
     print("# spur_dbc: transistor run A, its output over its last eight reference cycles")
     print(f"spur_dbc = {spur(a['t'], a['w']['v(clk_out)'], win, TARGET):.2f}")
-    # theta over the same window: a line's slope, and the mean (review N3)
+    # theta's slope and mean there (review N3)
     th = a["theta"][-SPUR_CYCLES - 1:]
     print("# tran_a_theta_drift_ps_per_cycle, tran_a_theta_mean_ps: transistor run A, theta at the edges of its spur window")
     print(f"tran_a_theta_drift_ps_per_cycle = {np.polyfit(np.arange(len(th)), th, 1)[0] * 1e12:.3f}")
     print(f"tran_a_theta_mean_ps = {np.mean(th) * 1e12:.3f}")
-    # ---- static phase error: the settling run's offset plus the drift run's term
+    # ---- static phase error
     drift_ps = -k["c_tot"] * (d["r"] / k["kvco"]) * T_REF / k["icp"] * 1e12
     print(f"drift_r_pct_per_us = {100 * d['r'] / d['f'] * 1e-6:.5f}")
     print(f"drift_f_mhz = {d['f'] / 1e6:.4f}")
@@ -1002,7 +910,7 @@ def figures(corner, band, s, a, b, c, d, k):
     print("# static_phase_ps: |settling run's mean theta over the judged 2 us + the drift run's term "
           "C_tot (r / Kvco) T_ref / Icp| (Kvco and Icp at the lock voltage)")
     print(f"static_phase_ps = {abs(s['static'] * 1e12 + drift_ps):.3f}")
-    # ---- power: run A's last eight cycles, every analog block and the output buffer into its load
+    # ---- power
     t = a["t"]
     sel = (t >= win[0]) & (t <= win[1])
     power = -np.trapezoid(a["w"]["i(vdd)"][sel], t[sel]) / (win[1] - win[0]) * v
@@ -1030,7 +938,7 @@ def run(corner, args):
         print("# the model and the behavioural oscillator on the architecture's plan values (--model plan): "
               "a design run, no sign-off figure")
     else:
-        # the block figures beside the band pick and the fit
+        # block figures, beside the band pick and the fit
         meas_job = pool.submit(blocks.measure, corner)
         trips_job = pool.submit(osc.trip_points, corner, corner.temp, "loop_trip")
 
@@ -1082,10 +990,8 @@ def run(corner, args):
         f"-DSTART_BAND={band}", f"-DN_DIV={N_LOOP}", f"-DJUDGED_CYCLES={JUDGED_CYCLES}", f"-DK_FIRST={k_first}", f"-DFB_HIGH={8 + 4 * ((N_LOOP - 16) >> 2 & 1) + 2 * ((N_LOOP - 16) >> 1 & 1) + ((N_LOOP - 16) & 1)}"],
         args.rtl)
     t_step = 5e-9 + np.ceil((T_CLOSE_MAX + LOCK_MARGIN * predicted["lock_s"] + JUDGED) * F_REF) * T_REF
-    # it holds --after after the step, or twice the model's predicted settling where that is
-    # longer (review L9: at least 1.5 x), in whole reference periods: at ss on the extracted
-    # ring the model predicted 2.04 us and a 3 us hold left the settling run unsettled
-    # (doc/failures/loop-step-hold-short.md)
+    # at ss on the extracted ring a 3 us hold left the run unsettled, the model's
+    # settling 2.04 us (doc/failures/loop-step-hold-short.md)
     t_after = max(args.after * 1e-6, 2.0 * predicted["settle_s"])
     t_stop = t_step + np.ceil(t_after * F_REF) * T_REF
     print(f"settle_step_planned_us = {t_step * 1e6:.4f}")
@@ -1123,14 +1029,13 @@ def run(corner, args):
     print(f"ring_vctr_shift_mv = {ring['shift'] * 1e3:.3f}")
     print(f"ring_wall_s = {time.time() - t0:.1f}")
 
-    # ---- the transistor runs: the first part to FB's first edge, then A, B and C side by side
+    # ---- the transistor runs: a first to FB's first edge, then A, B and C
     t0 = time.time()
-    # the divider's first FB edge follows the first ring edge after the release (bench/blocks.py)
+    # FB's first edge follows the first ring edge after the release (bench/blocks.py)
     first = transistor_deck(corner, band, state, [], T_RELEASE + 6e-9, "tran_first")
     ngspice(corner, first, "tran_first")
     t_fb1 = read_transistor(corner, read_raw(corner.dir / "tran_first.raw"), first_only=True)
-    # REF's pin edge where its edge at the detector comes the settling run's
-    # phase error (runs A and C) or that and B_OFF (run B) before FB's first edge
+    # REF at the detector the settling run's phase error (and B_OFF) before FB's first edge
     print(f"settle_ref_path_ps = {s['ref_path'] * 1e12:.1f}")
     t_a = t_fb1 - s["static"] - s["ref_path"]
     band_c = hop_band(band)
@@ -1139,7 +1044,7 @@ def run(corner, args):
     tran_jobs = {}
     for name, (t_ref0, cycles, tail, to) in runs.items():
         edges = [t_ref0 + k * T_REF for k in range(cycles + 1)]
-        # the logic's band register takes the hop on REF's edge (VDD/2 half its rise in)
+        # the band register takes the hop on REF's edge
         hop = None if to is None else (to, edges[HOP_EDGE] + REF_EDGE / 2 + COSIM_DELAY)
         deck = transistor_deck(corner, band, state, edges, edges[-1] + tail, name, hop)
         tran_jobs[name] = pool.submit(ngspice, corner, deck, name)
@@ -1157,8 +1062,7 @@ def run(corner, args):
     d = drift_job.result()
     pool.shutdown()
     print(f"drift_wall_s = {d['wall']:.1f}")
-    # the model's hop from the settling run's state, at the settling run's phase
-    # error, the band stepped when run C's is (after REF's edge at the detector)
+    # the model's hop from the settling run's state, the band stepped when run C's is
     c["model_r"], c["model_theta"], c["model_hit"] = model_hop(
         params, band, band_c, s["state"]["vctr"], s["state"]["vc"], s["static"], TRAN_C_CYCLES + 1, HOP_EDGE,
         max(REF_EDGE / 2 + COSIM_DELAY - s["ref_path"], 0.0))
@@ -1168,7 +1072,7 @@ def run(corner, args):
                header=f"transistor run C and the model, band {band} to {band_c} at reference edge {HOP_EDGE}, "
                       f"corner {corner.name}: reference cycle, theta_c_s, theta_model_s")
 
-    # ---- the figures, and the model beside the settling run
+    # ---- the figures
     k = dict(kvco=kvco, c_tot=params.c + params.cx,
              icp=0.5 * (np.interp(v_lock, params.cp_v, params.i_up[params.n_index(N_LOOP)])
                         + np.interp(v_lock, params.cp_v, params.i_dn[params.n_index(N_LOOP)])))

@@ -2,17 +2,8 @@
 """ZARIN's command bench: builds its own ngspice decks from the corner's header
 and the blocks' netlist, runs them, and prints `name = number` figures.
 
-    zarin_bench.py loop      the closed loop at N = 31 in the specification's runs (module loop.py)
-    zarin_bench.py lockdeck  the whole transistor lock deck, a design run (module lockdeck.py)
-    zarin_bench.py osc     the oscillator bench (module osc.py)
-    zarin_bench.py model   the blocks measured, then the loop model (module modelbench.py)
-
-The shared parts (the corner, ngspice, rawfiles, edges) are in deck.py. Under
-signoff the corner comes from $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR
-and $SIGNOFF_VDD; `--standalone` runs at the typical corner from the kit.
-
-Every figure is computed in this run from this run's simulations; nothing is
-cached or read from another bench.
+Every figure comes from this run's own simulations; nothing is cached or read
+from another bench.
 """
 
 import argparse
@@ -21,7 +12,7 @@ import sys
 
 from deck import BenchError, Corner
 
-# mode -> the module beside this file that holds it (add_arguments, check_arguments, run)
+# mode -> its module (add_arguments, check_arguments, run)
 MODES = {"loop": "loop", "lockdeck": "lockdeck", "osc": "osc", "model": "modelbench"}
 
 
