@@ -1,29 +1,9 @@
 #!/usr/bin/env python3
-"""BLOCKS: the non-oscillator block figures that feed ZARIN's loop model
-(specification, Figures, model: "fed at that corner by the blocks' transistor
-figures"), measured at one corner from this run's own ngspice decks.
+"""BLOCKS: the non-oscillator block figures that feed ZARIN's loop model, measured at
+one corner from this run's own ngspice decks, one at a time.
 
-    measure(corner)       -> dict of LoopParams fields (model/params.py) and "notes"
-    v2i_gm(corner, temp)  -> dict(gm_min_us=, gm_max_us=, gm_dev_pct=) (review L3)
-
-Each deck is built from corner.includes() and run by deck.ngspice, one thread,
-one after another; a deck that fails, or a figure that cannot be read from it,
-raises deck.BenchError. Nothing is cached or read from another bench.
-
-    deck          blocks                                   fields
-    blk_cp        zarin_bias + zarin_cp, DC points         cp_v, i_up, i_dn, i_leak
-    blk_qlock     zarin_bias + zarin_pfd + zarin_cp        q_lock, t_rst, skew, t_dead
-    blk_window    zarin_pfd, bisection of the lead         tau_late
-    blk_div       zarin_mmd (N = 31, 16) at 775 MHz        t_div
-    blk_div_slow  the same at half the clock               (which edge makes FB)
-    blk_lpf       zarin_lpf, AC                            r, c, cx
-    blk_park      zarin_ladder + zarin_lpf                 vm, t_park
-    blk_bias      zarin_bias + zarin_v2i + zarin_ring      t_bias
-    blk_v2i_T     zarin_bias + zarin_v2i + zarin_ring      v2i_gm at T
-
-Test by hand: `python3 bench/blocks.py --standalone` measures at tt from the
-kit and prints every figure as `name = number`; without --standalone it runs
-at the corner that the $SIGNOFF_* variables name.
+A deck that fails, or a figure that cannot be read from it, raises BenchError; nothing
+is cached or read from another bench.
 """
 
 import argparse
@@ -53,9 +33,7 @@ def code_nodes(tag):
     return " ".join(f"{tag}n{k}" for k in range(5))
 
 
-# The diode each bias output's consumer holds it with (its input device), by
-# output: the loads of bias() and of the loop bench's settling run, whose
-# V-to-I and D2S are behavioural.
+# each bias output's consumer diode: the loads of bias() and of the settling run
 CONSUMER_DIODES = {"v2i": ["w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9"],
                    "amp": ["w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"],
                    "cmp": ["w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"] * 2,
@@ -64,12 +42,8 @@ CONSUMER_DIODES = {"v2i": ["w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9"],
 
 
 def bias(tag, en="en", taken=()):
-    """zarin_bias with park tied high (the iDAC line filter bypassed: only its
-    currents are wanted), its outputs named TAG+v2i, amp, cmp, d2s, iu, idac.
-    Each output that no block of the deck takes (`taken` names those that one
-    does) is loaded as its consumer loads it: a kit PMOS diode (two on ib_cmp,
-    one a comparator). idac gets 1 pF and no current unless the ring takes it:
-    nothing else depends on it."""
+    """zarin_bias with park high (only its currents are wanted), outputs TAG+v2i, amp, cmp,
+    d2s, iu, idac; each output that no block takes (not in `taken`) gets its consumer's diode."""
     lines = [f"x{tag}bias vdd 0 {en} vdd {tag}v2i {tag}amp {tag}cmp {tag}d2s {tag}iu {tag}idac zarin_bias"]
     for out, sizes in CONSUMER_DIODES.items():
         if out not in taken:
@@ -117,28 +91,20 @@ def one_edge(t, x, level, rising, after, what):
 
 # ---------------------------------------------------------------- pump currents (DC)
 
-# The pump's Vctr grid, fractions of VDD: dense near the rails, where it loses compliance
+# Vctr grid, fractions of VDD: dense near the rails, where the pump loses compliance
 CP_GRID = [0, 0.025, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.975, 1.0]
 N_DC = [16, 31]         # pump currents solved at these N; other N linear in N between them
 
 
 def pump_dc(corner, notes):
-    """cp_v, i_up, i_dn and i_leak, by operating points (DC, the pump's
-    switches held on). Two pumps, each with its own zarin_bias: pump U with UP
-    held on (its source current into Vctr), pump D with DN held on (its sink
-    current out of it), each output held at Vctr by its own 0 V ammeter. One
-    ngspice run: for each N of N_DC the code n4..n0 is altered, and for each
-    grid point Vctr. Then pump U idles (en high, UP and DN off) at N = 31 and
-    VM: i_leak.
-    Why not a ramp in a transient: the pump's current lags Vctr by about 1 us
-    (a step from 1.0 to 1.3 V dips the DN current of N = 31 from 90.6 to 80 uA
-    for 1 us at tt), so a 4 us ramp misread it by up to 14 % near 1.1-1.4 V.
-    Why not every N: each operating point takes gmin stepping in signoff's
-    mode (0.6 to 1.7 s here), so 16 N x 17 points would take more than the
-    time measure() has; the pump is N unit legs in parallel, so the others are
-    interpolated linearly in N at each grid point: at tt the line through
-    N = 16 and 31 met a solved N = 24 within 0.03 % inside [VL-0.1, VH+0.1]
-    and within 2.4 % near the rails, where the pump loses compliance."""
+    """cp_v, i_up, i_dn and i_leak by operating points in one ngspice run, UP held on in
+    pump U and DN in pump D; then pump U idles at N = 31 and VM for i_leak."""
+    # Not a ramp: the pump's current lags Vctr by about 1 us (a step from 1.0 to 1.3 V
+    # dips DN at N = 31 from 90.6 to 80 uA for 1 us at tt), and a 4 us ramp misread it
+    # by up to 14 % near 1.1-1.4 V. Not every N: each operating point takes gmin stepping
+    # in signoff's mode (0.6 to 1.7 s here); the pump is N unit legs, and at tt the line
+    # through N = 16 and 31 met a solved N = 24 within 0.03 % inside [VL-0.1, VH+0.1]
+    # and within 2.4 % near the rails.
     v = corner.vdd
     cp_v = np.array(CP_GRID) * v
     ctl = []
@@ -220,22 +186,14 @@ DEAD_LEADS = [10]       # ps: REF leading FB (+) and FB leading REF (-), for the
 
 
 def qlock_deck(corner, i_up31, i_dn31, notes):
-    """q_lock at N in N_QLOCK, t_rst, skew and t_dead, from one transient:
-    zarin_pfd into zarin_cp, each pump with its own zarin_bias, Vctr held at VM.
-    Zero phase error: REF and FB from one source. The dead zone: pumps at
-    N = 31 whose FB is late (REF leads) or early by a few ps at every edge.
-    Two reference edges (2 and 42 ns): each charge is integrated over the
-    second cycle, [32, 62] ns, the last 10 ns of it idle (the first cut's
-    cycles 2 to 5 gave the same charge within 0.001 fC). reltol 1e-4: within
-    0.02 to 0.14 fC of 1e-5 and 1e-6 at tt (1.5 ps of static phase error at
-    most; 1e-5 took twice the time, past measure()'s budget); at the default
-    1e-3 the charge is wrong even in sign (doc/failures/blocks-qlock-reltol.md).
-    N = 24, simulated once at tt, lay 0.045 fC from the line through N = 16
-    and 31.
-    The net charge a lead e adds, against e times the DC current (i_up31 or
-    i_dn31 at VM, N = 31, from deck blk_cp of this run), is the detector's
-    gain there; t_dead is the largest lead tried whose gain is below 0.5, 0 if
-    none (a dead zone shorter than the least lead tried reads as none)."""
+    """q_lock at N in N_QLOCK, t_rst, skew and t_dead from one transient: zarin_pfd into
+    zarin_cp, Vctr held at VM, each charge over the second cycle, [32, 62] ns."""
+    # reltol 1e-4: within 0.02 to 0.14 fC of 1e-5 and 1e-6 at tt (1.5 ps of static phase
+    # error at most; 1e-5 took twice the time); at 1e-3 the charge is wrong even in sign
+    # (doc/failures/blocks-qlock-reltol.md). Cycles 2 to 5 gave the same charge within
+    # 0.001 fC, and N = 24 lay 0.045 fC from the line through N = 16 and 31 (tt).
+    # t_dead: the largest lead whose charge over lead x DC current is below 0.5, 0 if
+    # none; a dead zone shorter than the least lead tried reads as none.
     v = corner.vdd
     cases = [(n, 0) for n in N_QLOCK] + [(31, s * e) for e in DEAD_LEADS for s in (1, -1)]
     blocks, leads = [], set()
@@ -310,19 +268,15 @@ write blk_qlock.raw {saves}
 
 
 def window(corner, t_rst, notes):
-    """tau_late from the lock window: the least lead at which up_late (REF
-    leading) and dn_late (FB leading) read 1 (cycle 1 at zero error clears the
-    samplers, cycle 2 at the lead; read at 14 ns), found by bisection (9 steps,
-    0.5 to 5 ns: 8.8 ps) in one ngspice run; tau_late = window + t_rst, so that
-    the model's samplers (UP still high at REF + tau_late) give the window."""
+    """tau_late = lock window + t_rst, so that the model's samplers give the window; the
+    window by bisection of the lead (9 steps, 0.5 to 5 ns: 8.8 ps) in one run."""
     v = corner.vdd
     base = f"0 0 1n 0 1.05n {v} 3n {v} 3.05n 0"
-    # cycle 1 at zero error (1 ns) clears both samplers; cycle 2: REF at 7 ns, the late edge at 7 ns + e
+    # cycle 1 at zero error clears both samplers; cycle 2 at the lead
     lines = [f"vref ref 0 pwl({base} 7n 0 7.05n {v})",
              f"vla la 0 pwl({base} 9n 0 9.05n {v})",
              f"vlb lb 0 pwl({base} 9n 0 9.05n {v})"]
-    # a: REF leads (FB input on the late edge la); b: FB leads (REF input on lb)
-    # The samplers read the detector's inner q, not its buffered outputs: no pump load here.
+    # a: REF leads; b: FB leads. The samplers read the inner q: no pump load needed.
     for tag, ref, fb in (("a_", "ref", "la"), ("b_", "lb", "ref")):
         lines += [f"x{tag}pfd vdd 0 {ref} {fb} {tag}up {tag}upb {tag}dn {tag}dnb {tag}ul {tag}dl zarin_pfd"]
     deck = f"""* ZARIN blocks: lock window of the detector's samplers, by bisection
@@ -412,16 +366,11 @@ echo "window_dn = $&wb"
 # ---------------------------------------------------------------- divider delay
 
 def divider(corner, notes):
-    """t_div: zarin_mmd at N = 31 and 16 from an ideal 775 MHz clock (50 ps
-    edges), FB at N = 31 into a zarin_pfd's FB input (REF low), at N = 16 into
-    20 fF (the detector's input and its wire as bench div estimates it: the
-    detector reads 20 ps faster at tt). Which clock edge makes an FB edge is
-    read from a second run of twins clocked 2 x slower (FB into 20 fF), whose
-    delay is below their period: the k-th rising edge after mmd_rst falls (k
-    must come within the first four slow edges). t_div = the second FB edge
-    less the 775 MHz clock's (k + N)-th edge, in the running count; the first
-    FB edge after the restart (less the k-th edge, in the notes) differs by a
-    few ps. The two must agree within 50 ps, or an edge was miscounted."""
+    """t_div: zarin_mmd at N = 31 and 16 from an ideal 775 MHz clock, FB at N = 31 into a
+    zarin_pfd and at N = 16 into 20 fF (the detector reads 20 ps faster at tt)."""
+    # Which clock edge makes FB comes from twins clocked 2x slower, whose delay is below
+    # their period: t_div is the second FB edge less the (k + N)-th clock edge; the first
+    # FB edge after the restart must agree within 50 ps, or an edge was miscounted.
     v = corner.vdd
     tf = 1 / 775e6
     ts = 2 * tf
@@ -489,9 +438,8 @@ write {name}.raw {saves}
 # ---------------------------------------------------------------- filter
 
 def lpf(corner, notes):
-    """r, c, cx of zarin_lpf as the corner simulates them: small-signal
-    admittance at vctr with vc held (1/R + jw Cx) and at vc with vctr held
-    (1/R + jw C), at 1 MHz, near the loop's crossover."""
+    """r, c, cx of zarin_lpf as the corner simulates them: the admittance at vctr with vc
+    held and at vc with vctr held, at 1 MHz."""
     v = corner.vdd
     deck = f"""* ZARIN blocks: loop filter as simulated (AC)
 {corner.includes()}
@@ -538,10 +486,8 @@ echo "cx_100k = $&cx"
 # ---------------------------------------------------------------- ladder and park
 
 def park(corner, notes):
-    """vm and t_park: zarin_ladder with zarin_lpf on vctr and vc, en high; park
-    closes at 20 ns with vctr and vc at 0 (ladder a) and at VDD (ladder b).
-    t_park is the effective time constant of the slowest node to 1 % of its
-    start error: t(1 %) / ln(100); the time to +-10 mV is in the notes."""
+    """vm and t_park: park closes with vctr and vc at 0 and at VDD; t_park = t(1 %) /
+    ln(100) of the slowest node."""
     v = corner.vdd
     stop = 4e-6
     deck = f"""* ZARIN blocks: ladder tap VM and the park time towards it
@@ -595,11 +541,8 @@ write blk_park.raw v(vctra) v(vca) v(vma) v(vctrb) v(vcb) v(vmb) v(vmc) v(vlc) v
 # ---------------------------------------------------------------- bias start-up
 
 def bias_start(corner, notes):
-    """t_bias: zarin_bias (park high, as at start-up) with zarin_v2i at VM and
-    zarin_ring at band 16 (its outputs held at 0.45 V so that it does not
-    oscillate: its tails then carry DC); en rises at 50 ns. The ring's supply
-    current is the four tail currents (and the iDAC reference, if in the ring);
-    t_bias = the last time it is outside +-2 % of its final value."""
+    """t_bias: the last time the ring's supply current is outside +-2 % of its final value
+    after en; its outputs are held at 0.45 V, so that its tails carry DC."""
     v = corner.vdd
     stop = 3e-6
     deck = f"""* ZARIN blocks: bias start-up, seen in the ring's tail currents
@@ -639,13 +582,12 @@ write blk_bias.raw i(vmr)
 
 # ---------------------------------------------------------------- V-to-I gain
 
-V2I_RAMP = 4e-6    # s, Vctr 0..VDD for the V-to-I (a 20 us ramp gave Gm within 0.6 % at tt, 27 and -40 C)
+V2I_RAMP = 4e-6    # s (a 20 us ramp gave Gm within 0.6 % at tt, 27 and -40 C)
 
 
 def _output_diodes(corner):
-    """The V-to-I's output diode(s): devices of zarin_v2i with drain = gate = vbp_vi.
-    Their replicas (drain held at vbp_vi) read the output current without
-    loading it (the tuning bench's way)."""
+    """The V-to-I's output diodes (drain = gate = vbp_vi), for replicas that read its
+    current without loading it."""
     text = corner.cells.read_text()
     m = re.search(r"(?ims)^\.subckt\s+zarin_v2i\b(.*?)^\.ends\b", text)
     if not m:
@@ -668,12 +610,9 @@ def _output_diodes(corner):
 
 
 def v2i_gm(corner, temp, notes=None):
-    """Gm of zarin_v2i over [VL-0.1, VH+0.1] at temp (review L3): zarin_bias
-    (park high) and the ring at band 16 as its loads (ring outputs held), Vctr
-    ramped 0..VDD in 4 us (a DC sweep needs gmin stepping at every point in
-    signoff's mode); the output current is read by a replica of the output
-    diode whose drain a VCVS holds at vbp_vi. gm_dev_pct is half the spread
-    about the middle: 100 (max - min) / (max + min)."""
+    """Gm of zarin_v2i over [VL-0.1, VH+0.1] at temp (review L3), Vctr ramped; gm_dev_pct
+    = 100 (max - min) / (max + min)."""
+    # a ramp: a DC sweep needs gmin stepping at every point in signoff's mode
     v = corner.vdd
     reps = []
     for k, f in enumerate(_output_diodes(corner)):
@@ -724,8 +663,8 @@ write {tag}.raw v(vin) i(vrp)
 # ---------------------------------------------------------------- all of it
 
 def measure(corner):
-    """Every non-oscillator block figure of LoopParams at this corner, from this
-    run's decks, with "notes" saying where each came from."""
+    """Every non-oscillator block figure of LoopParams at this corner, with "notes"
+    saying where each came from."""
     notes = {}
     t0 = time.monotonic()
     cp_v, i_up, i_dn, i_leak = pump_dc(corner, notes)

@@ -1,37 +1,9 @@
-"""Random jitter of ZARIN by source (specification, Figures, model: jitter_ps;
-architecture, sections Model and Budgets, Jitter): the decks. The arithmetic is
-model/jitter.py's, the loop's transfers model/linear.py's.
+"""Random jitter of ZARIN by source (specification, Figures, model: jitter_ps): the decks;
+the arithmetic is model/jitter.py's, the loop's transfers model/linear.py's.
 
-jitter(corner, params, n=31, band=None) runs, at N = n (775 MHz at 31), in the
-band that holds 25n MHz nearest VM (from params.f_table when band is None):
-
-  F  the VCO with the real bias and V-to-I at (band, Vctr), and beside it two
-     copies, one at Vctr + 20 mV (Kvco) and one with 10 uA more into each ring
-     tail (df/dI of the tail current): three oscillators in one transient;
-     f0, Kvco, df/dI and the lines' mean voltages.
-  K  the same VCO (V-to-I and iDAC lines held at their mean), kicked: 48
-     triangular charge kicks (10 ps) at spread phases, 16 on each of stage 2's
-     outputs x3 and y3 (differential twins: their ISFs half a cycle apart are a
-     check) and 16 on its tail t2; each kick's phase shift from the later edges
-     (model.jitter.kick_phase_shifts); trap, 200 steps a cycle. Phases are
-     counted from the rising zero crossing of op - on.
-  N  the ring frozen at 24 phases of one clean cycle of K: every ring node and
-     tail held by an ideal source at its voltage there, the V-to-I and iDAC lines
-     held at their mean; .noise (sparse solver) of the current into x3, y3 and
-     t2, each device's white and 1/f part. Stage 2 stands for all four (stage 4
-     also drives the D2S: a few % more load on op/on).
-  A  .noise of the other sources: the mean tail current with the V-to-I line held
-     (what the iDAC gate line brings: bias reference chain, ring's reference
-     diode, any filter on it), the same with the iDAC line held (V-to-I and the
-     bias current it takes), the pump's output current at Vctr with N = 31 and
-     both legs on, and the loop filter's open-circuit noise voltage at Vctr.
-
-When params is the plan (plan_params()), the band and Vctr are found by this
-run's own oscillator decks and the band's Kvco in the loop is the measured one.
-
-Standalone (tt from the kit): python3 bench/jitter.py --standalone [--out DIR].
-A design run at another corner: --header FILE --vdd V --temp T --corner NAME,
-with FILE the models' part of a deck that signoff wrote at that corner.
+F gives f0, Kvco and df/dI; K the ring's ISF from 48 charge kicks; N the .noise of the
+ring frozen at 24 phases of a cycle; A the .noise of the other sources. With the plan's
+params the band, Vctr and Kvco come from this run's own oscillators.
 """
 
 import argparse
@@ -57,9 +29,7 @@ from model.params import plan_params  # noqa: E402
 HELD = ["x2", "y2", "x3", "y3", "x4", "y4", "t1", "t2", "t3", "t4"]   # ring-internal nodes exposed
 RING_NODES = ["op", "on", "x2", "y2", "x3", "y3", "x4", "y4"]
 TAILS = ["t1", "t2", "t3", "t4"]
-# The nodes whose noise is read and that are kicked: stage 2's outputs and tail. Stage 2
-# stands for each of the four (its load is the next stage alone, as for stages 1 and 3;
-# stage 4 also drives the D2S).
+# stage 2 stands for all four (stage 4 also drives the D2S: a few % more load)
 OUTS = ["x3", "y3", "t2"]
 DV = 0.02                          # V, Kvco pair
 DI = 10e-6                         # A into each tail, df/dI pair
@@ -279,10 +249,8 @@ def search_band(corner, parts, target):
 # ---------------------------------------------------------------- K: kicks
 
 def kick_deck(corner, parts, band, vctr, period, lines):
-    """The kicked VCO. Its V-to-I and iDAC lines are held at their mean (from F):
-    a kick couples into them through the mirrors' Cgd and they relax over many
-    cycles, a path that is not the ring's own (and not in the frozen .noise decks,
-    which hold them too)."""
+    """The kicked VCO, its V-to-I and iDAC lines held at their mean from F: a kick couples
+    into them through the mirrors' Cgd, a path that is not the ring's own."""
     v = corner.vdd
     t_first = (KICK_START + 0.3) * period
     times = t_first + np.arange(N_KICKS) * SPACING * period

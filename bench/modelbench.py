@@ -1,36 +1,8 @@
-"""Mode model: the blocks measured at this corner, then the loop model with the RTL
-in it (specification, Figures, model; architecture, Benches and sign-off).
+"""Mode model: the blocks measured at this corner, then the loop model with the RTL in it
+(specification, Figures, model), nothing read from another run.
 
-In one run, nothing read from another:
-  1. the oscillator table at the corner's temperature and at -40 and 85 C over a
-     Vctr grid across 0..VDD, and the comparators' trip points (bench/osc.py);
-     the band hops at the carries 0 <-> 1, 7 <-> 8, 15 <-> 16, 23 <-> 24 at -40
-     and 85 C, Vctr at the VM tap (osc.hop_run; design review, N1): hop_*;
-     the pump, detector, divider, filter, ladder and bias figures
-     (bench/blocks.py); they make this run's LoopParams; the search's SETTLE
-     against the hops' settling (search_settle_ns, hop_settle_covered);
-  2. the table checked against direct oscillator runs at a few (band, Vctr)
-     points (review L10): table_err_lsb, table_gain_err_pct, table_ok;
-  3. the linear loop at every N and every band whose window holds 25N MHz:
-     bw_min_mhz, bw_max_mhz (unity-gain), bw3db_min_mhz, bw3db_max_mhz, pm_min_deg;
-  4. the RTL against the model through cocotb (tests/model/cocotb_modelbench.py,
-     its LoopParams from a file written in this run's folder): a cold start at
-     every N (lock_us), and the temperature ramps at N = 16, 24, 31 (ramp_err_ns,
-     ramp_slips, ramp_lock_drops); the no-band cases at N = 16 and 31 with every
-     frequency halved and doubled (noband_*, noband_fails; review M13);
-  5. the model's own checks (tests/model/test_model.py: model_check_failures);
-     jitter by source (bench/jitter.py), the model's static phase error with the
-     measured q_lock and skew (review L9), the V-to-I's Gm (review L3), and the
-     model's step response at N = 31 (its settling time, for the loop bench's
-     deck lengths).
-
-`--plan` runs steps 3 to 5 on the architecture's plan values instead (a design
-run of the model alone: no transistor figure, no table check, no jitter; the
-hop's hit is the ring's budget, 1 ns and 100 ns).
-Cores: the oscillator table's temperatures, the block figures, the hops and
-the V-to-I's Gm run side by side, then jitter and the table's check beside the
-cocotb run: up to --jobs (default 5) ngspice runs at once, and the cocotb run
-(the table check's direct runs side by side, a run a point).
+`--plan` runs the model alone on the architecture's plan values: a design run, with no
+transistor figure, table check or jitter, the hop's hit at the ring's budget.
 """
 
 import copy
@@ -93,9 +65,8 @@ def _say(name, value, fmt="{:.4g}"):
 
 
 def _measured_params(corner, pool):
-    """This run's LoopParams from OSC's and BLOCKS' functions (interfaces: bench/osc.py,
-    bench/blocks.py): the trip points first (the table's grid follows them), then the
-    table at each temperature, the block figures and the V-to-I's Gm side by side."""
+    """This run's LoopParams from bench/osc.py and bench/blocks.py: the trip points first
+    (the table's grid follows them), then the rest side by side."""
     try:
         import osc
         import blocks
@@ -114,8 +85,7 @@ def _measured_params(corner, pool):
     temps = sorted({float(corner.temp), *T_ENDS})
     v_list = table_grid(corner.vdd, trips["vl_fall"], trips["vh_rise"])
     t0 = time.time()
-    # 8 periods a window (the osc bench reads 16): a third cheaper; the table
-    # check against direct runs below judges what that costs in accuracy.
+    # 8 periods a window, not 16: a third cheaper; the table check judges the cost
     tables = {temp: pool.submit(osc.osc_table, corner, [temp], v_list, 1, TABLE_CYCLES) for temp in temps}
     meas_job = pool.submit(blocks.measure, corner)
     hop_jobs = {temp: pool.submit(_hop_run, osc, corner, temp, trips["vm_tap"]) for temp in T_ENDS}
@@ -146,9 +116,8 @@ def _measured_params(corner, pool):
 
 
 def _hop_run(osc, corner, temp, vctr):
-    """osc.hop_run in a folder of its own a temperature (its deck names its
-    rawfiles hop_N.raw whatever the tag, so two runs side by side in one folder
-    would share them); returns (hops, s of wall)."""
+    """osc.hop_run in a folder of its own a temperature: (hops, s of wall)."""
+    # its rawfiles are hop_N.raw whatever the tag: two runs in one folder would share them
     sub = copy.copy(corner)
     sub.dir = corner.dir / f"hop_{temp:g}".replace("-", "m")
     sub.dir.mkdir(exist_ok=True)
@@ -179,8 +148,8 @@ def _hop_arrays(hops):
 
 
 def _search_settle():
-    """The search's SETTLE (REF cycles at each trial band) from the RTL: zarin_seq's
-    default, which zarin_logic must not override."""
+    """The search's SETTLE (REF cycles a trial band): zarin_seq's default, which
+    zarin_logic must not override."""
     seq = (ROOT / "rtl" / "zarin_seq.sv").read_text()
     found = re.search(r"parameter\s+int\s+SETTLE\s*=\s*(\d+)", seq)
     if not found:
@@ -228,12 +197,10 @@ TABLE_CYCLES = 8
 
 
 def table_grid(vdd, vl, vh):
-    """The table's Vctr points: the rails, the window's ends and middle, and 0.2 V
-    outside either end (closure and hops take Vctr past the window). Seven
-    points: the table (bench/osc.py, osc_table) took about 5 s a point on a
-    loaded machine at -40 C, tt, so 7 x 32 points are about 19 minutes a
-    temperature; the model interpolates linearly between them, and the table
-    check (review L10) judges that against direct runs."""
+    """The table's Vctr points: the rails, the window's ends and middle, and 0.2 V outside
+    either end (closure and hops take Vctr past the window)."""
+    # seven: about 5 s a point on a loaded machine (-40 C, tt), 19 minutes a temperature;
+    # the table check (review L10) judges the linear interpolation between them
     points = [0.0, vl - 0.2, vl, 0.5 * (vl + vh), vh, vh + 0.2, vdd]
     return np.array(sorted({round(min(max(v, 0.0), vdd), 5) for v in points}))
 
@@ -250,7 +217,7 @@ def _table_check(corner, params, osc):
         band, v = min(held, key=lambda bv: abs(bv[1] - params.vm))
         pairs.append((band, v - 0.05, v + 0.05))
         points += [(band, v - 0.05), (band, v + 0.05)]
-    # a run a point, side by side: they are the bench's last ngspice runs
+    # a run a point, side by side
     tag = f"direct_{float(corner.temp):g}".replace("-", "m")
     with ThreadPoolExecutor(len(points)) as pool:
         direct = [float(x) for job in [pool.submit(osc.direct_f, corner, corner.temp, [p], tag=f"{tag}_{k}")
@@ -316,10 +283,8 @@ def run(corner, args):
             print("# plan values of the architecture (section Loop plan): a design run, no transistor figure", flush=True)
         else:
             params, osc, gm, hops = _measured_params(corner, pool)
-            # the table's check and jitter side by side, beside the cocotb run: one
-            # after the other they were the bench's critical path (design run of
-            # `signoff sim ... model --corner tt` on d9ca0bf: jitter 281 s, the
-            # check most of the other 400 s after the 554 s of tables)
+            # beside the cocotb run: in turn they were the critical path (`sim model
+            # --corner tt` on d9ca0bf: jitter 281 s, the check most of 400 s more)
             check_job = pool.submit(_table_check, corner, params, osc)
             jitter_job = pool.submit(_jitter, corner, params)
         _hop_figures(params, hops)
@@ -451,8 +416,7 @@ def _print_cocotb(res, cold, ramp):
         _say("ramp_err_ns", max(errs), "{:.3f}")
         print(f"ramp_slips = {slips}", flush=True)
         print(f"ramp_lock_drops = {drops}", flush=True)
-    # The no-band cases (review M13): each case's outcome as figures, and
-    # noband_fails, the cases whose outcome is not what the corner's table wants.
+    # the no-band cases (review M13)
     got = {(e["n"], e["f_scale"]): e for e in res.get("noband", [])}
     wrong = 0
     for n in NOBAND_N:

@@ -1,44 +1,10 @@
-"""Mode osc of ZARIN's command bench: the oscillator bench (specification,
-Figures, osc; architecture, Benches and sign-off), and the oscillator figures
-that the model bench builds its table from (osc_table, trip_points, direct_f).
+"""Mode osc: the oscillator bench (specification, Figures, osc), and the oscillator
+figures the model bench builds its table from (osc_table, trip_points, direct_f).
 
-The circuit is the transistor VCO (zarin_v2i, zarin_ring, zarin_d2s through the
-level zarin_vco) with the real bias (zarin_bias), and the window: the ladder
-(zarin_ladder) with the comparators (zarin_cmp_lo, zarin_cmp_hi), at the
-corner and at the run's temperature ($SIGNOFF_TEMP).
-
-Three ngspice runs a corner and temperature:
-  1. trip: the comparators on the ladder's taps, Vctr ramped slowly down and up
-     across each tap (20 mV/us): VL (lo rises as Vctr falls), VH (hi rises as
-     Vctr rises) and the opposite trips; then the comparator delay at 20 mV
-     of overdrive beyond each trip point.
-  2. bands: every band at VL and VH (the measured trip points) and band 0 at
-     Vctr = 0, in one run: a .control list of alter commands, one transient a
-     point. Each transient starts from the circuit's DC operating point (bias,
-     V-to-I, gate lines settled) with a kick on the ring's outputs, and the
-     band iDAC's gate line held at its DC value while the ring starts (see
-     _vco_circuit), so the ring starts from its settled operating point. The
-     frequency is read from the rising zero crossings of the ring's
-     differential output op - on over 16 periods a few periods after the hold
-     is released (ck, the D2S output, must toggle with it), and the
-     frequency's drift across the window (a line fitted to its periods) is
-     checked.
-  3. push: the band that holds 775 MHz nearest VM, at Vctr = VM with the whole
-     supply at VDD - 50 mV, VDD and VDD + 50 mV (review L7).
-The band hops (hop_run: design review N1) are this file's too, and the model
-bench runs them at every corner and at -40 and 85 C (its hop_* figures and
-the ring's hop rows): the carries 15 <-> 16, 7 <-> 8, 23 <-> 24 and 0 <-> 1
-at Vctr = VM with park low (the loop closed, the iDAC line filtered), the
-bits through the logic's output cells, each carry up and back in one
-transient: the phase lost against an instant step to the final frequency,
-the settling to 1 % of the step, the step left 100 ns after the hop, the
-iDAC line's kick and vcas's excursion.
-
-Accuracy (ACCURACY below): checked against long direct runs of the same points
-(direct_f: 100 periods after 1.5 us; `--check K`). A point that
-does not oscillate is an error of the run, except band 0 at Vctr = 0, whose
-figure f_b0_v0_mhz is defined as 0 when the ring stops there (that is what
-review R9 asks the bench to show).
+Each point is a transient of its own from the DC operating point, the ring kicked and
+the iDAC line held while it starts; its frequency is read at the ring's differential
+output. A point that does not oscillate is an error of the run, except band 0 at
+Vctr = 0, whose f_b0_v0_mhz is 0 when the ring stops there (review R9).
 """
 
 import re
@@ -52,23 +18,15 @@ from deck import VM, BenchError, crossings, ngspice, read_raw
 BANDS = 32
 TARGET = 775e6            # the top of the range (specification)
 PUSH_DV = 0.05            # supply pushing: VDD +- 50 mV (review L7)
-# A supply step moves the bias and the iDAC line, and (with the first cut's
-# ring) the nodes of the ring's off legs settled over 0.4 to 1.5 us
-# (doc/failures/osc-ring-off-legs.md): at
-# ss, 27 C the default settling left 0.315 % of drift in a pushing window
-# (CI run, doc/failures/osc-push-settling.md), so each pushing point settles
-# this long before its window.
+# A supply step moves the bias and the iDAC line: at ss, 27 C the default settling left
+# 0.315 % of drift in a pushing window (CI run, doc/failures/osc-push-settling.md).
 PUSH_SETTLE = 300e-9
 C_CK = 20e-15             # load on ck: the first divider cell and the output buffer's input
 
-# Each point is a transient of its own from the circuit's DC operating point.
-# The band iDAC's gate line (idac, about 20 pF; a time constant of about 70 ns
-# with its filter bypassed) is held at its own DC value while the ring starts
-# (see _vco_circuit): unheld, the ring's onset kicks it through the mirrors'
-# gate-drain capacitance and the frequency is still 0.2 % low 150 ns later
-# (tt, band 16); held, it is within 0.01 % of a 300 ns run from the first
-# window on. A Vctr step within one transient is no cheaper: the V-to-I takes
-# about 70 ns to settle after a step from VL to VH (overshooting by 20 %).
+# The iDAC line is held at its DC value while the ring starts: unheld, the ring's onset
+# kicks it through the mirrors' gate-drain capacitance, and f is still 0.2 % low 150 ns
+# later (tt, band 16); held, within 0.01 % of a 300 ns run. A Vctr step within one
+# transient is no cheaper: the V-to-I takes about 70 ns to settle from VL to VH.
 PIN_CYCLES, PIN_MIN = 3, 8e-9         # the hold: 3 periods, at least 8 ns
 SETTLE_CYCLES, SETTLE_MIN = 3, 6e-9   # then this long before the window
 MEAS_CYCLES = 16          # the window: 16 periods (from the key's last period, 10 % to spare)
@@ -76,41 +34,22 @@ MIN_CYCLES = 10           # a window must hold at least this many periods
 STEPS = 50                # time points a cycle (tool notes), 25 % to spare on the estimate
 STEPS_MIN = 45            # every window must have this many
 DRIFT_MAX_PCT = 0.3       # a window whose frequency moves more across it is unsettled: error
-# The periods are read at the ring's differential output op - on, not at ck. ck's
-# edge (the D2S output, rail to rail in about 80 ps) falls between two time points
-# at about 57 a cycle, and its linearly interpolated crossing scattered single
-# periods by up to +-0.5 %, so a line fitted to the 8 periods of the model bench's
-# table read up to 0.49 % of drift on a settled ring. op - on crosses zero smoothly:
-# in the same run its periods scatter by 0.04 % and the fitted drift read -0.008 %
-# where ck's read +0.40 % (tt, -40 C, band 4 at VL; doc/failures/
-# osc-table-ck-edge-scatter.md). ck must still toggle with the ring: a window whose
-# ck rises a different number of times (more than one apart) is an error of the run
-# (the D2S does not follow).
-PERIOD0 = 1 / 100e6       # period assumed before any is read under a key (long first windows):
-                          # at or below the slowest point's frequency, band 0 at Vctr = 0 at
-                          # ss, -40 C (107.5 MHz with the steered band legs), so that the
-                          # first window holds its periods (150 MHz gave 5 of the 6 needed there)
+# Periods are read at op - on, not at ck: ck's 80 ps edge falls between two time points
+# at about 57 a cycle, and its crossings scattered periods by up to +-0.5 %, reading up
+# to 0.49 % of drift on a settled ring; op - on's scatter by 0.04 % (tt, -40 C, band 4
+# at VL; doc/failures/osc-table-ck-edge-scatter.md). ck must still rise as often as the
+# ring, within one, or the D2S does not follow: an error of the run.
+PERIOD0 = 1 / 100e6       # before any period is read under a key: below band 0 at Vctr = 0
+                          # at ss, -40 C (107.5 MHz); 150 MHz gave 5 of the 6 periods needed
 TMAX0 = 16e-12            # first time step of a run: 50 points a cycle up to 1.25 GHz
 T_EDGE = 0.1e-9           # the hold's switching time
-# ACCURACY. A point's frequency against direct_f (1.5 us from the operating
-# point, then 100 periods), same netlists, three points a corner; bench runs
-# `python3 bench/zarin_bench.py osc --standalone --out build/osc_tt_check
-# --check 3` (tt) and the same with the ss, -40 C header of signoff, their
-# direct runs by direct_f on the same files:
-#   tt, 27 C:   band 0 at VL -0.009 %, band 16 at VL -0.21 % (0.055 of the
-#               band step there), band 31 at VH +0.058 %;
-#   ss, -40 C:  band 0 at VL -0.033 %, band 16 at VL -0.91 % (0.22 of the band
-#               step), band 31 at VH +0.021 %.
-# These are the first cut's ring. The error at band 16 was its off legs, whose
-# floating sources settled over 0.4 to 1.5 us, far beyond a point's 40 ns
-# (doc/failures/osc-ring-off-legs.md). The steered legs float no node, and
-# the check has not been rerun on them. The time step: at 50 points a cycle band 31 at VH
-# (tt) reads about 0.2 % low against a converged step (16 ps and 8 ps runs,
-# 1237.0 and 1238.9 MHz), the same in every point, so overlap and steps move
-# far less.
-# direct_f: read over 100 periods after 1.5 us, long after the line's hold is
-# released (with the first cut's ring, also after its off legs had settled; see
-# ACCURACY)
+# ACCURACY against direct_f, three points a corner (`--check 3` at tt and on signoff's
+# ss, -40 C header), on the first cut's ring: band 0 at VL -0.009 and -0.033 %, band
+# 16 at VL -0.21 and -0.91 % (0.055 and 0.22 of the band step: its floating off legs,
+# doc/failures/osc-ring-off-legs.md), band 31 at VH +0.058 and +0.021 %; not rerun on
+# the steered legs, which float no node. At 50 points a cycle band 31 at VH (tt) reads
+# about 0.2 % low against a converged step (1237.0 against 1238.9 MHz), alike at every
+# point, so overlap and steps move far less.
 DIRECT_CYCLES, DIRECT_STEPS, DIRECT_SETTLE = 100, 50, 1.5e-6
 
 
@@ -181,17 +120,10 @@ def _vco_circuit(corner, temp, park=True):
 
 
 def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=None, park=True):
-    """One ngspice run of the VCO at a list of points, each a dict band=, vctr=
-    (V), and optionally vdd= (the whole supply, default the corner's) and key=
-    (default vctr): each point is a transient of its own, started from the DC
-    operating point with the ring kicked and the iDAC line held at its DC value
-    for PIN_CYCLES periods (at least PIN_MIN), read from SETTLE_CYCLES periods
-    (at least SETTLE_MIN) after the release over MEAS_CYCLES periods. The
-    period, for these lengths and the time step (STEPS a cycle with 25 % to
-    spare), is the one last read at a point with the same key (PERIOD0 and
-    TMAX0 before any); points of a key should ascend in frequency. Returns a
-    (f_hz, drift_pct, cycles, steps_per_cycle) a point, f = 0 where the output
-    has fewer than MIN_CYCLES periods in the window."""
+    """One ngspice run of the VCO, a transient a point (dict band=, vctr= V, vdd=, key=);
+    (f_hz, drift_pct, cycles, steps_per_cycle) a point, f = 0 under MIN_CYCLES periods."""
+    # a point's lengths and time step follow the last period read under its key, so a
+    # key's points should ascend in frequency
     temp = _temp(corner, temp)
     meas_cycles = meas_cycles or MEAS_CYCLES
     steps = steps or STEPS
@@ -201,14 +133,12 @@ def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=
         k = p.get("key", round(p["vctr"], 6))
         if k not in keys:
             keys.append(k)
-    # the ring's outputs op and on inside zarin_vco (absent from a behavioural VCO,
-    # whose ck is itself a smooth waveform)
+    # op and on: absent from a behavioural VCO, whose ck is smooth
     ring = "vco" not in corner.behavioural
     saved = "v(ck) v(xvco.op) v(xvco.on)" if ring else "v(ck)"
     ctl = ["set num_threads=1", "set filetype=binary", "save " + saved.replace("v(", "").replace(")", "")]
     ctl += [f"set pe{i} = \"{PERIOD0:.4e}\"" for i in range(len(keys))]
-    # the time step of a key's first point: from the shortest period read so far
-    # under any key (tg), else TMAX0
+    # a key's first time step: the shortest read so far (tg), else TMAX0
     ctl += [f"set tg = \"{TMAX0 * STEPS / steps:.4e}\""]
     first = set()
     supplies = []
@@ -241,9 +171,8 @@ def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=
                 "alter @vpin[pwl] = [ 0 1 $ra 1 $rb 0 ]",
                 f"tran $tm{key} $wb 0 $tm{key}",
                 f"write {tag}_{n}.raw {saved}",
-                # the period, read roughly here for the key's next point (the
-                # figures come from the rawfile); from the second rise after
-                # td: ngspice misreads a first rise that falls just after td
+                # a rough period for the key's next point, from the second rise:
+                # ngspice misreads a first rise just after td
                 # (doc/failures/osc-period-first-rise.md)
                 "let ta = -1", "let tb = -1",
                 f"meas tran ta when v(ck)={mid:.4f} rise=2 td=$wa > /dev/null",
@@ -296,9 +225,8 @@ def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=
             e = ring_e
         cycles = len(e) - 1
         f = cycles / (e[-1] - e[0])
-        # drift: the change of frequency across the window, from a straight
-        # line fitted to its periods (the periods scatter by a few 0.1 % from
-        # the time step; the fit's slope does not)
+        # drift from a line fitted to the periods: they scatter by a few 0.1 % with
+        # the time step, its slope does not
         per = np.diff(e)
         slope = np.polyfit(np.arange(cycles), per, 1)[0]
         drift = -100 * slope * (cycles - 1) / per.mean()
@@ -322,11 +250,8 @@ def _checked(res, what):
 # ---------------------------------------------------------------- trip points
 
 def trip_points(corner, temp=None, tag=None):
-    """The comparators' trip points on the ladder's taps at this corner and
-    temperature, from a slow Vctr ramp (20 mV/us) down and up across each tap,
-    and their delay at 20 mV of overdrive. Returns dict(vl_fall, vl_rise,
-    vh_rise, vh_fall, t_cmp, t_cmp_lo, t_cmp_hi, vl_tap, vm_tap, vh_tap)
-    in V and s."""
+    """The comparators' trip points on the ladder's taps, from a slow ramp across each,
+    and their delay at 20 mV of overdrive: a dict in V and s."""
     temp = _temp(corner, temp)
     tag = tag or f"trip_{temp:g}".replace("-", "m")
     v = corner.vdd
@@ -438,15 +363,10 @@ echo "trip_t_hi = $&dhi"
 # ---------------------------------------------------------------- for the model bench
 
 def osc_table(corner, temps, v_list, jobs=1, cycles=MEAS_CYCLES):
-    """f (Hz) of every band at every Vctr of v_list (V, ascending), at each
-    temperature: array (len(temps), 32, len(v_list)). One ngspice run a
-    temperature, a point a transient as in the bench (osc_run); `jobs` runs
-    that many temperatures at once (each a core); `cycles` periods a window
-    (8 saves about a third of the time, MIN_CYCLES then 6). Cost: about 1.5 to 2.5 s of
-    one core a point (tt, 8-core machine idle to loaded) plus the models'
-    load, so 32 x 9 points is 7 to 12 minutes a temperature. A point that does
-    not oscillate or is unsettled is an error. Reads as the bench does: see
-    ACCURACY for what a cold-started point misses."""
+    """f (Hz) of every band at every Vctr of v_list (V, ascending) at each temperature:
+    array (len(temps), 32, len(v_list)), one ngspice run a temperature."""
+    # about 1.5 to 2.5 s of one core a point (tt), so 32 x 9 points is 7 to 12 minutes
+    # a temperature; cycles = 8 saves about a third
     v_list = [float(x) for x in v_list]
     if any(b <= a for a, b in zip(v_list, v_list[1:])):
         raise BenchError("osc_table: v_list must ascend")
@@ -467,14 +387,9 @@ def osc_table(corner, temps, v_list, jobs=1, cycles=MEAS_CYCLES):
 
 
 def direct_f(corner, temp, points, cycles=DIRECT_CYCLES, steps=DIRECT_STEPS, tag=None):
-    """Long direct runs at a few (band, vctr_V) points, for the table's check
-    (review L10): each a transient from the operating point as in osc_run,
-    read over `cycles` periods at `steps` time points a cycle, after settling
-    for DIRECT_SETTLE. List of Hz, in the order of `points`. `tag` names the
-    run's files (default direct_TEMP), so that two runs can go side by side."""
-    # a key a point, each read first by a short probe (a window of MIN_CYCLES
-    # periods from a start at the shortest time step read so far), which sets
-    # the long run's time step and window
+    """Long direct runs at a few (band, vctr_V) points for the table's check (review
+    L10): Hz, in the order of `points`."""
+    # a key a point, each after a short probe that sets its time step and window
     order = sorted(range(len(points)), key=lambda i: (points[i][0], points[i][1]))
     pts = []
     for i in order:
@@ -490,17 +405,13 @@ def direct_f(corner, temp, points, cycles=DIRECT_CYCLES, steps=DIRECT_STEPS, tag
 
 # ---------------------------------------------------------------- band hops
 
-# The carries that a hop in lock crosses (design review, N1): each is run up
-# and down in one transient. The bits reach the ring through the logic's
-# output cells (sky130_fd_sc_hd__buf_2 on the logic's supply, review M4) from
-# flop-like edges, all bits of a carry on the same edge.
+# the carries a hop in lock crosses (review N1), the bits through kit buf_2 cells (review M4)
 HOP_CARRIES = [(15, 16), (7, 8), (23, 24), (0, 1)]
 HOP_START = 40e-9         # the ring's start (the line held for its first HOP_HOLD)
 HOP_HOLD = 10e-9
 HOP_PRE = 40e-9           # the phase before a hop is fitted over this (band 0 at ss, -40 C: 6 periods)
-HOP_AFTER = 160e-9        # a hop's segment; the final frequency is fitted over its last HOP_FIT,
-                          # after the 100 ns of the goal (every hop of the drawn ring settled
-                          # within 45 ns in design runs)
+HOP_AFTER = 160e-9        # a hop's segment; every hop of the drawn ring settled within 45 ns
+                          # in design runs
 HOP_FIT = 40e-9
 HOP_GOAL_T = 100e-9       # the goal's settling time: 1 % of the step left after 100 ns
 HOP_STEPS = 50            # time points a cycle (100 moved no figure by more than 0.01 ns or 0.05 %)
@@ -508,9 +419,8 @@ HOP_EDGE = 50e-12         # the logic flop's edge before its output cell
 
 
 def _hop_deck(corner, temp, vctr, carries, t_tran, tmax, tag):
-    """One ngspice run: the VCO with the real bias, park low (the loop closed),
-    Vctr held; each carry a transient: band a, up to b at HOP_START + HOP_PRE,
-    back to a HOP_AFTER later."""
+    """One ngspice run, park low and Vctr held; each carry a transient, band a up to b
+    and back."""
     v = corner.vdd
     lines = [corner.includes(), f".temp {temp:g}",
              ".options method=trap klu",
@@ -543,16 +453,15 @@ def _hop_deck(corner, temp, vctr, carries, t_tran, tmax, tag):
 
 
 def _hop_figures(t, x, t_hop, t_end):
-    """Phase lost against an instant step to the final frequency (s of output
-    time), the settling time to 1 % of the step (s) and the step left at
-    HOP_GOAL_T (fraction), from the rising zero crossings of op - on."""
+    """Phase lost against an instant step to the final frequency (s of output time),
+    settling to 1 % of the step (s) and the step left at HOP_GOAL_T (fraction)."""
     e = crossings(t, x, 0.0)
     pre = e[(e >= t_hop - HOP_PRE) & (e < t_hop)]
     post = e[(e >= t_end - HOP_FIT) & (e < t_end)]
     if len(pre) < 5 or len(post) < 5:
         raise BenchError(f"hop at {t_hop * 1e9:.1f} ns: the ring holds too few periods "
                          f"({len(pre)} before, {len(post)} in the final window)")
-    # phase in cycles: index of each crossing; lines fitted before and at the end
+    # phase in cycles, fitted before and at the end
     idx = np.arange(len(e))
     ia = idx[(e >= t_hop - HOP_PRE) & (e < t_hop)]
     ib = idx[(e >= t_end - HOP_FIT) & (e < t_end)]
@@ -560,7 +469,7 @@ def _hop_figures(t, x, t_hop, t_end):
     pb = np.polyfit(post, ib, 1)
     fa, fb = pa[0], pb[0]
     phi_hop = np.polyval(pa, t_hop)
-    # ideal: phi_hop + fb (t - t_hop); measured late: pb; lost cycles at t_end
+    # lost cycles at t_end against an instant step
     lost = (phi_hop + fb * (t_end - t_hop)) - np.polyval(pb, t_end)
     # frequency over each 4 periods after the hop, against the final one
     k0 = int(np.searchsorted(e, t_hop))
@@ -578,11 +487,8 @@ def _hop_figures(t, x, t_hop, t_end):
 
 
 def hop_run(corner, temp, vctr, carries=HOP_CARRIES, tag="hop"):
-    """Band hops at Vctr: each carry (a, b) up and back in one transient.
-    Returns a list of dicts, one a hop (a -> b, then b -> a), with the phase
-    lost (s of output time), the settling to 1 % of the step (s), the step
-    left at 100 ns (fraction), the frequencies before and after (Hz), the
-    iDAC line's kick left at the segment's end (V) and vcas's peak excursion (V)."""
+    """Band hops at Vctr, each carry (a, b) up and back in one transient: a dict a hop
+    (lost and settle in s, left a fraction, f in Hz, the line's kick and vcas in V)."""
     temp = _temp(corner, temp)
     f_hi = 2.0e9 if corner.name == "ff" else 1.6e9
     tmax = 1 / f_hi / HOP_STEPS
@@ -644,15 +550,14 @@ def run(corner, args):
         raise BenchError(f"the window is empty: VL {vl:.4f} V is not below VH {vh:.4f} V")
     t_trip = time.time() - start
 
-    # 2. every band at VL and VH, then band 0 at Vctr = 0: one run, a point a
-    #    transient, ascending in frequency under each key
+    # 2. every band at VL and VH, then band 0 at Vctr = 0
     points = ([dict(band=k, vctr=vl, key="vl") for k in range(BANDS)]
               + [dict(band=k, vctr=vh, key="vh") for k in range(BANDS)]
               + [dict(band=0, vctr=0.0, key="v0")])
     res = osc_run(corner, temp, points, "bands")
     f_vl = np.array([_checked(res[k], f"band {k} at VL") for k in range(BANDS)])
     f_vh = np.array([_checked(res[BANDS + k], f"band {k} at VH") for k in range(BANDS)])
-    # f_b0_v0_mhz is defined as 0 when band 0 stops at Vctr = 0 (review R9's test)
+    # 0 when band 0 stops at Vctr = 0 (review R9)
     f0v0 = _checked(res[-1], "band 0 at Vctr = 0") if res[-1][0] > 0 else 0.0
     good = [r for r in res if r[0] > 0]
     drift = max(abs(r[1]) for r in good)
@@ -667,8 +572,7 @@ def run(corner, args):
             ov.append(-100.0)
             continue
         top = max(span[k], span[k + 1])
-        # a pair whose bands both fall or stay flat across the window has no
-        # overlap in the specification's sense: counted as -100 too
+        # a pair that falls or stays flat has no overlap in the specification's sense
         ov.append(100 * (f_vh[k] - f_vl[k + 1]) / top if top > 0 else -100.0)
     ov = np.array(ov)
     kvco = span / (vh - vl)
@@ -689,15 +593,14 @@ def run(corner, args):
     print(f"window_cycles_min = {cycles}")
     print(f"steps_per_cycle_min = {steps:.1f}")
 
-    # 3. supply pushing at the band that holds 775 MHz nearest VM (linear
-    #    between the band's VL and VH frequencies)
+    # 3. supply pushing at the band that holds 775 MHz nearest VM
     vm = tp["vm_tap"]
     holds = [k for k in range(BANDS) if f_vl[k] <= TARGET <= f_vh[k] and span[k] > 0]
     if holds:
         v775 = {k: vl + (TARGET - f_vl[k]) / span[k] * (vh - vl) for k in holds}
         band = min(holds, key=lambda k: abs(v775[k] - vm))
     else:
-        # no band holds 775 MHz: the band whose f at VM (same interpolation) is nearest
+        # no band holds 775 MHz: the nearest at VM
         f_vm = f_vl + span * (vm - vl) / (vh - vl)
         band = int(np.argmin(np.abs(f_vm - TARGET)))
     points = [dict(band=band, vctr=vm, vdd=v + dv, settle=PUSH_SETTLE) for dv in (-PUSH_DV, 0.0, PUSH_DV)]
@@ -709,8 +612,7 @@ def run(corner, args):
     print(f"push_mhz_per_v = {(fp[2] - fp[0]) / (2 * PUSH_DV) / 1e6:.1f}")
     t_push = time.time() - start - t_trip - t_bands
 
-    # optional: the band run's points against long direct runs, in % and in
-    # the local band step (LSB: to the band above, or below for band 31)
+    # optional: against long direct runs, in % and in the band step
     if args.check:
         picks = np.unique(np.linspace(0, 2 * BANDS - 1, args.check).round().astype(int))
         points = [(int(p) // 2, vl if p % 2 == 0 else vh) for p in picks]
