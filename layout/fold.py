@@ -2,23 +2,12 @@
 
 Usage: python3 layout/fold.py MAGIC.spice SCHEMATIC.spice OUT.spice
 
-Magic writes every finger as its own device (4,363 for zarin_ring). Fingers with
-the same model, W, L and nets (drain and source either way round) are parallel:
-they are written as one instance with m = their count, and the mean of their
-junction areas and perimeters (each finger's own share, as Magic gives it). The
-kit takes its bin from one finger's width, so a finger of w = 1.5 with m = 160
-simulates as 160 fingers of w = 1.5 (architecture, Layout; review L8). Every
-capacitor of the extraction is kept as it is, and the port list and net names
-are Magic's (the schematic's, after signoff's match).
-
-Each folded instance takes the name of the schematic's device that it is (the
-same model, nets, finger width and length), with drain and source as the
-schematic has them, so that the benches' probes and the jitter bench's noise
-split by device (which reads XT1S4, XP2A ...) work alike on both netlists. A
-folded group that is no schematic device, or whose finger count differs from
-that device's nf, stops the script: the netlist would not be the schematic's.
-A MIM capacitor (top plate, bottom plate, model, w, l) is not folded: it takes the
-name of the schematic's MIM with the same plates and size, or stops the script.
+Parallel fingers (same model, W, L and nets, drain and source either way round) become
+one instance with m = their count: the kit takes its bin from one finger's width, so
+w = 1.5 with m = 160 simulates as 160 fingers (review L8). Each instance takes its
+schematic device's name, so that probes and the jitter bench's split by device work
+alike on both netlists; a group that is no schematic device, or whose finger count
+differs from its nf, stops the script. Every capacitor of the extraction is kept.
 """
 import re
 import sys

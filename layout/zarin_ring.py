@@ -1,80 +1,28 @@
-"""zarin_ring layout: the ring core of ZARIN drawn with klayout.db.
+"""zarin_ring layout: the ring core drawn with klayout.db from analog/zarin_ring.spice,
+every finger of every device, flat in one cell (floorplan: datasheet, section The ring
+core's layout).
 
 Run:  $PYTHON_EXE layout/zarin_ring.py [OUT.gds]   (default build/layout/zarin_ring.gds)
 
-It draws the schematic analog/zarin_ring.spice device for device (every finger
-of every device, the same W, L and nf), flat in one top cell, on SKY130.
-
-Floorplan (the reasons):
-- Four stage tiles in a 2 x 2 square, in ring order round the centre
-  (1 top left, 2 top right, 3 bottom right, 4 bottom left), each tile a mirror
-  image of the first. Each tile's core (input pair, diode loads, latch) sits at
-  its corner next to the centre, so the four stage-to-stage wires are short and
-  alike (each crosses either the centre channel or the centre row once).
-- Each tile's tail devices stack away from the centre in piece rows: a band
-  leg piece is its mirror (L = 0.3, 2 um fingers) above its two steering
-  switches, drawn as one diffusion whose middle strips are the mirror's drain:
-  t | gt | m | gd | vss | gd | m | gt | t ..., so the tail switch and the dump
-  switch share the leg's drain node and only the tail switches' drains sit on
-  the tail. The 16- and 8-LSB legs come in 40-finger pieces, their rows
-  interleaved (b4 b3 b4 b4 b3 b4) so that the two large legs share one
-  centroid. Every row's gate bars end on the tile's outer side, one bar
-  contact a row for each of its gate lines.
-- Metal 1 sits on each source or drain strip only where the strip meets its
-  own line (li1 carries the rest of the strip), and the two output nets'
-  tracks of a cell are 0.5 um apart: drain and source stubs running side by
-  side over every finger put 31 fF on each ring node in a first drawing
-  (doc/failures/ring-extracted-band-top.md); now 18-21 fF.
-- The lines shared by the four tiles (the band bits' switch gates gt0..4 and
-  gd0..4, the cascode bias vcas, the iDAC gate line idac, vss and vdd) run on
-  metal 3 along each tile column's outer side, where every row's gate bars
-  end, and are joined across by metal-2 link lines below the square. The
-  inner side, next to the centre, holds what stays in a tile or is near the
-  core: the multi-row legs' drain jumpers, the V-to-I gate line vbp_vi and
-  each tile's tail rail t_k, which runs down to its input pair; so the
-  channel between the tile columns stays narrow and the stage wires that
-  cross it short. idac's rail and link line run between vss's and vdd's:
-  beside vcas's (and under its metal-4 doubling) they took 44 fF from vcas.
-- The bit drivers, the vcas generator and its capacitors sit in a strip
-  below the square: a PMOS row over an NMOS row, each bit's drivers a group
-  of three columns (XIP over XIN, XGTP over XGTN, XGDP over XGDN, the gates
-  of a column on one metal-1 line), bit 4's group next to the generator.
-  XCB (the diode, 50 fingers) sits beside it as two rows of 25 on one gate
-  bar, the lower row's strips joined to the upper row's on metal 1 across
-  the bar; XCK (the MIM, 22 x 22 um: bottom plate gq on metal 3, top plate
-  vcas on metal 4) over XCB. At a hop the switch gates' charge comes into
-  vcas through the NMOS drivers' sources, so the sink XMC (100 fingers in
-  one row) lies right under bit 4's drivers, below the substrate tap: its
-  sources up across the tap to the vss rail (metal 2, 0.5 um), its drains
-  down onto XCC's gate bar and onto a vcas track (metal 2, 0.6 um) joined to
-  the drivers' vcas rail by eight metal-3 jumpers. Its gate bar carries gq
-  on metal 2 (a via at every inner source strip) to XRG beside it and to
-  the bottom plate's via2 at its right edge. XCC (8 pF MOS) runs along the
-  bottom, partly under XCK, with metal 1 along its gate bar and a metal-3
-  jumper to the vcas rail at each bit group and at the generator: li1 alone
-  along its 103 um bar is about 8 kohm end to end (li1's 12.8 ohm a square),
-  too slow for a hop's kick.
-- The lines the drivers swing (gt_k, gd_k: 0.12-0.37 pF of wiring and up
-  to 1.6 pF of gates) leave the strip on metal 3 risers 0.8 um wide with
-  paired vias, metal 1 runs along every driver NMOS's gate bar, and the
-  link lines of gt4, gd4 and vcas are doubled on metal 4 (1 um wide, via3
-  at each end); the three are not neighbours, so the doubling needs no
-  room.
-- An n-well tap runs along XCB's top, tied to vdd where XCB's vdd stubs
-  cross it, and one down its right end: its middle fingers were over 15 um
-  from a tap (Magic, LU.3).
-- The input pair of each tile has its own n-well on the tail (bulk = tail, as
-  in the schematic), 1.27 um or more from the vdd well.
-Wiring: li1 and metal 1 within devices, metal 2 along rows, metal 3 across
-rows, metal 4 for XCK's top plate and the three doubled link lines. Ports are
-labelled on metal in the top cell.
+What the drawing holds to, and why:
+- metal 1 on a source or drain strip only where it meets its own line, and a cell's two
+  output tracks 0.5 um apart: stubs side by side over every finger put 31 fF on each
+  ring node in a first drawing (doc/failures/ring-extracted-band-top.md), now 18-21 fF;
+- idac's rail and link line between vss's and vdd's: beside vcas's they took 44 fF
+  from vcas;
+- a hop's switch-gate charge comes into vcas through the NMOS drivers' sources, so the
+  sink XMC lies right under bit 4's drivers; XCC has metal 1 along its gate bar, since
+  li1 alone along its 103 um is about 8 kohm, too slow for a hop's kick;
+- the lines the drivers swing (gt_k, gd_k: up to 1.6 pF of gates) leave on 0.8 um
+  metal-3 risers with paired vias, and gt4, gd4 and vcas are doubled on metal 4;
+- an n-well tap along XCB's top and down its right end: its middle fingers were over
+  15 um from a tap (Magic, LU.3).
 Measured on this drawing (signoff run signoff/zarin_ring.toml, design run of
-2026-12-22, SIGNOFF PASS): 103.9 x 197.5 um, 20,519 um2; Magic extracts 4,441
-fingers and the MIM (layout/fold.py: 132 instances and XCK); 4,875 fF of wiring,
-of it 18.4-20.8 fF on each ring node and 131 fF on each tail, as before the sink
-was doubled; 416 fF on vcas, 115 fF on gq, 574 fF on idac, whose largest
-couplings to a switching line are now those of the legs' gate bars (gt4 53 fF,
-gt3 26 fF, gd4 27 fF, gd3 13 fF; vcas 1.6 fF); f_top 875.0 MHz at ss, -40 C.
+2026-12-22, SIGNOFF PASS): 103.9 x 197.5 um, 20,519 um2; Magic extracts 4,441 fingers
+and the MIM (fold.py: 132 instances and XCK); 4,875 fF of wiring, 18.4-20.8 fF on each
+ring node, 131 fF on each tail, 416 fF on vcas, 115 fF on gq, 574 fF on idac, whose
+largest couplings to a switching line are the legs' gate bars (gt4 53 fF, gt3 26 fF,
+gd4 27 fF, gd3 13 fF; vcas 1.6 fF); f_top 875.0 MHz at ss, -40 C.
 """
 import os
 import sys
@@ -203,10 +151,8 @@ def contacts(a, b):
 
 # ---- a transistor island: nf vertical fingers sharing diffusion
 class Island:
-    """strips: the net of each source/drain strip (nf + 1 of them, left to right);
-    gates: (net, side) per finger, side 'b' or 't' for the gate bar below or above;
-    a bar's contact (licon, li, mcon, metal 1, via) sits past the island's end
-    given by cend ('l' or 'r')."""
+    """strips: each source/drain strip's net, left to right; gates: (net, side 'b' or 't')
+    a finger; a bar's contact sits past the island's end given by cend ('l' or 'r')."""
 
     def __init__(self, ly, x0, y0, l, w, strips, gates, pmos, cend="r", stub=None, win=None,
                  bar_m1=False):
@@ -549,10 +495,8 @@ def gx(sx, lx):
 
 
 def stage_wires(ly):
-    """the four stage-to-stage wires (global coordinates). Tiles 1 and 3 send
-    theirs across the channel at the levels A and B under the next pair; tiles
-    2 and 4 send theirs across the centre row on metal 3, down (or up) to the
-    next pair's gate contacts."""
+    """the four stage-to-stage wires (global coordinates): tiles 1 and 3 cross the channel
+    under the next pair, tiles 2 and 4 the centre row on metal 3."""
     xa, xb = CORE_C - 6920, CORE_C + 6920     # the pair's gate contacts (A, B side)
     for sy in (1, -1):
         # tile 1 (or 3): xb -> next tile's A gate at level A; ya -> B gate at level B
@@ -645,8 +589,7 @@ MIM = 22000                      # XCK: capm 22 x 22 um
 
 
 def col_dev(ly, x0, top, l, w, nf, strips, gate, pmos, tracks, side, bar_m1=False):
-    """a device of the strip (w a finger's width): stubs to its row's tracks (up for
-    PMOS, down for NMOS; an NMOS's vss strips on to the substrate tap), its gate
+    """a device of the strip (w a finger's width): stubs to its row's tracks, its gate
     contact on the left end"""
     y0 = top - w
     tr = {n: tracks[n] for n in set(strips)}
@@ -676,9 +619,8 @@ def riser(ly, x, ys, top=None, wide=True):
 
 
 def group(ly, x, j):
-    """bit j's drivers from x: three columns (XIPj over XINj, XGTPj over XGTNj, XGDPj
-    over XGDNj), the two gates of a column on one metal-1 line, an n-well tap after the
-    last PMOS; returns the group's right end"""
+    """bit j's drivers from x in three columns, a column's two gates on one metal-1 line;
+    returns the group's right end"""
     (inw, innf), (ipw, ipnf), (nw, nnf), (pw, pnf) = BITS[j]
     cols = (((ipw, ipnf, ("vdd", "bn")), (inw, innf, ("vss", "bn")), "b"),
             ((pw, pnf, ("vdd", "gt")), (nw, nnf, ("vcas", "gt")), "b"),
@@ -725,9 +667,8 @@ def jumper(ly, x):
 
 
 def drivers(ly):
-    """the strip below the square: the five bit groups, the vcas generator (XCM
-    over XMD; XCB in two rows of 25 on one gate bar, XCK over it), the sink XMC in one
-    row of 100 under bit 4's drivers with XRG beside it, XCC along the bottom"""
+    """the strip below the square: the bit groups, the vcas generator, the sink XMC under
+    bit 4's drivers and XCC along the bottom"""
     ly.tf = (1, 1, 0, DRV_Y)
     x = X_DRV
     for j in range(5):
