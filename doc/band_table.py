@@ -2,10 +2,7 @@
 (review R6), from the osc bench's command.logs.
 
 Usage: python3 doc/band_table.py EXT_TT EXT_SS EXT_FF SCH_TT SCH_SS SCH_FF
-Each argument is an osc bench command.log at 27 C: the extracted ring's (a run of
-signoff/zarin.toml) and the schematic's (the same bench with --schematic). Prints a
-markdown table: f at VL and VH on the extracted ring, MHz, and in brackets its ratio to
-the schematic's.
+Each argument is an osc bench command.log at 27 C, the schematic's from --schematic.
 """
 import re
 import sys

@@ -1,19 +1,12 @@
 #!/usr/bin/env python3
-"""The tuning range of every band at the three corners (generator of the
-datasheet's band plot, e.g. doc/plots/bands.png).
+"""The tuning range of every band at the three corners (generator of the datasheet's
+band plot, e.g. doc/plots/bands.png), from three osc bench command.logs.
 
     plot_bands.py OSC_LOG_TT OSC_LOG_SS OSC_LOG_FF OUT_PNG
 
-Each OSC_LOG is the command.log of one `signoff sim signoff/zarin.toml osc
---corner C [--at temp=T]` run (the oscillator bench, mode osc): `name =
-number` lines, of which this reads vl_v, vh_v (the window comparators' trip
-points) and f_bK_vl_mhz, f_bK_vh_mhz for every band K = 0..31. The corner and
-temperature are taken from the run folder's name (signoff names it
-CORNER_temp_T, e.g. ss_temp_-40.0), else from the first line of the band deck
-bands.sp that the same run wrote beside the log. Each band is drawn as a
-vertical bar from f(VL) to f(VH), the three corners side by side, with the
-specification's 400 and 775 MHz marked. A log that lacks a band, or whose run
-stopped early, is an error: nothing is plotted from part of a run.
+The corner and temperature come from the run folder's name (CORNER_temp_T), else from
+bands.sp beside the log. A log that lacks a band, or whose run stopped early, is an
+error: nothing is plotted from part of a run.
 """
 import re
 import sys

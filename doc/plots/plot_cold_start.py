@@ -1,20 +1,13 @@
 #!/usr/bin/env python3
-"""A cold start of the model with the band search (generator of the
-datasheet's cold-start plot, e.g. doc/plots/cold_start_tt.png).
+"""A cold start of the model with the band search (generator of the datasheet's
+cold-start plot, e.g. doc/plots/cold_start_tt.png).
 
     plot_cold_start.py PARAMS_NPZ OUT_PNG [--n 31]
 
-PARAMS_NPZ is the LoopParams file (model/store.py) that the model bench
-writes in its run folder as model_cocotb/params.npz: the corner's measured
-block figures of that run (`signoff sim signoff/zarin.toml model --corner C`).
-This script runs, itself, the RTL (rtl/*.sv, top zarin_logic) against
-model.cosim.Plant with those figures through cocotb and Icarus
-(tests/model/cocotb_cold_trace.py, built in a fresh folder under build/):
-reset, N written, EN raised, until LOCK has been high 2 us (or 60 us without
-LOCK). It plots Vctr, the band code and theta against time from EN, with the
-search's band steps, the loop's closing and LOCK's rise marked. A run that
-fails, or a cold start whose LOCK does not rise, is an error (exit 1; the
-plot of the latter is still written, titled so).
+PARAMS_NPZ is the model bench's model_cocotb/params.npz; this script runs the RTL
+against model.cosim.Plant with it through cocotb itself. A run that fails, or a cold
+start whose LOCK does not rise, is an error (exit 1; the latter's plot is still
+written, titled so).
 """
 import argparse
 import shutil

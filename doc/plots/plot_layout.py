@@ -1,7 +1,6 @@
-"""The ring core's layout as a small PNG (doc/plots/layout_ring.png).
+"""The ring core's layout as a small PNG (doc/plots/layout_ring.png), in the kit's colours.
 
 Run: $PYTHON_EXE doc/plots/plot_layout.py build/layout/zarin_ring.gds doc/plots/layout_ring.png
-KLayout draws the GDS that layout/zarin_ring.py wrote, with the kit's layer colours.
 """
 import os
 import sys

@@ -1,17 +1,11 @@
 #!/usr/bin/env python3
-"""The lock transient of the loop bench's settling run (review L5): the
-detector phase error theta and Vctr from the loop's closing at VM until LOCK,
-the judged part and the 2 ns step after it, with LOCK's rise marked; beside
-it, theta over the ten reference cycles of the two transistor runs started in
-lock (A at the settling run's own phase error, B 1 ns off).
+"""The lock transient of the loop bench's settling run (review L5), with the transistor
+runs' theta beside it (generator of doc/plots/lock_tt.png).
 
     plot_lock.py LOCK_CSV RUN_LOG OUT_PNG [TRAN_CSV]
 
-LOCK_CSV is the lock.csv that the loop bench writes in its run folder
-(t_ref_s, theta_s, vctr_v, lock), or the whole lock deck's lockdeck.csv;
-RUN_LOG is that run's printed figures (`name = number` lines), from which the
-title takes the corner's figures; TRAN_CSV is the bench's tran.csv (reference
-cycle, theta_a_s, theta_b_s).
+LOCK_CSV is the loop bench's lock.csv (or the lock deck's lockdeck.csv), RUN_LOG that
+run's printed figures, TRAN_CSV its tran.csv.
 """
 
 import re

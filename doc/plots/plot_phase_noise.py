@@ -1,10 +1,6 @@
-"""Phase noise of ZARIN's output by source, through the loop (doc/plots/phase_noise_ss.png).
-
-Reads jitter_spectra.csv, which bench/jitter.py's jitter() writes into its run
-folder (the model bench's at a corner, or a design run of bench/jitter.py), and
-draws L(f) of each source at the output and the free-running ring's own L(f);
-each source's rms jitter in the legend is integrated here from the same file
-(10 kHz to 100 MHz, model/jitter.py).
+"""Phase noise of ZARIN's output by source, through the loop (doc/plots/phase_noise_ss.png),
+from the jitter_spectra.csv that bench/jitter.py writes; each source's rms jitter in
+the legend is integrated here from the same file (10 kHz to 100 MHz).
 
     python3 doc/plots/plot_phase_noise.py RUN_FOLDER [--out doc/plots/phase_noise_ss.png] [--title TEXT]
 """

@@ -1,21 +1,13 @@
 #!/usr/bin/env python3
-"""The model's step response over the settling run's (review L1, L2, L9;
-generator of the datasheet's step plot, e.g. doc/plots/step_tt.png).
+"""The model's step response over the settling run's (review L1, L2, L9; generator of
+the datasheet's step plot, e.g. doc/plots/step_tt.png).
 
     plot_step.py STEP_CSV FIGURES_TXT OUT_PNG [CORNER]
 
-STEP_CSV is the step.csv that the loop bench's model comparison writes in its
-run folder (`signoff sim signoff/zarin.toml loop --corner tt`): a header line
-naming the band, the corner and the step's time (t_step), then t_ref_s,
-theta_settling_s, theta_model_s a reference edge from the closing on; the
-plot shows the edges from 0.5 us before the step. FIGURES_TXT is that run's
-printed figures (its command.log, `name = number` lines): static_settle_ps
-(required: the settling run's static phase error, the +-100 ps settling band
-is drawn about it), and for the title model_peak_err_pct,
-model_overshoot_err_pct, model_settle_err_pct, settle_step_settle_us,
-model_step_settle_us where the run printed them (one it did not print is
-shown as "not printed"). CORNER names the corner where the CSV's header does
-not (the loop bench of f74d5ea wrote none).
+STEP_CSV is the loop bench's step.csv, FIGURES_TXT that run's command.log, whose
+static_settle_ps is required; a title figure the run did not print shows as "not
+printed". CORNER names the corner where the CSV's header does not (the loop bench of
+f74d5ea wrote none).
 """
 import re
 import sys

@@ -3,9 +3,7 @@
 
     plot_tuning.py RUN_LOG OUT_PNG
 
-RUN_LOG is the ngspice log of `signoff sim signoff/zarin.toml tuning` (its run
-folder's run.log), which holds the frequency of every band k at the window's
-low, middle and high taps as f_bK_vl_mhz, f_bK_vm_mhz and f_bK_vh_mhz.
+RUN_LOG is the run.log of `signoff sim signoff/zarin.toml tuning`.
 """
 import re
 import sys
