@@ -95,12 +95,14 @@ check-main: tools layout
 	  echo "zarin: check-main FAILED: make loop exited 0 on a bench whose simulation failed"; exit 1; fi
 	@echo "zarin: check-main passed: make loop exits 0 with rows unmet and non-zero when the simulation fails"
 
-# The tests: the check of the main command beside signoff over every row.
+# The tests: the check of the main command beside signoff over every row;
+# every run of signoff/zarin.toml starts at once (-j 24, 17 runs), their
+# priorities set by nice in its [[bench]] commands.
 test: tools layout
 	@mkdir -p build; rm -f build/check_main.status; \
 	status=0; signoff run signoff/zarin_ring.toml || status=$$?; \
 	( code=0; $(MAKE) --no-print-directory check-main > build/check_main.log 2>&1 || code=$$?; echo $$code > build/check_main.status ) & \
-	signoff run $(CONFIG) || status=$$?; wait; \
+	signoff run -j 24 $(CONFIG) || status=$$?; wait; \
 	echo "---- signoff/pending: what is not met or not built yet"; cat signoff/pending; \
 	echo "---- check of the main command (make check-main, review L12)"; cat build/check_main.log; \
 	main=$$(cat build/check_main.status 2>/dev/null || echo "no status written"); \

@@ -34,9 +34,11 @@ WINDOW_CYCLES = 500
 # The first stages of the asynchronous inputs' synchronisers: every path into
 # them is false (the SDC), so check_setup lists them as unconstrained.
 ASYNC_FIRST_STAGES = re.compile(r"^u_(lo|hi|up|dn)\.meta\S*/D$")
-# Each tool's time limit, s (the whole bench's budget is 15 minutes).
-FLOW_TIMEOUT = 720
-TOOL_TIMEOUT = 180
+# No wall-clock limit of the bench's own: beside the other benches the flow
+# ran past 720 s (CI run of e022ff2) where it takes about 230 s alone; the
+# bench's minutes in signoff/zarin.toml stop a tool that hangs.
+FLOW_TIMEOUT = None
+TOOL_TIMEOUT = None
 
 
 class BenchError(Exception):

@@ -19,8 +19,11 @@ BANDS = 32
 TARGET = 775e6            # the top of the range (specification)
 PUSH_DV = 0.05            # supply pushing: VDD +- 50 mV (review L7)
 # A supply step moves the bias and the iDAC line: at ss, 27 C the default settling left
-# 0.315 % of drift in a pushing window (CI run, doc/failures/osc-push-settling.md).
-PUSH_SETTLE = 300e-9
+# 0.315 % of drift in a pushing window with the first cut's floating off legs
+# (doc/failures/osc-push-settling.md). With the steered legs the frequency 50 ns after
+# the hold's release was within 0.004 % of its value 300 ns after it at every corner
+# and temperature (push runs of the CI run of e022ff2, read from their rawfiles).
+PUSH_SETTLE = 100e-9
 C_CK = 20e-15             # load on ck: the first divider cell and the output buffer's input
 
 # The iDAC line is held at its DC value while the ring starts: unheld, the ring's onset
@@ -50,7 +53,10 @@ T_EDGE = 0.1e-9           # the hold's switching time
 # the steered legs, which float no node. At 50 points a cycle band 31 at VH (tt) reads
 # about 0.2 % low against a converged step (1237.0 against 1238.9 MHz), alike at every
 # point, so overlap and steps move far less.
-DIRECT_CYCLES, DIRECT_STEPS, DIRECT_SETTLE = 100, 50, 1.5e-6
+# direct_f settled 1.5 us with the first cut's off legs; on the steered legs the
+# frequency over 100 periods from 0.2 or 0.3 us was within 7 ppm of that from
+# 1.5 us at all twelve table-check points (CI run of e022ff2, its rawfiles)
+DIRECT_CYCLES, DIRECT_STEPS, DIRECT_SETTLE = 100, 50, 0.3e-6
 
 
 
@@ -59,7 +65,7 @@ DIRECT_CYCLES, DIRECT_STEPS, DIRECT_SETTLE = 100, 50, 1.5e-6
 def add_arguments(parser):
     parser.add_argument("--check", type=int, default=0, metavar="K",
                         help="also run K long direct runs (bands spread over 0..31 at VL and VH) "
-                             "and print the band run's error against them (adds 1 to 3 minutes a point: 1.5 us each)")
+                             "and print the band run's error against them (0.3 us of settling and 100 periods each)")
 
 
 def check_arguments(parser, args):
