@@ -125,14 +125,14 @@ def _vco_circuit(corner, temp, park=True):
     return "\n".join(lines)
 
 
-def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=None, park=True):
-    """One ngspice run of the VCO, a transient a point (dict band=, vctr= V, vdd=, key=);
+def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=None, park=True, again=True):
+    """One ngspice run of the VCO, a transient a point (dict band=, vctr= V, vdd=, key=, period= s);
     (f_hz, drift_pct, cycles, steps_per_cycle) a point, f = 0 under MIN_CYCLES periods."""
     # a point's lengths and time step follow the last period read under its key, so a
     # key's points should ascend in frequency
     temp = _temp(corner, temp)
     meas_cycles = meas_cycles or MEAS_CYCLES
-    steps = steps or STEPS
+    steps = steps_cfg = steps or STEPS
     settle_min = settle_min or SETTLE_MIN
     keys = []
     for p in points:
@@ -162,6 +162,10 @@ def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=
         if key not in first:
             first.add(key)
             ctl.append(f"set tm{key} = \"$tg\"")
+        if "period" in p:
+            # a point run again: its own period sets its lengths and step
+            ctl += [f"set pe{key} = \"{p['period']:.4e}\"",
+                    f"set tm{key} = \"{p['period'] / steps / 1.25:.4e}\""]
         ctl += [f"alter vctr dc = {vc:.6f}",
                 # the lengths from the key's period
                 f"let q = {PIN_CYCLES} * $pe{key}",
@@ -238,6 +242,18 @@ def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=
         drift = -100 * slope * (cycles - 1) / per.mean()
         steps = np.count_nonzero((t >= e[0]) & (t <= e[-1])) / cycles
         out.append((f, drift, cycles, steps))
+    # a point far faster or slower than the point before it under its key (a
+    # band plan out of order) reads too few time points a cycle or too few
+    # periods: it is run again on its own, from the period it read, or from
+    # PERIOD0 and TMAX0 where it read none
+    coarse = [n for n, r in enumerate(out) if r[0] <= 0 or r[3] < STEPS_MIN]
+    if coarse and again:
+        redo = osc_run(corner, temp, [dict(points[n], key=f"again{n}",
+                                           **({"period": 1 / out[n][0]} if out[n][0] > 0 else {}))
+                                      for n in coarse],
+                       f"{tag}_again", meas_cycles, steps_cfg, settle_min, park, again=False)
+        for n, r in zip(coarse, redo):
+            out[n] = r
     return out
 
 

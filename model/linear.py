@@ -120,10 +120,12 @@ class LinearLoop:
     def f3db(self):
         """Closed-loop -3 dB bandwidth, Hz: the highest frequency below F_REF / 2 where
         |H| = 1/sqrt(2)."""
-        f = np.logspace(3, math.log10(0.5 * F_REF), 2000)
+        f = np.logspace(math.log10(F_LOW), math.log10(0.5 * F_REF), 2000)
         mag = np.abs(self.h(f))
         above = np.nonzero(mag >= 1 / math.sqrt(2))[0]
-        if len(above) == 0 or above[-1] == len(f) - 1:
+        if len(above) == 0:
+            raise NoCrossover(f"|H| is below -3 dB from {F_LOW:g} Hz up")
+        if above[-1] == len(f) - 1:
             raise ValueError("|H| does not fall through -3 dB below F_REF / 2")
         k = above[-1]
         m = lambda lf: abs(self.h(10 ** lf)) - 1 / math.sqrt(2)
