@@ -12,7 +12,9 @@ is the datasheet, section Design review: tests and results.
 | **medium**, a figure, bench or check is wrong, missing or cannot fail; **low**, documentation, tooling or a bench's cost.
 
 Runs: *CI run of X* is the whole CI run (``bash .ci/run``) of commit X, the
-figure from the named bench; *signoff sim of B at X* is a design run of bench
+figure from the named bench; *release run of 8e2fee9* is ``signoff run -j 24
+signoff/zarin.toml --release`` of that commit, every row and every planted
+fault; *signoff sim of B at X* is a design run of bench
 B alone; *design run* is any other run, named by its date or commit.
 *(0fdc18a)* after a logic case is the signoff sim of logic at 0fdc18a (cases
 23, failures 0). A result that is unmet stands in the pending list under the
@@ -303,8 +305,8 @@ key named.
        RTL and the gates; the logic's flow.
      - Fault caught by the ring's LVS (CI run of 3e60d52);
        ``reset_no_unknown``, ``reset_no_unknown_gates`` passed (0fdc18a);
-       flow: setup 7.045 ns, hold 0.113 ns, DRC 0, 0.441 mW (signoff sim of
-       flow at 7c13473).
+       flow: setup 6.777 ns, hold 0.140 ns, DRC 0, 0.447 mW (flow bench,
+       release run of 8e2fee9).
    * - **M10** LOCK reads high for one cycle after a write of N: for 40 ns
        LOCK is 1 with the loop open at the new ratio.
      - high
@@ -342,9 +344,10 @@ key named.
      - high
      - A fixed-gate cascode vcas sink that follows the kick, bit drivers
        sized; each hop measured and applied by the model.
-     - Rows ``hop_phase`` and ``hop_settling`` (model bench, CI): 0.591,
-       0.865, 0.508 ns, every hop left under 1 % (CI run of 7e30cf6); run C
-       no slip (CI run of b20732b); line kick pending ``budget_hop_line_kick``.
+     - Rows ``hop_phase`` and ``hop_settling`` (model bench): 0.591,
+       0.865, 0.508 ns lost, at most 0.38 % of a step left, at tt, ss, ff
+       (release run of 8e2fee9); run C hops in lock with no slip (loop bench,
+       same run); line kick unmet, pending ``budget_hop_line_kick``.
    * - **N2** LOCK stays high through a short reference loss and the slips on
        its return: at ff, N = 16, a 1 µs loss never trips the watchdog.
      - high
@@ -358,9 +361,10 @@ key named.
      - medium
      - Runs A and B start on the transistor ring's own curve, the pump on
        from the start; the whole lock deck run at tt and ss.
-     - Run A drifts 1.80, 0.86, 0.77 ps a cycle, spur -73.66, -61.91,
-       -56.92 dBc (CI runs of 3a8051f, b20732b); whole deck: 10.01, -27.54 ps,
-       -80.32, -68.04 dBc at tt, ss (design runs on 076b60d).
+     - Run A drifts -0.67, 3.02, 0.89 ps a cycle, spur -69.95, -64.28,
+       -54.04 dBc at tt, ss, ff (loop bench, release run of 8e2fee9); whole
+       deck: 10.01, -27.54 ps, -80.32, -68.04 dBc at tt, ss (design runs on
+       076b60d).
    * - **N4** The review table is not where the requirement keeps it: a long
        table without severity, and test inputs spread under tests/.
      - low

@@ -27,58 +27,57 @@ Where each figure comes from:
   model beside the settling run in bench `loop`;
 - **estimate**: a hand calculation, said so where it stands.
 
-Runs: **CI** is the whole run of commit 3e60d52 on 2026-12-22 (`bash .ci/run`
-on a clean clone in a new virtual environment with an empty HOME; it runs
-`signoff run signoff/zarin_ring.toml` and then `signoff run
-signoff/zarin.toml`; 2279 s; the runs of c060614 and 4ec1c86 after it,
-documents, comments and a layout-script helper with the same GDS since, gave
-every figure the same in 2175 s and 2092 s), each figure from the
-named bench's command.log at that corner (and temperature, for osc). **CI before the
-layout** is the run of 8ce9e20 (2026-12-22, 1745 s, SIGNOFF OPEN), the last
-on the schematic ring with its wire loads. `sim B --corner C` is a design run
-`signoff sim signoff/zarin.toml B --corner C` on the same netlists.
+Runs: **release run** is `signoff run -j 24 signoff/zarin.toml --release` of
+commit 8e2fee9 on 2026-12-22 (every row with the release bars, the circuit
+benches' planted faults run too; its run folder build/signoff/zarin/spec),
+each figure from the named bench's command.log at that corner (and
+temperature, for osc); the final CI run (README, section CI) ran the same
+code. **CI** alone, in sections that say so, is an earlier whole CI run,
+named where it stands: 3e60d52 (2026-12-22, 2279 s) was the first on the
+extracted ring, 8ce9e20 the last on the schematic ring with its wire loads.
+`sim B --corner C` is a design run `signoff sim signoff/zarin.toml B
+--corner C` on the netlists of the commit named with it.
 
 ## Every row of the specification at tt, ss and ff
 
-Every row is judged on the extracted ring (CI run of 3e60d52); in brackets,
-the same figure in the CI run before the layout (8ce9e20, the schematic ring
-with 15 fF wire loads, a 9-finger LSB and a 23-finger floor) where it moved.
+Every row is judged on the extracted ring (release run of 8e2fee9).
 
 | row | limit | tt | ss | ff | source | run |
 |---|---|---|---|---|---|---|
-| locked: the settling run's judged 2 µs (775 MHz within 0.1 %, \|θ\| ≤ 1 ns) and both transistor runs (31 output cycles a FB period, run B correcting the right way) | 1 | 1 | 1 | 1 | settling run (behavioural oscillator and divider fitted to the extracted ring) and transistor runs (extracted) | CI, loop |
-| locked_typical | 1 | 1 | | | as locked | CI, loop |
-| lock_flag: LOCK from the logic high over the settling run's judged 2 µs | 1 | 1 | 1 | 1 | settling run, the RTL through d_cosim | CI, loop |
-| exact_frequency: count_errors (slips over the judged part; transistor runs' FB periods of other than 31 cycles) | 0 | 0 (10 + 10 periods) | 0 (11 + 11) | 0 (10 + 10) | settling run and transistor runs | CI, loop |
-| reference_spur (stretch ≤ -40 dBc): transistor run A, last 8 cycles | ≤ -35 dBc | -42.81 (-40.86) | -51.54 (-52.73) | -46.67 | transistor run A (extracted) | CI, loop |
-| static_phase_error: \|settling run's mean θ + the drift run's term\| | ≤ 150 ps | 2.39 (-1.14 + 3.53; was 8.93) | 47.22 (-37.68 + (-9.54); was 75.97) | 33.84 (24.73 + 9.11; was 32.95) | settling run and drift run (VCO alone, extracted) | CI, loop |
-| power (tt), every analog block and the output buffer into 100 fF, transistor run A's last 8 cycles | ≤ 30 mW | 12.883 (12.067) | (10.113) | (17.429) | transistor run A (extracted); the logic's power is an estimate, 0.5 mW (architecture's budget); the routed logic's own is 0.441 mW at tt in lock (section The logic's flow), added by the goal whole_power | CI, loop |
-| model_peak_error, against the settling run from the same closing | ≤ 20 % | 0.67 | 1.32 | 0.42 | model against the settling run | CI, loop |
-| model_overshoot | ≤ 20 % | 14.15 | 11.77 | 4.30 | model against the settling run | CI, loop |
-| model_settling | ≤ 20 % | 12.50 | 15.00 | 3.85 | model against the settling run | CI, loop |
-| range_low: f_0(VL) at -40 / 27 / 85 °C | ≤ 400 MHz | 175.2 / 196.4 / 215.1 | 123.2 / 143.9 / 160.6 | 263.4 / 282.4 / 299.2 (was 284.4 / 311.0 / 332.3) | extracted | CI, osc |
-| range_high: f_31(VH) at -40 / 27 / 85 °C | ≥ 775 MHz | 1169.9 / 1187.5 / 1204.0 | 867.9 / 909.8 / 936.1 (was 897.8 / 941.8 / 966.9) | 1588.8 / 1604.5 / 1560.0 | extracted | CI, osc |
-| band_overlap at -40 / 27 / 85 °C | ≥ 20 % | 49.88 / 50.84 / 51.31 | 49.93 / 51.06 / 51.86 | 49.52 / 50.31 / 50.16 | extracted | CI, osc |
-| lock_time (worst over N = 16..31; the sequencer's wait W = 40 REF cycles) | ≤ 30 µs | 18.86 | 19.06 | 18.70 | model | CI, model |
-| bandwidth_low | ≥ 0.4 MHz | 0.836 | 0.565 (0.627) | 1.183 | model | CI, model |
-| bandwidth_high | ≤ 2.0 MHz | 1.013 | 0.768 | 1.402 (1.705) | model | CI, model |
-| phase_margin | ≥ 50° | 61.8 | 61.7 | 61.7 | model | CI, model |
-| ramp_phase_error (ss, ff) | ≤ 25 ns | (7.93) | 12.18 (11.49) | 0.039 | model | CI, model |
-| ramp_cycle_slips (ss, ff) | 0 | | 0 | 0 | model | CI, model |
-| ramp_lock_drops (ss, ff) | 0 | | 0 | 0 | model | CI, model |
-| jitter (ss); stretch ≤ 12 ps | ≤ 15 ps | (8.13) | 10.01 (9.28) | (6.95) | model (ISF and .noise from extracted runs) | CI, model |
-| logic_failures | 0 | 0 of 16 cases; six planted faults caught (faults group, 6 of 6) | | | RTL against the model (plan values) | CI, logic |
-| logic_setup_slack, logic_hold_slack, logic_drc | ≥ 0 ns, ≥ 0 ns, 0 | 7.045 ns, 0.113 ns, 0 (worst of the kit's slow and fast cells; section The logic's flow) | | | routed logic, sky130hd | signoff sim of flow at 7c13473 |
+| locked: the settling run's judged 2 µs (775 MHz within 0.1 %, \|θ\| ≤ 1 ns) and the transistor runs (31 output cycles a FB period, run B correcting the right way) | 1 | 1 | 1 | 1 | settling run (behavioural oscillator and divider fitted to the extracted ring) and transistor runs (extracted) | release, loop |
+| locked_typical | 1 | 1 | | | as locked | release, loop |
+| lock_flag: LOCK from the logic high over the settling run's judged 2 µs | 1 | 1 | 1 | 1 | settling run, the RTL through d_cosim | release, loop |
+| exact_frequency: count_errors (slips over the judged part; transistor runs' FB periods of other than 31 cycles) | 0 | 0 | 0 | 0 | settling run and transistor runs | release, loop |
+| reference_spur (stretch ≤ -40 dBc): transistor run A, last 8 cycles | ≤ -35 dBc | -69.95 | -64.28 | -54.04 | transistor run A (extracted) | release, loop |
+| static_phase_error: \|settling run's mean θ + the drift run's term\| | ≤ 150 ps | 31.73 (29.16 + 2.57) | 54.01 (-42.23 - 11.78) | 33.17 (24.38 + 8.80) | settling run and drift run (VCO alone, extracted) | release, loop |
+| power (tt): every analog block and the output buffer into 100 fF, transistor run A's last 8 cycles; the goal whole_power adds the routed logic's | ≤ 30 mW | 13.203 + 0.447 = 13.650 | (10.387) | (17.847) | transistor run A (extracted); flow | release, loop and flow |
+| model_peak_error, against the settling run from the same closing | ≤ 20 % | 0.78 | 1.55 | 0.46 | model against the settling run | release, loop |
+| model_overshoot | ≤ 20 % | 15.80 | 13.00 | 3.73 | model against the settling run | release, loop |
+| model_settling | ≤ 20 % | 2.94 | 12.07 | 7.41 | model against the settling run | release, loop |
+| range_low: f_0(VL) at -40 / 27 / 85 °C | ≤ 400 MHz | 174.8 / 196.4 / 215.3 | 122.5 / 143.7 / 160.6 | 263.3 / 282.8 / 299.8 | extracted | release, osc |
+| range_high: f_31(VH) at -40 / 27 / 85 °C | ≥ 775 MHz | 1173.1 / 1186.2 / 1199.0 | 872.9 / 911.6 / 934.0 | 1588.8 / 1600.7 / 1553.6 | extracted | release, osc |
+| band_overlap at -40 / 27 / 85 °C | ≥ 20 % | 50.05 / 50.83 / 51.27 | 50.29 / 51.17 / 51.84 | 49.56 / 50.21 / 50.00 | extracted | release, osc |
+| lock_time (worst over N = 16..31; the sequencer's wait W = 40 REF cycles) | ≤ 30 µs | 18.90 | 19.22 | 18.70 | model | release, model |
+| bandwidth_low | ≥ 0.4 MHz | 0.835 | 0.562 | 1.184 | model | release, model |
+| bandwidth_high | ≤ 2.0 MHz | 1.013 | 0.767 | 1.402 | model | release, model |
+| phase_margin | ≥ 50° | 61.8 | 61.7 | 61.7 | model | release, model |
+| ramp_phase_error (ss, ff) | ≤ 25 ns | (0.027) | 12.184 | 0.039 | model, each hop's measured hit applied | release, model |
+| ramp_cycle_slips (ss, ff) | 0 | | 0 | 0 | model | release, model |
+| ramp_lock_drops (ss, ff) | 0 | | 0 | 0 | model | release, model |
+| jitter (ss); stretch ≤ 12 ps | ≤ 15 ps | (9.14) | 11.16 | (7.65) | model (ISF and .noise from extracted runs) | release, model |
+| logic_failures | 0 | 0 of 23 cases | | | RTL against the model (plan values and each corner's recorded figures), and the reset case on the gates | release, logic |
+| logic_setup_slack, logic_hold_slack, logic_drc | ≥ 0 ns, ≥ 0 ns, 0 | 6.777 ns, 0.140 ns, 0 (worst of the kit's slow and fast cells; section The logic's flow) | | | routed logic, sky130hd | release, flow |
+| the project's rows hop_phase, hop_settling: a band hop in lock at -40 and 85 °C (section Band hops in lock) | ≤ 1 ns, ≤ 1 % | 0.591 ns, 0.32 % | 0.865 ns, 0.19 % | 0.508 ns, 0.38 % | extracted, the model bench's hop runs | release, model |
+| the project's row logic_power (architecture, logic 0.5 mW) | ≤ 0.5 mW | 0.447 | | | routed logic in lock, a VCD of its netlist | release, flow |
 
-Every row is met at every corner it names on the extracted ring; the logic's
-flow rows were met in a signoff sim of the flow bench, not yet in a CI run. The extraction made the ring 14-23 % slower than
-its bare schematic (section The ring core's layout), so the band unit grew
-from 9 to 10 fingers and the floor from 23 to 28: the loop at ss now locks
-in band 23 (band 21 before), Kvco at its lock point fell from 96.05 to
-83.93 MHz/V and the crossover at ss from 0.627 to 0.565 MHz, and jitter at
-ss rose from 9.28 to 10.01 ps. The power at tt rose from 12.067 to
-12.883 mW. Figures in brackets at a corner are printed where the row does not
-judge them.
+Every row is met at every corner it names on the extracted ring, with the
+release bars. Figures in brackets at a corner are printed where the row
+does not judge them. Against the CI run of b20732b (the same ring), the
+static phase error at tt moved from 1.17 to 31.73 ps and the spur at tt
+from -73.66 to -69.95 dBc; between the two runs the oscillator runs' period
+read changed (6d22672), which moves the time steps of the loop bench's own
+fit of the ring, and the RTL, the bench's schedule and two settling times
+changed (section Known misses and open points); not traced further.
 
 ## The loop (bench loop, CI)
 
@@ -380,7 +379,7 @@ there, were not rerun on the extracted ring; its band 31 at VH at ff is
 layout, and the divider's first cell divides right to 3.1-3.2 GHz at ff
 (section The divider).
 
-## Band hops in lock (review N1; osc bench, model bench, loop bench)
+## Band hops in lock (review N1; model bench, loop bench)
 
 A hop's switch gates that fall land on vcas, the steering cascodes' bias. The
 first steered ring held vcas with 8 pF and a 20 µA sink, and its bit drivers
@@ -396,21 +395,22 @@ off beat the one turning on, and a carry hop lost 35-59 ns of output phase
 The cost: 0.32 mW at tt (13.202 against 12.883 mW, transistor run A) and
 273 µm² of drawing (20,519 µm²).
 
-The osc bench's hop run (bench/osc.py, `hop_run`) hops the carries 15 <-> 16,
-7 <-> 8, 23 <-> 24 and 0 <-> 1 at VM with park low, the bits through the
-logic's output cells, at every corner and at -40 and 85 °C. Phase lost in
-output time against an instant step to the final frequency, ns (CI run of
-3a8051f; ss, -40 °C from a design run of the same deck on the same extraction,
-15 <-> 16 and 0 <-> 1 only, where that run stopped short):
+The hop run (bench/osc.py, `hop_run`), which the model bench makes at every
+corner and at -40 and 85 °C, hops the carries 15 <-> 16, 7 <-> 8,
+23 <-> 24 and 0 <-> 1 at VM with park low, the bits through the logic's
+output cells. Phase lost in output time against an instant step to the
+final frequency, ns, the slowest settling to 1 % of a step, the largest part
+of a step left 100 ns after its hop and the largest kick left on the iDAC
+line (release run of 8e2fee9, model):
 
 | corner, °C | 15→16 | 16→15 | 7→8 | 8→7 | 23→24 | 24→23 | 0→1 | 1→0 | settled, ns | step left at 100 ns | iDAC line kick, µV |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, -40 | 0.593 | 0.225 | 0.406 | 0.188 | 0.152 | 0.076 | 0.183 | -0.144 | 50.2 | 0.37 % | 327 |
-| tt, 85 | 0.583 | 0.175 | 0.329 | 0.087 | 0.128 | 0.037 | 0.181 | -0.151 | 23.6 | 0.27 % | 289 |
-| ss, -40 | 0.791 | 0.293 | | | | | 0.249 | -0.203 | 13.1 | 0.23 % | 219 |
-| ss, 85 | 0.866 | 0.306 | 0.413 | 0.120 | 0.126 | 0.020 | 0.248 | -0.203 | 12.6 | 0.21 % | 269 |
-| ff, -40 | 0.509 | 0.227 | 0.374 | 0.182 | 0.169 | 0.093 | 0.137 | -0.101 | 62.2 | 0.41 % | 347 |
-| ff, 85 | 0.498 | 0.169 | 0.310 | 0.095 | 0.143 | 0.056 | 0.135 | -0.107 | 43.1 | 0.30 % | 311 |
+| tt, -40 | 0.591 | 0.226 | 0.404 | 0.189 | 0.152 | 0.076 | 0.183 | -0.144 | 48.7 | 0.32 % | 307 |
+| tt, 85 | 0.581 | 0.176 | 0.328 | 0.088 | 0.128 | 0.038 | 0.181 | -0.151 | 28.9 | 0.25 % | 293 |
+| ss, -40 | 0.792 | 0.293 | 0.492 | 0.230 | 0.179 | 0.095 | 0.248 | -0.203 | 13.2 | 0.15 % | 300 |
+| ss, 85 | 0.865 | 0.308 | 0.412 | 0.121 | 0.127 | 0.021 | 0.248 | -0.203 | 11.4 | 0.19 % | 271 |
+| ff, -40 | 0.508 | 0.228 | 0.373 | 0.182 | 0.169 | 0.093 | 0.137 | -0.101 | 61.3 | 0.38 % | 337 |
+| ff, 85 | 0.496 | 0.170 | 0.310 | 0.095 | 0.142 | 0.056 | 0.135 | -0.107 | 41.5 | 0.27 % | 327 |
 
 Every hop meets the ring's goal (architecture, zarin_ring: at most 1 ns lost
 and 1 % of the step left after 100 ns; the project's rows hop_phase and
@@ -419,18 +419,17 @@ hop_settling). The iDAC line's kick misses its budget of 0.1 % of f: 130-350
 line's 16 µs, through the leg rows' gate bars' coupling to the mirrors'
 idac bars (signoff/pending, budget_hop_line_kick).
 
-The model takes each hop's measured loss: the model bench runs the same hop
-run at -40 and 85 °C and the loop model applies, at each band change with the
-loop closed, a frequency deficit that integrates to the measured loss
+The model takes each hop's measured loss from those runs: the loop model
+applies, at each band change with the loop closed, a frequency deficit that integrates to the measured loss
 (interpolated in band and temperature; doc/failures/model-hop-deficit-shape.md).
 The ramp row with it at ss: 12.184 ns (12.181 with the hops instant; CI run
-of 3a8051f, model); the search's SETTLE of 160 ns covers the slowest
-settling measured (62.2 ns at ff, -40 °C). The loop bench's run C hops in
-lock on transistors: band 16 -> 15 at tt, θ peaks at 6.33 ns at the ninth
-edge against the model's 6.01 ns (its table hopping at once), and 9 -> 10 at
-ff, -7.11 against -6.16 ns (CI run of 3a8051f, loop); 23 -> 24 at ss, -6.83
-against -5.84 ns (CI run of b20732b, whose tt and ff figures are the same);
-no slip and 31 output cycles in every FB period. On the ring before N1 the
+of 3a8051f, model; the same 12.184 in the release run); the search's SETTLE
+of 160 ns covers the slowest settling measured (61.3 ns at ff, -40 °C). The
+loop bench's run C hops in lock on transistors (release run, loop): band
+16 -> 15 at tt, θ peaks at 6.33 ns against the model's 6.01 ns (the model's
+hop from the same state, with the measured hit), 23 -> 24 at ss, -6.80
+against -5.85 ns, and 9 -> 10 at ff, -7.12 against -6.16 ns; no slip and 31
+output cycles in every FB period. On the ring before N1 the
 same run at tt peaked at 16.30 ns.
 
 ## The ring core's layout (signoff/zarin_ring.toml, CI and design runs)
@@ -713,26 +712,26 @@ N other than 16 and 31, and the divider's layout (not drawn).
 
 ## The logic's flow (bench flow)
 
-`signoff sim signoff/zarin.toml flow --corner tt` (`make flow`) at 7c13473,
-on a machine loaded by a CI run: the stock OpenROAD flow scripts on
-flow/config.mk (sky130hd, repair at the kit's ss 100 °C 1.60 V and
-ff -40 °C 1.95 V cells, hold margin 0.1 ns), then the routed design timed
-one corner at a time with the SDC's 5 % derates and propagated clocks (REF
-and FB at 40 ns, asynchronous to each other).
+The stock OpenROAD flow scripts on flow/config.mk (sky130hd, repair at the
+kit's ss 100 °C 1.60 V and ff -40 °C 1.95 V cells, hold margin 0.1 ns), then
+the routed design timed one corner at a time with the SDC's 5 % derates and
+propagated clocks (REF and FB at 40 ns, asynchronous to each other). Release
+run of 8e2fee9 (flow), the RTL with review M9's LOL arming flop; the first
+run, `signoff sim` of flow at 7c13473 before that flop, gave 1,068 cells,
+7.045 / 0.113 ns and 0.441 mW.
 
 | figure | value |
 |---|---|
-| die | 142.84 × 142.84 µm (20,402 µm²), core utilisation 55 % |
-| cells (no fill, tap or decap) | 1,068, 11,769 µm² (the flow's synthesis: 996) |
-| setup slack, slow / fast | 7.045 / 8.886 ns (slow: the bus's combinational read, addr to rdata, against the 5 ns output delay) |
-| hold slack, slow / fast | 0.460 / 0.113 ns (a release synchroniser into miss_ok_q's set, removal) |
+| die | 142.36 × 142.36 µm (20,266 µm²), core utilisation 55 % |
+| cells (no fill, tap or decap) | 1,044, 11,698 µm² |
+| setup slack, slow / fast | 6.777 / 8.781 ns (slow: the bus's combinational read, addr to rdata, against the 5 ns output delay) |
+| hold slack, slow / fast | 0.408 / 0.140 ns |
 | route DRC, antenna nets | 0, 0 (the router's and the antenna check's reports) |
-| slew, capacitance, fanout violations | 0 at both corners |
-| power at tt, 25 MHz, locked | 0.441 mW (architecture's budget 0.5 mW) |
-| bench wall time | 230 s |
+| power at tt, 25 MHz, locked | 0.447 mW (architecture's budget 0.5 mW, the project's row logic_power) |
+| bench wall time | 776 s beside the other sixteen runs (about 230 s alone, at 7c13473) |
 
 The power is OpenSTA's on the tt Liberty, with the extraction's parasitics,
-and every cell pin's activity (3,840 pins) from a VCD of the routed netlist
+and every cell pin's activity (3,755 pins) from a VCD of the routed netlist
 in Icarus with the kit's functional cell models over 500 locked REF cycles:
 FB is REF delayed 0.3 ns, the comparators and the detector's late flags low,
 N = 31, the search skipped by the start band register. That run's outputs
@@ -797,32 +796,32 @@ the benches' time.
 
 ## Plots
 
-Each made by its generator beside it, from the CI run of 3e60d52 (its run
-folder build/signoff/zarin/spec, the extracted ring) unless said:
+Each made by its generator beside it from the release run of 8e2fee9 (its
+run folder build/signoff/zarin/spec, the extracted ring) unless said:
 
 - `layout_ring.png` (`plot_layout.py`, KLayout through `$PYTHON_EXE`): the
   ring core's GDS as `layout/zarin_ring.py` writes it, in the kit's layer
   colours.
+- `tuning_tt.png` (`plot_tuning.py`, `make tuning`): every band at VL, VM
+  and VH and band 0 at Vctr = 0 at tt, the tuning bench on the extracted
+  ring (`signoff sim` of tuning at 8e2fee9).
 - `bands_corners.png` (`plot_bands.py`): every band from f(VL) to f(VH) at
   tt 27 °C, ss 85 °C and ff -40 °C, from the osc bench's command.log of each.
 - `lock_tt.png` (`plot_lock.py`): θ and Vctr of the settling run from the
   closing at VM through LOCK, the judged part and the 2 ns step, with θ over
-  the two transistor runs' ten cycles beside it, the loop bench at tt
-  (lock.csv, tran.csv and command.log); `make loop` makes it anew from its
-  own run.
+  transistor runs A and B beside it, the loop bench at tt (lock.csv,
+  tran.csv and command.log); `make loop` makes it anew from its own run.
 - `step_tt.png` (`plot_step.py`): the model's step response over the
   settling run's at tt, from the same closing, the loop bench (step.csv,
   command.log).
 - `phase_noise_ss.png` (`plot_phase_noise.py`): phase noise by source at
   ss, each source through its loop transfer and the free-running ring, with
   each source's jitter integrated from the file in the legend (total
-  10.01 ps), from the model bench's jitter run at ss (jitter_spectra.csv).
+  11.16 ps), from the model bench's jitter run at ss (jitter_spectra.csv).
 - `cold_start_tt.png` (`plot_cold_start.py`): a cold start of the model with
   the band search at N = 31 (search 16, 8, 12, 14, 15, 16, 15; closed at
-  band 15, LOCK 17.94 µs after EN), the RTL against the model fed by the
-  model bench's measured figures at tt in the whole run of f74d5ea (its
-  params.npz); not remade for the extracted ring, whose band at tt for
-  775 MHz is 16.
+  band 15, LOCK 18.62 µs after EN), the RTL against the model fed by the
+  model bench's measured figures at tt (its params.npz).
 
 ## Design review: tests and results
 
