@@ -159,9 +159,9 @@ key named.
      - low
      - The loop bench in the specification's runs (M2); oscillator points
        share one ngspice run a corner and temperature.
-     - CI run of 3e60d52: loop 652-820 s a corner (20 min, met); osc
-       564-731 s a point and model 1297-1446 s a corner (10 and 15 min):
-       unmet, pending ``budget_bench_time``.
+     - CI run of 5a8e3ac: 47.8 min, loop 2367-2546 s a corner, osc
+       2617-2670 s a point, model 2354-2434 s a corner, every run at once:
+       unmet, pending ``budget_bench_time`` (CI run of 3e60d52: 38.0 min).
    * - **L5** The loop was never shown to acquire: every transistor run
        started at its band's lock voltage, so a loop that cannot pull in
        from VM would pass.
@@ -223,8 +223,10 @@ key named.
      - medium
      - Plant it on zarin_vco's ring instance, which is not drawn: fault
        ``band_bits_swapped`` against row ``band_overlap``.
-     - Fault ``band_bits_swapped``: registered, run with ``--release``
-       only; not run yet.
+     - Fault ``band_bits_swapped`` (run with ``--release`` only): the osc
+       bench stopped in the release run of 8e2fee9 (no catch); after
+       cd72d75, overlap -308.12 % on a copy at tt, 27 °C, row missed
+       (signoff sim, 2026-12-23): caught there; pending ``faults``.
    * - **L12** The README's main command fails on a fresh machine: ``make
        loop`` stopped with Error 1 and no plot while rows were unmet; CI ran
        only ``make test``.
@@ -248,9 +250,9 @@ key named.
      - medium
      - The loop bench in the specification's runs; the whole deck a make
        target (``make lock-deck``) with recorded results.
-     - Loop bench 652-820 s a corner, CI 38.0 min (CI run of 3e60d52); CI
-       run of b20732b over 44 min: unmet, pending ``budget_bench_time``;
-       whole deck at tt, ss 5538, 5058 s (design runs on 076b60d).
+     - Loop bench 2367-2546 s a corner beside every other run, CI 47.8 min
+       (CI run of 5a8e3ac): unmet, pending ``budget_bench_time``; whole deck
+       at tt, ss 5538, 5058 s (design runs on 076b60d).
    * - **M3** The V-to-I's output mirror sets the jitter: undegenerated, it
        gives 14.6 ps of 16.7 ps at ss, over the 15 ps row.
      - high
@@ -372,4 +374,5 @@ key named.
        finding; test inputs in tests/cases/.
      - This table: 41 rows of four cells, parsed by docutils without a
        warning (design check); tests/cases/ holds the nine fault patches and
-       check-main's two configurations; no CI run since the move.
+       check-main's two configurations (CI run of 5a8e3ac, check-main
+       passed, faults caught).

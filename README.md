@@ -32,8 +32,8 @@ model is fed by those runs' figures. The logic is placed and routed on
 sky130hd by the stock OpenROAD flow (`flow/`). The figures below come from
 the run `signoff run -j 24 signoff/zarin.toml --release` of commit 8e2fee9 on
 2026-12-22 (every row judged with the release bars, the circuit faults run
-too), bench and corner as named; the CI run of the same code (below) gave
-the same figures. `doc/datasheet.md` has every row at every corner with its
+too), bench and corner as named; the CI run of 5a8e3ac (section CI) gave
+every figure the same. `doc/datasheet.md` has every row at every corner with its
 source, and what is not met stands in `signoff/pending` with its reason.
 
 | row (specification) | limit | tt | ss | ff | source |
@@ -82,7 +82,7 @@ It fails only when the bench's simulation fails; rows of the bench that are
 unmet are printed, and the plot is drawn from this run (review L12). It
 first draws and extracts the ring core (`make layout`, about 20 s). Alone on
 8 cores the bench takes about 10 minutes; in CI, beside every other run,
-about 36.
+about 40.
 
 The whole transistor lock deck with the logic, from park to LOCK and 2 µs
 judged (about an hour and a quarter a corner; never a CI row), is its own
@@ -111,7 +111,31 @@ at once (`signoff run -j 24`): the loop and model benches, each a chain of
 runs that waits on the one before, at normal priority, and the osc bench's
 nine single runs at nice 10, filling the cores the chains leave idle.
 
-CI_RESULT_PLACEHOLDER
+**The CI run of 5a8e3ac** (`bash .ci/run` on a clean clone in a new virtual
+environment with an empty HOME, 2026-12-23 00:37 UTC) took 2865 s, 47.8
+minutes (the test command 2843 s): zarin_ring SIGNOFF PASS, zarin SIGNOFF
+PASS (28 of 28 rows, the goal whole_power 13.65 mW, the six logic faults
+caught; the two circuit faults are planted only with `--release`),
+check-main passed. Every `name = number` figure of its command.logs equals
+the release run's of 8e2fee9, times aside (diffed over every command.log;
+the two commits differ only in the benches' handling of faulty rings). Two
+design runs of the planted circuit faults on copies ran beside it for its
+first 22 minutes (an osc run at nice 10, a model run at nice 19). Each
+bench's wall time in it: the loop bench 2388, 2367 and 2546 s at tt, ss, ff
+(budget 20 minutes a corner, missed: it shares the cores with the model
+bench); the model bench 2391, 2354 and 2434 s; the osc bench 2617-2670 s a
+point (at nice 10 it fills the cores the chains leave and ends last); the
+flow bench 1201 s; the logic bench 310 s; the spec group 2705 s. The release
+run of 8e2fee9, alone on the machine, took 2541 s for its spec group. CI
+exceeds the architecture's 45 minutes by about 3 minutes here and misses
+its aim of 30: the runs cost about 300 core-minutes (signoff/pending,
+budget_bench_time; doc/failures/ci-over-45-minutes.md).
+
+The CI runs of b20732b and 7e30cf6 (3242 and 3254 s) ended SIGNOFF FAIL on
+the osc bench at ss, -40 °C (a misread period, doc/failures/osc-period-first-rise.md);
+the run of e022ff2 was stopped at 42 minutes (the loop starved at nice 5,
+the flow past its own time limit); the last green run before this issue's
+code was that of 4ec1c86 (2092 s).
 
 ## Tools
 

@@ -31,8 +31,8 @@ Runs: **release run** is `signoff run -j 24 signoff/zarin.toml --release` of
 commit 8e2fee9 on 2026-12-22 (every row with the release bars, the circuit
 benches' planted faults run too; its run folder build/signoff/zarin/spec),
 each figure from the named bench's command.log at that corner (and
-temperature, for osc); the final CI run (README, section CI) ran the same
-code. **CI** alone, in sections that say so, is an earlier whole CI run,
+temperature, for osc); the CI run of 5a8e3ac (README, section CI) gave
+every figure the same. **CI** alone, in sections that say so, is an earlier whole CI run,
 named where it stands: 3e60d52 (2026-12-22, 2279 s) was the first on the
 extracted ring, 8ce9e20 the last on the schematic ring with its wire loads.
 `sim B --corner C` is a design run `signoff sim signoff/zarin.toml B
@@ -746,19 +746,16 @@ specification is met on the extracted ring (section Every row); these are
 the architecture's block budgets, one no-band case of the model bench and
 the benches' time.
 
-- **The benches' time** (project row budget_bench_time): CI on the extracted
-  ring took 2279 s (3e60d52, the test command 2262 s, nothing heavy beside
-  it), 2175 s (c060614) and 2092 s (4ec1c86), the same figures, within the architecture's 45
-  minutes and over its aim of 30; the run
-  before the layout took 1745 s (8ce9e20). The loop bench met its 20 minutes
-  a corner (667, 652, 820 s at tt, ss, ff). The osc bench took 564-731 s a
-  corner and temperature, over 10 minutes at six points; the model bench
-  1417, 1297, 1446 s at tt, ss, ff, over 15 (1048, 985, 1077 s before the
-  layout). Its oscillator table took 837 s against 647 at tt and its jitter
-  run 315 s against 214. Not traced: the folded netlist costs what the
-  schematic does a simulated ns in the loop's transistor deck (0.256 against
-  0.263 s), but it adds 593 wiring capacitors to every deck and `.noise`
-  run.
+- **The benches' time** (project row budget_bench_time): the runs of
+  signoff/zarin.toml cost about 300 core-minutes (the model bench 42-50 a
+  corner, the loop about 30, an osc run about 6), so CI takes about 38
+  minutes at best on 8 cores, over the architecture's aim of 30. With every
+  run started at once and the osc's at nice 10, the release run of 8e2fee9
+  took 2541 s for its spec group; the final CI run: README, section CI. The
+  loop bench shares the cores with the model now (2160-2322 s a corner in
+  the release run, budget 20 minutes) and the osc runs fill idle cores
+  (2437-2520 s, budget 10 minutes a point): both missed as budgets, by the
+  schedule (doc/failures/ci-over-45-minutes.md).
 - **V-to-I, bias and iDAC line together at ss** (budget_v2i_noise): 7.48 ps
   against 4 (CI, model at ss). The V-to-I's own share is 2.65 ps (14.59 with
   the first cut). The iDAC line gives 6.82 ps (5.52 before the layout), most
