@@ -5,8 +5,8 @@ LoopParams as the edge model:
     Z(s) = (1 + s R C) / (s (C + Cx) (1 + s R Cs)),   Cs = C Cx / (C + Cx)
 
 with Kvco the table's df/dV there and Icp the mean of i_up and i_dn. Td = 0 by default:
-after a 2 ns step the edge model (which samples itself; tests/model) overshoots 351 and
-350 ps with the plan's filter at fc = 0.9 and 1.6 MHz, the continuous model 344 and 330
+after a 2 ns step the edge model (which samples itself; tests/model, run of 2026-12-23)
+overshoots 355 and 352 ps with the plan's filter at fc = 0.9 and 1.6 MHz, the continuous model 344 and 330
 ps with Td = 0, and 407 and 562 ps with the sample-and-hold's mean delay T_ref / 2
 (sample_delay=True, a bound the model bench prints beside). The noise transfers return
 complex arrays at f in Hz (abs()**2 the power transfer).
