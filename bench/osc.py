@@ -132,7 +132,7 @@ def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=
     # key's points should ascend in frequency
     temp = _temp(corner, temp)
     meas_cycles = meas_cycles or MEAS_CYCLES
-    steps = steps_cfg = steps or STEPS
+    steps = steps or STEPS
     settle_min = settle_min or SETTLE_MIN
     keys = []
     for p in points:
@@ -240,8 +240,8 @@ def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=
         per = np.diff(e)
         slope = np.polyfit(np.arange(cycles), per, 1)[0]
         drift = -100 * slope * (cycles - 1) / per.mean()
-        steps = np.count_nonzero((t >= e[0]) & (t <= e[-1])) / cycles
-        out.append((f, drift, cycles, steps))
+        per_cycle = np.count_nonzero((t >= e[0]) & (t <= e[-1])) / cycles
+        out.append((f, drift, cycles, per_cycle))
     # a point far faster or slower than the point before it under its key (a
     # band plan out of order) reads too few time points a cycle or too few
     # periods: it is run again on its own, from the period it read, or from
@@ -251,7 +251,7 @@ def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=
         redo = osc_run(corner, temp, [dict(points[n], key=f"again{n}",
                                            **({"period": 1 / out[n][0]} if out[n][0] > 0 else {}))
                                       for n in coarse],
-                       f"{tag}_again", meas_cycles, steps_cfg, settle_min, park, again=False)
+                       f"{tag}_again", meas_cycles, steps, settle_min, park, again=False)
         for n, r in zip(coarse, redo):
             out[n] = r
     return out
