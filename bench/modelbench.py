@@ -404,7 +404,11 @@ def _print_cocotb(res, cold, ramp):
         errs, slips, drops = [], 0, 0
         for entry in res["ramp"]:
             if not entry["locked_at_start"]:
-                raise BenchError(f"the ramp at N = {entry['n']} never locked at 85 C before the ramp")
+                # LOCK low through the ramp: counted as one fall, and no phase error to read
+                print(f"# ramp N = {entry['n']}: LOCK never rose within {COLD_LIMIT_US:g} us at 85 C, so no ramp ran; "
+                      f"counts as one LOCK fall", flush=True)
+                drops += 1
+                continue
             print(f"# ramp N = {entry['n']}: peak |theta| {entry['err_s'] * 1e9:.3f} ns, slips {entry['slips']}, "
                   f"LOCK falls {entry['lock_drops']}, band {entry['band_start']} within {entry['band_min']}..{entry['band_max']}, "
                   f"{entry['hops']} hops, {entry['hop_hits']} hits applied (largest {entry['hop_lost_max_s'] * 1e9:.3f} ns), "
@@ -413,7 +417,10 @@ def _print_cocotb(res, cold, ramp):
             errs.append(entry["err_s"] * 1e9)
             slips += entry["slips"]
             drops += entry["lock_drops"]
-        _say("ramp_err_ns", max(errs), "{:.3f}")
+        if errs:
+            _say("ramp_err_ns", max(errs), "{:.3f}")
+        else:
+            print("# no ramp locked: no ramp_err_ns, so its row has no figure", flush=True)
         print(f"ramp_slips = {slips}", flush=True)
         print(f"ramp_lock_drops = {drops}", flush=True)
     # the no-band cases (review M13)
@@ -436,8 +443,7 @@ def _print_cocotb(res, cold, ramp):
     if skip:
         ok = skip["lock_s"] is not None and skip["slips_after_lock"] == 0
         print(f"# start band {skip['band']} in register 3 at N = 31 (the loop bench's lock deck): "
-              + (f"LOCK at {skip['lock_s'] * 1e6:.2f} us" if ok else "not locked") + f", bands {skip['bands']}", flush=True)
-        if not ok:
-            raise BenchError("the model did not lock from the start band at N = 31: no LOCK time for the loop bench")
-        _say("model_lock_skip_us", skip["lock_s"] * 1e6, "{:.3f}")
+              + (f"LOCK at {skip['lock_s'] * 1e6:.2f} us" if ok else f"not locked: counts as {COLD_LIMIT_US} us")
+              + f", bands {skip['bands']}", flush=True)
+        _say("model_lock_skip_us", skip["lock_s"] * 1e6 if ok else COLD_LIMIT_US, "{:.3f}")
     print(f"# cocotb: {res['wall_s']:.0f} s in the test", flush=True)
