@@ -356,8 +356,8 @@ key named.
      - In lock, a second FB edge with no REF edge between clears LOCK and
        sets LOL at once (``zarin_refmiss``).
      - Cases ``ref_gap_plan``, ``_tt``, ``_ss``, ``_ff``: LOCK low
-       61.3-68.7 ns after REF's last edge (logic bench by hand, 2026-12-22); passed
-       (0fdc18a); corner figures pending ``logic_corner_figures``.
+       61.3-66.7 ns after REF's last edge, on the corner figures of the
+       release run of 70b8246 (logic bench by hand, 2026-12-23); passed.
    * - **N3** Transistor run A is not in lock yet, so its spur is its
        start's: θ moves -5 to +143 ps over ten cycles at tt, spur -42.8 dBc.
      - medium

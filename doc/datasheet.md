@@ -890,15 +890,17 @@ named as at the top of this datasheet; *(0fdc18a)* after a logic case is
 - **N2** (a short loss in lock): cases ref_gap_plan, _tt, _ss and _ff (REF
   lost 0.2, 1 and 10 µs at N = 16 and 31, plan values and each corner's
   figures), ref_loss_in_lock and ref_step_25ns: passed (`python3
-  bench/logic.py` on a clean copy of 9ee74dd with the change, 2026-12-22,
-  cases 21, failures 0; again (0fdc18a)). LOCK low and LOL high on the
-  second FB edge after REF's last edge, 61.3 to 68.7 ns after it; never high
-  on a REF edge from the loss until 64 clean cycles after the return; a
-  0.2 µs loss trips no watchdog and LOCK is back 3.68-4.84 µs after REF
-  returns, at the same band; 1 and 10 µs trip it (768-1081 ns) and restart,
-  LOCK back 18.00-18.96 µs after the return. The RTL before fails
-  ref_loss_in_lock and the ref_gap cases (a copy). The corner figures
-  were measured on the ring before review N1 (pending logic_corner_figures).
+  bench/logic.py` by hand on 2026-12-23, cases 23, failures 0, with the
+  corner figures of the release run of 70b8246, the redrawn ring's).
+  LOCK low and LOL high on the second FB edge after REF's last edge, 61.3
+  to 66.7 ns after it; never high on a REF edge from the loss until 64
+  clean cycles after the return; a 0.2 µs loss trips no watchdog and LOCK
+  is back 3.64-4.84 µs after REF returns, at the same band; 1 and 10 µs
+  trip it (797-995 ns) and restart, LOCK back 18.04-18.84 µs after the
+  return. The RTL before fails ref_loss_in_lock and the ref_gap cases (a
+  copy). The corner figures are written by
+  tests/logic/make_corner_figures.py from the model bench's measured
+  figures at each corner's own temperature.
 
 **The band plan and the ring:**
 

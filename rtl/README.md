@@ -362,10 +362,10 @@ Liberty (latches, undriven outputs, unmapped cells and check problems are
 faults) and the cocotb cases of `tests/logic/test_logic.py` with Icarus, the
 RTL against the loop model (`model.cosim.Plant`) with the architecture's plan
 values, and in the cases ref_gap_tt, _ss and _ff with each corner's measured
-figures, written in `tests/logic/corner_figures.py` with their run (a
-design run of the model bench's own measurement at each corner's
-temperature, on 9ee74dd's netlists; the bench reads no other bench's
-output). Case reset_no_unknown (review M9) fails on any x or z output bit with
+figures, written in `tests/logic/corner_figures.py` with their run (the
+model bench's measurement at each corner's own temperature in the release
+run of 70b8246, written out by `tests/logic/make_corner_figures.py`; the
+bench reads no other bench's output). Case reset_no_unknown (review M9) fails on any x or z output bit with
 RST_N held low and released in 360 input combinations, on the RTL and, as
 reset_no_unknown_gates, on the netlist with the kit's cell models. It prints
 `failures` and `cases`.
@@ -457,6 +457,12 @@ was low and after it) and reset_no_unknown_gates in 319 (LOL at x, also for
 the first two REF edges of a reset with REF running), and the other 21
 cases passed. With the change, the 21 cases log the same lines as on 7e30cf6
 (`python3 bench/logic.py` by hand, the same day).
+
+Run by hand on 2026-12-23 (`python3 bench/logic.py` at 70b8246 with the
+corner figures of its release run, run folder `build/logic`, beside the
+release run): lint_warnings 0, synth_cells 942, synth_latches 0,
+synth_faults 0, cases 23, failures 0, bench_s 39.2 s; the ref_gap figures of
+section Missing REF edge in the datasheet (review N2) are this run's.
 
 Run by hand on 2026-12-22 (`python3 bench/logic.py` on a clean copy of
 commit 9ee74dd with this change's files, run folder `build/logic`): lint_warnings 0,
