@@ -226,8 +226,8 @@ pump's DN, no longer reset by REF, pulls Vctr down and FB slows. It is the
 latency of the restart, and of LOCK and LOL only for a loss with LOCK low
 (park, the search, acquisition): with LOCK high they follow the missing-edge
 check (review N2). Case ref_loss_in_lock (plan values, start band register,
-`python3 bench/logic.py` by hand, 2026-12-22, the run of the section The
-bench): the trip 940 ns after REF's last rising edge at N = 16 (band 2) and
+`python3 bench/logic.py` by hand, 2026-12-23, the first run of the section
+The bench): the trip 940 ns after REF's last rising edge at N = 16 (band 2) and
 828 ns at N = 31 (band 24), 19 FB edges each, FB's last period 54.7 and
 46.7 ns against 40 ns in lock (941 and 829 ns on 2026-12-21, when LOCK fell
 with the trip). The case's bound is the worse with 25 % margin, 1.18 µs; the
@@ -236,10 +236,12 @@ plan's ceiling, 20 FB periods all at the locked band's speed at Vctr = 0, is
 FB only slows after the loss. LIMIT = 4 had tripped 316 and 346 ns after the
 loss at N = 31 and 16 (design review, M11). In the cases ref_gap_* of the
 same run (a cold start, the loss after the blanking) the trip came, at
-N = 16 and 31: 995 and 856 ns on the plan's values, 903 and 768 ns on tt's
-figures, 877 and 797 ns on ss's, 1081 and 836 ns on ff's (bands 1 and 9):
-at ff, N = 16 longer than a loss of 1 µs, the design review's case (N2). The
-bound of 1.18 µs is the plan's; the corners' trips are recorded, not bound.
+N = 16 and 31: 995 and 856 ns on the plan's values, 903 and 799 ns on tt's
+figures, 830 and 797 ns on ss's, 906 and 836 ns on ff's (bands 2 and 9).
+On the corner figures measured before review N1's ring (the run of
+2026-12-22) ff, N = 16 tripped at 1081 ns, later than a loss of 1 µs, the
+design review's case (N2). The bound of 1.18 µs is the plan's; the corners'
+trips are recorded, not bound.
 
 In the model with the RTL on the LoopParams that the model bench measured
 at tt (`signoff sim signoff/zarin.toml model --corner tt`, 2026-12-21; a
@@ -298,28 +300,28 @@ the one after sees nothing new: `miss` rises on the second FB edge after
 REF's last edge, within two FB periods of it (REF stopped high: the first
 or second FB edge after its last rise). Cases ref_gap_* (REF lost 0.2, 1
 and 10 µs: 5, 25 and 250 edges missing, its next edge 0.24, 1.04 and
-10.04 µs after its last), run of the section The bench, LOCK low and LOL
+10.04 µs after its last), the first run of the section The bench, LOCK low and LOL
 high after REF's last edge (its fall; after its last rise in brackets),
 at N = 16 and 31:
 
 | figures | N = 16 | N = 31 |
 |---|---|---|
 | plan | 63.5 ns (83.5), band 2 | 63.3 ns (83.3), band 25 |
-| tt | 64.2 ns (84.2), band 4 | 62.1 ns (82.1), band 16 |
+| tt | 64.2 ns (84.2), band 4 | 62.9 ns (82.9), band 15 |
 | ss | 62.4 ns (82.4), band 7 | 61.3 ns (81.3), band 23 |
-| ff | 68.7 ns (88.7), band 1 | 65.0 ns (85.0), band 9 |
+| ff | 66.7 ns (86.7), band 2 | 65.0 ns (85.0), band 9 |
 
-The FB edges after REF's last edge came 20.0 ns and then 61.3 to 68.7 ns
+The FB edges after REF's last edge came 20.0 ns and then 61.3 to 66.7 ns
 after it: FB's first period after the loss is 40 ns, its second 41 to 49 ns
 as the pump's DN pulls Vctr down. A loss of 0.2 µs tripped no watchdog:
-LOCK back 3.68 to 4.84 µs after REF's return, at the same band. Losses of 1
-and 10 µs tripped it (768 to 1081 ns, section Watchdog; at ff, N = 16 41 ns
-after REF's return, the code's two flops): a restart, LOCK back 18.00 to
-18.96 µs after REF's return, at the same band or its neighbour. In every
+LOCK back 3.64 to 4.84 µs after REF's return, at the same band. Losses of 1
+and 10 µs tripped it (797 to 995 ns, section Watchdog): a restart, LOCK back
+18.04 to 18.84 µs after REF's return, at the same band or its neighbour. In every
 run LOCK was low at every REF edge from the loss until it rose after 64
 clean cycles, every REF edge from that rise on paired with an FB edge
 within a REF period, RANGE_ERR clear and LOL kept. On the RTL before this
-change (commit 9ee74dd's rtl/ on a copy) the same cases fail: LOCK fell
+change (commit 9ee74dd's rtl/ on a copy, with the corner figures of
+2026-12-22) the same cases fail: LOCK fell
 only with the watchdog's trip (748 to 1061 ns after REF's last edge) or,
 after 0.2 µs, with the slip detector 340 ns after it, three REF edges after
 REF's return with LOCK high, and did not return within the case's 28 µs
