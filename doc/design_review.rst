@@ -222,11 +222,11 @@ key named.
        cannot move the overlap.
      - medium
      - Plant it on zarin_vco's ring instance, which is not drawn: fault
-       ``band_bits_swapped`` against row ``band_overlap``.
-     - Fault ``band_bits_swapped`` (run with ``--release`` only): the osc
-       bench stopped in the release run of 8e2fee9 (no catch); after
-       cd72d75, overlap -308.12 % on a copy at tt, 27 °C, row missed
-       (signoff sim, 2026-12-23): caught there; pending ``faults``.
+       ``band_bits_swapped`` against row ``band_overlap``; the pump's cut
+       leg, ``pump_leg_cut``, against ``bandwidth_low``.
+     - Both caught in the release run of 70b8246 (``--release``, faults 8
+       of 8): overlap -318.26 to -299.71 %, bandwidth 0.0004 to 0.0006 MHz;
+       not run in CI (cost), pending ``faults``.
    * - **L12** The README's main command fails on a fresh machine: ``make
        loop`` stopped with Error 1 and no plot while rows were unmet; CI ran
        only ``make test``.

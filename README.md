@@ -33,7 +33,11 @@ sky130hd by the stock OpenROAD flow (`flow/`). The figures below come from
 the run `signoff run -j 24 signoff/zarin.toml --release` of commit 8e2fee9 on
 2026-12-22 (every row judged with the release bars, the circuit faults run
 too), bench and corner as named; the CI run of 5a8e3ac (section CI) gave
-every figure the same. `doc/datasheet.md` has every row at every corner with its
+every figure the same. The release run of 70b8246 (2026-12-23) gave each
+row below the same figure, ended SIGNOFF PASS with the release bars, and
+caught all eight planted faults, the two circuit faults among them
+(`signoff run signoff/zarin_ring.toml --release`: SIGNOFF PASS, its layout
+fault caught). `doc/datasheet.md` has every row at every corner with its
 source, and what is not met stands in `signoff/pending` with its reason.
 
 | row (specification) | limit | tt | ss | ff | source |

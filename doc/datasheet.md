@@ -32,7 +32,11 @@ commit 8e2fee9 on 2026-12-22 (every row with the release bars, the circuit
 benches' planted faults run too; its run folder build/signoff/zarin/spec),
 each figure from the named bench's command.log at that corner (and
 temperature, for osc); the CI run of 5a8e3ac (README, section CI) gave
-every figure the same. **CI** alone, in sections that say so, is an earlier whole CI run,
+every figure the same. The release run of 70b8246 (2026-12-23, SIGNOFF
+PASS), after the model bench learnt to print its rows on a pump that never
+locks, gave the same judged figure for each of the 28 rows at each corner
+(compared with the table in README, section Results) and the goal's 13.65
+mW, and caught both circuit faults (faults 8 of 8). **CI** alone, in sections that say so, is an earlier whole CI run,
 named where it stands: 3e60d52 (2026-12-22, 2279 s) was the first on the
 extracted ring, 8ce9e20 the last on the schematic ring with its wire loads.
 `sim B --corner C` is a design run `signoff sim signoff/zarin.toml B
@@ -1044,7 +1048,10 @@ named as at the top of this datasheet; *(0fdc18a)* after a logic case is
   zarin_vco's ring instance, which is not drawn (fault band_bits_swapped,
   against band_overlap); the pump's 16-unit leg cut (pump_leg_cut, against
   bandwidth_low) beside it. Both are registered, run with `signoff run
-  --release` only; not run yet.
+  --release` only, and both were caught in the release run of 70b8246
+  (faults 8 of 8): band_overlap -318.26 to -299.71 % over the nine points,
+  bandwidth_low 0.0004 to 0.0006 MHz over the three corners; CI does not run
+  them (pending faults; doc/failures/fault-runs-stop-benches.md).
 - **M9** (two checks with no part to build them): the layout's planted slip
   (a via left out of the first tile's 2-LSB leg, rebuilt from the script)
   fails the ring's LVS and is caught (faults 1 of 1, CI); reset_no_unknown

@@ -38,5 +38,18 @@ signoff/pending, row faults.
 - pump_leg_cut at tt: the linear sweep printed bw_min_mhz 0.0004, then the
   bench stopped, "the ramp at N = 16 never locked at 85 C before the ramp":
   an error of the run, so no row was judged and the fault is still a miss.
-  Next: the ramp case prints its rows (a slip, LOCK never high) when the
-  loop never locks, instead of stopping the bench.
+
+**Second fix.** With no pump current at N = 16 the model's cold start and
+ramp at N = 16 never lock. The cold start already counted such a case as its
+60 µs limit; the ramp stopped the bench. A ramp whose loop never locks now
+counts as one LOCK fall (row ramp_lock_drops) and gives no phase error, and
+the start-band case that never locks counts as the cold start's 60 µs
+(bench/modelbench.py, 70b8246); on healthy figures neither path is taken.
+
+**Results in the release run of 70b8246** (`signoff run -j 24
+signoff/zarin.toml --release`, 2026-12-23, SIGNOFF PASS, faults 8 of 8):
+- band_bits_swapped: caught by band_overlap, -318.26 % at ff, 27 C, the
+  nine points -318.26 to -299.71 %.
+- pump_leg_cut: caught by bandwidth_low, 0.0004 MHz at tt, the three corners
+  0.0004 to 0.0006 MHz; the model benches ran through (the ramp at N = 16
+  never locked at any corner: ramp_lock_drops 1).
