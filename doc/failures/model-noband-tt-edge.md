@@ -13,7 +13,19 @@ judges noband_fails.
 wanted RANGE_ERR, and got it). The lock point then sits about 21 mV above VL
 by the table's Kvco at band 0 (an estimate), inside the low comparator's
 30.8 mV of hysteresis, so a dip under VL while the loop acquires can leave lo
-set at band 0. Not traced in the run's records.
+set at band 0.
+
+**Traced** (a design run of 2026-12-23: the cocotb case alone, N = 16 with
+every frequency doubled, on the tt figures of the release run of 70b8246,
+lo, hi, band and Vctr recorded every 20 ns and every REF cycle). The search
+ends at band 0 and the loop closes at 15.78 us with Vctr at VM (0.864 V).
+Vctr falls through VL (0.6148 V falling trip) to 0.524 V, 91 mV under it,
+at about 16.0 us, where lo rises; it then settles at 0.6365 V, 21.7 mV above
+the falling trip and 9.2 mV under the rising one (0.6457 V), so lo never
+falls. LOCK rises at 19.7 us and falls with RANGE_ERR and LOL at 21.3 us,
+when the tracking reads lo at band 0. The closing's undershoot and the lock
+point inside the hysteresis together make the miss; the case's list of
+bands holding the target uses the window from the falling trip.
 
 **Fix.** None made. The case stays as it is, a listed miss (noband_tt_edge in
 signoff/pending). Whether the case should count a band whose window holds the
