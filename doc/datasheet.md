@@ -279,10 +279,13 @@ model bench:
 The one wrong case (tt, N = 16, table doubled) came with the extracted
 ring: before the layout band 0 doubled ran at 424 MHz at VL, so no band held
 400 MHz and the case wanted RANGE_ERR (CI run of 8ce9e20). Now band 0's
-window holds 400 MHz by 1.8 %, the lock point about 21 mV above VL by the
-table's Kvco (estimate), inside the low comparator's 30.8 mV of hysteresis:
-the case wants LOCK and the loop ends with RANGE_ERR. Not traced further; the
-case stays as it is, a listed miss (noband_tt_edge in signoff/pending). The
+window holds 400 MHz by 1.8 % and the case wants LOCK. Traced in a design
+run of 2026-12-23 (the case alone on the tt figures of the release run of
+70b8246): the loop closes at band 0 at VM, Vctr undershoots to 0.524 V, 91
+mV under VL, setting lo, and settles at 0.6365 V, 21.7 mV above the low
+comparator's falling trip and 9.2 mV under its rising trip, so lo stays set;
+LOCK rises at 19.7 µs and falls with RANGE_ERR at 21.3 µs. The case stays as
+it is, a listed miss (noband_tt_edge in signoff/pending). The
 model bench prints noband_fails; no row of the specification judges it.
 
 ## Jitter by source at ss (bench model, CI)
