@@ -17,8 +17,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model.cosim import Plant               # noqa: E402  (the loop model)
-from model.params import plan_params        # noqa: E402
-from corner_figures import corner_params    # noqa: E402  (each corner's measured figures, review N2)
+from model.params import LoopParams, plan_params, N_MIN, N_MAX   # noqa: E402
+from corner_figures import FIGURES, RUN     # noqa: E402  (each corner's measured figures, review N2)
 import reset_case                           # noqa: E402  (the reset case, review M9)
 
 PLAN = plan_params()                        # plan values of the architecture, not measured
@@ -32,6 +32,29 @@ STATE_NAMES = ["START", "PARK", "SETTLE", "GATE", "WAIT", "PRECLOSE", "TRACK"]
 # EN to the closing; the closing to LOCK (acquisition and 64 clean cycles)
 SEARCH_S = 20e-6                            # about 15.5 us (W + 3 x 40 + 3 x 72 and the handshakes), and a margin
 LOCK_AFTER_CLOSE_S = 8e-6
+
+
+def corner_params(name):
+    """The corner's LoopParams from corner_figures.py (one temperature, the corner's own)."""
+    c = FIGURES[name]
+    ns = np.arange(N_MIN, N_MAX + 1)
+
+    def in_n(rows):
+        a, b = np.array(rows[16]), np.array(rows[31])
+        return np.array([a + (b - a) * (n - 16) / 15 for n in ns]) * 1e-6
+
+    q = c["q_lock_fc"]
+    return LoopParams(
+        source=f"measured: corner {name}, {RUN}", vdd=c["vdd"], temps=np.array([c["temp"]]),
+        v_grid=np.array(c["v"]), f_table=np.array(c["f_mhz"])[None, :, :] * 1e6, temp_nominal=c["temp"],
+        cp_v=np.array(c["cp_v"]), i_up=in_n(c["i_up_ua"]), i_dn=in_n(c["i_dn_ua"]),
+        q_lock=np.interp(ns, [16, 31], [q[16], q[31]]) * 1e-15, i_leak=c["i_leak_pa"] * 1e-12,
+        t_rst=c["t_rst_ps"] * 1e-12, skew=c["skew_ps"] * 1e-12, t_dead=c["t_dead_ps"] * 1e-12,
+        tau_late=c["tau_late_ns"] * 1e-9, t_div=c["t_div_ps"] * 1e-12,
+        r=c["r_kohm"] * 1e3, c=c["c_pf"] * 1e-12, cx=c["cx_pf"] * 1e-12,
+        vl_fall=c["vl_fall"], vl_rise=c["vl_rise"], vh_rise=c["vh_rise"], vh_fall=c["vh_fall"],
+        t_cmp=c["t_cmp_ns"] * 1e-9, vm=c["vm"], t_park=c["t_park_us"] * 1e-6, t_bias=c["t_bias_us"] * 1e-6,
+        notes={"all": f"corner {name}: {RUN} (tests/logic/corner_figures.py)"})
 
 
 # ---------------------------------------------------------------- plan arithmetic
