@@ -288,7 +288,7 @@ LOCK rises at 19.7 µs and falls with RANGE_ERR at 21.3 µs. The case stays as
 it is, a listed miss (noband_tt_edge in signoff/pending). The
 model bench prints noband_fails; no row of the specification judges it.
 
-## Jitter by source at ss (bench model, CI)
+## Jitter by source at ss (bench model, release run)
 
 At N = 31, 775 MHz, at the band that holds 775 MHz nearest VM, each source
 through its own loop transfer (the model bench's loop figures at that corner),
@@ -301,29 +301,32 @@ are printed too.
 
 | source | tt (ps) | ss (ps) | ff (ps) | budget at ss (architecture) |
 |---|---|---|---|---|
-| ring (through \|1 − H\|²) | 4.99 | 5.90 | 5.01 | ≤ 11 |
-| V-to-I | 2.52 | 2.65 | 2.50 | V-to-I + bias + iDAC line ≤ 4 |
-| bias | 1.46 | 1.55 | 1.23 | (above) |
-| iDAC gate line | 5.06 | 6.82 | 3.26 | (above) |
+| ring (through \|1 − H\|²) | 5.33 | 6.34 | 5.13 | ≤ 11 |
+| V-to-I | 2.51 | 2.65 | 2.49 | V-to-I + bias + iDAC line ≤ 4 |
+| bias | 1.46 | 1.55 | 1.22 | (above) |
+| iDAC gate line | 6.27 | 8.09 | 4.41 | (above) |
 | pump | 2.64 | 3.04 | 2.18 | ≤ 4 |
 | filter R | 0.53 | 0.54 | 0.49 | ≤ 2 |
-| **total** | **8.13** | **10.01** | **6.95** | row: ≤ 15 at ss (stretch ≤ 12) |
-| V-to-I + bias + iDAC line | 5.83 | 7.48 | 4.28 | ≤ 4 at ss (missed) |
-| ring L(1 MHz); 1/f³ corner | -99.9 dBc/Hz; 1603 kHz | -100.8 dBc/Hz; 1070 kHz | -97.5 dBc/Hz; 4591 kHz | ≤ -95 dBc/Hz; ≤ 200 kHz |
-| loop at that point: band, fc, phase margin | 16, 0.836 MHz, 62.0° | 23, 0.565 MHz, 61.7° | 9, 1.188 MHz, 62.0° | fc ≥ 0.6 MHz at ss (missed) |
+| **total** | **9.14** | **11.16** | **7.65** | row: ≤ 15 at ss (stretch ≤ 12) |
+| V-to-I + bias + iDAC line | 6.91 | 8.65 | 5.21 | ≤ 4 at ss (missed) |
+| ring L(1 MHz); 1/f³ corner | -99.32 dBc/Hz; 1738 kHz | -100.4 dBc/Hz; 1148 kHz | -97.26 dBc/Hz; 4641 kHz | ≤ -95 dBc/Hz; ≤ 200 kHz |
+| loop at that point: band, Vctr, Kvco, fc, phase margin | 16, 0.743 V, 117.8 MHz/V, 0.835 MHz, 62.0° | 23, 0.753 V, 82.45 MHz/V, 0.562 MHz, 61.7° | 9, 1.032 V, 162.2 MHz/V, 1.187 MHz, 62.0° | fc ≥ 0.6 MHz at ss (missed) |
 
-All on the extracted ring (CI run of 3e60d52). Before the layout (CI run of
+On the extracted ring of review N1 (release run of 70b8246, model). On the first drawn ring (CI run of
+3e60d52) the total at ss was 10.01 ps, the iDAC line's share 6.82 and the
+ring's 5.90 ps, its 1/f³ corner 1070 kHz. Before the layout (CI run of
 8ce9e20, the schematic ring) the total at ss was 9.28 ps, the iDAC line's
 share 5.52 and the ring's 5.82 ps, with the loop at ss in band 21 at
 fc = 0.638 MHz. The extracted ring's 10-finger LSB and 28-finger floor draw
-more current from the same filtered iDAC line, and its loop at ss is slower
-(band 23, Kvco 83.93 MHz/V at the lock point, fc 0.565 MHz), so the line's
-share rose to 6.82 ps. With the first-cut V-to-I the V-to-I's share was
+more current from the same filtered iDAC line, and its loop at ss is slower,
+so the line's share rose. With the first-cut V-to-I the V-to-I's share was
 13.55, 14.59 and 14.27 ps and the total 15.10, 16.73 and 15.35 ps (CI run of
-db9c862). 88 % of the line's noise is the filter resistor Rf in zarin_bias.
-A larger Cf for the same pole cuts it (section The V-to-I of review M3).
-That was not taken: the bias's start-up within 1 µs and its power within
-0.3 mW at ff leave no room for the park boost that a larger Cf needs.
+db9c862). On the first drawn ring 88 % of the line's noise was the filter
+resistor Rf in zarin_bias. A larger Cf for the same pole cuts it (section
+The V-to-I of review M3). That was not taken: the bias's start-up within
+1 µs and its power within 0.3 mW at ff leave no room for the park boost that
+a larger Cf needs. The ring's flicker is carried by its cells' NMOS latch,
+84 % at ss (doc/failures/ring-flicker-corner.md).
 
 ## The V-to-I of review M3 (design runs)
 
@@ -376,9 +379,13 @@ current. Design runs and figures are in doc/failures/ring-drift-after-close.md
 | V-to-I + ring + D2S at VM in the band nearest 775 MHz, tt (mW) | 11.55 on the extracted ring (10.52 on the schematic before the layout; first cut 5.74) | ring ≤ 12 | `sim tuning`, 2026-12-22 |
 | power at 775 MHz, tt, every block (mW) | 12.883 (12.067 before the layout; first cut 7.328) | row ≤ 30 | CI, loop |
 
-The tail runs out of headroom at the top of the window at ss, so Kvco there
-falls below the plan's 80 MHz/V (59.07, 63.85, 67.19 MHz/V at -40, 27,
-85 °C on the extracted ring). At the lock point at ss (band 23, 85 °C) Kvco
+At ss Kvco falls below the plan's 80 MHz/V in the top bands (59.07, 63.85,
+67.19 MHz/V at -40, 27, 85 °C on the first drawn ring; 60.50, 64.20, 66.43
+on review N1's ring, release run of 70b8246). It is low across the whole
+window: at band 31's current the ring gains less frequency per µA, and the
+tail copies 83 % of the V-to-I's step; the steered legs hold their current
+(doc/failures/kvco-plan-ss.md, which replaces the earlier reading of a tail
+short of headroom at the window's top). At the lock point at ss (band 23, 85 °C) Kvco
 is 83.93 MHz/V (CI, loop), and the loop's rows hold there (bandwidth
 0.565 MHz at least, CI, model). Band 31 at Vctr = VDD at ff, and the D2S's duty
 there, were not rerun on the extracted ring; its band 31 at VH at ff is
@@ -757,22 +764,28 @@ the benches' time.
   signoff/zarin.toml cost about 300 core-minutes (the model bench 42-50 a
   corner, the loop about 30, an osc run about 6), so CI takes about 38
   minutes at best on 8 cores, over the architecture's aim of 30. With every
-  run started at once and the osc's at nice 10, the release run of 8e2fee9
-  took 2541 s for its spec group; the final CI run: README, section CI. The
-  loop bench shares the cores with the model now (2160-2322 s a corner in
-  the release run, budget 20 minutes) and the osc runs fill idle cores
-  (2437-2520 s, budget 10 minutes a point): both missed as budgets, by the
-  schedule (doc/failures/ci-over-45-minutes.md).
-- **V-to-I, bias and iDAC line together at ss** (budget_v2i_noise): 7.48 ps
-  against 4 (CI, model at ss). The V-to-I's own share is 2.65 ps (14.59 with
-  the first cut). The iDAC line gives 6.82 ps (5.52 before the layout), most
-  of it from the filter resistor Rf; a larger Cf for the same pole needs more
+  run started at once and the osc's at nice 10, the release run of 70b8246
+  took 1979 s for its spec group (2541 s in that of 8e2fee9); the final CI
+  run: README, section CI. The loop bench shares the cores with the model
+  (1630-1792 s a corner in the release run of 70b8246, budget 20 minutes)
+  and the osc runs fill idle cores (1908-1975 s, budget 10 minutes a point):
+  both missed as budgets, by the schedule
+  (doc/failures/ci-over-45-minutes.md).
+- **V-to-I, bias and iDAC line together at ss** (budget_v2i_noise): 8.65 ps
+  against 4 (release run of 70b8246, model at ss). The V-to-I's own share is
+  2.65 ps (14.59 with the first cut). The iDAC line gives 8.09 ps (6.82 on
+  the first drawn ring, 5.52 before the layout), most of it from the filter
+  resistor Rf; a larger Cf for the same pole needs more
   park boost than the bias's start and power budgets leave (section Jitter by
   source).
-- **Ring 1/f³ corner** (budget_ring_flicker): 1070 kHz at ss against 200 kHz;
-  the ring's L(1 MHz) meets its budget (-100.8 dBc/Hz).
+- **Ring 1/f³ corner** (budget_ring_flicker): 1148 kHz at ss against 200 kHz
+  (release run of 70b8246, model); the ring's L(1 MHz) meets its budget
+  (-100.4 dBc/Hz). The cells' NMOS latch carries 84 % of the ring's flicker
+  at ss; a latch of twice W and L gave 268 kHz at ss but lost the band
+  plan's top (735 MHz at ss, -40 °C), three attempts on copies
+  (doc/failures/ring-flicker-corner.md).
 - **Band step** (budget_band_step): 17.2 to 27.7 % of f at band 0 across the
-  nine points (CI, osc), against 5 %: with the band plan held at both
+  nine points (release run of 8e2fee9, osc), against 5 %: with the band plan held at both
   temperature ends one corner spans about 4×, and a binary iDAC steps
   linearly in current (doc/failures/ring-band-step.md). The hop error stays
   within its row (ramp_err_ns 12.18 ns at ss against 25).
@@ -780,13 +793,20 @@ the benches' time.
   N = 31, 27.6 ps of static phase error against the 20 ps share (CI, model at
   ff); the loop's static phase error at ff is 33.84 ps of 150.
 - **Kvco and crossover under the loop plan at ss** (kvco_plan): Kvco down to
-  59.07, 63.85 and 67.19 MHz/V at ss at -40, 27 and 85 °C (plan 80-250),
-  where the tail runs out of headroom at the top of the window, and the
-  crossover at ss 0.565 MHz (plan at least 0.6; CI, osc and model). The
-  loop's rows that Kvco feeds are met at every corner (section Every row).
+  60.50, 64.20 and 66.43 MHz/V at ss at -40, 27 and 85 °C (plan 80-250),
+  band 31 each and low across the whole window, and the crossover at ss
+  0.562 MHz (plan at least 0.6; release run of 70b8246, osc and model). At
+  band 31's 1.1 mA a tail the ring gains 0.47 of band 0's MHz per µA, and
+  Kvco spans 3.42× over bands, corners and temperatures against the plan's
+  3.125×, so no common gain fits; the V-to-I's gain × 1.2 gave 71.49 MHz/V
+  at ss, -40 °C and about 0.66 MHz of crossover (estimate), not taken until
+  the model bench judges it (doc/failures/kvco-plan-ss.md). The loop's rows
+  that Kvco feeds are met at every corner (section Every row).
 - **A no-band case at tt** (noband_tt_edge): N = 16 with the table doubled;
   band 0's window holds 400 MHz by 1.8 % on the extracted ring and the loop
-  ends with RANGE_ERR where the case wants LOCK (section The loop model).
+  ends with RANGE_ERR where the case wants LOCK: the closing's undershoot
+  sets lo, and the lock point lies inside the comparator's hysteresis
+  (section The loop model).
 - **The pump's current lags Vctr** (pump_current_lag): after a Vctr step the
   down current dips by 11 % and recovers in about 1 µs
   (doc/failures/blocks-cp-ramp-lag.md); the model takes DC currents.

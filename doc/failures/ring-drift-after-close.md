@@ -255,7 +255,9 @@ top of the architecture's 10 % over the range rows. The osc bench at ss, -40 C
 896.8 MHz, overlap 52.9 %, in 371 s of wall.
 - Costs:
   - kvco at band 31, ss, -40 C is 65.8 MHz/V, against 80.7 with the first
-    cut: the tail runs out of headroom at the top of the window there.
+    cut. This note read it as the tail running out of headroom at the top
+    of the window; later runs found Kvco low across the whole window, the
+    steered legs holding their current (doc/failures/kvco-plan-ss.md).
   - Band 31 at Vctr = VDD at ff reaches 1705 MHz (27 C; 1696 at -40 C, 1655
     at 85 C), so the divider's first cell must reach 1.88 GHz.
   - The power of V2I, ring and D2S at VM in the band nearest 775 MHz rises
