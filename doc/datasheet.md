@@ -978,12 +978,13 @@ named as at the top of this datasheet; *(0fdc18a)* after a logic case is
   (CI run of db9c862). The table's reading at -40 °C that took the
   degenerated mirror out was the bench reading periods at ck's scattered
   edges (failure note "osc: the model bench's table read a settled ring as
-  drifting"). The ring's L(1 MHz) -100.8 dBc/Hz meets its budget; its 1/f³
-  corner, 1070 kHz at ss, does not (pending budget_ring_flicker).
+  drifting"). The ring's L(1 MHz) -100.4 dBc/Hz meets its budget; its 1/f³
+  corner, 1148 kHz at ss, does not (release run of 70b8246; pending
+  budget_ring_flicker).
 - **L7** (the iDAC reference line): the filter's pole 9.1, 7.2, 11.3 kHz at
   tt, ss, ff (`sim bias` on the final bias); the jitter names the line as
-  its own source, 5.06, 6.82, 3.26 ps (CI); V-to-I, bias and line 7.48 ps
-  at ss against 4 (pending budget_v2i_noise); supply pushing printed, 497.3,
+  its own source, 6.27, 8.09, 4.41 ps (release run of 70b8246); V-to-I,
+  bias and line 8.65 ps at ss against 4 (pending budget_v2i_noise); supply pushing printed, 497.3,
   679.6, 414.7 MHz/V at the band holding 775 MHz (CI, osc).
 
 **The loop bench and the model against it:**
