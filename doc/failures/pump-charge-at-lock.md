@@ -1,0 +1,117 @@
+# pump: charge at lock over the static-phase share at ff
+
+**Seen.** The architecture's static phase budget (architecture, Loop plan,
+Static phase error) gives the pump's switching charge at lock 20 ps. The
+model bench's static phase error at N = 31 is 27.59 ps at ff, 10.31 at tt and
+11.55 (-11.6) at ss (release run of 70b8246, model: model_static_phase_ps),
+from the q_lock deck's -3.10 fC a cycle at ff over i_up = 113.5 uA. Design
+runs of 2026-12-23 on a copy of a5cb01e: bench/blocks.py's pump_dc, qlock_deck
+and window called alone under each corner's signoff header (a helper in the
+worktree's build/, not committed). They give the bench's figures back to the
+digit: q_lock at N = 16 / 31 is -2.139 / -3.101 fC at ff, -1.024 / -0.985 at
+tt and -0.114 / +0.798 at ss. By model/pump.py's charge balance at each
+corner's lock Vctr, that is 27.60, 10.37 and -11.22 ps at N = 31. At N = 16
+it is 36.5, 21.9 and 3.0 ps (-q / i_up at VM). The N = 16 figure is over the
+share at tt too, and no row reads it.
+
+**Cause.** Not the switches' channel charge but the timing within each
+steering pair. The same deck at ff with a copy of zarin_cp that has ammeters
+on the four steering switches (N = 31) shows where the charge goes. The UP switch put
+50.06 fC into Vctr, i_up for 441.0 ps against UP's 451.0 ps width at VDD/2.
+The DN switch took 53.19 fC, 468.5 ps against 451.8 ps. Each switch passes
+its current only near a rail (ff, N = 31): the W = 1 sink switch from about
+1.5 V of gate, the PMOS from about 0.3 V. So for part of each edge both
+switches of a pair are off. Meanwhile the source or sink keeps charging pc or nc (pc up 64 mV,
+nc down 68 mV at ff), and that charge leaves through whichever switch turns
+on next.
+
+The charge therefore follows the lag of the complement outputs (upb, dnb)
+behind up and dn, taken as the mean of the two edges. zarin_pfd's pass gates
+give 3.4 ps of lag at ff, 13.8 ps at tt and 29.5 ps at ss, about nine times
+over the corners, and q moves with it. At tt, q at
+N = 31 rose about 0.13 fC for each ps of lag and crossed zero near 21.5 ps
+(N = 16: near 27 ps). Seven runs at tt found this: the pass gate, the pass
+gate at L = 0.3, and resistors of l = 4, 8, 10, 12 and 14 um in its place.
+
+Two runs ruled out the other sources:
+
+- Cancelling dummies (attempt 1) moved q by less than 0.1 fC.
+- At ff, q was -0.28, -0.81, -1.33, -2.14, -2.73 and -3.10 fC at N = 1, 4,
+  8, 16, 24 and 31. That points to about -0.1 fC at N = 0, so the channels
+  add no fixed charge of their own.
+
+**Attempts** (design runs as above; at N = 31 the model's charge balance at
+the corner's lock Vctr, at N = 16 -q / i_up at VM). None changes zarin_cp's
+currents, so i_up and i_dn at VM stay 113.52 / 113.52 uA at ff, 90.65 /
+90.54 at tt and 73.82 / 73.62 at ss.
+
+1. Half-size dummies on Vctr (PMOS 2/0.15 on up, NMOS 0.5/0.15 on dnb) in a
+   copy of zarin_cp. ff: -3.040 fC, 27.1 ps at N = 31 (N = 16: 35.3 ps). tt:
+   -1.062 fC, 11.2 ps (24.2 ps). No gain.
+2. zarin_pfd's complement pass gates (XMuo3, XMdo3) at L = 0.3 instead of
+   0.15. ff: +0.815 fC, -6.9 ps (N = 16: +2.9). tt: +3.836 fC, -42.9 ps
+   (-29.0). ss: +5.778 fC, -78.9 ps (-62.2). The pass gate's lag grows from
+   ff to tt to ss (29 and 53 ps at ff and tt at L = 0.3), so this fails at
+   tt and ss.
+3. The pass gates replaced by sky130_fd_pr__res_high_po w = 0.35 l = 11
+   (uq to ux2, dq to dx2). Its lag is 27.6, 29.0 and 24.6 ps at ff, tt and
+   ss. q at N = 16 / 31 and the static phase that follows:
+   - ff: +0.591 / +1.951 fC, -16.9 ps at N = 31 and -10.1 at N = 16
+   - tt: +0.048 / +1.146 fC, -13.2 and -1.0 ps
+   - ss: -0.520 / -0.079 fC, +0.7 and +13.6 ps
+
+   This meets the 20 ps share at all three corners at both N, with 3 ps to
+   spare at ff, N = 31. At reltol 1e-5, ff gave +1.824 fC, -15.8 ps, against
+   -3.048 fC for the unchanged pump (doc/failures/blocks-qlock-reltol.md). l
+   = 10 gave -8.8, -3.2 and +15.8 ps at N = 31, but +29.6 ps at ss, N = 16.
+   Two other complement paths, tried at tt only, overshot (q31 +3.3 to
+   +7.8 fC): the pass gate with 4 um of resistor in series, and two
+   inverters.
+
+   What else it moved (same runs, ff / tt / ss):
+   - Reset pulse: 439 / 588 / 795 ps against 451 / 603 / 812 before, all
+     within 0.4-1.0 ns.
+   - Skew: -4.49 / -5.31 / -6.59 ps, against -4.48 / -5.27 / -6.91.
+   - Dead-zone gains at +-10 ps: 1.17 / 1.01, 1.11 / 0.90 and 0.90 / 0.98,
+     against 1.10 / 0.99, 0.90 / 0.97 and 0.97 / 1.07; no dead zone.
+   - Lock window (blocks' window): 1.612 / 1.629 ns at ff against 1.594 /
+     1.612, 2.069 / 2.078 at tt against 2.069, and 2.614 / 2.596 at ss
+     against 2.543, all inside 1.5-3 ns.
+   - pc's peak at ff rose from 1.350 to 1.371 V and nc's dip from 0.603 to
+     0.575 V.
+   - The dummy node's largest step from Vctr (N = 31, same runs with
+     ammeters): 20.8 to 28.2 mV at ff and 13.0 to 16.9 mV at ss.
+   - The pfd bench on the same copy (`signoff sim signoff/zarin.toml pfd
+     --corner ff,ss`, 2026-12-23, at ngspice's default tolerance):
+     - ff: reset 441 ps, skew -7.9 ps, up_upb 28.1 ps, dn_dnb 31.2 ps,
+       dum_err 23.8 mV, net_e10 / e30 / e100 11.9 / 33.8 / 107.7 ps,
+       window 1.63 ns
+     - ss: reset 811 ps, skew -14.9 ps, up_upb 38 ps, dn_dnb 48.3 ps,
+       dum_err 2.7 mV, net_e10 / e30 / e100 10.6 / 42.6 / 115.2 ps,
+       window 2.86 ns
+     - unchanged design at ff (same command): reset 449.9 ps, skew
+       -3.5 ps, up_upb 2.8 ps, dn_dnb 0.9 ps, dum_err 7.3 mV, net_e10 /
+       e30 / e100 10.4 / 28.7 / 101.5 ps, window 1.57 ns
+     The skew stays within 20 ps. The q_lock deck (reltol 1e-4) read
+     no change in skew, so the difference between the decks is not
+     traced.
+
+   zarin_cp itself is unchanged (mismatch 0.43 / 0.50 / 0.67 %, leakage
+   0.08 pA).
+
+   Off the sign-off corners the lag moves with temperature (not traced
+   further; at VM, N = 31 and N = 16):
+   - ff at 85 C: -25.4 ps at N = 31 and -17.4 at N = 16
+   - ss at -40 C: +21.1 and +33.3
+   - tt at -40 C: -7.1 and +2.3
+   - tt at 85 C: -16.9 and -7.5
+
+   With the pass gates, the same four read 27.7 and 36.7, -29.1 and -21.3,
+   9.3 and 20.2, and 15.6 and 27.6.
+
+**Fix.** None adopted: analog/ is unchanged. Attempt 3 is the candidate for
+the release run, which must show it on the model bench at every corner and
+on the loop's static phase error. Neither was run here, nor the model's
+runs at the temperature ends. Its margin at ff,
+N = 31 is 3 ps, and it moves the model's static phase at ss from -11.2 to
++0.7 ps.
