@@ -16,14 +16,14 @@ share at tt too, and no row reads it.
 
 **Cause.** Not the switches' channel charge but the timing within each
 steering pair. The same deck at ff with a copy of zarin_cp that has ammeters
-on the four steering switches (N = 31) shows where the charge goes. The UP switch put
-50.06 fC into Vctr, i_up for 441.0 ps against UP's 451.0 ps width at VDD/2.
-The DN switch took 53.19 fC, 468.5 ps against 451.8 ps. Each switch passes
-its current only near a rail (ff, N = 31): the W = 1 sink switch from about
-1.5 V of gate, the PMOS from about 0.3 V. So for part of each edge both
-switches of a pair are off. Meanwhile the source or sink keeps charging pc or nc (pc up 64 mV,
-nc down 68 mV at ff), and that charge leaves through whichever switch turns
-on next.
+on the four steering switches (N = 31) shows where the charge goes. The UP
+switch put 50.06 fC into Vctr, i_up for 441.0 ps against UP's 451.0 ps width
+at VDD/2. The DN switch took 53.19 fC, 468.5 ps against 451.8 ps. Each switch
+passes its current only near a rail (ff, N = 31): the W = 1 sink switch from
+about 1.5 V of gate, the PMOS from about 0.3 V. So for part of each edge both
+switches of a pair are off. Meanwhile the source or sink keeps charging pc or
+nc (pc up 63 mV, nc down 68 mV at ff), and that charge leaves through
+whichever switch turns on next.
 
 The charge therefore follows the lag of the complement outputs (upb, dnb)
 behind up and dn, taken as the mean of the two edges. zarin_pfd's pass gates
@@ -65,7 +65,7 @@ currents, so i_up and i_dn at VM stay 113.52 / 113.52 uA at ff, 90.65 /
    -3.048 fC for the unchanged pump (doc/failures/blocks-qlock-reltol.md). l
    = 10 gave -8.8, -3.2 and +15.8 ps at N = 31, but +29.6 ps at ss, N = 16.
    Two other complement paths, tried at tt only, overshot (q31 +3.3 to
-   +7.8 fC): the pass gate with 4 um of resistor in series, and two
+   +7.8 fC): the pass gate with 4 or 8 um of resistor in series, and two
    inverters.
 
    What else it moved (same runs, ff / tt / ss):
@@ -82,7 +82,7 @@ currents, so i_up and i_dn at VM stay 113.52 / 113.52 uA at ff, 90.65 /
    - The dummy node's largest step from Vctr (N = 31, same runs with
      ammeters): 20.8 to 28.2 mV at ff and 13.0 to 16.9 mV at ss.
    - The pfd bench on the same copy (`signoff sim signoff/zarin.toml pfd
-     --corner ff,ss`, 2026-12-23, at ngspice's default tolerance):
+     --corner ff,ss`, 2026-12-23, the copy in the worktree, then reverted; at ngspice's default tolerance):
      - ff: reset 441 ps, skew -7.9 ps, up_upb 28.1 ps, dn_dnb 31.2 ps,
        dum_err 23.8 mV, net_e10 / e30 / e100 11.9 / 33.8 / 107.7 ps,
        window 1.63 ns
@@ -92,12 +92,17 @@ currents, so i_up and i_dn at VM stay 113.52 / 113.52 uA at ff, 90.65 /
      - unchanged design at ff (same command): reset 449.9 ps, skew
        -3.5 ps, up_upb 2.8 ps, dn_dnb 0.9 ps, dum_err 7.3 mV, net_e10 /
        e30 / e100 10.4 / 28.7 / 101.5 ps, window 1.57 ns
-     The skew stays within 20 ps. The q_lock deck (reltol 1e-4) read
-     no change in skew, so the difference between the decks is not
-     traced.
+     - unchanged design at ss (same command): reset 793 ps, skew
+       -9.5 ps, up_upb 22 ps, dn_dnb 24.4 ps, dum_err 19.6 mV, net_e10 /
+       e30 / e100 17.7 / 39.2 / 117 ps, window 2.92 ns
+     This bench's skew grows by 4.4 ps at ff and 5.4 ps at ss, to
+     -14.9 ps at ss, inside the 20 ps budget with 5 ps to spare. Its
+     reset at ss grows 18 ps, where the q_lock deck's shrank 17 ps, and
+     that deck (reltol 1e-4) read no change in skew. The difference
+     between the decks is not traced.
 
-   zarin_cp itself is unchanged (mismatch 0.43 / 0.50 / 0.67 %, leakage
-   0.08 pA).
+   zarin_cp itself is unchanged (mismatch 0.43 / 0.50 / 0.67 %, idle
+   leakage 0.08 / 0.07 / -0.30 pA).
 
    Off the sign-off corners the lag moves with temperature (not traced
    further; at VM, N = 31 and N = 16):
