@@ -81,8 +81,9 @@ currents, so i_up and i_dn at VM stay 113.52 / 113.52 uA at ff, 90.65 /
      0.575 V.
    - The dummy node's largest step from Vctr (N = 31, same runs with
      ammeters): 20.8 to 28.2 mV at ff and 13.0 to 16.9 mV at ss.
-   - The pfd bench on the same copy (`signoff sim signoff/zarin.toml pfd
-     --corner ff,ss`, 2026-12-23, the copy in the worktree, then reverted; at ngspice's default tolerance):
+   - The pfd bench on the same change (`signoff sim signoff/zarin.toml pfd
+     --corner ff,ss`, 2026-12-23, the file patched in the worktree
+     uncommitted, then reverted; ngspice's default tolerance):
      - ff: reset 441 ps, skew -7.9 ps, up_upb 28.1 ps, dn_dnb 31.2 ps,
        dum_err 23.8 mV, net_e10 / e30 / e100 11.9 / 33.8 / 107.7 ps,
        window 1.63 ns
