@@ -10,7 +10,8 @@ and window called alone under each corner's signoff header (a helper in the
 worktree's build/, not committed). They give the bench's figures back to the
 digit: q_lock at N = 16 / 31 is -2.139 / -3.101 fC at ff, -1.024 / -0.985 at
 tt and -0.114 / +0.798 at ss. By model/pump.py's charge balance at each
-corner's lock Vctr, that is 27.60, 10.37 and -11.22 ps at N = 31. At N = 16
+corner's lock Vctr (1.032, 0.743 and 0.753 V at ff, tt and ss, from the
+release run's step responses), that is 27.60, 10.37 and -11.22 ps at N = 31. At N = 16
 it is 36.5, 21.9 and 3.0 ps (-q / i_up at VM). The N = 16 figure is over the
 share at tt too, and no row reads it.
 
