@@ -1,19 +1,19 @@
 # pump: charge at lock over the static-phase share at ff
 
 **Seen.** The architecture's static phase budget (architecture, Loop plan,
-Static phase error) gives the pump's switching charge at lock 20 ps. The
-model bench's static phase error at N = 31 is 27.59 ps at ff, 10.31 at tt and
-11.55 (-11.6) at ss (release run of 70b8246, model: model_static_phase_ps),
-from the q_lock deck's -3.10 fC a cycle at ff over i_up = 113.5 uA. Design
-runs of 2026-12-23 on a copy of a5cb01e: bench/blocks.py's pump_dc, qlock_deck
-and window called alone under each corner's signoff header (a helper in the
+Static phase error) gives the pump's switching charge at lock 20 ps. The model
+bench's static phase error at N = 31 is 27.59 ps at ff, 10.31 at tt and 11.55
+(-11.6) at ss (release run of 70b8246, model: model_static_phase_ps), from the
+q_lock deck's -3.10 fC a cycle at ff over i_up = 113.5 uA. Design runs of
+2026-12-23 on a copy of a5cb01e: bench/blocks.py's pump_dc, qlock_deck and
+window called alone under each corner's signoff header (a helper in the
 worktree's build/, not committed). They give the bench's figures back to the
 digit: q_lock at N = 16 / 31 is -2.139 / -3.101 fC at ff, -1.024 / -0.985 at
 tt and -0.114 / +0.798 at ss. By model/pump.py's charge balance at each
 corner's lock Vctr (1.032, 0.743 and 0.753 V at ff, tt and ss, from the
-release run's step responses), that is 27.60, 10.37 and -11.22 ps at N = 31. At N = 16
-it is 36.5, 21.9 and 3.0 ps (-q / i_up at VM). The N = 16 figure is over the
-share at tt too, and no row reads it.
+release run's step responses), that is 27.60, 10.37 and -11.22 ps at N = 31.
+At N = 16 it is 36.5, 21.9 and 3.0 ps (-q / i_up at VM). The N = 16 figure is
+over the share at tt too, and no row reads it.
 
 **Cause.** Not the switches' channel charge but the timing within each
 steering pair. The same deck at ff with a copy of zarin_cp that has ammeters
