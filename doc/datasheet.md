@@ -790,8 +790,13 @@ the benches' time.
   linearly in current (doc/failures/ring-band-step.md). The hop error stays
   within its row (ramp_err_ns 12.18 ns at ss against 25).
 - **Pump charge at lock at ff** (budget_pump_charge): -3.10 fC a cycle at
-  N = 31, 27.6 ps of static phase error against the 20 ps share (CI, model at
-  ff); the loop's static phase error at ff is 33.84 ps of 150.
+  N = 31, 27.59 ps of static phase error against the 20 ps share (release
+  run of 70b8246, model at ff); the loop's static phase error at ff is 33.17
+  ps of 150 (same run). The charge follows the lag of zarin_pfd's complement
+  outputs behind up and dn, not the switches' injection; a resistor in place
+  of each pass gate gave -16.9, -13.2, +0.7 ps at ff, tt, ss in design runs,
+  not adopted until a release run judges it
+  (doc/failures/pump-charge-at-lock.md).
 - **Kvco and crossover under the loop plan at ss** (kvco_plan): Kvco down to
   60.50, 64.20 and 66.43 MHz/V at ss at -40, 27 and 85 °C (plan 80-250),
   band 31 each and low across the whole window, and the crossover at ss
