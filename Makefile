@@ -103,7 +103,7 @@ test: tools layout
 	status=0; signoff run signoff/zarin_ring.toml || status=$$?; \
 	( code=0; $(MAKE) --no-print-directory check-main > build/check_main.log 2>&1 || code=$$?; echo $$code > build/check_main.status ) & \
 	signoff run -j 24 $(CONFIG) || status=$$?; wait; \
-	echo "---- signoff/pending: what is not met or not built yet"; cat signoff/pending; \
+	echo "---- signoff/pending: what is not met"; cat signoff/pending; \
 	echo "---- check of the main command (make check-main, review L12)"; cat build/check_main.log; \
 	main=$$(cat build/check_main.status 2>/dev/null || echo "no status written"); \
 	[ "$$main" = 0 ] || { echo "zarin: check-main failed ($$main)"; status=1; }; exit $$status

@@ -37,7 +37,7 @@ every figure the same. The release run of 70b8246 (2026-12-23) gave each
 row below the same figure, ended SIGNOFF PASS with the release bars, and
 caught all eight planted faults, the two circuit faults among them
 (`signoff run signoff/zarin_ring.toml --release`: SIGNOFF PASS, its layout
-fault caught). `doc/datasheet.md` has every row at every corner with its
+fault caught); the CI run of de13aeb gave every figure the same again. `doc/datasheet.md` has every row at every corner with its
 source, and what is not met stands in `signoff/pending` with its reason.
 
 | row (specification) | limit | tt | ss | ff | source |
@@ -114,6 +114,24 @@ OpenROAD and its flow scripts, a Python with klayout among them), and calls
 at once (`signoff run -j 24`): the loop and model benches, each a chain of
 runs that waits on the one before, at normal priority, and the osc bench's
 nine single runs at nice 10, filling the cores the chains leave idle.
+
+**The CI run of de13aeb** (`bash .ci/run` on a clean clone in a new virtual
+environment with an empty HOME, nothing else on the machine, 2026-12-23
+05:27 UTC) took 2778 s, 46.3 minutes (the test command 2760 s): zarin_ring
+SIGNOFF PASS, zarin SIGNOFF PASS (28 of 28 rows, the goal whole_power 13.65
+mW, the six logic faults caught), check-main passed. Every `name = number`
+figure of its seventeen command.logs equals the release run of 70b8246's,
+times aside (diffed over every command.log; the loop bench's
+settle_s_per_ns, a wall time a simulated ns, differs). Each bench's wall
+time in it: the loop bench 2296, 2293 and 2487 s at tt, ss, ff; the model
+bench 2290, 2227 and 2371 s; the osc bench 2597-2645 s a point; the flow
+bench 859 s; the logic bench 158 s; the spec group 2651 s, against 1979 s
+for the same group in the release run of 70b8246 (no check-main beside it).
+CI exceeds the architecture's 45 minutes by 1.3 minutes on this machine;
+the landing CI of 0d4dad1 passed in 2245 s (the issue tracker's record; its
+bench times are not on record). Both miss the aim of 30: the runs cost
+about 300 core-minutes (signoff/pending, budget_bench_time;
+doc/failures/ci-over-45-minutes.md).
 
 **The CI run of 5a8e3ac** (`bash .ci/run` on a clean clone in a new virtual
 environment with an empty HOME, 2026-12-23 00:37 UTC) took 2865 s, 47.8

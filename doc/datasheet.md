@@ -36,7 +36,8 @@ every figure the same. The release run of 70b8246 (2026-12-23, SIGNOFF
 PASS), after the model bench learnt to print its rows on a pump that never
 locks, gave the same judged figure for each of the 28 rows at each corner
 (compared with the table in README, section Results) and the goal's 13.65
-mW, and caught both circuit faults (faults 8 of 8). **CI** alone, in sections that say so, is an earlier whole CI run,
+mW, and caught both circuit faults (faults 8 of 8); the CI run of de13aeb
+(README, section CI) gave every figure of it the same. **CI** alone, in sections that say so, is an earlier whole CI run,
 named where it stands: 3e60d52 (2026-12-22, 2279 s) was the first on the
 extracted ring, 8ce9e20 the last on the schematic ring with its wire loads.
 `sim B --corner C` is a design run `signoff sim signoff/zarin.toml B
