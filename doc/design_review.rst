@@ -159,9 +159,10 @@ key named.
      - low
      - The loop bench in the specification's runs (M2); oscillator points
        share one ngspice run a corner and temperature.
-     - CI run of 5a8e3ac: 47.8 min, loop 2367-2546 s a corner, osc
-       2617-2670 s a point, model 2354-2434 s a corner, every run at once:
-       unmet, pending ``budget_bench_time`` (CI run of 3e60d52: 38.0 min).
+     - CI run of de13aeb: 46.3 min, loop 2293-2487 s a corner, osc
+       2597-2645 s a point, model 2227-2371 s a corner, every run at once:
+       unmet, pending ``budget_bench_time`` (landing CI of 0d4dad1: 37.4
+       min; CI run of 3e60d52: 38.0 min).
    * - **L5** The loop was never shown to acquire: every transistor run
        started at its band's lock voltage, so a loop that cannot pull in
        from VM would pass.
@@ -250,8 +251,8 @@ key named.
      - medium
      - The loop bench in the specification's runs; the whole deck a make
        target (``make lock-deck``) with recorded results.
-     - Loop bench 2367-2546 s a corner beside every other run, CI 47.8 min
-       (CI run of 5a8e3ac): unmet, pending ``budget_bench_time``; whole deck
+     - Loop bench 2293-2487 s a corner beside every other run, CI 46.3 min
+       (CI run of de13aeb): unmet, pending ``budget_bench_time``; whole deck
        at tt, ss 5538, 5058 s (design runs on 076b60d).
    * - **M3** The V-to-I's output mirror sets the jitter: undegenerated, it
        gives 14.6 ps of 16.7 ps at ss, over the 15 ps row.
@@ -374,5 +375,5 @@ key named.
        finding; test inputs in tests/cases/.
      - This table: 41 rows of four cells, parsed by docutils without a
        warning (design check); tests/cases/ holds the nine fault patches and
-       check-main's two configurations (CI run of 5a8e3ac, check-main
+       check-main's two configurations (CI run of de13aeb, check-main
        passed, faults caught).
