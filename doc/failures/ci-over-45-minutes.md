@@ -32,7 +32,11 @@ last and waited for slots that starved osc runs held.
    longer runs' at every point). The release run of 8e2fee9 (the same
    schedule): its spec group 2541 s, 240 core-minutes by 31 minutes in
    (7.7 of 8 cores busy); the osc runs, filling, ended last at 2437-2520 s.
-3. The final CI run: see README, section CI.
+3. The same schedule in CI: the CI run of 5a8e3ac took 2865 s (two fault
+   design runs beside it), the landing CI of 0d4dad1 2245 s, the CI run of
+   de13aeb, alone on the machine, 2778 s (spec group 2651 s, against 1979 s
+   for the same group in the release run of 70b8246 with no check-main
+   beside it); README, section CI.
 
 **What stays.** The runs' CPU, about 300 core-minutes, bounds the wall at
 about 38 minutes on 8 cores: the 30-minute aim is missed, and the loop
