@@ -115,6 +115,18 @@ at once (`signoff run -j 24`): the loop and model benches, each a chain of
 runs that waits on the one before, at normal priority, and the osc bench's
 nine single runs at nice 10, filling the cores the chains leave idle.
 
+**The CI run of 2851406** (the submitted commit's code: `bash .ci/run` on a
+clean clone with a copy of shared/ beside it, a new activated virtual
+environment and an empty HOME, 2026-12-23 06:26 UTC, nothing else on the
+machine) took 3164 s, 52.7 minutes (the test command 3141 s): zarin_ring
+SIGNOFF PASS, zarin SIGNOFF PASS (28 of 28 rows, spec group 3020 s, six
+logic faults caught), check-main passed; every figure equals the release
+run of 70b8246's, times aside. The loop bench took 2627, 2651 and 2891 s at
+tt, ss, ff; the model bench 2543, 2430, 2659 s; the osc bench up to 3013 s a
+point; the flow bench 928 s; the logic bench 165 s. It is 7.7 minutes over
+the architecture's 45 on the same machine where the run below took 46.3
+(why it was slower was not traced).
+
 **The CI run of de13aeb** (`bash .ci/run` on a clean clone in a new virtual
 environment with an empty HOME, nothing else on the machine, 2026-12-23
 05:27 UTC) took 2778 s, 46.3 minutes (the test command 2760 s): zarin_ring
