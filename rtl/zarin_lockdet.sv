@@ -18,32 +18,38 @@ module zarin_lockdet #(
     output logic lock,
     output logic lol_set                 // a fall by the detector itself
 );
-    logic       bad, fall;
-    logic [6:0] good_n;                  // held at GOOD
-    logic [8:0] bad_n;                   // consecutive bad cycles while locked
+    // with RANGE_ERR: 4096 cycles of 40 ns; a rail 0.05 % short drifts theta 20 ps a cycle,
+    // a whole 40 ns in 2000 cycles, and the window is narrower than that
+    localparam int GOOD_RANGE = 4096;
+    localparam int GW = $clog2(GOOD_RANGE + 1);
+
+    logic          bad, fall, enough;
+    logic [GW-1:0] good_n;               // consecutive clean cycles, held at GOOD_RANGE
+    logic [8:0]    bad_n;                // consecutive bad cycles while locked
 
     assign bad     = up_late || dn_late;
-    assign fall    = closed && lock && (slip || range_err || (bad && bad_n == 9'(BAD - 1)));
+    assign enough  = good_n >= (range_err ? GW'(GOOD_RANGE - 1) : GW'(GOOD - 1));
+    assign fall    = closed && lock && (slip || (bad && (range_err || bad_n == 9'(BAD - 1))));
     assign lol_set = fall;
 
     always_ff @(posedge clk or negedge arst_n) begin
         if (!arst_n) begin
             lock    <= 1'b0;
-            good_n  <= 7'd0;
+            good_n  <= '0;
             bad_n   <= 9'd0;
         end else begin
             if (!closed || restart) begin
                 lock   <= 1'b0;      // loop open: no LOL
-                good_n <= 7'd0;
+                good_n <= '0;
                 bad_n  <= 9'd0;
             end else if (fall) begin
                 lock    <= 1'b0;
-                good_n  <= 7'd0;
+                good_n  <= '0;
                 bad_n   <= 9'd0;
             end else begin
-                good_n <= bad ? 7'd0 : (good_n == 7'(GOOD) ? good_n : good_n + 7'd1);
+                good_n <= bad ? '0 : (good_n == GW'(GOOD_RANGE) ? good_n : good_n + 1'b1);
                 bad_n  <= (bad && lock) ? bad_n + 9'd1 : 9'd0;
-                if (!lock && !bad && !range_err && good_n == 7'(GOOD - 1)) lock <= 1'b1;
+                if (!lock && !bad && enough) lock <= 1'b1;
             end
         end
     end

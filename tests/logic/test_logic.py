@@ -27,6 +27,7 @@ T_REF = 1 / F_REF
 IU = 3e-6                                   # plan: pump unit current, A
 # the logic's parameters, REF cycles
 W, M_COARSE, M_FINE, BLANK, GOOD = 40, 32, 64, 128, 64
+GOOD_RANGE = 4096                           # clean cycles for LOCK while RANGE_ERR stands
 S_START, S_PARK, S_SETTLE, S_GATE, S_WAIT, S_PRECLOSE, S_TRACK = range(7)
 STATE_NAMES = ["START", "PARK", "SETTLE", "GATE", "WAIT", "PRECLOSE", "TRACK"]
 # EN to the closing; the closing to LOCK (acquisition and 64 clean cycles)
@@ -619,6 +620,169 @@ async def no_band_reaches(dut):
         edges.stop()
         watch.stop()
         plant.stop()
+    verdict(dut, errors)
+
+
+def lock_v(params, band, target, f_scale=1.0):
+    """Vctr at which a band runs at the target at the params' own temperature (None outside the grid)."""
+    k = int(np.argmin(np.abs(params.temps - params.temp_nominal)))
+    f = f_scale * params.f_table[k, band]
+    if not f[0] <= target <= f[-1]:
+        return None
+    return float(np.interp(target, f, params.v_grid))
+
+
+def clean_runs(watch, t0):
+    """(first edge's time, length) of each run of consecutive clean cycles of the closed loop after
+    t0, as the lock detector reads them."""
+    runs, run, t_run = [], 0, None
+    for r in watch.rows:
+        if r[0] < t0:
+            continue
+        if r[5] and r[8]:
+            if not run:
+                t_run = r[0]
+            run += 1
+        elif run:
+            runs.append((t_run, run))
+            run = 0
+    return runs + ([(t_run, run)] if run else [])
+
+
+@cocotb.test(timeout_time=400, timeout_unit="us")
+async def range_err_locked_band0(dut):
+    """Band 0 at tt with every frequency doubled, N = 16: the loop locks inside the low
+    comparator's hysteresis, lo held; RANGE_ERR rises and LOCK stays. A 5 ns standing error then
+    clears LOCK on the first bad cycle with LOL, and LOCK returns after GOOD_RANGE clean cycles."""
+    errors = []
+    n, scale = 16, 2.0
+    params = corner_params("tt")
+    target = n * F_REF
+    v_lock = lock_v(params, 0, target, scale)
+    check(v_lock is not None and params.vl_fall < v_lock < params.vl_rise,
+          f"band 0's lock point {v_lock} V not inside the low comparator's hysteresis "
+          f"({params.vl_fall}..{params.vl_rise} V)", errors)
+    plant = await new_plant(dut, params=params, f_scale=scale)
+    watch = Watch(dut)
+    edges = Edges(dut)
+    lol = Levels(dut.lol)
+    range_err = Levels(dut.u_regs.range_err)
+    await write(dut, 0, n)
+    dut.en.value = 1
+    if not await wait_for(lambda: val(dut.cp_en) == 1, SEARCH_S, step_ns=40):
+        check(False, f"no closing within {SEARCH_S * 1e6:.0f} us", errors)
+    else:
+        t_close = now()
+        check(val(dut.band) == 0, f"closed at band {val(dut.band)}, not 0", errors)
+        await Timer(round((BLANK * T_REF + 3e-6) * 1e9), unit="ns")
+        st = await status(dut)
+        check(st["range_err"] == 1 and st["lock"] == 1 and st["lol"] == 0,
+              f"status {st} {(now() - t_close) * 1e6:.2f} us after the closing, want LOCK and RANGE_ERR, no LOL",
+              errors)
+        t_rise = watch.first(t_close, lambda r: r[3] == 1)
+        await Timer(20000, unit="ns")
+        st = await status(dut)
+        v = plant.rec["vctr"][-1]
+        th = edges.theta(now() - 10e-6, now())
+        check(st["range_err"] == 1 and st["lock"] == 1 and st["lol"] == 0, f"status {st} 20 us later", errors)
+        check(t_rise is not None and all(r[3] for r in watch.rows if r[0] > t_rise),
+              "LOCK not high at every REF edge from its rise", errors)
+        check(val(dut.lo) == 1 and val(dut.band) == 0, f"lo {val(dut.lo)}, band {val(dut.band)}: want lo held "
+              "at band 0", errors)
+        check(params.vl_fall < v < params.vl_rise, f"Vctr {v:.4f} V outside the hysteresis", errors)
+        check(th is not None and np.all(np.abs(th) < 2e-9), "theta not within 2 ns over the last 10 us", errors)
+        t_range = next(iter(after(range_err.rises, t_close)), None)
+        dut._log.info("closed at band 0; LOCK %.2f us and RANGE_ERR %.2f us after the closing; "
+                      "Vctr %.4f V (lock point %.4f V), lo %d, theta %.1f to %.1f ps over the last 10 us",
+                      ((t_rise - t_close) * 1e6) if t_rise else float("nan"),
+                      ((t_range - t_close) * 1e6) if t_range else float("nan"),
+                      v, v_lock, val(dut.lo), float(np.min(th)) * 1e12, float(np.max(th)) * 1e12)
+    if val(dut.cp_en) == 1 and val(dut.lock) == 1:
+        # a standing error of 5 ns for 1 us
+        i_pump = float(np.interp(v, params.cp_v, params.i_up[n - N_MIN]))
+        t_leak = now()
+        leak = 5e-9 / T_REF * i_pump
+        plant.i_leak = leak
+        await Timer(1000, unit="ns")
+        plant.i_leak = 0.0
+        t_bad = watch.first(t_leak, lambda r: r[8] == 0)
+        t_fall = watch.first(t_leak, lambda r: r[3] == 0)
+        check(t_bad is not None and t_fall is not None and 0 < t_fall - t_bad < 1.5 * T_REF,
+              f"LOCK fell {((t_fall - t_bad) / T_REF) if t_bad and t_fall else None} cycles after the first "
+              "bad cycle, want 1", errors)
+        check(after(lol.rises, t_leak) and val(dut.lol) == 1, "LOL not set when LOCK fell", errors)
+        rose = await wait_for(lambda: val(dut.lock) == 1, (GOOD_RANGE + 250) * T_REF, step_ns=40)
+        check(rose, f"LOCK did not return within {GOOD_RANGE + 250} cycles of the leak's end", errors)
+        run = watch.clean_run_at_lock(t_leak)
+        check(run == GOOD_RANGE, f"LOCK rose after {run} clean cycles, want {GOOD_RANGE}", errors)
+        st = await status(dut)
+        check(st["range_err"] == 1 and st["lock"] == 1 and st["lol"] == 1, f"status {st} at the end, want LOCK, "
+              "RANGE_ERR, LOL kept", errors)
+        check(not watch.band_moves(t_close, now()), f"the band moved: {watch.band_moves(t_close, now())}", errors)
+        check(edges.slips(t_close + 10e-6, now()) == 0, "a slip", errors)
+        dut._log.info("leak %.1f nA: first bad cycle %.2f us after its start, LOCK fell %.0f ns later; LOCK "
+                      "back after %s clean cycles, %.2f us after the leak's end; status %s", leak * 1e9,
+                      ((t_bad - t_leak) * 1e6) if t_bad else float("nan"),
+                      ((t_fall - t_bad) * 1e9) if t_bad and t_fall else float("nan"), run,
+                      (now() - t_leak - 1e-6) * 1e6, st)
+    range_err.stop()
+    lol.stop()
+    edges.stop()
+    watch.stop()
+    plant.stop()
+    verdict(dut, errors)
+
+
+@cocotb.test(timeout_time=400, timeout_unit="us")
+async def range_err_rail_short(dut):
+    """Band 31 reaching 0.05 % short of 775 MHz at Vctr = VDD, N = 31: the loop closes at
+    band 31 and is pinned at the rail; RANGE_ERR; theta drifts about 20 ps a cycle, with clean runs
+    longer than GOOD but never GOOD_RANGE; LOCK never high, no LOL."""
+    errors = []
+    n = 31
+    scale = 0.9995 * n * F_REF / plan_f(31, PLAN.vdd)
+    plant = await new_plant(dut, f_scale=scale)
+    watch = Watch(dut)
+    edges = Edges(dut)
+    trips = Trips(dut)
+    watch_range = Levels(dut.u_regs.range_err)
+    await write(dut, 0, n)
+    t_en = now()
+    dut.en.value = 1
+    if not await wait_for(lambda: val(dut.cp_en) == 1, SEARCH_S, step_ns=40):
+        check(False, f"no closing within {SEARCH_S * 1e6:.0f} us", errors)
+    else:
+        t_close = now()
+        check(val(dut.band) == 31, f"closed at band {val(dut.band)}, not 31", errors)
+        await Timer(round(3 * 2000 * T_REF * 1e9), unit="ns")       # three of theta's wraps at 20 ps a cycle
+        st = await status(dut)
+        fb = np.array([t for t in edges.fb if t >= now() - 100e-6])
+        ref = np.array([t for t in edges.ref if t >= now() - 100e-6])
+        short = 1 - ((fb.size - 1) / (fb[-1] - fb[0])) / ((ref.size - 1) / (ref[-1] - ref[0]))
+        runs = clean_runs(watch, t_close)
+        longest = max((k for _, k in runs), default=0)
+        t_range = next(iter(after(watch_range.rises, t_close)), None)
+        first_long = next((t for t, k in runs if k >= GOOD), None)
+        check(st["range_err"] == 1, "RANGE_ERR not set", errors)
+        check(watch.first(t_en, lambda r: r[3] == 1) is None, "LOCK rose", errors)
+        check(st["lol"] == 0 and all(r[4] == 0 for r in watch.rows if r[0] >= t_en), "LOL set", errors)
+        check(not watch.band_moves(t_close, now()), f"the band moved: {watch.band_moves(t_close, now())}", errors)
+        check(not trips.times and park_entries(watch, t_en) == 1, "a watchdog trip or a second start", errors)
+        check(0.0004 <= short <= 0.001, f"FB {short * 100:.4f} % short over the last 100 us, want about 0.05 %",
+              errors)
+        check(GOOD <= longest < GOOD_RANGE, f"the longest clean run {longest} cycles: the case wants runs "
+              f"that pass {GOOD} and never {GOOD_RANGE}", errors)
+        dut._log.info("closed at band 31; RANGE_ERR %.2f us after the closing; Vctr %.4f V; FB %.4f %% short "
+                      "(%.1f ps a cycle); clean runs (us after the closing, cycles) %s; the first of %d or more "
+                      "began %.2f us after the closing; status %s",
+                      ((t_range - t_close) * 1e6) if t_range else float("nan"), plant.rec["vctr"][-1], short * 100,
+                      short * T_REF * 1e12, [(round((t - t_close) * 1e6, 2), k) for t, k in runs], GOOD,
+                      ((first_long - t_close) * 1e6) if first_long else float("nan"), st)
+    watch_range.stop()
+    trips.stop()
+    edges.stop()
+    watch.stop()
+    plant.stop()
     verdict(dut, errors)
 
 

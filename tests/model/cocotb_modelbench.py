@@ -115,11 +115,13 @@ async def _noband(dut, params, n, scale):
         lol=int(any(l for t, l in zip(rec["t"], rec["lol"]) if t >= t_en)) | (status >> 1 & 1),
         lock_rose=int(any(rec["lock"][k] for k in after)), wd_trips=trips[0], starts=starts[0],
         cycles=len(rec["t"]), triggers_per_cycle=plant.triggers_per_cycle())
-    # with no band, the loop may lock outside the window inside the blanking and RANGE_ERR
-    # then drops LOCK and sets LOL (the logic's description, Lock detector): LOL is right
-    # exactly when LOCK rose
+    # a band that holds the target locks; at band 0 or 31 RANGE_ERR may stand beside LOCK
+    # (lo or hi held inside the comparator's hysteresis). With no band, the loop may lock
+    # inside the blanking and LOCK then falls with LOL on its first bad cycle after RANGE_ERR
+    # (architecture, Logic, Sequencer): LOL is right exactly when LOCK rose
     if held:
-        right = entry["closed"] and entry["lock"] == 1 and entry["range_err"] == 0 and entry["lol"] == 0
+        range_ok = entry["range_err"] == 0 or entry["band"] in (0, 31)      # want_range_err 0 or, at an end band, 1
+        right = entry["closed"] and entry["lock"] == 1 and range_ok and entry["lol"] == 0
     else:
         right = (entry["closed"] and entry["range_err"] == 1 and entry["lock"] == 0
                  and entry["lol"] == entry["lock_rose"])

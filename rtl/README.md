@@ -4,8 +4,9 @@ Synthesisable SystemVerilog, one module a file, `timescale 1ns/1ps` in each
 (ngspice's d_cosim with Icarus needs it). It follows the architecture
 (section Logic) and answers the design review's findings R1, R2, R3, R4, R8,
 R9, the second review's cases 1 and 2, M5, M9, M10, M11 and M13 (design
-review, Review of the logic, model and corners) and N2 (Review of the two
-runs, the ring's legs and the layout), named below where each rule lives.
+review, Review of the logic, model and corners), N2 (Review of the two
+runs, the ring's legs and the layout) and P3 and P7 (Review of the band
+hops, the flow and the rest), named below where each rule lives.
 
 | file | module | what |
 |---|---|---|
@@ -134,12 +135,14 @@ Tracking (architecture, Tracking): once the blanking (BLANK = 128 cycles,
 5.12 µs ≥ 5 µs) has run out, `hi` for P = 8 consecutive cycles moves the band
 up one step, `lo` down one step, and the blanking starts again: one step at a
 time, never past 0 or 31. At band 31 with `hi`, or band 0 with `lo`, for P
-cycles after the blanking, RANGE_ERR is set (R8) and LOCK stays low. REF's
+cycles after the blanking, RANGE_ERR is set (R8): the range has no band left
+in that direction. It does not clear LOCK; while it stands the lock detector
+asks for 4096 clean cycles instead of 64 (section Lock detector). REF's
 return after a missing edge in lock that did not trip the watchdog (section
 Missing REF edge) starts the blanking again and clears the counters: while
 REF was away the pump's DN, never reset, pulled Vctr towards 0 V, and `lo`
 holds while the loop brings it back, which would otherwise hop the band down
-or, at band 0, set RANGE_ERR and keep LOCK low until a restart.
+or, at band 0, set RANGE_ERR until a restart.
 
 ## FB counter (`zarin_fbcount`, R1)
 
@@ -166,16 +169,44 @@ partner) nor a slip while the loop acquires needs a special case. Sampling at
 REF's rising edge alone cannot tell θ's sign at lock and learnt a pairing one
 edge off (failure note "Logic: the slip count learnt a pairing one edge off").
 
-## Lock detector (`zarin_lockdet`, R2)
+## Lock detector (`zarin_lockdet`, R2, P3, P7)
 
 It reads `up_late` and `dn_late`, the PFD's samplers (UP still high at
 REF + τ, DN still high at FB + τ), synchronised: a cycle is clean when both
-are low, |θ| inside the lock window τ − t_rst. LOCK rises after 64
-consecutive clean cycles of the closed loop with RANGE_ERR clear. It falls on
-a cycle slip, on 256 consecutive bad cycles, or on RANGE_ERR, each setting
-LOL; a band hop's transient (tens of bad cycles) does not drop it. A missing
-REF edge with LOCK high clears it at once and sets LOL (section Missing REF
-edge). LOCK falling by EN, RST_N or a write of N sets no LOL.
+are low, |θ| inside the lock window τ − t_rst. It counts the consecutive
+clean cycles of the closed loop (held at 4096).
+
+| | RANGE_ERR clear | RANGE_ERR set |
+|---|---|---|
+| LOCK rises after | GOOD = 64 consecutive clean cycles | GOOD_RANGE = 4096 consecutive clean cycles |
+| LOCK falls, setting LOL, on | a cycle slip; 256 consecutive bad cycles | a cycle slip; the first bad cycle |
+
+RANGE_ERR does not clear LOCK by itself (P3). When it rises with LOCK high,
+LOCK stays high, and from that edge on the first bad cycle clears it and
+sets LOL; LOCK then rises again only after 4096 consecutive clean cycles. A
+loop locked at band 0 with Vctr inside the low comparator's hysteresis (`lo`
+held, the frequency exact) therefore reads LOCK 1 and RANGE_ERR 1. A loop
+pinned at a rail short of 25N MHz (P7) moves θ by the shortfall times 40 ns
+every cycle (20 ps at 0.05 %) and crosses the lock window once in every
+40 ns / 20 ps = 2000 cycles, clean for 140 of them (2.8 ns of θ) on the
+plan's values in case range_err_rail_short: it passes 64 clean cycles but
+never 4096, so LOCK stays low. 4096 clean cycles hold only while θ moves
+less than that span over 4096 × 40 ns, 2.8 ns in 164 µs, a frequency within
+0.0017 % of 25N MHz. With RANGE_ERR clear a band hop's transient (tens of
+bad cycles) does not drop LOCK; RANGE_ERR stands until the next start, so a
+hop away from the rail after it (band 0 drifting up) clears LOCK on its
+transient's first bad cycle, with LOL.
+
+What the rule leaves: RANGE_ERR comes only after the blanking (BLANK + P =
+136 cycles from the closing), so a loop pinned at a rail whose θ enters the
+window inside the blanking can pass 64 clean cycles there and raise LOCK;
+it then falls, with LOL, on the first bad cycle after RANGE_ERR, at most the
+window's run (140 cycles at 0.05 % on the plan's values) after its rise.
+In case range_err_rail_short RANGE_ERR rose 5.46 µs after the closing and
+the first clean run of 64 or more began at 12.70 µs.
+
+A missing REF edge with LOCK high clears it at once and sets LOL (section
+Missing REF edge). LOCK falling by EN, RST_N or a write of N sets no LOL.
 
 LOCK falls with the loop (review M10): on the very REF edge that takes a
 valid write of N (the edge on which N, p and n change, cp_en falls and park
@@ -259,17 +290,10 @@ four the watchdog never trips, the sequencer starts once and LOL stays clear.
 Its fastest FB is 78.9 MHz (N = 16 doubled): the plan's table cannot reach
 the fast FB of review M13, which case fast_fb_no_trip and the model bench's
 no-band cases (each corner's measured table halved and doubled, figures
-noband_*) stand for. On the tt table of the same model bench run (a design
-run of the bench's cocotb part alone) the four cases came out right
-(noband_fails = 0): N = 16 halved and N = 31 doubled locked (bands 16 and 3);
-N = 31 halved ended at band 31 with RANGE_ERR; N = 16 doubled ended at band 0
-with RANGE_ERR, but the loop first locked there below VL (band 0 at tt runs
-320 MHz doubled at Vctr = 0), LOCK rose inside the blanking and fell with
-LOL when RANGE_ERR was set, as the lock detector's rule has it; no case
-tripped the watchdog. With LIMIT = 4, the same table with every frequency
-taken 1.32 times (band 31 at VH near ff's, a design check, no corner)
-tripped it 606 times at N = 16 doubled and never closed (noband_fails = 1);
-with LIMIT = 16 it gave noband_fails = 0.
+noband_*) stand for. With LIMIT = 4, the tt table of the model bench run of
+2026-12-21 with every frequency taken 1.32 times (band 31 at VH near ff's, a
+design check, no corner) tripped it 606 times at N = 16 doubled and never
+closed (noband_fails = 1); with LIMIT = 16 it gave noband_fails = 0.
 
 ## Missing REF edge (`zarin_refmiss`, review N2)
 
@@ -382,6 +406,8 @@ reaches it fails); on the plan's values unless named:
 | en_rst_every_state | EN, then RST_N, dropped in every state (TRACK with and without LOCK), checked with no REF edge: bias_en, cp_en, LOCK low, park closed, the divider held; registers kept by EN, reset by RST_N; raised: LOCK returns | second review, case 1 |
 | drift_hops_up, drift_hops_down | a ramp 85 → -40 °C (-40 → 85 °C) over 45 µs at N = 31: the band hops up (down), one step at a time, the blanking between, LOCK held, no slip, LOL clear | |
 | no_band_reaches | f_scale 0.5 and 2.0 at N = 16 and 31: RANGE_ERR set and LOCK low where no band's window holds the target, LOCK where one does; never a watchdog trip, a second start or LOL | R8, M13 |
+| range_err_locked_band0 | tt's figures with every frequency doubled, N = 16: the loop closes at band 0 and locks inside the low comparator's hysteresis, `lo` held; LOCK 1, RANGE_ERR 1 and LOL 0 at BLANK + 3 µs after the closing and 20 µs later, LOCK high at every REF edge from its rise, θ within 2 ns; a 5 ns standing error for 1 µs: LOCK falls on the edge after the first bad cycle, LOL set; LOCK back after exactly 4096 clean cycles, RANGE_ERR kept, no hop, no slip | P3, P7 |
+| range_err_rail_short | N = 31, band 31 at VDD 0.05 % short of 775 MHz (every frequency scaled): the loop closes at band 31, pinned at the rail, FB 0.04 to 0.1 % short over the last 100 µs of 240 µs; RANGE_ERR set; a clean run of 64 or more and none of 4096; LOCK never high, LOL clear, no hop, no trip, one start | P7 |
 | ref_loss_in_lock | REF stops in lock at N = 16 and 31: LOCK low and LOL high by the second FB edge after REF's last edge; the watchdog trips not before 16 FB cycles at REF's rate, within 1.18 µs (the worst measured latency and 25 %), and holds the sequencer | R9, M11, N2 |
 | search_fb_24_25_26 | FB held at 24, 25, 26 MHz: each count within one of M × f_FB / f_REF; the search ends at 31, 31, 0 | R1 |
 | standing_error_5ns | a 5 ns standing phase error (plant.i_leak) keeps LOCK low | R2 |
@@ -446,15 +472,15 @@ REF runs:
 | `slips(t_from)`, `lock_time()` | edges after t_from with \|θ\| ≥ 40 ns; LOCK's first rise, s (None if never) |
 | `model.hops` | each band hop's own hit with the loop closed (design review, N1) |
 
-Through signoff at commit 0fdc18a (`signoff sim signoff/zarin.toml logic --corner
-tt`, 2026-12-22, with a CI run on most of the machine's cores): row
-logic_failures met, lint_warnings 0, synth_cells 942, synth_latches 0,
-synth_faults 0, cases 23, failures 0, bench_s 48.6 s, of which
-reset_no_unknown 6.8 s and reset_no_unknown_gates 12.1 s (results.xml), each
-160,944 reads of the 11 outputs with no bit x or z. With the RTL before the
-change (7e30cf6's zarin_logic.sv on a copy, `python3 bench/logic.py`, the
-same day) reset_no_unknown failed in 120 of the 360 combinations (every one
-with REF stopped low: LOL, and rdata at the status address, at x while RST_N
+Through signoff on d04ea3d's tree with the lock detector's RANGE_ERR rule
+(`signoff sim signoff/zarin.toml logic --corner tt`, 2026-12-23): row
+logic_failures met, lint_warnings 0, synth_cells 970, synth_latches 0,
+synth_faults 0, cases 25, failures 0, bench_s 41.2 s; reset_no_unknown and
+reset_no_unknown_gates each 160,944 reads of the 11 outputs with no bit x or
+z. The figures of section Lock detector are this run's. With the RTL before
+review M9's change (7e30cf6's zarin_logic.sv on a copy, `python3
+bench/logic.py`, 2026-12-22) reset_no_unknown failed in 120 of the 360
+combinations (every one with REF stopped low: LOL, and rdata at the status address, at x while RST_N
 was low and after it) and reset_no_unknown_gates in 319 (LOL at x, also for
 the first two REF edges of a reset with REF running), and the other 21
 cases passed. With the change, the 21 cases log the same lines as on 7e30cf6
@@ -488,30 +514,23 @@ six N (22, 23, 25, 27, 29, 31) the search closed at the other band of the
 pair the case allows.
 
 Faults, each a patch of the RTL for `patch -p1` on a copy of the project.
-Each applies with no fuzz to commit 0fdc18a's RTL; each was applied to a copy of
-0fdc18a's files and the bench run on it (`python3 bench/logic.py`, 2026-12-22,
-cases 23): failures 4, 5, 6, 5, 2 and 5 in the table's order, the cases
-below (before the reset case: 3, 5, 6, 5, 2 and 5). `signoff run
-signoff/zarin.toml --only faults` was run on 2026-12-21 with the earlier
-cases (its patched runs turned row logic_failures failing with 4, 3, 1, 2, 2
-and 2 failures; its clean run went on to the whole spec group and was
-stopped, no verdict), not since:
+Each applies to this RTL with no fuzz and no offset (`patch -p1 --fuzz=0`);
+each was applied to a copy of these files and the bench run on it (`python3
+bench/logic.py`, 2026-12-23, cases 25): failures 4, 5, 7, 5, 2 and 5 in the
+table's order, the cases below. `signoff run signoff/zarin.toml --only
+faults` was run on 2026-12-21 with the earlier cases (its patched runs
+turned row logic_failures failing with 4, 3, 1, 2, 2 and 2 failures; its
+clean run went on to the whole spec group and was stopped, no verdict), not
+since:
 
 | patch | what it breaks | cases that fail |
 |---|---|---|
 | `tests/cases/faults/en_without_ref.patch` | EN passes a REF flop first: EN low needs a REF edge | en_rst_every_state, en_without_ref, lock_falls_with_the_loop, reset_no_unknown_gates |
 | `tests/cases/faults/range_err_after_ref_loss.patch` | the watchdog's trip no longer holds the sequencer | ref_loss_in_lock, ref_gap_plan, _tt, _ss, _ff |
-| `tests/cases/faults/band_search_short.patch` | the search starts at bit 3 | cold_start_every_n, n_write_while_locked, no_band_reaches, search_fb_24_25_26, ref_gap_plan, ref_gap_ss |
+| `tests/cases/faults/band_search_short.patch` | the search starts at bit 3 | cold_start_every_n, n_write_while_locked, no_band_reaches, range_err_rail_short, search_fb_24_25_26, ref_gap_plan, ref_gap_ss |
 | `tests/cases/faults/lock_count_16.patch` | LOCK after 16 clean cycles | cold_start_every_n, ref_gap_plan, _tt, _ss, _ff |
 | `tests/cases/faults/track_two_bands.patch` | a hop moves two bands | drift_hops_up, drift_hops_down |
 | `tests/cases/faults/watchdog_cut.patch` | the watchdog never trips | ref_loss_in_lock, ref_gap_plan, _tt, _ss, _ff |
-
-With the RTL's comments cut to labels, lock_count_16's hunk was refreshed to
-the new comment lines around the same one-line change; each of the six applies
-to this RTL with no fuzz (`patch -p1 --dry-run --fuzz=0`), the others with a
-line offset. lock_count_16 applied to a copy of these files (`python3
-bench/logic.py`, 2026-12-22, cases 23) fails the same five cases as before
-(failures 5); the other five were not run again.
 
 en_without_ref's EN flop has no reset: on the gates its power-up x reaches
 mmd_rst when REF starts after the release (EN toggling, REF stopped high
@@ -525,6 +544,12 @@ clear, as the case wants; ref_loss_in_lock (the trip and the hold) and the
 10 µs losses of ref_gap_* catch both.
 
 Changes checked on copies with the bench, no planted faults: the lock
+detector with GOOD_RANGE = 64 (64 clean cycles whatever RANGE_ERR, the
+first bad cycle with it) fails range_err_locked_band0 (LOCK back after 64
+clean cycles) and range_err_rail_short (LOCK rose, LOL set), and d04ea3d's
+(RANGE_ERR clears LOCK) fails range_err_locked_band0 (status LOCK 0, LOL 1
+at BLANK + 3 µs) and passes range_err_rail_short, both on 2026-12-23 with
+the two cases alone; the lock
 detector without the write's pulse (LOCK one edge late) fails
 lock_falls_with_the_loop, and LIMIT = 4 fails fast_fb_no_trip and
 ref_loss_in_lock (tripped before 16 FB cycles), both on 2026-12-21; on
