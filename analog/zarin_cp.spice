@@ -20,13 +20,13 @@ XMNrc vbn vnc nr1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=
 * cascode bias: both diodes at 4 Iu, so that vnc and vpc return within about 50 ns of en;
 * the vpc branch has its own diode vbd: fed from vbn, the two branches held each other
 * off after en rose (doc/failures/cp-no-start-after-enable.md)
-XMP2 vnc iu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=4  $ 4 Iu into the vnc diode
-XMNbc vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4  $ vnc = Vgs at W/L 1/2 against the cascode's 6: Vds(sink) ~ 0.11 V at tt
+XMP2 vnc iu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=4 mult=4  $ 4 Iu into the vnc diode
+XMNbc vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ vnc = Vgs at W/L 1/2 against the cascode's 6: Vds(sink) ~ 0.11 V at tt
 XMP3 vbd iu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ Iu into the vbd diode
 XMNd vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ the unit sink as a diode: vbd = vbn at Iu
-XMN2 nr2 vbd vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4  $ 4 Iu out of the vpc diode
-XMN2c vpc vnc nr2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4
-XMPbc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ vpc = vdd - Vsg at W/L 1 against the cascode's 16: Vsd(source) ~ 0.23 V at tt
+XMN2 nr2 vbd vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4  $ 4 Iu out of the vpc diode
+XMN2c vpc vnc nr2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4
+XMPbc vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ vpc = vdd - Vsg at W/L 1 against the cascode's 16: Vsd(source) ~ 0.23 V at tt
 * en low: cascodes off, the mirror gates kept biased (no charge onto iu or vbn at en)
 XMNoff2 vnc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ en low: NMOS cascodes off
 XMPoff1 vpc eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ en low: PMOS cascodes off
@@ -55,10 +55,10 @@ XMPu1 gp1 on1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.
 XMgn1n vbn on1 gn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on: sink gate to vbn
 XMgn1p vbn onb1 gn1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNd1 gn1 onb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off: sink gate to vss
-XMPs1 ps1 gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=2  $ 2 x unit source
-XMPc1 pc vpc ps1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=2  $ 2 x unit cascode
-XMNs1 ns1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2  $ 2 x unit sink
-XMNc1 nc vnc ns1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2  $ 2 x unit cascode
+XMPs1 ps1 gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=2 mult=2  $ 2 x unit source
+XMPc1 pc vpc ps1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=2 mult=2  $ 2 x unit cascode
+XMNs1 ns1 gn1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2  $ 2 x unit sink
+XMNc1 nc vnc ns1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 mult=2  $ 2 x unit cascode
 XMb2pa onb2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bit 2 on = n2 (en acts on the cascodes and the amplifier)
 XMb2na onb2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMb2ip on2 onb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -69,10 +69,10 @@ XMPu2 gp2 on2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.
 XMgn2n vbn on2 gn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on: sink gate to vbn
 XMgn2p vbn onb2 gn2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNd2 gn2 onb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off: sink gate to vss
-XMPs2 ps2 gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=4  $ 4 x unit source
-XMPc2 pc vpc ps2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=4  $ 4 x unit cascode
-XMNs2 ns2 gn2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4  $ 4 x unit sink
-XMNc2 nc vnc ns2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4  $ 4 x unit cascode
+XMPs2 ps2 gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=4 mult=4  $ 4 x unit source
+XMPc2 pc vpc ps2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=4 mult=4  $ 4 x unit cascode
+XMNs2 ns2 gn2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4  $ 4 x unit sink
+XMNc2 nc vnc ns2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4  $ 4 x unit cascode
 XMb3pa onb3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bit 3 on = n3 (en acts on the cascodes and the amplifier)
 XMb3na onb3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMb3ip on3 onb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -83,10 +83,10 @@ XMPu3 gp3 on3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.
 XMgn3n vbn on3 gn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on: sink gate to vbn
 XMgn3p vbn onb3 gn3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNd3 gn3 onb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off: sink gate to vss
-XMPs3 ps3 gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=8  $ 8 x unit source
-XMPc3 pc vpc ps3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=8  $ 8 x unit cascode
-XMNs3 ns3 gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8  $ 8 x unit sink
-XMNc3 nc vnc ns3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8  $ 8 x unit cascode
+XMPs3 ps3 gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=8 mult=8  $ 8 x unit source
+XMPc3 pc vpc ps3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=8 mult=8  $ 8 x unit cascode
+XMNs3 ns3 gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8 mult=8  $ 8 x unit sink
+XMNc3 nc vnc ns3 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8 mult=8  $ 8 x unit cascode
 XMb4pa onb4 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ bit 4 on = n4 (en acts on the cascodes and the amplifier)
 XMb4na onb4 n4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMb4ip on4 onb4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -97,18 +97,19 @@ XMPu4 gp4 on4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.
 XMgn4n vbn on4 gn4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ on: sink gate to vbn
 XMgn4p vbn onb4 gn4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNd4 gn4 onb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off: sink gate to vss
-XMPs4 ps4 gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=16  $ 16 x unit source
-XMPc4 pc vpc ps4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=16  $ 16 x unit cascode
-XMNs4 ns4 gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16  $ 16 x unit sink
-XMNc4 nc vnc ns4 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16  $ 16 x unit cascode
+XMPs4 ps4 gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=16 mult=16  $ 16 x unit source
+XMPc4 pc vpc ps4 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 m=16 mult=16  $ 16 x unit cascode
+XMNs4 ns4 gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16 mult=16  $ 16 x unit sink
+XMNc4 nc vnc ns4 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16 mult=16  $ 16 x unit cascode
 * steering
 XMSu vctr upb pc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ on while up is high; W = 4: pc sits ~0.3 V above vctr at 90 uA
 XMSud dum up pc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ on while up is low
 XMSd vctr dn nc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ on while dn is high; W = 1 (W = 2 gave -2.6 fC a cycle at lock, W = 1 -1.6 fC): nc ~0.3 V below vctr
 XMSdd dum dnb nc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ on while dn is low
-* replica amplifier: NMOS pair for vctr above ~0.6 V, PMOS pair below ~0.8 V (pfet
-* |Vt| ~ 0.85 V leaves no tail headroom above), one output o1; the 140 uA sink lets it
-* source or sink N x Iu
+* replica amplifier: NMOS pair for vctr above ~0.75 V, PMOS pair below ~0.9 V at ss,
+* -40 C (doc/failures/cp-replica-cold.md); each PMOS input drains into its own NMOS
+* diode, whose copies sink from the NMOS pair's drains, so both pairs drive the one
+* PMOS load and output o1; the 140 uA sink lets it source or sink N x Iu
 XMA0 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA sunk by the bias
 XMgan ib_amp eni vga vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ en: amplifier bias on
 XMgap ib_amp enb vga vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -119,14 +120,17 @@ XMAoff3 vgn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=
 XMAt tail vgn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail 10 uA
 XMAi1 o1d dum tail tail sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ inverting input (feedback); body at source
 XMAi2 o1 vctr tail tail sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ non-inverting input
-XMAl1 o1d o1d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load, 5 uA
-XMAl2 o1 o1d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMAl1 o1d o1d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ load, lvt: Vsg 0.84 V at 5 uA at ss, -40 C (1.28 V standard), so the pair's drains stay above its tail at vctr = VH + 0.1
+XMAl2 o1 o1d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMAtp ptail vga vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS pair tail 10 uA
-XMAj1 o1pd dum ptail ptail sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ PMOS pair: inverting input (feedback)
-XMAj2 o1 vctr ptail ptail sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ PMOS pair: non-inverting input
-XMAm1 o1pd o1pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS pair mirror load, 5 uA
+XMAj1 o1pd dum ptail ptail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ PMOS pair, lvt: Vsg 0.63 V at 5 uA at ss, -40 C (1.11 V standard) leaves its tail 0.19 V at vctr 0.9 V; inverting input
+XMAj2 o2pd vctr ptail ptail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ non-inverting input
+XMAm1 o1pd o1pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS pair's diodes, 5 uA: its drains sit at one Vgs, below its tail
 XMAm2 o1 o1pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAo dum o1 vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7  $ 28 x load: same current density as the load at 140 uA, no systematic offset
+XMAm3 o2pd o2pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAm4 o1d o2pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAe aos enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ en low: output off; standard at L = 0.5, so the lvt output's leakage does not lift dum; 35 mV at 140 uA
+XMAo dum o1 aos vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=1 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7  $ 28 x load, lvt like it: o1 sits at o1d at 140 uA with one pair on
 XMAn dum vgn vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64  $ 14 x tail: 140 uA sink, above the largest N x Iu = 93 uA
 XMAoff2 o1 eni vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ en low: output stage off
 XCc o1 cz sky130_fd_pr__cap_mim_m3_1 w=17 l=17  $ Miller cap ~0.58 pF: GBW ~ gm1/Cc

@@ -26,3 +26,9 @@ tt, the line through N = 16 and 31 met N = 24 within 0.03 % inside
 [VL-0.1, VH+0.1] and within 2.4 % near the rails, where the pump loses
 compliance. For the pump's owner: the microsecond lag after a step of Vctr
 (closing kicks, band hops) is not in the model, which takes DC currents.
+
+Fixed by the replica amplifier that holds the dummy over the whole window
+(doc/failures/cp-replica-cold.md): the lag was the dummy running off Vctr near
+and above the window's top, where neither input pair was saturated. After it a
+Vctr step from 1.0 to 1.3 V at tt keeps the down current within 0.05 µA, and a
+step from 0.8 to 1.16 V at ss, -40 °C alike (design runs, 2026-12-23).
