@@ -54,6 +54,11 @@ def bias(tag, en="en", taken=()):
     return "\n".join(lines)
 
 
+def temp_line(temp):
+    """A deck's .temp after the header's (None: the corner's own, no line)."""
+    return "" if temp is None else f"\n.temp {temp:g}"
+
+
 def run_deck(corner, deck, name, notes=None):
     """Run one deck; record its CPU-bound wall time."""
     t0 = time.monotonic()
@@ -96,9 +101,10 @@ CP_GRID = [0, 0.025, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0
 N_DC = [16, 31]         # pump currents solved at these N; other N linear in N between them
 
 
-def pump_dc(corner, notes):
+def pump_dc(corner, notes, temp=None):
     """cp_v, i_up, i_dn and i_leak by operating points in one ngspice run, UP held on in
-    pump U and DN in pump D; then pump U idles at N = 31 and VM for i_leak."""
+    pump U and DN in pump D; then pump U idles at N = 31 and VM for i_leak. At temp
+    (default the corner's own)."""
     # Not a ramp: the pump's current lags Vctr by about 1 us (a step from 1.0 to 1.3 V
     # dips DN at N = 31 from 90.6 to 80 uA for 1 us at tt), and a 4 us ramp misread it
     # by up to 14 % near 1.1-1.4 V. Not every N: each operating point takes gmin stepping
@@ -114,7 +120,7 @@ def pump_dc(corner, notes):
             ctl += [f"alter vctr dc = {x:.6g}", "op", "let iu = -i(vmu)", "let id = i(vmd)",
                     f'echo "cp {n} {j} $&iu $&id"']
     deck = f"""* ZARIN blocks: charge-pump currents against Vctr (DC), real bias
-{corner.includes()}
+{corner.includes()}{temp_line(temp)}
 .options reltol=1e-5 klu
 vdd vdd 0 {v}
 ven en 0 {v}
@@ -185,9 +191,10 @@ echo "leak_vm = $&leak"
 DEAD_LEADS = [10]       # ps: REF leading FB (+) and FB leading REF (-), for the dead zone
 
 
-def qlock_deck(corner, i_up31, i_dn31, notes):
+def qlock_deck(corner, i_up31, i_dn31, notes, temp=None):
     """q_lock at N in N_QLOCK, t_rst, skew and t_dead from one transient: zarin_pfd into
-    zarin_cp, Vctr held at VM, each charge over the second cycle, [32, 62] ns."""
+    zarin_cp, Vctr held at VM, each charge over the second cycle, [32, 62] ns. At temp
+    (default the corner's own)."""
     # reltol 1e-4: within 0.02 to 0.14 fC of 1e-5 and 1e-6 at tt (1.5 ps of static phase
     # error at most; 1e-5 took twice the time); at 1e-3 the charge is wrong even in sign
     # (doc/failures/blocks-qlock-reltol.md). Cycles 2 to 5 gave the same charge within
@@ -213,7 +220,7 @@ def qlock_deck(corner, i_up31, i_dn31, notes):
     blocks = "\n".join(blocks)
     saves = f"v(q{N_QLOCK[-1]}_up) v(q{N_QLOCK[-1]}_dn) " + " ".join(f"i(vm{tag})" for tag in tags)
     deck = f"""* ZARIN blocks: pump charge a cycle at zero phase error and at small leads, reset pulse, skew
-{corner.includes()}
+{corner.includes()}{temp_line(temp)}
 .options method=trap reltol=1e-4 klu
 vdd vdd 0 {v}
 ven en 0 {v}
@@ -267,9 +274,10 @@ write blk_qlock.raw {saves}
     return q_lock, t_rst, skew, t_dead
 
 
-def window(corner, t_rst, notes):
+def window(corner, t_rst, notes, temp=None):
     """tau_late = lock window + t_rst, so that the model's samplers give the window; the
-    window by bisection of the lead (9 steps, 0.5 to 5 ns: 8.8 ps) in one run."""
+    window by bisection of the lead (9 steps, 0.5 to 5 ns: 8.8 ps) in one run. At temp
+    (default the corner's own)."""
     v = corner.vdd
     base = f"0 0 1n 0 1.05n {v} 3n {v} 3.05n 0"
     # cycle 1 at zero error clears both samplers; cycle 2 at the lead
@@ -280,7 +288,7 @@ def window(corner, t_rst, notes):
     for tag, ref, fb in (("a_", "ref", "la"), ("b_", "lb", "ref")):
         lines += [f"x{tag}pfd vdd 0 {ref} {fb} {tag}up {tag}upb {tag}dn {tag}dnb {tag}ul {tag}dl zarin_pfd"]
     deck = f"""* ZARIN blocks: lock window of the detector's samplers, by bisection
-{corner.includes()}
+{corner.includes()}{temp_line(temp)}
 .options method=trap klu
 vdd vdd 0 {v}
 ven en 0 {v}
@@ -662,15 +670,41 @@ write {tag}.raw v(vin) i(vrp)
 
 # ---------------------------------------------------------------- all of it
 
+PUMP_FIELDS = ("cp_v", "i_up", "i_dn", "q_lock", "i_leak", "t_rst", "skew", "t_dead", "tau_late")
+
+
+def pump_detector(corner, notes, temp=None):
+    """The pump's currents and charge at lock and the detector's reset pulse, skew, dead
+    zone and window at temp (default the corner's own): pump_dc, qlock_deck and window,
+    one ngspice run at a time. A dict of PUMP_FIELDS."""
+    cp_v, i_up, i_dn, i_leak = pump_dc(corner, notes, temp)
+    q_lock, t_rst, skew, t_dead = qlock_deck(corner, float(np.interp(VM * corner.vdd, cp_v, i_up[-1])),
+                                             float(np.interp(VM * corner.vdd, cp_v, i_dn[-1])), notes, temp)
+    tau_late, _, _ = window(corner, t_rst, notes, temp)
+    return dict(cp_v=cp_v, i_up=i_up, i_dn=i_dn, q_lock=q_lock, i_leak=float(i_leak), t_rst=float(t_rst),
+                skew=float(skew), t_dead=float(t_dead), tau_late=float(tau_late))
+
+
+def pump_at(corner, temp):
+    """pump_detector at temp, with "notes" and "seconds" (wall, its three decks)."""
+    notes = {}
+    t0 = time.monotonic()
+    out = pump_detector(corner, notes, temp)
+    out["seconds"] = time.monotonic() - t0
+    seconds = notes.pop("_deck_seconds")
+    notes["time"] = f"{out['seconds']:.1f} s wall: " + ", ".join(f"{k} {x:.1f} s" for k, x in seconds.items())
+    out["notes"] = notes
+    return out
+
+
 def measure(corner):
     """Every non-oscillator block figure of LoopParams at this corner, with "notes"
     saying where each came from."""
     notes = {}
     t0 = time.monotonic()
-    cp_v, i_up, i_dn, i_leak = pump_dc(corner, notes)
-    q_lock, t_rst, skew, t_dead = qlock_deck(corner, float(np.interp(VM * corner.vdd, cp_v, i_up[-1])),
-                                             float(np.interp(VM * corner.vdd, cp_v, i_dn[-1])), notes)
-    tau_late, _, _ = window(corner, t_rst, notes)
+    pd = pump_detector(corner, notes)
+    cp_v, i_up, i_dn, q_lock, i_leak = pd["cp_v"], pd["i_up"], pd["i_dn"], pd["q_lock"], pd["i_leak"]
+    t_rst, skew, t_dead, tau_late = pd["t_rst"], pd["skew"], pd["t_dead"], pd["tau_late"]
     t_div, _, counts = divider(corner, notes)
     r, c, cx = lpf(corner, notes)
     vm, t_park = park(corner, notes)

@@ -1,4 +1,5 @@
-"""Mode model: the blocks measured at this corner, then the loop model with the RTL in it
+"""Mode model: the blocks measured at this corner (the oscillator, the pump and the
+detector at both temperature ends too), then the loop model with the RTL in it
 (specification, Figures, model), nothing read from another run.
 
 `--plan` runs the model alone on the architecture's plan values: a design run, with no
@@ -18,14 +19,14 @@ from pathlib import Path
 
 import numpy as np
 
-from deck import BenchError, ROOT
+from deck import BenchError, ROOT, VL, VM, VH
 
 sys.path.insert(0, str(ROOT))
 
 from model import linear                                  # noqa: E402
 from model.loop import step_response, step_figures       # noqa: E402
 from model.osc import Osc                                 # noqa: E402
-from model.params import LoopParams, plan_params, F_REF, N_MIN, N_MAX   # noqa: E402
+from model.params import BY_TEMP, LoopParams, plan_params, F_REF, N_MIN, N_MAX   # noqa: E402
 from model.pump import Pump                               # noqa: E402
 from model.store import save_params                       # noqa: E402
 
@@ -72,7 +73,8 @@ def _measured_params(corner, pool):
         import blocks
     except ModuleNotFoundError as error:
         raise BenchError(f"the model bench needs {error.name}.py beside it (bench/), which is not there yet")
-    for module, names in ((osc, ("osc_table", "trip_points", "direct_f", "hop_run")), (blocks, ("measure", "v2i_gm"))):
+    for module, names in ((osc, ("osc_table", "trip_points", "direct_f", "hop_run")),
+                          (blocks, ("measure", "pump_at", "v2i_gm"))):
         for name in names:
             if not hasattr(module, name):
                 raise BenchError(f"bench/{module.__name__}.py has no {name}()")
@@ -88,14 +90,20 @@ def _measured_params(corner, pool):
     # 8 periods a window, not 16: a third cheaper; the table check judges the cost
     tables = {temp: pool.submit(osc.osc_table, corner, [temp], v_list, 1, TABLE_CYCLES) for temp in temps}
     meas_job = pool.submit(blocks.measure, corner)
+    # the pump and detector at each end that is not the corner's own, a folder a temperature
+    pump_jobs = {temp: pool.submit(_pump_at, blocks, corner, temp) for temp in temps if temp != corner.temp}
     hop_jobs = {temp: pool.submit(_hop_run, osc, corner, temp, trips["vm_tap"]) for temp in T_ENDS}
     gm_jobs = {temp: pool.submit(blocks.v2i_gm, corner, temp) for temp in temps}
     table = np.concatenate([np.asarray(tables[temp].result(), dtype=float) for temp in temps])
     meas = meas_job.result()
+    pumps = {temp: job.result() for temp, job in pump_jobs.items()}
     hops = {temp: job.result() for temp, job in hop_jobs.items()}
     gm = {temp: job.result() for temp, job in gm_jobs.items()}
     print(f"# oscillator table ({len(temps)} temperatures x 32 bands x {len(v_list)} Vctr points), block figures, "
+          f"the pump and detector at {', '.join(f'{t:g}' for t in pumps) or 'no other'} C, "
           f"hops and V-to-I Gm in {time.time() - t0:.0f} s wall", flush=True)
+    for temp, pd in sorted(pumps.items()):
+        print(f"# pump and detector at {temp:g} C (blocks.pump_at): {pd['notes']['time']}", flush=True)
     if table.shape != (len(temps), 32, len(v_list)) or not np.all(np.isfinite(table)):
         raise BenchError(f"osc_table returned shape {table.shape} or a non-finite value")
     missing = [k for k in BLOCK_FIELDS if k not in meas]
@@ -105,24 +113,59 @@ def _measured_params(corner, pool):
     notes["f_table"] = f"osc.osc_table at {temps} C, Vctr at {', '.join(f'{v:.3f}' for v in v_list)} V"
     notes["trips"] = f"osc.trip_points at {corner.temp} C"
     notes["hop"] = f"osc.hop_run at {', '.join(f'{t:g}' for t in T_ENDS)} C, Vctr {trips['vm_tap']:.4f} V (VM tap)"
+    notes["by_temp"] = (f"the pump and detector at {temps} C: blocks.measure at the corner's own "
+                        f"{float(corner.temp):g} C, blocks.pump_at at {', '.join(f'{t:g}' for t in pumps)} C")
+    for temp, pd in pumps.items():
+        for key, text in pd["notes"].items():
+            notes[f"{key}_{_tag(temp)}"] = text
     params = LoopParams(
         source=f"measured: corner {corner.name}, run {corner.dir}", vdd=corner.vdd,
         temps=np.array(temps), v_grid=v_list, f_table=table, temp_nominal=float(corner.temp),
         **{k: (np.asarray(meas[k], dtype=float) if k in ("cp_v", "i_up", "i_dn", "q_lock") else float(meas[k]))
            for k in BLOCK_FIELDS},
         **{k: float(trips[k]) for k in ("vl_fall", "vl_rise", "vh_rise", "vh_fall", "t_cmp")},
-        **_hop_arrays(hops), notes=notes)
+        **_hop_arrays(hops), **_by_temp(temps, corner.temp, meas, pumps), notes=notes)
     return params, osc, gm, hops
+
+
+def _tag(temp):
+    """A temperature in figure names: m40c, 85c."""
+    return f"{'m' if temp < 0 else ''}{abs(int(temp))}c"
+
+
+def _pump_at(blocks, corner, temp):
+    """blocks.pump_at in a folder of its own a temperature (its decks' names do not change)."""
+    return blocks.pump_at(_subfolder(corner, f"pump_{temp:g}".replace("-", "m")), temp)
+
+
+def _subfolder(corner, name):
+    sub = copy.copy(corner)
+    sub.dir = corner.dir / name
+    sub.dir.mkdir(exist_ok=True)
+    if (corner.dir / ".spiceinit").exists():          # --standalone's start-up file
+        shutil.copy(corner.dir / ".spiceinit", sub.dir / ".spiceinit")
+    return sub
+
+
+def _by_temp(temps, own, meas, pumps):
+    """LoopParams' NAME_t rows on the table's temperatures: the corner's own from
+    blocks.measure, each other from blocks.pump_at on the same Vctr grid."""
+    rows = {}
+    for temp in temps:
+        src = meas if temp == own else pumps.get(temp)
+        if src is None:
+            raise BenchError(f"no pump and detector figures at {temp:g} C")
+        if not np.array_equal(np.asarray(src["cp_v"], dtype=float), np.asarray(meas["cp_v"], dtype=float)):
+            raise BenchError(f"the pump's Vctr grid at {temp:g} C is not the corner's own")
+        for k in BY_TEMP:
+            rows.setdefault(f"{k}_t", []).append(np.asarray(src[k], dtype=float))
+    return {k: np.array(v) for k, v in rows.items()}
 
 
 def _hop_run(osc, corner, temp, vctr):
     """osc.hop_run in a folder of its own a temperature: (hops, s of wall)."""
     # its rawfiles are hop_N.raw whatever the tag: two runs in one folder would share them
-    sub = copy.copy(corner)
-    sub.dir = corner.dir / f"hop_{temp:g}".replace("-", "m")
-    sub.dir.mkdir(exist_ok=True)
-    if (corner.dir / ".spiceinit").exists():          # --standalone's start-up file
-        shutil.copy(corner.dir / ".spiceinit", sub.dir / ".spiceinit")
+    sub = _subfolder(corner, f"hop_{temp:g}".replace("-", "m"))
     t0 = time.time()
     hops = osc.hop_run(sub, temp, vctr)
     return hops, time.time() - t0
@@ -191,6 +234,31 @@ def _hop_figures(params, hops):
     print(f"# the search's SETTLE, {cycles} REF cycles, {'covers' if covered else 'does NOT cover'} the slowest "
           f"hop's settling {float(np.max(settle)) * 1e9:.1f} ns ({params.notes.get('hop', 'plan')})", flush=True)
     print(f"hop_settle_covered = {1 if covered else 0}", flush=True)
+
+
+def _pump_figures(params):
+    """The pump and detector at each of the table's temperatures: the blocks' names for the
+    corner's own, with _m40c or _85c for an end that is not it."""
+    vdd = params.vdd
+    v = np.asarray(params.cp_v)
+    win = (v >= VL * vdd - 0.1 - 1e-9) & (v <= VH * vdd + 0.1 + 1e-9)
+    for temp in params.temps:
+        pump = Pump(params, temp)
+        p = pump.p
+        tag = "" if temp == params.temp_nominal else f"_{_tag(temp)}"
+        up, dn = p.i_up[:, win], p.i_dn[:, win]
+        _say(f"cp_mismatch_max_pct{tag}", float((200 * np.abs(up - dn) / (up + dn)).max()), "{:.3f}")
+        _say(f"i_up_n31_vm_ua{tag}", pump.i_up(N_MAX, VM * vdd) * 1e6, "{:.3f}")
+        _say(f"i_dn_n31_vm_ua{tag}", pump.i_dn(N_MAX, VM * vdd) * 1e6, "{:.3f}")
+        for n in (N_MIN, N_MAX):
+            _say(f"q_lock_n{n}_fc{tag}", float(p.q_lock[params.n_index(n)]) * 1e15, "{:.4f}")
+        _say(f"i_leak_pa{tag}", p.i_leak * 1e12, "{:.3f}")
+        _say(f"t_rst_ps{tag}", p.t_rst * 1e12, "{:.1f}")
+        _say(f"skew_ps{tag}", p.skew * 1e12, "{:.2f}")
+        _say(f"t_dead_ps{tag}", p.t_dead * 1e12, "{:.1f}")
+        _say(f"tau_late_ns{tag}", p.tau_late * 1e9, "{:.4f}")
+        # the charge balance at N = 31, Vctr = VM (model/pump.py)
+        _say(f"pump_static_phase_ps{tag}", pump.static_phase(N_MAX, VM * vdd) * 1e12, "{:.2f}")
 
 
 TABLE_CYCLES = 8
@@ -288,6 +356,8 @@ def run(corner, args):
             check_job = pool.submit(_table_check, corner, params, osc)
             jitter_job = pool.submit(_jitter, corner, params)
         _hop_figures(params, hops)
+        if not args.plan:
+            _pump_figures(params)
         _model_checks()
         _linear_figures(params)
         band31 = _step_figures(params)

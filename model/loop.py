@@ -262,19 +262,19 @@ class EdgeLoop:
         return self._frow
 
     def _pump_rows(self):
-        """The pump's rows at its N: measured at 16..31; another code (0 while the
-        logic resets) scales N = 16's rows by n/16, as the binary mirror does."""
+        """The pump's rows at its N and the model's temperature: measured at 16..31; another
+        code (0 while the logic resets) scales N = 16's rows by n/16, as the binary mirror
+        does. The detector's figures in prm follow the temperature with them."""
         n = int(self.n_cp)
-        if n != getattr(self, "_pump_n", None):
-            if 16 <= n <= 31:
-                up, dn = self.pump.rows(n)
-                qsw = self.pump.q_switch(n)
-            else:
-                up, dn = self.pump.rows(16)
-                up, dn = up * n / 16.0, dn * n / 16.0
-                qsw = self.pump.q_switch(16) * n / 16.0
+        key = (n, self.temp if self.pump.by_temp is not None else None)
+        if key != getattr(self, "_pump_key", None):
+            m = n if 16 <= n <= 31 else 16
+            up, dn, qsw, t_rst, skew, t_dead, tau_late, i_leak = self.pump.edge_figures(m, self.temp)
+            if not 16 <= n <= 31:
+                up, dn, qsw = up * n / 16.0, dn * n / 16.0, qsw * n / 16.0
+            self.prm[[P_TRST, P_SKEW, P_TDEAD, P_TAU, P_ILEAK]] = [t_rst, skew, t_dead, tau_late, i_leak]
             self._pump = (np.ascontiguousarray(up), np.ascontiguousarray(dn), qsw)
-            self._pump_n = n
+            self._pump_key = key
         return self._pump
 
     def _hop(self, fr, to):

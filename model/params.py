@@ -9,6 +9,8 @@ import numpy as np
 F_REF = 25e6                    # reference, Hz (specification)
 N_MIN, N_MAX = 16, 31           # divide ratios (specification)
 BANDS = 32                      # 5-bit band code
+# the pump's and detector's figures held by temperature, each as NAME_t
+BY_TEMP = ("i_up", "i_dn", "q_lock", "i_leak", "t_rst", "skew", "t_dead", "tau_late")
 
 
 @dataclass
@@ -53,6 +55,16 @@ class LoopParams:
     hop_lost: np.ndarray = None     # (nH, 2, nK) s of output time lost against an instant step;
                                     # [:, 0] up (k -> k + 1), [:, 1] down (k + 1 -> k)
     hop_settle: np.ndarray = None   # (nH, 2, nK) s, to stay within 1 % of the step
+    # ---- the pump and detector by temperature (architecture, Model), on temps as f_table;
+    # the row at temp_nominal is the figures above. None: those figures at every temperature
+    i_up_t: np.ndarray = None       # (nT, 16, nC) A
+    i_dn_t: np.ndarray = None       # (nT, 16, nC) A
+    q_lock_t: np.ndarray = None     # (nT, 16) C
+    i_leak_t: np.ndarray = None     # (nT,) A
+    t_rst_t: np.ndarray = None      # (nT,) s
+    skew_t: np.ndarray = None       # (nT,) s
+    t_dead_t: np.ndarray = None     # (nT,) s
+    tau_late_t: np.ndarray = None   # (nT,) s
 
     def n_index(self, n):
         if not N_MIN <= n <= N_MAX:

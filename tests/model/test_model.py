@@ -5,6 +5,7 @@ result is read. pytest tests/model/test_model.py, or python3 tests/model/test_mo
 import dataclasses
 import math
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -15,10 +16,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from model.filt import Filter, coeffs, state_at                       # noqa: E402
 from model.linear import LinearLoop, bands_holding                    # noqa: E402
 from model.loop import EdgeLoop, step_response, step_figures          # noqa: E402
-from model.osc import f_of_v, phase_advance                           # noqa: E402
+from model.osc import Osc, f_of_v, phase_advance                      # noqa: E402
 from model.state import H, PHI                                        # noqa: E402
-from model.params import plan_params, F_REF                           # noqa: E402
+from model.params import BY_TEMP, plan_params, F_REF                  # noqa: E402
 from model.pump import Pump                                           # noqa: E402
+from model.store import load_params, save_params                      # noqa: E402
 
 
 def _plan_point(params, n=31):
@@ -145,6 +147,93 @@ def test_hop_hit():
         assert abs(h0) <= f * (1 + 1e-12) and np.all(np.diff(phi) > 0)      # never backwards
         assert math.isclose(tau_h, max(want_settle / math.log(100), abs(want_lost)), rel_tol=1e-9)
         assert abs(h[8] - h0 * math.exp(-90e-9 / tau_h)) <= 1e-9 * abs(h0)      # at 90 ns
+
+
+def _by_temp(params, rows):
+    """params with the pump's and detector's figures by temperature: rows maps a
+    temperature of params.temps to {figure: value}, the corner's own figures elsewhere."""
+    out = {}
+    for name in BY_TEMP:
+        own = np.asarray(getattr(params, name), dtype=float)
+        out[f"{name}_t"] = np.array([np.asarray(rows.get(float(t), {}).get(name, own), dtype=float)
+                                     for t in params.temps])
+    return dataclasses.replace(params, **out)
+
+
+def test_pump_by_temperature():
+    """The pump and detector linear in T between the rows and clamped, as the oscillator's table."""
+    base = plan_params()                                 # temps -40, 27, 85; its own 27
+    cold = dict(i_up=1.2 * base.i_up, q_lock=np.full(16, -3e-15), t_rst=0.8e-9, skew=-6e-12, tau_late=3.0e-9)
+    hot = dict(i_dn=0.9 * base.i_dn, i_leak=2e-12, t_dead=20e-12)
+    params = _by_temp(base, {-40.0: cold, 85.0: hot})
+    for temp, w_cold, w_hot in ((-60.0, 1, 0), (-40.0, 1, 0), (-6.5, 0.5, 0), (27.0, 0, 0), (56.0, 0, 0.5),
+                                (85.0, 0, 1), (120.0, 0, 1)):
+        p = Pump(params, temp).p
+        assert math.isclose(p.t_rst, base.t_rst + w_cold * (0.8e-9 - base.t_rst), rel_tol=1e-12)
+        assert math.isclose(p.skew, w_cold * -6e-12, rel_tol=1e-12, abs_tol=1e-30)
+        assert math.isclose(p.i_leak, w_hot * 2e-12, rel_tol=1e-12, abs_tol=1e-30)
+        assert math.isclose(p.t_dead, w_hot * 20e-12, rel_tol=1e-12, abs_tol=1e-30)
+        assert np.allclose(p.i_up, base.i_up * (1 + 0.2 * w_cold), rtol=1e-12)
+        assert np.allclose(p.i_dn, base.i_dn * (1 - 0.1 * w_hot), rtol=1e-12)
+        assert np.allclose(p.q_lock, w_cold * -3e-15, rtol=1e-12, atol=1e-30)
+        assert p.i_up_t is None
+        # the edge model's own path: one N's rows, the same numbers
+        pump = Pump(params, temp)
+        for n in (16, 23, 31):
+            got = Pump(params).edge_figures(n, temp)
+            want = (*pump.rows(n), pump.q_switch(n), p.t_rst, p.skew, p.t_dead, p.tau_late, p.i_leak)
+            assert all(np.array_equal(a, b) for a, b in zip(got, want)), (temp, n)
+    # at its own temperature, and where no row is held, the corner's own figures exactly
+    own = Pump(params, 27.0).p
+    assert all(np.array_equal(getattr(own, k), getattr(base, k)) for k in BY_TEMP)
+    assert Pump(base, -40.0).p is base
+    # the edge model at -40 C balances the cold pump's charge
+    osc = Osc(params)
+    band = 22
+    v40 = osc.lock_voltage(band, 31 * F_REF, -40.0)
+    r = step_response(params, 31, band, v40, t_step=8e-6, t_after=0.2e-6, temp=-40.0)
+    fig = step_figures(r["t_ref"], r["theta"], r["t_step"])
+    expect = Pump(params, -40.0).static_phase(31, v40)
+    warm = Pump(params).static_phase(31, v40)
+    print(f"static phase at -40 C: edge model {fig['static'] * 1e12:.2f} ps, the cold pump's charge balance "
+          f"{expect * 1e12:.2f} ps (the corner's own pump: {warm * 1e12:.2f} ps)")
+    assert abs(fig["static"] - expect) < 0.1e-12 and abs(expect - warm) > 20e-12
+    # a row that does not hold the corner's own figures at its own temperature is refused
+    bad = dataclasses.replace(params, t_rst_t=params.t_rst_t + 1e-12)
+    try:
+        Pump(bad)
+    except ValueError:
+        pass
+    else:
+        raise AssertionError("a row by temperature off the corner's own figures was taken")
+    with tempfile.TemporaryDirectory() as folder:
+        for p in (params, base):
+            save_params(Path(folder) / "p.npz", p)
+            back = load_params(Path(folder) / "p.npz")
+            for k in BY_TEMP:
+                a, b = getattr(back, f"{k}_t"), getattr(p, f"{k}_t")
+                assert (a is None and b is None) or np.array_equal(a, b), k
+
+
+def test_equal_rows_change_nothing():
+    """Rows by temperature equal to the corner's own figures give the model's figures without them,
+    through a step at -40 C and a temperature moving every window."""
+    base = plan_params()
+    params = _by_temp(base, {})
+    band, v = _plan_point(base)
+    a = step_response(base, 31, band, v, t_step=2e-6, t_after=2e-6, temp=-40.0)
+    b = step_response(params, 31, band, v, t_step=2e-6, t_after=2e-6, temp=-40.0)
+    assert np.array_equal(a["theta"], b["theta"]) and np.array_equal(a["vctr"], b["vctr"])
+    runs = []
+    for p in (base, params):
+        loop = EdgeLoop(p, 31, band, v, temp=85.0, t0=-1e-12)
+        thetas = []
+        for k in range(200):
+            loop.temp = 85.0 - 125.0 * k / 200
+            events = loop.run(k / F_REF + 0.1e-9, k / F_REF)
+            thetas.append(events[:, 1].copy())
+        runs.append(np.concatenate(thetas))
+    assert np.array_equal(runs[0], runs[1])
 
 
 if __name__ == "__main__":
