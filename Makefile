@@ -19,6 +19,9 @@
 #   make flow         the logic's flow bench (bench/flow.py through signoff): the
 #                     stock OpenROAD flow on sky130hd, slack at the slow and fast
 #                     corners, DRC, the power at tt in lock; about 4 minutes
+#   make crossings    every block bench once at each of the corners' four crossings
+#                     (tests/cases/crossings/zarin_crossings.toml), two at a time, and
+#                     their table doc/crossings.md; a design run, never CI
 
 CONFIG   := signoff/zarin.toml
 SIM      := build/signoff/zarin.sim
@@ -29,7 +32,7 @@ BENCHES  := tuning d2s pfd cp div obuf bias park cmp
 SHELL    := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: setup layout loop lock-deck check-main test tuning benches behavioural flow tools
+.PHONY: setup layout loop lock-deck check-main test tuning benches behavioural flow crossings tools
 
 # The Python that has the klayout module (the machine's $PYTHON_EXE).
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -129,3 +132,24 @@ flow: tools
 	@command -v openroad >/dev/null || { echo "zarin: the tool openroad is not on PATH; the flow needs it"; exit 1; }
 	@test -f "$$FLOW_HOME/Makefile" || { echo "zarin: FLOW_HOME ($$FLOW_HOME) is not the OpenROAD flow scripts' flow folder"; exit 1; }
 	signoff sim $(CONFIG) flow --corner tt | tee build/flow_tt.txt
+
+# The corners' crossings (architecture, Benches and sign-off: Crossings): each block
+# bench once at each crossing, CROSS_JOBS ngspice runs at a time; each run's output,
+# exit code and wall time under build/crossings/, then the table of the blocks'
+# budget figures. It exits 0 with budgets missed (they are listed), non-zero when a
+# bench stops working at a crossing or a run leaves no output.
+CROSS_CONFIG := tests/cases/crossings/zarin_crossings.toml
+CROSSINGS    := ss_cold ff_hot_low ss_rc_low ff_rc_high
+CROSS_JOBS   ?= 2
+CROSS_OUT    := build/crossings
+crossings: tools layout
+	rm -rf $(CROSS_OUT); mkdir -p $(CROSS_OUT)
+	{ echo "date $$(date -u '+%Y-%m-%d %H:%M UTC')"; echo "commit $$(git rev-parse --short HEAD)"; \
+	  echo "command make crossings"; echo "load $$(cut -d' ' -f1-3 /proc/loadavg)"; \
+	  git status --porcelain -- analog bench layout $(CROSS_CONFIG) | sed 's/^/changed /'; } > $(CROSS_OUT)/run.txt
+	for bench in $(BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done \
+	  | xargs -P $(CROSS_JOBS) -L 1 bash -c 'run=$(CROSS_OUT)/$$0_$$1; start=$$(date +%s.%N); code=0; \
+	      signoff sim $(CROSS_CONFIG) $$0 --corner $$1 --out $$run > $$run.txt 2>&1 || code=$$?; \
+	      echo "$$code $$start $$(date +%s.%N)" > $$run.status; echo "zarin: $$0 at $$1, exit $$code"'
+	echo "load_end $$(cut -d' ' -f1-3 /proc/loadavg)" >> $(CROSS_OUT)/run.txt
+	$(PYTHON) doc/crossings_table.py $(CROSS_OUT) doc/crossings.md
