@@ -95,7 +95,7 @@ XPR2 sr2 dg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=10 ad=2.9 as=3.48 pd=2
 XPRC2 d2 vcasb sr2 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=10 ad=2.175 as=2.61 pd=17.9 ps=21.48  $ its cascode, as XPRC
 XSdn d2 park dg vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ XPR2's drain to dg while park (transmission gate: a few mV at 40 uA)
 XSdp d2 parkb dg vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-XMdac2 k2 vg vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 m=2 ad=2.9 as=3.19 pd=25.8 ps=28.38  $ 2 x Mfb: 40 uA
+XMdac2 k2 vg vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 m=2 mult=2 ad=2.9 as=3.19 pd=25.8 ps=28.38  $ 2 x Mfb: 40 uA
 XSk2 dg park k2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ the boost sink on dg only while park
 * en low: dg and idac to vdd (ring mirrors off)
 XMod dg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

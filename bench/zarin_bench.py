@@ -13,7 +13,7 @@ import sys
 from deck import BenchError, Corner
 
 # mode -> its module (add_arguments, check_arguments, run)
-MODES = {"loop": "loop", "lockdeck": "lockdeck", "osc": "osc", "model": "modelbench"}
+MODES = {"loop": "loop", "lockdeck": "lockdeck", "osc": "osc", "model": "modelbench", "carries": "carries"}
 
 
 def main():
