@@ -2,9 +2,9 @@
 ZARIN design review table
 =========================
 
-One row for every finding of the design review (its four sections, R1-R10
-with the second review's two cases, L1-L12, M1-M13 and N1-N4): the failing
-case, its severity, the fix or the reason for none, and the test or run that
+One row for every finding of the design review (R1-R10 with the second
+review's two cases, L1-L12, M1-M13, N1-N4, and P2, P3, P7 and P10; the
+fifth review's other findings are open): the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it, with its result and the run that made it. The long form, grouped,
 is the datasheet, section Design review: tests and results.
 
@@ -377,3 +377,43 @@ key named.
        warning (design check); tests/cases/ holds the nine fault patches and
        check-main's two configurations (CI run of de13aeb, check-main
        passed, faults caught).
+   * - **P2** The crossings were never run, and the pump's replica lost its
+       input pairs in the cold: at ss, 1.71 V, -40 °C the up-down mismatch
+       reached 8.27 % at N = 31 and the dummy 437.8 mV off Vctr with down on;
+       the model took the pump at the corner's own temperature only.
+     - high
+     - The replica's load, PMOS pair and output in lvt, the PMOS pair into
+       its own diodes; ``make crossings`` with its table; the model's pump
+       and detector at -40 and 85 °C, interpolated in the ramps.
+     - Bench cp at ss, -40 °C: 0.52 %, dummy 1.3 / 2.6 / 1.3 mV (design
+       run, 2026-12-23); row ``pump_mismatch`` at every corner and both
+       temperature ends (CI run of 9040666); ``make crossings`` (crossings
+       table, 2026-12-23): every block works at every crossing, misses
+       pending ``kvco_plan``, ``crossing_pfd_window``,
+       ``crossing_ladder_park``, ``budget_pump_charge``; ramp rows on the
+       new model (CI run of 9040666).
+   * - **P3** RANGE_ERR dropped LOCK while the frequency was exact: at tt,
+       every frequency doubled, N = 16, the loop locked at band 0 inside the
+       low comparator's hysteresis and RANGE_ERR cleared LOCK.
+     - high
+     - RANGE_ERR no longer forces LOCK low (``zarin_lockdet``).
+     - Logic case ``range_err_locked_band0``: LOCK 1, RANGE_ERR 1, LOL 0
+       (signoff sim of logic, 2026-12-23, 25 cases, failures 0); the model
+       bench's no-band cases (CI run of 9040666).
+   * - **P7** With RANGE_ERR not forcing LOCK, a loop pinned at a rail a
+       little short of 25N MHz could raise LOCK after 64 clean cycles.
+     - high
+     - While RANGE_ERR stands LOCK needs 4096 consecutive clean cycles and
+       falls on the first bad one.
+     - Logic case ``range_err_rail_short`` (band 31 0.05 % short at VDD):
+       LOCK never high, RANGE_ERR 1 (signoff sim of logic, 2026-12-23); it
+       fails with a 64-cycle count (design run on a copy).
+   * - **P10** No run had device mismatch.
+     - medium
+     - Rows with samples at tt (3sigma): ``pump_match``, ``cmp_lo_offset``,
+       ``cmp_hi_offset``, ``pfd_skew``, ``carry_overlap_7_8``, ``_15_16``,
+       ``_23_24`` on the short benches cp_mm, cmp, pfd_mm and carries;
+       ``mult`` beside ``m`` on every folded MOSFET so that the kit's
+       mismatch sees each finger.
+     - CI run of 9040666; misses pending ``zarin:spec:pump_match``,
+       ``cmp_lo_offset``, ``pfd_skew``.

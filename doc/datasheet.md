@@ -621,6 +621,22 @@ above. The output buffer was not re-run at the corners in this issue: its
 first-cut figures at tt stand (edges 91 and 73 ps into 100 fF). The divider
 has its own section below.
 
+## The corners' crossings (make crossings)
+
+Each block's shortest bench once at ss, 1.71 V, -40 °C; at ff, 1.71 V, 85 °C;
+at ss with res and cap low; and at ff with res and cap high (configuration
+tests/cases/crossings/zarin_crossings.toml). The table, block by crossing with
+each block's budget figure, is doc/crossings.md, written by
+doc/crossings_table.py from the run it names (`make crossings`, 2026-12-23;
+the pump rerun on 9040666). Every block works at every crossing. Four
+figures miss their budgets there, each in signoff/pending: the ring's Kvco
+at ss, -40 °C and at ss with res and cap low (kvco_plan), the PFD's lock
+window at ss, -40 °C (crossing_pfd_window), the ladder's park there
+(crossing_ladder_park), and the pump's charge at lock there
+(budget_pump_charge). The pump's mismatch at ss, -40 °C, 8.27 % on the first
+replica, is 0.52 % on the mended one and stands as the row pump_mismatch.
+The benches took 5049 s of wall in all, two at a time.
+
 ## The divider (zarin_div23, zarin_mmd)
 
 Budget (architecture): the first cell divides right at 1.1 × band 31 at
