@@ -24,6 +24,8 @@ import math
 import numpy as np
 from numba import njit
 
+from .params import temp_weights
+
 F_FLOOR = 1e3        # Hz: the table is clamped here; a ring below it counts as stopped
 LN100 = math.log(100.0)
 
@@ -46,15 +48,8 @@ class Osc:
 
     def at_temp(self, temp):
         """The (32, nV) table at temperature temp, linear between the table's temperatures."""
-        t = self.temps
-        if len(t) == 1 or temp <= t[0]:
-            row = self.table[0]
-        elif temp >= t[-1]:
-            row = self.table[-1]
-        else:
-            k = int(np.searchsorted(t, temp, side="right")) - 1
-            w = (temp - t[k]) / (t[k + 1] - t[k]) if t[k + 1] > t[k] else 0.0
-            row = (1 - w) * self.table[k] + w * self.table[k + 1]
+        k, k1, w = temp_weights(self.temps, temp)
+        row = self.table[k] if k == k1 else (1 - w) * self.table[k] + w * self.table[k1]
         return self.f_scale * row
 
     def f(self, band, v, temp):

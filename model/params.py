@@ -98,3 +98,15 @@ def plan_params(vdd=1.8):
         hop_lost=np.full((1, 2, 4), 1e-9), hop_settle=np.full((1, 2, 4), 100e-9),
         notes={"all": "plan values of the architecture (section Loop plan), not measured",
                "hop": "the ring's budget (architecture, Blocks, zarin_ring), not measured"})
+
+
+def temp_weights(temps, temp):
+    """The rows k, k1 of temps either side of temp and the weight w of k1, clamped at the
+    ends (k = k1, w = 0): a figure at temp is x_k + w (x_k1 - x_k)."""
+    t = temps
+    if len(t) == 1 or temp <= t[0]:
+        return 0, 0, 0.0
+    if temp >= t[-1]:
+        return len(t) - 1, len(t) - 1, 0.0
+    k = int(np.searchsorted(t, temp, side="right")) - 1
+    return k, k + 1, ((temp - t[k]) / (t[k + 1] - t[k]) if t[k + 1] > t[k] else 0.0)

@@ -19,7 +19,7 @@ import dataclasses
 import numpy as np
 from numba import njit
 
-from .params import BY_TEMP, F_REF
+from .params import BY_TEMP, F_REF, temp_weights
 
 
 def _check_by_temp(params):
@@ -44,17 +44,6 @@ def _check_by_temp(params):
             raise ValueError(f"{k}_t at the corner's own {params.temp_nominal} C is not {k}")
 
 
-def _weights(temps, temp):
-    """The rows k, k1 either side of temp and the weight w of k1 (clamped at the ends)."""
-    t = temps
-    if len(t) == 1 or temp <= t[0]:
-        return 0, 0, 0.0
-    if temp >= t[-1]:
-        return len(t) - 1, len(t) - 1, 0.0
-    k = int(np.searchsorted(t, temp, side="right")) - 1
-    return k, k + 1, ((temp - t[k]) / (t[k + 1] - t[k]) if t[k + 1] > t[k] else 0.0)
-
-
 def _lin(rows, k, k1, w):
     return rows[k] + w * (rows[k1] - rows[k])      # equal rows give that row exactly
 
@@ -70,7 +59,7 @@ def at_temp(params, temp):
     params itself where none is held by temperature."""
     if params.i_up_t is None:
         return params
-    k, k1, w = _weights(np.asarray(params.temps, dtype=float), temp)
+    k, k1, w = temp_weights(np.asarray(params.temps, dtype=float), temp)
     values = {}
     for name in BY_TEMP:
         rows = np.asarray(getattr(params, f"{name}_t"), dtype=float)
@@ -85,7 +74,6 @@ class Pump:
 
     def __init__(self, params, temp=None):
         _check_by_temp(params)
-        self.base = params
         self.p = params if temp is None else at_temp(params, temp)
         params = self.p
         self.v = np.asarray(params.cp_v, dtype=float)
@@ -110,7 +98,7 @@ class Pump:
             p = self.p
             up, dn = self.rows(n)
             return up, dn, self.q_switch(n), p.t_rst, p.skew, p.t_dead, p.tau_late, p.i_leak
-        k, k1, w = _weights(self.temps, temp)
+        k, k1, w = temp_weights(self.temps, temp)
         i = self.p.n_index(n)
         t = self.by_temp
         up = _lin(t["i_up"][:, i], k, k1, w)
