@@ -115,6 +115,19 @@ at once (`signoff run -j 24`): the loop and model benches, each a chain of
 runs that waits on the one before, at normal priority, and the osc bench's
 nine single runs at nice 10, filling the cores the chains leave idle.
 
+**The CI run of 9040666** (`bash .ci/run` on a clean clone with a copy of
+shared/ beside it, a new virtual environment and an empty HOME, 2026-12-23
+12:10 UTC; two helpers' design runs, one ngspice each, beside it for its
+first half hour) took 2885 s, 48.1 minutes (the test command 2867 s):
+zarin_ring SIGNOFF PASS; zarin SIGNOFF OPEN, 33 of 36 rows, the three
+missed rows with samples (pump_match, cmp_lo_offset, pfd_skew) in
+signoff/pending; six logic faults caught; check-main passed; goal
+whole_power 13.665 mW. The loop bench took 2464, 2442 and 2612 s at tt, ss,
+ff; the model bench 2438, 2408, 2500 s; the flow bench 1041 s. It is 3.1
+minutes over the architecture's 45 (budget_bench_time). Its other rows'
+figures were not compared one by one with the release run of 70b8246 that
+the table above names; the ramp at ss reads 12.169 ns there.
+
 **The CI run of 2851406** (the submitted commit's code: `bash .ci/run` on a
 clean clone with a copy of shared/ beside it, a new activated virtual
 environment and an empty HOME, 2026-12-23 06:26 UTC, nothing else on the
