@@ -70,8 +70,12 @@ LOOP_TXT  = build/$(notdir $(SIM)).loop_tt.txt
 LOCK_PNG ?= doc/plots/lock_tt.png
 loop: tools layout
 	mkdir -p build
-	rm -f $(LOOP_RUN)/lock.csv $(LOOP_RUN)/tran.csv
-	signoff sim $(CONFIG) loop --corner tt | tee $(LOOP_TXT) || true
+	rm -f $(LOOP_RUN)/lock.csv $(LOOP_RUN)/tran.csv $(LOOP_RUN)/command.log
+	@echo "zarin: the loop bench at tt; each of its ngspice runs is printed as it starts and ends (log $(LOOP_RUN)/command.log)"
+	@signoff sim $(CONFIG) loop --corner tt > $(LOOP_TXT) 2>&1 & sim=$$!; \
+	  { tail -n +1 -F --pid=$$sim $(LOOP_RUN)/command.log 2>/dev/null | grep --line-buffered '^# run ' | sed -u 's/^# /zarin: loop: /'; } || true; \
+	  wait $$sim || true
+	cat $(LOOP_TXT)
 	@if grep -q "the command of bench loop" $(LOOP_TXT) || [ ! -s $(LOOP_RUN)/lock.csv ] || [ ! -s $(LOOP_RUN)/tran.csv ]; then \
 	  echo "zarin: the loop bench's simulation failed; see $(LOOP_RUN)/command.log"; exit 1; fi
 	@grep -E "^row .*(missed|not measured)" $(LOOP_TXT) | sed 's/^/zarin: unmet: /' || true

@@ -7,6 +7,8 @@ A run with stand-ins (`--behavioural`) is a design run, never a sign-off figure.
 import os
 import re
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -125,8 +127,11 @@ def ngspice(corner, deck, name):
     path = corner.dir / f"{name}.sp"
     path.write_text(deck)
     log = corner.dir / f"{name}.log"
+    print(f"# run {name}: started", flush=True)
+    began = time.monotonic()
     with open(log, "w") as out:
         code = subprocess.call(["ngspice", "-b", path.name], cwd=corner.dir, stdout=out, stderr=subprocess.STDOUT)
+    print(f"# run {name}: ended, exit {code}, {time.monotonic() - began:.0f} s", flush=True)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|failed!|Unable to open|non-increasing PWL", line)]

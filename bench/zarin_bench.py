@@ -7,6 +7,7 @@ from another bench.
 """
 
 import argparse
+import atexit
 import importlib
 import sys
 
@@ -40,7 +41,9 @@ def main():
     try:
         module.run(Corner(args), args)
     except BenchError as error:
-        print(f"zarin_bench: {error}", file=sys.stderr)
+        # said at exit, after the runs still going in worker threads have ended and
+        # printed theirs: signoff quotes the command's last line
+        atexit.register(print, f"zarin_bench: {error}", file=sys.stderr, flush=True)
         return 1
     return 0
 

@@ -117,7 +117,7 @@ nine single runs at nice 10, filling the cores the chains leave idle.
 
 **The CI run of 9040666** (`bash .ci/run` on a clean clone with a copy of
 shared/ beside it, a new virtual environment and an empty HOME, 2026-12-23
-12:10 UTC; two helpers' design runs, one ngspice each, beside it for its
+12:10 UTC; two design runs on copies, one ngspice each, beside it for its
 first half hour) took 2885 s, 48.1 minutes (the test command 2867 s):
 zarin_ring SIGNOFF PASS; zarin SIGNOFF OPEN, 33 of 36 rows, the three
 missed rows with samples (pump_match, cmp_lo_offset, pfd_skew) in

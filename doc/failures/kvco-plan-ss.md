@@ -143,7 +143,7 @@ tails misses by 0.3 % in gain with no margin. What the runs leave:
   1 (x 1.2) gives about 0.66 MHz (estimate), ff, -40 C, band 0 at 241.30,
   and +0.2 mW at tt. The greatest bandwidth, 1.402 MHz in the release
   run, would move to about 1.65 MHz at the same ratio (estimate; the limits
-  2.0, and 1.8 in the plan). Not taken in this session: it moves the loop at
+  2.0, and 1.8 in the plan). Not taken: it moves the loop at
   every corner (the model's tables, bandwidth, phase margin, the V-to-I's
   own Gm rows) and the V-to-I's noise, already over its jitter budget
   (budget_v2i_noise), so the model bench at the three corners must judge it.

@@ -156,7 +156,7 @@ tail's capacitance slows the ring (half-width switches: 11 % slower). The
 band plan (f_0(VL) <= 365 MHz at ff, 85 C; f_31(VH) >= 850 MHz at ss, -40 C,
 both with a few % of margin) does not hold that without more tail current or
 a cascode-biased switch (its gate on a bias instead of 0 V, isolating the
-mirror's drain from the tail). Not taken into the ring this session: it needs
+mirror's drain from the tail). Not taken into the ring: it needs
 the band plan redone at the seven corner-temperatures and the loop rerun; it
 belongs with the ring core's layout (the layout issue), where the leg's
 diffusion is drawn anyway.
