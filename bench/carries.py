@@ -22,6 +22,23 @@ def add_arguments(parser):
     pass
 
 
+def carry_overlaps(f, carries=CARRIES):
+    """The overlap (%) at each carry (a, b) from f[band, "vl" or "vh"] (Hz), and the least:
+    ([((a, b), overlap)], least)."""
+    out, worst = [], None
+    for a, b in carries:
+        span_a = f[a, "vh"] - f[a, "vl"]
+        span_b = f[b, "vh"] - f[b, "vl"]
+        top = max(span_a, span_b)
+        if f[b, "vl"] <= f[a, "vl"] or f[b, "vh"] <= f[a, "vh"] or top <= 0:
+            ov = -100.0
+        else:
+            ov = 100 * (f[a, "vh"] - f[b, "vl"]) / top
+        worst = ov if worst is None else min(worst, ov)
+        out.append(((a, b), ov))
+    return out, worst
+
+
 def run(corner, args):
     start = time.time()
     v = corner.vdd
@@ -35,16 +52,8 @@ def run(corner, args):
         f[p["band"], p["key"]] = _checked(r, f"band {p['band']} at {p['key'].upper()}")
     print(f"vl_v = {vl:.5f}")
     print(f"vh_v = {vh:.5f}")
-    worst = None
-    for a, b in CARRIES:
-        span_a = f[a, "vh"] - f[a, "vl"]
-        span_b = f[b, "vh"] - f[b, "vl"]
-        top = max(span_a, span_b)
-        if f[b, "vl"] <= f[a, "vl"] or f[b, "vh"] <= f[a, "vh"] or top <= 0:
-            ov = -100.0
-        else:
-            ov = 100 * (f[a, "vh"] - f[b, "vl"]) / top
-        worst = ov if worst is None else min(worst, ov)
+    overlaps, worst = carry_overlaps(f)
+    for (a, b), ov in overlaps:
         print(f"overlap_{a}_{b}_pct = {ov:.3f}")
     print(f"carries_overlap_min_pct = {worst:.3f}")
     for k in bands:

@@ -783,6 +783,27 @@ def step_figures(r, theta, t_step, t_end, static):
     return dict(peak=peak, overshoot=overshoot, settle=settle if settled else None, tail=tail)
 
 
+def model_errors(fig, mfig, held, settle_pred):
+    """The model's errors against the settling run (%), from step_figures of each and the
+    time the run held after its step: ({name: value or None}, the notes printed)."""
+    notes = []
+    out = {"model_peak_err_pct": None, "model_overshoot_err_pct": None, "model_settle_err_pct": None}
+    pct = lambda m, x: 100 * abs(m - x) / x
+    out["model_peak_err_pct"] = pct(mfig["peak"], fig["peak"])
+    if fig["overshoot"] > 0:
+        out["model_overshoot_err_pct"] = pct(mfig["overshoot"], fig["overshoot"])
+    else:
+        notes.append("# the settling run shows no overshoot: model_overshoot_err_pct has no reference")
+    if settle_pred is not None and held < 1.5 * settle_pred:
+        notes.append(f"# the settling run held {held * 1e6:.3f} us after the step, less than 1.5 x the model's "
+                     f"predicted settling ({settle_pred * 1e6:.3f} us): model_settle_err_pct is not printed")
+    elif fig["settle"] is not None and mfig["settle"] is not None and fig["settle"] > 0:
+        out["model_settle_err_pct"] = pct(mfig["settle"], fig["settle"])
+    else:
+        notes.append("# no settling time on one side: model_settle_err_pct is not printed and its row fails as missing")
+    return out, notes
+
+
 def compare_model(corner, params, band, s, phase_step, settle_pred):
     """The model's theta beside the settling run's, from the same closing and with the
     same step at the same REF edge (review L1, L2, L9)."""
@@ -812,21 +833,9 @@ def compare_model(corner, params, band, s, phase_step, settle_pred):
     show = r >= s["t_step"] - 2 * T_REF
     for tk, a, b in zip(r[show], th[show], th_m[show]):
         print(f"#   {tk * 1e6:9.4f} {a * 1e9:9.4f} {b * 1e9:9.4f}")
-    out = {"model_peak_err_pct": None, "model_overshoot_err_pct": None, "model_settle_err_pct": None}
-    pct = lambda m, x: 100 * abs(m - x) / x
-    out["model_peak_err_pct"] = pct(mfig["peak"], fig["peak"])
-    if fig["overshoot"] > 0:
-        out["model_overshoot_err_pct"] = pct(mfig["overshoot"], fig["overshoot"])
-    else:
-        print("# the settling run shows no overshoot: model_overshoot_err_pct has no reference")
-    held = s["t_end"] - s["t_step"]
-    if settle_pred is not None and held < 1.5 * settle_pred:
-        print(f"# the settling run held {held * 1e6:.3f} us after the step, less than 1.5 x the model's "
-              f"predicted settling ({settle_pred * 1e6:.3f} us): model_settle_err_pct is not printed")
-    elif fig["settle"] is not None and mfig["settle"] is not None and fig["settle"] > 0:
-        out["model_settle_err_pct"] = pct(mfig["settle"], fig["settle"])
-    else:
-        print("# no settling time on one side: model_settle_err_pct is not printed and its row fails as missing")
+    out, notes = model_errors(fig, mfig, s["t_end"] - s["t_step"], settle_pred)
+    for note in notes:
+        print(note)
     np.savetxt(corner.dir / "step.csv", np.column_stack([r, th, th_m]), delimiter=",", fmt="%.6e",
                header=f"settling run and model from the same closing, band {band}, corner {corner.name}; the "
                       f"{phase_step * 1e9:g} ns step at t_step = {s['t_step']:.6e} s; "

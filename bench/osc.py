@@ -219,29 +219,9 @@ def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=
         if not raw.exists():
             raise BenchError(f"the oscillator run {tag} wrote no {raw.name}")
         w = read_raw(raw)
-        t = w["time"]
-        edges = crossings(t, w["v(ck)"], v / 2)
-        e = edges[(edges >= a) & (edges <= b)]
-        if len(e) < min(MIN_CYCLES, meas_cycles - 2) + 1:
-            out.append((0.0, 0.0, max(len(e) - 1, 0), 0.0))
-            continue
-        if ring:
-            # the periods at the ring's differential output (see DRIFT_MAX_PCT)
-            edges = crossings(t, w["v(xvco.op)"] - w["v(xvco.on)"], 0.0)
-            ring_e = edges[(edges >= a) & (edges <= b)]
-            if abs(len(ring_e) - len(e)) > 1:
-                raise BenchError(f"the oscillator run {tag}, point {n}: ck rises {len(e)} times in the window "
-                                 f"where the ring's output does {len(ring_e)} times: the D2S does not follow the ring")
-            e = ring_e
-        cycles = len(e) - 1
-        f = cycles / (e[-1] - e[0])
-        # drift from a line fitted to the periods: they scatter by a few 0.1 % with
-        # the time step, its slope does not
-        per = np.diff(e)
-        slope = np.polyfit(np.arange(cycles), per, 1)[0]
-        drift = -100 * slope * (cycles - 1) / per.mean()
-        per_cycle = np.count_nonzero((t >= e[0]) & (t <= e[-1])) / cycles
-        out.append((f, drift, cycles, per_cycle))
+        x = w["v(xvco.op)"] - w["v(xvco.on)"] if ring else None
+        out.append(window_figures(w["time"], w["v(ck)"], x, v, a, b, meas_cycles,
+                                  f"the oscillator run {tag}, point {n}"))
     # a point far faster or slower than the point before it under its key (a
     # band plan out of order) reads too few time points a cycle or too few
     # periods: it is run again on its own, from the period it read, or from
@@ -255,6 +235,33 @@ def osc_run(corner, temp, points, tag, meas_cycles=None, steps=None, settle_min=
         for n, r in zip(coarse, redo):
             out[n] = r
     return out
+
+
+def window_figures(t, ck, x, v, a, b, meas_cycles, what):
+    """One point's (f_hz, drift_pct, cycles, steps_per_cycle) over its window [a, b]: ck's
+    rising edges at v / 2 count the periods, read at the ring's differential output x
+    (None: a behavioural VCO, read at ck); f = 0 under MIN_CYCLES periods."""
+    edges = crossings(t, ck, v / 2)
+    e = edges[(edges >= a) & (edges <= b)]
+    if len(e) < min(MIN_CYCLES, meas_cycles - 2) + 1:
+        return (0.0, 0.0, max(len(e) - 1, 0), 0.0)
+    if x is not None:
+        # the periods at the ring's differential output (see DRIFT_MAX_PCT)
+        edges = crossings(t, x, 0.0)
+        ring_e = edges[(edges >= a) & (edges <= b)]
+        if abs(len(ring_e) - len(e)) > 1:
+            raise BenchError(f"{what}: ck rises {len(e)} times in the window "
+                             f"where the ring's output does {len(ring_e)} times: the D2S does not follow the ring")
+        e = ring_e
+    cycles = len(e) - 1
+    f = cycles / (e[-1] - e[0])
+    # drift from a line fitted to the periods: they scatter by a few 0.1 % with
+    # the time step, its slope does not
+    per = np.diff(e)
+    slope = np.polyfit(np.arange(cycles), per, 1)[0]
+    drift = -100 * slope * (cycles - 1) / per.mean()
+    per_cycle = np.count_nonzero((t >= e[0]) & (t <= e[-1])) / cycles
+    return (f, drift, cycles, per_cycle)
 
 
 def _checked(res, what):
@@ -547,6 +554,26 @@ def hop_run(corner, temp, vctr, carries=HOP_CARRIES, tag="hop"):
     return out
 
 
+def band_figures(f_vl, f_vh, vl, vh):
+    """The band plan from every band at VL and VH (Hz): each band's span (Hz), the
+    overlap of each pair k, k + 1 (%, specification, Figures, osc), Kvco (Hz/V) and the
+    band steps at VL, then at VH (%)."""
+    span = f_vh - f_vl
+    ov = []
+    for k in range(BANDS - 1):
+        if f_vl[k + 1] <= f_vl[k] or f_vh[k + 1] <= f_vh[k]:
+            ov.append(-100.0)
+            continue
+        top = max(span[k], span[k + 1])
+        # a pair that falls or stays flat has no overlap in the specification's sense
+        ov.append(100 * (f_vh[k] - f_vl[k + 1]) / top if top > 0 else -100.0)
+    ov = np.array(ov)
+    kvco = span / (vh - vl)
+    step = np.concatenate([100 * (f_vl[1:] - f_vl[:-1]) / f_vl[:-1],
+                           100 * (f_vh[1:] - f_vh[:-1]) / f_vh[:-1]])
+    return span, ov, kvco, step
+
+
 # ---------------------------------------------------------------- the bench
 
 def run(corner, args):
@@ -587,19 +614,7 @@ def run(corner, args):
     cycles = min(r[2] for r in good)
     t_bands = time.time() - start - t_trip
 
-    span = f_vh - f_vl
-    ov = []
-    for k in range(BANDS - 1):
-        if f_vl[k + 1] <= f_vl[k] or f_vh[k + 1] <= f_vh[k]:
-            ov.append(-100.0)
-            continue
-        top = max(span[k], span[k + 1])
-        # a pair that falls or stays flat has no overlap in the specification's sense
-        ov.append(100 * (f_vh[k] - f_vl[k + 1]) / top if top > 0 else -100.0)
-    ov = np.array(ov)
-    kvco = span / (vh - vl)
-    step = np.concatenate([100 * (f_vl[1:] - f_vl[:-1]) / f_vl[:-1],
-                           100 * (f_vh[1:] - f_vh[:-1]) / f_vh[:-1]])
+    span, ov, kvco, step = band_figures(f_vl, f_vh, vl, vh)
     print(f"f_min_mhz = {f_vl[0] / 1e6:.3f}")
     print(f"f_max_mhz = {f_vh[-1] / 1e6:.3f}")
     print(f"overlap_min_pct = {ov.min():.2f}")
