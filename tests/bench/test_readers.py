@@ -382,6 +382,145 @@ def test_model_errors_garbled():
               dict(peak=1.7e-9, overshoot=0.45e-9, settle=200e-9), dict(overshoot=0.36e-9, settle=260e-9), 3e-6, 1e-6)
 
 
+# ---------------------------------------------------------------- loop: the transistor, ring and drift runs
+
+VDD = 1.8
+CORNER = types.SimpleNamespace(vdd=VDD)
+
+
+def pulses(t, rises, high, edge=20e-12):
+    """A 0 to VDD pulse train: linear edges of `edge` from each rise, `high` long; crossing VDD / 2
+    edge / 2 after each rise."""
+    v = np.zeros_like(t)
+    for r in rises:
+        v += VDD * (np.clip((t - r) / edge, 0, 1) - np.clip((t - r - high) / edge, 0, 1))
+    return v
+
+
+def _tran(theta_ns, counts=None, extra_ref=0, up_at_release=False):
+    """Run A's vectors: REF edges from T_RELEASE + 12 ns, FB theta_ns after each, `counts` output
+    edges in each FB period (31), one FB edge before the release that the reader drops."""
+    ref = loop.T_RELEASE + 12e-9 + np.arange(len(theta_ns) + extra_ref) * T_REF
+    fb = ref[:len(theta_ns)] + np.asarray(theta_ns) * 1e-9
+    counts = counts or [31] * (len(fb) - 1)
+    out = np.concatenate([fb[j] + (np.arange(c) + 0.5) * (fb[j + 1] - fb[j]) / c for j, c in enumerate(counts)])
+    t = np.arange(0, ref[-1] + 3e-9, 5e-12)
+    up = np.zeros_like(t)
+    if up_at_release:
+        up[(t > loop.T_RELEASE - 1e-9) & (t < loop.T_RELEASE + 1e-9)] = VDD
+    w = {"time": t, "v(xtop.refi)": pulses(t, ref, T_REF / 2), "v(fb)": pulses(t, np.r_[30e-9, fb], 5e-9),
+         "v(clk_out)": pulses(t, out, 0.5e-9), "v(xtop.up)": up, "v(xtop.dn)": np.zeros_like(t),
+         "v(vctr)": np.full_like(t, 0.9)}
+    return w, ref + 10e-12, fb + 10e-12
+
+
+THETA_NS = [-0.20, -0.15, -0.10, 0.05, 0.00, 0.05, 0.10, 0.15, 0.30, 0.25, 0.20]
+
+
+def test_transistor_run_known():
+    """Run A: theta at each REF edge (FB late positive), 31 output edges in each FB period, no slip; FB's first
+    edge after the release for the first run."""
+    w, ref, fb = _tran(THETA_NS)
+    x = loop.read_transistor(CORNER, w)
+    assert len(x["r"]) == len(ref) and np.allclose(x["r"], ref, rtol=0, atol=1e-15), \
+        f"the edges returned are not REF's: {len(x['r'])} from {x['r'][0]:.4e} s"
+    assert np.allclose(x["theta"], np.array(THETA_NS) * 1e-9, rtol=0, atol=1e-15), x["theta"]
+    assert list(x["counts"]) == [31] * 10 and x["unpaired"] == 0 and x["slips"] == 0, (x["counts"], x["slips"])
+    close(loop.read_transistor(CORNER, w, first_only=True), fb[0], 1e-15, "FB's first edge after the release")
+
+
+def test_transistor_run_counts():
+    """32 output cycles in FB period 3 and 30 in period 7: those two counts, the others 31; the cycles are
+    counted in FB's periods, not REF's."""
+    counts = [31] * 10
+    counts[3], counts[7] = 32, 30
+    w, _, _ = _tran(THETA_NS, counts)
+    x = loop.read_transistor(CORNER, w)
+    assert list(x["counts"]) == counts, list(x["counts"])
+    assert int(np.sum(x["counts"] != deck.N_LOOP)) == 2
+    # FB 0 and 2 ns late in turn (periods of 42 and 38 ns): 31 in each FB period, not in each REF period
+    x = loop.read_transistor(CORNER, _tran([0.0, 2.0] * 5 + [0.0])[0])
+    assert list(x["counts"]) == [31] * 10, list(x["counts"])
+
+
+def test_transistor_run_slip():
+    """Run C: a REF edge left without its FB edge is a slip, and so is |theta| of a period."""
+    w, _, _ = _tran(THETA_NS, extra_ref=1)
+    x = loop.read_transistor(CORNER, w, cycles=10, hop=True)
+    assert x["unpaired"] == 1 and x["slips"] == 1, f"unpaired {x['unpaired']}, slips {x['slips']}: want 1 and 1"
+    # FB a period late from REF edge 6: theta 40 ns more at edges 6 to 9, the last FB edge after the run's end
+    th = list(THETA_NS[:6]) + [x + 40.0 for x in THETA_NS[6:]]
+    w, _, _ = _tran(th)
+    x = loop.read_transistor(CORNER, w, cycles=10, hop=True)
+    assert x["unpaired"] == 1 and x["slips"] == 5, f"unpaired {x['unpaired']}, slips {x['slips']}: want 1 and 5"
+
+
+def test_transistor_run_garbled():
+    """UP held at the release, no FB edge after it, fewer REF edges than the cycles: BenchError."""
+    w, _, _ = _tran(THETA_NS, up_at_release=True)
+    no_fb = dict(_tran(THETA_NS)[0])
+    no_fb["v(fb)"] = pulses(no_fb["time"], [30e-9], 5e-9)
+    for what, args, kw in (("UP at the release", (CORNER, w), {}),
+                           ("no FB edge after the release", (CORNER, no_fb), dict(first_only=True)),
+                           ("7 REF edges for 10 cycles", (CORNER, _tran(THETA_NS[:7])[0]), {})):
+        err = must_fail(f"read_transistor, {what}", loop.read_transistor, *args, **kw)
+        assert isinstance(err, BenchError), f"{what}: {err!r}"
+
+
+def _ring_w(f0, chirp=0.0, stop=None, t_end=None, diff=True):
+    """The ring run's vectors: f0 moving by `chirp` (fraction) across RING_WIN, stopped at `stop`."""
+    a, b = loop.RING_WIN
+    t_end = t_end or b + 1e-9
+    t = np.arange(0, t_end, 1 / (f0 * 50))
+    phase = f0 * t + 0.5 * chirp * f0 / (b - a) * (t - a) ** 2 * (t > a)
+    if stop is not None:
+        phase = np.minimum(phase, f0 * stop)
+    x, ck = ring(t, phase, VDD)
+    return {"time": t, "v(ck)": ck, **({"v(xvco.op)": 0.8 + 0.4 * x, "v(xvco.on)": 0.8 - 0.4 * x} if diff else {})}
+
+
+def test_ring_run_known():
+    """775 MHz over run A's spur window: f within 1 ppm, no drift, at the ring's output and at ck alone; a rise
+    of 0.1 % across the window reads +0.1 % less a period's share either end, falling as much below 0."""
+    for diff in (True, False):
+        got = loop.read_ring(CORNER, _ring_w(775e6, diff=diff))
+        close(got["f"], 775e6, 775.0, "f")
+        close(got["drift_pct"], 0.0, 1e-3, "drift")
+    for chirp in (1e-3, -1e-3):
+        got = loop.read_ring(CORNER, _ring_w(775e6, chirp))
+        span = loop.RING_WIN[1] - loop.RING_WIN[0]
+        n = int(span * 775e6)                          # periods in the window
+        want = 100 * chirp * (n - 1) / (775e6 * span)
+        close(got["drift_pct"], want, 0.03 * abs(want), f"drift of a {chirp:+g} rise")
+
+
+def test_ring_run_garbled():
+    """A ring that stops early in the window (under 100 edges): BenchError."""
+    err = must_fail("read_ring of a ring stopped at 150 ns", loop.read_ring, CORNER, _ring_w(775e6, stop=150e-9))
+    assert isinstance(err, BenchError), repr(err)
+
+
+def test_drift_run_known():
+    """A frequency rising 1 MHz a us from 775 MHz: r = 1e12 Hz/s within 0.5 %, f its mean over the last 2 us;
+    falling, -1e12 Hz/s."""
+    for r in (1e12, -1e12):
+        t = np.arange(0, loop.DRIFT_STOP, 1 / (775e6 * 50))
+        w = {"time": t, "v(ck)": ring(t, 775e6 * t + 0.5 * r * t ** 2, VDD)[1]}
+        got = loop.read_drift(CORNER, w)
+        close(got["r"], r, 0.005 * abs(r), "r")
+        close(got["f"], 775e6 + r * 2e-6, 1e-5 * 775e6, "f")
+
+
+def test_drift_run_garbled():
+    """A ring that stops 50 ns into the last 2 us, or never runs: BenchError."""
+    t = np.arange(0, loop.DRIFT_STOP, 1 / (775e6 * 50))
+    stopped = {"time": t, "v(ck)": ring(t, 775e6 * np.minimum(t, 1.05e-6), VDD)[1]}
+    flat = {"time": t, "v(ck)": np.zeros_like(t)}
+    for what, w in (("stopped at 1.05 us", stopped), ("flat", flat)):
+        err = must_fail(f"read_drift, {what}", loop.read_drift, CORNER, w)
+        assert isinstance(err, BenchError), f"{what}: {err!r}"
+
+
 # ---------------------------------------------------------------- osc: the period reader
 
 F0 = 800e6
