@@ -391,10 +391,10 @@ CORNER = types.SimpleNamespace(vdd=VDD)
 def pulses(t, rises, high, edge=20e-12):
     """A 0 to VDD pulse train: linear edges of `edge` from each rise, `high` long; crossing VDD / 2
     edge / 2 after each rise."""
-    v = np.zeros_like(t)
-    for r in rises:
-        v += VDD * (np.clip((t - r) / edge, 0, 1) - np.clip((t - r - high) / edge, 0, 1))
-    return v
+    r = np.sort(np.asarray(rises, dtype=float))
+    assert np.all(np.diff(r) > high + edge), "pulses that overlap"
+    corners = np.stack([r, r + edge, r + high, r + high + edge], axis=1).ravel()
+    return np.interp(t, corners, np.tile([0.0, VDD, VDD, 0.0], len(r)), left=0.0, right=0.0)
 
 
 def _tran(theta_ns, counts=None, extra_ref=0, up_at_release=False):
@@ -464,6 +464,91 @@ def test_transistor_run_garbled():
                            ("no FB edge after the release", (CORNER, no_fb), dict(first_only=True)),
                            ("7 REF edges for 10 cycles", (CORNER, _tran(THETA_NS[:7])[0]), {})):
         err = must_fail(f"read_transistor, {what}", loop.read_transistor, *args, **kw)
+        assert isinstance(err, BenchError), f"{what}: {err!r}"
+
+
+K_STEP, K_CLOSE, K_LOCK = 70, 10, 12
+
+
+def _settle(step=True, close=True, off_band=False, lock_dip=False, refi=True, ripple=1e-3, slope=0.0, glitch=False):
+    """The settling run's vectors: REF's pin from 5 ns every T_REF, 2 ns late from edge K_STEP, at the detector
+    0.3 ns after the pin (its 1 % point 1 ps after the pin's edge starts); cp_en K_CLOSE edges in, LOCK from edge
+    K_LOCK; FB at theta_k, -20 ps +- 5 ps before the step, then 2 ns early decaying; Vctr 0.85 V with `ripple`
+    at 25 MHz and `slope` (V/s); band 21 on the bits."""
+    t_step0 = 5e-9 + K_STEP * T_REF
+    t_stop = t_step0 + 30 * T_REF
+    pin = loop.settle_ref_edges(t_step0, t_stop, 2e-9 if step else 0.0)
+    k = np.arange(len(pin))
+    theta = -20e-12 + 5e-12 * np.sin(k) - np.where(k >= K_STEP, 2e-9 * np.exp(-(k - K_STEP) / 8.0), 0.0)
+    t = np.arange(0, t_stop, 25e-12)
+    edge = 100e-12                                     # every pulse's edge: VDD / 2 at 50 ps, 1 % at 1 ps
+    refi_rise = pin + 0.25e-9
+    fb_rise = refi_rise + theta
+    cp_rise = refi_rise[K_CLOSE] + 2e-9
+    lock_rise = refi_rise[K_LOCK] + 2e-9
+    const = lambda x: np.full_like(t, x)
+    lock = pulses(t, [lock_rise], 10.0, edge)
+    if lock_dip:
+        lock[(t > pin[K_STEP - 20]) & (t < pin[K_STEP - 20] + 10e-9)] = 0.0
+    band_on = [VDD if 21 >> b & 1 else 0.0 for b in range(5)]
+    w = {"time": t, "v(ref)": pulses(t, pin, T_REF / 2, edge),
+         "v(xtop.refi)": (pulses(t, np.r_[[1e-9] if glitch else [], refi_rise], T_REF / 2 if not glitch else 3e-9, edge)
+                          if refi else const(0.0)),
+         "v(fb)": pulses(t, fb_rise, 5e-9, edge),
+         "v(cp_en)": pulses(t, [cp_rise], 10.0, edge) if close else const(0.0),
+         "v(lock)": lock,
+         "v(off_band)": pulses(t, [cp_rise + 100e-9], 50e-9, edge) if off_band else const(0.0),
+         "v(vctr)": 0.85 + ripple * np.sin(2 * np.pi * deck.F_REF * t) + slope * t,
+         "v(vc)": const(0.84), "v(xtop.idac)": const(1.2), **{f"v(b{b})": const(band_on[b]) for b in range(5)}}
+    return w, pin + 0.3e-9, theta
+
+
+def test_settling_run_known():
+    """The settling run's reader: the step at REF edge 70, the closing at edge 10, REF's path 0.299 ns, theta over
+    the judged 2 us (REF edges 20 to 69) and its mean, 775 MHz out, LOCK held, no slip, 1 mV of Vctr at 25 MHz (5 %),
+    band 21, the state half a cycle after edge 69, theta after the step; in a second run Vctr's slope, 0.2 mV/us."""
+    w, ref, theta = _settle()
+    s = loop.read_settling(CORNER, w, 21, 2e-9)
+    assert s["k_step"] == K_STEP and s["k_close"] == K_CLOSE, (s["k_step"], s["k_close"])
+    close(s["t_step"], ref[K_STEP], 1e-15, "t_step")
+    close(s["t_close"], ref[K_CLOSE], 1e-15, "t_close")
+    close(s["ref_path"], 0.299e-9, 1e-13, "REF's path")
+    assert len(s["r"]) == 50 and np.allclose(s["r"], ref[K_STEP - 50:K_STEP], rtol=0, atol=1e-15), \
+        f"the judged edges are not REF's {K_STEP - 50} to {K_STEP - 1}: {len(s['r'])} from {s['r'][0]:.6e} s"
+    assert np.allclose(s["theta"], theta[K_STEP - 50:K_STEP], rtol=0, atol=1e-15), s["theta"][:3]
+    close(s["static"], float(np.mean(theta[K_STEP - 50:K_STEP])), 1e-16, "static phase error")
+    close(s["f_out"], 775e6, 1e-5 * 775e6, "f_out")
+    assert s["lock_flag"] == 1 and s["slips"] == 0 and s["bands"] == {21}, (s["lock_flag"], s["slips"], s["bands"])
+    # the window's ends fall between time points: 0.85 V leaks into the 25 MHz part by about 2e-5
+    close(s["ripple_25"], 1e-3, 5e-5, "Vctr at 25 MHz")
+    t_hand = ref[K_STEP - 1] + T_REF / 2
+    close(s["state"]["vctr"], 0.85 + 1e-3 * math.sin(2 * math.pi * deck.F_REF * t_hand), 1e-6, "Vctr handed on")
+    close(s["state"]["idac"], 1.2, 1e-12, "the iDAC line handed on")
+    k = np.searchsorted(s["r_all"], ref[K_STEP] - 1e-12)
+    assert np.allclose(s["th_all"][k:k + 5], theta[K_STEP:K_STEP + 5], rtol=0, atol=1e-15), s["th_all"][k:k + 5]
+    assert not s["lock_at_ref"][0] and s["lock_at_ref"][K_LOCK - K_CLOSE + 1], s["lock_at_ref"][:4]
+    s = loop.read_settling(CORNER, _settle(ripple=0.0, slope=200.0)[0], 21, 2e-9)
+    close(s["vctr_slope"], 200.0, 0.5, "Vctr's slope, V/s")
+    close(s["vctr_mean"], 0.85 + 200.0 * float(np.mean(s["win"])), 1e-6, "Vctr's mean")
+
+
+def test_settling_run_ref_glitch():
+    """The detector's REF crossing once as the deck starts, before any pin edge (ss, CI run of 3a8051f):
+    REF's path still 0.299 ns, each pin edge against the first detector edge after it."""
+    s = loop.read_settling(CORNER, _settle(glitch=True)[0], 21, 2e-9)
+    close(s["ref_path"], 0.299e-9, 1e-13, "REF's path")
+
+
+def test_settling_run_lock_dip():
+    """LOCK low for 10 ns inside the judged 2 us: lock_flag 0."""
+    assert loop.read_settling(CORNER, _settle(lock_dip=True)[0], 21, 2e-9)["lock_flag"] == 0
+
+
+def test_settling_run_garbled():
+    """No closing, no step, the band leaving the fitted ones, no REF edge at the detector: BenchError."""
+    for what, kw in (("cp_en never rising", dict(close=False)), ("no step", dict(step=False)),
+                     ("the band off the fitted ones", dict(off_band=True)), ("no REF at the detector", dict(refi=False))):
+        err = must_fail(f"read_settling, {what}", loop.read_settling, CORNER, _settle(**kw)[0], 21, 2e-9)
         assert isinstance(err, BenchError), f"{what}: {err!r}"
 
 
