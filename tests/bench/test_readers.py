@@ -40,7 +40,7 @@ T_REF = 1 / deck.F_REF
 warnings.simplefilter("ignore", RuntimeWarning)
 
 
-# ---------------------------------------------------------------- helpers
+# ---------------------------------------------------------------- shared parts
 
 def _short(value):
     text = " ".join(repr(value).split())
