@@ -149,11 +149,16 @@ def read_raw(path):
     if not sep:
         raise BenchError(f"{path} is not a binary rawfile")
     lines = head.decode().splitlines()
+    flags = [line.split(":", 1)[1].split() for line in lines if line.startswith("Flags:")]
+    if not flags or "real" not in flags[0]:
+        raise BenchError(f"{path} is not a real rawfile (Flags: {' '.join(flags[0]) if flags else 'none'})")
     count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables")))
     points = int(next(line.split(":")[1] for line in lines if line.startswith("No. Points")))
     start = lines.index("Variables:") + 1
     names = [lines[start + k].split()[1].lower() for k in range(count)]
     values = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"{path} holds a value that is not finite")
     return {name: values[:, k].copy() for k, name in enumerate(names)}
 
 

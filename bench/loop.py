@@ -115,6 +115,8 @@ def logic_edges(t, x, v, rising=True):
 def spur(t, v, win, carrier):
     """The larger reference sideband against the carrier, dBc, from the output's
     spectrum over the window (uniformly resampled, Blackman-Harris window)."""
+    if not t[0] <= win[0] < win[1] <= t[-1]:
+        raise BenchError(f"the spur's window {win[0] * 1e6:.3f}-{win[1] * 1e6:.3f} us lies outside the run")
     dt = 1 / (carrier * 64)
     tu = np.arange(win[0], win[1], dt)
     x = np.interp(tu, t, v)
@@ -129,6 +131,8 @@ def spur(t, v, win, carrier):
         sel = np.abs(freq - f) <= 4 / (win[1] - win[0])
         return spectrum[sel].max()
 
+    if peak(carrier) < 0.5 * spectrum.max():
+        raise BenchError(f"the output's spectrum has no carrier at {carrier / 1e6:.1f} MHz")
     return 20 * np.log10(max(peak(carrier - F_REF), peak(carrier + F_REF)) / peak(carrier))
 
 
@@ -772,6 +776,8 @@ def step_figures(r, theta, t_step, t_end, static):
     ra, ta = r[after], theta[after]
     if len(ra) < 2:
         raise BenchError("no edges after the phase step")
+    if not np.all(np.isfinite(ta)):
+        raise BenchError("theta after the phase step is not finite")
     dev = ta - static
     peak = float(np.max(np.abs(ta)))
     sign = np.sign(dev[0])
