@@ -173,3 +173,7 @@ to the switches moves all corners one way.
 
 None is adopted: each one that meets the share at ss, -40 C misses it by
 more at tt and ff. The pump as fixed reads 21.5 / 29.2 ps at ss, -40 C.
+
+Later: the pump's larger unit devices (failure note "zarin_cp: up-down match under mismatch far over 2 %",
+attempt 6) moved this note's bench cp figures (mismatch at ss, -40 C 0.46 %, currents
+about 1 % higher) and the charge at ss, -40 C to +0.807 / +2.126 fC (-20.6 / -28.0 ps).

@@ -32,3 +32,6 @@ against 10.39 (doc/failures/mismatch-pump-reference.md).
 this bench's. Write `mult=M` beside every `m=M` on a kit MOSFET, in the fold's
 output and in the schematics; nominal figures do not move, as `mult` appears
 only in the mismatch term.
+
+Later: with the pump's larger unit devices and 16-unit reference the pump's row
+reads 1.65 % (failure note "zarin_cp: up-down match under mismatch far over 2 %", attempt 6).

@@ -122,3 +122,7 @@ on the loop's static phase error. Neither was run here, nor the model's
 runs at the temperature ends. Its margin at ff,
 N = 31 is 3 ps, and it moves the model's static phase at ss from -11.2 to
 +0.7 ps.
+
+Later: with the pump's larger unit devices (failure note "zarin_cp: up-down match under mismatch far over 2 %",
+attempt 6) q_lock at N = 16 / 31 is -1.003 / -0.970 fC at tt, -0.099 / +0.820 at ss and
+-2.124 / -3.062 at ff (21.3 / 10.6, 2.6 / -11.0 and 35.9 / 26.7 ps).
