@@ -493,7 +493,7 @@ def _print_cocotb(res, cold, ramp):
             print("# no ramp locked: no ramp_err_ns, so its row has no figure", flush=True)
         print(f"ramp_slips = {slips}", flush=True)
         print(f"ramp_lock_drops = {drops}", flush=True)
-    # the no-band cases (review M13)
+    # the no-band cases (review M13), judged by the pins (review Q2)
     got = {(e["n"], e["f_scale"]): e for e in res.get("noband", [])}
     wrong = 0
     for n in NOBAND_N:
@@ -502,11 +502,29 @@ def _print_cocotb(res, cold, ramp):
             if e is None:
                 raise BenchError(f"the cocotb run has no no-band case at N = {n}, f_scale {scale}")
             case = f"n{n}_{word}"
-            print(f"# no band, N = {n}, every frequency x {scale}: bands holding {25 * n} MHz {e['bands_holding']}; "
-                  f"{'closed at band ' + str(e['band']) if e['closed'] else 'never closed'}; "
-                  f"{'right' if e['right'] else 'WRONG'}", flush=True)
-            for key in ("want_range_err", "range_err", "lock", "lock_rose", "lol", "wd_trips", "starts"):
+            band = e["band"]
+            reach = (f"band {band} reaches {25 * n} MHz at Vctr {e['vctr_reach']:.3f} V in [0, VDD] "
+                     f"({e['f_0v'] / 1e6:.1f} MHz at 0 V, {e['f_vdd'] / 1e6:.1f} at VDD): LOCK wanted high" if e["reach"]
+                     else f"no Vctr in [0, VDD] brings band {band} to {25 * n} MHz ({e['f_0v'] / 1e6:.1f} MHz at 0 V, "
+                          f"{e['f_vdd'] / 1e6:.1f} at VDD): LOCK wanted low")
+            end = {0: "lo", 31: "hi"}.get(band)
+            range_text = (f"{end} held up to {e['comparator_run']} cycles after the blanking" if end
+                          else "not an end band") + f": RANGE_ERR wanted {e['want_range_err']}"
+            window = (f"last 4096 cycles before the read: {e['window_edges']} with theta, {e['window_slips']} slips, "
+                      f"peak |theta| " + ("none" if e["window_theta_peak_s"] is None else
+                                          f"{e['window_theta_peak_s'] * 1e9:.3f} ns")
+                      + (f" (from {e['window_whole_periods']} whole periods at its start)" if e["window_whole_periods"] else ""))
+            print(f"# no band, N = {n}, every frequency x {scale}: bands whose window holds {25 * n} MHz "
+                  f"{e['bands_holding']}; " + (f"closed, at band {band} at the read, Vctr {e['vctr_read']:.3f} V; "
+                  if e["closed"] else "never closed; ") + f"{reach}; {range_text}; {window}; "
+                  f"RANGE_ERR {e['range_err']}, LOCK {e['lock']} (rose {e['lock_rose']}, fell {e['lock_fell']}), "
+                  f"LOL {e['lol']}; {'right' if e['right'] else 'WRONG'}", flush=True)
+            for key in ("reach", "want_lock", "want_range_err", "range_err", "lock", "lock_rose", "lock_fell", "lol",
+                        "wd_trips", "starts"):
                 print(f"noband_{key}_{case} = {e[key]}", flush=True)
+            print(f"noband_slips_4096_{case} = {e['window_slips']}", flush=True)
+            if e["window_theta_peak_s"] is not None:
+                _say(f"noband_theta_4096_ns_{case}", e["window_theta_peak_s"] * 1e9, "{:.4f}")
             wrong += 0 if e["right"] else 1
     print(f"noband_fails = {wrong}", flush=True)
     skip = res.get("skip")

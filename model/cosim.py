@@ -45,7 +45,7 @@ class Plant:
         self.f_scale = 1.0
         self.ref_phase_s = ref_phase_s
         self.v0 = v0
-        self.rec = {k: [] for k in ("t", "theta", "vctr", "band", "lock", "lol", "cp_en", "park", "bias_en")}
+        self.rec = {k: [] for k in ("t", "theta", "vctr", "band", "lock", "lol", "cp_en", "park", "bias_en", "lo", "hi")}
         self.triggers = 0
         self.windows = 0
         self._steps = []
@@ -214,6 +214,8 @@ class Plant:
                 self.rec["vctr"].append(float(vref[0]) if vref else m.vctr)
                 for key in ("band", "lock", "lol", "cp_en", "park", "bias_en"):
                     self.rec[key].append(controls[key])
+                self.rec["lo"].append(_int(d.lo))        # the comparators' pins as driven at the read
+                self.rec["hi"].append(_int(d.hi))
                 if pairing:
                     ref_q.append(k)
             while ref_q and fb_q:

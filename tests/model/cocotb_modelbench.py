@@ -2,7 +2,8 @@
 ($ZARIN_MODEL_PARAMS), results as JSON in $ZARIN_MODEL_OUT for bench/modelbench.py to print.
 Cold starts ($ZARIN_MODEL_COLD, default 16..31); a start at $ZARIN_MODEL_SKIP_BAND with no
 search at N = 31, as the loop bench's lock deck starts (skipped if unset); the no-band cases
-of review M13 ($ZARIN_MODEL_NOBAND, default 16 31; datasheet, The loop model); the
+of review M13 ($ZARIN_MODEL_NOBAND, default 16 31; datasheet, The loop model), each judged by
+what the pins promise (review Q2), not by a band's window; the
 temperature ramps ($ZARIN_MODEL_RAMP, default 16 24 31).
 """
 
@@ -16,6 +17,7 @@ from cocotb.triggers import RisingEdge, Timer
 
 from model.cosim import Plant
 from model.osc import Osc
+from model.params import F_REF
 from model.store import load_params
 
 COLD_LIMIT_S = 60e-6      # a cold start's run: LOCK must rise within it
@@ -23,7 +25,13 @@ HOLD_S = 4e-6             # run on after LOCK, for slips
 RAMP_S = 2e-3             # each way (specification, Figures, model)
 SEARCH_LIMIT_S = 25e-6    # EN to the closing: W + 3 x 40 + 3 x 72 cycles and the handshakes are about 15.5 us
 BLANK_S = 128 * 40e-9     # zarin_seq's BLANK: RANGE_ERR can be set only after it
-NOBAND_AFTER_S = BLANK_S + 3e-6
+# what LOCK promises while RANGE_ERR stands (architecture, Logic, Lock detector and
+# Sequencer): no slip over the last 4096 REF cycles; the read comes after the blanking, 3 us
+# for the loop to settle, 4096 clean cycles and 2 us to spare, so a loop that holds 25N MHz
+# has raised LOCK by the 4096-cycle rule and the window is wholly closed-loop
+LOCK_RANGE_CYCLES = 4096
+NOBAND_READ_S = BLANK_S + 3e-6 + LOCK_RANGE_CYCLES / F_REF + 2e-6
+TRACK_P = 8               # zarin_seq's P: cycles of lo or hi at the end band that set RANGE_ERR
 T_HOT, T_COLD = 85.0, -40.0
 
 
@@ -77,6 +85,44 @@ def _bands_holding(params, n, scale):
     return held
 
 
+def _reach(params, n, scale, band):
+    """Whether some Vctr in [0, VDD] brings band to 25N MHz at the corner's temperature,
+    every frequency scaled by scale (the table over the whole range, as the plant runs it):
+    (reached, Vctr or None, f at 0 V, f at VDD)."""
+    osc = Osc(params, f_scale=scale)
+    temp = params.temp_nominal
+    v = np.linspace(0.0, params.vdd, 1801)
+    f = np.interp(v, osc.v, osc.at_temp(temp)[band])
+    target = 25e6 * n
+    reached = bool(f.min() <= target <= f.max())
+    return reached, (osc.lock_voltage(band, target, temp, 0.0, params.vdd) if reached else None), \
+        float(f[0]), float(f[-1])
+
+
+def _longest_run(flags):
+    """The longest run of consecutive ones."""
+    best = run = 0
+    for x in flags:
+        run = run + 1 if x else 0
+        best = max(best, run)
+    return best
+
+
+def _window(rec, t_read, cycles):
+    """theta over the last `cycles` REF edges before t_read, taken from the whole number of
+    periods it held at the window's first edge (cycles lost before the window are not the
+    pins' business): (edges with theta, slips = edges at or past one period, peak |theta| s,
+    whole periods at the first edge)."""
+    t = np.asarray(rec["t"])
+    th = np.asarray(rec["theta"])[t < t_read][-cycles:]
+    finite = th[np.isfinite(th)]
+    if finite.size == 0:
+        return 0, 0, None, 0
+    whole = int(round(finite[0] * F_REF))
+    rel = finite - whole / F_REF
+    return int(finite.size), int(np.count_nonzero(np.abs(rel) >= 1.0 / F_REF)), float(np.max(np.abs(rel))), whole
+
+
 async def _count_rises(signal, box):
     while True:
         await RisingEdge(signal)
@@ -84,7 +130,10 @@ async def _count_rises(signal, box):
 
 
 async def _noband(dut, params, n, scale):
-    """One no-band case (review M13): the outcome and whether it is right."""
+    """One no-band case (review M13), judged by what the pins promise (review Q2): RANGE_ERR
+    exactly as lo or hi held at the end band after the blanking; LOCK high only with no slip
+    over the last LOCK_RANGE_CYCLES REF cycles before the read; LOCK low where no Vctr in
+    [0, VDD] brings the band to 25N MHz, high where one does; LOL exactly when LOCK fell."""
     held = _bands_holding(params, n, scale)
     plant = await _fresh(dut, params, n)
     plant.f_scale = scale
@@ -100,31 +149,39 @@ async def _noband(dut, params, n, scale):
             t_close = _now()
             break
     if t_close is not None:
-        await plant.until(t_close + NOBAND_AFTER_S)
+        await plant.until(t_close + NOBAND_READ_S)
+    t_read = _now()
     dut.addr.value = 1
     await Timer(1, unit="ns")
     status = int(dut.rdata.value)
     for task in tasks:
         task.cancel()
     rec = plant.rec
-    after = [k for k, t in enumerate(rec["t"]) if t_close is not None and t >= t_close]
+    t = np.asarray(rec["t"])
+    lock = np.asarray(rec["lock"], dtype=int)
+    since_en = t >= t_en
+    band = int(dut.band.value)
+    reached, v_reach, f_0v, f_vdd = _reach(params, n, scale, band)
+    # the end band's comparator after the blanking (its two-flop synchroniser: 2 cycles more)
+    tracked = (t >= t_close + BLANK_S + 2 / F_REF) if t_close is not None else np.zeros_like(since_en)
+    comparator = {0: rec["lo"], 31: rec["hi"]}.get(band)
+    run = _longest_run(np.asarray(comparator)[tracked]) if comparator is not None else 0
+    edges, slips, peak, whole = _window(rec, t_read, LOCK_RANGE_CYCLES)
     entry = dict(
-        n=n, f_scale=scale, bands_holding=held, want_range_err=0 if held else 1,
-        closed=t_close is not None, band=int(dut.band.value),
+        n=n, f_scale=scale, bands_holding=held, closed=t_close is not None, band=band,
+        reach=int(reached), vctr_reach=v_reach, f_0v=f_0v, f_vdd=f_vdd,
+        comparator_run=run, want_range_err=int(band in (0, 31) and run >= TRACK_P), want_lock=int(reached),
         range_err=status >> 3 & 1, lock=status & 1,
-        lol=int(any(l for t, l in zip(rec["t"], rec["lol"]) if t >= t_en)) | (status >> 1 & 1),
-        lock_rose=int(any(rec["lock"][k] for k in after)), wd_trips=trips[0], starts=starts[0],
-        cycles=len(rec["t"]), triggers_per_cycle=plant.triggers_per_cycle())
-    # a band that holds the target locks; at band 0 or 31 RANGE_ERR may stand beside LOCK
-    # (lo or hi held inside the comparator's hysteresis). With no band, the loop may lock
-    # inside the blanking and LOCK then falls with LOL on its first bad cycle after RANGE_ERR
-    # (architecture, Logic, Sequencer): LOL is right exactly when LOCK rose
-    if held:
-        range_ok = entry["range_err"] == 0 or entry["band"] in (0, 31)      # want_range_err 0 or, at an end band, 1
-        right = entry["closed"] and entry["lock"] == 1 and range_ok and entry["lol"] == 0
-    else:
-        right = (entry["closed"] and entry["range_err"] == 1 and entry["lock"] == 0
-                 and entry["lol"] == entry["lock_rose"])
+        lol=int(any(l for tk, l in zip(rec["t"], rec["lol"]) if tk >= t_en)) | (status >> 1 & 1),
+        lock_rose=int(np.any(lock[since_en] == 1)), lock_fell=int(np.any(np.diff(lock[since_en]) < 0)),
+        window_edges=edges, window_slips=slips, window_theta_peak_s=peak, window_whole_periods=whole,
+        vctr_read=float(rec["vctr"][-1]), lo_read=int(rec["lo"][-1]), hi_read=int(rec["hi"][-1]),
+        read_after_close_s=None if t_close is None else t_read - t_close,
+        wd_trips=trips[0], starts=starts[0], cycles=len(rec["t"]), triggers_per_cycle=plant.triggers_per_cycle())
+    exact = edges == LOCK_RANGE_CYCLES and slips == 0
+    right = (entry["closed"] and entry["range_err"] == entry["want_range_err"]
+             and entry["lock"] == entry["want_lock"] and (entry["lock"] == 0 or exact)
+             and entry["lol"] == entry["lock_fell"])
     entry["right"] = int(right and entry["wd_trips"] == 0 and entry["starts"] == 1)
     plant.stop()
     dut._log.info(f"no band N = {n}, f_scale {scale}: {entry}")
