@@ -31,3 +31,9 @@ bands holding the target uses the window from the falling trip.
 signoff/pending). Whether the case should count a band whose window holds the
 target only within the comparators' hysteresis, or the logic should close
 such a band, is open.
+
+**Since.** RANGE_ERR no longer forces LOCK low (design review P3), and the
+case is judged by what the pins promise, not by the window (design review
+Q2; failure note "model bench: a no-band case wrong at ff, judged by the
+window"): at band 0 with lo held, RANGE_ERR 1 and LOCK 1 with no slip over
+the last 4096 cycles is right.
