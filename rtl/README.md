@@ -469,6 +469,7 @@ REF runs:
 | `phase_step(t_s, step_s)` | REF's edges from t_s on come step_s late |
 | `rec["t"]`, `rec["theta"]`, `rec["vctr"]` | the REF edge's time, θ = t_fb,k − t_ref,k from the closing edge on (nan while the loop is open), Vctr |
 | `rec["band"]`, `["lock"]`, `["lol"]`, `["cp_en"]`, `["park"]`, `["bias_en"]` | the outputs read after that edge |
+| `rec["lo"]`, `["hi"]` | the comparator pins as driven at that read |
 | `slips(t_from)`, `lock_time()` | edges after t_from with \|θ\| ≥ 40 ns; LOCK's first rise, s (None if never) |
 | `model.hops` | each band hop's own hit with the loop closed (design review, N1) |
 
