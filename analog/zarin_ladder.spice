@@ -22,8 +22,12 @@ XR4 top vh vss sky130_fd_pr__res_high_po w=1.41 l=36.26
 
 * park switch to vc (45 pF): NMOS w=10 carries the park near vm (~0.86 V,
 * where this kit's PMOS, |Vth| ~ 0.9 V, is nearly off); PMOS w=20 helps
-* from vdd; Ron ~ 0.4 kohm against the tap's 5.5 kohm
-XMn1 vm park vc vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* from vdd; Ron ~ 0.4 kohm against the tap's 5.5 kohm. XMn1 in lvt: at ss, -40 C
+* its source at VM above the body left the standard NMOS 2.35 kohm and the park
+* 2.17 us (lvt: 1.18 us). Off, its gate sits 0.5 V or more below both ends for vc
+* in [VL-0.1, VH+0.1], where it leaks no more (pA); only with vc near 0 V does the
+* lvt leak more (4.5 nA at ff, 85 C against 18 pA)
+XMn1 vm park vc vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMp1 vm parkb vc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * park switch to vctr (Cx = 3 pF only): small, for low off leakage onto vctr
 XMn2 vm park vctr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
