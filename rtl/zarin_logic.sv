@@ -2,8 +2,8 @@
 // zarin_logic: ZARIN's logic, top level. Resets, clocks and ports: the logic's
 // description (sections Ports, Clocks and resets).
 module zarin_logic #(
-    // bias and park wait (review M5): 1.60 us, 57 % over the tail's 1.02 us and
-    // 48 % over the park's 1.08 us at ss (CI run's model bench; datasheet)
+    // bias and park wait: 1.60 us, 57 % over the tail's 1.02 us at ss and 35 %
+    // over the park's slowest 1.18 us (ss, 1.71 V, -40 C; datasheet)
     parameter int W = 40
 ) (
     input  logic       \ref ,            // ref: a keyword, escaped

@@ -2,7 +2,7 @@
 // zarin_seq: start-up sequencer, band search, closing and drift tracking. States,
 // timing and the search's rule: the logic's description, section Sequencer.
 module zarin_seq #(
-    parameter int W        = 40,         // bias and park: 1.60 us, 48 % over the park's 1.08 us at ss (zarin_logic)
+    parameter int W        = 40,         // bias and park: 1.60 us (zarin_logic)
     parameter int M_COARSE = 32,         // bits 4..2
     parameter int M_FINE   = 64,         // bits 1..0 and the neighbour (review R4)
     parameter int SETTLE   = 4,          // 160 ns: band switch, divider restart
