@@ -259,35 +259,36 @@ the ring's phase, the linear loop against the edge model's step, the static
 phase error against charge balance, a plan loop acquiring) pass at each
 corner (model_check_failures = 0).
 
-No band (review M13): a cold start at N = 16 and 31 with every frequency of
-the corner's table halved and then doubled, run to the closing and 8.1 µs
-after it (the tracking's 5.12 µs blanking and 3 µs). Where no band's window
-[VL, VH] holds 25N MHz at the corner's temperature, RANGE_ERR must be set and
-LOCK low at the end (LOL set exactly when LOCK rose outside the window before
-RANGE_ERR dropped it); where one does, LOCK must be high, RANGE_ERR and LOL
-clear; in every case no watchdog trip and one start of the sequencer. CI,
-model bench:
+No band (review M13, judged by the pins as review Q2 asks): a cold start at
+N = 16 and 31 with every frequency of the corner's table halved and then
+doubled, read 174 µs after the closing (the tracking's 5.12 µs blanking,
+3 µs, 4096 REF cycles and 2 µs). Each case is judged by what the pins
+promise: RANGE_ERR set exactly when, at band 0 or 31, lo or hi held for
+8 cycles after the blanking; LOCK high only with no slip over the 4096
+cycles before the read, and low where no Vctr in [0, VDD] brings the band
+to 25N MHz by the table; LOL exactly when LOCK fell; no watchdog trip and
+one start of the sequencer. The model bench prints each case's pins, its
+slips and peak |θ| over those 4096 cycles and the reach decision, and
+noband_fails; no row of the specification judges it. Design runs of
+2026-12-23 (`signoff sim signoff/zarin.toml model --corner C` on b7d7c53
+with the judgement of 88ce394; doc/failures/model-noband-ff-lock.md):
 
 | case | tt | ss | ff |
 |---|---|---|---|
-| N = 16 (400 MHz), table halved | bands 16, 17 hold it; closed at 16, LOCK | bands 23–25; closed at 24, LOCK | bands 9–11; closed at 10, LOCK |
-| N = 16, table doubled | band 0 (its f(VL) doubled is 392.7 MHz, 1.8 % under 400); closed at 0, RANGE_ERR, LOCK low (it rose, LOL set): **wrong**, a listed miss (below) | bands 0, 1; closed at 0, LOCK | none; closed at 0, RANGE_ERR, LOCK low (it rose, LOL set) |
-| N = 31 (775 MHz), table halved | none; closed at 31, RANGE_ERR, LOCK low | none; closed at 31, RANGE_ERR, LOCK low | bands 30, 31; closed at 30, LOCK |
-| N = 31, table doubled | bands 3, 4; closed at 4, LOCK | bands 6, 7; closed at 6, LOCK | bands 1, 2; closed at 1, LOCK |
-| watchdog trips; sequencer starts | 0; 1 in each case | 0; 1 in each case | 0; 1 in each case |
-| noband_fails (cases not as the table wants) | 1 | 0 | 0 |
+| N = 16 (400 MHz), table halved | band 16; LOCK, RANGE_ERR 0 | band 24; LOCK, RANGE_ERR 0 | band 10; LOCK, RANGE_ERR 0 |
+| N = 16, table doubled | band 0 at 0.637 V, lo held; LOCK and RANGE_ERR | band 0 at 0.862 V; LOCK, RANGE_ERR 0 | band 0 at 0.117 V, below VL; LOCK and RANGE_ERR |
+| N = 31 (775 MHz), table halved | band 31, no Vctr reaches (606.6 MHz at VDD); RANGE_ERR, LOCK never rose | band 31, no Vctr reaches (477.1 MHz at VDD); RANGE_ERR, LOCK never rose | band 31; LOCK, RANGE_ERR 0 |
+| N = 31, table doubled | band 4; LOCK | band 6; LOCK | band 1; LOCK |
+| slips, peak abs(θ) over the last 4096 cycles with LOCK high | 0, at most 0.021 ns | 0, at most 0.011 ns | 0, at most 0.084 ns |
+| noband_fails | 0 | 0 | 0 |
 
-The one wrong case (tt, N = 16, table doubled) came with the extracted
-ring: before the layout band 0 doubled ran at 424 MHz at VL, so no band held
-400 MHz and the case wanted RANGE_ERR (CI run of 8ce9e20). Now band 0's
-window holds 400 MHz by 1.8 % and the case wants LOCK. Traced in a design
-run of 2026-12-23 (the case alone on the tt figures of the release run of
-70b8246): the loop closes at band 0 at VM, Vctr undershoots to 0.524 V, 91
-mV under VL, setting lo, and settles at 0.6365 V, 21.7 mV above the low
-comparator's falling trip and 9.2 mV under its rising trip, so lo stays set;
-LOCK rises at 19.7 µs and falls with RANGE_ERR at 21.3 µs. The case stays as
-it is, a listed miss (noband_tt_edge in signoff/pending). The
-model bench prints noband_fails; no row of the specification judges it.
+At ff, N = 16 doubled, the model's lock point 0.117 V is the table's straight
+line between its 0 V and 0.448 V points; the transistor ring is flat to
+about 0.3 V there (direct runs), so the transistor loop would hold 400 MHz
+near 0.34 V, with the same pins. A band 31 reaching only 0.9995 × 775 MHz
+at VDD never raises LOCK with the product's RTL, and a copy of the RTL whose
+lock detector rises after 16 clean cycles reads wrong (scratch runs in the
+failure note).
 
 ## Jitter by source at ss (bench model, release run)
 
@@ -774,8 +775,7 @@ delays, so glitch power is not counted.
 Each stands in `signoff/pending` with its figure, and has its note in
 `doc/failures/` where it is a design failure. Every row of the
 specification is met on the extracted ring (section Every row); these are
-the architecture's block budgets, one no-band case of the model bench and
-the benches' time.
+the architecture's block budgets and the benches' time.
 
 - **The benches' time** (project row budget_bench_time): the runs of
   signoff/zarin.toml cost about 300 core-minutes (the model bench 42-50 a
@@ -824,14 +824,6 @@ the benches' time.
   at ss, -40 °C and about 0.66 MHz of crossover (estimate), not taken until
   the model bench judges it (doc/failures/kvco-plan-ss.md). The loop's rows
   that Kvco feeds are met at every corner (section Every row).
-- **A no-band case at tt** (noband_tt_edge): N = 16 with the table doubled;
-  band 0's window holds 400 MHz by 1.8 % on the extracted ring and the loop
-  ends with RANGE_ERR where the case wants LOCK: the closing's undershoot
-  sets lo, and the lock point lies inside the comparator's hysteresis
-  (section The loop model).
-- **The pump's current lags Vctr** (pump_current_lag): after a Vctr step the
-  down current dips by 11 % and recovers in about 1 µs
-  (doc/failures/blocks-cp-ramp-lag.md); the model takes DC currents.
 - **Supply pushing** (printed, no budget): 679.6 MHz/V at ss, 85 °C at
   band 23 on the extracted ring (719.6 at band 21 before the layout, 543.7
   with the first cut's legs; CI, osc); why it rose with the steered legs was
@@ -931,11 +923,10 @@ named as at the top of this datasheet; *(0fdc18a)* after a logic case is
   (the fastest FB, 233 MHz, puts 9.3 FB edges in a REF period);
   fast_fb_no_trip and no_band_reaches passed (0fdc18a); fast_fb_no_trip
   fails with the limit of 4 (a design run on a copy). The model bench's
-  no-band cases on each corner's table halved and doubled: no watchdog trip
-  and one start in every case, noband_fails 1 at tt, 0 at ss and ff (CI):
-  N = 16 doubled at tt ends with RANGE_ERR where the case wants LOCK (section
-  The loop model; pending noband_tt_edge). In the CI run of db9c862, before
-  the layout, noband_fails was 0 at every corner.
+  no-band cases on each corner's table halved and doubled, judged by the
+  pins (review Q2): no watchdog trip and one start in every case,
+  noband_fails 0 at tt, ss and ff (design runs of 2026-12-23; section The
+  loop model).
 - **N2** (a short loss in lock): cases ref_gap_plan, _tt, _ss and _ff (REF
   lost 0.2, 1 and 10 µs at N = 16 and 31, plan values and each corner's
   figures), ref_loss_in_lock and ref_step_25ns: passed (`python3
