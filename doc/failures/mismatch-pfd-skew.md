@@ -19,6 +19,29 @@ edges fall outside 121.9 to 124 ns stops with an error.
 samples no single device stands out: correlations near 0.5 with the skew
 turn up as often on the lock-window samplers, which do not drive UP or DN.
 
-**Fix.** Not made (analog is not this bench's). 3sigma within 20 ps needs
-about 5.8 ps sigma: the flip-flops' clocked stages and the output stages of
-both paths at about twice their area, each side's devices kept alike.
+**Fix (adopted, commit 9f515b0).** Twice the area where the edge runs: on
+each side the clocked stage (XMu2*, XMd2*), the output latch (XMu5*, XMu6*,
+XMd5*, XMd6*) and the first output stage (XMuo1*, XMdo1*, and the new
+complement stage XMuo3*, XMdo3*) are two fingers of the first cut's finger
+width (0.84 / 1.26 um PMOS / NMOS in the flip-flops, 2 / 1 um in the output
+stage), so the bins are the same and the kit's spread, AGAUSS / sqrt(l w
+mult) with w the total width, falls by sqrt(2). The pump drivers (XMuo2,
+XMuo4, 4 / 2 um) are left as they were: they set the switch gates' edges,
+and with them the pump's charge at lock.
+
+`signoff sim signoff/zarin.toml pfd_mm --corner tt --samples 20 -j 2`
+(2026-12-23):
+
+| design | skew_ps range | sigma | 3sigma | skew_b_ps sigma | CPU, 20 samples |
+|---|---|---|---|---|---|
+| b7d7c53 | -17.2 to 7.7 | 7.48 | -24.89 / +19.98 | 8.14 | 122.1 s user |
+| doubled, pass gates kept (design run) | -9.7 to 1.5 | 3.39 | -13.42 / +6.94 | 6.33 | 100.1 s |
+| adopted, 9f515b0 | -9.5 to 1.8 | 3.12 | -13.73 / +5.00 | 2.51 | 128.7 s |
+
+The row is met with 6.3 ps to spare. The complement's skew (skew_b_ps)
+falls to 2.51 ps sigma with the complements crossed together (the note on
+the pump's charge at lock). CPU a sample stays about 6 s (6.1 before, 6.4
+after; the run-to-run spread of this figure is about 0.5 s a sample: the
+doubled design with the pass gates took 5.0 s, the cross-coupled one
+before the window's change 5.9 s).
+

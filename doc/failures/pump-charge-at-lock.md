@@ -6,7 +6,7 @@ bench's static phase error at N = 31 is 27.59 ps at ff, 10.31 at tt and 11.55
 (-11.6) at ss (release run of 70b8246, model: model_static_phase_ps), from the
 q_lock deck's -3.10 fC a cycle at ff over i_up = 113.5 uA. Design runs of
 2026-12-23 on a copy of a5cb01e: bench/blocks.py's pump_dc, qlock_deck and
-window called alone under each corner's signoff header (a helper in the
+window called alone under each corner's signoff header (a script in the
 worktree's build/, not committed). They give the bench's figures back to the
 digit: q_lock at N = 16 / 31 is -2.139 / -3.101 fC at ff, -1.024 / -0.985 at
 tt and -0.114 / +0.798 at ss. By model/pump.py's charge balance at each
@@ -116,9 +116,94 @@ currents, so i_up and i_dn at VM stay 113.52 / 113.52 uA at ff, 90.65 /
    With the pass gates, the same four read 27.7 and 36.7, -29.1 and -21.3,
    9.3 and 20.2, and 15.6 and 27.6.
 
-**Fix.** None adopted: analog/ is unchanged. Attempt 3 is the candidate for
+**Fix, first round.** None adopted then. Attempt 3 was the candidate for
 the release run, which must show it on the model bench at every corner and
 on the loop's static phase error. Neither was run here, nor the model's
 runs at the temperature ends. Its margin at ff,
 N = 31 is 3 ps, and it moves the model's static phase at ss from -11.2 to
 +0.7 ps.
+
+
+## The complements matched inside zarin_pfd (design review, Q4): adopted
+
+Design runs of 2026-12-23 on the working tree on b7d7c53: bench/blocks.py's
+pump_dc and qlock_deck, unchanged, called by a command bench of a scratch
+configuration (not committed) that names the sign-off corners and the four
+crossings, `signoff sim CONFIG qlock --corner C --samples 0`; zarin_cp as
+committed. Static phase by model/pump.py's charge balance (static_phase):
+N = 16 and 31 at VM; at N = 31 also at the corner's lock Vctr where known
+(1.032, 0.743, 0.753 V at ff, tt, ss). The lags are the complements'
+crossings at VDD/2 less their true output's (upb's fall less up's rise at
+set, upb's rise less up's fall at reset), N = 31, second edge.
+
+The unchanged detector first (same runs; static phase N = 16 / 31, ps):
+
+| corner | upb lag set / reset | dnb lag set / reset | static phase |
+|---|---|---|---|
+| tt | 21.2 / 12.5 | 20.6 / 7.0 | 21.2 / 10.5 (lock 10.1) |
+| ss | 36.2 / 30.2 | 36.7 / 22.3 | 2.1 / -11.3 |
+| ff | 8.5 / 3.1 | 7.1 / -0.3 | 36.2 / 27.3 (lock 27.6) |
+| ss_cold | 64.1 / 21.4 | 62.3 / 14.9 | -21.6 / -29.3 |
+| ff_hot_low | 13.2 / 3.9 | 13.5 / -1.7 | 33.5 / 22.9 |
+
+Over all five the static phase at N = 31 follows the complements' mean lag
+(the four lags' mean) within a few ps as -1.5 ps a ps of lag, zero near
+20 ps of lag at every corner: the pump does not want the complements
+matched in time, but late by about 20 ps on the mean. A lag that is a
+pass gate's delay runs from 4.6 ps at ff to 40.7 ps at ss_cold.
+
+Attempts (each with the flip-flops' and first stages' doubling of
+doc/failures/mismatch-pfd-skew.md; static phase N = 16 / 31, ps):
+
+1. Matched: upb through two inverters from uqb, alike the true path's two
+   from uq. tt 36.3 / 32.9, ff 29.1 / 28.2, ss_cold 35.6 / 34.5. Missed:
+   uqb falls one gate after uq rises but rises one gate before uq falls, so
+   the lags are +40 to +65 ps at set and -62 to -97 ps at reset, a mean of
+   -11 to -16 ps.
+2. The pass gates kept (only the doubling): tt -17.9 / -26.8, ff -0.8 /
+   -7.3, ss -44.3 / -55.6, ss_cold -61.2 / -67.5, ff_hot_low -6.4 / -15.4.
+   The stronger first stage made the true path faster, the mean lag 22 to
+   61 ps.
+3. A res_high_po 0.35 x l in place of each pass gate. l = 4: tt 25.5 /
+   17.8, ff 16.7 / 11.5, ss_cold 44.4 / 37.7. l = 7: tt -7.6 / -16.0, ff
+   -11.1 / -16.6, ss -1.4 / -10.7, ss_cold 1.9 / -4.1, ff_hot_low -5.4 /
+   -13.5. l = 6: tt 1.7 / -5.9, ss 13.7 / 3.2, ff -3.8 / -8.3, ss_cold 17.2
+   / 10.2, ff_hot_low 4.3 / -3.8, but ss_rc_low 27.6 / 20.4 and ff_rc_high
+   -18.4 / -24.3: about 40 ps of the lag is the resistor's RC, so it moves
+   with the resistor's own corner.
+4. Pass gate at twice the width with l = 2 in series: tt -12.6 / -20.7, ss
+   -22.8 / -32.9, ff -2.8 / -8.9, ss_cold -37.4 / -42.5, ff_hot_low -8.8 /
+   -16.4, ss_rc_low -19.8 / -28.2, ff_rc_high -9.0 / -14.5. Less spread
+   with the resistor's corner, more with the transistors'.
+5. Attempt 1 with the two first stages (ux1 from uq, uxb from uqb)
+   cross-coupled by a pair of inverters of half their width, so that ux1
+   and uxb cross together, and a res_high_po 0.35 x l from uxb into the
+   complement's driver. l = 3: tt -7.5 / -12.0, ff -3.5 / -5.3, ss_cold
+   -7.5 / -10.3, ss_rc_low -0.6 / -4.5. l = 2: adopted.
+
+**Fix (adopted, commit 9f515b0).** upb and dnb come from the output
+latches' own complements (uqb, dqb) through two inverters alike the true
+path's (first stage 4 / 2 um at two fingers, driver 4 / 2 um); the first
+stages are cross-coupled (1.68 / 0.84 um), and a res_high_po 0.35 x 2 um
+(about 2 kohm) before each complement driver sets the mean lag near 12 ps
+by VDD/2 (set +32 to +53 ps, reset -12 to -37 ps). The charge at lock
+(same runs on 9f515b0; q N = 16 / 31 in fC, static phase in ps):
+
+| corner | q_lock | static phase N = 16 / 31 | at lock Vctr, N = 31 | t_rst ps | skew ps |
+|---|---|---|---|---|---|
+| tt | -0.079 / +0.221 | 1.7 / -2.4 | -2.9 | 599.9 | -5.45 |
+| ss | -0.046 / +0.325 | 1.2 / -4.4 | -4.8 | 808.1 | -6.20 |
+| ff | -0.167 / -0.063 | 2.9 / 0.6 | 0.8 | 449.5 | -4.57 |
+| ss_cold | +0.134 / +0.207 | -3.5 / -2.8 | | 738.8 | -6.08 |
+| ff_hot_low | -0.136 / +0.033 | 2.7 / -0.3 | | 578.6 | -5.80 |
+| ss_rc_low | -0.312 / -0.280 | 6.1 / 2.9 | | 808.1 | -6.56 |
+| ff_rc_high | -0.261 / +0.187 | 6.0 / -2.2 | | 449.7 | -4.33 |
+
+Every point is within 6.2 ps of zero against the 20 ps share, at both N.
+The dead-zone gains at +-10 ps are 0.90 to 1.14 except at ff_rc_high, -10
+ps: 0.44 (so the deck's t_dead reads 10 ps there; the same design before
+the window's mend, attempt 5 at l = 2, read 0.85 there). The 10 ps lead
+stands for 0.85 fC there against this deck's 0.02-0.14 fC tolerance at
+reltol 1e-4 (doc/failures/blocks-qlock-reltol.md); not traced further.
+Not run: the model and loop benches (the model's static phase at every
+corner, the loop's), which a release run must show.
