@@ -84,9 +84,11 @@ the lock-transient plot `doc/plots/lock_tt.png`:
 
 It fails only when the bench's simulation fails; rows of the bench that are
 unmet are printed, and the plot is drawn from this run (review L12). It
-first draws and extracts the ring core (`make layout`, about 20 s). Alone on
-8 cores the bench takes about 10 minutes; in CI, beside every other run,
-about 40.
+first draws and extracts the ring core (`make layout`, about 20 s), then
+prints each ngspice run of the bench as it starts and ends. `make setup &&
+make loop` on a fresh clone of b7d7c53, alone on 8 cores, took 1014 s (the
+design review of the crossings and the rows with samples); in CI, beside
+every other run, the loop bench takes about 40 minutes (section CI).
 
 The whole transistor lock deck with the logic, from park to LOCK and 2 µs
 judged (about an hour and a quarter a corner; never a CI row), is its own
