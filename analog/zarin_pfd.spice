@@ -7,9 +7,9 @@
 * lvt: a standard one slewed slowly on the RC's ramp in the cold (669 ps at ss, -40 C
 * against 254 at 85 C, the window 3.07 ns), so the RC is lengthened to centre the window
 * again, and the two stages after it are of L = 0.15 (doc/failures/crossing-pfd.md).
-* Each flip-flop's clocked stage and output latch and the first output stage are two
-* fingers of the first cut's width: the kit's spread falls with area, and the skew's
-* sigma under mismatch with it (doc/failures/mismatch-pfd-skew.md).
+* Each flip-flop's clocked stage and output latch are two fingers of the first cut's
+* width: the kit's spread falls with area, and the skew's sigma under mismatch with it
+* (doc/failures/mismatch-pfd-skew.md).
 * ad/as/pd/ps: nf strips of 0.29 um, drain ceil(nf/2), source floor(nf/2)+1;
 * ad = nd 0.29 w/nf, pd = nd 2 (w/nf + 0.29).
 .subckt zarin_pfd vdd vss ref fb up upb dn dnb up_late dn_late
@@ -84,35 +84,21 @@ XMr1p rn1 rn0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.2436 as=0.2
 XMr1n rn1 rn0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMr2p rstb rn1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMr2n rstb rn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* output buffers: up = two inverters from q, upb = two alike inverters from qb, the first
-* stages cross-coupled so that the two cross together (qb alone lags q at set and leads it at
-* reset); a 0.35 x 2 um res_high_po before upb's driver lets upb fall just after up rises
-* (make before break on the dummy side): the pump's charge at lock is zero near 20 ps of
-* mean lag (doc/failures/pump-charge-at-lock.md)
-XMuo1p ux1 uq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ first stage of the true path; two fingers
-XMuo1n ux1 uq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* output buffers: up = two inverters, upb = pass gate + inverter, so both edges leave together
+XMuo1p ux1 uq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ first stage of the true path
+XMuo1n ux1 uq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMuo2p up ux1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives a pump switch gate
 XMuo2n up ux1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMuo3p uxb uqb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ first stage of the complement, alike
-XMuo3n uxb uqb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XMuk1p ux1 uxb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ cross-coupled pair, half the first stage: x1 and xb cross together
-XMuk1n ux1 uxb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMuk2p uxb ux1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMuk2n uxb ux1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRuo3 uxb ux2 vss sky130_fd_pr__res_high_po w=0.35 l=2  $ about 2 kohm into the driver's gate: the complement's lag, about 20 ps
+XMuo3p uq vss ux2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ always on, no inversion; 0.42/0.84 lets upb fall just after up rises: make before break on the dummy side (1.0/2.0 led by 18 ps, -5 fC a cycle)
+XMuo3n uq vdd ux2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMuo4p upb ux2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the other switch of the pair
 XMuo4n upb ux2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdo1p dx1 dq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ first stage of the true path; two fingers
-XMdo1n dx1 dq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMdo1p dx1 dq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ first stage of the true path
+XMdo1n dx1 dq vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdo2p dn dx1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives a pump switch gate
 XMdo2n dn dx1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdo3p dxb dqb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ first stage of the complement, alike
-XMdo3n dxb dqb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XMdk1p dx1 dxb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ cross-coupled pair, half the first stage: x1 and xb cross together
-XMdk1n dx1 dxb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMdk2p dxb dx1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMdk2n dxb dx1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRdo3 dxb dx2 vss sky130_fd_pr__res_high_po w=0.35 l=2  $ about 2 kohm into the driver's gate: the complement's lag, about 20 ps
+XMdo3p dq vss dx2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ always on, no inversion; 0.42/0.84 lets upb fall just after up rises: make before break on the dummy side (1.0/2.0 led by 18 ps, -5 fC a cycle)
+XMdo3n dq vdd dx2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdo4p dnb dx2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the other switch of the pair
 XMdo4n dnb dx2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * lock-window samplers: clock = input delayed by tau (inverter chain), D = q of its own side
