@@ -149,7 +149,7 @@ CROSS_OUT    := build/crossings
 crossings: tools layout
 	rm -rf $(CROSS_OUT); mkdir -p $(CROSS_OUT)
 	{ echo "date $$(date -u '+%Y-%m-%d %H:%M UTC')"; echo "commit $$(git rev-parse --short HEAD)"; \
-	  echo "command make crossings"; echo "load $$(cut -d' ' -f1-3 /proc/loadavg)"; \
+	  echo "command make crossings"; echo "jobs $(CROSS_JOBS)"; echo "load $$(cut -d' ' -f1-3 /proc/loadavg)"; \
 	  git status --porcelain -- analog bench layout $(CROSS_CONFIG) | sed 's/^/changed /'; } > $(CROSS_OUT)/run.txt
 	for bench in $(BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done \
 	  | xargs -P $(CROSS_JOBS) -L 1 bash -c 'run=$(CROSS_OUT)/$$0_$$1; start=$$(date +%s.%N); code=0; \

@@ -204,7 +204,7 @@ def main(out, md):
         "Each block's shortest bench once at each crossing (specification, Corners; architecture, "
         "Benches and sign-off: Crossings), configuration tests/cases/crossings/zarin_crossings.toml, "
         "every run `signoff sim tests/cases/crossings/zarin_crossings.toml BENCH --corner CROSSING`, "
-        "two at a time. The budgets are the architecture's (Blocks). **Bold** marks a figure that "
+        f"{meta.get('jobs', 'two')} at a time. The budgets are the architecture's (Blocks). **Bold** marks a figure that "
         "misses its budget; \"stops working\" a bench that printed no figure there. The ring is the "
         "extracted one; the tuning bench's window is the plan's 0.35 and 0.62 VDD, the comparator "
         "bench's taps ideal at the same ratios. The divider's top frequency is set against "
