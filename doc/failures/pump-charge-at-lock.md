@@ -127,7 +127,7 @@ Later: with the pump's larger unit devices (failure note "zarin_cp: up-down matc
 attempt 6) q_lock at N = 16 / 31 is -1.003 / -0.970 fC at tt, -0.099 / +0.820 at ss and
 -2.124 / -3.062 at ff (21.3 / 10.6, 2.6 / -11.0 and 35.9 / 26.7 ps).
 
-## The complements matched inside zarin_pfd (design review, Q4): adopted
+## The complements matched inside zarin_pfd (design review, Q4): tried, withdrawn
 
 Design runs of 2026-12-23 on the working tree on b7d7c53: bench/blocks.py's
 pump_dc and qlock_deck, unchanged, called by a command bench of a scratch
@@ -184,7 +184,7 @@ doc/failures/mismatch-pfd-skew.md; static phase N = 16 / 31, ps):
    complement's driver. l = 3: tt -7.5 / -12.0, ff -3.5 / -5.3, ss_cold
    -7.5 / -10.3, ss_rc_low -0.6 / -4.5. l = 2: adopted.
 
-**Fix (adopted, commit 9f515b0).** upb and dnb come from the output
+**Attempt 5 with l = 2 (commit 9f515b0, withdrawn in 8abbc2e).** upb and dnb come from the output
 latches' own complements (uqb, dqb) through two inverters alike the true
 path's (first stage 4 / 2 um at two fingers, driver 4 / 2 um); the first
 stages are cross-coupled (1.68 / 0.84 um), and a res_high_po 0.35 x 2 um
@@ -210,3 +210,36 @@ stands for 0.85 fC there against this deck's 0.02-0.14 fC tolerance at
 reltol 1e-4 (doc/failures/blocks-qlock-reltol.md); not traced further.
 Not run: the model and loop benches (the model's static phase at every
 corner, the loop's), which a release run must show.
+
+## In the loop: a low-gain stretch near +80 ps (attempt 5 withdrawn)
+
+The loop bench at ss on the tree of 2b82b72 (the pump's larger units,
+zarin_cmp_lo's larger pair, the ladder's lvt park switch and the detector of
+9f515b0; `signoff sim signoff/zarin.toml loop --corner ss --out
+build/scratch/loop_ss`, 2026-12-23): locked, lock_flag 1, spur -61.30 dBc,
+static phase 48.98 ps, power 10.49 mW, model_peak_err 1.81 %, but
+model_settling not measured: the settling run's theta (the mean over each
+0.25 us, from its rawfile) approached its rest from above, held at 64-88 ps
+for about 0.6 us (6.3-6.9 us), then drifted to -37 ps by 7.5 us; after the
+2 ns step it came back to the same stretch and held at 78-84 ps from 11.75
+us to the run's end at 13.69 us, 117 ps off the static phase before the
+step, outside the 100 ps band, so the run gave no settling time. The net
+charge a cycle is nearly flat over tens of ps there: qlock_deck's dead-zone
+gains at +-10 ps (0.90-1.14) did not see it.
+
+Two more runs of the same bench on copies of that tree, the settling run's
+theta read the same way (mean over each 0.5 us from 5 us on):
+- the detector of b7d7c53: 470, 244, 113, 32, 24, 22, 18, 16, 18 ps to the
+  step, then back to 24, 19, 18, 22 ps: rests at about 20 ps both times;
+- the detector of 9f515b0 with the output buffers of b7d7c53 (the skew's
+  and the window's mends kept, the complements through the pass gates):
+  rests at -45 to -55 ps before the step and -47 to -56 ps after it, within
+  100 ps of it 2.4 us after the step.
+
+So the matched complements are withdrawn (8abbc2e: the output buffers of
+b7d7c53, the flip-flops' doubling and the lock window's mend kept), and the
+pump's charge at lock stays over its share at ff and at ss, 1.71 V, -40 C
+(budget_pump_charge). What is left to try: the charge against the lead over
++-150 ps (not +-10 ps alone) as the complement's judge, and a lag that the
+loop sees as linear (a complement delayed by a matched stage, not by an RC
+whose edge shape moves with the lead).
