@@ -19,7 +19,7 @@ edges fall outside 121.9 to 124 ns stops with an error.
 samples no single device stands out: correlations near 0.5 with the skew
 turn up as often on the lock-window samplers, which do not drive UP or DN.
 
-**Fix (adopted, commit 9f515b0).** Twice the area where the edge runs: on
+**Fix (9f515b0; its output stages withdrawn in 8abbc2e).** Twice the area where the edge runs: on
 each side the clocked stage (XMu2*, XMd2*), the output latch (XMu5*, XMu6*,
 XMd5*, XMd6*) and the first output stage (XMuo1*, XMdo1*, and the new
 complement stage XMuo3*, XMdo3*) are two fingers of the first cut's finger
@@ -45,3 +45,12 @@ after; the run-to-run spread of this figure is about 0.5 s a sample: the
 doubled design with the pass gates took 5.0 s, the cross-coupled one
 before the window's change 5.9 s).
 
+
+**Adopted (8abbc2e).** The matched complements of 9f515b0 gave the loop a
+low-gain stretch near +80 ps at ss (doc/failures/pump-charge-at-lock.md),
+so the output buffers are those of b7d7c53 again (the first output stage of
+one finger, the complements through the pass gates); the clocked stages'
+and output latches' doubling stays. `signoff sim signoff/zarin.toml pfd_mm
+--corner tt --samples 20 -j 3` on 8abbc2e (2026-12-23): skew_ps -12.5 to
+2.7, sigma 4.26, 3sigma -16.13 / +9.46 ps (row pfd_skew met); skew_b_ps
+sigma 5.65.
