@@ -3,8 +3,8 @@ ZARIN design review table
 =========================
 
 One row for every finding of the design review (R1-R10 with the second
-review's two cases, L1-L12, M1-M13, N1-N4, and P2, P3, P7 and P10; the
-fifth review's other findings are open): the failing case, its severity, the fix or the reason for none, and the test or run that
+review's two cases, L1-L12, M1-M13, N1-N4, P2, P3, P7 and P10, and Q1-Q7;
+the fifth review's other findings are open): the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it, with its result and the run that made it. The long form, grouped,
 is the datasheet, section Design review: tests and results.
 
@@ -417,3 +417,73 @@ key named.
        mismatch sees each finger.
      - CI run of 9040666; misses pending ``zarin:spec:pump_match``,
        ``cmp_lo_offset``, ``pfd_skew``.
+   * - **Q1** The mends on record were not in the product: pump_match
+       8.78 %, cmp_lo_offset -12.50 mV, pfd_skew -24.89 ps at 3sigma (CI run
+       of b7d7c53); the PFD's lock window 3.07 / 3.13 ns and the ladder's
+       park 2.17 µs at ss, 1.71 V, -40 °C.
+     - high
+     - zarin_cp: unit source 12/4, sink 6/4, the NMOS reference as 16
+       units at 16 Iu; zarin_cmp_lo: input pair 64/0.5, loads, latch and
+       output mirror at twice W; zarin_ladder: park switch XMn1 in lvt;
+       zarin_pfd: clocked stages and output latches at two fingers, the
+       RC's receiver in lvt, the RC 20 µm, the stages after it at L = 0.15.
+     - Rows with samples in {CI}: pump_match {PM}, cmp_lo_offset {CL},
+       pfd_skew {PS} (3sigma, 20 samples); ``make crossings`` of 2b82b72
+       with zarin_pfd rerun on 8abbc2e: park 1.061 / 1.183 µs, lock window
+       {WIN} at ss, 1.71 V, -40 °C (doc/crossings.md).
+   * - **Q2** The no-band case judged LOCK by the window, not by the
+       frequency: at ff, N = 16 doubled, the loop holds 400 MHz below VL
+       with LOCK high and the case read wrong.
+     - medium
+     - Each case judged by the pins: RANGE_ERR from lo or hi held at an
+       end band after the blanking; LOCK high only with no slip over the
+       4096 cycles before the read, low where no Vctr in [0, VDD] reaches
+       the target; slips and peak θ printed beside each case.
+     - Traced at ff (LOCK from the 64-cycle rule inside the blanking, no
+       slip after); model bench noband_fails 0 at tt, ss and ff (design
+       runs of 2026-12-23) and {NB} in {CI}; a band 31 0.05 % short with a
+       16-cycle lock detector on a copy reads wrong.
+   * - **Q3** The crossings' table was not of one design.
+     - low
+     - ``make crossings`` once after the mends, its jobs count recorded.
+     - doc/crossings.md from the run of 2b82b72, zarin_pfd rerun at the
+       four crossings on 8abbc2e (the detector's output buffers as before):
+       every block works at every crossing; misses: the ring's Kvco at
+       ss_cold and ss_rc_low (``kvco_plan``).
+   * - **Q4** The pump's charge at lock missed its 20 ps share in the cold
+       (21.5 / 29.2 ps at N = 16 / 31, ss, 1.71 V, -40 °C; 27.6 ps at ff).
+     - medium
+     - Tried: the complements through stages alike the true path's,
+       cross-coupled, with a 2 kΩ lag (9f515b0): within 6.2 ps at every
+       corner and crossing in the q_lock deck, but the loop's settling run
+       at ss stalled near +80 ps after the step (a low-gain stretch), so
+       withdrawn (8abbc2e).
+     - Pending ``budget_pump_charge`` with six attempts; {CI}: model
+       static phase {MSP} (doc/failures/pump-charge-at-lock.md).
+   * - **Q5** Project files named a lead and helpers; ``make loop`` printed
+       nothing for 16 minutes.
+     - low
+     - Failure notes and README in the project's terms; ``make loop``
+       prints each ngspice run of the loop bench as it starts and ends.
+     - Reading; ``make loop`` on tests/cases/main (check-main's
+       configuration, 2026-12-23): the runs printed as they start and end.
+   * - **Q6** The pump's planted fault no longer applied.
+     - medium
+     - The patch rebuilt on the mended pump; a second entry,
+       ``pump_leg_cut_mismatch``, plants it against row pump_mismatch on
+       every landing.
+     - ``patch --dry-run``: all ten fault patches apply; {CI}: faults
+       {FAULTS}; pump_leg_cut (model at tt) and band_bits_swapped (osc at
+       tt) on patched copies of 019debd: bandwidth_low 0.0004 MHz,
+       band_overlap -309.01 %; the ``--release`` run not made (pending
+       ``faults``).
+   * - **Q7** The project's measurements had no tests of their own.
+     - medium
+     - tests/bench/test_readers.py: 54 cases of known answers, worst picks
+       in both orders and garbled inputs, model/jitter.py's self-check
+       among them, run by bench readers (row reader_failures); read_raw,
+       spur and step_figures now refuse garbled input.
+     - {CI}: reader_failures {RF}; planted swap
+       ``pairing_ref_fb_swapped`` (REF and FB in pair_edges): 6 cases fail
+       on a copy, caught as a fault in {CI}.
+
