@@ -75,7 +75,7 @@ as inside the window is a fault of the lock detector's input: the samplers
 are to be mended (a master-slave sampler without the clock-fall race), not
 done here.
 
-**Fix (adopted, commit 9f515b0): attempt 2.** Bench pfd on 9f515b0
+**Fix (9f515b0, its output buffers withdrawn in 8abbc2e): attempt 2.** Bench pfd on 9f515b0
 (`signoff sim signoff/zarin.toml pfd --corner C --samples 0` and `signoff
 sim tests/cases/crossings/zarin_crossings.toml pfd --corner C`,
 2026-12-23); margins to 1.5 and 3 ns:
@@ -101,3 +101,16 @@ ss_rc_low, 3.21 at ff_hot_low, at the bench's default tolerance with ideal
 pump bias, where the q_lock deck (reltol 1e-4, zarin_bias) reads +0.02 to
 -0.31 fC at those points. The q_lock deck is the model's figure; the two
 decks' difference is not traced.
+
+**Adopted (8abbc2e).** Attempt 2's window mend with the output buffers of
+b7d7c53 again (the matched complements gave the loop a low-gain stretch at
+ss: doc/failures/pump-charge-at-lock.md). `signoff sim
+tests/cases/crossings/zarin_crossings.toml pfd --corner C` on 8abbc2e
+(2026-12-23, five ngspice runs at once, then beside a CI run): window up /
+dn 2.68 / 2.68 ns at ss_cold (margin 0.32 to 3 ns), 1.93 / 1.90 at
+ff_hot_low, 1.90 / 1.93 at ss_rc_low; skew -6.2, -4.0, -3.5 ps. At
+ff_rc_high and at the sign-off corners tt, ss and ff the bench did not
+finish: beside the CI run the ff_rc_high run passed signoff's 30-minute
+limit, and the tt and ss runs were ended by the kernel's out-of-memory
+killer. The model bench of the CI run measures the window at tt, ss and ff
+(datasheet, Blocks at the corners).
