@@ -30,46 +30,41 @@ simulates its extraction (Magic's, with parallel fingers folded into m by
 `layout/fold.py`); the other blocks are transistor schematics, and the loop
 model is fed by those runs' figures. The logic is placed and routed on
 sky130hd by the stock OpenROAD flow (`flow/`). The figures below come from
-the run `signoff run -j 24 signoff/zarin.toml --release` of commit 8e2fee9 on
-2026-12-22 (every row judged with the release bars, the circuit faults run
-too), bench and corner as named; the CI run of 5a8e3ac (section CI) gave
-every figure the same. The release run of 70b8246 (2026-12-23) gave each
-row below the same figure, ended SIGNOFF PASS with the release bars, and
-caught all eight planted faults, the two circuit faults among them
-(`signoff run signoff/zarin_ring.toml --release`: SIGNOFF PASS, its layout
-fault caught); the CI run of de13aeb gave every figure the same again. `doc/datasheet.md` has every row at every corner with its
-source, and what is not met stands in `signoff/pending` with its reason.
+the CI run of 7d125a6 (`bash .ci/run` on a clean clone, 2026-12-23; section
+CI): zarin_ring SIGNOFF PASS, zarin SIGNOFF PASS, every row of the
+specification and every project row met, bench and corner as named.
+`doc/datasheet.md` has every row at every corner with its source, and what
+is not met stands in `signoff/pending` with its reason.
 
 | row (specification) | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| range_low / range_high: f_0(VL), f_31(VH), worst of -40, 27, 85 °C | ≤ 400 / ≥ 775 MHz | 215.3 / 1173.1 | 160.6 / 872.9 | 299.8 / 1553.6 | extracted, osc |
-| band_overlap, least of -40, 27, 85 °C | ≥ 20 % | 50.05 | 50.29 | 49.56 | extracted, osc |
-| lock_time, worst over N (wait W = 40 cycles) | ≤ 30 µs | 18.90 | 19.22 | 18.70 | model with the RTL |
-| bandwidth, least / greatest | 0.4–2.0 MHz | 0.835 / 1.013 | 0.562 / 0.767 | 1.184 / 1.402 | model |
+| range_low / range_high: f_0(VL), f_31(VH), worst of -40, 27, 85 °C | ≤ 400 / ≥ 775 MHz | 215.4 / 1173.1 | 160.7 / 872.9 | 300.0 / 1553.6 | extracted, osc |
+| band_overlap, least of -40, 27, 85 °C | ≥ 20 % | 50.08 | 50.33 | 49.58 | extracted, osc |
+| lock_time, worst over N (wait W = 40 cycles) | ≤ 30 µs | 18.94 | 19.26 | 18.74 | model with the RTL |
+| bandwidth, least / greatest | 0.4–2.0 MHz | 0.841 / 1.021 | 0.566 / 0.773 | 1.193 / 1.413 | model |
 | phase_margin | ≥ 50° | 61.8 | 61.7 | 61.7 | model |
-| ramp: peak phase error, slips, LOCK falls (ss, ff), each hop's measured hit applied | ≤ 25 ns, 0, 0 | | 12.184, 0, 0 | 0.039, 0, 0 | model with the RTL |
-| jitter (ss); stretch ≤ 12 ps | ≤ 15 ps | | 11.16 | | model (ISF, .noise on the extracted ring) |
+| ramp: peak phase error, slips, LOCK falls (ss, ff), each hop's measured hit applied | ≤ 25 ns, 0, 0 | | 12.086, 0, 0 | 0.021, 0, 0 | model with the RTL |
+| jitter (ss); stretch ≤ 12 ps | ≤ 15 ps | | 10.75 | | model (ISF, .noise on the extracted ring) |
 | locked, lock_flag, count_errors | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | settling run with the RTL, transistor runs A and B, run C's periods |
-| reference spur (stretch ≤ -40 dBc) | ≤ -35 dBc | -69.95 | -64.28 | -54.04 | transistor run A, extracted |
-| static phase error: settling run's mean θ + drift term | ≤ 150 ps | 31.73 (29.16 + 2.57) | 54.01 (−42.23 − 11.78) | 33.17 (24.38 + 8.80) | settling run and drift run |
-| power at 775 MHz (tt): the analog blocks and output buffer, and the routed logic (goal whole_power) | ≤ 30 mW | 13.203 + 0.447 = 13.650 | | | transistor run A, extracted; flow |
-| model against the settling run after a 2 ns step: peak, overshoot, settling | ≤ 20 % each | 0.78, 15.80, 2.94 | 1.55, 13.00, 12.07 | 0.46, 3.73, 7.41 | model against the settling run |
-| logic bench failures (23 cases, the reset case of review M9 on the RTL and the gates among them) | 0 | 0 | | | RTL against the model |
-| logic's flow: setup and hold slack (worst of the kit's slow and fast cells), DRC | ≥ 0, ≥ 0 ns, 0 | 6.777, 0.140 ns, 0 | | | routed logic, sky130hd |
+| reference spur (stretch ≤ -40 dBc) | ≤ -35 dBc | -85.16 | -67.26 | -59.15 | transistor run A, extracted |
+| static phase error: settling run's mean θ + drift term | ≤ 150 ps | 13.52 (10.97 + 2.55) | 62.14 (−50.46 − 11.69) | 16.44 (7.73 + 8.72) | settling run and drift run |
+| power at 775 MHz (tt): the analog blocks and output buffer, and the routed logic (goal whole_power) | ≤ 30 mW | 13.322 + 0.439 = 13.761 | | | transistor run A, extracted; flow |
+| model against the settling run after a 2 ns step: peak, overshoot, settling | ≤ 20 % each | 0.33, 1.73, 0.00 | 2.31, 12.35, 15.00 | 0.47, 3.02, 7.69 | model against the settling run |
+| logic bench failures | 0 | 0 | | | RTL against the model |
+| logic's flow: setup and hold slack (worst of the kit's slow and fast cells), DRC | ≥ 0, ≥ 0 ns, 0 | 7.069, 0.112 ns, 0 | | | routed logic, sky130hd |
+| rows with samples at tt (20 samples, 3sigma): pump match; zarin_cmp_lo, zarin_cmp_hi offset; PFD skew | ≤ 2 %; ±10, ±10 mV; ±20 ps | 1.65 %; -7.24 / +6.31, -5.52 / +7.26 mV; -16.13 / +9.46 ps | | | cp_mm, cmp, pfd_mm |
+| overlap at the iDAC's carries 7/8, 15/16, 23/24 (12 samples, 3sigma) | ≥ 20 % | 32.98, 32.62, 31.64 | | | carries, extracted |
 | band hop in lock (the project's rows, -40 and 85 °C): phase lost, step left at 100 ns | ≤ 1 ns, ≤ 1 % | 0.591, 0.32 % | 0.865, 0.19 % | 0.508, 0.38 % | extracted, the model bench's hop runs |
-| run C, a hop in lock on transistors: θ peak, the model's beside it | no slip | 16 → 15: 6.33 / 6.01 ns | 23 → 24: -6.80 / -5.85 ns | 9 → 10: -7.12 / -6.16 ns | transistor run C; model |
+| run C, a hop in lock on transistors: θ peak, the model's beside it | no slip | 16 → 15: 6.32 / 5.96 ns | 23 → 24: -6.77 / -5.82 ns | 9 → 10: -7.08 / -6.13 ns | transistor run C; model |
+| readers' tests (the project's row reader_failures) | 0 | 0 of 54 cases | | | tests/bench/test_readers.py |
 
 Every row of the specification is met at every corner it names on the
-extracted ring, and with the release bars (no row open). The static phase
-error at tt moved from 1.17 ps (CI run of b20732b) to 31.73 ps; between the
-two runs the oscillator runs' period read changed (6d22672), which moves the
-time steps of the loop bench's own fit of the ring; not traced further. A band hop in
-lock (review N1) loses at most 0.87 ns of output phase and settles within
-about 60 ns (datasheet, Band hops in lock). The drawn ring is 20,519 µm²;
-DRC, LVS and extraction are clean in its own configuration, whose one row,
-the ring's top frequency against the band plan's 850 MHz, holds at every
-corner and temperature end. The iDAC line's kick at a hop and six other
-block budgets of the architecture are missed (signoff/pending).
+extracted ring. The drawn ring is 20,519 µm²; DRC, LVS and extraction are
+clean in its own configuration, whose one row, the ring's top frequency
+against the band plan's 850 MHz, holds at every corner and temperature end
+(875.0 MHz at the least, ss, -40 °C). Seven block budgets of the
+architecture, the detector's sampler race and the two release-only faults'
+release run stand in signoff/pending.
 
 ## Two commands for a fresh machine
 
@@ -116,6 +111,19 @@ OpenROAD and its flow scripts, a Python with klayout among them), and calls
 at once (`signoff run -j 24`): the loop and model benches, each a chain of
 runs that waits on the one before, at normal priority, and the osc bench's
 nine single runs at nice 10, filling the cores the chains leave idle.
+
+**The CI run of 7d125a6** (`bash .ci/run` on a clean clone with a copy of
+shared/ beside it, a new virtual environment and an empty HOME, 2026-12-23
+21:22 UTC; five design runs of the detector's bench, one ngspice each,
+beside it for its first 20 minutes, two of them ended by the kernel's
+out-of-memory killer) took 3246 s, 54.1 minutes (the test command 3220 s):
+zarin_ring SIGNOFF PASS; zarin SIGNOFF PASS, 37 of 37 rows (the rows with
+samples among them), goal whole_power 13.761 mW, faults 8 of 8 (the six
+logic faults, the readers' planted swap and the pump's leg cut against
+pump_mismatch; the two circuit faults against band_overlap and
+bandwidth_low are planted only with --release); check-main passed. The
+spec group took 3074 s, the loop bench 2657, 2698 and 2871 s at tt, ss, ff.
+It is 9.1 minutes over the architecture's 45 (budget_bench_time).
 
 **The CI run of 9040666** (`bash .ci/run` on a clean clone with a copy of
 shared/ beside it, a new virtual environment and an empty HOME, 2026-12-23

@@ -243,3 +243,12 @@ pump's charge at lock stays over its share at ff and at ss, 1.71 V, -40 C
 +-150 ps (not +-10 ps alone) as the complement's judge, and a lag that the
 loop sees as linear (a complement delayed by a matched stage, not by an RC
 whose edge shape moves with the lead).
+
+**On the adopted detector (8abbc2e).** The model bench of the CI run of
+7d125a6: q_lock at N = 16 / 31 -0.452 / -0.218 fC at tt, +0.252 / +1.184
+at ss, -1.107 / -1.459 at ff; model_static_phase_ps at N = 31 1.78, 16.74
+and 13.03 ps, within the share at the three corners. At the crossings (the
+q_lock deck under the crossings' headers, a scratch command bench, design
+runs of 2026-12-23; static phase at VM, N = 16 / 31): -21.97 / -27.87 ps at
+ss_cold, 19.05 / 10.86 at ff_hot_low, -11.39 / -18.98 at ss_rc_low, 23.1 /
+16.24 at ff_rc_high: missed at ss_cold and ff_rc_high (budget_pump_charge).
