@@ -45,44 +45,45 @@ extracted ring, 8ce9e20 the last on the schematic ring with its wire loads.
 
 ## Every row of the specification at tt, ss and ff
 
-Every row is judged on the extracted ring (release run of 8e2fee9).
+Every row is judged on the extracted ring (CI run of 7d125a6, 2026-12-23:
+zarin SIGNOFF PASS, 37 of 37 rows).
 
 | row | limit | tt | ss | ff | source | run |
 |---|---|---|---|---|---|---|
-| locked: the settling run's judged 2 µs (775 MHz within 0.1 %, \|θ\| ≤ 1 ns) and the transistor runs (31 output cycles a FB period, run B correcting the right way) | 1 | 1 | 1 | 1 | settling run (behavioural oscillator and divider fitted to the extracted ring) and transistor runs (extracted) | release, loop |
-| locked_typical | 1 | 1 | | | as locked | release, loop |
-| lock_flag: LOCK from the logic high over the settling run's judged 2 µs | 1 | 1 | 1 | 1 | settling run, the RTL through d_cosim | release, loop |
-| exact_frequency: count_errors (slips over the judged part; transistor runs' FB periods of other than 31 cycles) | 0 | 0 | 0 | 0 | settling run and transistor runs | release, loop |
-| reference_spur (stretch ≤ -40 dBc): transistor run A, last 8 cycles | ≤ -35 dBc | -69.95 | -64.28 | -54.04 | transistor run A (extracted) | release, loop |
-| static_phase_error: \|settling run's mean θ + the drift run's term\| | ≤ 150 ps | 31.73 (29.16 + 2.57) | 54.01 (-42.23 - 11.78) | 33.17 (24.38 + 8.80) | settling run and drift run (VCO alone, extracted) | release, loop |
-| power (tt): every analog block and the output buffer into 100 fF, transistor run A's last 8 cycles; the goal whole_power adds the routed logic's | ≤ 30 mW | 13.203 + 0.447 = 13.650 | (10.387) | (17.847) | transistor run A (extracted); flow | release, loop and flow |
-| model_peak_error, against the settling run from the same closing | ≤ 20 % | 0.78 | 1.55 | 0.46 | model against the settling run | release, loop |
-| model_overshoot | ≤ 20 % | 15.80 | 13.00 | 3.73 | model against the settling run | release, loop |
-| model_settling | ≤ 20 % | 2.94 | 12.07 | 7.41 | model against the settling run | release, loop |
-| range_low: f_0(VL) at -40 / 27 / 85 °C | ≤ 400 MHz | 174.8 / 196.4 / 215.3 | 122.5 / 143.7 / 160.6 | 263.3 / 282.8 / 299.8 | extracted | release, osc |
-| range_high: f_31(VH) at -40 / 27 / 85 °C | ≥ 775 MHz | 1173.1 / 1186.2 / 1199.0 | 872.9 / 911.6 / 934.0 | 1588.8 / 1600.7 / 1553.6 | extracted | release, osc |
-| band_overlap at -40 / 27 / 85 °C | ≥ 20 % | 50.05 / 50.83 / 51.27 | 50.29 / 51.17 / 51.84 | 49.56 / 50.21 / 50.00 | extracted | release, osc |
-| lock_time (worst over N = 16..31; the sequencer's wait W = 40 REF cycles) | ≤ 30 µs | 18.90 | 19.22 | 18.70 | model | release, model |
-| bandwidth_low | ≥ 0.4 MHz | 0.835 | 0.562 | 1.184 | model | release, model |
-| bandwidth_high | ≤ 2.0 MHz | 1.013 | 0.767 | 1.402 | model | release, model |
-| phase_margin | ≥ 50° | 61.8 | 61.7 | 61.7 | model | release, model |
-| ramp_phase_error (ss, ff) | ≤ 25 ns | (0.027) | 12.184 | 0.039 | model, each hop's measured hit applied | release, model |
-| ramp_cycle_slips (ss, ff) | 0 | | 0 | 0 | model | release, model |
-| ramp_lock_drops (ss, ff) | 0 | | 0 | 0 | model | release, model |
-| jitter (ss); stretch ≤ 12 ps | ≤ 15 ps | (9.14) | 11.16 | (7.65) | model (ISF and .noise from extracted runs) | release, model |
-| logic_failures | 0 | 0 of 23 cases | | | RTL against the model (plan values and each corner's recorded figures), and the reset case on the gates | release, logic |
-| logic_setup_slack, logic_hold_slack, logic_drc | ≥ 0 ns, ≥ 0 ns, 0 | 6.777 ns, 0.140 ns, 0 (worst of the kit's slow and fast cells; section The logic's flow) | | | routed logic, sky130hd | release, flow |
-| the project's rows hop_phase, hop_settling: a band hop in lock at -40 and 85 °C (section Band hops in lock) | ≤ 1 ns, ≤ 1 % | 0.591 ns, 0.32 % | 0.865 ns, 0.19 % | 0.508 ns, 0.38 % | extracted, the model bench's hop runs | release, model |
-| the project's row logic_power (architecture, logic 0.5 mW) | ≤ 0.5 mW | 0.447 | | | routed logic in lock, a VCD of its netlist | release, flow |
+| locked: the settling run's judged 2 µs (775 MHz within 0.1 %, \|θ\| ≤ 1 ns) and the transistor runs (31 output cycles a FB period, run B correcting the right way) | 1 | 1 | 1 | 1 | settling run (behavioural oscillator and divider fitted to the extracted ring) and transistor runs (extracted) | CI, loop |
+| locked_typical | 1 | 1 | | | as locked | CI, loop |
+| lock_flag: LOCK from the logic high over the settling run's judged 2 µs | 1 | 1 | 1 | 1 | settling run, the RTL through d_cosim | CI, loop |
+| exact_frequency: count_errors (slips over the judged part; transistor runs' FB periods of other than 31 cycles) | 0 | 0 | 0 | 0 | settling run and transistor runs | CI, loop |
+| reference_spur (stretch ≤ -40 dBc): transistor run A, last 8 cycles | ≤ -35 dBc | -85.16 | -67.26 | -59.15 | transistor run A (extracted) | CI, loop |
+| static_phase_error: \|settling run's mean θ + the drift run's term\| | ≤ 150 ps | 13.52 (10.97 + 2.55) | 62.14 (-50.46 - 11.69) | 16.44 (7.73 + 8.72) | settling run and drift run (VCO alone, extracted) | CI, loop |
+| power (tt): every analog block and the output buffer into 100 fF, transistor run A's last 8 cycles; the goal whole_power adds the routed logic's | ≤ 30 mW | 13.322 + 0.439 = 13.761 | (10.482) | (18.011) | transistor run A (extracted); flow | CI, loop and flow |
+| model_peak_error, against the settling run from the same closing | ≤ 20 % | 0.33 | 2.31 | 0.47 | model against the settling run | CI, loop |
+| model_overshoot | ≤ 20 % | 1.73 | 12.35 | 3.02 | model against the settling run | CI, loop |
+| model_settling | ≤ 20 % | 0.00 | 15.00 | 7.69 | model against the settling run | CI, loop |
+| range_low: f_0(VL) at -40 / 27 / 85 °C | ≤ 400 MHz | 174.7 / 196.4 / 215.4 | 122.4 / 143.7 / 160.7 | 263.2 / 282.8 / 300.0 | extracted | CI, osc |
+| range_high: f_31(VH) at -40 / 27 / 85 °C | ≥ 775 MHz | 1173.1 / 1186.2 / 1199.0 | 872.9 / 911.6 / 934.0 | 1588.8 / 1600.7 / 1553.6 | extracted | CI, osc |
+| band_overlap at -40 / 27 / 85 °C | ≥ 20 % | 50.08 / 50.82 / 51.20 | 50.33 / 51.16 / 51.76 | 49.58 / 50.18 / 49.93 | extracted | CI, osc |
+| lock_time (worst over N = 16..31; the sequencer's wait W = 40 REF cycles) | ≤ 30 µs | 18.94 | 19.26 | 18.74 | model | CI, model |
+| bandwidth_low | ≥ 0.4 MHz | 0.841 | 0.566 | 1.193 | model | CI, model |
+| bandwidth_high | ≤ 2.0 MHz | 1.021 | 0.773 | 1.413 | model | CI, model |
+| phase_margin | ≥ 50° | 61.8 | 61.7 | 61.7 | model | CI, model |
+| ramp_phase_error (ss, ff) | ≤ 25 ns | | 12.086 | 0.021 | model, each hop's measured hit applied | CI, model |
+| ramp_cycle_slips (ss, ff) | 0 | | 0 | 0 | model | CI, model |
+| ramp_lock_drops (ss, ff) | 0 | | 0 | 0 | model | CI, model |
+| jitter (ss); stretch ≤ 12 ps | ≤ 15 ps | (8.77) | 10.75 | (7.30) | model (ISF and .noise from extracted runs) | CI, model |
+| logic_failures | 0 | 0 | | | RTL against the model (plan values and each corner's recorded figures), and the reset case on the gates | CI, logic |
+| logic_setup_slack, logic_hold_slack, logic_drc | ≥ 0 ns, ≥ 0 ns, 0 | 7.069 ns, 0.112 ns, 0 (worst of the kit's slow and fast cells; section The logic's flow) | | | routed logic, sky130hd | CI, flow |
+| the project's rows hop_phase, hop_settling: a band hop in lock at -40 and 85 °C (section Band hops in lock) | ≤ 1 ns, ≤ 1 % | 0.591 ns, 0.32 % | 0.865 ns, 0.19 % | 0.508 ns, 0.38 % | extracted, the model bench's hop runs | CI, model |
+| the project's row logic_power (architecture, logic 0.5 mW) | ≤ 0.5 mW | 0.439 | | | routed logic in lock, a VCD of its netlist | CI, flow |
+| the project's row pump_mismatch at -40 / 85 °C | ≤ 2 % | 0.42 / 0.60 | 0.46 / 0.83 | 0.48 / 0.71 | zarin_cp, bench cp | CI, cp |
+| the project's rows with samples at tt (3sigma): pump_match (20), cmp_lo_offset, cmp_hi_offset (20), pfd_skew (20), carry_overlap 7/8, 15/16, 23/24 (12) | ≤ 2 %; ±10 mV; ±20 ps; ≥ 20 % | 1.65 %; -7.24 / +6.31, -5.52 / +7.26 mV; -16.13 / +9.46 ps; 32.98, 32.62, 31.64 % | | | cp_mm, cmp, pfd_mm, carries | CI |
+| the project's row reader_failures | 0 | 0 of 54 cases | | | tests/bench/test_readers.py | CI, readers |
 
-Every row is met at every corner it names on the extracted ring, with the
-release bars. Figures in brackets at a corner are printed where the row
-does not judge them. Against the CI run of b20732b (the same ring), the
-static phase error at tt moved from 1.17 to 31.73 ps and the spur at tt
-from -73.66 to -69.95 dBc; between the two runs the oscillator runs' period
-read changed (6d22672), which moves the time steps of the loop bench's own
-fit of the ring, and the RTL, the bench's schedule and two settling times
-changed (section Known misses and open points); not traced further.
+Every row is met at every corner it names on the extracted ring. Figures in
+brackets at a corner are printed where the row does not judge them. Other
+sections of this datasheet that name an earlier run hold that run's
+figures, before the mends of the pump, zarin_cmp_lo, the ladder and the
+detector (design review, Q1).
 
 ## The loop (bench loop, CI)
 
