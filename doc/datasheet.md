@@ -596,18 +596,18 @@ decks of bench/blocks.py and bench/osc.py) unless a design run is named.
 | | ring tail current within 2 % after en | 0.594 µs | 0.794 µs | 0.448 µs | within the sequencer's wait, W = 40 REF cycles, 1.60 µs | CI, model bench |
 | | own power, park high | 0.216 mW | 0.175 mW (85 °C) | 0.271 mW at -40 °C, 0.281 mW at 85 °C (first cut 0.309, 0.318) | ≤ 0.3 mW | `sim bias --at temp=` on the final bias |
 | | iDAC gate-line filter pole; settling while bypassed | 9.1 kHz; 0.56 µs | 7.2 kHz; 0.79 µs | 11.3 kHz (85 °C); 0.41 µs | ≤ 50 kHz | `sim bias` on the final bias |
-| zarin_pfd | reset pulse | 602.7 ps | 812.1 ps | 451.5 ps | 0.4–1.0 ns | CI, model bench |
-| | lock window τ − t_rst | 2.069 ns | 2.543 ns | 1.603 ns | 1.5–3 ns | CI, model bench |
-| | skew (DN less UP) | -5.3 ps | -6.9 ps | -4.5 ps | ≤ 20 ps | CI, model bench |
-| zarin_cp | up / down current at VM, N = 31 | 90.65 / 90.54 µA | 73.82 / 73.62 µA | 113.52 / 113.51 µA | N × Iu | CI, model bench |
-| | charge a cycle at lock, N = 16 / 31 | -1.024 / -0.985 fC | -0.114 / +0.798 fC | -2.139 / -3.101 fC | ≤ 20 ps of static phase | CI, model bench |
-| | idle leakage | 0.07 pA | -0.30 pA | 0.08 pA | ≤ 5 nA | CI, model bench |
+| zarin_pfd | reset pulse | 627.2 ps | 847.8 ps | 467.7 ps | 0.4–1.0 ns | CI of 7d125a6, model bench |
+| | lock window τ − t_rst | 1.876 ns | 2.311 ns (2.227 at -40 °C) | 1.493 ns (missed; 1.572 at 85 °C) | 1.5–3 ns | CI of 7d125a6, model bench |
+| | skew (DN less UP) | -4.85 ps | -6.27 ps | -4.26 ps | ≤ 20 ps | CI of 7d125a6, model bench |
+| zarin_cp | up / down current at VM, N = 31 | 91.40 / 91.31 µA | 74.38 / 74.19 µA | 114.53 / 114.58 µA | N × Iu | CI of 7d125a6, model bench |
+| | charge a cycle at lock, N = 16 / 31 | -0.452 / -0.218 fC | +0.252 / +1.184 fC | -1.107 / -1.459 fC | ≤ 20 ps of static phase | CI of 7d125a6, model bench |
+| | idle leakage | 0.071 pA | -0.302 pA | 0.076 pA | ≤ 5 nA | CI of 7d125a6, model bench |
 | zarin_lpf | R, C, Cx as simulated | 15.94 kΩ, 45.46 pF, 3.008 pF | 18.60 kΩ, 51.00 pF, 3.371 pF | 13.31 kΩ, 40.20 pF, 2.664 pF | 15–20 kΩ, 40–50 pF, 3 pF | CI, model bench |
 | zarin_mmd | delay, VCO edge to FB edge | 480.5 ps | 606.1 ps | 386.2 ps | | CI, model bench |
-| zarin_ladder | VM; park time constant; Vctr and vc within ±10 mV of VM from a rail | 0.8638 V; 0.170 µs; 0.768 µs | 0.8204 V; 0.244 µs; 1.077 µs | 0.9070 V; 0.116 µs; 0.534 µs | within ±10 mV in ≤ 2 µs; W = 1.60 µs is 48 % over the park at ss | CI, model bench |
-| zarin_cmp_lo, _hi | trip points VL, VH at the corner's temperature | 0.6148, 1.1318 V | 0.5819, 1.0757 V | 0.6483, 1.1883 V | 0.35, 0.62 VDD | CI, osc bench |
-| | hysteresis lo, hi | 30.8, 32.8 mV | 34.2, 33.0 mV | 26.1, 33.5 mV | 20–40 mV | CI, osc bench |
-| | delay | 21.8 ns | 23.7 ns | 20.3 ns | deaf to 25 MHz ripple | CI, model bench |
+| zarin_ladder | park: vc and Vctr within ±10 mV of the vm tap from a rail (XMn1 in lvt) | 0.561, 0.447 µs | 0.736, 0.596 µs (1.061, 1.183 at 1.71 V, -40 °C) | 0.423, 0.397 µs | within ±10 mV in ≤ 2 µs; W = 1.60 µs is 35 % over the slowest | `sim park` on cc9479c, 2026-12-23 |
+| zarin_cmp_lo, _hi | trip points VL, VH at the corner's temperature | 0.6149, 1.1318 V | 0.5827, 1.0757 V | 0.6481, 1.1883 V | 0.35, 0.62 VDD | CI of 7d125a6, osc bench |
+| | hysteresis lo, hi | 30.7, 32.8 mV | 32.8, 33.0 mV | 26.5, 33.5 mV | 20–40 mV | CI of 7d125a6, osc bench |
+| | zarin_cmp_lo delay, step 50 mV past the tap, rise / fall | 16.97 / 19.05 ns | 19.16 / 21.35 ns (18.22 / 26.87 at 1.71 V, -40 °C) | 13.97 / 15.88 ns | within a REF period; deaf to 25 MHz ripple (no toggles) | `sim cmp` on dcaef31, 2026-12-23 |
 | zarin_v2i | Gm spread over [VL − 0.1, VH + 0.1], -40 / corner / 85 °C | 0.78 / 0.64 / 0.83 % | 5.04 / 0.97 (85 °C) % | 0.88 (-40 °C) / 0.75 % | ±15 % | CI, model bench (v2i_gm) |
 | zarin_ring (extracted) | f_0(VL), f_31(VH) at the corner's temperature | 196.4, 1187.5 MHz | 160.6, 936.1 MHz | 263.4, 1588.8 MHz | ≤ 365, ≥ 850 MHz at both temperature ends | CI, osc bench |
 | | least overlap of adjacent bands | 50.84 % | 51.86 % | 49.52 % | ≥ 20 % | CI, osc bench |
