@@ -427,10 +427,10 @@ key named.
        output mirror at twice W; zarin_ladder: park switch XMn1 in lvt;
        zarin_pfd: clocked stages and output latches at two fingers, the
        RC's receiver in lvt, the RC 20 µm, the stages after it at L = 0.15.
-     - Rows with samples in {CI}: pump_match {PM}, cmp_lo_offset {CL},
-       pfd_skew {PS} (3sigma, 20 samples); ``make crossings`` of 2b82b72
+     - Rows with samples in the CI run of 7d125a6: pump_match 1.65 %, cmp_lo_offset -7.24 / +6.31 mV,
+       pfd_skew -16.13 / +9.46 ps (3sigma, 20 samples); ``make crossings`` of 2b82b72
        with zarin_pfd rerun on 8abbc2e: park 1.061 / 1.183 µs, lock window
-       {WIN} at ss, 1.71 V, -40 °C (doc/crossings.md).
+       2.68 ns (at ff the model bench reads 1.493 ns, 7 ps under 1.5 ns: pending ``crossing_pfd_window``) at ss, 1.71 V, -40 °C (doc/crossings.md).
    * - **Q2** The no-band case judged LOCK by the window, not by the
        frequency: at ff, N = 16 doubled, the loop holds 400 MHz below VL
        with LOCK high and the case read wrong.
@@ -441,7 +441,7 @@ key named.
        the target; slips and peak θ printed beside each case.
      - Traced at ff (LOCK from the 64-cycle rule inside the blanking, no
        slip after); model bench noband_fails 0 at tt, ss and ff (design
-       runs of 2026-12-23) and {NB} in {CI}; a band 31 0.05 % short with a
+       runs of 2026-12-23) and 0 at every corner in the CI run of 7d125a6; a band 31 0.05 % short with a
        16-cycle lock detector on a copy reads wrong.
    * - **Q3** The crossings' table was not of one design.
      - low
@@ -449,7 +449,8 @@ key named.
      - doc/crossings.md from the run of 2b82b72, zarin_pfd rerun at the
        four crossings on 8abbc2e (the detector's output buffers as before):
        every block works at every crossing; misses: the ring's Kvco at
-       ss_cold and ss_rc_low (``kvco_plan``).
+       ss_cold and ss_rc_low (``kvco_plan``); the pump's charge at lock
+       at ss_cold and ff_rc_high (``budget_pump_charge``).
    * - **Q4** The pump's charge at lock missed its 20 ps share in the cold
        (21.5 / 29.2 ps at N = 16 / 31, ss, 1.71 V, -40 °C; 27.6 ps at ff).
      - medium
@@ -458,8 +459,8 @@ key named.
        corner and crossing in the q_lock deck, but the loop's settling run
        at ss stalled near +80 ps after the step (a low-gain stretch), so
        withdrawn (8abbc2e).
-     - Pending ``budget_pump_charge`` with six attempts; {CI}: model
-       static phase {MSP} (doc/failures/pump-charge-at-lock.md).
+     - Pending ``budget_pump_charge`` with six attempts; the CI run of 7d125a6: model
+       static phase model_static_phase_ps 1.78, 16.74, 13.03 ps at tt, ss, ff; at the crossings (q_lock deck on 8abbc2e) -21.97 / -27.87 ps at ss_cold and 23.1 / 16.24 ps at ff_rc_high, missed (doc/failures/pump-charge-at-lock.md).
    * - **Q5** Project files named a lead and helpers; ``make loop`` printed
        nothing for 16 minutes.
      - low
@@ -472,8 +473,8 @@ key named.
      - The patch rebuilt on the mended pump; a second entry,
        ``pump_leg_cut_mismatch``, plants it against row pump_mismatch on
        every landing.
-     - ``patch --dry-run``: all ten fault patches apply; {CI}: faults
-       {FAULTS}; pump_leg_cut (model at tt) and band_bits_swapped (osc at
+     - ``patch --dry-run``: all ten fault patches apply; the CI run of 7d125a6: faults
+       8 of 8 (the pump's leg cut against pump_mismatch among them); pump_leg_cut (model at tt) and band_bits_swapped (osc at
        tt) on patched copies of 019debd: bandwidth_low 0.0004 MHz,
        band_overlap -309.01 %; the ``--release`` run not made (pending
        ``faults``).
@@ -483,7 +484,7 @@ key named.
        in both orders and garbled inputs, model/jitter.py's self-check
        among them, run by bench readers (row reader_failures); read_raw,
        spur and step_figures now refuse garbled input.
-     - {CI}: reader_failures {RF}; planted swap
+     - the CI run of 7d125a6: reader_failures 0 of 54 cases; planted swap
        ``pairing_ref_fb_swapped`` (REF and FB in pair_edges): 6 cases fail
-       on a copy, caught as a fault in {CI}.
+       on a copy, caught as a fault in the CI run of 7d125a6.
 
