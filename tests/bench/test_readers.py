@@ -185,17 +185,22 @@ def test_pair_edges_garbled():
 
 # ---------------------------------------------------------------- deck.read_raw
 
+def _ngspice_raw(folder, name, circuit, vectors):
+    """Run a two-node deck in folder and write its binary rawfile of vectors: the rawfile's path."""
+    (folder / f"{name}.sp").write_text(circuit + ".control\nset num_threads=1\nset filetype=binary\nrun\n"
+                                       f"write {name}.raw {vectors}\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0 and (folder / f"{name}.raw").exists(), f"ngspice failed: {done.stdout[-300:]}"
+    return folder / f"{name}.raw"
+
+
 def test_read_raw_ngspice():
     """A rawfile that ngspice writes (a ramp of 1 ns into 1 kohm and 1 pF): v(a) is the ramp at every
     point, v(b) its RC response, each vector under its own name."""
     with tempfile.TemporaryDirectory() as folder:
-        d = Path(folder)
-        (d / "rc.sp").write_text("* read_raw test: a ramp into an RC\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n"
-                                 ".tran 10p 5n 0 10p\n.control\nset num_threads=1\nset filetype=binary\nrun\n"
-                                 "write rc.raw v(b) v(a)\n.endc\n.end\n")
-        done = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=d, capture_output=True, text=True, timeout=60)
-        assert done.returncode == 0 and (d / "rc.raw").exists(), f"ngspice failed: {done.stdout[-300:]}"
-        w = read_raw(d / "rc.raw")
+        raw = _ngspice_raw(Path(folder), "rc", "* read_raw test: a ramp into an RC\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\n"
+                           "c1 b 0 1p\n.tran 10p 5n 0 10p\n", "v(b) v(a)")
+        w = read_raw(raw)
     t = w["time"]
     assert set(w) == {"time", "v(a)", "v(b)"}, sorted(w)
     assert len(t) > 400 and np.all(np.diff(t) > 0) and abs(t[-1] - 5e-9) < 1e-15, (len(t), t[-1])
@@ -239,14 +244,10 @@ def test_read_raw_garbled():
 def test_read_raw_complex():
     """A complex (AC) rawfile that ngspice writes is not a real transient's: it fails, not read as real."""
     with tempfile.TemporaryDirectory() as folder:
-        d = Path(folder)
-        (d / "ac.sp").write_text("* read_raw test: an AC rawfile\nv1 a 0 dc 0 ac 1\nr1 a b 1k\nc1 b 0 1p\n"
-                                 ".ac dec 5 1e6 1e9\n.control\nset num_threads=1\nset filetype=binary\nrun\n"
-                                 "write ac.raw v(b)\n.endc\n.end\n")
-        done = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=d, capture_output=True, text=True, timeout=60)
-        assert done.returncode == 0 and (d / "ac.raw").exists(), f"ngspice failed: {done.stdout[-300:]}"
-        assert b"Flags: complex" in (d / "ac.raw").read_bytes()[:400]
-        must_fail("read_raw of a complex rawfile", read_raw, d / "ac.raw")
+        raw = _ngspice_raw(Path(folder), "ac", "* read_raw test: an AC rawfile\nv1 a 0 dc 0 ac 1\nr1 a b 1k\n"
+                           "c1 b 0 1p\n.ac dec 5 1e6 1e9\n", "v(b)")
+        assert b"Flags: complex" in raw.read_bytes()[:400]
+        must_fail("read_raw of a complex rawfile", read_raw, raw)
 
 
 def test_read_raw_nan():
