@@ -7,7 +7,6 @@ A run with stand-ins (`--behavioural`) is a design run, never a sign-off figure.
 import os
 import re
 import subprocess
-import sys
 import time
 from pathlib import Path
 
