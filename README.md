@@ -214,7 +214,7 @@ setup` and by CI.
 | `rtl/` | the logic, synthesisable SystemVerilog, one module a file, and its description `rtl/README.md` |
 | `model/` | the loop model: oscillator table, pump, filter state space, divider, detector, the edge-by-edge loop, its linear analysis, the cocotb plant that runs the RTL, and the jitter arithmetic |
 | `bench/` | block benches (`*.sp`, run by `signoff sim`); the command bench `zarin_bench.py` with one module a mode: `loop.py` (the loop's runs: a deck builder and a reader for each, the figures in one place), `lockdeck.py` (the whole transistor lock deck), `osc.py`, `modelbench.py` (with `blocks.py` and `jitter.py`), and `deck.py`, their shared parts; `logic.py`, the logic's bench; `flow.py` with its Icarus test `flow_tb.sv`, the logic's flow bench; `cosim/`, the logic's host wrapper (`zarin_cosim.sv`), the settling run's digital part (`zarin_settle.sv`) and its behavioural divider (`zarin_divbeh.sv`); `behavioural/`, the stand-ins used to close the loop first |
-| `tests/` | `logic/`, the logic bench's cocotb cases; `model/`, the model's own checks and the model bench's cocotb cases; `cases/`, the project's own test inputs: `faults/`, the planted faults (patches of the logic, the ring's layout script, zarin_vco and the pump), and `main/`, the configurations of the main command's check |
+| `tests/` | `logic/`, the logic bench's cocotb cases; `model/`, the model's own checks and the model bench's cocotb cases; `bench/`, the readers' tests (bench readers, row reader_failures); `cases/`, the project's own test inputs: `faults/`, the planted faults (patches of the logic, the ring's layout script, zarin_vco and the pump), and `main/`, the configurations of the main command's check |
 | `flow/` | the logic's OpenROAD flow: `config.mk`, the SDC `zarin_logic.sdc` and `post_cts.tcl`, run by `bench/flow.py` (bench `flow`) with the stock flow scripts at `$FLOW_HOME` |
 | `layout/` | `zarin_ring.py`, the ring core's layout (klayout.db, writes `build/layout/zarin_ring.gds`), and `fold.py`, which folds Magic's extraction of it into the netlist that the benches simulate (`make layout` runs both) |
 | `signoff/` | `zarin.toml` (includes the locked limits `zarin.limits.toml`), `zarin_ring.toml` (the ring core alone, kind analog: its DRC, LVS, extraction, one row and the layout's planted fault), `pending` |
