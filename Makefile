@@ -103,7 +103,7 @@ check-main: tools layout
 	@echo "zarin: check-main passed: make loop exits 0 with rows unmet and non-zero when the simulation fails"
 
 # The tests: the check of the main command beside signoff over every row;
-# every run of signoff/zarin.toml starts at once (-j 24, 17 runs), their
+# every run of signoff/zarin.toml starts at once (-j 24), their
 # priorities set by nice in its [[bench]] commands.
 test: tools layout
 	@mkdir -p build; rm -f build/check_main.status; \

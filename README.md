@@ -107,7 +107,7 @@ signed off. `SIGNOFF OPEN` means that all that failed stands in
 `.ci/run` installs what every target it runs imports (matplotlib included,
 for check-main's plot), checks that the tools are there (Magic, netgen,
 OpenROAD and its flow scripts, a Python with klayout among them), and calls
-`make test`. `make test` starts all seventeen runs of `signoff/zarin.toml`
+`make test`. `make test` starts the runs of `signoff/zarin.toml`
 at once (`signoff run -j 24`): the loop and model benches, each a chain of
 runs that waits on the one before, at normal priority, and the osc bench's
 nine single runs at nice 10, filling the cores the chains leave idle.
