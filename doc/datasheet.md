@@ -597,7 +597,7 @@ decks of bench/blocks.py and bench/osc.py) unless a design run is named.
 | | own power, park high | 0.216 mW | 0.175 mW (85 °C) | 0.271 mW at -40 °C, 0.281 mW at 85 °C (first cut 0.309, 0.318) | ≤ 0.3 mW | `sim bias --at temp=` on the final bias |
 | | iDAC gate-line filter pole; settling while bypassed | 9.1 kHz; 0.56 µs | 7.2 kHz; 0.79 µs | 11.3 kHz (85 °C); 0.41 µs | ≤ 50 kHz | `sim bias` on the final bias |
 | zarin_pfd | reset pulse | 627.2 ps | 847.8 ps | 467.7 ps | 0.4–1.0 ns | CI of 7d125a6, model bench |
-| | lock window τ − t_rst | 1.876 ns | 2.311 ns (2.227 at -40 °C) | 1.493 ns (missed; 1.572 at 85 °C) | 1.5–3 ns | CI of 7d125a6, model bench |
+| | lock window τ − t_rst | 1.876 ns | 2.311 ns (2.227 at -40 °C) | 1.493 ns (missed; 1.572 at 85 °C; bench pfd reads 3.31, the samplers' race) | 1.5–3 ns | CI of 7d125a6, model bench; `sim pfd` at ff on 8abbc2e |
 | | skew (DN less UP) | -4.85 ps | -6.27 ps | -4.26 ps | ≤ 20 ps | CI of 7d125a6, model bench |
 | zarin_cp | up / down current at VM, N = 31 | 91.40 / 91.31 µA | 74.38 / 74.19 µA | 114.53 / 114.58 µA | N × Iu | CI of 7d125a6, model bench |
 | | charge a cycle at lock, N = 16 / 31 | -0.452 / -0.218 fC | +0.252 / +1.184 fC | -1.107 / -1.459 fC | ≤ 20 ps of static phase | CI of 7d125a6, model bench |

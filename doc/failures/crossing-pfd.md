@@ -114,3 +114,14 @@ finish: beside the CI run the ff_rc_high run passed signoff's 30-minute
 limit, and the tt and ss runs were ended by the kernel's out-of-memory
 killer. The model bench of the CI run measures the window at tt, ss and ff
 (datasheet, Blocks at the corners).
+
+Later, alone on the machine (2026-12-23, 8abbc2e): ff_rc_high 2.50 / 2.50 ns
+(`signoff sim tests/cases/crossings/zarin_crossings.toml pfd --corner
+ff_rc_high`), and at the sign-off corner ff (`signoff sim
+signoff/zarin.toml pfd --corner ff --samples 0`) 3.31 / 3.31 ns, where the
+CI run of 7d125a6's model bench reads 1.493 ns at ff by its bisection of the
+lead (tau_late_ns 1.9608, t_rst_ps 467.7): bench pfd takes the samplers'
+last rise, and at ff they rise again at a large lead, the race above. Both
+miss the budget at ff (1.493 by 7 ps, under its 8.8 ps resolution); the
+race is the fault to mend first (pending pfd_sampler_race), then a longer
+RC re-centres the window (pending crossing_pfd_window).
