@@ -430,7 +430,7 @@ key named.
      - Rows with samples in the CI run of 7d125a6: pump_match 1.65 %, cmp_lo_offset -7.24 / +6.31 mV,
        pfd_skew -16.13 / +9.46 ps (3sigma, 20 samples); ``make crossings`` of 2b82b72
        with zarin_pfd rerun on 8abbc2e: park 1.061 / 1.183 µs, lock window
-       2.68 ns (at ff the model bench reads 1.493 ns, 7 ps under 1.5 ns: pending ``crossing_pfd_window``) at ss, 1.71 V, -40 °C (doc/crossings.md).
+       2.68 ns (at ff the model bench reads 1.493 ns, 7 ps under 1.5 ns, and bench pfd 3.31 ns, its samplers rising again at a large lead: pending ``crossing_pfd_window``, ``pfd_sampler_race``) at ss, 1.71 V, -40 °C (doc/crossings.md).
    * - **Q2** The no-band case judged LOCK by the window, not by the
        frequency: at ff, N = 16 doubled, the loop holds 400 MHz below VL
        with LOCK high and the case read wrong.
