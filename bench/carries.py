@@ -11,7 +11,7 @@ the comparators' trip points by half their hysteresis, so this window is the nar
 import time
 
 from deck import VH, VL
-from osc import _checked, osc_run
+from osc import _checked, osc_run, pair_overlap
 
 CARRIES = [(7, 8), (15, 16), (23, 24)]
 CYCLES = 8    # periods in a window, as the model bench's table reads them: 49 s against 86 s at 16,
@@ -27,13 +27,7 @@ def carry_overlaps(f, carries=CARRIES):
     ([((a, b), overlap)], least)."""
     out, worst = [], None
     for a, b in carries:
-        span_a = f[a, "vh"] - f[a, "vl"]
-        span_b = f[b, "vh"] - f[b, "vl"]
-        top = max(span_a, span_b)
-        if f[b, "vl"] <= f[a, "vl"] or f[b, "vh"] <= f[a, "vh"] or top <= 0:
-            ov = -100.0
-        else:
-            ov = 100 * (f[a, "vh"] - f[b, "vl"]) / top
+        ov = pair_overlap(f[a, "vl"], f[a, "vh"], f[b, "vl"], f[b, "vh"])
         worst = ov if worst is None else min(worst, ov)
         out.append(((a, b), ov))
     return out, worst

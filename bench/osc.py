@@ -554,20 +554,21 @@ def hop_run(corner, temp, vctr, carries=HOP_CARRIES, tag="hop"):
     return out
 
 
+def pair_overlap(lo_vl, lo_vh, hi_vl, hi_vh):
+    """The overlap (%) of a band pair from each band's f at VL and VH (specification,
+    Figures, osc): a pair that falls or stays flat counts as -100."""
+    top = max(lo_vh - lo_vl, hi_vh - hi_vl)
+    if hi_vl <= lo_vl or hi_vh <= lo_vh or top <= 0:
+        return -100.0
+    return 100 * (lo_vh - hi_vl) / top
+
+
 def band_figures(f_vl, f_vh, vl, vh):
     """The band plan from every band at VL and VH (Hz): each band's span (Hz), the
     overlap of each pair k, k + 1 (%, specification, Figures, osc), Kvco (Hz/V) and the
     band steps at VL, then at VH (%)."""
     span = f_vh - f_vl
-    ov = []
-    for k in range(BANDS - 1):
-        if f_vl[k + 1] <= f_vl[k] or f_vh[k + 1] <= f_vh[k]:
-            ov.append(-100.0)
-            continue
-        top = max(span[k], span[k + 1])
-        # a pair that falls or stays flat has no overlap in the specification's sense
-        ov.append(100 * (f_vh[k] - f_vl[k + 1]) / top if top > 0 else -100.0)
-    ov = np.array(ov)
+    ov = np.array([pair_overlap(f_vl[k], f_vh[k], f_vl[k + 1], f_vh[k + 1]) for k in range(BANDS - 1)])
     kvco = span / (vh - vl)
     step = np.concatenate([100 * (f_vl[1:] - f_vl[:-1]) / f_vl[:-1],
                            100 * (f_vh[1:] - f_vh[:-1]) / f_vh[:-1]])
